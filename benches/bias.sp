@@ -1,0 +1,61 @@
+bias testbench: output current, start-up from a supply ramp, shutdown
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vramp vddr 0 pwl(0 0 1u {vdd})
+ven en 0 {vdd}
+venr enr vddr 0
+voff enoff 0 0
+
+* ON AT THE CORNER
+* Each bias drives its load, the pump's NMOS diode, through an ammeter.
+xbias en ib vdd 0 bias
+vmeas ib ibl 0
+xcp 0 vdd 0 vdd vcp 0 ibl vdd 0 cp
+vvc vcp 0 {0.64*vdd}
+
+* START-UP FROM A SUPPLY RAMP
+rgate enr enrg 1k
+xbiasr enrg ibr vddr 0 bias
+vmeasr ibr ibrl 0
+xcpr 0 vddr 0 vddr vcpr 0 ibrl vddr 0 cp
+vvcr vcpr 0 pwl(0 0 1u {0.64*vdd})
+
+* OFF
+xbiaso enoff ibo vdd 0 bias
+vmeaso ibo ibol 0
+xcpo 0 vdd 0 vdd vcpo 0 ibol vdd 0 cp
+vvco vcpo 0 {0.64*vdd}
+
+.control
+set num_threads=1
+option method=trap
+
+op
+let ibias_ua = i(vmeas)*1e6
+let off_na = i(vmeaso)*1e9
+let supply_ua = -i(vdd)*1e6
+echo "bias.ibias_ua = $&ibias_ua"
+echo "bias.off_na = $&off_na"
+echo "bias.supply_ua = $&supply_ua"
+set ibias_op = $&ibias_ua
+
+tran 1n 3u
+let ir = i(vmeasr)*1e6
+let rampend = -1
+let tstart = -1
+meas tran rampend avg ir from=2.5u to=3u
+let half = 0.5*$ibias_op
+meas tran tstart when ir=half rise=1
+let tstart_us = tstart*1e6
+let started = 0
+if rampend > 0.9*$ibias_op
+  let started = 1
+end
+echo "bias.startup_final_ua = $&rampend"
+echo "bias.startup_time_us = $&tstart_us"
+echo "bias.started = $&started"
+let startup_err_pct = (rampend - $ibias_op)/$ibias_op*100
+echo "bias.startup_error_pct = $&startup_err_pct"
+.endc
+.end

@@ -1,0 +1,130 @@
+receiver, replica receiver and reference delay
+.include $ROOT/benches/lib/sources.spice
+.include $ROOT/benches/lib/switches.spice
+
+* SUPPLIES
+vvdd vdd 0 {vdd}
+vvcm vcm 0 0.9
+
+* RECEIVER AND BUFFERS
+xck ckin 0 clksrc period=5n duty=0.5 delay=1n edge=100p
+xrx ckin ck_rx vdd 0 rx
+cck_rx ck_rx 0 20f ; estimated ck_rx wire
+xbline ck_rx line_in vdd 0 buf
+xbref ck_rx ref_in vdd 0 buf
+xbdiv ck_rx div_in vdd 0 buf
+xbmon ck_rx mon_in vdd 0 buf
+cdiv div_in 0 10f ; estimated div4 input
+cmon mon_in 0 10f ; estimated refmon input
+
+* REFERENCE DELAY
+xdly ref_in ref vdd 0 dlyref
+cref ref 0 20f ; estimated pfd and lockwin inputs
+
+* FORWARD PATH TO THE FAR END
+* A buf stands in for the line's last stage.
+xbstage line_in ck_dl vdd 0 buf
+xphgen ck_dl phref phdata vdd 0 phgen
+xdrv phref phdata ckref_near ckdata_near vdd 0 drv
+
+* ESTIMATED WIRE LOADS
+* 300 um of met3, 0.8 um wide, as pi models
+cref_w1 ckref_near 0 25f
+rref_w ckref_near ckref_far 18
+cref_w2 ckref_far 0 25f
+cdata_w1 ckdata_near 0 25f
+rdata_w ckdata_near ckdata_far 18
+cdata_w2 ckdata_far 0 25f
+
+* SWITCH LOADS
+xloadref ckref_far vcm 0 swload
+xloaddata ckdata_far vcm 0 swload
+
+* RETURN ROUTE AND RXR
+* 300 um of met3, 0.4 um wide, as a pi model
+cfb_w1 ckdata_far 0 18f
+rfb_w ckdata_far fb_pin 35
+cfb_w2 fb_pin 0 18f
+xrxr fb_pin rxr_out vdd 0 rx
+crxr_out rxr_out 0 20f ; estimated wire, as on ck_rx
+xbfb rxr_out fb vdd 0 buf
+xbd1 rxr_out dummy1 vdd 0 buf
+xbd2 rxr_out dummy2 vdd 0 buf
+xbd3 rxr_out dummy3 vdd 0 buf
+cfb fb 0 20f ; estimated pfd and lockwin inputs
+cd1 dummy1 0 10f
+cd2 dummy2 0 10f
+cd3 dummy3 0 10f
+
+* TRIP POINT
+vtrip trip_in 0 0
+xrxtrip trip_in trip_out vdd 0 rx
+
+.control
+set num_threads=1
+option method=trap
+
+op
+let vth = @m.xloaddata.xsw.msky130_fd_pr__nfet_01v8[vth]
+let vsup = v(vdd)
+let vhalf = vsup/2
+set vth = "$&vth"
+set vhalf = "$&vhalf"
+set vsup = "$&vsup"
+
+dc vtrip 0 $vsup 2m
+meas dc trip when v(trip_out)=v(trip_in)
+echo "rx.trip_v = $&trip"
+let tripshift = (trip - $vhalf)*1e3
+echo "rx.trip_offset_mv = $&tripshift"
+
+tran 2p 26n
+
+* turn-off level, as in the drv bench
+meas tran tdl when v(ck_dl)=$vhalf rise=4
+meas tran vtop find v(ckdata_far) at=tdl
+let toff = 0.9 + $vth
+if toff > vtop - 0.05
+  let toff = vtop - 0.05
+end
+set toff = "$&toff"
+echo "rx.toff_v = $toff"
+
+* receiver and reference side, on the reference edge (ckin falling)
+meas tran tckin when v(ckin)=$vhalf fall=4
+meas tran tckrx when v(ck_rx)=$vhalf rise=4
+meas tran trefin when v(ref_in)=$vhalf rise=4
+meas tran tref when v(ref)=$vhalf rise=4
+let rxtpd = (tckrx - tckin)*1e12
+let buftpd = (trefin - tckrx)*1e12
+let dlytpd = (tref - trefin)*1e12
+echo "rx.rx_tpd_ps = $&rxtpd"
+echo "rx.buf_tpd_ps = $&buftpd"
+echo "rx.dlyref_tpd_ps = $&dlytpd"
+
+* feedback side, on the far-end data fall
+meas tran toffx when v(ckdata_far)=$toff fall=4
+meas tran tfar when v(ckdata_far)=$vhalf fall=4
+meas tran tpin when v(fb_pin)=$vhalf fall=4
+meas tran trxr when v(rxr_out)=$vhalf rise=4
+meas tran tfb when v(fb)=$vhalf rise=4
+let rxrtpd = (trxr - tpin)*1e12
+let turnoff = (tfar - toffx)*1e12
+let route = (tpin - tfar)*1e12
+let fbbuf = (tfb - trxr)*1e12
+echo "rx.rxr_tpd_ps = $&rxrtpd"
+echo "rx.turnoff_ps = $&turnoff"
+echo "rx.return_ps = $&route"
+echo "rx.fb_buf_tpd_ps = $&fbbuf"
+
+* early terms and their cancellation
+* The loop aligns fb to ref, so the sampling edge lands early by the early sum less what
+* the reference side adds beyond the feedback side (its buf and dlyref against the fb buf).
+let early = (trxr - toffx)*1e12 - rxtpd
+let comp = (tref - tckrx)*1e12 - fbbuf
+let residual = comp - early
+echo "rx.early_sum_ps = $&early"
+echo "rx.dlyref_comp_ps = $&comp"
+echo "rx.residual_ps = $&residual"
+.endc
+.end

@@ -1,0 +1,242 @@
+vcdl block bench: delay against vc in every band, tap fraction, duty, Kdl and line power
+
+* SUPPLIES
+* The line has its own supply source so that its power is read alone.
+vsup vdd 0 {vdd}
+vline vddl 0 {vdd}
+vgnd vss 0 0
+
+* CLOCK INTO THE LINE
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 11.9n 24n)
+rclk clk_src clk_r 50
+xdrive clk_r vss vss vdd vdd in sky130_fd_sc_hd__buf_4
+
+* BAND CODE AND CONTROL VOLTAGE
+vband0 band0_src 0 0
+vband1 band1_src 0 0
+xbuf0 band0_src vss vss vdd vdd band0 sky130_fd_sc_hd__buf_1
+xbuf1 band1_src vss vss vdd vdd band1 sky130_fd_sc_hd__buf_1
+vvc vc 0 {0.78*vdd}
+
+* LINE
+xline in out tap vc band0 band1 vddl vss vcdl
+
+* LOADS
+xnext out vss vss vdd vdd next_n sky130_fd_sc_hd__inv_4
+cout out 0 10f
+cnext next_n 0 5f
+xharm in tap vdd vss vss vdd vdd harm_q sky130_fd_sc_hd__dfrtp_1
+
+.option method=trap
+.control
+set num_threads=1
+op
+let vsupply = v(vdd)
+set supply = "$&vsupply"
+
+setplot const
+let vddv = $supply
+let half = vddv/2
+let npt = 5
+let nres = 20
+let rise = vector(20)*0
+let fall = vector(20)*0
+let tapr = vector(20)*0
+let vcv = vector(20)*0
+let bad = 0
+
+* SWEEP
+* The second edges are measured so that the floating band nodes have settled.
+* Edges stay in flight correctly up to about 40 ns of line delay.
+let b = 0
+while b < 4
+  let b0v = vddv*(b - 2*floor(b/2))
+  let b1v = vddv*floor(b/2)
+  alter vband0 dc = $&b0v
+  alter vband1 dc = $&b1v
+  let i = 0
+  while i < npt
+    let vcx = vddv*(0.50 + 0.07*i)
+    alter vvc dc = $&vcx
+    tran 50p 80n
+    let dr = -1
+    let df = -1
+    let dt = -1
+    meas tran dr trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
+    meas tran df trig v(in) val=$&half fall=2 targ v(out) val=$&half fall=2
+    meas tran dt trig v(in) val=$&half rise=2 targ v(tap) val=$&half rise=2
+    if dr <= 0
+      let bad = bad + 1
+    end
+    if df <= 0
+      let bad = bad + 1
+    end
+    if dt <= 0
+      let bad = bad + 1
+    end
+    let k = b*npt + i
+    let rise[k] = dr*1e9
+    let fall[k] = df*1e9
+    let tapr[k] = dt*1e9
+    let vcv[k] = vcx
+    destroy
+    let i = i + 1
+  end
+  let b = b + 1
+end
+
+* LINE POWER AT 200 MHZ
+* The band that the search settles in for a 4.4 ns line (5 ns path less about
+* 0.6 ns of fixed path at tt) is the lowest band whose floor reaches it; vc is
+* interpolated between the swept points.
+let target = 4.4
+let pb = -1
+let b = 3
+while b >= 0
+  if (rise[b*npt] + fall[b*npt])/2 >= target
+    let pb = b
+  end
+  let b = b - 1
+end
+if pb < 0
+  let pb = 3
+end
+let pvc = vcv[pb*npt]
+let i = 0
+while i < npt - 1
+  let k = pb*npt + i
+  let d0 = (rise[k] + fall[k])/2
+  let d1 = (rise[k+1] + fall[k+1])/2
+  if d0 >= target
+    if d1 < target
+      let pvc = vcv[k] + (vcv[k+1] - vcv[k])*(d0 - target)/(d0 - d1)
+    end
+  end
+  let i = i + 1
+end
+let b0v = vddv*(pb - 2*floor(pb/2))
+let b1v = vddv*floor(pb/2)
+alter vband0 dc = $&b0v
+alter vband1 dc = $&b1v
+alter vvc dc = $&pvc
+alter @vclk[pulse] = [ 0 $&vddv 1n 100p 100p 2.4n 5n ]
+tran 20p 61n
+let ipow = 1
+meas tran ipow avg i(vline) from=21n to=61n
+let dpow = -1
+meas tran dpow trig v(in) val=$&half rise=8 targ v(out) val=$&half rise=8
+if ipow >= 0
+  let bad = bad + 1
+end
+if dpow <= 0
+  let bad = bad + 1
+end
+let power = -ipow*vddv*1e3
+let pdelay = dpow*1e9
+setplot const
+
+if bad > 0
+  echo "vcdl: $&bad measures did not run, no figure printed"
+  quit 1
+end
+
+* FIGURES
+let worst = 0
+let k = 0
+while k < nres
+  if abs(rise[k] - fall[k]) > worst
+    let worst = abs(rise[k] - fall[k])
+  end
+  let k = k + 1
+end
+let duty = worst*1e3
+
+let top = vector(4)*0
+let flo = vector(4)*0
+let spanv = vector(4)*0
+let b = 0
+while b < 4
+  let kt = b*npt + npt - 1
+  let kf = b*npt
+  let top[b] = rise[kt]
+  if fall[kt] > rise[kt]
+    let top[b] = fall[kt]
+  end
+  let flo[b] = rise[kf]
+  if fall[kf] < rise[kf]
+    let flo[b] = fall[kf]
+  end
+  let spanv[b] = (rise[kf] + fall[kf] - rise[kt] - fall[kt])/2
+  let b = b + 1
+end
+let ovmin = 1e3
+let b = 0
+while b < 3
+  let narrow = spanv[b]
+  if spanv[b+1] < narrow
+    let narrow = spanv[b+1]
+  end
+  let ov = 100*(flo[b] - top[b+1])/narrow
+  if ov < ovmin
+    let ovmin = ov
+  end
+  let b = b + 1
+end
+
+let tfmin = 1
+let tfmax = 0
+let k = 0
+while k < nres
+  let tf = tapr[k]/rise[k]
+  if tf < tfmin
+    let tfmin = tf
+  end
+  if tf > tfmax
+    let tfmax = tf
+  end
+  let k = k + 1
+end
+
+let b0top = top[0]
+let b3floor = flo[3]
+echo "vcdl.b0_top_ns = $&b0top"
+echo "vcdl.b3_floor_ns = $&b3floor"
+echo "vcdl.overlap_min_pct = $&ovmin"
+echo "vcdl.duty_err_ps = $&duty"
+echo "vcdl.power_mw = $&power"
+echo "vcdl.power_band = $&pb"
+echo "vcdl.power_vc_v = $&pvc"
+echo "vcdl.power_delay_ns = $&pdelay"
+echo "vcdl.tap_frac_min = $&tfmin"
+echo "vcdl.tap_frac_max = $&tfmax"
+
+* PER BAND
+* Points run from floor (p0, 0.50 VDD) to top (p4, 0.78 VDD) in steps of
+* 0.07 VDD. Kdl is d(delay)/d(vc) over each step, s0 being next to the floor.
+let b = 0
+while b < 4
+  let tb = top[b]
+  let fb = flo[b]
+  set bs = "$&b"
+  echo "vcdl.b{$bs}_top_ns = $&tb"
+  echo "vcdl.b{$bs}_floor_ns = $&fb"
+  let i = 0
+  while i < npt
+    let k = b*npt + i
+    let dm = (rise[k] + fall[k])/2
+    set is = "$&i"
+    echo "vcdl.b{$bs}_p{$is}_ns = $&dm"
+    let i = i + 1
+  end
+  let i = 0
+  while i < npt - 1
+    let k = b*npt + i
+    let kdl = (rise[k+1] + fall[k+1] - rise[k] - fall[k])/2/(vcv[k+1] - vcv[k])
+    set is = "$&i"
+    echo "vcdl.b{$bs}_kdl_s{$is}_ns_per_v = $&kdl"
+    let i = i + 1
+  end
+  let b = b + 1
+end
+.endc
+.end

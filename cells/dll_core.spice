@@ -1,0 +1,61 @@
+* gotsample DLL core: blocks wired with estimated wire loads
+
+.subckt dll_core ckin ck_ref ck_data ck_fb vc band0 band1 preset pfd_en bias_en
++ clk_logic low high early late harm present vdd vss
+
+* RECEIVER AND CK_RX DISTRIBUTION
+* Every load of ck_rx has its own buffer, so no load switching at the logic rate reaches ck_rx.
+xrx ckin ck_rx vdd vss rx
+xbuf_line ck_rx line_in vdd vss buf
+xbuf_ref ck_rx ref_early vdd vss buf
+xbuf_div ck_rx div_in vdd vss buf
+xbuf_mon ck_rx mon_in vdd vss buf
+xdlyref ref_early ref vdd vss dlyref
+
+* DELAY LINE
+xline line_in ck_dl tap vc_line band0 band1 vdd vss vcdl
+
+* PHASE GENERATOR AND DRIVER
+xphgen ck_dl ph_ref ph_data vdd vss phgen
+xdrv ph_ref ph_data drv_ref drv_data vdd vss drv
+
+* SWITCH ROUTES
+* Estimated wire loads: 300 um of 1 um met3 each, 0.047 ohm/sq and 0.25 fF/um with fringe.
+rw_ref drv_ref ck_ref 14
+cw_ref_near drv_ref vss 38f
+cw_ref_far ck_ref vss 38f
+rw_data drv_data ck_data 14
+cw_data_near drv_data vss 38f
+cw_data_far ck_data vss 38f
+
+* RETURN PATH
+* Estimated wire load of the CK_FB return, as the switch routes.
+rw_fb ck_fb fb_in 14
+cw_fb_near ck_fb vss 38f
+cw_fb_far fb_in vss 38f
+xrxr fb_in fb_rx vdd vss rx
+xbuf_fb fb_rx fb vdd vss buf
+
+* RXR loaded as RX, so both detector inputs see the same receiver delay
+xbuf_fb_dummy1 fb_rx fb_dummy1 vdd vss buf
+xbuf_fb_dummy2 fb_rx fb_dummy2 vdd vss buf
+xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
+
+* DETECTOR, PUMP AND LOOP CAPACITOR
+xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vc preset ibias vdd vss cp
+xlf vc vss lf
+xbias bias_en ibias vdd vss bias
+
+* Estimated wire load of vc from the pump to the line, 100 um of met2.
+rw_vc vc vc_line 90
+cw_vc_near vc vss 10f
+cw_vc_far vc_line vss 10f
+
+* MONITORS AND LOGIC CLOCK
+xvcmon vc clk_logic low high vdd vss vcmon
+xlockwin ref fb tap early late harm vdd vss lockwin
+xrefmon mon_in present vdd vss refmon
+xdiv4 div_in clk_logic vdd vss div4
+
+.ends dll_core

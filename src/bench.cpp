@@ -1,0 +1,259 @@
+#include "bench.hpp"
+
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+#include "table.hpp"
+
+namespace dll {
+
+namespace {
+
+// LINE TIMING
+constexpr double linePeriod = 40e-9;
+constexpr double lineEdge = 100e-12;
+constexpr int linePoints = 9;
+
+// vc steps a quarter period ahead of the first edge of its pair, and the sampling edge
+// must arrive a nanosecond before the next step
+constexpr double stepLead = linePeriod / 4;
+constexpr double stepMargin = 1e-9;
+
+double firstFall(double period, double edge) { return period / 2 + edge / 2; }
+
+std::string formatNs(double seconds) {
+    std::ostringstream text;
+    text << seconds * 1e9 << " ns";
+    return text.str();
+}
+
+}  // namespace
+
+std::string logicSources(double supply, int band) {
+    std::ostringstream out;
+    out << "* LOGIC OUTPUTS\n";
+    out << "vbench vbench 0 {vdd}\n";
+    out << "vband0 band0_in 0 " << number((band & 1) ? supply : 0) << "\n";
+    out << "vband1 band1_in 0 " << number((band & 2) ? supply : 0) << "\n";
+    out << "vpreset preset_in 0 0\n";
+    out << "vbias bias_in 0 " << number(supply) << "\n";
+    out << "xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2\n";
+    out << "xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2\n";
+    out << "xpreset preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2\n";
+    out << "xbias bias_in 0 0 vbench vbench bias_en sky130_fd_sc_hd__buf_2\n";
+    out << "xenable enable_in 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2\n";
+    return out.str();
+}
+
+std::string coreInstance() {
+    return "* CORE AND SWITCH LOADS\n"
+           "vvdd vdd 0 {vdd}\n"
+           "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n"
+           "+ early late harm present vdd 0 dll_core\n"
+           "vcmref vcm_ref 0 0.9\n"
+           "vcmdata vcm_data 0 0.9\n"
+           "xload_ref ck_ref vcm_ref 0 swload\n"
+           "xload_data ck_data vcm_data 0 swload\n";
+}
+
+// LINE TABLE
+
+std::vector<double> LineTable::controls(int band) const {
+    std::vector<double> values;
+    for (const LineRow& row : rows)
+        if (row.band == band)
+            values.push_back(row.vc);
+    return values;
+}
+
+std::vector<double> LineTable::delays(int band) const {
+    std::vector<double> values;
+    for (const LineRow& row : rows)
+        if (row.band == band)
+            values.push_back(row.delay);
+    return values;
+}
+
+BandSpan LineTable::span(int band) const {
+    const LineRow* low = nullptr;
+    const LineRow* high = nullptr;
+    for (const LineRow& row : rows) {
+        if (row.band != band)
+            continue;
+        if (!low || row.vc < low->vc)
+            low = &row;
+        if (!high || row.vc > high->vc)
+            high = &row;
+    }
+    if (!low || low == high)
+        throw std::runtime_error("line table has fewer than two points in band " + std::to_string(band));
+    return {band, high->delay, low->delay};
+}
+
+LineFigures lineFigures(const LineTable& table) {
+    LineFigures figures;
+    for (int band = 0; band < bandCount; ++band)
+        figures.spans.push_back(table.span(band));
+    figures.shortest = figures.spans.front().topDelay;
+    figures.longest = figures.spans.back().floorDelay;
+    figures.overlap = overlapPercent(figures.spans);
+    return figures;
+}
+
+void writeLineTable(const LineTable& table, const std::string& path) {
+    std::vector<double> band, vc, delay;
+    for (const LineRow& row : table.rows) {
+        band.push_back(row.band);
+        vc.push_back(row.vc);
+        delay.push_back(row.delay * 1e9);
+    }
+    writeCsv(path, {"band", "vc_v", "delay_ns"}, {band, vc, delay});
+}
+
+// MEASUREMENTS
+
+double pathDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
+                 double nominal, double period, double window) {
+    std::vector<double> falls = crossings(ckin, halfSupply, Edge::Falling, nominal - period / 4,
+                                          nominal + period / 4);
+    if (falls.size() != 1)
+        throw std::runtime_error("expected one CKIN falling edge near " + formatNs(nominal) + ", found " +
+                                 std::to_string(falls.size()));
+    double reference = falls.front();
+    std::vector<double> samples =
+        crossings(ckData, switchLevel, Edge::Falling, reference, reference + window);
+    if (samples.empty())
+        throw std::runtime_error("no sampling edge within " + formatNs(window) + " of the CKIN edge at " +
+                                 formatNs(reference) + " (delay longer than the period allows)");
+    return samples.front() - reference;
+}
+
+double rampThreshold(const Waveform& control, const Waveform& output, double halfSupply, Edge edge,
+                     double from, double to, const std::string& what) {
+    double before = valueAt(output, from);
+    bool startsRight = (edge == Edge::Falling) ? before > halfSupply : before < halfSupply;
+    if (!startsRight)
+        throw std::runtime_error(what + " is already switched at the start of the ramp");
+    std::vector<double> found = crossings(output, halfSupply, edge, from, to);
+    if (found.empty())
+        throw std::runtime_error(what + " never switches on the ramp");
+
+    // Chatter near the threshold: the last crossing is where the output stays
+    return valueAt(control, found.back());
+}
+
+Shared measureShared(const Workspace& workspace) {
+    const double supply = workspace.corner().vdd;
+    const double low = 0.35 * supply, high = 0.95 * supply;
+
+    Deck level{"switch_level",
+               "* SWITCH AT ITS TURN-OFF LEVEL\n"
+               "vvcm vcm 0 0.9\n"
+               "vgate g 0 1.4\n"
+               "xload g vcm 0 swload\n",
+               "op\n"
+               "let vth = @m.xload.xsw.msky130_fd_pr__nfet_01v8[vth]\n"
+               "echo \"switch.vth = $&vth\"\n"};
+
+    std::ostringstream monitor;
+    monitor << "* VCMON ON A SLOW vc RAMP\n"
+            << "vvdd vdd 0 {vdd}\n"
+            << "xclock clk 0 clksrc period=20n duty=0.5 delay=5n edge=100p\n"
+            << "vvc vc 0 pwl(0 " << number(low) << " 0.2u " << number(low) << " 4.2u " << number(high)
+            << " 4.4u " << number(high) << " 8.4u " << number(low) << " 8.6u " << number(low) << ")\n"
+            << "xmon vc clk low high vdd 0 vcmon\n";
+    Deck window{"vcmon_window", monitor.str(),
+                "save v(vc) v(low) v(high)\n"
+                "tran 1n 8.6u 0 1n\n"
+                "wrdata vcmon_window.txt v(vc) v(low) v(high)\n"
+                "let tlast = time[length(time)-1]\n"
+                "echo \"dllbench.tlast = $&tlast\"\n"};
+
+    std::vector<DeckResult> results = workspace.run({level, window}, false);
+
+    Shared shared;
+    shared.switchVth = requireValue(results[0].values, "switch.vth", results[0].log);
+    if (!(shared.switchVth > 0.1 && shared.switchVth < 1.2))
+        throw std::runtime_error("switch threshold " + std::to_string(shared.switchVth) + " V is not plausible");
+    shared.switchLevel = commonMode + shared.switchVth;
+    if (shared.switchLevel >= supply)
+        throw std::runtime_error("switch turn-off level " + std::to_string(shared.switchLevel) +
+                                 " V is above the supply");
+
+    if (std::fabs(requireValue(results[1].values, "dllbench.tlast", results[1].log) - 8.6e-6) > 1e-11)
+        throw std::runtime_error(results[1].log + ": the ramp did not run to its end");
+    DataTable data = readWrdata(workspace.path("vcmon_window.txt"));
+    Waveform vc = data.wave("time", "v(vc)");
+    shared.floor = rampThreshold(vc, data.wave("time", "v(low)"), supply / 2, Edge::Falling, 0.2e-6, 4.4e-6,
+                                 "VCMON low");
+    shared.top = rampThreshold(vc, data.wave("time", "v(high)"), supply / 2, Edge::Rising, 0.2e-6, 4.4e-6,
+                               "VCMON high");
+    if (!(shared.top > shared.floor))
+        throw std::runtime_error("VCMON top " + std::to_string(shared.top) + " V is not above its floor " +
+                                 std::to_string(shared.floor) + " V");
+    return shared;
+}
+
+LineTable measureLine(const Workspace& workspace, const Shared& shared) {
+    const double supply = workspace.corner().vdd;
+    const double first = firstFall(linePeriod, lineEdge);
+    const double window = linePeriod - stepLead - stepMargin;
+    const double stop = first + (2 * linePoints - 1) * linePeriod + window + stepMargin;
+
+    std::vector<double> steps;
+    for (int i = 0; i < linePoints; ++i)
+        steps.push_back(shared.floor + (shared.top - shared.floor) * i / (linePoints - 1));
+
+    // Each vc step holds for two CKIN periods and the second edge is measured
+    std::ostringstream ramp;
+    ramp << "vvc vc 0 pwl(0 " << number(steps[0]);
+    for (int i = 1; i < linePoints; ++i) {
+        double change = first + 2 * i * linePeriod - stepLead;
+        ramp << " " << number(change - 0.5e-9) << " " << number(steps[i - 1]) << " "
+             << number(change + 0.5e-9) << " " << number(steps[i]);
+    }
+    ramp << ")\n";
+
+    std::vector<Deck> decks;
+    for (int band = 0; band < bandCount; ++band) {
+        std::ostringstream body;
+        body << logicSources(supply, band) << "venable enable_in 0 0\n"
+             << coreInstance() << "* REFERENCE AND CONTROL\n"
+             << "xclock ckin 0 clksrc period=" << number(linePeriod) << " duty=0.5 delay="
+             << number(linePeriod / 2) << " edge=" << number(lineEdge) << "\n"
+             << ramp.str();
+        std::ostringstream control;
+        control << "save v(ckin) v(ck_data)\n"
+                << "tran 10p " << number(stop) << " 0 50p\n"
+                << "wrdata line_band" << band << ".txt v(ckin) v(ck_data)\n"
+                << "let tlast = time[length(time)-1]\n"
+                << "echo \"dllbench.tlast = $&tlast\"\n";
+        decks.push_back({"line_band" + std::to_string(band), body.str(), control.str()});
+    }
+    std::vector<DeckResult> results = workspace.run(decks, true);
+
+    LineTable table;
+    for (int band = 0; band < bandCount; ++band) {
+        const DeckResult& result = results[band];
+        if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
+            throw std::runtime_error(result.log + ": the run did not reach its end");
+        DataTable data = readWrdata(workspace.path("line_band" + std::to_string(band) + ".txt"));
+        Waveform ckin = data.wave("time", "v(ckin)");
+        Waveform ckData = data.wave("time", "v(ck_data)");
+        for (int i = 0; i < linePoints; ++i) {
+            double nominal = first + (2 * i + 1) * linePeriod;
+            try {
+                table.rows.push_back({band, steps[i],
+                                      pathDelay(ckin, ckData, supply / 2, shared.switchLevel, nominal,
+                                                linePeriod, window)});
+            } catch (const std::exception& error) {
+                throw std::runtime_error("band " + std::to_string(band) + " at vc = " + number(steps[i]) +
+                                         " V: " + error.what());
+            }
+        }
+    }
+    return table;
+}
+
+}  // namespace dll

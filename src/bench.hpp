@@ -1,0 +1,61 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "measure.hpp"
+#include "spice.hpp"
+
+namespace dll {
+
+// Levels measured at the corner before the line and loop runs
+struct Shared {
+    double switchVth = 0;
+    double switchLevel = 0;  // Vcm + Vth, the sampling-edge threshold
+    double floor = 0;        // VCMON low threshold on vc
+    double top = 0;          // VCMON high threshold on vc
+};
+
+struct LineRow {
+    int band;
+    double vc;
+    double delay;
+};
+
+struct LineTable {
+    std::vector<LineRow> rows;
+
+    std::vector<double> controls(int band) const;
+    std::vector<double> delays(int band) const;
+    BandSpan span(int band) const;
+};
+
+struct LineFigures {
+    double shortest = 0;
+    double longest = 0;
+    double overlap = 0;
+    std::vector<BandSpan> spans;
+};
+
+constexpr int bandCount = 4;
+constexpr double commonMode = 0.9;  // switch channel level Vcm
+
+// Deck pieces: bench logic sources through kit buffers (enable_in left to the caller),
+// and the core with its switch loads and ck_fb on the ck_data node
+std::string logicSources(double supply, int band);
+std::string coreInstance();
+
+Shared measureShared(const Workspace& workspace);
+LineTable measureLine(const Workspace& workspace, const Shared& shared);
+LineFigures lineFigures(const LineTable& table);
+void writeLineTable(const LineTable& table, const std::string& path);
+
+// Delay from the CKIN falling edge nearest nominal to the next sampling edge
+double pathDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
+                 double nominal, double period, double window);
+
+// VCMON thresholds on the rising ramp between from and to
+double rampThreshold(const Waveform& control, const Waveform& output, double halfSupply, Edge edge,
+                     double from, double to, const std::string& what);
+
+}  // namespace dll

@@ -1,0 +1,121 @@
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <filesystem>
+#include <iostream>
+#include <string>
+#include <unistd.h>
+
+#include "bench.hpp"
+#include "corner.hpp"
+#include "loop.hpp"
+#include "spice.hpp"
+
+namespace {
+
+constexpr double loopPeriod = 5e-9;
+constexpr double startFraction = 0.9;  // fb a tenth of a period early
+constexpr int loopCycles = 160;
+
+void figure(const std::string& name, double value) {
+    if (!std::isfinite(value))
+        throw std::runtime_error("figure " + name + " is not finite");
+    std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void note(const std::string& text) { std::cerr << "dllbench: " << text << "\n"; }
+
+std::string currentFolder() {
+    char buffer[4096];
+    if (!getcwd(buffer, sizeof buffer))
+        throw std::runtime_error("cannot read the current folder");
+    return buffer;
+}
+
+int usage() {
+    std::cerr << "usage: dllbench line|loop (run by signoff from the project root)\n";
+    return 2;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2)
+        return usage();
+    std::string mode = argv[1];
+    if (mode != "line" && mode != "loop")
+        return usage();
+
+    try {
+        using namespace dll;
+
+        // CORNER AND NETLIST CHECKS
+        Corner corner = readCorner(currentFolder());
+        checkHeader(corner);
+        Workspace workspace(corner);
+        checkNetlist(corner, workspace.corePath());
+
+        // SHARED LEVELS AND LINE TABLE
+        Shared shared = measureShared(workspace);
+        note("switch turn-off level " + number(shared.switchLevel) + " V, vc window " + number(shared.floor) +
+             " to " + number(shared.top) + " V");
+        LineTable table = measureLine(workspace, shared);
+        LineFigures line = lineFigures(table);
+        std::string tablePath = workspace.path("line_table.csv");
+        writeLineTable(table, tablePath);
+
+        if (mode == "line") {
+            figure("line.vc_floor_v", shared.floor);
+            figure("line.vc_top_v", shared.top);
+            figure("line.shortest_ns", line.shortest * 1e9);
+            figure("line.longest_ns", line.longest * 1e9);
+            figure("line.overlap_pct", line.overlap);
+            for (const BandSpan& span : line.spans) {
+                std::string band = "line.b" + std::to_string(span.band);
+                figure(band + "_top_ns", span.topDelay * 1e9);
+                figure(band + "_floor_ns", span.floorDelay * 1e9);
+            }
+            return 0;
+        }
+
+        // LOOP RUN
+        LoopStart start = chooseStart(table, loopPeriod, startFraction);
+        start.cycles = loopCycles;
+        start.supply = corner.vdd;
+        start.switchLevel = shared.switchLevel;
+        if (start.vcStart >= corner.vdd)
+            throw std::runtime_error("start vc " + number(start.vcStart) + " V is beyond the supply");
+        note("band " + std::to_string(start.band) + ", vc " + number(start.vcLock) + " V at one period, start at " +
+             number(start.vcStart) + " V");
+
+        SpiceLoop transistors(workspace);
+        Trajectory trajectory = transistors.run(start);
+        LoopFigures loop = loopFigures(trajectory.errors, loopPeriod);
+
+        std::string errorPath = workspace.path("loop_error.csv");
+        std::string vcPath = workspace.path("loop_vc.csv");
+        writeTrajectory(trajectory, loopPeriod, errorPath, vcPath);
+
+        // Copies for the plots
+        namespace fs = std::filesystem;
+        fs::path runs = fs::path(corner.root) / "build" / "runs" / corner.name;
+        fs::create_directories(runs);
+        for (const std::string& file : {tablePath, errorPath, vcPath})
+            fs::copy_file(file, runs / fs::path(file).filename(), fs::copy_options::overwrite_existing);
+
+        figure("loop.spe_ps", loop.spe * 1e12);
+        figure("loop.dj_pp_ps", loop.peakToPeak * 1e12);
+        figure("loop.settle_pp_ps", loop.peakToPeak * 1e12);
+        figure("loop.locked", loop.locked ? 1 : 0);
+        figure("loop.power_mw", trajectory.power.value() * 1e3);
+        figure("loop.vc_start_v", trajectory.vc.value.front());
+        figure("loop.vc_end_v", trajectory.vc.value.back());
+        figure("loop.band", start.band);
+        figure("loop.cycles", static_cast<double>(trajectory.references.size() - 1));
+        return 0;
+    } catch (const std::exception& error) {
+        std::fflush(stdout);
+        std::cerr << "dllbench " << mode << ": error: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,246 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace dll {
+
+namespace {
+
+std::string formatTime(double seconds) {
+    std::ostringstream text;
+    text << seconds * 1e9 << " ns";
+    return text.str();
+}
+
+void checkWave(const Waveform& wave) {
+    if (wave.time.size() != wave.value.size())
+        throw std::runtime_error("waveform has unequal time and value lengths");
+    if (wave.time.size() < 2)
+        throw std::runtime_error("waveform has fewer than two points");
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        if (!std::isfinite(wave.time[i]) || !std::isfinite(wave.value[i]))
+            throw std::runtime_error("waveform holds a value that is not finite");
+        if (i > 0 && wave.time[i] < wave.time[i - 1])
+            throw std::runtime_error("waveform time runs backwards at " + formatTime(wave.time[i]));
+    }
+}
+
+}  // namespace
+
+// CROSSINGS
+
+std::vector<double> crossings(const Waveform& wave, double level, Edge edge) {
+    checkWave(wave);
+    return crossings(wave, level, edge, wave.time.front(), wave.time.back());
+}
+
+std::vector<double> crossings(const Waveform& wave, double level, Edge edge, double from, double to) {
+    checkWave(wave);
+    std::vector<double> found;
+
+    // Points exactly on the level are skipped, so a waveform that only touches it gives no edge
+    int lastSide = 0;
+    std::size_t lastIndex = 0;
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        double offset = wave.value[i] - level;
+        int side = offset > 0 ? 1 : (offset < 0 ? -1 : 0);
+        if (side == 0)
+            continue;
+        if (lastSide != 0 && side != lastSide) {
+            bool wanted = (edge == Edge::Rising) ? side > 0 : side < 0;
+            if (wanted) {
+                double t0 = wave.time[lastIndex], t1 = wave.time[i];
+                double v0 = wave.value[lastIndex], v1 = wave.value[i];
+                double t = t0 + (level - v0) * (t1 - t0) / (v1 - v0);
+                if (t >= from && t <= to)
+                    found.push_back(t);
+            }
+        }
+        lastSide = side;
+        lastIndex = i;
+    }
+    return found;
+}
+
+double valueAt(const Waveform& wave, double time) {
+    checkWave(wave);
+    if (time < wave.time.front() || time > wave.time.back())
+        throw std::runtime_error("time " + formatTime(time) + " lies outside the waveform");
+    auto upper = std::upper_bound(wave.time.begin(), wave.time.end(), time);
+    if (upper == wave.time.end())
+        return wave.value.back();
+    std::size_t i = upper - wave.time.begin();
+    if (i == 0)
+        return wave.value.front();
+    double t0 = wave.time[i - 1], t1 = wave.time[i];
+    if (t1 == t0)
+        return wave.value[i];
+    return wave.value[i - 1] + (wave.value[i] - wave.value[i - 1]) * (time - t0) / (t1 - t0);
+}
+
+// PAIRING
+
+std::vector<Pair> pairEdges(const std::vector<double>& references,
+                            const std::vector<double>& samples, double period) {
+    if (!(period > 0))
+        throw std::runtime_error("pairing needs a positive period");
+    if (references.empty())
+        throw std::runtime_error("no reference edge to pair with");
+    for (std::size_t i = 1; i < references.size(); ++i)
+        if (references[i] - references[i - 1] <= period / 2)
+            throw std::runtime_error("reference edges at " + formatTime(references[i - 1]) + " and " +
+                                     formatTime(references[i]) + " are closer than half a period");
+
+    std::vector<Pair> pairs;
+    std::vector<bool> taken(references.size(), false);
+    for (double sample : samples) {
+        if (!std::isfinite(sample))
+            throw std::runtime_error("sampling edge time is not finite");
+        auto upper = std::lower_bound(references.begin(), references.end(), sample);
+        std::size_t best = references.size();
+        double bestDistance = 0;
+        for (int step = -1; step <= 0; ++step) {
+            auto candidate = upper + step;
+            if (candidate < references.begin() || candidate >= references.end())
+                continue;
+            double distance = std::fabs(sample - *candidate);
+            if (best == references.size() || distance < bestDistance) {
+                best = candidate - references.begin();
+                bestDistance = distance;
+            }
+        }
+        if (best == references.size() || !(bestDistance < period / 2))
+            throw std::runtime_error("sampling edge at " + formatTime(sample) +
+                                     " has no reference edge within half a period");
+        if (taken[best])
+            throw std::runtime_error("two sampling edges pair with the reference edge at " +
+                                     formatTime(references[best]));
+        taken[best] = true;
+        pairs.push_back({best, references[best], sample, sample - references[best]});
+    }
+    return pairs;
+}
+
+// STATISTICS
+
+double mean(const std::vector<double>& values) {
+    if (values.empty())
+        throw std::runtime_error("mean of no values");
+    double sum = 0;
+    for (double value : values) {
+        if (!std::isfinite(value))
+            throw std::runtime_error("mean of a value that is not finite");
+        sum += value;
+    }
+    return sum / values.size();
+}
+
+double peakToPeak(const std::vector<double>& values) {
+    if (values.empty())
+        throw std::runtime_error("peak-to-peak of no values");
+    for (double value : values)
+        if (!std::isfinite(value))
+            throw std::runtime_error("peak-to-peak of a value that is not finite");
+    auto [low, high] = std::minmax_element(values.begin(), values.end());
+    return *high - *low;
+}
+
+double meanOver(const Waveform& wave, double from, double to) {
+    checkWave(wave);
+    if (!(to > from))
+        throw std::runtime_error("averaging window is empty");
+    if (from < wave.time.front() || to > wave.time.back())
+        throw std::runtime_error("averaging window " + formatTime(from) + " to " + formatTime(to) +
+                                 " is not inside the waveform");
+
+    // Trapezoids on the simulator's own steps, clipped to the window
+    double area = 0;
+    double lastTime = from, lastValue = valueAt(wave, from);
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        double t = wave.time[i];
+        if (t <= from)
+            continue;
+        if (t >= to)
+            break;
+        area += 0.5 * (lastValue + wave.value[i]) * (t - lastTime);
+        lastTime = t;
+        lastValue = wave.value[i];
+    }
+    area += 0.5 * (lastValue + valueAt(wave, to)) * (to - lastTime);
+    return area / (to - from);
+}
+
+// LINE TABLE
+
+double overlapPercent(std::vector<BandSpan> spans) {
+    if (spans.size() < 2)
+        throw std::runtime_error("overlap needs at least two bands");
+    std::sort(spans.begin(), spans.end(),
+              [](const BandSpan& a, const BandSpan& b) { return a.band < b.band; });
+
+    double least = 0;
+    for (std::size_t k = 0; k + 1 < spans.size(); ++k) {
+        const BandSpan& fast = spans[k];
+        const BandSpan& slow = spans[k + 1];
+        if (slow.band != fast.band + 1)
+            throw std::runtime_error("band " + std::to_string(fast.band) + " has no band above it");
+        double fastSpan = fast.floorDelay - fast.topDelay;
+        double slowSpan = slow.floorDelay - slow.topDelay;
+        if (!(fastSpan > 0) || !(slowSpan > 0))
+            throw std::runtime_error("band " + std::to_string(fastSpan > 0 ? slow.band : fast.band) +
+                                     " delay does not rise from the top of vc to the floor");
+        double overlap = (fast.floorDelay - slow.topDelay) / std::min(fastSpan, slowSpan) * 100;
+        if (k == 0 || overlap < least)
+            least = overlap;
+    }
+    return least;
+}
+
+double interpolateControl(const std::vector<double>& control, const std::vector<double>& delay,
+                          double target, bool extrapolate) {
+    if (control.size() != delay.size() || control.size() < 2)
+        throw std::runtime_error("delay table needs two or more matching points");
+    for (std::size_t i = 0; i + 1 < control.size(); ++i) {
+        double d0 = delay[i], d1 = delay[i + 1];
+        if ((target - d0) * (target - d1) <= 0 && d0 != d1)
+            return control[i] + (target - d0) * (control[i + 1] - control[i]) / (d1 - d0);
+    }
+    if (!extrapolate)
+        throw std::runtime_error("delay " + formatTime(target) + " lies outside the table");
+
+    // Beyond the table: extend the end segment whose delay is nearer the target
+    std::size_t n = control.size();
+    bool atFirst = std::fabs(delay[0] - target) < std::fabs(delay[n - 1] - target);
+    std::size_t i = atFirst ? 0 : n - 2;
+    if (delay[i] == delay[i + 1])
+        throw std::runtime_error("delay table is flat at its end");
+    return control[i] + (target - delay[i]) * (control[i + 1] - control[i]) / (delay[i + 1] - delay[i]);
+}
+
+// RESPONSE COMPARISON
+
+double settledValue(const std::vector<double>& errors, std::size_t lastCycles) {
+    if (lastCycles == 0 || errors.size() < lastCycles)
+        throw std::runtime_error("response is shorter than its settling window");
+    return mean(std::vector<double>(errors.end() - lastCycles, errors.end()));
+}
+
+double responseGapPercent(const std::vector<double>& first, const std::vector<double>& second,
+                          double step, std::size_t lastCycles) {
+    if (!(std::fabs(step) > 0))
+        throw std::runtime_error("response comparison needs a nonzero step");
+    double firstSettled = settledValue(first, lastCycles);
+    double secondSettled = settledValue(second, lastCycles);
+    std::size_t cycles = std::min(first.size(), second.size());
+    double largest = 0;
+    for (std::size_t i = 0; i < cycles; ++i) {
+        double gap = std::fabs((first[i] - firstSettled) - (second[i] - secondSettled));
+        largest = std::max(largest, gap);
+    }
+    return largest / std::fabs(step) * 100;
+}
+
+}  // namespace dll

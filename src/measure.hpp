@@ -1,0 +1,54 @@
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+namespace dll {
+
+enum class Edge { Rising, Falling };
+
+// Sampled waveform, time ascending
+struct Waveform {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+struct Pair {
+    std::size_t reference;  // index into the reference edges
+    double referenceTime;
+    double sampleTime;
+    double error;           // sample minus reference
+};
+
+// Delay span of one band over the vc window
+struct BandSpan {
+    int band;
+    double topDelay;        // vc at the top, fastest
+    double floorDelay;      // vc at the floor, slowest
+};
+
+// CROSSINGS
+std::vector<double> crossings(const Waveform& wave, double level, Edge edge);
+std::vector<double> crossings(const Waveform& wave, double level, Edge edge, double from, double to);
+double valueAt(const Waveform& wave, double time);
+
+// PAIRING
+std::vector<Pair> pairEdges(const std::vector<double>& references,
+                            const std::vector<double>& samples, double period);
+
+// STATISTICS
+double mean(const std::vector<double>& values);
+double peakToPeak(const std::vector<double>& values);
+double meanOver(const Waveform& wave, double from, double to);
+
+// LINE TABLE
+double overlapPercent(std::vector<BandSpan> spans);
+double interpolateControl(const std::vector<double>& control, const std::vector<double>& delay,
+                          double target, bool extrapolate);
+
+// RESPONSE COMPARISON
+double settledValue(const std::vector<double>& errors, std::size_t lastCycles);
+double responseGapPercent(const std::vector<double>& first, const std::vector<double>& second,
+                          double step, std::size_t lastCycles);
+
+}  // namespace dll
