@@ -25,11 +25,18 @@ vmo vsw vco 0
 * PRESET
 * The loop capacitor starts at the floor and preset rises at 5 ns.
 xbp hi ibp vdd 0 bias
-vpre prs 0 pulse(0 {vdd} 5n 100p 100p 50n 100n)
+vpre prs 0 pulse(0 {vdd} 5n 100p 100p 40n 100n)
 rpre prs pre 1k
 xcpp lo hi lo hi pvc pre ibp vdd 0 cp
 xlfp pvc 0 lf
 .ic v(pvc)={0.5*vdd}
+
+* REPLICA LOOP STEP
+* vc steps by 0.1 V at 40 ns with both switches off. The replica must follow
+* without overshoot, which would show a ringing amplifier loop.
+xbs hi ibs vdd 0 bias
+xcps lo hi lo hi vcs lo ibs vdd 0 cp
+vstep vcs 0 pwl(0 {0.6*vdd} 40n {0.6*vdd} 41n {0.6*vdd + 0.1})
 
 * LOOP CAPACITOR
 vlf lfv 0 pwl(0 0.9 20n 0.9 30n 1.4)
@@ -46,45 +53,86 @@ set vdd_value = $&vsupply
 let vfloor = 0.50*$vdd_value
 let vmid = 0.64*$vdd_value
 let vtop = 0.78*$vdd_value
+set vfloor = $&vfloor
+set vmid = $&vmid
+set vtop = $&vtop
 dc vsw 0.7 1.6 0.005
 let iup = -i(vmu)*1e6
 let idn = i(vmd)*1e6
 let ioff = -i(vmo)*1e9
 let mis = (iup - idn)/(0.5*(iup + idn))*100
-foreach point floor mid top
-  let where = v$point
-  let iu = -1e9
-  let id = -1e9
-  let mm = -1e9
-  let io = -1e9
-  meas dc iu find iup at=$&where
-  meas dc id find idn at=$&where
-  meas dc mm find mis at=$&where
-  meas dc io find ioff at=$&where
-  echo "cp.iup_$point"_ua = $&iu"
-  echo "cp.idn_$point"_ua = $&id"
-  echo "cp.mismatch_$point"_pct = $&mm"
-  echo "cp.leak_$point"_na = $&io"
-end
+let iu = -1e9
+let id = -1e9
+let mm = -1e9
+let io = -1e9
+meas dc iu find iup at=$vfloor
+meas dc id find idn at=$vfloor
+meas dc mm find mis at=$vfloor
+meas dc io find ioff at=$vfloor
+echo "cp.iup_floor_ua = $&iu"
+echo "cp.idn_floor_ua = $&id"
+echo "cp.mismatch_floor_pct = $&mm"
+echo "cp.leak_floor_na = $&io"
+
+let iu = -1e9
+let id = -1e9
+let mm = -1e9
+let io = -1e9
+meas dc iu find iup at=$vmid
+meas dc id find idn at=$vmid
+meas dc mm find mis at=$vmid
+meas dc io find ioff at=$vmid
+echo "cp.iup_mid_ua = $&iu"
+echo "cp.idn_mid_ua = $&id"
+echo "cp.mismatch_mid_pct = $&mm"
+echo "cp.leak_mid_na = $&io"
+
+let iu = -1e9
+let id = -1e9
+let mm = -1e9
+let io = -1e9
+meas dc iu find iup at=$vtop
+meas dc id find idn at=$vtop
+meas dc mm find mis at=$vtop
+meas dc io find ioff at=$vtop
+echo "cp.iup_top_ua = $&iu"
+echo "cp.idn_top_ua = $&id"
+echo "cp.mismatch_top_pct = $&mm"
+echo "cp.leak_top_na = $&io"
 
 * Worst mismatch anywhere between floor and top
-let inwin = (v(vsw) >= vfloor) & (v(vsw) <= vtop)
+let inwin = (v(vsw) ge $vfloor) & (v(vsw) le $vtop)
 let worst = maximum(abs(mis)*inwin)
 echo "cp.mismatch_worst_pct = $&worst"
 
 * PRESET AND LOOP CAPACITOR
-tran 10p 60n
+tran 10p 60n 0 20p
 let ttop = -1
 let tfull = -1
-meas tran ttop when v(pvc)=vtop rise=1
+meas tran ttop when v(pvc)=$vtop rise=1
 let v95 = 0.95*$vdd_value
 meas tran tfull when v(pvc)=v95 rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9
 let preset_95_ns = (tfull - 5.05e-9)*1e9
 echo "cp.preset_to_top_ns = $&preset_top_ns"
 echo "cp.preset_to_95pct_ns = $&preset_95_ns"
-meas tran vend find v(pvc) at=58n
+meas tran vend find v(pvc) at=44n
 echo "cp.preset_final_v = $&vend"
+meas tran vrel find v(pvc) at=60n
+let release_drop = (vend - vrel)*1e3
+echo "cp.preset_release_drop_mv = $&release_drop"
+let replica_error = (v(xcps.vrep) - v(vcs))*1e3
+meas tran settled_error find replica_error at=39n
+meas tran error_max max replica_error from=41n to=60n
+meas tran error_end find replica_error at=60n
+let replica_error_size = abs(replica_error)
+meas tran step_peak max replica_error_size from=40n to=60n
+let overshoot = error_max - settled_error
+let residual = error_end - settled_error
+echo "cp.replica_error_mv = $&settled_error"
+echo "cp.replica_step_peak_mv = $&step_peak"
+echo "cp.replica_overshoot_mv = $&overshoot"
+echo "cp.replica_residual_20ns_mv = $&residual"
 meas tran ilf avg i(vlf) from=22n to=28n
 let clf = -ilf/(0.5/10e-9)*1e12
 echo "cp.lf_pf = $&clf"

@@ -14,9 +14,9 @@ xbline ck_rx line_in vdd 0 buf
 xbref ck_rx ref_in vdd 0 buf
 xbdiv ck_rx div_in vdd 0 buf
 xbmon ck_rx mon_in vdd 0 buf
-cref ref_in 0 10f ; estimated dlyref input
-cdiv div_in 0 10f ; estimated div4 input
-cmon mon_in 0 10f ; estimated refmon input
+cref ref_in 0 5f ; estimated dlyref input
+cdiv div_in 0 5f ; estimated div4 input
+cmon mon_in 0 5f ; estimated refmon input
 
 * Stand-in for the line's last stage, so ck_dl has a real edge.
 xbstage line_in ck_dl vdd 0 buf
@@ -26,13 +26,13 @@ xphgen ck_dl phref phdata vdd 0 phgen
 xdrv phref phdata ckref_near ckdata_near vdrv 0 drv
 
 * ESTIMATED WIRE LOADS
-* 300 um of met3, 0.8 um wide, as pi models
-cref_w1 ckref_near 0 25f
-rref_w ckref_near ckref_far 18
-cref_w2 ckref_far 0 25f
-cdata_w1 ckdata_near 0 25f
-rdata_w ckdata_near ckdata_far 18
-cdata_w2 ckdata_far 0 25f
+* 300 um of met3, 1 um wide, as pi models
+cref_w1 ckref_near 0 38f
+rref_w ckref_near ckref_far 14
+cref_w2 ckref_far 0 38f
+cdata_w1 ckdata_near 0 38f
+rdata_w ckdata_near ckdata_far 14
+cdata_w2 ckdata_far 0 38f
 
 * SWITCH LOADS
 vqref ckref_far ckref_g 0
@@ -42,18 +42,18 @@ xloaddata ckdata_g vcm 0 swload
 
 * RETURN ROUTE AND RXR
 * 300 um of met3, 0.4 um wide, as a pi model
-cfb_w1 ckdata_far 0 18f
+cfb_w1 ckdata_far 0 30f
 rfb_w ckdata_far fb_pin 35
-cfb_w2 fb_pin 0 18f
+cfb_w2 fb_pin 0 30f
 xrxr fb_pin rxr_out vdd 0 rx
 xbfb rxr_out fb vdd 0 buf
 xbd1 rxr_out dummy1 vdd 0 buf
 xbd2 rxr_out dummy2 vdd 0 buf
 xbd3 rxr_out dummy3 vdd 0 buf
-cfb fb 0 20f ; estimated pfd and lockwin inputs
-cd1 dummy1 0 10f
-cd2 dummy2 0 10f
-cd3 dummy3 0 10f
+cfb fb 0 5f ; estimated pfd and lockwin inputs
+cd1 dummy1 0 5f ; estimated as on the ck_rx side
+cd2 dummy2 0 5f
+cd3 dummy3 0 5f
 
 .control
 set num_threads=1
@@ -77,7 +77,7 @@ meas tran tdl3 when v(ck_dl)=$vhalf rise=4
 meas tran vtop find v(ckdata_far) at=tdl3
 let toff = 0.9 + $vth
 let headroom = (vtop - toff)*1e3
-if toff > vtop - 0.05
+if toff gt vtop - 0.05
   let toff = vtop - 0.05
 end
 set toff = "$&toff"
@@ -90,6 +90,12 @@ meas tran tfall when v(ckdata_far)=$toff fall=4
 let fixed = (tfall - tdl)*1e12
 echo "drv.fixed_path_ps = $&fixed"
 
+* whole fixed path from the ckin reference edge, less the stand-in stage
+meas tran tckin when v(ckin)=$vhalf fall=4
+meas tran tline when v(line_in)=$vhalf rise=4
+let total = (tline - tckin)*1e12 + fixed
+echo "drv.total_path_ps = $&total"
+
 * fall rate from the turn-off level to 100 mV below it
 let vlow = toff - 0.1
 meas tran tlow when v(ckdata_far)=$&vlow fall=4
@@ -97,18 +103,19 @@ let slew = 0.1/(tlow - tfall)/1e9
 echo "drv.slew_vpns = $&slew"
 
 * non-overlap at the far end, both edges
+* gapa: ckref rising after ckdata falls. gapb: ckdata rising after ckref falls.
 meas tran trefup when v(ckref_far)=$toff rise=4
 meas tran trefdn when v(ckref_far)=$toff fall=4
 meas tran tdataup when v(ckdata_far)=$toff rise=4
 let gapa = (trefup - tfall)*1e12
 let gapb = (tdataup - trefdn)*1e12
 let gap = gapa
-if gapb < gapa
+if gapb lt gapa
   let gap = gapb
 end
 echo "drv.nonoverlap_ps = $&gap"
-echo "drv.gap_rise_ps = $&gapa"
-echo "drv.gap_fall_ps = $&gapb"
+echo "drv.gap_ref_rise_ps = $&gapa"
+echo "drv.gap_data_rise_ps = $&gapb"
 
 * driver power over two whole cycles, and the load share
 meas tran idrv avg i(vvdrv) from=11n to=21n
@@ -116,10 +123,16 @@ let pdrv = -idrv*$vsup*1e3
 let qa = tfall + 1n
 let qb = tfall + 3.5n
 meas tran qgate integ i(vqdata) from=$&qa to=$&qb
-let pload = 2*(abs(qgate) + 50f*$vsup)*$vsup*200e6*1e3
+let pload = 2*(abs(qgate) + 76f*$vsup)*$vsup*200e6*1e3
 echo "drv.power_mw = $&pdrv"
 echo "drv.load_mw = $&pload"
 let pnet = pdrv - pload
 echo "drv.power_net_mw = $&pnet"
+
+* measure check
+* A failed meas leaves its vector undefined here, so the expression fails and ok stays 0.
+let ok = 0
+let ok = (tfall gt tdl) and (tfall lt tdl + 2.5n) and (tlow gt tfall) and (trefup gt tfall) and (tdataup gt trefdn) and (tline gt tckin) and (qgate gt 0) and (idrv lt 0)
+echo "drv.meas_ok = $&ok"
 .endc
 .end

@@ -14,12 +14,17 @@ xbline ck_rx line_in vdd 0 buf
 xbref ck_rx ref_in vdd 0 buf
 xbdiv ck_rx div_in vdd 0 buf
 xbmon ck_rx mon_in vdd 0 buf
-cdiv div_in 0 10f ; estimated div4 input
-cmon mon_in 0 10f ; estimated refmon input
+xdiv div_in clk_logic vdd 0 div4
+cmon mon_in 0 5f ; estimated refmon input
 
 * REFERENCE DELAY
 xdly ref_in ref vdd 0 dlyref
-cref ref 0 20f ; estimated pfd and lockwin inputs
+cref ref 0 5f ; estimated local wire
+
+* DETECTOR LOADS
+* The detector is held disabled, since only its input load matters here.
+xpfd ref fb 0 up upb dn dnb vdd 0 pfd
+xlockwin ref fb 0 early late harm vdd 0 lockwin
 
 * FORWARD PATH TO THE FAR END
 * A buf stands in for the line's last stage.
@@ -28,13 +33,13 @@ xphgen ck_dl phref phdata vdd 0 phgen
 xdrv phref phdata ckref_near ckdata_near vdd 0 drv
 
 * ESTIMATED WIRE LOADS
-* 300 um of met3, 0.8 um wide, as pi models
-cref_w1 ckref_near 0 25f
-rref_w ckref_near ckref_far 18
-cref_w2 ckref_far 0 25f
-cdata_w1 ckdata_near 0 25f
-rdata_w ckdata_near ckdata_far 18
-cdata_w2 ckdata_far 0 25f
+* 300 um of met3, 1 um wide, as pi models
+cref_w1 ckref_near 0 38f
+rref_w ckref_near ckref_far 14
+cref_w2 ckref_far 0 38f
+cdata_w1 ckdata_near 0 38f
+rdata_w ckdata_near ckdata_far 14
+cdata_w2 ckdata_far 0 38f
 
 * SWITCH LOADS
 xloadref ckref_far vcm 0 swload
@@ -42,22 +47,23 @@ xloaddata ckdata_far vcm 0 swload
 
 * RETURN ROUTE AND RXR
 * 300 um of met3, 0.4 um wide, as a pi model
-cfb_w1 ckdata_far 0 18f
+cfb_w1 ckdata_far 0 30f
 rfb_w ckdata_far fb_pin 35
-cfb_w2 fb_pin 0 18f
+cfb_w2 fb_pin 0 30f
 xrxr fb_pin rxr_out vdd 0 rx
 crxr_out rxr_out 0 20f ; estimated wire, as on ck_rx
 xbfb rxr_out fb vdd 0 buf
 xbd1 rxr_out dummy1 vdd 0 buf
 xbd2 rxr_out dummy2 vdd 0 buf
 xbd3 rxr_out dummy3 vdd 0 buf
-cfb fb 0 20f ; estimated pfd and lockwin inputs
-cd1 dummy1 0 10f
-cd2 dummy2 0 10f
-cd3 dummy3 0 10f
+cfb fb 0 5f ; estimated local wire
+cd1 dummy1 0 5f ; estimated, as on the ck_rx side
+cd2 dummy2 0 5f
+cd3 dummy3 0 5f
 
 * TRIP POINT
-vtrip trip_in 0 0
+* A slow ramp on an unloaded copy stands in for a dc sweep, which would solve the whole deck at every step.
+vtrip trip_in 0 pwl(0 0 26n {vdd})
 xrxtrip trip_in trip_out vdd 0 rx
 
 .control
@@ -72,19 +78,19 @@ set vth = "$&vth"
 set vhalf = "$&vhalf"
 set vsup = "$&vsup"
 
-dc vtrip 0 $vsup 2m
-meas dc trip when v(trip_out)=v(trip_in)
+tran 2p 26n
+
+meas tran ttrip when v(trip_out)=v(trip_in)
+meas tran trip find v(trip_in) at=ttrip
 echo "rx.trip_v = $&trip"
 let tripshift = (trip - $vhalf)*1e3
 echo "rx.trip_offset_mv = $&tripshift"
-
-tran 2p 26n
 
 * turn-off level, as in the drv bench
 meas tran tdl when v(ck_dl)=$vhalf rise=4
 meas tran vtop find v(ckdata_far) at=tdl
 let toff = 0.9 + $vth
-if toff > vtop - 0.05
+if toff gt vtop - 0.05
   let toff = vtop - 0.05
 end
 set toff = "$&toff"
@@ -118,13 +124,19 @@ echo "rx.return_ps = $&route"
 echo "rx.fb_buf_tpd_ps = $&fbbuf"
 
 * early terms and their cancellation
-* The loop aligns fb to ref, so the sampling edge lands early by the early sum less what
-* the reference side adds beyond the feedback side (its buf and dlyref against the fb buf).
+* With fb aligned to ref, the sampling edge sits residual_ps after the ideal instant (late when
+* positive). comp is what the reference side adds beyond the feedback side.
 let early = (trxr - toffx)*1e12 - rxtpd
 let comp = (tref - tckrx)*1e12 - fbbuf
 let residual = comp - early
 echo "rx.early_sum_ps = $&early"
 echo "rx.dlyref_comp_ps = $&comp"
 echo "rx.residual_ps = $&residual"
+
+* measure check
+* A failed meas leaves its vector undefined here, so the expression fails and ok stays 0.
+let ok = 0
+let ok = (ttrip gt 0) and (tckrx gt tckin) and (trefin gt tckrx) and (tref gt trefin) and (tfar gt toffx) and (tpin ge tfar) and (trxr gt tpin) and (tfb gt trxr) and (toffx gt tdl)
+echo "rx.meas_ok = $&ok"
 .endc
 .end

@@ -44,27 +44,59 @@ let fall = vector(20)*0
 let tapr = vector(20)*0
 let vcv = vector(20)*0
 let bad = 0
+let target = 4.4
+let pb = -1
+let pvc = 0
+let power = 0
+let pdelay = 0
 
 * SWEEP
-* The second edges are measured so that the floating band nodes have settled.
-* Edges stay in flight correctly up to about 40 ns of line delay.
+* The clock half period of each band exceeds its longest delay, and each
+* delay runs from the second input edge to the next output edge of the same
+* sense. The floating band nodes take one cycle to settle from the operating
+* point, and the first pulse can be lost while they do.
 let b = 0
 while b < 4
   let b0v = vddv*(b - 2*floor(b/2))
   let b1v = vddv*floor(b/2)
   alter vband0 dc = $&b0v
   alter vband1 dc = $&b1v
+  let width = 12e-9
+  if b = 1
+    let width = 30e-9
+  end
+  if b = 2
+    let width = 50e-9
+  end
+  if b = 3
+    let width = 90e-9
+  end
+  let cycle = 2*width
+  let tstop = 1e-9 + 2*cycle
+  alter @vclk[pulse] = [ 0 $&vddv 1n 100p 100p $&width $&cycle ]
   let i = 0
   while i < npt
     let vcx = vddv*(0.50 + 0.07*i)
     alter vvc dc = $&vcx
-    tran 50p 80n
+    tran 100p $&tstop
+    let tr = -1
+    let tf = -1
     let dr = -1
     let df = -1
     let dt = -1
-    meas tran dr trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
-    meas tran df trig v(in) val=$&half fall=2 targ v(out) val=$&half fall=2
-    meas tran dt trig v(in) val=$&half rise=2 targ v(tap) val=$&half rise=2
+    meas tran tr when v(in)=$&half rise=2
+    meas tran tf when v(in)=$&half fall=2
+    if tr <= 0
+      let bad = bad + 1
+      let tr = 0
+    end
+    if tf <= 0
+      let bad = bad + 1
+      let tf = 0
+    end
+    meas tran dr trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=1 td=$&tr
+    meas tran df trig v(in) val=$&half fall=2 targ v(out) val=$&half fall=1 td=$&tf
+    meas tran dt trig v(in) val=$&half rise=2 targ v(tap) val=$&half rise=1 td=$&tr
     if dr <= 0
       let bad = bad + 1
     end
@@ -89,8 +121,7 @@ end
 * The band that the search settles in for a 4.4 ns line (5 ns path less about
 * 0.6 ns of fixed path at tt) is the lowest band whose floor reaches it; vc is
 * interpolated between the swept points.
-let target = 4.4
-let pb = -1
+setplot const
 let b = 3
 while b >= 0
   if (rise[b*npt] + fall[b*npt])/2 >= target
@@ -123,8 +154,10 @@ alter @vclk[pulse] = [ 0 $&vddv 1n 100p 100p 2.4n 5n ]
 tran 20p 61n
 let ipow = 1
 meas tran ipow avg i(vline) from=21n to=61n
+let tin = -1
 let dpow = -1
-meas tran dpow trig v(in) val=$&half rise=8 targ v(out) val=$&half rise=8
+meas tran tin when v(in)=$&half rise=8
+meas tran dpow trig v(in) val=$&half rise=8 targ v(out) val=$&half rise=1 td=$&tin
 if ipow >= 0
   let bad = bad + 1
 end

@@ -1,23 +1,22 @@
 vcmon thresholds and kick on vc
-.param tclk=20n
-.param edge=100p
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vmon vmon 0 {vdd}
 
 * CLOCK
-vsrc src 0 pulse(0 {vdd} {tclk/2} {edge} {edge} {tclk/2-edge} {tclk})
-rsrc src clk 50
+.include $ROOT/benches/lib/sources.spice
+xclk clk 0 clksrc period=20n duty=0.5 delay=10n edge=100p
 
 * CONTROL VOLTAGE
-* vc sits on 10 pF behind 10 kohm. It holds at vstart for the kick, then ramps at about
-* 100 mV/us through each threshold, up and then down, with fast moves in between.
+* vc is the loop capacitor of the core, fed from a ramp through 10 kohm. The ramp holds at
+* vstart for the kick, then moves at about 100 mV/us through each threshold, up and then
+* down, with fast moves in between.
 .param vstart=0.50
 vramp ramp 0 pwl(0 {vstart*vdd} 0.6u {vstart*vdd} 0.8u {0.47*vdd} 1.9u {0.53*vdd}
 + 2.2u {0.75*vdd} 3.3u {0.81*vdd} 3.6u {0.81*vdd} 4.7u {0.75*vdd} 5.0u {0.53*vdd} 6.1u {0.47*vdd} 6.4u {0.45*vdd})
 rvc ramp vc 10k
-cvc vc 0 10p
+xlf vc 0 lf
 
 * MONITOR
 xdut vc clk low high vmon 0 vcmon
@@ -92,7 +91,7 @@ meas tran vtmax max v(vc) from=0.2u to=0.6u
 meas tran vtmin min v(vc) from=0.2u to=0.6u
 let kick_top_mv = (vtmax-vtmin)*1000
 let kick_mv = $kickfloor
-if kick_top_mv > kick_mv
+if kick_top_mv gt kick_mv
   let kick_mv = kick_top_mv
 end
 

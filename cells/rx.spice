@@ -1,23 +1,24 @@
 * RECEIVER
 .subckt rx in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; 3.2x nmos puts the trip near vdd/2
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four buf inputs and 20 fF wire
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; 3.2x the nfet puts the trip within 50 mV of vdd/2
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 60 ps into four buf inputs and 20 fF of wire
 .ends rx
 
 * ISOLATION BUFFER
 .subckt buf in out vdd vss
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small input load on ck_rx
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; small load on ck_rx
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; small load on ck_rx
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; drives up to 30 fF
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives up to 30 fF
 .ends buf
 
 * REFERENCE DELAY
-* Trim with the side of the MIM load (trim, in um).
-.subckt dlyref in out vdd vss params: trim=2
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak stage into the trim load
-xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The MIM load trims the delay by about 14 ps per um of side at ss (trim = 1 is the smallest side).
+* trim = 1.2 cancels the early terms of the feedback side at ss 85 C.
+.subckt dlyref in out vdd vss params: trim=1.2
+xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; strong enough that the trim load is a fine step
+xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 ; as xp1
 xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} ; delay trim
-xp2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pfd and lockwin inputs
-xn2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pfd and lockwin ref inputs
+xn2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pfd and lockwin ref inputs
 .ends dlyref

@@ -1,28 +1,32 @@
 .subckt vcdl in out tap vc band0 band1 vdd vss
 
 * REPLICA BIAS
-xmrn vp vc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmrp vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0
+xmrn vp vc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ replica of one NMOS starving device at half width to halve its current
+xmrp vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ diode at half the stage PMOS width, so vp mirrors vc into the pull-up
+xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=10.0 l=10.0 $ holds vp against switching kicks, 1/gm*C near 1 ns
 
 * BAND DECODE
+* Thermometer code: g1 from band 1 up, g2 from band 2 up, g3 in band 3.
 xdec1 band0 band1 vss vss vdd vdd g1 sky130_fd_sc_hd__or2_1
 xdec2 band1 vss vss vdd vdd g2 sky130_fd_sc_hd__buf_1
 xdec3 band0 band1 vss vss vdd vdd g3 sky130_fd_sc_hd__and2_1
 
 * STAGES
-xmps1 pt1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xmpi1 s1 in pt1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmni1 s1 in nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xmns1 nb1 vc vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xca1 s1 a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-xmsa1 a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb1 s1 b1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65
-xmsb1 b1 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcc1 s1 c1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
-xmsc1 c1 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xmtn1 dum1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtp1 dum1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The band capacitors are switched at their bottom plates. An open switch leaves
+* the plate floating, and its first falling edge after the switch opens is slow
+* because the plate clamps through the switch junction.
+xmps1 pt1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pull-up starving, 2.5x the NMOS for equal rise and fall current
+xmpi1 s1 in pt1 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ core pull-up, twice the NMOS
+xmni1 s1 in nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ core pull-down, small to keep the stage input load low
+xmns1 nb1 vc vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down starving, sets band 0 top near 1.5 ns at ss
+xca1 s1 a1 sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 $ band 1 group, steps the delay about 2x
+xmsa1 a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch Ron*C under a tenth of the stage delay
+xcb1 s1 b1 sky130_fd_pr__cap_mim_m3_1 w=2.65 l=2.65 $ band 2 group
+xmsb1 b1 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch Ron*C under a tenth of the stage delay
+xcc1 s1 c1 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65 $ band 3 group
+xmsc1 c1 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ switch Ron*C under a tenth of the stage delay
+xmtn1 dum1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tap inverter input, repeated on every stage for equal load
+xmtp1 dum1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap inverter input, repeated on every stage for equal load
 
 xmps2 pt2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xmpi2 s2 s1 pt2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
@@ -140,14 +144,14 @@ xcc10 s10 c10 sky130_fd_pr__cap_mim_m3_1 w=3.65 l=3.65
 xmsc10 c10 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * TAP BUFFER
-xmtbn tap tapn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmtbp tap tapn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtbn tap tapn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the LOCKWIN flip-flop D input
+xmtbp tap tapn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the LOCKWIN flip-flop D input
 
 * OUTPUT BUFFER
 xmo1n ob s10 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmo1p ob s10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xmdon dum10 s10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmdop dum10 s10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdon dum10 s10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tap-inverter-sized dummy so stage 10 sees the common load
+xmdop dum10 s10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap-inverter-sized dummy so stage 10 sees the common load
 xmo2n out ob vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vcdl

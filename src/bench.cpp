@@ -11,13 +11,18 @@ namespace dll {
 namespace {
 
 // LINE TIMING
-constexpr double linePeriod = 40e-9;
+constexpr double linePeriod = 50e-9;
 constexpr double lineEdge = 100e-12;
 constexpr int linePoints = 9;
 
-// vc steps a quarter period ahead of the first edge of its pair, and the sampling edge
-// must arrive a nanosecond before the next step
-constexpr double stepLead = linePeriod / 4;
+// The line decks take large steps while the core is idle. At the default trtol the starved
+// stages then ran 150 to 260 ps fast, so the truncation error is held tighter instead.
+constexpr double lineStep = 200e-12;
+constexpr const char* lineTolerance = "trtol=1 reltol=1e-4";
+
+// vc steps 2 ns ahead of the first CKIN edge of its pair, and each sampling edge must
+// arrive a nanosecond before the next step
+constexpr double stepLead = 2e-9;
 constexpr double stepMargin = 1e-9;
 
 double firstFall(double period, double edge) { return period / 2 + edge / 2; }
@@ -113,20 +118,24 @@ void writeLineTable(const LineTable& table, const std::string& path) {
 
 // MEASUREMENTS
 
-double pathDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
+double stepDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
                  double nominal, double period, double window) {
     std::vector<double> falls = crossings(ckin, halfSupply, Edge::Falling, nominal - period / 4,
-                                          nominal + period / 4);
-    if (falls.size() != 1)
-        throw std::runtime_error("expected one CKIN falling edge near " + formatNs(nominal) + ", found " +
+                                          nominal + period + period / 4);
+    if (falls.size() != 2)
+        throw std::runtime_error("expected two CKIN falling edges from " + formatNs(nominal) + ", found " +
                                  std::to_string(falls.size()));
-    double reference = falls.front();
-    std::vector<double> samples =
-        crossings(ckData, switchLevel, Edge::Falling, reference, reference + window);
-    if (samples.empty())
-        throw std::runtime_error("no sampling edge within " + formatNs(window) + " of the CKIN edge at " +
-                                 formatNs(reference) + " (delay longer than the period allows)");
-    return samples.front() - reference;
+
+    // Each CKIN edge of the step must give exactly one sampling edge inside its window.
+    // A late edge left over from the step before shows up as a third one.
+    double settle = falls[0], reference = falls[1];
+    std::vector<double> samples = crossings(ckData, switchLevel, Edge::Falling, settle, reference + window);
+    bool ordered = samples.size() == 2 && samples[0] < reference && samples[1] > reference;
+    if (!ordered)
+        throw std::runtime_error("expected one sampling edge within " + formatNs(window) + " of each CKIN edge at " +
+                                 formatNs(settle) + " and " + formatNs(reference) + ", found " +
+                                 std::to_string(samples.size()) + " (delay longer than the period allows?)");
+    return samples[1] - reference;
 }
 
 double rampThreshold(const Waveform& control, const Waveform& output, double halfSupply, Edge edge,
@@ -139,7 +148,7 @@ double rampThreshold(const Waveform& control, const Waveform& output, double hal
     if (found.empty())
         throw std::runtime_error(what + " never switches on the ramp");
 
-    // Chatter near the threshold: the last crossing is where the output stays
+    // The last crossing is taken, since the output may chatter near the threshold
     return valueAt(control, found.back());
 }
 
@@ -225,11 +234,11 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared) {
              << ramp.str();
         std::ostringstream control;
         control << "save v(ckin) v(ck_data)\n"
-                << "tran 10p " << number(stop) << " 0 50p\n"
+                << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
                 << "wrdata line_band" << band << ".txt v(ckin) v(ck_data)\n"
                 << "let tlast = time[length(time)-1]\n"
                 << "echo \"dllbench.tlast = $&tlast\"\n";
-        decks.push_back({"line_band" + std::to_string(band), body.str(), control.str()});
+        decks.push_back({"line_band" + std::to_string(band), body.str(), control.str(), lineTolerance});
     }
     std::vector<DeckResult> results = workspace.run(decks, true);
 
@@ -242,10 +251,10 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared) {
         Waveform ckin = data.wave("time", "v(ckin)");
         Waveform ckData = data.wave("time", "v(ck_data)");
         for (int i = 0; i < linePoints; ++i) {
-            double nominal = first + (2 * i + 1) * linePeriod;
+            double nominal = first + 2 * i * linePeriod;
             try {
                 table.rows.push_back({band, steps[i],
-                                      pathDelay(ckin, ckData, supply / 2, shared.switchLevel, nominal,
+                                      stepDelay(ckin, ckData, supply / 2, shared.switchLevel, nominal,
                                                 linePeriod, window)});
             } catch (const std::exception& error) {
                 throw std::runtime_error("band " + std::to_string(band) + " at vc = " + number(steps[i]) +

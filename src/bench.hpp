@@ -50,8 +50,8 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared);
 LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);
 
-// Delay from the CKIN falling edge nearest nominal to the next sampling edge
-double pathDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
+// Delay of the second of two CKIN falling edges, the first near nominal, to its sampling edge
+double stepDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
                  double nominal, double period, double window);
 
 // VCMON thresholds on the rising ramp between from and to

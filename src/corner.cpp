@@ -109,7 +109,7 @@ Corner readCorner(const std::string& root) {
     corner.vdd = parseNumber(requireEnv("SIGNOFF_VDD", false), "SIGNOFF_VDD");
     corner.temp = parseNumber(requireEnv("SIGNOFF_TEMP", false), "SIGNOFF_TEMP");
 
-    // signoff leaves the seed empty outside mismatch runs; the header carries .option seed
+    // signoff leaves the seed empty outside mismatch runs. The header carries .option seed.
     corner.seed = requireEnv("SIGNOFF_SEED", true);
 
     if (!(corner.vdd > 1.0 && corner.vdd < 2.5))

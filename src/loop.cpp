@@ -110,9 +110,10 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     const double first = loopDelay + loopEdge / 2;
     const double stop = first + (start.cycles + 0.5) * period;
 
-    // The request rises between the first fb edge and the next reference edge but one,
-    // so the retimed enable follows a reference edge and the PFD sees fb first
-    const double request = first + 1.5 * period;
+    // The request rises half a period after the fifth reference edge, well after the first
+    // fb edge, because the core can swallow its first CKIN edges while it starts up. The
+    // retimed enable then follows a reference edge, so the PFD sees fb first.
+    const double request = first + 4.5 * period;
 
     std::ostringstream body;
     body << logicSources(start.supply, start.band)

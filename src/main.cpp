@@ -17,10 +17,11 @@ constexpr double loopPeriod = 5e-9;
 constexpr double startFraction = 0.9;  // fb a tenth of a period early
 constexpr int loopCycles = 160;
 
+// signoff reads bare names and files them under the bench, so loop.spe_ps is printed as spe_ps
 void figure(const std::string& name, double value) {
     if (!std::isfinite(value))
         throw std::runtime_error("figure " + name + " is not finite");
-    std::printf("%s = %.6g\n", name.c_str(), value);
+    std::printf("%s = %.6g\n", name.substr(name.find('.') + 1).c_str(), value);
 }
 
 void note(const std::string& text) { std::cerr << "dllbench: " << text << "\n"; }

@@ -211,7 +211,7 @@ double interpolateControl(const std::vector<double>& control, const std::vector<
     if (!extrapolate)
         throw std::runtime_error("delay " + formatTime(target) + " lies outside the table");
 
-    // Beyond the table: extend the end segment whose delay is nearer the target
+    // Extend the end segment whose delay is nearer the target
     std::size_t n = control.size();
     bool atFirst = std::fabs(delay[0] - target) < std::fabs(delay[n - 1] - target);
     std::size_t i = atFirst ? 0 : n - 2;

@@ -157,7 +157,7 @@ std::string Workspace::text(const Deck& deck, bool withCore) const {
     if (withCore)
         out << ".include " << corePath() << "\n";
     out << "\n" << deck.body << "\n";
-    out << ".options method=trap\n";
+    out << ".options method=trap" << (deck.options.empty() ? "" : " " + deck.options) << "\n";
     out << ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n";
     out << deck.control;
     out << "echo \"dllbench.done = 1\"\n.endc\n.end\n";
@@ -171,7 +171,7 @@ std::vector<DeckResult> Workspace::run(const std::vector<Deck>& decks, bool with
         results.push_back({deck.name, path(deck.name + ".log"), {}});
     }
 
-    // Bounded by the deck count: each pass starts one deck or reaps one
+    // Each pass starts one deck or reaps one, so the passes are bounded by the deck count
     std::map<pid_t, std::size_t> running;
     std::vector<int> status(decks.size(), 0);
     std::size_t next = 0;

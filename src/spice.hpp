@@ -12,6 +12,7 @@ struct Deck {
     std::string name;  // file stem inside the run folder
     std::string body;  // circuit lines between the includes and .control
     std::string control;  // commands after set num_threads=1
+    std::string options = "";  // added to .options method=trap
 };
 
 struct DeckResult {
