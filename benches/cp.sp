@@ -47,63 +47,47 @@ set num_threads=1
 option method=trap
 
 * CURRENTS ACROSS THE WINDOW
+* One operating point per level. A swept .dc loses convergence near 0.77*VDD at
+* ff and 85 C and leaves one bad point, so every level is solved on its own.
 op
 let vsupply = v(vdd)
 set vdd_value = $&vsupply
-let vfloor = 0.50*$vdd_value
-let vmid = 0.64*$vdd_value
 let vtop = 0.78*$vdd_value
-set vfloor = $&vfloor
-set vmid = $&vmid
 set vtop = $&vtop
-dc vsw 0.7 1.6 0.005
-let iup = -i(vmu)*1e6
-let idn = i(vmd)*1e6
-let ioff = -i(vmo)*1e9
-let mis = (iup - idn)/(0.5*(iup + idn))*100
-let iu = -1e9
-let id = -1e9
-let mm = -1e9
-let io = -1e9
-meas dc iu find iup at=$vfloor
-meas dc id find idn at=$vfloor
-meas dc mm find mis at=$vfloor
-meas dc io find ioff at=$vfloor
-echo "cp.iup_floor_ua = $&iu"
-echo "cp.idn_floor_ua = $&id"
-echo "cp.mismatch_floor_pct = $&mm"
-echo "cp.leak_floor_na = $&io"
-
-let iu = -1e9
-let id = -1e9
-let mm = -1e9
-let io = -1e9
-meas dc iu find iup at=$vmid
-meas dc id find idn at=$vmid
-meas dc mm find mis at=$vmid
-meas dc io find ioff at=$vmid
-echo "cp.iup_mid_ua = $&iu"
-echo "cp.idn_mid_ua = $&id"
-echo "cp.mismatch_mid_pct = $&mm"
-echo "cp.leak_mid_na = $&io"
-
-let iu = -1e9
-let id = -1e9
-let mm = -1e9
-let io = -1e9
-meas dc iu find iup at=$vtop
-meas dc id find idn at=$vtop
-meas dc mm find mis at=$vtop
-meas dc io find ioff at=$vtop
-echo "cp.iup_top_ua = $&iu"
-echo "cp.idn_top_ua = $&id"
-echo "cp.mismatch_top_pct = $&mm"
-echo "cp.leak_top_na = $&io"
-
-* Worst mismatch anywhere between floor and top
-let inwin = (v(vsw) ge $vfloor) & (v(vsw) le $vtop)
-let worst = maximum(abs(mis)*inwin)
-echo "cp.mismatch_worst_pct = $&worst"
+set worst = 0
+foreach fraction 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.77 0.78
+  let level = $fraction*$vdd_value
+  alter vsw = $&level
+  op
+  let iu = -i(vmu)*1e6
+  let id = i(vmd)*1e6
+  let io = -i(vmo)*1e9
+  let mm = (iu - id)/(0.5*(iu + id))*100
+  let size = abs(mm)
+  if size > $worst
+    set worst = $&size
+  end
+  if $fraction = 0.50
+    echo "cp.iup_floor_ua = $&iu"
+    echo "cp.idn_floor_ua = $&id"
+    echo "cp.mismatch_floor_pct = $&mm"
+    echo "cp.leak_floor_na = $&io"
+  end
+  if $fraction = 0.64
+    echo "cp.iup_mid_ua = $&iu"
+    echo "cp.idn_mid_ua = $&id"
+    echo "cp.mismatch_mid_pct = $&mm"
+    echo "cp.leak_mid_na = $&io"
+  end
+  if $fraction = 0.78
+    echo "cp.iup_top_ua = $&iu"
+    echo "cp.idn_top_ua = $&id"
+    echo "cp.mismatch_top_pct = $&mm"
+    echo "cp.leak_top_na = $&io"
+  end
+  destroy all
+end
+echo "cp.mismatch_worst_pct = $worst"
 
 * PRESET AND LOOP CAPACITOR
 tran 10p 60n 0 20p
