@@ -8,7 +8,7 @@ LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit clean
+.PHONY: all unit check loop-tt plots clean
 
 all: $(BIN)/dllbench $(BIN)/unit_tests
 
@@ -29,6 +29,26 @@ $(BIN) $(OBJ) $(OBJ)/tests:
 
 unit: $(BIN)/unit_tests
 	cd tests && ../$(BIN)/unit_tests
+
+# Sign-off of every configuration, then the open items
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all unit
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+# Transistor loop at the typical corner, with its figures
+loop-tt: all
+	signoff sim signoff/dll.toml loop --corner tt
+
+# Plots from the last typical loop run (gnuplot)
+plots: build/runs/tt/line_table.csv build/runs/tt/loop_error.csv
+	gnuplot plots/tuning.gp
+	gnuplot plots/lock.gp
+
+build/runs/tt/line_table.csv build/runs/tt/loop_error.csv:
+	@echo "run make loop-tt first" >&2; exit 1
 
 clean:
 	rm -rf $(BIN) $(OBJ)

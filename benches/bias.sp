@@ -46,9 +46,9 @@ op
 let ibias_ua = i(vmeas)*1e6
 let off_na = i(vmeaso)*1e9
 let supply_ua = -i(vdd)*1e6
-echo "bias.ibias_ua = $&ibias_ua"
-echo "bias.off_na = $&off_na"
-echo "bias.bias_and_pump_supply_ua = $&supply_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "off_na = $&off_na"
+echo "bias_and_pump_supply_ua = $&supply_ua"
 set ibias_op = $&ibias_ua
 
 tran 1n 3u
@@ -65,11 +65,11 @@ if rampend > 0.9*$ibias_op
     let started = 1
   end
 end
-echo "bias.startup_final_ua = $&rampend"
-echo "bias.startup_time_us = $&tstart_us"
-echo "bias.started = $&started"
+echo "startup_final_ua = $&rampend"
+echo "startup_time_us = $&tstart_us"
+echo "started = $&started"
 let startup_err_pct = (rampend - $ibias_op)/$ibias_op*100
-echo "bias.startup_error_pct = $&startup_err_pct"
+echo "startup_error_pct = $&startup_err_pct"
 
 let ie = i(vmease)*1e6
 let enend = -1
@@ -83,8 +83,8 @@ if enend > 0.9*$ibias_op
     let enabled = 1
   end
 end
-echo "bias.enable_final_ua = $&enend"
-echo "bias.enable_time_ns = $&enable_time_ns"
-echo "bias.enabled = $&enabled"
+echo "enable_final_ua = $&enend"
+echo "enable_time_ns = $&enable_time_ns"
+echo "enabled = $&enabled"
 .endc
 .end

@@ -68,26 +68,26 @@ foreach fraction 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.7
     set worst = $&size
   end
   if $fraction = 0.50
-    echo "cp.iup_floor_ua = $&iu"
-    echo "cp.idn_floor_ua = $&id"
-    echo "cp.mismatch_floor_pct = $&mm"
-    echo "cp.leak_floor_na = $&io"
+    echo "iup_floor_ua = $&iu"
+    echo "idn_floor_ua = $&id"
+    echo "mismatch_floor_pct = $&mm"
+    echo "leak_floor_na = $&io"
   end
   if $fraction = 0.64
-    echo "cp.iup_mid_ua = $&iu"
-    echo "cp.idn_mid_ua = $&id"
-    echo "cp.mismatch_mid_pct = $&mm"
-    echo "cp.leak_mid_na = $&io"
+    echo "iup_mid_ua = $&iu"
+    echo "idn_mid_ua = $&id"
+    echo "mismatch_mid_pct = $&mm"
+    echo "leak_mid_na = $&io"
   end
   if $fraction = 0.78
-    echo "cp.iup_top_ua = $&iu"
-    echo "cp.idn_top_ua = $&id"
-    echo "cp.mismatch_top_pct = $&mm"
-    echo "cp.leak_top_na = $&io"
+    echo "iup_top_ua = $&iu"
+    echo "idn_top_ua = $&id"
+    echo "mismatch_top_pct = $&mm"
+    echo "leak_top_na = $&io"
   end
   destroy all
 end
-echo "cp.mismatch_worst_pct = $worst"
+echo "mismatch_worst_pct = $worst"
 
 * PRESET AND LOOP CAPACITOR
 tran 10p 60n 0 20p
@@ -98,13 +98,13 @@ let v95 = 0.95*$vdd_value
 meas tran tfull when v(pvc)=v95 rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9
 let preset_95_ns = (tfull - 5.05e-9)*1e9
-echo "cp.preset_to_top_ns = $&preset_top_ns"
-echo "cp.preset_to_95pct_ns = $&preset_95_ns"
+echo "preset_to_top_ns = $&preset_top_ns"
+echo "preset_to_95pct_ns = $&preset_95_ns"
 meas tran vend find v(pvc) at=44n
-echo "cp.preset_final_v = $&vend"
+echo "preset_final_v = $&vend"
 meas tran vrel find v(pvc) at=60n
 let release_drop = (vend - vrel)*1e3
-echo "cp.preset_release_drop_mv = $&release_drop"
+echo "preset_release_drop_mv = $&release_drop"
 let replica_error = (v(xcps.vrep) - v(vcs))*1e3
 meas tran settled_error find replica_error at=39n
 meas tran error_max max replica_error from=41n to=60n
@@ -113,12 +113,12 @@ let replica_error_size = abs(replica_error)
 meas tran step_peak max replica_error_size from=40n to=60n
 let overshoot = error_max - settled_error
 let residual = error_end - settled_error
-echo "cp.replica_error_mv = $&settled_error"
-echo "cp.replica_step_peak_mv = $&step_peak"
-echo "cp.replica_overshoot_mv = $&overshoot"
-echo "cp.replica_residual_20ns_mv = $&residual"
+echo "replica_error_mv = $&settled_error"
+echo "replica_step_peak_mv = $&step_peak"
+echo "replica_overshoot_mv = $&overshoot"
+echo "replica_residual_20ns_mv = $&residual"
 meas tran ilf avg i(vlf) from=22n to=28n
 let clf = -ilf/(0.5/10e-9)*1e12
-echo "cp.lf_pf = $&clf"
+echo "lf_pf = $&clf"
 .endc
 .end

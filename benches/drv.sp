@@ -66,7 +66,7 @@ let vhalf = vsup/2
 set vth = "$&vth"
 set vhalf = "$&vhalf"
 set vsup = "$&vsup"
-echo "drv.vth_v = $vth"
+echo "vth_v = $vth"
 
 tran 2p 26n
 
@@ -81,26 +81,26 @@ if toff gt vtop - 0.05
   let toff = vtop - 0.05
 end
 set toff = "$&toff"
-echo "drv.toff_v = $toff"
-echo "drv.toff_headroom_mv = $&headroom"
+echo "toff_v = $toff"
+echo "toff_headroom_mv = $&headroom"
 
 * ck_dl rising in the fourth cycle, far-end data falling after it
 meas tran tdl when v(ck_dl)=$vhalf rise=4
 meas tran tfall when v(ckdata_far)=$toff fall=4
 let fixed = (tfall - tdl)*1e12
-echo "drv.fixed_path_ps = $&fixed"
+echo "fixed_path_ps = $&fixed"
 
 * whole fixed path from the ckin reference edge, less the stand-in stage
 meas tran tckin when v(ckin)=$vhalf fall=4
 meas tran tline when v(line_in)=$vhalf rise=4
 let total = (tline - tckin)*1e12 + fixed
-echo "drv.total_path_ps = $&total"
+echo "total_path_ps = $&total"
 
 * fall rate from the turn-off level to 100 mV below it
 let vlow = toff - 0.1
 meas tran tlow when v(ckdata_far)=$&vlow fall=4
 let slew = 0.1/(tlow - tfall)/1e9
-echo "drv.slew_vpns = $&slew"
+echo "slew_vpns = $&slew"
 
 * non-overlap at the far end, both edges
 * gapa: ckref rising after ckdata falls. gapb: ckdata rising after ckref falls.
@@ -113,9 +113,9 @@ let gap = gapa
 if gapb lt gapa
   let gap = gapb
 end
-echo "drv.nonoverlap_ps = $&gap"
-echo "drv.gap_ref_rise_ps = $&gapa"
-echo "drv.gap_data_rise_ps = $&gapb"
+echo "nonoverlap_ps = $&gap"
+echo "gap_ref_rise_ps = $&gapa"
+echo "gap_data_rise_ps = $&gapb"
 
 * driver power over two whole cycles, and the load share
 meas tran idrv avg i(vvdrv) from=11n to=21n
@@ -124,15 +124,15 @@ let qa = tfall + 1n
 let qb = tfall + 3.5n
 meas tran qgate integ i(vqdata) from=$&qa to=$&qb
 let pload = 2*(abs(qgate) + 76f*$vsup)*$vsup*200e6*1e3
-echo "drv.power_mw = $&pdrv"
-echo "drv.load_mw = $&pload"
+echo "power_mw = $&pdrv"
+echo "load_mw = $&pload"
 let pnet = pdrv - pload
-echo "drv.power_net_mw = $&pnet"
+echo "power_net_mw = $&pnet"
 
 * measure check
 * A failed meas leaves its vector undefined here, so the expression fails and ok stays 0.
 let ok = 0
 let ok = (tfall gt tdl) and (tfall lt tdl + 2.5n) and (tlow gt tfall) and (trefup gt tfall) and (tdataup gt trefdn) and (tline gt tckin) and (qgate gt 0) and (idrv lt 0)
-echo "drv.meas_ok = $&ok"
+echo "meas_ok = $&ok"
 .endc
 .end

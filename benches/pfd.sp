@@ -48,12 +48,12 @@ end
 if tdn < tref
   let early_pulses = early_pulses + 1
 end
-echo "pfd.retime_pulses_before_release = $&early_pulses"
+echo "retime_pulses_before_release = $&early_pulses"
 let dn_after_ref_ns = (tdn - tref)*1e9
 let tdn_ns = tdn*1e9
-echo "pfd.retime_first_is_dn = $&first_dn"
-echo "pfd.retime_first_dn_ns = $&tdn_ns"
-echo "pfd.retime_dn_after_ref_ns = $&dn_after_ref_ns"
+echo "retime_first_is_dn = $&first_dn"
+echo "retime_first_dn_ns = $&tdn_ns"
+echo "retime_dn_after_ref_ns = $&dn_after_ref_ns"
 destroy all
 
 * TRANSFER CURVE
@@ -93,10 +93,10 @@ foreach step -300 -200 -100 -50 -20 -10 -5 -2 0 2 5 10 20 50 100 200 300
     let dnwidth = (dnfall - dnrise)*1e12
     let upskew = (upbfall - uprise)*1e12
     let dnskew = (dnbfall - dnrise)*1e12
-    echo "pfd.up_width_ps = $&upwidth"
-    echo "pfd.dn_width_ps = $&dnwidth"
-    echo "pfd.up_complement_skew_ps = $&upskew"
-    echo "pfd.dn_complement_skew_ps = $&dnskew"
+    echo "up_width_ps = $&upwidth"
+    echo "dn_width_ps = $&dnwidth"
+    echo "up_complement_skew_ps = $&upskew"
+    echo "dn_complement_skew_ps = $&dnskew"
   end
   setplot $results
   destroy $run
@@ -116,15 +116,15 @@ foreach step -300 -200 -100 -50 -20 -10 -5 -2 0 2 5 10 20 50 100 200 300
   echo "$name = $qlast"
   let k = k + 1
 end
-echo "pfd.points_measured = $&measured"
+echo "points_measured = $&measured"
 
 * GAIN, SETTLING AND DEAD ZONE
 let gain = (q[11] - q[5])/20
-echo "pfd.gain_fc_per_ps = $&gain"
+echo "gain_fc_per_ps = $&gain"
 let gain_small = (q[9] - q[7])/4
-echo "pfd.gain_2ps_fc_per_ps = $&gain_small"
+echo "gain_2ps_fc_per_ps = $&gain_small"
 let settle = maximum(abs(q - qprev))
-echo "pfd.settling_fc = $&settle"
+echo "settling_fc = $&settle"
 let monotonic = 1
 let k = 1
 while k < points
@@ -133,7 +133,7 @@ while k < points
   end
   let k = k + 1
 end
-echo "pfd.monotonic = $&monotonic"
+echo "monotonic = $&monotonic"
 
 * Sign must follow dt outside +-20 ps, wider than the offset budget.
 let signs = 1
@@ -146,12 +146,12 @@ while k < points
   end
   let k = k + 1
 end
-echo "pfd.sign_correct = $&signs"
+echo "sign_correct = $&signs"
 let deadzone_ok = monotonic*signs
 if gain_small < 0.5*gain
   let deadzone_ok = 0
 end
-echo "pfd.deadzone_ok = $&deadzone_ok"
+echo "deadzone_ok = $&deadzone_ok"
 
 * STATIC OFFSET
 * Phase error at which the charge crosses zero, by linear interpolation.
@@ -165,6 +165,6 @@ while k < points
   end
   let k = k + 1
 end
-echo "pfd.offset_ps = $&offset"
+echo "offset_ps = $&offset"
 .endc
 .end

@@ -82,9 +82,9 @@ tran 2p 26n
 
 meas tran ttrip when v(trip_out)=v(trip_in)
 meas tran trip find v(trip_in) at=ttrip
-echo "rx.trip_v = $&trip"
+echo "trip_v = $&trip"
 let tripshift = (trip - $vhalf)*1e3
-echo "rx.trip_offset_mv = $&tripshift"
+echo "trip_offset_mv = $&tripshift"
 
 * turn-off level, as in the drv bench
 meas tran tdl when v(ck_dl)=$vhalf rise=4
@@ -94,7 +94,7 @@ if toff gt vtop - 0.05
   let toff = vtop - 0.05
 end
 set toff = "$&toff"
-echo "rx.toff_v = $toff"
+echo "toff_v = $toff"
 
 * receiver and reference side, on the reference edge (ckin falling)
 meas tran tckin when v(ckin)=$vhalf fall=4
@@ -104,9 +104,9 @@ meas tran tref when v(ref)=$vhalf rise=4
 let rxtpd = (tckrx - tckin)*1e12
 let buftpd = (trefin - tckrx)*1e12
 let dlytpd = (tref - trefin)*1e12
-echo "rx.rx_tpd_ps = $&rxtpd"
-echo "rx.buf_tpd_ps = $&buftpd"
-echo "rx.dlyref_tpd_ps = $&dlytpd"
+echo "rx_tpd_ps = $&rxtpd"
+echo "buf_tpd_ps = $&buftpd"
+echo "dlyref_tpd_ps = $&dlytpd"
 
 * feedback side, on the far-end data fall
 meas tran toffx when v(ckdata_far)=$toff fall=4
@@ -118,10 +118,10 @@ let rxrtpd = (trxr - tpin)*1e12
 let turnoff = (tfar - toffx)*1e12
 let route = (tpin - tfar)*1e12
 let fbbuf = (tfb - trxr)*1e12
-echo "rx.rxr_tpd_ps = $&rxrtpd"
-echo "rx.turnoff_ps = $&turnoff"
-echo "rx.return_ps = $&route"
-echo "rx.fb_buf_tpd_ps = $&fbbuf"
+echo "rxr_tpd_ps = $&rxrtpd"
+echo "turnoff_ps = $&turnoff"
+echo "return_ps = $&route"
+echo "fb_buf_tpd_ps = $&fbbuf"
 
 * early terms and their cancellation
 * With fb aligned to ref, the sampling edge sits residual_ps after the ideal instant (late when
@@ -129,14 +129,14 @@ echo "rx.fb_buf_tpd_ps = $&fbbuf"
 let early = (trxr - toffx)*1e12 - rxtpd
 let comp = (tref - tckrx)*1e12 - fbbuf
 let residual = comp - early
-echo "rx.early_sum_ps = $&early"
-echo "rx.dlyref_comp_ps = $&comp"
-echo "rx.residual_ps = $&residual"
+echo "early_sum_ps = $&early"
+echo "dlyref_comp_ps = $&comp"
+echo "residual_ps = $&residual"
 
 * measure check
 * A failed meas leaves its vector undefined here, so the expression fails and ok stays 0.
 let ok = 0
 let ok = (ttrip gt 0) and (tckrx gt tckin) and (trefin gt tckrx) and (tref gt trefin) and (tfar gt toffx) and (tpin ge tfar) and (trxr gt tpin) and (tfb gt trxr) and (toffx gt tdl)
-echo "rx.meas_ok = $&ok"
+echo "meas_ok = $&ok"
 .endc
 .end

@@ -232,16 +232,16 @@ end
 
 let b0top = top[0]
 let b3floor = flo[3]
-echo "vcdl.b0_top_ns = $&b0top"
-echo "vcdl.b3_floor_ns = $&b3floor"
-echo "vcdl.overlap_min_pct = $&ovmin"
-echo "vcdl.duty_err_ps = $&duty"
-echo "vcdl.power_mw = $&power"
-echo "vcdl.power_band = $&pb"
-echo "vcdl.power_vc_v = $&pvc"
-echo "vcdl.power_delay_ns = $&pdelay"
-echo "vcdl.tap_frac_min = $&tfmin"
-echo "vcdl.tap_frac_max = $&tfmax"
+echo "b0_top_ns = $&b0top"
+echo "b3_floor_ns = $&b3floor"
+echo "overlap_min_pct = $&ovmin"
+echo "duty_err_ps = $&duty"
+echo "power_mw = $&power"
+echo "power_band = $&pb"
+echo "power_vc_v = $&pvc"
+echo "power_delay_ns = $&pdelay"
+echo "tap_frac_min = $&tfmin"
+echo "tap_frac_max = $&tfmax"
 
 * PER BAND
 * Points run from floor (p0, 0.50 VDD) to top (p4, 0.78 VDD) in steps of
@@ -251,14 +251,14 @@ while b < 4
   let tb = top[b]
   let fb = flo[b]
   set bs = "$&b"
-  echo "vcdl.b{$bs}_top_ns = $&tb"
-  echo "vcdl.b{$bs}_floor_ns = $&fb"
+  echo "b{$bs}_top_ns = $&tb"
+  echo "b{$bs}_floor_ns = $&fb"
   let i = 0
   while i < npt
     let k = b*npt + i
     let dm = (rise[k] + fall[k])/2
     set is = "$&i"
-    echo "vcdl.b{$bs}_p{$is}_ns = $&dm"
+    echo "b{$bs}_p{$is}_ns = $&dm"
     let i = i + 1
   end
   let i = 0
@@ -266,7 +266,7 @@ while b < 4
     let k = b*npt + i
     let kdl = (rise[k+1] + fall[k+1] - rise[k] - fall[k])/2/(vcv[k+1] - vcv[k])
     set is = "$&i"
-    echo "vcdl.b{$bs}_kdl_s{$is}_ns_per_v = $&kdl"
+    echo "b{$bs}_kdl_s{$is}_ns_per_v = $&kdl"
     let i = i + 1
   end
   let b = b + 1

@@ -1,7 +1,8 @@
 * gotsample DLL core: blocks wired with estimated wire loads
 
-.subckt dll_core ckin ck_ref ck_data ck_fb vc band0 band1 preset pfd_en bias_en
-+ clk_logic low high early late harm present vdd vss
+* The clock path alone is a subcircuit of its own, so that the line bench measures exactly
+* the path that the loop runs, without the detector, pump and monitors.
+.subckt dll_path ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss
 
 * RECEIVER AND CK_RX DISTRIBUTION
 * Every load of ck_rx has its own buffer, so no load switching at the logic rate reaches ck_rx.
@@ -11,6 +12,9 @@ xbuf_ref ck_rx ref_early vdd vss buf
 xbuf_div ck_rx div_in vdd vss buf
 xbuf_mon ck_rx mon_in vdd vss buf
 xdlyref ref_early ref vdd vss dlyref
+
+* Estimated wire load of ck_rx across its four buffers
+cw_ck_rx ck_rx vss 20f
 
 * DELAY LINE
 xline line_in ck_dl tap vc_line band0 band1 vdd vss vcdl
@@ -29,17 +33,26 @@ cw_data_near drv_data vss 38f
 cw_data_far ck_data vss 38f
 
 * RETURN PATH
-* Estimated wire load of the CK_FB return, as the switch routes.
-rw_fb ck_fb fb_in 14
-cw_fb_near ck_fb vss 38f
-cw_fb_far fb_in vss 38f
+* Estimated wire load of the CK_FB return: 300 um of 0.4 um met3.
+rw_fb ck_fb fb_in 35
+cw_fb_near ck_fb vss 30f
+cw_fb_far fb_in vss 30f
 xrxr fb_in fb_rx vdd vss rx
+cw_fb_rx fb_rx vss 20f
 xbuf_fb fb_rx fb vdd vss buf
 
 * RXR loaded as RX, so both detector inputs see the same receiver delay
 xbuf_fb_dummy1 fb_rx fb_dummy1 vdd vss buf
 xbuf_fb_dummy2 fb_rx fb_dummy2 vdd vss buf
 xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
+
+.ends dll_path
+
+.subckt dll_core ckin ck_ref ck_data ck_fb vc band0 band1 preset pfd_en bias_en
++ clk_logic low high early late harm present vdd vss
+
+* CLOCK PATH
+xpath ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss dll_path
 
 * DETECTOR, PUMP AND LOOP CAPACITOR
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd

@@ -1,7 +1,8 @@
 .subckt lf vc vss
 
 * LOOP CAPACITOR
-* One MIM unit is 30 x 30 um (about 1.8 pF). The loop gain is set by the count m.
-xc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
+* One MIM unit is 30 x 30 um (about 1.8 pF). Three units put the per-cycle gain near 0.03 at
+* ss, 200 MHz, where the line is flattest, so the loop settles within the 160-cycle run there.
+xc vc vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 
 .ends lf

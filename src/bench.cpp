@@ -1,5 +1,6 @@
 #include "bench.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <stdexcept>
@@ -11,21 +12,27 @@ namespace dll {
 namespace {
 
 // LINE TIMING
-constexpr double linePeriod = 50e-9;
+// Each band gets a CKIN period above its longest delay at the slowest corner and temperature
+// (band 3 reaches about 75 ns at ss, -20 C), so that short bands do not idle through long periods.
+constexpr double linePeriods[] = {12e-9, 25e-9, 50e-9, 100e-9};
 constexpr double lineEdge = 100e-12;
 constexpr int linePoints = 9;
 
-// The line decks take large steps while the core is idle. At the default trtol the starved
+// The line decks take large steps while the path is idle. At the default trtol the starved
 // stages then ran 150 to 260 ps fast, so the truncation error is held tighter instead.
 constexpr double lineStep = 200e-12;
-constexpr const char* lineTolerance = "trtol=1 reltol=1e-4";
+constexpr const char* lineTolerance = "klu trtol=1 reltol=1e-4";
 
 // vc steps 2 ns ahead of the first CKIN edge of its pair, and each sampling edge must
 // arrive a nanosecond before the next step
 constexpr double stepLead = 2e-9;
 constexpr double stepMargin = 1e-9;
 
-double firstFall(double period, double edge) { return period / 2 + edge / 2; }
+// The path swallows or stretches its first CKIN edges while the floating band capacitor plates
+// find their levels, so the first vc step is measured only after a few warm-up periods.
+constexpr int warmupPeriods = 3;
+
+double firstFall(double period, double edge) { return period / 2 + edge / 2 + warmupPeriods * period; }
 
 std::string formatNs(double seconds) {
     std::ostringstream text;
@@ -35,20 +42,43 @@ std::string formatNs(double seconds) {
 
 }  // namespace
 
-std::string logicSources(double supply, int band) {
+std::string bandSources(double supply, int band) {
     std::ostringstream out;
-    out << "* LOGIC OUTPUTS\n";
+    out << "* BAND CODE\n";
     out << "vbench vbench 0 {vdd}\n";
     out << "vband0 band0_in 0 " << number((band & 1) ? supply : 0) << "\n";
     out << "vband1 band1_in 0 " << number((band & 2) ? supply : 0) << "\n";
-    out << "vpreset preset_in 0 0\n";
-    out << "vbias bias_in 0 " << number(supply) << "\n";
     out << "xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2\n";
     out << "xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2\n";
+    return out.str();
+}
+
+std::string logicSources(double supply, int band) {
+    std::ostringstream out;
+    out << bandSources(supply, band);
+    out << "* OTHER LOGIC OUTPUTS\n";
+    out << "vpreset preset_in 0 0\n";
+    out << "vbias bias_in 0 " << number(supply) << "\n";
     out << "xpreset preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2\n";
     out << "xbias bias_in 0 0 vbench vbench bias_en sky130_fd_sc_hd__buf_2\n";
     out << "xenable enable_in 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2\n";
     return out.str();
+}
+
+double switchLevel(double threshold, double supply) {
+    if (!(std::isfinite(threshold) && std::isfinite(supply) && supply > 0 && threshold > 0))
+        throw std::runtime_error("switch level needs a finite threshold and supply");
+    return std::min(threshold, supply - switchHeadroom);
+}
+
+std::string pathInstance() {
+    return "* CLOCK PATH AND SWITCH LOADS\n"
+           "vvdd vdd 0 {vdd}\n"
+           "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in vdd 0 dll_path\n"
+           "vcmref vcm_ref 0 0.9\n"
+           "vcmdata vcm_data 0 0.9\n"
+           "xload_ref ck_ref vcm_ref 0 swload\n"
+           "xload_data ck_data vcm_data 0 swload\n";
 }
 
 std::string coreInstance() {
@@ -185,19 +215,21 @@ Shared measureShared(const Workspace& workspace) {
     shared.switchVth = requireValue(results[0].values, "switch.vth", results[0].log);
     if (!(shared.switchVth > 0.1 && shared.switchVth < 1.2))
         throw std::runtime_error("switch threshold " + std::to_string(shared.switchVth) + " V is not plausible");
-    shared.switchLevel = commonMode + shared.switchVth;
-    if (shared.switchLevel >= supply)
-        throw std::runtime_error("switch turn-off level " + std::to_string(shared.switchLevel) +
-                                 " V is above the supply");
+    shared.switchLevel = switchLevel(commonMode + shared.switchVth, supply);
 
     if (std::fabs(requireValue(results[1].values, "dllbench.tlast", results[1].log) - 8.6e-6) > 1e-11)
         throw std::runtime_error(results[1].log + ": the ramp did not run to its end");
     DataTable data = readWrdata(workspace.path("vcmon_window.txt"));
     Waveform vc = data.wave("time", "v(vc)");
-    shared.floor = rampThreshold(vc, data.wave("time", "v(low)"), supply / 2, Edge::Falling, 0.2e-6, 4.4e-6,
-                                 "VCMON low");
-    shared.top = rampThreshold(vc, data.wave("time", "v(high)"), supply / 2, Edge::Rising, 0.2e-6, 4.4e-6,
-                               "VCMON high");
+    // The comparators answer a clock or two after vc crosses, so the up and down ramps read
+    // either side of the threshold and their mean is taken
+    Waveform lowFlag = data.wave("time", "v(low)"), highFlag = data.wave("time", "v(high)");
+    double floorUp = rampThreshold(vc, lowFlag, supply / 2, Edge::Falling, 0.2e-6, 4.4e-6, "VCMON low");
+    double floorDown = rampThreshold(vc, lowFlag, supply / 2, Edge::Rising, 4.4e-6, 8.6e-6, "VCMON low");
+    double topUp = rampThreshold(vc, highFlag, supply / 2, Edge::Rising, 0.2e-6, 4.4e-6, "VCMON high");
+    double topDown = rampThreshold(vc, highFlag, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON high");
+    shared.floor = (floorUp + floorDown) / 2;
+    shared.top = (topUp + topDown) / 2;
     if (!(shared.top > shared.floor))
         throw std::runtime_error("VCMON top " + std::to_string(shared.top) + " V is not above its floor " +
                                  std::to_string(shared.floor) + " V");
@@ -206,31 +238,32 @@ Shared measureShared(const Workspace& workspace) {
 
 LineTable measureLine(const Workspace& workspace, const Shared& shared) {
     const double supply = workspace.corner().vdd;
-    const double first = firstFall(linePeriod, lineEdge);
-    const double window = linePeriod - stepLead - stepMargin;
-    const double stop = first + (2 * linePoints - 1) * linePeriod + window + stepMargin;
 
     std::vector<double> steps;
     for (int i = 0; i < linePoints; ++i)
         steps.push_back(shared.floor + (shared.top - shared.floor) * i / (linePoints - 1));
 
-    // Each vc step holds for two CKIN periods and the second edge is measured
-    std::ostringstream ramp;
-    ramp << "vvc vc 0 pwl(0 " << number(steps[0]);
-    for (int i = 1; i < linePoints; ++i) {
-        double change = first + 2 * i * linePeriod - stepLead;
-        ramp << " " << number(change - 0.5e-9) << " " << number(steps[i - 1]) << " "
-             << number(change + 0.5e-9) << " " << number(steps[i]);
-    }
-    ramp << ")\n";
-
     std::vector<Deck> decks;
     for (int band = 0; band < bandCount; ++band) {
+        const double period = linePeriods[band];
+        const double first = firstFall(period, lineEdge);
+        const double window = period - stepLead - stepMargin;
+        const double stop = first + (2 * linePoints - 1) * period + window + stepMargin;
+
+        // Each vc step holds for two CKIN periods and the second edge is measured
+        std::ostringstream ramp;
+        ramp << "vvc vc 0 pwl(0 " << number(steps[0]);
+        for (int i = 1; i < linePoints; ++i) {
+            double change = first + 2 * i * period - stepLead;
+            ramp << " " << number(change - 0.5e-9) << " " << number(steps[i - 1]) << " "
+                 << number(change + 0.5e-9) << " " << number(steps[i]);
+        }
+        ramp << ")\n";
+
         std::ostringstream body;
-        body << logicSources(supply, band) << "venable enable_in 0 0\n"
-             << coreInstance() << "* REFERENCE AND CONTROL\n"
-             << "xclock ckin 0 clksrc period=" << number(linePeriod) << " duty=0.5 delay="
-             << number(linePeriod / 2) << " edge=" << number(lineEdge) << "\n"
+        body << bandSources(supply, band) << pathInstance() << "* REFERENCE AND CONTROL\n"
+             << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
+             << " edge=" << number(lineEdge) << "\n"
              << ramp.str();
         std::ostringstream control;
         control << "save v(ckin) v(ck_data)\n"
@@ -244,6 +277,10 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared) {
 
     LineTable table;
     for (int band = 0; band < bandCount; ++band) {
+        const double period = linePeriods[band];
+        const double first = firstFall(period, lineEdge);
+        const double window = period - stepLead - stepMargin;
+        const double stop = first + (2 * linePoints - 1) * period + window + stepMargin;
         const DeckResult& result = results[band];
         if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
             throw std::runtime_error(result.log + ": the run did not reach its end");
@@ -251,11 +288,11 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared) {
         Waveform ckin = data.wave("time", "v(ckin)");
         Waveform ckData = data.wave("time", "v(ck_data)");
         for (int i = 0; i < linePoints; ++i) {
-            double nominal = first + 2 * i * linePeriod;
+            double nominal = first + 2 * i * period;
             try {
                 table.rows.push_back({band, steps[i],
                                       stepDelay(ckin, ckData, supply / 2, shared.switchLevel, nominal,
-                                                linePeriod, window)});
+                                                period, window)});
             } catch (const std::exception& error) {
                 throw std::runtime_error("band " + std::to_string(band) + " at vc = " + number(steps[i]) +
                                          " V: " + error.what());

@@ -40,10 +40,19 @@ struct LineFigures {
 constexpr int bandCount = 4;
 constexpr double commonMode = 0.9;  // switch channel level Vcm
 
+// Where Vcm + Vth lies within this of the supply, the switch never leaves weak inversion and
+// opens as soon as its gate leaves the rail, so the level is taken this far below the supply.
+constexpr double switchHeadroom = 0.05;
+
 // Deck pieces: bench logic sources through kit buffers (enable_in left to the caller),
 // and the core with its switch loads and ck_fb on the ck_data node
+std::string bandSources(double supply, int band);
 std::string logicSources(double supply, int band);
+std::string pathInstance();
 std::string coreInstance();
+
+// Sampling-edge threshold: Vcm + Vth, held at least switchHeadroom below the supply
+double switchLevel(double threshold, double supply);
 
 Shared measureShared(const Workspace& workspace);
 LineTable measureLine(const Workspace& workspace, const Shared& shared);

@@ -129,7 +129,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
             << "wrdata loop.txt v(ckin) v(ck_data) v(vc) i(vvdd)\n"
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";
-    std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str()}}, true);
+    std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), "klu"}}, true);
     if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
         throw std::runtime_error(results[0].log + ": the run did not reach its end");
 

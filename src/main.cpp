@@ -65,6 +65,9 @@ int main(int argc, char** argv) {
         std::string tablePath = workspace.path("line_table.csv");
         writeLineTable(table, tablePath);
 
+        figure(mode + ".switch_vth_v", shared.switchVth);
+        figure(mode + ".toff_v", shared.switchLevel);
+
         if (mode == "line") {
             figure("line.vc_floor_v", shared.floor);
             figure("line.vc_top_v", shared.top);

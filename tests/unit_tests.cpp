@@ -336,6 +336,17 @@ void testComparison() {
     throws("zero step", [&] { responseGapPercent(first, second, 0, 20); });
 }
 
+// SWITCH LEVEL
+
+void testSwitchLevel() {
+    near("threshold below the headroom is kept", switchLevel(1.60, 1.8), 1.60, 1e-12);
+    near("threshold near the rail is held below it", switchLevel(1.78, 1.8), 1.75, 1e-12);
+    near("threshold above a low supply is held below it", switchLevel(1.81, 1.71), 1.66, 1e-12);
+    check("the level never reaches the supply", switchLevel(2.5, 1.89) < 1.89);
+    throws("missing threshold", [] { switchLevel(std::nan(""), 1.8); });
+    throws("missing supply", [] { switchLevel(1.7, 0); });
+}
+
 }  // namespace
 
 int main() {
@@ -347,6 +358,7 @@ int main() {
     runs("files", testFiles);
     runs("corner", testCorner);
     runs("comparison", testComparison);
+    runs("switch level", testSwitchLevel);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

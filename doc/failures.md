@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while the first-cut blocks and the loop were built: what failed, the cause, and the fix. Figures are from schematic simulations.
+
+## Delay line
+
+- **Wrong edges paired at ss, -20 C.** The slowest points of the line's block bench came out one clock period long. The first pulse is lost while the floating band-capacitor plates settle from the operating point, so output edge n answered input edge n+1. The clock half period now exceeds each band's longest delay, and each delay is measured from the second input edge.
+- **First edge after the operating point is slow.** Rise and fall delays differed by up to 12 ns on the first wide pulse. A bottom plate whose switch is open starts at 0 V, so on the first falling edge it clamps through the switch junction and loads the stage with the whole capacitor. Benches measure after warm-up cycles. In the loop this costs one slow edge per stage after a band step.
+- **Band overlap at ff, 85 C is thin.** Bands 0 and 1 overlap by 13.7% of the narrower span in the line's block bench (20% was the design target, 10% the limit). Band 1's capacitor is already the smallest MIM side. Open.
+- **Delay gain varies about seven times inside a band.** d(ln delay)/d(vc) runs from about 3.2 per V at the floor to 0.4 per V at the top, because the core inverter, not the starving device, limits the current near the top. The loop still locks, but the bandwidth spread over corners and bands will be judged by the model. Open.
+- **ss, -20 C is near threshold at the vc floor.** In band 0 the delay rises from 2.8 to 6.5 ns between 0.57 and 0.50 of VDD. Open.
+
+## Clock path, phase generator and driver
+
+- **Switch turn-off level above the supply at ss.** With its channel at 0.9 V the switch's threshold is 0.84 to 0.91 V (body effect), so Vcm + Vth is 1.74 to 1.81 V, above the 1.71 V supply, and the crossing measures failed. Where Vcm + Vth lies within 50 mV of the supply, the switch never leaves weak inversion and opens as the gate leaves the rail, so the sampling edge is taken 50 mV below the supply there. The benches print the level used (toff_v). The switch load itself is the specification's.
+- **First DLYREF far too slow.** Weak inverters into two 4 x 4 um MIM loads gave 700 to 1080 ps. One stronger stage into a single small MIM, then a restoring stage, now gives a fine trim.
+- **Switch load too small.** The first switch (m = 30) measured 0.26 pF, because the channel forms only near the top of the gate swing. m = 58 measures 0.499 pF at tt.
+- **Non-overlap too wide.** 672 ps at tt at the turn-off level, from long-channel guard inverters and a driver chain skewed so hard that the rise to near the rail was slow. Minimum-length guard inverters and milder skew give 493 ps.
+- **Bench measures above the rail.** The slew measure at toff + 0.1 V lay above VDD. It is now taken from toff down 100 mV.
+- **Operating-point values lost after the transient.** The transient makes a new current plot in ngspice. Values from the op run are carried over as shell variables.
+- **Trip-point sweep hung at ff.** A DC sweep of the whole deck ran gmin stepping at every point. The trip point is now read from a slow ramp on an unloaded receiver copy inside the transient.
+
+## Detector, pump and bias
+
+- **Pump amplifiers had no output swing.** With L = 1 PMOS loads the replica and dump amplifiers needed 1.18 V of Vsg at 5 uA, the mirror node fell to 0.56 V and the input pair went into triode. Iup was 16% above Idn at the top of the window. Current-mirror amplifiers with L = 0.15 PMOS loads fixed it.
+- **Dump buffer could not source the pump current.** The dump node sagged to 0.91 V with up held on. The output mirror ratio is now 3.
+- **Preset switch.** W = 2 took 23 ns to reach the top. W = 16, L = 0.15 was fast but leaked 68 nA into vc at ff, 85 C (about 12 ps of static error). W = 12, L = 0.3 leaks 7 pA and reaches the top in 5.6 to 11 ns.
+- **Static offset of 55 ps at tt.** Both NMOS steering switches were off at the dn/dnb crossing, because their sources sit near 0.8 V, and the complement paths were 17 ps apart. Make-before-break skewed output stages and W = 1 NMOS switches brought the offset to 0.4 to 19 ps over corners.
+- **Bias held a stable low-current state at cold.** A start-up device tied to vn gave 0.56 uA at ss, -20 C. The start-up device now pulls the NMOS gate node to ground.
+- **False pass in the bias bench.** The start-up check compared the ramp result with the operating point, which was itself in the bad state. It now also requires the operating point above 4 uA.
+- **Pump sweep lost convergence.** A .dc sweep failed at one point at ff, 85 C and printed 12% mismatch. The bench now solves one operating point per level.
+- **Detector bench too slow.** Seventeen copies in parallel ran over 16 minutes, because their edges fall at different times. One copy in an alterparam loop takes 2.5 minutes.
+
+## Monitors and divider
+
+- **VCMON kicked vc.** The preamplifier outputs swung about 1 V at each clock edge and moved vc by 0.21 mV peak to peak, because 200 kOhm loads had only a few fF on them. A 50 fF MIM capacitor on each output brought the kick to 0.02 mV.
+- **VCMON hysteresis.** The threshold read 18 mV higher going up than going down, because a NAND latch directly on the StrongARM outputs loaded them by its stored state. Inverters in front of a NOR latch fixed it.
+- **LOCKWIN sampled on the wrong edge.** The short ref path had three inversions, so the flip-flops were clocked by the falling edge of ref. The inversion count is now even.
+- **Lopsided lock window.** With equal delays the window was 19 ps early and 93 ps late at tt, from the kit flip-flop's negative setup time. The delayed fb path was lengthened by about 90 ps and the delayed ref path cut to about 20 ps, giving 50 and 53 ps.
+- **LOCKWIN bench run time.** alterparam with reset reloads the kit models (about 15 s a case). The sources are changed with alter instead.
+- **REFMON timed out late.** The first timer fell after 64 ns at tt. A shorter resistor gives 52 ns.
+
+## Loop benches
+
+- **Line step took the wrong sampling edge.** When a delay was longer than its window, an edge left over from the previous CKIN edge was read as a short delay. Each CKIN edge of a step must now give exactly one sampling edge inside its window, or the run fails.
+- **Coarse steps gave wrong delays.** With a 200 ps maximum step at the default trtol, band 0 delays came out 150 to 265 ps short and out of order against a 25 ps run. Line decks use trtol = 1 and reltol = 1e-4, which is within 0.4 to 5.5 ps of the 25 ps run.
+- **The path swallows its first CKIN edges.** In the loop CK_DATA first fell 10 ns after the first reference edge, and at ss, -20 C the first line step found no sampling edge at all. The enable request now rises after the fifth reference edge, and the line measures after three warm-up periods.
+- **Line window too short at the slow end.** Band 3 at the floor reaches about 75 ns at ss, -20 C. Each band now has its own CKIN period (12, 25, 50 and 100 ns).
+- **Loop too slow for the bench time-out.** The core has about 530 MOSFETs, not the 300 of the plan, and a 160-cycle run took 20 to 30 minutes on a loaded machine. The line decks now simulate the clock path alone (dll_path), and both decks use the KLU solver, which ran 25% faster on the same deck.
