@@ -75,15 +75,6 @@ std::vector<std::string> logicalLines(const std::string& path) {
     return lines;
 }
 
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
-}
-
 std::string behaviour(const std::string& element) {
     static const std::regex sourceFunction(R"((^|[^a-z0-9_])(pwl|pulse|sin)\s*\()");
     char kind = element[0];
@@ -123,7 +114,7 @@ std::map<std::string, Subcircuit> readSubcircuits(const std::string& path) {
     std::map<std::string, Subcircuit> found;
     Subcircuit* open = nullptr;
     for (const std::string& line : logicalLines(path)) {
-        std::vector<std::string> fields = words(line);
+        std::vector<std::string> fields = splitWhitespace(line);
         if (fields[0] == ".subckt") {
             if (open)
                 throw std::runtime_error(path + ": .subckt " + open->name + " has no .ends");
@@ -154,7 +145,7 @@ std::vector<std::string> instanceTargets(const Subcircuit& subcircuit) {
         if (element[0] != 'x')
             continue;
         std::string target;
-        for (const std::string& field : words(element)) {
+        for (const std::string& field : splitWhitespace(element)) {
             if (field == "params:" || field.find('=') != std::string::npos)
                 break;
             target = field;
@@ -178,7 +169,7 @@ std::vector<std::string> headerProblems(const std::string& path, const std::stri
     std::vector<double> supplies;
     static const std::regex supply(R"((^|\s)vdd\s*=\s*([^\s]+))");
     for (const std::string& line : lines) {
-        std::vector<std::string> fields = words(line);
+        std::vector<std::string> fields = splitWhitespace(line);
         if ((fields[0] == ".include" || fields[0] == ".lib" || fields[0] == ".inc") && fields.size() > 1) {
             std::string file = fields[1];
             for (const std::string& stem : {"parameters_fet_" + wanted, "corners/" + wanted}) {

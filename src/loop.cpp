@@ -14,6 +14,11 @@ namespace {
 constexpr double loopEdge = 100e-12;
 constexpr double loopDelay = 2e-9;
 
+// At the default trtol and reltol the loop deck crosses most edges in one or two steps of
+// period/200, and the path delay then depends on where the step grid falls by up to 10 ps.
+// The grid locks into patterns a few cycles long, which showed up at ff as a limit cycle.
+constexpr const char* loopTolerance = "klu trtol=1 reltol=1e-4";
+
 }  // namespace
 
 // START POINT
@@ -129,7 +134,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
             << "wrdata loop.txt v(ckin) v(ck_data) v(vc) i(vvdd)\n"
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";
-    std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), "klu"}}, true);
+    std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), loopTolerance}}, true);
     if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
         throw std::runtime_error(results[0].log + ": the run did not reach its end");
 

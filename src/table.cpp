@@ -11,8 +11,6 @@
 
 namespace dll {
 
-namespace {
-
 std::vector<std::string> splitWhitespace(const std::string& line) {
     std::istringstream stream(line);
     std::vector<std::string> fields;
@@ -21,6 +19,8 @@ std::vector<std::string> splitWhitespace(const std::string& line) {
         fields.push_back(field);
     return fields;
 }
+
+namespace {
 
 std::vector<std::string> splitComma(const std::string& line) {
     std::vector<std::string> fields;

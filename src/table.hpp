@@ -20,6 +20,7 @@ struct DataTable {
 };
 
 double parseNumber(const std::string& text, const std::string& where);
+std::vector<std::string> splitWhitespace(const std::string& line);
 
 DataTable readWrdata(const std::string& path);
 DataTable readCsv(const std::string& path);

@@ -44,7 +44,28 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 
 Every figure below is from the schematic with estimated wire loads, made by the run named beside it. Random jitter, bandwidth, lock time, mismatch and model agreement are not measured yet and stand on the pending list (`signoff/pending`), which CI prints.
 
-RESULTS_TABLE
+Line bench (`dllbench line`, every corner at both temperatures): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, and the least overlap of adjacent bands.
+
+| corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) |
+|---|---|---|---|
+| tt 1.8 V, -20 C | 1.29 ns | 28.6 ns | 42.0% |
+| tt 1.8 V, 85 C | 1.36 ns | 22.7 ns | 19.4% |
+| ss 1.71 V, -20 C | 1.75 ns | 73.8 ns | 61.1% |
+| ss 1.71 V, 85 C | 1.79 ns | 46.6 ns | 34.5% |
+| ff 1.89 V, -20 C | 0.99 ns | 13.6 ns | 28.0% |
+| ff 1.89 V, 85 C | 1.07 ns | 12.4 ns | 11.8% |
+
+Loop bench (`dllbench loop`, 160 cycles at 200 MHz on the whole transistor core, started with the path 10% short of one period). Figures are over the last 20 cycles.
+
+| corner | band | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | locked |
+|---|---|---|---|---|---|
+| tt 1.8 V, 27 C | 1 | -9.0 ps | 0.34 ps | 1.86 mW | 1 |
+| ss 1.71 V, 85 C | 1 | -10.5 ps | 1.67 ps | 1.67 mW | 1 |
+| ff 1.89 V, -20 C | 2 | +9.2 ps | 10.6 ps | 2.23 mW | 0 |
+
+At ff the sampling edge settles within about 100 cycles and then moves in a limit cycle of 10.6 ps peak to peak, which meets the jitter row but not the 3 ps settling rule, so lock_every_corner is open at ff. Random jitter, bandwidth, lock time, mismatch spread and model agreement have no figure yet.
+
+These figures are from the sign-off run `signoff run signoff/dll.toml` (schematic, estimated wire loads). The project's own rows in `signoff/dll.toml` hold the block benches at every corner: detector and pump transfer through zero and offset (19 ps worst, at ff), pump mismatch (0.30% worst), receiver residual after DLYREF (9 ps worst), fixed path (344 ps at ss), harmonic and window flags of LOCKWIN, VCMON thresholds (0.500 and 0.780 of VDD) and kick on vc (0.07 mV), REFMON timeout (40 to 68 ns) and the divide ratio.
 
 The line's tuning curves and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that `make loop-tt` leaves in `build/runs/tt/`).
 
