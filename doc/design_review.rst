@@ -1,13 +1,15 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the
-requirements and the plan and who worked concrete failing cases through it.
-Each finding below was checked against the plan and the plan was fixed without
+The plan was reviewed before design work by reviewers who had only the
+requirements and the plan and who worked concrete failing cases through it. A
+second reading of the plan and the specification added four cases. Each
+finding below was checked against the plan and the plan was fixed without
 easing a requirement. The table keeps the failing case, its severity, the fix
 (or the reason for none) and the test or run that covers it. A finding whose
 covering run needs a part that is not built yet says so, and that part is on
-the pending list that CI prints.
+the pending list that CI prints. The second reading gave no severities, so
+those below are our own.
 
 First review
 ------------

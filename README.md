@@ -22,7 +22,7 @@ The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sen
                                                      └─► band, preset, pfd_en, bias_en
 ```
 
-The falling edge of CKIN at VDD/2 is the reference edge. RX and RXR invert, so both detector inputs see rising edges. The sampling edge is the far-end CK_DATA falling through the switch turn-off level, Vcm + Vth of the NMOS switch with its channel at Vcm = 0.9 V, taken from the switch's operating point at each corner. With this switch that level lies within 50 mV of the supply at most corners, where the switch never leaves weak inversion and opens as soon as its gate leaves the rail, so the level is then taken 50 mV below the supply. DLYREF delays the reference side by the early terms of the feedback side (turn-off level, RXR's slower input, the return route).
+The falling edge of CKIN at VDD/2 is the reference edge. RX and RXR invert, so both detector inputs see rising edges. The sampling edge is the far-end CK_DATA falling through the switch turn-off level, Vcm + Vth of the NMOS switch with its channel at Vcm = 0.9 V, taken from the switch's operating point at each corner. With this switch that level lies within 50 mV of the supply at tt and ss, where the switch never leaves weak inversion and opens as soon as its gate leaves the rail, so the level is then taken 50 mV below the supply. DLYREF delays the reference side by the early terms of the feedback side (turn-off level, RXR's slower input, the return route).
 
 Every block is a hand-written ngspice subcircuit under `cells/`, with the reason for each size beside the device. `cells/dll_core.spice` wires them with estimated wire loads. `dll_path`, the clock path alone, is the part that the line bench measures, so the line and the loop run the same netlist.
 
@@ -39,6 +39,20 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |
 | DIV4 | cells/div4.spice | Two TSPC toggle stages. |
 | PHGEN, DRV | cells/phgen.spice, cells/drv.spice | Cross-coupled non-overlap generator with the guard on rising edges only, tapered drivers. |
+
+## Logic
+
+The logic is not built yet. In the loop bench its outputs (band, preset, pfd_en, bias_en) come from bench sources through kit buffers. It will run on clk_logic, the reference divided by four, with a two-flop synchroniser on every input from the reference domain:
+
+| part | behaviour |
+|---|---|
+| sequencer | Reset holds pfd_en low, preset high and band at 0. After reset it waits for the bias, then starts the search. |
+| band search | From band 0 upwards. For each band: preset vc, then raise the pfd_en request, which the PFD retimes to ref. A band ends when low is set (step up) or lock is found. vc held at the top in band 0 and low in band 3 raise cal_fail. A timeout of at least 2.5 us backs up the comparators. |
+| lock detector | Lock after N clk_logic cycles with early, late and harm clear. Loss of lock after M cycles with any set. |
+| tracking | After lock, low moves one band up and high one band down, each with a preset of vc. After each preset, high and low are ignored until both have been seen clear, with the band timeout as backup, because the preset itself sets high. harm restarts the search from band 0. |
+| register block | Synchronous port on clk_logic: control, status, lock count and timeout. |
+
+present low (REFMON) clears LOCK and holds the sequencer in reset asynchronously, since clk_logic stops with the reference.
 
 ## Results
 
