@@ -73,13 +73,13 @@ Loop bench (`dllbench loop`, 160 cycles at 200 MHz on the whole transistor core,
 
 | corner | band | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | locked |
 |---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 1 | -9.0 ps | 0.34 ps | 1.86 mW | 1 |
-| ss 1.71 V, 85 C | 1 | -10.5 ps | 1.67 ps | 1.67 mW | 1 |
-| ff 1.89 V, -20 C | 2 | +9.2 ps | 10.6 ps | 2.23 mW | 0 |
+| tt 1.8 V, 27 C | 1 | -5.4 ps | 0.59 ps | 1.85 mW | 1 |
+| ss 1.71 V, 85 C | 1 | -14.6 ps | 3.3 ps | 1.67 mW | 0 |
+| ff 1.89 V, -20 C | 2 | +12.5 ps | 0.67 ps | 2.22 mW | 1 |
 
-At ff the sampling edge settles within about 100 cycles and then moves in a limit cycle of 10.6 ps peak to peak, which meets the jitter row but not the 3 ps settling rule, so lock_every_corner is open at ff. Random jitter, bandwidth, lock time, mismatch spread and model agreement have no figure yet.
+lock_typical is met. At ss the loop is still settling at the end of the run: the sampling edge moves 3.3 ps over the last 20 cycles, just over the 3 ps rule, because the line is flattest there and the per-cycle gain is about 0.03. lock_every_corner therefore stays open. Random jitter, bandwidth, lock time, mismatch spread and model agreement have no figure yet.
 
-These figures are from the sign-off run `signoff run signoff/dll.toml` (schematic, estimated wire loads). The project's own rows in `signoff/dll.toml` hold the block benches at every corner: detector and pump transfer through zero and offset (19 ps worst, at ff), pump mismatch (0.30% worst), receiver residual after DLYREF (9 ps worst), fixed path (344 ps at ss), harmonic and window flags of LOCKWIN, VCMON thresholds (0.500 and 0.780 of VDD) and kick on vc (0.07 mV), REFMON timeout (40 to 68 ns) and the divide ratio.
+These figures are from the sign-off run that `make check` makes, `signoff run signoff/dll.toml` (schematic, estimated wire loads). The project's own rows in `signoff/dll.toml` hold the block benches at every corner: detector and pump transfer through zero and offset (19 ps worst, at ff), pump mismatch (0.30% worst), receiver residual after DLYREF (9 ps worst), fixed path (344 ps at ss), harmonic and window flags of LOCKWIN, VCMON thresholds (0.500 and 0.780 of VDD) and kick on vc (0.07 mV), REFMON timeout (40 to 68 ns) and the divide ratio.
 
 The line's tuning curves and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that `make loop-tt` leaves in `build/runs/tt/`).
 
@@ -97,7 +97,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. CI_TIME
+`make check` is the test command that CI (`.ci/run`) calls. A whole CI run took about 50 minutes on an 8-core machine, against an aim of 30. The three transistor loop runs set it: each takes 30 to 50 minutes at the tolerances the loop needs (see `doc/failures.md`), and everything else finishes within about 15 minutes.
 
 | folder | contents |
 |---|---|
