@@ -1,5 +1,3 @@
-* gotsample DLL core: blocks wired with estimated wire loads
-
 * The clock path alone is a subcircuit of its own, so that the line bench measures exactly
 * the path that the loop runs, without the detector, pump and monitors.
 .subckt dll_path ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss
