@@ -19,7 +19,7 @@ xpo ibias nb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * While vn sits at ground, start is pulled high and xst pulls nb to ground, which
 * turns the PMOS pair fully on. Once vn carries current, xsn holds start low.
 * xst must not tie nb to vn: at ss and -20 C the PMOS and NMOS thresholds add up
-* to the whole supply, and that path holds a stable state near 0.5 uA.
+* to the whole supply, and that path held a stable state near 0.5 uA (bias bench, schematic).
 xsp start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; under 1 uA pull-up
 xsn start vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; beats xsp once vn is up
 xst nb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small kick

@@ -14,7 +14,7 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 * REFERENCE DELAY
 * The MIM load trims the delay by about 14 ps per um of side at ss (trim = 1 is the smallest side).
-* trim = 1.2 cancels the early terms of the feedback side at ss 85 C.
+* trim = 1.2 cancels the early terms of the feedback side at ss 85 C (rx bench, schematic).
 .subckt dlyref in out vdd vss params: trim=1.2
 xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong enough that the trim load is a fine step
 xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 ; as xp1

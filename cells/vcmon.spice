@@ -16,7 +16,8 @@ xp9 d1 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xp10 d2 ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * The set-reset latch sees op and on only through these inverters. Its own input
-* capacitance depends on the stored state, and on op and on it gave 18 mV of hysteresis.
+* capacitance depends on the stored state, and on op and on it gave 18 mV of hysteresis
+* (vcmon bench, schematic).
 xp11 set op vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal loads on op and on
 xn11 set op vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp12 reset on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
