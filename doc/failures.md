@@ -46,6 +46,6 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Coarse steps gave wrong delays.** With a 200 ps maximum step at the default trtol, band 0 delays came out 150 to 265 ps short and out of order against a 25 ps run. Line decks use trtol = 1 and reltol = 1e-4, which is within 0.4 to 5.5 ps of the 25 ps run.
 - **The path swallows its first CKIN edges.** In the loop CK_DATA first fell 10 ns after the first reference edge, and at ss, -20 C the first line step found no sampling edge at all. The enable request now rises after the fifth reference edge, and the line measures after three warm-up periods.
 - **Line window too short at the slow end.** Band 3 at the floor reaches about 75 ns at ss, -20 C. Each band now has its own CKIN period (12, 25, 50 and 100 ns).
-- **Loop too slow for the bench time-out.** The core has about 530 MOSFETs, not the 300 of the plan, and a 160-cycle run took 20 to 30 minutes on a loaded machine. The line decks now simulate the clock path alone (dll_path), and both decks use the KLU solver, which ran 25% faster on the same deck.
+- **Loop too slow for the bench time-out.** The core has about 530 MOSFETs, not the 300 of the plan, and a 160-cycle run took 20 to 30 minutes on a loaded machine. The line decks now simulate the clock path alone (dll_path), and both decks use the KLU solver, which ran a 100 ns stretch of the loop deck at tt 25% faster (66 s against 86 s, run by hand outside the benches).
 - **Limit cycle at ff that was the simulator's.** At ff the loop settled and then moved in a 10.6 ps cycle every 12 to 16 reference cycles. With vc held by a source, the path delay at the default trtol and reltol depended on where the time-step grid fell by up to 10 ps, and the grid locked into patterns a few cycles long, so 0.1 mV of vc moved the delay by 8 ps instead of 1.6 ps. At trtol = 1 and reltol = 1e-4 the delay is smooth and the loop settles. The loop deck now uses the line decks' tolerances, at about 2.8 times the time points.
 - **Loop at ss still settling at the end of the run.** With six MIM units on vc (10.9 pF at tt) the per-cycle gain at ss, 200 MHz, was about 0.016 and the sampling edge was still 70 ps off after 160 cycles. Three units raised it to about 0.03, which settled at the default tolerances but, once the loop deck ran at the tighter tolerances, leaves 3.3 ps of movement over the last 20 cycles against the 3 ps rule. The line is flattest where ss locks, so the fix belongs in the line's gain (starving devices that dominate up to the top of the window) or in a smaller loop capacitor once the model has checked the bandwidth at ff. Open.
