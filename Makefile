@@ -10,6 +10,10 @@ TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
 .PHONY: all unit check loop-tt plots clean
 
+# Logic and loop model rules
+-include rtl/rules.mk
+-include model/rules.mk
+
 all: $(BIN)/dllbench $(BIN)/unit_tests
 
 $(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) | $(BIN)

@@ -1,8 +1,11 @@
 #include "spice.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <cstring>
 #include <fcntl.h>
+#include <sched.h>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -114,14 +117,24 @@ std::string logProblem(const std::string& log, int status) {
     return "";
 }
 
+// signoff hands a command bench its cores through OMP_NUM_THREADS, and the process may be
+// held to fewer CPUs still, so the smaller of the two bounds the ngspice runs started at once
+int givenCores() {
+    cpu_set_t set;
+    int allowed = sched_getaffinity(0, sizeof set, &set) == 0 ? CPU_COUNT(&set) : 1;
+    int given = allowed;
+    if (const char* threads = std::getenv("OMP_NUM_THREADS")) {
+        double value = parseNumber(threads, "OMP_NUM_THREADS");
+        if (!(value >= 1) || value != std::floor(value))
+            throw std::runtime_error("OMP_NUM_THREADS must be a whole number of at least 1");
+        given = static_cast<int>(value);
+    }
+    return std::max(1, std::min(allowed, given));
+}
+
 }  // namespace
 
-Workspace::Workspace(const Corner& corner) : corner_(corner), jobs_(4) {
-    if (const char* jobs = std::getenv("DLLBENCH_JOBS")) {
-        jobs_ = static_cast<int>(parseNumber(jobs, "DLLBENCH_JOBS"));
-        if (jobs_ < 1 || jobs_ > 8)
-            throw std::runtime_error("DLLBENCH_JOBS must be 1 to 8");
-    }
+Workspace::Workspace(const Corner& corner) : corner_(corner), jobs_(givenCores()) {
     if (access(corner_.dir.c_str(), W_OK) != 0)
         throw std::runtime_error("run folder " + corner_.dir + " is not writable");
     if (access(corePath().c_str(), R_OK) != 0)
