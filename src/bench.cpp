@@ -5,6 +5,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "corner.hpp"
 #include "table.hpp"
 
 namespace dll {
@@ -16,7 +17,10 @@ namespace {
 // (band 3 reaches about 75 ns at ss, -20 C), so that short bands do not idle through long periods.
 constexpr double linePeriods[] = {12e-9, 25e-9, 50e-9, 100e-9};
 constexpr double lineEdge = 100e-12;
-constexpr int linePoints = 9;
+
+// Band step: a period above band 2's mid-window delay at every corner, and edges a step
+constexpr double bandStepPeriod = 25e-9;
+constexpr int bandStepEdges = 8;
 
 // The line decks take large steps while the path is idle. At the default trtol the starved
 // stages then ran 150 to 260 ps fast, so the truncation error is held tighter instead.
@@ -46,8 +50,9 @@ std::string bandSources(double supply, int band) {
     std::ostringstream out;
     out << "* BAND CODE\n";
     out << "vbench vbench 0 {vdd}\n";
-    out << "vband0 band0_in 0 " << number((band & 1) ? supply : 0) << "\n";
-    out << "vband1 band1_in 0 " << number((band & 2) ? supply : 0) << "\n";
+    int code = bandCode(band);
+    out << "vband0 band0_in 0 " << number((code & 1) ? supply : 0) << "\n";
+    out << "vband1 band1_in 0 " << number((code & 2) ? supply : 0) << "\n";
     out << "xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2\n";
     out << "xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2\n";
     return out.str();
@@ -65,6 +70,13 @@ std::string logicSources(double supply, int band) {
     return out.str();
 }
 
+int bandCode(int band) {
+    if (band < 0 || band >= bandCount)
+        throw std::runtime_error("band " + std::to_string(band) + " does not exist");
+    static const int gray[bandCount] = {0b00, 0b01, 0b11, 0b10};
+    return grayBandCode ? gray[band] : band;
+}
+
 double switchLevel(double threshold, double supply) {
     if (!(std::isfinite(threshold) && std::isfinite(supply) && supply > 0 && threshold > 0))
         throw std::runtime_error("switch level needs a finite threshold and supply");
@@ -75,19 +87,21 @@ std::string pathInstance() {
     return "* CLOCK PATH AND SWITCH LOADS\n"
            "vvdd vdd 0 {vdd}\n"
            "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in vdd 0 dll_path\n"
-           "vcmref vcm_ref 0 0.9\n"
-           "vcmdata vcm_data 0 0.9\n"
+           "vcmref vcm_ref 0 " + number(commonMode) + "\n"
+           "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"
            "xload_data ck_data vcm_data 0 swload\n";
 }
 
-std::string coreInstance() {
-    return "* CORE AND SWITCH LOADS\n"
+std::string coreInstance(const std::string& corePath) {
+    bool innerLevels = subcircuitPorts(corePath, "dll_core").size() == 21;
+    return std::string("* CORE AND SWITCH LOADS\n") +
            "vvdd vdd 0 {vdd}\n"
-           "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n"
-           "+ early late harm present vdd 0 dll_core\n"
-           "vcmref vcm_ref 0 0.9\n"
-           "vcmdata vcm_data 0 0.9\n"
+           "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n" +
+           (innerLevels ? "+ inlow inhigh early late harm present vdd 0 dll_core\n"
+                        : "+ early late harm present vdd 0 dll_core\n") +
+           "vcmref vcm_ref 0 " + number(commonMode) + "\n"
+           "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"
            "xload_data ck_data vcm_data 0 swload\n";
 }
@@ -183,12 +197,13 @@ double rampThreshold(const Waveform& control, const Waveform& output, double hal
 }
 
 Shared measureShared(const Workspace& workspace) {
+    const bool innerLevels = subcircuitPorts(workspace.corner().netlist, "vcmon").size() == 9;
     const double supply = workspace.corner().vdd;
     const double low = 0.35 * supply, high = 0.95 * supply;
 
     Deck level{"switch_level",
-               "* SWITCH AT ITS TURN-OFF LEVEL\n"
-               "vvcm vcm 0 0.9\n"
+               std::string("* SWITCH AT ITS TURN-OFF LEVEL\n") +
+               "vvcm vcm 0 " + number(commonMode) + "\n"
                "vgate g 0 1.4\n"
                "xload g vcm 0 swload\n",
                "op\n"
@@ -201,11 +216,13 @@ Shared measureShared(const Workspace& workspace) {
             << "xclock clk 0 clksrc period=20n duty=0.5 delay=5n edge=100p\n"
             << "vvc vc 0 pwl(0 " << number(low) << " 0.2u " << number(low) << " 4.2u " << number(high)
             << " 4.4u " << number(high) << " 8.4u " << number(low) << " 8.6u " << number(low) << ")\n"
-            << "xmon vc clk low high vdd 0 vcmon\n";
+            << (innerLevels ? "xmon vc clk low high inlow inhigh vpre vdd 0 vcmon\n"
+                            : "xmon vc clk low high vdd 0 vcmon\n");
+    std::string flags = innerLevels ? "v(vc) v(low) v(high) v(inlow) v(inhigh) v(vpre)" : "v(vc) v(low) v(high)";
     Deck window{"vcmon_window", monitor.str(),
-                "save v(vc) v(low) v(high)\n"
+                "save " + flags + "\n"
                 "tran 1n 8.6u 0 1n\n"
-                "wrdata vcmon_window.txt v(vc) v(low) v(high)\n"
+                "wrdata vcmon_window.txt " + flags + "\n"
                 "let tlast = time[length(time)-1]\n"
                 "echo \"dllbench.tlast = $&tlast\"\n"};
 
@@ -230,36 +247,67 @@ Shared measureShared(const Workspace& workspace) {
     double topDown = rampThreshold(vc, highFlag, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON high");
     shared.floor = (floorUp + floorDown) / 2;
     shared.top = (topUp + topDown) / 2;
+    if (innerLevels) {
+        Waveform innerLow = data.wave("time", "v(inlow)"), innerHigh = data.wave("time", "v(inhigh)");
+        shared.innerFloor =
+            (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, 0.2e-6, 4.4e-6, "VCMON inlow") +
+             rampThreshold(vc, innerLow, supply / 2, Edge::Rising, 4.4e-6, 8.6e-6, "VCMON inlow")) / 2;
+        shared.innerTop =
+            (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, 0.2e-6, 4.4e-6, "VCMON inhigh") +
+             rampThreshold(vc, innerHigh, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON inhigh")) / 2;
+        shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), 0.2e-6, 8.4e-6);
+        if (!(shared.floor < shared.innerFloor && shared.innerFloor < shared.innerTop &&
+              shared.innerTop < shared.top && shared.top < shared.presetLevel))
+            throw std::runtime_error("VCMON levels are out of order: floor " + number(shared.floor) + ", inner " +
+                                     number(shared.innerFloor) + " and " + number(shared.innerTop) + ", top " +
+                                     number(shared.top) + ", preset tap " + number(shared.presetLevel) + " V");
+    }
     if (!(shared.top > shared.floor))
         throw std::runtime_error("VCMON top " + std::to_string(shared.top) + " V is not above its floor " +
                                  std::to_string(shared.floor) + " V");
     return shared;
 }
 
-LineTable measureLine(const Workspace& workspace, const Shared& shared) {
-    const double supply = workspace.corner().vdd;
+std::vector<double> rangeControls(const Shared& shared) { return {shared.floor, shared.top}; }
 
-    std::vector<double> steps;
-    for (int i = 0; i < linePoints; ++i)
-        steps.push_back(shared.floor + (shared.top - shared.floor) * i / (linePoints - 1));
+// Quadratic spacing puts half the points in the lower quarter of the window, where the
+// delay bends most, so the interpolated gain never rests on a long chord there
+std::vector<double> denseControls(const Shared& shared, int points) {
+    if (points < 3)
+        throw std::runtime_error("a dense line table needs three or more points");
+    std::vector<double> controls;
+    for (int i = 0; i < points; ++i) {
+        double share = static_cast<double>(i) / (points - 1);
+        controls.push_back(shared.floor + (shared.top - shared.floor) * share * share);
+    }
+    return controls;
+}
+
+LineTable measureLine(const Workspace& workspace, const std::vector<double>& controls, double switchThreshold,
+                      const std::string& stem) {
+    const double supply = workspace.corner().vdd;
+    const int points = static_cast<int>(controls.size());
+    if (points < 2)
+        throw std::runtime_error("a line sweep needs two or more vc points");
 
     std::vector<Deck> decks;
     for (int band = 0; band < bandCount; ++band) {
         const double period = linePeriods[band];
         const double first = firstFall(period, lineEdge);
         const double window = period - stepLead - stepMargin;
-        const double stop = first + (2 * linePoints - 1) * period + window + stepMargin;
+        const double stop = first + (2 * points - 1) * period + window + stepMargin;
 
         // Each vc step holds for two CKIN periods and the second edge is measured
         std::ostringstream ramp;
-        ramp << "vvc vc 0 pwl(0 " << number(steps[0]);
-        for (int i = 1; i < linePoints; ++i) {
+        ramp << "vvc vc 0 pwl(0 " << number(controls[0]);
+        for (int i = 1; i < points; ++i) {
             double change = first + 2 * i * period - stepLead;
-            ramp << " " << number(change - 0.5e-9) << " " << number(steps[i - 1]) << " "
-                 << number(change + 0.5e-9) << " " << number(steps[i]);
+            ramp << " " << number(change - 0.5e-9) << " " << number(controls[i - 1]) << " "
+                 << number(change + 0.5e-9) << " " << number(controls[i]);
         }
         ramp << ")\n";
 
+        std::string name = stem + "_band" + std::to_string(band);
         std::ostringstream body;
         body << bandSources(supply, band) << pathInstance() << "* REFERENCE AND CONTROL\n"
              << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
@@ -268,10 +316,10 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared) {
         std::ostringstream control;
         control << "save v(ckin) v(ck_data)\n"
                 << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
-                << "wrdata line_band" << band << ".txt v(ckin) v(ck_data)\n"
+                << "wrdata " << name << ".txt v(ckin) v(ck_data)\n"
                 << "let tlast = time[length(time)-1]\n"
                 << "echo \"dllbench.tlast = $&tlast\"\n";
-        decks.push_back({"line_band" + std::to_string(band), body.str(), control.str(), lineTolerance});
+        decks.push_back({name, body.str(), control.str(), lineTolerance});
     }
     std::vector<DeckResult> results = workspace.run(decks, true);
 
@@ -280,26 +328,115 @@ LineTable measureLine(const Workspace& workspace, const Shared& shared) {
         const double period = linePeriods[band];
         const double first = firstFall(period, lineEdge);
         const double window = period - stepLead - stepMargin;
-        const double stop = first + (2 * linePoints - 1) * period + window + stepMargin;
+        const double stop = first + (2 * points - 1) * period + window + stepMargin;
         const DeckResult& result = results[band];
         if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
             throw std::runtime_error(result.log + ": the run did not reach its end");
-        DataTable data = readWrdata(workspace.path("line_band" + std::to_string(band) + ".txt"));
+        DataTable data = readWrdata(workspace.path(result.name + ".txt"));
         Waveform ckin = data.wave("time", "v(ckin)");
         Waveform ckData = data.wave("time", "v(ck_data)");
-        for (int i = 0; i < linePoints; ++i) {
+        for (int i = 0; i < points; ++i) {
             double nominal = first + 2 * i * period;
             try {
-                table.rows.push_back({band, steps[i],
-                                      stepDelay(ckin, ckData, supply / 2, shared.switchLevel, nominal,
-                                                period, window)});
+                table.rows.push_back({band, controls[i],
+                                      stepDelay(ckin, ckData, supply / 2, switchThreshold, nominal, period,
+                                                window)});
             } catch (const std::exception& error) {
-                throw std::runtime_error("band " + std::to_string(band) + " at vc = " + number(steps[i]) +
+                throw std::runtime_error("band " + std::to_string(band) + " at vc = " + number(controls[i]) +
                                          " V: " + error.what());
             }
         }
     }
     return table;
+}
+
+// BAND STEP
+// The band code steps up one band and back with vc held in mid-window, between CKIN edges.
+// An opened switch leaves its bottom plate floating and a closed one finds its plate away
+// from ground, so the first edges after a step run off the settled delay.
+
+BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand) {
+    const double supply = workspace.corner().vdd;
+    const double period = bandStepPeriod;
+    const double first = firstFall(period, lineEdge);
+    const double window = period - stepLead - stepMargin;
+    const double stepUp = first + bandStepEdges * period + period / 4;
+    const double stepDown = stepUp + bandStepEdges * period;
+    const double stop = first + (3 * bandStepEdges - 1) * period + window + stepMargin;
+    const double control = (shared.floor + shared.top) / 2;
+
+    int low = bandCode(fromBand), high = bandCode(fromBand + 1);
+    auto bit = [&](int code, int which) { return (code >> which) & 1 ? supply : 0.0; };
+    std::ostringstream sources;
+    sources << "* BAND CODE STEPS\n"
+            << "vbench vbench 0 {vdd}\n";
+    for (int which = 0; which < 2; ++which) {
+        sources << "vband" << which << " band" << which << "_in 0 pwl(0 " << number(bit(low, which)) << " "
+                << number(stepUp) << " " << number(bit(low, which)) << " " << number(stepUp + lineEdge) << " "
+                << number(bit(high, which)) << " " << number(stepDown) << " " << number(bit(high, which)) << " "
+                << number(stepDown + lineEdge) << " " << number(bit(low, which)) << ")\n"
+                << "xband" << which << " band" << which << "_in 0 0 vbench vbench band" << which
+                << " sky130_fd_sc_hd__buf_2\n";
+    }
+
+    std::ostringstream body;
+    body << sources.str() << pathInstance() << "* REFERENCE AND CONTROL\n"
+         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
+         << " edge=" << number(lineEdge) << "\n"
+         << "vvc vc 0 " << number(control) << "\n";
+    std::ostringstream commands;
+    commands << "save v(ckin) v(ck_data)\n"
+             << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
+             << "wrdata band_step.txt v(ckin) v(ck_data)\n"
+             << "let tlast = time[length(time)-1]\n"
+             << "echo \"dllbench.tlast = $&tlast\"\n";
+    std::vector<DeckResult> results =
+        workspace.run({{"band_step", body.str(), commands.str(), lineTolerance}}, true);
+    if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
+        throw std::runtime_error(results[0].log + ": the run did not reach its end");
+
+    DataTable data = readWrdata(workspace.path("band_step.txt"));
+    Waveform ckin = data.wave("time", "v(ckin)");
+    Waveform ckData = data.wave("time", "v(ck_data)");
+    std::vector<double> delays;
+    for (int edge = 0; edge < 3 * bandStepEdges - 1; ++edge)
+        delays.push_back(stepDelay(ckin, ckData, supply / 2, shared.switchLevel, first + edge * period, period,
+                                   window));
+    return bandStepFigures(delays, bandStepEdges);
+}
+
+// delays[k] is the edge one period after nominal edge k. The step up comes before
+// delays[edgesPerStep] and the step down before delays[2*edgesPerStep].
+BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep) {
+    if (edgesPerStep < 3 || delays.size() != static_cast<std::size_t>(3 * edgesPerStep - 1))
+        throw std::runtime_error("band step needs " + std::to_string(3 * edgesPerStep - 1) + " delays");
+    for (double delay : delays)
+        if (!(std::isfinite(delay) && delay > 0))
+            throw std::runtime_error("band step delay is not a positive number");
+
+    auto edgesToSettle = [&](std::size_t begin, double settled) {
+        std::size_t end = begin + edgesPerStep - 1;
+        for (std::size_t edge = begin; edge < end; ++edge) {
+            bool within = true;
+            for (std::size_t later = edge; later < end; ++later)
+                within = within && std::fabs(delays[later] - settled) <= bandStepTolerance;
+            if (within)
+                return static_cast<int>(edge - begin);
+        }
+        return edgesPerStep;
+    };
+
+    BandStep step;
+    std::size_t up = edgesPerStep, down = 2 * edgesPerStep;
+    step.lowSettled = delays[up - 1];
+    step.highSettled = delays[down - 1];
+    step.upFirst = delays[up];
+    step.downFirst = delays[down];
+    step.upEdges = edgesToSettle(up, step.highSettled);
+    step.downEdges = edgesToSettle(down, delays.back());
+    if (std::fabs(delays.back() - step.lowSettled) > bandStepTolerance)
+        throw std::runtime_error("the delay after the step back does not return to the first band's");
+    return step;
 }
 
 }  // namespace dll

@@ -14,6 +14,9 @@ struct Shared {
     double switchLevel = 0;  // Vcm + Vth, the sampling-edge threshold
     double floor = 0;        // VCMON low threshold on vc
     double top = 0;          // VCMON high threshold on vc
+    double innerFloor = 0;   // VCMON inner levels, zero where VCMON has none
+    double innerTop = 0;
+    double presetLevel = 0;  // ladder tap that the preset drives vc to
 };
 
 struct LineRow {
@@ -38,7 +41,24 @@ struct LineFigures {
 };
 
 constexpr int bandCount = 4;
-constexpr double commonMode = 0.9;  // switch channel level Vcm
+constexpr double commonMode = 0.5;  // switch channel level Vcm, the CDS amplifier's summing node
+
+// The line decodes the band code as Gray (00, 01, 11, 10), so a step to an adjacent band
+// moves one switched group
+constexpr bool grayBandCode = false;
+int bandCode(int band);
+
+// Delay change after a band step that counts as settled
+constexpr double bandStepTolerance = 10e-12;
+
+struct BandStep {
+    double lowSettled = 0;   // delay in the first band before the step up
+    double highSettled = 0;  // delay in the next band before the step down
+    double upFirst = 0;      // first delay after the step up
+    double downFirst = 0;    // first delay after the step down
+    int upEdges = 0;         // edges after the step up that were off the settled delay
+    int downEdges = 0;
+};
 
 // Where Vcm + Vth lies within this of the supply, the switch never leaves weak inversion and
 // opens as soon as its gate leaves the rail, so the level is taken this far below the supply.
@@ -49,13 +69,18 @@ constexpr double switchHeadroom = 0.05;
 std::string bandSources(double supply, int band);
 std::string logicSources(double supply, int band);
 std::string pathInstance();
-std::string coreInstance();
+std::string coreInstance(const std::string& corePath);
 
 // Sampling-edge threshold: Vcm + Vth, held at least switchHeadroom below the supply
 double switchLevel(double threshold, double supply);
 
 Shared measureShared(const Workspace& workspace);
-LineTable measureLine(const Workspace& workspace, const Shared& shared);
+std::vector<double> rangeControls(const Shared& shared);
+std::vector<double> denseControls(const Shared& shared, int points);
+LineTable measureLine(const Workspace& workspace, const std::vector<double>& controls, double switchThreshold,
+                      const std::string& stem);
+BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand);
+BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep);
 LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);
 

@@ -124,7 +124,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     body << logicSources(start.supply, start.band)
          << "venable enable_in 0 pwl(0 0 " << number(request) << " 0 " << number(request + loopEdge) << " "
          << number(start.supply) << ")\n"
-         << coreInstance() << "* REFERENCE\n"
+         << coreInstance(workspace_.corePath()) << "* REFERENCE\n"
          << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(loopDelay)
          << " edge=" << number(loopEdge) << "\n"
          << ".ic v(vc)=" << number(start.vcStart) << "\n";

@@ -60,15 +60,15 @@ int main(int argc, char** argv) {
         Shared shared = measureShared(workspace);
         note("switch turn-off level " + number(shared.switchLevel) + " V, vc window " + number(shared.floor) +
              " to " + number(shared.top) + " V");
-        LineTable table = measureLine(workspace, shared);
-        LineFigures line = lineFigures(table);
-        std::string tablePath = workspace.path("line_table.csv");
-        writeLineTable(table, tablePath);
-
         figure(mode + ".switch_vth_v", shared.switchVth);
         figure(mode + ".toff_v", shared.switchLevel);
+        figure(mode + ".toff_margin_v", corner.vdd - shared.switchLevel);
 
         if (mode == "line") {
+            LineTable table = measureLine(workspace, denseControls(shared, 9), shared.switchLevel, "line");
+            LineFigures line = lineFigures(table);
+            writeLineTable(table, workspace.path("line_table.csv"));
+            BandStep step = measureBandStep(workspace, shared, 1);
             figure("line.vc_floor_v", shared.floor);
             figure("line.vc_top_v", shared.top);
             figure("line.shortest_ns", line.shortest * 1e9);
@@ -79,8 +79,18 @@ int main(int argc, char** argv) {
                 figure(band + "_top_ns", span.topDelay * 1e9);
                 figure(band + "_floor_ns", span.floorDelay * 1e9);
             }
+            figure("line.step_low_ns", step.lowSettled * 1e9);
+            figure("line.step_high_ns", step.highSettled * 1e9);
+            figure("line.step_up_first_ns", step.upFirst * 1e9);
+            figure("line.step_down_first_ns", step.downFirst * 1e9);
+            figure("line.step_up_edges", step.upEdges);
+            figure("line.step_down_edges", step.downEdges);
             return 0;
         }
+
+        LineTable table = measureLine(workspace, denseControls(shared, 9), shared.switchLevel, "line");
+        std::string tablePath = workspace.path("line_table.csv");
+        writeLineTable(table, tablePath);
 
         // LOOP RUN
         LoopStart start = chooseStart(table, loopPeriod, startFraction);

@@ -124,6 +124,53 @@ std::vector<Pair> pairEdges(const std::vector<double>& references,
     return pairs;
 }
 
+EdgePairing pairByIndex(const std::vector<double>& references, const std::vector<double>& samples,
+                        double period, std::size_t firstLaunch, double pathShare) {
+    if (!(period > 0) || !std::isfinite(period))
+        throw std::runtime_error("pairing needs a positive period");
+    if (!(pathShare >= 0.97 && pathShare <= 1.03))
+        throw std::runtime_error("start path must lie within 3% of the period");
+    if (references.size() < firstLaunch + 2)
+        throw std::runtime_error("reference edge " + std::to_string(firstLaunch) + " has no reference edge after it");
+    for (std::size_t i = 0; i < references.size(); ++i) {
+        if (!std::isfinite(references[i]))
+            throw std::runtime_error("reference edge time is not finite");
+        if (i > 0 && references[i] - references[i - 1] <= period / 2)
+            throw std::runtime_error("reference edges at " + formatTime(references[i - 1]) + " and " +
+                                     formatTime(references[i]) + " are closer than half a period");
+    }
+    for (std::size_t i = 0; i < samples.size(); ++i) {
+        if (!std::isfinite(samples[i]))
+            throw std::runtime_error("sampling edge time is not finite");
+        if (i > 0 && samples[i] <= samples[i - 1])
+            throw std::runtime_error("sampling edges are not in time order at " + formatTime(samples[i]));
+    }
+
+    // Search from half a period before the first edge is due, so that a late edge from the
+    // launch before is not taken for it
+    double opening = references[firstLaunch] + (pathShare - 0.5) * period;
+    std::size_t first = std::lower_bound(samples.begin(), samples.end(), opening) - samples.begin();
+    if (first == samples.size())
+        throw std::runtime_error("no sampling edge after reference edge " + std::to_string(firstLaunch));
+
+    EdgePairing pairing;
+    for (std::size_t j = 0; first + j < samples.size() && firstLaunch + j + 1 < references.size(); ++j) {
+        double target = references[firstLaunch + j + 1];
+        pairing.pairs.push_back({firstLaunch + j, target, samples[first + j], samples[first + j] - target});
+    }
+
+    // A lost or extra edge shifts every later error by a period
+    for (std::size_t j = 0; j < pairing.pairs.size(); ++j) {
+        double error = pairing.pairs[j].error;
+        double step = j > 0 ? error - pairing.pairs[j - 1].error : 0;
+        if (std::fabs(error) > period / 2 || std::fabs(step) > period / 2) {
+            pairing.slip = Slip{j, pairing.pairs[j].launch, error, step};
+            break;
+        }
+    }
+    return pairing;
+}
+
 // STATISTICS
 
 double mean(const std::vector<double>& values) {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <optional>
 #include <vector>
 
 namespace dll {
@@ -20,6 +21,27 @@ struct Pair {
     double error;           // sample minus reference
 };
 
+// Sampling edge paired by index with the reference edge that launched it
+struct CyclePair {
+    std::size_t launch;     // index of the launching reference edge
+    double referenceTime;   // reference edge one period after the launch
+    double sampleTime;
+    double error;           // sample minus referenceTime
+};
+
+// First cycle whose edge is a period off, from a missing or extra sampling edge
+struct Slip {
+    std::size_t cycle;      // index into the pairs
+    std::size_t launch;
+    double error;
+    double step;            // change from the cycle before, zero at the first
+};
+
+struct EdgePairing {
+    std::vector<CyclePair> pairs;
+    std::optional<Slip> slip;
+};
+
 // Delay span of one band over the vc window
 struct BandSpan {
     int band;
@@ -35,6 +57,8 @@ double valueAt(const Waveform& wave, double time);
 // PAIRING
 std::vector<Pair> pairEdges(const std::vector<double>& references,
                             const std::vector<double>& samples, double period);
+EdgePairing pairByIndex(const std::vector<double>& references, const std::vector<double>& samples,
+                        double period, std::size_t firstLaunch, double pathShare);
 
 // STATISTICS
 double mean(const std::vector<double>& values);

@@ -1,0 +1,67 @@
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+#include "measure.hpp"
+
+namespace dll {
+
+constexpr double settledResidual = 1e-12;   // fitted residual at the last cycle
+constexpr double settledRms = 0.3e-12;
+constexpr std::size_t figureCycles = 20;
+constexpr double centredShare = 0.05;       // |e_inf| as a share of the period
+constexpr std::size_t patternCycles = 4;    // clk_logic is CKIN divided by four
+constexpr double runFloor = 0.3e-12;        // start error left at the end of the decay
+
+// e(n) = settledError + amplitude (1 - gain)^n fitted to the tail of a response
+struct TailFit {
+    double settledError = 0;
+    double amplitude = 0;       // at cycle 0 of the response
+    double gain = 0;            // per cycle
+    double rms = 0;             // over the window, after the decay and the pattern
+    double endResidual = 0;     // |amplitude| (1 - gain)^n at the last cycle
+    std::size_t cycles = 0;     // length of the response
+    std::size_t windowStart = 0;
+    std::vector<double> pattern;  // level about settledError at each clk_logic phase
+
+    double decay(std::size_t cycle) const;
+    bool settled() const;
+};
+
+struct LockVerdict {
+    bool settled = false;
+    bool slipped = false;
+    bool harmClear = false;
+    bool centred = false;
+    bool locked = false;
+};
+
+struct SettledFigures {
+    double phaseError = 0;      // mean of the last cycles
+    double jitter = 0;          // peak-to-peak of the last cycles less the fitted decay
+};
+
+struct RunLength {
+    std::size_t cycles = 0;
+    std::size_t needed = 0;     // before the cap
+    bool capped = false;
+};
+
+// TAIL FIT
+TailFit fitTail(const std::vector<double>& errors, double expectedGain);
+double timeConstant(double gain);
+
+// LOOP FIGURES
+LockVerdict lockVerdict(const TailFit& fit, const EdgePairing& pairing, const std::vector<bool>& harm,
+                        double period);
+SettledFigures settledFigures(const std::vector<double>& errors, const TailFit& fit);
+
+// RUN LENGTH
+RunLength runLength(double expectedGain, double startError, std::size_t cap);
+
+// MODEL AGREEMENT
+double modelErrorPercent(const std::vector<double>& transistor, const TailFit& transistorFit,
+                         const std::vector<double>& model, const TailFit& modelFit);
+
+}  // namespace dll
