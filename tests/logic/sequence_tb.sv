@@ -1,0 +1,298 @@
+`timescale 1ns / 1ps
+
+module sequence_tb;
+
+  // BAND BEHAVIOUR
+  typedef enum int {FLOOR, ROOM, NO_ROOM, TOO_FAST, TWO_PERIODS, WANDER} behaviour_t;
+
+  behaviour_t behaviour [4];
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       present = 1'b1;
+  logic       early, late, harm, low, high, inlow, inhigh;
+  logic [1:0] band;
+  logic       preset, pfd_en, bias_en, lock, cal_fail;
+  logic       sel = 1'b0, we = 1'b0;
+  logic [1:0] addr = 2'd0;
+  logic [7:0] wdata = 8'd0;
+  logic [7:0] rdata;
+
+  int cycle = 0;
+  int errors = 0;
+  int since_release = 0;
+  int preset_cycles = 0;
+  int settle_cycles = 0;
+  int bias_cycles = 0;
+  bit drift_high = 1'b0;
+  bit clk_running = 1'b1;
+
+  always #10 clk = clk_running ? ~clk : clk;
+
+  dll_ctrl dut (.*);
+
+  function automatic int band_index(input logic [1:0] code);
+    return {code[1], code[1] ^ code[0]};
+  endfunction
+
+  // LOOP STAND-IN
+  // Flags follow the behaviour of the current band, counted from the pfd_en release.
+  always @(posedge clk) begin
+    cycle <= cycle + 1;
+    since_release <= pfd_en ? since_release + 1 : 0;
+  end
+
+  always @(negedge clk) begin
+    early  = 1'b1;
+    late   = 1'b0;
+    harm   = 1'b0;
+    low    = 1'b0;
+    high   = preset;
+    inlow  = 1'b0;
+    inhigh = 1'b0;
+    if (pfd_en) begin
+      high = since_release < 2;
+      case (behaviour[band_index(band)])
+        FLOOR: begin
+          early = since_release[0];
+          late  = !since_release[0];
+          low   = since_release > 6;
+        end
+        ROOM:        early = since_release < 3;
+        NO_ROOM: begin
+          early = since_release < 3;
+          inlow = since_release > 3;
+        end
+        TOO_FAST:    high = 1'b1;
+        TWO_PERIODS: begin
+          early = since_release < 3;
+          harm  = since_release >= 3;
+        end
+        WANDER: begin
+          early = since_release[0];
+          late  = !since_release[0];
+        end
+        default: ;
+      endcase
+      high = high || drift_high;
+    end
+  end
+
+  // RULE CHECKS
+  logic [1:0] band_before;
+  logic [1:0] state_before;
+  logic       pfd_en_before;
+
+  always @(posedge clk) begin
+    band_before   <= band;
+    state_before  <= dut.state_code;
+    pfd_en_before <= pfd_en;
+    preset_cycles <= preset ? preset_cycles + 1 : 0;
+    settle_cycles <= band != band_before || pfd_en ? 0 : settle_cycles + 1;
+    bias_cycles   <= bias_en ? bias_cycles + 1 : 0;
+  end
+
+  always @(negedge clk) begin
+    if (rst_n && band !== band_before) begin
+      if (pfd_en_before || pfd_en) begin
+        $display("ERROR cycle %0d: band moved with pfd_en high", cycle);
+        errors++;
+      end
+      if ((band ^ band_before) == 2'b11) begin
+        $display("ERROR cycle %0d: band stepped %b to %b", cycle, band_before, band);
+        errors++;
+      end
+    end
+    if (pfd_en && !pfd_en_before && (preset_cycles < 4 || settle_cycles < 4)) begin
+      $display("ERROR cycle %0d: release after %0d preset and %0d settle cycles",
+               cycle, preset_cycles, settle_cycles);
+      errors++;
+    end
+    if (state_before == 2'd0 && dut.state_code == 2'd1 && bias_cycles < 16) begin
+      $display("ERROR cycle %0d: search after %0d bias cycles", cycle, bias_cycles);
+      errors++;
+    end
+  end
+
+  // TRACE
+  logic [5:0] shown;
+
+  always @(negedge clk) begin
+    if ({band, preset, pfd_en, lock, cal_fail} !== shown)
+      $display("  %5d  state %0d  band %0d  preset %b  pfd_en %b  lock %b  cal_fail %b",
+               cycle, dut.state_code, band_index(band), preset, pfd_en, lock, cal_fail);
+    shown <= {band, preset, pfd_en, lock, cal_fail};
+  end
+
+  // REGISTER ACCESS
+  task automatic write_register(input logic [1:0] where, input logic [7:0] value);
+    @(negedge clk);
+    sel = 1'b1; we = 1'b1; addr = where; wdata = value;
+    @(negedge clk);
+    sel = 1'b0; we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [1:0] where, output logic [7:0] value);
+    @(negedge clk);
+    sel = 1'b1; we = 1'b0; addr = where;
+    @(negedge clk);
+    sel = 1'b0;
+    value = rdata;
+  endtask
+
+  // SCENARIO
+  task automatic run(input string name, input behaviour_t b0, input behaviour_t b1,
+                     input behaviour_t b2, input behaviour_t b3,
+                     input int want_band, input bit want_lock);
+    int errors_before;
+    errors_before = errors;
+    behaviour[0] = b0; behaviour[1] = b1; behaviour[2] = b2; behaviour[3] = b3;
+    $display("# %s", name);
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    rst_n = 1'b1;
+    wait_end(5000);
+    check_end(want_band, want_lock);
+    $display("# %s: %s", name, errors == errors_before ? "pass" : "FAIL");
+  endtask
+
+  task automatic wait_end(input int limit);
+    int count;
+    count = 0;
+    while (!lock && !cal_fail && count < limit) begin
+      @(negedge clk);
+      count++;
+    end
+  endtask
+
+  task automatic check_end(input int want_band, input bit want_lock);
+    if (want_lock && !(lock && band_index(band) == want_band)) begin
+      $display("ERROR: no lock in band %0d", want_band);
+      errors++;
+    end
+    if (!want_lock && !cal_fail) begin
+      $display("ERROR: no cal_fail");
+      errors++;
+    end
+  endtask
+
+  task automatic report(input string name, input int errors_before);
+    $display("# %s: %s", name, errors == errors_before ? "pass" : "FAIL");
+  endtask
+
+  logic [7:0] value;
+  int         errors_before;
+
+  initial begin
+    early = 1'b0; late = 1'b0; harm = 1'b0;
+    low = 1'b0; high = 1'b0; inlow = 1'b0; inhigh = 1'b0;
+
+    run("band 0 at floor, band 1 locks with room", FLOOR, ROOM, ROOM, ROOM, 1, 1);
+    run("no room in band 1, return from band 3", FLOOR, NO_ROOM, FLOOR, FLOOR, 1, 1);
+    run("no room in band 1, band 2 has room", FLOOR, NO_ROOM, ROOM, ROOM, 2, 1);
+    run("no room in band 3 alone", FLOOR, FLOOR, FLOOR, NO_ROOM, 3, 1);
+    run("reference too slow", FLOOR, FLOOR, FLOOR, FLOOR, 3, 0);
+    run("reference too fast", TOO_FAST, ROOM, ROOM, ROOM, 0, 0);
+    run("two periods in band 1", FLOOR, TWO_PERIODS, ROOM, ROOM, 1, 0);
+    run("band 0 times out", WANDER, ROOM, ROOM, ROOM, 1, 1);
+    run("lock in band 2", FLOOR, FLOOR, ROOM, ROOM, 2, 1);
+
+    // Loss of lock and relock
+    $display("# loss of lock");
+    errors_before = errors;
+    behaviour[2] = TWO_PERIODS;
+    wait (!lock);
+    @(negedge clk);
+    behaviour[2] = ROOM;
+    wait_end(5000);
+    read_register(2'd1, value);
+    if (!(lock && band_index(band) == 2 && value[1])) begin
+      $display("ERROR: no relock or lost clear (status %h)", value);
+      errors++;
+    end
+    write_register(2'd1, 8'h02);
+    read_register(2'd1, value);
+    if (value[1]) begin
+      $display("ERROR: lost not cleared");
+      errors++;
+    end
+    report("loss of lock", errors_before);
+
+    // Stopped reference while locked, clk stops with it
+    $display("# stopped reference");
+    errors_before = errors;
+    write_register(2'd1, 8'h02);
+    clk_running = 1'b0;
+    #50 present = 1'b0;
+    #1;
+    if (lock || !preset || pfd_en) begin
+      $display("ERROR: present low did not reset the sequencer");
+      errors++;
+    end
+    #1000 present = 1'b1;
+    clk_running = 1'b1;
+    wait_end(5000);
+    read_register(2'd1, value);
+    if (!(lock && value[1])) begin
+      $display("ERROR: no relock or lost after stop (status %h)", value);
+      errors++;
+    end
+    report("stopped reference", errors_before);
+
+    // Forced band, enable, force and restart written together
+    $display("# forced band 3");
+    errors_before = errors;
+    write_register(2'd0, 8'b000_11_1_1_1);
+    @(negedge clk);
+    wait_end(5000);
+    check_end(3, 1);
+    report("forced band 3", errors_before);
+
+    $display("# forced band 3 at floor");
+    errors_before = errors;
+    behaviour[3] = FLOOR;
+    write_register(2'd0, 8'b000_11_1_1_1);
+    @(negedge clk);
+    wait_end(5000);
+    check_end(3, 0);
+    report("forced band 3 at floor", errors_before);
+
+    // Enable low steps back to band 0
+    $display("# enable low");
+    errors_before = errors;
+    write_register(2'd0, 8'h00);
+    repeat (8) @(negedge clk);
+    if (bias_en || band !== 2'b00 || !preset || cal_fail) begin
+      $display("ERROR: enable low did not reset");
+      errors++;
+    end
+    write_register(2'd0, 8'h01);
+    wait_end(5000);
+    check_end(2, 1);
+    report("enable low", errors_before);
+
+    // vc at the window top while locked
+    $display("# window edge while locked");
+    errors_before = errors;
+    drift_high = 1'b1;
+    repeat (6) @(negedge clk);
+    drift_high = 1'b0;
+    repeat (4) @(negedge clk);
+    read_register(2'd1, value);
+    if (!(lock && band_index(band) == 2 && value[3])) begin
+      $display("ERROR: edge not set, or lock or band moved (status %h)", value);
+      errors++;
+    end
+    write_register(2'd1, 8'h08);
+    read_register(2'd1, value);
+    if (value[3] || value[7:6] != 2'd2 || value[5:4] != 2'd2) begin
+      $display("ERROR: edge not cleared or state wrong (status %h)", value);
+      errors++;
+    end
+    report("window edge while locked", errors_before);
+
+    $display("# errors: %0d", errors);
+    $finish(0);
+  end
+
+endmodule
