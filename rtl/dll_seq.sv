@@ -41,8 +41,8 @@ module dll_seq (
   localparam logic [4:0] BIAS_CYCLES   = 5'd16;   // bias_en is one cycle behind enable
   localparam logic [1:0] SETTLE_CYCLES = 2'd3;    // 4 cycles, after at least one in MOVE
   localparam logic [1:0] LOSS_CYCLES   = 2'd3;    // M = 4
-  localparam logic [1:0] HARM_RESTARTS = 2'd2;    // the third lock at two periods fails
   localparam logic [10:0] HIGH_CHECK   = 11'd8;   // band 0, cycles after release
+  localparam logic [10:0] LATE_CHECK   = 11'd4;   // cycles after release
 
   state_t      state, state_next;
   logic [1:0]  band_next;
@@ -50,7 +50,6 @@ module dll_seq (
   logic [1:0]  remembered, remembered_next;
   logic        remembered_valid, remembered_valid_next;
   logic        final_pass, final_pass_next;
-  logic [1:0]  harm_restarts, harm_restarts_next;
   logic [10:0] phase_count, phase_next;
   logic [7:0]  streak, streak_next;
   logic        harm_held, harm_held_next;
@@ -98,7 +97,6 @@ module dll_seq (
     remembered_next       = remembered;
     remembered_valid_next = remembered_valid;
     final_pass_next       = final_pass;
-    harm_restarts_next    = harm_restarts;
     phase_next            = (phase_count == '1) ? phase_count : phase_count + 11'd1;
     streak_next           = streak;
     harm_held_next        = harm;
@@ -112,12 +110,10 @@ module dll_seq (
     if (!enable) begin
       state_next         = BIAS;
       phase_next         = '0;
-      harm_restarts_next = '0;
       if (state == BIAS && band_index != 2'd0)
         band_next = band_down;
 
     end else if (restart && state != BIAS) begin
-      harm_restarts_next = '0;
       go_start = 1'b1;
 
     end else begin
@@ -158,6 +154,12 @@ module dll_seq (
             go_next = 1'b1;
           end else if (band_index == 2'd0 && high && phase_count == HIGH_CHECK) begin
             go_fail = 1'b1;
+
+          // The preset leaves vc at the fast end, so fb trailing as the band starts means its
+          // shortest path is already past one period. Left running, the retimed release would
+          // pull it to two periods.
+          end else if (late && phase_count <= LATE_CHECK) begin
+            go_next = 1'b1;
           end else if (lock_found) begin
             if (final_pass || (!inlow && !inhigh)) begin
               go_lock = 1'b1;
@@ -170,13 +172,11 @@ module dll_seq (
               remembered_next       = band_index;
               go_next               = 1'b1;
             end
+          // A band whose shortest path is already past one period settles at two, because
+          // the retimed release lets the previous fb edge in first. Such a band cannot hold
+          // the period, so it ends as at the floor.
           end else if (two_period_found) begin
-            if (harm_restarts == HARM_RESTARTS) begin
-              go_fail = 1'b1;
-            end else begin
-              harm_restarts_next = harm_restarts + 2'd1;
-              go_start = 1'b1;
-            end
+            go_next = 1'b1;
           end else if (timed_out) begin
             go_next = 1'b1;
           end
@@ -227,7 +227,6 @@ module dll_seq (
     if (go_lock) begin
       state_next         = LOCKED;
       streak_next        = '0;
-      harm_restarts_next = '0;
     end
 
     if (go_fail)
@@ -243,7 +242,6 @@ module dll_seq (
       remembered       <= 2'd0;
       remembered_valid <= 1'b0;
       final_pass       <= 1'b0;
-      harm_restarts    <= 2'd0;
       phase_count      <= '0;
       streak           <= '0;
       harm_held        <= 1'b0;
@@ -261,7 +259,6 @@ module dll_seq (
       remembered       <= remembered_next;
       remembered_valid <= remembered_valid_next;
       final_pass       <= final_pass_next;
-      harm_restarts    <= harm_restarts_next;
       phase_count      <= phase_next;
       streak           <= streak_next;
       harm_held        <= harm_held_next;

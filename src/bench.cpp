@@ -80,7 +80,10 @@ int bandCode(int band) {
 double switchLevel(double threshold, double supply) {
     if (!(std::isfinite(threshold) && std::isfinite(supply) && supply > 0 && threshold > 0))
         throw std::runtime_error("switch level needs a finite threshold and supply");
-    return std::min(threshold, supply - switchHeadroom);
+    double level = commonMode + threshold;
+    if (!(level < supply))
+        throw std::runtime_error("switch turn-off level " + number(level) + " V is not below the supply");
+    return level;
 }
 
 std::string pathInstance() {
@@ -232,7 +235,7 @@ Shared measureShared(const Workspace& workspace) {
     shared.switchVth = requireValue(results[0].values, "switch.vth", results[0].log);
     if (!(shared.switchVth > 0.1 && shared.switchVth < 1.2))
         throw std::runtime_error("switch threshold " + std::to_string(shared.switchVth) + " V is not plausible");
-    shared.switchLevel = switchLevel(commonMode + shared.switchVth, supply);
+    shared.switchLevel = switchLevel(shared.switchVth, supply);
 
     if (std::fabs(requireValue(results[1].values, "dllbench.tlast", results[1].log) - 8.6e-6) > 1e-11)
         throw std::runtime_error(results[1].log + ": the ramp did not run to its end");

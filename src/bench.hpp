@@ -60,9 +60,6 @@ struct BandStep {
     int downEdges = 0;
 };
 
-// Where Vcm + Vth lies within this of the supply, the switch never leaves weak inversion and
-// opens as soon as its gate leaves the rail, so the level is taken this far below the supply.
-constexpr double switchHeadroom = 0.05;
 
 // Deck pieces: bench logic sources through kit buffers (enable_in left to the caller),
 // and the core with its switch loads and ck_fb on the ck_data node
@@ -71,7 +68,7 @@ std::string logicSources(double supply, int band);
 std::string pathInstance();
 std::string coreInstance(const std::string& corePath);
 
-// Sampling-edge threshold: Vcm + Vth, held at least switchHeadroom below the supply
+// Sampling-edge threshold: Vcm + Vth of the switch at its operating point
 double switchLevel(double threshold, double supply);
 
 Shared measureShared(const Workspace& workspace);

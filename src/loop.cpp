@@ -14,6 +14,9 @@ namespace {
 constexpr double loopEdge = 100e-12;
 constexpr double loopDelay = 2e-9;
 
+// LOCKWIN's flip-flops are clocked by ref, a few hundred ps after the CKIN edge
+constexpr double harmDelay = 1.5e-9;
+
 // At the default trtol and reltol the loop deck crosses most edges in one or two steps of
 // period/200, and the path delay then depends on where the step grid falls by up to 10 ps.
 // The grid locks into patterns a few cycles long, which showed up at ff as a limit cycle.
@@ -21,64 +24,43 @@ constexpr const char* loopTolerance = "klu trtol=1 reltol=1e-4";
 
 }  // namespace
 
-// START POINT
+// REFERENCE
 
-LoopStart chooseStart(const LineTable& table, double period, double pathFraction) {
-    for (int band = 0; band < bandCount; ++band) {
-        BandSpan span = table.span(band);
-        if (period < span.topDelay || period > span.floorDelay)
-            continue;
-        LoopStart start;
-        start.period = period;
-        start.band = band;
-        start.pathFraction = pathFraction;
-        start.vcLock = interpolateControl(table.controls(band), table.delays(band), period, false);
-        start.vcStart = interpolateControl(table.controls(band), table.delays(band), pathFraction * period, true);
-        return start;
+std::vector<double> referenceEdges(double period, double delay, double edge, int edges, int stepEdge,
+                                   double shift) {
+    if (!(period > 0 && edge > 0 && edge < period / 4 && edges > 0))
+        throw std::runtime_error("reference needs a positive period, edges and edge count");
+    if (std::fabs(shift) >= period / 4)
+        throw std::runtime_error("reference phase step must stay under a quarter period");
+    std::vector<double> times;
+    for (int k = 0; k < edges; ++k)
+        times.push_back(delay + edge / 2 + k * period + (k >= stepEdge ? shift : 0));
+    return times;
+}
+
+std::string clockSource(const std::string& name, const std::string& node, double supply, double period,
+                        double delay, double edge, int edges, int stepEdge, double shift) {
+    std::ostringstream out;
+    out << name << " " << node << "_drive 0 pwl(0 " << number(supply);
+    for (double middle : referenceEdges(period, delay, edge, edges, stepEdge, shift)) {
+        double fall = middle - edge / 2, rise = fall + period / 2;
+        out << " " << number(fall) << " " << number(supply) << " " << number(fall + edge) << " 0 " << number(rise)
+            << " 0 " << number(rise + edge) << " " << number(supply);
     }
-    std::ostringstream message;
-    message << "no band has a path of " << period * 1e9 << " ns inside the vc window";
-    throw std::runtime_error(message.str());
+    out << ")\nr" << name << " " << node << "_drive " << node << " 50\n";
+    return out.str();
 }
 
-// EDGE ERRORS
-
-std::vector<CycleError> cycleErrors(const std::vector<double>& references,
-                                    const std::vector<double>& samples, double period) {
-    std::vector<CycleError> errors;
-    for (const Pair& pair : pairEdges(references, samples, period))
-        errors.push_back({static_cast<int>(pair.reference), pair.referenceTime, pair.error});
-    std::sort(errors.begin(), errors.end(),
-              [](const CycleError& a, const CycleError& b) { return a.cycle < b.cycle; });
-    return errors;
+std::vector<bool> sampleFlag(const Waveform& flag, const std::vector<double>& times, double after, double half) {
+    std::vector<bool> samples;
+    for (double time : times)
+        samples.push_back(valueAt(flag, time + after) > half);
+    return samples;
 }
 
-LoopFigures loopFigures(const std::vector<CycleError>& errors, double period) {
-    if (errors.size() < settleCycles)
-        throw std::runtime_error("only " + std::to_string(errors.size()) + " paired cycles, " +
-                                 std::to_string(settleCycles) + " are needed");
-    std::vector<double> last;
-    for (std::size_t i = errors.size() - settleCycles; i < errors.size(); ++i) {
-        if (i > errors.size() - settleCycles && errors[i].cycle != errors[i - 1].cycle + 1)
-            throw std::runtime_error("no sampling edge for reference edge " + std::to_string(errors[i - 1].cycle + 1) +
-                                     " in the last cycles");
-        last.push_back(errors[i].error);
-    }
-
-    LoopFigures figures;
-    figures.spe = mean(last);
-    figures.peakToPeak = peakToPeak(last);
-    figures.settled = figures.peakToPeak <= settleLimit;
-    figures.locked = figures.settled && std::fabs(figures.spe) <= lockShare * period;
-    return figures;
-}
-
-double supplyPower(const Waveform& current, const std::vector<double>& references, double supply) {
-    if (references.size() < settleCycles + 1)
-        throw std::runtime_error("too few reference edges for the power window");
-    double to = references.back();
-    double from = references[references.size() - 1 - settleCycles];
-
+double supplyPower(const Waveform& current, double from, double to, double supply) {
+    if (!(to > from))
+        throw std::runtime_error("power window is empty");
     // The source current is negative while it delivers power
     double power = -supply * meanOver(current, from, to);
     if (!(power > 0))
@@ -86,24 +68,24 @@ double supplyPower(const Waveform& current, const std::vector<double>& reference
     return power;
 }
 
-void writeTrajectory(const Trajectory& trajectory, double period, const std::string& errorPath,
-                     const std::string& vcPath) {
-    std::vector<double> cycle, time, error, vc;
-    for (const CycleError& entry : trajectory.errors) {
-        cycle.push_back(entry.cycle);
-        time.push_back(entry.referenceTime * 1e9);
-        error.push_back(entry.error * 1e12);
-        vc.push_back(valueAt(trajectory.vc, entry.referenceTime));
+void writeTrajectory(const std::vector<CyclePair>& pairs, const Waveform& vc, double period,
+                     const std::string& errorPath, const std::string& vcPath) {
+    std::vector<double> cycle, time, error, level;
+    for (const CyclePair& pair : pairs) {
+        cycle.push_back(static_cast<double>(pair.launch));
+        time.push_back(pair.referenceTime * 1e9);
+        error.push_back(pair.error * 1e12);
+        level.push_back(valueAt(vc, pair.referenceTime));
     }
-    writeCsv(errorPath, {"cycle", "time_ns", "e_ps", "vc_v"}, {cycle, time, error, vc});
+    writeCsv(errorPath, {"launch", "time_ns", "e_ps", "vc_v"}, {cycle, time, error, level});
 
     std::vector<double> sampleTime, sampleValue;
-    double end = trajectory.vc.time.back();
+    double end = vc.time.back();
     std::size_t count = static_cast<std::size_t>(std::floor(end / (period / 10)));
     for (std::size_t i = 0; i <= count; ++i) {
         double t = std::min(end, i * period / 10);
         sampleTime.push_back(t * 1e9);
-        sampleValue.push_back(valueAt(trajectory.vc, t));
+        sampleValue.push_back(valueAt(vc, t));
     }
     writeCsv(vcPath, {"time_ns", "vc_v"}, {sampleTime, sampleValue});
 }
@@ -112,26 +94,28 @@ void writeTrajectory(const Trajectory& trajectory, double period, const std::str
 
 Trajectory SpiceLoop::run(const LoopStart& start) {
     const double period = start.period;
-    const double first = loopDelay + loopEdge / 2;
-    const double stop = first + (start.cycles + 0.5) * period;
+    const int edges = start.cycles + start.stepCycles + 1;
+    const int stepEdge = start.stepCycles > 0 ? start.cycles + 1 : edges;
+    const double shift = start.stepShare * period;
+    std::vector<double> expected = referenceEdges(period, loopDelay, loopEdge, edges, stepEdge, shift);
+    const double stop = expected.back() + period / 2;
 
-    // The request rises half a period after the fifth reference edge, well after the first
-    // fb edge, because the core can swallow its first CKIN edges while it starts up. The
-    // retimed enable then follows a reference edge, so the PFD sees fb first.
-    const double request = first + 4.5 * period;
+    // The request rises half a period after the release edge, well after the first fb edge,
+    // because the core can swallow its first CKIN edges while it starts up. The retimed
+    // enable then follows a reference edge, so the PFD sees fb first.
+    const double request = expected[start.releaseEdge] + period / 2;
 
     std::ostringstream body;
     body << logicSources(start.supply, start.band)
          << "venable enable_in 0 pwl(0 0 " << number(request) << " 0 " << number(request + loopEdge) << " "
          << number(start.supply) << ")\n"
          << coreInstance(workspace_.corePath()) << "* REFERENCE\n"
-         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(loopDelay)
-         << " edge=" << number(loopEdge) << "\n"
+         << clockSource("vckin", "ckin", start.supply, period, loopDelay, loopEdge, edges, stepEdge, shift)
          << ".ic v(vc)=" << number(start.vcStart) << "\n";
     std::ostringstream control;
-    control << "save v(ckin) v(ck_data) v(vc) i(vvdd)\n"
+    control << "save v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
             << "tran 10p " << number(stop) << " 0 " << number(period / 200) << "\n"
-            << "wrdata loop.txt v(ckin) v(ck_data) v(vc) i(vvdd)\n"
+            << "wrdata loop.txt v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";
     std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), loopTolerance}}, true);
@@ -144,14 +128,18 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
 
     Trajectory trajectory;
     trajectory.references = crossings(ckin, start.supply / 2, Edge::Falling);
-    std::size_t expected = static_cast<std::size_t>(start.cycles) + 1;
-    if (trajectory.references.size() != expected)
+    if (trajectory.references.size() != expected.size())
         throw std::runtime_error("loop run shows " + std::to_string(trajectory.references.size()) +
-                                 " CKIN falling edges, expected " + std::to_string(expected));
-    std::vector<double> samples = crossings(ckData, start.switchLevel, Edge::Falling);
-    trajectory.errors = cycleErrors(trajectory.references, samples, period);
+                                 " CKIN falling edges, expected " + std::to_string(expected.size()));
+    for (std::size_t k = 0; k < expected.size(); ++k)
+        if (std::fabs(trajectory.references[k] - expected[k]) > loopEdge)
+            throw std::runtime_error("CKIN edge " + std::to_string(k) + " is not where the source put it");
+    trajectory.samples = crossings(ckData, start.switchLevel, Edge::Falling);
+    trajectory.harm = sampleFlag(data.wave("time", "v(harm)"), trajectory.references, harmDelay, start.supply / 2);
     trajectory.vc = data.wave("time", "v(vc)");
-    trajectory.power = supplyPower(data.wave("time", "i(vvdd)"), trajectory.references, start.supply);
+    double powerEnd = trajectory.references[stepEdge - 1];
+    trajectory.power = supplyPower(data.wave("time", "i(vvdd)"),
+                                   trajectory.references[stepEdge - 1 - powerCycles], powerEnd, start.supply);
     return trajectory;
 }
 

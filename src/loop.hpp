@@ -14,25 +14,23 @@ namespace dll {
 struct LoopStart {
     double period = 0;
     int band = 0;
-    double vcLock = 0;     // vc where the path equals one period
-    double vcStart = 0;    // vc where the path is pathFraction of a period
+    double vcLock = 0;      // vc where the path equals one period
+    double vcStart = 0;     // vc where the path is pathFraction of a period
     double pathFraction = 0;
-    int cycles = 0;        // reference periods after the first reference edge
+    int releaseEdge = 5;    // the enable request rises half a period after this reference edge
+    int cycles = 0;         // reference edges after the first, before the phase step
+    int stepCycles = 0;     // reference edges after the phase step
+    double stepShare = 0;   // reference phase step as a share of the period, negative for earlier edges
     double supply = 0;
     double switchLevel = 0;
 };
 
-struct CycleError {
-    int cycle;             // index of the reference edge
-    double referenceTime;
-    double error;          // sampling edge minus reference edge
-};
-
 struct Trajectory {
-    std::vector<CycleError> errors;
-    std::vector<double> references;
+    std::vector<double> references;  // CKIN falling edges
+    std::vector<double> samples;     // sampling edges
+    std::vector<bool> harm;          // harm after each reference edge
     Waveform vc;
-    std::optional<double> power;  // transistor runs only
+    std::optional<double> power;     // transistor runs only, over the last cycles before the step
 };
 
 class LoopRun {
@@ -50,24 +48,17 @@ private:
     const Workspace& workspace_;
 };
 
-struct LoopFigures {
-    double spe = 0;
-    double peakToPeak = 0;
-    bool settled = false;
-    bool locked = false;
-};
+constexpr std::size_t powerCycles = 20;
 
-constexpr std::size_t settleCycles = 20;
-constexpr double settleLimit = 3e-12;
-constexpr double lockShare = 0.05;
+// CKIN as a PWL source: falling edges from delay, one a period, the edges from stepEdge on
+// moved by shift; each edge is a ramp of the given length starting at its time
+std::string clockSource(const std::string& name, const std::string& node, double supply, double period,
+                        double delay, double edge, int edges, int stepEdge, double shift);
+std::vector<double> referenceEdges(double period, double delay, double edge, int edges, int stepEdge, double shift);
+double supplyPower(const Waveform& current, double from, double to, double supply);
+std::vector<bool> sampleFlag(const Waveform& flag, const std::vector<double>& times, double after, double half);
 
-LoopStart chooseStart(const LineTable& table, double period, double pathFraction);
-std::vector<CycleError> cycleErrors(const std::vector<double>& references,
-                                    const std::vector<double>& samples, double period);
-LoopFigures loopFigures(const std::vector<CycleError>& errors, double period);
-double supplyPower(const Waveform& current, const std::vector<double>& references, double supply);
-
-void writeTrajectory(const Trajectory& trajectory, double period, const std::string& errorPath,
-                     const std::string& vcPath);
+void writeTrajectory(const std::vector<CyclePair>& pairs, const Waveform& vc, double period,
+                     const std::string& errorPath, const std::string& vcPath);
 
 }  // namespace dll

@@ -2,6 +2,7 @@
 #include <cstdio>
 #include <exception>
 #include <filesystem>
+#include <algorithm>
 #include <iostream>
 #include <string>
 #include <unistd.h>
@@ -9,13 +10,25 @@
 #include "bench.hpp"
 #include "corner.hpp"
 #include "loop.hpp"
+#include "loop_model.hpp"
+#include "params.hpp"
+#include "response.hpp"
+#include "table.hpp"
 #include "spice.hpp"
 
 namespace {
 
 constexpr double loopPeriod = 5e-9;
-constexpr double startFraction = 0.9;  // fb a tenth of a period early
-constexpr int loopCycles = 160;
+constexpr double startFraction = 0.98;  // fb 2% of a period early
+constexpr std::size_t cycleCap = 150;   // keeps the typical run within 30 CPU-minutes
+constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
+constexpr int stepCycles = 8;
+constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails
+constexpr int modelLinePoints = 10;
+
+// Model sweep and lock time
+constexpr double sweepFrom = 100e6, sweepTo = 200e6, sweepStep = 1e6;
+constexpr double lockFrequency = 100e6;
 
 // signoff reads bare names and files them under the bench, so loop.spe_ps is printed as spe_ps
 void figure(const std::string& name, double value) {
@@ -26,6 +39,27 @@ void figure(const std::string& name, double value) {
 
 void note(const std::string& text) { std::cerr << "dllbench: " << text << "\n"; }
 
+// Copies for the plots
+void copyForPlots(const dll::Corner& corner, const std::vector<std::string>& files) {
+    namespace fs = std::filesystem;
+    fs::path runs = fs::path(corner.root) / "build" / "runs" / corner.name;
+    fs::create_directories(runs);
+    for (const std::string& file : files)
+        fs::copy_file(file, runs / fs::path(file).filename(), fs::copy_options::overwrite_existing);
+}
+
+void writeSweep(const dllmodel::Sweep& sweep, const std::string& path) {
+    std::vector<double> frequency, band, vc, bandwidth, locked;
+    for (const dllmodel::SweepPoint& point : sweep.points) {
+        frequency.push_back(point.frequency * 1e-6);
+        band.push_back(point.lock.band);
+        vc.push_back(point.lock.vc);
+        bandwidth.push_back(point.bandwidthValid ? point.bandwidthMhz : 0);
+        locked.push_back(point.lock.locked && point.lock.onePeriod ? 1 : 0);
+    }
+    dll::writeCsv(path, {"f_mhz", "band", "vc_v", "bw_mhz", "locked"}, {frequency, band, vc, bandwidth, locked});
+}
+
 std::string currentFolder() {
     char buffer[4096];
     if (!getcwd(buffer, sizeof buffer))
@@ -34,7 +68,7 @@ std::string currentFolder() {
 }
 
 int usage() {
-    std::cerr << "usage: dllbench line|loop (run by signoff from the project root)\n";
+    std::cerr << "usage: dllbench line|model|loop (run by signoff from the project root)\n";
     return 2;
 }
 
@@ -44,7 +78,7 @@ int main(int argc, char** argv) {
     if (argc != 2)
         return usage();
     std::string mode = argv[1];
-    if (mode != "line" && mode != "loop")
+    if (mode != "line" && mode != "model" && mode != "loop")
         return usage();
 
     try {
@@ -88,44 +122,152 @@ int main(int argc, char** argv) {
             return 0;
         }
 
-        LineTable table = measureLine(workspace, denseControls(shared, 9), shared.switchLevel, "line");
+        LineTable table = measureLine(workspace, denseControls(shared, modelLinePoints), shared.switchLevel, "line");
         std::string tablePath = workspace.path("line_table.csv");
         writeLineTable(table, tablePath);
 
-        // LOOP RUN
-        LoopStart start = chooseStart(table, loopPeriod, startFraction);
-        start.cycles = loopCycles;
+        // MODEL PARAMETERS
+        LoopParameters parameters = measureLoopParameters(workspace, shared, table);
+        std::string parametersPath = workspace.path("loop_parameters.txt");
+        writeLoopParameters(parameters, parametersPath,
+                            "Loop model parameters, " + corner.name + " " + number(corner.vdd) + " V, " +
+                                number(corner.temp) + " C, from the block decks of dllbench " + mode +
+                                " (schematic)");
+        figure(mode + ".c_loop_pf", parameters.loopCapacitance * 1e12);
+        figure(mode + ".icp_up_ua", parameters.pumpUp[parameters.pumpUp.size() / 2] * 1e6);
+        figure(mode + ".icp_dn_ua", parameters.pumpDown[parameters.pumpDown.size() / 2] * 1e6);
+        figure(mode + ".preset_v", parameters.presetLevel);
+        figure(mode + ".preset_ns", parameters.presetTime * 1e9);
+        figure(mode + ".pfd_offset_ps", parameters.pfdOffset * 1e12);
+        figure(mode + ".pfd_reset_ps", parameters.pfdReset * 1e12);
+        figure(mode + ".bias_start_ns", parameters.biasStart * 1e9);
+        figure(mode + ".refmon_timeout_ns", parameters.refmonTimeout * 1e9);
+        if (mode == "model")
+            return 0;
+
+        // MODEL
+        dllmodel::Params model = dllmodel::readParams(parametersPath);
+        if (mode == "model") {
+            dllmodel::Sweep sweep = dllmodel::sweep(model, sweepFrom, sweepTo, sweepStep);
+            writeSweep(sweep, workspace.path("model_sweep.csv"));
+            double lowest = 0, highest = 0;
+            bool any = false;
+            for (const dllmodel::SweepPoint& point : sweep.points) {
+                if (!point.bandwidthValid)
+                    continue;
+                lowest = any ? std::min(lowest, point.bandwidthMhz) : point.bandwidthMhz;
+                highest = any ? std::max(highest, point.bandwidthMhz) : point.bandwidthMhz;
+                any = true;
+            }
+            if (!any)
+                throw std::runtime_error("the model locked at no frequency from 100 to 200 MHz");
+            dllmodel::LockResult start = dllmodel::runLock(model, lockFrequency);
+            if (!start.locked || !start.onePeriod || start.lockTime < 0)
+                throw std::runtime_error("the model did not lock at one period from reset at 100 MHz");
+            figure("model.bw_min_mhz", lowest);
+            figure("model.bw_max_mhz", highest);
+            figure("model.missed_lock_count", sweep.missed);
+            figure("model.lock_us", start.lockTime * 1e6);
+            figure("model.lock_band", start.band);
+            copyForPlots(corner, {tablePath, workspace.path("model_sweep.csv")});
+            return 0;
+        }
+
+        // LOOP START FROM THE MODEL
+        dllmodel::LockResult target = dllmodel::runLock(model, 1 / loopPeriod);
+        if (!target.locked || !target.onePeriod)
+            throw std::runtime_error("the model does not lock at one period at 200 MHz, so the run has no start");
+        dllmodel::Bandwidth expected = dllmodel::openBandwidth(model, 1 / loopPeriod, target.band);
+        if (!expected.fit.valid)
+            throw std::runtime_error("the model gives no per-cycle gain at the 200 MHz lock point");
+        dllmodel::Line line(model);
+        LoopStart start;
+        start.period = loopPeriod;
+        start.band = target.band;
+        start.pathFraction = startFraction;
+        start.vcLock = line.lockVc(target.band, loopPeriod, model.pfdOffset, model.vcFloor, model.presetV);
+        start.vcStart = line.lockVc(target.band, startFraction * loopPeriod, 0, model.vcFloor, model.presetV);
+        RunLength length = runLength(expected.fit.a, (1 - startFraction) * loopPeriod, cycleCap);
+        start.cycles = start.releaseEdge + 1 + static_cast<int>(length.cycles);
+        start.stepCycles = stepCycles;
+        start.stepShare = stepShare;
         start.supply = corner.vdd;
         start.switchLevel = shared.switchLevel;
-        if (start.vcStart >= corner.vdd)
-            throw std::runtime_error("start vc " + number(start.vcStart) + " V is beyond the supply");
-        note("band " + std::to_string(start.band) + ", vc " + number(start.vcLock) + " V at one period, start at " +
-             number(start.vcStart) + " V");
+        note("band " + std::to_string(start.band) + ", vc " + number(start.vcStart) + " V at the start, " +
+             std::to_string(start.cycles) + " cycles (model a = " + number(expected.fit.a) +
+             (length.capped ? ", capped" : "") + ")");
 
+        // TRANSISTOR RUN
         SpiceLoop transistors(workspace);
         Trajectory trajectory = transistors.run(start);
-        LoopFigures loop = loopFigures(trajectory.errors, loopPeriod);
-
+        EdgePairing pairing =
+            pairByIndex(trajectory.references, trajectory.samples, loopPeriod, firstLaunch, startFraction);
         std::string errorPath = workspace.path("loop_error.csv");
         std::string vcPath = workspace.path("loop_vc.csv");
-        writeTrajectory(trajectory, loopPeriod, errorPath, vcPath);
+        writeTrajectory(pairing.pairs, trajectory.vc, loopPeriod, errorPath, vcPath);
+        copyForPlots(corner, {tablePath, errorPath, vcPath});
 
-        // Copies for the plots
-        namespace fs = std::filesystem;
-        fs::path runs = fs::path(corner.root) / "build" / "runs" / corner.name;
-        fs::create_directories(runs);
-        for (const std::string& file : {tablePath, errorPath, vcPath})
-            fs::copy_file(file, runs / fs::path(file).filename(), fs::copy_options::overwrite_existing);
-
-        figure("loop.spe_ps", loop.spe * 1e12);
-        figure("loop.dj_pp_ps", loop.peakToPeak * 1e12);
-        figure("loop.settle_pp_ps", loop.peakToPeak * 1e12);
-        figure("loop.locked", loop.locked ? 1 : 0);
-        figure("loop.power_mw", trajectory.power.value() * 1e3);
-        figure("loop.vc_start_v", trajectory.vc.value.front());
-        figure("loop.vc_end_v", trajectory.vc.value.back());
+        // Response from the first cycle after release up to the step
+        const std::size_t release = static_cast<std::size_t>(start.releaseEdge + 1);
+        const std::size_t stepLaunch = static_cast<std::size_t>(start.cycles);
+        std::vector<double> response;
+        std::vector<bool> harm;
+        for (const CyclePair& pair : pairing.pairs) {
+            if (pair.launch >= release && pair.launch < stepLaunch) {
+                response.push_back(pair.error);
+                harm.push_back(trajectory.harm.at(pair.launch + 1));
+            }
+        }
+        if (pairing.slip)
+            note("sampling edges slip at launch " + std::to_string(pairing.slip->launch));
+        if (response.size() + release < stepLaunch && !pairing.slip)
+            throw std::runtime_error("the run gives " + std::to_string(response.size()) + " paired cycles before the step");
+        TailFit fit = fitTail(response, expected.fit.a);
+        LockVerdict verdict = lockVerdict(fit, pairing, harm, loopPeriod);
         figure("loop.band", start.band);
-        figure("loop.cycles", static_cast<double>(trajectory.references.size() - 1));
+        figure("loop.cycles", static_cast<double>(response.size()));
+        figure("loop.fit_gain", fit.gain);
+        figure("loop.fit_residual_ps", fit.endResidual * 1e12);
+        figure("loop.fit_rms_ps", fit.rms * 1e12);
+        figure("loop.locked", verdict.locked ? 1 : 0);
+        figure("loop.power_mw", trajectory.power.value() * 1e3);
+
+        // Late sign: the reference steps early while locked, so fb trails and the first cycles must
+        // pull the sampling edge back without a slip
+        LateStep late = lateStep(pairing, stepLaunch, start.stepCycles, loopPeriod);
+        figure("loop.late_step_ps", late.first * 1e12);
+        figure("loop.late_step_corrects", late.corrects ? 1 : 0);
+
+        // MODEL AGAINST TRANSISTORS
+        dllmodel::OpenStep setup;
+        setup.frequency = 1 / loopPeriod;
+        setup.band = start.band;
+        setup.vcStart = start.vcStart;
+        setup.enableEdge = start.releaseEdge;
+        setup.cycles = start.cycles;
+        std::vector<double> modelResponse;
+        for (const dllmodel::CycleError& cycle : dllmodel::stepResponse(model, setup)) {
+            long launch = cycle.cycle - 1;
+            if (launch >= static_cast<long>(release) && launch < static_cast<long>(stepLaunch))
+                modelResponse.push_back(cycle.error);
+        }
+        std::size_t common = std::min(response.size(), modelResponse.size());
+        std::vector<double> transistorPart(response.begin(), response.begin() + common);
+        modelResponse.resize(common);
+        TailFit modelFit = fitTail(modelResponse, expected.fit.a);
+        TailFit transistorFit = fitTail(transistorPart, expected.fit.a);
+        figure("loop.model_gain", modelFit.gain);
+        figure("loop.model_error_pct",
+               modelErrorPercent(transistorPart, transistorFit, modelResponse, modelFit));
+
+        // Phase error and jitter come only from a settled run
+        if (!verdict.settled)
+            throw std::runtime_error("the loop has not settled, so it gives no phase error or jitter: fitted residual " +
+                                     number(fit.endResidual * 1e12) + " ps at the end (at most 1 ps), rms " +
+                                     number(fit.rms * 1e12) + " ps (at most 0.3 ps)");
+        SettledFigures settled = settledFigures(response, fit);
+        figure("loop.spe_ps", settled.phaseError * 1e12);
+        figure("loop.dj_pp_ps", settled.jitter * 1e12);
         return 0;
     } catch (const std::exception& error) {
         std::fflush(stdout);

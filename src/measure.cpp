@@ -83,47 +83,6 @@ double valueAt(const Waveform& wave, double time) {
 
 // PAIRING
 
-std::vector<Pair> pairEdges(const std::vector<double>& references,
-                            const std::vector<double>& samples, double period) {
-    if (!(period > 0))
-        throw std::runtime_error("pairing needs a positive period");
-    if (references.empty())
-        throw std::runtime_error("no reference edge to pair with");
-    for (std::size_t i = 1; i < references.size(); ++i)
-        if (references[i] - references[i - 1] <= period / 2)
-            throw std::runtime_error("reference edges at " + formatTime(references[i - 1]) + " and " +
-                                     formatTime(references[i]) + " are closer than half a period");
-
-    std::vector<Pair> pairs;
-    std::vector<bool> taken(references.size(), false);
-    for (double sample : samples) {
-        if (!std::isfinite(sample))
-            throw std::runtime_error("sampling edge time is not finite");
-        auto upper = std::lower_bound(references.begin(), references.end(), sample);
-        std::size_t best = references.size();
-        double bestDistance = 0;
-        for (int step = -1; step <= 0; ++step) {
-            auto candidate = upper + step;
-            if (candidate < references.begin() || candidate >= references.end())
-                continue;
-            double distance = std::fabs(sample - *candidate);
-            if (best == references.size() || distance < bestDistance) {
-                best = candidate - references.begin();
-                bestDistance = distance;
-            }
-        }
-        if (best == references.size() || !(bestDistance < period / 2))
-            throw std::runtime_error("sampling edge at " + formatTime(sample) +
-                                     " has no reference edge within half a period");
-        if (taken[best])
-            throw std::runtime_error("two sampling edges pair with the reference edge at " +
-                                     formatTime(references[best]));
-        taken[best] = true;
-        pairs.push_back({best, references[best], sample, sample - references[best]});
-    }
-    return pairs;
-}
-
 EdgePairing pairByIndex(const std::vector<double>& references, const std::vector<double>& samples,
                         double period, std::size_t firstLaunch, double pathShare) {
     if (!(period > 0) || !std::isfinite(period))
@@ -265,29 +224,6 @@ double interpolateControl(const std::vector<double>& control, const std::vector<
     if (delay[i] == delay[i + 1])
         throw std::runtime_error("delay table is flat at its end");
     return control[i] + (target - delay[i]) * (control[i + 1] - control[i]) / (delay[i + 1] - delay[i]);
-}
-
-// RESPONSE COMPARISON
-
-double settledValue(const std::vector<double>& errors, std::size_t lastCycles) {
-    if (lastCycles == 0 || errors.size() < lastCycles)
-        throw std::runtime_error("response is shorter than its settling window");
-    return mean(std::vector<double>(errors.end() - lastCycles, errors.end()));
-}
-
-double responseGapPercent(const std::vector<double>& first, const std::vector<double>& second,
-                          double step, std::size_t lastCycles) {
-    if (!(std::fabs(step) > 0))
-        throw std::runtime_error("response comparison needs a nonzero step");
-    double firstSettled = settledValue(first, lastCycles);
-    double secondSettled = settledValue(second, lastCycles);
-    std::size_t cycles = std::min(first.size(), second.size());
-    double largest = 0;
-    for (std::size_t i = 0; i < cycles; ++i) {
-        double gap = std::fabs((first[i] - firstSettled) - (second[i] - secondSettled));
-        largest = std::max(largest, gap);
-    }
-    return largest / std::fabs(step) * 100;
 }
 
 }  // namespace dll

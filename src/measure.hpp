@@ -14,13 +14,6 @@ struct Waveform {
     std::vector<double> value;
 };
 
-struct Pair {
-    std::size_t reference;  // index into the reference edges
-    double referenceTime;
-    double sampleTime;
-    double error;           // sample minus reference
-};
-
 // Sampling edge paired by index with the reference edge that launched it
 struct CyclePair {
     std::size_t launch;     // index of the launching reference edge
@@ -55,8 +48,6 @@ std::vector<double> crossings(const Waveform& wave, double level, Edge edge, dou
 double valueAt(const Waveform& wave, double time);
 
 // PAIRING
-std::vector<Pair> pairEdges(const std::vector<double>& references,
-                            const std::vector<double>& samples, double period);
 EdgePairing pairByIndex(const std::vector<double>& references, const std::vector<double>& samples,
                         double period, std::size_t firstLaunch, double pathShare);
 
@@ -70,9 +61,5 @@ double overlapPercent(std::vector<BandSpan> spans);
 double interpolateControl(const std::vector<double>& control, const std::vector<double>& delay,
                           double target, bool extrapolate);
 
-// RESPONSE COMPARISON
-double settledValue(const std::vector<double>& errors, std::size_t lastCycles);
-double responseGapPercent(const std::vector<double>& first, const std::vector<double>& second,
-                          double step, std::size_t lastCycles);
 
 }  // namespace dll

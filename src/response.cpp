@@ -36,11 +36,12 @@ void checkGain(double gain, const char* name) {
         throw std::runtime_error(std::string(name) + " gain must lie between 0 and 1");
 }
 
-// Decay and clk_logic pattern at a fixed gain, by linear least squares
+// Decay at a fixed gain by linear least squares. The fit carries a level for each clk_logic
+// phase, so that a pattern locked to the divider is read as jitter and not as misfit.
 struct WindowFit {
     double sumSquares = 0;
     double slope = 0;           // amplitude at the window start
-    std::vector<double> levels; // one a phase
+    std::vector<double> levels; // one for each phase
 };
 
 WindowFit fitAtGain(const std::vector<double>& errors, std::size_t start, double gain) {
@@ -81,7 +82,9 @@ WindowFit fitAtGain(const std::vector<double>& errors, std::size_t start, double
     return fit;
 }
 
-// Log grid over the gain, then golden section between the neighbours of the best point
+// Log grid over the gain, then golden section between the neighbours of the best point. The
+// search stays within four times the expected gain either way, because a tail lost in noise
+// otherwise fits a gain near zero with a large amplitude and reads as unsettled.
 double bestGain(const std::vector<double>& errors, std::size_t start, double expectedGain) {
     auto cost = [&](double logGain) { return fitAtGain(errors, start, std::exp(logGain)).sumSquares; };
     double low = std::log(expectedGain / gainSpan);
@@ -282,6 +285,39 @@ double modelErrorPercent(const std::vector<double>& transistor, const TailFit& t
         shapePercent = std::max(shapePercent, std::fabs(gap) * 100);
     }
     return std::max(tauPercent, shapePercent);
+}
+
+LateStep lateStep(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles, double period) {
+    if (!(period > 0))
+        throw std::runtime_error("late step needs a positive period");
+    if (cycles < lateCheckCycles + 1)
+        throw std::runtime_error("late step needs more cycles after the step");
+    if (pairing.slip && pairing.slip->launch < stepLaunch + lateCheckCycles + 1)
+        throw std::runtime_error("sampling edges slip before the late step has been followed");
+
+    std::vector<double> errors;
+    bool found = false;
+    double before = 0;
+    for (const CyclePair& pair : pairing.pairs) {
+        if (pair.launch + 1 == stepLaunch) {
+            before = pair.error;
+            found = true;
+        }
+        if (pair.launch >= stepLaunch && pair.launch <= stepLaunch + lateCheckCycles)
+            errors.push_back(pair.error);
+    }
+    if (!found || errors.size() != lateCheckCycles + 1)
+        throw std::runtime_error("the cycles around the late step are not all paired");
+
+    LateStep step;
+    step.before = before;
+    step.first = errors.front() - before;
+    bool late = step.first > 0;
+    bool shrinks = true;
+    for (std::size_t i = 1; i < errors.size(); ++i)
+        shrinks = shrinks && errors[i] < errors[i - 1] && errors[i] - before > -step.first / 2;
+    step.corrects = late && shrinks;
+    return step;
 }
 
 }  // namespace dll

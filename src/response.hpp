@@ -60,6 +60,20 @@ SettledFigures settledFigures(const std::vector<double>& errors, const TailFit& 
 // RUN LENGTH
 RunLength runLength(double expectedGain, double startError, std::size_t cap);
 
+// LATE SIGN
+// A reference phase step made early while locked leaves fb trailing. Corrects means the step
+// shows with that sign and every one of the first cycles after it moves the error back
+// toward its value before the step, without a slip.
+struct LateStep {
+    double before = 0;   // error of the last cycle before the step
+    double first = 0;    // first error after the step less before
+    bool corrects = false;
+};
+
+constexpr std::size_t lateCheckCycles = 5;
+
+LateStep lateStep(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles, double period);
+
 // MODEL AGREEMENT
 double modelErrorPercent(const std::vector<double>& transistor, const TailFit& transistorFit,
                          const std::vector<double>& model, const TailFit& modelFit);

@@ -8,6 +8,7 @@
 #include "corner.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "response.hpp"
 #include "table.hpp"
 
 using namespace dll;
@@ -133,51 +134,82 @@ void testCrossings() {
 
 // PAIRING AND STATISTICS
 
+// One sampling edge for each launch, landing error(k) after the reference edge that follows it
+std::vector<double> launched(const std::vector<double>& references, const std::function<double(std::size_t)>& error) {
+    std::vector<double> samples;
+    for (std::size_t k = 0; k + 1 < references.size(); ++k)
+        samples.push_back(references[k + 1] + error(k));
+    return samples;
+}
+
 void testPairing() {
     const double period = 5e-9;
     std::vector<double> references = grid(2e-9, period, 40, 0);
 
-    std::vector<CycleError> late = cycleErrors(references, grid(2e-9 + period, period, 30, 37e-12), period);
-    std::vector<CycleError> early = cycleErrors(references, grid(2e-9 + period, period, 30, -37e-12), period);
-    check("late pairs 30 cycles", late.size() == 30);
-    check("late pairs start at cycle 1", !late.empty() && late.front().cycle == 1);
-    LoopFigures lateFigures = loopFigures(late, period);
-    LoopFigures earlyFigures = loopFigures(early, period);
-    near("spe +37 ps", lateFigures.spe, 37e-12, 1e-15);
-    near("spe -37 ps", earlyFigures.spe, -37e-12, 1e-15);
-    near("steady edge has no spread", lateFigures.peakToPeak, 0, 1e-15);
-    check("steady edge 37 ps late is locked", lateFigures.locked && lateFigures.settled);
+    // Launch k lands k ps late, so each error names the edge that was taken
+    std::vector<double> samples = launched(references, [](std::size_t k) { return k * 1e-12; });
+    EdgePairing fromFirst = pairByIndex(references, samples, period, 0, 1.0);
+    EdgePairing fromFifth = pairByIndex(references, samples, period, 5, 1.0);
+    check("pairs from edge 0", fromFirst.pairs.size() == 39, std::to_string(fromFirst.pairs.size()));
+    check("pairs from edge 5", fromFifth.pairs.size() == 34, std::to_string(fromFifth.pairs.size()));
+    check("first pair launched by edge 0", fromFirst.pairs.front().launch == 0);
+    check("first pair launched by edge 5", fromFifth.pairs.front().launch == 5);
+    near("edge 5 compared with edge 6", fromFifth.pairs.front().referenceTime, references[6], 1e-18);
+    near("edge 5 lands 5 ps late", fromFifth.pairs.front().error, 5e-12, 1e-18);
+    near("edge 12 lands 12 ps late", fromFifth.pairs[7].error, 12e-12, 1e-18);
+    check("steady runs have no slip", !fromFirst.slip && !fromFifth.slip);
 
-    // Alternating +-4 ps about 37 ps
-    std::vector<double> jittered = grid(2e-9 + period, period, 30, 37e-12);
-    for (std::size_t i = 0; i < jittered.size(); ++i)
-        jittered[i] += (i % 2 ? 4e-12 : -4e-12);
-    LoopFigures jitter = loopFigures(cycleErrors(references, jittered, period), period);
-    near("peak-to-peak 8 ps", jitter.peakToPeak, 8e-12, 1e-15);
-    near("spe of alternating edges", jitter.spe, 37e-12, 1e-15);
-    check("8 ps spread is not settled", !jitter.settled && !jitter.locked);
+    // Path 3% long: launch 4 lands after reference edge 5 and must be passed over
+    std::vector<double> late = launched(references, [&](std::size_t) { return 0.03 * period; });
+    EdgePairing lateStart = pairByIndex(references, late, period, 5, 1.03);
+    near("late start skips the edge before", lateStart.pairs.front().sampleTime, references[6] + 0.03 * period,
+         1e-18);
+    near("late edge gives a positive error", lateStart.pairs.front().error, 150e-12, 1e-18);
+    std::vector<double> early = launched(references, [&](std::size_t) { return -0.03 * period; });
+    EdgePairing earlyStart = pairByIndex(references, early, period, 5, 0.97);
+    check("early start pairs launch 5 first", earlyStart.pairs.front().launch == 5);
+    near("early edge gives a negative error", earlyStart.pairs.front().error, -150e-12, 1e-18);
 
-    LoopFigures far = loopFigures(cycleErrors(references, grid(2e-9, period, 30, 300e-12), period), period);
-    check("300 ps off at 5 ns is settled, not locked", far.settled && !far.locked);
+    // Sampling edge of launch 12 lost
+    std::vector<double> missing = launched(references, [](std::size_t) { return 20e-12; });
+    missing.erase(missing.begin() + 12);
+    EdgePairing lost = pairByIndex(references, missing, period, 5, 1.0);
+    check("lost edge is a slip", lost.slip.has_value());
+    if (lost.slip) {
+        check("slip at cycle 7", lost.slip->cycle == 7, std::to_string(lost.slip->cycle));
+        check("slip at launch 12", lost.slip->launch == 12, std::to_string(lost.slip->launch));
+        near("slip error is a period late", lost.slip->error, period + 20e-12, 1e-18);
+    }
+    near("no pairing again after the slip", lost.pairs[10].error, period + 20e-12, 1e-18);
 
-    // Pairs straddle half a period: 2.4 ns after pairs back, 2.6 ns pairs forward
-    std::vector<Pair> after = pairEdges(references, {references[3] + 2.4e-9}, period);
-    std::vector<Pair> before = pairEdges(references, {references[3] + 2.6e-9}, period);
-    check("2.4 ns after pairs with its own edge", after.size() == 1 && after[0].reference == 3);
-    check("2.6 ns after pairs with the next edge", before.size() == 1 && before[0].reference == 4);
-    near("error sign before the next edge", before[0].error, -2.4e-9, 1e-18);
+    // Extra edge 0.4 T after reference edge 13
+    std::vector<double> extra = launched(references, [](std::size_t) { return 20e-12; });
+    extra.insert(extra.begin() + 13, references[13] + 0.4 * period);
+    EdgePairing doubled = pairByIndex(references, extra, period, 5, 1.0);
+    check("extra edge is a slip at cycle 8", doubled.slip && doubled.slip->cycle == 8 && doubled.slip->error < 0);
 
-    throws("sampling edge with no reference", [&] { pairEdges(references, {references.back() + 3e-9}, period); });
-    throws("sampling edge before every reference", [&] { pairEdges(references, {references.front() - 2.6e-9}, period); });
-    throws("two sampling edges on one reference",
-           [&] { pairEdges(references, {references[5] - 10e-12, references[5] + 10e-12}, period); });
-    throws("no reference edges", [&] { pairEdges({}, {1e-9}, period); });
-    throws("fewer than 20 paired cycles",
-           [&] { loopFigures(cycleErrors(references, grid(2e-9, period, 19, 0), period), period); });
+    // Steady drift toward two periods, 0.11 T a cycle from launch 5
+    std::vector<double> drift = launched(references, [&](std::size_t k) { return k < 5 ? 0.0 : 0.11 * period * (k - 5); });
+    EdgePairing runaway = pairByIndex(references, drift, period, 5, 1.0);
+    check("drift past half a period is a slip at cycle 5", runaway.slip && runaway.slip->cycle == 5);
 
-    std::vector<double> gap = grid(2e-9, period, 30, 0);
-    gap.erase(gap.begin() + 25);
-    throws("missing edge in the last cycles", [&] { loopFigures(cycleErrors(references, gap, period), period); });
+    throws("no reference edges", [&] { pairByIndex({}, samples, period, 0, 1.0); });
+    throws("no sampling edges", [&] { pairByIndex(references, {}, period, 0, 1.0); });
+    throws("first launch is the last reference edge", [&] { pairByIndex(references, samples, period, 39, 1.0); });
+    throws("start path 10% short", [&] { pairByIndex(references, samples, period, 0, 0.9); });
+    throws("zero period", [&] { pairByIndex(references, samples, 0, 0, 1.0); });
+    std::vector<double> garbled = samples;
+    garbled[10] = NAN;
+    throws("NaN sampling edge", [&] { pairByIndex(references, garbled, period, 0, 1.0); });
+    std::vector<double> unsorted = samples;
+    std::swap(unsorted[10], unsorted[11]);
+    throws("unsorted sampling edges", [&] { pairByIndex(references, unsorted, period, 0, 1.0); });
+    std::vector<double> unsortedReferences = references;
+    std::swap(unsortedReferences[3], unsortedReferences[4]);
+    throws("unsorted reference edges", [&] { pairByIndex(unsortedReferences, samples, period, 0, 1.0); });
+    std::vector<double> garbledReferences = references;
+    garbledReferences[2] = NAN;
+    throws("NaN reference edge", [&] { pairByIndex(garbledReferences, samples, period, 0, 1.0); });
 
     near("mean", mean({1, 2, 6}), 3, 1e-12);
     near("peak-to-peak", peakToPeak({-2, 5, 1}), 7, 1e-12);
@@ -194,10 +226,10 @@ void testPower() {
     throws("window beyond the data", [&] { meanOver(current, 1e-9, 5e-9); });
 
     Waveform steady{{0, 200e-9}, {-2e-3, -2e-3}};
-    std::vector<double> references = grid(1e-9, 5e-9, 30, 0);
-    near("1.8 V at 2 mA is 3.6 mW", supplyPower(steady, references, 1.8), 3.6e-3, 1e-12);
+    near("1.8 V at 2 mA is 3.6 mW", supplyPower(steady, 50e-9, 150e-9, 1.8), 3.6e-3, 1e-12);
     Waveform sinking{{0, 200e-9}, {2e-3, 2e-3}};
-    throws("supply sinking current", [&] { supplyPower(sinking, references, 1.8); });
+    throws("supply sinking current", [&] { supplyPower(sinking, 50e-9, 150e-9, 1.8); });
+    throws("empty power window", [&] { supplyPower(steady, 150e-9, 50e-9, 1.8); });
 }
 
 // LINE TABLE
@@ -230,11 +262,6 @@ void testOverlap() {
          1e-12);
     throws("vc outside the table", [] { interpolateControl({0.9, 1.1}, {6e-9, 5e-9}, 4e-9, false); });
 
-    LoopStart start = chooseStart(table, 5e-9, 0.9);
-    check("5 ns picks band 1", start.band == 1, std::to_string(start.band));
-    near("vc at one period", start.vcLock, 1.15 + 0.25 * (5.0 - 5.4) / (3.6 - 5.4), 1e-12);
-    check("start vc is above the lock vc", start.vcStart > start.vcLock);
-    throws("period beyond every band", [&] { chooseStart(table, 40e-9, 0.9); });
 }
 
 // EDGE DELAY AND MONITOR LEVELS
@@ -322,32 +349,245 @@ void testCorner() {
                    "core: ideal source"));
 }
 
-// RESPONSE COMPARISON
-
-void testComparison() {
-    std::vector<double> first, second;
-    for (int k = 0; k < 60; ++k) {
-        first.push_back(-500e-12 * std::exp(-k / 10.0) + 20e-12);
-        second.push_back(-500e-12 * std::exp(-k / 10.0) - 30e-12);
-    }
-    near("offsets alone give no gap", responseGapPercent(first, second, 500e-12, 20), 0, 0.05);
-    second[3] += 50e-12;
-    near("one cycle 50 ps apart is 10% of the step", responseGapPercent(first, second, 500e-12, 20), 10, 0.05);
-    throws("zero step", [&] { responseGapPercent(first, second, 0, 20); });
-}
-
 // SWITCH LEVEL
 
 void testSwitchLevel() {
-    near("threshold below the headroom is kept", switchLevel(1.60, 1.8), 1.60, 1e-12);
-    near("threshold near the rail is held below it", switchLevel(1.78, 1.8), 1.75, 1e-12);
-    near("threshold above a low supply is held below it", switchLevel(1.81, 1.71), 1.66, 1e-12);
-    check("the level never reaches the supply", switchLevel(2.5, 1.89) < 1.89);
+    near("turn-off level is Vcm plus Vth", switchLevel(0.62, 1.8), 1.12, 1e-12);
+    near("level follows the threshold", switchLevel(0.70, 1.71), 1.20, 1e-12);
+    throws("level at the supply cannot be crossed", [] { switchLevel(1.3, 1.8); });
     throws("missing threshold", [] { switchLevel(std::nan(""), 1.8); });
-    throws("missing supply", [] { switchLevel(1.7, 0); });
+    throws("negative threshold", [] { switchLevel(-0.1, 1.8); });
+    throws("missing supply", [] { switchLevel(0.6, 0); });
+}
+
+// TAIL FIT AND LOOP FIGURES
+
+std::vector<double> decayFrom(double start, double settled, double gain, int cycles) {
+    std::vector<double> errors;
+    for (int n = 0; n < cycles; ++n)
+        errors.push_back(settled + (start - settled) * std::pow(1 - gain, n));
+    return errors;
+}
+
+std::vector<double> lastTwenty(const std::vector<double>& values) {
+    return std::vector<double>(values.end() - 20, values.end());
+}
+
+void throwsWith(const std::string& name, const std::function<void()>& action, const std::string& text) {
+    try {
+        action();
+    } catch (const std::exception& error) {
+        check(name, std::string(error.what()).find(text) != std::string::npos, error.what());
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << ": no exception\n";
+}
+
+void testTailFit() {
+    std::vector<double> known = decayFrom(150e-12, -12e-12, 0.05, 200);
+    TailFit fit = fitTail(known, 0.04);
+    near("known decay gain", fit.gain, 0.05, 0.0005);
+    near("known decay settled error", fit.settledError, -12e-12, 0.1e-12);
+    near("known decay amplitude", fit.amplitude, 162e-12, 0.5e-12);
+    near("known decay residual at the end", fit.endResidual, 162e-12 * std::pow(0.95, 199), 1e-15);
+    check("known decay is settled", fit.settled());
+    check("window is the last 3/a cycles", fit.windowStart == 140, std::to_string(fit.windowStart));
+    near("fitted decay at cycle 0", fit.decay(0), 150e-12, 0.5e-12);
+
+    // Gain rising from 0.03 to 0.05 over the first 120 cycles, steady after
+    std::vector<double> rising;
+    double error = 150e-12;
+    for (int n = 0; n < 200; ++n) {
+        rising.push_back(error);
+        double gain = n < 120 ? 0.03 + 0.02 * n / 120.0 : 0.05;
+        error = -12e-12 + (1 - gain) * (error + 12e-12);
+    }
+    TailFit tail = fitTail(rising, 0.03);
+    near("tail gain after a rising gain", tail.gain, 0.05, 0.0025);
+    near("tail settled error after a rising gain", tail.settledError, -12e-12, 0.1e-12);
+    check("tail window past the change", tail.windowStart >= 120, std::to_string(tail.windowStart));
+
+    // Uniform noise of 0.1 ps rms from a fixed seed, larger than the tail itself
+    std::vector<double> noisy = known;
+    unsigned seed = 12345;
+    for (double& value : noisy) {
+        seed = seed * 1103515245u + 12345u;
+        value += ((seed >> 16) % 1000 / 1000.0 - 0.5) * 0.35e-12;
+    }
+    TailFit noise = fitTail(noisy, 0.05);
+    check("noisy decay is settled", noise.settled(), std::to_string(noise.rms * 1e12) + " ps rms");
+    near("noisy decay gain", noise.gain, 0.05, 0.0025);
+    near("noisy decay settled error", noise.settledError, -12e-12, 0.1e-12);
+
+    near("time constant of 0.05", timeConstant(0.05), 19.4957, 1e-3);
+    throws("time constant of no gain", [] { timeConstant(0); });
+    throws("fit of nothing", [] { fitTail({}, 0.05); });
+    std::vector<double> garbled = known;
+    garbled[150] = NAN;
+    throws("fit with NaN", [&] { fitTail(garbled, 0.05); });
+    throws("fit shorter than its window", [&] { fitTail(lastTwenty(known), 0.05); });
+    throws("expected gain of 0", [&] { fitTail(known, 0); });
+    throws("expected gain of 1", [&] { fitTail(known, 1); });
+}
+
+void testLoopFigures() {
+    const double period = 5e-9;
+
+    // 103 cycles leave 0.86 ps of decay at the end, 1.4 ps of it inside the last 20 cycles
+    std::vector<double> jittered = decayFrom(150e-12, -12e-12, 0.05, 103);
+    for (std::size_t n = 0; n < jittered.size(); ++n)
+        jittered[n] += n % 4 < 2 ? 2e-12 : -2e-12;
+    TailFit fit = fitTail(jittered, 0.05);
+    check("square-wave jitter on a decay is settled", fit.settled(),
+          "end " + std::to_string(fit.endResidual * 1e12) + " ps, rms " + std::to_string(fit.rms * 1e12) + " ps");
+    check("raw spread carries the decay", peakToPeak(lastTwenty(jittered)) > 5e-12);
+    runs("square-wave figures", [&] {
+        SettledFigures figures = settledFigures(jittered, fit);
+        near("jitter 4 ps with the decay removed", figures.jitter, 4e-12, 0.2e-12);
+        near("phase error is the mean of the last 20", figures.phaseError, mean(lastTwenty(jittered)), 1e-18);
+        check("phase error keeps its sign", figures.phaseError < -10e-12);
+    });
+
+    // Period-3 pattern is not the logic clock and stays in the residual
+    std::vector<double> misfit = decayFrom(150e-12, -12e-12, 0.05, 200);
+    for (std::size_t n = 0; n < misfit.size(); ++n)
+        misfit[n] += n % 3 < 2 ? 0.6e-12 : -1.2e-12;
+    TailFit rough = fitTail(misfit, 0.05);
+    check("0.85 ps rms misfit is not settled", !rough.settled(), std::to_string(rough.rms * 1e12) + " ps");
+    throwsWith("misfit gives no figures", [&] { settledFigures(misfit, rough); }, "rms residual");
+
+    // 69 cycles leave 4.9 ps at the end
+    std::vector<double> short69 = decayFrom(150e-12, -12e-12, 0.05, 69);
+    TailFit open = fitTail(short69, 0.05);
+    near("residual at the end of a short run", open.endResidual, 162e-12 * std::pow(0.95, 68), 0.1e-12);
+    check("short run is not settled", !open.settled());
+    throwsWith("short run gives no phase error", [&] { settledFigures(short69, open); },
+               "fitted residual at the end 4.9");
+
+    std::vector<double> known = decayFrom(150e-12, -12e-12, 0.05, 200);
+    TailFit settled = fitTail(known, 0.05);
+    throws("figures of another response", [&] { settledFigures(lastTwenty(known), settled); });
+
+    // Lock verdict
+    EdgePairing clean;
+    EdgePairing slipped;
+    slipped.slip = Slip{40, 45, period, period};
+    std::vector<bool> harm(200, false);
+    check("settled, centred and clear is locked", lockVerdict(settled, clean, harm, period).locked);
+    check("slip is not locked", !lockVerdict(settled, slipped, harm, period).locked &&
+                                    lockVerdict(settled, slipped, harm, period).slipped);
+    check("short run is not locked", !lockVerdict(open, clean, std::vector<bool>(69, false), period).locked);
+    std::vector<bool> harmEarly = harm, harmLate = harm;
+    harmEarly[170] = true;
+    harmLate[195] = true;
+    check("harm before the last 20 cycles is allowed", lockVerdict(settled, clean, harmEarly, period).locked);
+    check("harm in the last 20 cycles is not locked", !lockVerdict(settled, clean, harmLate, period).locked);
+    TailFit inside = fitTail(decayFrom(0, 240e-12, 0.05, 200), 0.05);
+    TailFit outside = fitTail(decayFrom(0, 300e-12, 0.05, 200), 0.05);
+    check("4.8% of the period is locked", lockVerdict(inside, clean, harm, period).locked);
+    check("6% of the period is not locked", !lockVerdict(outside, clean, harm, period).centred);
+    TailFit below = fitTail(decayFrom(0, -300e-12, 0.05, 200), 0.05);
+    check("-6% of the period is not locked", !lockVerdict(below, clean, harm, period).locked);
+    throws("harm on fewer than 20 cycles", [&] { lockVerdict(settled, clean, std::vector<bool>(19, false), period); });
+    throws("lock verdict without a period", [&] { lockVerdict(settled, clean, harm, 0); });
+}
+
+// RUN LENGTH
+
+void testRunLength() {
+    // 0.04 after margin: 153 cycles of decay, 75 of fit window, 20 for the figures
+    RunLength free = runLength(0.05, 150e-12, 1000);
+    check("run length 248", free.cycles == 248 && free.needed == 248 && !free.capped, std::to_string(free.cycles));
+    check("early start needs the same", runLength(0.05, -150e-12, 1000).cycles == 248);
+    RunLength capped = runLength(0.05, 150e-12, 200);
+    check("cap of 200 is reported", capped.cycles == 200 && capped.needed == 248 && capped.capped);
+    check("start inside the floor needs no decay", runLength(0.05, 0.1e-12, 1000).cycles == 95);
+    check("half the gain runs longer", runLength(0.025, 150e-12, 1000).cycles > 400);
+    throws("run length without a gain", [] { runLength(0, 150e-12, 1000); });
+    throws("run length from a NaN start", [] { runLength(0.05, NAN, 1000); });
+    throws("run length with no cap", [] { runLength(0.05, 150e-12, 0); });
+}
+
+// MODEL AGREEMENT
+
+void testModelAgreement() {
+    std::vector<double> transistor = decayFrom(150e-12, 10e-12, 0.04, 200);
+    std::vector<double> fast = decayFrom(-90e-12, -20e-12, 0.05, 200);
+    std::vector<double> fastShort = decayFrom(-90e-12, -20e-12, 0.05, 150);
+    TailFit transistorFit = fitTail(transistor, 0.04);
+    TailFit fastFit = fitTail(fast, 0.05);
+    TailFit fastShortFit = fitTail(fastShort, 0.05);
+
+    double expected = (timeConstant(0.04) - timeConstant(0.05)) / timeConstant(0.05) * 100;
+    double forward = modelErrorPercent(transistor, transistorFit, fast, fastFit);
+    near("gain 25% high", forward, expected, 0.3);
+    check("gain 25% high fails 20%", forward > 20, std::to_string(forward));
+    near("gain 25% high, swapped", modelErrorPercent(fast, fastFit, transistor, transistorFit), forward, 1e-9);
+    near("unequal lengths", modelErrorPercent(transistor, transistorFit, fastShort, fastShortFit), expected, 0.3);
+    near("unequal lengths, swapped", modelErrorPercent(fastShort, fastShortFit, transistor, transistorFit), expected,
+         0.3);
+
+    // Same gain about other offsets and steps
+    std::vector<double> same = decayFrom(-60e-12, -25e-12, 0.04, 150);
+    TailFit sameFit = fitTail(same, 0.04);
+    check("same gain agrees within 1%", modelErrorPercent(transistor, transistorFit, same, sameFit) < 1);
+    check("same gain agrees within 1%, swapped", modelErrorPercent(same, sameFit, transistor, transistorFit) < 1);
+
+    // One cycle of dead time: equal time constants, 4% apart at cycle 1
+    std::vector<double> delayed = {150e-12};
+    std::vector<double> rest = decayFrom(150e-12, 10e-12, 0.04, 199);
+    delayed.insert(delayed.end(), rest.begin(), rest.end());
+    TailFit delayedFit = fitTail(delayed, 0.04);
+    near("dead time shows in the shape", modelErrorPercent(transistor, transistorFit, delayed, delayedFit), 4, 0.1);
+    near("dead time, swapped", modelErrorPercent(delayed, delayedFit, transistor, transistorFit), 4, 0.1);
+
+    std::vector<double> flat(100, 10e-12);
+    TailFit flatFit = fitTail(flat, 0.04);
+    throws("response with no step", [&] { modelErrorPercent(transistor, transistorFit, flat, flatFit); });
+    throws("response that does not match its fit", [&] { modelErrorPercent(transistor, fastShortFit, fast, fastFit); });
+    throws("empty model response", [&] { modelErrorPercent(transistor, transistorFit, {}, fastFit); });
+    std::vector<double> garbled = fast;
+    garbled[3] = NAN;
+    throws("model response with NaN", [&] { modelErrorPercent(transistor, transistorFit, garbled, fastFit); });
 }
 
 }  // namespace
+
+// LATE STEP
+
+EdgePairing steppedRun(double step, double gain, std::size_t stepLaunch, std::size_t after) {
+    EdgePairing pairing;
+    const double period = 5e-9, settled = -10e-12;
+    for (std::size_t launch = 3; launch < stepLaunch + after; ++launch) {
+        double error = settled;
+        if (launch >= stepLaunch)
+            error += step * std::pow(1 - gain, static_cast<double>(launch - stepLaunch));
+        double reference = (launch + 1) * period;
+        pairing.pairs.push_back({launch, reference, reference + error, error});
+    }
+    return pairing;
+}
+
+void testLateStep() {
+    LateStep late = lateStep(steppedRun(150e-12, 0.05, 60, 8), 60, 8, 5e-9);
+    near("step size", late.first, 150e-12, 1e-15);
+    near("error before the step", late.before, -10e-12, 1e-15);
+    check("a trailing fb pulled back corrects", late.corrects);
+    check("an early step is not the late sign", !lateStep(steppedRun(-150e-12, 0.05, 60, 8), 60, 8, 5e-9).corrects);
+    check("a step that grows does not correct", !lateStep(steppedRun(150e-12, -0.05, 60, 8), 60, 8, 5e-9).corrects);
+
+    EdgePairing overshoot = steppedRun(150e-12, 0.05, 60, 8);
+    overshoot.pairs[60 - 3 + 2].error = -200e-12;
+    check("an overshoot past the settled error does not correct", !lateStep(overshoot, 60, 8, 5e-9).corrects);
+
+    EdgePairing slipped = steppedRun(150e-12, 0.05, 60, 8);
+    slipped.slip = Slip{60 - 3 + 1, 61, 5e-9, 5e-9};
+    throws("slip after the step", [&] { lateStep(slipped, 60, 8, 5e-9); });
+    throws("cycles missing after the step", [] { lateStep(steppedRun(150e-12, 0.05, 60, 3), 60, 8, 5e-9); });
+    throws("no cycle before the step", [] { lateStep(steppedRun(150e-12, 0.05, 60, 8), 3, 8, 5e-9); });
+    throws("too few cycles asked", [] { lateStep(steppedRun(150e-12, 0.05, 60, 8), 60, 3, 5e-9); });
+}
 
 int main() {
     runs("crossings", testCrossings);
@@ -357,8 +597,12 @@ int main() {
     runs("delays", testDelays);
     runs("files", testFiles);
     runs("corner", testCorner);
-    runs("comparison", testComparison);
     runs("switch level", testSwitchLevel);
+    runs("tail fit", testTailFit);
+    runs("loop figures", testLoopFigures);
+    runs("run length", testRunLength);
+    runs("model agreement", testModelAgreement);
+    runs("late step", testLateStep);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -193,7 +193,7 @@ module sequence_tb;
     run("no room in band 3 alone", FLOOR, FLOOR, FLOOR, NO_ROOM, 3, 1);
     run("reference too slow", FLOOR, FLOOR, FLOOR, FLOOR, 3, 0);
     run("reference too fast", TOO_FAST, ROOM, ROOM, ROOM, 0, 0);
-    run("two periods in band 1", FLOOR, TWO_PERIODS, ROOM, ROOM, 1, 0);
+    run("two periods in band 1, band 2 locks", FLOOR, TWO_PERIODS, ROOM, ROOM, 2, 1);
     run("band 0 times out", WANDER, ROOM, ROOM, ROOM, 1, 1);
     run("lock in band 2", FLOOR, FLOOR, ROOM, ROOM, 2, 1);
 

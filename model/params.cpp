@@ -1,0 +1,203 @@
+#include "params.hpp"
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace dllmodel {
+
+namespace {
+
+using Table = std::vector<double>& (*)(Params&);
+
+struct Key {
+    const char* name;
+    double Params::*scalar;
+    Table table;
+    bool logarithmic;
+};
+
+// KEY LIST
+const Key keys[] = {
+    {"vdd", &Params::vdd, nullptr, false},
+    {"temp", &Params::temp, nullptr, false},
+    {"c_loop", &Params::cLoop, nullptr, false},
+    {"pump_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpVc; }, false},
+    {"pump_up", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpUp; }, false},
+    {"pump_dn", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpDn; }, false},
+    {"preset_v", &Params::presetV, nullptr, false},
+    {"preset_time", &Params::presetTime, nullptr, false},
+    {"pfd_reset", &Params::pfdReset, nullptr, false},
+    {"pfd_offset", &Params::pfdOffset, nullptr, false},
+    {"vc_floor", &Params::vcFloor, nullptr, false},
+    {"vc_inner_floor", &Params::vcInnerFloor, nullptr, false},
+    {"vc_inner_top", &Params::vcInnerTop, nullptr, false},
+    {"vc_top", &Params::vcTop, nullptr, false},
+    {"lockwin_early", &Params::lockwinEarly, nullptr, false},
+    {"lockwin_late", &Params::lockwinLate, nullptr, false},
+    {"bias_start", &Params::biasStart, nullptr, false},
+    {"refmon_timeout", &Params::refmonTimeout, nullptr, false},
+    {"band0_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[0]; }, false},
+    {"band0_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[0]; }, true},
+    {"band1_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[1]; }, false},
+    {"band1_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[1]; }, true},
+    {"band2_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[2]; }, false},
+    {"band2_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[2]; }, true},
+    {"band3_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[3]; }, false},
+    {"band3_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[3]; }, true},
+};
+
+const Key* findKey(const std::string& name) {
+    for (const Key& key : keys)
+        if (name == key.name)
+            return &key;
+    return nullptr;
+}
+
+double parseValue(const std::string& word, const std::string& where) {
+    const char* begin = word.c_str();
+    char* end = nullptr;
+    double value = std::strtod(begin, &end);
+    if (end == begin || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error(where + ": '" + word + "' is not a number");
+    return value;
+}
+
+void checkTable(const std::string& source, const std::string& xName, const std::vector<double>& x,
+                const std::string& yName, const std::vector<double>& y) {
+    if (x.size() != y.size())
+        throw std::runtime_error(source + ": " + xName + " has " + std::to_string(x.size()) + " values and " +
+                                 yName + " has " + std::to_string(y.size()));
+    if (x.size() < 2)
+        throw std::runtime_error(source + ": " + xName + " needs at least two points");
+    for (std::size_t i = 1; i < x.size(); ++i)
+        if (!(x[i] > x[i - 1]))
+            throw std::runtime_error(source + ": " + xName + " is not in rising order at point " +
+                                     std::to_string(i + 1));
+}
+
+void checkPositive(const std::string& source, const std::string& name, double value) {
+    if (!(value > 0))
+        throw std::runtime_error(source + ": " + name + " must be positive");
+}
+
+void validate(const Params& p) {
+    const std::string& s = p.source;
+    checkTable(s, "pump_vc", p.pumpVc, "pump_up", p.pumpUp);
+    checkTable(s, "pump_vc", p.pumpVc, "pump_dn", p.pumpDn);
+    for (std::size_t i = 0; i < p.pumpVc.size(); ++i) {
+        checkPositive(s, "pump_up", p.pumpUp[i]);
+        checkPositive(s, "pump_dn", p.pumpDn[i]);
+    }
+
+    // Delay must fall as vc rises, or the loop would have the wrong sign somewhere
+    for (int band = 0; band < bandCount; ++band) {
+        std::string prefix = "band" + std::to_string(band);
+        checkTable(s, prefix + "_vc", p.bandVc[band], prefix + "_delay", p.bandDelay[band]);
+        const std::vector<double>& delay = p.bandDelay[band];
+        for (std::size_t i = 0; i < delay.size(); ++i) {
+            checkPositive(s, prefix + "_delay", delay[i]);
+            if (i > 0 && !(delay[i] < delay[i - 1]))
+                throw std::runtime_error(s + ": " + prefix + "_delay does not fall with vc at point " +
+                                         std::to_string(i + 1));
+        }
+    }
+
+    checkPositive(s, "vdd", p.vdd);
+    checkPositive(s, "c_loop", p.cLoop);
+    checkPositive(s, "preset_time", p.presetTime);
+    checkPositive(s, "pfd_reset", p.pfdReset);
+    checkPositive(s, "lockwin_early", p.lockwinEarly);
+    checkPositive(s, "lockwin_late", p.lockwinLate);
+    checkPositive(s, "refmon_timeout", p.refmonTimeout);
+    if (p.biasStart < 0)
+        throw std::runtime_error(s + ": bias_start is negative");
+    if (!(p.vcFloor < p.vcInnerFloor && p.vcInnerFloor < p.vcInnerTop && p.vcInnerTop < p.vcTop))
+        throw std::runtime_error(s + ": VCMON levels are not in the order floor, inner floor, inner top, top");
+}
+
+}  // namespace
+
+Params parseParams(const std::string& text, const std::string& source) {
+    Params params;
+    params.source = source;
+    std::map<std::string, bool> seen;
+    std::istringstream input(text);
+    std::string line;
+    int number = 0;
+    while (std::getline(input, line)) {
+        ++number;
+        std::string where = source + ":" + std::to_string(number);
+        std::size_t hash = line.find('#');
+        if (hash != std::string::npos)
+            line.erase(hash);
+        std::istringstream words(line);
+        std::string name;
+        if (!(words >> name))
+            continue;
+
+        const Key* key = findKey(name);
+        if (!key)
+            throw std::runtime_error(where + ": unknown key " + name);
+        if (seen[name])
+            throw std::runtime_error(where + ": key " + name + " given twice");
+        seen[name] = true;
+
+        std::vector<double> values;
+        std::string word;
+        while (words >> word)
+            values.push_back(parseValue(word, where));
+        if (values.empty())
+            throw std::runtime_error(where + ": key " + name + " has no value");
+        if (key->scalar) {
+            if (values.size() != 1)
+                throw std::runtime_error(where + ": key " + name + " takes one value");
+            params.*(key->scalar) = values.front();
+        } else {
+            key->table(params) = values;
+        }
+    }
+
+    for (const Key& key : keys)
+        if (!seen[key.name])
+            throw std::runtime_error(source + ": missing key " + key.name);
+    validate(params);
+    return params;
+}
+
+Params readParams(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open parameter set " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return parseParams(text.str(), path);
+}
+
+Params blendParams(const Params& first, const Params& second, double weight) {
+    Params a = first;
+    Params b = second;
+    Params blend = first;
+    blend.source = first.source + " .. " + second.source;
+    for (const Key& key : keys) {
+        if (key.scalar) {
+            blend.*(key.scalar) = (1 - weight) * (first.*(key.scalar)) + weight * (second.*(key.scalar));
+            continue;
+        }
+        const std::vector<double>& from = key.table(a);
+        const std::vector<double>& to = key.table(b);
+        if (from.size() != to.size())
+            throw std::runtime_error(std::string("cannot blend ") + key.name + ": tables differ in length");
+        std::vector<double>& out = key.table(blend);
+        for (std::size_t i = 0; i < from.size(); ++i)
+            out[i] = key.logarithmic ? std::exp((1 - weight) * std::log(from[i]) + weight * std::log(to[i]))
+                                     : (1 - weight) * from[i] + weight * to[i];
+    }
+    validate(blend);
+    return blend;
+}
+
+}  // namespace dllmodel

@@ -1,0 +1,39 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace dllmodel {
+
+constexpr int bandCount = 4;
+
+// Loop parameters at one corner and temperature (s, V, A, F)
+struct Params {
+    std::string source;
+    double vdd = 0;
+    double temp = 0;
+    double cLoop = 0;
+    std::vector<double> pumpVc, pumpUp, pumpDn;
+    double presetV = 0;
+    double presetTime = 0;
+    double pfdReset = 0;
+    double pfdOffset = 0;
+    double vcFloor = 0;
+    double vcInnerFloor = 0;
+    double vcInnerTop = 0;
+    double vcTop = 0;
+    double lockwinEarly = 0;
+    double lockwinLate = 0;
+    double biasStart = 0;
+    double refmonTimeout = 0;
+    std::array<std::vector<double>, bandCount> bandVc, bandDelay;
+};
+
+Params readParams(const std::string& path);
+Params parseParams(const std::string& text, const std::string& source);
+
+// Linear in every value except the delays, which blend in ln(delay)
+Params blendParams(const Params& first, const Params& second, double weight);
+
+}  // namespace dllmodel

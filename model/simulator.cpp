@@ -1,0 +1,329 @@
+#include "simulator.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+#include <stdexcept>
+
+namespace dllmodel {
+
+namespace {
+
+std::string atTime(double time) {
+    std::ostringstream text;
+    text.precision(6);
+    text << time * 1e6 << " us";
+    return text.str();
+}
+
+}  // namespace
+
+Simulator::Simulator(const Params& params, double period, double firstEdge)
+    : params_(params), line_(params), logic_(std::make_unique<Logic>()), period_(period), nextEdge_(firstEdge) {
+    if (!(period > 0))
+        throw std::runtime_error("reference period must be positive");
+    logic_->inputs.rstN = false;
+    logic_->inputs.present = false;
+    logic_->eval();
+    applyOutputs();
+}
+
+Simulator::Simulator(const Params& params, double period, double firstEdge, const OpenSetup& setup)
+    : params_(params), line_(params), period_(period), nextEdge_(firstEdge) {
+    if (!(period > 0))
+        throw std::runtime_error("reference period must be positive");
+    if (setup.band < 0 || setup.band >= bandCount)
+        throw std::runtime_error("band " + std::to_string(setup.band) + " does not exist");
+    band_ = setup.band;
+    vc_ = setup.vcStart;
+    biasOn_ = biasReady_ = true;
+    present_ = true;
+    openEnableEdge_ = setup.enableEdge;
+}
+
+void Simulator::setParams(const Params& params) {
+    params_ = params;
+    line_ = Line(params);
+}
+
+// EVENT LOOP
+
+void Simulator::schedule(double time, Kind kind, long index, std::uint64_t generation) {
+    queue_.push({time, order_++, kind, index, generation});
+}
+
+bool Simulator::step(double limit) {
+    double queued = queue_.empty() ? std::numeric_limits<double>::infinity() : queue_.top().time;
+    if (std::min(queued, nextEdge_) > limit)
+        return false;
+    if (nextEdge_ <= queued) {
+        referenceEdge();
+        return true;
+    }
+
+    Event event = queue_.top();
+    queue_.pop();
+    advance(event.time);
+    switch (event.kind) {
+    case Kind::Feedback:
+        feedbackEdge(event.index);
+        break;
+    case Kind::PfdReset:
+        pfdReset(event.generation);
+        break;
+    case Kind::RefmonCheck:
+        if (present_ && nextIndex_ - 1 == event.index) {
+            present_ = false;
+            logic_->inputs.present = false;
+            logic_->eval();
+            applyOutputs();
+        }
+        break;
+    case Kind::BiasReady:
+        if (biasOn_ && event.generation == biasGeneration_)
+            biasReady_ = true;
+        break;
+    }
+    return true;
+}
+
+void Simulator::runUntil(double time) {
+    while (step(time)) {
+    }
+    advance(time);
+}
+
+void Simulator::runEdges(long count) {
+    long target = nextIndex_ + count;
+    while (nextIndex_ < target)
+        step(std::numeric_limits<double>::infinity());
+}
+
+void Simulator::runClocks(int count) {
+    for (int i = 0; i < count; ++i) {
+        long last = lastClockEdge_;
+        while (lastClockEdge_ == last)
+            step(std::numeric_limits<double>::infinity());
+    }
+}
+
+// vc moves with the pump current of the interval's start, or exponentially to preset_v
+void Simulator::advance(double to) {
+    double dt = to - time_;
+    if (dt <= 0)
+        return;
+    if (preset_) {
+        vc_ = params_.presetV + (vc_ - params_.presetV) * std::exp(-3 * dt / params_.presetTime);
+    } else if (biasReady_ && (up_ || dn_)) {
+        double current = (up_ ? line_.currentUp(vc_) : 0) - (dn_ ? line_.currentDown(vc_) : 0);
+        vc_ = std::clamp(vc_ + current * dt / params_.cLoop, 0.0, params_.vdd);
+    }
+    time_ = to;
+}
+
+// REFERENCE EDGE
+
+void Simulator::referenceEdge() {
+    double t = nextEdge_;
+    advance(t);
+    long k = nextIndex_++;
+    nextEdge_ = t + period_;
+    bool requestBefore = enableRequest_;
+
+    // REFMON and clk_logic
+    if (logic_) {
+        if (!present_) {
+            present_ = true;
+            logic_->inputs.present = true;
+            logic_->eval();
+            applyOutputs();
+        }
+        schedule(t + params_.refmonTimeout, Kind::RefmonCheck, k);
+        if (k % 4 == 0) {
+            logic_->clock(true);
+            lastClockEdge_ = k;
+            applyOutputs();
+            sampleMonitors();
+        } else if (k % 4 == 2) {
+            logic_->clock(false);
+            applyOutputs();
+        }
+    } else if (k % 4 == 0) {
+        lastClockEdge_ = k;
+    }
+
+    // Line
+    double delay = line_.delay(vc_, band_);
+    double sample = t + delay;
+
+    // LOCKWIN
+    if (logic_) {
+        LogicInputs& in = logic_->inputs;
+        in.early = in.late = in.harm = false;
+        if (havePrevious_) {
+            double e = previousSample_ - t;
+            if (nearestWindow_)
+                for (double earlier : recentSamples_)
+                    if (std::fabs(earlier - t) < std::fabs(e))
+                        e = earlier - t;
+            in.early = e < -params_.lockwinEarly;
+            in.late = e > params_.lockwinLate;
+            in.harm = previousDelay_ > 1.5 * period_ || slipped_;
+        }
+    }
+
+    // PFD, enable retimed by this edge
+    if (enableRequest_ && !enableActive_) {
+        if (requestBefore)
+            enableActive_ = true;
+    } else if (enableActive_ && !resetPending_ && !up_) {
+        up_ = true;
+        upIndex_ = k;
+        if (dn_) {
+            resetPending_ = true;
+            schedule(t + params_.pfdReset, Kind::PfdReset, 0, pfdGeneration_);
+        }
+    }
+
+    edges_.push_back({k, t, sample, delay, period_, vc_, band_, outputs_.lock});
+    schedule(sample + params_.pfdOffset, Kind::Feedback, k);
+    havePrevious_ = true;
+    previousSample_ = sample;
+    previousDelay_ = delay;
+    if (recentSamples_.size() == 4)
+        recentSamples_.erase(recentSamples_.begin());
+    recentSamples_.push_back(sample);
+
+    if (!logic_ && k == openEnableEdge_)
+        enableRequest_ = true;
+}
+
+void Simulator::feedbackEdge(long index) {
+    if (!enableActive_ || resetPending_ || dn_)
+        return;
+    dn_ = true;
+    dnIndex_ = index;
+    if (up_) {
+        resetPending_ = true;
+        schedule(time_ + params_.pfdReset, Kind::PfdReset, 0, pfdGeneration_);
+    }
+}
+
+void Simulator::pfdReset(std::uint64_t generation) {
+    if (generation != pfdGeneration_ || !resetPending_)
+        return;
+    slipped_ = upIndex_ - dnIndex_ != 1;
+    up_ = dn_ = false;
+    resetPending_ = false;
+}
+
+void Simulator::clearPfd() {
+    up_ = dn_ = false;
+    enableActive_ = false;
+    resetPending_ = false;
+    slipped_ = false;
+    ++pfdGeneration_;
+}
+
+// LOGIC OUTPUTS AND MONITORS
+
+void Simulator::applyOutputs() {
+    LogicOutputs out = logic_->outputs();
+    if (out.band != band_) {
+        bool inReset = !logic_->inputs.rstN || !logic_->inputs.present;
+        if (!inReset && (enableRequest_ || out.pfdEn))
+            violations_.push_back("band " + std::to_string(band_) + " to " + std::to_string(out.band) +
+                                  " with pfd_en high at " + atTime(time_));
+        if (!inReset && std::abs(out.band - band_) != 1)
+            violations_.push_back("band " + std::to_string(band_) + " to " + std::to_string(out.band) +
+                                  " is not a step to an adjacent band, at " + atTime(time_));
+        bandChanges_.push_back({time_, band_, out.band});
+        band_ = out.band;
+    }
+
+    preset_ = out.preset;
+    if (out.pfdEn != enableRequest_) {
+        enableRequest_ = out.pfdEn;
+        if (!enableRequest_)
+            clearPfd();
+    }
+    if (out.biasEn != biasOn_) {
+        biasOn_ = out.biasEn;
+        biasReady_ = false;
+        ++biasGeneration_;
+        if (biasOn_)
+            schedule(time_ + params_.biasStart, Kind::BiasReady, 0, biasGeneration_);
+    }
+    if (out.lock != outputs_.lock)
+        lockTransitions_.push_back({time_, out.lock});
+    if (out.calFail != outputs_.calFail)
+        calFailTransitions_.push_back({time_, out.calFail});
+    outputs_ = out;
+}
+
+void Simulator::sampleMonitors() {
+    LogicInputs& in = logic_->inputs;
+    in.low = vc_ <= params_.vcFloor;
+    in.high = vc_ >= params_.vcTop;
+    in.inlow = vc_ < params_.vcInnerFloor;
+    in.inhigh = vc_ > params_.vcInnerTop;
+}
+
+// BENCH CONTROLS
+
+void Simulator::setPeriod(double period) {
+    if (!(period > 0))
+        throw std::runtime_error("reference period must be positive");
+    period_ = period;
+    if (!edges_.empty())
+        nextEdge_ = std::max(edges_.back().time + period, time_);
+}
+
+void Simulator::phaseStep(double step) { nextEdge_ += step; }
+
+void Simulator::stopReference(double duration) { nextEdge_ = std::max(nextEdge_, time_ + duration); }
+
+void Simulator::setReset(bool asserted) {
+    if (!logic_)
+        throw std::runtime_error("no logic in this run");
+    logic_->inputs.rstN = !asserted;
+    logic_->eval();
+    applyOutputs();
+}
+
+void Simulator::writeRegister(int addr, int data) {
+    if (!logic_)
+        throw std::runtime_error("no logic in this run");
+    LogicInputs& in = logic_->inputs;
+    in.sel = in.we = true;
+    in.addr = static_cast<std::uint8_t>(addr);
+    in.wdata = static_cast<std::uint8_t>(data);
+    logic_->eval();
+    runClocks(1);
+    in.sel = in.we = false;
+    logic_->eval();
+    applyOutputs();
+}
+
+int Simulator::readRegister(int addr) {
+    if (!logic_)
+        throw std::runtime_error("no logic in this run");
+    LogicInputs& in = logic_->inputs;
+    in.sel = true;
+    in.we = false;
+    in.addr = static_cast<std::uint8_t>(addr);
+    logic_->eval();
+    runClocks(1);
+    int data = outputs_.rdata;
+    in.sel = false;
+    logic_->eval();
+    applyOutputs();
+    return data;
+}
+
+double Simulator::loopGain() const {
+    double current = 0.5 * (line_.currentUp(vc_) + line_.currentDown(vc_));
+    return current * line_.gain(vc_, band_) / params_.cLoop;
+}
+
+}  // namespace dllmodel

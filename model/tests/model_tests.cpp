@@ -1,0 +1,237 @@
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "line.hpp"
+#include "loop_model.hpp"
+#include "params.hpp"
+
+using namespace dllmodel;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& name, const std::string& detail = "") {
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+bool near(double value, double expected, double share) {
+    return std::fabs(value - expected) <= share * std::fabs(expected);
+}
+
+std::string show(double value) {
+    std::ostringstream text;
+    text.precision(6);
+    text << value;
+    return text.str();
+}
+
+bool throws(const std::function<void()>& action, const std::string& fragment) {
+    try {
+        action();
+    } catch (const std::runtime_error& error) {
+        return std::string(error.what()).find(fragment) != std::string::npos;
+    }
+    return false;
+}
+
+std::string readText(const std::string& path) {
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot open " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+// Delay D = period * exp(-slope * (vc - vcLock)) in every band, constant pump current
+std::string exponentialSet(double period, double vcLock, double slope, double capacitance, double current) {
+    std::ostringstream text;
+    text.precision(10);
+    text << "vdd 1.8\ntemp 27\nc_loop " << capacitance << "\n";
+    text << "pump_vc 0.5 1.5\npump_up " << current << " " << current << "\npump_dn " << current << " " << current
+         << "\n";
+    text << "preset_v 1.44\npreset_time 10e-9\npfd_reset 150e-12\npfd_offset 0\n";
+    text << "vc_floor 0.9\nvc_inner_floor 1.0\nvc_inner_top 1.3\nvc_top 1.4\n";
+    text << "lockwin_early 50e-12\nlockwin_late 50e-12\nbias_start 0.3e-6\nrefmon_timeout 52e-9\n";
+    for (int band = 0; band < bandCount; ++band) {
+        double scale = std::pow(2.0, band - 1);
+        text << "band" << band << "_vc";
+        for (int i = 0; i < 9; ++i)
+            text << " " << 0.9 + 0.063 * i;
+        text << "\nband" << band << "_delay";
+        for (int i = 0; i < 9; ++i)
+            text << " " << scale * period * std::exp(-slope * (0.9 + 0.063 * i - vcLock));
+        text << "\n";
+    }
+    return text.str();
+}
+
+// TESTS
+
+void testPchip() {
+    // A pure exponential is a straight line in ln(delay)
+    Params params = parseParams(exponentialSet(5e-9, 1.1, 4.0, 5.4e-12, 20e-6), "exponential");
+    Line line(params);
+    for (double vc : {0.93, 1.0, 1.1, 1.27, 1.39}) {
+        double delay = 5e-9 * std::exp(-4.0 * (vc - 1.1));
+        check(near(line.gain(vc, 1), 4.0 * delay, 0.01), "pchip slope at " + show(vc) + " V",
+              show(line.gain(vc, 1)) + " against " + show(4.0 * delay));
+        check(near(line.delay(vc, 1), delay, 1e-6), "pchip value at " + show(vc) + " V");
+    }
+
+    // An exponential over a floor, as a starved line, needs 33 points across the window for 1%
+    std::vector<double> x, y;
+    auto shape = [](double vc) { return 1.2e-9 + 2.1e-9 * std::exp(-(vc - 0.9) / 0.07); };
+    auto shapeSlope = [](double vc) { return 2.1e-9 / 0.07 * std::exp(-(vc - 0.9) / 0.07); };
+    for (int i = 0; i < 33; ++i) {
+        x.push_back(0.9 + 0.01575 * i);
+        y.push_back(std::log(shape(x.back())));
+    }
+    Pchip curve(x, y);
+    double worst = 0;
+    for (double vc = 0.9; vc < 1.404; vc += 0.002) {
+        double slope = -std::exp(curve.value(vc)) * curve.slope(vc);
+        worst = std::max(worst, std::fabs(slope / shapeSlope(vc) - 1));
+    }
+    check(worst < 0.01, "pchip slope on an exponential over a floor", "worst " + show(100 * worst) + "%");
+
+    // Monotone on the provisional table, never a chord
+    Params cold = readParams("tests/cases/params_tt_cold.txt");
+    Line coldLine(cold);
+    bool monotone = true;
+    for (int band = 0; band < bandCount; ++band)
+        for (double vc = 0.85; vc < 1.5; vc += 0.001)
+            if (!(coldLine.gain(vc, band) > 0))
+                monotone = false;
+    check(monotone, "delay falls with vc over the whole table");
+}
+
+void testKnownGain() {
+    double period = 5e-9, slope = 4.0, capacitance = 5.4e-12, current = 20e-6;
+    double a = current * slope * period / capacitance;
+    Params params = parseParams(exponentialSet(period, 1.1, slope, capacitance, current), "known gain");
+    Bandwidth result = openBandwidth(params, 1 / period, 1);
+    check(result.fit.valid, "decay fit at a known gain");
+    check(near(result.fit.a, a, 0.02), "decay per cycle equals Icp*Kdl/C",
+          show(result.fit.a) + " against " + show(a));
+    double expected = -std::log(1 - a) / (period * 2 * std::acos(-1.0)) / 1e6;
+    check(near(result.mhz, expected, 0.02), "bandwidth equals -ln(1-a)*Fref/(2*pi)",
+          show(result.mhz) + " MHz against " + show(expected));
+    check(std::fabs(result.lock.error) < 1e-12, "settles on the period without offset",
+          show(result.lock.error * 1e12) + " ps");
+
+    Params doubled = parseParams(exponentialSet(period, 1.1, slope, 2 * capacitance, current), "doubled C");
+    Bandwidth half = openBandwidth(doubled, 1 / period, 1);
+    check(near(half.fit.a, a / 2, 0.02), "doubled C halves the gain", show(half.fit.a) + " against " + show(a / 2));
+}
+
+void testSign() {
+    double period = 5e-9;
+    Params params = parseParams(exponentialSet(period, 1.1, 4.0, 5.4e-12, 20e-6), "sign");
+    Line line(params);
+    OpenStep setup;
+    setup.frequency = 1 / period;
+    setup.band = 1;
+    setup.vcStart = line.lockVc(1, 0.99 * period, 0, 0, 1.8);
+    setup.enableEdge = 4;
+    setup.phaseStepEdge = 400;
+    setup.phaseStep = -20e-12;
+    setup.cycles = 420;
+    std::vector<CycleError> errors = stepResponse(params, setup);
+
+    // Reference early by 20 ps: the path is too long, up wins and vc rises
+    double before = 0, after = 0;
+    for (const CycleError& error : errors) {
+        if (error.cycle == 400)
+            before = error.vc;
+        if (error.cycle == 402)
+            after = error.vc;
+    }
+    double expected = 20e-6 * 20e-12 / 5.4e-12;
+    check(after > before, "path too long raises vc", show((after - before) * 1e3) + " mV");
+    check(near(after - before, expected, 0.1), "vc step from a late error",
+          show((after - before) * 1e3) + " mV against " + show(expected * 1e3));
+
+    // Path too short at the start: dn wins and the error shrinks
+    check(errors[10].error < 0 && errors[30].error > errors[10].error, "path too short lengthens the path");
+}
+
+void testPairing() {
+    // A run that slips one period must read as T, not as zero
+    double period = 5e-9;
+    std::vector<EdgeRecord> edges;
+    for (long k = 0; k < 10; ++k) {
+        double delay = k < 5 ? period - 2e-12 : 2 * period - 2e-12;
+        edges.push_back({k, k * period, k * period + delay, delay, period, 1.0, 1, false});
+    }
+    std::vector<CycleError> errors = cycleErrors(edges);
+    check(errors.size() == 9, "one error for each pair of edges");
+    check(std::fabs(errors[2].error + 2e-12) < 1e-15, "error before the slip");
+    check(std::fabs(errors[7].error - (period - 2e-12)) < 1e-15, "slipped edge reads one period late");
+}
+
+void testFit() {
+    std::vector<double> errors;
+    for (int n = 0; n < 300; ++n)
+        errors.push_back(-3e-12 + 5e-12 * std::pow(1 - 0.04, n));
+    DecayFit fit = fitDecay(errors, -3e-12, 3);
+    check(fit.valid && near(fit.a, 0.04, 1e-6), "fit of a made-up decay", show(fit.a));
+}
+
+void testReader() {
+    const std::string path = "tests/cases/params_tt_cold.txt";
+    std::string text = readText(path);
+    check(!throws([&] { parseParams(text, path); }, ""), "provisional cold set reads");
+    check(!throws([&] { readParams("tests/cases/params_tt_hot.txt"); }, ""), "provisional hot set reads");
+
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string copy = text;
+        std::size_t at = copy.find(from);
+        if (at == std::string::npos)
+            throw std::logic_error("test text lacks " + from);
+        return copy.replace(at, from.size(), to);
+    };
+    check(throws([&] { parseParams(replaced("\nc_loop", "\n# c_loop"), "missing"); }, "missing key c_loop"),
+          "reader fails on a missing key");
+    check(throws([&] { parseParams(replaced("preset_v 1.44", "preset_v 1.4x4"), "garbled"); }, "not a number"),
+          "reader fails on a garbled number");
+    check(throws([&] { parseParams(replaced("pump_dn", "pump_dn 20e-6 nan"), "nan"); }, "not a number"),
+          "reader fails on nan");
+    check(throws([&] { parseParams(text + "c_lop 5e-12\n", "unknown"); }, "unknown key"),
+          "reader fails on an unknown key");
+    check(throws([&] { parseParams(replaced("0.96310", "0.86310"), "order"); }, "rising order"),
+          "reader fails on a table out of order");
+    check(throws([&] { parseParams(text + "vdd 1.8\n", "twice"); }, "given twice"), "reader fails on a key given twice");
+    check(throws([&] { readParams("tests/cases/no_such_params.txt"); }, "cannot open"),
+          "reader fails on a missing file");
+}
+
+}  // namespace
+
+int main() {
+    const std::pair<const char*, void (*)()> groups[] = {
+        {"pchip", testPchip},   {"known gain", testKnownGain}, {"sign", testSign},
+        {"pairing", testPairing}, {"fit", testFit},           {"reader", testReader},
+    };
+    for (const auto& [name, test] : groups) {
+        try {
+            test();
+        } catch (const std::exception& error) {
+            check(false, name, std::string("threw ") + error.what());
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed ? 1 : 0;
+}

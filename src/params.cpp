@@ -1,0 +1,266 @@
+#include "params.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iterator>
+#include <sstream>
+#include <stdexcept>
+
+#include "corner.hpp"
+#include "table.hpp"
+
+namespace dll {
+
+namespace {
+
+constexpr int pumpPoints = 9;
+constexpr double pfdPeriod = 5e-9;
+constexpr double pfdSteps[] = {-30e-12, 0, 30e-12};
+constexpr int pfdCycles = 8;
+constexpr int refmonEdges = 10;
+constexpr double refmonPeriod = 5e-9;
+
+std::string pumpInstance(const Workspace& workspace, const std::string& name, const std::string& pins) {
+    bool presetTap = subcircuitPorts(workspace.corner().netlist, "cp").size() == 11;
+    return "x" + name + " " + pins + (presetTap ? " vpre " : " ") + "ib" + name + " vdd 0 cp\n" + "xb" + name +
+           " vdd ib" + name + " vdd 0 bias\n";
+}
+
+std::string echo(const std::string& name, const std::string& expression) {
+    return "let " + name + " = " + expression + "\necho \"" + name + " = $&" + name + "\"\n";
+}
+
+}  // namespace
+
+std::vector<double> pumpControls(const Shared& shared) {
+    std::vector<double> controls;
+    double from = shared.floor - 0.05, to = std::max(shared.top, shared.presetLevel) + 0.03;
+    for (int i = 0; i < pumpPoints; ++i)
+        controls.push_back(from + (to - from) * i / (pumpPoints - 1));
+    return controls;
+}
+
+double zeroChargeOffset(const std::vector<double>& offsets, const std::vector<double>& charges) {
+    if (offsets.size() != charges.size() || offsets.size() < 3)
+        throw std::runtime_error("the detector offset needs three or more matching points");
+    for (std::size_t i = 0; i < offsets.size(); ++i) {
+        if (!std::isfinite(offsets[i]) || !std::isfinite(charges[i]))
+            throw std::runtime_error("the detector charge is not a number");
+        if (i > 0 && !(offsets[i] > offsets[i - 1]))
+            throw std::runtime_error("detector phase errors are not ascending");
+        if (i > 0 && !(charges[i] > charges[i - 1]))
+            throw std::runtime_error("the net pump charge does not rise with the phase error");
+    }
+    for (std::size_t i = 0; i + 1 < offsets.size(); ++i)
+        if (charges[i] <= 0 && charges[i + 1] >= 0)
+            return offsets[i] - charges[i] * (offsets[i + 1] - offsets[i]) / (charges[i + 1] - charges[i]);
+    throw std::runtime_error("the net pump charge does not pass through zero between the phase errors tried");
+}
+
+LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& shared, const LineTable& line) {
+    const Corner& corner = workspace.corner();
+    const double supply = corner.vdd;
+    const double middle = (shared.floor + shared.top) / 2;
+    const double presetTap = shared.presetLevel > 0 ? shared.presetLevel : 0.8 * supply;
+    std::vector<double> controls = pumpControls(shared);
+
+    // PUMP CURRENTS
+    // One operating point a level: up alone, then down alone, into a held vc.
+    std::ostringstream pump;
+    pump << "vvdd vdd 0 {vdd}\n"
+         << "vpre vpre 0 " << number(presetTap) << "\n"
+         << "rhi hi vdd 1k\nrlo lo 0 1k\n"
+         << pumpInstance(workspace, "up", "hi lo lo hi vcu lo") << "vvcu vcu 0 " << number(middle) << "\n"
+         << pumpInstance(workspace, "dn", "lo hi hi lo vcd lo") << "vvcd vcd 0 " << number(middle) << "\n";
+    std::ostringstream pumpControl;
+    for (std::size_t i = 0; i < controls.size(); ++i) {
+        pumpControl << "alter vvcu dc = " << number(controls[i]) << "\nalter vvcd dc = " << number(controls[i])
+                    << "\nop\n"
+                    << echo("pump.up" + std::to_string(i), "-i(vvcu)")
+                    << echo("pump.dn" + std::to_string(i), "i(vvcd)");
+    }
+
+    // PRESET
+    std::ostringstream preset;
+    preset << "vvdd vdd 0 {vdd}\n"
+           << "vpre vpre 0 " << number(presetTap) << "\n"
+           << "rhi hi vdd 1k\nrlo lo 0 1k\n"
+           << "vbench vbench 0 {vdd}\n"
+           << "vpreset preset_in 0 pwl(0 0 5n 0 5.1n " << number(supply) << ")\n"
+           << "xpreset preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2\n"
+           << pumpInstance(workspace, "pr", "lo hi lo hi vc preset") << "xlf vc 0 lf\n"
+           << ".ic v(vc)=" << number(shared.floor) << "\n";
+    std::string presetControl = "tran 100p 205n 0 100p\n" + echo("preset.level", "v(vc)[length(time)-1]") +
+                                "meas tran preset.reach when v(vc)=" + number(presetTap - 0.01) + " rise=1\n" +
+                                "echo \"preset.reach_at = $&preset.reach\"\n";
+
+    // LOOP CAPACITOR
+    std::string capacitor = "vtest vc 0 dc " + number(middle) + " ac 1\nxlf vc 0 lf\n";
+    std::string capacitorControl = "ac lin 1 1meg 1meg\n" + echo("lf.c", "abs(imag(i(vtest)))/(2*pi*1e6)");
+
+    // DETECTOR AND PUMP NEAR ZERO
+    // fb starts one period after ref and the request rises before the first ref edge, so ref
+    // edge k pairs with fb edge k for either sign of the phase error
+    std::ostringstream detector;
+    detector << "vvdd vdd 0 {vdd}\n"
+             << "vpre vpre 0 " << number(presetTap) << "\n"
+             << "vrefs refd 0 pulse(" << number(supply) << " 0 2n 100p 100p " << number(pfdPeriod / 2 - 100e-12)
+             << " " << number(pfdPeriod) << ")\nrrefs refd refs 50\n"
+             << "vfbs fbd 0 pulse(" << number(supply) << " 0 7n 100p 100p " << number(pfdPeriod / 2 - 100e-12)
+             << " " << number(pfdPeriod) << ")\nrfbs fbd fbs 50\n"
+             << "xrefbuf refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_2\n"
+             << "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2\n"
+             << "ven enreq 0 pwl(0 0 1n 0 1.1n " << number(supply) << ")\nren enreq en 1k\n"
+             << "xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
+             << pumpInstance(workspace, "cp", "up upb dn dnb vc 0") << "vvc vc 0 " << number(middle) << "\n";
+    std::ostringstream detectorControl;
+    const double from = 7e-9 + 2 * pfdPeriod, to = 7e-9 + pfdCycles * pfdPeriod;
+    for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
+        detectorControl << "alter @vfbs[pulse] = [ " << number(supply) << " 0 " << number(7e-9 + pfdSteps[i])
+                        << " 100p 100p " << number(pfdPeriod / 2 - 100e-12) << " " << number(pfdPeriod) << " ]\n"
+                        << "tran 5p " << number(to + 1e-9) << " 0 5p\n"
+                        << "meas tran pfd.q" << i << " integ i(vvc) from=" << number(from) << " to=" << number(to)
+                        << "\necho \"pfd.q" << i << " = $&pfd.q" << i << "\"\n";
+        if (pfdSteps[i] == 0)
+            detectorControl << "meas tran pfd.upon when v(up)=" << number(supply / 2) << " rise=4\n"
+                            << "meas tran pfd.upoff when v(up)=" << number(supply / 2) << " fall=4\n"
+                            << "echo \"pfd.upon = $&pfd.upon\"\necho \"pfd.upoff = $&pfd.upoff\"\n";
+        detectorControl << "destroy all\n";
+    }
+
+    // BIAS START
+    std::ostringstream bias;
+    bias << "vvdd vdd 0 {vdd}\n"
+         << "vbench vbench 0 {vdd}\n"
+         << "ven en_in 0 pwl(0 0 10n 0 10.1n " << number(supply) << ")\n"
+         << "xen en_in 0 0 vbench vbench en sky130_fd_sc_hd__buf_2\n"
+         << "xbias en ibias vdd 0 bias\nvsense ibias ibias_load 0\n"
+         << "xload ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n";
+    std::string biasControl = "tran 1n 3u 0 1n\n" + echo("bias.final", "i(vsense)[length(time)-1]") +
+                              "let bias.level = 0.9*bias.final\n"
+                              "meas tran bias.reach when i(vsense)=$&bias.level rise=1\n"
+                              "echo \"bias.reach = $&bias.reach\"\n";
+
+    // REFERENCE MONITOR
+    std::ostringstream monitor;
+    monitor << "vvdd vdd 0 {vdd}\n"
+            << "vbench vbench 0 {vdd}\n"
+            << "vref ref_in 0 pwl(0 0";
+    for (int edge = 0; edge < refmonEdges; ++edge) {
+        double rise = 5e-9 + edge * refmonPeriod;
+        monitor << " " << number(rise) << " 0 " << number(rise + 100e-12) << " " << number(supply) << " "
+                << number(rise + refmonPeriod / 2) << " " << number(supply) << " "
+                << number(rise + refmonPeriod / 2 + 100e-12) << " 0";
+    }
+    monitor << ")\n"
+            << "xbuf ref_in 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2\n"
+            << "xmon ref present vdd 0 refmon\n";
+    std::string monitorControl = "tran 100p 400n 0 100p\n"
+                                 "meas tran refmon.last when v(ref)=" + number(supply / 2) + " rise=" +
+                                 std::to_string(refmonEdges) + "\n"
+                                 "meas tran refmon.drop when v(present)=" + number(supply / 2) + " fall=1\n"
+                                 "echo \"refmon.last = $&refmon.last\"\necho \"refmon.drop = $&refmon.drop\"\n";
+
+    std::vector<DeckResult> results = workspace.run(
+        {{"model_pump", pump.str(), pumpControl.str()},
+         {"model_preset", preset.str(), presetControl},
+         {"model_capacitor", capacitor, capacitorControl},
+         {"model_detector", detector.str(), detectorControl.str()},
+         {"model_bias", bias.str(), biasControl},
+         {"model_refmon", monitor.str(), monitorControl}},
+        false);
+
+    LoopParameters parameters;
+    parameters.vdd = supply;
+    parameters.temp = corner.temp;
+    parameters.levels = shared;
+    parameters.line = line;
+
+    const DeckResult& pumpResult = results[0];
+    for (std::size_t i = 0; i < controls.size(); ++i) {
+        double up = requireValue(pumpResult.values, "pump.up" + std::to_string(i), pumpResult.log);
+        double down = requireValue(pumpResult.values, "pump.dn" + std::to_string(i), pumpResult.log);
+        if (!(up > 0 && down > 0))
+            throw std::runtime_error(pumpResult.log + ": pump current at vc = " + number(controls[i]) +
+                                     " V is not positive in both directions");
+        parameters.pumpControl.push_back(controls[i]);
+        parameters.pumpUp.push_back(up);
+        parameters.pumpDown.push_back(down);
+    }
+
+    const DeckResult& presetResult = results[1];
+    parameters.presetLevel = requireValue(presetResult.values, "preset.level", presetResult.log);
+    parameters.presetTime = requireValue(presetResult.values, "preset.reach_at", presetResult.log) - 5e-9;
+    if (!(parameters.presetTime > 0 && parameters.presetTime < 200e-9))
+        throw std::runtime_error(presetResult.log + ": the preset does not reach its level within 200 ns");
+
+    parameters.loopCapacitance = requireValue(results[2].values, "lf.c", results[2].log);
+    if (!(parameters.loopCapacitance > 0.5e-12 && parameters.loopCapacitance < 100e-12))
+        throw std::runtime_error(results[2].log + ": loop capacitance " + number(parameters.loopCapacitance) +
+                                 " F is not plausible");
+
+    const DeckResult& detectorResult = results[3];
+    std::vector<double> offsets, charges;
+    for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
+        offsets.push_back(pfdSteps[i]);
+        // i(vvc) is the current into the held node's source, so the pump's charge has the other sign
+        charges.push_back(-requireValue(detectorResult.values, "pfd.q" + std::to_string(i), detectorResult.log));
+    }
+    // fb late (positive phase error) must give up pulses and a positive net charge
+    parameters.pfdOffset = -zeroChargeOffset(offsets, charges);
+    parameters.pfdReset = requireValue(detectorResult.values, "pfd.upoff", detectorResult.log) -
+                          requireValue(detectorResult.values, "pfd.upon", detectorResult.log);
+    if (!(parameters.pfdReset > 20e-12 && parameters.pfdReset < 1e-9))
+        throw std::runtime_error(detectorResult.log + ": reset pulse " + number(parameters.pfdReset) +
+                                 " s is not plausible");
+
+    parameters.biasStart = requireValue(results[4].values, "bias.reach", results[4].log) - 10e-9;
+    if (!(parameters.biasStart > 0))
+        throw std::runtime_error(results[4].log + ": the bias current never reaches 90% of its final value");
+
+    parameters.refmonTimeout = requireValue(results[5].values, "refmon.drop", results[5].log) -
+                               requireValue(results[5].values, "refmon.last", results[5].log);
+    if (!(parameters.refmonTimeout > 0))
+        throw std::runtime_error(results[5].log + ": present does not fall after the reference stops");
+
+    parameters.lockwinEarly = lockwinHalfWidth;
+    parameters.lockwinLate = lockwinHalfWidth;
+    return parameters;
+}
+
+void writeLoopParameters(const LoopParameters& parameters, const std::string& path, const std::string& origin) {
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+    out.precision(8);
+    auto list = [&](const std::string& key, const std::vector<double>& values) {
+        out << key;
+        for (double value : values)
+            out << " " << value;
+        out << "\n";
+    };
+    const Shared& levels = parameters.levels;
+    out << "# " << origin << "\n";
+    out << "vdd " << parameters.vdd << "\ntemp " << parameters.temp << "\n";
+    out << "c_loop " << parameters.loopCapacitance << "\n";
+    list("pump_vc", parameters.pumpControl);
+    list("pump_up", parameters.pumpUp);
+    list("pump_dn", parameters.pumpDown);
+    out << "preset_v " << parameters.presetLevel << "\npreset_time " << parameters.presetTime << "\n";
+    out << "pfd_reset " << parameters.pfdReset << "\npfd_offset " << parameters.pfdOffset << "\n";
+    out << "vc_floor " << levels.floor << "\n";
+    out << "vc_inner_floor " << (levels.innerFloor > 0 ? levels.innerFloor : levels.floor) << "\n";
+    out << "vc_inner_top " << (levels.innerTop > 0 ? levels.innerTop : levels.top) << "\n";
+    out << "vc_top " << levels.top << "\n";
+    out << "lockwin_early " << parameters.lockwinEarly << "\nlockwin_late " << parameters.lockwinLate << "\n";
+    out << "bias_start " << parameters.biasStart << "\nrefmon_timeout " << parameters.refmonTimeout << "\n";
+    for (int band = 0; band < bandCount; ++band) {
+        list("band" + std::to_string(band) + "_vc", parameters.line.controls(band));
+        list("band" + std::to_string(band) + "_delay", parameters.line.delays(band));
+    }
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+}  // namespace dll
