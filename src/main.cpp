@@ -99,7 +99,7 @@ int main(int argc, char** argv) {
         figure(mode + ".toff_margin_v", corner.vdd - shared.switchLevel);
 
         if (mode == "line") {
-            LineTable table = measureLine(workspace, denseControls(shared, 9), shared.switchLevel, "line");
+            LineTable table = measureLine(workspace, rangeControls(shared), shared.switchLevel, "line");
             LineFigures line = lineFigures(table);
             writeLineTable(table, workspace.path("line_table.csv"));
             BandStep step = measureBandStep(workspace, shared, 1);

@@ -66,7 +66,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     std::vector<double> controls = pumpControls(shared);
 
     // PUMP CURRENTS
-    // One operating point a level: up alone, then down alone, into a held vc.
+    // One operating point a level: up alone, then down alone, into a held vc. i() of each
+    // holding source is the current that the pump drives into it.
     std::ostringstream pump;
     pump << "vvdd vdd 0 {vdd}\n"
          << "vpre vpre 0 " << number(presetTap) << "\n"
@@ -77,8 +78,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     for (std::size_t i = 0; i < controls.size(); ++i) {
         pumpControl << "alter vvcu dc = " << number(controls[i]) << "\nalter vvcd dc = " << number(controls[i])
                     << "\nop\n"
-                    << echo("pump.up" + std::to_string(i), "-i(vvcu)")
-                    << echo("pump.dn" + std::to_string(i), "i(vvcd)");
+                    << echo("pump.up" + std::to_string(i), "i(vvcu)")
+                    << echo("pump.dn" + std::to_string(i), "-i(vvcd)");
     }
 
     // PRESET
@@ -204,8 +205,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     std::vector<double> offsets, charges;
     for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
         offsets.push_back(pfdSteps[i]);
-        // i(vvc) is the current into the held node's source, so the pump's charge has the other sign
-        charges.push_back(-requireValue(detectorResult.values, "pfd.q" + std::to_string(i), detectorResult.log));
+        // i(vvc) is the current that the pump drives into the held node
+        charges.push_back(requireValue(detectorResult.values, "pfd.q" + std::to_string(i), detectorResult.log));
     }
     // fb late (positive phase error) must give up pulses and a positive net charge
     parameters.pfdOffset = -zeroChargeOffset(offsets, charges);

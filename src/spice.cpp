@@ -16,7 +16,7 @@
 
 namespace dll {
 
-const std::vector<std::string> benchCellNames = {"sky130_fd_sc_hd__buf_2"};
+const std::vector<std::string> benchCellNames = {"sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__clkinv_2"};
 
 std::string number(double value) {
     std::ostringstream text;
