@@ -60,11 +60,11 @@ loop-tt: all
 	signoff sim signoff/dll.toml loop --corner tt
 
 # Plots from the last typical loop run (gnuplot)
-plots: build/runs/tt/line_table.csv build/runs/tt/loop_error.csv
+plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv
 	gnuplot plots/tuning.gp
 	gnuplot plots/lock.gp
 
-build/runs/tt/line_table.csv build/runs/tt/loop_error.csv:
+build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv:
 	@echo "run make loop-tt first" >&2; exit 1
 
 clean:

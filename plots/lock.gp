@@ -1,5 +1,5 @@
 # Lock transient of the transistor loop run at 200 MHz (generator of plots/lock_tt.png)
-if (!exists("errors")) errors = "build/runs/tt/loop_error.csv"
+if (!exists("errors")) errors = "build/runs/tt_27/loop_error.csv"
 if (!exists("output")) output = "plots/lock_tt.png"
 
 set terminal pngcairo size 640,480 font "sans,10"

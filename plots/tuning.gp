@@ -1,5 +1,5 @@
 # Tuning curves of the line, from the line table of a loop or line run (generator of plots/tuning_tt.png)
-if (!exists("table")) table = "build/runs/tt/line_table.csv"
+if (!exists("table")) table = "build/runs/tt_27/line_table.csv"
 if (!exists("output")) output = "plots/tuning_tt.png"
 
 set terminal pngcairo size 640,420 font "sans,10"

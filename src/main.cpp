@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <algorithm>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <unistd.h>
 
@@ -42,7 +43,9 @@ void note(const std::string& text) { std::cerr << "dllbench: " << text << "\n"; 
 // Copies for the plots
 void copyForPlots(const dll::Corner& corner, const std::vector<std::string>& files) {
     namespace fs = std::filesystem;
-    fs::path runs = fs::path(corner.root) / "build" / "runs" / corner.name;
+    std::ostringstream folder;
+    folder << corner.name << "_" << corner.temp;
+    fs::path runs = fs::path(corner.root) / "build" / "runs" / folder.str();
     fs::create_directories(runs);
     for (const std::string& file : files)
         fs::copy_file(file, runs / fs::path(file).filename(), fs::copy_options::overwrite_existing);

@@ -93,8 +93,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
            << pumpInstance(workspace, "pr", "lo hi lo hi vc preset") << "xlf vc 0 lf\n"
            << ".ic v(vc)=" << number(shared.floor) << "\n";
     std::string presetControl = "tran 100p 205n 0 100p\n" + echo("preset.level", "v(vc)[length(time)-1]") +
-                                "meas tran preset.reach when v(vc)=" + number(presetTap - 0.01) + " rise=1\n" +
-                                "echo \"preset.reach_at = $&preset.reach\"\n";
+                                "meas tran presetreach when v(vc)=" + number(presetTap - 0.01) + " rise=1\n" +
+                                "echo \"preset.reach_at = $&presetreach\"\n";
 
     // LOOP CAPACITOR
     std::string capacitor = "vtest vc 0 dc " + number(middle) + " ac 1\nxlf vc 0 lf\n";
@@ -121,12 +121,12 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
         detectorControl << "alter @vfbs[pulse] = [ " << number(supply) << " 0 " << number(7e-9 + pfdSteps[i])
                         << " 100p 100p " << number(pfdPeriod / 2 - 100e-12) << " " << number(pfdPeriod) << " ]\n"
                         << "tran 5p " << number(to + 1e-9) << " 0 5p\n"
-                        << "meas tran pfd.q" << i << " integ i(vvc) from=" << number(from) << " to=" << number(to)
-                        << "\necho \"pfd.q" << i << " = $&pfd.q" << i << "\"\n";
+                        << "meas tran pfdq" << i << " integ i(vvc) from=" << number(from) << " to=" << number(to)
+                        << "\necho \"pfd.q" << i << " = $&pfdq" << i << "\"\n";
         if (pfdSteps[i] == 0)
-            detectorControl << "meas tran pfd.upon when v(up)=" << number(supply / 2) << " rise=4\n"
-                            << "meas tran pfd.upoff when v(up)=" << number(supply / 2) << " fall=4\n"
-                            << "echo \"pfd.upon = $&pfd.upon\"\necho \"pfd.upoff = $&pfd.upoff\"\n";
+            detectorControl << "meas tran pfdupon when v(up)=" << number(supply / 2) << " rise=4\n"
+                            << "meas tran pfdupoff when v(up)=" << number(supply / 2) << " fall=4\n"
+                            << "echo \"pfd.upon = $&pfdupon\"\necho \"pfd.upoff = $&pfdupoff\"\n";
         detectorControl << "destroy all\n";
     }
 
@@ -140,8 +140,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
          << "xload ibias_load ibias_load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n";
     std::string biasControl = "tran 1n 3u 0 1n\n" + echo("bias.final", "i(vsense)[length(time)-1]") +
                               "let bias.level = 0.9*bias.final\n"
-                              "meas tran bias.reach when i(vsense)=$&bias.level rise=1\n"
-                              "echo \"bias.reach = $&bias.reach\"\n";
+                              "meas tran biasreach when i(vsense)=$&bias.level rise=1\n"
+                              "echo \"bias.reach = $&biasreach\"\n";
 
     // REFERENCE MONITOR
     std::ostringstream monitor;
@@ -158,10 +158,10 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
             << "xbuf ref_in 0 0 vbench vbench ref sky130_fd_sc_hd__buf_2\n"
             << "xmon ref present vdd 0 refmon\n";
     std::string monitorControl = "tran 100p 400n 0 100p\n"
-                                 "meas tran refmon.last when v(ref)=" + number(supply / 2) + " rise=" +
+                                 "meas tran refmonlast when v(ref)=" + number(supply / 2) + " rise=" +
                                  std::to_string(refmonEdges) + "\n"
-                                 "meas tran refmon.drop when v(present)=" + number(supply / 2) + " fall=1\n"
-                                 "echo \"refmon.last = $&refmon.last\"\necho \"refmon.drop = $&refmon.drop\"\n";
+                                 "meas tran refmondrop when v(present)=" + number(supply / 2) + " fall=1\n"
+                                 "echo \"refmon.last = $&refmonlast\"\necho \"refmon.drop = $&refmondrop\"\n";
 
     std::vector<DeckResult> results = workspace.run(
         {{"model_pump", pump.str(), pumpControl.str()},
