@@ -145,8 +145,6 @@ int main(int argc, char** argv) {
         figure(mode + ".pfd_reset_ps", parameters.pfdReset * 1e12);
         figure(mode + ".bias_start_ns", parameters.biasStart * 1e9);
         figure(mode + ".refmon_timeout_ns", parameters.refmonTimeout * 1e9);
-        if (mode == "model")
-            return 0;
 
         // MODEL
         dllmodel::Params model = dllmodel::readParams(parametersPath);

@@ -251,8 +251,10 @@ void writeLoopParameters(const LoopParameters& parameters, const std::string& pa
     out << "preset_v " << parameters.presetLevel << "\npreset_time " << parameters.presetTime << "\n";
     out << "pfd_reset " << parameters.pfdReset << "\npfd_offset " << parameters.pfdOffset << "\n";
     out << "vc_floor " << levels.floor << "\n";
-    out << "vc_inner_floor " << (levels.innerFloor > 0 ? levels.innerFloor : levels.floor) << "\n";
-    out << "vc_inner_top " << (levels.innerTop > 0 ? levels.innerTop : levels.top) << "\n";
+    if (!(levels.innerFloor > levels.floor && levels.innerTop < levels.top))
+        throw std::runtime_error("VCMON gives no inner levels, which the search needs");
+    out << "vc_inner_floor " << levels.innerFloor << "\n";
+    out << "vc_inner_top " << levels.innerTop << "\n";
     out << "vc_top " << levels.top << "\n";
     out << "lockwin_early " << parameters.lockwinEarly << "\nlockwin_late " << parameters.lockwinLate << "\n";
     out << "bias_start " << parameters.biasStart << "\nrefmon_timeout " << parameters.refmonTimeout << "\n";
