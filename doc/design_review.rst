@@ -68,8 +68,9 @@ First review
        (receiver and return route against the pump offset).
      - moderate
      - Each response is compared about its own settled value.
-     - Not covered yet. The model and its comparison with the transistor loop
-       come next (pending rows model and model_agreement).
+     - Loop bench at every corner: the model runs from the transistor run's
+       start and each response is normalised about its own fitted settled
+       value before the comparison (row model_agreement).
    * - 6
      - At 250 MHz and ss 85 C band 0 fails, band 1 settles at 2T and lock is
        reported. A 100-to-200 MHz step in band 1 sits at 2T with no error.
@@ -77,10 +78,11 @@ First review
      - LOCKWIN's third flip-flop samples the line tap, whose level differs at
        one and two periods, and lock requires it clear. vc held at the top in
        band 0 raises cal_fail.
-     - Partly. The LOCKWIN bench reads harm at one and two periods at every
-       corner (row harmonic_flag). The logic bench cases at 250 MHz and the
-       100-to-200 MHz step need the logic and the model (pending rows logic
-       and model).
+     - LOCKWIN bench at one and two periods at every corner (row
+       harmonic_flag). Logic bench cases rate_step_100_200MHz and too_fast
+       (row logic_bench), and the model bench's sweep from 100 to 200 MHz,
+       which counts every frequency not locked at one period (row
+       search_locks_everywhere).
    * - 7
      - The per-band timeout of 1 us is shorter than the correct band's
        1.6 us settling plus 0.7 us lock count at ss 85 C, 100 MHz, so the
@@ -88,8 +90,9 @@ First review
      - serious
      - VCMON ends a failing band at the floor (about 0.3 us a band), with a
        timeout of at least 2.5 us as backstop.
-     - Not covered yet. Needs the logic and the model's lock time at every
-       corner (pending rows logic, model, lock_time).
+     - Model bench at every corner and both temperatures: lock time from
+       reset at 100 MHz (row lock_time) and the sweep from 100 to 200 MHz
+       (row search_locks_everywhere).
    * - 8
      - Without a floor on vc each band locks in weak inversion, gm/I near
        25 per V, and the bandwidth reaches 8 to 13 MHz at ff.
@@ -97,16 +100,16 @@ First review
      - The VCMON floor keeps the starving devices in strong inversion, the
        line bench measures each band between floor and top, and the search
        steps up at the floor.
-     - Partly. VCMON's floor at every corner (row vc_floor), and the line
-       bench between floor and top at every corner and both temperatures
-       (range rows). bandwidth_high needs the model (pending).
+     - VCMON's floor at every corner (row vc_floor), the line bench between
+       floor and top (range rows), and bandwidth_high from the model bench
+       at every corner and both temperatures.
    * - 9
      - Lock near a band's slow end is lost when the die warms by 20 K, and
        relock runs the whole search, sweeping CK_DATA for up to 6 us.
      - moderate
-     - After lock, low moves one band up and high one band down, each with a
-       preset.
-     - Not covered yet. Needs the logic bench (pending row logic).
+     - Replaced by finding 17: the band never changes while LOCK is high, and
+       the search prefers a lock point with drift room on both sides.
+     - Logic bench case temperature_drift (row logic_bench).
    * - 10
      - clk_logic stops with the reference, so LOCK, the timeout and the
        register port freeze with LOCK = 1.
@@ -114,8 +117,8 @@ First review
      - REFMON clears LOCK and holds the sequencer in reset asynchronously.
      - Partly. The REFMON bench at every corner: timeout between 30 and
        100 ns and no false drops (rows reference_timeout and
-       reference_false_drops). The logic case with the reference stopped and
-       restarted needs the logic (pending row logic).
+       reference_false_drops), and the logic bench case reference_stop
+       (row logic_bench).
    * - 11
      - The extracted line cannot reach 5 ns at ss 85 C: a drawn line runs at
        0.45 to 0.8 of its schematic, so a 4.5 ns schematic path becomes
@@ -132,8 +135,8 @@ First review
        and 12.9 us at the lowest bandwidth the specification allows.
      - serious
      - As finding 7, about 3.8 us.
-     - Not covered yet. Needs the model's lock time (pending rows model and
-       lock_time).
+     - Model bench, lock time from reset at 100 MHz at every corner and both
+       temperatures (row lock_time).
    * - 13
      - Static phase error budgeted at tt: PFD clock-to-output and reset paths
        grow 1.5 times at ss, which takes the sum to about 105 ps.
@@ -147,10 +150,10 @@ First review
      - The bandwidth reaches about 4.7 MHz at ff hot, 100 MHz: the bias moves
        2.6 times and gm/I from 1.8 to 5 per V.
      - moderate
-     - The bandwidth is centred near 1.1 MHz, so the worst cases are about
-       0.7 and 3.3 MHz.
-     - Not covered yet. Needs the model (pending rows bandwidth_low and
-       bandwidth_high).
+     - The bandwidth is centred near 1.6 MHz (finding 24), so a spread of 3.5
+       times falls between about 0.85 and 3 MHz.
+     - Model bench, swept from 100 to 200 MHz at every corner and both
+       temperatures (rows bandwidth_low and bandwidth_high).
    * - 15
      - Impulse-sensitivity kicks cost hours when each reloads the kit.
      - moderate
@@ -200,12 +203,12 @@ Second review
        top, which sets high, which steps back to band 1 and on to band 0, and
        the loop cycles without relocking.
      - serious
-     - Held for the plan. After each preset the tracking logic ignores high
-       and low until both have been seen clear, with the band timeout as
-       backup.
-     - Not built yet. The rule is part of the logic's description, and the
-       logic bench will drift across a band edge in each direction (pending
-       row logic).
+     - Superseded by finding 17. The band never changes while LOCK is high,
+       so no preset happens in lock and high and low only set the status bit
+       STATUS.edge there.
+     - Logic bench case temperature_drift: no band step and no loss of lock
+       while the line and pump tables drift from -20 to 85 C and back (row
+       logic_bench).
    * - 4
      - The drawn line is never put back into the loop, so the extracted
        stretch row would judge a schematic phase error.
@@ -215,3 +218,136 @@ Second review
        extracted.
      - Not built yet. Until then the stretch row static_phase_error_slow_extracted
        prints a schematic figure, and the pending row extracted_loop says so.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was reviewed after it landed, from its netlists,
+benches, bench program and CI run, and the changed plan was reviewed once
+more. Findings 16 to 26 are numbered as in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The starving NMOS is no weaker than the core NMOS, so near the top of
+       the window the core inverter sets the current. d(ln D)/d(vc) falls
+       tenfold across band 3 at tt, and no loop capacitor meets both
+       bandwidth rows.
+     - serious
+     - The line was redrawn so that its starving devices set the current
+       over the whole window, and the loop capacitor re-centred near
+       1.6 MHz.
+     - Model bench, bandwidth swept from 100 to 200 MHz in 1 MHz steps at
+       every corner and both temperatures (rows bandwidth_low and
+       bandwidth_high), and the tuning curves of the model bench's line
+       table (plots/tuning_tt.png).
+   * - 17
+     - At tt, 149 MHz the search locks just above band 1's floor. A drift
+       sets low, the band steps and the preset pulls vc to VDD, which throws
+       the sampling edge 2.1 ns.
+     - serious
+     - The band never changes while LOCK is high. VCMON has inner levels and
+       the search prefers a band whose lock point lies between them. vc at a
+       window edge in lock sets STATUS.edge. The preset stops one ladder
+       segment above the window top.
+     - Logic bench case temperature_drift; model bench sweep (row
+       search_locks_everywhere); pump bench preset level at every corner.
+   * - 18
+     - The nine-point line table gives the model chord slopes 50% off on one
+       side of the lock point.
+     - moderate
+     - The model's line table has ten points a band, spaced quadratically so
+       half of them lie in the lower quarter of the window, and the delay is
+       interpolated monotonically in ln(delay) (Fritsch-Carlson), with Kdl
+       from the same interpolant.
+     - Model unit tests (interpolation on a known exponential, slope within
+       1%), and model_agreement at every corner.
+   * - 19
+     - With the channel at 0.9 V the load switch never conducts at ss, so
+       the sampling edge was taken 50 mV below the supply there.
+     - serious
+     - The switch load is the bottom-plate switch at the CDS amplifier's
+       summing node, channel at 0.5 V. The turn-off level is Vcm + Vth from
+       its operating point at every corner, with no headroom rule.
+       DLYREF was trimmed again.
+     - Line bench toff_margin_v at every corner and both temperatures (row
+       switch_headroom, at least 0.3 V), receiver_residual and
+       static_phase_error at every corner with the new load.
+   * - 20
+     - A settle rule of 3 ps over 20 cycles accepts a residual that grows
+       as the gain falls, and the jitter figure was the settle test itself.
+     - moderate
+     - The tail is fitted as e(n) = e_inf + A(1 - a)^n. Settled means a
+       fitted residual at the end of at most 1 ps and an rms residual of at
+       most 0.3 ps. Jitter is the peak-to-peak of the last 20 cycles with the
+       fitted decay removed, and phase error and jitter are printed only
+       from a settled run.
+     - Unit tests with a known decay, a gain that changes along the
+       response, a known 4 ps periodic jitter and an unsettled run; loop
+       rows at every corner.
+   * - 21
+     - CI took 48 minutes on 8 cores and 285 CPU-minutes, and each bench
+       program started four ngspice runs whatever cores it had.
+     - serious
+     - The bench program starts no more ngspice runs than the cores signoff
+       gives it. The line bench measures each band at its floor and top
+       only, the loop starts within 3% of the period and runs a count of
+       cycles set from the model's gain, and the loop deck was profiled.
+     - CPU time of the last clean-clone CI run, recorded in the README.
+   * - 22
+     - A band step leaves floating bottom plates, and the first edge after
+       a step is up to 12 ns slow at ss, -20 C.
+     - moderate
+     - The band code is Gray, so a step to an adjacent band switches one
+       group. The code changes only with pfd_en low and one band a clock
+       cycle, and the release waits five clk_logic cycles (20 reference
+       edges) with preset high.
+     - Line bench band step up and back at every corner and both
+       temperatures (step_up_edges and step_down_edges); the logic bench's
+       check on every case that the code changes only with pfd_en low and
+       only to an adjacent band.
+   * - 23
+     - Inner levels as fixed shares of VDD reject both bands at ff, 85 C,
+       170 MHz, although band 2 holds the period.
+     - serious
+     - A band without room is remembered and the search goes on. If no band
+       locks with room, the search returns to the first band that locked.
+       cal_fail means that no band holds the period.
+     - Model bench sweep at every corner and both temperatures (row
+       search_locks_everywhere).
+   * - 24
+     - At 10 to 19 CPU-seconds a cycle and a 1.1 MHz bandwidth the typical
+       run needs 31 to 56 CPU-minutes.
+     - serious
+     - Bandwidth centred near 1.6 MHz, start within 3% of the period (2%
+       early), run length by count from the model's gain, loop deck
+       profiled.
+     - CPU times recorded in the README.
+   * - 25
+     - A late start converges to two periods and nearness pairing reads it
+       as lock.
+     - serious
+     - Sampling edges are paired with reference edges by index from the
+       first, harm is recorded each cycle and must be clear for lock, and
+       the late sign is shown by a reference step of 3% of the period made
+       while locked. The search also ends a band whose fb trails as it
+       starts, since its shortest path is already past one period.
+     - Unit tests of the pairing (a run that slips one period); loop bench
+       late_step_corrects at every corner (row late_step_sign); logic bench
+       sweep at tt, 85 C, where 122 to 129 MHz first settled at two periods
+       in band 3.
+   * - 26
+     - At ss, 200 MHz the gain rises 1.6 times along the response, so one
+       fitted rate misjudges the residual.
+     - moderate
+     - The fit takes only the tail, about the last 3/a cycles, and the rms
+       residual must stay at or under 0.3 ps.
+     - Unit test with a gain that rises from 0.03 to 0.05 along the
+       response.
