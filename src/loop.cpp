@@ -17,10 +17,12 @@ constexpr double loopDelay = 2e-9;
 // LOCKWIN's flip-flops are clocked by ref, a few hundred ps after the CKIN edge
 constexpr double harmDelay = 1.5e-9;
 
-// At the default trtol and reltol the loop deck crosses most edges in one or two steps of
-// period/200, and the path delay then depends on where the step grid falls by up to 10 ps.
-// The grid locks into patterns a few cycles long, which showed up at ff as a limit cycle.
-constexpr const char* loopTolerance = "klu trtol=1 reltol=1e-4";
+// Edge timing in the loop deck comes from a fixed 10 ps step at the default tolerances. At
+// period/200 the default tolerances crossed edges in one or two steps and the path delay
+// followed the step grid by up to 6 ps; trtol = 1 and reltol = 1e-4 were as accurate but
+// cost 11 CPU-s a cycle against 6.5 at tt (loop deck profile, schematic).
+constexpr const char* loopTolerance = "klu";
+constexpr double loopStep = 10e-12;
 
 }  // namespace
 
@@ -114,7 +116,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
          << ".ic v(vc)=" << number(start.vcStart) << "\n";
     std::ostringstream control;
     control << "save v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
-            << "tran 10p " << number(stop) << " 0 " << number(period / 200) << "\n"
+            << "tran 10p " << number(stop) << " 0 " << number(loopStep) << "\n"
             << "wrdata loop.txt v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";

@@ -251,8 +251,10 @@ RunLength runLength(double expectedGain, double startError, std::size_t cap) {
     if (std::fabs(startError) > runFloor)
         decay = std::ceil(std::log(runFloor / std::fabs(startError)) / std::log(1 - gain));
 
+    // The fit window and the figure cycles lie inside the decay, so the run is the longer of
+    // the decay and the window
     RunLength length;
-    length.needed = static_cast<std::size_t>(decay + std::ceil(3 / gain)) + figureCycles;
+    length.needed = static_cast<std::size_t>(std::max(decay, std::ceil(3 / gain)));
     length.capped = length.needed > cap;
     length.cycles = std::min(length.needed, cap);
     return length;

@@ -12,7 +12,7 @@ constexpr double settledRms = 0.3e-12;
 constexpr std::size_t figureCycles = 20;
 constexpr double centredShare = 0.05;       // |e_inf| as a share of the period
 constexpr std::size_t patternCycles = 4;    // clk_logic is CKIN divided by four
-constexpr double runFloor = 0.3e-12;        // start error left at the end of the decay
+constexpr double runFloor = 0.5e-12;        // start error left at the end of the decay, half the settle bound
 
 // e(n) = settledError + amplitude (1 - gain)^n fitted to the tail of a response
 struct TailFit {

@@ -496,14 +496,14 @@ void testLoopFigures() {
 // RUN LENGTH
 
 void testRunLength() {
-    // 0.04 after margin: 153 cycles of decay, 75 of fit window, 20 for the figures
+    // 0.04 after margin: 140 cycles of decay to 0.5 ps, longer than the 75-cycle fit window
     RunLength free = runLength(0.05, 150e-12, 1000);
-    check("run length 248", free.cycles == 248 && free.needed == 248 && !free.capped, std::to_string(free.cycles));
-    check("early start needs the same", runLength(0.05, -150e-12, 1000).cycles == 248);
-    RunLength capped = runLength(0.05, 150e-12, 200);
-    check("cap of 200 is reported", capped.cycles == 200 && capped.needed == 248 && capped.capped);
-    check("start inside the floor needs no decay", runLength(0.05, 0.1e-12, 1000).cycles == 95);
-    check("half the gain runs longer", runLength(0.025, 150e-12, 1000).cycles > 400);
+    check("run length 140", free.cycles == 140 && free.needed == 140 && !free.capped, std::to_string(free.cycles));
+    check("early start needs the same", runLength(0.05, -150e-12, 1000).cycles == 140);
+    RunLength capped = runLength(0.05, 150e-12, 120);
+    check("cap of 120 is reported", capped.cycles == 120 && capped.needed == 140 && capped.capped);
+    check("start inside the floor needs the fit window", runLength(0.05, 0.1e-12, 1000).cycles == 75);
+    check("half the gain runs 283", runLength(0.025, 150e-12, 1000).cycles == 283);
     throws("run length without a gain", [] { runLength(0, 150e-12, 1000); });
     throws("run length from a NaN start", [] { runLength(0.05, NAN, 1000); });
     throws("run length with no cap", [] { runLength(0.05, 150e-12, 0); });
