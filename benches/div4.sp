@@ -32,14 +32,18 @@ let half = supply/2
 set vsup = "$&supply"
 set vhalf = "$&half"
 destroy all
+save clk out vdiv#branch
 
 * RUNS
-* 32 input periods each. Output figures come from four output periods after the
-* third rising edge.
+* 27 input periods each. Output figures come from four output periods after the
+* third rising edge. The seventh rising edge of out comes about 24 input periods after
+* the first input edge at every corner, and the last input edge measured is the 26th.
 foreach period 5e-9 10e-9 4e-9
   let highw = $period/2 - 100e-12
   alter @vsrc[pulse] = [ 0 $vsup 3e-9 100e-12 100e-12 $&highw $period ]
-  let tstop = 3e-9 + 32*$period
+  let tstop = 3e-9 + 27*$period
+  * Keep the 20 ps maximum step. The ratio comes from edge times, so its last digits follow
+  * the time grid, and a 400 ps step read 3.99994. At 30 ps the duty cycle moved by 8 ps at ff.
   tran 10p $&tstop 0 20p
 
   meas tran tin trig v(clk) val=$vhalf rise=10 targ v(clk) val=$vhalf rise=26

@@ -7,9 +7,10 @@ vwin vwin 0 {vdd}
 
 * SOURCES
 * Each source runs through 50 ohm and a kit clock buffer, so all three nets have real edges.
-* The pulses are set case by case from the control section.
+* The waveforms are set case by case from the control section. fb is a PWL so that every
+* ref edge can have its own fb offset.
 vref sref 0 pulse(0 {vdd} 2n {edge} {edge} 2.4n 5n)
-vfb sfb 0 pulse(0 {vdd} 2n {edge} {edge} 2.3n 5n)
+vfb sfb 0 pwl(0 0 2n 0 2.1n {vdd} 4.4n {vdd} 4.5n 0)
 vtap stap 0 pulse(0 {vdd} 3.7n {edge} {edge} 2.4n 5n)
 rref sref srefr 50
 rfb sfb sfbr 50
@@ -47,29 +48,45 @@ if supply gt 1.85
 end
 set fixed = "$&fpath"
 destroy all
+save early late harm
 
 * LOCK CASES
 * ref rises at 2 ns + k*T and stands for the line input. ck_rx, and so ref, fb and the
 * line input, are high while CKIN is low. tap rises 0.4*L after the line input and falls
-* 0.4*L after its falling edge. Flags are read half a period after the fourth edge.
+* 0.4*L after its falling edge. One run covers the three fb offsets, each on two ref edges,
+* and the flags are read half a period after the second edge of each pair. The first edge
+* is a warm-up because tap is not yet periodic there.
 set herr = 0
 set werr = 0
 foreach period 10e-9 5e-9
   foreach dty 0.45 0.5 0.55
     foreach lk 1 2
+      let high = (1-$dty)*$period
+      let line = $lk*$period - $fixed
+      let refw = high - 100e-12
+      let fbw = high - 200e-12
+      let tapd = 2e-9 + 0.4*line
+      alter @vref[pulse] = [ 0 $vsup 2e-9 100e-12 100e-12 $&refw $period ]
+      alter @vtap[pulse] = [ 0 $vsup $&tapd 100e-12 100e-12 $&refw $period ]
+
+      * fb pulses: edges 1 and 2 early, 3 and 4 late, 5 and 6 aligned
+      set points = ( 0 0 )
+      let slot = 0
+      foreach off -100e-12 -100e-12 100e-12 100e-12 0 0
+        let rise = 2e-9 + slot*$period + $off
+        let top = rise + 100e-12
+        let drop = top + fbw
+        let bottom = drop + 100e-12
+        set points = ( $points $&rise 0 $&top $vsup $&drop $vsup $&bottom 0 )
+        let slot = slot + 1
+      end
+      alter @vfb[pwl] = [ $points ]
+
+      let tstop = 2.1e-9 + 5.5*$period
+      tran 20p $&tstop 0 20p
+      let pair = 1
       foreach off -100e-12 100e-12 0
-        let high = (1-$dty)*$period
-        let line = $lk*$period - $fixed
-        let refw = high - 100e-12
-        let fbw = high - 200e-12
-        let fbd = 2e-9 + $off
-        let tapd = 2e-9 + 0.4*line
-        alter @vref[pulse] = [ 0 $vsup 2e-9 100e-12 100e-12 $&refw $period ]
-        alter @vfb[pulse] = [ 0 $vsup $&fbd 100e-12 100e-12 $&fbw $period ]
-        alter @vtap[pulse] = [ 0 $vsup $&tapd 100e-12 100e-12 $&refw $period ]
-        let tread = 2e-9 + 3.5*$period
-        let tstop = 2e-9 + 4*$period
-        tran 20p $&tstop 0 20p
+        let tread = 2e-9 + (2*pair - 0.5)*$period
         meas tran vearly find v(early) at=$&tread
         meas tran vlate find v(late) at=$&tread
         meas tran vharm find v(harm) at=$&tread
@@ -91,8 +108,9 @@ foreach period 10e-9 5e-9
         if wbad gt 0
           echo "wrong window at period $period duty $dty lock $lk offset $off"
         end
-        destroy all
+        let pair = pair + 1
       end
+      destroy all
     end
   end
 end
@@ -100,46 +118,51 @@ echo "harm_errors = $herr"
 echo "window_errors = $werr"
 
 * WINDOW EDGES
-* Bisection on the fb offset at 200 MHz, 50% duty, one-period lock.
+* Bisection on the fb offset at 200 MHz, 50% duty, one-period lock, with the flag read after
+* the second ref edge. Early and late keep separate runs, because a flag edge moved by up to
+* 7 ps when the edges before it had fb on the other side. Keep the 20 ps maximum step, since
+* at 100 ps both edges moved by 11 to 15 ps.
 alter @vref[pulse] = [ 0 $vsup 2e-9 100e-12 100e-12 2.4e-9 5e-9 ]
 alter @vtap[pulse] = [ 0 $vsup 3.7e-9 100e-12 100e-12 2.4e-9 5e-9 ]
-set lo = 0
-set hi = 200
-repeat 8
-  let mid = ($lo + $hi)/2
-  let fbd = 2e-9 - mid*1e-12
-  alter @vfb[pulse] = [ 0 $vsup $&fbd 100e-12 100e-12 2.3e-9 5e-9 ]
-  tran 20p 22n 0 20p
-  meas tran vearly find v(early) at=19.5n
-  if vearly gt $vhalf
-    set hi = "$&mid"
-  else
-    set lo = "$&mid"
+foreach side -1 1
+  set lo = 0
+  set hi = 200
+  repeat 8
+    let mid = ($lo + $hi)/2
+    let rise = 2e-9 + $side*mid*1e-12
+    let top = rise + 100e-12
+    let drop = top + 2.3e-9
+    let bottom = drop + 100e-12
+    let rise2 = rise + 5e-9
+    let top2 = top + 5e-9
+    let drop2 = drop + 5e-9
+    let bottom2 = bottom + 5e-9
+    alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $vsup $&drop $vsup $&bottom 0 $&rise2 0 $&top2 $vsup $&drop2 $vsup $&bottom2 0 ]
+    tran 20p 10n 0 20p
+    if $side lt 0
+      meas tran vearly find v(early) at=9.5n
+      let flag = vearly
+    else
+      meas tran vlate find v(late) at=9.5n
+      let flag = vlate
+    end
+    if flag gt $vhalf
+      set hi = "$&mid"
+    else
+      set lo = "$&mid"
+    end
+    destroy all
   end
-  destroy all
+  let edge_ps = ($lo + $hi)/2
+  if $side lt 0
+    let early_ps = edge_ps
+  else
+    let late_ps = edge_ps
+  end
 end
-let early_ps = ($lo + $hi)/2
+let window_ps = early_ps + late_ps
 echo "early_ps = $&early_ps"
-set early = "$&early_ps"
-
-set lo = 0
-set hi = 200
-repeat 8
-  let mid = ($lo + $hi)/2
-  let fbd = 2e-9 + mid*1e-12
-  alter @vfb[pulse] = [ 0 $vsup $&fbd 100e-12 100e-12 2.3e-9 5e-9 ]
-  tran 20p 22n 0 20p
-  meas tran vlate find v(late) at=19.5n
-  if vlate gt $vhalf
-    set hi = "$&mid"
-  else
-    set lo = "$&mid"
-  end
-  destroy all
-end
-let late_ps = ($lo + $hi)/2
 echo "late_ps = $&late_ps"
-let window_ps = $early + late_ps
 echo "window_ps = $&window_ps"
 .endc
 .end
