@@ -40,6 +40,14 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **LOCKWIN bench run time.** alterparam with reset reloads the kit models (about 15 s a case). The sources are changed with alter instead.
 - **REFMON timed out late.** The first timer fell after 64 ns at tt. A shorter resistor gives 52 ns.
 
+## Logic and model
+
+- **A late start in band 3 settled at two periods (model, tt 85 C, 122 to 129 MHz).** Band 2 locked below the inner floor, so the search went on to band 3, whose path at the preset level was already longer than one period (8.45 ns against 8.0 ns). The retimed release let the previous fb edge in first and the loop settled at 2T. With LOCKWIN pairing by index the band ended only on the timeout, after about 15 us. The search now ends a band whose fb trails in the first four cycles after release, and a two-period lock ends a band as the floor does instead of restarting from band 0.
+- **LOCKWIN in the first model paired edges by index.** A two-period lock then read late by a whole period, so the harm rule never acted. LOCKWIN's flip-flops compare each reference edge with the nearest fb edge, and the model now does the same. The loop's own errors stay paired by index.
+- **Bias wait one cycle short.** The first sequencer started the search when bias_en had been high for 15 cycles, because bias_en is registered one cycle after enable (sequence testbench). The wait now counts 16.
+- **Icarus part-selects in always_comb.** iverilog -Wall printed "sorry: constant selects in always_* processes are not fully supported". The selects moved into continuous assigns, and the lint target fails on any iverilog message.
+- **Yosys passed a latch silently.** Plain synth removed an unused latch without a warning. rtl-lint now runs check -assert and fails on any latch cell.
+
 ## Loop benches
 
 - **Line step took the wrong sampling edge.** When a delay was longer than its window, an edge left over from the previous CKIN edge was read as a short delay. Each CKIN edge of a step must now give exactly one sampling edge inside its window, or the run fails.
@@ -49,3 +57,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Loop too slow for the bench time-out.** The core has about 530 MOSFETs, not the 300 of the plan, and a 160-cycle run took 20 to 30 minutes on a loaded machine. The line decks now simulate the clock path alone (dll_path), and both decks use the KLU solver, which ran a 100 ns stretch of the loop deck at tt 25% faster (66 s against 86 s, run by hand outside the benches).
 - **Limit cycle at ff that was the simulator's.** At ff the loop settled and then moved in a 10.6 ps cycle every 12 to 16 reference cycles. With vc held by a source, the path delay at the default trtol and reltol depended on where the time-step grid fell by up to 10 ps, and the grid locked into patterns a few cycles long, so 0.1 mV of vc moved the delay by 8 ps instead of 1.6 ps. At trtol = 1 and reltol = 1e-4 the delay is smooth and the loop settles. The loop deck now uses the line decks' tolerances, at about 2.8 times the time points.
 - **Loop at ss still settling at the end of the run.** With six MIM units on vc (10.9 pF at tt) the per-cycle gain at ss, 200 MHz, was about 0.016 and the sampling edge was still 70 ps off after 160 cycles. Three units raised it to about 0.03, which settled at the default tolerances but, once the loop deck ran at the tighter tolerances, leaves 3.3 ps of movement over the last 20 cycles against the 3 ps rule. The line is flattest where ss locks, so the fix belongs in the line's gain (starving devices that dominate up to the top of the window) or in a smaller loop capacitor once the model has checked the bandwidth at ff. Open.
+- **Default tolerances at period/200 followed vc in steps (loop deck profile, tt).** With vc held and stepped by 0.2 mV, the sampling edge differed from a tight reference (trtol = 1, reltol = 1e-5, step T/1000) by up to 6.4 ps and jumped 5.7 ps between neighbouring edges, because edges were crossed in one or two 25 ps steps. A fixed 10 ps step at the default tolerances keeps it within 0.65 ps at 6.5 CPU-s a cycle, against 11 CPU-s for trtol = 1, reltol = 1e-4. A step of 12.5 ps gave 1.37 ps.
+- **Looser abstol, vntol and chgtol moved the edge.** chgtol sets the truncation limit of small device charges, so chgtol = 1e-13 moved the loop error 1.85 ps from the reference.
+- **LOCKWIN flag edges depend on the edges before them.** Bisecting early and late in one run moved a window edge by up to 7 ps (ff early 30.08 to 37.11 ps). The bench keeps early and late in separate runs.
+- **DIV4's ratio depends on the time grid.** With trtol = 1 and a 100 ps step the ratio read 4.00004, and with a 400 ps step 3.99994, so the bench keeps its 20 ps step.
