@@ -51,14 +51,15 @@ let power = 0
 let pdelay = 0
 
 * SWEEP
+* Bands are driven in Gray code (band1 band0: 00, 01, 11, 10), as the logic drives them.
 * The clock half period of each band exceeds its longest delay, and each
 * delay runs from the second input edge to the next output edge of the same
 * sense. The floating band nodes take one cycle to settle from the operating
 * point, and the first pulse can be lost while they do.
 let b = 0
 while b < 4
-  let b0v = vddv*(b - 2*floor(b/2))
   let b1v = vddv*floor(b/2)
+  let b0v = vddv*abs(b - 2*floor(b/2) - floor(b/2))
   alter vband0 dc = $&b0v
   alter vband1 dc = $&b1v
   let width = 12e-9
@@ -145,8 +146,8 @@ while i < npt - 1
   end
   let i = i + 1
 end
-let b0v = vddv*(pb - 2*floor(pb/2))
 let b1v = vddv*floor(pb/2)
+let b0v = vddv*abs(pb - 2*floor(pb/2) - floor(pb/2))
 alter vband0 dc = $&b0v
 alter vband1 dc = $&b1v
 alter vvc dc = $&pvc

@@ -45,7 +45,7 @@ constexpr double commonMode = 0.5;  // switch channel level Vcm, the CDS amplifi
 
 // The line decodes the band code as Gray (00, 01, 11, 10), so a step to an adjacent band
 // moves one switched group
-constexpr bool grayBandCode = false;
+constexpr bool grayBandCode = true;
 int bandCode(int band);
 
 // Delay change after a band step that counts as settled
