@@ -96,13 +96,11 @@ std::string pathInstance() {
            "xload_data ck_data vcm_data 0 swload\n";
 }
 
-std::string coreInstance(const std::string& corePath) {
-    bool innerLevels = subcircuitPorts(corePath, "dll_core").size() == 21;
+std::string coreInstance() {
     return std::string("* CORE AND SWITCH LOADS\n") +
            "vvdd vdd 0 {vdd}\n"
-           "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n" +
-           (innerLevels ? "+ inlow inhigh early late harm present vdd 0 dll_core\n"
-                        : "+ early late harm present vdd 0 dll_core\n") +
+           "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n"
+           "+ inlow inhigh early late harm present vdd 0 dll_core\n"
            "vcmref vcm_ref 0 " + number(commonMode) + "\n"
            "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"
@@ -200,7 +198,6 @@ double rampThreshold(const Waveform& control, const Waveform& output, double hal
 }
 
 Shared measureShared(const Workspace& workspace) {
-    const bool innerLevels = subcircuitPorts(workspace.corner().netlist, "vcmon").size() == 9;
     const double supply = workspace.corner().vdd;
     const double low = 0.35 * supply, high = 0.95 * supply;
 
@@ -219,9 +216,8 @@ Shared measureShared(const Workspace& workspace) {
             << "xclock clk 0 clksrc period=20n duty=0.5 delay=5n edge=100p\n"
             << "vvc vc 0 pwl(0 " << number(low) << " 0.2u " << number(low) << " 4.2u " << number(high)
             << " 4.4u " << number(high) << " 8.4u " << number(low) << " 8.6u " << number(low) << ")\n"
-            << (innerLevels ? "xmon vc clk low high inlow inhigh vpre vdd 0 vcmon\n"
-                            : "xmon vc clk low high vdd 0 vcmon\n");
-    std::string flags = innerLevels ? "v(vc) v(low) v(high) v(inlow) v(inhigh) v(vpre)" : "v(vc) v(low) v(high)";
+            << "xmon vc clk low high inlow inhigh vpre vdd 0 vcmon\n";
+    std::string flags = "v(vc) v(low) v(high) v(inlow) v(inhigh) v(vpre)";
     Deck window{"vcmon_window", monitor.str(),
                 "save " + flags + "\n"
                 "tran 1n 8.6u 0 1n\n"
@@ -250,24 +246,19 @@ Shared measureShared(const Workspace& workspace) {
     double topDown = rampThreshold(vc, highFlag, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON high");
     shared.floor = (floorUp + floorDown) / 2;
     shared.top = (topUp + topDown) / 2;
-    if (innerLevels) {
-        Waveform innerLow = data.wave("time", "v(inlow)"), innerHigh = data.wave("time", "v(inhigh)");
-        shared.innerFloor =
-            (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, 0.2e-6, 4.4e-6, "VCMON inlow") +
-             rampThreshold(vc, innerLow, supply / 2, Edge::Rising, 4.4e-6, 8.6e-6, "VCMON inlow")) / 2;
-        shared.innerTop =
-            (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, 0.2e-6, 4.4e-6, "VCMON inhigh") +
-             rampThreshold(vc, innerHigh, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON inhigh")) / 2;
-        shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), 0.2e-6, 8.4e-6);
-        if (!(shared.floor < shared.innerFloor && shared.innerFloor < shared.innerTop &&
-              shared.innerTop < shared.top && shared.top < shared.presetLevel))
-            throw std::runtime_error("VCMON levels are out of order: floor " + number(shared.floor) + ", inner " +
-                                     number(shared.innerFloor) + " and " + number(shared.innerTop) + ", top " +
-                                     number(shared.top) + ", preset tap " + number(shared.presetLevel) + " V");
-    }
-    if (!(shared.top > shared.floor))
-        throw std::runtime_error("VCMON top " + std::to_string(shared.top) + " V is not above its floor " +
-                                 std::to_string(shared.floor) + " V");
+    Waveform innerLow = data.wave("time", "v(inlow)"), innerHigh = data.wave("time", "v(inhigh)");
+    shared.innerFloor =
+        (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, 0.2e-6, 4.4e-6, "VCMON inlow") +
+         rampThreshold(vc, innerLow, supply / 2, Edge::Rising, 4.4e-6, 8.6e-6, "VCMON inlow")) / 2;
+    shared.innerTop =
+        (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, 0.2e-6, 4.4e-6, "VCMON inhigh") +
+         rampThreshold(vc, innerHigh, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON inhigh")) / 2;
+    shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), 0.2e-6, 8.4e-6);
+    if (!(shared.floor < shared.innerFloor && shared.innerFloor < shared.innerTop &&
+          shared.innerTop < shared.top && shared.top < shared.presetLevel))
+        throw std::runtime_error("VCMON levels are out of order: floor " + number(shared.floor) + ", inner " +
+                                 number(shared.innerFloor) + " and " + number(shared.innerTop) + ", top " +
+                                 number(shared.top) + ", preset tap " + number(shared.presetLevel) + " V");
     return shared;
 }
 

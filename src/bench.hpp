@@ -14,7 +14,7 @@ struct Shared {
     double switchLevel = 0;  // Vcm + Vth, the sampling-edge threshold
     double floor = 0;        // VCMON low threshold on vc
     double top = 0;          // VCMON high threshold on vc
-    double innerFloor = 0;   // VCMON inner levels, zero where VCMON has none
+    double innerFloor = 0;   // VCMON inner levels
     double innerTop = 0;
     double presetLevel = 0;  // ladder tap that the preset drives vc to
 };
@@ -66,7 +66,7 @@ struct BandStep {
 std::string bandSources(double supply, int band);
 std::string logicSources(double supply, int band);
 std::string pathInstance();
-std::string coreInstance(const std::string& corePath);
+std::string coreInstance();
 
 // Sampling-edge threshold: Vcm + Vth of the switch at its operating point
 double switchLevel(double threshold, double supply);

@@ -110,21 +110,6 @@ Corner readCorner(const std::string& root) {
     return corner;
 }
 
-std::vector<std::string> subcircuitPorts(const std::string& path, const std::string& name) {
-    for (const std::string& line : logicalLines(path)) {
-        std::vector<std::string> fields = splitWhitespace(line);
-        if (fields.size() < 2 || fields[0] != ".subckt" || fields[1] != lower(name))
-            continue;
-        std::vector<std::string> ports;
-        for (std::size_t i = 2; i < fields.size() && fields[i] != "params:" &&
-                                fields[i].find('=') == std::string::npos;
-             ++i)
-            ports.push_back(fields[i]);
-        return ports;
-    }
-    throw std::runtime_error(path + " has no subcircuit " + name);
-}
-
 std::map<std::string, Subcircuit> readSubcircuits(const std::string& path) {
     std::map<std::string, Subcircuit> found;
     Subcircuit* open = nullptr;

@@ -29,7 +29,6 @@ struct Subcircuit {
 };
 
 std::map<std::string, Subcircuit> readSubcircuits(const std::string& path);
-std::vector<std::string> subcircuitPorts(const std::string& path, const std::string& name);
 std::vector<std::string> instanceTargets(const Subcircuit& subcircuit);
 
 void checkHeader(const Corner& corner);

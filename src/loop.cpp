@@ -111,7 +111,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     body << logicSources(start.supply, start.band)
          << "venable enable_in 0 pwl(0 0 " << number(request) << " 0 " << number(request + loopEdge) << " "
          << number(start.supply) << ")\n"
-         << coreInstance(workspace_.corePath()) << "* REFERENCE\n"
+         << coreInstance() << "* REFERENCE\n"
          << clockSource("vckin", "ckin", start.supply, period, loopDelay, loopEdge, edges, stepEdge, shift)
          << ".ic v(vc)=" << number(start.vcStart) << "\n";
     std::ostringstream control;

@@ -21,10 +21,9 @@ constexpr int pfdCycles = 8;
 constexpr int refmonEdges = 10;
 constexpr double refmonPeriod = 5e-9;
 
-std::string pumpInstance(const Workspace& workspace, const std::string& name, const std::string& pins) {
-    bool presetTap = subcircuitPorts(workspace.corner().netlist, "cp").size() == 11;
-    return "x" + name + " " + pins + (presetTap ? " vpre " : " ") + "ib" + name + " vdd 0 cp\n" + "xb" + name +
-           " vdd ib" + name + " vdd 0 bias\n";
+std::string pumpInstance(const std::string& name, const std::string& pins) {
+    return "x" + name + " " + pins + " vpre ib" + name + " vdd 0 cp\n" + "xb" + name + " vdd ib" + name +
+           " vdd 0 bias\n";
 }
 
 std::string echo(const std::string& name, const std::string& expression) {
@@ -62,7 +61,7 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     const Corner& corner = workspace.corner();
     const double supply = corner.vdd;
     const double middle = (shared.floor + shared.top) / 2;
-    const double presetTap = shared.presetLevel > 0 ? shared.presetLevel : 0.8 * supply;
+    const double presetTap = shared.presetLevel;
     std::vector<double> controls = pumpControls(shared);
 
     // PUMP CURRENTS
@@ -72,8 +71,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     pump << "vvdd vdd 0 {vdd}\n"
          << "vpre vpre 0 " << number(presetTap) << "\n"
          << "rhi hi vdd 1k\nrlo lo 0 1k\n"
-         << pumpInstance(workspace, "up", "hi lo lo hi vcu lo") << "vvcu vcu 0 " << number(middle) << "\n"
-         << pumpInstance(workspace, "dn", "lo hi hi lo vcd lo") << "vvcd vcd 0 " << number(middle) << "\n";
+         << pumpInstance("up", "hi lo lo hi vcu lo") << "vvcu vcu 0 " << number(middle) << "\n"
+         << pumpInstance("dn", "lo hi hi lo vcd lo") << "vvcd vcd 0 " << number(middle) << "\n";
     std::ostringstream pumpControl;
     for (std::size_t i = 0; i < controls.size(); ++i) {
         pumpControl << "alter vvcu dc = " << number(controls[i]) << "\nalter vvcd dc = " << number(controls[i])
@@ -90,7 +89,7 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
            << "vbench vbench 0 {vdd}\n"
            << "vpreset preset_in 0 pwl(0 0 5n 0 5.1n " << number(supply) << ")\n"
            << "xpreset preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2\n"
-           << pumpInstance(workspace, "pr", "lo hi lo hi vc preset") << "xlf vc 0 lf\n"
+           << pumpInstance("pr", "lo hi lo hi vc preset") << "xlf vc 0 lf\n"
            << ".ic v(vc)=" << number(shared.floor) << "\n";
     std::string presetControl = "tran 100p 205n 0 100p\n" + echo("preset.level", "v(vc)[length(time)-1]") +
                                 "meas tran presetreach when v(vc)=" + number(presetTap - 0.01) + " rise=1\n" +
@@ -114,7 +113,7 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
              << "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2\n"
              << "ven enreq 0 pwl(0 0 1n 0 1.1n " << number(supply) << ")\nren enreq en 1k\n"
              << "xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
-             << pumpInstance(workspace, "cp", "up upb dn dnb vc 0") << "vvc vc 0 " << number(middle) << "\n";
+             << pumpInstance("cp", "up upb dn dnb vc 0") << "vvc vc 0 " << number(middle) << "\n";
     std::ostringstream detectorControl;
     const double from = 7e-9 + 2 * pfdPeriod, to = 7e-9 + pfdCycles * pfdPeriod;
     for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
