@@ -14,8 +14,9 @@ namespace {
 
 // LINE TIMING
 // Each band gets a CKIN period above its longest delay at the slowest corner and temperature
-// (band 3 reaches about 75 ns at ss, -20 C), so that short bands do not idle through long periods.
-constexpr double linePeriods[] = {12e-9, 25e-9, 50e-9, 100e-9};
+// (band 3 reaches about 37 ns at ss, -20 C, line bench), so that short bands do not idle
+// through long periods. A delay past its window fails the run.
+constexpr double linePeriods[] = {12e-9, 25e-9, 35e-9, 60e-9};
 constexpr double lineEdge = 100e-12;
 
 // Band step: a period above band 2's mid-window delay at every corner, and edges a step
