@@ -28,6 +28,9 @@ constexpr int bandStepEdges = 8;
 constexpr double lineStep = 200e-12;
 constexpr const char* lineTolerance = "klu trtol=1 reltol=1e-4";
 
+// VCMON levels from a vc ramp up and back down, about 11 mV a 50 MHz clock
+constexpr double rampTop = 2.2e-6, rampTurn = 2.4e-6, rampEnd = 4.6e-6;
+
 // vc steps 2 ns ahead of the first CKIN edge of its pair, and each sampling edge must
 // arrive a nanosecond before the next step
 constexpr double stepLead = 2e-9;
@@ -215,13 +218,14 @@ Shared measureShared(const Workspace& workspace) {
     monitor << "* VCMON ON A SLOW vc RAMP\n"
             << "vvdd vdd 0 {vdd}\n"
             << "xclock clk 0 clksrc period=20n duty=0.5 delay=5n edge=100p\n"
-            << "vvc vc 0 pwl(0 " << number(low) << " 0.2u " << number(low) << " 4.2u " << number(high)
-            << " 4.4u " << number(high) << " 8.4u " << number(low) << " 8.6u " << number(low) << ")\n"
+            << "vvc vc 0 pwl(0 " << number(low) << " 0.2u " << number(low) << " " << number(rampTop) << " "
+            << number(high) << " " << number(rampTurn) << " " << number(high) << " " << number(rampEnd - 0.2e-6)
+            << " " << number(low) << " " << number(rampEnd) << " " << number(low) << ")\n"
             << "xmon vc clk low high inlow inhigh vpre vdd 0 vcmon\n";
     std::string flags = "v(vc) v(low) v(high) v(inlow) v(inhigh) v(vpre)";
     Deck window{"vcmon_window", monitor.str(),
                 "save " + flags + "\n"
-                "tran 1n 8.6u 0 1n\n"
+                "tran 1n " + number(rampEnd) + " 0 1n\n"
                 "wrdata vcmon_window.txt " + flags + "\n"
                 "let tlast = time[length(time)-1]\n"
                 "echo \"dllbench.tlast = $&tlast\"\n"};
@@ -234,27 +238,27 @@ Shared measureShared(const Workspace& workspace) {
         throw std::runtime_error("switch threshold " + std::to_string(shared.switchVth) + " V is not plausible");
     shared.switchLevel = switchLevel(shared.switchVth, supply);
 
-    if (std::fabs(requireValue(results[1].values, "dllbench.tlast", results[1].log) - 8.6e-6) > 1e-11)
+    if (std::fabs(requireValue(results[1].values, "dllbench.tlast", results[1].log) - rampEnd) > 1e-11)
         throw std::runtime_error(results[1].log + ": the ramp did not run to its end");
     DataTable data = readWrdata(workspace.path("vcmon_window.txt"));
     Waveform vc = data.wave("time", "v(vc)");
     // The comparators answer a clock or two after vc crosses, so the up and down ramps read
     // either side of the threshold and their mean is taken
     Waveform lowFlag = data.wave("time", "v(low)"), highFlag = data.wave("time", "v(high)");
-    double floorUp = rampThreshold(vc, lowFlag, supply / 2, Edge::Falling, 0.2e-6, 4.4e-6, "VCMON low");
-    double floorDown = rampThreshold(vc, lowFlag, supply / 2, Edge::Rising, 4.4e-6, 8.6e-6, "VCMON low");
-    double topUp = rampThreshold(vc, highFlag, supply / 2, Edge::Rising, 0.2e-6, 4.4e-6, "VCMON high");
-    double topDown = rampThreshold(vc, highFlag, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON high");
+    double floorUp = rampThreshold(vc, lowFlag, supply / 2, Edge::Falling, 0.2e-6, rampTurn, "VCMON low");
+    double floorDown = rampThreshold(vc, lowFlag, supply / 2, Edge::Rising, rampTurn, rampEnd, "VCMON low");
+    double topUp = rampThreshold(vc, highFlag, supply / 2, Edge::Rising, 0.2e-6, rampTurn, "VCMON high");
+    double topDown = rampThreshold(vc, highFlag, supply / 2, Edge::Falling, rampTurn, rampEnd, "VCMON high");
     shared.floor = (floorUp + floorDown) / 2;
     shared.top = (topUp + topDown) / 2;
     Waveform innerLow = data.wave("time", "v(inlow)"), innerHigh = data.wave("time", "v(inhigh)");
     shared.innerFloor =
-        (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, 0.2e-6, 4.4e-6, "VCMON inlow") +
-         rampThreshold(vc, innerLow, supply / 2, Edge::Rising, 4.4e-6, 8.6e-6, "VCMON inlow")) / 2;
+        (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, 0.2e-6, rampTurn, "VCMON inlow") +
+         rampThreshold(vc, innerLow, supply / 2, Edge::Rising, rampTurn, rampEnd, "VCMON inlow")) / 2;
     shared.innerTop =
-        (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, 0.2e-6, 4.4e-6, "VCMON inhigh") +
-         rampThreshold(vc, innerHigh, supply / 2, Edge::Falling, 4.4e-6, 8.6e-6, "VCMON inhigh")) / 2;
-    shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), 0.2e-6, 8.4e-6);
+        (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, 0.2e-6, rampTurn, "VCMON inhigh") +
+         rampThreshold(vc, innerHigh, supply / 2, Edge::Falling, rampTurn, rampEnd, "VCMON inhigh")) / 2;
+    shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), 0.2e-6, rampEnd - 0.2e-6);
     if (!(shared.floor < shared.innerFloor && shared.innerFloor < shared.innerTop &&
           shared.innerTop < shared.top && shared.top < shared.presetLevel))
         throw std::runtime_error("VCMON levels are out of order: floor " + number(shared.floor) + ", inner " +

@@ -119,7 +119,7 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
         detectorControl << "alter @vfbs[pulse] = [ " << number(supply) << " 0 " << number(7e-9 + pfdSteps[i])
                         << " 100p 100p " << number(pfdPeriod / 2 - 100e-12) << " " << number(pfdPeriod) << " ]\n"
-                        << "tran 5p " << number(to + 1e-9) << " 0 5p\n"
+                        << "tran 10p " << number(to + 1e-9) << " 0 20p\n"
                         << "meas tran pfdq" << i << " integ i(vvc) from=" << number(from) << " to=" << number(to)
                         << "\necho \"pfd.q" << i << " = $&pfdq" << i << "\"\n";
         if (pfdSteps[i] == 0)
