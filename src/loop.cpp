@@ -19,8 +19,10 @@ constexpr double harmDelay = 1.5e-9;
 
 // Edge timing in the loop deck comes from a fixed 10 ps step at the default tolerances. At
 // period/200 the default tolerances crossed edges in one or two steps and the path delay
-// followed the step grid by up to 6 ps; trtol = 1 and reltol = 1e-4 were as accurate but
-// cost 11 CPU-s a cycle against 6.5 at tt (loop deck profile, schematic).
+// followed the step grid by up to 6 ps. With vc stepped by 0.2 mV the 10 ps step keeps the
+// delay smooth (0.2 ps rms, jumps under 0.5 ps) at tt, ss and ff, within 1 ps of a tight
+// reference at tt and ss and 1.2 to 1.75 ps early at ff, at 6 to 7 CPU-s a cycle against
+// 8.5 to 11 for trtol = 1 and reltol = 1e-4 (loop deck profile, schematic).
 constexpr const char* loopTolerance = "klu";
 constexpr double loopStep = 10e-12;
 
