@@ -233,10 +233,11 @@ int main(int argc, char** argv) {
         figure("loop.locked", verdict.locked ? 1 : 0);
         figure("loop.power_mw", trajectory.power.value() * 1e3);
 
-        // Late sign: the reference steps early while locked, so fb trails and the first cycles must
-        // pull the sampling edge back without a slip
-        LateStep late = lateStep(pairing, stepLaunch, start.stepCycles, loopPeriod);
+        // Late sign: the reference steps early while locked, so one cycle trails
+        LateStep late = lateStep(pairing, trajectory.vc, stepLaunch, start.stepCycles, loopPeriod);
         figure("loop.late_step_ps", late.first * 1e12);
+        figure("loop.late_step_correction_ps", late.correction * 1e12);
+        figure("loop.late_step_vc_rise_mv", late.vcRise * 1e3);
         figure("loop.late_step_corrects", late.corrects ? 1 : 0);
 
         // MODEL AGAINST TRANSISTORS

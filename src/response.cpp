@@ -289,36 +289,43 @@ double modelErrorPercent(const std::vector<double>& transistor, const TailFit& t
     return std::max(tauPercent, shapePercent);
 }
 
-LateStep lateStep(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles, double period) {
+LateStep lateStep(const EdgePairing& pairing, const Waveform& vc, std::size_t stepLaunch, std::size_t cycles,
+                  double period) {
     if (!(period > 0))
         throw std::runtime_error("late step needs a positive period");
     if (cycles < lateCheckCycles + 1)
         throw std::runtime_error("late step needs more cycles after the step");
     if (pairing.slip && pairing.slip->launch < stepLaunch + lateCheckCycles + 1)
         throw std::runtime_error("sampling edges slip before the late step has been followed");
+    if (stepLaunch < patternCycles)
+        throw std::runtime_error("late step needs settled cycles before it");
 
-    std::vector<double> errors;
+    std::vector<double> earlier, after;
+    double stepped = 0, stepTime = 0;
     bool found = false;
-    double before = 0;
     for (const CyclePair& pair : pairing.pairs) {
-        if (pair.launch + 1 == stepLaunch) {
-            before = pair.error;
+        if (pair.launch + patternCycles >= stepLaunch && pair.launch < stepLaunch)
+            earlier.push_back(pair.error);
+        if (pair.launch == stepLaunch) {
+            stepped = pair.error;
+            stepTime = pair.referenceTime;
             found = true;
         }
-        if (pair.launch >= stepLaunch && pair.launch <= stepLaunch + lateCheckCycles)
-            errors.push_back(pair.error);
+        if (pair.launch > stepLaunch && pair.launch <= stepLaunch + lateCheckCycles)
+            after.push_back(pair.error);
     }
-    if (!found || errors.size() != lateCheckCycles + 1)
+    if (!found || earlier.size() != patternCycles || after.size() != lateCheckCycles)
         throw std::runtime_error("the cycles around the late step are not all paired");
 
     LateStep step;
-    step.before = before;
-    step.first = errors.front() - before;
-    bool late = step.first > 0;
-    bool shrinks = true;
-    for (std::size_t i = 1; i < errors.size(); ++i)
-        shrinks = shrinks && errors[i] < errors[i - 1] && errors[i] - before > -step.first / 2;
-    step.corrects = late && shrinks;
+    step.before = mean(earlier);
+    step.first = stepped - step.before;
+    step.correction = step.before - (after[0] + after[1]) / 2;
+    step.vcRise = valueAt(vc, stepTime + 2 * period) - valueAt(vc, stepTime - period / 2);
+    bool bounded = true;
+    for (double error : after)
+        bounded = bounded && std::fabs(error - step.before) < std::fabs(step.first) / 2;
+    step.corrects = step.first > 0 && step.correction > 0 && step.vcRise > 0 && bounded;
     return step;
 }
 

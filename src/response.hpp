@@ -61,18 +61,23 @@ SettledFigures settledFigures(const std::vector<double>& errors, const TailFit& 
 RunLength runLength(double expectedGain, double startError, std::size_t cap);
 
 // LATE SIGN
-// A reference phase step made early while locked leaves fb trailing. Corrects means the step
-// shows with that sign and every one of the first cycles after it moves the error back
-// toward its value before the step, without a slip.
+// A reference phase step made early while locked shortens one period, so the sampling edge of
+// that cycle trails its reference edge. The later edges launch from the stepped reference, so
+// the loop's answer shows as the path it leaves behind: the late cycle must pump up, vc must
+// rise, and the next cycles must come out shorter than before the step, with no slip and no
+// runaway.
 struct LateStep {
-    double before = 0;   // error of the last cycle before the step
-    double first = 0;    // first error after the step less before
+    double before = 0;      // mean error of the cycles before the step
+    double first = 0;       // error of the stepped cycle less before
+    double correction = 0;  // before less the mean error of the two cycles after it
+    double vcRise = 0;      // vc two reference edges after the step less vc at the step
     bool corrects = false;
 };
 
 constexpr std::size_t lateCheckCycles = 5;
 
-LateStep lateStep(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles, double period);
+LateStep lateStep(const EdgePairing& pairing, const Waveform& vc, std::size_t stepLaunch, std::size_t cycles,
+                  double period);
 
 // MODEL AGREEMENT
 double modelErrorPercent(const std::vector<double>& transistor, const TailFit& transistorFit,

@@ -556,37 +556,58 @@ void testModelAgreement() {
 
 // LATE STEP
 
-EdgePairing steppedRun(double step, double gain, std::size_t stepLaunch, std::size_t after) {
+// Settled at -10 ps, a late cycle of size step at stepLaunch, then the path shortened by gain*step
+// and recovering at that gain; vc steps by rise at the late cycle's reference edge
+struct SteppedRun {
     EdgePairing pairing;
+    Waveform vc;
+};
+
+SteppedRun steppedRun(double step, double gain, double rise, std::size_t stepLaunch, std::size_t after) {
+    SteppedRun run;
     const double period = 5e-9, settled = -10e-12;
     for (std::size_t launch = 3; launch < stepLaunch + after; ++launch) {
         double error = settled;
-        if (launch >= stepLaunch)
-            error += step * std::pow(1 - gain, static_cast<double>(launch - stepLaunch));
+        if (launch == stepLaunch)
+            error += step;
+        if (launch > stepLaunch)
+            error -= gain * step * std::pow(1 - gain, static_cast<double>(launch - stepLaunch - 1));
         double reference = (launch + 1) * period;
-        pairing.pairs.push_back({launch, reference, reference + error, error});
+        run.pairing.pairs.push_back({launch, reference, reference + error, error});
     }
-    return pairing;
+    double stepTime = (stepLaunch + 1) * period;
+    run.vc = {{0, stepTime, stepTime + period / 4, stepTime + after * period},
+              {1.05, 1.05, 1.05 + rise, 1.05 + rise}};
+    return run;
 }
 
 void testLateStep() {
-    LateStep late = lateStep(steppedRun(150e-12, 0.05, 60, 8), 60, 8, 5e-9);
+    SteppedRun good = steppedRun(150e-12, 0.05, 1e-3, 60, 8);
+    LateStep late = lateStep(good.pairing, good.vc, 60, 8, 5e-9);
     near("step size", late.first, 150e-12, 1e-15);
     near("error before the step", late.before, -10e-12, 1e-15);
-    check("a trailing fb pulled back corrects", late.corrects);
-    check("an early step is not the late sign", !lateStep(steppedRun(-150e-12, 0.05, 60, 8), 60, 8, 5e-9).corrects);
-    check("a step that grows does not correct", !lateStep(steppedRun(150e-12, -0.05, 60, 8), 60, 8, 5e-9).corrects);
+    near("path shortened by the late cycle", late.correction, 0.05 * 150e-12 * (1 + 0.95) / 2, 1e-15);
+    near("vc rise", late.vcRise, 1e-3, 1e-12);
+    check("a trailing fb that pumps up corrects", late.corrects);
 
-    EdgePairing overshoot = steppedRun(150e-12, 0.05, 60, 8);
-    overshoot.pairs[60 - 3 + 2].error = -200e-12;
-    check("an overshoot past the settled error does not correct", !lateStep(overshoot, 60, 8, 5e-9).corrects);
+    SteppedRun early = steppedRun(-150e-12, 0.05, -1e-3, 60, 8);
+    check("an early step is not the late sign", !lateStep(early.pairing, early.vc, 60, 8, 5e-9).corrects);
+    SteppedRun wrong = steppedRun(150e-12, -0.05, -1e-3, 60, 8);
+    check("a late cycle that pumps down does not correct", !lateStep(wrong.pairing, wrong.vc, 60, 8, 5e-9).corrects);
+    SteppedRun stillVc = steppedRun(150e-12, 0.05, 0, 60, 8);
+    check("a path change without a vc rise does not correct", !lateStep(stillVc.pairing, stillVc.vc, 60, 8, 5e-9).corrects);
 
-    EdgePairing slipped = steppedRun(150e-12, 0.05, 60, 8);
-    slipped.slip = Slip{60 - 3 + 1, 61, 5e-9, 5e-9};
-    throws("slip after the step", [&] { lateStep(slipped, 60, 8, 5e-9); });
-    throws("cycles missing after the step", [] { lateStep(steppedRun(150e-12, 0.05, 60, 3), 60, 8, 5e-9); });
-    throws("no cycle before the step", [] { lateStep(steppedRun(150e-12, 0.05, 60, 8), 3, 8, 5e-9); });
-    throws("too few cycles asked", [] { lateStep(steppedRun(150e-12, 0.05, 60, 8), 60, 3, 5e-9); });
+    SteppedRun runaway = steppedRun(150e-12, 0.05, 1e-3, 60, 8);
+    runaway.pairing.pairs[60 - 3 + 3].error = 200e-12;
+    check("a runaway after the step does not correct", !lateStep(runaway.pairing, runaway.vc, 60, 8, 5e-9).corrects);
+
+    SteppedRun slipped = steppedRun(150e-12, 0.05, 1e-3, 60, 8);
+    slipped.pairing.slip = Slip{60 - 3 + 1, 61, 5e-9, 5e-9};
+    throws("slip after the step", [&] { lateStep(slipped.pairing, slipped.vc, 60, 8, 5e-9); });
+    SteppedRun shortRun = steppedRun(150e-12, 0.05, 1e-3, 60, 3);
+    throws("cycles missing after the step", [&] { lateStep(shortRun.pairing, shortRun.vc, 60, 8, 5e-9); });
+    throws("no cycles before the step", [&] { lateStep(good.pairing, good.vc, 3, 8, 5e-9); });
+    throws("too few cycles asked", [&] { lateStep(good.pairing, good.vc, 60, 3, 5e-9); });
 }
 
 int main() {
