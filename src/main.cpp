@@ -256,9 +256,10 @@ int main(int argc, char** argv) {
         std::size_t common = std::min(response.size(), modelResponse.size());
         std::vector<double> transistorPart(response.begin(), response.begin() + common);
         modelResponse.resize(common);
-        TailFit modelFit = fitTail(modelResponse, expected.fit.a);
-        TailFit transistorFit = fitTail(transistorPart, expected.fit.a);
+        TailFit modelFit = fitResponse(modelResponse, expected.fit.a);
+        TailFit transistorFit = fitResponse(transistorPart, expected.fit.a);
         figure("loop.model_gain", modelFit.gain);
+        figure("loop.response_gain", transistorFit.gain);
         figure("loop.model_error_pct",
                modelErrorPercent(transistorPart, transistorFit, modelResponse, modelFit));
 

@@ -197,6 +197,29 @@ TailFit fitTail(const std::vector<double>& errors, double expectedGain) {
 
 // LOOP FIGURES
 
+TailFit fitResponse(const std::vector<double>& errors, double expectedGain) {
+    checkResponse(errors, "fitted");
+    checkGain(expectedGain, "expected");
+    if (errors.size() < minimumWindow)
+        throw std::runtime_error("response has " + std::to_string(errors.size()) + " cycles, the fit needs " +
+                                 std::to_string(minimumWindow));
+
+    double gain = bestGain(errors, 0, expectedGain);
+    WindowFit fit = fitAtGain(errors, 0, gain);
+    TailFit result;
+    result.gain = gain;
+    result.amplitude = fit.slope;
+    result.endResidual = std::fabs(fit.slope) * std::pow(1 - gain, static_cast<double>(errors.size() - 1));
+    result.rms = std::sqrt(fit.sumSquares / errors.size());
+    for (double level : fit.levels)
+        result.settledError += level / patternCycles;
+    for (double level : fit.levels)
+        result.pattern.push_back(level - result.settledError);
+    result.cycles = errors.size();
+    result.windowStart = 0;
+    return result;
+}
+
 LockVerdict lockVerdict(const TailFit& fit, const EdgePairing& pairing, const std::vector<bool>& harm,
                         double period) {
     if (!(period > 0) || !std::isfinite(period))

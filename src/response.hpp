@@ -50,6 +50,10 @@ struct RunLength {
 
 // TAIL FIT
 TailFit fitTail(const std::vector<double>& errors, double expectedGain);
+
+// The same decay fitted to the whole response, for comparing two responses to one step. The
+// tail alone judges settling; a drift well under a picosecond there would decide its gain.
+TailFit fitResponse(const std::vector<double>& errors, double expectedGain);
 double timeConstant(double gain);
 
 // LOOP FIGURES

@@ -610,6 +610,25 @@ void testLateStep() {
     throws("too few cycles asked", [&] { lateStep(good.pairing, good.vc, 60, 3, 5e-9); });
 }
 
+// WHOLE-RESPONSE FIT
+
+void testResponseFit() {
+    std::vector<double> clean, drifting;
+    for (int n = 0; n < 100; ++n) {
+        double decay = 24e-12 - 60e-12 * std::pow(1 - 0.06, n);
+        clean.push_back(decay);
+        drifting.push_back(decay + 0.7e-12 * (1 - std::pow(1 - 0.02, n)));
+    }
+    TailFit exact = fitResponse(clean, 0.05);
+    near("whole-response gain", exact.gain, 0.06, 0.0006);
+    near("whole-response settled error", exact.settledError, 24e-12, 0.05e-12);
+    near("whole-response amplitude", exact.amplitude, -60e-12, 0.3e-12);
+    near("a slow 0.7 ps drift moves the whole-response gain little", fitResponse(drifting, 0.05).gain, 0.06, 0.003);
+    check("a doubled gain is seen", fitResponse(std::vector<double>(clean.begin(), clean.end()), 0.03).gain > 0.05);
+    throws("whole-response fit of a short run", [] { fitResponse(std::vector<double>(10, 1e-12), 0.05); });
+    throws("whole-response fit with no gain", [&] { fitResponse(clean, 0); });
+}
+
 int main() {
     runs("crossings", testCrossings);
     runs("pairing", testPairing);
@@ -624,6 +643,7 @@ int main() {
     runs("run length", testRunLength);
     runs("model agreement", testModelAgreement);
     runs("late step", testLateStep);
+    runs("whole-response fit", testResponseFit);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

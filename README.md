@@ -15,26 +15,26 @@ The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sen
              │           │      └─► LOCKWIN ◄──┘  (early, late, harm) ──────────────┐
              │           │           │ up/dn                                        │
              │           vc ◄─────── CP ◄── BIAS (beta multiplier, res_high_po)     │
-             │           │   LF      ▲ preset                                       │
-             │           └─────► VCMON (floor, top) ────────────────────────────────┤
+             │           │   LF      ▲ preset, vpre                                 │
+             │           └─────► VCMON (floor, inner floor, inner top, top) ────────┤
              ├─► BUF ─► REFMON (reference present) ─────────────────────────────────┤
-             └─► BUF ─► DIV4 (TSPC) ─ clk_logic ─► logic (not built yet) ◄──────────┘
-                                                     └─► band, preset, pfd_en, bias_en
+             └─► BUF ─► DIV4 (TSPC) ─ clk_logic ─► LOGIC (rtl/) ◄───────────────────┘
+                                                     └─► band (Gray), preset, pfd_en, bias_en
 ```
 
-The falling edge of CKIN at VDD/2 is the reference edge. RX and RXR invert, so both detector inputs see rising edges. The sampling edge is the far-end CK_DATA falling through the switch turn-off level, Vcm + Vth of the NMOS switch with its channel at Vcm = 0.9 V, taken from the switch's operating point at each corner. With this switch that level lies within 50 mV of the supply at tt and ss, where the switch never leaves weak inversion and opens as soon as its gate leaves the rail, so the level is then taken 50 mV below the supply. DLYREF delays the reference side by the early terms of the feedback side (turn-off level, RXR's slower input, the return route).
+The falling edge of CKIN at VDD/2 is the reference edge. RX and RXR invert, so both detector inputs see rising edges. The sampling edge is the far-end CK_DATA falling through the switch turn-off level, Vcm + Vth of the NMOS switch from its operating point at the corner. The switch is the bottom-plate switch at the CDS amplifier's summing node, with its channel at Vcm = 0.5 V, so it conducts at every corner and the turn-off level stays 0.46 to 0.53 V below the supply. DLYREF delays the reference side by the early terms of the feedback side (turn-off level, RXR's slower input, the return route).
 
 Every block is a hand-written ngspice subcircuit under `cells/`, with the reason for each size beside the device. `cells/dll_core.spice` wires them with estimated wire loads. `dll_path`, the clock path alone, is the part that the line bench measures, so the line and the loop run the same netlist.
 
-| block | file | first cut |
+| block | file | design |
 |---|---|---|
 | RX, RXR, BUF, DLYREF | cells/rx.spice | Sized inverters. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair with a MIM trim load. |
-| VCDL | cells/vcdl.spice | Ten current-starved inverters, NMOS starving devices on vc and PMOS on a replica mirror, L = 0.3 um. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands. tap is stage 4. |
+| VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A res_high_po bleed beside the replica flattens the gain and cancels most of its drift with temperature. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
 | PFD | cells/pfd.spice | Two sky130_fd_sc_hd__dfrtp_1 with RESET_B = en AND NOT(up AND dn), and a third that retimes the enable request to ref. |
-| CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier, PMOS preset switch. |
-| LF | cells/lf.spice | Three 30 x 30 um cap_mim_m3_1 units, no resistor. |
+| CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
+| LF | cells/lf.spice | Two 30 x 30 um cap_mim_m3_1 units, no resistor. |
 | BIAS | cells/bias.spice | Beta multiplier on res_high_po with a start-up branch and an enable. |
-| VCMON | cells/vcmon.spice | res_high_po ladder at 0.50 and 0.78 of VDD, preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
+| VCMON | cells/vcmon.spice | res_high_po ladder of fifty segments with taps at the floor (0.50 of VDD), the inner floor and inner top, the top (0.78) and the preset level (0.80), preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
 | LOCKWIN | cells/lockwin.spice | Three kit flip-flops: early, late (about 50 ps window at tt) and harm (stage-4 tap sampled high). |
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |
 | DIV4 | cells/div4.spice | Two TSPC toggle stages. |
@@ -42,17 +42,45 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 
 ## Logic
 
-The logic is not built yet. In the loop bench its outputs (band, preset, pfd_en, bias_en) come from bench sources through kit buffers. It will run on clk_logic, the reference divided by four, with a two-flop synchroniser on every input from the reference domain:
+The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by four. Every input from the reference domain and from VCMON passes a two-flop synchroniser, and RST_N and present each have a reset synchroniser (asserted at once, released on clk_logic). present low clears LOCK and holds the sequencer in reset asynchronously, since clk_logic stops with the reference, and the registers keep their values. Every output is a flip-flop output. Verilator, Icarus and Yosys (read_slang) all read it (`make rtl-lint`). Yosys maps it to about 500 generic cells.
 
 | part | behaviour |
 |---|---|
-| sequencer | Reset holds pfd_en low, preset high and band at 0. After reset it waits for the bias, then starts the search. |
-| band search | From band 0 upwards. For each band: preset vc, then raise the pfd_en request, which the PFD retimes to ref. A band ends when low is set (step up) or lock is found. vc held at the top in band 0 and low in band 3 raise cal_fail. A timeout of at least 2.5 us backs up the comparators. |
-| lock detector | Lock after N clk_logic cycles with early, late and harm clear. Loss of lock after M cycles with any set. |
-| tracking | After lock, low moves one band up and high one band down, each with a preset of vc. After each preset, high and low are ignored until both have been seen clear, with the band timeout as backup, because the preset itself sets high. harm restarts the search from band 0. |
-| register block | Synchronous port on clk_logic: control, status, lock count and timeout. |
+| sequencer | Reset holds pfd_en low, preset high and band at 0. After reset it waits 16 clk_logic cycles with the bias on, then starts the search. |
+| band search | From band 0 upwards, one band a clock cycle with pfd_en low and preset high, then four more cycles of preset (the line passes 20 edges and settles its band plates) before pfd_en is requested. A band ends when low is set (vc at the floor), when fb trails in the first four cycles after release (the band's shortest path is already past one period), on a lock at two periods, or on the timeout. A band that locks with inlow and inhigh clear is taken. The first band that locks without that room is remembered, and the search returns to it when no later band locks with room. In band 0, high still set eight cycles after release means the reference is too fast. cal_fail means that no band holds the period. |
+| lock detector | LOCK after LOCKCOUNT cycles with early, late and harm all clear. Loss of lock after 4 cycles with any of them set. |
+| tracking | The band never changes while LOCK is high. low or high in lock sets STATUS.edge. Loss of lock, a restart written by the host, or present low runs the search again from band 0. |
+| band code | Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is always to the adjacent band, so one switched group of the line changes at a time. |
 
-present low (REFMON) clears LOCK and holds the sequencer in reset asynchronously, since clk_logic stops with the reference.
+| port | direction | description |
+|---|---|---|
+| clk | in | clk_logic |
+| rst_n | in | asynchronous reset, active low |
+| present | in | REFMON, high while reference edges arrive |
+| early, late, harm | in | LOCKWIN flags |
+| low, high | in | VCMON, vc at the floor or at the top |
+| inlow, inhigh | in | VCMON inner levels, no drift room on that side |
+| band[1:0] | out | band code (Gray) |
+| preset | out | vc to the top of its window |
+| pfd_en | out | enable request, retimed to ref in the PFD |
+| bias_en | out | bias enable, low only for rst_n low or enable low |
+| lock | out | LOCK |
+| cal_fail | out | CAL_FAIL |
+| sel, we, addr[1:0], wdata[7:0] | in | register port |
+| rdata[7:0] | out | read data, registered on a read cycle |
+
+| addr | register | bits | reset |
+|---|---|---|---|
+| 0 | CONTROL | [0] enable, [1] restart (write 1, reads 0), [2] force, [4:3] forced band (binary) | 8'h01 |
+| 1 | STATUS | [0] lock, [1] lost (sticky, write 1 to clear), [2] cal_fail, [3] edge (sticky, write 1 to clear), [5:4] band (binary), [7:6] state (0 reset or bias wait, 1 search, 2 locked, 3 failed) | 8'h00 |
+| 2 | LOCKCOUNT | clk_logic cycles with early, late and harm clear before LOCK (0 acts as 1) | 8'd16 |
+| 3 | TIMEOUT | band timeout in units of 8 clk_logic cycles (0 disables it) | 8'd40 |
+
+## Model
+
+The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
+
+`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at ten vc points spaced quadratically from the VCMON floor (half of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
 
 ## Results
 
