@@ -61,3 +61,6 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Looser abstol, vntol and chgtol moved the edge.** chgtol sets the truncation limit of small device charges, so chgtol = 1e-13 moved the loop error 1.85 ps from the reference.
 - **LOCKWIN flag edges depend on the edges before them.** Bisecting early and late in one run moved a window edge by up to 7 ps (ff early 30.08 to 37.11 ps). The bench keeps early and late in separate runs.
 - **DIV4's ratio depends on the time grid.** With trtol = 1 and a 100 ps step the ratio read 4.00004, and with a 400 ps step 3.99994, so the bench keeps its 20 ps step.
+- **Model agreement from the tail fit judged a drift, not the loop (loop bench, ff).** The first comparison fitted both responses over the tail only, where the gain is steady. At ff the transistor tail carries a slow drift of about 0.7 ps, likely the floating band plates restoring through their switch junctions, so the tail fit read a = 0.043 against the model's 0.058 and printed 35.6%. Fitted over the whole response after release, the same run gives a = 0.058. The comparison now fits both responses over the whole response, and the tail fit still judges settling.
+- **The late step was first judged on the wrong cycles (loop bench, tt).** A reference step made early shortens one period only. The edges after it launch from the stepped reference, so the error returns within one cycle (157 ps, then -3 ps) and only the vc change that the late cycle pumped stays. The check now asks that the stepped cycle reads late, vc rises and the next cycles come out shorter than before the step, with no slip and no runaway.
+
