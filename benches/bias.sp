@@ -13,14 +13,14 @@ voff enoff 0 0
 * Each bias drives its load, the pump's NMOS diode, through an ammeter.
 xbias en ib vdd 0 bias
 vmeas ib ibl 0
-xcp 0 vdd 0 vdd vcp 0 ibl vdd 0 cp
+xcp 0 vdd 0 vdd vcp 0 0 ibl vdd 0 cp
 vvc vcp 0 {0.64*vdd}
 
 * START-UP FROM A SUPPLY RAMP
 rgate enr enrg 1k
 xbiasr enrg ibr vddr 0 bias
 vmeasr ibr ibrl 0
-xcpr 0 vddr 0 vddr vcpr 0 ibrl vddr 0 cp
+xcpr 0 vddr 0 vddr vcpr 0 0 ibrl vddr 0 cp
 vvcr vcpr 0 pwl(0 0 1u {0.64*vdd})
 
 * ENABLE FROM OFF
@@ -29,13 +29,13 @@ venp enps 0 pwl(0 0 0.5u 0 0.5001u {vdd})
 renp enps enpg 1k
 xbiase enpg ibe vddx 0 bias
 vmease ibe ibel 0
-xcpe 0 vddx 0 vddx vcpe 0 ibel vddx 0 cp
+xcpe 0 vddx 0 vddx vcpe 0 0 ibel vddx 0 cp
 vvce vcpe 0 {0.64*vdd}
 
 * OFF
 xbiaso enoff ibo vddx 0 bias
 vmeaso ibo ibol 0
-xcpo 0 vddx 0 vddx vcpo 0 ibol vddx 0 cp
+xcpo 0 vddx 0 vddx vcpo 0 0 ibol vddx 0 cp
 vvco vcpo 0 {0.64*vdd}
 
 .control

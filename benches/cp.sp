@@ -1,5 +1,7 @@
 cp testbench: up and down currents across the vc window, preset, leakage
 
+.include $ROOT/benches/lib/sources.spice
+
 vdd vdd 0 {vdd}
 vsw vsw 0 {0.64*vdd}
 
@@ -9,33 +11,36 @@ rlo lo 0 1k
 
 * UP ON
 xbu hi ibu vdd 0 bias
-xcpu hi lo lo hi vcu lo ibu vdd 0 cp
+xcpu hi lo lo hi vcu lo vpre ibu vdd 0 cp
 vmu vsw vcu 0
 
 * DOWN ON
 xbd hi ibd vdd 0 bias
-xcpd lo hi hi lo vcd lo ibd vdd 0 cp
+xcpd lo hi hi lo vcd lo vpre ibd vdd 0 cp
 vmd vsw vcd 0
 
 * BOTH OFF
 xbo hi ibo vdd 0 bias
-xcpo lo hi lo hi vco lo ibo vdd 0 cp
+xcpo lo hi lo hi vco lo vpre ibo vdd 0 cp
 vmo vsw vco 0
 
 * PRESET
-* The loop capacitor starts at the floor and preset rises at 5 ns.
+* vc starts at the floor on the largest loop capacitor and preset rises at 5 ns. vpre comes
+* from a VCMON ladder whose comparators watch the same vc, clocked at 50 MHz.
 xbp hi ibp vdd 0 bias
-vpre prs 0 pulse(0 {vdd} 5n 100p 100p 40n 100n)
+vpre prs 0 pulse(0 {vdd} 5n 100p 100p 80n 200n)
 rpre prs pre 1k
-xcpp lo hi lo hi pvc pre ibp vdd 0 cp
-xlfp pvc 0 lf
+xcpp lo hi lo hi pvc pre vpre ibp vdd 0 cp
+xcpv pvc 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; about 10 pF
+xclk ckmon 0 clksrc period=20n duty=0.5 delay=10n edge=100p
+xmon pvc ckmon mlow mhigh minlow minhigh vpre vdd 0 vcmon
 .ic v(pvc)={0.5*vdd}
 
 * REPLICA LOOP STEP
 * vc steps by 0.1 V at 40 ns with both switches off. The replica must follow
 * without overshoot, which would show a ringing amplifier loop.
 xbs hi ibs vdd 0 bias
-xcps lo hi lo hi vcs lo ibs vdd 0 cp
+xcps lo hi lo hi vcs lo vpre ibs vdd 0 cp
 vstep vcs 0 pwl(0 {0.6*vdd} 40n {0.6*vdd} 41n {0.6*vdd + 0.1})
 
 * LOOP CAPACITOR
@@ -78,6 +83,8 @@ foreach fraction 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.7
     echo "idn_mid_ua = $&id"
     echo "mismatch_mid_pct = $&mm"
     echo "leak_mid_na = $&io"
+    let leak_pa = io*1e3
+    echo "preset_leak_pa = $&leak_pa"
   end
   if $fraction = 0.78
     echo "iup_top_ua = $&iu"
@@ -90,19 +97,28 @@ end
 echo "mismatch_worst_pct = $worst"
 
 * PRESET AND LOOP CAPACITOR
-tran 10p 60n 0 20p
+* The final level is taken just before preset falls at 85 ns.
+tran 10p 98n 0 20p
 let ttop = -1
-let tfull = -1
 meas tran ttop when v(pvc)=$vtop rise=1
-let v95 = 0.95*$vdd_value
-meas tran tfull when v(pvc)=v95 rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9
-let preset_95_ns = (tfull - 5.05e-9)*1e9
 echo "preset_to_top_ns = $&preset_top_ns"
-echo "preset_to_95pct_ns = $&preset_95_ns"
-meas tran vend find v(pvc) at=44n
-echo "preset_final_v = $&vend"
-meas tran vrel find v(pvc) at=60n
+meas tran vend find v(pvc) at=84n
+meas tran vtap find v(vpre) at=84n
+let preset_frac = vend/$vdd_value
+let tap_frac = vtap/$vdd_value
+echo "preset_v = $&vend"
+echo "preset_frac = $&preset_frac"
+echo "preset_tap_frac = $&tap_frac"
+let settle_error = abs(v(pvc) - vend)*(time lt 84n)
+let tsettled = -1
+meas tran tsettled when settle_error=0.01 fall=last
+let preset_ns = (tsettled - 5.05e-9)*1e9
+echo "preset_ns = $&preset_ns"
+meas tran highend find v(mhigh) at=84n
+let preset_high = highend gt $vdd_value/2
+echo "preset_high_set = $&preset_high"
+meas tran vrel find v(pvc) at=98n
 let release_drop = (vend - vrel)*1e3
 echo "preset_release_drop_mv = $&release_drop"
 let replica_error = (v(xcps.vrep) - v(vcs))*1e3

@@ -5,7 +5,7 @@ forward clock path: phgen and drv into the switch loads
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvdrv vdrv 0 {vdd} ; driver alone, for its power
-vvcm vcm 0 0.9
+vvcm vcm 0 0.5
 
 * RECEIVER AND BUFFERS
 xck ckin 0 clksrc period=5n duty=0.5 delay=1n edge=100p
@@ -63,7 +63,9 @@ op
 let vth = @m.xloaddata.xsw.msky130_fd_pr__nfet_01v8[vth]
 let vsup = v(vdd)
 let vhalf = vsup/2
+let vcm = v(vcm)
 set vth = "$&vth"
+set vcm = "$&vcm"
 set vhalf = "$&vhalf"
 set vsup = "$&vsup"
 echo "vth_v = $vth"
@@ -71,15 +73,10 @@ echo "vth_v = $vth"
 tran 2p 26n
 
 * turn-off level
-* Where vcm + vth comes within 50 mV of the far-end high level (ss), the switch is barely on
-* and opens as soon as its gate leaves the top, so the level is held 50 mV below that top.
 meas tran tdl3 when v(ck_dl)=$vhalf rise=4
 meas tran vtop find v(ckdata_far) at=tdl3
-let toff = 0.9 + $vth
+let toff = $vcm + $vth
 let headroom = (vtop - toff)*1e3
-if toff gt vtop - 0.05
-  let toff = vtop - 0.05
-end
 set toff = "$&toff"
 echo "toff_v = $toff"
 echo "toff_headroom_mv = $&headroom"

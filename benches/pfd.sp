@@ -15,7 +15,7 @@ xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2
 ven enreq 0 pwl(0 0 {enstart} 0 {enstart + 100p} {vdd})
 ren enreq en 1k
 xdut ref fb en up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb vc 0 ibias vdd 0 cp
+xcp up upb dn dnb vc 0 0 ibias vdd 0 cp
 xbias vdd ibias vdd 0 bias
 vvc vc 0 {0.64*vdd}
 

@@ -4,7 +4,7 @@ receiver, replica receiver and reference delay
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
-vvcm vcm 0 0.9
+vvcm vcm 0 0.5
 
 * RECEIVER AND BUFFERS
 xck ckin 0 clksrc period=5n duty=0.5 delay=1n edge=100p
@@ -74,7 +74,9 @@ op
 let vth = @m.xloaddata.xsw.msky130_fd_pr__nfet_01v8[vth]
 let vsup = v(vdd)
 let vhalf = vsup/2
+let vcm = v(vcm)
 set vth = "$&vth"
+set vcm = "$&vcm"
 set vhalf = "$&vhalf"
 set vsup = "$&vsup"
 
@@ -86,13 +88,9 @@ echo "trip_v = $&trip"
 let tripshift = (trip - $vhalf)*1e3
 echo "trip_offset_mv = $&tripshift"
 
-* turn-off level, as in the drv bench
+* turn-off level
 meas tran tdl when v(ck_dl)=$vhalf rise=4
-meas tran vtop find v(ckdata_far) at=tdl
-let toff = 0.9 + $vth
-if toff gt vtop - 0.05
-  let toff = vtop - 0.05
-end
+let toff = $vcm + $vth
 set toff = "$&toff"
 echo "toff_v = $toff"
 

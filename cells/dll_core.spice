@@ -47,14 +47,14 @@ xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
 .ends dll_path
 
 .subckt dll_core ckin ck_ref ck_data ck_fb vc band0 band1 preset pfd_en bias_en
-+ clk_logic low high early late harm present vdd vss
++ clk_logic low high inlow inhigh early late harm present vdd vss
 
 * CLOCK PATH
 xpath ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss dll_path
 
 * DETECTOR, PUMP AND LOOP CAPACITOR
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vc preset ibias vdd vss cp
+xcp up upb dn dnb vc preset vpre ibias vdd vss cp
 xlf vc vss lf
 xbias bias_en ibias vdd vss bias
 
@@ -64,7 +64,7 @@ cw_vc_near vc vss 10f
 cw_vc_far vc_line vss 10f
 
 * MONITORS AND LOGIC CLOCK
-xvcmon vc clk_logic low high vdd vss vcmon
+xvcmon vc clk_logic low high inlow inhigh vpre vdd vss vcmon
 xlockwin ref fb tap early late harm vdd vss lockwin
 xrefmon mon_in present vdd vss refmon
 xdiv4 div_in clk_logic vdd vss div4

@@ -13,12 +13,11 @@ xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 .ends buf
 
 * REFERENCE DELAY
-* The MIM load trims the delay by about 14 ps per um of side at ss (trim = 1 is the smallest side).
-* trim = 1.2 cancels the early terms of the feedback side at ss 85 C (rx bench, schematic).
-.subckt dlyref in out vdd vss params: trim=1.2
-xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; strong enough that the trim load is a fine step
-xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 ; as xp1
-xc1 n1 vss sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} ; delay trim
+* Only the rising edge of out is timed, so both stages are skewed toward it. That keeps the
+* input and n1 light enough for the 38 ps the early terms need at ss 85 C (rx bench, schematic).
+.subckt dlyref in out vdd vss
+xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; untimed edge only
+xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38 ; sets the delay with xp2
 xp2 out n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; pfd and lockwin ref inputs
-xn2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pfd and lockwin ref inputs
+xn2 out n1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; untimed edge only
 .ends dlyref

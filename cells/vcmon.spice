@@ -2,8 +2,8 @@
 * q changes on the rising edge of ck and holds through the reset phase.
 .subckt vcmon_latch ck inp inn q vdd vss
 xtail tail ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resolves in well under half a 50 MHz period at ss
-xin1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice minimum length for offset
-xin2 d2 inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin1 d1 inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice minimum length for offset, narrow for little kickback
+xin2 d2 inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3 op on d1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regenerative pair, minimum length for speed
 xn4 on op d2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp5 op on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -37,7 +37,8 @@ xn16 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * PREAMPLIFIER
 * Resistive loads keep the outputs near vdd, where the latch pair works, and the resistive
 * tail needs no bias. The latch kick reaches vc only through the overlap capacitance of
-* the input device, after the 50 fF load has absorbed it.
+* the input device, after the 50 fF load has absorbed it. The ladder tap rides on inn,
+* so its holding capacitor is placed here and moves with the tap.
 .subckt vcmon_pre inp inn outp outn vdd vss params: ltail=200
 xin1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and wide for offset, weak inversion at 1 uA
 xin2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -46,12 +47,13 @@ xload2 vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=200
 xtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l={ltail} $ 1 to 2 uA at the threshold
 xcap1 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, settles in 10 ns
 xcap2 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcref inn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the tap against the kick
 .ends vcmon_pre
 
-.subckt vcmon vc clk low high vdd vss
+.subckt vcmon vc clk low high inlow inhigh vpre vdd vss
 * REFERENCE LADDER
-* Fifty equal segments of about 20 kohm, 1.8 uA at 1.8 V: 25 below the floor tap, 14
-* between floor and top, 11 above the top.
+* Fifty equal segments of about 20 kohm, 1.8 uA at 1.8 V, so a tap k sits at k/50 of VDD.
+* Taps: floor 25, inner floor 28, inner top 36, top 39, vpre 40.
 xr1 ladder1 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr2 ladder2 ladder1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr3 ladder3 ladder2 vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -91,8 +93,8 @@ xr36 ladder36 ladder35 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr37 ladder37 ladder36 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr38 ladder38 ladder37 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr39 top ladder38 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xr40 ladder40 top vss sky130_fd_pr__res_high_po w=0.35 l=20
-xr41 ladder41 ladder40 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xr40 vpre top vss sky130_fd_pr__res_high_po w=0.35 l=20
+xr41 ladder41 vpre vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr42 ladder42 ladder41 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr43 ladder43 ladder42 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr44 ladder44 ladder43 vss sky130_fd_pr__res_high_po w=0.35 l=20
@@ -102,18 +104,25 @@ xr47 ladder47 ladder46 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr48 ladder48 ladder47 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr49 ladder49 ladder48 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xr50 vdd ladder49 vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcfloor floor vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the tap against the preamplifier kick
-xctop top vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF holds the tap when the preset buffer starts
 
 * CLOCK BUFFER
 xpck1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on clk_logic
 xnck1 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpck2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives both latch tails and resets
-xnck2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpck2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives four latch tails and resets
+xnck2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FLOOR COMPARATOR
 xprefloor vc floor floorp floorn vdd vss vcmon_pre ltail=200 $ tail near 0.3 V at the floor
 xlatchfloor ck floorn floorp lowq vdd vss vcmon_latch
+
+* INNER FLOOR COMPARATOR
+xpreinlow vc ladder28 inlowp inlown vdd vss vcmon_pre ltail=270 $ tail near 0.4 V at the tap
+xlatchinlow ck inlown inlowp inlowq vdd vss vcmon_latch
+
+* INNER TOP COMPARATOR
+xpreinhigh vc ladder36 inhighp inhighn vdd vss vcmon_pre ltail=390 $ tail near 0.7 V at the tap
+xlatchinhigh ck inhighp inhighn inhighq vdd vss vcmon_latch
 
 * TOP COMPARATOR
 xpretop vc top topp topn vdd vss vcmon_pre ltail=450 $ tail near 0.8 V at the top
@@ -128,4 +137,12 @@ xphighq highqb highq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xnhighq highqb highq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xphigh high highqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnhigh high highqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpinlowq inlowqb inlowq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as lowq
+xninlowq inlowqb inlowq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpinlow inlow inlowqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as low
+xninlow inlow inlowqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpinhighq inhighqb inhighq vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as lowq
+xninhighq inhighqb inhighq vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpinhigh inhigh inhighqb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as low
+xninhigh inhigh inhighqb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends vcmon
