@@ -263,8 +263,8 @@ more. Findings 16 to 26 are numbered as in the plan.
      - The nine-point line table gives the model chord slopes 50% off on one
        side of the lock point.
      - moderate
-     - The model's line table has ten points a band, spaced quadratically so
-       half of them lie in the lower quarter of the window, and the delay is
+     - The model's line table has seven points a band, spaced quadratically so
+       four of them lie in the lower quarter of the window, and the delay is
        interpolated monotonically in ln(delay) (Fritsch-Carlson), with Kdl
        from the same interpolant.
      - Model unit tests (interpolation on a known exponential, slope within

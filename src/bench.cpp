@@ -269,7 +269,7 @@ Shared measureShared(const Workspace& workspace) {
 
 std::vector<double> rangeControls(const Shared& shared) { return {shared.floor, shared.top}; }
 
-// Quadratic spacing puts half the points in the lower quarter of the window, where the
+// Quadratic spacing puts most of the points in the lower quarter of the window, where the
 // delay bends most, so the interpolated gain never rests on a long chord there
 std::vector<double> denseControls(const Shared& shared, int points) {
     if (points < 3)

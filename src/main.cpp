@@ -25,7 +25,7 @@ constexpr std::size_t cycleCap = 150;   // keeps the typical run within 30 CPU-m
 constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
 constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails
-constexpr int modelLinePoints = 10;
+constexpr int modelLinePoints = 7;
 
 // Model sweep and lock time
 constexpr double sweepFrom = 100e6, sweepTo = 200e6, sweepStep = 1e6;

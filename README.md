@@ -80,7 +80,7 @@ The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by fo
 
 The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
 
-`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at ten vc points spaced quadratically from the VCMON floor (half of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
+`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
 
 ## Results
 
