@@ -91,8 +91,10 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
            << "xpreset preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2\n"
            << pumpInstance("pr", "lo hi lo hi vc preset") << "xlf vc 0 lf\n"
            << ".ic v(vc)=" << number(shared.floor) << "\n";
+    // The buffer settles a little under its tap, so the time is taken to 10 mV of its own final level
     std::string presetControl = "tran 100p 205n 0 100p\n" + echo("preset.level", "v(vc)[length(time)-1]") +
-                                "meas tran presetreach when v(vc)=" + number(presetTap - 0.01) + " rise=1\n" +
+                                "let presettarget = preset.level - 0.01\n"
+                                "meas tran presetreach when v(vc)=$&presettarget rise=1\n"
                                 "echo \"preset.reach_at = $&presetreach\"\n";
 
     // LOOP CAPACITOR
