@@ -1,4 +1,5 @@
 #include <cmath>
+#include <ctime>
 #include <cstdio>
 #include <exception>
 #include <filesystem>
@@ -6,6 +7,7 @@
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <sys/resource.h>
 #include <unistd.h>
 
 #include "bench.hpp"
@@ -39,6 +41,13 @@ void figure(const std::string& name, double value) {
 }
 
 void note(const std::string& text) { std::cerr << "dllbench: " << text << "\n"; }
+
+double childrenCpuSeconds() {
+    rusage usage{};
+    if (getrusage(RUSAGE_CHILDREN, &usage) != 0)
+        throw std::runtime_error("cannot read the CPU time of the ngspice runs");
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+}
 
 // Copies for the plots
 void copyForPlots(const dll::Corner& corner, const std::vector<std::string>& files) {
@@ -199,8 +208,10 @@ int main(int argc, char** argv) {
              (length.capped ? ", capped" : "") + ")");
 
         // TRANSISTOR RUN
+        double childrenBefore = childrenCpuSeconds();
         SpiceLoop transistors(workspace);
         Trajectory trajectory = transistors.run(start);
+        double transistorCpu = childrenCpuSeconds() - childrenBefore;
         EdgePairing pairing =
             pairByIndex(trajectory.references, trajectory.samples, loopPeriod, firstLaunch, startFraction);
         std::string errorPath = workspace.path("loop_error.csv");
@@ -248,7 +259,10 @@ int main(int argc, char** argv) {
         setup.enableEdge = start.releaseEdge;
         setup.cycles = start.cycles;
         std::vector<double> modelResponse;
-        for (const dllmodel::CycleError& cycle : dllmodel::stepResponse(model, setup)) {
+        std::clock_t modelStart = std::clock();
+        std::vector<dllmodel::CycleError> modelCycles = dllmodel::stepResponse(model, setup);
+        double modelCpu = static_cast<double>(std::clock() - modelStart) / CLOCKS_PER_SEC;
+        for (const dllmodel::CycleError& cycle : modelCycles) {
             long launch = cycle.cycle - 1;
             if (launch >= static_cast<long>(release) && launch < static_cast<long>(stepLaunch))
                 modelResponse.push_back(cycle.error);
@@ -258,6 +272,8 @@ int main(int argc, char** argv) {
         modelResponse.resize(common);
         TailFit modelFit = fitResponse(modelResponse, expected.fit.a);
         TailFit transistorFit = fitResponse(transistorPart, expected.fit.a);
+        figure("loop.transistor_cpu_s", transistorCpu);
+        figure("loop.model_cpu_ms", modelCpu * 1e3);
         figure("loop.model_gain", modelFit.gain);
         figure("loop.response_gain", transistorFit.gain);
         figure("loop.model_error_pct",
