@@ -51,6 +51,8 @@ xlf lfv 0 lf
 set num_threads=1
 option method=trap
 
+save vdd vmu#branch vmd#branch vmo#branch pvc vpre mhigh vcs xcps.vrep vlf#branch
+
 * CURRENTS ACROSS THE WINDOW
 * One operating point per level. A swept .dc loses convergence near 0.77*VDD at
 * ff and 85 C and leaves one bad point, so every level is solved on its own.
@@ -98,7 +100,7 @@ echo "mismatch_worst_pct = $worst"
 
 * PRESET AND LOOP CAPACITOR
 * The final level is taken just before preset falls at 85 ns.
-tran 10p 98n 0 20p
+tran 10p 98n 0 50p
 let ttop = -1
 meas tran ttop when v(pvc)=$vtop rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9

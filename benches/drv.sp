@@ -59,6 +59,7 @@ cd3 dummy3 0 5f
 set num_threads=1
 option method=trap
 
+save vdd vcm ckin line_in ck_dl ckdata_far ckref_far vvdrv#branch vqdata#branch
 op
 let vth = @m.xloaddata.xsw.msky130_fd_pr__nfet_01v8[vth]
 let vsup = v(vdd)
@@ -70,7 +71,8 @@ set vhalf = "$&vhalf"
 set vsup = "$&vsup"
 echo "vth_v = $vth"
 
-tran 2p 26n
+* The last measure is the gate charge, which ends 3.5 ns after the fourth data fall.
+tran 4p 22n
 
 * turn-off level
 meas tran tdl3 when v(ck_dl)=$vhalf rise=4

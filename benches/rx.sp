@@ -70,6 +70,7 @@ xrxtrip trip_in trip_out vdd 0 rx
 set num_threads=1
 option method=trap
 
+save vdd vcm trip_in trip_out ckin ck_rx ref_in ref ck_dl ckdata_far fb_pin rxr_out fb
 op
 let vth = @m.xloaddata.xsw.msky130_fd_pr__nfet_01v8[vth]
 let vsup = v(vdd)
@@ -80,7 +81,8 @@ set vcm = "$&vcm"
 set vhalf = "$&vhalf"
 set vsup = "$&vsup"
 
-tran 2p 26n
+* Every measured edge is in the fourth cycle and is over by 17 ns at ss.
+tran 4p 20n
 
 meas tran ttrip when v(trip_out)=v(trip_in)
 meas tran trip find v(trip_in) at=ttrip
