@@ -6,9 +6,19 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Wrong edges paired at ss, -20 C.** The slowest points of the line's block bench came out one clock period long. The first pulse is lost while the floating band-capacitor plates settle from the operating point, so output edge n answered input edge n+1. The clock half period now exceeds each band's longest delay, and each delay is measured from the second input edge.
 - **First edge after the operating point is slow.** Rise and fall delays differed by up to 12 ns on the first wide pulse. A bottom plate whose switch is open starts at 0 V, so on the first falling edge it clamps through the switch junction and loads the stage with the whole capacitor. Benches measure after warm-up cycles. In the loop this costs one slow edge per stage after a band step.
-- **Band overlap at ff, 85 C is thin.** Bands 0 and 1 overlap by 13.7% of the narrower span in the line's block bench (20% was the design target, 10% the limit). Band 1's capacitor is already the smallest MIM side. Open.
-- **Delay gain varies about seven times inside a band.** d(ln delay)/d(vc) runs from about 3.2 per V at the floor to 0.4 per V at the top, because the core inverter, not the starving device, limits the current near the top. The loop still locks, but the bandwidth spread over corners and bands will be judged by the model. Open.
-- **ss, -20 C is near threshold at the vc floor.** In band 0 the delay rises from 2.8 to 6.5 ns between 0.57 and 0.50 of VDD. Open.
+- **Band overlap at ff, 85 C is thin.** Bands 0 and 1 overlap by 13.7% of the narrower span in the line's block bench (20% was the design target, 10% the limit). Closed by the redrawn line below: at least 23% at every corner and temperature (line bench).
+- **Delay gain varies about seven times inside a band.** d(ln delay)/d(vc) runs from about 3.2 per V at the floor to 0.4 per V at the top, because the core inverter, not the starving device, limits the current near the top. Closed by the redrawn line below.
+- **ss, -20 C is near threshold at the vc floor.** In band 0 the delay rose from 2.8 to 6.5 ns between 0.57 and 0.50 of VDD. The redrawn line's replica keeps the starving devices in strong inversion there.
+
+- **Line gain fell tenfold inside a band (first line).** The starving NMOS (1/0.3) was no weaker than the core NMOS (0.6/0.15), so the core inverter set the current near the window top and d(ln D)/d(vc) in band 3 fell from 5.2 to 0.52 per V at tt. The line was redrawn: one replica branch sets both starving gates at twice its current, and the core inverters are 2.5 times wider. d(ln D)/d(vc) now falls about 1.8 times from floor to top, and Icp*(d ln D/d vc) spans 1.8 times over the lock points the search reaches (line-alone decks, schematic).
+- **Replica in triode at the window top.** An ordinary PMOS diode (|Vt| about 1 V) held vp at 0.4 to 0.8 V, so the vc device left saturation near the top. The diode and mirrors are low-Vt PMOS.
+- **Core-limited current with mirrored starving.** In band 3 at tt, 85 C the gain still fell from 1.87 to 0.81 per V with the old core inverters. They are now 2.5 times wider.
+- **vp settled slower than the line table's steps.** With a 10 x 10 um MIM on vp and large PMOS gates, vp took about 10 ns to follow a vc step, so the first vc step of a 10 to 16 ns table was read unsettled and band 0 showed a low gain at the floor. The caps on vp and vn are 5 x 5 um, the starving PMOS is L = 0.7, and the line tables read the second edge after each step.
+- **NMOS bleed drifted with temperature.** A bleed NMOS with its gate at VDD lost 40% of its current from -20 to 85 C and made the line 20 to 23% slower hot at every vc. A res_high_po bleed (about 120 kOhm) brings the drift at tt to -1% at the floor, +10% mid-window and +17% at the top.
+- **Band 0 at ss, 85 C too slow.** With the replica at 1.8 times its current the shortest path was 2.97 ns against the 3.0 ns budget, because the fixed path measured 0.43 ns there. Twice the replica current gives 2.72 ns.
+- **Band overlap of 12% at ss, 85 C after the bleed change.** The band 1 capacitor went from 2.0 to 1.8 um and band 3 from 3.8 to 3.6 um, which gives at least 23% at every corner and temperature (line bench). The kit's smallest MIM side is 1.0 um, so 2.0 um was not the limit the first notes gave.
+- **No band with drift room at some frequencies.** With inner levels at 0.54 and 0.685 of VDD, which keep a lock point inside the window from -20 to 85 C, no band has room at about 150 to 174 MHz at tt and over similar stretches at ss and ff (line-alone tables). The remaining drift is near the window top, where the replica works above its zero-temperature-coefficient point. The search therefore takes the first band that locked when none has room. A 10 kOhm source resistor on the replica's vc device cut the drift at the top from 21% to 5% in DC sweeps, at 15% of the gain, and was not tried in the line. VCMON's inner levels stay at 0.56 and 0.72.
+- **The line delay depends on the clock half period.** Shortening the vcdl bench's half period to 1.5 times the floor delay plus 2 ns moved the delays by about 12 ps in bands 1 and 2, likely the floating band plates. The bench keeps its fixed half periods.
 
 ## Clock path, phase generator and driver
 
@@ -19,6 +29,9 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Bench measures above the rail.** The slew measure at toff + 0.1 V lay above VDD. It is now taken from toff down 100 mV.
 - **Operating-point values lost after the transient.** The transient makes a new current plot in ngspice. Values from the op run are carried over as shell variables.
 - **Trip-point sweep hung at ff.** A DC sweep of the whole deck ran gmin stepping at every point. The trip point is now read from a slow ramp on an unloaded receiver copy inside the transient.
+
+- **Switch at a 0.9 V channel never conducted at ss.** The turn-off level Vcm + Vth lay above the supply, so the sampling edge was taken 50 mV below it. The switch is now the bottom-plate switch at the CDS amplifier's summing node, channel at 0.5 V, m = 48 (0.497 pF of gate charge over a 0 to 1.8 V swing at tt), and the turn-off level is 1.25 to 1.36 V at every corner.
+- **DLYREF could not be trimmed short enough for the new level.** The early sum at ss, 85 C fell to 39 ps, but the old DLYREF gave 72 ps at its smallest trim and about 63 ps with no MIM at all, leaving +31 to +35 ps of residual. Only the rising output edge is timed, so both stages are skewed toward it, which gives 46.6 ps at ss and a residual of -1.25 ps (rx bench).
 
 ## Detector, pump and bias
 
@@ -31,6 +44,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Pump sweep lost convergence.** A .dc sweep failed at one point at ff, 85 C and printed 12% mismatch. The bench now solves one operating point per level.
 - **Detector bench too slow.** Seventeen copies in parallel ran over 16 minutes, because their edges fall at different times. One copy in an alterparam loop takes 2.5 minutes.
 
+- **Preset buffer settled low and slowly.** With 2/0.3 mirror units and a 4 x ibias tail, vc settled 50 mV under vpre (below the top threshold) and took 57 ns at tt, because the output PMOS was in triode with 0.4 V of headroom. Units of 8/0.3 leave about 12 mV of offset and settle in 31 to 44 ns (pump bench). At ss, -20 C the offset is 16 mV, so the model's preset time is taken to 10 mV of the level the buffer settles at.
+
 ## Monitors and divider
 
 - **VCMON kicked vc.** The preamplifier outputs swung about 1 V at each clock edge and moved vc by 0.21 mV peak to peak, because 200 kOhm loads had only a few fF on them. A 50 fF MIM capacitor on each output brought the kick to 0.02 mV.
@@ -39,6 +54,9 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Lopsided lock window.** With equal delays the window was 19 ps early and 93 ps late at tt, from the kit flip-flop's negative setup time. The delayed fb path was lengthened by about 90 ps and the delayed ref path cut to about 20 ps, giving 50 and 53 ps.
 - **LOCKWIN bench run time.** alterparam with reset reloads the kit models (about 15 s a case). The sources are changed with alter instead.
 - **REFMON timed out late.** The first timer fell after 64 ns at tt. A shorter resistor gives 52 ns.
+
+- **The VCMON kick doubled with four comparators.** The kick on vc rose from 0.07 to 0.133 mV at tt, because latch kickback through each preamplifier reaches vc. 100 fF preamp output capacitors cut it to 0.067 mV, but then the top comparator had not recovered 80 ns after a preset at ss and high was not set. The capacitors went back to 50 fF and the latch input pair was narrowed from 2 to 1 um: 0.067 mV at tt, 0.043 at ss and 0.108 at ff (vcmon bench).
+- **String tests in ngspice.** The vcmon bench's kick loop compared level names with `if $level = inner_floor`, which ngspice reads as vectors, so it printed one kick for all four levels. The loops use numbers.
 
 ## Logic and model
 
@@ -56,7 +74,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Line window too short at the slow end.** Band 3 at the floor reaches about 75 ns at ss, -20 C. Each band now has its own CKIN period (12, 25, 50 and 100 ns).
 - **Loop too slow for the bench time-out.** The core has about 530 MOSFETs, not the 300 of the plan, and a 160-cycle run took 20 to 30 minutes on a loaded machine. The line decks now simulate the clock path alone (dll_path), and both decks use the KLU solver, which ran a 100 ns stretch of the loop deck at tt 25% faster (66 s against 86 s, run by hand outside the benches).
 - **Limit cycle at ff that was the simulator's.** At ff the loop settled and then moved in a 10.6 ps cycle every 12 to 16 reference cycles. With vc held by a source, the path delay at the default trtol and reltol depended on where the time-step grid fell by up to 10 ps, and the grid locked into patterns a few cycles long, so 0.1 mV of vc moved the delay by 8 ps instead of 1.6 ps. At trtol = 1 and reltol = 1e-4 the delay is smooth and the loop settles. The loop deck now uses the line decks' tolerances, at about 2.8 times the time points.
-- **Loop at ss still settling at the end of the run.** With six MIM units on vc (10.9 pF at tt) the per-cycle gain at ss, 200 MHz, was about 0.016 and the sampling edge was still 70 ps off after 160 cycles. Three units raised it to about 0.03, which settled at the default tolerances but, once the loop deck ran at the tighter tolerances, leaves 3.3 ps of movement over the last 20 cycles against the 3 ps rule. The line is flattest where ss locks, so the fix belongs in the line's gain (starving devices that dominate up to the top of the window) or in a smaller loop capacitor once the model has checked the bandwidth at ff. Open.
+- **Loop at ss still settling at the end of the run.** With six MIM units on vc (10.9 pF at tt) the per-cycle gain at ss, 200 MHz, was about 0.016 and the sampling edge was still 70 ps off after 160 cycles. Three units raised it to about 0.03, which settled at the default tolerances but, once the loop deck ran at the tighter tolerances, leaves 3.3 ps of movement over the last 20 cycles against the 3 ps rule. The line was flattest where ss locked. With the redrawn line, two capacitor units and a start 2% off, the ss run settles with a fitted residual of 0.5 ps at its end (loop bench, schematic).
 - **Default tolerances at period/200 followed vc in steps (loop deck profile, tt).** With vc held and stepped by 0.2 mV, the sampling edge differed from a tight reference (trtol = 1, reltol = 1e-5, step T/1000) by up to 6.4 ps and jumped 5.7 ps between neighbouring edges, because edges were crossed in one or two 25 ps steps. A fixed 10 ps step at the default tolerances keeps it within 0.65 ps at 6.5 CPU-s a cycle, against 11 CPU-s for trtol = 1, reltol = 1e-4. A step of 12.5 ps gave 1.37 ps.
 - **Looser abstol, vntol and chgtol moved the edge.** chgtol sets the truncation limit of small device charges, so chgtol = 1e-13 moved the loop error 1.85 ps from the reference.
 - **LOCKWIN flag edges depend on the edges before them.** Bisecting early and late in one run moved a window edge by up to 7 ps (ff early 30.08 to 37.11 ps). The bench keeps early and late in separate runs.
