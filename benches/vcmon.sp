@@ -9,12 +9,13 @@ vmon vmon 0 {vdd}
 xclk clk 0 clksrc period=20n duty=0.5 delay=10n edge=100p
 
 * CONTROL VOLTAGE
-* vc is the loop capacitor of the core, fed from a ramp through 10 kohm. The ramp holds at
-* vstart for the kick, then moves at about 100 mV/us through the floor and inner floor,
-* fast to below the inner top, slowly through inner top and top, and back the same way.
-.param vstart=0.50
-vramp ramp 0 pwl(0 {vstart*vdd} 0.6u {vstart*vdd} 0.8u {0.47*vdd} 3.0u {0.59*vdd} 3.2u {0.69*vdd}
-+ 5.4u {0.81*vdd} 5.7u {0.81*vdd} 7.9u {0.69*vdd} 8.1u {0.59*vdd} 10.3u {0.47*vdd} 10.6u {0.45*vdd})
+* vc is the loop capacitor of the core, fed through 10 kohm from vlevel plus vsweep. vsweep
+* stays at zero for the first 0.4 us, so each kick run only alters vlevel and needs no reset.
+* In the sweep vc moves at about 200 mV/us through the floor and inner floor, fast to below
+* the inner top, at the same rate through inner top and top, and back the same way.
+vlevel level 0 {0.50*vdd}
+vsweep ramp level pwl(0 0 0.4u 0 0.5u {-0.03*vdd} 1.6u {0.09*vdd} 1.7u {0.19*vdd}
++ 2.8u {0.31*vdd} 2.95u {0.31*vdd} 4.05u {0.19*vdd} 4.15u {0.09*vdd} 5.25u {-0.03*vdd} 5.4u {-0.05*vdd})
 rvc ramp vc 10k
 xlf vc 0 lf
 
@@ -29,13 +30,15 @@ xfinhigh clk inhigh 0 0 vdd vdd qinhigh sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
+save v(vc) v(level) v(low) v(inlow) v(inhigh) v(high) v(vpre) v(vdd) vmon#branch
 option reltol=1e-4
-tran 20p 10.6u 0 200p
+tran 100p 5.4u 0 1n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
+set supply = "$&supply"
 
 * THRESHOLDS
-* Each flag changes once on the way up (after 0.7 us) and once on the way down (after 5.7 us).
+* Each flag changes once on the way up (after 0.5 us) and once on the way down (after 2.8 us).
 foreach index 1 2 3 4
   if $index = 1
     set flag = low
@@ -52,11 +55,11 @@ foreach index 1 2 3 4
   let tup = -1
   let tdown = -1
   if $index < 3
-    meas tran tup when v($flag)=$&half fall=1 td=0.7u
-    meas tran tdown when v($flag)=$&half rise=1 td=5.7u
+    meas tran tup when v($flag)=$&half fall=1 td=0.5u
+    meas tran tdown when v($flag)=$&half rise=1 td=2.8u
   else
-    meas tran tup when v($flag)=$&half rise=1 td=0.7u
-    meas tran tdown when v($flag)=$&half fall=1 td=5.7u
+    meas tran tup when v($flag)=$&half rise=1 td=0.5u
+    meas tran tdown when v($flag)=$&half fall=1 td=2.8u
   end
   let frac_up = -1
   let frac_down = -1
@@ -86,25 +89,31 @@ echo "top_frac_rise = $high_up"
 echo "top_frac_fall = $high_down"
 echo "top_frac = $high_frac"
 
-meas tran vtap avg v(vpre) from=0.2u to=0.6u
+meas tran vtap avg v(vpre) from=0.2u to=0.4u
 let vpre_frac = vtap/supply
 echo "vpre_frac = $&vpre_frac"
 
-meas tran imon avg i(vmon) from=0.6u to=10.6u
+meas tran imon avg i(vmon) from=0.4u to=5.4u
 let power_uw = -imon*supply*1e6
 echo "power_uw = $&power_uw"
+destroy all
 
 * KICK
-* vc held at each threshold, peak-to-peak over the last 0.4 us. reset drops the options,
-* so the tight tolerances are set again for every level.
+* vc rests at each level and the kick is its peak-to-peak over the last 0.2 us, ten clock
+* cycles after the start-up has settled. It is read across rvc because the measure keeps
+* only about seven digits of v(vc), which is 0.1 uV. reltol is tightened to 1e-5 for these
+* runs, which reads the same kick as 1e-6 in a third of the time.
+option reltol=1e-5 vntol=1e-7
 set kickmax = 0
 foreach level 0.50 0.56 0.72 0.78
-  alterparam vstart=$level
-  reset
-  option reltol=1e-6 vntol=1e-8
-  tran 20p 0.6u 0 100p
-  meas tran vkmax max v(vc) from=0.2u to=0.6u
-  meas tran vkmin min v(vc) from=0.2u to=0.6u
+  let rest = $level*$supply
+  alter vlevel dc = $&rest
+  tran 20p 0.4u 0 100p
+  let vkmax = 10
+  let vkmin = -10
+  let disturb = v(vc) - v(level)
+  meas tran vkmax max disturb from=0.2u to=0.4u
+  meas tran vkmin min disturb from=0.2u to=0.4u
   let kick = (vkmax - vkmin)*1000
   let percent = $level*100
   echo "kick_at_{$&percent}pct_mv = $&kick"
