@@ -433,8 +433,7 @@ BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep) {
     step.downFirst = delays[down];
     step.upEdges = edgesToSettle(up, step.highSettled);
     step.downEdges = edgesToSettle(down, delays.back());
-    if (std::fabs(delays.back() - step.lowSettled) > bandStepTolerance)
-        throw std::runtime_error("the delay after the step back does not return to the first band's");
+    step.returnError = delays.back() - step.lowSettled;
     return step;
 }
 

@@ -58,6 +58,7 @@ struct BandStep {
     double downFirst = 0;    // first delay after the step down
     int upEdges = 0;         // edges after the step up that were off the settled delay
     int downEdges = 0;
+    double returnError = 0;  // settled delay after the step back less the one before the step up
 };
 
 

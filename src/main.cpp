@@ -131,6 +131,7 @@ int main(int argc, char** argv) {
             figure("line.step_down_first_ns", step.downFirst * 1e9);
             figure("line.step_up_edges", step.upEdges);
             figure("line.step_down_edges", step.downEdges);
+            figure("line.step_return_ps", step.returnError * 1e12);
             return 0;
         }
 

@@ -610,6 +610,35 @@ void testLateStep() {
     throws("too few cycles asked", [&] { lateStep(good.pairing, good.vc, 60, 3, 5e-9); });
 }
 
+// BAND STEP
+
+void testBandStep() {
+    // Eight edges a band: 2 ns settled, a step up whose first two edges are off the settled
+    // 3.5 ns, and a step back whose first edge is off and which returns 4 ps high
+    std::vector<double> delays(8, 2e-9);
+    for (double delay : {4.2e-9, 3.6e-9, 3.5e-9, 3.5e-9, 3.5e-9, 3.5e-9, 3.5e-9, 3.5e-9})
+        delays.push_back(delay);
+    for (double delay : {1.7e-9, 2.004e-9, 2.004e-9, 2.004e-9, 2.004e-9, 2.004e-9, 2.004e-9})
+        delays.push_back(delay);
+    BandStep step = bandStepFigures(delays, 8);
+    near("settled before the step", step.lowSettled, 2e-9, 1e-15);
+    near("settled in the next band", step.highSettled, 3.5e-9, 1e-15);
+    near("first edge after the step up", step.upFirst, 4.2e-9, 1e-15);
+    near("first edge after the step down", step.downFirst, 1.7e-9, 1e-15);
+    check("two edges off after the step up", step.upEdges == 2, std::to_string(step.upEdges));
+    check("one edge off after the step down", step.downEdges == 1, std::to_string(step.downEdges));
+    near("return error", step.returnError, 4e-12, 1e-15);
+
+    std::vector<double> neverSettles = delays;
+    for (std::size_t i = 8; i < 16; ++i)
+        neverSettles[i] = 3.5e-9 + (i % 2) * 50e-12;
+    check("an alternating band never settles", bandStepFigures(neverSettles, 8).upEdges >= 7);
+    throws("band step with an edge missing", [&] { bandStepFigures(std::vector<double>(delays.begin() + 1, delays.end()), 8); });
+    std::vector<double> garbled = delays;
+    garbled[5] = std::nan("");
+    throws("band step with a NaN delay", [&] { bandStepFigures(garbled, 8); });
+}
+
 // WHOLE-RESPONSE FIT
 
 void testResponseFit() {
@@ -644,6 +673,7 @@ int main() {
     runs("model agreement", testModelAgreement);
     runs("late step", testLateStep);
     runs("whole-response fit", testResponseFit);
+    runs("band step", testBandStep);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
