@@ -116,7 +116,7 @@ The line's tuning curves and the lock transient at tt are in `plots/` (`plots/tu
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45 and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++ and make from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang) and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -125,16 +125,20 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. A whole CI run took about 50 minutes on an 8-core machine, against an aim of 30. The three transistor loop runs set it: each takes 30 to 50 minutes at the tolerances the loop needs (see `doc/failures.md`), and everything else finishes within about 15 minutes.
+`make check` is the test command that CI (`.ci/run`) calls.
+
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|
 | cells/ | block subcircuits and the core netlist |
 | benches/ | block benches (plain ngspice decks) and shared bench pieces in `benches/lib/` |
-| src/ | `dllbench`, the C++ program behind the line and loop benches |
-| tests/ | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| signoff/ | `dll.toml` (cells, benches, project rows), the locked `dll.limits.toml` and `pending` |
-| doc/ | design review table and design failures |
+| rtl/ | the control logic (SystemVerilog) and its make rules |
+| model/ | the event-driven loop model around the Verilated logic, its unit tests and the logic bench |
+| src/ | `dllbench`, the C++ program behind the line, model and loop benches |
+| tests/ | unit tests of the measurement code, the reset test, the logic's sequence testbench, the planted faults (`tests/faults/`) and their inputs in `tests/cases/` |
+| signoff/ | `dll.toml` (cells, benches, project rows, faults), the locked limits, `pending`, and the crossing corners in `signoff/crossings/` |
+| doc/ | design review table, design failures and the crossing runs |
 | plots/ | plot generators and the plots they made |
 
-`dllbench line` measures the switch turn-off level and the VCMON window at the corner, then the path delay from CKIN to the sampling edge for each band at nine points from the VCMON floor to its top. `dllbench loop` does the same, picks the lowest band whose range holds 5 ns, starts the whole transistor core at 200 MHz with vc set for a path of 0.9 T (fb 10% early), raises the enable request after the fifth reference edge, runs 160 cycles with trap at 200 steps a cycle, and reports the last 20 cycles. Settled means the sampling-edge error moves by no more than 3 ps over those cycles, and locked means settled within 5% of the period. The loop is written behind an interface that the C++ model will implement next, from the same start point.
+`dllbench line` measures the switch turn-off level and the VCMON levels at the corner, the path delay from CKIN to the sampling edge for each band at the VCMON floor and top, and the first edges after a band step up and back (band 1 to 2, vc in mid-window). `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 150), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
