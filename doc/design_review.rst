@@ -309,10 +309,15 @@ more. Findings 16 to 26 are numbered as in the plan.
        group. The code changes only with pfd_en low and one band a clock
        cycle, and the release waits five clk_logic cycles (20 reference
        edges) with preset high.
-     - Line bench band step up and back at every corner and both
-       temperatures (step_up_edges and step_down_edges); the logic bench's
-       check on every case that the code changes only with pfd_en low and
-       only to an adjacent band.
+     - Partly. The line bench steps the band up and back at every corner
+       and both temperatures and prints the first edges (step_up_first_ns,
+       step_down_first_ns) and the edges they take to settle within 10 ps.
+       At ss the first edge after the step up from band 1 to 2 is 1.9 ns
+       slow and the delay has not settled within the eight edges the bench
+       follows, so whether the 20 edges that the logic waits are enough is
+       not shown. The step back settles at once. The logic bench checks in
+       every case that the code changes only with pfd_en low and only to an
+       adjacent band.
    * - 23
      - Inner levels as fixed shares of VDD reject both bands at ff, 85 C,
        170 MHz, although band 2 holds the period.

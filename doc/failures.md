@@ -20,6 +20,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **No band with drift room at some frequencies.** With inner levels at 0.54 and 0.685 of VDD, which keep a lock point inside the window from -20 to 85 C, no band has room at about 150 to 174 MHz at tt and over similar stretches at ss and ff (line-alone tables). The remaining drift is near the window top, where the replica works above its zero-temperature-coefficient point. The search therefore takes the first band that locked when none has room. A 10 kOhm source resistor on the replica's vc device cut the drift at the top from 21% to 5% in DC sweeps, at 15% of the gain, and was not tried in the line. VCMON's inner levels stay at 0.56 and 0.72.
 - **The line delay depends on the clock half period.** Shortening the vcdl bench's half period to 1.5 times the floor delay plus 2 ns moved the delays by about 12 ps in bands 1 and 2, likely the floating band plates. The bench keeps its fixed half periods.
 
+- **Band plates still settling eight edges after a band step (line bench, ss).** Stepping from band 1 to band 2 with vc in mid-window, the first edge is 11.5 ns against a settled 9.6 ns, and the delay is not within 10 ps of its settled value after the eight edges the bench follows. The step back to band 1 settles at once and returns within 4 ps. The logic releases the loop 20 edges after a step, which the bench does not reach. Open.
+
 ## Clock path, phase generator and driver
 
 - **Switch turn-off level above the supply at ss.** With its channel at 0.9 V the switch's threshold is 0.84 to 0.91 V (body effect), so Vcm + Vth is 1.74 to 1.81 V, above the 1.71 V supply, and the crossing measures failed. Where Vcm + Vth lies within 50 mV of the supply, the switch never leaves weak inversion and opens as the gate leaves the rail, so the sampling edge is taken 50 mV below the supply there. The benches print the level used (toff_v). The switch load itself is the specification's.
