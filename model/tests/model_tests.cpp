@@ -193,8 +193,8 @@ void testFit() {
 void testReader() {
     const std::string path = "tests/cases/params_tt_cold.txt";
     std::string text = readText(path);
-    check(!throws([&] { parseParams(text, path); }, ""), "provisional cold set reads");
-    check(!throws([&] { readParams("tests/cases/params_tt_hot.txt"); }, ""), "provisional hot set reads");
+    check(!throws([&] { parseParams(text, path); }, ""), "cold parameter set reads");
+    check(!throws([&] { readParams("tests/cases/params_tt_hot.txt"); }, ""), "hot parameter set reads");
 
     auto replaced = [&](const std::string& from, const std::string& to) {
         std::string copy = text;
@@ -205,13 +205,29 @@ void testReader() {
     };
     check(throws([&] { parseParams(replaced("\nc_loop", "\n# c_loop"), "missing"); }, "missing key c_loop"),
           "reader fails on a missing key");
-    check(throws([&] { parseParams(replaced("preset_v 1.44", "preset_v 1.4x4"), "garbled"); }, "not a number"),
+    // Whole lines by key, so the checks do not depend on the values that make params wrote
+    auto line = [&](const std::string& key) {
+        std::size_t at = text.find("\n" + key + " ");
+        if (at == std::string::npos)
+            throw std::logic_error("test text lacks " + key);
+        std::size_t end = text.find('\n', at + 1);
+        return text.substr(at + 1, end - at - 1);
+    };
+    std::string presetLine = line("preset_v");
+    std::string bandLine = line("band0_vc");
+    std::istringstream bandWords(bandLine);
+    std::string key, first, second, rest;
+    bandWords >> key >> first >> second;
+    std::getline(bandWords, rest);
+    std::string swapped = key + " " + second + " " + first + rest;
+
+    check(throws([&] { parseParams(replaced(presetLine, "preset_v 1.4x4"), "garbled"); }, "not a number"),
           "reader fails on a garbled number");
     check(throws([&] { parseParams(replaced("pump_dn", "pump_dn 20e-6 nan"), "nan"); }, "not a number"),
           "reader fails on nan");
     check(throws([&] { parseParams(text + "c_lop 5e-12\n", "unknown"); }, "unknown key"),
           "reader fails on an unknown key");
-    check(throws([&] { parseParams(replaced("0.96310", "0.86310"), "order"); }, "rising order"),
+    check(throws([&] { parseParams(replaced(bandLine, swapped), "order"); }, "rising order"),
           "reader fails on a table out of order");
     check(throws([&] { parseParams(text + "vdd 1.8\n", "twice"); }, "given twice"), "reader fails on a key given twice");
     check(throws([&] { readParams("tests/cases/no_such_params.txt"); }, "cannot open"),
