@@ -84,32 +84,47 @@ The model (`model/`, C++17) is an event-driven simulator of the loop around the 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, made by the run named beside it. Random jitter, bandwidth, lock time, mismatch and model agreement are not measured yet and stand on the pending list (`signoff/pending`), which CI prints.
+Every figure below is from the schematic with estimated wire loads or, where it says so, from the model, and comes from the sign-off run that `make check` made in the last clean-clone CI run (`signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). Random jitter, mismatch, the flow and the drawn line are not built yet and stand on the pending list (`signoff/pending`), which CI prints.
 
-Line bench (`dllbench line`, every corner at both temperatures): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, and the least overlap of adjacent bands.
+Line bench (`dllbench line`, schematic): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
-| corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) |
-|---|---|---|---|
-| tt 1.8 V, -20 C | 1.29 ns | 28.6 ns | 42.0% |
-| tt 1.8 V, 85 C | 1.36 ns | 22.7 ns | 19.4% |
-| ss 1.71 V, -20 C | 1.75 ns | 73.8 ns | 61.1% |
-| ss 1.71 V, 85 C | 1.79 ns | 46.6 ns | 34.5% |
-| ff 1.89 V, -20 C | 0.99 ns | 13.6 ns | 28.0% |
-| ff 1.89 V, 85 C | 1.07 ns | 12.4 ns | 11.8% |
+| corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) |
+|---|---|---|---|---|
+| tt 1.8 V, -20 C | 1.82 ns | 22.7 ns | 47.4% | 0.46 V |
+| tt 1.8 V, 85 C | 2.10 ns | 20.7 ns | 23.0% | 0.53 V |
+| ss 1.71 V, -20 C | 2.48 ns | 37.5 ns | 47.1% | 0.35 V |
+| ss 1.71 V, 85 C | 2.73 ns | 32.1 ns | 22.2% | 0.43 V |
+| ff 1.89 V, -20 C | 1.40 ns | 13.8 ns | 42.2% | 0.58 V |
+| ff 1.89 V, 85 C | 1.68 ns | 13.8 ns | 22.8% | 0.64 V |
 
-Loop bench (`dllbench loop`, 160 cycles at 200 MHz on the whole transistor core, started with the path 10% short of one period). Figures are over the last 20 cycles.
+Model bench (`dllbench model`, model with parameters from the schematic's block decks at the corner): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
 
-| corner | band | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | locked |
-|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 1 | -5.4 ps | 0.59 ps | 1.85 mW | 1 |
-| ss 1.71 V, 85 C | 1 | -14.6 ps | 3.3 ps | 1.67 mW | 0 |
-| ff 1.89 V, -20 C | 2 | +12.5 ps | 0.67 ps | 2.22 mW | 1 |
+| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) |
+|---|---|---|---|---|
+| tt 1.8 V, -20 C | 1.17 MHz | 1.95 MHz | 0 | 6.39 us |
+| tt 1.8 V, 85 C | 1.27 MHz | 1.98 MHz | 0 | 5.95 us |
+| ss 1.71 V, -20 C | 0.95 MHz | 1.47 MHz | 0 | 4.71 us |
+| ss 1.71 V, 85 C | 0.95 MHz | 1.48 MHz | 0 | 3.59 us |
+| ff 1.89 V, -20 C | 1.55 MHz | 2.47 MHz | 0 | 3.63 us |
+| ff 1.89 V, 85 C | 1.73 MHz | 2.63 MHz | 0 | 3.51 us |
 
-lock_typical is met. At ss the loop is still settling at the end of the run: the sampling edge moves 3.3 ps over the last 20 cycles, just over the 3 ps rule, because the line is flattest there and the per-cycle gain is about 0.03. lock_every_corner therefore stays open.
+The bandwidth spreads 2.8 times over every corner, temperature and lock point, inside the 0.85 to 3 MHz that the loop was centred for.
 
-These figures are from the sign-off run that `make check` makes, `signoff run signoff/dll.toml` (schematic, estimated wire loads). The project's own rows in `signoff/dll.toml` hold the block benches at every corner: detector and pump transfer through zero and offset (19 ps worst, at ff), pump mismatch (0.30% worst), receiver residual after DLYREF (9 ps worst), fixed path (344 ps at ss), harmonic and window flags of LOCKWIN, VCMON thresholds (0.500 and 0.780 of VDD) and kick on vc (0.07 mV), REFMON timeout (40 to 68 ns) and the divide ratio.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz, schematic, started 2% short of one period in the band the model picks). Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
 
-The line's tuning curves and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that `make loop-tt` leaves in `build/runs/tt/`).
+| corner | band | cycles | fitted a | residual at end | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model a | model_agreement (<= 20%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C | 1 | 127 | 0.047 | 0.10 ps | +6.9 ps | 0.016 ps | 1.92 mW | 150 ps, +0.74 mV | 0.048 | 6.3% |
+| ss 1.71 V, 85 C | 0 | 150 | 0.036 | 0.52 ps | -15.1 ps | 0.045 ps | | 150 ps, +0.57 mV | 0.037 | 8.5% |
+| ff 1.89 V, -20 C | 2 | 107 | 0.043 | 0.38 ps | +23.7 ps | 0.044 ps | | 150 ps, +0.94 mV | 0.056 | 4.8% |
+
+lock_typical and lock_every_corner are met. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.046, 0.034 and 0.057 at tt, ss and ff), since the tail at ff carries a slow drift well under a picosecond. The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,190 CPU-s for the transistor run at tt (141 cycles).
+
+The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (19.9 ps worst, at ff) and retimed release; pump mismatch (0.30% worst); receiver residual after DLYREF (+11.9 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.500 and 0.780 of VDD) and kick on vc (0.001 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
+
+The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. The detector and pump miss three rows at ff, 1.89 V, -20 C with res and cap high, and that case is listed on the pending list.
+
+The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that the loop bench leaves in `build/runs/tt_27/`).
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
