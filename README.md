@@ -140,7 +140,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls.
+`make check` is the test command that CI (`.ci/run`) calls. The last clean-clone CI run (empty HOME) took 46 minutes of wall time on an 8-core machine and 209 CPU-minutes (12,460 s user and 91 s system), which is over the 180 CPU-minute budget and stands on the pending list. The three transistor loop runs take about 61 of those minutes (1,060 to 1,400 CPU-s each at 107 to 150 cycles), their block decks about 15, the model bench about 30, its planted fault (which reruns the model bench at every corner and temperature) about 30, the line bench about 18 and the block benches about 35. The longest bench, the loop at ss, stays within 30 CPU-minutes.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
