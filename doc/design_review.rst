@@ -300,7 +300,10 @@ more. Findings 16 to 26 are numbered as in the plan.
        gives it. The line bench measures each band at its floor and top
        only, the loop starts within 3% of the period and runs a count of
        cycles set from the model's gain, and the loop deck was profiled.
-     - CPU time of the last clean-clone CI run, recorded in the README.
+     - Partly. The last clean-clone CI run took 46 minutes on 8 cores and
+       209 CPU-minutes, over the 180 budget (pending item ci_cpu). No bench
+       took over 30 CPU-minutes at one corner: the loop at ss, the longest,
+       took about 28.
    * - 22
      - A band step leaves floating bottom plates, and the first edge after
        a step is up to 12 ns slow at ss, -20 C.
@@ -334,7 +337,9 @@ more. Findings 16 to 26 are numbered as in the plan.
      - Bandwidth centred near 1.6 MHz, start within 3% of the period (2%
        early), run length by count from the model's gain, loop deck
        profiled.
-     - CPU times recorded in the README.
+     - The typical loop run is one whole transistor run of 141 cycles,
+       about 1,190 CPU-s for the run and about 5 CPU-minutes of block decks
+       before it. CI as a whole is still over budget (finding 21).
    * - 25
      - A late start converges to two periods and nearness pairing reads it
        as lock.
