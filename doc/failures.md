@@ -58,7 +58,12 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **REFMON timed out late.** The first timer fell after 64 ns at tt. A shorter resistor gives 52 ns.
 
 - **The VCMON kick doubled with four comparators.** The kick on vc rose from 0.07 to 0.133 mV at tt, because latch kickback through each preamplifier reaches vc. 100 fF preamp output capacitors cut it to 0.067 mV, but then the top comparator had not recovered 80 ns after a preset at ss and high was not set. The capacitors went back to 50 fF and the latch input pair was narrowed from 2 to 1 um: 0.067 mV at tt, 0.043 at ss and 0.108 at ff (vcmon bench).
+- **VCMON kick over its row at ff, then cascoded.** With four comparators and the narrower latch pair the kick was still 0.108 mV at ff against 0.1 mV. The latch swings the preamplifier outputs and the swing reached vc through the drain overlap of the input devices. A cascode with its gate on vdd between each input device and its load holds those drains still: 0.0006, 0.0004 and 0.001 mV at tt, ss and ff, thresholds unchanged and high still set after a preset at ss (vcmon and pump benches, schematic).
+- **Kick below 0.1 uV read as zero.** meas on v(vc) near 1 V keeps about seven digits. The vcmon bench reads the kick across the series resistor instead, and signoff takes the figure as printed (as_printed), since it lies far below its limit.
+- **vcmon bench cost about 9 CPU-minutes a run.** A 10.6 us sweep at a 200 ps step with every node saved, and four kick runs each after alterparam and reset. One session with the kick level changed by alter, a faster sweep at a 1 ns step saving only the measured nodes, and shorter kick runs bring it to about 3.7 CPU-minutes.
 - **String tests in ngspice.** The vcmon bench's kick loop compared level names with `if $level = inner_floor`, which ngspice reads as vectors, so it printed one kick for all four levels. The loops use numbers.
+
+- **vcdl bench indexing after destroy.** An edited vcdl bench indexed rise[k] after destroy, which removes k's plot, and ngspice voided the run. The index is computed from b*npt.
 
 ## Logic and model
 
@@ -83,4 +88,6 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **DIV4's ratio depends on the time grid.** With trtol = 1 and a 100 ps step the ratio read 4.00004, and with a 400 ps step 3.99994, so the bench keeps its 20 ps step.
 - **Model agreement from the tail fit judged a drift, not the loop (loop bench, ff).** The first comparison fitted both responses over the tail only, where the gain is steady. At ff the transistor tail carries a slow drift of about 0.7 ps, likely the floating band plates restoring through their switch junctions, so the tail fit read a = 0.043 against the model's 0.058 and printed 35.6%. Fitted over the whole response after release, the same run gives a = 0.058. The comparison now fits both responses over the whole response, and the tail fit still judges settling.
 - **The late step was first judged on the wrong cycles (loop bench, tt).** A reference step made early shortens one period only. The edges after it launch from the stepped reference, so the error returns within one cycle (157 ps, then -3 ps) and only the vc change that the late cycle pumped stays. The check now asks that the stepped cycle reads late, vc rises and the next cycles come out shorter than before the step, with no slip and no runaway.
+- **One CKIN edge a line point read short delays near the floor (model bench, tt, 85 C).** A trial that moved vc 10 ns ahead of a single edge a point, instead of two edges a point, read band 3 up to 404 ps short and band 0 up to 109 ps short near the floor against the two-edge table. Near the floor the replica's small current and the gate load on vp and vn give a settling time of tens of ns. The trial was reverted; the two-edge table may itself be short of settled in band 0, and that is not measured.
+- **Model reader test tied to generated values.** The reader's unit test garbled a line by searching for its provisional value (preset_v 1.44), so it failed once make params rewrote the parameter sets, and the first clean-clone CI try stopped in the unit tests. The test now picks its lines by key.
 
