@@ -8,7 +8,7 @@ LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt plots params crossings clean
+.PHONY: all unit check loop-tt plots params crossings clean layout layout-plot
 
 all: $(BIN)/dllbench $(BIN)/unit_tests model
 
@@ -40,7 +40,7 @@ unit: $(BIN)/unit_tests model
 # Sign-off of every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all unit
+check: all unit layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
@@ -79,5 +79,20 @@ plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv
 build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv:
 	@echo "run make loop-tt first" >&2; exit 1
 
+# Drawn delay line (Magic batch on the kit's set-up) and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/vcdl.gds
+
+build/layout/vcdl.gds: layout/vcdl.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null
+	test -s $@
+
+layout-plot: plots/vcdl_layout.png
+
+plots/vcdl_layout.png: build/layout/vcdl.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 clean:
-	rm -rf $(BIN) $(OBJ) build/verilated build/rtl build/libdllmodel.a
+	rm -rf $(BIN) $(OBJ) build/verilated build/rtl build/libdllmodel.a build/layout
