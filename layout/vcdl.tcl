@@ -1,3 +1,7 @@
+# LINE
+set NSTAGE 10                    ;# stages, as in cells/vcdl.spice
+set TAP 4                        ;# stage whose tap inverter drives the tap buffer
+
 # HELPERS
 proc f {v} {format %.3f $v}
 
@@ -97,119 +101,185 @@ proc dev {type w l side x edge} {
 }
 
 # ROWS AND TRACKS
-set V0 13.5                      ;# vss rail bottom
-set NB [expr {$V0 + 0.9}]        ;# nfet diffusion bottom
-set YL [expr {$NB + 2.9}]        ;# stage link track (metal3)
-set YG3 [expr {$YL + 0.8}]
-set YG2 [expr {$YL + 1.6}]
-set YG1 [expr {$YL + 2.4}]
-set YVN [expr {$YL + 3.2}]
-set YVP [expr {$YL + 4.0}]
-set PT [expr {$YL + 10.5}]       ;# pfet diffusion top
-set R0 [expr {$PT + 0.55}]       ;# vdd rail bottom
+set V0 13.5                      ;# vss rail bottom, vn bus above it on metal2
+set NB [expr {$V0 + 0.9}]        ;# starving nfet diffusion bottom
+set NT [expr {$NB + 2.4}]        ;# core nfet diffusion top
+set PB [expr {$NT + 1.3}]        ;# core pfet diffusion bottom
+set YM [expr {$NT + 0.65}]       ;# stage link track (metal1)
+set PT [expr {$PB + 5.8}]        ;# starving pfet diffusion top
+set R0 [expr {$PT + 0.55}]       ;# vdd rail bottom, vp bus above it on metal2
 set T0 [expr {$R0 + 4.0}]        ;# upper vss rail bottom
-set SW 8.0                       ;# stage pitch
+set YG3 [expr {$V0 - 0.4}]
+set Y2 [expr {$V0 - 6.35}]       ;# band 1 and band 2 capacitor tops
+set YG2 [expr {$Y2 - 4.7}]
+set YG1 [expr {$Y2 - 5.5}]
+set VL [expr {$Y2 - 6.5}]        ;# lower vss rail bottom
+set SW 7.4                       ;# stage pitch, set by the band 1 and band 2 capacitors side by side
 
-# STAGE
-edit vcdl_stage
-set CA [cap 1.8]
-set CB [cap 2.6]
-set CC [cap 3.6]
-
-set ns [dev nfet_01v8 2 1 t 1.0 $NB]
-set ni [dev nfet_01v8 1.5 0.15 t 2.6 $NB]
-set nt [dev nfet_01v8 0.42 0.15 t 3.95 $NB]
-set na [dev nfet_01v8 0.42 0.15 t 5.3 $NB]
-set nb [dev nfet_01v8 0.5 0.15 t 6.3 $NB]
-set nc [dev nfet_01v8 0.8 0.15 t 7.3 $NB]
-set ps [dev pfet_01v8_lvt 5.6 0.7 b 1.0 $PT]
-set pi [dev pfet_01v8 3.0 0.15 b 2.6 $PT]
-set pt [dev pfet_01v8 0.84 0.15 b 3.95 $PT]
-
-# band capacitors, capm left edges aligned at x = 0.6
-set cya [expr {$V0 - 3.5}]
-set cyb [expr {$V0 - 7.3}]
-set cyc [expr {$V0 - 12.0}]
-place $CA 2.23 $cya
-place $CB 2.63 $cyb
-place $CC 3.13 $cyc
-
-# sources to the rails
-foreach d [list $ns $nt $na $nb $nc] {
-    rect m1 [lindex $d 0] [expr {$V0 + 0.2}] [lindex $d 1] [expr {$NB + 0.1}]
-}
-foreach d [list $ps $pt] {
-    rect m1 [lindex $d 0] [expr {$PT - 0.1}] [lindex $d 1] [expr {$R0 + 0.3}]
-}
-
-# starving devices to the core inverter
-rect m1 [lindex $ns 2] [expr {$NB + 0.2}] [lindex $ni 1] [expr {$NB + 0.5}]
-rect m1 [lindex $ps 2] [expr {$PT - 1.0}] [lindex $pi 1] [expr {$PT - 0.7}]
-
-# stage node s
-rect m1 [lindex $ni 2] [expr {$NB + 1.2}] 3.35 [expr {$NB + 1.5}]
-rect m1 [lindex $pi 2] [expr {$PT - 3.0}] 3.35 [expr {$PT - 2.7}]
-rect m1 3.1 [expr {$NB + 1.2}] 3.35 [expr {$PT - 2.7}]
-rect m1 3.1 [expr {$YL - 0.15}] 4.095 [expr {$YL + 0.15}]
-rect m1 3.805 [expr {[lindex $nt 7] - 0.115}] 4.095 [expr {[lindex $pt 7] + 0.115}]
-via1 3.225 $YL
-via2 3.225 $YL
-rect m3 3.035 [expr {$YL - 0.2}] $SW [expr {$YL + 0.2}]
-
-# stage input: metal3 from the left edge, down to the gates on local interconnect
-rect m3 0 [expr {$YL - 0.2}] 2.09 [expr {$YL + 0.2}]
-via2 1.9 $YL
-via1 1.9 $YL
-mcon 1.9 $YL
-rect li 1.785 [expr {$YL - 0.1}] 2.685 [expr {$YL + 0.1}]
-rect li 2.515 [expr {[lindex $ni 7] - 0.085}] 2.685 [expr {[lindex $pi 7] + 0.085}]
-pad $ni
-pad $pi
-
-# tap inverter output
-rect m1 [lindex $nt 2] [expr {$NB + 0.1}] 4.75 [expr {$NB + 0.4}]
-rect m1 [lindex $pt 2] [expr {$PT - 0.4}] 4.75 [expr {$PT - 0.1}]
-rect m1 4.5 [expr {$NB + 0.1}] 4.75 [expr {$PT - 0.1}]
-
-# gates to the buses
-foreach {d y} [list $ns $YVN $na $YG1 $nb $YG2 $nc $YG3] {
-    set x [lindex $d 6]
-    rect m1 [expr {$x - 0.15}] [lindex $d 7] [expr {$x + 0.15}] $y
+# via1 with a metal1 landing, for strips and pads too narrow to hold it
+proc tab {x y} {
+    rect m1 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + 0.185}]
     via1 $x $y
 }
-rect m1 0.85 $YVP 1.15 [lindex $ps 7]
-via1 1.0 $YVP
 
-# stage node down to the capacitor top plates
-via1 2.82 [expr {$NB + 0.2}]
-rect m2 2.67 [expr {$V0 - 1.05}] 2.97 [expr {$NB + 0.2}]
-rect m2 0.95 [expr {$V0 - 1.05}] 2.97 [expr {$V0 - 0.75}]
-via2 1.1 [expr {$V0 - 0.9}]
-via3 1.1 [expr {$V0 - 0.9}]
-island 1.1 [expr {$V0 - 0.9}]
-rect m4 0.85 $cyc 1.35 [expr {$V0 - 0.9}]
+# MIM capacitor drawn by hand, with its metal3 plate only 0.14 um around the capm,
+# because the generator's plate and top metal add about 1.4 fF between the plates
+# and 1.2 fF to the substrate on the largest one.
+proc mim {x y a} {
+    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $a + 0.14}] [expr {$y + $a + 0.14}]
+    rect mimcap $x $y [expr {$x + $a}] [expr {$y + $a}]
+}
 
-# switches to the bottom plates
-foreach {d ytop xv yc} [list $na 0.21 3.8 $cya $nb 0.25 4.6 $cyb $nc 0.4 5.6 $cyc] {
-    set x [expr {([lindex $d 2] + [lindex $d 3]) / 2.0}]
-    via1 $x [expr {$NB + $ytop}]
-    rect m2 [expr {$x - 0.15}] $yc [expr {$x + 0.15}] [expr {$NB + $ytop}]
-    rect m2 [expr {$xv - 0.15}] [expr {$yc - 0.15}] [expr {$x + 0.15}] [expr {$yc + 0.15}]
-    via2 $xv $yc
+# top plate contact under metal4
+proc contact {x y} {
+    rect mimcc [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Core or buffer inverter: nfet below the link track with its gate contact on
+# top, pfet above it with its gate contact below, both pads joined on metal1.
+proc inverter {x wn wp} {
+    global NT PB
+    set n [dev nfet_01v8 $wn 0.15 t $x [expr {$NT - $wn}]]
+    set p [dev pfet_01v8 $wp 0.15 b $x [expr {$PB + $wp}]]
+    rect m1 [expr {$x - 0.2}] [expr {$NT + 0.16}] [expr {$x + 0.2}] [expr {$PB - 0.205}]
+    return [list $n $p]
+}
+
+# drains joined on a metal1 column right of the pads
+proc drains {x} {
+    global NT PB
+    set d1 [expr {$x + 0.105}]
+    rect m1 $d1 [expr {$NT - 0.55}] [expr {$x + 0.75}] [expr {$NT - 0.25}]
+    rect m1 $d1 [expr {$PB + 0.25}] [expr {$x + 0.75}] [expr {$PB + 0.55}]
+    rect m1 [expr {$x + 0.5}] [expr {$NT - 0.55}] [expr {$x + 0.75}] [expr {$PB + 0.55}]
+}
+
+proc to_vss {d} {
+    global V0
+    rect m1 [lindex $d 0] [expr {$V0 + 0.2}] [lindex $d 1] [expr {[lindex $d 4] + 0.1}]
+}
+
+proc to_vdd {d} {
+    global R0
+    rect m1 [lindex $d 0] [expr {[lindex $d 5] - 0.1}] [lindex $d 1] [expr {$R0 + 0.3}]
+}
+
+# STAGE
+# Columns: starving pair, core inverter, tap inverter, link via stack.
+set XS 0.85
+set XI 2.35
+set XT 3.65
+set XV 4.9
+edit vcdl_stage
+
+set ns [dev nfet_01v8 2 1 t $XS $NB]
+set ps [dev pfet_01v8_lvt 5.6 0.7 b $XS $PT]
+lassign [inverter $XI 1.5 3.0] ni pi
+set nt [dev nfet_01v8 0.42 0.15 t $XT [expr {$NT - 0.42}]]
+set pt [dev pfet_01v8 0.84 0.15 b $XT [expr {$PB + 0.84}]]
+rect m1 [expr {$XT - 0.2}] [expr {$NT + 0.16}] [expr {$XT + 0.2}] [expr {$PB - 0.205}]
+
+# sources to the rails
+to_vss $ns
+to_vss $nt
+to_vdd $ps
+to_vdd $pt
+
+# starving devices to the core inverter
+rect m1 [lindex $ns 2] [expr {$NT - 1.2}] [lindex $ni 1] [expr {$NT - 0.9}]
+rect m1 [lindex $ps 2] [expr {$PB + 1.0}] [lindex $pi 1] [expr {$PB + 1.3}]
+
+# starving gates to the buses over the rails
+set y [expr {[lindex $ns 7] + 0.045}]
+rect m1 [expr {$XS - 0.48}] [expr {$y - 0.16}] [expr {$XS + 0.48}] [expr {$y + 0.16}]
+via1 $XS $y
+rect m2 [expr {$XS - 0.15}] [expr {$V0 + 0.24}] [expr {$XS + 0.15}] [expr {$y + 0.16}]
+set y [expr {[lindex $ps 7] - 0.045}]
+rect m1 [expr {$XS - 0.33}] [expr {$y - 0.16}] [expr {$XS + 0.33}] [expr {$y + 0.16}]
+via1 $XS $y
+rect m2 [expr {$XS - 0.15}] [expr {$y - 0.16}] [expr {$XS + 0.15}] [expr {$R0 + 0.24}]
+
+# stage node: drains, tap gates and the link to the next stage's pads
+drains $XI
+rect m1 [expr {$XI + 0.5}] [expr {$YM - 0.1}] [expr {$SW + $XI - 0.2}] [expr {$YM + 0.1}]
+
+# tap inverter output, crossing the link on metal2
+set xd [expr {$XT + 0.285}]
+tab $xd [expr {$NT - 0.235}]
+tab $xd [expr {$PB + 0.235}]
+rect m2 [expr {$xd - 0.16}] [expr {$NT - 0.395}] [expr {$xd + 0.16}] [expr {$PB + 0.395}]
+
+# stage node up to metal4 and down to the capacitor top plates
+tab $XV $YM
+rect m2 [expr {$XV - 0.2}] [expr {$YM - 0.2}] [expr {$XV + 0.2}] [expr {$YM + 0.2}]
+via2 $XV $YM
+island $XV $YM
+via3 $XV $YM
+rect m4 [expr {$XV - 0.25}] [expr {$YM - 0.25}] [expr {$XV + 0.25}] [expr {$YM + 0.25}]
+rect m4 [expr {$XV - 0.15}] [expr {$Y2 - 0.3}] [expr {$XV + 0.15}] $YM
+
+# band 3 capacitor under the link via stack
+set yc [expr {$V0 - 3.04}]
+mim [expr {$XV - 1.8}] [expr {$yc - 1.8}] 3.6
+contact $XV $yc
+
+# band 1 and band 2 capacitors below it, either side of the strap
+mim [expr {$XV - 2.54}] [expr {$Y2 - 1.8}] 1.8
+mim [expr {$XV + 0.74}] [expr {$Y2 - 2.6}] 2.6
+contact [expr {$XV - 0.98}] [expr {$Y2 - 0.24}]
+contact [expr {$XV + 0.98}] [expr {$Y2 - 0.24}]
+rect m4 [expr {$XV - 1.23}] [expr {$Y2 - 0.49}] [expr {$XV + 1.23}] [expr {$Y2 + 0.01}]
+
+# band 3 switch beside its capacitor, gate up to g3 under the vss rail
+set xw [expr {$XV + 2.94}]
+set xp [expr {$XV + 2.06}]
+set yw [expr {$V0 - 2.4}]
+set d [dev nfet_01v8 0.8 0.15 t $xw $yw]
+set y [lindex $d 7]
+rect m1 [expr {$xw - 0.18}] [expr {$y - 0.115}] [expr {$xw + 0.18}] [expr {$y + 0.255}]
+via1 $xw [expr {$y + 0.07}]
+rect m2 [expr {$xw - 0.15}] [expr {$y + 0.07}] [expr {$xw + 0.15}] [expr {$V0 - 0.4}]
+rect m1 [lindex $d 2] [expr {$yw + 0.57}] [expr {$xw + 0.62}] [expr {$yw + 0.8}]
+rect m1 [expr {$xw + 0.39}] [expr {$yw + 0.57}] [expr {$xw + 0.62}] [expr {$V0 + 0.2}]
+rect m1 [expr {$xp - 0.18}] [expr {$yw + 0.25}] [lindex $d 1] [expr {$yw + 0.55}]
+via1 $xp [expr {$yw + 0.4}]
+via2 $xp [expr {$yw + 0.4}]
+
+# band 1 and band 2 switches under their capacitors, gates down to the buses,
+# sources to the lower rail
+foreach {x ytop w yg} [list [expr {$XV - 1.64}] [expr {$Y2 - 1.8}] 0.42 $YG1 \
+                            [expr {$XV + 2.04}] [expr {$Y2 - 2.6}] 0.5 $YG2] {
+    set yv [expr {$ytop - 0.26}]
+    via1 $x $yv
+    via2 $x $yv
+    set xs [expr {$x - 0.22}]
+    set top [expr {$yv - 0.5}]
+    set d [dev nfet_01v8 $w 0.15 b $xs [expr {$top - $w}]]
+    rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $yv
+    rect m1 [expr {$xs - 0.145}] [expr {$yg - 0.185}] [expr {$xs + 0.145}] [lindex $d 7]
+    tab $xs $yg
+    set x1 [lindex $d 0]
+    set bot [expr {$top - $w}]
+    rect m1 [expr {$x1 - 0.285}] $bot [lindex $d 1] [expr {$bot + 0.23}]
+    rect m1 [expr {$x1 - 0.285}] [expr {$VL + 0.2}] [expr {$x1 - 0.055}] [expr {$bot + 0.23}]
 }
 
 # TOP
 edit vcdl
-for {set k 0} {$k < 10} {incr k} {
+for {set k 0} {$k < $NSTAGE} {incr k} {
     place vcdl_stage [expr {$k * $SW}] 0
 }
-set XE [expr {10 * $SW + 5.0}]
+set XL [expr {$NSTAGE * $SW}]    ;# end of the stages
+set XD [expr {$XL + 7.0}]        ;# band decode
+set XE [expr {$XD + 9.0}]
 
 # rails, ties and well
 rect m1 -23.0 $V0 $XE [expr {$V0 + 0.48}]
 rect m1 -10.0 $R0 $XE [expr {$R0 + 0.48}]
 rect m1 0 $T0 $XE [expr {$T0 + 0.48}]
-rect nwell -6.0 [expr {$PT - 6.2}] $XE [expr {$R0 + 1.655}]
+rect m1 0 $VL $XE [expr {$VL + 0.48}]
+rect nwell -6.0 [expr {$PB - 0.55}] $XE [expr {$R0 + 1.655}]
 
 proc ptie {x1 x2 y} {
     rect psd [expr {$x1 - 0.12}] [expr {$y + 0.135}] [expr {$x2 + 0.12}] [expr {$y + 0.545}]
@@ -223,27 +293,33 @@ proc ntie {x1 x2 y} {
     rect nsc $x1 [expr {$y + 0.255}] $x2 [expr {$y + 0.425}]
     rect mcon $x1 [expr {$y + 0.055}] $x2 [expr {$y + 0.225}]
 }
-# The lower vss tie keeps its diffusion at the rail's lower edge, away from the nfets.
+# The main vss tie keeps its diffusion at the rail's lower edge, away from the nfets.
 rect psd -6.12 [expr {$V0 - 0.065}] [expr {$XE - 0.28}] [expr {$V0 + 0.345}]
 rect li -6.2 [expr {$V0 + 0.04}] [expr {$XE - 0.2}] [expr {$V0 + 0.44}]
 rect psc -6.0 [expr {$V0 + 0.055}] [expr {$XE - 0.4}] [expr {$V0 + 0.225}]
 rect mcon -6.0 [expr {$V0 + 0.255}] [expr {$XE - 0.4}] [expr {$V0 + 0.425}]
+ptie 0.2 [expr {$XE - 0.4}] $VL
 # No n tie under the decoder cells or the tap buffer pfet.
-ntie -5.6 0.1 $R0
-ntie 7.5 26.8 $R0
-ntie 30.5 [expr {$XE - 0.4}] $R0
+set xb [expr {($TAP - 1) * $SW + $XT + 0.285}]
+ntie -5.6 [expr {$xb - 2.0}] $R0
+ntie [expr {$xb + 2.0}] [expr {$XD - 0.4}] $R0
+ntie [expr {$XD + 7.0}] [expr {$XE - 0.4}] $R0
 ptie 0.2 [expr {$XE - 0.4}] $T0
 
 # buses
-foreach {y x1} [list $YG3 0 $YG2 0 $YG1 0 $YVN -3.4 $YVP -11.9] {
-    rect m2 $x1 [expr {$y - 0.2}] [expr {10 * $SW}] [expr {$y + 0.2}]
+rect m2 -0.7 [expr {$V0 + 0.04}] [expr {$XL + 0.3}] [expr {$V0 + 0.44}]
+rect m2 -1.3 [expr {$R0 + 0.04}] [expr {$XL + 0.3}] [expr {$R0 + 0.44}]
+foreach y [list $YG1 $YG2 $YG3] {
+    rect m2 0.5 [expr {$y - 0.2}] [expr {$XD + 6.9}] [expr {$y + 0.2}]
 }
 
 # line input
-rect m3 -0.5 [expr {$YL - 0.2}] 0 [expr {$YL + 0.2}]
-tag in metal3 -0.3 $YL
+rect m1 -0.2 [expr {$YM - 0.1}] [expr {$XI - 0.2}] [expr {$YM + 0.1}]
+tag in metal1 -0.1 $YM
 
 # REPLICA BIAS
+set YVN [expr {$NB + 3.2}]
+set YVP [expr {$NB + 4.0}]
 set rn [dev nfet_01v8 0.5 1 t -4.5 $NB]
 set mn [dev nfet_01v8 1 1 t -2.0 $NB]
 set rp [dev pfet_01v8_lvt 2.8 0.7 b -4.5 $PT]
@@ -256,6 +332,12 @@ foreach d [list $rp $mp] {
 }
 rect m1 -4.8 [expr {[lindex $rn 7] - 0.115}] -4.2 [expr {[lindex $rn 7] + 0.115}]
 tag vc metal1 -4.5 [lindex $rn 7]
+
+# replica tracks over to the buses on the rails
+rect m2 -3.4 [expr {$YVN - 0.2}] -0.4 [expr {$YVN + 0.2}]
+rect m2 -0.7 [expr {$V0 + 0.04}] -0.4 [expr {$YVN + 0.2}]
+rect m2 -11.9 [expr {$YVP - 0.2}] -1.0 [expr {$YVP + 0.2}]
+rect m2 -1.3 [expr {$YVP - 0.2}] -1.0 [expr {$R0 + 0.44}]
 
 # xmrn drain up to vp
 rect m1 [lindex $rn 2] [expr {$NB + 0.1}] -3.25 [expr {$NB + 0.4}]
@@ -299,62 +381,65 @@ rect m1 -22.75 [expr {$ybot - 0.2}] -22.35 [expr {$V0 + 0.48}]
 set C5 [cap 5]
 set cyh [expr {$V0 - 3.2}]
 # Both keep 1.34 um from the stage capacitors' metal3 (capm.11).
-place $C5 -4.3 $cyh
-place $C5 -12.4 $cyh
+place $C5 -4.8 $cyh
+place $C5 -12.9 $cyh
 # xcvn bottom plate to vss, top plate to vn
-via2 -1.13 [expr {$V0 - 1.0}]
-rect m2 -1.28 [expr {$V0 - 1.15}] -0.98 [expr {$V0 + 0.3}]
-via1 -1.13 [expr {$V0 + 0.24}]
-rect m4 -3.3 $cyh -2.8 [expr {$YVN + 0.17}]
-via3 -3.05 $YVN
-via2 -3.05 $YVN
-island -3.05 $YVN
+via2 -1.63 [expr {$V0 - 1.0}]
+rect m2 -1.78 [expr {$V0 - 1.15}] -1.48 [expr {$V0 + 0.3}]
+via1 -1.63 [expr {$V0 + 0.24}]
+rect m4 -3.8 $cyh -3.3 [expr {$YVN + 0.17}]
+via3 -3.55 $YVN
+via2 -3.55 $YVN
+island -3.55 $YVN
+rect m2 -3.75 [expr {$YVN - 0.2}] -3.35 [expr {$YVN + 0.2}]
 # xcvp top plate to vp, bottom plate to vdd
-rect m4 -11.6 $cyh -11.1 [expr {$YVP + 0.17}]
-via3 -11.35 $YVP
-via2 -11.35 $YVP
-island -11.35 $YVP
-rect m3 -9.6 $cyh -9.2 [expr {$R0 + 0.4}]
-via2 -9.4 [expr {$R0 + 0.24}]
-via1 -9.4 [expr {$R0 + 0.24}]
+rect m4 -12.1 $cyh -11.6 [expr {$YVP + 0.17}]
+via3 -11.85 $YVP
+via2 -11.85 $YVP
+island -11.85 $YVP
+rect m3 -10.1 $cyh -9.7 [expr {$R0 + 0.4}]
+via2 -9.9 [expr {$R0 + 0.24}]
+via1 -9.9 [expr {$R0 + 0.24}]
 
 # BAND DECODE
 # The kit cells sit flipped above the vdd rail, so VPWR lies on the rail and
 # VGND is strapped to the upper vss rail.
+set dx [expr {$XD - 0.5}]
 set yc [expr {$R0 + 2.96}]
 foreach {cell x} {sky130_fd_sc_hd__or2_1 0.5 sky130_fd_sc_hd__buf_1 2.8 sky130_fd_sc_hd__and2b_1 4.18} {
     box values 0 0 0 0
-    getcell $cell v child 0 0 parent [f $x]um [f $yc]um
+    getcell $cell v child 0 0 parent [f [expr {$x + $dx}]]um [f $yc]um
 }
-rect m1 0.5 [expr {$R0 + 2.72}] 6.94 [expr {$T0 + 0.2}]
+rect m1 [expr {$dx + 0.5}] [expr {$R0 + 2.72}] [expr {$dx + 6.94}] [expr {$T0 + 0.2}]
 set ylow [expr {$R0 + 1.77}]
 set yhigh [expr {$R0 + 1.09}]
 foreach {x y} [list 0.73 $ylow 1.65 $ylow 2.57 $yhigh 3.03 $ylow 3.94 $yhigh 4.41 $ylow 5.79 $yhigh 6.71 $yhigh] {
-    mcon $x $y
-    via1 $x $y
+    mcon [expr {$x + $dx}] $y
+    via1 [expr {$x + $dx}] $y
 }
 # band0 on metal2
 foreach x {1.65 4.41} {
-    rect m2 [expr {$x - 0.15}] $ylow [expr {$x + 0.15}] [expr {$R0 + 2.6}]
+    rect m2 [expr {$x + $dx - 0.15}] $ylow [expr {$x + $dx + 0.15}] [expr {$R0 + 2.6}]
 }
-rect m2 1.5 [expr {$R0 + 2.45}] 4.56 [expr {$R0 + 2.75}]
-tag band0 metal2 3.0 [expr {$R0 + 2.6}]
+rect m2 [expr {$dx + 1.5}] [expr {$R0 + 2.45}] [expr {$dx + 4.56}] [expr {$R0 + 2.75}]
+tag band0 metal2 [expr {$dx + 3.0}] [expr {$R0 + 2.6}]
 # band1 on metal3
 foreach {x y} [list 0.73 $ylow 3.03 $ylow 5.79 $yhigh] {
-    via2 $x $y
-    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [expr {$R0 + 3.5}]
+    via2 [expr {$x + $dx}] $y
+    rect m3 [expr {$x + $dx - 0.2}] $y [expr {$x + $dx + 0.2}] [expr {$R0 + 3.5}]
 }
-rect m3 0.53 [expr {$R0 + 3.1}] 5.99 [expr {$R0 + 3.5}]
-tag band1 metal3 2.0 [expr {$R0 + 3.3}]
+rect m3 [expr {$dx + 0.53}] [expr {$R0 + 3.1}] [expr {$dx + 5.99}] [expr {$R0 + 3.5}]
+tag band1 metal3 [expr {$dx + 2.0}] [expr {$R0 + 3.3}]
 # g1 g2 g3 down to their buses
 foreach {x y} [list 2.57 $YG1 3.94 $YG2 6.71 $YG3] {
+    set x [expr {$x + $dx}]
     via2 $x $yhigh
     rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yhigh
     via2 $x $y
 }
 
 # TAP BUFFER
-set xt [expr {3 * $SW + 4.625}]
+set xt [expr {($TAP - 1) * $SW + $XT + 0.285}]
 set tp [dev pfet_01v8 0.84 0.15 t $xt [expr {$R0 + 1.69}]]
 set tn [dev nfet_01v8 0.42 0.15 b $xt [expr {$R0 + 3.0}]]
 rect nwell [expr {$xt - 1.4}] [expr {$R0 + 1.0}] [expr {$xt + 1.6}] [expr {$R0 + 2.0}]
@@ -365,50 +450,33 @@ rect m1 [lindex $tp 2] [lindex $tp 4] [expr {$xt + 0.775}] [expr {[lindex $tp 4]
 rect m1 [lindex $tn 2] [expr {[lindex $tn 5] - 0.3}] [expr {$xt + 0.775}] [lindex $tn 5]
 rect m1 [expr {$xt + 0.525}] [lindex $tp 4] [expr {$xt + 0.775}] [lindex $tn 5]
 tag tap metal1 [expr {$xt + 0.65}] [expr {$R0 + 2.2}]
-# stage 4 tap inverter output (tapn) up to the buffer
-via1 $xt [expr {$PT - 0.25}]
-rect m2 [expr {$xt - 0.15}] [expr {$PT - 0.25}] [expr {$xt + 0.15}] [expr {$R0 + 2.37}]
+# tap inverter output (tapn) up to the buffer on metal3
+set y [expr {$PB + 0.235}]
+rect m2 [expr {$xt - 0.2}] [expr {$y - 0.2}] [expr {$xt + 0.2}] [expr {$y + 0.2}]
+via2 $xt $y
+rect m3 [expr {$xt - 0.2}] [expr {$y - 0.2}] [expr {$xt + 0.2}] [expr {$R0 + 2.57}]
+via2 $xt [expr {$R0 + 2.37}]
 via1 $xt [expr {$R0 + 2.37}]
 
 # OUTPUT BUFFER
-set x1 [expr {10 * $SW + 1.0}]
+set x1 [expr {$XL + $XI}]
 set x2 [expr {$x1 + 1.6}]
-set o1n [dev nfet_01v8 0.6 0.15 t $x1 $NB]
-set o1p [dev pfet_01v8 1.2 0.15 b $x1 $PT]
-set o2n [dev nfet_01v8 1.0 0.15 t $x2 $NB]
-set o2p [dev pfet_01v8 2.0 0.15 b $x2 $PT]
-foreach d [list $o1n $o2n] {
-    rect m1 [lindex $d 0] [expr {$V0 + 0.2}] [lindex $d 1] [expr {$NB + 0.1}]
-}
-foreach d [list $o1p $o2p] {
-    rect m1 [lindex $d 0] [expr {$PT - 0.1}] [lindex $d 1] [expr {$R0 + 0.3}]
-}
-# s10 in on metal3
-rect m3 [expr {10 * $SW}] [expr {$YL - 0.2}] [expr {$x1 - 0.51}] [expr {$YL + 0.2}]
-via2 [expr {$x1 - 0.7}] $YL
-via1 [expr {$x1 - 0.7}] $YL
-mcon [expr {$x1 - 0.7}] $YL
-rect li [expr {$x1 - 0.815}] [expr {$YL - 0.1}] [expr {$x1 + 0.085}] [expr {$YL + 0.1}]
-rect li [expr {$x1 - 0.085}] [expr {[lindex $o1n 7] - 0.085}] [expr {$x1 + 0.085}] [expr {[lindex $o1p 7] + 0.085}]
-pad $o1n
-pad $o1p
-# ob
-rect m1 [lindex $o1n 2] [expr {$NB + 0.3}] [expr {$x1 + 0.7}] [lindex $o1n 5]
-rect m1 [lindex $o1p 2] [lindex $o1p 4] [expr {$x1 + 0.7}] [expr {[lindex $o1p 4] + 0.3}]
-rect m1 [expr {$x1 + 0.45}] [expr {$NB + 0.3}] [expr {$x1 + 0.7}] [expr {[lindex $o1p 4] + 0.3}]
-rect m1 [expr {$x1 + 0.45}] [expr {$YL - 0.15}] [expr {$x2 + 0.145}] [expr {$YL + 0.15}]
-rect m1 [expr {$x2 - 0.145}] [expr {[lindex $o2n 7] - 0.115}] [expr {$x2 + 0.145}] [expr {[lindex $o2p 7] + 0.115}]
-# out
-rect m1 [lindex $o2n 2] [expr {[lindex $o2n 5] - 0.3}] [expr {$x2 + 0.7}] [lindex $o2n 5]
-rect m1 [lindex $o2p 2] [lindex $o2p 4] [expr {$x2 + 0.7}] [expr {[lindex $o2p 4] + 0.3}]
-rect m1 [expr {$x2 + 0.45}] [expr {[lindex $o2n 5] - 0.3}] [expr {$x2 + 0.7}] [expr {[lindex $o2p 4] + 0.3}]
-tag out metal1 [expr {$x2 + 0.575}] $YL
+lassign [inverter $x1 0.6 1.2] o1n o1p
+lassign [inverter $x2 1.0 2.0] o2n o2p
+foreach d [list $o1n $o2n] {to_vss $d}
+foreach d [list $o1p $o2p] {to_vdd $d}
+drains $x1
+drains $x2
+rect m1 [expr {$x1 + 0.5}] [expr {$YM - 0.1}] [expr {$x2 - 0.2}] [expr {$YM + 0.1}]
+tag out metal1 [expr {$x2 + 0.625}] $YM
 
 # upper vss rail down to the main one, past the end of the buses
 set xv [expr {$x2 + 1.6}]
 via1 $xv [expr {$V0 + 0.24}]
 via1 $xv [expr {$T0 + 0.24}]
 rect m2 [expr {$xv - 0.15}] [expr {$V0 + 0.24}] [expr {$xv + 0.15}] [expr {$T0 + 0.24}]
+# lower vss rail up to the main one, across the switch buses
+rect m1 [expr {$xv + 0.8}] $VL [expr {$xv + 1.1}] [expr {$V0 + 0.2}]
 
 # SUPPLY LABELS
 tag vdd metal1 [expr {$XE - 1.0}] [expr {$R0 + 0.24}]
