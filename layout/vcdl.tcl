@@ -51,11 +51,12 @@ proc gen {name device params} {
 
 # One gate contact on the top (t) or bottom (b) side and no guard ring,
 # because the rails carry the ties.
-proc mos {type w l side} {
+proc mos {type w l side {vias {}}} {
     set name vcdl_${type}_[string map {. p} $w]_[string map {. p} $l]_$side
+    if {$vias ne {}} {append name _[string map {+ p - m { } _} $vias]}
     if {[lsearch [cellname list allcells] $name] < 0} {
         set top [expr {$side eq "t"}]
-        gen $name sky130_fd_pr__${type} [list w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {1 - $top}]]
+        gen $name sky130_fd_pr__${type} [concat [list w $w l $l nf 1 m 1 guard 0 topc $top botc [expr {1 - $top}]] $vias]
     }
     return $name
 }
@@ -82,8 +83,8 @@ proc offset {type side} {
 
 # Places a MOSFET with its diffusion bottom (nfet) or top (pfet) at edge and
 # returns its strips and gate pad (sx1 sx2 dx1 dx2 ylo yhi padx pady padw).
-proc dev {type w l side x edge} {
-    set cell [mos $type $w $l $side]
+proc dev {type w l side x edge {vias {}}} {
+    set cell [mos $type $w $l $side $vias]
     if {[string match nfet* $type]} {
         set ylo $edge
         set yhi [expr {$edge + $w}]
@@ -106,10 +107,10 @@ set NB [expr {$V0 + 0.9}]        ;# starving nfet diffusion bottom
 set NT [expr {$NB + 2.4}]        ;# core nfet diffusion top
 set PB [expr {$NT + 1.3}]        ;# core pfet diffusion bottom
 set YM [expr {$NT + 0.65}]       ;# stage link track (metal1)
-set PT [expr {$PB + 5.8}]        ;# starving pfet diffusion top
+set PT [expr {$PB + 6.0}]        ;# starving pfet diffusion top
 set R0 [expr {$PT + 0.55}]       ;# vdd rail bottom, vp bus above it on metal2
 set T0 [expr {$R0 + 4.0}]        ;# upper vss rail bottom
-set YG3 [expr {$V0 - 0.4}]
+set YG3 [expr {$V0 - 0.2}]
 set Y2 [expr {$V0 - 6.35}]       ;# band 1 and band 2 capacitor tops
 set YG2 [expr {$Y2 - 4.7}]
 set YG1 [expr {$Y2 - 5.5}]
@@ -138,11 +139,11 @@ proc contact {x y} {
 
 # Core or buffer inverter: nfet below the link track with its gate contact on
 # top, pfet above it with its gate contact below, both pads joined on metal1.
-proc inverter {x wn wp} {
+proc inverter {x wn wp {nvias {}} {pvias {}}} {
     global NT PB
-    set n [dev nfet_01v8 $wn 0.15 t $x [expr {$NT - $wn}]]
-    set p [dev pfet_01v8 $wp 0.15 b $x [expr {$PB + $wp}]]
-    rect m1 [expr {$x - 0.2}] [expr {$NT + 0.16}] [expr {$x + 0.2}] [expr {$PB - 0.205}]
+    set n [dev nfet_01v8 $wn 0.15 t $x [expr {$NT - $wn}] $nvias]
+    set p [dev pfet_01v8 $wp 0.15 b $x [expr {$PB + $wp}] $pvias]
+    rect m1 [expr {$x - 0.145}] [expr {$NT + 0.16}] [expr {$x + 0.145}] [expr {$PB - 0.205}]
     return [list $n $p]
 }
 
@@ -150,9 +151,9 @@ proc inverter {x wn wp} {
 proc drains {x} {
     global NT PB
     set d1 [expr {$x + 0.105}]
-    rect m1 $d1 [expr {$NT - 0.55}] [expr {$x + 0.75}] [expr {$NT - 0.25}]
-    rect m1 $d1 [expr {$PB + 0.25}] [expr {$x + 0.75}] [expr {$PB + 0.55}]
-    rect m1 [expr {$x + 0.5}] [expr {$NT - 0.55}] [expr {$x + 0.75}] [expr {$PB + 0.55}]
+    rect m1 $d1 [expr {$NT - 0.55}] [expr {$x + 0.95}] [expr {$NT - 0.25}]
+    rect m1 $d1 [expr {$PB + 0.25}] [expr {$x + 0.95}] [expr {$PB + 0.55}]
+    rect m1 [expr {$x + 0.7}] [expr {$NT - 0.55}] [expr {$x + 0.95}] [expr {$PB + 0.55}]
 }
 
 proc to_vss {d} {
@@ -169,16 +170,18 @@ proc to_vdd {d} {
 # Columns: starving pair, core inverter, tap inverter, link via stack.
 set XS 0.85
 set XI 2.35
-set XT 3.65
-set XV 4.9
+set XT 3.85
+set XV 5.1
 edit vcdl_stage
 
 set ns [dev nfet_01v8 2 1 t $XS $NB]
 set ps [dev pfet_01v8_lvt 5.6 0.7 b $XS $PT]
-lassign [inverter $XI 1.5 3.0] ni pi
+# The core devices carry metal1 only where their straps land, which halves the
+# stage node's coupling to nb and pt.
+lassign [inverter $XI 1.5 3.0 {viasrc -40 viadrn +50} {viasrc +20 viadrn +35}] ni pi
 set nt [dev nfet_01v8 0.42 0.15 t $XT [expr {$NT - 0.42}]]
 set pt [dev pfet_01v8 0.84 0.15 b $XT [expr {$PB + 0.84}]]
-rect m1 [expr {$XT - 0.2}] [expr {$NT + 0.16}] [expr {$XT + 0.2}] [expr {$PB - 0.205}]
+rect m1 [expr {$XT - 0.145}] [expr {$NT + 0.16}] [expr {$XT + 0.145}] [expr {$PB - 0.205}]
 
 # sources to the rails
 to_vss $ns
@@ -188,13 +191,13 @@ to_vdd $pt
 
 # starving devices to the core inverter
 rect m1 [lindex $ns 2] [expr {$NT - 1.2}] [lindex $ni 1] [expr {$NT - 0.9}]
-rect m1 [lindex $ps 2] [expr {$PB + 1.0}] [lindex $pi 1] [expr {$PB + 1.3}]
+rect m1 [lindex $ps 2] [expr {$PB + 0.65}] [lindex $pi 1] [expr {$PB + 0.95}]
 
 # starving gates to the buses over the rails
 set y [expr {[lindex $ns 7] + 0.045}]
 rect m1 [expr {$XS - 0.48}] [expr {$y - 0.16}] [expr {$XS + 0.48}] [expr {$y + 0.16}]
 via1 $XS $y
-rect m2 [expr {$XS - 0.15}] [expr {$V0 + 0.24}] [expr {$XS + 0.15}] [expr {$y + 0.16}]
+rect m2 [expr {$XS - 0.15}] [expr {$V0 + 0.34}] [expr {$XS + 0.15}] [expr {$y + 0.16}]
 set y [expr {[lindex $ps 7] - 0.045}]
 rect m1 [expr {$XS - 0.33}] [expr {$y - 0.16}] [expr {$XS + 0.33}] [expr {$y + 0.16}]
 via1 $XS $y
@@ -202,7 +205,7 @@ rect m2 [expr {$XS - 0.15}] [expr {$y - 0.16}] [expr {$XS + 0.15}] [expr {$R0 + 
 
 # stage node: drains, tap gates and the link to the next stage's pads
 drains $XI
-rect m1 [expr {$XI + 0.5}] [expr {$YM - 0.1}] [expr {$SW + $XI - 0.2}] [expr {$YM + 0.1}]
+rect m1 [expr {$XI + 0.7}] [expr {$YM - 0.1}] [expr {$SW + $XI - 0.145}] [expr {$YM + 0.1}]
 
 # tap inverter output, crossing the link on metal2
 set xd [expr {$XT + 0.285}]
@@ -211,6 +214,8 @@ tab $xd [expr {$PB + 0.235}]
 rect m2 [expr {$xd - 0.16}] [expr {$NT - 0.395}] [expr {$xd + 0.16}] [expr {$PB + 0.395}]
 
 # stage node up to metal4 and down to the capacitor top plates
+# The strap crosses the band 3 plate rather than the field beside it, because
+# coupling into a floating plate adds almost no load in band 0.
 tab $XV $YM
 rect m2 [expr {$XV - 0.2}] [expr {$YM - 0.2}] [expr {$XV + 0.2}] [expr {$YM + 0.2}]
 via2 $XV $YM
@@ -231,7 +236,8 @@ contact [expr {$XV - 0.98}] [expr {$Y2 - 0.24}]
 contact [expr {$XV + 0.98}] [expr {$Y2 - 0.24}]
 rect m4 [expr {$XV - 1.23}] [expr {$Y2 - 0.49}] [expr {$XV + 1.23}] [expr {$Y2 + 0.01}]
 
-# band 3 switch beside its capacitor, gate up to g3 under the vss rail
+# band 3 switch beside its capacitor, gate up to g3 under the vss rail, source
+# stepping around the gate pad to the rail
 set xw [expr {$XV + 2.94}]
 set xp [expr {$XV + 2.06}]
 set yw [expr {$V0 - 2.4}]
@@ -239,7 +245,7 @@ set d [dev nfet_01v8 0.8 0.15 t $xw $yw]
 set y [lindex $d 7]
 rect m1 [expr {$xw - 0.18}] [expr {$y - 0.115}] [expr {$xw + 0.18}] [expr {$y + 0.255}]
 via1 $xw [expr {$y + 0.07}]
-rect m2 [expr {$xw - 0.15}] [expr {$y + 0.07}] [expr {$xw + 0.15}] [expr {$V0 - 0.4}]
+rect m2 [expr {$xw - 0.15}] [expr {$y + 0.07}] [expr {$xw + 0.15}] $YG3
 rect m1 [lindex $d 2] [expr {$yw + 0.57}] [expr {$xw + 0.62}] [expr {$yw + 0.8}]
 rect m1 [expr {$xw + 0.39}] [expr {$yw + 0.57}] [expr {$xw + 0.62}] [expr {$V0 + 0.2}]
 rect m1 [expr {$xp - 0.18}] [expr {$yw + 0.25}] [lindex $d 1] [expr {$yw + 0.55}]
@@ -307,14 +313,14 @@ ntie [expr {$XD + 7.0}] [expr {$XE - 0.4}] $R0
 ptie 0.2 [expr {$XE - 0.4}] $T0
 
 # buses
-rect m2 -0.7 [expr {$V0 + 0.04}] [expr {$XL + 0.3}] [expr {$V0 + 0.44}]
+rect m2 -0.7 [expr {$V0 + 0.14}] [expr {$XL + 0.3}] [expr {$V0 + 0.54}]
 rect m2 -1.3 [expr {$R0 + 0.04}] [expr {$XL + 0.3}] [expr {$R0 + 0.44}]
 foreach y [list $YG1 $YG2 $YG3] {
     rect m2 0.5 [expr {$y - 0.2}] [expr {$XD + 6.9}] [expr {$y + 0.2}]
 }
 
 # line input
-rect m1 -0.2 [expr {$YM - 0.1}] [expr {$XI - 0.2}] [expr {$YM + 0.1}]
+rect m1 -0.2 [expr {$YM - 0.1}] [expr {$XI - 0.145}] [expr {$YM + 0.1}]
 tag in metal1 -0.1 $YM
 
 # REPLICA BIAS
@@ -335,7 +341,7 @@ tag vc metal1 -4.5 [lindex $rn 7]
 
 # replica tracks over to the buses on the rails
 rect m2 -3.4 [expr {$YVN - 0.2}] -0.4 [expr {$YVN + 0.2}]
-rect m2 -0.7 [expr {$V0 + 0.04}] -0.4 [expr {$YVN + 0.2}]
+rect m2 -0.7 [expr {$V0 + 0.14}] -0.4 [expr {$YVN + 0.2}]
 rect m2 -11.9 [expr {$YVP - 0.2}] -1.0 [expr {$YVP + 0.2}]
 rect m2 -1.3 [expr {$YVP - 0.2}] -1.0 [expr {$R0 + 0.44}]
 
@@ -467,14 +473,14 @@ foreach d [list $o1n $o2n] {to_vss $d}
 foreach d [list $o1p $o2p] {to_vdd $d}
 drains $x1
 drains $x2
-rect m1 [expr {$x1 + 0.5}] [expr {$YM - 0.1}] [expr {$x2 - 0.2}] [expr {$YM + 0.1}]
-tag out metal1 [expr {$x2 + 0.625}] $YM
+rect m1 [expr {$x1 + 0.7}] [expr {$YM - 0.1}] [expr {$x2 - 0.145}] [expr {$YM + 0.1}]
+tag out metal1 [expr {$x2 + 0.825}] $YM
 
 # upper vss rail down to the main one, past the end of the buses
 set xv [expr {$x2 + 1.6}]
-via1 $xv [expr {$V0 + 0.24}]
+via1 $xv [expr {$V0 + 0.34}]
 via1 $xv [expr {$T0 + 0.24}]
-rect m2 [expr {$xv - 0.15}] [expr {$V0 + 0.24}] [expr {$xv + 0.15}] [expr {$T0 + 0.24}]
+rect m2 [expr {$xv - 0.15}] [expr {$V0 + 0.34}] [expr {$xv + 0.15}] [expr {$T0 + 0.24}]
 # lower vss rail up to the main one, across the switch buses
 rect m1 [expr {$xv + 0.8}] $VL [expr {$xv + 1.1}] [expr {$V0 + 0.2}]
 
