@@ -216,12 +216,10 @@ rect m2 [expr {$xd - 0.16}] [expr {$NT - 0.395}] [expr {$xd + 0.16}] [expr {$PB 
 # stage node up to metal4 and down to the capacitor top plates
 # The strap crosses the band 3 plate rather than the field beside it, because
 # coupling into a floating plate adds almost no load in band 0.
-tab $XV $YM
-rect m2 [expr {$XV - 0.2}] [expr {$YM - 0.2}] [expr {$XV + 0.2}] [expr {$YM + 0.2}]
+via1 $XV $YM
 via2 $XV $YM
 island $XV $YM
 via3 $XV $YM
-rect m4 [expr {$XV - 0.25}] [expr {$YM - 0.25}] [expr {$XV + 0.25}] [expr {$YM + 0.25}]
 rect m4 [expr {$XV - 0.15}] [expr {$Y2 - 0.3}] [expr {$XV + 0.15}] $YM
 
 # band 3 capacitor under the link via stack
@@ -238,7 +236,7 @@ rect m4 [expr {$XV - 1.23}] [expr {$Y2 - 0.49}] [expr {$XV + 1.23}] [expr {$Y2 +
 
 # band 3 switch beside its capacitor, gate up to g3 under the vss rail, source
 # stepping around the gate pad to the rail
-set xw [expr {$XV + 2.94}]
+set xw [expr {$XV + 2.74}]
 set xp [expr {$XV + 2.06}]
 set yw [expr {$V0 - 2.4}]
 set d [dev nfet_01v8 0.8 0.15 t $xw $yw]
