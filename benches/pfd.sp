@@ -2,17 +2,17 @@ pfd testbench: charge per cycle against phase error, with the pump as load
 
 .include $ROOT/benches/lib/sources.spice
 
-.param dtps=0 fbstart=7n enstart=1n
-
 * DETECTOR AND PUMP
 * The request rises before the first ref edge and fb starts one period after ref,
-* so ref edge k pairs with fb edge k for either sign of dt.
+* so ref edge k pairs with fb edge k for either sign of dt. The fb source and the
+* request are plain sources, so each case alters them instead of reloading the models.
 vdd vdd 0 {vdd}
 xrefsrc refs 0 clksrc period=5n delay=2n
-xfbsrc fbs 0 clksrc period=5n delay={fbstart + dtps*1p}
+vfb fbdrive 0 pulse({vdd} 0 7n 100p 100p 2.4n 5n)
+rfb fbdrive fbs 50
 xrefbuf refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_2
 xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2
-ven enreq 0 pwl(0 0 {enstart} 0 {enstart + 100p} {vdd})
+ven enreq 0 pwl(0 0 1n 0 1.1n {vdd})
 ren enreq en 1k
 xdut ref fb en up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb vc 0 0 ibias vdd 0 cp
@@ -22,15 +22,20 @@ vvc vc 0 {0.64*vdd}
 .control
 set num_threads=1
 option method=trap
-let half = 0.9
+op
+let supply = v(vdd)
+let halfsupply = supply/2
+set vsup = "$&supply"
+set vhalf = "$&halfsupply"
+destroy all
+let half = $vhalf
 
 * RETIMED RELEASE
 * fb trails ref by 4.5 ns (the path is 0.5 ns short of one period). The request
 * rises at 10.3 ns, after ref (7 ns) and before fb (11.5 ns), so release must wait
 * for ref at 12 ns and the first pulse must be dn at 16.5 ns.
-alterparam fbstart=6.5n
-alterparam enstart=10.3n
-reset
+alter @vfb[pulse] = [ $vsup 0 6.5n 100p 100p 2.4n 5n ]
+alter @ven[pwl] = [ 0 0 10.3n 0 10.4n $vsup ]
 tran 5p 20n 0 5p
 let tup = 1
 let tdn = 1
@@ -59,8 +64,7 @@ destroy all
 * TRANSFER CURVE
 * Charge into vc over 14.5 to 19.5 ns, around the third edge pair. The cycle before
 * gives the settling check.
-alterparam fbstart=7n
-alterparam enstart=1n
+alter @ven[pwl] = [ 0 0 1n 0 1.1n $vsup ]
 setplot new
 set results = $curplot
 let points = 17
@@ -70,8 +74,8 @@ let qprev = vector(17)
 let measured = 0
 let k = 0
 foreach step -300 -200 -100 -50 -20 -10 -5 -2 0 2 5 10 20 50 100 200 300
-  alterparam dtps=$step
-  reset
+  let fbdelay = 7e-9 + $step*1e-12
+  alter @vfb[pulse] = [ $vsup 0 $&fbdelay 100p 100p 2.4n 5n ]
   tran 5p 20n 0 5p
   set run = $curplot
   let qa = -1e99

@@ -11,11 +11,13 @@ xclk clk 0 clksrc period=20n duty=0.5 delay=10n edge=100p
 * CONTROL VOLTAGE
 * vc is the loop capacitor of the core, fed through 10 kohm from vlevel plus vsweep. vsweep
 * stays at zero for the first 0.4 us, so each kick run only alters vlevel and needs no reset.
-* In the sweep vc moves at about 200 mV/us through the floor and inner floor, fast to below
-* the inner top, at the same rate through inner top and top, and back the same way.
+* In the sweep vc moves at about 400 mV/us (8 mV a clock) through the floor and inner floor,
+* fast to below the inner top, at the same rate through inner top and top, and back the same
+* way. Up and down crossings are averaged, so the levels are read to a few mV of the 0.01 of
+* VDD that their rows allow.
 vlevel level 0 {0.50*vdd}
-vsweep ramp level pwl(0 0 0.4u 0 0.5u {-0.03*vdd} 1.6u {0.09*vdd} 1.7u {0.19*vdd}
-+ 2.8u {0.31*vdd} 2.95u {0.31*vdd} 4.05u {0.19*vdd} 4.15u {0.09*vdd} 5.25u {-0.03*vdd} 5.4u {-0.05*vdd})
+vsweep ramp level pwl(0 0 0.4u 0 0.45u {-0.03*vdd} 1.0u {0.09*vdd} 1.05u {0.19*vdd}
++ 1.6u {0.31*vdd} 1.75u {0.31*vdd} 2.3u {0.19*vdd} 2.35u {0.09*vdd} 2.9u {-0.03*vdd} 3.0u {-0.05*vdd})
 rvc ramp vc 10k
 xlf vc 0 lf
 
@@ -32,7 +34,7 @@ xfinhigh clk inhigh 0 0 vdd vdd qinhigh sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 save v(vc) v(level) v(low) v(inlow) v(inhigh) v(high) v(vpre) v(vdd) vmon#branch
 option reltol=1e-4
-tran 100p 5.4u 0 1n
+tran 100p 3.0u 0 1n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
 set supply = "$&supply"
@@ -56,10 +58,10 @@ foreach index 1 2 3 4
   let tdown = -1
   if $index < 3
     meas tran tup when v($flag)=$&half fall=1 td=0.5u
-    meas tran tdown when v($flag)=$&half rise=1 td=2.8u
+    meas tran tdown when v($flag)=$&half rise=1 td=1.65u
   else
     meas tran tup when v($flag)=$&half rise=1 td=0.5u
-    meas tran tdown when v($flag)=$&half fall=1 td=2.8u
+    meas tran tdown when v($flag)=$&half fall=1 td=1.65u
   end
   let frac_up = -1
   let frac_down = -1
@@ -93,13 +95,13 @@ meas tran vtap avg v(vpre) from=0.2u to=0.4u
 let vpre_frac = vtap/supply
 echo "vpre_frac = $&vpre_frac"
 
-meas tran imon avg i(vmon) from=0.4u to=5.4u
+meas tran imon avg i(vmon) from=0.4u to=3.0u
 let power_uw = -imon*supply*1e6
 echo "power_uw = $&power_uw"
 destroy all
 
 * KICK
-* vc rests at each level and the kick is its peak-to-peak over the last 0.2 us, ten clock
+* vc rests at each level and the kick is its peak-to-peak over the last 0.15 us, seven clock
 * cycles after the start-up has settled. It is read across rvc because the measure keeps
 * only about seven digits of v(vc), which is 0.1 uV. reltol is tightened to 1e-5 for these
 * runs, which reads the same kick as 1e-6 in a third of the time.
@@ -108,12 +110,12 @@ set kickmax = 0
 foreach level 0.50 0.56 0.72 0.78
   let rest = $level*$supply
   alter vlevel dc = $&rest
-  tran 20p 0.4u 0 100p
+  tran 20p 0.3u 0 100p
   let vkmax = 10
   let vkmin = -10
   let disturb = v(vc) - v(level)
-  meas tran vkmax max disturb from=0.2u to=0.4u
-  meas tran vkmin min disturb from=0.2u to=0.4u
+  meas tran vkmax max disturb from=0.15u to=0.3u
+  meas tran vkmin min disturb from=0.15u to=0.3u
   let kick = (vkmax - vkmin)*1000
   let percent = $level*100
   echo "kick_at_{$&percent}pct_mv = $&kick"

@@ -28,8 +28,10 @@ constexpr int bandStepEdges = 8;
 constexpr double lineStep = 200e-12;
 constexpr const char* lineTolerance = "klu trtol=1 reltol=1e-4";
 
-// VCMON levels from a vc ramp up and back down, about 11 mV a 50 MHz clock
-constexpr double rampTop = 2.2e-6, rampTurn = 2.4e-6, rampEnd = 4.6e-6;
+// VCMON levels from a vc ramp up and back down, about 11 mV a 50 MHz clock, from 0.44 to 0.84
+// of the supply: the floor (0.50) and top (0.78) are crossed ten clocks or more inside the ends
+constexpr double rampLow = 0.44, rampHigh = 0.84;
+constexpr double rampTop = 1.5333e-6, rampTurn = 1.7333e-6, rampEnd = 3.2667e-6;
 
 // vc steps 2 ns ahead of the first CKIN edge of its pair, and each sampling edge must
 // arrive a nanosecond before the next step
@@ -203,7 +205,7 @@ double rampThreshold(const Waveform& control, const Waveform& output, double hal
 
 Shared measureShared(const Workspace& workspace) {
     const double supply = workspace.corner().vdd;
-    const double low = 0.35 * supply, high = 0.95 * supply;
+    const double low = rampLow * supply, high = rampHigh * supply;
 
     Deck level{"switch_level",
                std::string("* SWITCH AT ITS TURN-OFF LEVEL\n") +
