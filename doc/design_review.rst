@@ -300,10 +300,16 @@ more. Findings 16 to 26 are numbered as in the plan.
        gives it. The line bench measures each band at its floor and top
        only, the loop starts within 3% of the period and runs a count of
        cycles set from the model's gain, and the loop deck was profiled.
-     - Partly. The last clean-clone CI run took 46 minutes on 8 cores and
-       209 CPU-minutes, over the 180 budget (pending item ci_cpu). No bench
-       took over 30 CPU-minutes at one corner: the loop at ss, the longest,
-       took about 28.
+     - Clean-clone CI run at fc646c9: 48 minutes on 8 cores and 179.9
+       CPU-minutes, inside the 180 budget with almost no margin. The bias
+       fault is caught by the pump's current row instead of rerunning the
+       model bench (about 30 CPU-minutes saved), the VCMON ramps are
+       shorter, and signoff runs at most four benches side by side, since a
+       PFD deck took 49 CPU-s alone and 63 to 67 CPU-s on a full machine.
+       The loop at ss, the longest bench, took about 30 CPU-minutes at its
+       corner (1,504 CPU-s for the transistor run and about 290 s of block
+       decks), at the limit, so both budgets hold with no margin and the
+       next benches must bring their own cuts.
    * - 22
      - A band step leaves floating bottom plates, and the first edge after
        a step is up to 12 ns slow at ss, -20 C.
@@ -338,8 +344,9 @@ more. Findings 16 to 26 are numbered as in the plan.
        early), run length by count from the model's gain, loop deck
        profiled.
      - The typical loop run is one whole transistor run of 141 cycles,
-       about 1,190 CPU-s for the run and about 5 CPU-minutes of block decks
-       before it. CI as a whole is still over budget (finding 21).
+       1,313 CPU-s for the run in the clean-clone CI run at fc646c9 and
+       about 5 CPU-minutes of block decks before it. CI as a whole holds
+       its budget with almost no margin (finding 21).
    * - 25
      - A late start converges to two periods and nearness pairing reads it
        as lock.

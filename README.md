@@ -84,18 +84,18 @@ The model (`model/`, C++17) is an event-driven simulator of the loop around the 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads or, where it says so, from the model, and comes from the sign-off run that `make check` made in the last clean-clone CI run (`signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). Random jitter, mismatch, the flow and the drawn line are not built yet and stand on the pending list (`signoff/pending`), which CI prints.
+Every figure below is from the schematic with estimated wire loads or, where it says so, from the model, and comes from the sign-off run that `make check` made in the last clean-clone CI run (commit fc646c9, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). Random jitter, mismatch, the flow and the drawn line are not built yet and stand on the pending list (`signoff/pending`), which CI prints.
 
 Line bench (`dllbench line`, schematic): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
 | corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) |
 |---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.82 ns | 22.7 ns | 47.4% | 0.46 V |
-| tt 1.8 V, 85 C | 2.10 ns | 20.7 ns | 23.0% | 0.53 V |
-| ss 1.71 V, -20 C | 2.48 ns | 37.5 ns | 47.1% | 0.35 V |
-| ss 1.71 V, 85 C | 2.73 ns | 32.1 ns | 22.2% | 0.43 V |
-| ff 1.89 V, -20 C | 1.40 ns | 13.8 ns | 42.2% | 0.58 V |
-| ff 1.89 V, 85 C | 1.68 ns | 13.8 ns | 22.8% | 0.64 V |
+| tt 1.8 V, -20 C | 1.82 ns | 22.6 ns | 47.2% | 0.46 V |
+| tt 1.8 V, 85 C | 2.10 ns | 20.6 ns | 22.8% | 0.53 V |
+| ss 1.71 V, -20 C | 2.48 ns | 37.4 ns | 47.0% | 0.35 V |
+| ss 1.71 V, 85 C | 2.72 ns | 32.0 ns | 22.0% | 0.43 V |
+| ff 1.89 V, -20 C | 1.40 ns | 13.9 ns | 43.2% | 0.58 V |
+| ff 1.89 V, 85 C | 1.68 ns | 13.7 ns | 21.1% | 0.64 V |
 
 Model bench (`dllbench model`, model with parameters from the schematic's block decks at the corner): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
 
@@ -104,9 +104,9 @@ Model bench (`dllbench model`, model with parameters from the schematic's block 
 | tt 1.8 V, -20 C | 1.17 MHz | 1.95 MHz | 0 | 6.39 us |
 | tt 1.8 V, 85 C | 1.27 MHz | 1.98 MHz | 0 | 5.95 us |
 | ss 1.71 V, -20 C | 0.95 MHz | 1.47 MHz | 0 | 4.71 us |
-| ss 1.71 V, 85 C | 0.95 MHz | 1.48 MHz | 0 | 3.59 us |
-| ff 1.89 V, -20 C | 1.55 MHz | 2.47 MHz | 0 | 3.63 us |
-| ff 1.89 V, 85 C | 1.73 MHz | 2.63 MHz | 0 | 3.51 us |
+| ss 1.71 V, 85 C | 0.95 MHz | 1.49 MHz | 0 | 3.59 us |
+| ff 1.89 V, -20 C | 1.53 MHz | 2.47 MHz | 0 | 3.63 us |
+| ff 1.89 V, 85 C | 1.71 MHz | 2.62 MHz | 0 | 3.51 us |
 
 The bandwidth spreads 2.8 times over every corner, temperature and lock point, inside the 0.85 to 3 MHz that the loop was centred for.
 
@@ -118,9 +118,9 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz, schematic, starte
 | ss 1.71 V, 85 C | 0 | 150 | 0.036 | 0.52 ps | -15.1 ps | 0.045 ps | | 150 ps, +0.57 mV | 0.037 | 8.5% |
 | ff 1.89 V, -20 C | 2 | 107 | 0.043 | 0.38 ps | +23.7 ps | 0.044 ps | | 150 ps, +0.94 mV | 0.056 | 4.8% |
 
-lock_typical and lock_every_corner are met. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.046, 0.034 and 0.057 at tt, ss and ff), since the tail at ff carries a slow drift well under a picosecond. The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,190 CPU-s for the transistor run at tt (141 cycles).
+lock_typical and lock_every_corner are met. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.046, 0.034 and 0.057 at tt, ss and ff), since the tail at ff carries a slow drift well under a picosecond. The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,313 CPU-s for the transistor run at tt (141 cycles).
 
-The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (19.9 ps worst, at ff) and retimed release; pump mismatch (0.30% worst); receiver residual after DLYREF (+11.9 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.500 and 0.780 of VDD) and kick on vc (0.001 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
+The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (19.9 ps worst, at ff) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA); receiver residual after DLYREF (+11.9 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.500 and 0.780 of VDD) and kick on vc (0.001 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
 The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. The detector and pump miss three rows at ff, 1.89 V, -20 C with res and cap high, and that case is listed on the pending list.
 
@@ -140,7 +140,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. The last clean-clone CI run (empty HOME) took 46 minutes of wall time on an 8-core machine and 209 CPU-minutes (12,460 s user and 91 s system), which is over the 180 CPU-minute budget and stands on the pending list. The three transistor loop runs take about 61 of those minutes (1,060 to 1,400 CPU-s each at 107 to 150 cycles), their block decks about 15, the model bench about 30, its planted fault (which reruns the model bench at every corner and temperature) about 30, the line bench about 18 and the block benches about 35. The longest bench, the loop at ss, stays within 30 CPU-minutes.
+`make check` is the test command that CI (`.ci/run`) calls. It runs signoff with at most four runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run. The last clean-clone CI run (commit fc646c9, empty HOME, exit 0, SIGNOFF OPEN with only pending items failing, faults 3 of 3 caught) took 48 minutes of wall time on an 8-core machine and 179.9 CPU-minutes (10,716 s user and 78 s system), inside the 180 CPU-minute budget with almost no margin, while other simulations shared the machine. The three transistor loop runs took 1,141 to 1,504 CPU-s each (66 minutes in all). The longest bench, the loop at ss, took about 30 CPU-minutes with its block decks (1,504 CPU-s for the transistor run, and about 290 s before it), at the limit for one corner, against about 28 in the run before with a less loaded machine. Any bench added later must bring its own cut.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 

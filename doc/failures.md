@@ -91,3 +91,10 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **One CKIN edge a line point read short delays near the floor (model bench, tt, 85 C).** A trial that moved vc 10 ns ahead of a single edge a point, instead of two edges a point, read band 3 up to 404 ps short and band 0 up to 109 ps short near the floor against the two-edge table. Near the floor the replica's small current and the gate load on vp and vn give a settling time of tens of ns. The trial was reverted; the two-edge table may itself be short of settled in band 0, and that is not measured.
 - **Model reader test tied to generated values.** The reader's unit test garbled a line by searching for its provisional value (preset_v 1.44), so it failed once make params rewrote the parameter sets, and the first clean-clone CI try stopped in the unit tests. The test now picks its lines by key.
 
+- **A start 1% short gave too small a response for the comparison (loop bench, ff, schematic).** The model's path at ff is about 65 ps longer than the transistors', so a start planned 50 ps short began 15 ps late of the reference and only 9 ps from the settled error of +24 ps. The model agreement read 41.7% on that small response, against 4.8% from a start 2% short. The start stays 2% short.
+- **The PFD bench read pulse widths at 0.9 V at every corner.** The half-supply level was a fixed number, so at ss (1.71 V) the up and down widths were read off their midpoint. The level now comes from the operating point, and the up width at ss reads 396.3 ps instead of 391.5 ps. The fb source and the enable request became plain sources that each case alters, which left the CPU time unchanged, since the model reload was not where the time went.
+
+## CI time
+
+- **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
+- **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 35 uA from three pump benches.
