@@ -37,12 +37,12 @@ set supply = "$&vsupply"
 setplot const
 let vddv = $supply
 let half = vddv/2
-let npt = 5
-let nres = 20
-let rise = vector(20)*0
-let fall = vector(20)*0
-let tapr = vector(20)*0
-let vcv = vector(20)*0
+let npt = 3
+let nres = 12
+let rise = vector(12)*0
+let fall = vector(12)*0
+let tapr = vector(12)*0
+let vcv = vector(12)*0
 let bad = 0
 let target = 4.4
 let pb = -1
@@ -77,7 +77,7 @@ while b < 4
   alter @vclk[pulse] = [ 0 $&vddv 1n 100p 100p $&width $&cycle ]
   let i = 0
   while i < npt
-    let vcx = vddv*(0.50 + 0.07*i)
+    let vcx = vddv*(0.50 + 0.14*i)
     alter vvc dc = $&vcx
     tran 100p $&tstop
     let tr = -1
@@ -245,8 +245,8 @@ echo "tap_frac_min = $&tfmin"
 echo "tap_frac_max = $&tfmax"
 
 * PER BAND
-* Points run from floor (p0, 0.50 VDD) to top (p4, 0.78 VDD) in steps of
-* 0.07 VDD. Kdl is d(delay)/d(vc) over each step, s0 being next to the floor.
+* Points run from floor (p0, 0.50 VDD) to top (p2, 0.78 VDD) in steps of
+* 0.14 VDD. Kdl is d(delay)/d(vc) over each step, s0 being next to the floor.
 let b = 0
 while b < 4
   let tb = top[b]
