@@ -86,7 +86,7 @@ cd3 dummy3 0 5f
 
 .control
 set num_threads=1
-option method=trap
+option method=trap klu
 
 save vdd vcm ckin ref fb ckdata_far upb dn vvc#branch
 op
@@ -110,8 +110,8 @@ set imismatch = "$&imismatch"
 echo "pump_mismatch_pct = $&imismatch_pct"
 
 * Pair 3 is over, charge included, 2.2 ns after its ckin edge. Against a 2 ps step, the 20 ps
-* step moved spe_ps by -2.7 to -5.1 ps on the nominal deck and two samples, about 1.2 ps rms on the
-* spread. A 10 ps step tracked within 1 ps but took half as long again.
+* step moved spe_ps by -2.7 to -5.1 ps on the nominal deck and two samples, about 1.2 ps rms
+* on the spread. A 10 ps step tracked within 1 ps but took half as long again.
 tran 20p 12.45n
 
 * PAIRS
@@ -186,8 +186,8 @@ let drv = -mean(turnoff)
 * SUM
 * The loop nulls the net pump charge, so at lock fb trails ref at the detector by the offset,
 * and the sampling edge moves with every term by its own sign. In each sample the terms add,
-* since the loop nulls only their sum. Each term also carries a systematic part that is the
-* same in every sample, so the spread of the sum over the seeds is the mismatch spread.
+* since the loop nulls only their sum. Each term also carries its systematic part, the same in
+* every sample and about 4 ps in all at tt without mismatch, and that part stays in the mean.
 let spe = rx + drv + pfd + pump
 
 * CHECKS
