@@ -221,7 +221,15 @@ Problems referenceStop(const Params& params) {
 Problems resetDuringSearch(const Params& params) {
     Problems problems;
     auto sim = fromReset(params, 200e6);
-    sim->runUntil(releaseTime + 1.5e-6);
+
+    // Reset lands eight clk_logic cycles after the search first releases the detector, half
+    // the lock count, so it always falls inside the search whatever the loop's speed
+    const double searchLimit = releaseTime + 10e-6;
+    while (!sim->outputs().pfdEn && sim->time() < searchLimit)
+        sim->runClocks(1);
+    if (!sim->outputs().pfdEn)
+        problems.push_back("the search never released the detector");
+    sim->runClocks(8);
     if (firstRise(sim->lockTransitions(), 0) >= 0)
         problems.push_back("the search had already locked when reset was asserted");
 
