@@ -22,6 +22,15 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Band plates still settling eight edges after a band step (line bench, ss).** Stepping from band 1 to band 2 with vc in mid-window, the first edge is 11.5 ns against a settled 9.6 ns, and the delay is not within 10 ps of its settled value after the eight edges the bench follows. The step back to band 1 settles at once and returns within 4 ps. The logic releases the loop 20 edges after a step, which the bench does not reach. Open.
 
+## Drawn delay line
+
+- **Device cells nested in each other (layout script).** Drawing a device loads that device's cell, so the first script went on placing instances inside the device cells and Magic refused them as circular. The generating procedure now loads the parent again after each device.
+- **A port label inside a subcell.** The first extraction stopped on port vc, whose label sat on a generator's gate pad inside a device cell. Ports are labelled on metal1 patches in the top cell.
+- **First DRC runs.** A via landing 0.7 um from a band capacitor and a bias capacitor 0.57 um from stage 1 broke the MIM spacing rules (capm.2b, capm.11), the same move fixed a wide metal3 spacing error (met3.3d), metal3 landings were under the 0.24 um2 minimum area and generator gate pads reached only on local interconnect were under the metal1 minimum area. Capacitors moved, landings grew to 0.6 x 0.5 um and gate pads to 0.4 x 0.23 um.
+- **First drawing ran at 0.43 of the schematic (vcdl bench, tt, extracted).** Each stage node carried about 11 fF of wiring against about 12 fF of devices, 3.2 fF of it to its own band capacitors' plates because the stage wire ran over them, and the generator's capacitor added 1.4 fF between its plates and 1.2 fF from its bottom plate to the substrate. The stage was redrawn with the capacitors side by side beside the transistors and hand-drawn MIM plates with a 0.14 um metal3 ring, which brought the stage node to 4.6 fF and band 0 to 0.61 of the schematic speed.
+- **Layout slips while compacting.** A tap PFET placed by its bottom edge where the procedure expects its top edge shorted the stage nodes to vdd, the n-well ties were left out once (all PFET bodies floated), two capacitors 0.5 um apart broke capm.2b, and a moved drain column left the out label off any shape. LVS, DRC and the extraction each stopped the script's run until the slip was mended.
+- **The drawn line overran the band 0 window (line bench, ss, -20 C, extracted).** Band 0 at the floor passed 9 ns, the window of its 12 ns CKIN period. Band 0 now runs at a 16 ns period.
+
 ## Clock path, phase generator and driver
 
 - **Switch turn-off level above the supply at ss.** With its channel at 0.9 V the switch's threshold is 0.84 to 0.91 V (body effect), so Vcm + Vth is 1.74 to 1.81 V, above the 1.71 V supply, and the crossing measures failed. Where Vcm + Vth lies within 50 mV of the supply, the switch never leaves weak inversion and opens as the gate leaves the rail, so the sampling edge is taken 50 mV below the supply there. The benches print the level used (toff_v). The switch load itself is the specification's.
@@ -98,3 +107,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
 - **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 35 uA from three pump benches.
+- **A logic case timed for a slower loop (logic bench).** reset_in_search asserted reset 1.5 us after release, and with the drawn line and the smaller loop capacitor the search had locked by then, so the case missed its own precondition. Reset now lands eight clk_logic cycles after the search first releases the detector, half the lock count.
+
+## Mismatch bench
+
+- **Pump charge read from an ideal source on vc.** Under trap the source current rang from step to step by about 5 uA, which moved a pair's charge by up to 0.2 fC (about 10 ps). vc is now held through 500 ohm and 200 fF, so the charge arrives as a smooth current.
+- **First deck too slow.** 25 ns at a fixed 4 ps step took 55 s of analysis a sample. One release edge and two measured pairs (12.45 ns) at a 20 ps maximum step take about 10 CPU-s, within 1.2 ps rms of a 2 ps step on the spread.
+- **Measures kept across pairs.** A failed meas keeps the vector of the pair before, and vectors made after op are not seen after tran. Every measure vector is cleared at the top of each pair, and the op values travel as control variables.
+- **The kit's mismatch ignores m.** The models divide their mismatch by sqrt(l w mult), and the cells give parallel devices as m alone, so each group of parallel devices draws the mismatch of one. This overstates the pump's share of the spread (sigma 15.1 ps against 8.7 ps with mult set, scratch run over the same 30 seeds).
