@@ -24,7 +24,7 @@ The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sen
 
 The falling edge of CKIN at VDD/2 is the reference edge. RX and RXR invert, so both detector inputs see rising edges. The sampling edge is the far-end CK_DATA falling through the switch turn-off level, Vcm + Vth of the NMOS switch from its operating point at the corner. The switch is the bottom-plate switch at the CDS amplifier's summing node, with its channel at Vcm = 0.5 V, so it conducts at every corner and the turn-off level stays 0.46 to 0.53 V below the supply. DLYREF delays the reference side by the early terms of the feedback side (turn-off level, RXR's slower input, the return route).
 
-Every block is a hand-written ngspice subcircuit under `cells/`, with the reason for each size beside the device. `cells/dll_core.spice` wires them with estimated wire loads. `dll_path`, the clock path alone, is the part that the line bench measures, so the line and the loop run the same netlist.
+Every block is a hand-written ngspice subcircuit under `cells/`, with the reason for each size beside the device. `cells/dll_core.spice` wires them with estimated wire loads between blocks. The delay line is drawn (below), and every bench that includes it simulates its extracted netlist. `dll_path`, the clock path alone, is the part that the line bench measures, so the line and the loop run the same netlist.
 
 | block | file | design |
 |---|---|---|
@@ -32,7 +32,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A res_high_po bleed beside the replica flattens the gain and cancels most of its drift with temperature. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
 | PFD | cells/pfd.spice | Two sky130_fd_sc_hd__dfrtp_1 with RESET_B = en AND NOT(up AND dn), and a third that retimes the enable request to ref. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
-| LF | cells/lf.spice | Two 30 x 30 um cap_mim_m3_1 units, no resistor. |
+| LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (about 2.8 pF at tt), no resistor. |
 | BIAS | cells/bias.spice | Beta multiplier on res_high_po with a start-up branch and an enable. |
 | VCMON | cells/vcmon.spice | res_high_po ladder of fifty segments with taps at the floor (0.50 of VDD), the inner floor and inner top, the top (0.78) and the preset level (0.80), preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
 | LOCKWIN | cells/lockwin.spice | Three kit flip-flops: early, late (about 50 ps window at tt) and harm (stage-4 tap sampled high). |
@@ -81,6 +81,25 @@ The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by fo
 The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
 
 `dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
+
+## Drawn delay line
+
+`layout/vcdl.tcl` draws the VCDL in Magic from the kit's device generators, wired by explicit segments, with the band capacitors drawn as MIM plates with a 0.14 um metal3 ring (the generator's wider plate added about 1.4 fF between the plates). One stage cell is placed ten times in a row, so every stage, the tap and the output see the same loads. The bias and its bleed resistor sit at one end, the band decode above stage 1, the tap buffer above stage 4 and the output buffer at the far end. `make layout` writes `build/layout/vcdl.gds` and `make layout-plot` draws `plots/vcdl_layout.png`.
+
+`signoff/vcdl.toml` signs the line off as a block of its own (kind analog, with the locked `signoff/vcdl.limits.toml`). `signoff run signoff/vcdl.toml` on the drawn line gave SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched (151 devices, 8 ports), area 3,240 um2, 328 fF of extracted wiring (capacitance only), and the line alone overlapping by 37.9 to 58.8% over every corner and both temperatures (row line_alone_overlap, at least 10%). Its planted fault, the band 3 plate left off its switch, is caught by LVS.
+
+Each stage node carries about 4.6 fF of wiring against about 12 fF of devices. The drawn line runs at about 0.6 of the schematic's speed in band 0 and 0.9 in band 3 (vcdl bench, line alone, band 0 at the VCMON top and band 3 at its floor; extracted figures from `signoff run signoff/vcdl.toml` at commit d4cf604, schematic ones from `signoff sim signoff/vcdl.toml vcdl --schematic` on the same commit):
+
+| corner | band 0 top, schematic | extracted | speed | band 3 floor, schematic | extracted | speed |
+|---|---|---|---|---|---|---|
+| tt 1.8 V, -20 C | 1.54 ns | 2.51 ns | 0.61 | 22.1 ns | 24.6 ns | 0.90 |
+| tt 1.8 V, 85 C | 1.80 ns | 2.89 ns | 0.62 | 20.5 ns | 22.8 ns | 0.90 |
+| ss 1.71 V, -20 C | 2.12 ns | 3.41 ns | 0.62 | 37.0 ns | 41.0 ns | 0.90 |
+| ss 1.71 V, 85 C | 2.33 ns | 3.76 ns | 0.62 | 31.5 ns | 34.8 ns | 0.91 |
+| ff 1.89 V, -20 C | 1.18 ns | 1.92 ns | 0.61 | 13.6 ns | 15.2 ns | 0.89 |
+| ff 1.89 V, 85 C | 1.45 ns | 2.31 ns | 0.63 | 13.6 ns | 15.2 ns | 0.89 |
+
+![Drawn delay line](plots/vcdl_layout.png)
 
 ## Results
 
