@@ -127,9 +127,10 @@ First review
      - The schematic path at band 0 is at most 3.0 ns at ss 85 C, and the
        bands cover about 11 times. The drawn line's real factor is measured
        once it is drawn.
-     - range_short at every corner at -20 and 85 C on the schematic, and
-       fixed_path (drv bench) against 0.8 ns at every corner. The drawn line
-       does not exist yet (pending rows vcdl_layout and extracted_loop).
+     - range_short at every corner at -20 and 85 C on the extracted line
+       (line bench), and fixed_path (drv bench) against 0.8 ns at every
+       corner. The drawn line runs at 0.61 to 0.63 of the schematic in band
+       0, close to the 0.6 the budget assumed (finding 27).
    * - 12
      - With the timeout raised to 2.3 us the worst lock from reset is 9.7 us,
        and 12.9 us at the lowest bandwidth the specification allows.
@@ -144,8 +145,8 @@ First review
      - Systematic terms are budgeted at ss 85 C, the reset delay is cut to what
        the pump switches need, and DLYREF is sized at the slow corner.
      - static_phase_error at every corner, and pfd_offset (detector and
-       pump within 30 ps) at every corner. phase_error_spread at tt needs
-       the mismatch bench (pending).
+       pump within 30 ps) at every corner. The mismatch bench measures the
+       spread at tt over 30 seeds (row phase_error_spread, finding 28).
    * - 14
      - The bandwidth reaches about 4.7 MHz at ff hot, 100 MHz: the bias moves
        2.6 times and gm/I from 1.8 to 5 per V.
@@ -368,3 +369,61 @@ more. Findings 16 to 26 are numbered as in the plan.
        residual must stay at or under 0.3 ps.
      - Unit test with a gain that rises from 0.03 to 0.05 along the
        response.
+
+Review of the drawn line and the mismatch bench
+-----------------------------------------------
+
+Findings from drawing the delay line and from the first mismatch runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The first drawing of the line ran at 0.43 of the schematic in band 0,
+       which would put the path at ss, 85 C near 5.9 ns against 5 ns. Each
+       stage node carried about 11 fF of wiring, and the generator's MIM
+       added 1.4 fF between its plates.
+     - serious
+     - Stage redrawn with the band capacitors beside the transistors and
+       hand-drawn MIM plates, 4.6 fF of wiring a stage node, 0.61 to 0.63 of
+       the schematic in band 0 and 0.89 to 0.91 in band 3. Band 0's CKIN
+       period in the line decks went from 12 to 16 ns.
+     - vcdl bench extracted against schematic at every corner and both
+       temperatures; rows range_short, range_long and band_overlap on the
+       extracted line (line bench).
+   * - 28
+     - Static phase error spread from mismatch 88.2 ps (mean plus 3 sigma)
+       against 60 ps: the kit flip-flops of the detector and a minimum
+       device in its output set up and down widths apart by sigma 16.5 ps,
+       and parallel devices drawn as m alone took the mismatch of one.
+     - serious
+     - mult beside m on every parallel MOSFET, the detector's flip-flops and
+       reset gate of our own with every timed device at least four times
+       the minimum area, both-on time about 205 ps instead of 310 ps.
+     - mismatch bench, 30 seeds at tt (row phase_error_spread), and the
+       detector's rows at every corner.
+   * - 29
+     - The PFD bench read the pump charge from a source on vc, whose current
+       rang under trap and scattered each point by about 0.03 fC, near the
+       step between its +-2 and +-5 ps points, so the monotonic check could
+       pass or fail by chance.
+     - moderate
+     - vc is held through 50 ohm and 2 pF, so the charge arrives as a smooth
+       current.
+     - pfd bench at every corner (rows pfd_monotonic and pfd_offset).
+   * - 30
+     - With the drawn line the transistor loop at ss locks in band 0 near
+       the top of the window, where the gain is lowest, and needs the full
+       run length.
+     - moderate
+     - The loop capacitor went from two 30 um to two 26.3 um MIM units,
+       which raises the bandwidth 1.3 times to 1.35 to 3.5 MHz.
+     - Model bench at every corner and both temperatures (rows
+       bandwidth_low and bandwidth_high), loop bench at every corner.
+

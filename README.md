@@ -30,7 +30,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 |---|---|---|
 | RX, RXR, BUF, DLYREF | cells/rx.spice | Sized inverters. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair with a MIM trim load. |
 | VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A res_high_po bleed beside the replica flattens the gain and cancels most of its drift with temperature. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
-| PFD | cells/pfd.spice | Two sky130_fd_sc_hd__dfrtp_1 with RESET_B = en AND NOT(up AND dn), and a third that retimes the enable request to ref. |
+| PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
 | LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (about 2.8 pF at tt), no resistor. |
 | BIAS | cells/bias.spice | Beta multiplier on res_high_po with a start-up branch and an enable. |
