@@ -1,4 +1,4 @@
-vcdl block bench: delay against vc in every band, tap fraction, duty, Kdl and line power
+vcdl block bench: delay at the ends of the vc window in every band, tap fraction, duty and line power
 
 * SUPPLIES
 * The line has its own supply source so that its power is read alone.
@@ -37,12 +37,12 @@ set supply = "$&vsupply"
 setplot const
 let vddv = $supply
 let half = vddv/2
-let npt = 3
-let nres = 12
-let rise = vector(12)*0
-let fall = vector(12)*0
-let tapr = vector(12)*0
-let vcv = vector(12)*0
+let npt = 2
+let nres = 8
+let rise = vector(8)*0
+let fall = vector(8)*0
+let tapr = vector(8)*0
+let vcv = vector(8)*0
 let bad = 0
 let target = 4.4
 let pb = -1
@@ -77,7 +77,7 @@ while b < 4
   alter @vclk[pulse] = [ 0 $&vddv 1n 100p 100p $&width $&cycle ]
   let i = 0
   while i < npt
-    let vcx = vddv*(0.50 + 0.14*i)
+    let vcx = vddv*(0.50 + 0.28*i)
     alter vvc dc = $&vcx
     tran 100p $&tstop
     let tr = -1
@@ -245,8 +245,8 @@ echo "tap_frac_min = $&tfmin"
 echo "tap_frac_max = $&tfmax"
 
 * PER BAND
-* Points run from floor (p0, 0.50 VDD) to top (p2, 0.78 VDD) in steps of
-* 0.14 VDD. Kdl is d(delay)/d(vc) over each step, s0 being next to the floor.
+* Each band is read at the floor (p0, 0.50 VDD) and the top (p1, 0.78 VDD). The delay gain
+* comes from the line tables of the loop benches, never from this chord.
 let b = 0
 while b < 4
   let tb = top[b]
@@ -260,14 +260,6 @@ while b < 4
     let dm = (rise[k] + fall[k])/2
     set is = "$&i"
     echo "b{$bs}_p{$is}_ns = $&dm"
-    let i = i + 1
-  end
-  let i = 0
-  while i < npt - 1
-    let k = b*npt + i
-    let kdl = (rise[k+1] + fall[k+1] - rise[k] - fall[k])/2/(vcv[k+1] - vcv[k])
-    set is = "$&i"
-    echo "b{$bs}_kdl_s{$is}_ns_per_v = $&kdl"
     let i = i + 1
   end
   let b = b + 1
