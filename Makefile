@@ -37,10 +37,10 @@ unit: $(BIN)/unit_tests model
 	$(MODEL_BIN)/model_tests
 	$(MAKE) -s rtl-lint rtl-sequence reset-selftest
 
-# Sign-off of every configuration, then the open items. At most four runs go side by side,
+# Sign-off of every configuration, then the open items. At most three runs go side by side,
 # because with eight on eight cores each ngspice run took about a third more CPU time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? cores : 4 )))
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
 
 check: all unit layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done

@@ -23,7 +23,7 @@ namespace {
 
 constexpr double loopPeriod = 5e-9;
 constexpr double startFraction = 0.98;  // fb 2% of a period early
-constexpr std::size_t cycleCap = 150;   // keeps the typical run within 30 CPU-minutes
+constexpr std::size_t cycleCap = 140;   // keeps the ss run, the longest, within 30 CPU-minutes
 constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
 constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails

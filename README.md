@@ -150,7 +150,7 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang) and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -159,7 +159,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It runs signoff with at most four runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run. The last clean-clone CI run (commit fc646c9, empty HOME, exit 0, SIGNOFF OPEN with only pending items failing, faults 3 of 3 caught) took 48 minutes of wall time on an 8-core machine and 179.9 CPU-minutes (10,716 s user and 78 s system), inside the 180 CPU-minute budget with almost no margin, while other simulations shared the machine. The three transistor loop runs took 1,141 to 1,504 CPU-s each (66 minutes in all). The longest bench, the loop at ss, took about 30 CPU-minutes with its block decks (1,504 CPU-s for the transistor run, and about 290 s before it), at the limit for one corner, against about 28 in the run before with a less loaded machine. Any bench added later must bring its own cut.
+`make check` is the test command that CI (`.ci/run`) calls. It runs signoff with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run. The last clean-clone CI run (commit fc646c9, empty HOME, exit 0, SIGNOFF OPEN with only pending items failing, faults 3 of 3 caught) took 48 minutes of wall time on an 8-core machine and 179.9 CPU-minutes (10,716 s user and 78 s system), inside the 180 CPU-minute budget with almost no margin, while other simulations shared the machine. The three transistor loop runs took 1,141 to 1,504 CPU-s each (66 minutes in all). The longest bench, the loop at ss, took about 30 CPU-minutes with its block decks (1,504 CPU-s for the transistor run, and about 290 s before it), at the limit for one corner, against about 28 in the run before with a less loaded machine. Any bench added later must bring its own cut.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
@@ -175,4 +175,4 @@ Other targets: `make params` regenerates the logic bench's parameter sets in `te
 | doc/ | design review table, design failures and the crossing runs |
 | plots/ | plot generators and the plots they made |
 
-`dllbench line` measures the switch turn-off level and the VCMON levels at the corner, the path delay from CKIN to the sampling edge for each band at the VCMON floor and top, and the first edges after a band step up and back (band 1 to 2, vc in mid-window). `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 150), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
+`dllbench line` measures the switch turn-off level and the VCMON levels at the corner, the path delay from CKIN to the sampling edge for each band at the VCMON floor and top, and the first edges after a band step up and back (band 1 to 2, vc in mid-window). `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 140), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
