@@ -301,16 +301,15 @@ more. Findings 16 to 26 are numbered as in the plan.
        gives it. The line bench measures each band at its floor and top
        only, the loop starts within 3% of the period and runs a count of
        cycles set from the model's gain, and the loop deck was profiled.
-     - Clean-clone CI run at fc646c9: 48 minutes on 8 cores and 179.9
-       CPU-minutes, inside the 180 budget with almost no margin. The bias
-       fault is caught by the pump's current row instead of rerunning the
-       model bench (about 30 CPU-minutes saved), the VCMON ramps are
-       shorter, and signoff runs at most four benches side by side, since a
-       PFD deck took 49 CPU-s alone and 63 to 67 CPU-s on a full machine.
-       The loop at ss, the longest bench, took about 30 CPU-minutes at its
-       corner (1,504 CPU-s for the transistor run and about 290 s of block
-       decks), at the limit, so both budgets hold with no margin and the
-       next benches must bring their own cuts.
+     - Clean-clone CI run at 435a9c4 (no other jobs on the machine): 61
+       minutes on 8 cores and 177.8 CPU-minutes, inside the 180 budget by
+       2.2 minutes. The bias fault is caught by the pump's current row
+       instead of rerunning the model bench (about 30 CPU-minutes saved),
+       the VCMON ramps are shorter, signoff runs at most three benches side
+       by side (a PFD deck took 49 CPU-s alone and 63 to 67 CPU-s on a full
+       machine), and the bandwidth is 1.3 times higher (finding 30). The
+       loop at ss, the longest bench, took about 27 CPU-minutes at its
+       corner (1,316 CPU-s for the transistor run).
    * - 22
      - A band step leaves floating bottom plates, and the first edge after
        a step is up to 12 ns slow at ss, -20 C.
@@ -344,10 +343,10 @@ more. Findings 16 to 26 are numbered as in the plan.
      - Bandwidth centred near 1.6 MHz, start within 3% of the period (2%
        early), run length by count from the model's gain, loop deck
        profiled.
-     - The typical loop run is one whole transistor run of 141 cycles,
-       1,313 CPU-s for the run in the clean-clone CI run at fc646c9 and
+     - The typical loop run is one whole transistor run of 110 cycles,
+       1,010 CPU-s for the run in the clean-clone CI run at 435a9c4 and
        about 5 CPU-minutes of block decks before it. CI as a whole holds
-       its budget with almost no margin (finding 21).
+       its budget by 2.2 CPU-minutes (finding 21).
    * - 25
      - A late start converges to two periods and nearness pairing reads it
        as lock.
@@ -423,7 +422,9 @@ Findings from drawing the delay line and from the first mismatch runs.
        run length.
      - moderate
      - The loop capacitor went from two 30 um to two 26.3 um MIM units,
-       which raises the bandwidth 1.3 times to 1.35 to 3.5 MHz.
+       which raises the bandwidth 1.3 times to 1.34 to 3.38 MHz (model
+       bench, CI run at 435a9c4). The ss run settles with a fitted residual
+       of 0.31 ps at 140 cycles.
      - Model bench at every corner and both temperatures (rows
        bandwidth_low and bandwidth_high), loop bench at every corner.
 

@@ -5,7 +5,7 @@ if (!exists("output")) output = "plots/lock_tt.png"
 set terminal pngcairo size 640,480 font "sans,10"
 set output output
 set datafile separator ","
-set multiplot layout 2,1 title "Transistor loop run, schematic, tt 1.8 V 27 C, 200 MHz"
+set multiplot layout 2,1 title "Transistor loop run, extracted line, tt 1.8 V 27 C, 200 MHz"
 set grid
 set key off
 

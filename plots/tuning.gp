@@ -9,7 +9,7 @@ set key top right
 set grid
 set xlabel "vc (V)"
 set ylabel "CKIN to sampling edge (ns)"
-set title "Path delay by band, schematic, tt 1.8 V 27 C"
+set title "Path delay by band, extracted line, tt 1.8 V 27 C"
 set logscale y
 plot for [band=0:3] table skip 1 using ($1 == band ? $2 : 1/0):3 with linespoints pointtype 7 pointsize 0.6 title sprintf("band %d", band), \
      5 with lines dashtype 2 linecolor "gray40" title "200 MHz", \

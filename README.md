@@ -103,45 +103,47 @@ Each stage node carries about 4.6 fF of wiring against about 12 fF of devices. T
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads or, where it says so, from the model, and comes from the sign-off run that `make check` made in the last clean-clone CI run (commit fc646c9, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). Random jitter, mismatch, the flow and the drawn line are not built yet and stand on the pending list (`signoff/pending`), which CI prints.
+Every figure below comes from the sign-off run that `make check` made in the last clean-clone CI run (commit 435a9c4, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. Random jitter and the flow are not built yet and stand on the pending list (`signoff/pending`), which CI prints.
 
-Line bench (`dllbench line`, schematic): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
+Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
 | corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) |
 |---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.82 ns | 22.6 ns | 47.2% | 0.46 V |
-| tt 1.8 V, 85 C | 2.10 ns | 20.6 ns | 22.8% | 0.53 V |
-| ss 1.71 V, -20 C | 2.48 ns | 37.4 ns | 47.0% | 0.35 V |
-| ss 1.71 V, 85 C | 2.72 ns | 32.0 ns | 22.0% | 0.43 V |
-| ff 1.89 V, -20 C | 1.40 ns | 13.9 ns | 43.2% | 0.58 V |
-| ff 1.89 V, 85 C | 1.68 ns | 13.7 ns | 21.1% | 0.64 V |
+| tt 1.8 V, -20 C | 2.78 ns | 25.2 ns | 57.9% | 0.46 V |
+| tt 1.8 V, 85 C | 3.20 ns | 22.9 ns | 38.4% | 0.53 V |
+| ss 1.71 V, -20 C | 3.80 ns | 41.2 ns | 58.9% | 0.35 V |
+| ss 1.71 V, 85 C | 4.18 ns | 35.3 ns | 38.8% | 0.43 V |
+| ff 1.89 V, -20 C | 2.13 ns | 15.6 ns | 55.5% | 0.58 V |
+| ff 1.89 V, 85 C | 2.55 ns | 15.3 ns | 38.3% | 0.64 V |
 
-Model bench (`dllbench model`, model with parameters from the schematic's block decks at the corner): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
+Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) |
 |---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.17 MHz | 1.95 MHz | 0 | 6.39 us |
-| tt 1.8 V, 85 C | 1.27 MHz | 1.98 MHz | 0 | 5.95 us |
-| ss 1.71 V, -20 C | 0.95 MHz | 1.47 MHz | 0 | 4.71 us |
-| ss 1.71 V, 85 C | 0.95 MHz | 1.49 MHz | 0 | 3.59 us |
-| ff 1.89 V, -20 C | 1.53 MHz | 2.47 MHz | 0 | 3.63 us |
-| ff 1.89 V, 85 C | 1.71 MHz | 2.62 MHz | 0 | 3.51 us |
+| tt 1.8 V, -20 C | 1.75 MHz | 2.45 MHz | 0 | 3.27 us |
+| tt 1.8 V, 85 C | 1.74 MHz | 2.47 MHz | 0 | 3.11 us |
+| ss 1.71 V, -20 C | 1.40 MHz | 1.97 MHz | 0 | 2.95 us |
+| ss 1.71 V, 85 C | 1.34 MHz | 1.97 MHz | 0 | 2.79 us |
+| ff 1.89 V, -20 C | 2.11 MHz | 3.19 MHz | 0 | 3.59 us |
+| ff 1.89 V, 85 C | 2.16 MHz | 3.38 MHz | 0 | 3.47 us |
 
-The bandwidth spreads 2.8 times over every corner, temperature and lock point, inside the 0.85 to 3 MHz that the loop was centred for.
+The bandwidth spreads 2.5 times over every corner, temperature and lock point (1.34 to 3.38 MHz), inside 0.5 to 5 MHz with a margin of 2.7 times below and 1.5 times above. The smaller loop capacitor put it 1.3 times above the first centring near 1.6 MHz, so that the transistor loop runs settle in fewer cycles.
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz, schematic, started 2% short of one period in the band the model picks). Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line, started 2% short of one period in the band the model picks). Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
 
 | corner | band | cycles | fitted a | residual at end | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model a | model_agreement (<= 20%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 1 | 127 | 0.047 | 0.10 ps | +6.9 ps | 0.016 ps | 1.92 mW | 150 ps, +0.74 mV | 0.048 | 6.3% |
-| ss 1.71 V, 85 C | 0 | 150 | 0.036 | 0.52 ps | -15.1 ps | 0.045 ps | | 150 ps, +0.57 mV | 0.037 | 8.5% |
-| ff 1.89 V, -20 C | 2 | 107 | 0.043 | 0.38 ps | +23.7 ps | 0.044 ps | | 150 ps, +0.94 mV | 0.056 | 4.8% |
+| tt 1.8 V, 27 C | 0 | 96 | 0.064 | 0.13 ps | -12.2 ps | 0.018 ps | 1.99 mW | 150 ps, +1.00 mV | 0.063 | 7.0% |
+| ss 1.71 V, 85 C | 0 | 140 | 0.040 | 0.31 ps | -11.8 ps | 0.022 ps |  | 150 ps, +0.85 mV | 0.038 | 5.6% |
+| ff 1.89 V, -20 C | 2 | 97 | 0.077 | 0.05 ps | +10.1 ps | 0.004 ps |  | 150 ps, +1.27 mV | 0.062 | 6.1% |
 
-lock_typical and lock_every_corner are met. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.046, 0.034 and 0.057 at tt, ss and ff), since the tail at ff carries a slow drift well under a picosecond. The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,313 CPU-s for the transistor run at tt (141 cycles).
+lock_typical and lock_every_corner are met, and the stretch row static_phase_error_slow_extracted reads -11.8 ps at ss on the extracted line. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.062, 0.037 and 0.065 at tt, ss and ff). The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,010 CPU-s for the transistor run at tt (110 cycles).
 
-The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (19.9 ps worst, at ff) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA); receiver residual after DLYREF (+11.9 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.500 and 0.780 of VDD) and kick on vc (0.001 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
+The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.5 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
-The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. The detector and pump miss three rows at ff, 1.89 V, -20 C with res and cap high, and that case is listed on the pending list.
+The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. The detector term has sigma 8.5 ps and the pump term 6.4 ps.
+
+The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. They were made before the detector was redesigned and the line drawn, and have not been rerun since (pending item crossings).
 
 The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that the loop bench leaves in `build/runs/tt_27/`).
 
@@ -159,7 +161,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It runs signoff with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run. The last clean-clone CI run (commit fc646c9, empty HOME, exit 0, SIGNOFF OPEN with only pending items failing, faults 3 of 3 caught) took 48 minutes of wall time on an 8-core machine and 179.9 CPU-minutes (10,716 s user and 78 s system), inside the 180 CPU-minute budget with almost no margin, while other simulations shared the machine. The three transistor loop runs took 1,141 to 1,504 CPU-s each (66 minutes in all). The longest bench, the loop at ss, took about 30 CPU-minutes with its block decks (1,504 CPU-s for the transistor run, and about 290 s before it), at the limit for one corner, against about 28 in the run before with a less loaded machine. Any bench added later must bring its own cut.
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run. The last clean-clone CI run (commit 435a9c4, empty HOME, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll with only pending items failing and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 61 minutes of wall time on an 8-core machine and 177.8 CPU-minutes (10,586 s user and 85 s system), inside the 180 CPU-minute budget by 2.2 minutes. The three transistor loop runs took 1,010 to 1,316 CPU-s each (56 minutes in all), and the longest bench, the loop at ss, about 27 CPU-minutes with its block decks. Any bench added later must bring its own cut.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
