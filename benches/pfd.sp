@@ -19,7 +19,8 @@ xcp up upb dn dnb vc 0 0 ibias vdd 0 cp
 xbias vdd ibias vdd 0 bias
 * vc is held through an RC, so the pump charge reaches vvc as a smooth current. Read straight
 * from a source on vc, the current rang from step to step under trap and scattered the charge
-* of a point by about 0.03 fC, near the step between the +-2 and +-5 ps points.
+* of a point by about 0.03 fC at ff (this bench, schematic), near the step between the +-2 and
+* +-5 ps points.
 cvc vc 0 2p
 rvc vc vchold 50
 vvc vchold 0 {0.64*vdd}

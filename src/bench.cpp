@@ -14,9 +14,9 @@ namespace {
 
 // LINE TIMING
 // Each band gets a CKIN period above its longest delay at the slowest corner and temperature
-// with the drawn line (band 0 passes 9 ns and band 3 reaches about 35 ns at ss, 85 C, line
-// bench), so that short bands do not idle through long periods. A delay past its window fails
-// the run.
+// with the drawn line (band 0 reaches 9.4 ns and band 3 41.2 ns at ss, -20 C, line bench on
+// the extracted line), so that short bands do not idle through long periods. A delay past its
+// window fails the run.
 constexpr double linePeriods[] = {16e-9, 25e-9, 35e-9, 60e-9};
 constexpr double lineEdge = 100e-12;
 

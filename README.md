@@ -32,7 +32,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A res_high_po bleed beside the replica flattens the gain and cancels most of its drift with temperature. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
 | PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
-| LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (about 2.8 pF at tt), no resistor. |
+| LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (2.80 pF at tt in the model bench's AC deck, CI run at 435a9c4), no resistor. |
 | BIAS | cells/bias.spice | Beta multiplier on res_high_po with a start-up branch and an enable. |
 | VCMON | cells/vcmon.spice | res_high_po ladder of fifty segments with taps at the floor (0.50 of VDD), the inner floor and inner top, the top (0.78) and the preset level (0.80), preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
 | LOCKWIN | cells/lockwin.spice | Three kit flip-flops: early, late (about 50 ps window at tt) and harm (stage-4 tap sampled high). |
@@ -84,11 +84,11 @@ The model (`model/`, C++17) is an event-driven simulator of the loop around the 
 
 ## Drawn delay line
 
-`layout/vcdl.tcl` draws the VCDL in Magic from the kit's device generators, wired by explicit segments, with the band capacitors drawn as MIM plates with a 0.14 um metal3 ring (the generator's wider plate added about 1.4 fF between the plates). One stage cell is placed ten times in a row, so every stage, the tap and the output see the same loads. The bias and its bleed resistor sit at one end, the band decode above stage 1, the tap buffer above stage 4 and the output buffer at the far end. `make layout` writes `build/layout/vcdl.gds` and `make layout-plot` draws `plots/vcdl_layout.png`.
+`layout/vcdl.tcl` draws the VCDL in Magic from the kit's device generators, wired by explicit segments, with the band capacitors drawn as MIM plates with a 0.14 um metal3 ring, because a Magic extraction of one generator-drawn 3.6 um capacitor showed 1.44 fF between its plates and 1.24 fF from its bottom plate to the substrate. One stage cell is placed ten times in a row, so every stage, the tap and the output see the same loads. The bias and its bleed resistor sit at one end, the band decode above stage 1, the tap buffer above stage 4 and the output buffer at the far end. `make layout` writes `build/layout/vcdl.gds` and `make layout-plot` draws `plots/vcdl_layout.png`.
 
-`signoff/vcdl.toml` signs the line off as a block of its own (kind analog, with the locked `signoff/vcdl.limits.toml`). `signoff run signoff/vcdl.toml` on the drawn line gave SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched (151 devices, 8 ports), area 3,240 um2, 328 fF of extracted wiring (capacitance only), and the line alone overlapping by 37.9 to 58.8% over every corner and both temperatures (row line_alone_overlap, at least 10%). Its planted fault, the band 3 plate left off its switch, is caught by LVS.
+`signoff/vcdl.toml` signs the line off as a block of its own (kind analog, with the locked `signoff/vcdl.limits.toml`). `signoff run signoff/vcdl.toml` on the drawn line gave SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched (151 devices, 8 ports), area 3,240 um2 (CI run at 435a9c4), 328 fF of extracted wiring (capacitance only, signoff's figure from `signoff run signoff/vcdl.toml --only drawn -v` on the same layout), and the line alone overlapping by 37.9 to 58.8% over every corner and both temperatures (row line_alone_overlap, at least 10%). Its planted fault, the band 3 plate left off its switch, is caught by LVS.
 
-Each stage node carries about 4.6 fF of wiring against about 12 fF of devices. The drawn line runs at about 0.6 of the schematic's speed in band 0 and 0.9 in band 3 (vcdl bench, line alone, band 0 at the VCMON top and band 3 at its floor; extracted figures from `signoff run signoff/vcdl.toml` at commit d4cf604, schematic ones from `signoff sim signoff/vcdl.toml vcdl --schematic` on the same commit):
+Each stage node carries about 4.6 fF of wiring in the extracted netlist (`signoff extract signoff/vcdl.toml vcdl`, summed by node). The drawn line runs at about 0.6 of the schematic's speed in band 0 and 0.9 in band 3 (vcdl bench, line alone, band 0 at the VCMON top and band 3 at its floor; extracted figures from `signoff run signoff/vcdl.toml` at commit d4cf604, schematic ones from `signoff sim signoff/vcdl.toml vcdl --schematic` on the same commit):
 
 | corner | band 0 top, schematic | extracted | speed | band 3 floor, schematic | extracted | speed |
 |---|---|---|---|---|---|---|
@@ -141,7 +141,7 @@ lock_typical and lock_every_corner are met, and the stretch row static_phase_err
 
 The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.5 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
-The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. The detector term has sigma 8.5 ps and the pump term 6.4 ps.
+The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the same CI run the detector term has sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps.
 
 The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. They were made before the detector was redesigned and the line drawn, and have not been rerun since (pending item crossings).
 
@@ -161,7 +161,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run. The last clean-clone CI run (commit 435a9c4, empty HOME, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll with only pending items failing and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 61 minutes of wall time on an 8-core machine and 177.8 CPU-minutes (10,586 s user and 85 s system), inside the 180 CPU-minute budget by 2.2 minutes. The three transistor loop runs took 1,010 to 1,316 CPU-s each (56 minutes in all), and the longest bench, the loop at ss, about 27 CPU-minutes with its block decks. Any bench added later must bring its own cut.
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 435a9c4, empty HOME, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll with only pending items failing and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 61 minutes of wall time on an 8-core machine and 177.8 CPU-minutes (10,586 s user and 85 s system), inside the 180 CPU-minute budget by 2.2 minutes. The three transistor loop runs took 1,010 to 1,316 CPU-s each (56 minutes in all), and the longest bench, the loop at ss, about 27 CPU-minutes with its block decks. Any bench added later must bring its own cut.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
