@@ -106,7 +106,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 ## CI time
 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
-- **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 35 uA from three pump benches.
+- **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 27.5 uA from three pump benches.
 - **A logic case timed for a slower loop (logic bench).** reset_in_search asserted reset 1.5 us after release, and with the drawn line and the smaller loop capacitor the search had locked by then, so the case missed its own precondition. Reset now lands eight clk_logic cycles after the search first releases the detector, half the lock count.
 
 ## Mismatch bench
