@@ -27,7 +27,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Device cells nested in each other (layout script).** Drawing a device loads that device's cell, so the first script went on placing instances inside the device cells and Magic refused them as circular. The generating procedure now loads the parent again after each device.
 - **A port label inside a subcell.** The first extraction stopped on port vc, whose label sat on a generator's gate pad inside a device cell. Ports are labelled on metal1 patches in the top cell.
 - **First DRC runs.** A via landing 0.7 um from a band capacitor and a bias capacitor 0.57 um from stage 1 broke the MIM spacing rules (capm.2b, capm.11), the same move fixed a wide metal3 spacing error (met3.3d), metal3 landings were under the 0.24 um2 minimum area and generator gate pads reached only on local interconnect were under the metal1 minimum area. Capacitors moved, landings grew to 0.6 x 0.5 um and gate pads to 0.4 x 0.23 um.
-- **First drawing ran at 0.43 of the schematic (vcdl bench, tt, extracted).** Each stage node carried about 11 fF of wiring against about 12 fF of devices, 3.2 fF of it to its own band capacitors' plates because the stage wire ran over them, and the generator's capacitor added 1.4 fF between its plates and 1.2 fF from its bottom plate to the substrate. The stage was redrawn with the capacitors side by side beside the transistors and hand-drawn MIM plates with a 0.14 um metal3 ring, which brought the stage node to 4.6 fF and band 0 to 0.61 of the schematic speed.
+- **First drawing ran at 0.43 of the schematic (vcdl bench, tt, extracted).** Each stage node carried about 11 fF of wiring about as much as its devices load it, 3.2 fF of it to its own band capacitors' plates because the stage wire ran over them, and the generator's capacitor added 1.4 fF between its plates and 1.2 fF from its bottom plate to the substrate. The stage was redrawn with the capacitors side by side beside the transistors and hand-drawn MIM plates with a 0.14 um metal3 ring, which brought the stage node to 4.6 fF and band 0 to 0.61 of the schematic speed.
 - **Layout slips while compacting.** A tap PFET placed by its bottom edge where the procedure expects its top edge shorted the stage nodes to vdd, the n-well ties were left out once (all PFET bodies floated), two capacitors 0.5 um apart broke capm.2b, and a moved drain column left the out label off any shape. LVS, DRC and the extraction each stopped the script's run until the slip was mended.
 - **The drawn line overran the band 0 window (line bench, ss, -20 C, extracted).** Band 0 at the floor passed 9 ns, the window of its 12 ns CKIN period. Band 0 now runs at a 16 ns period.
 
@@ -81,6 +81,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Bias wait one cycle short.** The first sequencer started the search when bias_en had been high for 15 cycles, because bias_en is registered one cycle after enable (sequence testbench). The wait now counts 16.
 - **Icarus part-selects in always_comb.** iverilog -Wall printed "sorry: constant selects in always_* processes are not fully supported". The selects moved into continuous assigns, and the lint target fails on any iverilog message.
 - **Yosys passed a latch silently.** Plain synth removed an unused latch without a warning. rtl-lint now runs check -assert and fails on any latch cell.
+- **A logic case timed for a slower loop (logic bench).** reset_in_search asserted reset 1.5 us after release, and with the drawn line and the smaller loop capacitor the search had locked by then, so the case missed its own precondition. Reset now lands eight clk_logic cycles after the search first releases the detector, half the lock count.
 
 ## Loop benches
 
@@ -107,10 +108,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
 - **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 27.5 uA from three pump benches.
-- **A logic case timed for a slower loop (logic bench).** reset_in_search asserted reset 1.5 us after release, and with the drawn line and the smaller loop capacitor the search had locked by then, so the case missed its own precondition. Reset now lands eight clk_logic cycles after the search first releases the detector, half the lock count.
 
 ## Mismatch bench
 
+- **Static phase error spread 88.2 ps against 60 (mismatch bench, 30 seeds, tt, schematic).** The two kit flip-flops of the detector, with four or five minimum stages each, and a minimum 0.42/0.15 device driving a wide one in the dn buffer set the up and down widths apart by sigma 16.5 ps, and the pump's current mismatch (sigma 5.0%) reached the phase through a 310 ps both-on time. The detector now has flip-flops and a reset gate of our own with every timed device at least four times the minimum area, mult stands beside m, and the spread is 19.2 ps.
+- **The first redesigned detector failed pfd_monotonic at ff (pfd bench, schematic).** With the shortest both-on time the charge at +5 ps read 0.1056 fC against 0.1114 fC at +2 ps, and a version with two more reset inverters failed the same way. The bench's charge points scattered by about 0.03 fC (the ringing source on vc, as in the mismatch bench), and the old detector, run at 1 ps steps, was not monotonic either. The output stages went to L = 0.2 and longer, and the bench now holds vc through an RC, after which the curves at tt, ss and ff are smooth and monotonic.
 - **Pump charge read from an ideal source on vc.** Under trap the source current rang from step to step by about 5 uA, which moved a pair's charge by up to 0.2 fC (about 10 ps). vc is now held through 500 ohm and 200 fF, so the charge arrives as a smooth current.
 - **First deck too slow.** 25 ns at a fixed 4 ps step took 55 s of analysis a sample. One release edge and two measured pairs (12.45 ns) at a 20 ps maximum step take about 10 CPU-s, within 1.2 ps rms of a 2 ps step on the spread.
 - **Measures kept across pairs.** A failed meas keeps the vector of the pair before, and vectors made after op are not seen after tran. Every measure vector is cleared at the top of each pair, and the op values travel as control variables.
