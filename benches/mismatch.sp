@@ -12,19 +12,8 @@ vvcm vcm 0 0.5
 
 * RECEIVER AND BUFFERS
 xck ckin 0 clksrc period={period} duty=0.5 delay={first - edge/2} edge={edge}
-xrx ckin ck_rx vdd 0 rx
-cck_rx ck_rx 0 20f ; estimated ck_rx wire
-xbline ck_rx line_in vdd 0 buf
-xbref ck_rx ref_in vdd 0 buf
-xbdiv ck_rx div_in vdd 0 buf
-xbmon ck_rx mon_in vdd 0 buf
+.include $ROOT/benches/lib/receiver.spice
 xlineload line_in line_out vdd 0 buf ; stands in for the line's first stage
-xdiv div_in clk_logic vdd 0 div4
-cmon mon_in 0 5f ; estimated refmon input
-
-* REFERENCE DELAY
-xdly ref_in ref vdd 0 dlyref
-cref ref 0 5f ; estimated local wire
 
 * DETECTOR AND PUMP
 * vc is held at 0.64 of vdd through an RC, so the pump charge reaches vvc as a smooth current.
@@ -55,34 +44,8 @@ xbstage fwd ck_dl vdd 0 buf ; stands in for the line's last stage
 xphgen ck_dl phref phdata vdd 0 phgen
 xdrv phref phdata ckref_near ckdata_near vdd 0 drv
 
-* ESTIMATED WIRE LOADS
-* 300 um of met3, 1 um wide, as pi models
-cref_w1 ckref_near 0 38f
-rref_w ckref_near ckref_far 14
-cref_w2 ckref_far 0 38f
-cdata_w1 ckdata_near 0 38f
-rdata_w ckdata_near ckdata_far 14
-cdata_w2 ckdata_far 0 38f
-
-* SWITCH LOADS
-xloadref ckref_far vcm 0 swload
-xloaddata ckdata_far vcm 0 swload
-
-* RETURN ROUTE AND RXR
-* 300 um of met3, 0.4 um wide, as a pi model
-cfb_w1 ckdata_far 0 30f
-rfb_w ckdata_far fb_pin 35
-cfb_w2 fb_pin 0 30f
-xrxr fb_pin rxr_out vdd 0 rx
-crxr_out rxr_out 0 20f ; estimated wire, as on ck_rx
-xbfb rxr_out fb vdd 0 buf
-xbd1 rxr_out dummy1 vdd 0 buf
-xbd2 rxr_out dummy2 vdd 0 buf
-xbd3 rxr_out dummy3 vdd 0 buf
-cfb fb 0 5f ; estimated local wire
-cd1 dummy1 0 5f ; estimated, as on the ck_rx side
-cd2 dummy2 0 5f
-cd3 dummy3 0 5f
+* FAR END
+.include $ROOT/benches/lib/far_end.spice
 
 .control
 set num_threads=1

@@ -8,18 +8,7 @@ vvcm vcm 0 0.5
 
 * RECEIVER AND BUFFERS
 xck ckin 0 clksrc period=5n duty=0.5 delay=1n edge=100p
-xrx ckin ck_rx vdd 0 rx
-cck_rx ck_rx 0 20f ; estimated ck_rx wire
-xbline ck_rx line_in vdd 0 buf
-xbref ck_rx ref_in vdd 0 buf
-xbdiv ck_rx div_in vdd 0 buf
-xbmon ck_rx mon_in vdd 0 buf
-xdiv div_in clk_logic vdd 0 div4
-cmon mon_in 0 5f ; estimated refmon input
-
-* REFERENCE DELAY
-xdly ref_in ref vdd 0 dlyref
-cref ref 0 5f ; estimated local wire
+.include $ROOT/benches/lib/receiver.spice
 
 * DETECTOR LOADS
 * The detector is held disabled, since only its input load matters here.
@@ -32,34 +21,8 @@ xbstage line_in ck_dl vdd 0 buf
 xphgen ck_dl phref phdata vdd 0 phgen
 xdrv phref phdata ckref_near ckdata_near vdd 0 drv
 
-* ESTIMATED WIRE LOADS
-* 300 um of met3, 1 um wide, as pi models
-cref_w1 ckref_near 0 38f
-rref_w ckref_near ckref_far 14
-cref_w2 ckref_far 0 38f
-cdata_w1 ckdata_near 0 38f
-rdata_w ckdata_near ckdata_far 14
-cdata_w2 ckdata_far 0 38f
-
-* SWITCH LOADS
-xloadref ckref_far vcm 0 swload
-xloaddata ckdata_far vcm 0 swload
-
-* RETURN ROUTE AND RXR
-* 300 um of met3, 0.4 um wide, as a pi model
-cfb_w1 ckdata_far 0 30f
-rfb_w ckdata_far fb_pin 35
-cfb_w2 fb_pin 0 30f
-xrxr fb_pin rxr_out vdd 0 rx
-crxr_out rxr_out 0 20f ; estimated wire, as on ck_rx
-xbfb rxr_out fb vdd 0 buf
-xbd1 rxr_out dummy1 vdd 0 buf
-xbd2 rxr_out dummy2 vdd 0 buf
-xbd3 rxr_out dummy3 vdd 0 buf
-cfb fb 0 5f ; estimated local wire
-cd1 dummy1 0 5f ; estimated, as on the ck_rx side
-cd2 dummy2 0 5f
-cd3 dummy3 0 5f
+* FAR END
+.include $ROOT/benches/lib/far_end.spice
 
 * TRIP POINT
 * A slow ramp on an unloaded copy stands in for a dc sweep, which would solve the whole deck at every step.
