@@ -8,7 +8,7 @@ LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt plots params crossings clean layout layout-plot
+.PHONY: all unit check loop-tt plots params crossings band-step clean layout layout-plot
 
 all: $(BIN)/dllbench $(BIN)/unit_tests model
 
@@ -68,6 +68,13 @@ crossings: all
 	signoff sim signoff/crossings/dll_crossings.toml $(CROSSING_BENCHES) --out build/crossings/signoff \
 	  --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) > build/crossings/crossings.txt 2>&1; \
 	  status=$$?; cat build/crossings/crossings.txt; exit $$status
+
+# First edges after a band step, followed past the logic's 20-edge wait, outside CI
+band-step: all layout
+	@mkdir -p build/band_step
+	signoff sim signoff/band_step/dll_band_step.toml bandstep --out build/band_step/signoff \
+	  --corner tt,ss,ff -j $(SIGNOFF_JOBS) > build/band_step/band_step.txt 2>&1; \
+	  status=$$?; cat build/band_step/band_step.txt; exit $$status
 
 # Transistor loop at the typical corner, with its figures
 loop-tt: all

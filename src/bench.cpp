@@ -22,7 +22,6 @@ constexpr double lineEdge = 100e-12;
 
 // Band step: a period above band 2's mid-window delay at every corner, and edges a step
 constexpr double bandStepPeriod = 25e-9;
-constexpr int bandStepEdges = 8;
 
 // The line decks take large steps while the path is idle. At the default trtol the starved
 // stages then ran 150 to 260 ps fast, so the truncation error is held tighter instead.
@@ -357,14 +356,14 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
 // An opened switch leaves its bottom plate floating and a closed one finds its plate away
 // from ground, so the first edges after a step run off the settled delay.
 
-BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand) {
+BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand, int edgesPerStep) {
     const double supply = workspace.corner().vdd;
     const double period = bandStepPeriod;
     const double first = firstFall(period, lineEdge);
     const double window = period - stepLead - stepMargin;
-    const double stepUp = first + bandStepEdges * period + period / 4;
-    const double stepDown = stepUp + bandStepEdges * period;
-    const double stop = first + (3 * bandStepEdges - 1) * period + window + stepMargin;
+    const double stepUp = first + edgesPerStep * period + period / 4;
+    const double stepDown = stepUp + edgesPerStep * period;
+    const double stop = first + (3 * edgesPerStep - 1) * period + window + stepMargin;
     const double control = (shared.floor + shared.top) / 2;
 
     int low = bandCode(fromBand), high = bandCode(fromBand + 1);
@@ -401,10 +400,10 @@ BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int f
     Waveform ckin = data.wave("time", "v(ckin)");
     Waveform ckData = data.wave("time", "v(ck_data)");
     std::vector<double> delays;
-    for (int edge = 0; edge < 3 * bandStepEdges - 1; ++edge)
+    for (int edge = 0; edge < 3 * edgesPerStep - 1; ++edge)
         delays.push_back(stepDelay(ckin, ckData, supply / 2, shared.switchLevel, first + edge * period, period,
                                    window));
-    return bandStepFigures(delays, bandStepEdges);
+    return bandStepFigures(delays, edgesPerStep);
 }
 
 // delays[k] is the edge one period after nominal edge k. The step up comes before

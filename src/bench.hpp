@@ -77,7 +77,7 @@ std::vector<double> rangeControls(const Shared& shared);
 std::vector<double> denseControls(const Shared& shared, int points);
 LineTable measureLine(const Workspace& workspace, const std::vector<double>& controls, double switchThreshold,
                       const std::string& stem);
-BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand);
+BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand, int edgesPerStep);
 BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep);
 LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);

@@ -29,6 +29,9 @@ constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails
 constexpr int modelLinePoints = 7;
 
+// Band step, outside CI: the logic releases the loop 20 reference edges after a step
+constexpr int bandStepEdges = 28;
+
 // Model sweep and lock time
 constexpr double sweepFrom = 100e6, sweepTo = 200e6, sweepStep = 1e6;
 constexpr double lockFrequency = 100e6;
@@ -80,7 +83,7 @@ std::string currentFolder() {
 }
 
 int usage() {
-    std::cerr << "usage: dllbench line|model|loop (run by signoff from the project root)\n";
+    std::cerr << "usage: dllbench line|model|loop|bandstep (run by signoff from the project root)\n";
     return 2;
 }
 
@@ -90,7 +93,7 @@ int main(int argc, char** argv) {
     if (argc != 2)
         return usage();
     std::string mode = argv[1];
-    if (mode != "line" && mode != "model" && mode != "loop")
+    if (mode != "line" && mode != "model" && mode != "loop" && mode != "bandstep")
         return usage();
 
     try {
@@ -114,7 +117,6 @@ int main(int argc, char** argv) {
             LineTable table = measureLine(workspace, rangeControls(shared), shared.switchLevel, "line");
             LineFigures line = lineFigures(table);
             writeLineTable(table, workspace.path("line_table.csv"));
-            BandStep step = measureBandStep(workspace, shared, 1);
             figure("line.vc_floor_v", shared.floor);
             figure("line.vc_top_v", shared.top);
             figure("line.shortest_ns", line.shortest * 1e9);
@@ -125,13 +127,19 @@ int main(int argc, char** argv) {
                 figure(band + "_top_ns", span.topDelay * 1e9);
                 figure(band + "_floor_ns", span.floorDelay * 1e9);
             }
-            figure("line.step_low_ns", step.lowSettled * 1e9);
-            figure("line.step_high_ns", step.highSettled * 1e9);
-            figure("line.step_up_first_ns", step.upFirst * 1e9);
-            figure("line.step_down_first_ns", step.downFirst * 1e9);
-            figure("line.step_up_edges", step.upEdges);
-            figure("line.step_down_edges", step.downEdges);
-            figure("line.step_return_ps", step.returnError * 1e12);
+            return 0;
+        }
+
+        if (mode == "bandstep") {
+            BandStep step = measureBandStep(workspace, shared, 1, bandStepEdges);
+            figure("bandstep.edges_followed", bandStepEdges);
+            figure("bandstep.low_ns", step.lowSettled * 1e9);
+            figure("bandstep.high_ns", step.highSettled * 1e9);
+            figure("bandstep.up_first_ns", step.upFirst * 1e9);
+            figure("bandstep.down_first_ns", step.downFirst * 1e9);
+            figure("bandstep.up_edges", step.upEdges);
+            figure("bandstep.down_edges", step.downEdges);
+            figure("bandstep.return_ps", step.returnError * 1e12);
             return 0;
         }
 
