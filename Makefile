@@ -31,11 +31,13 @@ $(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) | $(OBJ)/tests
 $(BIN) $(OBJ) $(OBJ)/tests:
 	mkdir -p $@
 
-# Unit tests of the measurement code and the model, then the logic's own checks
+# Unit tests of the measurement code and the model, the logic's own checks, then the
+# mismatch deck's arithmetic on inputs with a known answer
 unit: $(BIN)/unit_tests model
 	cd tests && ../$(BIN)/unit_tests
 	$(MODEL_BIN)/model_tests
 	$(MAKE) -s rtl-lint rtl-sequence reset-selftest
+	tests/mismatch/terms_test.sh benches/mismatch.sp
 
 # Sign-off of every configuration, then the open items. At most three runs go side by side,
 # because with eight on eight cores each ngspice run took about a third more CPU time.

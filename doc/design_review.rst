@@ -406,7 +406,11 @@ Findings from drawing the delay line and from the first mismatch runs.
        reset gate of our own with every timed device at least four times
        the minimum area, both-on time about 205 ps instead of 310 ps.
      - mismatch bench, 30 seeds at tt (row phase_error_spread), and the
-       detector's rows at every corner.
+       detector's rows at every corner. The deck's own arithmetic (zero
+       charge phase from two pairs, pump share from the both-on time, the
+       sum by sign) is run on inputs with a known answer, in both pair
+       orders and with three failed inputs, by
+       tests/mismatch/terms_test.sh in make unit.
    * - 29
      - The PFD bench read the pump charge from a source on vc, whose current
        rang under trap and scattered each point by about 0.03 fC, near the

@@ -141,7 +141,7 @@ lock_typical and lock_every_corner are met, and the stretch row static_phase_err
 
 The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.5 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
-The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the same CI run the detector term has sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps.
+The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the same CI run the detector term has sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps. `make unit` runs the deck's arithmetic on inputs with a known answer (`tests/mismatch/terms_test.sh`).
 
 The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. They were made before the detector was redesigned and the line drawn, and have not been rerun since (pending item crossings).
 
