@@ -361,7 +361,9 @@ BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int f
     const double period = bandStepPeriod;
     const double first = firstFall(period, lineEdge);
     const double window = period - stepLead - stepMargin;
-    const double stepUp = first + edgesPerStep * period + period / 4;
+    // The code steps 0.8 of a period after the last edge of a band, once its sampling edge
+    // (at most about 11 ns at ss) is out and before the next edge enters the line
+    const double stepUp = first + edgesPerStep * period + 0.8 * period;
     const double stepDown = stepUp + edgesPerStep * period;
     const double stop = first + (3 * edgesPerStep - 1) * period + window + stepMargin;
     const double control = (shared.floor + shared.top) / 2;

@@ -163,7 +163,7 @@ make check        # unit tests, then signoff run on every configuration in signo
 
 `make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 435a9c4, empty HOME, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll with only pending items failing and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 61 minutes of wall time on an 8-core machine and 177.8 CPU-minutes (10,586 s user and 85 s system), inside the 180 CPU-minute budget by 2.2 minutes. The three transistor loop runs took 1,010 to 1,316 CPU-s each (56 minutes in all), and the longest bench, the loop at ss, about 27 CPU-minutes with its block decks. Any bench added later must bring its own cut.
 
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|
@@ -177,4 +177,4 @@ Other targets: `make params` regenerates the logic bench's parameter sets in `te
 | doc/ | design review table, design failures and the crossing runs |
 | plots/ | plot generators and the plots they made |
 
-`dllbench line` measures the switch turn-off level and the VCMON levels at the corner, the path delay from CKIN to the sampling edge for each band at the VCMON floor and top, and the first edges after a band step up and back (band 1 to 2, vc in mid-window). `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 140), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
+`dllbench line` measures the switch turn-off level and the VCMON levels at the corner, and the path delay from CKIN to the sampling edge for each band at the VCMON floor and top. `dllbench bandstep`, run outside CI by `make band-step` at tt, ss and ff and both temperatures, follows the first 28 edges after a band step up and back (band 1 to 2, vc in mid-window) and counts those more than 10 ps off the settled delay, against the 20 reference edges that the logic waits before it releases the loop. `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 140), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
