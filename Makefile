@@ -5,12 +5,14 @@ OBJ := build/obj
 
 LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
+DATASHEET_SOURCES := src/datasheet.cpp src/area.cpp
+DATASHEET_OBJECTS := $(DATASHEET_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt plots params crossings clean layout layout-plot
+.PHONY: all unit check loop-tt plots params crossings clean layout layout-plot datasheet
 
-all: $(BIN)/dllbench $(BIN)/unit_tests model
+all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea model
 
 # Logic and loop model rules
 include rtl/rules.mk
@@ -19,7 +21,13 @@ include model/rules.mk
 $(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
-$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) | $(BIN)
+$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) $(DATASHEET_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(BIN)/datasheet: $(OBJ)/datasheet_main.o $(DATASHEET_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(BIN)/cellarea: $(OBJ)/cellarea.o $(OBJ)/area.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)
@@ -46,6 +54,15 @@ check: all unit layout
 	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
+
+# Figure and area tables of doc/datasheet.md from a finished sign-off run and the vcdl run beside it
+RUN ?= build/signoff/dll
+CELL_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
+
+datasheet: $(BIN)/datasheet
+	@test -f $(RUN)/report.json || { echo "$(RUN) holds no finished sign-off run" >&2; exit 1; }
+	@commit=$$(git -C $(RUN) describe --always --dirty --abbrev=7) && \
+	  $(BIN)/datasheet --run $(RUN) --commit $$commit --doc doc/datasheet.md --lef $(CELL_LEF)
 
 # Parameter sets of the logic bench, from the model bench's block decks at tt, -20 and 85 C
 MODEL_RUNS := build/signoff/dll.sim.model/spec/model

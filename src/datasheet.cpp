@@ -1,0 +1,580 @@
+#include "datasheet.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fnmatch.h>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace fs = std::filesystem;
+
+namespace datasheet {
+
+namespace {
+
+std::string trim(const std::string& text) {
+    auto first = text.find_first_not_of(" \t\r\n");
+    if (first == std::string::npos)
+        return "";
+    return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
+}
+
+std::string readFile(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot open " + path);
+    std::stringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
+std::vector<std::string> lines(const std::string& text) {
+    std::vector<std::string> result;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line))
+        result.push_back(line);
+    return result;
+}
+
+double readNumber(const std::string& text, const std::string& where) {
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || end != text.c_str() + text.size() || errno == ERANGE || !std::isfinite(value))
+        throw std::runtime_error(where + ": cannot read '" + text + "' as a number");
+    return value;
+}
+
+// Shortest plain form of a configuration number (1.71, 85, -20)
+std::string plain(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+// TOML SUBSET
+// Enough of TOML for signoff's configurations: tables, arrays of tables and one-line
+// key = value pairs. Strings are unquoted, other values are kept as written.
+struct TomlTable {
+    std::string kind;
+    std::map<std::string, std::string> values;
+    std::string where;
+};
+
+std::size_t closingQuote(const std::string& text, std::size_t open) {
+    for (std::size_t i = open + 1; i < text.size(); ++i) {
+        if (text[i] == '\\')
+            ++i;
+        else if (text[i] == '"')
+            return i;
+    }
+    return std::string::npos;
+}
+
+std::string unquote(const std::string& text) {
+    std::string result;
+    for (std::size_t i = 1; i + 1 < text.size(); ++i) {
+        if (text[i] == '\\' && i + 2 < text.size())
+            ++i;
+        result += text[i];
+    }
+    return result;
+}
+
+void requireNoTail(const std::string& tail, const std::string& where) {
+    std::string rest = trim(tail);
+    if (!rest.empty() && rest[0] != '#')
+        throw std::runtime_error(where + ": garbled line, '" + rest + "' after the value");
+}
+
+std::string tomlValue(const std::string& text, const std::string& where) {
+    if (text.empty())
+        throw std::runtime_error(where + ": key with no value");
+    if (text.rfind("\"\"\"", 0) == 0 || text[0] == '\'')
+        throw std::runtime_error(where + ": only one-line double-quoted strings are read");
+    if (text[0] == '"') {
+        std::size_t close = closingQuote(text, 0);
+        if (close == std::string::npos)
+            throw std::runtime_error(where + ": string with no closing quote");
+        requireNoTail(text.substr(close + 1), where);
+        return unquote(text.substr(0, close + 1));
+    }
+    if (text[0] == '[' || text[0] == '{') {
+        int depth = 0;
+        for (std::size_t i = 0; i < text.size(); ++i) {
+            if (text[i] == '"') {
+                i = closingQuote(text, i);
+                if (i == std::string::npos)
+                    break;
+            } else if (text[i] == '[' || text[i] == '{') {
+                ++depth;
+            } else if ((text[i] == ']' || text[i] == '}') && --depth == 0) {
+                requireNoTail(text.substr(i + 1), where);
+                return text.substr(0, i + 1);
+            }
+        }
+        throw std::runtime_error(where + ": array or inline table not closed on its line");
+    }
+    std::string value = trim(text.substr(0, text.find('#')));
+    if (value.empty() || value.find(' ') != std::string::npos)
+        throw std::runtime_error(where + ": garbled value '" + text + "'");
+    return value;
+}
+
+std::vector<TomlTable> readToml(const std::string& path) {
+    static const std::regex header(R"(^\[\[?([A-Za-z0-9_.-]+)\]\]?$)");
+    static const std::regex pair(R"(^([A-Za-z0-9_-]+)\s*=\s*(.*)$)");
+    std::vector<TomlTable> tables{{"", {}, path}};
+    int number = 0;
+    for (const std::string& raw : lines(readFile(path))) {
+        ++number;
+        std::string line = trim(raw);
+        std::string where = path + ":" + std::to_string(number);
+        std::smatch match;
+        if (line.empty() || line[0] == '#')
+            continue;
+        if (line[0] == '[') {
+            std::string bare = trim(line.substr(0, line.find('#')));
+            if (!std::regex_match(bare, match, header))
+                throw std::runtime_error(where + ": garbled table header '" + line + "'");
+            tables.push_back({match[1], {}, where});
+        } else if (std::regex_match(line, match, pair)) {
+            std::string key = match[1];
+            if (tables.back().values.count(key))
+                throw std::runtime_error(where + ": " + key + " given twice");
+            tables.back().values[key] = tomlValue(match[2], where);
+        } else {
+            throw std::runtime_error(where + ": garbled line '" + line + "'");
+        }
+    }
+    return tables;
+}
+
+std::string lookup(const TomlTable& table, const std::string& key, const std::string& fallback = "") {
+    auto found = table.values.find(key);
+    return found == table.values.end() ? fallback : found->second;
+}
+
+std::string required(const TomlTable& table, const std::string& key) {
+    auto found = table.values.find(key);
+    if (found == table.values.end() || found->second.empty())
+        throw std::runtime_error(table.where + ": [[" + table.kind + "]] has no " + key);
+    return found->second;
+}
+
+void addTables(Configuration& configuration, const std::vector<TomlTable>& tables) {
+    for (const TomlTable& table : tables) {
+        if (table.kind.empty()) {
+            if (table.values.count("kind"))
+                configuration.kind = lookup(table, "kind");
+            if (table.values.count("name"))
+                configuration.name = lookup(table, "name");
+        } else if (table.kind == "spec") {
+            SpecRow row{required(table, "name"), required(table, "figure"), lookup(table, "about"),
+                        lookup(table, "stretch") == "true"};
+            if (row.about.empty())
+                row.about = row.name;
+            for (const SpecRow& other : configuration.rows)
+                if (other.name == row.name)
+                    throw std::runtime_error(table.where + ": row " + row.name + " given twice");
+            configuration.rows.push_back(row);
+        } else if (table.kind == "bench") {
+            BenchInfo bench{required(table, "name"), table.values.count("deck") > 0,
+                            table.values.count("no_corners") > 0};
+            configuration.benches[bench.name] = bench;
+        } else if (table.kind == "corner") {
+            configuration.corners.push_back({required(table, "name"),
+                                             readNumber(required(table, "vdd"), table.where + ": vdd"),
+                                             readNumber(required(table, "temp"), table.where + ": temp")});
+        } else if (table.kind == "cell") {
+            configuration.cells.push_back(required(table, "name"));
+        }
+    }
+}
+
+bool isNumber(const std::string& text) {
+    try {
+        readNumber(text, "");
+        return true;
+    } catch (const std::exception&) {
+        return false;
+    }
+}
+
+std::string withUnit(const std::string& value, const std::string& unit) {
+    return unit.empty() ? value : value + " " + unit;
+}
+
+std::string escapeCell(const std::string& text) {
+    std::string result;
+    for (char c : text)
+        result += (c == '|') ? std::string("\\|") : std::string(1, c);
+    return result;
+}
+
+}  // namespace
+
+// CONFIGURATION
+Configuration readConfiguration(const std::string& path, const std::string& root) {
+    Configuration configuration;
+    configuration.name = fs::path(path).stem().string();
+    std::vector<TomlTable> tables = readToml(path);
+    std::string include = lookup(tables.front(), "include");
+    if (!include.empty())
+        addTables(configuration, readToml((fs::path(root) / include).string()));
+    addTables(configuration, tables);
+    if (configuration.rows.empty())
+        throw std::runtime_error(path + " holds no [[spec]] row");
+    if (configuration.kind.empty())
+        throw std::runtime_error(path + " gives no kind");
+    return configuration;
+}
+
+// RUN FOLDER
+std::vector<TableRow> readSpecTable(const std::string& path) {
+    static const std::vector<std::string> columns = {"Row",  "Limit",    "Worst", "Unit",
+                                                     "Where", "Least", "Greatest", "Status"};
+    std::vector<TableRow> rows;
+    int number = 0;
+    int stage = 0;
+    for (const std::string& raw : lines(readFile(path))) {
+        ++number;
+        std::string line = trim(raw);
+        std::string where = path + ":" + std::to_string(number);
+        if (line.empty())
+            continue;
+        if (line.size() < 2 || line.front() != '|' || line.back() != '|')
+            throw std::runtime_error(where + ": garbled line, not a table row");
+
+        std::vector<std::string> cells;
+        std::string inner = line.substr(1, line.size() - 2);
+        std::size_t start = 0;
+        while (true) {
+            std::size_t bar = inner.find('|', start);
+            cells.push_back(trim(inner.substr(start, bar - start)));
+            if (bar == std::string::npos)
+                break;
+            start = bar + 1;
+        }
+        if (cells.size() != columns.size())
+            throw std::runtime_error(where + ": garbled line, " + std::to_string(cells.size()) + " cells where " +
+                                     std::to_string(columns.size()) + " were expected");
+
+        if (stage == 0) {
+            if (cells != columns)
+                throw std::runtime_error(where + ": the table does not start with signoff's header");
+            stage = 1;
+            continue;
+        }
+        if (stage == 1) {
+            for (const std::string& cell : cells)
+                if (cell.empty() || cell.find_first_not_of("-:") != std::string::npos)
+                    throw std::runtime_error(where + ": garbled header rule");
+            stage = 2;
+            continue;
+        }
+
+        TableRow row{cells[0], cells[1], cells[2], cells[3], cells[4], cells[7]};
+        if (row.about.empty() || row.status.empty() || row.limit.empty())
+            throw std::runtime_error(where + ": row with no name, limit or status");
+        if (!row.worst.empty() && !isNumber(row.worst))
+            throw std::runtime_error(where + ": worst figure '" + row.worst + "' is not a number");
+        if (row.worst.empty() != row.where.empty())
+            throw std::runtime_error(where + ": a worst figure needs its corner and a corner its figure");
+        rows.push_back(row);
+    }
+    if (rows.empty())
+        throw std::runtime_error(path + " holds no rows");
+    return rows;
+}
+
+Report readReport(const std::string& path) {
+    std::string text = readFile(path);
+    Report report;
+
+    static const std::regex verdict(R"re("verdict"\s*:\s*"([A-Z]+)")re");
+    std::smatch match;
+    if (!std::regex_search(text, match, verdict))
+        throw std::runtime_error(path + " has no verdict, so the run did not finish");
+    report.verdict = match[1];
+
+    static const std::regex figuresStart(R"re("figures"\s*:\s*\{)re");
+    if (!std::regex_search(text, match, figuresStart))
+        throw std::runtime_error(path + " has no figures");
+    std::size_t open = match.position(0) + match.length(0);
+    std::size_t close = text.find('}', open);
+    if (close == std::string::npos)
+        throw std::runtime_error(path + ": figures not closed");
+    std::string body = text.substr(open, close - open);
+
+    static const std::regex entry(R"re(^\s*"([^"]+)"\s*:\s*([^,\s]+)\s*$)re");
+    std::stringstream stream(body);
+    std::string item;
+    while (std::getline(stream, item, ',')) {
+        if (trim(item).empty())
+            continue;
+        if (!std::regex_match(item, match, entry))
+            throw std::runtime_error(path + ": garbled figure '" + trim(item) + "'");
+        if (match[2] == "null")
+            continue;
+        report.figures[match[1]] = readNumber(match[2], path + ": figure " + std::string(match[1]));
+    }
+    return report;
+}
+
+std::map<std::string, std::string> readPending(const std::string& path) {
+    std::map<std::string, std::string> pending;
+    int number = 0;
+    for (const std::string& raw : lines(readFile(path))) {
+        ++number;
+        std::string line = trim(raw);
+        if (line.empty() || line[0] == '#')
+            continue;
+        auto gap = line.find_first_of(" \t");
+        if (gap == std::string::npos || trim(line.substr(gap)).empty())
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": pending row with no reason");
+        pending[line.substr(0, gap)] = trim(line.substr(gap));
+    }
+    return pending;
+}
+
+LineNetlist lineNetlist(const std::string& runFolder) {
+    fs::path netlists = fs::path(runFolder) / "netlists";
+    if (fs::exists(netlists / "vcdl.schematic.spice"))
+        return LineNetlist::schematic;
+    fs::path drawn = netlists / "vcdl.spice";
+    if (fs::exists(drawn)) {
+        std::string first = lines(readFile(drawn.string())).empty() ? "" : lines(readFile(drawn.string()))[0];
+        if (first.find("extracted") != std::string::npos)
+            return LineNetlist::extracted;
+        throw std::runtime_error(drawn.string() + " does not say that it was extracted");
+    }
+    throw std::runtime_error(runFolder + " holds no netlist of the line");
+}
+
+std::optional<double> flowArea(const std::string& runFolder, const Report& report) {
+    auto figure = report.figures.find("flow.area_um2");
+    if (figure != report.figures.end())
+        return figure->second;
+
+    fs::path flow = fs::path(runFolder) / "spec" / "flow";
+    if (!fs::exists(flow))
+        return std::nullopt;
+    static const std::regex line(R"(^\s*area_um2\s*=(.*)$)");
+    std::vector<fs::path> logs;
+    for (const auto& entry : fs::directory_iterator(flow))
+        if (fs::exists(entry.path() / "command.log"))
+            logs.push_back(entry.path() / "command.log");
+    std::sort(logs.begin(), logs.end());
+    for (const fs::path& log : logs)
+        for (const std::string& text : lines(readFile(log.string()))) {
+            std::smatch match;
+            if (std::regex_match(text, match, line))
+                return readNumber(trim(match[1]), log.string() + ": area_um2");
+        }
+    return std::nullopt;
+}
+
+// FIGURE TABLE
+std::string cornerText(const Configuration& configuration, const SpecRow& row, const std::string& where) {
+    if (where.empty())
+        return "";
+    std::string bench = row.figure.substr(0, row.figure.find('.'));
+    auto found = configuration.benches.find(bench);
+    if (found != configuration.benches.end() && found->second.noCorners)
+        return "no corner";
+
+    std::size_t split = where.find_first_of(" ,");
+    std::string name = where.substr(0, split);
+    std::string rest = split == std::string::npos ? "" : trim(where.substr(split));
+    const CornerInfo* corner = nullptr;
+    for (const CornerInfo& candidate : configuration.corners)
+        if (candidate.name == name)
+            corner = &candidate;
+    if (!corner)
+        throw std::runtime_error("row " + row.name + ": '" + where + "' names no corner of the configuration");
+
+    double temp = corner->temp;
+    static const std::regex tempField(R"(temp=(-?[0-9.]+))");
+    std::smatch match;
+    if (std::regex_search(rest, match, tempField)) {
+        temp = readNumber(match[1], "row " + row.name + " temp");
+        rest = trim(std::string(match.prefix()) + std::string(match.suffix()));
+    }
+    if (!rest.empty() && rest[0] == ',')
+        rest = trim(rest.substr(1));
+    std::string text = name + " " + plain(corner->vdd) + " V, " + plain(temp) + " C";
+    return rest.empty() ? text : text + ", " + rest;
+}
+
+std::string sourceText(const Configuration& configuration, const std::string& bench, LineNetlist line) {
+    if (configuration.kind == "analog")
+        return bench + " bench, extracted layout";
+
+    std::string drawn = line == LineNetlist::extracted ? "extracted line" : "schematic line";
+    static const std::map<std::string, std::string> commands = {
+        {"line", "line bench, transistors: DRAWN, schematic blocks"},
+        {"loop", "loop bench, transistors: DRAWN, schematic blocks"},
+        {"model", "model, fitted to block decks: DRAWN, schematic blocks"},
+        {"rj", "rj bench, estimate from simulated sensitivities and device noise: DRAWN, schematic blocks"},
+        {"mismatch", "mismatch bench, schematic blocks"},
+        {"logic", "logic bench, Verilated RTL around the model"},
+        {"reset", "reset test, RTL in Icarus"},
+        {"flow", "routed logic (OpenROAD flow)"},
+    };
+    auto known = commands.find(bench);
+    std::string text;
+    if (known != commands.end()) {
+        text = known->second;
+    } else {
+        auto found = configuration.benches.find(bench);
+        if (found == configuration.benches.end() || !found->second.deck)
+            throw std::runtime_error("no source is known for bench " + bench);
+        text = bench == "vcdl" ? "vcdl bench, DRAWN" : bench + " bench, schematic";
+    }
+    auto mark = text.find("DRAWN");
+    if (mark != std::string::npos)
+        text.replace(mark, 5, drawn);
+    return text;
+}
+
+std::vector<FigureLine> figureLines(const Configuration& configuration, const std::vector<TableRow>& table,
+                                    const std::map<std::string, std::string>& pending, LineNetlist line) {
+    std::map<std::string, const SpecRow*> byAbout;
+    for (const SpecRow& row : configuration.rows) {
+        if (byAbout.count(row.about))
+            throw std::runtime_error("rows " + byAbout[row.about]->name + " and " + row.name +
+                                     " share their description, so the table cannot tell them apart");
+        byAbout[row.about] = &row;
+    }
+
+    std::vector<FigureLine> result;
+    std::map<std::string, bool> printed;
+    for (const TableRow& entry : table) {
+        auto found = byAbout.find(entry.about);
+        if (found == byAbout.end())
+            throw std::runtime_error("the run's table has a row that the configuration does not: '" + entry.about + "'");
+        const SpecRow& row = *found->second;
+        if (printed[row.name])
+            throw std::runtime_error("row " + row.name + " is printed twice");
+        printed[row.name] = true;
+
+        std::string bench = row.figure.substr(0, row.figure.find('.'));
+        FigureLine figure{row.name, row.about, withUnit(entry.limit, entry.unit),
+                          entry.worst.empty() ? "not measured" : withUnit(entry.worst, entry.unit),
+                          cornerText(configuration, row, entry.where), sourceText(configuration, bench, line),
+                          entry.status};
+
+        std::string key = configuration.name + ":spec:" + row.name;
+        for (const auto& [pattern, reason] : pending)
+            if (fnmatch(pattern.c_str(), key.c_str(), 0) == 0) {
+                figure.status += ", pending: " + reason;
+                break;
+            }
+        result.push_back(figure);
+    }
+
+    for (const SpecRow& row : configuration.rows)
+        if (!printed[row.name])
+            throw std::runtime_error("row " + row.name + " of the configuration is missing from the run's table");
+    return result;
+}
+
+std::string renderFigures(const std::vector<FigureLine>& lines) {
+    std::string text = "| Row | Measures | Limit | Worst | Corner | Source | Status |\n"
+                       "|---|---|---|---|---|---|---|\n";
+    for (const FigureLine& line : lines)
+        text += "| " + line.row + " | " + escapeCell(line.about) + " | " + line.limit + " | " + line.worst + " | " +
+                line.corner + " | " + line.source + " | " + escapeCell(line.status) + " |\n";
+    return text;
+}
+
+// AREA TABLE
+std::string formatArea(double um2) {
+    long rounded = std::lround(um2);
+    std::string digits = std::to_string(std::labs(rounded));
+    for (int i = static_cast<int>(digits.size()) - 3; i > 0; i -= 3)
+        digits.insert(static_cast<std::size_t>(i), ",");
+    return (rounded < 0 ? "-" : "") + digits;
+}
+
+std::vector<AreaLine> areaLines(const Netlists& netlists, const std::string& top,
+                                const std::vector<std::string>& blocks, const std::string& drawnBlock,
+                                double drawnArea, const std::string& drawnSource,
+                                std::optional<double> logicArea, const std::string& logicSource) {
+    std::map<std::string, int> instances = blockInstances(netlists, top, blocks);
+    std::vector<AreaLine> result;
+    for (const std::string& block : blocks) {
+        auto count = instances.find(block);
+        if (count == instances.end())
+            throw std::runtime_error("block " + block + " is not placed under " + top);
+        AreaSum sum = subcircuitArea(netlists, block);
+        AreaLine line{block, count->second, sum.devices, sum.total(), std::nullopt, ""};
+        if (block == drawnBlock) {
+            line.area = drawnArea;
+            line.source = drawnSource;
+        } else {
+            line.area = routingFactor * sum.total() * count->second;
+            line.source = "estimate from device areas";
+        }
+        result.push_back(line);
+    }
+    for (const auto& [block, count] : instances)
+        if (std::find(blocks.begin(), blocks.end(), block) == blocks.end())
+            throw std::runtime_error("block " + block + " has no area line");
+    result.push_back({"logic", 1, 0, 0, logicArea, logicSource});
+    return result;
+}
+
+std::string renderArea(const std::vector<AreaLine>& lines) {
+    std::string text = "| Block | Instances | Devices each | Device area each (um2) | Area (um2) | Source |\n"
+                       "|---|---|---|---|---|---|\n";
+    double total = 0;
+    std::string missing;
+    bool estimated = false;
+    for (const AreaLine& line : lines) {
+        bool logic = line.block == "logic";
+        text += "| " + line.block + " | " + (logic ? "" : std::to_string(line.instances)) + " | " +
+                (logic ? "" : std::to_string(line.devices)) + " | " + (logic ? "" : formatArea(line.deviceArea)) +
+                " | " + (line.area ? formatArea(*line.area) : "") + " | " + line.source + " |\n";
+        if (line.area)
+            total += *line.area;
+        else
+            missing += (missing.empty() ? "" : ", ") + line.block;
+        estimated = estimated || line.source.rfind("estimate", 0) == 0;
+    }
+    std::string note = estimated ? "estimate" : "";
+    if (!missing.empty())
+        note += std::string(note.empty() ? "" : ", ") + "without " + missing;
+    text += "| total | | | | " + formatArea(total) + " | " + note + " |\n";
+    return text;
+}
+
+// DOCUMENT
+std::string replaceBetween(const std::string& text, const std::string& begin, const std::string& end,
+                           const std::string& content) {
+    std::size_t first = text.find(begin);
+    std::size_t last = text.find(end);
+    if (first == std::string::npos || last == std::string::npos)
+        throw std::runtime_error("the document lacks the marker " + (first == std::string::npos ? begin : end));
+    if (text.find(begin, first + 1) != std::string::npos || text.find(end, last + 1) != std::string::npos)
+        throw std::runtime_error("a marker of " + begin + " appears twice");
+    if (last < first)
+        throw std::runtime_error(end + " comes before " + begin);
+    std::size_t start = text.find('\n', first);
+    if (start == std::string::npos || start > last)
+        throw std::runtime_error(begin + " must end its line");
+    std::size_t stop = text.rfind('\n', last);
+    if (stop < start)
+        stop = start;
+    return text.substr(0, start + 1) + content + text.substr(stop + 1);
+}
+
+}  // namespace datasheet

@@ -1,0 +1,3 @@
+* vcdl, extracted by Magic
+.subckt vcdl in out
+.ends vcdl

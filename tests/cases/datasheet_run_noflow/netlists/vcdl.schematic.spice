@@ -1,0 +1,2 @@
+.subckt vcdl in out
+.ends vcdl

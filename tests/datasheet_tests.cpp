@@ -1,0 +1,271 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+#include "area.hpp"
+#include "datasheet.hpp"
+
+using namespace datasheet;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool condition, const std::string& detail = "") {
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL datasheet " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void same(const std::string& name, const std::string& value, const std::string& expected) {
+    check(name, value == expected, "got '" + value + "', expected '" + expected + "'");
+}
+
+void near(const std::string& name, double value, double expected, double tolerance) {
+    check(name, std::fabs(value - expected) <= tolerance,
+          "got " + std::to_string(value) + ", expected " + std::to_string(expected));
+}
+
+void throws(const std::string& name, const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::exception&) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL datasheet " << name << ": no exception\n";
+}
+
+void runs(const std::string& name, const std::function<void()>& action) {
+    try {
+        action();
+    } catch (const std::exception& error) {
+        ++failed;
+        std::cout << "FAIL datasheet " << name << ": " << error.what() << "\n";
+    }
+}
+
+const FigureLine* find(const std::vector<FigureLine>& lines, const std::string& row) {
+    for (const FigureLine& line : lines)
+        if (line.row == row)
+            return &line;
+    return nullptr;
+}
+
+// CONFIGURATION AND TABLE
+void testFigureTable() {
+    Configuration configuration = readConfiguration("cases/datasheet_config.toml", ".");
+    same("configuration name from the file", configuration.name, "datasheet_config");
+    same("kind from the included limits", configuration.kind, "models");
+    check("rows of both files", configuration.rows.size() == 5, std::to_string(configuration.rows.size()));
+    check("stretch flag read", configuration.rows[2].stretch && !configuration.rows[0].stretch);
+    same("string with a trailing comment", configuration.rows[4].about, "largest up/down current mismatch");
+
+    std::map<std::string, std::string> pending = readPending("cases/datasheet_pending.txt");
+    std::vector<FigureLine> lines = figureLines(configuration, readSpecTable("cases/datasheet_table_good.md"),
+                                                pending, LineNetlist::extracted);
+    check("every row printed once", lines.size() == 5, std::to_string(lines.size()));
+
+    const FigureLine* range = find(lines, "range_short");
+    check("range_short printed", range != nullptr);
+    if (range) {
+        same("worst with its unit", range->worst, "4.177 ns");
+        same("limit with its unit", range->limit, "at most 5 ns");
+        same("slow corner at its supply, hot", range->corner, "ss 1.71 V, 85 C");
+        same("line bench source", range->source, "line bench, transistors: extracted line, schematic blocks");
+        same("met row as signoff prints it", range->status, "met on the schematic");
+    }
+
+    const FigureLine* jitter = find(lines, "random_jitter");
+    check("a row the run has no figure for is kept", jitter != nullptr);
+    if (jitter) {
+        same("unprinted figure", jitter->worst, "not measured");
+        same("unprinted figure has no corner", jitter->corner, "");
+        same("pending reason beside the status", jitter->status,
+             "not measured, pending: the rj bench is not built yet");
+        check("rj source is an estimate", jitter->source.find("estimate") != std::string::npos, jitter->source);
+    }
+
+    const FigureLine* stretch = find(lines, "phase_error_slow");
+    if (stretch) {
+        same("missed stretch row printed as it stands", stretch->status, "missed (stretch)");
+        same("negative figure keeps its sign", stretch->worst, "-61.5 ps");
+        same("corner with no temperature field", stretch->corner, "ss 1.71 V, 85 C");
+    } else {
+        check("stretch row printed", false);
+    }
+
+    const FigureLine* logic = find(lines, "logic_bench");
+    if (logic) {
+        same("command bench with no corners", logic->corner, "no corner");
+        same("unitless limit", logic->limit, "at most 0");
+    } else {
+        check("logic row printed", false);
+    }
+
+    const FigureLine* pump = find(lines, "pump_match");
+    if (pump) {
+        same("fast corner at its supply, with the temperature of the run", pump->corner, "ff 1.89 V, 85 C");
+        same("unmet row keeps signoff's word and a pending pattern", pump->status,
+             "missed, pending: the pump is being resized");
+        same("block bench is schematic", pump->source, "cp bench, schematic");
+    } else {
+        check("pump row printed", false);
+    }
+
+    std::vector<FigureLine> schematic = figureLines(configuration, readSpecTable("cases/datasheet_table_good.md"),
+                                                    {}, LineNetlist::schematic);
+    same("schematic line named as such", find(schematic, "range_short")->source,
+         "line bench, transistors: schematic line, schematic blocks");
+    same("no pending list leaves the status alone", find(schematic, "random_jitter")->status, "not measured");
+
+    std::string table = renderFigures(lines);
+    check("rendered table has a header and five rows",
+          std::count(table.begin(), table.end(), '\n') == 7, table);
+    std::string barred = renderFigures({{"row", "a | b", "at most 1", "0", "", "", "met"}});
+    check("a bar inside a cell is escaped", barred.find("| a \\| b |") != std::string::npos, barred);
+
+    throws("a row of the configuration missing from the table", [&] {
+        figureLines(configuration, readSpecTable("cases/datasheet_table_missing_row.md"), pending,
+                    LineNetlist::extracted);
+    });
+    throws("a table row that the configuration lacks", [&] {
+        figureLines(configuration, readSpecTable("cases/datasheet_table_extra_row.md"), pending,
+                    LineNetlist::extracted);
+    });
+    throws("a garbled table line", [] { readSpecTable("cases/datasheet_table_garbled.md"); });
+    throws("a garbled worst figure", [] { readSpecTable("cases/datasheet_table_garbled_figure.md"); });
+    throws("a missing table", [] { readSpecTable("cases/no_such_table.md"); });
+    throws("a garbled configuration line", [] { readConfiguration("cases/datasheet_config_garbled.toml", "."); });
+    throws("a pending row with no reason", [] { readPending("cases/datasheet_pending_garbled.txt"); });
+    throws("a bench with no known source", [&] { sourceText(configuration, "noise", LineNetlist::extracted); });
+    throws("a corner that the configuration lacks",
+           [&] { cornerText(configuration, configuration.rows[0], "sf temp=85"); });
+}
+
+// RUN FOLDER
+void testRunFolder() {
+    Report report = readReport("cases/datasheet_run/report.json");
+    same("verdict", report.verdict, "OPEN");
+    near("drawn area from the figures", report.figures.at("vcdl.area_um2"), 3239.71, 1e-9);
+    check("figures of the checks are not read as the run's", report.figures.size() == 2);
+
+    std::optional<double> flow = flowArea("cases/datasheet_run", report);
+    check("flow area from the bench's printed figure", flow && std::fabs(*flow - 4321.5) < 1e-9);
+    same("extracted line found", lineNetlist("cases/datasheet_run") == LineNetlist::extracted ? "x" : "s", "x");
+
+    Report noFlow = readReport("cases/datasheet_run_noflow/report.json");
+    std::optional<double> fromReport = flowArea("cases/datasheet_run_noflow", noFlow);
+    check("flow area from the report's figure", fromReport && std::fabs(*fromReport - 987.6) < 1e-9);
+    check("no flow figure gives none", !flowArea("cases/datasheet_run_noflow", report));
+    same("schematic line found", lineNetlist("cases/datasheet_run_noflow") == LineNetlist::schematic ? "s" : "x",
+         "s");
+
+    throws("a run with no verdict", [] { readReport("cases/datasheet_run_badflow/report.json"); });
+    throws("a garbled report figure", [] { readReport("cases/datasheet_report_garbled.json"); });
+    throws("a garbled flow area", [&] { flowArea("cases/datasheet_run_badflow", report); });
+    throws("a run with no line netlist", [] { lineNetlist("cases/datasheet_run_badflow"); });
+    throws("a missing report", [] { readReport("cases/no_such_run/report.json"); });
+}
+
+// AREA
+Netlists testNetlists(const std::string& deck) {
+    Netlists netlists;
+    netlists.cellSizes = readLefSizes("cases/datasheet_cells.lef");
+    addSubcircuits(netlists, deck);
+    return netlists;
+}
+
+void testArea() {
+    Netlists netlists = testNetlists("cases/datasheet_area.spice");
+    near("LEF size", netlists.cellSizes.at("sky130_fd_sc_hd__inv_1"), 1.38 * 2.72, 1e-9);
+
+    AreaSum inverter = subcircuitArea(netlists, "inv");
+    near("MOSFET W*L with the allowance, m and mult counted once", inverter.mosfet,
+         2 * 0.5 + 2 + 3 * (1 * 0.15 + 2), 1e-9);
+    check("parallel devices counted", inverter.devices == 4, std::to_string(inverter.devices));
+
+    AreaSum tank = subcircuitArea(netlists, "tank");
+    near("MIM W*L times m", tank.mim, 40, 1e-9);
+    near("resistor at the default length", tank.resistor, 5, 1e-9);
+    near("standard cell from the LEF", tank.cells, 3.7536, 1e-9);
+    check("wire loads counted, not drawn", tank.wireLoads == 2 && tank.devices == 4);
+
+    AreaSum top = subcircuitArea(netlists, "top");
+    near("instances with m", top.mosfet, 3 * 9.45, 1e-9);
+    near("parameter passed to an instance", top.resistor, 10, 1e-9);
+    near("whole top", top.total(), 28.35 + 40 + 10 + 3.7536, 1e-9);
+
+    std::map<std::string, int> blocks = blockInstances(netlists, "chip", {"inv", "tank"});
+    check("instances counted through a level that is not a block", blocks["inv"] == 3 && blocks["tank"] == 1,
+          std::to_string(blocks["inv"]) + " and " + std::to_string(blocks["tank"]));
+    throws("a block placed with parameters", [&] { blockInstances(netlists, "top", {"inv", "tank"}); });
+
+    std::vector<AreaLine> lines =
+        areaLines(netlists, "chip", {"inv", "tank"}, "tank", 100, "drawn", std::nullopt, "from the flow, not yet run");
+    check("a line a block and one for the logic", lines.size() == 3);
+    near("estimate is the device area times the routing factor", *lines[0].area, routingFactor * 9.45 * 3, 1e-9);
+    near("drawn block takes the drawn figure", *lines[1].area, 100, 1e-9);
+    check("logic without a figure", !lines[2].area && lines[2].source == "from the flow, not yet run");
+    std::string table = renderArea(lines);
+    check("total without the logic says so", table.find("| total | | | | 247 | estimate, without logic |") !=
+                                                  std::string::npos,
+          table);
+    same("thousands", formatArea(31874.4), "31,874");
+
+    throws("a garbled parameter", [] { testNetlists("cases/datasheet_area_garbled.spice"); });
+    throws("a MOSFET with no length", [] {
+        subcircuitArea(testNetlists("cases/datasheet_area_no_length.spice"), "inv");
+    });
+    throws("m and mult that disagree", [] {
+        subcircuitArea(testNetlists("cases/datasheet_area_mult_mismatch.spice"), "inv");
+    });
+    throws("a subcircuit with no .ends", [] { testNetlists("cases/datasheet_area_no_ends.spice"); });
+    throws("an instance of a missing subcircuit", [] {
+        subcircuitArea(testNetlists("cases/datasheet_area_unknown.spice"), "top");
+    });
+    throws("a garbled LEF size", [] { readLefSizes("cases/datasheet_cells_garbled.lef"); });
+    throws("a missing netlist", [] { testNetlists("cases/no_such_netlist.spice"); });
+}
+
+// DOCUMENT
+void testDocument() {
+    std::string text = "# Title\n\nbefore\n<!-- a begin -->\nold line\nold line\n<!-- a end -->\nafter\n";
+    same("region replaced", replaceBetween(text, "<!-- a begin -->", "<!-- a end -->", "new\n"),
+         "# Title\n\nbefore\n<!-- a begin -->\nnew\n<!-- a end -->\nafter\n");
+    std::string empty = "<!-- a begin -->\n<!-- a end -->\n";
+    same("empty region filled", replaceBetween(empty, "<!-- a begin -->", "<!-- a end -->", "x\n"),
+         "<!-- a begin -->\nx\n<!-- a end -->\n");
+    throws("a missing end marker", [&] { replaceBetween("<!-- a begin -->\nx\n", "<!-- a begin -->", "<!-- a end -->", ""); });
+    throws("markers in the wrong order", [&] {
+        replaceBetween("<!-- a end -->\n<!-- a begin -->\n", "<!-- a begin -->", "<!-- a end -->", "");
+    });
+    throws("a marker given twice", [&] {
+        replaceBetween(empty + empty, "<!-- a begin -->", "<!-- a end -->", "");
+    });
+}
+
+// The unit test program has one main, in unit_tests.cpp, so these tests run as the program
+// starts and stop it with a failure before the other tests when any of them fails.
+struct DatasheetTests {
+    DatasheetTests() {
+        runs("figure table", testFigureTable);
+        runs("run folder", testRunFolder);
+        runs("area", testArea);
+        runs("document", testDocument);
+        std::cout << "datasheet: " << passed << " passed, " << failed << " failed\n";
+        if (failed)
+            std::exit(1);
+    }
+} datasheetTests;
+
+}  // namespace

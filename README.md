@@ -4,6 +4,8 @@ gotsample is the sampling-clock IP of a CCD analog front end on SKY130 at 1.8 V.
 
 The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sensors* (Kim and Nam, 2009; in Korean, cited in translation), section II.1.C, carried from 0.35 um at 3.3 V to SKY130 at 1.8 V. The level shifter is gone, the delay line is split into four switched bands to cover the range over corners, and feedback is taken at the far end of the driver and returned through a replica receiver.
 
+The integrator's datasheet is `doc/datasheet.md`, and `make datasheet RUN=build/signoff/dll` regenerates its figure and area tables from a finished sign-off run.
+
 ## Block diagram
 
 ```

@@ -1,0 +1,232 @@
+# gotsample datasheet
+
+gotsample is the sampling-clock IP of a CCD analog front end on SKY130 at 1.8 V. It is a zero-delay delay-locked loop that locks at 100 to 200 MHz and holds the whole clock path, from the image processor's clock CKIN to the sample-and-hold switches, at one reference period. The sampling edge, the instant the CK_DATA switches open, therefore lands on the next reference edge whatever the delay of the receiver, the phase generator, the driver and the 0.5 pF of switch gates at the end of each route. The analog core is the ngspice subcircuit `dll_core` in `cells/dll_core.spice`, and the control logic is the SystemVerilog module `dll_ctrl` in `rtl/`, which the integrator places beside it and connects as listed under Pins.
+
+## Block diagram
+
+```
+ CKIN ─► RX ─┬─► BUF ─► VCDL (10 stages, band[1:0]) ─ck_dl─► PHGEN ─► DRV ══ route ══► CK_REF  (switches)
+             │           ▲ vc     │ tap (stage 4)                        ══ route ══► CK_DATA (switches)
+             │           │        ▼                                                     │ far end
+             ├─► BUF ─► DLYREF ─┬─► PFD ◄──────┬── BUF ◄── RXR ◄── CK_FB ◄─────────────┘
+             │           │      │  (pfd_en retimed by ref)
+             │           │      └─► LOCKWIN ◄──┘  (early, late, harm) ──────────────┐
+             │           │           │ up/dn                                        │
+             │           vc ◄─────── CP ◄── BIAS (beta multiplier, res_high_po)     │
+             │           │   LF      ▲ preset, vpre                                 │
+             │           └─────► VCMON (floor, inner floor, inner top, top) ────────┤
+             ├─► BUF ─► REFMON (reference present) ─────────────────────────────────┤
+             └─► BUF ─► DIV4 (TSPC) ─ clk_logic ─► LOGIC (rtl/) ◄───────────────────┘
+                                                     └─► band (Gray), preset, pfd_en, bias_en
+```
+
+The falling edge of CKIN at VDD/2 is the reference edge. RX and the replica receiver RXR both invert, so the detector compares rising edges. The feedback is taken at the far end of the CK_DATA route and returns through RXR, which carries the same buffer loads as RX, so the receiver delay cancels. DLYREF delays the reference side by the terms that make the sampling edge early (the switch turn-off level, RXR's slower input edge and the return route). The line has four switched bands, and the logic chooses one by a search from the shortest delay before it lets the pump close the loop.
+
+## Pins
+
+The IP's pins are those of `dll_core` and `dll_ctrl` together, with the core-to-logic nets kept inside.
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| VDD | supply | | 1.71 to 1.89 V |
+| VSS | supply | | ground |
+| CKIN | input | reference | clock from the image processor, 100 to 200 MHz. Its falling edge at VDD/2 is the reference edge. |
+| CK_REF | output | reference, delayed | reference-sample switch clock, high while the line output is high |
+| CK_DATA | output | reference, delayed | data-sample switch clock. Its far-end fall through the switch turn-off level is the sampling edge. |
+| CK_FB | input | reference, delayed | far end of the CK_DATA route, returned to RXR. It must be tapped at the switches, because the loop aligns the point where it is tapped. |
+| RST_N | input | asynchronous | reset of the logic, active low, asserted at once and released on clk_logic |
+| CLK_LOGIC | output | clk_logic | CKIN divided by four, the clock of the register port |
+| SEL, WE, ADDR[1:0], WDATA[7:0] | input | clk_logic | register port, sampled on the rising edge of CLK_LOGIC |
+| RDATA[7:0] | output | clk_logic | read data, registered on a read cycle |
+| LOCK | output | clk_logic | the loop is locked at one period |
+| CAL_FAIL | output | clk_logic | no band holds the period |
+
+Between the core and the logic the nets below are connected by name. Every input of the logic from the core passes a two-flop synchroniser on clk_logic, except present, which has its own reset synchroniser.
+
+| Net | From | To | Description |
+|---|---|---|---|
+| band0, band1 | dll_ctrl band[0], band[1] | VCDL | band code, Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10) |
+| preset | dll_ctrl | CP | drives vc to the top of its window |
+| pfd_en | dll_ctrl | PFD | enable request, retimed to ref inside the PFD |
+| bias_en | dll_ctrl | BIAS | bias enable |
+| clk_logic | DIV4 | dll_ctrl clk | CKIN divided by four |
+| low, high | VCMON | dll_ctrl | vc at the floor (0.50 of VDD) or at the top (0.78 of VDD) |
+| inlow, inhigh | VCMON | dll_ctrl | vc inside the inner levels, with no drift room on that side |
+| early, late, harm | LOCKWIN | dll_ctrl | feedback early, feedback late (window about 50 ps each side at tt), stage-4 tap sampled high |
+| present | REFMON | dll_ctrl | high while reference edges arrive |
+| vc | CP, LF | VCDL | control voltage on the loop capacitor, brought out to a port for the benches. Any load or leakage on it moves the loop, so it stays unconnected. |
+
+## Registers
+
+The port is synchronous to CLK_LOGIC. A cycle with SEL and WE high writes WDATA to ADDR, and a cycle with SEL high and WE low loads RDATA from ADDR at the same edge. RST_N low returns every register to its reset value.
+
+| Address | Register | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|---|
+| 0 | CONTROL | enable | [0] | read/write | 1 | Bias and search on. Low turns the bias off one cycle later, steps the band down to 0 and holds the sequencer in its bias wait. |
+| 0 | CONTROL | restart | [1] | write 1 | 0 | Runs the search again. Reads 0. |
+| 0 | CONTROL | force | [2] | read/write | 0 | The search tries the forced band alone. |
+| 0 | CONTROL | forced band | [4:3] | read/write | 0 | Band for force, binary |
+| 1 | STATUS | lock | [0] | read | 0 | LOCK |
+| 1 | STATUS | lost | [1] | read, write 1 to clear | 0 | Sticky. Lock was lost, or the reference stopped while locked. |
+| 1 | STATUS | cal_fail | [2] | read | 0 | CAL_FAIL |
+| 1 | STATUS | edge | [3] | read, write 1 to clear | 0 | Sticky. vc reached the floor or the top while locked. |
+| 1 | STATUS | band | [5:4] | read | 0 | Band in use, binary |
+| 1 | STATUS | state | [7:6] | read | 0 | 0 reset or bias wait, 1 search, 2 locked, 3 failed |
+| 2 | LOCKCOUNT | count | [7:0] | read/write | 16 | clk_logic cycles with early, late and harm clear before LOCK rises (0 acts as 1) |
+| 3 | TIMEOUT | timeout | [7:0] | read/write | 40 | Band timeout in units of 8 clk_logic cycles (0 disables it). The reset value gives 12.8 us at 100 MHz. |
+
+Bits [7:5] of CONTROL read 0.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.8 V within 5% either way (1.71 to 1.89 V) |
+| Temperature | -20 to 85 C |
+| Reference | 100 to 200 MHz on CKIN, duty 45 to 55% (the range the harmonic check was run over) |
+| Switch load | 0.5 pF of NMOS switch gates on each of CK_REF and CK_DATA, the bottom-plate switch at the CDS amplifier's summing node with its channel at 0.5 V |
+| Routes | about 300 um of 1 um metal3 from each driver to its switches (14 ohm, 76 fF), and about 300 um of 0.4 um metal3 for the CK_FB return (35 ohm, 60 fF), as modelled in `dll_core` |
+| Corners run | tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with resistors and capacitors high, ff at 1.89 V and -20 C with both low. The line and model benches run each corner at -20 and 85 C. |
+
+## Modes and bring-up
+
+We bring the loop up in the order below. Every step is run by the logic on clk_logic, so the host only releases RST_N and reads STATUS.
+
+- **Reset.** RST_N low holds pfd_en low, preset high and the band at 0, and keeps the bias off. The registers take their reset values.
+- **Bias start.** After RST_N rises the bias is enabled (CONTROL.enable resets to 1) and the sequencer waits 16 clk_logic cycles for the beta multiplier to start before it begins the search.
+- **Band search.** The search starts at band 0, the shortest delay, and moves up one band per clk_logic cycle with pfd_en low and preset high. It then holds preset for four more cycles, so the line passes 20 edges and its band plates settle, and requests pfd_en. The PFD retimes the request to ref, so the first edge that it sees is fb from a path shorter than one period. A band ends when vc reaches the floor (low), when fb trails in the first four cycles after release (the band's shortest path is already past one period), on a lock at two periods, or on the timeout.
+- **Harmonic check.** LOCKWIN samples the stage-4 tap of the line on the reference edge. Its level differs between a lock at one period and at two, and lock needs harm clear, so the loop never reports a lock at two periods.
+- **Lock.** A band that locks with inlow and inhigh clear is taken. The first band that locks without that drift room is remembered, and the search returns to it when no later band locks with room. LOCK rises after LOCKCOUNT cycles with early, late and harm all clear. From then on the band never changes, and low or high sets STATUS.edge.
+- **Loss of lock.** Four cycles in a row with early, late or harm set drop LOCK, set STATUS.lost and run the search again from band 0. When the reference stops, REFMON drops present within 30 to 100 ns, which clears LOCK and holds the sequencer in reset asynchronously because clk_logic stops with the reference. The registers keep their values, and the search starts again when the reference returns. A write of CONTROL.restart also runs the search again.
+- **Forced band.** With CONTROL.force set, the search tries the band in CONTROL.forced band alone, and either locks there or raises CAL_FAIL.
+- **Calibration failure.** CAL_FAIL means that no band holds the period. It is also raised in band 0 when vc is still at the top eight cycles after release, which means that the reference is too fast. The logic stays in the failed state until a restart, CONTROL.enable low or RST_N.
+
+## Figures
+
+The table below holds every row of the specification and of the project's own configuration, with the limit, the worst figure over every corner and temperature that signoff ran, the corner where it fell, and what the bench simulated. The line, model, loop and rj benches simulate the extracted netlist of the drawn line (capacitance only) with every other block from its schematic and estimated wire loads between blocks. The block benches and the mismatch bench are schematic, the logic rows come from the RTL, and the flow rows from the routed logic. The status is signoff's own. Because `signoff/dll.toml` is of kind models, signoff calls every figure of it "on the schematic", and the Source column says what the bench really simulated. Stretch rows gate nothing, and a row that is still open carries its reason from `signoff/pending`.
+
+<!-- datasheet figures begin -->
+Generated by `build/bin/datasheet` (`make datasheet`) from the sign-off run folders `/tmp/ci4/build/signoff/dll` (verdict OPEN) and `/tmp/ci4/build/signoff/vcdl` (verdict PASS) at commit 435a9c4. Edit the generator, not the lines between the markers.
+
+| Row | Measures | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| range_short | shortest receiver-to-sampling-edge delay, band 0 at the fast end of control, 0.5 pF switch load (line bench, transistors) | at most 5 ns | 4.177 ns | ss 1.71 V, 85 C | line bench, transistors: extracted line, schematic blocks | met on the schematic |
+| range_long | longest receiver-to-sampling-edge delay, band 3 at the slow end of control (line bench, transistors) | at least 10 ns | 15.311 ns | ff 1.89 V, 85 C | line bench, transistors: extracted line, schematic blocks | met on the schematic |
+| band_overlap | least overlap of adjacent bands, as a share of the narrower band's delay span (line bench, transistors) | at least 10 % | 38.275 % | ff 1.89 V, 85 C | line bench, transistors: extracted line, schematic blocks | met on the schematic |
+| static_phase_error | mean sampling edge minus reference edge over the last 20 cycles at 200 MHz (transistor loop run) | at least -100, at most 100 ps | -12.188 ps | tt 1.8 V, 27 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| phase_error_spread | static phase error shift from mismatch, from the receiver and replica, detector, pump and driver benches | at most 60 ps | 19.241 ps | tt 1.8 V, 27 C, 3sigma of 30 samples | mismatch bench, schematic blocks | met on the schematic |
+| deterministic_jitter | peak-to-peak sampling-edge error over the last 20 cycles after settling at 200 MHz (transistor loop run) | at most 15 ps | 0.02219 ps | ss 1.71 V, 85 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| random_jitter | 10 kHz to 50 MHz at 100 MHz; an estimate from .noise and simulated sensitivities of the block benches | at most 10 ps rms | not measured |  | rj bench, estimate from simulated sensitivities and device noise: extracted line, schematic blocks | not measured, pending: the rj bench (impulse sensitivities from charge kicks and .noise at the cycle's bias points, at 100 MHz) is not built yet |
+| bandwidth_low | least loop bandwidth over 100 to 200 MHz and every band that locks (model) | at least 0.5 MHz | 1.34 MHz | ss 1.71 V, 85 C | model, fitted to block decks: extracted line, schematic blocks | met on the schematic |
+| bandwidth_high | greatest loop bandwidth over 100 to 200 MHz and every band that locks (model) | at most 5 MHz | 3.3768 MHz | ff 1.89 V, 85 C | model, fitted to block decks: extracted line, schematic blocks | met on the schematic |
+| lock_time | reset release to lock at 100 MHz, band search included (model) | at most 10 us | 3.59 us | ff 1.89 V, -20 C | model, fitted to block decks: extracted line, schematic blocks | met on the schematic |
+| power | supply power at 200 MHz in lock, switch load included (transistor loop run) | at most 6 mW | 1.9949 mW | tt 1.8 V, 27 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| static_phase_error_slow_extracted | as static_phase_error, with the drawn blocks extracted | at least -50, at most 50 ps | -11.76 ps | ss 1.71 V, 85 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic (stretch) |
+| random_jitter_stretch | as random_jitter | at most 6 ps rms | not measured |  | rj bench, estimate from simulated sensitivities and device noise: extracted line, schematic blocks | not measured (stretch) |
+| lock_typical | 1 when the transistor loop started near lock with a phase error settles and holds lock at 200 MHz | at least 1 | 1 | tt 1.8 V, 27 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| lock_every_corner | as lock_typical, at every corner | at least 1 | 1 | tt 1.8 V, 27 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| model_agreement | largest gap between model and transistor phase-error responses to the same phase step, as a share of the step | at most 20 % | 6.9848 % | tt 1.8 V, 27 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| logic_bench | failed checks of the self-checking bench that closes the loops around the model | at most 0 | 0 | no corner | logic bench, Verilated RTL around the model | met |
+| logic_cases | cases run by the logic bench, one of them a calibration that can't succeed | at least 4 | 33 | no corner | logic bench, Verilated RTL around the model | met |
+| logic_reset | outputs unknown at any checked cycle after reset | at most 0 | 0 | no corner | reset test, RTL in Icarus | met |
+| flow_violations | routing DRC and antenna violations after the kit's stock OpenROAD flow | at most 0 | not measured |  | routed logic (OpenROAD flow) | not measured, pending: the logic's script through the kit's stock OpenROAD flow is not built yet |
+| setup_slow | worst setup slack at the slow corner, 5% derate | at least 0 ns | not measured |  | routed logic (OpenROAD flow) | not measured, pending: the logic's script through the kit's stock OpenROAD flow is not built yet |
+| hold_slow | worst hold slack at the slow corner, 5% derate | at least 0 ns | not measured |  | routed logic (OpenROAD flow) | not measured, pending: the logic's script through the kit's stock OpenROAD flow is not built yet |
+| setup_fast | worst setup slack at the fast corner, 5% derate | at least 0 ns | not measured |  | routed logic (OpenROAD flow) | not measured, pending: the logic's script through the kit's stock OpenROAD flow is not built yet |
+| hold_fast | worst hold slack at the fast corner, 5% derate | at least 0 ns | not measured |  | routed logic (OpenROAD flow) | not measured, pending: the logic's script through the kit's stock OpenROAD flow is not built yet |
+| flow_derate | on-chip variation derate applied, early and late | at least 5 % | not measured |  | routed logic (OpenROAD flow) | not measured, pending: the logic's script through the kit's stock OpenROAD flow is not built yet |
+| search_locks_everywhere | frequencies from 100 to 200 MHz in 1 MHz steps where the search from reset does not lock at one period (model; design review, findings 17 and 23) | at most 0 | 0 | tt 1.8 V, -20 C | model, fitted to block decks: extracted line, schematic blocks | met on the schematic |
+| late_step_sign | a reference phase step of 3% of the period made while locked, with fb trailing, is pulled back on every one of the first five cycles without a slip (design review, finding 25) | at least 1 | 1 | tt 1.8 V, 27 C | loop bench, transistors: extracted line, schematic blocks | met on the schematic |
+| switch_headroom | supply less the switch turn-off level Vcm + Vth, so the sampling switch conducts and opens on the steep part of its gate edge (design review, finding 19) | at least 0.3 | 0.34968 | ss 1.71 V, -20 C | line bench, transistors: extracted line, schematic blocks | met on the schematic |
+| pfd_through_zero | net pump charge has the sign of the phase error through zero, so the reset polarity lets current flow (first review, finding 3) | at least 1 | 1 | tt 1.8 V, 27 C | pfd bench, schematic | met on the schematic |
+| pfd_monotonic | transfer curve of detector and pump monotonic from -300 to +300 ps, including +-2 ps (no dead zone) | at least 1 | 1 | tt 1.8 V, 27 C | pfd bench, schematic | met on the schematic |
+| pfd_offset | phase error at which the detector and pump deliver no net charge (static phase error budget of detector and pump) | at least -30, at most 30 ps | -8.5176 ps | ss 1.71 V, 85 C | pfd bench, schematic | met on the schematic |
+| pfd_retime | after a release request between ref and fb, the first pump pulse is dn, because the release is retimed to ref (second review, case 1) | at least 1 | 1 | tt 1.8 V, 27 C | pfd bench, schematic | met on the schematic |
+| pump_match | largest up/down current mismatch over the vc window | at most 3 % | 0.29583 % | ss 1.71 V, 85 C | cp bench, schematic | met on the schematic |
+| pump_current | pump up current in mid-window at the corner; the loop bandwidth scales with it, and the model put the bandwidth at 0.95 to 2.63 MHz over every corner and both temperatures with 18.8 to 21.6 uA (model bench, clean-clone CI run at 7dd94b2), so the current may move 0.53 to 1.9 times before a bandwidth row is crossed | at least 12, at most 35 uA | 18.773 uA | ss 1.71 V, 85 C | cp bench, schematic | met on the schematic |
+| bias_startup | the beta multiplier leaves the zero-current state from a supply ramp | at least 1 | 1 | tt 1.8 V, 27 C | bias bench, schematic | met on the schematic |
+| receiver_residual | what DLYREF leaves of the early terms (switch turn-off level, RXR input slew, return route); late is positive (first review, finding 2) | at least -30, at most 30 ps | 11.66 ps | ff 1.89 V, -20 C | rx bench, schematic | met on the schematic |
+| fixed_path | CKIN to the far-end sampling edge without the line, budget for the range at ss 85 C (first review, finding 11) | at most 800 ps | 382.67 ps | ss 1.71 V, 85 C | drv bench, schematic | met on the schematic |
+| harmonic_flag | wrong harm readings over one- and two-period lock at 100 and 200 MHz with 45, 50 and 55% CKIN duty (second review, case 2) | at most 0 | 0 | tt 1.8 V, 27 C | lockwin bench, schematic | met on the schematic |
+| lock_window | wrong early and late readings with fb 100 ps early, 100 ps late and aligned | at most 0 | 0 | tt 1.8 V, 27 C | lockwin bench, schematic | met on the schematic |
+| vc_floor | VCMON floor as a share of VDD (first review, finding 8) | at least 0.49, at most 0.51 | 0.49946 | ff 1.89 V, -20 C | vcmon bench, schematic | met on the schematic |
+| vc_top | VCMON top as a share of VDD | at least 0.77, at most 0.79 | 0.78055 | ff 1.89 V, -20 C | vcmon bench, schematic | met on the schematic |
+| vcmon_kick | largest disturbance of vc on the loop capacitor from a VCMON clock edge | at most 0.1 mV | 0.0013343 mV | ff 1.89 V, -20 C | vcmon bench, schematic | met on the schematic |
+| reference_timeout | reference edges stopped to present falling (first review, finding 10) | at least 30, at most 100 ns | 39.543 ns | ff 1.89 V, -20 C | refmon bench, schematic | met on the schematic |
+| reference_false_drops | present falling while reference edges run at 100 and 200 MHz | at most 0 | 0 | tt 1.8 V, 27 C | refmon bench, schematic | met on the schematic |
+| logic_clock_ratio | clk_logic period over the reference period at 200 MHz | at least 4, at most 4 | 4 | tt 1.8 V, 27 C | div4 bench, schematic | met on the schematic |
+| logic_clock_ratio_100 | as logic_clock_ratio, at 100 MHz | at least 4, at most 4 | 4 | tt 1.8 V, 27 C | div4 bench, schematic | met on the schematic |
+| logic_clock_ratio_250 | as logic_clock_ratio, at 250 MHz | at least 4, at most 4 | 4 | tt 1.8 V, 27 C | div4 bench, schematic | met on the schematic |
+| line_alone_overlap | least overlap of adjacent bands of the delay line alone, as a share of the narrower band's span, extracted from its layout (vcdl bench) | at least 10 % | 37.851 % | ss 1.71 V, 85 C | vcdl bench, extracted layout | met |
+<!-- datasheet figures end -->
+
+Random jitter is an estimate from simulated impulse sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The jitter of a noiseless run is never given as random jitter.
+
+## Area
+
+The drawn line takes signoff's own figure from its layout. Every other block is an estimate by `build/bin/cellarea` (`src/area.cpp`), which sums the drawn area of the devices of each subcircuit in `cells/` and multiplies it by a routing factor of 5.2. The device area is W times L times the parallel count for each MOSFET plus 2 um2 a device for its contacted diffusions and gate contact, W times L for each MIM capacitor and each res_high_po resistor, and the LEF size of each kit standard cell. The factor of 5.2 is the drawn line's area over its own device sum from the same program (3,240 over 620 um2), since the line is the only block drawn in this kit by this team so far. The estimate is pessimistic for the loop capacitor, whose two MIM plates need little more than their rings, and the VCMON line is large because its resistor ladder is long. The logic's area comes from the flow's area_um2 once the flow has run.
+
+<!-- datasheet area begin -->
+Generated by `build/bin/datasheet` (`make datasheet`) with the device sums of `src/area.cpp` (as `build/bin/cellarea` prints them) from `/tmp/ci4/cells/*.spice`, the drawn line from `/tmp/ci4/build/signoff/vcdl` and the logic from the flow's area_um2 in `/tmp/ci4/build/signoff/dll`, at commit 435a9c4.
+
+| Block | Instances | Devices each | Device area each (um2) | Area (um2) | Source |
+|---|---|---|---|---|---|
+| rx | 2 | 2 | 5 | 55 | estimate from device areas |
+| buf | 8 | 4 | 9 | 394 | estimate from device areas |
+| dlyref | 1 | 4 | 9 | 49 | estimate from device areas |
+| vcdl | 1 | 136 | 620 | 3,240 | drawn, signoff's vcdl.area_um2 |
+| pfd | 1 | 52 | 144 | 750 | estimate from device areas |
+| cp | 1 | 74 | 879 | 4,572 | estimate from device areas |
+| lf | 1 | 2 | 1,383 | 7,194 | estimate from device areas |
+| bias | 1 | 17 | 71 | 369 | estimate from device areas |
+| vcmon | 1 | 203 | 2,387 | 12,414 | estimate from device areas |
+| lockwin | 1 | 31 | 119 | 618 | estimate from device areas |
+| refmon | 1 | 24 | 219 | 1,140 | estimate from device areas |
+| div4 | 1 | 26 | 56 | 290 | estimate from device areas |
+| phgen | 1 | 18 | 41 | 211 | estimate from device areas |
+| drv | 1 | 40 | 112 | 580 | estimate from device areas |
+| logic |  |  |  |  | from the flow, not yet run |
+| total | | | | 31,874 | estimate, without logic |
+<!-- datasheet area end -->
+
+`build/bin/cellarea $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef cells/*.spice` prints the same sums for every subcircuit.
+
+## Plots
+
+The tuning curves are the path delay from CKIN to the sampling edge against vc for each band at tt, 1.8 V and 27 C. They come from the line table that the loop bench measured on the extracted line in the clean-clone CI run at commit 435a9c4 (`plots/tuning.gp`). The dashed lines mark one period at 100 and 200 MHz.
+
+![Tuning curves at tt](../plots/tuning_tt.png)
+
+The lock transient is the transistor loop run at tt and 200 MHz on the extracted line in the same CI run (`plots/lock.gp`). The loop starts 2% short of one period, settles over about 100 cycles, and then corrects a reference step of 3% of a period made while locked.
+
+![Lock transient at tt](../plots/lock_tt.png)
+
+The drawn line is rendered from `build/layout/vcdl.gds` by `make layout-plot`. The bias and its bleed resistor sit at the left, the ten stages in a row with their band capacitors below them, and the band decode and the buffers at the top.
+
+![Drawn delay line](../plots/vcdl_layout.png)
+
+The phase noise at tt by source is drawn by `plots/phase_noise.gp` from the rj bench. It is an estimate from simulated sensitivities and device noise of the extracted line and the schematic blocks.
+
+![Phase noise at tt](../plots/phase_noise_tt.png)
+
+## Changes from the published scheme
+
+The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sensors* (Kim and Nam, 2009, in Korean, cited in translation), section II.1.C. There a DLL cancels the delay of the clock path from the image processor to the sample-and-hold circuits, which includes a level shifter from the processor's 1.8 V clock to the 3.3 V analog supply, in a 0.35 um process. We carried it to SKY130 with these changes:
+
+- **1.8 V throughout, no level shifter.** The analog front end runs from the same 1.8 V as the processor's clock, so the level shifter and its delay are gone.
+- **Switched bands.** One starved line cannot cover 100 to 200 MHz over process, supply and temperature with a drawn line that runs at about 0.6 of its schematic speed, so three groups of MIM loads switched by a Gray code give four overlapping bands.
+- **Far-end feedback through a replica receiver.** The feedback is taken at the far end of the CK_DATA route and returns through RXR, a copy of the input receiver with the same loads. The loop then holds the receiver, line, phase generator, driver and route at one period, and DLYREF cancels the terms that still make the sampling edge early.
+- **Search from the shortest delay with a harmonic check.** A DLL can settle at two periods. The logic searches the bands from the shortest delay, ends a band whose shortest path is already past one period, and takes a lock only with the stage-4 tap showing one period.
+
+The design reviews (doc/design_review.rst) changed the plan further. The main changes and their reasons are below.
+
+- The PFD enable is retimed to ref and released only with the path shorter than one period, because the detector otherwise pairs the wrong edges in its first cycle and drives the line to one end.
+- The sampling edge is the far-end crossing of the switch turn-off level with real switches as the load, and the switch channel sits at 0.5 V, because a switch at 0.9 V never conducted at ss and a VDD/2 crossing hides about 100 ps of early terms.
+- VCMON stops vc at a floor, which keeps the starving devices in strong inversion, and at a top. Without the floor the loop locked in weak inversion, where the bandwidth left its window.
+- The band never changes while locked, and the search prefers a lock point with drift room on both sides, because any band step throws the sampling edge by at least the band overlap.
+- REFMON clears LOCK when the reference stops, because clk_logic stops with it and LOCK would otherwise stay high.
+- The line's starving devices set the current over the whole window and the loop capacitor was re-centred, because the first line's gain fell about ten times across a band and no capacitor met both bandwidth rows.
+- The band code is Gray and changes only with pfd_en low, one band a cycle, because a step through an intermediate code closed floating plates onto the line and slowed the first edge by up to 12 ns.
+- The detector has flip-flops of our own with every timed device at least four times the minimum area, and parallel devices carry mult, because the kit flip-flops put the mismatch spread at 88 ps against 60.
+- The transistor loop run pairs edges by index, records harm and fits only the tail of the response, because nearness pairing read a lock at two periods as a lock.
+- The line's stage was redrawn with hand-drawn MIM plates in a metal3 ring beside the transistors and less wiring on each stage node, because the first drawing ran at 0.43 of the schematic speed in band 0 and would have missed the shortest-delay row at ss.
