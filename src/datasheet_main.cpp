@@ -28,6 +28,7 @@ std::string slurp(const std::string& path) {
 }
 
 struct RunTable {
+    Configuration configuration;
     Report report;
     std::vector<FigureLine> lines;
 };
@@ -42,6 +43,7 @@ RunTable readRun(const std::string& run, const std::string& given, const std::ma
         name = fs::path(run).lexically_normal().parent_path().filename().string();
     Configuration configuration = readConfiguration((fs::path(root) / "signoff" / (name + ".toml")).string(), root);
     RunTable result;
+    result.configuration = configuration;
     result.report = readReport((fs::path(run) / "report.json").string());
     result.lines = figureLines(configuration, readSpecTable((fs::path(run) / "spec" / "table.md").string()), pending,
                                lineNetlist(run));
@@ -86,8 +88,6 @@ int main(int argc, char** argv) {
                                  renderFigures(figures);
 
         // AREA
-        Configuration configuration =
-            readConfiguration((fs::path(root) / "signoff" / "dll.toml").string(), root);
         Netlists netlists;
         netlists.cellSizes = readLefSizes(options["lef"]);
         std::vector<std::string> decks;
@@ -103,7 +103,7 @@ int main(int argc, char** argv) {
             throw std::runtime_error(lineRun + "/report.json has no vcdl.area_um2");
         std::optional<double> logic = flowArea(run, core.report);
         std::vector<AreaLine> areas =
-            areaLines(netlists, "dll_core", configuration.cells, "vcdl", drawn->second,
+            areaLines(netlists, "dll_core", core.configuration.cells, "vcdl", drawn->second,
                       "drawn, signoff's vcdl.area_um2", logic,
                       logic ? "routed logic, the flow's area_um2" : "from the flow, not yet run");
         std::string cells = root == "." ? "cells/*.spice" : (fs::path(root) / "cells" / "*.spice").string();
