@@ -318,15 +318,15 @@ more. Findings 16 to 26 are numbered as in the plan.
        group. The code changes only with pfd_en low and one band a clock
        cycle, and the release waits five clk_logic cycles (20 reference
        edges) with preset high.
-     - Partly. The line bench steps the band up and back at every corner
-       and both temperatures and prints the first edges (step_up_first_ns,
-       step_down_first_ns) and the edges they take to settle within 10 ps.
-       At ss the first edge after the step up from band 1 to 2 is 1.9 ns
-       slow and the delay has not settled within the eight edges the bench
-       follows, so whether the 20 edges that the logic waits are enough is
-       not shown. The step back settles at once. The logic bench checks in
-       every case that the code changes only with pfd_en low and only to an
-       adjacent band.
+     - make band-step (outside CI, doc/band_step.md) steps the band from 1
+       to 2 and back at tt, ss and ff and both temperatures and follows 28
+       edges, with rows band_step_up_settles and band_step_down_settles
+       (at most 20 unsettled edges). The step up settles within one edge
+       and the step down after one edge 0.35 to 0.53 ns slow, at every
+       corner. An earlier bench stepped the code while the last edge was
+       still in the line and read the step as unsettled. The logic bench
+       checks in every case that the code changes only with pfd_en low and
+       only to an adjacent band.
    * - 23
      - Inner levels as fixed shares of VDD reject both bands at ff, 85 C,
        170 MHz, although band 2 holds the period.

@@ -21,6 +21,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The line delay depends on the clock half period.** Shortening the vcdl bench's half period to 1.5 times the floor delay plus 2 ns moved the delays by about 12 ps in bands 1 and 2, likely the floating band plates. The bench keeps its fixed half periods.
 
 - **Band plates still settling eight edges after a band step (line bench, ss).** Stepping from band 1 to band 2 with vc in mid-window, the first edge is 11.5 ns against a settled 9.6 ns, and the delay is not within 10 ps of its settled value after the eight edges the bench follows. The step back to band 1 settles at once and returns within 4 ps. The logic releases the loop 20 edges after a step, which the bench does not reach. Open.
+- **The band step landed on an edge in flight (band step bench, ss).** Followed for 28 edges, the step up still read as never settled and the step back as 0.43 to 0.49 ns short. The code stepped a quarter period (6.25 ns) after the last edge of a band was launched, while that edge took 8.1 to 11.2 ns at ss, so the edge taken as settled carried the step. Stepped 0.8 of a period after the launch, the step up settles within one edge and the step down after one slow edge at every corner and both temperatures (doc/band_step.md).
 
 ## Drawn delay line
 
@@ -107,6 +108,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 ## CI time
 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
+- **Benches that no row judged.** The line bench's band step deck took about 110 CPU-s at each of its six runs (about 11 CPU-minutes of CI) for figures that no row read, and the line's own bench ran in the IP's configuration at three corners (about 4 CPU-minutes) although only the line's configuration judges it. The band step now runs outside CI by make band-step, followed past the logic's 20-edge wait, and the line's bench runs in its own configuration and in make crossings.
 - **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 27.5 uA from three pump benches.
 
 ## Mismatch bench
