@@ -85,7 +85,7 @@ space := $(empty) $(empty)
 crossings: all
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/dll_crossings.toml $(CROSSING_BENCHES) --out build/crossings/signoff \
-	  --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) > build/crossings/crossings.txt 2>&1; \
+	  --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) -j $(SIGNOFF_JOBS) > build/crossings/crossings.txt 2>&1; \
 	  status=$$?; cat build/crossings/crossings.txt; exit $$status
 
 # First edges after a band step, followed past the logic's 20-edge wait, outside CI
