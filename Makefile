@@ -5,12 +5,12 @@ OBJ := build/obj
 
 LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
-TEST_SOURCES := $(wildcard tests/*.cpp)
+TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt plots params crossings clean layout layout-plot
+.PHONY: all unit check loop-tt plots params crossings clean layout layout-plot flow
 
-all: $(BIN)/dllbench $(BIN)/unit_tests model
+all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/flowreport $(BIN)/flow_report_tests model
 
 # Logic and loop model rules
 include rtl/rules.mk
@@ -20,6 +20,13 @@ $(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
 $(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+# Reader of the flow's reports, and its tests
+$(BIN)/flowreport: src/flow_report.cpp src/flow_report.hpp | $(BIN)
+	$(CXX) $(CXXFLAGS) -DFLOW_REPORT_MAIN -o $@ $<
+
+$(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flow_report.o | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)
@@ -32,8 +39,9 @@ $(BIN) $(OBJ) $(OBJ)/tests:
 	mkdir -p $@
 
 # Unit tests of the measurement code and the model, then the logic's own checks
-unit: $(BIN)/unit_tests model
+unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
 	cd tests && ../$(BIN)/unit_tests
+	cd tests && ../$(BIN)/flow_report_tests
 	$(MODEL_BIN)/model_tests
 	$(MAKE) -s rtl-lint rtl-sequence reset-selftest
 
@@ -81,6 +89,10 @@ plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv
 build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv:
 	@echo "run make loop-tt first" >&2; exit 1
 
+# Control logic through the stock OpenROAD flow, outputs in build/flow
+flow: $(BIN)/flowreport
+	flow/run.sh
+
 # Drawn delay line (Magic batch on the kit's set-up) and its picture
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -97,4 +109,4 @@ plots/vcdl_layout.png: build/layout/vcdl.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
 
 clean:
-	rm -rf $(BIN) $(OBJ) build/verilated build/rtl build/libdllmodel.a build/layout
+	rm -rf $(BIN) $(OBJ) build/verilated build/rtl build/libdllmodel.a build/layout build/flow
