@@ -76,6 +76,31 @@ The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by fo
 | 2 | LOCKCOUNT | clk_logic cycles with early, late and harm clear before LOCK (0 acts as 1) | 8'd16 |
 | 3 | TIMEOUT | band timeout in units of 8 clk_logic cycles (0 disables it) | 8'd40 |
 
+## Logic flow
+
+`flow/run.sh` takes the logic through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the sky130hd platform, from Yosys (read_slang) to the routed, filled and streamed layout, and then runs the flow's own KLayout DRC. Our part is the design configuration `flow/config.mk`, the SDC `flow/constraint.sdc` and one hook, `flow/final_report.tcl`, which reports setup and hold at each corner on the extracted parasitics. Nothing in `$FLOW_HOME` is copied or changed, and every output goes to `build/flow/`. `build/bin/flowreport` reads the figures from the reports and metrics of that run, the derate from the SDC that the timer writes back after routing, and the script fails when one of them is missing or does not parse.
+
+- The flow times and repairs two corners together: slow on `sky130_fd_sc_hd__ss_100C_1v60.lib` and fast on `sky130_fd_sc_hd__ff_n40C_1v95.lib`. The kit has no Liberty at 1.71 or 1.89 V, so we take the nearest files outside the IP's supply range.
+- clk_logic is constrained at 16 ns, as if the reference ran at 250 MHz, 25% above the top of the lock range.
+- A 5% on-chip variation derate is set early and late on cells and nets, and hold is repaired with 100 ps to spare.
+- The register port and the outputs leave 40% of the period outside the block, with a minimum of zero. The LOCKWIN and VCMON flags, rst_n and present have no clock, so each is held to 2 ns up to its synchroniser and has no hold check.
+- The die is 120 x 120 um and the core is filled to 35%. Each cell has one site of padding on either side, so that detailed routing converges in four passes.
+
+`make flow` runs it on its own, and `signoff sim signoff/dll.toml flow --corner tt` runs it as the bench `flow`. The bench takes the cores that signoff gives it (`OMP_NUM_THREADS`, one if unset). The stock flow's `make lvs` fails as installed on sky130hd, so the flow gives no LVS of the logic and no stand-in claims a match.
+
+Figures of the routed layout from `signoff sim signoff/dll.toml flow --corner tt` at commit 07e1590 (one thread, 258 s user and 18 s system CPU time, 4.6 CPU-minutes, of which global routing took 91 s and detailed routing 63 s):
+
+| figure | value |
+|---|---|
+| violations: detailed routing DRC, antenna, KLayout DRC | 0 (0, 0, 0) |
+| setup slack, slow and fast | 1.372 ns, 1.805 ns |
+| hold slack, slow and fast | 0.341 ns, 0.097 ns |
+| derate applied | 5% |
+| standard-cell area | 5,396 um2 |
+| cells | 649, of which 168 are tap cells and 62 repair buffers |
+
+The worst setup slack is on the 2 ns bound of a flag into its synchroniser. The register paths have 6.26 ns to spare at slow, and the worst hold slack is the removal check of a register reset at fast.
+
 ## Model
 
 The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
