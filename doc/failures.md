@@ -119,3 +119,10 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **First deck too slow.** 25 ns at a fixed 4 ps step took 55 s of analysis a sample. One release edge and two measured pairs (12.45 ns) at a 20 ps maximum step take about 10 CPU-s, within 1.2 ps rms of a 2 ps step on the spread.
 - **Measures kept across pairs.** A failed meas keeps the vector of the pair before, and vectors made after op are not seen after tran. Every measure vector is cleared at the top of each pair, and the op values travel as control variables.
 - **The kit's mismatch ignores m.** The models divide their mismatch by sqrt(l w mult), and the cells give parallel devices as m alone, so each group of parallel devices draws the mismatch of one. This overstates the pump's share of the spread (sigma 15.1 ps against 8.7 ps with mult set, scratch run over the same 30 seeds).
+
+## Logic flow
+
+- **Detailed routing took most of the flow (flow bench).** The first full flow took 600 CPU-s, 360 of them in detailed routing. The first pass left 224 violations, mostly metal1 shorts at the pins of abutting cells, and two late passes took about 100 CPU-s each to clear the last one. Two sites of padding in global placement and one in detailed placement left 97 violations after the first pass and a clean route after four passes, in about 63 CPU-s.
+- **Pin access ran twice.** Global and detailed routing each ran pin access, at about 110 CPU-s apiece. Detailed routing now reuses what global routing stored (`-no_pin_access`), and a larger per-thread malloc cache took pin access from 115 to 85 CPU-s, since it spent about 40% of its time in malloc and free.
+- **Repeated keys in the flow's metrics.** The metrics JSON writes the antenna count twice in the route metrics, and the instance count with and without fill in the final report. The reader first refused repeats; it now takes the last entry, with a test.
+- **No slack for each corner in the stock finish report.** It gives the worst path over both corners. A hook of ours after the final report runs report_checks at each corner for setup and hold, and the bench reads that report.
