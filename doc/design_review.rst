@@ -432,3 +432,28 @@ Findings from drawing the delay line and from the first mismatch runs.
      - Model bench at every corner and both temperatures (rows
        bandwidth_low and bandwidth_high), loop bench at every corner.
 
+   * - 31
+     - At ss, 1.71 V, -20 C with the passives high the detector and pump
+       zero lies at -21.7 ps: a net charge of about -0.32 fC at zero phase
+       over the lowest pump current (14.3 uA). Row pfd_offset allows 30 ps,
+       but pfd_through_zero asks for the right sign from 20 ps out, so the
+       crossing misses it.
+     - minor
+     - None yet. The static phase error it adds is a fifth of the
+       specification's 100 ps. Matching the switch charge of the pump, or
+       widening the sign window to the offset budget after a review, are
+       the two ways out; neither is taken, and the miss stays listed.
+     - make crossings, outside CI (doc/crossings.md, corner ss_cold);
+       pending item crossings.
+   * - 32
+     - At ss, 1.71 V, 85 C with the passives low the beta-multiplier bias
+       follows the resistors and the pump gives 29.5 uA against the 27.5 uA
+       of row pump_current.
+     - minor
+     - None yet. The bound is the rise that the corner with the highest
+       bandwidth may take, and at ss the bandwidth scales from 1.34 MHz to
+       about 2.1 MHz (estimate from the model bench's ss figure, not a
+       model run), far from the 5 MHz of bandwidth_high. The miss stays
+       listed.
+     - make crossings, outside CI (doc/crossings.md, corner
+       ss_passives_low); pending item crossings.

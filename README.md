@@ -170,7 +170,7 @@ The project's own rows hold the block benches at every corner: detector and pump
 
 The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the same CI run the detector term has sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps. `make unit` runs the deck's arithmetic on inputs with a known answer (`tests/mismatch/terms_test.sh`).
 
-The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. They were made before the detector was redesigned and the line drawn, and have not been rerun since (pending item crossings).
+The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`, rerun at commit de4f7d2 with the detector of our own and the drawn line. Two project rows miss at one crossing each and stay on the pending list (item crossings): pfd_through_zero at ss, 1.71 V, -20 C with the passives high (the detector and pump zero at -21.7 ps, past the sign check's 20 ps but inside pfd_offset's 30 ps), and pump_current at ss, 1.71 V, 85 C with the passives low (29.5 uA against at most 27.5 uA).
 
 The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that the loop bench leaves in `build/runs/tt_27/`).
 

@@ -1,6 +1,6 @@
 # Crossing runs
 
-Each block's own bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, by `make crossings` (the corners are in `signoff/crossings/dll_crossings.toml`). The runs are outside CI. Every figure is from the schematic with estimated wire loads. The table was filled by reading each record of the runs' `values.csv`.
+Each block's own bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, by `make crossings` (the corners are in `signoff/crossings/dll_crossings.toml`). The runs are outside CI. Every figure is from the schematic with estimated wire loads, except the line's own bench (vcdl), which runs the extracted line. The tables below are from the run at commit de4f7d2 (the detector of our own, the pump and bias with mult, the drawn line), 3,491 CPU-s for the 40 runs, and were filled by reading each record of the run's `values.csv` and its printed figures.
 
 | corner | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -14,11 +14,11 @@ Each block's own bench was run once at the crossings of the specification's rang
 | row (bench) | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|---|
 | bias_startup (bias) | at least 1 | 1 | 1 | 1 | 1 |
-| pfd_through_zero (pfd) | at least 1 | 1 | 1 | 1 | **0** |
-| pfd_monotonic (pfd) | at least 1 | 1 | 1 | 1 | **0** |
-| pfd_offset (pfd) | -30 to 30 ps | -5.1 | 10.0 | -6.8 | **32.6** |
+| pfd_through_zero (pfd) | at least 1 | **0** | 1 | 1 | 1 |
+| pfd_monotonic (pfd) | at least 1 | 1 | 1 | 1 | 1 |
+| pfd_offset (pfd) | -30 to 30 ps | -21.7 | -0.1 | -6.8 | 5.4 |
 | pfd_retime (pfd) | at least 1 | 1 | 1 | 1 | 1 |
-| receiver_residual (rx) | -30 to 30 ps | -0.5 | -0.7 | -1.2 | 11.9 |
+| receiver_residual (rx) | -30 to 30 ps | -0.9 | -1.1 | -1.7 | 11.7 |
 | fixed_path (drv) | at most 800 ps | 369 | 297 | 383 | 248 |
 | harmonic_flag (lockwin) | at most 0 | 0 | 0 | 0 | 0 |
 | lock_window (lockwin) | at most 0 | 0 | 0 | 0 | 0 |
@@ -26,9 +26,10 @@ Each block's own bench was run once at the crossings of the specification's rang
 | reference_false_drops (refmon) | at most 0 | 0 | 0 | 0 | 0 |
 | logic_clock_ratio, _100, _250 (div4) | exactly 4 | 4 | 4 | 4 | 4 |
 | pump_match (cp) | at most 3% | 0.24 | 0.90 | 1.90 | 0.08 |
-| vc_floor (vcmon) | 0.49 to 0.51 of VDD | 0.500 | 0.499 | 0.500 | 0.500 |
-| vc_top (vcmon) | 0.77 to 0.79 of VDD | 0.780 | 0.780 | 0.780 | 0.780 |
-| vcmon_kick (vcmon) | at most 0.1 mV | 0.0003 | 0.0012 | 0.0007 | 0.0006 |
+| pump_current (cp) | 12 to 27.5 uA | 14.3 | 27.3 | **29.5** | 14.3 |
+| vc_floor (vcmon) | 0.49 to 0.51 of VDD | 0.499 | 0.499 | 0.499 | 0.499 |
+| vc_top (vcmon) | 0.77 to 0.79 of VDD | 0.781 | 0.781 | 0.781 | 0.781 |
+| vcmon_kick (vcmon) | at most 0.1 mV | 0.0004 | 0.0016 | 0.0010 | 0.0007 |
 
 ## Other figures
 
@@ -36,14 +37,16 @@ Each block's own bench was run once at the crossings of the specification's rang
 |---|---|---|---|---|
 | bias current (bias), uA | 7.22 | 13.72 | 15.02 | 7.02 |
 | bias start from the supply ramp (bias), us | 0.76 | 0.73 | 0.76 | 0.67 |
-| least band overlap of the line alone (vcdl), % | 46.2 | 19.3 | 11.2 | 44.3 |
-| line duty error (vcdl), ps | 57 | 116 | 49 | 70 |
+| detector gain (pfd), fC/ps | 0.0146 | 0.0291 | 0.0309 | 0.0157 |
+| up and dn widths at zero phase (pfd), ps | 200, 280 | 140, 208 | 194, 279 | 111, 166 |
+| least band overlap of the line alone (vcdl, extracted), % | 58.8 | 36.9 | 31.1 | 56.7 |
+| line duty error (vcdl, extracted), ps | 67 | 144 | 36 | 54 |
 | LOCKWIN window (lockwin), ps | 135 | 93 | 138 | 77 |
 | preset level (cp), share of VDD | 0.789 | 0.793 | 0.794 | 0.792 |
 | preset time from the floor (cp), ns | 55.8 | 27.7 | 27.6 | 53.5 |
-| up current at the floor (cp), uA | 14.3 | 27.2 | 29.5 | 14.2 |
 
 ## Misses
 
-- **PFD and pump at ff_passives_high.** The detector and pump transfer is not monotonic through zero and its zero lies 32.6 ps from the origin, against the 30 ps of row pfd_offset. The gain within 2 ps of zero falls to 0.009 fC/ps against 0.016 fC/ps overall, and upb falls 52 ps ahead of up rising. With res high the bias, and so the pump current, is at its lowest (7 uA against 10.7 uA at ff), while the ff switches and flip-flops are at their fastest, so the make-before-break skew that balances the complement paths at the three sign-off corners no longer holds. It is not mended yet and stays listed in `signoff/pending` (item crossings).
-- The line alone overlaps by 11.2% at ss_passives_low, above the 10% of the line rows but thin. The line bench's overlap of the whole path is not run at the crossings.
+- **pfd_through_zero at ss_cold.** The detector and pump transfer is monotonic, but its zero lies at -21.7 ps, and the sign check asks for the right sign from 20 ps out. The zero stays inside the 30 ps of row pfd_offset, so the two project rows disagree between 20 and 30 ps. The zero is a net charge of about -0.32 fC at zero phase (offset times gain), which the low pump current at ss_cold (14.3 uA, gain 0.0146 fC/ps) turns into the largest phase. At ss_passives_low, with twice the current, the charge is about -0.21 fC and the zero -6.8 ps. The static phase error it adds stays far inside the 100 ps of the specification, but the row is missed and stays listed in `signoff/pending` (item crossings).
+- **pump_current at ss_passives_low.** The beta-multiplier bias follows the resistors, and with res low the pump gives 29.5 uA against at most 27.5 uA. The bound is the 1.48 times that the corner with the highest bandwidth (ff, 85 C) may take before bandwidth_high is crossed. At ss the model's bandwidth was 1.34 MHz with 18.8 uA, so 29.5 uA would give about 2.1 MHz by the same scaling (estimate, not a model run), but the row is missed as written and stays listed (item crossings).
+- The miss of the earlier run, at ff_passives_high with the kit flip-flop detector (zero 32.6 ps out and not monotonic), is gone with the detector of our own: zero at +5.4 ps, monotonic.
