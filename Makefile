@@ -3,7 +3,8 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 OBJ := build/obj
 
-LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp
+LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp \
+  src/report.cpp src/lazy.cpp
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
@@ -19,14 +20,14 @@ include model/rules.mk
 $(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
-$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $^
+$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)
 	$(CXX) $(CXXFLAGS) -Imodel -c -o $@ $<
 
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) | $(OBJ)/tests
-	$(CXX) $(CXXFLAGS) -Isrc -c -o $@ $<
+$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)/tests
+	$(CXX) $(CXXFLAGS) -Isrc -Imodel -c -o $@ $<
 
 $(BIN) $(OBJ) $(OBJ)/tests:
 	mkdir -p $@

@@ -93,9 +93,14 @@ double Pchip::slope(double at) const {
 
 // LINE AND PUMP
 
+MissingBand::MissingBand(int band)
+    : std::runtime_error("the line table does not hold band " + std::to_string(band)), band_(band) {}
+
 Line::Line(const Params& params)
-    : pumpVc_(params.pumpVc), pumpUp_(params.pumpUp), pumpDn_(params.pumpDn) {
+    : measured_(params.measured), pumpVc_(params.pumpVc), pumpUp_(params.pumpUp), pumpDn_(params.pumpDn) {
     for (int band = 0; band < bandCount; ++band) {
+        if (!measured_[band])
+            continue;
         std::vector<double> logs;
         for (double delay : params.bandDelay[band])
             logs.push_back(std::log(delay));
@@ -103,9 +108,17 @@ Line::Line(const Params& params)
     }
 }
 
-double Line::delay(double vc, int band) const { return std::exp(logDelay_.at(band).value(vc)); }
+const Pchip& Line::band(int which) const {
+    if (which < 0 || which >= bandCount)
+        throw std::runtime_error("band " + std::to_string(which) + " does not exist");
+    if (!measured_[which])
+        throw MissingBand(which);
+    return logDelay_[which];
+}
 
-double Line::gain(double vc, int band) const { return -delay(vc, band) * logDelay_.at(band).slope(vc); }
+double Line::delay(double vc, int which) const { return std::exp(band(which).value(vc)); }
+
+double Line::gain(double vc, int which) const { return -delay(vc, which) * band(which).slope(vc); }
 
 double Line::currentUp(double vc) const { return linear(pumpVc_, pumpUp_, vc); }
 

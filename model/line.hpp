@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <stdexcept>
 #include <vector>
 
 #include "params.hpp"
@@ -20,6 +21,16 @@ private:
     std::vector<double> x_, y_, m_;
 };
 
+// The model needs a band that its partial line table does not hold
+class MissingBand : public std::runtime_error {
+public:
+    explicit MissingBand(int band);
+    int band() const { return band_; }
+
+private:
+    int band_;
+};
+
 // Path delay D(vc, band) from CKIN to the sampling edge, and the pump currents
 class Line {
 public:
@@ -33,7 +44,10 @@ public:
     double lockVc(int band, double period, double offset, double low, double high) const;
 
 private:
+    const Pchip& band(int which) const;
+
     std::array<Pchip, bandCount> logDelay_;
+    std::array<bool, bandCount> measured_;
     std::vector<double> pumpVc_, pumpUp_, pumpDn_;
 };
 

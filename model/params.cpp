@@ -84,6 +84,13 @@ void checkPositive(const std::string& source, const std::string& name, double va
         throw std::runtime_error(source + ": " + name + " must be positive");
 }
 
+bool isBandKey(const std::string& name, int& band) {
+    if (name.size() < 6 || name.compare(0, 4, "band") != 0 || name[4] < '0' || name[4] >= '0' + bandCount)
+        return false;
+    band = name[4] - '0';
+    return name.compare(5, std::string::npos, "_vc") == 0 || name.compare(5, std::string::npos, "_delay") == 0;
+}
+
 void validate(const Params& p) {
     const std::string& s = p.source;
     checkTable(s, "pump_vc", p.pumpVc, "pump_up", p.pumpUp);
@@ -95,6 +102,8 @@ void validate(const Params& p) {
 
     // Delay must fall as vc rises, or the loop would have the wrong sign somewhere
     for (int band = 0; band < bandCount; ++band) {
+        if (!p.measured[band])
+            continue;
         std::string prefix = "band" + std::to_string(band);
         checkTable(s, prefix + "_vc", p.bandVc[band], prefix + "_delay", p.bandDelay[band]);
         const std::vector<double>& delay = p.bandDelay[band];
@@ -121,10 +130,18 @@ void validate(const Params& p) {
 
 }  // namespace
 
-Params parseParams(const std::string& text, const std::string& source) {
+bool Params::complete() const {
+    for (bool band : measured)
+        if (!band)
+            return false;
+    return true;
+}
+
+Params parseParams(const std::string& text, const std::string& source, bool allowPartial) {
     Params params;
     params.source = source;
     std::map<std::string, bool> seen;
+    bool bandList = false;
     std::istringstream input(text);
     std::string line;
     int number = 0;
@@ -138,6 +155,23 @@ Params parseParams(const std::string& text, const std::string& source) {
         std::string name;
         if (!(words >> name))
             continue;
+
+        // MEASURED BANDS
+        if (name == "bands") {
+            if (bandList)
+                throw std::runtime_error(where + ": key bands given twice");
+            bandList = true;
+            params.measured.fill(false);
+            std::string word;
+            while (words >> word) {
+                double value = parseValue(word, where);
+                int band = static_cast<int>(value);
+                if (value != band || band < 0 || band >= bandCount || params.measured[band])
+                    throw std::runtime_error(where + ": '" + word + "' is not a new band from 0 to 3");
+                params.measured[band] = true;
+            }
+            continue;
+        }
 
         const Key* key = findKey(name);
         if (!key)
@@ -161,20 +195,35 @@ Params parseParams(const std::string& text, const std::string& source) {
         }
     }
 
-    for (const Key& key : keys)
-        if (!seen[key.name])
+    for (const Key& key : keys) {
+        int band = 0;
+        bool unmeasured = isBandKey(key.name, band) && !params.measured[band];
+        if (unmeasured && seen[key.name])
+            throw std::runtime_error(source + ": key " + key.name + " is given for a band that bands does not list");
+        if (!unmeasured && !seen[key.name])
             throw std::runtime_error(source + ": missing key " + key.name);
+    }
+    if (bandList && !params.complete() && !allowPartial) {
+        std::string listed;
+        for (int band = 0; band < bandCount; ++band)
+            if (params.measured[band])
+                listed += " " + std::to_string(band);
+        throw std::runtime_error(source + ": the line table holds only band" + listed +
+                                 ", and this reader needs all four");
+    }
+    if (!params.measured[0] && !params.complete())
+        throw std::runtime_error(source + ": a partial line table must hold band 0, where the search starts");
     validate(params);
     return params;
 }
 
-Params readParams(const std::string& path) {
+Params readParams(const std::string& path, bool allowPartial) {
     std::ifstream file(path);
     if (!file)
         throw std::runtime_error("cannot open parameter set " + path);
     std::stringstream text;
     text << file.rdbuf();
-    return parseParams(text.str(), path);
+    return parseParams(text.str(), path, allowPartial);
 }
 
 Params blendParams(const Params& first, const Params& second, double weight) {
@@ -182,6 +231,8 @@ Params blendParams(const Params& first, const Params& second, double weight) {
     Params b = second;
     Params blend = first;
     blend.source = first.source + " .. " + second.source;
+    if (!first.complete() || !second.complete())
+        throw std::runtime_error("cannot blend " + blend.source + ": a line table is partial");
     for (const Key& key : keys) {
         if (key.scalar) {
             blend.*(key.scalar) = (1 - weight) * (first.*(key.scalar)) + weight * (second.*(key.scalar));

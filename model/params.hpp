@@ -28,10 +28,15 @@ struct Params {
     double biasStart = 0;
     double refmonTimeout = 0;
     std::array<std::vector<double>, bandCount> bandVc, bandDelay;
+    std::array<bool, bandCount> measured{true, true, true, true};  // bands the line table holds
+
+    bool complete() const;
 };
 
-Params readParams(const std::string& path);
-Params parseParams(const std::string& text, const std::string& source);
+// A partial line table names its bands in the key bands. Only a caller that allows a partial
+// table gets one; every other reader fails on a missing band.
+Params readParams(const std::string& path, bool allowPartial = false);
+Params parseParams(const std::string& text, const std::string& source, bool allowPartial = false);
 
 // Linear in every value except the delays, which blend in ln(delay)
 Params blendParams(const Params& first, const Params& second, double weight);

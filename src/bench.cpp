@@ -132,6 +132,15 @@ std::vector<double> LineTable::delays(int band) const {
     return values;
 }
 
+std::vector<int> LineTable::bands() const {
+    std::vector<int> found;
+    for (const LineRow& row : rows)
+        if (std::find(found.begin(), found.end(), row.band) == found.end())
+            found.push_back(row.band);
+    std::sort(found.begin(), found.end());
+    return found;
+}
+
 BandSpan LineTable::span(int band) const {
     const LineRow* low = nullptr;
     const LineRow* high = nullptr;
@@ -286,14 +295,18 @@ std::vector<double> denseControls(const Shared& shared, int points) {
 }
 
 LineTable measureLine(const Workspace& workspace, const std::vector<double>& controls, double switchThreshold,
-                      const std::string& stem) {
+                      const std::string& stem, const std::vector<int>& bands) {
     const double supply = workspace.corner().vdd;
     const int points = static_cast<int>(controls.size());
     if (points < 2)
         throw std::runtime_error("a line sweep needs two or more vc points");
+    if (bands.empty())
+        throw std::runtime_error("a line sweep needs at least one band");
+    for (int band : bands)
+        bandCode(band);
 
     std::vector<Deck> decks;
-    for (int band = 0; band < bandCount; ++band) {
+    for (int band : bands) {
         const double period = linePeriods[band];
         const double first = firstFall(period, lineEdge);
         const double window = period - stepLead - stepMargin;
@@ -326,12 +339,13 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
     std::vector<DeckResult> results = workspace.run(decks, true);
 
     LineTable table;
-    for (int band = 0; band < bandCount; ++band) {
+    for (std::size_t which = 0; which < bands.size(); ++which) {
+        const int band = bands[which];
         const double period = linePeriods[band];
         const double first = firstFall(period, lineEdge);
         const double window = period - stepLead - stepMargin;
         const double stop = first + (2 * points - 1) * period + window + stepMargin;
-        const DeckResult& result = results[band];
+        const DeckResult& result = results[which];
         if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
             throw std::runtime_error(result.log + ": the run did not reach its end");
         DataTable data = readWrdata(workspace.path(result.name + ".txt"));

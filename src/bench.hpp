@@ -31,6 +31,7 @@ struct LineTable {
     std::vector<double> controls(int band) const;
     std::vector<double> delays(int band) const;
     BandSpan span(int band) const;
+    std::vector<int> bands() const;  // bands with rows, rising
 };
 
 struct LineFigures {
@@ -76,7 +77,7 @@ Shared measureShared(const Workspace& workspace);
 std::vector<double> rangeControls(const Shared& shared);
 std::vector<double> denseControls(const Shared& shared, int points);
 LineTable measureLine(const Workspace& workspace, const std::vector<double>& controls, double switchThreshold,
-                      const std::string& stem);
+                      const std::string& stem, const std::vector<int>& bands = {0, 1, 2, 3});
 BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand);
 BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep);
 LineFigures lineFigures(const LineTable& table);

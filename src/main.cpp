@@ -12,8 +12,10 @@
 
 #include "bench.hpp"
 #include "corner.hpp"
+#include "lazy.hpp"
 #include "loop.hpp"
 #include "loop_model.hpp"
+#include "report.hpp"
 #include "params.hpp"
 #include "response.hpp"
 #include "table.hpp"
@@ -32,33 +34,6 @@ constexpr int modelLinePoints = 7;
 // Model sweep and lock time
 constexpr double sweepFrom = 100e6, sweepTo = 200e6, sweepStep = 1e6;
 constexpr double lockFrequency = 100e6;
-
-// signoff reads bare names and files them under the bench, so loop.spe_ps is printed as spe_ps
-void figure(const std::string& name, double value) {
-    if (!std::isfinite(value))
-        throw std::runtime_error("figure " + name + " is not finite");
-    std::printf("%s = %.6g\n", name.substr(name.find('.') + 1).c_str(), value);
-}
-
-void note(const std::string& text) { std::cerr << "dllbench: " << text << "\n"; }
-
-double childrenCpuSeconds() {
-    rusage usage{};
-    if (getrusage(RUSAGE_CHILDREN, &usage) != 0)
-        throw std::runtime_error("cannot read the CPU time of the ngspice runs");
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
-// Copies for the plots
-void copyForPlots(const dll::Corner& corner, const std::vector<std::string>& files) {
-    namespace fs = std::filesystem;
-    std::ostringstream folder;
-    folder << corner.name << "_" << corner.temp;
-    fs::path runs = fs::path(corner.root) / "build" / "runs" / folder.str();
-    fs::create_directories(runs);
-    for (const std::string& file : files)
-        fs::copy_file(file, runs / fs::path(file).filename(), fs::copy_options::overwrite_existing);
-}
 
 void writeSweep(const dllmodel::Sweep& sweep, const std::string& path) {
     std::vector<double> frequency, band, vc, bandwidth, locked;
@@ -135,17 +110,13 @@ int main(int argc, char** argv) {
             return 0;
         }
 
-        LineTable table = measureLine(workspace, denseControls(shared, modelLinePoints), shared.switchLevel, "line");
-        std::string tablePath = workspace.path("line_table.csv");
-        writeLineTable(table, tablePath);
-
         // MODEL PARAMETERS
-        LoopParameters parameters = measureLoopParameters(workspace, shared, table);
+        std::string tablePath = workspace.path("line_table.csv");
         std::string parametersPath = workspace.path("loop_parameters.txt");
-        writeLoopParameters(parameters, parametersPath,
-                            "Loop model parameters, " + corner.name + " " + number(corner.vdd) + " V, " +
-                                number(corner.temp) + " C, from the block decks of dllbench " + mode +
-                                " (schematic)");
+        std::string origin = "Loop model parameters, " + corner.name + " " + number(corner.vdd) + " V, " +
+                             number(corner.temp) + " C, from the block decks of dllbench " + mode + " (schematic)";
+        std::vector<double> controls = denseControls(shared, modelLinePoints);
+        LoopParameters parameters = measureLoopParameters(workspace, shared, LineTable{});
         figure(mode + ".c_loop_pf", parameters.loopCapacitance * 1e12);
         figure(mode + ".icp_up_ua", parameters.pumpUp[parameters.pumpUp.size() / 2] * 1e6);
         figure(mode + ".icp_dn_ua", parameters.pumpDown[parameters.pumpDown.size() / 2] * 1e6);
@@ -157,8 +128,12 @@ int main(int argc, char** argv) {
         figure(mode + ".refmon_timeout_ns", parameters.refmonTimeout * 1e9);
 
         // MODEL
-        dllmodel::Params model = dllmodel::readParams(parametersPath);
         if (mode == "model") {
+            // The sweep from 100 to 200 MHz reaches every band, so the whole table is measured at once
+            parameters.line = measureLine(workspace, controls, shared.switchLevel, "line");
+            writeLineTable(parameters.line, tablePath);
+            writeLoopParameters(parameters, parametersPath, origin);
+            dllmodel::Params model = dllmodel::readParams(parametersPath);
             dllmodel::Sweep sweep = dllmodel::sweep(model, sweepFrom, sweepTo, sweepStep);
             writeSweep(sweep, workspace.path("model_sweep.csv"));
             double lowest = 0, highest = 0;
@@ -184,8 +159,29 @@ int main(int argc, char** argv) {
             return 0;
         }
 
+        // LAZY LINE TABLE
+        // The search from reset starts in band 0 and usually locks there, so a band is measured
+        // only when the search reaches it
+        const double searchFrequency = 1 / loopPeriod;
+        LazySearch search = lazySearch(
+            searchFrequency,
+            [&](int band) { return measureLine(workspace, controls, shared.switchLevel, "line", {band}); },
+            [&](const LineTable& table) {
+                parameters.line = table;
+                writeLoopParameters(parameters, parametersPath, origin);
+                return dllmodel::readParams(parametersPath, true);
+            });
+        LineTable table = search.table;
+        writeLineTable(table, tablePath);
+        std::string measuredBands;
+        for (int band : table.bands())
+            measuredBands += " " + std::to_string(band);
+        note("line table measured in band" + measuredBands + " for the search at " +
+             number(searchFrequency * 1e-6) + " MHz");
+        dllmodel::Params model = search.model;
+
         // LOOP START FROM THE MODEL
-        dllmodel::LockResult target = dllmodel::runLock(model, 1 / loopPeriod);
+        dllmodel::LockResult target = search.lock;
         if (!target.locked || !target.onePeriod)
             throw std::runtime_error("the model does not lock at one period at 200 MHz, so the run has no start");
         dllmodel::Bandwidth expected = dllmodel::openBandwidth(model, 1 / loopPeriod, target.band);

@@ -259,7 +259,14 @@ void writeLoopParameters(const LoopParameters& parameters, const std::string& pa
     out << "vc_top " << levels.top << "\n";
     out << "lockwin_early " << parameters.lockwinEarly << "\nlockwin_late " << parameters.lockwinLate << "\n";
     out << "bias_start " << parameters.biasStart << "\nrefmon_timeout " << parameters.refmonTimeout << "\n";
-    for (int band = 0; band < bandCount; ++band) {
+    std::vector<int> bands = parameters.line.bands();
+    if (bands.empty())
+        throw std::runtime_error("the line table holds no band, so " + path + " would have no delays");
+    out << "bands";
+    for (int band : bands)
+        out << " " << band;
+    out << "\n";
+    for (int band : bands) {
         list("band" + std::to_string(band) + "_vc", parameters.line.controls(band));
         list("band" + std::to_string(band) + "_delay", parameters.line.delays(band));
     }

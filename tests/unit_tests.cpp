@@ -13,6 +13,8 @@
 
 using namespace dll;
 
+void lazyTableTests(int& passed, int& failed);
+
 namespace {
 
 int passed = 0;
@@ -674,6 +676,7 @@ int main() {
     runs("late step", testLateStep);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
+    runs("lazy line table", [] { lazyTableTests(passed, failed); });
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
