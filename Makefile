@@ -4,7 +4,7 @@ BIN := build/bin
 OBJ := build/obj
 
 LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp \
-  src/report.cpp src/lazy.cpp
+  src/report.cpp src/lazy.cpp src/jitter.cpp src/jitter_bench.cpp
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(wildcard tests/*.cpp)
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)

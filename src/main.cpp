@@ -12,6 +12,7 @@
 
 #include "bench.hpp"
 #include "corner.hpp"
+#include "jitter_bench.hpp"
 #include "lazy.hpp"
 #include "loop.hpp"
 #include "loop_model.hpp"
@@ -34,6 +35,7 @@ constexpr int modelLinePoints = 7;
 // Model sweep and lock time
 constexpr double sweepFrom = 100e6, sweepTo = 200e6, sweepStep = 1e6;
 constexpr double lockFrequency = 100e6;
+constexpr double rjFrequency = 100e6;
 
 void writeSweep(const dllmodel::Sweep& sweep, const std::string& path) {
     std::vector<double> frequency, band, vc, bandwidth, locked;
@@ -55,7 +57,7 @@ std::string currentFolder() {
 }
 
 int usage() {
-    std::cerr << "usage: dllbench line|model|loop (run by signoff from the project root)\n";
+    std::cerr << "usage: dllbench line|model|loop|rj (run by signoff from the project root)\n";
     return 2;
 }
 
@@ -65,7 +67,7 @@ int main(int argc, char** argv) {
     if (argc != 2)
         return usage();
     std::string mode = argv[1];
-    if (mode != "line" && mode != "model" && mode != "loop")
+    if (mode != "line" && mode != "model" && mode != "loop" && mode != "rj")
         return usage();
 
     try {
@@ -162,7 +164,7 @@ int main(int argc, char** argv) {
         // LAZY LINE TABLE
         // The search from reset starts in band 0 and usually locks there, so a band is measured
         // only when the search reaches it
-        const double searchFrequency = 1 / loopPeriod;
+        const double searchFrequency = mode == "rj" ? rjFrequency : 1 / loopPeriod;
         LazySearch search = lazySearch(
             searchFrequency,
             [&](int band) { return measureLine(workspace, controls, shared.switchLevel, "line", {band}); },
@@ -179,6 +181,9 @@ int main(int argc, char** argv) {
         note("line table measured in band" + measuredBands + " for the search at " +
              number(searchFrequency * 1e-6) + " MHz");
         dllmodel::Params model = search.model;
+
+        if (mode == "rj")
+            return jitterBench(workspace, shared, parameters, model, search.lock, rjFrequency);
 
         // LOOP START FROM THE MODEL
         dllmodel::LockResult target = search.lock;

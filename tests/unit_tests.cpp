@@ -14,6 +14,7 @@
 using namespace dll;
 
 void lazyTableTests(int& passed, int& failed);
+void jitterTests(int& passed, int& failed);
 
 namespace {
 
@@ -677,6 +678,7 @@ int main() {
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
     runs("lazy line table", [] { lazyTableTests(passed, failed); });
+    runs("jitter integration", [] { jitterTests(passed, failed); });
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
