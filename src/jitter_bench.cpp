@@ -16,7 +16,7 @@ namespace {
 
 // KICK PLAN
 // Twenty kicks a node, the least that the method asks for, because one cycle of the path costs
-// about 3 CPU-s. Thirteen sit in the node's own transition for the tracked edge and seven over
+// about 3.3 CPU-s. Thirteen sit in the node's own transition for the tracked edge and seven over
 // the rest of the cycle. The line's bias nodes vn and vp settle over several nanoseconds, so a
 // kick there also moves the following edge, which is left unkicked and counted with it, and one
 // more edge passes before a baseline.

@@ -80,7 +80,7 @@ The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by fo
 
 The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
 
-`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
+`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The model bench measures the line table of all four bands at once, because its sweep from 100 to 200 MHz reaches every band. The loop and rj benches measure band 0 first and run the model's search from reset, and a band the search reaches without a table stops the model with a typed error, so that band is measured and the search starts again from reset. The parameter file then names its bands (key `bands`), and every other reader fails on a partial table. At tt the loop bench measures band 0 alone. Its CPU time outside the transistor run (user plus system time of the whole `signoff sim signoff/dll.toml loop --corner tt` less transistor_cpu_s) fell from 401 to 133 s, and every loop figure stayed the same. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
 
 ## Drawn delay line
 
@@ -103,7 +103,7 @@ Each stage node carries about 4.6 fF of wiring in the extracted netlist (`signof
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the last clean-clone CI run (commit 435a9c4, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. Random jitter and the flow are not built yet and stand on the pending list (`signoff/pending`), which CI prints.
+Every figure below comes from the sign-off run that `make check` made in the last clean-clone CI run (commit 435a9c4, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow is not built yet and stands on the pending list (`signoff/pending`), which CI prints. The random-jitter figures come from the rj runs named in their own paragraph.
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
@@ -139,13 +139,50 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 
 lock_typical and lock_every_corner are met, and the stretch row static_phase_error_slow_extracted reads -11.8 ps at ss on the extracted line. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.062, 0.037 and 0.065 at tt, ss and ff). The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,010 CPU-s for the transistor run at tt (110 cycles).
 
+Random-jitter bench (`dllbench rj`, at 100 MHz). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
+
+We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 3.3 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the next edge, which is left unkicked and added in. Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
+
+| node | stands for | charge | block |
+|---|---|---|---|
+| ck_rx | the receiver, counted a second time for the replica receiver | 10 fC | rx |
+| s5 | the five stages whose output falls for the tracked edge | 0.35 fC | line_stage |
+| s6 | the five stages whose output rises | 0.35 fC | line_stage |
+| vn, vp | the line's replica bias | 0.4 fC | line_bias |
+| ph_data | the phase generator's CK_DATA output | 15 fC | drv |
+| vc | charge from the pump | 1.5 fC | pump |
+
+The sources come from .noise at the cycle's bias points, 1 kHz to 10 GHz at 10 points a decade, on the default solver rather than KLU. A path node is held at VDD/2 by a source whose current is the output, with its input held at its level from the timing run at the node's crossing and vn and vp held, so that the bias noise is not counted twice. vn and vp each give their short-circuit noise with the other held. The pump gives its noise current into vc held at the lock level with both current sources on and the bias cell live, and that current flows for the both-on time each cycle (the detector's reset pulse).
+
+For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_white is the least density of the sweep, the one-sided PSD of the edge time up to 50 MHz is P(f) = Gamma_dc^2 S_flicker(f) + T Gamma_rms^2 S_white, with Gamma_dc the integral of Gamma over the cycle and Gamma_rms^2 the integral of its square. With z = exp(j 2 pi f T), path nodes are high-passed by |(1 - 1/z)/(1 - (1 - a)/z)|^2, the replica receiver is low-passed by |a (1/z)/(1 - (1 - a)/z)|^2, and charge into vc reaches the edge through g_vc (1/z)/(1 - (1 - a)/z). The stage nodes count five times each. The rms is the square root of the sum over sources from 10 kHz to 50 MHz. The bench integrates again with every other noise point and fails if the rms moves by more than 5%.
+
+The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The correlation between the two edges that one bias kick moves is dropped.
+
+Every figure below is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/dll.toml rj --corner C` at commit 96d59d9, one run a corner (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU time is user plus system time of the whole `signoff sim` run under `/usr/bin/time`, and the sessions' part is that of the timing, kick and noise runs.
+
+| corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU, of it the sessions |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C | 2 | 0.144 | 2.47 MHz | 7.78 ps | 0.05 ps | 4.20 ps | 6.54 ps | 0.06 ps | 0.42 ps | 29% | 1,074 s, 781 s |
+| ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.45 ps | 0.09 ps | 5.61 ps | 7.59 ps | 0.08 ps | 0.43 ps | 21% | 983 s, 771 s |
+| ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.28 ps | 0.05 ps | 3.26 ps | 5.35 ps | 0.04 ps | 0.38 ps | 34% | 1,525 s, 1,064 s |
+
+random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The line's bias (vn and vp) and its stages carry almost all of it. The receiver and the phase generator switch in tens of picoseconds, so their sensitivity is short and their share small. The pump dominates below about 100 kHz, where the loop passes its flicker noise.
+
+The unkicked edges scattered 0.19, 0.25 and 0.15 ps rms at tt, ss and ff, against largest shifts of 5.6 to 25 ps. The doubled kicks gave 1.69 to 2.05 times the single shift. The vc kick moved the edge by 6.89, 5.70 and 7.63 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
+
+The bench costs 16 to 25 CPU-minutes a corner, far above the 5 that CI's budget leaves for it. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise deck took about 70 CPU-s at tt and 5 CPU-minutes at ff, where its operating points needed gmin stepping.
+
+The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the tt run's by block.
+
+![Phase noise at tt](plots/phase_noise_tt.png)
+
 The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.5 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
 The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the same CI run the detector term has sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps.
 
 The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`. They were made before the detector was redesigned and the line drawn, and have not been rerun since (pending item crossings).
 
-The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory that the loop bench leaves in `build/runs/tt_27/`).
+The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory left in `build/runs/tt_27/`). The loop bench now leaves only the bands its search measured there, so the tuning curves of all four bands need the model bench's table, which it copies to the same folder.
 
 ![Tuning curves at tt](plots/tuning_tt.png)
 ![Lock transient at tt](plots/lock_tt.png)
