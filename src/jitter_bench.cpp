@@ -64,7 +64,7 @@ struct KickNode {
     std::string node;    // node of the path instance xpath
     std::string input;   // node that drives it, held in its noise case
     std::string input2;  // second input, or empty
-    Edge direction;      // direction of the tracked edge at the node
+    Edge direction;      // direction of the tracked edge at the node (path nodes only)
     double charge;       // C
     bool bias;           // a kick reaches the following edge as well
     std::string block;
@@ -110,13 +110,15 @@ std::string replaceAll(std::string text, const std::string& from, const std::str
     return text;
 }
 
-double firstFallTime(double period) { return period / 2 + 100e-12 / 2; }
+constexpr double clockEdge = 100e-12;
+
+double firstFallTime(double period) { return period / 2 + clockEdge / 2; }
 
 std::string pathCircuit(double supply, int band, double period, double vcLock) {
     std::ostringstream body;
     body << bandSources(supply, band) << pathInstance() << "* REFERENCE AND HELD vc\n"
          << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
-         << " edge=100p\n"
+         << " edge=" << number(clockEdge) << "\n"
          << "vvc vc_hold 0 " << number(vcLock) << "\n"
          << "rvc vc_hold vc " << number(vcResistor) << "\n"
          << "xlf vc 0 lf\n";
