@@ -398,35 +398,37 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
                 << "let tlast = time[length(time)-1]\n"
                 << "echo \"dllbench.tlast = $&tlast\"\n";
 
-    std::ostringstream noiseBody, noiseControl;
-    noiseBody << "* The noise analysis runs on the default sparse solver: no klu option in this deck.\n"
-              << bandSources(supply, band) << "vvdd vdd 0 {vdd}\n"
-              << "vnin nin 0 dc 0 ac 1\nrnin nin 0 1k\n";
-    std::vector<std::string> noiseNames;
-    for (std::size_t index = 0; index < kickNodes.size(); ++index) {
-        noiseBody << noiseCase(static_cast<int>(index), kickNodes[index], timing.nodes[index], timing, supply, vcLock);
-        noiseNames.push_back(kickNodes[index].name);
-    }
+    // One noise deck a case: each noise analysis solves the operating point of the whole deck
+    // again, and with all seven cases in one deck that took 5 CPU-minutes at ff, -20 C
+    std::string noiseCommon = "* The noise analysis runs on the default sparse solver: no klu option in this deck.\n" +
+                              bandSources(supply, band) + "vvdd vdd 0 {vdd}\nvnin nin 0 dc 0 ac 1\nrnin nin 0 1k\n";
+    std::vector<std::pair<std::string, std::string>> noiseCases;
+    for (std::size_t index = 0; index < kickNodes.size(); ++index)
+        noiseCases.push_back({kickNodes[index].name, noiseCase(static_cast<int>(index), kickNodes[index],
+                                                               timing.nodes[index], timing, supply, vcLock)});
     // Pump at its both-on point with vc held at the lock level and the bias live
     const std::string pump = std::to_string(kickNodes.size());
-    noiseBody << "* CASE pump\n"
-              << "vpre_p vpre_p 0 " << number(shared.presetLevel) << "\n"
-              << "vup_p up_p 0 " << number(supply) << "\nvupb_p upb_p 0 0\n"
-              << "vdn_p dn_p 0 " << number(supply) << "\nvdnb_p dnb_p 0 0\nvpreset_p preset_p 0 0\n"
-              << "xcp_p up_p upb_p dn_p dnb_p vc_p preset_p vpre_p ib_p vdd 0 cp\n"
-              << "xbias_p vdd ib_p vdd 0 bias\n"
-              << "vhold_" << pump << " vc_p 0 " << number(vcLock) << "\n"
-              << "hn_" << pump << " nout_" << pump << " 0 vhold_" << pump << " 1\n";
-    noiseNames.push_back("pump");
-    for (std::size_t index = 0; index < noiseNames.size(); ++index)
-        noiseControl << "noise v(nout_" << index << ") vnin dec " << noisePerDecade << " " << number(noiseFrom) << " "
-                     << number(noiseTo) << "\n"
-                     << "setplot noise" << 2 * index + 1 << "\n"
-                     << "wrdata rj_noise_" << noiseNames[index] << ".txt onoise_spectrum\n";
+    std::ostringstream pumpCase;
+    pumpCase << "* CASE pump\n"
+             << "vpre_p vpre_p 0 " << number(shared.presetLevel) << "\n"
+             << "vup_p up_p 0 " << number(supply) << "\nvupb_p upb_p 0 0\n"
+             << "vdn_p dn_p 0 " << number(supply) << "\nvdnb_p dnb_p 0 0\nvpreset_p preset_p 0 0\n"
+             << "xcp_p up_p upb_p dn_p dnb_p vc_p preset_p vpre_p ib_p vdd 0 cp\n"
+             << "xbias_p vdd ib_p vdd 0 bias\n"
+             << "vhold_" << pump << " vc_p 0 " << number(vcLock) << "\n"
+             << "hn_" << pump << " nout_" << pump << " 0 vhold_" << pump << " 1\n";
+    noiseCases.push_back({"pump", pumpCase.str()});
 
-    std::vector<DeckResult> results = workspace.run(
-        {{"rj_kicks", kickBody.str(), kickControl.str(), kickOptions}, {"rj_noise", noiseBody.str(), noiseControl.str()}},
-        true);
+    std::vector<Deck> decks = {{"rj_kicks", kickBody.str(), kickControl.str(), kickOptions}};
+    for (std::size_t index = 0; index < noiseCases.size(); ++index) {
+        std::ostringstream control;
+        control << "noise v(nout_" << index << ") vnin dec " << noisePerDecade << " " << number(noiseFrom) << " "
+                << number(noiseTo) << "\n"
+                << "setplot noise1\n"
+                << "wrdata rj_noise_" << noiseCases[index].first << ".txt onoise_spectrum\n";
+        decks.push_back({"rj_noise_" + noiseCases[index].first, noiseCommon + noiseCases[index].second, control.str()});
+    }
+    std::vector<DeckResult> results = workspace.run(decks, true);
     if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
         throw std::runtime_error(results[0].log + ": the run did not reach its end");
     double sessionCpu = childrenCpuSeconds() - cpuBefore;
