@@ -158,19 +158,19 @@ For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_w
 
 The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The correlation between the two edges that one bias kick moves is dropped.
 
-Every figure below is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/dll.toml rj --corner C` at commit 96d59d9, one run a corner (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU time is user plus system time of the whole `signoff sim` run under `/usr/bin/time`, and the sessions' part is that of the timing, kick and noise runs.
+Every figure below is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/dll.toml rj --corner C` at commit b7795b1, one run a corner (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU time is user plus system time of the whole `signoff sim` run under `/usr/bin/time`, and the sessions' part is that of the timing, kick and noise runs.
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU, of it the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 2 | 0.144 | 2.47 MHz | 7.78 ps | 0.05 ps | 4.20 ps | 6.54 ps | 0.06 ps | 0.42 ps | 29% | 1,074 s, 781 s |
-| ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.45 ps | 0.09 ps | 5.61 ps | 7.59 ps | 0.08 ps | 0.43 ps | 21% | 983 s, 771 s |
-| ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.28 ps | 0.05 ps | 3.26 ps | 5.35 ps | 0.04 ps | 0.38 ps | 34% | 1,525 s, 1,064 s |
+| tt 1.8 V, 27 C | 2 | 0.144 | 2.47 MHz | 7.78 ps | 0.05 ps | 4.20 ps | 6.54 ps | 0.06 ps | 0.42 ps | 29% | 1,089 s, 785 s |
+| ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.45 ps | 0.09 ps | 5.61 ps | 7.59 ps | 0.08 ps | 0.43 ps | 21% | 954 s, 746 s |
+| ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.28 ps | 0.05 ps | 3.26 ps | 5.35 ps | 0.04 ps | 0.38 ps | 34% | 1,162 s, 771 s |
 
 random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The line's bias (vn and vp) and its stages carry almost all of it. The receiver and the phase generator switch in tens of picoseconds, so their sensitivity is short and their share small. The pump dominates below about 100 kHz, where the loop passes its flicker noise.
 
 The unkicked edges scattered 0.19, 0.25 and 0.15 ps rms at tt, ss and ff, against largest shifts of 5.6 to 25 ps. The doubled kicks gave 1.69 to 2.05 times the single shift. The vc kick moved the edge by 6.89, 5.70 and 7.63 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
 
-The bench costs 16 to 25 CPU-minutes a corner, far above the 5 that CI's budget leaves for it. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise deck took about 70 CPU-s at tt and 5 CPU-minutes at ff, where its operating points needed gmin stepping.
+The bench costs 16 to 19 CPU-minutes a corner, far above the 5 that CI's budget leaves for it. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
 
 The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the tt run's by block.
 
