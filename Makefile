@@ -3,14 +3,15 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 OBJ := build/obj
 
-LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp
+LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp \
+  src/report.cpp src/lazy.cpp src/jitter.cpp src/jitter_bench.cpp
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 DATASHEET_SOURCES := src/datasheet.cpp src/area.cpp
 DATASHEET_OBJECTS := $(DATASHEET_SOURCES:src/%.cpp=$(OBJ)/%.o)
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt plots params crossings band-step clean layout layout-plot datasheet flow
+.PHONY: all unit check loop-tt plots params crossings band-step rj clean layout layout-plot datasheet flow
 
 all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests model
 
@@ -21,8 +22,8 @@ include model/rules.mk
 $(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
-$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) $(DATASHEET_OBJECTS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -o $@ $^
+$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) $(DATASHEET_OBJECTS) $(MODEL_LIB) | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
 $(BIN)/datasheet: $(OBJ)/datasheet_main.o $(DATASHEET_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
@@ -40,8 +41,8 @@ $(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flow_report.o 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)
 	$(CXX) $(CXXFLAGS) -Imodel -c -o $@ $<
 
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) | $(OBJ)/tests
-	$(CXX) $(CXXFLAGS) -Isrc -c -o $@ $<
+$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)/tests
+	$(CXX) $(CXXFLAGS) -Isrc -Imodel -c -o $@ $<
 
 $(BIN) $(OBJ) $(OBJ)/tests:
 	mkdir -p $@
@@ -102,6 +103,12 @@ band-step: all layout
 	signoff sim signoff/band_step/dll_band_step.toml bandstep --out build/band_step/signoff \
 	  --corner tt,ss,ff -j $(SIGNOFF_JOBS) > build/band_step/band_step.txt 2>&1; \
 	  status=$$?; cat build/band_step/band_step.txt; exit $$status
+
+# Random-jitter estimate at tt, ss and ff, outside CI
+rj: all layout
+	@mkdir -p build/rj
+	signoff sim signoff/rj/dll_rj.toml rj --out build/rj/signoff --corner tt,ss,ff -j $(SIGNOFF_JOBS) \
+	  > build/rj/rj.txt 2>&1; status=$$?; cat build/rj/rj.txt; exit $$status
 
 # Transistor loop at the typical corner, with its figures
 loop-tt: all

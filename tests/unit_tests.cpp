@@ -13,6 +13,9 @@
 
 using namespace dll;
 
+void lazyTableTests(int& passed, int& failed);
+void jitterTests(int& passed, int& failed);
+
 namespace {
 
 int passed = 0;
@@ -674,6 +677,8 @@ int main() {
     runs("late step", testLateStep);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
+    runs("lazy line table", [] { lazyTableTests(passed, failed); });
+    runs("jitter integration", [] { jitterTests(passed, failed); });
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
