@@ -1,7 +1,8 @@
-# Phase noise at 100 MHz by block, from the rj bench's CSV (generator of plots/phase_noise_tt.png)
-if (!exists("noise")) noise = "build/runs/tt_27/rj_phase_noise.csv"
-if (!exists("output")) output = "plots/phase_noise_tt.png"
-if (!exists("run")) run = "signoff sim signoff/dll.toml rj --corner tt, extracted line, schematic blocks"
+# Phase noise at 100 MHz by block, from the rj bench's CSV (generator of plots/phase_noise_ss.png, the worst corner)
+if (!exists("noise")) noise = "build/runs/ss_85/rj_phase_noise.csv"
+if (!exists("output")) output = "plots/phase_noise_ss.png"
+if (!exists("corner")) corner = "ss 1.71 V 85 C"
+if (!exists("run")) run = "make rj, extracted line, schematic blocks"
 
 set terminal pngcairo size 640,420 font "sans,10"
 set output output
@@ -13,7 +14,7 @@ set logscale x
 set format x "10^{%T}"
 set xlabel "offset from 100 MHz (Hz)"
 set ylabel "phase noise (dBc/Hz)"
-set title sprintf("Estimate from simulated sensitivities and device noise, tt 1.8 V 27 C\n(%s)", run)
+set title sprintf("Estimate from simulated sensitivities and device noise, %s\n(%s)", corner, run)
 
 # Blocks with more than one source are summed in ps^2/Hz before the conversion
 dbc(ps2) = 10 * log10((2 * pi * 1e8)**2 * ps2 * 1e-24 / 2)

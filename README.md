@@ -130,7 +130,7 @@ Each stage node carries about 4.6 fF of wiring in the extracted netlist (`signof
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the last clean-clone CI run (commit 435a9c4, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow is not built yet and stands on the pending list (`signoff/pending`), which CI prints. The random-jitter figures come from the rj runs named in their own paragraph.
+Every figure below comes from the sign-off run that `make check` made in the last clean-clone CI run (commit 435a9c4, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow's figures are under Logic flow. The random-jitter bench runs outside CI (`make rj`), so random_jitter stands on the pending list (`signoff/pending`), which CI prints, and its figures come from the runs named in its own paragraph.
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
@@ -166,7 +166,7 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 
 lock_typical and lock_every_corner are met, and the stretch row static_phase_error_slow_extracted reads -11.8 ps at ss on the extracted line. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.062, 0.037 and 0.065 at tt, ss and ff). The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,010 CPU-s for the transistor run at tt (110 cycles).
 
-Random-jitter bench (`dllbench rj`, at 100 MHz). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
+Random-jitter bench (`dllbench rj`, at 100 MHz, run outside CI by `make rj` from `signoff/rj/dll_rj.toml`). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
 
 We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 3.3 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the next edge, which is left unkicked and added in. Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
 
@@ -185,7 +185,7 @@ For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_w
 
 The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The correlation between the two edges that one bias kick moves is dropped.
 
-Every figure below is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/dll.toml rj --corner C` at commit b7795b1, one run a corner (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU time is user plus system time of the whole `signoff sim` run under `/usr/bin/time`, and the sessions' part is that of the timing, kick and noise runs.
+Every figure below is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/dll.toml rj --corner C` at commit b7795b1, when the bench still stood in `signoff/dll.toml`, one run a corner (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU time is user plus system time of the whole `signoff sim` run under `/usr/bin/time`, and the sessions' part is that of the timing, kick and noise runs.
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU, of it the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -197,11 +197,11 @@ random_jitter is met at every corner, and the stretch row random_jitter_stretch 
 
 The unkicked edges scattered 0.19, 0.25 and 0.15 ps rms at tt, ss and ff, against largest shifts of 5.6 to 25 ps. The doubled kicks gave 1.69 to 2.05 times the single shift. The vc kick moved the edge by 6.89, 5.70 and 7.63 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
 
-The bench costs 16 to 19 CPU-minutes a corner, far above the 5 that CI's budget leaves for it. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
+The bench costs 16 to 19 CPU-minutes a corner, about 50 CPU-minutes for the three, where CI's 180 CPU-minute budget holds about 20 beside the other benches. It therefore runs outside CI, by `make rj`, and random_jitter stays on the pending list until it fits. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
 
-The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the tt run's by block.
+The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the ss run's by block, the worst corner (`plots/phase_noise_ss.png`, from the run at commit b7795b1).
 
-![Phase noise at tt](plots/phase_noise_tt.png)
+![Phase noise at ss](plots/phase_noise_ss.png)
 
 The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.5 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
