@@ -126,3 +126,9 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Pin access ran twice.** Global and detailed routing each ran pin access, at about 110 CPU-s apiece. Detailed routing now reuses what global routing stored (`-no_pin_access`), and a larger per-thread malloc cache took pin access from 115 to 85 CPU-s, since it spent about 40% of its time in malloc and free.
 - **Repeated keys in the flow's metrics.** The metrics JSON writes the antenna count twice in the route metrics, and the instance count with and without fill in the final report. The reader first refused repeats; it now takes the last entry, with a test.
 - **No slack for each corner in the stock finish report.** It gives the worst path over both corners. A hook of ours after the final report runs report_checks at each corner for setup and hold, and the bench reads that report.
+
+## Random jitter
+
+- **Kicked edges scattered with the time grid (rj bench, tt).** At reltol 1e-4 alone every kick changed the time steps differently, and unkicked edges scattered 1.65 ps rms against a largest receiver shift of 6.2 ps, so the bench refused the run. Forced time points every 5 ps around each expected sampling edge still left 1.3 ps at tt and 1.9 ps at ss, and smooth Gaussian kicks 2.5 ps. The line decks' trtol = 1 and reltol = 1e-4 bring the scatter to 0.15 to 0.25 ps at twice the CPU time. A trial at reltol 1e-3 scattered edges by about 60 ps.
+- **One noise deck for all sources took 5 CPU-minutes at ff.** Each .noise analysis solved the operating point of the whole deck again, with gmin stepping at ff, -20 C. One deck a source takes about 10 CPU-s in all, with the same spectra.
+- **The rj bench does not fit CI's budget.** The kick transient needs 209 cycles of the path (20 kicks into each of six nodes, an unkicked cycle after each bias kick, baselines) at about 3.3 CPU-s a cycle, and the lazy line table adds about 80 CPU-s for each band that the search reaches at 100 MHz, so the bench costs 16 to 19 CPU-minutes a corner, about 50 for the three. CI holds about 20 beside the other benches. The bench runs outside CI by make rj, and random_jitter stays on the pending list. Sharing the identical block decks that the line, model, loop and rj benches each run at the same corner is the way we see to make room.
