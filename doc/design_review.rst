@@ -457,3 +457,36 @@ Findings from drawing the delay line and from the first mismatch runs.
        listed.
      - make crossings, outside CI (doc/crossings.md, corner
        ss_passives_low); pending item crossings.
+   * - 33
+     - The random-jitter estimate at 100 MHz is 7.78, 9.45 and 6.28 ps rms
+       at tt, ss and ff, inside the 10 ps of random_jitter but over the
+       stretch row's 6 ps at every corner. The line's replica bias (vn, vp)
+       gives 5.4 to 7.6 ps of it and the ten stages 3.3 to 5.6 ps.
+     - moderate
+     - None in the design yet. Three attempts on the bias are recorded in
+       doc/failures.md under Random jitter: larger bias devices moved the
+       flicker but not the thermal noise, and the bench could not judge
+       larger bias capacitors, whose perturbation outlasts the two edges it
+       follows. The stages alone give 5.6 ps at ss on the extracted line,
+       so the stretch row needs the stages' noise lowered as well.
+     - make rj, outside CI (rj bench at tt, ss and ff, extracted line,
+       commit b7795b1); pending items dll:spec:random_jitter and rj_stretch.
+   * - 34
+     - The rj bench costs 16 to 19 CPU-minutes a corner, and CI's budget
+       holds about 20 for the three corners beside the other benches.
+     - moderate
+     - The bench runs outside CI by make rj, and random_jitter stays on the
+       pending list. The line bench's band step (about 11 CPU-minutes of
+       CI) moved to make band-step, the line's own bench left the IP's
+       configuration (about 4), and the loop bench measures a band's table
+       only when the model's search reaches it (268 CPU-s less at tt).
+     - CI time in README; pending item dll:spec:random_jitter.
+   * - 35
+     - The kit has no standard-cell Liberty at 1.71 or 1.89 V, so the flow
+       cannot time the logic at the IP's own supply limits.
+     - minor
+     - The flow times slow on ss at 1.60 V and 100 C and fast on ff at
+       1.95 V and -40 C, which bound the IP's range from outside, with a 5%
+       derate early and late and clk_logic at 16 ns (a 250 MHz reference).
+     - flow bench (rows flow_violations, setup_slow, hold_slow, setup_fast,
+       hold_fast, flow_derate).
