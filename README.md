@@ -216,7 +216,7 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -225,20 +225,22 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 435a9c4, empty HOME, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll with only pending items failing and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 61 minutes of wall time on an 8-core machine and 177.8 CPU-minutes (10,586 s user and 85 s system), inside the 180 CPU-minute budget by 2.2 minutes. The three transistor loop runs took 1,010 to 1,316 CPU-s each (56 minutes in all), and the longest bench, the loop at ss, about 27 CPU-minutes with its block decks. Any bench added later must bring its own cut.
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 4b22b82, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll, with random_jitter (no rj bench in CI) its only failing item and that on the pending list, and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 53 minutes of wall time on an 8-core machine and 149.4 CPU-minutes (8,866 s user and 97 s system) against the 180 CPU-minute budget. Since the run at 435a9c4 (177.8 CPU-minutes) the flow bench came in (about 4.6 CPU-minutes), and the band step (about 11), the line's own bench in this configuration (about 4) and the line tables of bands that the loop's search never reaches (about 4.5 at tt) went out. The rj bench (16 to 19 CPU-minutes a corner) does not fit beside the rest and runs outside CI by `make rj`. `signoff run --release` gave SIGNOFF PASS for vcdl (in the working copy at commit 1a0ed87, whose line and its configuration are those of 4b22b82) and SIGNOFF FAIL for dll (clean clone at commit a9371c6), with random_jitter its only failing item.
 
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench at tt, ss and ff (outside CI, for its CPU cost), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|
 | cells/ | block subcircuits and the core netlist |
 | benches/ | block benches (plain ngspice decks) and shared bench pieces in `benches/lib/` |
 | rtl/ | the control logic (SystemVerilog) and its make rules |
+| flow/ | the logic's OpenROAD flow: design configuration, SDC, report hook and run script |
+| layout/ | the drawn delay line (Magic Tcl) and its picture |
 | model/ | the event-driven loop model around the Verilated logic, its unit tests and the logic bench |
-| src/ | `dllbench`, the C++ program behind the line, model and loop benches |
+| src/ | `dllbench`, the C++ program behind the line, model, loop, rj and band step benches, the flow's report reader and the datasheet's generators |
 | tests/ | unit tests of the measurement code, the reset test, the logic's sequence testbench, the planted faults (`tests/faults/`) and their inputs in `tests/cases/` |
-| signoff/ | `dll.toml` (cells, benches, project rows, faults), the locked limits, `pending`, and the crossing corners in `signoff/crossings/` |
-| doc/ | design review table, design failures and the crossing runs |
+| signoff/ | `dll.toml` (cells, benches, project rows, faults), `vcdl.toml`, the locked limits, `pending`, and the configurations run outside CI in `signoff/crossings/`, `signoff/band_step/` and `signoff/rj/` |
+| doc/ | datasheet, design review table, design failures, and the crossing and band step runs |
 | plots/ | plot generators and the plots they made |
 
 `dllbench line` measures the switch turn-off level and the VCMON levels at the corner, and the path delay from CKIN to the sampling edge for each band at the VCMON floor and top. `dllbench bandstep`, run outside CI by `make band-step` at tt, ss and ff and both temperatures, follows the first 28 edges after a band step up and back (band 1 to 2, vc in mid-window) and counts those more than 10 ps off the settled delay, against the 20 reference edges that the logic waits before it releases the loop. `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 140), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
