@@ -130,7 +130,7 @@ Each stage node carries about 4.6 fF of wiring in the extracted netlist (`signof
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the last clean-clone CI run (commit 435a9c4, `signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow's figures are under Logic flow. The random-jitter bench runs outside CI (`make rj`), so random_jitter stands on the pending list (`signoff/pending`), which CI prints, and its figures come from the runs named in its own paragraph.
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 435a9c4 (`signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The clean-clone CI run at commit 4b22b82 gave the same worst figure for every row but phase_error_spread, 19.4 ps against 19.2 ps (the switch load's mult, commit 2d0a68a), and added the flow's rows (under Logic flow). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow's figures are under Logic flow. The random-jitter bench runs outside CI (`make rj`), so random_jitter stands on the pending list (`signoff/pending`), which CI prints, and its figures come from the runs named in its own paragraph.
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
