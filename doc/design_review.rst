@@ -473,7 +473,8 @@ Findings from drawing the delay line and from the first mismatch runs.
        commit b7795b1); pending items dll:spec:random_jitter and rj_stretch.
    * - 34
      - The rj bench costs 16 to 19 CPU-minutes a corner, and CI's budget
-       holds about 20 for the three corners beside the other benches.
+       holds about 30 for the three corners beside the other benches
+       (149.4 CPU-minutes in the CI run at 4b22b82).
      - moderate
      - The bench runs outside CI by make rj, and random_jitter stays on the
        pending list. The line bench's band step (about 11 CPU-minutes of

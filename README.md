@@ -197,7 +197,7 @@ random_jitter is met at every corner, and the stretch row random_jitter_stretch 
 
 The unkicked edges scattered 0.19, 0.25 and 0.15 ps rms at tt, ss and ff, against largest shifts of 5.6 to 25 ps. The doubled kicks gave 1.69 to 2.05 times the single shift. The vc kick moved the edge by 6.89, 5.70 and 7.63 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
 
-The bench costs 16 to 19 CPU-minutes a corner, about 50 CPU-minutes for the three, where CI's 180 CPU-minute budget holds about 20 beside the other benches. It therefore runs outside CI, by `make rj`, and random_jitter stays on the pending list until it fits. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
+The bench costs 16 to 19 CPU-minutes a corner, about 50 CPU-minutes for the three, where CI's 180 CPU-minute budget holds about 30 beside the other benches (the CI run at 4b22b82 used 149.4). It therefore runs outside CI, by `make rj`, and random_jitter stays on the pending list until it fits. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
 
 The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the ss run's by block, the worst corner (`plots/phase_noise_ss.png`, from the run at commit b7795b1).
 
