@@ -225,6 +225,8 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
+On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
+
 `make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 4b22b82, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll, with random_jitter (no rj bench in CI) its only failing item and that on the pending list, and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 53 minutes of wall time on an 8-core machine and 149.4 CPU-minutes (8,866 s user and 97 s system) against the 180 CPU-minute budget. Since the run at 435a9c4 (177.8 CPU-minutes) the flow bench came in (about 4.6 CPU-minutes), and the band step (about 11), the line's own bench in this configuration (about 4) and the line tables of bands that the loop's search never reaches (about 4.5 at tt) went out. The rj bench (16 to 19 CPU-minutes a corner) does not fit beside the rest and runs outside CI by `make rj`. `signoff run --release` gave SIGNOFF PASS for vcdl (in the working copy at commit 1a0ed87, whose line and its configuration are those of 4b22b82) and SIGNOFF FAIL for dll (clean clone at commit a9371c6), with random_jitter its only failing item.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench at tt, ss and ff (outside CI, for its CPU cost), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
