@@ -8,6 +8,7 @@ LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 DATASHEET_SOURCES := src/datasheet.cpp src/area.cpp
 DATASHEET_OBJECTS := $(DATASHEET_SOURCES:src/%.cpp=$(OBJ)/%.o)
+TEXT_OBJECTS := $(OBJ)/table.o $(OBJ)/measure.o
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
@@ -25,17 +26,17 @@ $(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
 $(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) $(DATASHEET_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
-$(BIN)/datasheet: $(OBJ)/datasheet_main.o $(DATASHEET_OBJECTS) | $(BIN)
+$(BIN)/datasheet: $(OBJ)/datasheet_main.o $(DATASHEET_OBJECTS) $(TEXT_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BIN)/cellarea: $(OBJ)/cellarea.o $(OBJ)/area.o | $(BIN)
+$(BIN)/cellarea: $(OBJ)/cellarea.o $(OBJ)/area.o $(TEXT_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 # Reader of the flow's reports, and its tests
-$(BIN)/flowreport: src/flow_report.cpp src/flow_report.hpp | $(BIN)
-	$(CXX) $(CXXFLAGS) -DFLOW_REPORT_MAIN -o $@ $<
+$(BIN)/flowreport: src/flow_report.cpp src/flow_report.hpp src/table.hpp $(TEXT_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) -DFLOW_REPORT_MAIN -o $@ $< $(TEXT_OBJECTS)
 
-$(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flow_report.o | $(BIN)
+$(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flow_report.o $(TEXT_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 $(OBJ)/%.o: src/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)

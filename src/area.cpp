@@ -10,6 +10,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "table.hpp"
+
 namespace datasheet {
 
 namespace {
@@ -24,15 +26,6 @@ bool startsWith(const std::string& text, const std::string& prefix) {
     return text.compare(0, prefix.size(), prefix) == 0;
 }
 
-double number(const std::string& text, const std::string& where) {
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || end != text.c_str() + text.size() || errno == ERANGE || !std::isfinite(value))
-        throw std::runtime_error(where + ": cannot read '" + text + "' as a number");
-    return value;
-}
-
 // A value with an optional scale suffix, as on a plain R or C line
 double spiceValue(const std::string& text, const std::string& where) {
     static const std::vector<std::pair<std::string, double>> suffixes = {
@@ -40,17 +33,8 @@ double spiceValue(const std::string& text, const std::string& where) {
         {"m", 1e-3}, {"k", 1e3}, {"g", 1e9}, {"t", 1e12}};
     for (const auto& [suffix, scale] : suffixes)
         if (text.size() > suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0)
-            return number(text.substr(0, text.size() - suffix.size()), where) * scale;
-    return number(text, where);
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream stream(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (stream >> field)
-        fields.push_back(field);
-    return fields;
+            return dll::parseNumber(text.substr(0, text.size() - suffix.size()), where) * scale;
+    return dll::parseNumber(text, where);
 }
 
 // Inline comments start at ';' or at '$' after a blank
@@ -77,7 +61,7 @@ std::vector<Statement> statements(const std::string& path) {
     while (std::getline(input, line)) {
         ++number;
         std::string text = stripComment(line);
-        std::string trimmed = words(text).empty() ? "" : text.substr(text.find_first_not_of(" \t"));
+        std::string trimmed = dll::splitWhitespace(text).empty() ? "" : text.substr(text.find_first_not_of(" \t"));
         if (trimmed.empty() || trimmed[0] == '*')
             continue;
         if (trimmed[0] == '+') {
@@ -128,7 +112,7 @@ double value(const Element& element, const std::string& key,
                                      ", which the subcircuit does not define");
         text = parameter->second;
     }
-    return number(text, element.where + ": " + element.name + " " + key);
+    return dll::parseNumber(text, element.where + ": " + element.name + " " + key);
 }
 
 // Parallel count: m in ngspice, mult for the kit's mismatch; where both are given they must agree
@@ -137,7 +121,7 @@ int count(const Element& element) {
         auto found = element.params.find(key);
         if (found == element.params.end())
             return 0;
-        double given = number(found->second, element.where + ": " + element.name + " " + key);
+        double given = dll::parseNumber(found->second, element.where + ": " + element.name + " " + key);
         if (given < 1 || given != std::floor(given))
             throw std::runtime_error(element.where + ": " + element.name + " " + key + " is not a whole count");
         return static_cast<int>(given);
@@ -217,7 +201,7 @@ std::map<std::string, Subcircuit> readSubcircuits(const std::string& path) {
     Subcircuit current;
 
     for (const Statement& statement : statements(path)) {
-        std::vector<std::string> fields = words(statement.text);
+        std::vector<std::string> fields = dll::splitWhitespace(statement.text);
         const std::string& head = fields[0];
 
         if (head == ".subckt") {
@@ -276,7 +260,7 @@ std::map<std::string, double> readLefSizes(const std::string& path) {
     int number = 0;
     while (std::getline(input, line)) {
         ++number;
-        std::vector<std::string> fields = words(line);
+        std::vector<std::string> fields = dll::splitWhitespace(line);
         if (fields.empty())
             continue;
         std::string where = path + ":" + std::to_string(number);
@@ -286,7 +270,7 @@ std::map<std::string, double> readLefSizes(const std::string& path) {
         } else if (fields[0] == "SIZE" && !macro.empty()) {
             if (fields.size() != 5 || fields[2] != "BY" || fields[4] != ";")
                 throw std::runtime_error(where + ": garbled SIZE of " + macro);
-            sizes[lower(macro)] = datasheet::number(fields[1], where) * datasheet::number(fields[3], where);
+            sizes[lower(macro)] = dll::parseNumber(fields[1], where) * dll::parseNumber(fields[3], where);
             sized = true;
         } else if (fields[0] == "END" && fields.size() == 2 && fields[1] == macro) {
             if (!sized)

@@ -12,6 +12,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "table.hpp"
+
 namespace fs = std::filesystem;
 
 namespace datasheet {
@@ -25,15 +27,6 @@ std::string trim(const std::string& text) {
     return text.substr(first, text.find_last_not_of(" \t\r\n") - first + 1);
 }
 
-std::string readFile(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot open " + path);
-    std::stringstream text;
-    text << input.rdbuf();
-    return text.str();
-}
-
 std::vector<std::string> lines(const std::string& text) {
     std::vector<std::string> result;
     std::istringstream stream(text);
@@ -41,15 +34,6 @@ std::vector<std::string> lines(const std::string& text) {
     while (std::getline(stream, line))
         result.push_back(line);
     return result;
-}
-
-double readNumber(const std::string& text, const std::string& where) {
-    errno = 0;
-    char* end = nullptr;
-    double value = std::strtod(text.c_str(), &end);
-    if (text.empty() || end != text.c_str() + text.size() || errno == ERANGE || !std::isfinite(value))
-        throw std::runtime_error(where + ": cannot read '" + text + "' as a number");
-    return value;
 }
 
 // Shortest plain form of a configuration number (1.71, 85, -20)
@@ -133,7 +117,7 @@ std::vector<TomlTable> readToml(const std::string& path) {
     static const std::regex pair(R"(^([A-Za-z0-9_-]+)\s*=\s*(.*)$)");
     std::vector<TomlTable> tables{{"", {}, path}};
     int number = 0;
-    for (const std::string& raw : lines(readFile(path))) {
+    for (const std::string& raw : lines(dll::readFile(path))) {
         ++number;
         std::string line = trim(raw);
         std::string where = path + ":" + std::to_string(number);
@@ -191,8 +175,8 @@ void addTables(Configuration& configuration, const std::vector<TomlTable>& table
             configuration.benches[bench.name] = bench;
         } else if (table.kind == "corner") {
             configuration.corners.push_back({required(table, "name"),
-                                             readNumber(required(table, "vdd"), table.where + ": vdd"),
-                                             readNumber(required(table, "temp"), table.where + ": temp")});
+                                             dll::parseNumber(required(table, "vdd"), table.where + ": vdd"),
+                                             dll::parseNumber(required(table, "temp"), table.where + ": temp")});
         } else if (table.kind == "cell") {
             configuration.cells.push_back(required(table, "name"));
         }
@@ -201,7 +185,7 @@ void addTables(Configuration& configuration, const std::vector<TomlTable>& table
 
 bool isNumber(const std::string& text) {
     try {
-        readNumber(text, "");
+        dll::parseNumber(text, "");
         return true;
     } catch (const std::exception&) {
         return false;
@@ -244,7 +228,7 @@ std::vector<TableRow> readSpecTable(const std::string& path) {
     std::vector<TableRow> rows;
     int number = 0;
     int stage = 0;
-    for (const std::string& raw : lines(readFile(path))) {
+    for (const std::string& raw : lines(dll::readFile(path))) {
         ++number;
         std::string line = trim(raw);
         std::string where = path + ":" + std::to_string(number);
@@ -296,7 +280,7 @@ std::vector<TableRow> readSpecTable(const std::string& path) {
 }
 
 Report readReport(const std::string& path) {
-    std::string text = readFile(path);
+    std::string text = dll::readFile(path);
     Report report;
 
     static const std::regex verdict(R"re("verdict"\s*:\s*"([A-Z]+)")re");
@@ -324,7 +308,7 @@ Report readReport(const std::string& path) {
             throw std::runtime_error(path + ": garbled figure '" + trim(item) + "'");
         if (match[2] == "null")
             continue;
-        report.figures[match[1]] = readNumber(match[2], path + ": figure " + std::string(match[1]));
+        report.figures[match[1]] = dll::parseNumber(match[2], path + ": figure " + std::string(match[1]));
     }
     return report;
 }
@@ -332,7 +316,7 @@ Report readReport(const std::string& path) {
 std::map<std::string, std::string> readPending(const std::string& path) {
     std::map<std::string, std::string> pending;
     int number = 0;
-    for (const std::string& raw : lines(readFile(path))) {
+    for (const std::string& raw : lines(dll::readFile(path))) {
         ++number;
         std::string line = trim(raw);
         if (line.empty() || line[0] == '#')
@@ -351,7 +335,7 @@ LineNetlist lineNetlist(const std::string& runFolder) {
         return LineNetlist::schematic;
     fs::path drawn = netlists / "vcdl.spice";
     if (fs::exists(drawn)) {
-        std::string first = lines(readFile(drawn.string())).empty() ? "" : lines(readFile(drawn.string()))[0];
+        std::string first = lines(dll::readFile(drawn.string())).empty() ? "" : lines(dll::readFile(drawn.string()))[0];
         if (first.find("extracted") != std::string::npos)
             return LineNetlist::extracted;
         throw std::runtime_error(drawn.string() + " does not say that it was extracted");
@@ -374,10 +358,10 @@ std::optional<double> flowArea(const std::string& runFolder, const Report& repor
             logs.push_back(entry.path() / "command.log");
     std::sort(logs.begin(), logs.end());
     for (const fs::path& log : logs)
-        for (const std::string& text : lines(readFile(log.string()))) {
+        for (const std::string& text : lines(dll::readFile(log.string()))) {
             std::smatch match;
             if (std::regex_match(text, match, line))
-                return readNumber(trim(match[1]), log.string() + ": area_um2");
+                return dll::parseNumber(trim(match[1]), log.string() + ": area_um2");
         }
     return std::nullopt;
 }
@@ -405,7 +389,7 @@ std::string cornerText(const Configuration& configuration, const SpecRow& row, c
     static const std::regex tempField(R"(temp=(-?[0-9.]+))");
     std::smatch match;
     if (std::regex_search(rest, match, tempField)) {
-        temp = readNumber(match[1], "row " + row.name + " temp");
+        temp = dll::parseNumber(match[1], "row " + row.name + " temp");
         rest = trim(std::string(match.prefix()) + std::string(match.suffix()));
     }
     if (!rest.empty() && rest[0] == ',')

@@ -8,6 +8,7 @@
 #include <string>
 
 #include "datasheet.hpp"
+#include "table.hpp"
 
 using namespace datasheet;
 namespace fs = std::filesystem;
@@ -17,15 +18,6 @@ namespace {
 const char* usage =
     "usage: datasheet --run build/signoff/dll --commit HASH --doc doc/datasheet.md --lef CELLS.lef\n"
     "                 [--line-run build/signoff/vcdl] [--root PROJECT]\n";
-
-std::string slurp(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot open " + path);
-    std::stringstream text;
-    text << input.rdbuf();
-    return text.str();
-}
 
 struct RunTable {
     Configuration configuration;
@@ -113,7 +105,7 @@ int main(int argc, char** argv) {
                                "`, at commit " + commit + ".\n\n" + renderArea(areas);
 
         // DOCUMENT
-        std::string document = slurp(options["doc"]);
+        std::string document = dll::readFile(options["doc"]);
         document = replaceBetween(document, "<!-- datasheet figures begin -->", "<!-- datasheet figures end -->",
                                   figureText);
         document = replaceBetween(document, "<!-- datasheet area begin -->", "<!-- datasheet area end -->", areaText);

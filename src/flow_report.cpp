@@ -1,4 +1,5 @@
 #include "flow_report.hpp"
+#include "table.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -291,15 +292,6 @@ Derate readDerate(const std::string& sdc) {
 
 namespace {
 
-std::string readFile(const std::string& path) {
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error("cannot read " + path);
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
 }  // namespace
@@ -312,11 +304,11 @@ int main(int argc, char** argv) {
     std::string logs = argv[1], reports = argv[2], results = argv[3];
 
     try {
-        std::string route = readFile(logs + "/5_2_route.json");
-        std::string finish = readFile(logs + "/6_report.json");
+        std::string route = dll::readFile(logs + "/5_2_route.json");
+        std::string finish = dll::readFile(logs + "/6_report.json");
 
         // VIOLATIONS
-        long routeDrc = dll::countRouteDrc(readFile(reports + "/5_route_drc.rpt"));
+        long routeDrc = dll::countRouteDrc(dll::readFile(reports + "/5_route_drc.rpt"));
         long routeMetric = dll::metricCount(route, "detailedroute__route__drc_errors");
         if (routeMetric != routeDrc)
             throw std::runtime_error("route DRC report lists " + std::to_string(routeDrc) +
@@ -324,15 +316,15 @@ int main(int argc, char** argv) {
         dll::Violations violations{
             routeDrc,
             dll::metricCount(route, "detailedroute__antenna__violating__nets"),
-            dll::countKlayoutItems(readFile(reports + "/6_drc.lyrdb")),
+            dll::countKlayoutItems(dll::readFile(reports + "/6_drc.lyrdb")),
         };
 
         // SLACK AND DERATE
-        auto corners = dll::readCornerChecks(readFile(reports + "/6_corner_checks.rpt"));
+        auto corners = dll::readCornerChecks(dll::readFile(reports + "/6_corner_checks.rpt"));
         for (const char* corner : {"slow", "fast"})
             if (!corners.count(corner))
                 throw std::runtime_error(std::string("corner checks: corner ") + corner + " is missing");
-        dll::Derate derate = dll::readDerate(readFile(results + "/6_final.sdc"));
+        dll::Derate derate = dll::readDerate(dll::readFile(results + "/6_final.sdc"));
 
         // AREA
         double area = dll::metricValue(finish, "finish__design__instance__area__stdcell");

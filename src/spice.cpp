@@ -36,15 +36,6 @@ void writeFile(const std::string& path, const std::string& text) {
         throw std::runtime_error("error writing " + path);
 }
 
-std::string readFile(const std::string& path) {
-    std::ifstream input(path);
-    if (!input)
-        throw std::runtime_error("cannot open " + path);
-    std::ostringstream text;
-    text << input.rdbuf();
-    return text.str();
-}
-
 // Kit library path from the model includes of the header
 std::string kitCellLibrary(const std::string& header) {
     std::istringstream lines(readFile(header));

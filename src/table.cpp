@@ -96,6 +96,15 @@ Waveform DataTable::wave(const std::string& timeName, const std::string& valueNa
     return {column(timeName), column(valueName)};
 }
 
+std::string readFile(const std::string& path) {
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error("cannot open " + path);
+    std::ostringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
 double parseNumber(const std::string& text, const std::string& where) {
     if (text.empty())
         throw std::runtime_error(where + ": empty number");

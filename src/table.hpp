@@ -19,6 +19,7 @@ struct DataTable {
     std::size_t rows() const { return columns.empty() ? 0 : columns.front().size(); }
 };
 
+std::string readFile(const std::string& path);
 double parseNumber(const std::string& text, const std::string& where);
 std::vector<std::string> splitWhitespace(const std::string& line);
 
