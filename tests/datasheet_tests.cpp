@@ -8,51 +8,13 @@
 
 #include "area.hpp"
 #include "datasheet.hpp"
+#include "checks.hpp"
 
 using namespace datasheet;
 
+using namespace checks;
+
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(const std::string& name, bool condition, const std::string& detail = "") {
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL datasheet " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void same(const std::string& name, const std::string& value, const std::string& expected) {
-    check(name, value == expected, "got '" + value + "', expected '" + expected + "'");
-}
-
-void near(const std::string& name, double value, double expected, double tolerance) {
-    check(name, std::fabs(value - expected) <= tolerance,
-          "got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void throws(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL datasheet " << name << ": no exception\n";
-}
-
-void runs(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "FAIL datasheet " << name << ": " << error.what() << "\n";
-    }
-}
 
 const FigureLine* find(const std::vector<FigureLine>& lines, const std::string& row) {
     for (const FigureLine& line : lines)
@@ -254,18 +216,12 @@ void testDocument() {
     });
 }
 
-// The unit test program has one main, in unit_tests.cpp, so these tests run as the program
-// starts and stop it with a failure before the other tests when any of them fails.
-struct DatasheetTests {
-    DatasheetTests() {
-        runs("figure table", testFigureTable);
-        runs("run folder", testRunFolder);
-        runs("area", testArea);
-        runs("document", testDocument);
-        std::cout << "datasheet: " << passed << " passed, " << failed << " failed\n";
-        if (failed)
-            std::exit(1);
-    }
-} datasheetTests;
 
 }  // namespace
+
+void datasheetTests() {
+    testFigureTable();
+    testRunFolder();
+    testArea();
+    testDocument();
+}

@@ -7,47 +7,13 @@
 #include <vector>
 
 #include "flow_report.hpp"
+#include "checks.hpp"
 
 using namespace dll;
 
+using namespace checks;
+
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(const std::string& name, bool condition, const std::string& detail = "") {
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void near(const std::string& name, double value, double expected, double tolerance = 1e-9) {
-    check(name, std::fabs(value - expected) <= tolerance,
-          "got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void throws(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << ": no exception\n";
-}
-
-void runs(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "FAIL " << name << ": " << error.what() << "\n";
-    }
-}
 
 std::string readCase(const std::string& name) {
     std::ifstream file("cases/" + name);

@@ -4,39 +4,15 @@
 #include <string>
 
 #include "jitter.hpp"
+#include "checks.hpp"
 
 using namespace dll;
 
+using namespace checks;
+
 namespace {
 
-int* passedCount = nullptr;
-int* failedCount = nullptr;
 const double pi = std::acos(-1.0);
-
-void check(const std::string& name, bool condition, const std::string& detail = "") {
-    if (condition) {
-        ++*passedCount;
-        return;
-    }
-    ++*failedCount;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void relative(const std::string& name, double value, double expected, double tolerance) {
-    check(name, std::fabs(value - expected) <= tolerance * std::fabs(expected),
-          "got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void fails(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        ++*passedCount;
-        return;
-    }
-    ++*failedCount;
-    std::cout << "FAIL " << name << ": no exception\n";
-}
 
 constexpr double period = 10e-9;
 
@@ -93,20 +69,20 @@ void sensitivityIntegrals() {
 
     Sensitivity shuffled = triangle;
     std::swap(shuffled.tau[2], shuffled.tau[3]);
-    fails("kick times out of order", [&] { integrateSensitivity(shuffled, period); });
+    throws("kick times out of order", [&] { integrateSensitivity(shuffled, period); });
     Sensitivity garbled = triangle;
     garbled.gamma[3] = std::nan("");
-    fails("sensitivity that is not a number", [&] { integrateSensitivity(garbled, period); });
+    throws("sensitivity that is not a number", [&] { integrateSensitivity(garbled, period); });
     Sensitivity missing = triangle;
     missing.gamma.pop_back();
-    fails("sensitivity missing a value", [&] { integrateSensitivity(missing, period); });
-    fails("empty sensitivity", [&] { integrateSensitivity(Sensitivity{}, period); });
+    throws("sensitivity missing a value", [&] { integrateSensitivity(missing, period); });
+    throws("empty sensitivity", [&] { integrateSensitivity(Sensitivity{}, period); });
     Sensitivity wide = triangle;
     wide.tau.back() = 10.5e-9;
-    fails("kick times over more than a period", [&] { integrateSensitivity(wide, period); });
+    throws("kick times over more than a period", [&] { integrateSensitivity(wide, period); });
     Sensitivity badNext = constant;
     badNext.next = {1, 2};
-    fails("following-edge values of the wrong length", [&] { integrateSensitivity(badNext, period); });
+    throws("following-edge values of the wrong length", [&] { integrateSensitivity(badNext, period); });
 }
 
 void densities() {
@@ -126,8 +102,8 @@ void densities() {
 
     std::vector<double> negative = white;
     negative[4] = -1e-30;
-    fails("negative PSD", [&] { integrateDensity(grid, negative); });
-    fails("PSD of another length", [&] { integrateDensity(grid, std::vector<double>(3, 1e-30)); });
+    throws("negative PSD", [&] { integrateDensity(grid, negative); });
+    throws("PSD of another length", [&] { integrateDensity(grid, std::vector<double>(3, 1e-30)); });
 
     relative("phase noise of 1e-26 s^2/Hz at 100 MHz", phaseNoiseDbc(1e-26, 100e6),
              10 * std::log10(std::pow(2 * pi * 100e6, 2) * 1e-26 / 2), 1e-12);
@@ -149,12 +125,12 @@ void transfers() {
     relative("pump transfer at f -> 0 is (g/a)^2", pumpTransfer(low, period, a, pumpGain),
              std::pow(pumpGain / a, 2), 1e-6);
 
-    fails("zero gain", [&] { highPass(1e6, period, 0); });
-    fails("negative gain", [&] { lowPass(1e6, period, -0.05); });
-    fails("zero pump gain", [&] { pumpTransfer(1e6, period, a, 0); });
-    fails("zero period", [&] { highPass(1e6, 0, a); });
+    throws("zero gain", [&] { highPass(1e6, period, 0); });
+    throws("negative gain", [&] { lowPass(1e6, period, -0.05); });
+    throws("zero pump gain", [&] { pumpTransfer(1e6, period, a, 0); });
+    throws("zero period", [&] { highPass(1e6, 0, a); });
     LoopShape bad{period, 0, 0};
-    fails("integration with no loop gain",
+    throws("integration with no loop gain",
           [&] { integrateJitter({source("rx", "rx", 1e-3, 1e-12, flat(1e-24))}, bad, 10e3, 50e6, 20); });
 }
 
@@ -186,7 +162,7 @@ void whiteFold() {
     twice.count = 2;
     relative("five like stages give five times the PSD", edgeDensity(twice, 1e6, loop).total(),
              2 * edgeDensity(white, 1e6, loop).total(), 1e-12);
-    fails("PSD above Nyquist", [&] { edgeDensity(white, 0.6 / period, loop); });
+    throws("PSD above Nyquist", [&] { edgeDensity(white, 0.6 / period, loop); });
 }
 
 void shares() {
@@ -204,25 +180,25 @@ void shares() {
     relative("shares add to the total", blockVariance(forward, "line") + blockVariance(forward, "pump"),
              forward.variance, 1e-12);
     check("flicker is a part of the total", forward.flickerVariance > 0 && forward.flickerVariance < forward.variance);
-    fails("share of a block with no source", [&] { blockVariance(forward, "detector"); });
+    throws("share of a block with no source", [&] { blockVariance(forward, "detector"); });
 
     NoiseSource empty = large;
     empty.noise = NoiseSpectrum{};
-    fails("missing spectrum", [&] { integrateJitter({large, empty}, loop, 10e3, 50e6, 20); });
+    throws("missing spectrum", [&] { integrateJitter({large, empty}, loop, 10e3, 50e6, 20); });
     NoiseSource garbled = large;
     garbled.noise.density[5] = std::nan("");
-    fails("garbled spectrum", [&] { integrateJitter({garbled}, loop, 10e3, 50e6, 20); });
+    throws("garbled spectrum", [&] { integrateJitter({garbled}, loop, 10e3, 50e6, 20); });
     NoiseSource reversed = large;
     std::swap(reversed.noise.frequency[3], reversed.noise.frequency[4]);
-    fails("spectrum out of order", [&] { integrateJitter({reversed}, loop, 10e3, 50e6, 20); });
+    throws("spectrum out of order", [&] { integrateJitter({reversed}, loop, 10e3, 50e6, 20); });
     NoiseSource narrow = large;
     narrow.noise.frequency.erase(narrow.noise.frequency.begin(), narrow.noise.frequency.begin() + 20);
     narrow.noise.density.erase(narrow.noise.density.begin(), narrow.noise.density.begin() + 20);
-    fails("spectrum that starts above 10 kHz", [&] { integrateJitter({narrow}, loop, 10e3, 50e6, 20); });
-    fails("no sources", [&] { integrateJitter({}, loop, 10e3, 50e6, 20); });
+    throws("spectrum that starts above 10 kHz", [&] { integrateJitter({narrow}, loop, 10e3, 50e6, 20); });
+    throws("no sources", [&] { integrateJitter({}, loop, 10e3, 50e6, 20); });
     NoiseSource badPump = small;
     LoopShape noPump{period, 0.05, 0};
-    fails("pump source with no pump gain", [&] { integrateJitter({badPump}, noPump, 10e3, 50e6, 20); });
+    throws("pump source with no pump gain", [&] { integrateJitter({badPump}, noPump, 10e3, 50e6, 20); });
 
     NoiseSpectrum half = everyOther(large.noise);
     check("every other point keeps both ends", half.frequency.front() == large.noise.frequency.front() &&
@@ -231,9 +207,7 @@ void shares() {
 
 }  // namespace
 
-void jitterTests(int& passed, int& failed) {
-    passedCount = &passed;
-    failedCount = &failed;
+void jitterTests() {
     sensitivityIntegrals();
     densities();
     transfers();

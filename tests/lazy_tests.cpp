@@ -9,22 +9,13 @@
 #include "line.hpp"
 #include "loop_model.hpp"
 #include "params.hpp"
+#include "checks.hpp"
 
 using namespace dll;
 
+using namespace checks;
+
 namespace {
-
-int* passedCount = nullptr;
-int* failedCount = nullptr;
-
-void check(const std::string& name, bool condition, const std::string& detail = "") {
-    if (condition) {
-        ++*passedCount;
-        return;
-    }
-    ++*failedCount;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
 
 bool throwsWith(const std::function<void()>& action, const std::string& text) {
     try {
@@ -159,9 +150,7 @@ void lazyFailures() {
 
 }  // namespace
 
-void lazyTableTests(int& passed, int& failed) {
-    passedCount = &passed;
-    failedCount = &failed;
+void lazyTableTests() {
     partialReader();
     lazyAgainstFull(200e6, 1);
     lazyAgainstFull(100e6, 3);

@@ -10,50 +10,17 @@
 #include "measure.hpp"
 #include "response.hpp"
 #include "table.hpp"
+#include "checks.hpp"
 
 using namespace dll;
 
-void lazyTableTests(int& passed, int& failed);
-void jitterTests(int& passed, int& failed);
+void lazyTableTests();
+void jitterTests();
+void datasheetTests();
+
+using namespace checks;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-void check(const std::string& name, bool condition, const std::string& detail = "") {
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
-}
-
-void near(const std::string& name, double value, double expected, double tolerance) {
-    check(name, std::fabs(value - expected) <= tolerance,
-          "got " + std::to_string(value) + ", expected " + std::to_string(expected));
-}
-
-void throws(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception&) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::cout << "FAIL " << name << ": no exception\n";
-}
-
-void runs(const std::string& name, const std::function<void()>& action) {
-    try {
-        action();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::cout << "FAIL " << name << ": " << error.what() << "\n";
-    }
-}
 
 bool mentions(const std::vector<std::string>& problems, const std::string& text) {
     for (const std::string& problem : problems)
@@ -677,8 +644,9 @@ int main() {
     runs("late step", testLateStep);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
-    runs("lazy line table", [] { lazyTableTests(passed, failed); });
-    runs("jitter integration", [] { jitterTests(passed, failed); });
+    runs("lazy line table", lazyTableTests);
+    runs("jitter integration", jitterTests);
+    runs("datasheet generators", datasheetTests);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
