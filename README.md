@@ -107,7 +107,7 @@ The worst setup slack is on the 2 ns bound of a flag into its synchroniser. The 
 
 The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
 
-`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench. The model bench measures the line table of all four bands at once, because its sweep from 100 to 200 MHz reaches every band. The loop and rj benches measure band 0 first and run the model's search from reset, and a band the search reaches without a table stops the model with a typed error, so that band is measured and the search starts again from reset. The parameter file then names its bands (key `bands`), and every other reader fails on a partial table. At tt the loop bench measures band 0 alone. Its CPU time outside the transistor run (user plus system time of the whole `signoff sim signoff/dll.toml loop --corner tt` less transistor_cpu_s) fell from 401 to 133 s, and every loop figure stayed the same. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
+`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench (lockwin bench, schematic, 50.4 ps early and 52.7 ps late in the clean-clone CI run at 4b22b82). The model bench measures the line table of all four bands at once, because its sweep from 100 to 200 MHz reaches every band. The loop and rj benches measure band 0 first and run the model's search from reset, and a band the search reaches without a table stops the model with a typed error, so that band is measured and the search starts again from reset. The parameter file then names its bands (key `bands`), and every other reader fails on a partial table. At tt the loop bench measures band 0 alone. Its CPU time outside the transistor run (user plus system time of the whole `signoff sim signoff/dll.toml loop --corner tt` less transistor_cpu_s) fell from 401 to 133 s, and every loop figure stayed the same. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
 
 ## Drawn delay line
 

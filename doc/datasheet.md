@@ -52,7 +52,7 @@ Between the core and the logic the nets below are connected by name. Every input
 | clk_logic | DIV4 | dll_ctrl clk | CKIN divided by four |
 | low, high | VCMON | dll_ctrl | vc at the floor (0.50 of VDD) or at the top (0.78 of VDD) |
 | inlow, inhigh | VCMON | dll_ctrl | vc below the inner floor or above the inner top, with no drift room on that side |
-| early, late, harm | LOCKWIN | dll_ctrl | feedback early, feedback late (window about 50 ps each side at tt), stage-4 tap sampled high |
+| early, late, harm | LOCKWIN | dll_ctrl | feedback early, feedback late (window 50.4 ps early and 52.7 ps late at tt, lockwin bench, schematic, CI run at 4b22b82), stage-4 tap sampled high |
 | present | REFMON | dll_ctrl | high while reference edges arrive |
 | vc | CP, LF | VCDL | control voltage on the loop capacitor, brought out to a port for the benches. Any load or leakage on it moves the loop, so it stays unconnected. |
 
