@@ -38,12 +38,12 @@ constexpr double vcResistor = 1e9;
 // The kick deck runs at the line decks' tolerances. With the default truncation tolerance every
 // kick cut the time steps differently, and unkicked edges scattered 1.3 ps rms at tt and 1.9 ps
 // at ss, against shifts of 5 to 20 ps. A 20-cycle trial at trtol=1 scattered 0.09 ps at twice
-// the CPU time. A PWL source on a node of its own also puts a time point every 5 ps within
-// 100 ps of each expected sampling edge, so the crossing is not read across a long step.
+// the CPU time. The steps near the sampling edge are a few picoseconds at these tolerances, so
+// no time points are forced there. Forced points every 5 ps around each sampling edge cost 18%
+// more CPU time at tt, with unkicked edges scattered 0.19 ps against 0.16 ps and the same rms
+// within 0.1%.
 constexpr const char* kickOptions = "klu trtol=1 reltol=1e-4";
 constexpr double kickStep = 200e-12;
-constexpr double markSpacing = 5e-12;
-constexpr int markPoints = 20;  // each side of the expected sampling edge
 
 // Checks
 constexpr double linearityLimit = 0.2;   // doubled kick within 20% of twice the shift
@@ -382,14 +382,6 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
     for (std::size_t index = 0; index < kickNodes.size(); ++index)
         kickBody << kickSource(kickNodes[index].name, kickNodes[index].node, nodeKicks[index]);
     kickBody << kickSource("vc", "vc", vcKicks);
-    kickBody << "* TIME POINTS AT THE SAMPLING EDGES\nvmark mark 0 pwl(0 0";
-    for (std::size_t k = 0; k < plan.size(); ++k) {
-        double centre = first + k * period + timing.delay;
-        kickBody << "\n+";
-        for (int j = -markPoints; j <= markPoints; ++j)
-            kickBody << " " << number(centre + j * markSpacing) << " " << ((j + markPoints) % 2);
-    }
-    kickBody << ")\nrmark mark 0 1k\n";
     const double stop = first + plan.size() * period + period / 2;
     std::ostringstream kickControl;
     kickControl << "save v(ckin) v(ck_data)\n"
