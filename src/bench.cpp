@@ -28,10 +28,20 @@ constexpr double bandStepPeriod = 25e-9;
 constexpr double lineStep = 200e-12;
 constexpr const char* lineTolerance = "klu trtol=1 reltol=1e-4";
 
-// VCMON levels from a vc ramp up and back down, about 11 mV a 50 MHz clock, from 0.44 to 0.84
-// of the supply: the floor (0.50) and top (0.78) are crossed ten clocks or more inside the ends
-constexpr double rampLow = 0.44, rampHigh = 0.84;
-constexpr double rampTop = 1.5333e-6, rampTurn = 1.7333e-6, rampEnd = 3.2667e-6;
+// VCMON levels from a vc ramp up and back down, 0.3 of the supply a microsecond (about 11 mV a
+// 50 MHz clock) through each level, from 0.458 to 0.822 of the supply. No level lies between 0.60
+// and 0.68, so the ramp crosses that stretch ten times as fast. Each level is crossed seven
+// clocks or more inside a slow stretch, and every cut from one ramp of 0.44 to 0.84 with a 200 ns
+// turn is a whole number of clock periods, so each comparator sees vc at the same clock phase
+// as on that ramp. At another phase the floor and top read 1.8 mV higher at tt.
+struct RampStretch {
+    double to;     // share of the supply
+    double speed;  // times the slow slope
+};
+constexpr double rampLow = 0.458;
+constexpr RampStretch rampStretches[] = {{0.60, 1}, {0.68, 10}, {0.822, 1}};
+constexpr double rampSlope = 0.3e6;  // share of the supply a second
+constexpr double rampStart = 0.2e-6, rampHold = 0.1e-6;
 
 // vc steps 2 ns ahead of the first CKIN edge of its pair, and each sampling edge must
 // arrive a nanosecond before the next step
@@ -39,8 +49,10 @@ constexpr double stepLead = 2e-9;
 constexpr double stepMargin = 1e-9;
 
 // The path swallows or stretches its first CKIN edges while the floating band capacitor plates
-// find their levels, so the first vc step is measured only after a few warm-up periods.
-constexpr int warmupPeriods = 3;
+// find their levels, so the first vc step is measured only after two warm-up periods. In band 0
+// at tt with vc at the floor, the first edge ran 2.85 ns longer than the fifth, the second 21 ps,
+// the third 2.6 ps and the fourth, now the first one measured, 0.7 ps (extracted line).
+constexpr int warmupPeriods = 2;
 
 double firstFall(double period, double edge) { return period / 2 + edge / 2 + warmupPeriods * period; }
 
@@ -214,9 +226,30 @@ double rampThreshold(const Waveform& control, const Waveform& output, double hal
 
 Shared measureShared(const Workspace& workspace) {
     const double supply = workspace.corner().vdd;
-    const double low = rampLow * supply, high = rampHigh * supply;
 
-    Deck level{"switch_level",
+    // Ramp corners, up and then back down the same stretches
+    std::vector<std::pair<double, double>> corners = {{0, rampLow}, {rampStart, rampLow}};
+    double level = rampLow;
+    for (const RampStretch& stretch : rampStretches) {
+        corners.push_back({corners.back().first + (stretch.to - level) / (rampSlope * stretch.speed), stretch.to});
+        level = stretch.to;
+    }
+    const double rampTurn = corners.back().first + rampHold;
+    corners.push_back({rampTurn, level});
+    for (int index = static_cast<int>(std::size(rampStretches)) - 1; index >= 0; --index) {
+        double to = index > 0 ? rampStretches[index - 1].to : rampLow;
+        corners.push_back({corners.back().first + (level - to) / (rampSlope * rampStretches[index].speed), to});
+        level = to;
+    }
+    const double rampEnd = corners.back().first + rampHold;
+    corners.push_back({rampEnd, rampLow});
+    std::ostringstream ramp;
+    ramp << "vvc vc 0 pwl(";
+    for (const auto& [time, share] : corners)
+        ramp << (time > 0 ? " " : "") << number(time) << " " << number(share * supply);
+    ramp << ")\n";
+
+    Deck switchDeck{"switch_level",
                std::string("* SWITCH AT ITS TURN-OFF LEVEL\n") +
                "vvcm vcm 0 " + number(commonMode) + "\n"
                "vgate g 0 1.4\n"
@@ -229,9 +262,7 @@ Shared measureShared(const Workspace& workspace) {
     monitor << "* VCMON ON A SLOW vc RAMP\n"
             << "vvdd vdd 0 {vdd}\n"
             << "xclock clk 0 clksrc period=20n duty=0.5 delay=5n edge=100p\n"
-            << "vvc vc 0 pwl(0 " << number(low) << " 0.2u " << number(low) << " " << number(rampTop) << " "
-            << number(high) << " " << number(rampTurn) << " " << number(high) << " " << number(rampEnd - 0.2e-6)
-            << " " << number(low) << " " << number(rampEnd) << " " << number(low) << ")\n"
+            << ramp.str()
             << "xmon vc clk low high inlow inhigh vpre vdd 0 vcmon\n";
     std::string flags = "v(vc) v(low) v(high) v(inlow) v(inhigh) v(vpre)";
     Deck window{"vcmon_window", monitor.str(),
@@ -241,7 +272,7 @@ Shared measureShared(const Workspace& workspace) {
                 "let tlast = time[length(time)-1]\n"
                 "echo \"dllbench.tlast = $&tlast\"\n"};
 
-    std::vector<DeckResult> results = workspace.run({level, window}, false);
+    std::vector<DeckResult> results = workspace.run({switchDeck, window}, false);
 
     Shared shared;
     shared.switchVth = requireValue(results[0].values, "switch.vth", results[0].log);
@@ -256,20 +287,20 @@ Shared measureShared(const Workspace& workspace) {
     // The comparators answer a clock or two after vc crosses, so the up and down ramps read
     // either side of the threshold and their mean is taken
     Waveform lowFlag = data.wave("time", "v(low)"), highFlag = data.wave("time", "v(high)");
-    double floorUp = rampThreshold(vc, lowFlag, supply / 2, Edge::Falling, 0.2e-6, rampTurn, "VCMON low");
+    double floorUp = rampThreshold(vc, lowFlag, supply / 2, Edge::Falling, rampStart, rampTurn, "VCMON low");
     double floorDown = rampThreshold(vc, lowFlag, supply / 2, Edge::Rising, rampTurn, rampEnd, "VCMON low");
-    double topUp = rampThreshold(vc, highFlag, supply / 2, Edge::Rising, 0.2e-6, rampTurn, "VCMON high");
+    double topUp = rampThreshold(vc, highFlag, supply / 2, Edge::Rising, rampStart, rampTurn, "VCMON high");
     double topDown = rampThreshold(vc, highFlag, supply / 2, Edge::Falling, rampTurn, rampEnd, "VCMON high");
     shared.floor = (floorUp + floorDown) / 2;
     shared.top = (topUp + topDown) / 2;
     Waveform innerLow = data.wave("time", "v(inlow)"), innerHigh = data.wave("time", "v(inhigh)");
     shared.innerFloor =
-        (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, 0.2e-6, rampTurn, "VCMON inlow") +
+        (rampThreshold(vc, innerLow, supply / 2, Edge::Falling, rampStart, rampTurn, "VCMON inlow") +
          rampThreshold(vc, innerLow, supply / 2, Edge::Rising, rampTurn, rampEnd, "VCMON inlow")) / 2;
     shared.innerTop =
-        (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, 0.2e-6, rampTurn, "VCMON inhigh") +
+        (rampThreshold(vc, innerHigh, supply / 2, Edge::Rising, rampStart, rampTurn, "VCMON inhigh") +
          rampThreshold(vc, innerHigh, supply / 2, Edge::Falling, rampTurn, rampEnd, "VCMON inhigh")) / 2;
-    shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), 0.2e-6, rampEnd - 0.2e-6);
+    shared.presetLevel = meanOver(data.wave("time", "v(vpre)"), rampStart, rampEnd - rampHold);
     if (!(shared.floor < shared.innerFloor && shared.innerFloor < shared.innerTop &&
           shared.innerTop < shared.top && shared.top < shared.presetLevel))
         throw std::runtime_error("VCMON levels are out of order: floor " + number(shared.floor) + ", inner " +
