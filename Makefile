@@ -105,10 +105,10 @@ band-step: all layout
 	  --corner tt,ss,ff -j $(SIGNOFF_JOBS) > build/band_step/band_step.txt 2>&1; \
 	  status=$$?; cat build/band_step/band_step.txt; exit $$status
 
-# Random-jitter estimate at tt, ss and ff, outside CI
+# Random-jitter estimate at tt, ss and ff on its own (make check runs it too)
 rj: all layout
 	@mkdir -p build/rj
-	signoff sim signoff/rj/dll_rj.toml rj --out build/rj/signoff --corner tt,ss,ff -j $(SIGNOFF_JOBS) \
+	signoff sim signoff/dll.toml rj --out build/rj/signoff --corner tt,ss,ff -j $(SIGNOFF_JOBS) \
 	  > build/rj/rj.txt 2>&1; status=$$?; cat build/rj/rj.txt; exit $$status
 
 # Transistor loop at the typical corner, with its figures
