@@ -33,7 +33,11 @@ xfinhigh clk inhigh 0 0 vdd vdd qinhigh sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 save v(vc) v(level) v(low) v(inlow) v(inhigh) v(high) v(vpre) v(vdd) vmon#branch
-option reltol=1e-4
+
+* A flag only changes on a clock edge and the level is v(vc) there, so the sweep runs at
+* reltol = 3e-4 and reads the levels of reltol = 1e-4 within 0.01 mV. At the default reltol
+* the falling inner top level at ff moved by one clock (7.8 mV).
+option reltol=3e-4
 tran 100p 3.0u 0 1n
 let half = v(vdd)[0]/2
 let supply = v(vdd)[0]
@@ -104,13 +108,14 @@ destroy all
 * vc rests at each level and the kick is its peak-to-peak over the last 0.15 us, seven clock
 * cycles after the start-up has settled. It is read across rvc because the measure keeps
 * only about seven digits of v(vc), which is 0.1 uV. reltol is tightened to 1e-5 for these
-* runs, which reads the same kick as 1e-6 in a third of the time.
+* runs, which reads the same kick as 1e-6 in a third of the time. The tolerances bound the
+* step at the clock edges, so a 1 ns maximum step reads the kick within 1% of a 100 ps one.
 option reltol=1e-5 vntol=1e-7
 set kickmax = 0
 foreach level 0.50 0.56 0.72 0.78
   let rest = $level*$supply
   alter vlevel dc = $&rest
-  tran 20p 0.3u 0 100p
+  tran 20p 0.3u 0 1n
   let vkmax = 10
   let vkmin = -10
   let disturb = v(vc) - v(level)
