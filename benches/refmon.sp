@@ -25,8 +25,7 @@ xl2 clk vdd present 0 0 vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 let half = supply/2
 set vsup = "$&supply"
 set vhalf = "$&half"
@@ -35,8 +34,10 @@ set drops = 0
 save ref present
 
 * RUNS
-* Edges stop 30.75 periods after the first, for 200 ns. The run at 100 MHz stopping high
-* is the third.
+* Edges stop 10.75 periods after the first, for 200 ns, and run for 10 periods after the
+* restart. The run at 100 MHz stopping high is the third. Every edge clears the timer ramp, so
+* from the third period on the cycles repeat (ramp peak within 15 uV from period 3 to 29 at
+* tt), and the false-drop windows need no more periods than these.
 foreach case 1 2 3
   if $case eq 1
     let period = 10e-9
@@ -48,9 +49,9 @@ foreach case 1 2 3
     let period = 10e-9
   end
   let highw = period/2 - 100e-12
-  let tstop = 1e-9 + 30.75*period
+  let tstop = 1e-9 + 10.75*period
   let tstart = tstop + 200e-9
-  let tend = tstart + 30*period
+  let tend = tstart + 10*period
   alter @vclk[pulse] = [ 0 $vsup 1e-9 100e-12 100e-12 $&highw $&period ]
   if $case eq 3
     alter @ven[pulse] = [ $vsup $vsup 0 100e-12 100e-12 1e-6 2e-6 ]
