@@ -32,8 +32,7 @@ xsharm ref harm 0 0 vdd vdd sharm sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 let half = supply/2
 set vsup = "$&supply"
 set vhalf = "$&half"
@@ -56,6 +55,11 @@ save early late harm
 * 0.4*L after its falling edge. One run covers the three fb offsets, each on two ref edges,
 * and the flags are read half a period after the second edge of each pair. The first edge
 * is a warm-up because tap is not yet periodic there.
+* These runs only read flags, so they use trtol = 1 and a 100 ps maximum step. With those
+* settings the bisection below finds the same edges at 50 and 100 ps steps (tt). They lie
+* within 2.4 ps of its own edges at tt and ff and within 6.3 ps at ss (late edge, 53.5
+* against 59.8 ps), and every edge stays at least 19 ps from the nearest offset read here.
+option trtol=1
 set herr = 0
 set werr = 0
 foreach period 10e-9 5e-9
@@ -83,7 +87,7 @@ foreach period 10e-9 5e-9
       alter @vfb[pwl] = [ $points ]
 
       let tstop = 2.1e-9 + 5.5*$period
-      tran 20p $&tstop 0 20p
+      tran 20p $&tstop 0 100p
       let pair = 1
       foreach off -100e-12 100e-12 0
         let tread = 2e-9 + (2*pair - 0.5)*$period
@@ -120,8 +124,10 @@ echo "window_errors = $werr"
 * WINDOW EDGES
 * Bisection on the fb offset at 200 MHz, 50% duty, one-period lock, with the flag read after
 * the second ref edge. Early and late keep separate runs, because a flag edge moved by up to
-* 7 ps when the edges before it had fb on the other side. Keep the 20 ps maximum step, since
-* at 100 ps both edges moved by 11 to 15 ps.
+* 7 ps when the edges before it had fb on the other side. Keep the 20 ps maximum step and the
+* default trtol, since at 100 ps both edges moved by 11 to 15 ps. The flags are settled 1.3 ns
+* after the second ref edge, so each run stops there.
+option trtol=7
 alter @vref[pulse] = [ 0 $vsup 2e-9 100e-12 100e-12 2.4e-9 5e-9 ]
 alter @vtap[pulse] = [ 0 $vsup 3.7e-9 100e-12 100e-12 2.4e-9 5e-9 ]
 foreach side -1 1
@@ -138,12 +144,12 @@ foreach side -1 1
     let drop2 = drop + 5e-9
     let bottom2 = bottom + 5e-9
     alter @vfb[pwl] = [ 0 0 $&rise 0 $&top $vsup $&drop $vsup $&bottom 0 $&rise2 0 $&top2 $vsup $&drop2 $vsup $&bottom2 0 ]
-    tran 20p 10n 0 20p
+    tran 20p 8.4n 0 20p
     if $side lt 0
-      meas tran vearly find v(early) at=9.5n
+      meas tran vearly find v(early) at=8.3n
       let flag = vearly
     else
-      meas tran vlate find v(late) at=9.5n
+      meas tran vlate find v(late) at=8.3n
       let flag = vlate
     end
     if flag gt $vhalf
