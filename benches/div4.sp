@@ -26,8 +26,7 @@ cwire out 0 20f $ estimated wire load
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 let half = supply/2
 set vsup = "$&supply"
 set vhalf = "$&half"
@@ -35,21 +34,22 @@ destroy all
 save clk out vdiv#branch
 
 * RUNS
-* 27 input periods each. Output figures come from four output periods after the
-* third rising edge. The seventh rising edge of out comes about 24 input periods after
-* the first input edge at every corner, and the last input edge measured is the 26th.
+* 22 input periods each. Output figures come from four output periods after the
+* second rising edge of out, when the divider has settled. The sixth rising edge of out
+* comes 19 to 20 input periods after the first input edge at tt, and the last input edge
+* measured is the 22nd.
 foreach period 5e-9 10e-9 4e-9
   let highw = $period/2 - 100e-12
   alter @vsrc[pulse] = [ 0 $vsup 3e-9 100e-12 100e-12 $&highw $period ]
-  let tstop = 3e-9 + 27*$period
+  let tstop = 3e-9 + 22*$period
   * Keep the 20 ps maximum step. The ratio comes from edge times, so its last digits follow
   * the time grid, and a 400 ps step read 3.99994. At 30 ps the duty cycle moved by 8 ps at ff.
   tran 10p $&tstop 0 20p
 
-  meas tran tin trig v(clk) val=$vhalf rise=10 targ v(clk) val=$vhalf rise=26
-  meas tran trise1 when v(out)=$vhalf rise=3
-  meas tran trise2 when v(out)=$vhalf rise=4
-  meas tran tout trig v(out) val=$vhalf rise=3 targ v(out) val=$vhalf rise=7
+  meas tran tin trig v(clk) val=$vhalf rise=6 targ v(clk) val=$vhalf rise=22
+  meas tran trise1 when v(out)=$vhalf rise=2
+  meas tran trise2 when v(out)=$vhalf rise=3
+  meas tran tout trig v(out) val=$vhalf rise=2 targ v(out) val=$vhalf rise=6
   meas tran tfall when v(out)=$vhalf fall=1 td=$&trise1
   let ratio = tout/4/(tin/16)
   let duty = (tfall - trise1)/(trise2 - trise1)*100
