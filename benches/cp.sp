@@ -50,12 +50,17 @@ xlf lfv 0 lf
 .control
 set num_threads=1
 option method=trap
+option klu
 
 save vdd vmu#branch vmd#branch vmo#branch pvc vpre mhigh vcs xcps.vrep vlf#branch
 
 * CURRENTS ACROSS THE WINDOW
 * One operating point per level. A swept .dc loses convergence near 0.77*VDD at
 * ff and 85 C and leaves one bad point, so every level is solved on its own.
+* Plain Newton gives up on this deck at every level, so each level goes straight to
+* gmin stepping, with gmin falling 100 times a step rather than 10.
+option noopiter
+option gminfactor=100
 op
 let vsupply = v(vdd)
 set vdd_value = $&vsupply
@@ -99,8 +104,11 @@ end
 echo "mismatch_worst_pct = $worst"
 
 * PRESET AND LOOP CAPACITOR
-* The final level is taken just before preset falls at 85 ns.
-tran 10p 98n 0 50p
+* The final level is taken just before preset falls at 85 ns. With the default chgtol
+* (10 fC) only a 50 ps maximum step held the preset release drop. At 0.1 fC the
+* truncation error sets the step at each edge, so the maximum step can be 200 ps.
+option chgtol=1e-16
+tran 10p 98n 0 200p
 let ttop = -1
 meas tran ttop when v(pvc)=$vtop rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9

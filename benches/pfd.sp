@@ -28,6 +28,7 @@ vvc vchold 0 {0.64*vdd}
 .control
 set num_threads=1
 option method=trap
+option klu
 op
 let supply = v(vdd)
 let halfsupply = supply/2
@@ -36,13 +37,20 @@ set vhalf = "$&halfsupply"
 destroy all
 let half = $vhalf
 
+* STEP CONTROL
+* The default chgtol (10 fC) is above every node charge here, so truncation error never limited
+* the step and a 5 ps maximum step had to hold the edges all through the run. With chgtol at
+* 0.01 fC and trtol at 1 the step shrinks on its own at each edge and grows between edges.
+option chgtol=1e-17
+option trtol=1
+
 * RETIMED RELEASE
 * fb trails ref by 4.5 ns (the path is 0.5 ns short of one period). The request
 * rises at 10.3 ns, after ref (7 ns) and before fb (11.5 ns), so release must wait
 * for ref at 12 ns and the first pulse must be dn at 16.5 ns.
 alter @vfb[pulse] = [ $vsup 0 6.5n 100p 100p 2.4n 5n ]
 alter @ven[pwl] = [ 0 0 10.3n 0 10.4n $vsup ]
-tran 5p 20n 0 5p
+tran 5p 18n 0 50p
 let tup = 1
 let tdn = 1
 meas tran tup when v(up)=half rise=1
@@ -69,7 +77,7 @@ destroy all
 
 * TRANSFER CURVE
 * Charge into vc over 14.5 to 19.5 ns, around the third edge pair. The cycle before
-* gives the settling check.
+* gives the settling check. The run ends with the second window.
 alter @ven[pwl] = [ 0 0 1n 0 1.1n $vsup ]
 setplot new
 set results = $curplot
@@ -82,7 +90,7 @@ let k = 0
 foreach step -300 -200 -100 -50 -20 -10 -5 -2 0 2 5 10 20 50 100 200 300
   let fbdelay = 7e-9 + $step*1e-12
   alter @vfb[pulse] = [ $vsup 0 $&fbdelay 100p 100p 2.4n 5n ]
-  tran 5p 20n 0 5p
+  tran 5p 19.5n 0 100p
   set run = $curplot
   let qa = -1e99
   let qb = -1e99
