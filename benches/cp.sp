@@ -67,10 +67,14 @@ set vdd_value = $&vsupply
 let vtop = 0.78*$vdd_value
 set vtop = $&vtop
 set worst = 0
-foreach fraction 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.77 0.78
-  let level = $fraction*$vdd_value
-  alter vsw = $&level
-  op
+
+* The netlist holds vsw at 0.64*VDD, so the first operating point is that level.
+foreach fraction 0.64 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.66 0.68 0.70 0.72 0.74 0.76 0.77 0.78
+  if $fraction <> 0.64
+    let level = $fraction*$vdd_value
+    alter vsw = $&level
+    op
+  end
   let iu = -i(vmu)*1e6
   let id = i(vmd)*1e6
   let io = -i(vmo)*1e9
