@@ -40,9 +40,9 @@ let half = $vhalf
 * STEP CONTROL
 * The default chgtol (10 fC) is above every node charge here, so truncation error never limited
 * the step and a 5 ps maximum step had to hold the edges all through the run. With chgtol at
-* 0.01 fC and trtol at 1 the step shrinks on its own at each edge and grows between edges.
+* 0.01 fC and trtol at 2 the step shrinks on its own at each edge and grows between edges.
 option chgtol=1e-17
-option trtol=1
+option trtol=2
 
 * RETIMED RELEASE
 * fb trails ref by 4.5 ns (the path is 0.5 ns short of one period). The request
