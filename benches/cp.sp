@@ -110,9 +110,9 @@ echo "mismatch_worst_pct = $worst"
 * PRESET AND LOOP CAPACITOR
 * The final level is taken just before preset falls at 85 ns. With the default chgtol
 * (10 fC) only a 50 ps maximum step held the preset release drop. At 0.1 fC the
-* truncation error sets the step at each edge, so the maximum step can be 100 ps.
+* truncation error sets the step at each edge, so the maximum step can be 150 ps.
 option chgtol=1e-16
-tran 10p 98n 0 100p
+tran 10p 98n 0 150p
 let ttop = -1
 meas tran ttop when v(pvc)=$vtop rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9
