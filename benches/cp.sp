@@ -50,22 +50,31 @@ xlf lfv 0 lf
 .control
 set num_threads=1
 option method=trap
+option klu
 
 save vdd vmu#branch vmd#branch vmo#branch pvc vpre mhigh vcs xcps.vrep vlf#branch
 
 * CURRENTS ACROSS THE WINDOW
 * One operating point per level. A swept .dc loses convergence near 0.77*VDD at
 * ff and 85 C and leaves one bad point, so every level is solved on its own.
+* Plain Newton gives up on this deck at every level, so each level goes straight to
+* gmin stepping, with gmin falling 100 times a step rather than 10.
+option noopiter
+option gminfactor=100
 op
 let vsupply = v(vdd)
 set vdd_value = $&vsupply
 let vtop = 0.78*$vdd_value
 set vtop = $&vtop
 set worst = 0
-foreach fraction 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.64 0.66 0.68 0.70 0.72 0.74 0.76 0.77 0.78
-  let level = $fraction*$vdd_value
-  alter vsw = $&level
-  op
+
+* The netlist holds vsw at 0.64*VDD, so the first operating point is that level.
+foreach fraction 0.64 0.50 0.52 0.54 0.56 0.58 0.60 0.62 0.66 0.68 0.70 0.72 0.74 0.76 0.77 0.78
+  if $fraction <> 0.64
+    let level = $fraction*$vdd_value
+    alter vsw = $&level
+    op
+  end
   let iu = -i(vmu)*1e6
   let id = i(vmd)*1e6
   let io = -i(vmo)*1e9
@@ -99,8 +108,11 @@ end
 echo "mismatch_worst_pct = $worst"
 
 * PRESET AND LOOP CAPACITOR
-* The final level is taken just before preset falls at 85 ns.
-tran 10p 98n 0 50p
+* The final level is taken just before preset falls at 85 ns. With the default chgtol
+* (10 fC) only a 50 ps maximum step held the preset release drop. At 0.1 fC the
+* truncation error sets the step at each edge, so the maximum step can be 150 ps.
+option chgtol=1e-16
+tran 10p 98n 0 150p
 let ttop = -1
 meas tran ttop when v(pvc)=$vtop rise=1
 let preset_top_ns = (ttop - 5.05e-9)*1e9
