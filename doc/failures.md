@@ -110,6 +110,10 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
 - **Benches that no row judged.** The line bench's band step deck took about 110 CPU-s at each of its six runs (about 11 CPU-minutes of CI) for figures that no row read, and the line's own bench ran in the IP's configuration at three corners (about 4 CPU-minutes) although only the line's configuration judges it. The band step now runs outside CI by make band-step, followed past the logic's 20-edge wait, and the line's bench runs in its own configuration and in make crossings.
 - **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 27.5 uA from three pump benches.
+- **Block decks held to a small maximum step (pfd bench, tt).** The default chgtol of 10 fC is above every node charge in the detector, so truncation error never limited the step, and only a fixed 5 ps maximum step held the edges. At a 20 ps step the charge at -10 ps read -0.188 fC against -0.073 fC and the monotonic check failed. The pfd and pump benches now set chgtol to 0.01 fC and trtol to 2 with a 100 ps maximum step, which keeps every charge within 0.007 fC of the fixed-step figures at about half the CPU time.
+- **The VCMON sweep at the default reltol moved a level by one clock (vcmon bench, ff).** The falling inner top read 7.8 mV low, which moved inner_top_frac by 3.9 mV. The sweep runs at reltol 3e-4, which reads every level within 9 uV of reltol 1e-4. LOCKWIN's window bisection at trtol 1 moved its edges by 1.5 to 2.9%, so only its lock cases run at trtol 1, and the divider read its power 2.7% low at a 50 ps step, so it keeps 20 ps.
+- **A shorter VCMON window ramp read the levels at another clock phase (line bench, tt).** Starting the ramp at 0.46 of the supply instead of 0.44 moved every crossing to another phase of the 50 MHz clock, and the floor and top read 1.8 mV higher, which moved range_long by 0.4%. The cuts from the old ramp are now whole clock periods, and the line bench's figures match the old ramp's within 0.1 ps.
+- **The line table's second edge is not fully settled (path deck, band 0, tt).** With vc held for four edges a point, the first edge after a step carried about half of the step's delay change, the second, the one the table reads, 2.6 to 14.5 ps (0.2 to 2.1% of the step) and the third 0.3 ps or less. This answers the open question of the one-edge trial under Loop benches. The table keeps two edges a point, since a third would cost about a third more table time, and the model's gain between points may be off by up to about 2%, which was not measured.
 
 ## Mismatch bench
 
@@ -131,7 +135,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Kicked edges scattered with the time grid (rj bench, tt).** At reltol 1e-4 alone every kick changed the time steps differently, and unkicked edges scattered 1.65 ps rms against a largest receiver shift of 6.2 ps, so the bench refused the run. Forced time points every 5 ps around each expected sampling edge still left 1.3 ps at tt and 1.9 ps at ss, and smooth Gaussian kicks 2.5 ps. The line decks' trtol = 1 and reltol = 1e-4 bring the scatter to 0.15 to 0.25 ps at twice the CPU time. A trial at reltol 1e-3 scattered edges by about 60 ps.
 - **One noise deck for all sources took 5 CPU-minutes at ff.** Each .noise analysis solved the operating point of the whole deck again, with gmin stepping at ff, -20 C. One deck a source takes about 10 CPU-s in all, with the same spectra.
-- **The rj bench does not fit CI's budget.** The kick transient needs 209 cycles of the path (20 kicks into each of six nodes, an unkicked cycle after each bias kick, baselines) at about 3.3 CPU-s a cycle, and the lazy line table adds about 80 CPU-s for each band that the search reaches at 100 MHz, so the bench costs 16 to 19 CPU-minutes a corner, about 50 for the three. CI holds about 30 beside the other benches (149.4 CPU-minutes in the CI run at 4b22b82). The bench runs outside CI by make rj, and random_jitter stays on the pending list. Sharing the identical block decks that the line, model, loop and rj benches each run at the same corner is the way we see to make room.
+- **The rj bench did not fit CI's budget.** The kick transient needs 208 cycles of the path (20 kicks into each of six nodes, an unkicked cycle after each bias kick, baselines) at about 3.3 CPU-s a cycle, and the lazy line table adds about 80 CPU-s for each band that the search reaches at 100 MHz, so the bench cost 16 to 19 CPU-minutes a corner, about 50 for the three, where CI held about 30 beside the other benches (149.4 CPU-minutes in the CI run at 4b22b82). The forced time points around each sampling edge took 18% of the bench's CPU time at tt for no change of the figures, and the block benches that every corner runs took about twice the time their figures need (CI time, above). With both cut, the bench runs in CI.
 - **Stretch row random_jitter_stretch missed (rj bench).** At most 6 ps is asked, and the extracted line gives 7.78, 9.45 and 6.28 ps at tt, ss and ff (commit b7795b1). Three attempts on the line's bias were run at ss on the schematic (`signoff sim signoff/rj/dll_rj.toml rj --corner ss --schematic` at commit 3cf9ebb with the cell changed in a scratch copy), where the unchanged line gives 7.35 ps (bias 5.96 ps, stages 4.28 ps, flicker 26%):
   - Bias devices at four times their area, W/L kept (xmrn 1/2, xmrp and xmmp 5.6/1.4, xmmn 2/2): 7.60 ps. The flicker share fell to 11%, but the bias's white noise stayed (5.84 ps) and the stages rose to 4.85 ps at the lower lock vc. The bias noise is mostly thermal.
   - Bias capacitors xcvp and xcvn at 15 um instead of 5 um (nine times), to filter the bias noise above a lower pole: no figure. The doubled kick into vn gave 1.58 times the single one, because the bias perturbation now outlasts the two edges that the bench follows after a bias kick, and the bench refused the run.
