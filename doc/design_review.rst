@@ -159,7 +159,8 @@ First review
      - Impulse-sensitivity kicks cost hours when each reloads the kit.
      - moderate
      - All kicks of a corner run in one ngspice session.
-     - Not covered yet. The rj bench is not built (pending row rj).
+     - rj bench in CI at tt, ss and ff (row random_jitter), one kick
+       session a corner.
 
 Second review
 -------------
@@ -469,19 +470,23 @@ Findings from drawing the delay line and from the first mismatch runs.
        larger bias capacitors, whose perturbation outlasts the two edges it
        follows. The stages alone give 5.6 ps at ss on the extracted line,
        so the stretch row needs the stages' noise lowered as well.
-     - make rj, outside CI (rj bench at tt, ss and ff, extracted line,
-       commit b7795b1); pending items dll:spec:random_jitter and rj_stretch.
+     - rj bench in CI at tt, ss and ff (rows random_jitter and
+       random_jitter_stretch, extracted line); pending item rj_stretch.
    * - 34
      - The rj bench costs 16 to 19 CPU-minutes a corner, and CI's budget
        holds about 30 for the three corners beside the other benches
        (149.4 CPU-minutes in the CI run at 4b22b82).
      - moderate
-     - The bench runs outside CI by make rj, and random_jitter stays on the
-       pending list. The line bench's band step (about 11 CPU-minutes of
-       CI) moved to make band-step, the line's own bench left the IP's
-       configuration (about 4), and the loop bench measures a band's table
-       only when the model's search reaches it (268 CPU-s less at tt).
-     - CI time in README; pending item dll:spec:random_jitter.
+     - The line bench's band step (about 11 CPU-minutes of CI) moved to
+       make band-step, the line's own bench left the IP's configuration
+       (about 4), and the loop bench measures a band's table only when the
+       model's search reaches it (268 CPU-s less at tt). The kick deck
+       then lost its forced time points (18% of the bench at tt), the
+       line decks one warm-up edge, the VCMON window ramp 28% of its
+       length, and the detector, pump and monitor benches a third to a
+       half of their time, with their figures unchanged, so the bench runs
+       in CI.
+     - CI time in README, from the clean-clone CI run.
    * - 35
      - The kit has no standard-cell Liberty at 1.71 or 1.89 V, so the flow
        cannot time the logic at the IP's own supply limits.
