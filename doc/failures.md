@@ -31,6 +31,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **First drawing ran at 0.43 of the schematic (vcdl bench, tt, extracted).** Each stage node carried about 11 fF of wiring about as much as its devices load it, 3.2 fF of it to its own band capacitors' plates because the stage wire ran over them, and the generator's capacitor added 1.4 fF between its plates and 1.2 fF from its bottom plate to the substrate. The stage was redrawn with the capacitors side by side beside the transistors and hand-drawn MIM plates with a 0.14 um metal3 ring, which brought the stage node to 4.6 fF and band 0 to 0.61 of the schematic speed.
 - **Layout slips while compacting.** A tap PFET placed by its bottom edge where the procedure expects its top edge shorted the stage nodes to vdd, the n-well ties were left out once (all PFET bodies floated), two capacitors 0.5 um apart broke capm.2b, and a moved drain column left the out label off any shape. LVS, DRC and the extraction each stopped the script's run until the slip was mended.
 - **The drawn line overran the band 0 window (line bench, ss, -20 C, extracted).** Band 0 at the floor passed 9 ns, the window of its 12 ns CKIN period. Band 0 now runs at a 16 ns period.
+- **The line's own bench cost about 10 CPU-minutes a CI run (vcdl bench).** Each band and vc point had a transient of its own that ran half a period past its last measured edge, and at a 100 ps maximum step the CPU time follows simulated time whether the line switches or not. Reading both vc points of a band in one transient moved the top delays of bands 0 to 2 by up to 21 ps (band 2 fall, ss, -20 C), because those bands leave plates floating, so they keep a transient a point that now stops shortly after its last edge. Band 3 reads both points in one transient with 30 ns of bias settling after the vc step. A larger maximum step, alone or with tighter trtol or reltol, moved delays by 40 to 700 ps, so the step stays. The bench fell from 9.7 to 6.1 CPU-minutes over three corners (old and new decks side by side), with every delay within 6.2 ps and the power within 0.33%.
 
 ## Clock path, phase generator and driver
 
