@@ -37,11 +37,15 @@ SensitivityIntegrals integrateSensitivity(const Sensitivity& sensitivity, double
         throw std::runtime_error("a sensitivity needs a positive period");
     if (tau.size() < 3 || gamma.size() != tau.size())
         throw std::runtime_error("a sensitivity needs three or more kick times with one value each");
-    if (!sensitivity.next.empty() && sensitivity.next.size() != tau.size())
-        throw std::runtime_error("a sensitivity's following-edge values do not match its kick times");
+    for (const std::vector<double>& edge : sensitivity.next) {
+        if (edge.size() != tau.size())
+            throw std::runtime_error("a sensitivity's following-edge values do not match its kick times");
+        for (double value : edge)
+            if (!std::isfinite(value))
+                throw std::runtime_error("a sensitivity holds a value that is not a number");
+    }
     for (std::size_t i = 0; i < tau.size(); ++i) {
-        if (!std::isfinite(tau[i]) || !std::isfinite(gamma[i]) ||
-            (!sensitivity.next.empty() && !std::isfinite(sensitivity.next[i])))
+        if (!std::isfinite(tau[i]) || !std::isfinite(gamma[i]))
             throw std::runtime_error("a sensitivity holds a value that is not a number");
         if (i > 0 && !(tau[i] > tau[i - 1]))
             throw std::runtime_error("the kick times of a sensitivity are not rising");
@@ -56,9 +60,12 @@ SensitivityIntegrals integrateSensitivity(const Sensitivity& sensitivity, double
         double before = i == 0 ? tau[0] - (tau[count - 1] - period) : tau[i] - tau[i - 1];
         double after = i + 1 == count ? tau[0] + period - tau[i] : tau[i + 1] - tau[i];
         double width = (before + after) / 2;
-        double next = sensitivity.next.empty() ? 0 : sensitivity.next[i];
-        integrals.dc += width * (gamma[i] + next);
-        integrals.squares += width * (gamma[i] * gamma[i] + next * next);
+        integrals.dc += width * gamma[i];
+        integrals.squares += width * gamma[i] * gamma[i];
+        for (const std::vector<double>& edge : sensitivity.next) {
+            integrals.dc += width * edge[i];
+            integrals.squares += width * edge[i] * edge[i];
+        }
     }
     return integrals;
 }

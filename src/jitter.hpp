@@ -6,12 +6,12 @@
 namespace dll {
 
 // Impulse sensitivity of one node: edge shift per unit charge kicked in at tau after the CKIN
-// edge that launches the tracked edge. next holds the shift of the following edge where a kick
-// reaches two edges (bias nodes), and is empty otherwise.
+// edge that launches the tracked edge. next holds one row a following edge where a kick reaches
+// more than the tracked edge (bias nodes), and is empty otherwise.
 struct Sensitivity {
-    std::vector<double> tau;    // s, rising, spanning less than one period
-    std::vector<double> gamma;  // s/C
-    std::vector<double> next;   // s/C
+    std::vector<double> tau;                // s, rising, spanning less than one period
+    std::vector<double> gamma;              // s/C
+    std::vector<std::vector<double>> next;  // s/C, one row a following edge
 };
 
 struct SensitivityIntegrals {

@@ -18,9 +18,12 @@ namespace {
 // Twenty kicks a node, the least that the method asks for, because one cycle of the path costs
 // about 3.3 CPU-s. Thirteen sit in the node's own transition for the tracked edge and seven over
 // the rest of the cycle. The line's bias nodes vn and vp settle over several nanoseconds, so a
-// kick there also moves the following edge, which is left unkicked and counted with it, and one
-// more edge passes before a baseline.
+// kick there also moves the following edges, which are left unkicked and counted with it, and one
+// more edge passes before a baseline. One following edge is enough with the 5 um bias capacitors,
+// where the later ones carry 2 to 6% of the shift and moved the rms by 0.3% at ss. Larger
+// capacitors need more (four for 15 um), otherwise the tail of each kick lands on the next kick.
 constexpr int kicksPerNode = 20;
+constexpr int biasFollowing = 1;        // unkicked edges counted after a bias kick
 constexpr int denseKicks = 13;
 constexpr int kicksBetweenBaselines = 10;
 constexpr int warmupCycles = 3;
@@ -66,7 +69,7 @@ struct KickNode {
     std::string input2;  // second input, or empty
     Edge direction;      // direction of the tracked edge at the node (path nodes only)
     double charge;       // C
-    bool bias;           // a kick reaches the following edge as well
+    bool bias;           // a kick reaches the following edges as well
     std::string block;
     double count;        // like nodes it stands for
 };
@@ -245,7 +248,7 @@ std::vector<Cycle> kickPlan(const Timing& timing, double period) {
         for (const Cycle& kick : kicks) {
             plan.push_back(kick);
             if (node.bias)
-                plan.push_back({Role::Spill, static_cast<int>(index)});
+                plan.insert(plan.end(), biasFollowing, Cycle{Role::Spill, static_cast<int>(index)});
             if (++sinceBaseline == kicksBetweenBaselines) {
                 if (node.bias)
                     plan.push_back({Role::Settle});
@@ -492,18 +495,26 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
             continue;
         const KickNode& node = kickNodes[cycle.node];
         double shift = delays[k] - baseline(k);
-        double next = node.bias ? delays[k + 1] - baseline(k + 1) : 0;
+        std::vector<double> next;
+        for (int edge = 1; node.bias && edge <= biasFollowing; ++edge)
+            next.push_back(delays[k + edge] - baseline(k + edge));
+        double total = shift, spread = std::fabs(shift);
+        for (double later : next) {
+            total += later;
+            spread += std::fabs(later);
+        }
         if (cycle.doubled) {
             doubledTau[cycle.node] = cycle.tau;
-            doubledShift[cycle.node] = shift + next;
+            doubledShift[cycle.node] = total;
             continue;
         }
         NodeResult& result = nodes[cycle.node];
         result.sensitivity.tau.push_back(cycle.tau);
         result.sensitivity.gamma.push_back(shift / cycle.charge);
-        if (node.bias)
-            result.sensitivity.next.push_back(next / cycle.charge);
-        result.largest = std::max(result.largest, std::fabs(shift) + std::fabs(next));
+        result.sensitivity.next.resize(next.size());
+        for (std::size_t edge = 0; edge < next.size(); ++edge)
+            result.sensitivity.next[edge].push_back(next[edge] / cycle.charge);
+        result.largest = std::max(result.largest, spread);
     }
 
     // The doubled kick repeats one kick time of the node, and its single partner is found by that time
@@ -512,10 +523,28 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
         NodeResult& result = nodes[index];
         const Sensitivity& sensitivity = result.sensitivity;
         double single = 0;
-        for (std::size_t i = 0; i < sensitivity.tau.size(); ++i)
-            if (sensitivity.tau[i] == doubledTau[index])
-                single = (sensitivity.gamma[i] + (node.bias ? sensitivity.next[i] : 0)) * node.charge;
+        for (std::size_t i = 0; i < sensitivity.tau.size(); ++i) {
+            if (sensitivity.tau[i] != doubledTau[index])
+                continue;
+            single = sensitivity.gamma[i];
+            for (const std::vector<double>& edge : sensitivity.next)
+                single += edge[i];
+            single *= node.charge;
+        }
         figure("rj." + node.name + "_peak_ps", result.largest * 1e12);
+        if (node.bias) {
+            // Share of the last counted edge in the whole shift, summed over the kick times
+            double whole = 0;
+            for (double gamma : sensitivity.gamma)
+                whole += gamma;
+            for (const std::vector<double>& edge : sensitivity.next)
+                for (double value : edge)
+                    whole += value;
+            double last = 0;
+            for (double value : sensitivity.next.back())
+                last += value;
+            figure("rj." + node.name + "_last_edge_pct", 100 * last / whole);
+        }
         if (result.largest < visibility * scatter)
             throw std::runtime_error(node.name + ": the largest shift " + number(result.largest * 1e12) +
                                      " ps is not well above the scatter of unkicked edges, " + number(scatter * 1e12) +

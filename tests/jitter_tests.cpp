@@ -62,10 +62,15 @@ void sensitivityIntegrals() {
 
     // The following edge adds its own part
     Sensitivity twoEdges = constant;
-    twoEdges.next.assign(constant.tau.size(), -1e6);
+    twoEdges.next.assign(1, std::vector<double>(constant.tau.size(), -1e6));
     SensitivityIntegrals both = integrateSensitivity(twoEdges, period);
     relative("two-edge sensitivity, integral", both.dc, 2e6 * period, 1e-12);
     relative("two-edge sensitivity, integral of the squares", both.squares, 10e12 * period, 1e-12);
+    Sensitivity threeEdges = twoEdges;
+    threeEdges.next.push_back(std::vector<double>(constant.tau.size(), 0.5e6));
+    SensitivityIntegrals all = integrateSensitivity(threeEdges, period);
+    relative("three-edge sensitivity, integral", all.dc, 2.5e6 * period, 1e-12);
+    relative("three-edge sensitivity, integral of the squares", all.squares, 10.25e12 * period, 1e-12);
 
     Sensitivity shuffled = triangle;
     std::swap(shuffled.tau[2], shuffled.tau[3]);
@@ -81,7 +86,7 @@ void sensitivityIntegrals() {
     wide.tau.back() = 10.5e-9;
     throws("kick times over more than a period", [&] { integrateSensitivity(wide, period); });
     Sensitivity badNext = constant;
-    badNext.next = {1, 2};
+    badNext.next = {{1, 2}};
     throws("following-edge values of the wrong length", [&] { integrateSensitivity(badNext, period); });
 }
 
