@@ -137,8 +137,9 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Kicked edges scattered with the time grid (rj bench, tt).** At reltol 1e-4 alone every kick changed the time steps differently, and unkicked edges scattered 1.65 ps rms against a largest receiver shift of 6.2 ps, so the bench refused the run. Forced time points every 5 ps around each expected sampling edge still left 1.3 ps at tt and 1.9 ps at ss, and smooth Gaussian kicks 2.5 ps. The line decks' trtol = 1 and reltol = 1e-4 bring the scatter to 0.15 to 0.25 ps at twice the CPU time. A trial at reltol 1e-3 scattered edges by about 60 ps.
 - **One noise deck for all sources took 5 CPU-minutes at ff.** Each .noise analysis solved the operating point of the whole deck again, with gmin stepping at ff, -20 C. One deck a source takes about 10 CPU-s in all, with the same spectra.
 - **The rj bench did not fit CI's budget.** The kick transient needs 208 cycles of the path (20 kicks into each of six nodes, an unkicked cycle after each bias kick, baselines) at about 3.3 CPU-s a cycle, and the lazy line table adds about 80 CPU-s for each band that the search reaches at 100 MHz, so the bench cost 16 to 19 CPU-minutes a corner, about 50 for the three, where CI held about 30 beside the other benches (149.4 CPU-minutes in the CI run at 4b22b82). The forced time points around each sampling edge took 18% of the bench's CPU time at tt for no change of the figures, and the block benches that every corner runs took about twice the time their figures need (CI time, above). With both cut, the bench runs in CI.
-- **Stretch row random_jitter_stretch missed (rj bench).** At most 6 ps is asked, and the extracted line gives 7.78, 9.45 and 6.28 ps at tt, ss and ff (commit b7795b1). Three attempts on the line's bias were run at ss on the schematic (`signoff sim signoff/rj/dll_rj.toml rj --corner ss --schematic` at commit 3cf9ebb with the cell changed in a scratch copy), where the unchanged line gives 7.35 ps (bias 5.96 ps, stages 4.28 ps, flicker 26%):
+- **Stretch row random_jitter_stretch missed (rj bench).** At most 6 ps is asked, and the extracted line gives 7.78, 9.45 and 6.28 ps at tt, ss and ff (commit b7795b1). Four attempts on the line's bias were run at ss on the schematic (`signoff sim signoff/rj/dll_rj.toml rj --corner ss --schematic`, the first at commit 3cf9ebb and the others at 5142a01, with the cell changed in a scratch copy), where the unchanged line gives 7.35 ps (bias 5.96 ps, stages 4.28 ps, flicker 26%):
   - Bias devices at four times their area, W/L kept (xmrn 1/2, xmrp and xmmp 5.6/1.4, xmmn 2/2): 7.60 ps. The flicker share fell to 11%, but the bias's white noise stayed (5.84 ps) and the stages rose to 4.85 ps at the lower lock vc. The bias noise is mostly thermal.
-  - Bias capacitors xcvp and xcvn at 15 um instead of 5 um (nine times), to filter the bias noise above a lower pole: no figure. The doubled kick into vn gave 1.58 times the single one, because the bias perturbation now outlasts the two edges that the bench follows after a bias kick, and the bench refused the run.
-  - Both changes together: no figure, for the same reason (vp, 1.15 times).
-  The stages alone give 4.3 ps on the schematic and 5.6 ps on the extracted line at ss, so the stretch row also needs the stages' noise lowered, which costs current or delay range. The row stays unmet with its best figure, 6.28 ps at ff and 9.45 ps at the worst corner, ss (extracted line).
+  - Bias capacitors xcvp and xcvn at 15 um instead of 5 um (nine times), to filter the bias noise above a lower pole: the bench first refused the run, because the doubled kick into vn gave 1.58 times the single one. A bias kick then reaches four to five edges, and one following edge left 20 to 30% of the shift out. With four following edges counted (the bench's biasFollowing, set to 4 in a scratch copy at commit 5142a01, where the unchanged line reads 7.33 ps) it gives 6.52 ps. The bias falls to 4.87 ps because its white part halves (21.6 to 11.2 ps2), while its flicker part stays (13.6 to 12.5 ps2), since the integral of the sensitivity does not depend on the capacitor. The stages stay at 4.31 ps.
+  - Both changes together, 15 um capacitors, four following edges: 6.30 ps (bias 4.30 ps, stages 4.58 ps, flicker 14%). The larger devices cut the bias flicker to 4.1 ps2, but the bias white part rose to 14.3 ps2 and the stages rose at the lower lock vc (1.154 V against 1.174 V).
+  - Both changes with 21 um capacitors, six following edges and 20 warm-up cycles: 5.55 ps (bias 3.40 ps, stages 4.37 ps, flicker 16%). The bias now settles over about 15 cycles after the start, and with three warm-up cycles the first baseline raised the scatter to 2.6 ps and the bench refused the run. The vc kick reads 0.76 of the model's Kdl/C (the check allows 0.7), because edges 3 and 4 after it have not settled, and the bias pole comes closer to the 1.7 MHz loop bandwidth. The loop was not simulated with these capacitors, and each takes 441 um2 against 25 um2.
+  The white and flicker parts above were split from each run's spectra outside the bench. On the schematic at ss, 6 ps leaves the bias at most 3.8 to 4.2 ps beside the stages, which only the 21 um capacitors with the larger devices reach, at a risk to the loop that was not checked. On the extracted line the stages alone give 5.6 ps at ss, so the bias would have to stay under about 2.1 ps, and the row also needs the stages' noise lowered, which costs current or delay range. The row stays unmet with its best figure on the extracted line, 6.28 ps at ff and 9.45 ps at the worst corner, ss.
