@@ -30,16 +30,18 @@ constexpr const char* lineTolerance = "klu trtol=1 reltol=1e-4";
 
 // VCMON levels from a vc ramp up and back down, 0.3 of the supply a microsecond (about 11 mV a
 // 50 MHz clock) through each level, from 0.458 to 0.822 of the supply. No level lies between 0.60
-// and 0.68, so the ramp crosses that stretch ten times as fast. Each level is crossed seven
-// clocks or more inside a slow stretch, and every cut from one ramp of 0.44 to 0.84 with a 200 ns
-// turn is a whole number of clock periods, so each comparator sees vc at the same clock phase
-// as on that ramp. At another phase the floor and top read 1.8 mV higher at tt.
+// and 0.68, so the up ramp crosses that stretch ten times as fast. The down ramp stays slow,
+// because a fast stretch there made the floor and inner floor answer one clock late at ff, 85 C.
+// Each level is crossed seven clocks or more inside a slow stretch, and every cut from one ramp
+// of 0.44 to 0.84 with a 200 ns turn is a whole number of clock periods, so each comparator sees
+// vc at the same clock phase as on that ramp. At another phase the floor and top read 1.8 mV
+// higher at tt.
 struct RampStretch {
     double to;     // share of the supply
     double speed;  // times the slow slope
 };
-constexpr double rampLow = 0.458;
-constexpr RampStretch rampStretches[] = {{0.60, 1}, {0.68, 10}, {0.822, 1}};
+constexpr double rampLow = 0.458, rampHigh = 0.822;
+constexpr RampStretch rampUp[] = {{0.60, 1}, {0.68, 10}, {rampHigh, 1}};
 constexpr double rampSlope = 0.3e6;  // share of the supply a second
 constexpr double rampStart = 0.2e-6, rampHold = 0.1e-6;
 
@@ -227,20 +229,16 @@ double rampThreshold(const Waveform& control, const Waveform& output, double hal
 Shared measureShared(const Workspace& workspace) {
     const double supply = workspace.corner().vdd;
 
-    // Ramp corners, up and then back down the same stretches
+    // Ramp corners, up in stretches and back down slowly
     std::vector<std::pair<double, double>> corners = {{0, rampLow}, {rampStart, rampLow}};
     double level = rampLow;
-    for (const RampStretch& stretch : rampStretches) {
+    for (const RampStretch& stretch : rampUp) {
         corners.push_back({corners.back().first + (stretch.to - level) / (rampSlope * stretch.speed), stretch.to});
         level = stretch.to;
     }
     const double rampTurn = corners.back().first + rampHold;
-    corners.push_back({rampTurn, level});
-    for (int index = static_cast<int>(std::size(rampStretches)) - 1; index >= 0; --index) {
-        double to = index > 0 ? rampStretches[index - 1].to : rampLow;
-        corners.push_back({corners.back().first + (level - to) / (rampSlope * rampStretches[index].speed), to});
-        level = to;
-    }
+    corners.push_back({rampTurn, rampHigh});
+    corners.push_back({rampTurn + (rampHigh - rampLow) / rampSlope, rampLow});
     const double rampEnd = corners.back().first + rampHold;
     corners.push_back({rampEnd, rampLow});
     std::ostringstream ramp;

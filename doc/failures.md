@@ -113,7 +113,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 27.5 uA from three pump benches.
 - **Block decks held to a small maximum step (pfd bench, tt).** The default chgtol of 10 fC is above every node charge in the detector, so truncation error never limited the step, and only a fixed 5 ps maximum step held the edges. At a 20 ps step the charge at -10 ps read -0.188 fC against -0.073 fC and the monotonic check failed. The pfd and pump benches now set chgtol to 0.01 fC and trtol to 2 with a 100 ps maximum step, which keeps every charge within 0.007 fC of the fixed-step figures at about half the CPU time.
 - **The VCMON sweep at the default reltol moved a level by one clock (vcmon bench, ff).** The falling inner top read 7.8 mV low, which moved inner_top_frac by 3.9 mV. The sweep runs at reltol 3e-4, which reads every level within 9 uV of reltol 1e-4. LOCKWIN's window bisection at trtol 1 moved its edges by 1.5 to 2.9%, so only its lock cases run at trtol 1, and the divider read its power 2.7% low at a 50 ps step, so it keeps 20 ps.
-- **A shorter VCMON window ramp read the levels at another clock phase (line bench, tt).** Starting the ramp at 0.46 of the supply instead of 0.44 moved every crossing to another phase of the 50 MHz clock, and the floor and top read 1.8 mV higher, which moved range_long by 0.4%. The cuts from the old ramp are now whole clock periods, and the line bench's figures match the old ramp's within 0.1 ps.
+- **A shorter VCMON window ramp read the levels at another clock phase (line bench, tt).** Starting the ramp at 0.46 of the supply instead of 0.44 moved every crossing to another phase of the 50 MHz clock, and the floor and top read 1.8 mV higher, which moved range_long by 0.4%. The cuts from the old ramp are now whole clock periods. A fast stretch on the down ramp, ending 133 ns above the inner floor, still made the floor and inner floor answer one clock late at ff, 85 C (the floor 5.7 mV low and range_long 1% long, in a clean-clone CI run), so only the up ramp has it. The line bench's figures then match the old ramp's within 0.5 ps at tt and at ff, 85 C.
 - **The line table's second edge is not fully settled (path deck, band 0, tt).** With vc held for four edges a point, the first edge after a step carried about half of the step's delay change, the second, the one the table reads, 2.6 to 14.5 ps (0.2 to 2.1% of the step) and the third 0.3 ps or less. This answers the open question of the one-edge trial under Loop benches. The table keeps two edges a point, since a third would cost about a third more table time, and the model's gain between points may be off by up to about 2%, which was not measured.
 
 ## Mismatch bench
