@@ -205,7 +205,7 @@ The drawn line is rendered from `build/layout/vcdl.gds` by `make layout-plot`. T
 
 ![Drawn delay line](../plots/vcdl_layout.png)
 
-The phase noise by source at ss, 1.71 V, 85 C, the worst corner, is drawn by `plots/phase_noise.gp` from the rj bench's run at commit b7795b1 (`make rj`, outside CI). It is an estimate from simulated sensitivities and device noise of the extracted line and the schematic blocks. The line's bias and stages carry almost all of it, and the pump dominates below about 30 kHz.
+The phase noise by source at ss, 1.71 V, 85 C, the worst corner, is drawn by `plots/phase_noise.gp` from the rj bench's run at commit b7795b1 (`make rj`), when the bench still ran outside CI. CI now runs it at every corner, and its figures in the table above come from the run that the table names. It is an estimate from simulated sensitivities and device noise of the extracted line and the schematic blocks. The line's bias and stages carry almost all of it, and the pump dominates below about 30 kHz.
 
 ![Phase noise at ss](../plots/phase_noise_ss.png)
 
