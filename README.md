@@ -130,7 +130,7 @@ Each stage node carries about 4.6 fF of wiring in the extracted netlist (`signof
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 435a9c4 (`signoff run signoff/dll.toml`, SIGNOFF OPEN with only pending items failing). The clean-clone CI run at commit 4b22b82 gave the same worst figure for every row but phase_error_spread, 19.4 ps against 19.2 ps (the switch load's mult, commit 2d0a68a), and added the flow's rows (under Logic flow). The line, model and loop benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow's figures are under Logic flow. The random-jitter bench runs outside CI (`make rj`), so random_jitter stands on the pending list (`signoff/pending`), which CI prints, and its figures come from the runs named in its own paragraph.
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 47b3152 (`signoff run signoff/dll.toml`, SIGNOFF PASS), and the block bench and mismatch figures from the `signoff run signoff/dll.toml --release` that followed it in the same clone, unless a paragraph names another run. The line, model and loop tables hold the same figures, to the digits shown, as the runs at 435a9c4 and 4b22b82, which first filled them. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow's figures are under Logic flow.
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
@@ -166,9 +166,9 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 
 lock_typical and lock_every_corner are met, and the stretch row static_phase_error_slow_extracted reads -11.8 ps at ss on the extracted line. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.062, 0.037 and 0.065 at tt, ss and ff). The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,010 CPU-s for the transistor run at tt (110 cycles).
 
-Random-jitter bench (`dllbench rj`, at 100 MHz, run outside CI by `make rj` from `signoff/rj/dll_rj.toml`). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
+Random-jitter bench (`dllbench rj`, at 100 MHz, in `signoff/dll.toml`, so CI runs it at tt, ss and ff; `make rj` runs it alone). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
 
-We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 3.3 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the next edge, which is left unkicked and added in. Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
+We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 2.5 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the following edges, which are left unkicked and added in. The bench counts one following edge (`biasFollowing`), enough with the 5 um bias capacitors, where the later edges carry 2 to 6% of the shift (scratch run at ss, schematic), and prints the last counted edge's share of each bias node's shift (`rj.vn_last_edge_pct`, `rj.vp_last_edge_pct`, 25 to 45% in the CI run below), so that a design change that spreads a kick over more edges shows in the figures. Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
 
 | node | stands for | charge | block |
 |---|---|---|---|
@@ -185,27 +185,27 @@ For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_w
 
 The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The correlation between the two edges that one bias kick moves is dropped.
 
-Every figure below is an estimate from simulated sensitivities and device noise, from `signoff sim signoff/dll.toml rj --corner C` at commit b7795b1, when the bench still stood in `signoff/dll.toml`, one run a corner (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU time is user plus system time of the whole `signoff sim` run under `/usr/bin/time`, and the sessions' part is that of the timing, kick and noise runs.
+Every figure below is an estimate from simulated sensitivities and device noise, from the clean-clone CI run at commit 47b3152 (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU column is that of the timing, kick and noise sessions, with three benches running side by side.
 
-| corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU, of it the sessions |
+| corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 2 | 0.144 | 2.47 MHz | 7.78 ps | 0.05 ps | 4.20 ps | 6.54 ps | 0.06 ps | 0.42 ps | 29% | 1,089 s, 785 s |
-| ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.45 ps | 0.09 ps | 5.61 ps | 7.59 ps | 0.08 ps | 0.43 ps | 21% | 954 s, 746 s |
-| ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.28 ps | 0.05 ps | 3.26 ps | 5.35 ps | 0.04 ps | 0.38 ps | 34% | 1,162 s, 771 s |
+| tt 1.8 V, 27 C | 2 | 0.144 | 2.47 MHz | 7.87 ps | 0.05 ps | 4.31 ps | 6.57 ps | 0.06 ps | 0.41 ps | 29% | 654 s |
+| ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.35 ps | 0.09 ps | 5.51 ps | 7.54 ps | 0.09 ps | 0.43 ps | 21% | 602 s |
+| ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.34 ps | 0.06 ps | 3.32 ps | 5.39 ps | 0.04 ps | 0.37 ps | 34% | 719 s |
 
-random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The line's bias (vn and vp) and its stages carry almost all of it. The receiver and the phase generator switch in tens of picoseconds, so their sensitivity is short and their share small. The pump dominates below about 100 kHz, where the loop passes its flicker noise.
+random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The line's bias (vn and vp) and its stages carry almost all of it. The receiver and the phase generator switch in tens of picoseconds, so their sensitivity is short and their share small. The pump dominates below about 100 kHz, where the loop passes its flicker noise. The run at commit b7795b1, with forced time points at the sampling edges and three warm-up edges in the line table, gave 7.78, 9.45 and 6.28 ps, so the estimate repeats within about 1% when the time grid changes.
 
-The unkicked edges scattered 0.19, 0.25 and 0.15 ps rms at tt, ss and ff, against largest shifts of 5.6 to 25 ps. The doubled kicks gave 1.69 to 2.05 times the single shift. The vc kick moved the edge by 6.89, 5.70 and 7.63 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
+The unkicked edges scattered 0.20, 0.32 and 0.24 ps rms at tt, ss and ff, against largest shifts of 5.6 to 26 ps. The doubled kicks gave 1.68 to 2.05 times the single shift. The vc kick moved the edge by 6.80, 5.64 and 7.51 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
 
-The bench costs 16 to 19 CPU-minutes a corner, about 50 CPU-minutes for the three, where CI's 180 CPU-minute budget holds about 30 beside the other benches (the CI run at 4b22b82 used 149.4). It therefore runs outside CI, by `make rj`, and random_jitter stays on the pending list until it fits. The kick transient takes about 700 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 209 cycles of the path at about 3.3 CPU-s each. The line table adds about 80 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
+The bench took 770 CPU-s at tt in a run beside one other (user plus system time of `signoff sim signoff/dll.toml rj --corner tt -j 1`), against 912 CPU-s for the bench with forced time points beside it. Of that, the kick transient takes about 500 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 208 cycles of the path at about 2.5 CPU-s each. The line table adds about 60 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
 
 The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the ss run's by block, the worst corner (`plots/phase_noise_ss.png`, from the run at commit b7795b1).
 
 ![Phase noise at ss](plots/phase_noise_ss.png)
 
-The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.5 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
+The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.4 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
-The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) puts the static phase error shift at 19.2 ps (row phase_error_spread, mean plus 3 sigma, at most 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the same CI run the detector term has sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps. `make unit` runs the deck's arithmetic on inputs with a known answer (`tests/mismatch/terms_test.sh`).
+The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) gives a static phase error shift with a mean of -9.2 ps and sigma 9.6 ps, so mean minus 3 sigma is -37.9 ps and mean plus 3 sigma +19.4 ps (row phase_error_spread, both ends within 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the CI run at 435a9c4 the detector term had sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps. `make unit` runs the deck's arithmetic on inputs with a known answer (`tests/mismatch/terms_test.sh`).
 
 The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`, rerun at commit de4f7d2 with the detector of our own and the drawn line. Two project rows miss at one crossing each and stay on the pending list (item crossings): pfd_through_zero at ss, 1.71 V, -20 C with the passives high (the detector and pump zero at -21.7 ps, past the sign check's 20 ps but inside pfd_offset's 30 ps), and pump_current at ss, 1.71 V, 85 C with the passives low (29.5 uA against at most 27.5 uA).
 
@@ -227,9 +227,23 @@ make check        # unit tests, then signoff run on every configuration in signo
 
 On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 4b22b82, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll, with random_jitter (no rj bench in CI) its only failing item and that on the pending list, and its three faults caught, and SIGNOFF PASS for vcdl with its layout fault caught. It took 53 minutes of wall time on an 8-core machine and 149.4 CPU-minutes (8,866 s user and 97 s system) against the 180 CPU-minute budget. Since the run at 435a9c4 (177.8 CPU-minutes) the flow bench came in (about 4.6 CPU-minutes), and the band step (about 11), the line's own bench in this configuration (about 4) and the line tables of bands that the loop's search never reaches (about 4.5 at tt) went out. The rj bench (16 to 19 CPU-minutes a corner) does not fit beside the rest and runs outside CI by `make rj`. `signoff run --release` gave SIGNOFF PASS for vcdl (in the working copy at commit 1a0ed87, whose line and its configuration are those of 4b22b82) and SIGNOFF FAIL for dll (clean clone at commit a9371c6), with random_jitter its only failing item.
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 47b3152, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF PASS for dll, its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, and printed the pending list. It took 62 minutes of wall time on an 8-core machine and 176.4 CPU-minutes (10,474 s user and 110 s system) against the 180 CPU-minute budget, so the budget holds by 3.6 minutes only. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
 
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench at tt, ss and ff (outside CI, for its CPU cost), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+| bench | change | CPU-s before | after | new deck at |
+|---|---|---|---|---|
+| rj, tt | no forced time points around the sampling edges, two warm-up edges in the line decks | 912 | 770 | ecc5154 with the warm-up of 5f0e4da |
+| model, tt (both temperatures) | two warm-up edges in the line decks, shorter VCMON window ramp | 781 | 705 | 5f0e4da |
+| line, tt (both temperatures) | the same | 261 | 227 | 5f0e4da |
+| pfd, tt + ss + ff | step set by truncation error (chgtol 0.01 fC, trtol 2) instead of a 5 ps maximum step | 516 | 243 | 932908f |
+| cp, tt + ss + ff | the same for the preset run, gmin stepping at once for each level | 131 | 91 | 932908f |
+| vcmon, lockwin, div4, refmon, tt + ss + ff | looser tolerances where only a flag or level is read, shorter runs | 1,279 | 835 | 805bb29 |
+| vcdl, tt + ss + ff (both temperatures) | shorter transients, band 3 in one transient | 584 | 367 | c7482a4 |
+
+The old decks are those of commit 5142a01. The VCMON window ramp of 5f0e4da still had a fast stretch on its down ramp, which 47b3152 removed (doc/failures.md); the line bench at tt and at ff, 85 C then matched the old ramp within 0.5 ps.
+
+The transistor loop took 918, 1,275 and 951 CPU-s at tt, ss and ff in that CI run, beside two other benches, and is the largest part left. Any bench added later must bring its own cut. In the same clean clone, `signoff run signoff/dll.toml --release` and `signoff run signoff/vcdl.toml --release` both gave SIGNOFF PASS, and `doc/datasheet.md` holds the figures of that dll release run. Its line, model, loop and rj figures equal those of the CI run, whose block bench figures were not kept.
+
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|
@@ -241,7 +255,7 @@ Other targets: `make params` regenerates the logic bench's parameter sets in `te
 | model/ | the event-driven loop model around the Verilated logic, its unit tests and the logic bench |
 | src/ | `dllbench`, the C++ program behind the line, model, loop, rj and band step benches, the flow's report reader and the datasheet's generators |
 | tests/ | unit tests of the measurement code, the reset test, the logic's sequence testbench, the planted faults (`tests/faults/`) and their inputs in `tests/cases/` |
-| signoff/ | `dll.toml` (cells, benches, project rows, faults), `vcdl.toml`, the locked limits, `pending`, and the configurations run outside CI in `signoff/crossings/`, `signoff/band_step/` and `signoff/rj/` |
+| signoff/ | `dll.toml` (cells, benches, project rows, faults), `vcdl.toml`, the locked limits, `pending`, and the configurations run outside CI in `signoff/crossings/` and `signoff/band_step/` |
 | doc/ | datasheet, design review table, design failures, and the crossing and band step runs |
 | plots/ | plot generators and the plots they made |
 
