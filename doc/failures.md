@@ -136,7 +136,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Kicked edges scattered with the time grid (rj bench, tt).** At reltol 1e-4 alone every kick changed the time steps differently, and unkicked edges scattered 1.65 ps rms against a largest receiver shift of 6.2 ps, so the bench refused the run. Forced time points every 5 ps around each expected sampling edge still left 1.3 ps at tt and 1.9 ps at ss, and smooth Gaussian kicks 2.5 ps. The line decks' trtol = 1 and reltol = 1e-4 bring the scatter to 0.15 to 0.25 ps at twice the CPU time. A trial at reltol 1e-3 scattered edges by about 60 ps.
 - **One noise deck for all sources took 5 CPU-minutes at ff.** Each .noise analysis solved the operating point of the whole deck again, with gmin stepping at ff, -20 C. One deck a source takes about 10 CPU-s in all, with the same spectra.
-- **The rj bench did not fit CI's budget.** The kick transient needs 208 cycles of the path (20 kicks into each of six nodes, an unkicked cycle after each bias kick, baselines) at about 3.3 CPU-s a cycle, and the lazy line table adds about 80 CPU-s for each band that the search reaches at 100 MHz, so the bench cost 16 to 19 CPU-minutes a corner, about 50 for the three, where CI held about 30 beside the other benches (149.4 CPU-minutes in the CI run at 4b22b82). The forced time points around each sampling edge took 18% of the bench's CPU time at tt for no change of the figures, and the block benches that every corner runs took about twice the time their figures need (CI time, above). With both cut, the bench runs in CI.
+- **The rj bench did not fit CI's budget.** The kick transient needs 208 cycles of the path (20 kicks into each of six nodes, an unkicked cycle after each bias kick, baselines) at about 3.3 CPU-s a cycle, and the lazy line table adds about 80 CPU-s for each band that the search reaches at 100 MHz, so the bench cost 16 to 19 CPU-minutes a corner, about 50 for the three, where CI held about 30 beside the other benches (149.4 CPU-minutes in the CI run at 4b22b82). The forced time points around each sampling edge took 18% of the bench's CPU time at tt for no change of the figures, and the block benches that every corner runs took about twice the time their figures need (CI time, above). With both cut, the bench runs in CI, which took 176.4 CPU-minutes in the clean-clone run at 47b3152.
 - **Stretch row random_jitter_stretch missed (rj bench).** At most 6 ps is asked, and the extracted line gives 7.78, 9.45 and 6.28 ps at tt, ss and ff (commit b7795b1). Four attempts on the line's bias were run at ss on the schematic (`signoff sim signoff/rj/dll_rj.toml rj --corner ss --schematic`, the first at commit 3cf9ebb and the others at 5142a01, with the cell changed in a scratch copy), where the unchanged line gives 7.35 ps (bias 5.96 ps, stages 4.28 ps, flicker 26%):
   - Bias devices at four times their area, W/L kept (xmrn 1/2, xmrp and xmmp 5.6/1.4, xmmn 2/2): 7.60 ps. The flicker share fell to 11%, but the bias's white noise stayed (5.84 ps) and the stages rose to 4.85 ps at the lower lock vc. The bias noise is mostly thermal.
   - Bias capacitors xcvp and xcvn at 15 um instead of 5 um (nine times), to filter the bias noise above a lower pole: the bench first refused the run, because the doubled kick into vn gave 1.58 times the single one. A bias kick then reaches four to five edges, and one following edge left 20 to 30% of the shift out. With four following edges counted (the bench's biasFollowing, set to 4 in a scratch copy at commit 5142a01, where the unchanged line reads 7.33 ps) it gives 6.52 ps. The bias falls to 4.87 ps because its white part halves (21.6 to 11.2 ps2), while its flicker part stays (13.6 to 12.5 ps2), since the integral of the sensitivity does not depend on the capacitor. The stages stay at 4.31 ps.
