@@ -20,7 +20,8 @@ namespace {
 // the rest of the cycle. The line's bias nodes vn and vp settle over several nanoseconds, so a
 // kick there also moves the following edges, which are left unkicked and counted with it, and one
 // more edge passes before a baseline. One following edge is enough with the 5 um bias capacitors,
-// where the later ones carry 2 to 6% of the shift and moved the rms by 0.3% at ss. Larger
+// where the later ones carry 2 to 6% of the shift and moved the rms by 0.3% (scratch runs
+// with four following edges at ss, schematic). Larger
 // capacitors need more (four for 15 um), otherwise the tail of each kick lands on the next kick.
 constexpr int kicksPerNode = 20;
 constexpr int biasFollowing = 1;        // unkicked edges counted after a bias kick
@@ -44,7 +45,7 @@ constexpr double vcResistor = 1e9;
 // the CPU time. The steps near the sampling edge are a few picoseconds at these tolerances, so
 // no time points are forced there. Forced points every 5 ps around each sampling edge cost 18%
 // more CPU time at tt, with unkicked edges scattered 0.19 ps against 0.16 ps and the same rms
-// within 0.1%.
+// within 0.1% (rj bench at 5142a01 and ecc5154 side by side, extracted line, schematic blocks).
 constexpr const char* kickOptions = "klu trtol=1 reltol=1e-4";
 constexpr double kickStep = 200e-12;
 
