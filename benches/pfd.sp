@@ -8,7 +8,8 @@ pfd testbench: charge per cycle against phase error, with the pump as load
 * request are plain sources, so each case alters them instead of reloading the models.
 vdd vdd 0 {vdd}
 xrefsrc refs 0 clksrc period=5n delay=2n
-vfb fbdrive 0 pulse({vdd} 0 7n 100p 100p 2.4n 5n)
+vfb fbdrive fbshift pulse({vdd} 0 7n 100p 100p 2.4n 5n)
+vfbshift fbshift 0 pwl(0 0 1 0)
 rfb fbdrive fbs 50
 xrefbuf refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_2
 xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2
@@ -106,15 +107,20 @@ foreach step -300 -200 -100 -50 -20 -10 -5 -2 0 2 5 10 20 50 100 200 300
     meas tran dnrise when v(dn)=half rise=3
     meas tran dnfall when v(dn)=half fall=3
     meas tran upbfall when v(upb)=half fall=3
+    meas tran upbrise when v(upb)=half rise=3
     meas tran dnbfall when v(dnb)=half fall=3
     let upwidth = (upfall - uprise)*1e12
     let dnwidth = (dnfall - dnrise)*1e12
+    let upbwidth = (upbrise - upbfall)*1e12
     let upskew = (upbfall - uprise)*1e12
     let dnskew = (dnbfall - dnrise)*1e12
+    let endskew = (dnfall - upbrise)*1e12
     echo "up_width_ps = $&upwidth"
     echo "dn_width_ps = $&dnwidth"
+    echo "upb_width_ps = $&upbwidth"
     echo "up_complement_skew_ps = $&upskew"
     echo "dn_complement_skew_ps = $&dnskew"
+    echo "end_skew_ps = $&endskew"
   end
   setplot $results
   destroy $run
@@ -184,5 +190,127 @@ while k < points
   let k = k + 1
 end
 echo "offset_ps = $&offset"
+destroy all
+
+* ACROSS THE VC WINDOW
+* One run at each VCMON tap (floor 25, inner floor 28, inner top 36, top 39 of 50), with one
+* phase point a cycle after the settling pair at 7 ns. The pair at 12 ns is within 0.006 fC
+* of the pair at 17 ns in the transfer curve, so one settling pair is enough. vfbshift adds a
+* pulse of +-VDD with the same 100 ps ramps as vfb, which moves the falling edge of the fb
+* drive by exactly dt. A point at +-100 ps would give the wave two equal times.
+set steplist = ( -300 -20 -10 -5 0 5 10 20 300 )
+let edge = 100e-12
+let k = 0
+set shiftwave = ( 0 0 )
+foreach step $steplist
+  let dt = $step*1e-12
+  if dt ne 0
+    let m = abs(dt)
+    let start = 7e-9 + 5e-9*(k + 1)
+    let low = m
+    let high = edge
+    if m > edge
+      let low = edge
+      let high = m
+    end
+    let height = $vsup*low/edge
+    if dt < 0
+      let start = start - m
+      let height = -height
+    end
+    let tb = start + low
+    let tc = start + high
+    let td = start + m + edge
+    set shiftwave = ( $shiftwave $&start 0 $&tb $&height $&tc $&height $&td 0 )
+  end
+  let k = k + 1
+end
+let stepcount = k
+let tstop = 7e-9 + 5e-9*stepcount + 2.5e-9
+set tstop = "$&tstop"
+set stepcount = "$&stepcount"
+alter @vfb[pulse] = [ $vsup 0 7n 100p 100p 2.4n 5n ]
+alter @vfbshift[pwl] = [ $shiftwave ]
+destroy all
+
+let levelsmeasured = 0
+foreach tap 25 28 36 39
+  if $tap = 25
+    set name = floor
+  end
+  if $tap = 28
+    set name = inner_floor
+  end
+  if $tap = 36
+    set name = inner_top
+  end
+  if $tap = 39
+    set name = top
+  end
+  let vlevel = $tap/50*$vsup
+  alter vvc dc = $&vlevel
+  tran 5p $tstop 0 100p
+
+  * charge of each phase point
+  let q = vector($stepcount)
+  let dt = vector($stepcount)
+  let counted = 0
+  let k = 0
+  foreach step $steplist
+    let from = 7e-9 + 5e-9*(k + 1) - 2.5e-9
+    let to = from + 5e-9
+    let qk = -1e99
+    meas tran qk integ i(vvc) from=$&from to=$&to
+    if qk > -1e80
+      let counted = counted + 1
+    end
+    let q[k] = qk*1e15
+    let dt[k] = $step
+    let k = k + 1
+  end
+
+  * sign from 20 ps out and the zero, as at 0.64 VDD
+  let signs = 1
+  let offset = 1e99
+  let qzero = 1e99
+  let k = 0
+  while k < length(q)
+    if abs(dt[k]) >= 20
+      if dt[k]*q[k] <= 0
+        let signs = 0
+      end
+    end
+    if dt[k] = 0
+      let qzero = q[k]
+    end
+    if k > 0
+      if q[k-1] <= 0
+        if q[k] > 0
+          let offset = dt[k-1] - q[k-1]*(dt[k] - dt[k-1])/(q[k] - q[k-1])
+        end
+      end
+    end
+    let k = k + 1
+  end
+  if counted < length(q)
+    let signs = 0
+    let offset = 1e99
+  end
+  set signs = "$&signs"
+  set offset = "$&offset"
+  set qzero = "$&qzero"
+  set counted = "$&counted"
+  set label = sign_correct_{$name}
+  echo "$label = $signs"
+  set label = offset_{$name}_ps
+  echo "$label = $offset"
+  set label = q_zero_{$name}_fc
+  echo "$label = $qzero"
+  destroy all
+  if $counted = $stepcount
+    let levelsmeasured = levelsmeasured + 1
+  end
+end
+echo "levels_measured = $&levelsmeasured"
 .endc
 .end

@@ -43,15 +43,19 @@ xrz vz vrep vss sky130_fd_pr__res_high_po w=0.69 l=16 ; about 7 kOhm
 * DUMP BUFFER
 * Holds the steering dump node at vc, so the pump sources see the same drain voltage
 * on and off. Output mirrors of 3 let it source or sink a whole Icp with margin.
+* The mirrors are long because any offset of vdum from vc moves the pump's source and sink
+* nodes at every hand-over, and vc takes that charge. With L = 0.15 loads and L = 0.5 sinks,
+* vdum sat up to 35 mV under vc at the top and the zero of detector and pump moved by 32 ps
+* across the window (ss, 1.71 V, -20 C, passives high, pfd bench, schematic).
 xa2t a2t ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 x ibias tail
 xa2a a2x vc a2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xa1a
 xa2b a2y vdum a2t vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xa2a
-xa2lx a2x a2x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for low Vsg
-xa2ly a2y a2y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short for low Vsg
-xa2ox vdum a2x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror of 3
-xa2oy a2z a2y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror of 1
-xa2nz a2z a2z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xa1nz
-xa2no vdum a2z vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror of 3
+xa2lx a2x a2x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; long for output resistance, wide for low Vsd(sat) at the top
+xa2ly a2y a2y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; as xa2lx
+xa2ox vdum a2x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 m=3 mult=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; mirror of 3
+xa2oy a2z a2y vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; mirror of 1
+xa2nz a2z a2z vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for output resistance
+xa2no vdum a2z vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror of 3
 xcd vdum vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; about 0.8 pF, carries one pulse
 
 * PRESET BUFFER

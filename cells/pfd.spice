@@ -30,9 +30,12 @@ xrin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * crossing lets the pump source or sink node swing, and vc pays that charge back.
 * The last stages use L = 0.2 or longer, so the steering edges are softer and each
 * timed device has at least 4 times the minimum area.
+* Each pair hands its current over where its two gates cross, not at VDD/2. xup2p delays
+* the crossing of upb with up at the start, so the up window equals the dn window between
+* the crossings of dn with dnb, while xdn2n brings dn's VDD/2 fall level with upb's rise.
 xuptp upqd vss upqb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matches the flip-flop's q stage, so up and upb switch together
 xuptn upqd vdd upqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xuptp
-xup2p up upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; slow rise
+xup2p up upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow rise, late enough that the up window matches the dn window
 xup2n up upqd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
 xup3p upb upq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; slow rise
 xup3n upb upq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
@@ -40,7 +43,7 @@ xup3n upb upq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 
 xdntp dnqd vss dnqb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; as xuptp
 xdntn dnqd vdd dnqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xuptn
 xdn2p dn dnqd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fast rise
-xdn2n dn dnqd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.27 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; slow fall
+xdn2n dn dnqd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; slower than the rise, and dn's end meets upb's within 10 ps
 xdn3p dnb dnq vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; fast rise
 xdn3n dnb dnq vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; slow fall
 

@@ -97,7 +97,8 @@ MissingBand::MissingBand(int band)
     : std::runtime_error("the line table does not hold band " + std::to_string(band)), band_(band) {}
 
 Line::Line(const Params& params)
-    : measured_(params.measured), pumpVc_(params.pumpVc), pumpUp_(params.pumpUp), pumpDn_(params.pumpDn) {
+    : measured_(params.measured), pumpVc_(params.pumpVc), pumpUp_(params.pumpUp), pumpDn_(params.pumpDn),
+      offsetVc_(params.pfdOffsetVc), offset_(params.pfdOffset) {
     for (int band = 0; band < bandCount; ++band) {
         if (!measured_[band])
             continue;
@@ -133,6 +134,21 @@ double Line::lockVc(int band, double period, double offset, double low, double h
     for (int i = 0; i < 100 && high - low > 1e-9; ++i) {
         double middle = 0.5 * (low + high);
         (delay(middle, band) > target ? low : high) = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// The offset moves by tens of ps across the window and the delay by nanoseconds, so the sum
+// still falls with vc and the bisection holds
+double Line::lockVc(int band, double period, double low, double high) const {
+    auto excess = [&](double vc) { return delay(vc, band) + interpolate(offsetVc_, offset_, vc) - period; };
+    if (excess(low) <= 0)
+        return low;
+    if (excess(high) >= 0)
+        return high;
+    for (int i = 0; i < 100 && high - low > 1e-9; ++i) {
+        double middle = 0.5 * (low + high);
+        (excess(middle) > 0 ? low : high) = middle;
     }
     return 0.5 * (low + high);
 }

@@ -40,8 +40,10 @@ public:
     double currentUp(double vc) const;
     double currentDown(double vc) const;
 
-    // vc where D + pfd_offset equals the period, clamped to [low, high]
+    // vc where D + offset equals the period, clamped to [low, high]
     double lockVc(int band, double period, double offset, double low, double high) const;
+    // as above with the detector offset taken at each vc tried
+    double lockVc(int band, double period, double low, double high) const;
 
 private:
     const Pchip& band(int which) const;
@@ -49,6 +51,7 @@ private:
     std::array<Pchip, bandCount> logDelay_;
     std::array<bool, bandCount> measured_;
     std::vector<double> pumpVc_, pumpUp_, pumpDn_;
+    std::vector<double> offsetVc_, offset_;
 };
 
 }  // namespace dllmodel

@@ -316,7 +316,7 @@ double driftMargin(const Params& cold, const Params& hot, double frequency, int 
     for (int i = 0; i <= 20; ++i) {
         Params blend = blendParams(cold, hot, i / 20.0);
         Line line(blend);
-        double vc = line.lockVc(band, 1 / frequency, blend.pfdOffset, 0, blend.vdd);
+        double vc = line.lockVc(band, 1 / frequency, 0, blend.vdd);
         margin = std::min({margin, vc - blend.vcFloor, blend.vcTop - vc});
     }
     return margin;
@@ -385,7 +385,7 @@ ForcedChoice forcedChoice(const Params& params) {
         for (int band = 0; band < bandCount; ++band) {
             if (band == searched)
                 continue;
-            double vc = line.lockVc(band, 1 / frequency, params.pfdOffset, 0, params.vdd);
+            double vc = line.lockVc(band, 1 / frequency, 0, params.vdd);
             double room = std::min(vc - params.vcFloor, params.vcTop - vc);
             if (room > choice.room)
                 choice = {frequency, band, room};

@@ -185,8 +185,8 @@ Bandwidth openBandwidth(const Params& params, double frequency, int band) {
     Line line(params);
 
     // Start 1% short so the first edge the PFD sees is fb
-    double vcStart = line.lockVc(band, 0.99 * period, params.pfdOffset, 0.0, params.vdd);
-    double vcLock = line.lockVc(band, period, params.pfdOffset, 0.0, params.vdd);
+    double vcStart = line.lockVc(band, 0.99 * period, 0.0, params.vdd);
+    double vcLock = line.lockVc(band, period, 0.0, params.vdd);
     double current = 0.5 * (line.currentUp(vcLock) + line.currentDown(vcLock));
     double a = current * line.gain(vcLock, band) / params.cLoop;
 

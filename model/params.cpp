@@ -31,7 +31,8 @@ const Key keys[] = {
     {"preset_v", &Params::presetV, nullptr, false},
     {"preset_time", &Params::presetTime, nullptr, false},
     {"pfd_reset", &Params::pfdReset, nullptr, false},
-    {"pfd_offset", &Params::pfdOffset, nullptr, false},
+    {"pfd_offset_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.pfdOffsetVc; }, false},
+    {"pfd_offset", nullptr, [](Params& p) -> std::vector<double>& { return p.pfdOffset; }, false},
     {"vc_floor", &Params::vcFloor, nullptr, false},
     {"vc_inner_floor", &Params::vcInnerFloor, nullptr, false},
     {"vc_inner_top", &Params::vcInnerTop, nullptr, false},
@@ -99,6 +100,10 @@ void validate(const Params& p) {
         checkPositive(s, "pump_up", p.pumpUp[i]);
         checkPositive(s, "pump_dn", p.pumpDn[i]);
     }
+    checkTable(s, "pfd_offset_vc", p.pfdOffsetVc, "pfd_offset", p.pfdOffset);
+    for (double offset : p.pfdOffset)
+        if (!(std::fabs(offset) < 1e-9))
+            throw std::runtime_error(s + ": pfd_offset " + std::to_string(offset) + " s is not plausible");
 
     // Delay must fall as vc rises, or the loop would have the wrong sign somewhere
     for (int band = 0; band < bandCount; ++band) {
@@ -129,6 +134,21 @@ void validate(const Params& p) {
 }
 
 }  // namespace
+
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at) {
+    if (x.empty() || x.size() != y.size())
+        throw std::runtime_error("interpolation needs matching tables of x and y");
+    if (at <= x.front())
+        return y.front();
+    if (at >= x.back())
+        return y.back();
+    std::size_t i = 0;
+    while (!(at < x[i + 1]))
+        ++i;
+    return y[i] + (at - x[i]) / (x[i + 1] - x[i]) * (y[i + 1] - y[i]);
+}
+
+double Params::pfdOffsetAt(double vc) const { return interpolate(pfdOffsetVc, pfdOffset, vc); }
 
 bool Params::complete() const {
     for (bool band : measured)

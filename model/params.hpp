@@ -18,7 +18,7 @@ struct Params {
     double presetV = 0;
     double presetTime = 0;
     double pfdReset = 0;
-    double pfdOffset = 0;
+    std::vector<double> pfdOffsetVc, pfdOffset;  // added to fb, measured at the VCMON levels
     double vcFloor = 0;
     double vcInnerFloor = 0;
     double vcInnerTop = 0;
@@ -31,7 +31,11 @@ struct Params {
     std::array<bool, bandCount> measured{true, true, true, true};  // bands the line table holds
 
     bool complete() const;
+    double pfdOffsetAt(double vc) const;
 };
+
+// Linear between the points, the end value outside them
+double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at);
 
 // A partial line table names its bands in the key bands. Only a caller that allows a partial
 // table gets one; every other reader fails on a missing band.

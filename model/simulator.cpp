@@ -186,7 +186,7 @@ void Simulator::referenceEdge() {
     }
 
     edges_.push_back({k, t, sample, delay, period_, vc_, band_, outputs_.lock});
-    schedule(sample + params_.pfdOffset, Kind::Feedback, k);
+    schedule(sample + params_.pfdOffsetAt(vc_), Kind::Feedback, k);
     havePrevious_ = true;
     previousSample_ = sample;
     previousDelay_ = delay;

@@ -350,7 +350,7 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
         throw std::runtime_error("the model does not lock at one period at " + number(frequency * 1e-6) + " MHz");
     const int band = lock.band;
     dllmodel::Line line(model);
-    const double vcLock = line.lockVc(band, period, model.pfdOffset, model.vcFloor, model.presetV);
+    const double vcLock = line.lockVc(band, period, model.vcFloor, model.presetV);
     dllmodel::Bandwidth open = dllmodel::openBandwidth(model, frequency, band);
     if (!open.fit.valid)
         throw std::runtime_error("the model gives no per-cycle gain at the lock point");

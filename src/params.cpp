@@ -17,7 +17,8 @@ namespace {
 constexpr int pumpPoints = 9;
 constexpr double pfdPeriod = 5e-9;
 constexpr double pfdSteps[] = {-30e-12, 0, 30e-12};
-constexpr int pfdCycles = 8;
+constexpr int pfdSettleCycles = 1;
+constexpr double pfdEdge = 100e-12;
 constexpr int refmonEdges = 10;
 constexpr double refmonPeriod = 5e-9;
 
@@ -103,31 +104,56 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
 
     // DETECTOR AND PUMP NEAR ZERO
     // fb starts one period after ref and the request rises before the first ref edge, so ref
-    // edge k pairs with fb edge k for either sign of the phase error
+    // edge k pairs with fb edge k for either sign of the phase error. One run at each VCMON level
+    // holds one settling pair and then one pair for each phase error. vfbshift adds a pulse of
+    // +-VDD with the ramps of vfbs, which moves the falling edge of the fb drive by the phase error.
+    const std::vector<double> pfdLevels = {shared.floor, shared.innerFloor, shared.innerTop, shared.top};
+    auto pairTime = [](std::size_t cycle) { return 7e-9 + cycle * pfdPeriod; };
+    std::ostringstream shift;
+    shift << "pwl(0 0";
+    for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
+        double step = pfdSteps[i];
+        if (step == 0)
+            continue;
+        double magnitude = std::fabs(step);
+        double start = pairTime(pfdSettleCycles + i) - (step < 0 ? magnitude : 0);
+        double low = std::min(magnitude, pfdEdge), high = std::max(magnitude, pfdEdge);
+        double height = (step < 0 ? -1 : 1) * supply * low / pfdEdge;
+        shift << " " << number(start) << " 0 " << number(start + low) << " " << number(height) << " "
+              << number(start + high) << " " << number(height) << " " << number(start + magnitude + pfdEdge) << " 0";
+    }
+    shift << ")";
     std::ostringstream detector;
     detector << "vvdd vdd 0 {vdd}\n"
              << "vpre vpre 0 " << number(presetTap) << "\n"
              << "vrefs refd 0 pulse(" << number(supply) << " 0 2n 100p 100p " << number(pfdPeriod / 2 - 100e-12)
              << " " << number(pfdPeriod) << ")\nrrefs refd refs 50\n"
-             << "vfbs fbd 0 pulse(" << number(supply) << " 0 7n 100p 100p " << number(pfdPeriod / 2 - 100e-12)
-             << " " << number(pfdPeriod) << ")\nrfbs fbd fbs 50\n"
+             << "vfbs fbd fbshift pulse(" << number(supply) << " 0 7n 100p 100p " << number(pfdPeriod / 2 - 100e-12)
+             << " " << number(pfdPeriod) << ")\nvfbshift fbshift 0 " << shift.str() << "\nrfbs fbd fbs 50\n"
              << "xrefbuf refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_2\n"
              << "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2\n"
              << "ven enreq 0 pwl(0 0 1n 0 1.1n " << number(supply) << ")\nren enreq en 1k\n"
              << "xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
              << pumpInstance("cp", "up upb dn dnb vc 0") << "vvc vc 0 " << number(middle) << "\n";
     std::ostringstream detectorControl;
-    const double from = 7e-9 + 2 * pfdPeriod, to = 7e-9 + pfdCycles * pfdPeriod;
-    for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
-        detectorControl << "alter @vfbs[pulse] = [ " << number(supply) << " 0 " << number(7e-9 + pfdSteps[i])
-                        << " 100p 100p " << number(pfdPeriod / 2 - 100e-12) << " " << number(pfdPeriod) << " ]\n"
-                        << "tran 10p " << number(to + 1e-9) << " 0 20p\n"
-                        << "meas tran pfdq" << i << " integ i(vvc) from=" << number(from) << " to=" << number(to)
-                        << "\necho \"pfd.q" << i << " = $&pfdq" << i << "\"\n";
-        if (pfdSteps[i] == 0)
-            detectorControl << "meas tran pfdupon when v(up)=" << number(supply / 2) << " rise=4\n"
-                            << "meas tran pfdupoff when v(up)=" << number(supply / 2) << " fall=4\n"
-                            << "echo \"pfd.upon = $&pfdupon\"\necho \"pfd.upoff = $&pfdupoff\"\n";
+    for (std::size_t level = 0; level < pfdLevels.size(); ++level) {
+        detectorControl << "alter vvc dc = " << number(pfdLevels[level]) << "\n"
+                        << "tran 10p " << number(pairTime(pfdSettleCycles + std::size(pfdSteps)) - pfdPeriod / 2)
+                        << " 0 20p\n";
+        for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
+            std::string name = "pfdq" + std::to_string(level) + "_" + std::to_string(i);
+            double from = pairTime(pfdSettleCycles + i) - pfdPeriod / 2;
+            detectorControl << "meas tran " << name << " integ i(vvc) from=" << number(from)
+                            << " to=" << number(from + pfdPeriod) << "\necho \"pfd.q" << level << "_" << i
+                            << " = $&" << name << "\"\n";
+            // the reset pulse is read at the floor, where up and dn switch the least current
+            if (pfdSteps[i] == 0 && level == 0) {
+                int pulse = static_cast<int>(pfdSettleCycles + i + 1);
+                detectorControl << "meas tran pfdupon when v(up)=" << number(supply / 2) << " rise=" << pulse
+                                << "\nmeas tran pfdupoff when v(up)=" << number(supply / 2) << " fall=" << pulse
+                                << "\necho \"pfd.upon = $&pfdupon\"\necho \"pfd.upoff = $&pfdupoff\"\n";
+            }
+        }
         detectorControl << "destroy all\n";
     }
 
@@ -203,14 +229,19 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
                                  " F is not plausible");
 
     const DeckResult& detectorResult = results[3];
-    std::vector<double> offsets, charges;
-    for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
-        offsets.push_back(pfdSteps[i]);
-        // i(vvc) is the current that the pump drives into the held node
-        charges.push_back(requireValue(detectorResult.values, "pfd.q" + std::to_string(i), detectorResult.log));
+    for (std::size_t level = 0; level < pfdLevels.size(); ++level) {
+        std::vector<double> offsets, charges;
+        for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
+            offsets.push_back(pfdSteps[i]);
+            // i(vvc) is the current that the pump drives into the held node
+            charges.push_back(requireValue(detectorResult.values,
+                                           "pfd.q" + std::to_string(level) + "_" + std::to_string(i),
+                                           detectorResult.log));
+        }
+        // fb late (positive phase error) must give up pulses and a positive net charge
+        parameters.pfdOffsetVc.push_back(pfdLevels[level]);
+        parameters.pfdOffset.push_back(-zeroChargeOffset(offsets, charges));
     }
-    // fb late (positive phase error) must give up pulses and a positive net charge
-    parameters.pfdOffset = -zeroChargeOffset(offsets, charges);
     parameters.pfdReset = requireValue(detectorResult.values, "pfd.upoff", detectorResult.log) -
                           requireValue(detectorResult.values, "pfd.upon", detectorResult.log);
     if (!(parameters.pfdReset > 20e-12 && parameters.pfdReset < 1e-9))
@@ -250,7 +281,9 @@ void writeLoopParameters(const LoopParameters& parameters, const std::string& pa
     list("pump_up", parameters.pumpUp);
     list("pump_dn", parameters.pumpDown);
     out << "preset_v " << parameters.presetLevel << "\npreset_time " << parameters.presetTime << "\n";
-    out << "pfd_reset " << parameters.pfdReset << "\npfd_offset " << parameters.pfdOffset << "\n";
+    out << "pfd_reset " << parameters.pfdReset << "\n";
+    list("pfd_offset_vc", parameters.pfdOffsetVc);
+    list("pfd_offset", parameters.pfdOffset);
     out << "vc_floor " << levels.floor << "\n";
     if (!(levels.innerFloor > levels.floor && levels.innerTop < levels.top))
         throw std::runtime_error("VCMON gives no inner levels, which the search needs");

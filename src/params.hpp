@@ -17,7 +17,7 @@ struct LoopParameters {
     double presetLevel = 0;
     double presetTime = 0;    // floor to within 10 mV of the preset level
     double pfdReset = 0;      // up pulse width with ref and fb aligned
-    double pfdOffset = 0;     // added to fb: minus the phase error of zero net pump charge
+    std::vector<double> pfdOffsetVc, pfdOffset;  // added to fb: minus the phase error of zero net pump charge
     double lockwinEarly = 0;
     double lockwinLate = 0;
     double biasStart = 0;     // bias_en to 90% of the settled bias current

@@ -56,13 +56,14 @@ std::string readText(const std::string& path) {
 }
 
 // Delay D = period * exp(-slope * (vc - vcLock)) in every band, constant pump current
-std::string exponentialSet(double period, double vcLock, double slope, double capacitance, double current) {
+std::string exponentialSet(double period, double vcLock, double slope, double capacitance, double current,
+                           const std::string& offsetLines = "pfd_offset_vc 0.9 1.4\npfd_offset 0 0\n") {
     std::ostringstream text;
     text.precision(10);
     text << "vdd 1.8\ntemp 27\nc_loop " << capacitance << "\n";
     text << "pump_vc 0.5 1.5\npump_up " << current << " " << current << "\npump_dn " << current << " " << current
          << "\n";
-    text << "preset_v 1.44\npreset_time 10e-9\npfd_reset 150e-12\npfd_offset 0\n";
+    text << "preset_v 1.44\npreset_time 10e-9\npfd_reset 150e-12\n" << offsetLines;
     text << "vc_floor 0.9\nvc_inner_floor 1.0\nvc_inner_top 1.3\nvc_top 1.4\n";
     text << "lockwin_early 50e-12\nlockwin_late 50e-12\nbias_start 0.3e-6\nrefmon_timeout 52e-9\n";
     for (int band = 0; band < bandCount; ++band) {
@@ -168,6 +169,51 @@ void testSign() {
     check(errors[10].error < 0 && errors[30].error > errors[10].error, "path too short lengthens the path");
 }
 
+void testOffset() {
+    // Known answers between and beyond the four levels, unequal steps on both sides
+    std::string levels = "pfd_offset_vc 0.9 1.0 1.3 1.4\npfd_offset -26e-12 -22e-12 -2e-12 3e-12\n";
+    Params params = parseParams(exponentialSet(5e-9, 1.1, 4.0, 5.4e-12, 20e-6, levels), "offset");
+    const std::pair<double, double> answers[] = {
+        {0.9, -26e-12}, {0.95, -24e-12}, {1.15, -12e-12}, {1.3, -2e-12}, {1.38, 2e-12},
+        {1.4, 3e-12},   {0.5, -26e-12},  {1.8, 3e-12},    {1.0, -22e-12}};
+    for (const auto& [vc, offset] : answers)
+        check(std::fabs(params.pfdOffsetAt(vc) - offset) < 1e-16, "offset at " + show(vc) + " V",
+              show(params.pfdOffsetAt(vc) * 1e12) + " ps against " + show(offset * 1e12));
+
+    // The lock point takes the offset at its own vc: D = T - offset there
+    double period = 5e-9;
+    Line line(params);
+    double vc = line.lockVc(1, period, 0, 1.8);
+    check(std::fabs(line.delay(vc, 1) + params.pfdOffsetAt(vc) - period) < 1e-15, "lock point with the offset",
+          show((line.delay(vc, 1) + params.pfdOffsetAt(vc) - period) * 1e12) + " ps left");
+    double expected = 1.1;
+    for (int i = 0; i < 20; ++i)
+        expected = 1.1 + std::log(period / (period - (-22e-12 + (expected - 1.0) / 0.3 * 20e-12))) / 4.0;
+    check(std::fabs(vc - expected) < 2e-5, "lock point between levels", show(vc) + " V against " + show(expected));
+
+    // Reader
+    auto withOffset = [&](const std::string& lines) {
+        return [lines] { parseParams(exponentialSet(5e-9, 1.1, 4.0, 5.4e-12, 20e-6, lines), "offset"); };
+    };
+    check(throws(withOffset("pfd_offset -26e-12 -22e-12 -2e-12 3e-12\n"), "missing key pfd_offset_vc"),
+          "reader fails without pfd_offset_vc");
+    check(throws(withOffset("pfd_offset_vc 0.9 1.0 1.3 1.4\n"), "missing key pfd_offset"),
+          "reader fails without pfd_offset");
+    check(throws(withOffset("pfd_offset_vc 0.9 1.0 1.3 1.4\npfd_offset -26e-12 -2x2e-12 -2e-12 3e-12\n"),
+                 "not a number"),
+          "reader fails on a garbled offset");
+    check(throws(withOffset("pfd_offset_vc 0.9 1.0 1.3 1.4\npfd_offset -26e-12 -22e-12 -2e-12\n"), "has 4 values"),
+          "reader fails on an offset table of the wrong length");
+    check(throws(withOffset("pfd_offset_vc 0.9 1.3 1.0 1.4\npfd_offset -26e-12 -22e-12 -2e-12 3e-12\n"),
+                 "rising order"),
+          "reader fails on offset levels out of order");
+    check(throws(withOffset("pfd_offset_vc 0.9 1.0 1.3 1.4\npfd_offset -26e-12 -22e-12 -2e-12 3e-9\n"),
+                 "not plausible"),
+          "reader fails on an offset in ns");
+    check(throws(withOffset("pfd_offset_vc 1.1\npfd_offset 0\n"), "at least two points"),
+          "reader fails on a single offset");
+}
+
 void testPairing() {
     // A run that slips one period must read as T, not as zero
     double period = 5e-9;
@@ -230,6 +276,12 @@ void testReader() {
     check(throws([&] { parseParams(replaced(bandLine, swapped), "order"); }, "rising order"),
           "reader fails on a table out of order");
     check(throws([&] { parseParams(text + "vdd 1.8\n", "twice"); }, "given twice"), "reader fails on a key given twice");
+    std::string offsetLine = line("pfd_offset");
+    check(throws([&] { parseParams(replaced(offsetLine, "pfd_offset 1e-12 nan 2e-12 3e-12"), "nan"); }, "not a number"),
+          "reader fails on a garbled offset in the measured set");
+    check(throws([&] { parseParams(replaced("\npfd_offset_vc", "\n# pfd_offset_vc"), "missing"); },
+                 "missing key pfd_offset_vc"),
+          "reader fails on a measured set without the offset levels");
     check(throws([&] { readParams("tests/cases/no_such_params.txt"); }, "cannot open"),
           "reader fails on a missing file");
 }
@@ -240,6 +292,7 @@ int main() {
     const std::pair<const char*, void (*)()> groups[] = {
         {"pchip", testPchip},   {"known gain", testKnownGain}, {"sign", testSign},
         {"pairing", testPairing}, {"fit", testFit},           {"reader", testReader},
+        {"offset", testOffset},
     };
     for (const auto& [name, test] : groups) {
         try {
