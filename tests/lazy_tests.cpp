@@ -89,12 +89,17 @@ void partialReader() {
     listedMissing.replace(listedMissing.find("bands 0"), 7, "bands 0 1");
     check("band listed without its rows refused",
           throwsWith([&] { dllmodel::parseParams(listedMissing, "listed", true); }, "missing key band1_vc"));
+    // make params writes the list of measured bands, which each case below replaces
+    std::string unlisted = full;
+    std::size_t listAt = unlisted.find("\nbands ");
+    if (listAt != std::string::npos)
+        unlisted.erase(listAt + 1, unlisted.find('\n', listAt + 1) - listAt);
     check("rows of an unlisted band refused",
-          throwsWith([&] { dllmodel::parseParams(full + "bands 0\n", "unlisted", true); }, "does not list"));
+          throwsWith([&] { dllmodel::parseParams(unlisted + "bands 0\n", "unlisted", true); }, "does not list"));
     check("garbled band list refused",
-          throwsWith([&] { dllmodel::parseParams(full + "bands 0 x\n", "garbled", true); }, "not a number"));
+          throwsWith([&] { dllmodel::parseParams(unlisted + "bands 0 x\n", "garbled", true); }, "not a number"));
     check("band out of range refused",
-          throwsWith([&] { dllmodel::parseParams(full + "bands 0 1 2 3 4\n", "range", true); }, "not a new band"));
+          throwsWith([&] { dllmodel::parseParams(unlisted + "bands 0 1 2 3 4\n", "range", true); }, "not a new band"));
 
     // The model stops with a typed error when its search leaves the table
     dllmodel::Params partial = dllmodel::parseParams(bandZero, "band 0 only", true);

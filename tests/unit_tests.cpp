@@ -8,6 +8,7 @@
 #include "corner.hpp"
 #include "loop.hpp"
 #include "measure.hpp"
+#include "params.hpp"
 #include "response.hpp"
 #include "table.hpp"
 #include "checks.hpp"
@@ -628,8 +629,26 @@ void testResponseFit() {
     throws("whole-response fit with no gain", [&] { fitResponse(clean, 0); });
 }
 
+void testZeroCharge() {
+    // q = 0.02 fC/ps * (dt + 8 ps): the zero is at -8 ps, whichever pair brackets it
+    auto charge = [](double dt) { return 0.02e-15 * (dt + 8e-12) / 1e-12; };
+    std::vector<double> steps = {-30e-12, 0, 30e-12};
+    std::vector<double> charges;
+    for (double dt : steps)
+        charges.push_back(charge(dt));
+    near("zero between -30 and 0 ps", zeroChargeOffset(steps, charges), -8e-12, 1e-16);
+    std::vector<double> late = {charge(-30e-12) - 0.4e-15, charge(0) - 0.4e-15, charge(30e-12) - 0.4e-15};
+    near("zero between 0 and 30 ps", zeroChargeOffset(steps, late), 12e-12, 1e-16);
+
+    throws("charge that falls with the phase error", [&] { zeroChargeOffset(steps, {charges[2], charges[1], charges[0]}); });
+    throws("no zero between the points", [&] { zeroChargeOffset(steps, {1e-16, 2e-16, 3e-16}); });
+    throws("a charge that is not a number", [&] { zeroChargeOffset(steps, {charges[0], NAN, charges[2]}); });
+    throws("a missing charge", [&] { zeroChargeOffset(steps, {charges[0], charges[1]}); });
+}
+
 int main() {
     runs("crossings", testCrossings);
+    runs("zero charge", testZeroCharge);
     runs("pairing", testPairing);
     runs("power", testPower);
     runs("overlap", testOverlap);
