@@ -11,12 +11,13 @@ xdn fb rst rstb dnq dnqb vdd vss pfdff
 
 * RESET
 * rstb = enr AND NOT(up AND dn), taken from the buffered outputs so both pump
-* switches are on before the flip-flops clear. The gate is common to both sides,
+* switches are on before the flip-flops clear. up enters as upr, its own copy, because
+* the up that leaves for the pump rises late on purpose. The gate is common to both sides,
 * so its own spread moves both pulses alike. rst follows rstb and only disarms.
-xrsa1 rstb up rsa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; up AND dn pulls rstb down, wide for a sharp fall into both xr
+xrsa1 rstb upr rsa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; up AND dn pulls rstb down, wide for a sharp fall into both xr
 xrsa2 rsa dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xrsa1
 xrsb rstb enrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; static, holds reset while disabled
-xrsp1 rsp up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; release, not a timed edge
+xrsp1 rsp upr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; release, not a timed edge
 xrsp2 rsp dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xrsp1
 xrsp3 rstb enrb rsp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; in series with the release
 xrip rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; disarms both flip-flops, not timed
@@ -33,10 +34,14 @@ xrin rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * Each pair hands its current over where its two gates cross, not at VDD/2. xup2p delays
 * the crossing of upb with up at the start, so the up window equals the dn window between
 * the crossings of dn with dnb, while xdn2n brings dn's VDD/2 fall level with upb's rise.
+* With up and dn matched only at VDD/2, the zero sat 20 to 41 ps early at ss, 1.71 V, -20 C
+* (pfd bench, schematic).
 xuptp upqd vss upqb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 ; matches the flip-flop's q stage, so up and upb switch together
 xuptn upqd vdd upqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xuptp
 xup2p up upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow rise, late enough that the up window matches the dn window
 xup2n up upqd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
+xup4p upr upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reset copy of up, with the rise that up had before it was slowed
+xup4n upr upqd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; release only, not a timed edge
 xup3p upb upq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; slow rise
 xup3n upb upq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
 
