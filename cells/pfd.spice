@@ -13,8 +13,8 @@ xdn fb rst rstb dnq dnqb vdd vss pfdff
 * rstb = enr AND NOT(up AND dn), taken from the buffered outputs so both pump
 * switches are on before the flip-flops clear. up enters as upr, its own copy, because
 * the up that leaves for the pump rises late on purpose. A faster upr (W = 1.5, L = 0.2)
-* cut the pulses so short that the dump gates up and dnb never swung fully, and the gain
-* rose to 1.18 times Icp (pfd bench, tt, schematic). The gate is common to both sides,
+* cut the pulses by 10 to 35 ps and raised the gain to 1.18 times Icp, likely because
+* the slow dump gates no longer finish their swing (pfd bench, tt, schematic). The gate is common to both sides,
 * so its own spread moves both pulses alike. rst follows rstb and only disarms.
 xrsa1 rstb upr rsa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; up AND dn pulls rstb down, wide for a sharp fall into both xr
 xrsa2 rsa dn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xrsa1
@@ -42,7 +42,7 @@ xuptp upqd vss upqb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=
 xuptn upqd vdd upqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xuptp
 xup2p up upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slow rise, late enough that the up window matches the dn window
 xup2n up upqd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
-xup4p upr upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.24 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; reset copy of up, slow enough that up and dnb swing fully in the shortest pulse
+xup4p upr upqd vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.24 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; reset copy of up, sets the pulse width near that of the old detector
 xup4n upr upqd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; release only, not a timed edge
 xup3p upb upq vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.2 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; slow rise
 xup3n upb upq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fast fall
