@@ -132,12 +132,13 @@ int main(int argc, char** argv) {
         figure(mode + ".icp_dn_ua", parameters.pumpDown[parameters.pumpDown.size() / 2] * 1e6);
         figure(mode + ".preset_v", parameters.presetLevel);
         figure(mode + ".preset_ns", parameters.presetTime * 1e9);
+        // mid-window offset, read between the inner levels
         figure(mode + ".pfd_offset_ps",
                dllmodel::interpolate(parameters.pfdOffsetVc, parameters.pfdOffset, (shared.floor + shared.top) / 2) *
                    1e12);
         const char* levelNames[] = {"floor", "inner_floor", "inner_top", "top"};
-        for (std::size_t level = 0; level < parameters.pfdOffset.size() && level < std::size(levelNames); ++level)
-            figure(mode + ".pfd_offset_" + levelNames[level] + "_ps", parameters.pfdOffset[level] * 1e12);
+        for (std::size_t level = 0; level < std::size(levelNames); ++level)
+            figure(mode + ".pfd_offset_" + levelNames[level] + "_ps", parameters.pfdOffset.at(level) * 1e12);
         figure(mode + ".pfd_reset_ps", parameters.pfdReset * 1e12);
         figure(mode + ".bias_start_ns", parameters.biasStart * 1e9);
         figure(mode + ".refmon_timeout_ns", parameters.refmonTimeout * 1e9);
