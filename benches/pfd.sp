@@ -195,7 +195,8 @@ destroy all
 * ACROSS THE VC WINDOW
 * One run at each VCMON tap (floor 25, inner floor 28, inner top 36, top 39 of 50), with one
 * phase point a cycle after the settling pair at 7 ns. The pair at 12 ns is within 0.006 fC
-* of the pair at 17 ns in the transfer curve, so one settling pair is enough. vfbshift adds a
+* of the pair at 17 ns in the transfer curve, so one settling pair is enough. Run at 0.64 VDD,
+* this sweep put the zero within 0.1 ps of the transfer curve's (ss, schematic). vfbshift adds a
 * pulse of +-VDD with the same 100 ps ramps as vfb, which moves the falling edge of the fb
 * drive by exactly dt. A point at +-100 ps would give the wave two equal times.
 set steplist = ( -300 -20 -10 -5 0 5 10 20 300 )
