@@ -68,10 +68,10 @@ std::string formatNs(double seconds) {
 
 }  // namespace
 
-std::string bandSources(double supply, int band) {
+std::string bandSources(double supply, int band, const std::string& rail) {
     std::ostringstream out;
     out << "* BAND CODE\n";
-    out << "vbench vbench 0 {vdd}\n";
+    out << "vbench vbench 0 " << rail << "\n";
     int code = bandCode(band);
     out << "vband0 band0_in 0 " << number((code & 1) ? supply : 0) << "\n";
     out << "vband1 band1_in 0 " << number((code & 2) ? supply : 0) << "\n";
@@ -108,9 +108,9 @@ double switchLevel(double threshold, double supply) {
     return level;
 }
 
-std::string pathInstance() {
+std::string pathInstance(const std::string& rail) {
     return "* CLOCK PATH AND SWITCH LOADS\n"
-           "vvdd vdd 0 {vdd}\n"
+           "vvdd vdd 0 " + rail + "\n"
            "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in vdd 0 dll_path\n"
            "vcmref vcm_ref 0 " + number(commonMode) + "\n"
            "vcmdata vcm_data 0 " + number(commonMode) + "\n"
@@ -394,6 +394,199 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
         }
     }
     return table;
+}
+
+// SUPPLY SENSITIVITY
+
+namespace {
+
+// VDD plateaus, each held for its count of CKIN edges, of which the last is read. The run
+// starts on the upper plateau, so the steps down and back up are equal and centred on nominal,
+// and a slow drift left from the start moves the two by the same amount the opposite way.
+// VDD and the bench logic's rail move together, and vc stays put against the IP's VSS as the
+// loop capacitor holds it far below the loop bandwidth. CKIN and the switch channels come from
+// outside the IP, so they stay.
+struct SupplyStep {
+    double offset;  // above nominal
+    int edges;
+};
+constexpr SupplyStep supplySteps[] = {{4e-3, 2}, {-4e-3, 3}, {4e-3, 3}};
+constexpr double supplyLevelTolerance = 0.1e-3;
+
+std::string supplyLevel(double offset) {
+    if (offset == 0)
+        return "{vdd}";
+    return std::string("{vdd") + (offset > 0 ? "+" : "-") + number(std::fabs(offset)) + "}";
+}
+
+// Each supply step is centred on a CKIN edge and ramps over a nanosecond, so the window ends
+// half a nanosecond before the next edge. The period leaves room for a path 30 to 40% longer
+// than the one sought, more than the two-point table misses by.
+constexpr double supplyRamp = 1e-9;
+double supplyPeriod(double path) { return 1.2 * path + 1.5e-9; }
+double supplyWindow(double period) { return period - supplyRamp / 2; }
+
+}  // namespace
+
+SupplyPoint supplyPoint(const LineTable& table, double path) {
+    if (!(std::isfinite(path) && path > 0))
+        throw std::runtime_error("supply sensitivity needs a positive path delay");
+    for (int band : table.bands()) {
+        BandSpan span = table.span(band);
+        if (!(span.topDelay <= path && path <= span.floorDelay))
+            continue;
+
+        // The delay bends up toward the floor, so ln D is interpolated, as in the model
+        std::vector<double> logs;
+        for (double delay : table.delays(band)) {
+            if (!(std::isfinite(delay) && delay > 0))
+                throw std::runtime_error("line table holds a delay that is not a positive number");
+            logs.push_back(std::log(delay));
+        }
+        return {path, band, interpolateControl(table.controls(band), logs, std::log(path), false)};
+    }
+    throw std::runtime_error("no band of the line table holds a path of " + formatNs(path));
+}
+
+SupplySensitivity supplySensitivity(const std::vector<SupplyPlateau>& plateaus) {
+    if (plateaus.size() < 3)
+        throw std::runtime_error("supply sensitivity needs three or more plateaus");
+    for (const SupplyPlateau& plateau : plateaus) {
+        if (!std::isfinite(plateau.offset) || plateau.delays.size() < 2)
+            throw std::runtime_error("a supply plateau needs a finite level and two or more edges");
+        for (double delay : plateau.delays)
+            if (!(std::isfinite(delay) && delay > 0))
+                throw std::runtime_error("supply plateau delay is not a positive number");
+    }
+
+    double rising = 0, falling = 0, smallest = HUGE_VAL;
+    int risingSteps = 0, fallingSteps = 0;
+    for (std::size_t i = 1; i < plateaus.size(); ++i) {
+        double step = plateaus[i].offset - plateaus[i - 1].offset;
+        if (step == 0)
+            throw std::runtime_error("two supply plateaus in a row at the same level");
+        double change = plateaus[i].delays.back() - plateaus[i - 1].delays.back();
+        smallest = std::min(smallest, std::fabs(change));
+        if (step > 0) {
+            rising += change / step;
+            ++risingSteps;
+        } else {
+            falling += change / step;
+            ++fallingSteps;
+        }
+    }
+    if (risingSteps == 0 || fallingSteps == 0)
+        throw std::runtime_error("supply sensitivity needs a step up and a step down");
+
+    SupplySensitivity result;
+    result.rising = rising / risingSteps;
+    result.falling = falling / fallingSteps;
+    result.value = (result.rising + result.falling) / 2;
+    result.path = plateaus.front().delays.back();
+    auto psPerMv = [](double value) { return number(value * 1e9) + " ps/mV"; };
+    if (std::fabs(result.rising - result.falling) > supplyAgreement * std::fabs(result.value) + supplyResolution)
+        throw std::runtime_error("supply steps up and down disagree: " + psPerMv(result.rising) + " up, " +
+                                 psPerMv(result.falling) + " down");
+
+    for (const SupplyPlateau& plateau : plateaus) {
+        const std::vector<double>& delays = plateau.delays;
+        result.settle = std::max(result.settle, std::fabs(delays.back() - delays[delays.size() - 2]));
+    }
+    if (result.settle > supplySettleShare * smallest + supplySettleFloor)
+        throw std::runtime_error("path not settled on a supply plateau: its last two edges are " +
+                                 number(result.settle * 1e12) + " ps apart against a smallest step of " +
+                                 number(smallest * 1e12) + " ps");
+    return result;
+}
+
+std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double switchThreshold,
+                                             const std::vector<SupplyPoint>& points) {
+    const double supply = workspace.corner().vdd;
+    int edges = 0;
+    for (const SupplyStep& step : supplySteps)
+        edges += step.edges;
+
+    std::vector<Deck> decks;
+    for (std::size_t which = 0; which < points.size(); ++which) {
+        const SupplyPoint& point = points[which];
+        const double period = supplyPeriod(point.path);
+        const double first = firstFall(period, lineEdge);
+        const double stop = first + edges * period + supplyWindow(period);
+
+        std::ostringstream rail;
+        rail << "pwl(0 " << supplyLevel(supplySteps[0].offset);
+        int edge = supplySteps[0].edges;
+        for (std::size_t plateau = 1; plateau < std::size(supplySteps); ++plateau) {
+            double change = first + (edge + 1) * period;
+            rail << " " << number(change - supplyRamp / 2) << " " << supplyLevel(supplySteps[plateau - 1].offset)
+                 << " " << number(change + supplyRamp / 2) << " " << supplyLevel(supplySteps[plateau].offset);
+            edge += supplySteps[plateau].edges;
+        }
+        rail << ")";
+
+        std::string name = "line_supply" + std::to_string(which);
+        std::ostringstream body;
+        body << bandSources(supply, point.band, rail.str()) << pathInstance(rail.str())
+             << "* REFERENCE AND HELD vc\n"
+             << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
+             << " edge=" << number(lineEdge) << "\n"
+             << "vvc vc 0 " << number(point.vc) << "\n";
+        std::ostringstream control;
+        control << "save v(ckin) v(ck_data) v(vdd)\n"
+                << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
+                << "wrdata " << name << ".txt v(ckin) v(ck_data) v(vdd)\n"
+                << "let tlast = time[length(time)-1]\n"
+                << "echo \"dllbench.tlast = $&tlast\"\n"
+                << "rusage all\n";
+        decks.push_back({name, body.str(), control.str(), lineTolerance});
+    }
+    std::vector<DeckResult> results = workspace.run(decks, true);
+
+    std::vector<SupplySensitivity> found;
+    std::vector<double> pathColumn, levelColumn, edgeColumn, delayColumn;
+    for (std::size_t which = 0; which < points.size(); ++which) {
+        const SupplyPoint& point = points[which];
+        const double period = supplyPeriod(point.path);
+        const double first = firstFall(period, lineEdge);
+        const double stop = first + edges * period + supplyWindow(period);
+        const DeckResult& result = results[which];
+        if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
+            throw std::runtime_error(result.log + ": the run did not reach its end");
+        DataTable data = readWrdata(workspace.path(result.name + ".txt"));
+        Waveform ckin = data.wave("time", "v(ckin)");
+        Waveform ckData = data.wave("time", "v(ck_data)");
+        Waveform rail = data.wave("time", "v(vdd)");
+
+        std::vector<SupplyPlateau> plateaus;
+        int index = 0;
+        for (const SupplyStep& step : supplySteps) {
+            plateaus.push_back({step.offset, {}});
+            for (int edge = 0; edge < step.edges; ++edge, ++index) {
+                double nominal = first + index * period;
+                double level = valueAt(rail, nominal + 1.5 * period) - supply;
+                if (std::fabs(level - step.offset) > supplyLevelTolerance)
+                    throw std::runtime_error(result.log + ": VDD is " + number(level * 1e3) +
+                                             " mV off nominal where the plateau holds " +
+                                             number(step.offset * 1e3) + " mV");
+                double delay =
+                    stepDelay(ckin, ckData, supply / 2, switchThreshold, nominal, period, supplyWindow(period));
+                plateaus.back().delays.push_back(delay);
+                pathColumn.push_back(point.path * 1e9);
+                levelColumn.push_back(step.offset * 1e3);
+                edgeColumn.push_back(edge);
+                delayColumn.push_back(delay * 1e9);
+            }
+        }
+        writeCsv(workspace.path("line_supply.csv"), {"path_ns", "supply_mv", "edge", "delay_ns"},
+                 {pathColumn, levelColumn, edgeColumn, delayColumn});
+        try {
+            found.push_back(supplySensitivity(plateaus));
+        } catch (const std::exception& error) {
+            throw std::runtime_error("supply steps at a " + formatNs(point.path) + " path in band " +
+                                     std::to_string(point.band) + ": " + error.what());
+        }
+    }
+    return found;
 }
 
 // BAND STEP

@@ -64,10 +64,11 @@ struct BandStep {
 
 
 // Deck pieces: bench logic sources through kit buffers (enable_in left to the caller),
-// and the core with its switch loads and ck_fb on the ck_data node
-std::string bandSources(double supply, int band);
+// and the core with its switch loads and ck_fb on the ck_data node. rail is the source
+// value of VDD and of the bench logic's supply.
+std::string bandSources(double supply, int band, const std::string& rail = "{vdd}");
 std::string logicSources(double supply, int band);
-std::string pathInstance();
+std::string pathInstance(const std::string& rail = "{vdd}");
 std::string coreInstance();
 
 // Sampling-edge threshold: Vcm + Vth of the switch at its operating point
@@ -82,6 +83,40 @@ BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int f
 BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep);
 LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);
+
+// SUPPLY SENSITIVITY
+// Up and down steps must agree within supplyAgreement of their mean plus supplyResolution,
+// and the last two edges of a plateau within supplySettleShare of the smallest step's delay
+// change plus supplySettleFloor. The floors keep a path with almost no supply sensitivity
+// from failing on the time-step grid.
+constexpr double supplyAgreement = 0.1;
+constexpr double supplyResolution = 0.02e-9;  // s/V, 0.02 ps/mV
+constexpr double supplySettleShare = 0.05;
+constexpr double supplySettleFloor = 0.05e-12;
+
+struct SupplyPoint {
+    double path;  // path delay sought
+    int band;
+    double vc;
+};
+
+struct SupplyPlateau {
+    double offset;               // supply above nominal
+    std::vector<double> delays;  // path delay of each edge on the plateau, in order
+};
+
+struct SupplySensitivity {
+    double rising = 0;   // delay change per volt over the steps that raise the supply
+    double falling = 0;  // over the steps that lower it
+    double value = 0;    // mean of the two
+    double settle = 0;   // largest change between the last two edges of a plateau
+    double path = 0;     // settled delay on the first plateau
+};
+
+SupplyPoint supplyPoint(const LineTable& table, double path);
+SupplySensitivity supplySensitivity(const std::vector<SupplyPlateau>& plateaus);
+std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double switchThreshold,
+                                             const std::vector<SupplyPoint>& points);
 
 // Delay of the second of two CKIN falling edges, the first near nominal, to its sampling edge
 double stepDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,

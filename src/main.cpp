@@ -104,6 +104,22 @@ int main(int argc, char** argv) {
                 figure(band + "_top_ns", span.topDelay * 1e9);
                 figure(band + "_floor_ns", span.floorDelay * 1e9);
             }
+
+            // Supply sensitivity at the lock paths of 200 and 100 MHz
+            std::vector<SupplyPoint> points = {supplyPoint(table, 5e-9), supplyPoint(table, 10e-9)};
+            double supplyCpu = childrenCpuSeconds();
+            std::vector<SupplySensitivity> supply = measureSupply(workspace, shared.switchLevel, points);
+            note("supply steps took " + number(childrenCpuSeconds() - supplyCpu) + " CPU-s");
+            for (std::size_t which = 0; which < points.size(); ++which) {
+                std::string suffix = which == 0 ? "" : "_100";
+                figure("line.supply_ps_per_mv" + suffix, supply[which].value * 1e9);
+                figure("line.supply_up_ps_per_mv" + suffix, supply[which].rising * 1e9);
+                figure("line.supply_down_ps_per_mv" + suffix, supply[which].falling * 1e9);
+                figure("line.supply_settle_ps" + suffix, supply[which].settle * 1e12);
+                figure("line.supply_path_ns" + suffix, supply[which].path * 1e9);
+                figure("line.supply_band" + suffix, points[which].band);
+                figure("line.supply_vc_v" + suffix, points[which].vc);
+            }
             return 0;
         }
 

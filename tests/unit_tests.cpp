@@ -609,6 +609,107 @@ void testBandStep() {
     throws("band step with a NaN delay", [&] { bandStepFigures(garbled, 8); });
 }
 
+// SUPPLY SENSITIVITY
+
+// Plateaus of a path whose delay moves linearly with the supply, each reached from the one
+// before with its first edge half settled and its second 1% off
+std::vector<SupplyPlateau> supplyRun(double path, double slope, const std::vector<double>& offsets) {
+    std::vector<SupplyPlateau> plateaus;
+    double before = path + slope * offsets.front();
+    for (double offset : offsets) {
+        double settled = path + slope * offset;
+        double jump = before - settled;
+        plateaus.push_back({offset, {settled + 0.5 * jump, settled + 0.01 * jump, settled}});
+        before = settled;
+    }
+    return plateaus;
+}
+
+void testSupplySensitivity() {
+    const double mv = 1e-3, psPerMv = 1e-9;
+    SupplySensitivity known = supplySensitivity(supplyRun(5e-9, 0.5 * psPerMv, {0, 4 * mv, -4 * mv}));
+    near("sensitivity of a linear path", known.value, 0.5 * psPerMv, 1e-15);
+    near("rising steps", known.rising, 0.5 * psPerMv, 1e-15);
+    near("falling steps", known.falling, 0.5 * psPerMv, 1e-15);
+    near("path on the first plateau", known.path, 5e-9, 1e-18);
+    near("last change on the plateaus, 1% of the largest step", known.settle, 0.04e-12, 1e-18);
+
+    near("a path that shortens as the supply rises",
+         supplySensitivity(supplyRun(10e-9, -0.3 * psPerMv, {0, 4 * mv, -4 * mv})).value, -0.3 * psPerMv, 1e-15);
+
+    // Unequal steps, up first and down first
+    SupplySensitivity upFirst = supplySensitivity(supplyRun(5e-9, 0.8 * psPerMv, {0, 3 * mv, -5 * mv}));
+    SupplySensitivity downFirst = supplySensitivity(supplyRun(5e-9, 0.8 * psPerMv, {0, -5 * mv, 3 * mv}));
+    near("unequal steps, up first", upFirst.value, 0.8 * psPerMv, 1e-15);
+    near("unequal steps, down first", downFirst.value, 0.8 * psPerMv, 1e-15);
+    near("down first, falling step", downFirst.falling, 0.8 * psPerMv, 1e-15);
+
+    // A path that bends, with 0.5 ps/mV at nominal: 2% more for each mV passes, 5% fails
+    auto bending = [](double bend) {
+        std::vector<SupplyPlateau> plateaus;
+        for (double offset : {0.0, 4e-3, -4e-3}) {
+            double delay = 5e-9 + 0.5e-9 * offset * (1 + bend * offset / 1e-3);
+            plateaus.push_back({offset, {delay, delay}});
+        }
+        return plateaus;
+    };
+    SupplySensitivity bent = supplySensitivity(bending(0.02));
+    near("bent path, chord of the step up", bent.rising, 0.54 * psPerMv, 1e-15);
+    near("bent path, chord of the step down", bent.falling, 0.5 * psPerMv, 1e-15);
+    near("bent path, mean of the chords", bent.value, 0.52 * psPerMv, 1e-15);
+    throws("up and down steps that disagree", [&] { supplySensitivity(bending(0.05)); });
+    std::vector<SupplyPlateau> opposite = {{0, {5e-9, 5e-9}}, {4 * mv, {5.002e-9, 5.002e-9}}, {-4 * mv, {5.004e-9, 5.004e-9}}};
+    throws("up and down steps of opposite sign", [&] { supplySensitivity(opposite); });
+    std::vector<SupplyPlateau> flat = {{0, {5e-9, 5e-9}}, {4 * mv, {5.00004e-9, 5.00004e-9}}, {-4 * mv, {5.00002e-9, 5.00002e-9}}};
+    runs("no sensitivity within the time-step grid", [&] { supplySensitivity(flat); });
+
+    std::vector<SupplyPlateau> drifting = supplyRun(5e-9, 0.5 * psPerMv, {0, 4 * mv, -4 * mv});
+    drifting[1].delays[1] = drifting[1].delays[2] - 0.3e-12;
+    throws("a plateau whose last edges still move", [&] { supplySensitivity(drifting); });
+    check("the worst plateau's last change", [&] {
+        std::vector<SupplyPlateau> small = supplyRun(5e-9, 0.5 * psPerMv, {0, 4 * mv, -4 * mv});
+        small[1].delays[1] = small[1].delays[2] + 0.045e-12;
+        return std::fabs(supplySensitivity(small).settle - 0.045e-12) < 1e-18;
+    }());
+
+    std::vector<double> threeLevels = {0, 4 * mv, -4 * mv};
+    throws("two plateaus only", [&] { supplySensitivity(supplyRun(5e-9, 0.5 * psPerMv, {0, 4 * mv})); });
+    throws("no step down", [&] { supplySensitivity(supplyRun(5e-9, 0.5 * psPerMv, {0, 2 * mv, 4 * mv})); });
+    throws("two plateaus at one level", [&] { supplySensitivity(supplyRun(5e-9, 0.5 * psPerMv, {0, 0, -4 * mv})); });
+    std::vector<SupplyPlateau> oneEdge = supplyRun(5e-9, 0.5 * psPerMv, threeLevels);
+    oneEdge[1].delays.erase(oneEdge[1].delays.begin(), oneEdge[1].delays.end() - 1);
+    throws("a plateau with one edge", [&] { supplySensitivity(oneEdge); });
+    std::vector<SupplyPlateau> garbled = supplyRun(5e-9, 0.5 * psPerMv, threeLevels);
+    garbled[2].delays[2] = std::nan("");
+    throws("a NaN delay", [&] { supplySensitivity(garbled); });
+    garbled = supplyRun(5e-9, 0.5 * psPerMv, threeLevels);
+    garbled[1].offset = std::nan("");
+    throws("a NaN supply level", [&] { supplySensitivity(garbled); });
+}
+
+void testSupplyPoint() {
+    // Band 0 from 2 to 6 ns and band 1 from 4 to 12 ns over vc from 0.9 to 1.3 V
+    LineTable table;
+    table.rows = {{0, 0.9, 6e-9}, {0, 1.3, 2e-9}, {1, 0.9, 12e-9}, {1, 1.3, 4e-9}};
+    SupplyPoint point = supplyPoint(table, 5e-9);
+    check("lowest band that holds 5 ns", point.band == 0, std::to_string(point.band));
+    near("vc from ln D", point.vc, 1.3 - 0.4 * std::log(2.5) / std::log(3.0), 1e-12);
+    SupplyPoint longer = supplyPoint(table, 10e-9);
+    check("10 ns only in band 1", longer.band == 1, std::to_string(longer.band));
+    near("vc from ln D in band 1", longer.vc, 1.3 - 0.4 * std::log(2.5) / std::log(3.0), 1e-12);
+
+    LineTable reversed;
+    reversed.rows = {{1, 1.3, 4e-9}, {1, 0.9, 12e-9}, {0, 1.3, 2e-9}, {0, 0.9, 6e-9}};
+    check("band order in the table does not matter", supplyPoint(reversed, 5e-9).band == 0);
+
+    throws("a path no band holds", [&] { supplyPoint(table, 20e-9); });
+    throws("a path of zero", [&] { supplyPoint(table, 0); });
+    LineTable garbled = table;
+    garbled.rows[1].delay = -2e-9;
+    throws("a negative delay in the table", [&] { supplyPoint(garbled, 3e-9); });
+    throws("an empty table", [] { supplyPoint(LineTable{}, 5e-9); });
+}
+
 // WHOLE-RESPONSE FIT
 
 void testResponseFit() {
@@ -644,6 +745,8 @@ int main() {
     runs("late step", testLateStep);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
+    runs("supply sensitivity", testSupplySensitivity);
+    runs("supply point", testSupplyPoint);
     runs("lazy line table", lazyTableTests);
     runs("jitter integration", jitterTests);
     runs("datasheet generators", datasheetTests);
