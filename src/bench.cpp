@@ -400,9 +400,10 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
 
 namespace {
 
-// VDD plateaus, each held for its count of CKIN edges, of which the last is read. The run
-// starts on the upper plateau, so the steps down and back up are equal and centred on nominal,
-// and a slow drift left from the start moves the two by the same amount the opposite way.
+// VDD plateaus, each held for its count of CKIN edges, of which the last is read. They span
+// the 10 mV peak-to-peak ripple allowed on the core rails. The run starts on the upper plateau,
+// so the steps down and back up are equal and centred on nominal, and the slow drift left from
+// the start moves the two readings by about the same amount in opposite directions.
 // VDD and the bench logic's rail move together, and vc stays put against the IP's VSS as the
 // loop capacitor holds it far below the loop bandwidth. CKIN and the switch channels come from
 // outside the IP, so they stay.
@@ -410,8 +411,13 @@ struct SupplyStep {
     double offset;  // above nominal
     int edges;
 };
-constexpr SupplyStep supplySteps[] = {{4e-3, 2}, {-4e-3, 3}, {4e-3, 3}};
+constexpr SupplyStep supplySteps[] = {{5e-3, 1}, {-5e-3, 3}, {5e-3, 3}};
 constexpr double supplyLevelTolerance = 0.1e-3;
+
+// reltol 3e-4 took a third fewer time points than the line table's 1e-4 and moved the 5 ns
+// sensitivity by 0.5%. trtol 1 alone or reltol 1e-4 alone scattered the delays by up to 8 ps
+// (trial decks side by side at tt, -20 C, extracted line, commit c3855bb).
+constexpr const char* supplyTolerance = "klu trtol=1 reltol=3e-4";
 
 std::string supplyLevel(double offset) {
     if (offset == 0)
@@ -451,22 +457,30 @@ SupplyPoint supplyPoint(const LineTable& table, double path) {
 SupplySensitivity supplySensitivity(const std::vector<SupplyPlateau>& plateaus) {
     if (plateaus.size() < 3)
         throw std::runtime_error("supply sensitivity needs three or more plateaus");
-    for (const SupplyPlateau& plateau : plateaus) {
-        if (!std::isfinite(plateau.offset) || plateau.delays.size() < 2)
-            throw std::runtime_error("a supply plateau needs a finite level and two or more edges");
+    for (std::size_t i = 0; i < plateaus.size(); ++i) {
+        const SupplyPlateau& plateau = plateaus[i];
+        if (!std::isfinite(plateau.offset) || plateau.delays.size() < (i == 0 ? 1u : 2u))
+            throw std::runtime_error("a supply plateau needs a finite level, and two or more edges after a step");
         for (double delay : plateau.delays)
             if (!(std::isfinite(delay) && delay > 0))
                 throw std::runtime_error("supply plateau delay is not a positive number");
     }
 
-    double rising = 0, falling = 0, smallest = HUGE_VAL;
+    SupplySensitivity result;
+    double rising = 0, falling = 0;
     int risingSteps = 0, fallingSteps = 0;
     for (std::size_t i = 1; i < plateaus.size(); ++i) {
         double step = plateaus[i].offset - plateaus[i - 1].offset;
         if (step == 0)
             throw std::runtime_error("two supply plateaus in a row at the same level");
-        double change = plateaus[i].delays.back() - plateaus[i - 1].delays.back();
-        smallest = std::min(smallest, std::fabs(change));
+        const std::vector<double>& delays = plateaus[i].delays;
+        double change = delays.back() - plateaus[i - 1].delays.back();
+        double last = std::fabs(delays.back() - delays[delays.size() - 2]);
+        if (last > supplySettleShare * std::fabs(change) + supplySettleFloor)
+            throw std::runtime_error("path not settled after a supply step: its last two edges are " +
+                                     number(last * 1e12) + " ps apart after a change of " +
+                                     number(change * 1e12) + " ps");
+        result.settle = std::max(result.settle, last);
         if (step > 0) {
             rising += change / step;
             ++risingSteps;
@@ -478,24 +492,13 @@ SupplySensitivity supplySensitivity(const std::vector<SupplyPlateau>& plateaus) 
     if (risingSteps == 0 || fallingSteps == 0)
         throw std::runtime_error("supply sensitivity needs a step up and a step down");
 
-    SupplySensitivity result;
     result.rising = rising / risingSteps;
     result.falling = falling / fallingSteps;
     result.value = (result.rising + result.falling) / 2;
     result.path = plateaus.front().delays.back();
-    auto psPerMv = [](double value) { return number(value * 1e9) + " ps/mV"; };
     if (std::fabs(result.rising - result.falling) > supplyAgreement * std::fabs(result.value) + supplyResolution)
-        throw std::runtime_error("supply steps up and down disagree: " + psPerMv(result.rising) + " up, " +
-                                 psPerMv(result.falling) + " down");
-
-    for (const SupplyPlateau& plateau : plateaus) {
-        const std::vector<double>& delays = plateau.delays;
-        result.settle = std::max(result.settle, std::fabs(delays.back() - delays[delays.size() - 2]));
-    }
-    if (result.settle > supplySettleShare * smallest + supplySettleFloor)
-        throw std::runtime_error("path not settled on a supply plateau: its last two edges are " +
-                                 number(result.settle * 1e12) + " ps apart against a smallest step of " +
-                                 number(smallest * 1e12) + " ps");
+        throw std::runtime_error("supply steps up and down disagree: " + number(result.rising * 1e9) +
+                                 " ps/mV up, " + number(result.falling * 1e9) + " ps/mV down");
     return result;
 }
 
@@ -536,9 +539,8 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
                 << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
                 << "wrdata " << name << ".txt v(ckin) v(ck_data) v(vdd)\n"
                 << "let tlast = time[length(time)-1]\n"
-                << "echo \"dllbench.tlast = $&tlast\"\n"
-                << "rusage all\n";
-        decks.push_back({name, body.str(), control.str(), lineTolerance});
+                << "echo \"dllbench.tlast = $&tlast\"\n";
+        decks.push_back({name, body.str(), control.str(), supplyTolerance});
     }
     std::vector<DeckResult> results = workspace.run(decks, true);
 

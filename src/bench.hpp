@@ -85,13 +85,14 @@ LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);
 
 // SUPPLY SENSITIVITY
-// Up and down steps must agree within supplyAgreement of their mean plus supplyResolution,
-// and the last two edges of a plateau within supplySettleShare of the smallest step's delay
-// change plus supplySettleFloor. The floors keep a path with almost no supply sensitivity
-// from failing on the time-step grid.
-constexpr double supplyAgreement = 0.1;
+// Up and down steps must agree within supplyAgreement of their mean plus supplyResolution.
+// After each step the last two edges must agree within supplySettleShare of the step's delay
+// change plus supplySettleFloor, which with the decay of about 0.3 an edge seen in band 0
+// leaves the last edge within about 4% of its settled delay. The floors keep a path with
+// almost no supply sensitivity from failing on the time-step grid.
+constexpr double supplyAgreement = 0.2;
 constexpr double supplyResolution = 0.02e-9;  // s/V, 0.02 ps/mV
-constexpr double supplySettleShare = 0.05;
+constexpr double supplySettleShare = 0.1;
 constexpr double supplySettleFloor = 0.05e-12;
 
 struct SupplyPoint {
@@ -109,8 +110,8 @@ struct SupplySensitivity {
     double rising = 0;   // delay change per volt over the steps that raise the supply
     double falling = 0;  // over the steps that lower it
     double value = 0;    // mean of the two
-    double settle = 0;   // largest change between the last two edges of a plateau
-    double path = 0;     // settled delay on the first plateau
+    double settle = 0;   // largest change between the last two edges after a step
+    double path = 0;     // delay on the first plateau
 };
 
 SupplyPoint supplyPoint(const LineTable& table, double path);

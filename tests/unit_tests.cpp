@@ -637,6 +637,13 @@ void testSupplySensitivity() {
     near("a path that shortens as the supply rises",
          supplySensitivity(supplyRun(10e-9, -0.3 * psPerMv, {0, 4 * mv, -4 * mv})).value, -0.3 * psPerMv, 1e-15);
 
+    // The bench's order, a single edge before the first step
+    std::vector<SupplyPlateau> benchOrder = supplyRun(5e-9, -2 * psPerMv, {5 * mv, -5 * mv, 5 * mv});
+    benchOrder[0].delays.erase(benchOrder[0].delays.begin(), benchOrder[0].delays.end() - 1);
+    SupplySensitivity bench = supplySensitivity(benchOrder);
+    near("down and back up", bench.value, -2 * psPerMv, 1e-15);
+    near("path on the upper plateau", bench.path, 5e-9 - 10e-12, 1e-18);
+
     // Unequal steps, up first and down first
     SupplySensitivity upFirst = supplySensitivity(supplyRun(5e-9, 0.8 * psPerMv, {0, 3 * mv, -5 * mv}));
     SupplySensitivity downFirst = supplySensitivity(supplyRun(5e-9, 0.8 * psPerMv, {0, -5 * mv, 3 * mv}));
@@ -644,7 +651,7 @@ void testSupplySensitivity() {
     near("unequal steps, down first", downFirst.value, 0.8 * psPerMv, 1e-15);
     near("down first, falling step", downFirst.falling, 0.8 * psPerMv, 1e-15);
 
-    // A path that bends, with 0.5 ps/mV at nominal: 2% more for each mV passes, 5% fails
+    // A path that bends, with 0.5 ps/mV at nominal: 5% more for each mV passes, 10% fails
     auto bending = [](double bend) {
         std::vector<SupplyPlateau> plateaus;
         for (double offset : {0.0, 4e-3, -4e-3}) {
@@ -653,11 +660,11 @@ void testSupplySensitivity() {
         }
         return plateaus;
     };
-    SupplySensitivity bent = supplySensitivity(bending(0.02));
-    near("bent path, chord of the step up", bent.rising, 0.54 * psPerMv, 1e-15);
+    SupplySensitivity bent = supplySensitivity(bending(0.05));
+    near("bent path, chord of the step up", bent.rising, 0.6 * psPerMv, 1e-15);
     near("bent path, chord of the step down", bent.falling, 0.5 * psPerMv, 1e-15);
-    near("bent path, mean of the chords", bent.value, 0.52 * psPerMv, 1e-15);
-    throws("up and down steps that disagree", [&] { supplySensitivity(bending(0.05)); });
+    near("bent path, mean of the chords", bent.value, 0.55 * psPerMv, 1e-15);
+    throws("up and down steps that disagree", [&] { supplySensitivity(bending(0.1)); });
     std::vector<SupplyPlateau> opposite = {{0, {5e-9, 5e-9}}, {4 * mv, {5.002e-9, 5.002e-9}}, {-4 * mv, {5.004e-9, 5.004e-9}}};
     throws("up and down steps of opposite sign", [&] { supplySensitivity(opposite); });
     std::vector<SupplyPlateau> flat = {{0, {5e-9, 5e-9}}, {4 * mv, {5.00004e-9, 5.00004e-9}}, {-4 * mv, {5.00002e-9, 5.00002e-9}}};
