@@ -402,8 +402,8 @@ namespace {
 
 // VDD plateaus, each held for its count of CKIN edges, of which the last is read. They span
 // the 10 mV peak-to-peak ripple allowed on the core rails. The run starts on the upper plateau,
-// so the steps down and back up are equal and centred on nominal, and the slow drift left from
-// the start moves the two readings by about the same amount in opposite directions.
+// so the steps down and back up are equal and centred on nominal, and a slow drift left from
+// the start shifts both readings the same way, which cancels in the mean of the two.
 // VDD and the bench logic's rail move together, and vc stays put against the IP's VSS as the
 // loop capacitor holds it far below the loop bandwidth. CKIN and the switch channels come from
 // outside the IP, so they stay.
@@ -411,7 +411,7 @@ struct SupplyStep {
     double offset;  // above nominal
     int edges;
 };
-constexpr SupplyStep supplySteps[] = {{5e-3, 1}, {-5e-3, 3}, {5e-3, 3}};
+constexpr SupplyStep supplySteps[] = {{5e-3, 1}, {-5e-3, 4}, {5e-3, 4}};
 constexpr double supplyLevelTolerance = 0.1e-3;
 
 // reltol 3e-4 took a third fewer time points than the line table's 1e-4 and moved the 5 ns

@@ -85,15 +85,16 @@ LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);
 
 // SUPPLY SENSITIVITY
-// Up and down steps must agree within supplyAgreement of their mean plus supplyResolution.
-// After each step the last two edges must agree within supplySettleShare of the step's delay
-// change plus supplySettleFloor, which with the decay of about 0.3 an edge seen in band 0
-// leaves the last edge within about 4% of its settled delay. The floors keep a path with
-// almost no supply sensitivity from failing on the time-step grid.
+// Up and down steps must agree within supplyAgreement of their mean plus supplyResolution,
+// and the last two edges after each step within supplySettleShare of the step's delay change
+// plus supplySettleFloor. Besides the step's own tail, the path drifts by 0.1 to 0.9 ps an edge
+// for tens of edges after the start and scatters by about 0.3 ps, which the floors allow for.
+// The drift shifts the steps down and up the same way, so it shows in their difference
+// but largely cancels in their mean.
 constexpr double supplyAgreement = 0.2;
-constexpr double supplyResolution = 0.02e-9;  // s/V, 0.02 ps/mV
+constexpr double supplyResolution = 0.15e-9;  // s/V, 0.15 ps/mV
 constexpr double supplySettleShare = 0.1;
-constexpr double supplySettleFloor = 0.05e-12;
+constexpr double supplySettleFloor = 0.5e-12;
 
 struct SupplyPoint {
     double path;  // path delay sought

@@ -651,19 +651,19 @@ void testSupplySensitivity() {
     near("unequal steps, down first", downFirst.value, 0.8 * psPerMv, 1e-15);
     near("down first, falling step", downFirst.falling, 0.8 * psPerMv, 1e-15);
 
-    // A path that bends, with 0.5 ps/mV at nominal: 5% more for each mV passes, 10% fails
+    // A path that bends, with 2 ps/mV at nominal: 2% more for each mV passes, 10% fails
     auto bending = [](double bend) {
         std::vector<SupplyPlateau> plateaus;
         for (double offset : {0.0, 4e-3, -4e-3}) {
-            double delay = 5e-9 + 0.5e-9 * offset * (1 + bend * offset / 1e-3);
+            double delay = 5e-9 + 2e-9 * offset * (1 + bend * offset / 1e-3);
             plateaus.push_back({offset, {delay, delay}});
         }
         return plateaus;
     };
-    SupplySensitivity bent = supplySensitivity(bending(0.05));
-    near("bent path, chord of the step up", bent.rising, 0.6 * psPerMv, 1e-15);
-    near("bent path, chord of the step down", bent.falling, 0.5 * psPerMv, 1e-15);
-    near("bent path, mean of the chords", bent.value, 0.55 * psPerMv, 1e-15);
+    SupplySensitivity bent = supplySensitivity(bending(0.02));
+    near("bent path, chord of the step up", bent.rising, 2.16 * psPerMv, 1e-15);
+    near("bent path, chord of the step down", bent.falling, 2 * psPerMv, 1e-15);
+    near("bent path, mean of the chords", bent.value, 2.08 * psPerMv, 1e-15);
     throws("up and down steps that disagree", [&] { supplySensitivity(bending(0.1)); });
     std::vector<SupplyPlateau> opposite = {{0, {5e-9, 5e-9}}, {4 * mv, {5.002e-9, 5.002e-9}}, {-4 * mv, {5.004e-9, 5.004e-9}}};
     throws("up and down steps of opposite sign", [&] { supplySensitivity(opposite); });
@@ -671,7 +671,7 @@ void testSupplySensitivity() {
     runs("no sensitivity within the time-step grid", [&] { supplySensitivity(flat); });
 
     std::vector<SupplyPlateau> drifting = supplyRun(5e-9, 0.5 * psPerMv, {0, 4 * mv, -4 * mv});
-    drifting[1].delays[1] = drifting[1].delays[2] - 0.3e-12;
+    drifting[1].delays[1] = drifting[1].delays[2] - 1e-12;
     throws("a plateau whose last edges still move", [&] { supplySensitivity(drifting); });
     check("the worst plateau's last change", [&] {
         std::vector<SupplyPlateau> small = supplyRun(5e-9, 0.5 * psPerMv, {0, 4 * mv, -4 * mv});
