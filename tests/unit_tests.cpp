@@ -644,6 +644,18 @@ void testSupplySensitivity() {
     near("down and back up", bench.value, -2 * psPerMv, 1e-15);
     near("path on the upper plateau", bench.path, 5e-9 - 10e-12, 1e-18);
 
+    // A steady drift of -0.3 ps an edge on a -0.75 ps/mV path, as at tt, 85 C
+    std::vector<SupplyPlateau> drift;
+    int count = 0;
+    for (auto [offset, edges] : std::vector<std::pair<double, int>>{{5 * mv, 1}, {-5 * mv, 4}, {5 * mv, 4}}) {
+        drift.push_back({offset, {}});
+        for (int edge = 0; edge < edges; ++edge, ++count)
+            drift.back().delays.push_back(5e-9 - 0.75 * psPerMv * offset - 0.3e-12 * count);
+    }
+    SupplySensitivity drifted = supplySensitivity(drift);
+    near("a steady drift cancels in the mean", drifted.value, -0.75 * psPerMv, 1e-15);
+    near("and shows in the step down", drifted.falling, -0.63 * psPerMv, 1e-15);
+
     // Unequal steps, up first and down first
     SupplySensitivity upFirst = supplySensitivity(supplyRun(5e-9, 0.8 * psPerMv, {0, 3 * mv, -5 * mv}));
     SupplySensitivity downFirst = supplySensitivity(supplyRun(5e-9, 0.8 * psPerMv, {0, -5 * mv, 3 * mv}));
@@ -651,7 +663,7 @@ void testSupplySensitivity() {
     near("unequal steps, down first", downFirst.value, 0.8 * psPerMv, 1e-15);
     near("down first, falling step", downFirst.falling, 0.8 * psPerMv, 1e-15);
 
-    // A path that bends, with 2 ps/mV at nominal: 2% more for each mV passes, 10% fails
+    // A path that bends, with 2 ps/mV at nominal: 2% more for each mV passes, 15% fails
     auto bending = [](double bend) {
         std::vector<SupplyPlateau> plateaus;
         for (double offset : {0.0, 4e-3, -4e-3}) {
@@ -664,7 +676,7 @@ void testSupplySensitivity() {
     near("bent path, chord of the step up", bent.rising, 2.16 * psPerMv, 1e-15);
     near("bent path, chord of the step down", bent.falling, 2 * psPerMv, 1e-15);
     near("bent path, mean of the chords", bent.value, 2.08 * psPerMv, 1e-15);
-    throws("up and down steps that disagree", [&] { supplySensitivity(bending(0.1)); });
+    throws("up and down steps that disagree", [&] { supplySensitivity(bending(0.15)); });
     std::vector<SupplyPlateau> opposite = {{0, {5e-9, 5e-9}}, {4 * mv, {5.002e-9, 5.002e-9}}, {-4 * mv, {5.004e-9, 5.004e-9}}};
     throws("up and down steps of opposite sign", [&] { supplySensitivity(opposite); });
     std::vector<SupplyPlateau> flat = {{0, {5e-9, 5e-9}}, {4 * mv, {5.00004e-9, 5.00004e-9}}, {-4 * mv, {5.00002e-9, 5.00002e-9}}};
