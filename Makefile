@@ -12,7 +12,7 @@ TEXT_OBJECTS := $(OBJ)/table.o $(OBJ)/measure.o
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt plots params crossings band-step rj clean layout layout-plot datasheet flow
+.PHONY: all unit check loop-tt loop-slow-edge plots params crossings band-step rj clean layout layout-plot datasheet flow
 
 all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests model
 
@@ -56,6 +56,7 @@ unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
 	$(MODEL_BIN)/model_tests
 	$(MAKE) -s rtl-lint rtl-sequence reset-selftest
 	tests/mismatch/terms_test.sh benches/mismatch.sp
+	tests/rx/residual_test.sh benches/rx.sp
 
 # Sign-off of every configuration, then the open items. At most three runs go side by side,
 # because with eight on eight cores each ngspice run took about a third more CPU time.
@@ -114,6 +115,13 @@ rj: all layout
 # Transistor loop at the typical corner, with its figures
 loop-tt: all layout
 	signoff sim signoff/dll.toml loop --corner tt
+
+# Transistor loop at tt with the slowest CKIN edge that the datasheet allows, 500 ps from 10 to 90%,
+# outside CI. signoff's --at hands the edge to dllbench as SIGNOFF_CKIN_EDGE_1090_PS.
+loop-slow-edge: all layout
+	@mkdir -p build/loop_slow_edge
+	signoff sim signoff/dll.toml loop --corner tt --at ckin_edge_1090_ps=500 -j 1 --out build/loop_slow_edge/signoff \
+	  > build/loop_slow_edge/loop.txt 2>&1; status=$$?; cat build/loop_slow_edge/loop.txt; exit $$status
 
 # Plots from the last typical loop run (gnuplot)
 plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv

@@ -1,7 +1,15 @@
 * RECEIVER
+* Only the rising edge of out is timed. The first stage is low-Vt and skewed so that a slow CKIN edge
+* trips it early by about what its own lag adds, and the later stages square the edge before the load.
+* The skew moves with temperature (slow edges come out late when cold), so it is centred on ss and ff
+* at -20 and 85 C (rx bench, schematic).
 .subckt rx in out vdd vss
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; 3.2x the nfet puts the trip within 50 mV of vdd/2
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 60 ps into four buf inputs and 20 fF of wire
+xp1 sense in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; low-Vt keeps gain at vdd/2 at ss, -20 C
+xn1 sense in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with xp1 sets the trip above vdd/2
+xp2 square sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; untimed edge only
+xn2 square sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; light load on sense
+xp3 out square vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 ; four buf inputs and 20 fF of wire
+xn3 out square vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
 
 * ISOLATION BUFFER

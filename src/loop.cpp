@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -25,6 +26,20 @@ constexpr double harmDelay = 1.5e-9;
 // 8.5 to 11 for trtol = 1 and reltol = 1e-4 (loop deck profile, schematic).
 constexpr const char* loopTolerance = "klu";
 constexpr double loopStep = 10e-12;
+
+// CKIN ramp of the run. make loop-slow-edge passes a 10-90% edge through signoff's --at, which CI
+// never sets, so CI keeps loopEdge.
+double ckinRamp() {
+    const char* name = "SIGNOFF_CKIN_EDGE_1090_PS";
+    const char* value = std::getenv(name);
+    if (!value)
+        return loopEdge;
+    double ramp = parseNumber(value, name) * 1e-12 / 0.8;
+    if (!(ramp >= loopEdge / 2 && ramp <= 1e-9))
+        throw std::runtime_error(std::string(name) + " asks for a " + number(ramp * 1e12) +
+                                 " ps CKIN ramp, outside 50 to 1000 ps");
+    return ramp;
+}
 
 }  // namespace
 
@@ -101,7 +116,8 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     const int edges = start.cycles + start.stepCycles + 1;
     const int stepEdge = start.stepCycles > 0 ? start.cycles + 1 : edges;
     const double shift = start.stepShare * period;
-    std::vector<double> expected = referenceEdges(period, loopDelay, loopEdge, edges, stepEdge, shift);
+    const double ramp = ckinRamp();
+    std::vector<double> expected = referenceEdges(period, loopDelay, ramp, edges, stepEdge, shift);
     const double stop = expected.back() + period / 2;
 
     // The request rises half a period after the release edge, well after the first fb edge,
@@ -114,7 +130,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
          << "venable enable_in 0 pwl(0 0 " << number(request) << " 0 " << number(request + loopEdge) << " "
          << number(start.supply) << ")\n"
          << coreInstance() << "* REFERENCE\n"
-         << clockSource("vckin", "ckin", start.supply, period, loopDelay, loopEdge, edges, stepEdge, shift)
+         << clockSource("vckin", "ckin", start.supply, period, loopDelay, ramp, edges, stepEdge, shift)
          << ".ic v(vc)=" << number(start.vcStart) << "\n";
     std::ostringstream control;
     control << "save v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
@@ -136,7 +152,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
         throw std::runtime_error("loop run shows " + std::to_string(trajectory.references.size()) +
                                  " CKIN falling edges, expected " + std::to_string(expected.size()));
     for (std::size_t k = 0; k < expected.size(); ++k)
-        if (std::fabs(trajectory.references[k] - expected[k]) > loopEdge)
+        if (std::fabs(trajectory.references[k] - expected[k]) > ramp)
             throw std::runtime_error("CKIN edge " + std::to_string(k) + " is not where the source put it");
     trajectory.samples = crossings(ckData, start.switchLevel, Edge::Falling);
     trajectory.harm = sampleFlag(data.wave("time", "v(harm)"), trajectory.references, harmDelay, start.supply / 2);
