@@ -28,13 +28,14 @@ constexpr const char* loopTolerance = "klu";
 constexpr double loopStep = 10e-12;
 
 // CKIN ramp of the run. make loop-slow-edge passes a 10-90% edge through signoff's --at, which CI
-// never sets, so CI keeps loopEdge.
+// never sets, so CI keeps loopEdge. The ramp is rounded up to whole steps, because a 625 ps ramp put
+// the source's corners between steps and the tt run stopped at 67.6 ns with too small a time step.
 double ckinRamp() {
     const char* name = "SIGNOFF_CKIN_EDGE_1090_PS";
     const char* value = std::getenv(name);
     if (!value)
         return loopEdge;
-    double ramp = parseNumber(value, name) * 1e-12 / 0.8;
+    double ramp = std::ceil(parseNumber(value, name) * 1e-12 / 0.8 / loopStep - 1e-6) * loopStep;
     if (!(ramp >= loopEdge / 2 && ramp <= 1e-9))
         throw std::runtime_error(std::string(name) + " asks for a " + number(ramp * 1e12) +
                                  " ps CKIN ramp, outside 50 to 1000 ps");
