@@ -27,11 +27,17 @@ constexpr double harmDelay = 1.5e-9;
 constexpr const char* loopTolerance = "klu";
 constexpr double loopStep = 10e-12;
 
+constexpr const char* ckinEdgeVariable = "SIGNOFF_CKIN_EDGE_1090_PS";
+
+}  // namespace
+
 // CKIN ramp of the run. make loop-slow-edge passes a 10-90% edge through signoff's --at, which CI
 // never sets, so CI keeps loopEdge. The ramp is rounded up to whole steps, because a 625 ps ramp put
 // the source's corners between steps and the tt run stopped at 67.6 ns with too small a time step.
+bool ckinEdgeChosen() { return std::getenv(ckinEdgeVariable) != nullptr; }
+
 double ckinRamp() {
-    const char* name = "SIGNOFF_CKIN_EDGE_1090_PS";
+    const char* name = ckinEdgeVariable;
     const char* value = std::getenv(name);
     if (!value)
         return loopEdge;
@@ -41,8 +47,6 @@ double ckinRamp() {
                                  " ps CKIN ramp, outside 50 to 1000 ps");
     return ramp;
 }
-
-}  // namespace
 
 // REFERENCE
 

@@ -50,6 +50,10 @@ private:
 
 constexpr std::size_t powerCycles = 20;
 
+// CKIN ramp of the transistor loop, and whether a make target chose it in place of the bench's own
+double ckinRamp();
+bool ckinEdgeChosen();
+
 // CKIN as a PWL source: falling edges from delay, one a period, the edges from stepEdge on
 // moved by shift; each edge is a ramp of the given length starting at its time
 std::string clockSource(const std::string& name, const std::string& node, double supply, double period,

@@ -227,7 +227,8 @@ int main(int argc, char** argv) {
         std::string errorPath = workspace.path("loop_error.csv");
         std::string vcPath = workspace.path("loop_vc.csv");
         writeTrajectory(pairing.pairs, trajectory.vc, loopPeriod, errorPath, vcPath);
-        copyForPlots(corner, {tablePath, errorPath, vcPath});
+        if (!ckinEdgeChosen())
+            copyForPlots(corner, {tablePath, errorPath, vcPath});
 
         // Response from the first cycle after release up to the step
         const std::size_t release = static_cast<std::size_t>(start.releaseEdge + 1);

@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -200,6 +201,31 @@ void testPower() {
     Waveform sinking{{0, 200e-9}, {2e-3, 2e-3}};
     throws("supply sinking current", [&] { supplyPower(sinking, 50e-9, 150e-9, 1.8); });
     throws("empty power window", [&] { supplyPower(steady, 150e-9, 50e-9, 1.8); });
+}
+
+// CKIN EDGE OF THE LOOP RUN
+
+void testCkinRamp() {
+    const char* name = "SIGNOFF_CKIN_EDGE_1090_PS";
+    unsetenv(name);
+    check("no edge chosen without the variable", !ckinEdgeChosen());
+    near("bench's own 100 ps ramp", ckinRamp(), 100e-12, 1e-15);
+
+    setenv(name, "400", 1);
+    check("edge chosen with the variable", ckinEdgeChosen());
+    near("400 ps from 10 to 90% is a 500 ps ramp", ckinRamp(), 500e-12, 1e-15);
+    setenv(name, "500", 1);
+    near("500 ps from 10 to 90% rounds up to a 630 ps ramp", ckinRamp(), 630e-12, 1e-15);
+
+    setenv(name, "fast", 1);
+    throws("garbled edge", [] { ckinRamp(); });
+    setenv(name, "", 1);
+    throws("empty edge", [] { ckinRamp(); });
+    setenv(name, "2000", 1);
+    throws("ramp over 1 ns", [] { ckinRamp(); });
+    setenv(name, "-500", 1);
+    throws("negative edge", [] { ckinRamp(); });
+    unsetenv(name);
 }
 
 // LINE TABLE
@@ -632,6 +658,7 @@ int main() {
     runs("crossings", testCrossings);
     runs("pairing", testPairing);
     runs("power", testPower);
+    runs("ckin ramp", testCkinRamp);
     runs("overlap", testOverlap);
     runs("delays", testDelays);
     runs("files", testFiles);
