@@ -69,4 +69,7 @@ xlockwin ref fb tap early late harm vdd vss lockwin
 xrefmon mon_in present vdd vss refmon
 xdiv4 div_in clk_logic vdd vss div4
 
+* DECOUPLING
+xdecap vdd vss decap
+
 .ends dll_core

@@ -68,27 +68,29 @@ std::string formatNs(double seconds) {
 
 }  // namespace
 
-std::string bandSources(double supply, int band) {
+std::string bandSources(double supply, int band, const std::string& rails) {
     std::ostringstream out;
     out << "* BAND CODE\n";
     out << "vbench vbench 0 {vdd}\n";
     int code = bandCode(band);
     out << "vband0 band0_in 0 " << number((code & 1) ? supply : 0) << "\n";
     out << "vband1 band1_in 0 " << number((code & 2) ? supply : 0) << "\n";
-    out << "xband0 band0_in 0 0 vbench vbench band0 sky130_fd_sc_hd__buf_2\n";
-    out << "xband1 band1_in 0 0 vbench vbench band1 sky130_fd_sc_hd__buf_2\n";
+    out << "xband0 band0_in " << rails << " band0 sky130_fd_sc_hd__buf_2\n";
+    out << "xband1 band1_in " << rails << " band1 sky130_fd_sc_hd__buf_2\n";
     return out.str();
 }
 
+// The logic sits on the core's rails, so its output buffers do too
 std::string logicSources(double supply, int band) {
+    const std::string rails = "core_vss core_vss core_vdd core_vdd";
     std::ostringstream out;
-    out << bandSources(supply, band);
+    out << bandSources(supply, band, rails);
     out << "* OTHER LOGIC OUTPUTS\n";
     out << "vpreset preset_in 0 0\n";
     out << "vbias bias_in 0 " << number(supply) << "\n";
-    out << "xpreset preset_in 0 0 vbench vbench preset sky130_fd_sc_hd__buf_2\n";
-    out << "xbias bias_in 0 0 vbench vbench bias_en sky130_fd_sc_hd__buf_2\n";
-    out << "xenable enable_in 0 0 vbench vbench pfd_en sky130_fd_sc_hd__buf_2\n";
+    out << "xpreset preset_in " << rails << " preset sky130_fd_sc_hd__buf_2\n";
+    out << "xbias bias_in " << rails << " bias_en sky130_fd_sc_hd__buf_2\n";
+    out << "xenable enable_in " << rails << " pfd_en sky130_fd_sc_hd__buf_2\n";
     return out.str();
 }
 
@@ -118,11 +120,16 @@ std::string pathInstance() {
            "xload_data ck_data vcm_data 0 swload\n";
 }
 
+// The core and the logic draw from the board supply through the package and grid, while the
+// switch loads and CKIN stay on the board's ground
 std::string coreInstance() {
-    return std::string("* CORE AND SWITCH LOADS\n") +
+    return std::string("* SUPPLY NETWORK AND LOGIC LOAD\n") +
            "vvdd vdd 0 {vdd}\n"
+           "xsupply vdd 0 core_vdd core_vss supply_network\n"
+           "xlogic clk_logic core_vdd core_vss logic_load\n"
+           "* CORE AND SWITCH LOADS\n"
            "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n"
-           "+ inlow inhigh early late harm present vdd 0 dll_core\n"
+           "+ inlow inhigh early late harm present core_vdd core_vss dll_core\n"
            "vcmref vcm_ref 0 " + number(commonMode) + "\n"
            "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"

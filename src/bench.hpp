@@ -64,8 +64,9 @@ struct BandStep {
 
 
 // Deck pieces: bench logic sources through kit buffers (enable_in left to the caller),
-// and the core with its switch loads and ck_fb on the ck_data node
-std::string bandSources(double supply, int band);
+// and the core with its switch loads and ck_fb on the ck_data node. The loop's pieces put the
+// core and the logic's buffers on core_vdd and core_vss behind benches/lib/supply.spice.
+std::string bandSources(double supply, int band, const std::string& rails = "0 0 vbench vbench");
 std::string logicSources(double supply, int band);
 std::string pathInstance();
 std::string coreInstance();

@@ -94,6 +94,43 @@ void writeTrajectory(const std::vector<CyclePair>& pairs, const Waveform& vc, do
     writeCsv(vcPath, {"time_ns", "vc_v"}, {sampleTime, sampleValue});
 }
 
+// SUPPLY RIPPLE
+
+double rangeOver(const Waveform& wave, double from, double to) {
+    if (!(to > from))
+        throw std::runtime_error("ripple window is empty");
+    if (wave.time.empty() || from < wave.time.front() || to > wave.time.back())
+        throw std::runtime_error("ripple window is not inside the waveform");
+    double low = std::min(valueAt(wave, from), valueAt(wave, to));
+    double high = std::max(valueAt(wave, from), valueAt(wave, to));
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        if (!std::isfinite(wave.value[i]))
+            throw std::runtime_error("ripple waveform holds a value that is not finite");
+        if (wave.time[i] > from && wave.time[i] < to) {
+            low = std::min(low, wave.value[i]);
+            high = std::max(high, wave.value[i]);
+        }
+    }
+    return high - low;
+}
+
+double toneAmplitude(const Waveform& wave, double frequency, double from, double to) {
+    if (!(frequency > 0 && to > from))
+        throw std::runtime_error("tone needs a positive frequency and a window");
+    double cycles = (to - from) * frequency;
+    if (std::round(cycles) < 1 || std::fabs(cycles - std::round(cycles)) > 1e-3)
+        throw std::runtime_error("tone window holds " + number(cycles) + " cycles, not a whole number");
+
+    // Fourier coefficients by trapezoids on the simulator's own steps
+    Waveform inPhase{wave.time, {}}, quadrature{wave.time, {}};
+    for (std::size_t i = 0; i < wave.time.size() && i < wave.value.size(); ++i) {
+        double phase = 2 * M_PI * frequency * (wave.time[i] - from);
+        inPhase.value.push_back(wave.value[i] * std::cos(phase));
+        quadrature.value.push_back(wave.value[i] * std::sin(phase));
+    }
+    return 2 * std::hypot(meanOver(inPhase, from, to), meanOver(quadrature, from, to));
+}
+
 // TRANSISTOR LOOP
 
 Trajectory SpiceLoop::run(const LoopStart& start) {
@@ -110,6 +147,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     const double request = expected[start.releaseEdge] + period / 2;
 
     std::ostringstream body;
+    body << ".include " << workspace_.corner().root << "/benches/lib/supply.spice\n";
     body << logicSources(start.supply, start.band)
          << "venable enable_in 0 pwl(0 0 " << number(request) << " 0 " << number(request + loopEdge) << " "
          << number(start.supply) << ")\n"
@@ -117,9 +155,13 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
          << clockSource("vckin", "ckin", start.supply, period, loopDelay, loopEdge, edges, stepEdge, shift)
          << ".ic v(vc)=" << number(start.vcStart) << "\n";
     std::ostringstream control;
-    control << "save v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
+    // vc and the core supply are read against core_vss, because the package makes that node
+    // bounce against the bench's ground
+    control << "save v(ckin) v(ck_data) v(vc) v(core_vdd) v(core_vss) v(harm) i(vvdd)\n"
             << "tran 10p " << number(stop) << " 0 " << number(loopStep) << "\n"
-            << "wrdata loop.txt v(ckin) v(ck_data) v(vc) v(harm) i(vvdd)\n"
+            << "let vc_core = v(vc) - v(core_vss)\n"
+            << "let supply_core = v(core_vdd) - v(core_vss)\n"
+            << "wrdata loop.txt v(ckin) v(ck_data) vc_core supply_core v(harm) i(vvdd)\n"
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";
     std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), loopTolerance}}, true);
@@ -140,10 +182,15 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
             throw std::runtime_error("CKIN edge " + std::to_string(k) + " is not where the source put it");
     trajectory.samples = crossings(ckData, start.switchLevel, Edge::Falling);
     trajectory.harm = sampleFlag(data.wave("time", "v(harm)"), trajectory.references, harmDelay, start.supply / 2);
-    trajectory.vc = data.wave("time", "v(vc)");
+    trajectory.vc = data.wave("time", "vc_core");
+    double powerStart = trajectory.references[stepEdge - 1 - powerCycles];
     double powerEnd = trajectory.references[stepEdge - 1];
-    trajectory.power = supplyPower(data.wave("time", "i(vvdd)"),
-                                   trajectory.references[stepEdge - 1 - powerCycles], powerEnd, start.supply);
+    trajectory.power = supplyPower(data.wave("time", "i(vvdd)"), powerStart, powerEnd, start.supply);
+
+    // Ripple over the same whole number of logic clock cycles
+    Waveform supplyCore = data.wave("time", "supply_core");
+    trajectory.supplyRipple = rangeOver(supplyCore, powerStart, powerEnd);
+    trajectory.supplyTone = toneAmplitude(supplyCore, 1 / (4 * period), powerStart, powerEnd);
     return trajectory;
 }
 

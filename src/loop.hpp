@@ -31,6 +31,8 @@ struct Trajectory {
     std::vector<bool> harm;          // harm after each reference edge
     Waveform vc;
     std::optional<double> power;     // transistor runs only, over the last cycles before the step
+    std::optional<double> supplyRipple;  // core VDD - VSS peak-to-peak over the power window
+    std::optional<double> supplyTone;    // its amplitude at the logic clock, a quarter of the reference
 };
 
 class LoopRun {
@@ -48,7 +50,7 @@ private:
     const Workspace& workspace_;
 };
 
-constexpr std::size_t powerCycles = 20;
+constexpr std::size_t powerCycles = 20;  // five logic clock cycles
 
 // CKIN as a PWL source: falling edges from delay, one a period, the edges from stepEdge on
 // moved by shift; each edge is a ramp of the given length starting at its time
@@ -56,6 +58,9 @@ std::string clockSource(const std::string& name, const std::string& node, double
                         double delay, double edge, int edges, int stepEdge, double shift);
 std::vector<double> referenceEdges(double period, double delay, double edge, int edges, int stepEdge, double shift);
 double supplyPower(const Waveform& current, double from, double to, double supply);
+double rangeOver(const Waveform& wave, double from, double to);
+// Amplitude of the component at frequency over a window of whole cycles
+double toneAmplitude(const Waveform& wave, double frequency, double from, double to);
 std::vector<bool> sampleFlag(const Waveform& flag, const std::vector<double>& times, double after, double half);
 
 void writeTrajectory(const std::vector<CyclePair>& pairs, const Waveform& vc, double period,

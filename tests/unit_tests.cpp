@@ -17,6 +17,7 @@ using namespace dll;
 void lazyTableTests();
 void jitterTests();
 void datasheetTests();
+void supplyTests();
 
 using namespace checks;
 
@@ -647,6 +648,7 @@ int main() {
     runs("lazy line table", lazyTableTests);
     runs("jitter integration", jitterTests);
     runs("datasheet generators", datasheetTests);
+    runs("supply ripple", supplyTests);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
