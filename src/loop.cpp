@@ -118,15 +118,17 @@ double toneAmplitude(const Waveform& wave, double frequency, double from, double
     if (!(frequency > 0 && to > from))
         throw std::runtime_error("tone needs a positive frequency and a window");
     double cycles = (to - from) * frequency;
-    if (std::round(cycles) < 1 || std::fabs(cycles - std::round(cycles)) > 1e-3)
+    if (std::round(cycles) < 1 || std::fabs(cycles - std::round(cycles)) > 1e-2)
         throw std::runtime_error("tone window holds " + number(cycles) + " cycles, not a whole number");
 
-    // Fourier coefficients by trapezoids on the simulator's own steps
+    // Fourier coefficients by trapezoids on the simulator's own steps. The mean comes off first,
+    // because a window a picosecond off whole cycles leaks the 1.8 V level into the coefficients.
+    const double level = meanOver(wave, from, to);
     Waveform inPhase{wave.time, {}}, quadrature{wave.time, {}};
     for (std::size_t i = 0; i < wave.time.size() && i < wave.value.size(); ++i) {
         double phase = 2 * M_PI * frequency * (wave.time[i] - from);
-        inPhase.value.push_back(wave.value[i] * std::cos(phase));
-        quadrature.value.push_back(wave.value[i] * std::sin(phase));
+        inPhase.value.push_back((wave.value[i] - level) * std::cos(phase));
+        quadrature.value.push_back((wave.value[i] - level) * std::sin(phase));
     }
     return 2 * std::hypot(meanOver(inPhase, from, to), meanOver(quadrature, from, to));
 }

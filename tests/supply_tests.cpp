@@ -41,6 +41,7 @@ void supplyTests() {
     near("the tone at f itself", toneAmplitude(tone, 4 * logicFrequency, 20e-9, 120e-9), 5e-3, 2e-6);
     near("nothing at f/4 from a tone at f/2",
          toneAmplitude(sampled(0, 130e-9, halfTone), logicFrequency, 20e-9, 120e-9), 0, 2e-6);
+    near("window a thousandth of a cycle long", toneAmplitude(tone, logicFrequency, 20e-9, 120.02e-9), 3e-3, 2e-6);
     throws("window of four and a half cycles", [&] { toneAmplitude(tone, logicFrequency, 20e-9, 110e-9); });
     throws("window beyond the run", [&] { toneAmplitude(tone, logicFrequency, 40e-9, 140e-9); });
     throws("no frequency", [&] { toneAmplitude(tone, 0, 20e-9, 120e-9); });
