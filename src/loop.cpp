@@ -193,6 +193,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     Waveform supplyCore = data.wave("time", "supply_core");
     trajectory.supplyRipple = rangeOver(supplyCore, powerStart, powerEnd);
     trajectory.supplyTone = toneAmplitude(supplyCore, 1 / (4 * period), powerStart, powerEnd);
+    trajectory.supplyHalfTone = toneAmplitude(supplyCore, 1 / (2 * period), powerStart, powerEnd);
     return trajectory;
 }
 

@@ -33,6 +33,7 @@ struct Trajectory {
     std::optional<double> power;     // transistor runs only, over the last cycles before the step
     std::optional<double> supplyRipple;  // core VDD - VSS peak-to-peak over the power window
     std::optional<double> supplyTone;    // its amplitude at the logic clock, a quarter of the reference
+    std::optional<double> supplyHalfTone;  // and at half the reference, DIV4's first stage
 };
 
 class LoopRun {

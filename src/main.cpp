@@ -255,6 +255,7 @@ int main(int argc, char** argv) {
         figure("loop.power_mw", trajectory.power.value() * 1e3);
         figure("loop.supply_ripple_mv", trajectory.supplyRipple.value() * 1e3);
         figure("loop.supply_f4_mv", trajectory.supplyTone.value() * 1e3);
+        figure("loop.supply_f2_mv", trajectory.supplyHalfTone.value() * 1e3);
 
         // Late sign: the reference steps early while locked, so one cycle trails
         LateStep late = lateStep(pairing, trajectory.vc, stepLaunch, start.stepCycles, loopPeriod);
