@@ -435,17 +435,15 @@ Findings from drawing the delay line and from the first mismatch runs.
 
    * - 31
      - At ss, 1.71 V, -20 C with the passives high the detector and pump
-       zero lies at -21.7 ps: a net charge of about -0.32 fC at zero phase
-       over the lowest pump current (14.3 uA). Row pfd_offset allows 30 ps,
-       but pfd_through_zero asks for the right sign from 20 ps out, so the
-       crossing misses it.
+       zero lies at -21.7 ps with vc at 0.64 VDD, past the 20 ps from which
+       pfd_through_zero asks for the right sign. It is a net charge of
+       +0.32 fC at zero phase over the lowest pump current (14.3 uA).
      - minor
-     - None yet. The static phase error it adds is a fifth of the
-       specification's 100 ps. Matching the switch charge of the pump, or
-       widening the sign window to the offset budget after a review, are
-       the two ways out; neither is taken, and the miss stays listed.
-     - make crossings, outside CI (doc/crossings.md, corner ss_cold);
-       pending item crossings.
+     - The pump's dump buffer has long mirrors and the up and dn windows
+       are matched (row 38). The zero lies between -4.7 and +4.2 ps there
+       at vc 0.64 VDD and at the four VCMON levels (pfd bench's crossing
+       run at 521d246).
+     - make crossings, outside CI (doc/crossings.md, corner ss_cold).
    * - 32
      - At ss, 1.71 V, 85 C with the passives low the beta-multiplier bias
        follows the resistors and the pump gives 29.5 uA against the 27.5 uA
@@ -496,3 +494,75 @@ Findings from drawing the delay line and from the first mismatch runs.
        derate early and late and clk_logic at 16 ns (a 250 MHz reference).
      - flow bench (rows flow_violations, setup_slow, hold_slow, setup_fast,
        hold_fast, flow_derate).
+
+Review of the finished loop
+---------------------------
+
+Findings from running the finished loop outside the bench's ideal
+conditions: a slow CKIN edge, a supply with package and grid impedance, and a
+lock anywhere in the vc window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - At 200 MHz with 400 ps CKIN edges the transistor loop settles at
+       +50.4 ps at tt and +57.4 ps at ss, against -12.2 and -11.8 ps with
+       the bench's edge. RX's delay grows with its input's transition time,
+       while RXR always sees the far end's fast edge, so the replica stops
+       cancelling the receiver. With a 500 ps edge the old receiver moved
+       the rx bench's residual by 44.8 to 139.9 ps.
+     - serious
+     - RX (and RXR, the same cell) is a low-Vt first stage whose trip sits
+       108 to 162 mV above VDD/2, so that a slow falling edge trips it
+       early by about the lag the slow edge adds, then a light squaring
+       stage and the old output inverter. The residual moves by -11.9 to
+       +14.3 ps between 100 and 500 ps edges (rx bench, schematic, at
+       a71db83). The datasheet states CKIN edges of 100 to 500 ps (10 to
+       90%). The margin at ss, -20 C is 0.7 ps.
+     - rx bench at every corner and both temperatures (rows
+       receiver_residual, receiver_residual_slow_edge, ckin_edge_shift);
+       make loop-slow-edge, outside CI (-8.99 ps against -8.26 ps at tt
+       with the bench's edge, at a71db83).
+   * - 37
+     - The loop deck ran the core from one ideal source, so
+       deterministic_jitter read the simulator's floor (0.004 to 0.022 ps)
+       and could not fail. With a package and grid model, the late-step
+       check read vc against the bench's ground and took the ground bounce
+       for a fall of vc.
+     - serious
+     - The IP has its own decoupling cell (decap, SUPPLY_DECAP). The loop
+       deck takes VDD and VSS through the package and grid model of
+       benches/lib/supply.spice, with the logic's clock-rate current drawn
+       from the core's rails, and reads vc against the core's own VSS. The
+       line bench measures the path's supply sensitivity at the 200 MHz
+       lock path, and its bound is the 8 ps that the deterministic-jitter
+       budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of
+       f/4 ripple allowed on the core's rails.
+     - Loop bench at every corner (deterministic_jitter, static_phase_error,
+       power, and row supply_ripple_f4 on the f/4 ripple); line bench at
+       every corner and both temperatures (row supply_sensitivity).
+   * - 38
+     - At ss, 1.71 V, -20 C with the passives high the detector and pump
+       zero moves from -25.8 ps with vc at the VCMON floor to +2.7 ps at the
+       top, and the pfd bench and the model used one vc. The crossing table
+       measured the widths of up and dnb, not of upb and dn, which switch
+       the current, and gave the charge at zero phase with the wrong sign.
+     - moderate
+     - The pump's dump buffer held its node under vc by an offset that grew
+       with vc (short mirrors), and the up and dn windows were unequal where
+       each steering pair hands its current over. The mirrors are long, up's
+       last stage is slower so that the windows match, dn's last stage is
+       faster so that the ends of upb and dn meet, and the reset gate takes
+       its own copy of up. The model takes the offset as a function of vc
+       from the four levels.
+     - pfd bench at every corner at vc 0.64 VDD and at the four VCMON
+       levels (rows pfd_through_zero and pfd_offset and their _floor,
+       _inner_floor, _inner_top and _top rows, pfd_end_skew); the model's
+       interpolation by unit tests; make crossings for the pfd bench.

@@ -31,6 +31,9 @@ struct Trajectory {
     std::vector<bool> harm;          // harm after each reference edge
     Waveform vc;
     std::optional<double> power;     // transistor runs only, over the last cycles before the step
+    std::optional<double> supplyRipple;  // core VDD - VSS peak-to-peak over the power window
+    std::optional<double> supplyTone;    // its amplitude at the logic clock, a quarter of the reference
+    std::optional<double> supplyHalfTone;  // and at half the reference, DIV4's first stage
 };
 
 class LoopRun {
@@ -48,7 +51,7 @@ private:
     const Workspace& workspace_;
 };
 
-constexpr std::size_t powerCycles = 20;
+constexpr std::size_t powerCycles = 20;  // five logic clock cycles
 
 // CKIN ramp of the transistor loop, and whether a make target chose it in place of the bench's own
 double ckinRamp();
@@ -60,6 +63,9 @@ std::string clockSource(const std::string& name, const std::string& node, double
                         double delay, double edge, int edges, int stepEdge, double shift);
 std::vector<double> referenceEdges(double period, double delay, double edge, int edges, int stepEdge, double shift);
 double supplyPower(const Waveform& current, double from, double to, double supply);
+double rangeOver(const Waveform& wave, double from, double to);
+// Amplitude of the component at frequency over a window of whole cycles
+double toneAmplitude(const Waveform& wave, double frequency, double from, double to);
 std::vector<bool> sampleFlag(const Waveform& flag, const std::vector<double>& times, double after, double half);
 
 void writeTrajectory(const std::vector<CyclePair>& pairs, const Waveform& vc, double period,
