@@ -1,6 +1,6 @@
 # Crossing runs
 
-Each block's own bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, by `make crossings` (the corners are in `signoff/crossings/dll_crossings.toml`). The runs are outside CI. Every figure is from the schematic with estimated wire loads, except the line's own bench (vcdl), which runs the extracted line. The tables below are from the run at commit de4f7d2 (the detector of our own, the pump and bias with mult, the drawn line), 3,491 CPU-s for the 40 runs, and were filled by reading each record of the run's `values.csv` and its printed figures. The detector and pump rows and figures are from the pfd bench alone at the four crossings at commit 521d246, after the pump's dump buffer got long mirrors and the up and dn windows were matched, with vc held at 0.64 VDD and at the four VCMON levels. The pump's own rows were not run again there, and the pump bench at tt, ss and ff gave the same figures before and after that change.
+Each block's own bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, by `make crossings` (the corners are in `signoff/crossings/dll_crossings.toml`). The runs are outside CI. Every figure is from the schematic with estimated wire loads, except the line's own bench (vcdl), which runs the extracted line. The tables below are from the run at commit de4f7d2 (the detector of our own, the pump and bias with mult, the drawn line), 3,491 CPU-s for the 40 runs, and were filled by reading each record of the run's `values.csv` and its printed figures. The detector and pump rows and figures are from the pfd bench alone at the four crossings at commit 521d246, after the pump's dump buffer got long mirrors and the up and dn windows were matched, with vc held at 0.64 VDD and at the four VCMON levels. The pump's own rows were not run again there, and the pump bench at tt, ss and ff gave the same figures before and after that change. The receiver and fixed-path rows are from the rx and drv benches alone at the four crossings (`signoff sim signoff/crossings/dll_crossings.toml rx drv`) after the receiver became three stages, at commit 7ca7e72. The receiver holds no resistor or capacitor of the kit, so its figures at a crossing equal those of the sign-off corner with the same process, supply and temperature.
 
 | corner | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -24,8 +24,10 @@ Each block's own bench was run once at the crossings of the specification's rang
 | pfd_offset_top (pfd) | -30 to 30 ps | 0.1 | 5.4 | 6.2 | -7.2 |
 | pfd_end_skew (pfd) | -10 to 10 ps | 4.6 | 0.5 | -1.8 | 0.0 |
 | pfd_retime (pfd) | at least 1 | 1 | 1 | 1 | 1 |
-| receiver_residual (rx) | -30 to 30 ps | -0.9 | -1.1 | -1.7 | 11.7 |
-| fixed_path (drv) | at most 800 ps | 369 | 297 | 383 | 248 |
+| receiver_residual (rx) | -30 to 30 ps | 9.5 | 4.3 | 9.0 | 10.2 |
+| receiver_residual_slow_edge (rx) | -30 to 30 ps | 23.9 | -7.8 | 6.1 | 8.4 |
+| ckin_edge_shift (rx) | -15 to 15 ps | 14.3 | -12.1 | -2.9 | -1.8 |
+| fixed_path (drv) | at most 800 ps | 442 | 355 | 469 | 290 |
 | harmonic_flag (lockwin) | at most 0 | 0 | 0 | 0 | 0 |
 | lock_window (lockwin) | at most 0 | 0 | 0 | 0 | 0 |
 | reference_timeout (refmon) | 30 to 100 ns | 67.9 | 41.6 | 40.7 | 66.3 |
