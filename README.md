@@ -30,10 +30,10 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 
 | block | file | design |
 |---|---|---|
-| RX, RXR, BUF, DLYREF | cells/rx.spice | Sized inverters. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair with a MIM trim load. |
+| RX, RXR, BUF, DLYREF | cells/rx.spice | RX is a low-Vt first stage whose trip sits 108 to 162 mV above VDD/2, so that a slow falling CKIN edge trips it early by about the lag that the slow edge adds, then a light squaring stage and the output inverter. RXR is the same cell. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair. |
 | VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A res_high_po bleed beside the replica flattens the gain and cancels most of its drift with temperature. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
-| PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. |
-| CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
+| PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate fed by its own copy of up, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. up's last stage is slowed so that the up and dn current windows are equal where each steering pair hands over, and dn's last stage is fast so that the ends of upb and dn meet. |
+| CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The dump buffer's mirrors are long, so the dump node stays within 9 mV of vc over the window. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
 | LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (2.80 pF at tt in the model bench's AC deck, CI run at 435a9c4), no resistor. |
 | BIAS | cells/bias.spice | Beta multiplier on res_high_po with a start-up branch and an enable. |
 | VCMON | cells/vcmon.spice | res_high_po ladder of fifty segments with taps at the floor (0.50 of VDD), the inner floor and inner top, the top (0.78) and the preset level (0.80), preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
@@ -41,6 +41,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |
 | DIV4 | cells/div4.spice | Two TSPC toggle stages. |
 | PHGEN, DRV | cells/phgen.spice, cells/drv.spice | Cross-coupled non-overlap generator with the guard on rising edges only, tapered drivers. |
+| DECAP | cells/decap.spice | 61 pF of thin-oxide NMOS in inversion (256 fingers of 6 x 5 um) between the core's rails, with its 0.94 ohm of channel resistance as a resistor. It holds the dip from one clock edge (about 2.2 pC from the drivers and the line) to about 36 mV and damps the package inductance. |
 
 ## Logic
 
@@ -143,6 +144,19 @@ Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampli
 | ff 1.89 V, -20 C | 2.13 ns | 15.6 ns | 55.5% | 0.58 V |
 | ff 1.89 V, 85 C | 2.55 ns | 15.3 ns | 38.3% | 0.64 V |
 
+The line bench also steps the supply at the 200 MHz lock path: the lowest band whose span holds a 5 ns path, with vc interpolated in ln D from the table it has just measured. The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` is the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The row's bound of 4 ps/mV is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench). The figures below are from the line bench at commit 133cb78 (extracted line), which also stepped a 10 ns path, now left out of CI because the deterministic-jitter row is judged at 200 MHz.
+
+| corner | band | path | supply_sensitivity (within 4 ps/mV) | at a 10 ns path |
+|---|---|---|---|---|
+| tt 1.8 V, -20 C | 0 | 4.68 ns | -1.94 ps/mV | -3.65 ps/mV |
+| tt 1.8 V, 85 C | 0 | 4.79 ns | -0.74 ps/mV | -1.69 ps/mV |
+| ss 1.71 V, -20 C | 0 | 4.67 ns | -3.11 ps/mV | -5.70 ps/mV |
+| ss 1.71 V, 85 C | 0 | 4.78 ns | -2.03 ps/mV | -3.28 ps/mV |
+| ff 1.89 V, -20 C | 1 | 4.75 ns | -1.00 ps/mV | -2.02 ps/mV |
+| ff 1.89 V, 85 C | 1 | 4.83 ns | -0.27 ps/mV | -1.00 ps/mV |
+
+The path shortens as the supply rises, most at ss and cold, where the overdrive is least. With vc held, the line's bias vn rises about 0.105 mV per mV of VDD (scratch dc check of the line alone, schematic), so the line's bias current follows the supply. The bleed resistor from vp to VSS is the likely path, not yet shown. The path column is the delay at the chosen vc, which the interpolation places a few percent short of 5 ns.
+
 Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) |
@@ -156,15 +170,28 @@ Model bench (`dllbench model`, model with parameters from the block decks at the
 
 The bandwidth spreads 2.5 times over every corner, temperature and lock point (1.34 to 3.38 MHz), inside 0.5 to 5 MHz with a margin of 2.7 times below and 1.5 times above. The smaller loop capacitor put it 1.3 times above the first centring near 1.6 MHz, so that the transistor loop runs settle in fewer cycles.
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line, started 2% short of one period in the band the model picks). Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line, started 2% short of one period in the band the model picks). The core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails and the logic's clock-rate current drawn from them. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's. Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
 
-| corner | band | cycles | fitted a | residual at end | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model a | model_agreement (<= 20%) |
+| supply network element | value | reason |
+|---|---|---|
+| pin resistance, VDD and VSS each | 0.2 ohm | package lead and 1 mm bond wire |
+| pin inductance, VDD and VSS each | 1 nH | 1 mm bond wire, no mutual coupling |
+| grid resistance, VDD and VSS each | 0.5 ohm | 500 um of 30 um met5 strap from the pad to the block |
+| logic load | 2.1 pF switched after each rising edge of clk_logic, 0.9 pF after each falling edge | 3.0 pF a cycle, the flow's report_power over V^2 f (0.48 mW at 1.60 V and 0.70 mW at 1.95 V with clk_logic at 62.5 MHz, routed dll_ctrl, flow run of the clean-clone CI run at 47b3152) |
+
+The figures below are from the loop bench at commit 173c235, before the receiver, detector and pump changes of this round were merged (extracted line).
+
+| corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 96 | 0.064 | 0.13 ps | -12.2 ps | 0.018 ps | 1.99 mW | 150 ps, +1.00 mV | 0.063 | 7.0% |
-| ss 1.71 V, 85 C | 0 | 140 | 0.040 | 0.31 ps | -11.8 ps | 0.022 ps |  | 150 ps, +0.85 mV | 0.038 | 5.6% |
-| ff 1.89 V, -20 C | 2 | 97 | 0.077 | 0.05 ps | +10.1 ps | 0.004 ps |  | 150 ps, +1.27 mV | 0.062 | 6.1% |
+| tt 1.8 V, 27 C | 0 | 96 | 0.066 | -7.5 ps | 1.11 ps | 2.49 mW | 151 ps, +0.90 mV | 9.6% | 45.7 mV | 0.354 mV |
+| ss 1.71 V, 85 C | 0 | 140 | 0.037 | -9.7 ps | 0.96 ps |  | 151 ps, +0.78 mV | 6.9% | 38.8 mV | 0.340 mV |
+| ff 1.89 V, -20 C | 2 | 97 | 0.072 | +11.7 ps | 0.67 ps |  | 150 ps, +1.06 mV | **28.0%** | 53.5 mV | 0.366 mV |
 
-lock_typical and lock_every_corner are met, and the stretch row static_phase_error_slow_extracted reads -11.8 ps at ss on the extracted line. The fitted a is from the tail. The model agreement compares decays fitted to the whole response after release (transistor 0.062, 0.037 and 0.065 at tt, ss and ff). The deterministic jitter is small now that VCMON's preamplifiers are cascoded, so its latches no longer kick vc at the logic clock. The model ran the same response in about 0.1 ms of CPU against 1,010 CPU-s for the transistor run at tt (110 cycles).
+The deterministic jitter is a clean period-4 pattern (about +0.5, -0.1, -0.5 and 0 ps at tt), from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package. Without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps (scratch run at tt). The ripple is mostly at the reference rate, from the drivers' edges, and the loop removes its mean effect. The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
+
+model_agreement is missed at ff with the supply network (doc/failures.md). Over its first ten cycles the transistor response settles faster than the model, and the whole-response fit gives a = 0.078 against the model's 0.0615, while the tail fit (0.072), the lock, the phase error and the jitter are as expected. lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+
+With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI, ideal supply, commit a71db83). It settled at -8.99 ps against -8.26 ps with the bench's edge, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, in `signoff/dll.toml`, so CI runs it at tt, ss and ff; `make rj` runs it alone). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
 
@@ -183,7 +210,7 @@ The sources come from .noise at the cycle's bias points, 1 kHz to 10 GHz at 10 p
 
 For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_white is the least density of the sweep, the one-sided PSD of the edge time up to 50 MHz is P(f) = Gamma_dc^2 S_flicker(f) + T Gamma_rms^2 S_white, with Gamma_dc the integral of Gamma over the cycle and Gamma_rms^2 the integral of its square. With z = exp(j 2 pi f T), path nodes are high-passed by |(1 - 1/z)/(1 - (1 - a)/z)|^2, the replica receiver is low-passed by |a (1/z)/(1 - (1 - a)/z)|^2, and charge into vc reaches the edge through g_vc (1/z)/(1 - (1 - a)/z). The stage nodes count five times each. The rms is the square root of the sum over sources from 10 kHz to 50 MHz. The bench integrates again with every other noise point and fails if the rms moves by more than 5%.
 
-The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The correlation between the two edges that one bias kick moves is dropped.
+The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The receiver case holds CKIN at its level when ck_rx crosses mid-swing, which is after CKIN's edge has ended, so the operating point puts RX's first two stages at the rails and only its output stage is counted. We expect the first two stages to add well under 0.1 ps with a 100 ps edge and a few tenths of a ps with a 500 ps edge (an estimate from their input noise over the edge's slope, not simulated). The correlation between the two edges that one bias kick moves is dropped.
 
 Every figure below is an estimate from simulated sensitivities and device noise, from the clean-clone CI run at commit 47b3152 (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU column is that of the timing, kick and noise sessions, with three benches running side by side.
 
@@ -203,11 +230,15 @@ The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2
 
 ![Phase noise at ss](plots/phase_noise_ss.png)
 
-The project's own rows hold the block benches at every corner: detector and pump through zero, monotonic, offset (-8.4 ps worst, at ss) and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF (+11.7 ps worst, at ff); fixed path (383 ps at ss); LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
+The project's own rows hold the block benches at every corner (figures of the CI run at 47b3152 unless named): detector and pump through zero, monotonic, offset and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF; fixed path; LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
+
+The rx bench times one receiver chain twice in one transient, with a 100 ps and then a 500 ps CKIN edge (10 to 90%). With the three-stage receiver the residual is 8.7 to 10.2 ps with the fast edge and -3.2 to +23.9 ps with the slow one, and moves by -11.9 to +14.3 ps between them over tt, ss and ff at -20 and 85 C (rows receiver_residual, receiver_residual_slow_edge and ckin_edge_shift, schematic, rx bench at a71db83). The worst, +14.3 ps at ss, -20 C, leaves 0.7 ps of margin. The first stage's skew has a temperature coefficient of its own, so cold corners move up and hot ones down. The old single inverter moved the residual by 44.8 to 139.9 ps with the same edges. The receiver's delay is now 93 to 155 ps, and the fixed path 290 to 469 ps (drv bench at a71db83 and at the crossings).
+
+The pfd bench also runs one transient at each VCMON tap (floor, inner floor, inner top and top), with one phase point a cycle at -300, -20, -10, -5, 0, 5, 10, 20 and +300 ps, and holds the sign and the zero of detector and pump at each level (rows pfd_through_zero_floor to _top and pfd_offset_floor to _top). At commit 521d246 (schematic) the zero lies between -7.0 and +3.5 ps at every level over tt, ss and ff, where the old detector and pump gave -14.4 ps at the floor and +16.2 ps at the top. The bench prints the widths of upb and dn, the gates that switch current onto vc (234 and 212 ps at tt), and the skew of their end edges through VDD/2 (-1.5 ps worst, at ss, row pfd_end_skew within 10 ps). The model takes the offset at the four levels from its parameter deck and interpolates it in vc.
 
 The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) gives a static phase error shift with a mean of -9.2 ps and sigma 9.6 ps, so mean minus 3 sigma is -37.9 ps and mean plus 3 sigma +19.4 ps (row phase_error_spread, both ends within 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the CI run at 435a9c4 the detector term had sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps. `make unit` runs the deck's arithmetic on inputs with a known answer (`tests/mismatch/terms_test.sh`).
 
-The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`, rerun at commit de4f7d2 with the detector of our own and the drawn line. Two project rows miss at one crossing each and stay on the pending list (item crossings): pfd_through_zero at ss, 1.71 V, -20 C with the passives high (the detector and pump zero at -21.7 ps, past the sign check's 20 ps but inside pfd_offset's 30 ps), and pump_current at ss, 1.71 V, 85 C with the passives low (29.5 uA against at most 27.5 uA).
+The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`, rerun at commit de4f7d2 with the detector of our own and the drawn line, and for the pfd, rx and drv benches after this round's changes. One project row misses at one crossing and stays on the pending list (item crossings): pump_current at ss, 1.71 V, 85 C with the passives low (29.5 uA against at most 27.5 uA). pfd_through_zero at ss, 1.71 V, -20 C with the passives high, missed at de4f7d2, is met since the pump's dump buffer has long mirrors and the up and dn windows are matched.
 
 The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory left in `build/runs/tt_27/`). The loop bench now leaves only the bands its search measured there, so the tuning curves of all four bands need the model bench's table, which it copies to the same folder.
 
