@@ -46,6 +46,10 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Switch at a 0.9 V channel never conducted at ss.** The turn-off level Vcm + Vth lay above the supply, so the sampling edge was taken 50 mV below it. The switch is now the bottom-plate switch at the CDS amplifier's summing node, channel at 0.5 V, m = 48 (0.497 pF of gate charge over a 0 to 1.8 V swing at tt), and the turn-off level is 1.25 to 1.36 V at every corner.
 - **DLYREF could not be trimmed short enough for the new level.** The early sum at ss, 85 C fell to 39 ps, but the old DLYREF gave 72 ps at its smallest trim and about 63 ps with no MIM at all, leaving +31 to +35 ps of residual. Only the rising output edge is timed, so both stages are skewed toward it, which gives 46.6 ps at ss and a residual of -1.25 ps (rx bench).
 
+- **The static phase error followed the CKIN edge (rx bench and loop, schematic blocks).** With a 500 ps (10 to 90%) CKIN edge the single-inverter RX moved the rx bench's residual by 44.8 to 139.9 ps over tt, ss and ff at -20 and 85 C, and a transistor loop with 400 ps edges settled 62 to 69 ps later than with the bench's edge. RX was one inverter loaded by four buffers and 20 fF, so a slow input crossed its transition region slowly and the output lagged further behind the input's midpoint (60 to 124 ps at tt). RXR is the same cell but always sees the far end's fast edge, so it no longer cancelled RX. At ss, -20 C the regular-Vt devices sit close to threshold at VDD/2, which made that corner the worst (208 ps with the slow edge). RX is now a low-Vt first stage (pfet 6/0.35, nfet 1/0.15) whose trip sits 108 to 162 mV above VDD/2, so that a slow falling edge trips it early by about the lag that the slow edge adds, a light squaring stage and the old output inverter. The residual moves by -11.9 to +14.3 ps (rx bench at a71db83).
+- **Receivers that did not hold the shift (scratch deck, each candidate into four buf inputs and 20 fF, 100 and 500 ps edges, tt 27 C unless named).** A plain chain of three regular-Vt inverters with a light first stage and its trip near VDD/2 moved 54.9 to 69.6 ps, because the first stage still integrates its small current while the slow input is in the transition region and every later stage adds to the slower edge it gets. A Schmitt trigger first stage moved 124 to 158 ps and an inverter pair with a weak keeper 150 ps, since their threshold for a falling input sits well below VDD/2. A regular-Vt first stage skewed to trip above VDD/2 moved 25.6 ps at tt but 74.5 to 83.0 ps at ss, -20 C and -18.2 to -44.2 ps at ff, 85 C. Low-Vt first stages with other second stages spread from -5.1/+21.6 to -12.0/+16.6 ps, and less or more skew (pfet 4, 5 or 8) widened the spread or moved every corner by 6 to 10 ps.
+- **The slow-edge loop run stopped with "timestep too small" (loop, tt).** The 625 ps CKIN ramp put the source's corners between the deck's fixed 10 ps steps. The ramp is rounded up to whole steps (630 ps, 504 ps from 10 to 90%).
+
 ## Detector, pump and bias
 
 - **Pump amplifiers had no output swing.** With L = 1 PMOS loads the replica and dump amplifiers needed 1.18 V of Vsg at 5 uA, the mirror node fell to 0.56 V and the input pair went into triode. Iup was 16% above Idn at the top of the window. Current-mirror amplifiers with L = 0.15 PMOS loads fixed it.
@@ -58,6 +62,10 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Detector bench too slow.** Seventeen copies in parallel ran over 16 minutes, because their edges fall at different times. One copy in an alterparam loop takes 2.5 minutes.
 
 - **Preset buffer settled low and slowly.** With 2/0.3 mirror units and a 4 x ibias tail, vc settled 50 mV under vpre (below the top threshold) and took 57 ns at tt, because the output PMOS was in triode with 0.4 V of headroom. Units of 8/0.3 leave about 12 mV of offset and settle in 31 to 44 ns (pump bench). At ss, -20 C the offset is 16 mV, so the model's preset time is taken to 10 mV of the level the buffer settles at.
+
+- **The zero of detector and pump moved 32 ps across the vc window (pfd bench at the four VCMON levels, ss, 1.71 V, -20 C, passives high, schematic).** It sat at -26.2 ps at the floor, -29.6 ps at the inner floor, -8.7 ps at the inner top and +2.7 ps at the top, and the old bench, which held vc at 0.64 VDD only, never saw the floor. The dump buffer held its node under vc by an offset that grew with vc, because its output mirrors were short (PMOS L = 0.15, NMOS L = 0.5), 5 mV at the floor and 35 mV at the top, so the pump's source and sink nodes moved by that offset at every hand-over and vc took about 0.4 fC across the window. The current is also handed over where the two gates of a steering pair cross, not at VDD/2, and the up and dn windows between those crossings were unequal, which left about +0.3 fC at zero phase. The mirrors are now long (PMOS 6/0.5, NMOS 2/1), up's last stage is slower so that the windows match, dn's last stage faster so that the VDD/2 ends of upb and dn meet, and the reset gate takes its own copy of up so that the slowed up does not lengthen the pulses. The zero lies between -4.7 and +4.2 ps there at every level (pfd bench at 521d246).
+- **Mends of the window that failed (same bench and crossing).** Long dump mirrors alone (PMOS W = 3) left the +0.3 fC and put the inner floor at -31.2 ps. Matching the VDD/2 ends alone by a faster dn left the dn window 12 ps short and moved every zero to -20 to -41 ps, and slowing upb's rise instead did the same, larger (-60.8 ps). Slowing up's rise to W = 0.6, L = 0.4 overshot (+34.3 ps in mid-window). With up slowed and still driving the reset gate, every row was met but upb's pulse grew from 271 to 395 ps at ss, 85 C. A reset copy at W = 1.5, L = 0.2 shortened the pulses at tt and raised the gain to 1.18 times Icp, and one at W = 0.7, L = 0.25 made upb's pulse 290 ps at tt against 215 ps.
+- **The crossing table compared the wrong gates and gave the wrong sign.** Its up and dn widths were those of up and dnb, the gates of the dump side, which rise late and fall early by design. upb and dn switch the current onto vc, and the bench now prints their widths and the skew of their end edges. The net charge at zero phase at ss_cold was +0.32 fC, not -0.32 fC, since a positive charge at zero phase puts the zero at a negative phase error.
 
 ## Monitors and divider
 
@@ -106,6 +114,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **A start 1% short gave too small a response for the comparison (loop bench, ff, schematic).** The model's path at ff is about 65 ps longer than the transistors', so a start planned 50 ps short began 15 ps late of the reference and only 9 ps from the settled error of +24 ps. The model agreement read 41.7% on that small response, against 4.8% from a start 2% short. The start stays 2% short.
 - **The PFD bench read pulse widths at 0.9 V at every corner.** The half-supply level was a fixed number, so at ss (1.71 V) the up and down widths were read off their midpoint. The level now comes from the operating point, and the up width at ss reads 396.3 ps instead of 391.5 ps. The fb source and the enable request became plain sources that each case alters, which left the CPU time unchanged, since the model reload was not where the time went.
 
+- **The loop deck could not show deterministic jitter (loop bench, every corner).** It ran the core from one ideal source, with no package or grid impedance, no decoupling of the IP's own and no logic current, so deterministic_jitter read 0.004 to 0.022 ps, the simulator's floor. The loop deck now takes VDD and VSS through `benches/lib/supply.spice` with the decoupling cell in the core and the logic's clock-rate current on the core's rails, and gives 0.67 to 1.11 ps (loop bench at 173c235).
+- **The late step read ground bounce as a fall of vc.** With 1 nH and 0.2 ohm in each rail and 50 pF of decoupling, a trial that read vc against the bench's ground saw the ground bounce as a 104 mV fall, and the late step failed. The loop bench now reads vc against the core's own VSS. The core's VSS jumps about 70 mV against the board for about 100 ps as CK_DATA falls (scratch open-loop run, tt), because the switch gates' charge returns through the pins, so any bench that reads a core node against ground sees it.
+- **The first f/4 ripple figure was a quarter of the real one (scratch run, tt).** Over a window 10 ps short of four logic clock cycles the f/4 amplitude read 0.092 mV against 0.354 mV from an FFT of the same window made whole, because the 1.8 V level leaked into the Fourier coefficients. The bench takes the coefficients about the window's mean and refuses a window more than a hundredth of a cycle off whole cycles.
+- **model_agreement is missed at ff on the supply network (loop bench at 173c235, 28.0% against at most 20%).** Over its first ten cycles the transistor response settles faster than the model: the per-cycle gain from means over four cycles is 0.089, 0.081, 0.071 and 0.074 against 0.065 to 0.071 on the ideal supply, and then 0.065 to 0.072 in both. The whole-response fit gives 0.078 against the model's 0.0615. vc moves 9.6 to 12.5 uV a cycle per picosecond of remaining error over those cycles against a steady 9.0 before, so the pump's charge per picosecond is no longer constant while the phase error is large. Supply bounce during the pump pulses is the likely cause, not yet shown. Attempts, each a loop run at ff with one change: the logic's load removed, 27.9% (the jitter fell to 0.25 ps); 122 pF of decoupling, 32.7% (and 6.18 ps of period-2 jitter, since the package resonance moved from about 460 to 320 MHz); 3 ohm in series with the decoupling, 32.9% (1.95 ps). MAG_ATTEMPT
+
 ## CI time
 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
@@ -115,6 +128,14 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The VCMON sweep at the default reltol moved a level by one clock (vcmon bench, ff).** The falling inner top read 7.8 mV low, which moved inner_top_frac by 3.9 mV. The sweep runs at reltol 3e-4, which reads every level within 9 uV of reltol 1e-4. LOCKWIN's window bisection at trtol 1 moved its edges by 1.5 to 2.9%, so only its lock cases run at trtol 1, and the divider read its power 2.7% low at a 50 ps step, so it keeps 20 ps.
 - **A shorter VCMON window ramp read the levels at another clock phase (line bench, tt).** Starting the ramp at 0.46 of the supply instead of 0.44 moved every crossing to another phase of the 50 MHz clock, and the floor and top read 1.8 mV higher, which moved range_long by 0.4%. The cuts from the old ramp are now whole clock periods. A fast stretch on the down ramp, ending 133 ns above the inner floor, still made the floor and inner floor answer one clock late at ff, 85 C (the floor 5.7 mV low and range_long 1% long, in a clean-clone CI run), so only the up ramp has it. The line bench's figures then match the old ramp's within 0.5 ps at tt and at ff, 85 C.
 - **The line table's second edge is not fully settled (path deck, band 0, tt).** With vc held for four edges a point, the first edge after a step carried about half of the step's delay change, the second, the one the table reads, 2.6 to 14.5 ps (0.2 to 2.1% of the step) and the third 0.3 ps or less. This answers the open question of the one-edge trial under Loop benches. The table keeps two edges a point, since a third would cost about a third more table time, and the model's gain between points may be off by up to about 2%, which was not measured.
+
+## Supply sensitivity
+
+- **The path delay moves -0.27 to -3.11 ps per mV of supply (line bench at 133cb78, extracted line).** The path shortens as VDD rises, most at ss and cold, where the overdrive is least. With vc held, the line's bias vn rises about 0.105 mV per mV of VDD (scratch dc check of the line alone, schematic), so the line's bias current follows the supply, likely through the bleed resistor from vp to VSS (not shown). The row's bound follows from 2 mV of f/4 ripple allowed on the core's rails, which the package model, the decoupling cell and the logic's current meet with 0.34 to 0.37 mV of amplitude, so the row holds with 22% margin at ss, -20 C. A line whose replica current does not follow VDD would give a supply network more room.
+- **A start at nominal supply left the first step unsettled (line bench, tt, -20 C).** Four edges after the operating point the path still drifted by 0.22 and 0.50 ps an edge, so the check on the start plateau failed. The run now starts 5 mV high and steps down and back up by equal steps about nominal, and the mean of the two cancels the drift.
+- **Three edges after a step were not enough (line bench, tt, 85 C).** The last two edges after the step up were still 1.52 ps apart after a change of 8.14 ps, against 0.86 ps allowed. After the first two edges the path keeps drifting by 0.1 to 0.5 ps an edge and scatters by about 0.3 ps. Four edges follow each step, and the checks carry floors of 0.5 ps and 0.3 ps/mV for that drift.
+- **Looser tolerances scattered the delays (supply decks, tt, -20 C).** trtol 1 alone or reltol 1e-4 alone moved single edges by up to 8 ps. trtol 1 with reltol 3e-4 took 5,991 time points against 8,993 for the line table's tolerances and gave -1.954 against -1.944 ps/mV, and is used.
+- **The supply steps cost more than planned.** With a 5 and a 10 ns path they took 36 to 68 CPU-s a line run against the 30 planned. The 10 ns path is left out of CI, since the deterministic-jitter row is judged at 200 MHz.
 
 ## Mismatch bench
 
