@@ -1,5 +1,7 @@
 #include "lazy.hpp"
 
+#include <algorithm>
+#include <cmath>
 #include <stdexcept>
 #include <string>
 
@@ -46,6 +48,22 @@ LazySearch lazySearch(double frequency, const std::function<LineTable(int band)>
         }
     }
     throw std::runtime_error("the model's search asked for a band after all four were measured");
+}
+
+bool bandTooShort(const LineTable& table, int band, double period) {
+    if (!(std::isfinite(period) && period > 0))
+        throw std::runtime_error("a band is judged against a positive period");
+    std::vector<double> delays = table.delays(band);
+    if (delays.size() < 2)
+        throw std::runtime_error("the line table has fewer than two rows in band " + std::to_string(band));
+    double longest = 0;
+    for (double delay : delays) {
+        if (!(std::isfinite(delay) && delay > 0))
+            throw std::runtime_error("the line table has a delay that is not a positive number in band " +
+                                     std::to_string(band));
+        longest = std::max(longest, delay);
+    }
+    return longest < (1 - shortBandMargin) * period;
 }
 
 }  // namespace dll

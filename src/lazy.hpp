@@ -20,4 +20,11 @@ struct LazySearch {
 LazySearch lazySearch(double frequency, const std::function<LineTable(int band)>& measureBand,
                       const std::function<dllmodel::Params(const LineTable& table)>& parameters);
 
+// A band whose longest path falls short of the period by more than this share cannot lock
+// at one period, whatever its delays inside the window
+constexpr double shortBandMargin = 0.05;
+
+// True when every delay of the band in the table is more than shortBandMargin short of the period
+bool bandTooShort(const LineTable& table, int band, double period);
+
 }  // namespace dll

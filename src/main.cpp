@@ -173,9 +173,25 @@ int main(int argc, char** argv) {
         // The search from reset starts in band 0 and usually locks there, so a band is measured
         // only when the search reaches it
         const double searchFrequency = mode == "rj" ? rjFrequency : 1 / loopPeriod;
+
+        // The rj bench first measures a band at its floor and top only. A band whose longest path
+        // is well short of the period can only be passed through by the search, and no jitter
+        // figure reads its table, so it keeps those two rows. The floor row is the first row of
+        // the full sweep, run to the same point, so it comes out the same.
+        std::vector<int> rangeOnly;
+        auto measureBand = [&](int band) {
+            if (mode == "rj") {
+                LineTable range =
+                    measureLine(workspace, rangeControls(shared), shared.switchLevel, "line_range", {band});
+                if (bandTooShort(range, band, 1 / searchFrequency)) {
+                    rangeOnly.push_back(band);
+                    return range;
+                }
+            }
+            return measureLine(workspace, controls, shared.switchLevel, "line", {band});
+        };
         LazySearch search = lazySearch(
-            searchFrequency,
-            [&](int band) { return measureLine(workspace, controls, shared.switchLevel, "line", {band}); },
+            searchFrequency, measureBand,
             [&](const LineTable& table) {
                 parameters.line = table;
                 writeLoopParameters(parameters, parametersPath, origin);
@@ -186,8 +202,12 @@ int main(int argc, char** argv) {
         std::string measuredBands;
         for (int band : table.bands())
             measuredBands += " " + std::to_string(band);
+        std::string shortBands;
+        for (int band : rangeOnly)
+            shortBands += " " + std::to_string(band);
         note("line table measured in band" + measuredBands + " for the search at " +
-             number(searchFrequency * 1e-6) + " MHz");
+             number(searchFrequency * 1e-6) + " MHz" +
+             (shortBands.empty() ? "" : ", band" + shortBands + " at the floor and top only"));
         dllmodel::Params model = search.model;
 
         if (mode == "rj")

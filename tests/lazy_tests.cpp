@@ -148,6 +148,56 @@ void lazyFailures() {
                      "fewer than two rows"));
 }
 
+// Floor and top rows of a band, as the rj bench's first sweep of a band gives them
+LineTable rangeRows(const dllmodel::Params& full, int band) {
+    LineTable table;
+    table.rows.push_back({band, full.bandVc[band].front(), full.bandDelay[band].front()});
+    table.rows.push_back({band, full.bandVc[band].back(), full.bandDelay[band].back()});
+    return table;
+}
+
+void shortBands() {
+    LineTable table;
+    table.rows = {{1, 0.9, 9.4e-9}, {1, 1.4, 4.3e-9}, {2, 1.4, 6.0e-9}, {2, 0.9, 9.6e-9}};
+    check("band with its longest path 6% short of the period is too short", bandTooShort(table, 1, 10e-9));
+    check("band with its longest path 4% short of the period may lock", !bandTooShort(table, 2, 10e-9));
+    check("longest path found with the floor row last", !bandTooShort(table, 2, 10.1e-9) && bandTooShort(table, 2, 10.2e-9));
+    check("band longer than the period may lock", !bandTooShort(table, 1, 5e-9));
+    check("band without rows refused", throwsWith([&] { bandTooShort(table, 3, 10e-9); }, "fewer than two rows"));
+    LineTable single;
+    single.rows = {{0, 0.9, 6e-9}};
+    check("band with one row refused", throwsWith([&] { bandTooShort(single, 0, 10e-9); }, "fewer than two rows"));
+    LineTable garbled = table;
+    garbled.rows[1].delay = std::nan("");
+    check("band with a delay that is not a number refused",
+          throwsWith([&] { bandTooShort(garbled, 1, 10e-9); }, "not a positive number"));
+    check("zero period refused", throwsWith([&] { bandTooShort(table, 1, 0); }, "positive period"));
+
+    // Bands the search passes through keep their floor and top rows only, and the search
+    // still ends on the full table's band and vc
+    dllmodel::Params full = dllmodel::readParams("cases/params_tt_cold.txt");
+    const double frequency = 100e6;
+    dllmodel::LockResult reference = dllmodel::runLock(full, frequency);
+    std::vector<int> ranged;
+    LazySearch search = lazySearch(
+        frequency,
+        [&](int band) {
+            LineTable range = rangeRows(full, band);
+            if (bandTooShort(range, band, 1 / frequency)) {
+                ranged.push_back(band);
+                return range;
+            }
+            return bandRows(full, band);
+        },
+        [&](const LineTable& table) { return withTable(full, table); });
+    check("short bands passed on their floor and top rows", ranged.size() == 2 && ranged[0] == 0 && ranged[1] == 1,
+          std::to_string(ranged.size()) + " bands");
+    check("search over short bands gives the full table's band", search.lock.band == reference.band,
+          std::to_string(search.lock.band) + " against " + std::to_string(reference.band));
+    check("search over short bands gives the full table's vc", std::fabs(search.lock.vc - reference.vc) < 1e-9,
+          std::to_string(search.lock.vc) + " V against " + std::to_string(reference.vc) + " V");
+}
+
 }  // namespace
 
 void lazyTableTests() {
@@ -155,4 +205,5 @@ void lazyTableTests() {
     lazyAgainstFull(200e6, 1);
     lazyAgainstFull(100e6, 3);
     lazyFailures();
+    shortBands();
 }
