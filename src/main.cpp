@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <algorithm>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <sys/resource.h>
@@ -178,17 +179,29 @@ int main(int argc, char** argv) {
         // is well short of the period can only be passed through by the search, and no jitter
         // figure reads its table, so it keeps those two rows. The floor row is the first row of
         // the full sweep, run to the same point, so it comes out the same.
+        // The floor delay grows 1.38 to 1.74 times from one band to the next (line bench at tt and
+        // ss, both temperatures), so a band above one whose floor delay is already within 1.3 times
+        // of the limit is swept in full at once. A wrong guess costs time, never a figure.
+        constexpr double bandFloorRatio = 1.3;
         std::vector<int> rangeOnly;
+        std::map<int, double> floorDelays;
         auto measureBand = [&](int band) {
-            if (mode == "rj") {
+            const double period = 1 / searchFrequency;
+            auto below = floorDelays.find(band - 1);
+            bool longBelow = below != floorDelays.end() &&
+                             below->second * bandFloorRatio >= (1 - shortBandMargin) * period;
+            if (mode == "rj" && !longBelow) {
                 LineTable range =
                     measureLine(workspace, rangeControls(shared), shared.switchLevel, "line_range", {band});
-                if (bandTooShort(range, band, 1 / searchFrequency)) {
+                floorDelays[band] = range.span(band).floorDelay;
+                if (bandTooShort(range, band, period)) {
                     rangeOnly.push_back(band);
                     return range;
                 }
             }
-            return measureLine(workspace, controls, shared.switchLevel, "line", {band});
+            LineTable full = measureLine(workspace, controls, shared.switchLevel, "line", {band});
+            floorDelays[band] = full.span(band).floorDelay;
+            return full;
         };
         LazySearch search = lazySearch(
             searchFrequency, measureBand,
