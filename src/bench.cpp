@@ -60,6 +60,15 @@ constexpr int warmupPeriods = 2;
 
 double firstFall(double period, double edge) { return period / 2 + edge / 2 + warmupPeriods * period; }
 
+// A line sweep ends just before CKIN rises after its last measured edge, since the sampling
+// edge of that point, the top of the window and the band's shortest path, is out by then and
+// the rising edge would cross the whole path for nothing. That point's window is half a period.
+double lastWindow(double period) { return period / 2 - lineEdge; }
+
+double lineStop(double period, int points) {
+    return firstFall(period, lineEdge) + (2 * points - 1) * period + lastWindow(period);
+}
+
 std::string formatNs(double seconds) {
     std::ostringstream text;
     text << seconds * 1e9 << " ns";
@@ -339,8 +348,7 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
     for (int band : bands) {
         const double period = linePeriods[band];
         const double first = firstFall(period, lineEdge);
-        const double window = period - stepLead - stepMargin;
-        const double stop = first + (2 * points - 1) * period + window + stepMargin;
+        const double stop = lineStop(period, points);
 
         // Each vc step holds for two CKIN periods and the second edge is measured
         std::ostringstream ramp;
@@ -374,7 +382,7 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
         const double period = linePeriods[band];
         const double first = firstFall(period, lineEdge);
         const double window = period - stepLead - stepMargin;
-        const double stop = first + (2 * points - 1) * period + window + stepMargin;
+        const double stop = lineStop(period, points);
         const DeckResult& result = results[which];
         if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
             throw std::runtime_error(result.log + ": the run did not reach its end");
@@ -386,7 +394,7 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
             try {
                 table.rows.push_back({band, controls[i],
                                       stepDelay(ckin, ckData, supply / 2, switchThreshold, nominal, period,
-                                                window)});
+                                                i + 1 < points ? window : lastWindow(period))});
             } catch (const std::exception& error) {
                 throw std::runtime_error("band " + std::to_string(band) + " at vc = " + number(controls[i]) +
                                          " V: " + error.what());
