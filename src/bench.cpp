@@ -65,8 +65,13 @@ double firstFall(double period, double edge) { return period / 2 + edge / 2 + wa
 // the rising edge would cross the whole path for nothing. That point's window is half a period.
 double lastWindow(double period) { return period / 2 - lineEdge; }
 
+// ngspice takes its first step from the stop time when that is under a hundred print steps, so
+// a sweep runs at least 101 ns and every sweep keeps the grid of the longer runs. Band 0 of
+// the line bench otherwise moved its floor delay by 0.9 ps at ss, -20 C.
+constexpr double leastStop = 101e-9;
+
 double lineStop(double period, int points) {
-    return firstFall(period, lineEdge) + (2 * points - 1) * period + lastWindow(period);
+    return std::max(firstFall(period, lineEdge) + (2 * points - 1) * period + lastWindow(period), leastStop);
 }
 
 std::string formatNs(double seconds) {
