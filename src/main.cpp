@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <algorithm>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <sys/resource.h>
@@ -194,9 +195,37 @@ int main(int argc, char** argv) {
         // The search from reset starts in band 0 and usually locks there, so a band is measured
         // only when the search reaches it
         const double searchFrequency = mode == "rj" ? rjFrequency : 1 / loopPeriod;
+
+        // The rj bench first measures a band at its floor and top only. A band whose longest path
+        // is well short of the period can only be passed through by the search, and no jitter
+        // figure reads its table, so it keeps those two rows. The floor row is the first row of
+        // the full sweep, run to the same point, so it comes out the same.
+        // The floor delay grows 1.38 to 1.74 times from one band to the next (line bench at tt and
+        // ss, both temperatures), so a band above one whose floor delay is already within 1.3 times
+        // of the limit is swept in full at once. A wrong guess costs time, never a figure.
+        constexpr double bandFloorRatio = 1.3;
+        std::vector<int> rangeOnly;
+        std::map<int, double> floorDelays;
+        auto measureBand = [&](int band) {
+            const double period = 1 / searchFrequency;
+            auto below = floorDelays.find(band - 1);
+            bool longBelow = below != floorDelays.end() &&
+                             below->second * bandFloorRatio >= (1 - shortBandMargin) * period;
+            if (mode == "rj" && !longBelow) {
+                LineTable range =
+                    measureLine(workspace, rangeControls(shared), shared.switchLevel, "line_range", {band});
+                floorDelays[band] = range.span(band).floorDelay;
+                if (bandTooShort(range, band, period)) {
+                    rangeOnly.push_back(band);
+                    return range;
+                }
+            }
+            LineTable full = measureLine(workspace, controls, shared.switchLevel, "line", {band});
+            floorDelays[band] = full.span(band).floorDelay;
+            return full;
+        };
         LazySearch search = lazySearch(
-            searchFrequency,
-            [&](int band) { return measureLine(workspace, controls, shared.switchLevel, "line", {band}); },
+            searchFrequency, measureBand,
             [&](const LineTable& table) {
                 parameters.line = table;
                 writeLoopParameters(parameters, parametersPath, origin);
@@ -207,8 +236,12 @@ int main(int argc, char** argv) {
         std::string measuredBands;
         for (int band : table.bands())
             measuredBands += " " + std::to_string(band);
+        std::string shortBands;
+        for (int band : rangeOnly)
+            shortBands += " " + std::to_string(band);
         note("line table measured in band" + measuredBands + " for the search at " +
-             number(searchFrequency * 1e-6) + " MHz");
+             number(searchFrequency * 1e-6) + " MHz" +
+             (shortBands.empty() ? "" : ", band" + shortBands + " at the floor and top only"));
         dllmodel::Params model = search.model;
 
         if (mode == "rj")
