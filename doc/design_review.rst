@@ -537,7 +537,7 @@ lock anywhere in the vc window.
        check read vc against the bench's ground and took the ground bounce
        for a fall of vc.
      - serious
-     - The IP has its own decoupling cell (decap, SUPPLY_DECAP). The loop
+     - The IP has its own decoupling cell (decap, 61 pF of MOS capacitance that holds the 2.2 pC of one clock edge to about 36 mV). The loop
        deck takes VDD and VSS through the package and grid model of
        benches/lib/supply.spice, with the logic's clock-rate current drawn
        from the core's rails, and reads vc against the core's own VSS. The
