@@ -57,6 +57,7 @@ unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
 	$(MAKE) -s rtl-lint rtl-sequence reset-selftest
 	tests/mismatch/terms_test.sh benches/mismatch.sp
 	tests/rx/residual_test.sh benches/rx.sp
+	tests/pfd/zero_test.sh benches/pfd.sp
 
 # Sign-off of every configuration, then the open items. At most three runs go side by side,
 # because with eight on eight cores each ngspice run took about a third more CPU time.
