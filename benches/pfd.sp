@@ -149,26 +149,41 @@ let gain_small = (q[9] - q[7])/4
 echo "gain_2ps_fc_per_ps = $&gain_small"
 let settle = maximum(abs(q - qprev))
 echo "settling_fc = $&settle"
-let monotonic = 1
+let monotonic_found = 1
 let k = 1
 while k < points
   if q[k] <= q[k-1]
-    let monotonic = 0
+    let monotonic_found = 0
   end
   let k = k + 1
+end
+
+* A missed point reads -1e114 fC, which a first point would pass, so every result of the
+* curve asks for all points, and an undefined count leaves them failed.
+let complete = 0
+if measured = points
+  let complete = 1
+end
+let monotonic = 0
+if complete = 1
+  let monotonic = monotonic_found
 end
 echo "monotonic = $&monotonic"
 
 * Sign must follow dt outside +-20 ps, wider than the offset budget.
-let signs = 1
+let signs_found = 1
 let k = 0
 while k < points
   if abs(dt[k]) >= 20
     if dt[k]*q[k] <= 0
-      let signs = 0
+      let signs_found = 0
     end
   end
   let k = k + 1
+end
+let signs = 0
+if complete = 1
+  let signs = signs_found
 end
 echo "sign_correct = $&signs"
 let deadzone_ok = monotonic*signs
@@ -179,15 +194,19 @@ echo "deadzone_ok = $&deadzone_ok"
 
 * STATIC OFFSET
 * Phase error at which the charge crosses zero, by linear interpolation.
-let offset = 1e99
+let offset_found = 1e99
 let k = 1
 while k < points
   if q[k-1] <= 0
     if q[k] > 0
-      let offset = dt[k-1] - q[k-1]*(dt[k] - dt[k-1])/(q[k] - q[k-1])
+      let offset_found = dt[k-1] - q[k-1]*(dt[k] - dt[k-1])/(q[k] - q[k-1])
     end
   end
   let k = k + 1
+end
+let offset = 1e99
+if complete = 1
+  let offset = offset_found
 end
 echo "offset_ps = $&offset"
 destroy all
@@ -271,31 +290,41 @@ foreach tap 25 28 36 39
   end
 
   * sign from 20 ps out and the zero, as at 0.64 VDD
-  let signs = 1
-  let offset = 1e99
-  let qzero = 1e99
+  let signs_found = 1
+  let offset_found = 1e99
+  let qzero_found = 1e99
   let k = 0
   while k < length(q)
     if abs(dt[k]) >= 20
       if dt[k]*q[k] <= 0
-        let signs = 0
+        let signs_found = 0
       end
     end
     if dt[k] = 0
-      let qzero = q[k]
+      let qzero_found = q[k]
     end
     if k > 0
       if q[k-1] <= 0
         if q[k] > 0
-          let offset = dt[k-1] - q[k-1]*(dt[k] - dt[k-1])/(q[k] - q[k-1])
+          let offset_found = dt[k-1] - q[k-1]*(dt[k] - dt[k-1])/(q[k] - q[k-1])
         end
       end
     end
     let k = k + 1
   end
-  if counted < length(q)
-    let signs = 0
-    let offset = 1e99
+
+  * results only from a complete level
+  * An if on an undefined vector is false, so the level starts failed and passes only on a
+  * positive test of its counts.
+  let signs = 0
+  let offset = 1e99
+  let qzero = 1e99
+  if counted = length(q)
+    if length(dt) = length(q)
+      let signs = signs_found
+      let offset = offset_found
+      let qzero = qzero_found
+    end
   end
   set signs = "$&signs"
   set offset = "$&offset"

@@ -6,7 +6,7 @@ trap 'rm -rf "$work"' EXIT
 
 # The per-level arithmetic runs from its sign comment to the destroy that ends each level
 arithmetic=$(awk '/^ *\* sign from 20 ps out and the zero/{on=1} on && /^ *destroy all/{exit} on{print}' "$deck")
-if [ -z "$arithmetic" ] || ! grep -q "counted < length(q)" <<< "$arithmetic"; then
+if [ -z "$arithmetic" ] || ! grep -q "counted = length(q)" <<< "$arithmetic"; then
     echo "pfd zero: the per-level arithmetic of $deck was not found" >&2
     exit 1
 fi
