@@ -269,8 +269,13 @@ On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built ever
 | cp, tt + ss + ff | the same for the preset run, gmin stepping at once for each level | 131 | 91 | 932908f |
 | vcmon, lockwin, div4, refmon, tt + ss + ff | looser tolerances where only a flag or level is read, shorter runs | 1,279 | 835 | 805bb29 |
 | vcdl, tt + ss + ff (both temperatures) | shorter transients, band 3 in one transient | 584 | 367 | c7482a4 |
+| rj, tt | a band that the search only passes through is measured at its floor and top, sweeps end before the CKIN rise after the last measured edge (at least 101 ns) | 835 | 748 | 4d69db9 |
+| rj, ss | the same | 712 | 680 | 988bf80 |
+| rj, ff | the same | 898 | 763 | 988bf80 |
+| model, tt (both temperatures) | sweeps end before the CKIN rise after the last measured edge | 483 | 470 | 27dfc20 |
+| line, tt (both temperatures) | the same, at least 101 ns | 239 | 214 | 4d69db9 |
 
-The old decks are those of commit 5142a01. The VCMON window ramp of 5f0e4da still had a fast stretch on its down ramp, which 47b3152 removed (doc/failures.md); the line bench at tt and at ff, 85 C then matched the old ramp within 0.5 ps.
+The old decks are those of commit 5142a01, and of 6b73fde for the rj, model and line rows that end the table, whose figures are identical to the last digit before and after (rj at tt, ss and ff, model at tt and ss, line at tt, ss and ff). A band whose longest path is more than 5% short of the 10 ns period cannot lock at 100 MHz, so the rj bench keeps only its floor and top rows, and a band above one whose floor is within 1.3 times of the period is swept in full at once. ngspice takes its first time step from the stop time, so a sweep shortened to 96 ns moved a band-0 floor delay by 0.88 ps (ss, -20 C), and every sweep runs at least 101 ns. The VCMON window ramp of 5f0e4da still had a fast stretch on its down ramp, which 47b3152 removed (doc/failures.md); the line bench at tt and at ff, 85 C then matched the old ramp within 0.5 ps.
 
 The transistor loop took 918, 1,275 and 951 CPU-s at tt, ss and ff in that CI run, beside two other benches, and is the largest part left. Any bench added later must bring its own cut. In the same clean clone, `signoff run signoff/dll.toml --release` and `signoff run signoff/vcdl.toml --release` both gave SIGNOFF PASS, and `doc/datasheet.md` holds the figures of that dll release run. Its line, model, loop and rj figures equal those of the CI run, whose block bench figures were not kept.
 

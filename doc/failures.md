@@ -129,6 +129,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **A shorter VCMON window ramp read the levels at another clock phase (line bench, tt).** Starting the ramp at 0.46 of the supply instead of 0.44 moved every crossing to another phase of the 50 MHz clock, and the floor and top read 1.8 mV higher, which moved range_long by 0.4%. The cuts from the old ramp are now whole clock periods. A fast stretch on the down ramp, ending 133 ns above the inner floor, still made the floor and inner floor answer one clock late at ff, 85 C (the floor 5.7 mV low and range_long 1% long, in a clean-clone CI run), so only the up ramp has it. The line bench's figures then match the old ramp's within 0.5 ps at tt and at ff, 85 C.
 - **The line table's second edge is not fully settled (path deck, band 0, tt).** With vc held for four edges a point, the first edge after a step carried about half of the step's delay change, the second, the one the table reads, 2.6 to 14.5 ps (0.2 to 2.1% of the step) and the third 0.3 ps or less. This answers the open question of the one-edge trial under Loop benches. The table keeps two edges a point, since a third would cost about a third more table time, and the model's gain between points may be off by up to about 2%, which was not measured.
 
+- **Session start-up is not where the model bench's time goes (model bench, tt, 6b73fde).** An empty deck with the same header, netlists and bench cells took 0.2 to 0.5 CPU-s, about 1% of the bench. Of 612 CPU-s in the sessions of both temperatures, the line table took 528, the detector deck 36, the VCMON window 34 and the other parameter decks 11, so merging sessions was not done.
+- **A 1 ns maximum step in the line decks saved little (model bench, tt).** The time points fell by 2 to 5% a band, and the table moved by up to 0.73 ps. Not taken.
+- **trtol = 2 moved the line table and the rj estimate.** In the line decks it cut the time points by 20 to 23% but moved delays by up to 3.0 ps (model bench, tt, both temperatures), and the table's noise between points sets the model's gain. In the rj kick deck it cut the sessions from 550 to 467 CPU-s but raised the unkicked scatter from 0.20 to 0.29 ps and moved random_jitter by 0.96% (rj bench, tt). Neither was taken.
+- **A sweep shortened to 96 ns moved a delay (line bench, ss, -20 C).** ngspice takes its first time step from the stop time, so ending band 0's sweep before the last CKIN rise moved its floor delay by 0.88 ps. Every sweep now runs at least 101 ns, which reads every figure the same as before.
+
 ## Supply sensitivity
 
 - **The path delay moves -0.27 to -3.11 ps per mV of supply (line bench at 133cb78, extracted line).** The path shortens as VDD rises, most at ss and cold, where the overdrive is least. With vc held, the line's bias vn rises about 0.105 mV per mV of VDD (scratch dc check of the line alone, schematic), so the line's bias current follows the supply, likely through the bleed resistor from vp to VSS (not shown). The row's bound follows from 2 mV of f/4 ripple allowed on the core's rails, which the package model, the decoupling cell and the logic's current meet with 0.34 to 0.37 mV of amplitude, so the row holds with 22% margin at ss, -20 C. A line whose replica current does not follow VDD would give a supply network more room.
