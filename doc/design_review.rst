@@ -547,7 +547,10 @@ lock anywhere in the vc window.
        f/4 ripple allowed on the core's rails.
      - Loop bench at every corner (deterministic_jitter, static_phase_error,
        power, and row supply_ripple_f4 on the f/4 ripple); line bench at
-       every corner and both temperatures (row supply_sensitivity).
+       every corner and both temperatures (row supply_sensitivity). At ff
+       the loop on the supply network misses model_agreement, and in band 1
+       deterministic_jitter, both on the pending list with their runs
+       (doc/failures.md, Loop benches).
    * - 38
      - At ss, 1.71 V, -20 C with the passives high the detector and pump
        zero moves from -25.8 ps with vc at the VCMON floor to +2.7 ps at the
