@@ -27,6 +27,9 @@ constexpr double harmDelay = 1.5e-9;
 constexpr const char* loopTolerance = "klu";
 constexpr double loopStep = 10e-12;
 
+// vc at the operating point against the core's VSS, which sits a fraction of a mV above ground
+constexpr double startTolerance = 5e-3;
+
 constexpr const char* ckinEdgeVariable = "SIGNOFF_CKIN_EDGE_1090_PS";
 
 }  // namespace
@@ -176,7 +179,10 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
          << number(start.supply) << ")\n"
          << coreInstance() << "* REFERENCE\n"
          << clockSource("vckin", "ckin", start.supply, period, loopDelay, ramp, edges, stepEdge, shift)
-         << ".ic v(vc)=" << number(start.vcStart) << "\n";
+         << ".ic v(vc)=" << number(start.vcStart) << "\n"
+         // Without a guess for the core's rails the operating point at ff, band 1 failed every
+         // stepping method, and the transient op settled with vc 0.21 V above the core's VSS
+         << ".nodeset v(core_vdd)=" << number(start.supply) << " v(core_vss)=0\n";
     std::ostringstream control;
     // vc and the core supply are read against core_vss, because the package makes that node
     // bounce against the bench's ground
@@ -206,6 +212,9 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     trajectory.samples = crossings(ckData, start.switchLevel, Edge::Falling);
     trajectory.harm = sampleFlag(data.wave("time", "v(harm)"), trajectory.references, harmDelay, start.supply / 2);
     trajectory.vc = data.wave("time", "vc_core");
+    if (std::fabs(valueAt(trajectory.vc, 0) - start.vcStart) > startTolerance)
+        throw std::runtime_error("the operating point put vc at " + number(valueAt(trajectory.vc, 0)) +
+                                 " V against the core's VSS instead of " + number(start.vcStart) + " V");
     double powerStart = trajectory.references[stepEdge - 1 - powerCycles];
     double powerEnd = trajectory.references[stepEdge - 1];
     trajectory.power = supplyPower(data.wave("time", "i(vvdd)"), powerStart, powerEnd, start.supply);
