@@ -179,17 +179,17 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 | grid resistance, VDD and VSS each | 0.5 ohm | 500 um of 30 um met5 strap from the pad to the block |
 | logic load | 2.1 pF switched after each rising edge of clk_logic, 0.9 pF after each falling edge | 3.0 pF a cycle, the flow's report_power over V^2 f (0.48 mW at 1.60 V and 0.70 mW at 1.95 V with clk_logic at 62.5 MHz, routed dll_ctrl, flow run of the clean-clone CI run at 47b3152) |
 
-The figures below are from the loop bench on the merged design at commit 7069bc6 for tt and ss and FF_RUN for ff (extracted line). The loop bench at 173c235, with the single-inverter receiver and the detector and pump before this round's changes, gave -7.5, -9.7 and +11.7 ps, 1.11, 0.96 and 0.67 ps of jitter and 28.0% model agreement at ff (band 2).
+The figures below are from the loop bench on the merged design at commit 7069bc6 for tt and ss and 0d35753 for ff, whose deck differs only by a guess for the core's rails at the operating point (extracted line). The loop bench at 173c235, with the single-inverter receiver and the detector and pump before this round's changes, gave -7.5, -9.7 and +11.7 ps, 1.11, 0.96 and 0.67 ps of jitter and 28.0% model agreement at ff (band 2).
 
 | corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt 1.8 V, 27 C | 0 | 97 | 0.062 | -4.4 ps | 1.25 ps | 2.52 mW | 149 ps, +0.82 mV | 8.9% | 47.0 mV | 0.353 mV |
 | ss 1.71 V, 85 C | 0 | 140 | 0.039 | -1.7 ps | 1.09 ps |  | 150 ps, +0.80 mV | 6.9% | 40.2 mV | 0.340 mV |
-FF_ROW
+| ff 1.89 V, -20 C | 1 | 72 | 0.160 | -4.7 ps | **18.2 ps** |  | 150 ps, +0.93 mV | **91.5%** | 54.7 mV | 0.367 mV |
 
 The deterministic jitter is a clean period-4 pattern (about +0.5, -0.1, -0.5 and 0 ps at tt), from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package. Without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps (scratch run at tt). The ripple is mostly at the reference rate, from the drivers' edges, and the loop removes its mean effect. The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
 
-FF_PARAGRAPH lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+deterministic_jitter and model_agreement are missed at ff and stand on the pending list (doc/failures.md, Loop benches). The three-stage receiver's longer fixed path moves the ff lock at 200 MHz from band 2 to band 1, just above its inner floor, and there the sampling edge alternates by about 19 ps from cycle to cycle on the supply network, while the same lock on the ideal supply gives 0.014 ps and 7.3%. The period-2 pattern follows the supply's f/2 component, which comes mostly from the logic's unequal charge on the two edges of clk_logic. With the single-inverter receiver, in band 2, ff gave 1.04 ps but 27.1% model agreement on the same network. lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
 With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI, ideal supply, commit a71db83). It settled at -8.99 ps against -8.26 ps with the bench's edge, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
