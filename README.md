@@ -279,7 +279,7 @@ The old decks are those of commit 5142a01, and of 6b73fde for the rj, model and 
 
 The transistor loop took 918, 1,275 and 951 CPU-s at tt, ss and ff in that CI run, beside two other benches, and is the largest part left. Any bench added later must bring its own cut. In the same clean clone, `signoff run signoff/dll.toml --release` and `signoff run signoff/vcdl.toml --release` both gave SIGNOFF PASS, and `doc/datasheet.md` holds the figures of that dll release run. Its line, model, loop and rj figures equal those of the CI run, whose block bench figures were not kept.
 
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|
