@@ -258,7 +258,7 @@ make check        # unit tests, then signoff run on every configuration in signo
 
 On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 47b3152, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF PASS for dll, its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, and printed the pending list. It took 62 minutes of wall time on an 8-core machine and 176.4 CPU-minutes (10,474 s user and 110 s system) against the 180 CPU-minute budget, so the budget holds by 3.6 minutes only. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 6491256, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll, 56 of its 58 rows met and the two open ones on the pending list (deterministic_jitter and model_agreement at ff), its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 66 minutes of wall time on an 8-core machine and 188.4 CPU-minutes (11,190 s user and 116 s system), which is over the 180 CPU-minute budget by 8.4 minutes. The receiver's slow-edge case, the pfd bench's four vc levels, the line bench's supply step and the loop's supply network came in with it, and the cuts in the table below did not pay for them. In that run the loop took 874, 1,275 and 721 CPU-s at tt, ss and ff, and random_jitter read 7.64, 9.34 and 6.16 ps. The run before it (commit 47b3152) took 62 minutes and 176.4 CPU-minutes with SIGNOFF PASS for both configurations. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
 
 | bench | change | CPU-s before | after | new deck at |
 |---|---|---|---|---|
