@@ -5,6 +5,8 @@ set -u
 deck=${1:-benches/mismatch.sp}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
+label="mismatch terms"
+source "$(dirname "$0")/../lib/deck_checks.sh"
 
 arithmetic=$(awk '/^\* DETECTOR AND PUMP/{on=1; text=""} /^rusage time/{on=0} on{text = text $0 "\n"} END{printf "%s", text}' "$deck")
 if [ -z "$arithmetic" ] || ! grep -q "spe_ps" <<< "$arithmetic"; then
@@ -48,23 +50,7 @@ DECK
     (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1);
 }
 
-value() {
-    awk -v key="$2" '$1 == key && $2 == "=" {print $3; found=1} END {if (!found) exit 1}' "$work/$1.log"
-}
 
-expect() {
-    local got
-    checks=$((checks + 1))
-    if ! got=$(value "$1" "$2"); then
-        echo "mismatch terms: $1 prints no $2" >&2
-        failures=$((failures + 1))
-        return
-    fi
-    if ! awk -v got="$got" -v want="$3" 'BEGIN {d = got - want; exit !(d < 1e-6 && d > -1e-6)}'; then
-        echo "mismatch terms: $1 gives $2 = $got, expected $3" >&2
-        failures=$((failures + 1))
-    fi
-}
 
 expect_none() {
     checks=$((checks + 1))

@@ -3,6 +3,9 @@ set -u
 deck=${1:-benches/pfd.sp}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
+label="pfd zero"
+relative=1e-9
+source "$(dirname "$0")/../lib/deck_checks.sh"
 
 # The per-level arithmetic runs from its sign comment to the destroy that ends each level
 arithmetic=$(awk '/^ *\* sign from 20 ps out and the zero/{on=1} on && /^ *destroy all/{exit} on{print}' "$deck")
@@ -50,27 +53,7 @@ run() {
     (cd "$work" && ngspice -b "$name.sp" > "$name.log" 2>&1)
 }
 
-value() {
-    awk -v key="$2" '$1 == key && $2 == "=" && $3 != "" {print $3; found=1} END {if (!found) exit 1}' "$work/$1.log"
-}
 
-# expect NAME KEY WANTED [TOLERANCE]
-expect() {
-    local got
-    checks=$((checks + 1))
-    if ! got=$(value "$1" "$2"); then
-        echo "pfd zero: $1 prints no $2" >&2
-        failures=$((failures + 1))
-        return
-    fi
-    if ! awk -v got="$got" -v want="$3" -v tol="${4:-1e-6}" 'BEGIN {
-        d = got - want; if (d < 0) d = -d
-        m = want < 0 ? -want : want
-        exit !(d <= tol + 1e-9*m) }'; then
-        echo "pfd zero: $1 gives $2 = $got, expected $3" >&2
-        failures=$((failures + 1))
-    fi
-}
 
 # expect_failed NAME REASON
 expect_failed() {

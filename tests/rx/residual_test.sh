@@ -5,6 +5,8 @@ set -u
 deck=${1:-benches/rx.sp}
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
+label="rx residuals"
+source "$(dirname "$0")/../lib/deck_checks.sh"
 
 arithmetic=$(awk '/^\* TERMS AND RESIDUALS/{on=1} /^\.endc/{on=0} on{print}' "$deck")
 if [ -z "$arithmetic" ] || ! grep -q "residual_shift_ps" <<< "$arithmetic"; then
@@ -62,23 +64,7 @@ DECK
     (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2>&1)
 }
 
-value() {
-    awk -v key="$2" '$1 == key && $2 == "=" && $3 != "" {print $3; found=1} END {if (!found) exit 1}' "$work/$1.log"
-}
 
-expect() {
-    local got
-    checks=$((checks + 1))
-    if ! got=$(value "$1" "$2"); then
-        echo "rx residuals: $1 prints no $2" >&2
-        failures=$((failures + 1))
-        return
-    fi
-    if ! awk -v got="$got" -v want="$3" 'BEGIN {d = got - want; exit !(d < 1e-6 && d > -1e-6)}'; then
-        echo "rx residuals: $1 gives $2 = $got, expected $3" >&2
-        failures=$((failures + 1))
-    fi
-}
 
 # KNOWN ANSWERS
 # A receiver 12 ps slower on the slow edge leaves 12 ps more of the early sum, so the slow
