@@ -3,7 +3,7 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 OBJ := build/obj
 
-LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/bench.cpp src/loop.cpp src/params.cpp \
+LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/deckcache.cpp src/bench.cpp src/loop.cpp src/params.cpp \
   src/report.cpp src/lazy.cpp src/jitter.cpp src/jitter_bench.cpp
 LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
 DATASHEET_SOURCES := src/datasheet.cpp src/area.cpp
