@@ -1,6 +1,12 @@
 * The clock path alone is a subcircuit of its own, so that the line bench measures exactly
 * the path that the loop runs, without the detector, pump and monitors.
-.subckt dll_path ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss
+* The switch drivers take their rails from a pad pair of their own (vddo, vsso), on the same board
+* supply. At lock the drivers' edge, whose return current lifts the core's VSS by tens of mV for
+* about 100 ps, lands on the reference edge at CKIN by design, and on shared rails it moved the
+* receivers' threshold against the board-referenced CKIN. At ff in band 1 that gave a growing
+* period-2 pattern of 17 to 18 ps on the sampling edge, which the drivers' own pad pair removed
+* (loop deck at ff by hand, doc/failures.md).
+.subckt dll_path ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss vddo vsso
 
 * RECEIVER AND CK_RX DISTRIBUTION
 * Every load of ck_rx has its own buffer, so no load switching at the logic rate reaches ck_rx.
@@ -19,7 +25,7 @@ xline line_in ck_dl tap vc_line band0 band1 vdd vss vcdl
 
 * PHASE GENERATOR AND DRIVER
 xphgen ck_dl ph_ref ph_data vdd vss phgen
-xdrv ph_ref ph_data drv_ref drv_data vdd vss drv
+xdrv ph_ref ph_data drv_ref drv_data vddo vsso drv
 
 * SWITCH ROUTES
 * Estimated wire loads: 300 um of 1 um met3 each, 0.047 ohm/sq and 0.25 fF/um with fringe.
@@ -47,10 +53,10 @@ xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
 .ends dll_path
 
 .subckt dll_core ckin ck_ref ck_data ck_fb vc band0 band1 preset pfd_en bias_en
-+ clk_logic low high inlow inhigh early late harm present vdd vss
++ clk_logic low high inlow inhigh early late harm present vdd vss vddo vsso
 
 * CLOCK PATH
-xpath ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss dll_path
+xpath ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss vddo vsso dll_path
 
 * DETECTOR, PUMP AND LOOP CAPACITOR
 xpfd ref fb pfd_en up upb dn dnb vdd vss pfd
@@ -71,5 +77,6 @@ xdiv4 div_in clk_logic vdd vss div4
 
 * DECOUPLING
 xdecap vdd vss decap
+xdecap_o vddo vsso decap ; the drivers' own rails take most of the 2.2 pC an edge for which the cell is sized
 
 .ends dll_core

@@ -127,23 +127,24 @@ double switchLevel(double threshold, double supply) {
 std::string pathInstance(const std::string& rail) {
     return "* CLOCK PATH AND SWITCH LOADS\n"
            "vvdd vdd 0 " + rail + "\n"
-           "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in vdd 0 dll_path\n"
+           "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in vdd 0 vdd 0 dll_path\n"
            "vcmref vcm_ref 0 " + number(commonMode) + "\n"
            "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"
            "xload_data ck_data vcm_data 0 swload\n";
 }
 
-// The core and the logic draw from the board supply through the package and grid, while the
-// switch loads and CKIN stay on the board's ground
+// The core and the logic draw from the board supply through the package and grid, the switch
+// drivers through a pad pair of their own, while the switch loads and CKIN stay on the board's ground
 std::string coreInstance() {
     return std::string("* SUPPLY NETWORK AND LOGIC LOAD\n") +
            "vvdd vdd 0 {vdd}\n"
            "xsupply vdd 0 core_vdd core_vss supply_network\n"
+           "xsupply_o vdd 0 core_vddo core_vsso supply_network\n"
            "xlogic clk_logic core_vdd core_vss logic_load\n"
            "* CORE AND SWITCH LOADS\n"
            "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n"
-           "+ inlow inhigh early late harm present core_vdd core_vss dll_core\n"
+           "+ inlow inhigh early late harm present core_vdd core_vss core_vddo core_vsso dll_core\n"
            "vcmref vcm_ref 0 " + number(commonMode) + "\n"
            "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"

@@ -301,7 +301,7 @@ std::string noiseCase(int index, const KickNode& node, const NodeTiming& timing,
     out << "* CASE " << node.name << "\n"
         << prefix << " ckin_" << tag << " ckr_" << tag << " ckd_" << tag << " ckd_" << tag << " vc_" << tag
         << " band0 band1 ref_" << tag << " fb_" << tag << " tap_" << tag << " div_" << tag << " mon_" << tag
-        << " vdd 0 dll_path\n"
+        << " vdd 0 vdd 0 dll_path\n"
         << "vvc_" << tag << " vc_" << tag << " 0 " << number(vcLock) << "\n";
     double ckinLevel = node.input == "ckin" ? timing.inputLevel : 0;
     out << "vck_" << tag << " ckin_" << tag << " 0 " << number(ckinLevel) << "\n";

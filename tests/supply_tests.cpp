@@ -64,7 +64,9 @@ void supplyTests() {
     std::string core = coreInstance();
     auto holds = [](const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; };
     check("core behind the supply network", holds(core, "xsupply vdd 0 core_vdd core_vss supply_network") &&
-                                                holds(core, "present core_vdd core_vss dll_core"));
+                                                holds(core, "present core_vdd core_vss core_vddo core_vsso dll_core"));
+    check("drivers behind a pad pair of their own on the same board supply",
+          holds(core, "xsupply_o vdd 0 core_vddo core_vsso supply_network"));
     check("logic load on the core rails", holds(core, "xlogic clk_logic core_vdd core_vss logic_load"));
     check("switch loads on the board", holds(core, "xload_data ck_data vcm_data 0 swload"));
     check("loop logic buffers on the core rails",

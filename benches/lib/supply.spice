@@ -1,6 +1,7 @@
 * PACKAGE AND GRID
-* One VDD and one VSS pin from the board to the core. The board source stands for the board's
-* own decoupling, so the network starts at the pin.
+* One VDD and one VSS pin from the board to one rail pair of the IP. The loop deck takes two copies
+* from the same board supply: one for the core's rails and one for the switch drivers' own pad pair.
+* The board source stands for the board's own decoupling, so the network starts at the pin.
 .subckt supply_network board_vdd board_vss vdd vss
 rpin_vdd board_vdd lead_vdd 0.2 ; package lead and 1 mm bond wire
 lpin_vdd lead_vdd pad_vdd 1n ; 1 mm bond wire, no mutual coupling to the VSS wire
