@@ -544,13 +544,17 @@ lock anywhere in the vc window.
        line bench measures the path's supply sensitivity at the 200 MHz
        lock path, and its bound is the 8 ps that the deterministic-jitter
        budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of
-       f/4 ripple allowed on the core's rails.
+       f/4 ripple allowed on the core's rails. On shared rails the ff lock
+       in band 1 carried a growing period-2 pattern of about 18 ps, traced
+       by eight hand-run copies of the ff loop deck to the drivers' edge,
+       which at lock lands on the reference edge and lifts the core's VSS
+       under the receivers. The switch drivers now take their rails from a
+       pad pair of their own, with a second decoupling cell.
      - Loop bench at every corner (deterministic_jitter, static_phase_error,
-       power, and row supply_ripple_f4 on the f/4 ripple); line bench at
-       every corner and both temperatures (row supply_sensitivity). At ff
-       the loop on the supply network misses model_agreement, and in band 1
-       deterministic_jitter, both on the pending list with their runs
-       (doc/failures.md, Loop benches).
+       power, model_agreement, and row supply_ripple_f4 on the f/4
+       ripple); line bench at every corner and both temperatures (row
+       supply_sensitivity). Loop bench at 8d7e102: 0.89, 1.19 and 0.74 ps
+       of jitter and 9.6, 7.4 and 10.6% model agreement at tt, ss and ff.
    * - 38
      - At ss, 1.71 V, -20 C with the passives high the detector and pump
        zero moves from -25.8 ps with vc at the VCMON floor to +2.7 ps at the

@@ -41,7 +41,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |
 | DIV4 | cells/div4.spice | Two TSPC toggle stages. |
 | PHGEN, DRV | cells/phgen.spice, cells/drv.spice | Cross-coupled non-overlap generator with the guard on rising edges only, tapered drivers. |
-| DECAP | cells/decap.spice | 61 pF of thin-oxide NMOS in inversion (256 fingers of 6 x 5 um) between the core's rails, with its 0.94 ohm of channel resistance as a resistor. It holds the dip from one clock edge (about 2.2 pC from the drivers and the line) to about 36 mV and damps the package inductance. |
+| DECAP | cells/decap.spice | 61 pF of thin-oxide NMOS in inversion (256 fingers of 6 x 5 um), with its 0.94 ohm of channel resistance as a resistor. It holds the dip from one clock edge (about 2.2 pC from the drivers and the line) to about 36 mV and damps the package inductance. One sits between the core's rails and one between the switch drivers' own rails (vddo, vsso), which come from a pad pair of their own. |
 
 ## Logic
 
@@ -170,26 +170,27 @@ Model bench (`dllbench model`, model with parameters from the block decks at the
 
 The bandwidth spreads 2.5 times over every corner, temperature and lock point (1.34 to 3.38 MHz), inside 0.5 to 5 MHz with a margin of 2.7 times below and 1.5 times above. The smaller loop capacitor put it 1.3 times above the first centring near 1.6 MHz, so that the transistor loop runs settle in fewer cycles.
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line, started 2% short of one period in the band the model picks). The core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails and the logic's clock-rate current drawn from them. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's. Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line, started 2% short of one period in the band the model picks). The core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails and the logic's clock-rate current drawn from them. The switch drivers take their rails (vddo, vsso) through a second copy of the same model from the same board supply, a pad pair of their own, with a second decoupling cell. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's. Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
 
 | supply network element | value | reason |
 |---|---|---|
 | pin resistance, VDD and VSS each | 0.2 ohm | package lead and 1 mm bond wire |
 | pin inductance, VDD and VSS each | 1 nH | 1 mm bond wire, no mutual coupling |
 | grid resistance, VDD and VSS each | 0.5 ohm | 500 um of 30 um met5 strap from the pad to the block |
+| pad pairs | two: the core's, and the switch drivers' own | at lock the drivers' edge lands on the reference edge at CKIN, and on shared rails its return current moved the receivers' threshold against the board-referenced CKIN (doc/failures.md, Loop benches) |
 | logic load | 2.1 pF switched after each rising edge of clk_logic, 0.9 pF after each falling edge | 3.0 pF a cycle, the flow's report_power over V^2 f (0.48 mW at 1.60 V and 0.70 mW at 1.95 V with clk_logic at 62.5 MHz, routed dll_ctrl, flow run of the clean-clone CI run at 47b3152) |
 
-The figures below are from the loop bench on the merged design at commit 7069bc6 for tt and ss and 0d35753 for ff, whose deck differs only by a guess for the core's rails at the operating point (extracted line). The loop bench at 173c235, with the single-inverter receiver and the detector and pump before this round's changes, gave -7.5, -9.7 and +11.7 ps, 1.11, 0.96 and 0.67 ps of jitter and 28.0% model agreement at ff (band 2).
+The figures below are from the loop bench at commit 8d7e102, each corner run alone with `signoff sim signoff/dll.toml loop --corner C -j 1` (extracted line, schematic blocks), with the drivers on their own pad pair. On shared rails the same bench (merged design at 7069bc6 for tt and ss, 0d35753 for ff) gave -4.4, -1.7 and -4.7 ps, 1.25, 1.09 and 18.2 ps of jitter and 8.9, 6.9 and 91.5% model agreement.
 
-| corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 97 | 0.062 | -4.4 ps | 1.25 ps | 2.52 mW | 149 ps, +0.82 mV | 8.9% | 47.0 mV | 0.353 mV |
-| ss 1.71 V, 85 C | 0 | 140 | 0.039 | -1.7 ps | 1.09 ps |  | 150 ps, +0.80 mV | 6.9% | 40.2 mV | 0.340 mV |
-| ff 1.89 V, -20 C | 1 | 72 | 0.160 | -4.7 ps | **18.2 ps** |  | 150 ps, +0.93 mV | **91.5%** | 54.7 mV | 0.367 mV |
+| corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C | 0 | 97 | 0.075 | -1.0 ps | 0.89 ps | 2.53 mW | 150 ps, +1.03 mV | 9.6% | 23.7 mV | 0.349 mV | 932 s |
+| ss 1.71 V, 85 C | 0 | 140 | 0.038 | +0.8 ps | 1.19 ps |  | 150 ps, +0.93 mV | 7.4% | 16.2 mV | 0.336 mV | 1,237 s |
+| ff 1.89 V, -20 C | 1 | 72 | 0.091 | +3.9 ps | 0.74 ps |  | 150 ps, +1.26 mV | 10.6% | 33.6 mV | 0.363 mV | 746 s |
 
-The deterministic jitter is a clean period-4 pattern (about +0.5, -0.1, -0.5 and 0 ps at tt), from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package. Without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps (scratch run at tt). The ripple is mostly at the reference rate, from the drivers' edges, and the loop removes its mean effect. The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
+The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package (a period-4 pattern of about +0.5, -0.1, -0.5 and 0 ps at tt on shared rails; without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps, scratch run at tt). The ripple is mostly at the reference rate, from the drivers' and the line's edges, and the loop removes its mean effect. The drivers' own pad pair halved the core's ripple (47.0 to 23.7 mV peak-to-peak at tt). The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
 
-deterministic_jitter and model_agreement are missed at ff and stand on the pending list (doc/failures.md, Loop benches). The three-stage receiver's longer fixed path moves the ff lock at 200 MHz from band 2 to band 1, just above its inner floor, and there the sampling edge alternates by about 19 ps from cycle to cycle on the supply network, while the same lock on the ideal supply gives 0.014 ps and 7.3%. The period-2 pattern follows the supply's f/2 component, which comes mostly from the logic's unequal charge on the two edges of clk_logic. With the single-inverter receiver, in band 2, ff gave 1.04 ps but 27.1% model agreement on the same network. lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+On shared rails, the ff lock in band 1 carried a period-2 pattern of about 18 ps that grew over about 20 cycles after release, and missed deterministic_jitter (18.2 ps) and model_agreement (91.5%). Eight hand-run copies of that deck, each with one change, traced it to the drivers' edge, which at lock lands on the reference edge at CKIN and lifts the core's VSS while the receivers switch against the board-referenced CKIN (doc/failures.md, Loop benches). lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
 With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI, ideal supply, commit a71db83). It settled at -8.99 ps against -8.26 ps with the bench's edge, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 

@@ -30,6 +30,8 @@ The IP's pins are those of `dll_core` and `dll_ctrl` together, with the core-to-
 |---|---|---|---|
 | VDD | supply | | 1.71 to 1.89 V |
 | VSS | supply | | ground |
+| VDDO | supply | | the switch drivers' supply, 1.71 to 1.89 V, from the same board supply as VDD on pads of its own |
+| VSSO | supply | | the switch drivers' ground, on pads of its own, tied to VSS on the board |
 | CKIN | input | reference | clock from the image processor, 100 to 200 MHz. Its falling edge at VDD/2 is the reference edge. |
 | CK_REF | output | reference, delayed | reference-sample switch clock, high while the line output is high |
 | CK_DATA | output | reference, delayed | data-sample switch clock. Its far-end fall through the switch turn-off level is the sampling edge. |
@@ -85,7 +87,7 @@ Bits [7:5] of CONTROL read 0.
 | Temperature | -20 to 85 C |
 | Reference | 100 to 200 MHz on CKIN, duty 45 to 55% (the range the harmonic check was run over) |
 | CKIN edge | 100 to 500 ps from 10 to 90%. Over that range the receiver's residual, and so the static phase error, moves by -11.9 to +14.3 ps (rx bench, schematic, every corner at -20 and 85 C, commit a71db83; row ckin_edge_shift within 15 ps). |
-| Supply network | One VDD and one VSS pin, each 0.2 ohm and 1 nH, and 0.5 ohm of on-chip grid a rail between the pad and the block, with the IP's own 61 pF decoupling cell between its rails and the logic (dll_ctrl, 3.0 pF switched a clk_logic cycle, from the flow's power report) on the same rails. The loop figures assume this network. It holds the f/4 ripple of the core's rails to 0.34 to 0.37 mV of amplitude at 200 MHz (loop bench at 173c235), against the 2 mV peak-to-peak that the supply-sensitivity row allows. A package with more impedance at a quarter or half of the reference rate raises the deterministic jitter, and one that moves the package resonance near a subharmonic of the reference can raise it several times (122 pF of decoupling gave 6.2 ps at ff). |
+| Supply network | Two pad pairs from the same 1.8 V board supply: one for the core (VDD, VSS) and one for the switch drivers (VDDO, VSSO). Each pin is 0.2 ohm and 1 nH, with 0.5 ohm of on-chip grid a rail between the pad and the block. The IP has its own 61 pF decoupling cell on each rail pair, and the logic (dll_ctrl, 3.0 pF switched a clk_logic cycle, from the flow's power report) sits on the core's rails. The loop figures assume this network. The drivers' own pads keep their edge, which at lock lands on the reference edge, off the receivers' ground; on shared rails the sampling edge carried an 18 ps period-2 pattern at ff. The network holds the f/4 ripple of the core's rails to 0.34 to 0.36 mV of amplitude at 200 MHz (loop bench at 8d7e102), against the 2 mV peak-to-peak that the supply-sensitivity row allows. A package with more impedance at a quarter or half of the reference rate raises the deterministic jitter, and one that moves the package resonance near a subharmonic of the reference can raise it several times (122 pF of decoupling gave 6.2 ps at ff). |
 | Switch load | 0.5 pF of NMOS switch gates on each of CK_REF and CK_DATA, the bottom-plate switch at the CDS amplifier's summing node with its channel at 0.5 V |
 | Routes | about 300 um of 1 um metal3 from each driver to its switches (14 ohm, 76 fF), and about 300 um of 0.4 um metal3 for the CK_FB return (35 ohm, 60 fF), as modelled in `dll_core` |
 | Corners run | tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with resistors and capacitors high, ff at 1.89 V and -20 C with both low. The line and model benches run each corner at -20 and 85 C. |
