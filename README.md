@@ -259,6 +259,8 @@ make check        # unit tests, then signoff run on every configuration in signo
 
 On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
 
+Benches share identical decks through a deck cache in `build/deckcache/` (`src/deckcache.cpp`). A deck's identity is its text with every included project file put in place of its include, less comment and blank lines, and kit files named by path. The first run of a deck stores its log and data files under the identity's 64-bit hash, with the identity beside them, and a later run of the same deck, in any bench, takes them, and its log says from which run folder. A lock a deck keeps a second bench waiting while the first one runs it, and a bench never waits on a deck while it holds one of its own. At each corner and temperature the line and model benches run the same path table decks (the line bench now reads its floor and top from the model bench's seven-point table), and the loop and rj benches, which run at one temperature of the model bench's two at ss and ff, share its parameter decks and the tables of the bands they reach. At tt the model bench took 48 CPU-s after the line bench against 612 CPU-s before, with every figure the same; the line bench's figures moved by reading the top after a small step: the band tops by -0.2 to -9.1 ps and supply_ps_per_mv from -1.971 to -1.994 at -20 C (line bench at tt at ccaa051 against the CI run at 6491256). `make clean` empties the cache.
+
 `make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 6491256, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF OPEN for dll, 56 of its 58 rows met and the two open ones on the pending list (deterministic_jitter and model_agreement at ff), its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 66 minutes of wall time on an 8-core machine and 188.4 CPU-minutes (11,190 s user and 116 s system), which is over the 180 CPU-minute budget by 8.4 minutes. The receiver's slow-edge case, the pfd bench's four vc levels, the line bench's supply step and the loop's supply network came in with it, and the cuts in the table below did not pay for them. In that run the loop took 874, 1,275 and 721 CPU-s at tt, ss and ff, and random_jitter read 7.64, 9.34 and 6.16 ps. The run before it (commit 47b3152) took 62 minutes and 176.4 CPU-minutes with SIGNOFF PASS for both configurations. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
 
 | bench | change | CPU-s before | after | new deck at |
