@@ -192,7 +192,7 @@ The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON an
 
 On shared rails, the ff lock in band 1 carried a period-2 pattern of about 18 ps that grew over about 20 cycles after release, and missed deterministic_jitter (18.2 ps) and model_agreement (91.5%). Eight hand-run copies of that deck, each with one change, traced it to the drivers' edge, which at lock lands on the reference edge at CKIN and lifts the core's VSS while the receivers switch against the board-referenced CKIN (doc/failures.md, Loop benches). lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
-With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI, ideal supply, commit a71db83). It settled at -8.99 ps against -8.26 ps with the bench's edge, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
+With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI). On the supply network with the drivers' own pad pair (design of 8d7e102) it settled at +4.17 ps against -1.00 ps with the bench's edge, a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, in `signoff/dll.toml`, so CI runs it at tt, ss and ff; `make rj` runs it alone). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
 
