@@ -568,9 +568,9 @@ lock anywhere in the vc window.
        last stage is slower so that the windows match, dn's last stage is
        faster so that the ends of upb and dn meet, and the reset gate takes
        its own copy of up. The model takes the offset as a function of vc
-       from the four levels, from a detector deck at the pfd bench's
-       tolerances (at the default ones it put the zero up to 12 ps from
-       the pfd bench's at ff).
+       from the four levels. The model's detector deck still runs at the
+       default tolerances, which put its zero up to 12 ps from the pfd
+       bench's at ff (pending model_detector).
      - pfd bench at every corner at vc 0.64 VDD and at the four VCMON
        levels (rows pfd_through_zero and pfd_offset and their _floor,
        _inner_floor, _inner_top and _top rows, pfd_end_skew); the model's
