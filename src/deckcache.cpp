@@ -121,30 +121,36 @@ DeckCache::DeckCache(std::string folder) : folder_(std::move(folder)) {
         throw std::runtime_error("cannot make the deck cache " + folder_ + ": " + error.message());
 }
 
-int DeckCache::tryLock(const std::string& key) const {
-    std::string path = folder_ + "/" + key + ".lock";
+namespace {
+
+int openLock(const std::string& folder, const std::string& key) {
+    std::string path = folder + "/" + key + ".lock";
     int handle = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
     if (handle < 0)
         throw std::runtime_error("cannot open " + path + ": " + std::strerror(errno));
+    return handle;
+}
+
+}  // namespace
+
+int DeckCache::tryLock(const std::string& key) const {
+    int handle = openLock(folder_, key);
     if (flock(handle, LOCK_EX | LOCK_NB) == 0)
         return handle;
     int reason = errno;
     close(handle);
     if (reason != EWOULDBLOCK)
-        throw std::runtime_error("cannot lock " + path + ": " + std::strerror(reason));
+        throw std::runtime_error("cannot lock the deck cache entry " + key + ": " + std::strerror(reason));
     return -1;
 }
 
 int DeckCache::lock(const std::string& key) const {
-    std::string path = folder_ + "/" + key + ".lock";
-    int handle = open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
-    if (handle < 0)
-        throw std::runtime_error("cannot open " + path + ": " + std::strerror(errno));
+    int handle = openLock(folder_, key);
     while (flock(handle, LOCK_EX) != 0) {
         if (errno != EINTR) {
             int reason = errno;
             close(handle);
-            throw std::runtime_error("cannot lock " + path + ": " + std::strerror(reason));
+            throw std::runtime_error("cannot lock the deck cache entry " + key + ": " + std::strerror(reason));
         }
     }
     return handle;

@@ -21,8 +21,9 @@ void write(const fs::path& path, const std::string& text) {
 
 // Two run folders as two benches leave them: the same circuit, each file's first comment naming
 // its own bench, and each deck including its own folder's files
-void runFolder(const fs::path& folder, const std::string& bench, const std::string& cells) {
-    write(folder / "header.spice", "* ff\n.include /opt/kit/libs.tech/models.spice\n.temp -20\n");
+void runFolder(const fs::path& folder, const std::string& bench, const std::string& cells,
+               const std::string& temperature = "-20") {
+    write(folder / "header.spice", "* ff\n.include /opt/kit/libs.tech/models.spice\n.temp " + temperature + "\n");
     write(folder / "cells.spice", "* The cells of bench " + bench + "\n" + cells);
     write(folder / "line_band0.sp", "* dllbench line_band0 at ff, 1.89 V, -20 C\n.include " +
                                         (folder / "header.spice").string() + "\n.include " +
@@ -51,12 +52,7 @@ void deckCacheTests() {
     runFolder(root / "rj", "rj", ".subckt inv a y vdd vss\nxp y a vdd vdd pfet w=2\n.ends\n");
     check("one device size changed in an included file gives another key",
           identityKey(deckIdentity((root / "rj/line_band0.sp").string())) != identityKey(model));
-    write(root / "hot/header.spice", "* ff\n.include /opt/kit/libs.tech/models.spice\n.temp 85\n");
-    write(root / "hot/cells.spice", cells);
-    write(root / "hot/line_band0.sp", "* dllbench line_band0 at ff, 1.89 V, -20 C\n.include " +
-                                          (root / "hot/header.spice").string() + "\n.include " +
-                                          (root / "hot/cells.spice").string() +
-                                          "\nvvc vc 0 0.9\n.control\nwrdata line_band0.txt v(ck_data)\n.endc\n");
+    runFolder(root / "hot", "model", cells, "85");
     check("another temperature in the header gives another key",
           identityKey(deckIdentity((root / "hot/line_band0.sp").string())) != identityKey(model));
 
