@@ -5,7 +5,8 @@
 * about 100 ps, lands on the reference edge at CKIN by design, and on shared rails it moved the
 * receivers' threshold against the board-referenced CKIN. At ff in band 1 that gave a growing
 * period-2 pattern of 17 to 18 ps on the sampling edge, which the drivers' own pad pair removed
-* (loop deck at ff by hand, doc/failures.md).
+* (copies of the loop bench's ff deck of 6491256 run by hand, extracted line and schematic blocks,
+* doc/failures.md).
 .subckt dll_path ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss vddo vsso
 
 * RECEIVER AND CK_RX DISTRIBUTION
@@ -77,6 +78,6 @@ xdiv4 div_in clk_logic vdd vss div4
 
 * DECOUPLING
 xdecap vdd vss decap
-xdecap_o vddo vsso decap ; the drivers' own rails take most of the 2.2 pC an edge for which the cell is sized
+xdecap_o vddo vsso decap ; the drivers take most of the 2.2 pC an edge for which the cell is sized (see decap.spice)
 
 .ends dll_core

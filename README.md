@@ -192,7 +192,7 @@ The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON an
 
 On shared rails, the ff lock in band 1 carried a period-2 pattern of about 18 ps that grew over about 20 cycles after release, and missed deterministic_jitter (18.2 ps) and model_agreement (91.5%). Eight hand-run copies of that deck, each with one change, traced it to the drivers' edge, which at lock lands on the reference edge at CKIN and lifts the core's VSS while the receivers switch against the board-referenced CKIN (doc/failures.md, Loop benches). lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
-With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI). On the supply network with the drivers' own pad pair (design of 8d7e102) it settled at +4.17 ps against -1.00 ps with the bench's edge, a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
+With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102; extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, in `signoff/dll.toml`, so CI runs it at tt, ss and ff; `make rj` runs it alone). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
 
@@ -259,9 +259,9 @@ make check        # unit tests, then signoff run on every configuration in signo
 
 On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
 
-Benches share identical decks through a deck cache in `build/deckcache/` (`src/deckcache.cpp`). A deck's identity is its text with every included project file put in place of its include, less comment and blank lines, and kit files named by path. The first run of a deck stores its log and data files under the identity's 64-bit hash, with the identity beside them, and a later run of the same deck, in any bench, takes them, and its log says from which run folder. A lock a deck keeps a second bench waiting while the first one runs it, and a bench never waits on a deck while it holds one of its own. At each corner and temperature the line and model benches run the same path table decks (the line bench now reads its floor and top from the model bench's seven-point table), and the loop and rj benches, which run at one temperature of the model bench's two at ss and ff, share its parameter decks and the tables of the bands they reach. At tt the model bench took 48 CPU-s after the line bench against 612 CPU-s before, with every figure the same; the line bench's figures moved by reading the top after a small step: the band tops by -0.2 to -9.1 ps and supply_ps_per_mv from -1.971 to -1.994 at -20 C (line bench at tt at ccaa051 against the CI run at 6491256). `make clean` empties the cache.
+Benches share identical decks through a deck cache in `build/deckcache/` (`src/deckcache.cpp`). A deck's identity is its text with every included project file put in place of its include, less comment and blank lines, and kit files named by path. The first run of a deck stores its log and data files under the identity's 64-bit hash, with the identity beside them, and a later run of the same deck, in any bench, takes them, and its log says from which run folder. A lock a deck keeps a second bench waiting while the first one runs it, and a bench never waits on a deck while it holds one of its own. At each corner and temperature the line and model benches run the same path table decks (the line bench now reads its floor and top from the model bench's seven-point table), and the loop and rj benches, which run at one temperature of the model bench's two at ss and ff, share its parameter decks and the tables of the bands they reach. At tt, after the line bench, the model bench took 49.7 CPU-s (user plus system time of `signoff sim signoff/dll.toml model --corner tt -j 2` at ccaa051) against 612 CPU-s of ngspice sessions before (model bench at 6b73fde), with every figure the same as in the CI run at 6491256. The line bench's figures moved by reading the top after a small step: the band tops by -0.05 to -9.1 ps and supply_ps_per_mv from -1.971 to -1.994 at -20 C (line bench at tt at ccaa051 against the CI run at 6491256, extracted line). `make clean` empties the cache.
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 5d40b99, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0) gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 48.6 minutes of wall time on an 8-core machine and 138.5 CPU-minutes (8,221 s user and 88 s system), within the 180 CPU-minute budget; for its first 16 minutes one scratch ngspice run of the loop deck ran beside it. In that run the loop took 830, 1,191 and 660 CPU-s at tt, ss and ff, and random_jitter read 6.16 to 9.34 ps. The deck cache paid for this round's additions: the run at 6491256 took 66 minutes and 188.4 CPU-minutes, over the budget, and a run at 093075a, with the cache and the drivers' own pad pair, took 56 minutes and 160.8 CPU-minutes before its ff loop failed to settle (doc/failures.md, model's detector offset). The run at 47b3152 took 62 minutes and 176.4 CPU-minutes. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 5d40b99, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0) gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 48.6 minutes of wall time on an 8-core machine and 138.5 CPU-minutes (8,221 s user and 88 s system), within the 180 CPU-minute budget; for its first 16 minutes one scratch ngspice run of the loop deck ran beside it. In that run the loop took 830, 1,191 and 660 CPU-s at tt, ss and ff, and random_jitter read 6.16 to 9.34 ps (rj bench estimate, extracted line). The deck cache paid for this round's additions: the run at 6491256 took 66 minutes and 188.4 CPU-minutes, over the budget, and a run at 093075a, with the cache and the drivers' own pad pair, took 56 minutes and 160.8 CPU-minutes before its ff loop failed to settle (doc/failures.md, model's detector offset). The run at 47b3152 took 62 minutes and 176.4 CPU-minutes. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
 
 | bench | change | CPU-s before | after | new deck at |
 |---|---|---|---|---|
