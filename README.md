@@ -261,7 +261,7 @@ On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built ever
 
 Benches share identical decks through a deck cache in `build/deckcache/` (`src/deckcache.cpp`). A deck's identity is its text with every included project file put in place of its include, less comment and blank lines, and kit files named by path. The first run of a deck stores its log and data files under the identity's 64-bit hash, with the identity beside them, and a later run of the same deck, in any bench, takes them, and its log says from which run folder. A lock a deck keeps a second bench waiting while the first one runs it, and a bench never waits on a deck while it holds one of its own. At each corner and temperature the line and model benches run the same path table decks (the line bench now reads its floor and top from the model bench's seven-point table), and the loop and rj benches, which run at one temperature of the model bench's two at ss and ff, share its parameter decks and the tables of the bands they reach. At tt, after the line bench, the model bench took 49.7 CPU-s (user plus system time of `signoff sim signoff/dll.toml model --corner tt -j 2` at ccaa051) against 612 CPU-s of ngspice sessions before (model bench at 6b73fde), with every figure the same as in the CI run at 6491256. The line bench's figures moved by reading the top after a small step: the band tops by -0.05 to -9.1 ps and supply_ps_per_mv from -1.971 to -1.994 at -20 C (line bench at tt at ccaa051 against the CI run at 6491256, extracted line). `make clean` empties the cache.
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit 5d40b99, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0) gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 48.6 minutes of wall time on an 8-core machine and 138.5 CPU-minutes (8,221 s user and 88 s system), within the 180 CPU-minute budget; for its first 16 minutes one scratch ngspice run of the loop deck ran beside it. In that run the loop took 830, 1,191 and 660 CPU-s at tt, ss and ff, and random_jitter read 6.16 to 9.34 ps (rj bench estimate, extracted line). The deck cache paid for this round's additions: the run at 6491256 took 66 minutes and 188.4 CPU-minutes, over the budget, and a run at 093075a, with the cache and the drivers' own pad pair, took 56 minutes and 160.8 CPU-minutes before its ff loop failed to settle (doc/failures.md, model's detector offset). The run at 47b3152 took 62 minutes and 176.4 CPU-minutes. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
+`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit b2efe5b, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 49.0 minutes of wall time on an 8-core machine, against the 30 minutes aimed at, and 139.2 CPU-minutes (8,257 s user and 94 s system), within the 180 CPU-minute budget. In that run the transistor loop runs took 718, 987 and 573 CPU-s at tt, ss and ff, and random_jitter read 6.16 to 9.34 ps (rj bench estimate, extracted line). The run before it, at 5d40b99 (the same cells and benches), took 48.6 minutes and 138.5 CPU-minutes with the same verdicts. The deck cache paid for this round's additions: the run at 6491256 took 66 minutes and 188.4 CPU-minutes, over the budget, and a run at 093075a, with the cache and the drivers' own pad pair, took 56 minutes and 160.8 CPU-minutes before its ff loop failed to settle (doc/failures.md, model's detector offset). The run at 47b3152 took 62 minutes and 176.4 CPU-minutes. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
 
 | bench | change | CPU-s before | after | new deck at |
 |---|---|---|---|---|
@@ -280,7 +280,7 @@ Benches share identical decks through a deck cache in `build/deckcache/` (`src/d
 
 The old decks are those of commit 5142a01, and of 6b73fde for the rj, model and line rows that end the table, whose figures are identical to the last digit before and after (rj at tt, ss and ff, model at tt and ss, line at tt, ss and ff). A band whose longest path is more than 5% short of the 10 ns period cannot lock at 100 MHz, so the rj bench keeps only its floor and top rows, and a band above one whose floor is within 1.3 times of the period is swept in full at once. ngspice takes its first time step from the stop time, so a sweep shortened to 96 ns moved a band-0 floor delay by 0.88 ps (ss, -20 C), and every sweep runs at least 101 ns. The VCMON window ramp of 5f0e4da still had a fast stretch on its down ramp, which 47b3152 removed (doc/failures.md); the line bench at tt and at ff, 85 C then matched the old ramp within 0.5 ps.
 
-The transistor loop is the largest part left (2,680 CPU-s of the three corners in the run at 5d40b99, beside two other benches), then the rj bench. Any bench added later must bring its own cut. The tables of `doc/datasheet.md` come from the CI run at 5d40b99 (`make datasheet`); no release run was made at that commit.
+The transistor loop is the largest part left (2,278 CPU-s of the three corners in the run at b2efe5b, beside two other benches), then the rj bench. Any bench added later must bring its own cut. The tables of `doc/datasheet.md` come from the CI run at b2efe5b (`make datasheet`); no release run was made at that commit.
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
