@@ -3,12 +3,16 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BIN := build/bin
 OBJ := build/obj
 
-LIB_SOURCES := src/measure.cpp src/response.cpp src/table.cpp src/corner.cpp src/spice.cpp src/deckcache.cpp src/bench.cpp src/loop.cpp src/params.cpp \
-  src/report.cpp src/lazy.cpp src/jitter.cpp src/jitter_bench.cpp
-LIB_OBJECTS := $(LIB_SOURCES:src/%.cpp=$(OBJ)/%.o)
-DATASHEET_SOURCES := src/datasheet.cpp src/area.cpp
-DATASHEET_OBJECTS := $(DATASHEET_SOURCES:src/%.cpp=$(OBJ)/%.o)
-TEXT_OBJECTS := $(OBJ)/table.o $(OBJ)/measure.o
+COMMON_SOURCES := src/common/table.cpp src/common/measure.cpp
+BENCH_SOURCES := $(filter-out src/dllbench/main.cpp,$(wildcard src/dllbench/*.cpp))
+DATASHEET_SOURCES := src/datasheet/datasheet.cpp src/datasheet/area.cpp
+objects = $(patsubst src/%.cpp,$(OBJ)/%.o,$(1))
+COMMON_OBJECTS := $(call objects,$(COMMON_SOURCES))
+BENCH_OBJECTS := $(call objects,$(BENCH_SOURCES)) $(COMMON_OBJECTS)
+DATASHEET_OBJECTS := $(call objects,$(DATASHEET_SOURCES))
+SOURCE_DIRS := src/common src/dllbench src/datasheet src/flowreport
+INCLUDES := $(addprefix -I,$(SOURCE_DIRS)) -Imodel
+HEADERS := $(wildcard $(addsuffix /*.hpp,$(SOURCE_DIRS)) model/*.hpp)
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
@@ -20,32 +24,34 @@ all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/f
 include rtl/rules.mk
 include model/rules.mk
 
-$(BIN)/dllbench: $(OBJ)/main.o $(LIB_OBJECTS) $(MODEL_LIB) | $(BIN)
+$(BIN)/dllbench: $(OBJ)/dllbench/main.o $(BENCH_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
-$(BIN)/unit_tests: $(TEST_OBJECTS) $(LIB_OBJECTS) $(DATASHEET_OBJECTS) $(MODEL_LIB) | $(BIN)
+$(BIN)/unit_tests: $(TEST_OBJECTS) $(BENCH_OBJECTS) $(DATASHEET_OBJECTS) $(MODEL_LIB) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^ $(MODEL_LDLIBS)
 
-$(BIN)/datasheet: $(OBJ)/datasheet_main.o $(DATASHEET_OBJECTS) $(TEXT_OBJECTS) | $(BIN)
+$(BIN)/datasheet: $(OBJ)/datasheet/datasheet_main.o $(DATASHEET_OBJECTS) $(COMMON_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(BIN)/cellarea: $(OBJ)/cellarea.o $(OBJ)/area.o $(TEXT_OBJECTS) | $(BIN)
+$(BIN)/cellarea: $(OBJ)/datasheet/cellarea.o $(OBJ)/datasheet/area.o $(COMMON_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
 # Reader of the flow's reports, and its tests
-$(BIN)/flowreport: src/flow_report.cpp src/flow_report.hpp src/table.hpp $(TEXT_OBJECTS) | $(BIN)
-	$(CXX) $(CXXFLAGS) -DFLOW_REPORT_MAIN -o $@ $< $(TEXT_OBJECTS)
+$(BIN)/flowreport: src/flowreport/flow_report.cpp $(HEADERS) $(COMMON_OBJECTS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -DFLOW_REPORT_MAIN -o $@ $< $(COMMON_OBJECTS)
 
-$(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flow_report.o $(TEXT_OBJECTS) | $(BIN)
+$(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flowreport/flow_report.o $(COMMON_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(OBJ)/%.o: src/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)
-	$(CXX) $(CXXFLAGS) -Imodel -c -o $@ $<
+$(OBJ)/%.o: src/%.cpp $(HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -c -o $@ $<
 
-$(OBJ)/tests/%.o: tests/%.cpp $(wildcard src/*.hpp) $(wildcard model/*.hpp) | $(OBJ)/tests
-	$(CXX) $(CXXFLAGS) -Isrc -Imodel -c -o $@ $<
+$(OBJ)/tests/%.o: tests/%.cpp $(HEADERS)
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(INCLUDES) -c -o $@ $<
 
-$(BIN) $(OBJ) $(OBJ)/tests:
+$(BIN):
 	mkdir -p $@
 
 # Unit tests of the measurement code and the model, the logic's own checks, then the

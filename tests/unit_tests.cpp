@@ -20,7 +20,6 @@ void lazyTableTests();
 void jitterTests();
 void datasheetTests();
 void supplyTests();
-void deckCacheTests();
 
 using namespace checks;
 
@@ -818,7 +817,6 @@ int main() {
     runs("jitter integration", jitterTests);
     runs("datasheet generators", datasheetTests);
     runs("supply ripple", supplyTests);
-    runs("deck cache", deckCacheTests);
     std::cout << "unit: " << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }

@@ -12,7 +12,6 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
-#include "deckcache.hpp"
 #include "table.hpp"
 
 namespace dll {
@@ -171,60 +170,21 @@ std::string Workspace::text(const Deck& deck, bool withCore) const {
 
 std::vector<DeckResult> Workspace::run(const std::vector<Deck>& decks, bool withCore) const {
     std::vector<DeckResult> results;
-    std::vector<std::string> identities, keys;
-    std::vector<std::vector<std::string>> outputs;
     for (const Deck& deck : decks) {
         writeFile(path(deck.name + ".sp"), text(deck, withCore));
         results.push_back({deck.name, path(deck.name + ".log"), {}});
-        identities.push_back(deckIdentity(path(deck.name + ".sp")) + readFile(path(".spiceinit")));
-        keys.push_back(identityKey(identities.back()));
-        outputs.push_back(deckOutputs(deck.control));
     }
-    const DeckCache cache(corner_.root + "/build/deckcache");
 
-    // A deck whose entry another run holds is left for later. When nothing of this run is
-    // running, it waits for that entry's lock, and it holds no lock of its own while it waits.
-    // Each pass starts, takes or reaps one deck, so the passes are bounded by twice the deck count.
+    // Each pass starts one deck or reaps one, so the passes are bounded by the deck count
     std::map<pid_t, std::size_t> running;
-    std::map<std::size_t, int> held;
     std::vector<int> status(decks.size(), 0);
-    std::vector<bool> pending(decks.size(), true);
-    std::size_t finished = 0;
-    auto begin = [&](std::size_t index, int handle) {
-        pending[index] = false;
-        if (cache.restore(keys[index], identities[index], corner_.dir, results[index].log, outputs[index])) {
-            DeckCache::unlock(handle);
-            ++finished;
-            return;
+    std::size_t next = 0;
+    for (std::size_t pass = 0; pass < 2 * decks.size(); ++pass) {
+        if (next < decks.size() && static_cast<int>(running.size()) < jobs_) {
+            running[launch(corner_.dir, decks[next].name + ".sp", results[next].log)] = next;
+            ++next;
+            continue;
         }
-        held[index] = handle;
-        running[launch(corner_.dir, decks[index].name + ".sp", results[index].log)] = index;
-    };
-    for (std::size_t pass = 0; pass < 2 * decks.size() && finished < decks.size(); ++pass) {
-        if (static_cast<int>(running.size()) < jobs_) {
-            bool begun = false;
-            for (std::size_t i = 0; i < decks.size() && !begun; ++i) {
-                if (!pending[i])
-                    continue;
-                int handle = cache.tryLock(keys[i]);
-                if (handle >= 0) {
-                    begin(i, handle);
-                    begun = true;
-                }
-            }
-            if (!begun && running.empty()) {
-                for (std::size_t i = 0; i < decks.size() && !begun; ++i) {
-                    if (pending[i]) {
-                        begin(i, cache.lock(keys[i]));
-                        begun = true;
-                    }
-                }
-            }
-            if (begun)
-                continue;
-        }
-        if (running.empty())
-            break;
         int code = 0;
         pid_t done = waitpid(-1, &code, 0);
         if (done < 0)
@@ -232,17 +192,10 @@ std::vector<DeckResult> Workspace::run(const std::vector<Deck>& decks, bool with
         auto entry = running.find(done);
         if (entry == running.end())
             continue;
-        const std::size_t index = entry->second;
-        status[index] = code;
+        status[entry->second] = code;
         running.erase(entry);
-        if (logProblem(results[index].log, code).empty() &&
-            readEchoValues(results[index].log).count("dllbench.done"))
-            cache.store(keys[index], identities[index], corner_.dir, results[index].log, outputs[index]);
-        DeckCache::unlock(held[index]);
-        held.erase(index);
-        ++finished;
     }
-    if (!running.empty() || finished != decks.size())
+    if (!running.empty() || next != decks.size())
         throw std::runtime_error("ngspice runs did not all finish");
 
     std::string failures;

@@ -92,11 +92,7 @@ int main(int argc, char** argv) {
         figure(mode + ".toff_margin_v", corner.vdd - shared.switchLevel);
 
         if (mode == "line") {
-            // The line bench runs the model bench's table decks, so at each corner and temperature
-            // whichever bench comes second takes the other's result from the deck cache. Its floor
-            // and top are the table's first and last rows.
-            LineTable table =
-                measureLine(workspace, denseControls(shared, modelLinePoints), shared.switchLevel, "line");
+            LineTable table = measureLine(workspace, rangeControls(shared), shared.switchLevel, "line");
             LineFigures line = lineFigures(table);
             writeLineTable(table, workspace.path("line_table.csv"));
             figure("line.vc_floor_v", shared.floor);
