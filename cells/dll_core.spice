@@ -1,12 +1,3 @@
-* The clock path alone is a subcircuit of its own, so that the line bench measures exactly
-* the path that the loop runs, without the detector, pump and monitors.
-* The switch drivers take their rails from a pad pair of their own (vddo, vsso), on the same board
-* supply. At lock the drivers' edge, whose return current lifts the core's VSS by tens of mV for
-* about 100 ps, lands on the reference edge at CKIN by design, and on shared rails it moved the
-* receivers' threshold against the board-referenced CKIN. At ff in band 1 that gave a growing
-* period-2 pattern of 17 to 18 ps on the sampling edge, which the drivers' own pad pair removed
-* (copies of the loop bench's ff deck of 6491256 run by hand, extracted line and schematic blocks,
-* doc/failures.md).
 .subckt dll_path ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss vddo vsso
 
 * RECEIVER AND CK_RX DISTRIBUTION
@@ -25,6 +16,10 @@ cw_ck_rx ck_rx vss 20f
 xline line_in ck_dl tap vc_line band0 band1 vdd vss vcdl
 
 * PHASE GENERATOR AND DRIVER
+* The drivers take their rails from a pad pair of their own (vddo, vsso). At lock their edge
+* lands on the reference edge at CKIN, and its return current lifts VSS for about 100 ps.
+* On the core's rails that moves the receivers' threshold against the board-referenced CKIN
+* and feeds a period-2 pattern on the sampling edge.
 xphgen ck_dl ph_ref ph_data vdd vss phgen
 xdrv ph_ref ph_data drv_ref drv_data vddo vsso drv
 
@@ -57,6 +52,7 @@ xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
 + clk_logic low high inlow inhigh early late harm present vdd vss vddo vsso
 
 * CLOCK PATH
+* The path is a subcircuit of its own, so that the line bench measures the same path as the loop.
 xpath ckin ck_ref ck_data ck_fb vc_line band0 band1 ref fb tap div_in mon_in vdd vss vddo vsso dll_path
 
 * DETECTOR, PUMP AND LOOP CAPACITOR
@@ -78,6 +74,6 @@ xdiv4 div_in clk_logic vdd vss div4
 
 * DECOUPLING
 xdecap vdd vss decap
-xdecap_o vddo vsso decap ; the drivers take most of the 2.2 pC an edge for which the cell is sized (see decap.spice)
+xdecap_o vddo vsso decap $ the drivers draw most of the edge charge that the cell is sized for
 
 .ends dll_core

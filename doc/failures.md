@@ -56,7 +56,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Dump buffer could not source the pump current.** The dump node sagged to 0.91 V with up held on. The output mirror ratio is now 3.
 - **Preset switch.** W = 2 took 23 ns to reach the top. W = 16, L = 0.15 was fast but leaked 68 nA into vc at ff, 85 C (about 12 ps of static error). W = 12, L = 0.3 leaks 7 pA and reaches the top in 5.6 to 11 ns.
 - **Static offset of 55 ps at tt.** Both NMOS steering switches were off at the dn/dnb crossing, because their sources sit near 0.8 V, and the complement paths were 17 ps apart. Make-before-break skewed output stages and W = 1 NMOS switches brought the offset to 0.4 to 19 ps over corners.
-- **Bias held a stable low-current state at cold.** A start-up device tied to vn gave 0.56 uA at ss, -20 C. The start-up device now pulls the NMOS gate node to ground.
+- **Bias held a stable low-current state at cold.** A start-up device tied to vn gave 0.56 uA at ss, -20 C (bias bench, schematic). The start-up device now pulls the NMOS gate node to ground.
 - **False pass in the bias bench.** The start-up check compared the ramp result with the operating point, which was itself in the bad state. It now also requires the operating point above 4 uA.
 - **Pump sweep lost convergence.** A .dc sweep failed at one point at ff, 85 C and printed 12% mismatch. The bench now solves one operating point per level.
 - **Detector bench too slow.** Seventeen copies in parallel ran over 16 minutes, because their edges fall at different times. One copy in an alterparam loop takes 2.5 minutes.
@@ -64,15 +64,15 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Preset buffer settled low and slowly.** With 2/0.3 mirror units and a 4 x ibias tail, vc settled 50 mV under vpre (below the top threshold) and took 57 ns at tt, because the output PMOS was in triode with 0.4 V of headroom. Units of 8/0.3 leave about 12 mV of offset and settle in 31 to 44 ns (pump bench). At ss, -20 C the offset is 16 mV, so the model's preset time is taken to 10 mV of the level the buffer settles at.
 
 - **The zero of detector and pump moved 32 ps across the vc window (pfd bench at the four VCMON levels, ss, 1.71 V, -20 C, passives high, schematic).** It sat at -26.2 ps at the floor, -29.6 ps at the inner floor, -8.7 ps at the inner top and +2.7 ps at the top, and the old bench, which held vc at 0.64 VDD only, never saw the floor. The dump buffer held its node under vc by an offset that grew with vc, because its output mirrors were short (PMOS L = 0.15, NMOS L = 0.5), 5 mV at the floor and 35 mV at the top, so the pump's source and sink nodes moved by that offset at every hand-over and vc took about 0.4 fC across the window. The current is also handed over where the two gates of a steering pair cross, not at VDD/2, and the up and dn windows between those crossings were unequal, which left about +0.3 fC at zero phase. The mirrors are now long (PMOS 6/0.5, NMOS 2/1), up's last stage is slower so that the windows match, dn's last stage faster so that the VDD/2 ends of upb and dn meet, and the reset gate takes its own copy of up so that the slowed up does not lengthen the pulses. The zero lies between -4.7 and +4.2 ps there at every level (pfd bench at 521d246).
-- **Mends of the window that failed (same bench and crossing).** Long dump mirrors alone (PMOS W = 3) left the +0.3 fC and put the inner floor at -31.2 ps. Matching the VDD/2 ends alone by a faster dn left the dn window 12 ps short and moved every zero to -20 to -41 ps, and slowing upb's rise instead did the same, larger (-60.8 ps). Slowing up's rise to W = 0.6, L = 0.4 overshot (+34.3 ps in mid-window). With up slowed and still driving the reset gate, every row was met but upb's pulse grew from 271 to 395 ps at ss, 85 C. A reset copy at W = 1.5, L = 0.2 shortened the pulses at tt and raised the gain to 1.18 times Icp, and one at W = 0.7, L = 0.25 made upb's pulse 290 ps at tt against 215 ps.
+- **Mends of the window that failed (same bench and crossing).** Long dump mirrors alone (PMOS W = 3) left the +0.3 fC and put the inner floor at -31.2 ps. Matching the VDD/2 ends alone by a faster dn left the dn window 12 ps short and moved every zero to -20 to -41 ps, and slowing upb's rise instead did the same, larger (-60.8 ps). Slowing up's rise to W = 0.6, L = 0.4 overshot (+34.3 ps in mid-window). With up slowed and still driving the reset gate, every row was met but upb's pulse grew from 271 to 395 ps at ss, 85 C. A reset copy at W = 1.5, L = 0.2 shortened the pulses at tt by 10 to 35 ps and raised the gain to 1.18 times Icp, likely because the slow dump gates no longer finished their swing, and one at W = 0.7, L = 0.25 made upb's pulse 290 ps at tt against 215 ps.
 - **The crossing table compared the wrong gates and gave the wrong sign.** Its up and dn widths were those of up and dnb, the gates of the dump side, which rise late and fall early by design. upb and dn switch the current onto vc, and the bench now prints their widths and the skew of their end edges. The net charge at zero phase at ss_cold was +0.32 fC, not -0.32 fC, since a positive charge at zero phase puts the zero at a negative phase error.
 
 ## Monitors and divider
 
 - **VCMON kicked vc.** The preamplifier outputs swung about 1 V at each clock edge and moved vc by 0.21 mV peak to peak, because 200 kOhm loads had only a few fF on them. A 50 fF MIM capacitor on each output brought the kick to 0.02 mV.
-- **VCMON hysteresis.** The threshold read 18 mV higher going up than going down, because a NAND latch directly on the StrongARM outputs loaded them by its stored state. Inverters in front of a NOR latch fixed it.
+- **VCMON hysteresis.** The threshold read 18 mV higher going up than going down (vcmon bench, schematic), because a NAND latch directly on the StrongARM outputs loaded them by its stored state. Inverters in front of a NOR latch fixed it.
 - **LOCKWIN sampled on the wrong edge.** The short ref path had three inversions, so the flip-flops were clocked by the falling edge of ref. The inversion count is now even.
-- **Lopsided lock window.** With equal delays the window was 19 ps early and 93 ps late at tt, from the kit flip-flop's negative setup time. The delayed fb path was lengthened by about 90 ps and the delayed ref path cut to about 20 ps, giving 50 and 53 ps.
+- **Lopsided lock window.** With equal delays the window was 19 ps early and 93 ps late at tt, from the kit flip-flop's negative setup time. The delayed fb path was lengthened by about 90 ps and the delayed ref path cut to about 20 ps, giving 50 and 53 ps, and about 40 to 80 ps each way over the corners (lockwin bench, schematic).
 - **LOCKWIN bench run time.** alterparam with reset reloads the kit models (about 15 s a case). The sources are changed with alter instead.
 - **REFMON timed out late.** The first timer fell after 64 ns at tt. A shorter resistor gives 52 ns.
 
@@ -103,7 +103,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Line window too short at the slow end.** Band 3 at the floor reaches about 75 ns at ss, -20 C. Each band now has its own CKIN period (12, 25, 50 and 100 ns).
 - **Loop too slow for the bench time-out.** The core has about 530 MOSFETs, not the 300 of the plan, and a 160-cycle run took 20 to 30 minutes on a loaded machine. The line decks now simulate the clock path alone (dll_path), and both decks use the KLU solver, which ran a 100 ns stretch of the loop deck at tt 25% faster (66 s against 86 s, run by hand outside the benches).
 - **Limit cycle at ff that was the simulator's.** At ff the loop settled and then moved in a 10.6 ps cycle every 12 to 16 reference cycles. With vc held by a source, the path delay at the default trtol and reltol depended on where the time-step grid fell by up to 10 ps, and the grid locked into patterns a few cycles long, so 0.1 mV of vc moved the delay by 8 ps instead of 1.6 ps. At trtol = 1 and reltol = 1e-4 the delay is smooth and the loop settles. The loop deck now uses the line decks' tolerances, at about 2.8 times the time points.
-- **Loop at ss still settling at the end of the run.** With six MIM units on vc (10.9 pF at tt) the per-cycle gain at ss, 200 MHz, was about 0.016 and the sampling edge was still 70 ps off after 160 cycles. Three units raised it to about 0.03, which settled at the default tolerances but, once the loop deck ran at the tighter tolerances, leaves 3.3 ps of movement over the last 20 cycles against the 3 ps rule. The line was flattest where ss locked. With the redrawn line, two capacitor units and a start 2% off, the ss run settles with a fitted residual of 0.5 ps at its end (loop bench, schematic).
+- **Loop at ss still settling at the end of the run.** With six MIM units on vc (10.9 pF at tt) the per-cycle gain at ss, 200 MHz, was about 0.016 and the sampling edge was still 70 ps off after 160 cycles. Three units raised it to about 0.03, which settled at the default tolerances but, once the loop deck ran at the tighter tolerances, leaves 3.3 ps of movement over the last 20 cycles against the 3 ps rule. The line was flattest where ss locked. With the redrawn line, two capacitor units and a start 2% off, the ss run settles with a fitted residual of 0.5 ps at its end (loop bench, schematic). With the drawn line, two 30 um units put the bandwidth at 1.03 to 2.64 MHz over every corner and both temperatures (model bench, extracted line), so the transistor loop runs needed more cycles to settle. Two 26.3 um units (2.80 pF at tt, model bench's AC deck) give 1.34 to 3.38 MHz (model bench, extracted line, CI run at 435a9c4), still inside 0.5 to 5 MHz.
 - **Default tolerances at period/200 followed vc in steps (loop deck profile, tt).** With vc held and stepped by 0.2 mV, the sampling edge differed from a tight reference (trtol = 1, reltol = 1e-5, step T/1000) by up to 6.4 ps and jumped 5.7 ps between neighbouring edges, because edges were crossed in one or two 25 ps steps. A fixed 10 ps step at the default tolerances keeps it within 0.65 ps at 6.5 CPU-s a cycle, against 11 CPU-s for trtol = 1, reltol = 1e-4. A step of 12.5 ps gave 1.37 ps.
 - **Looser abstol, vntol and chgtol moved the edge.** chgtol sets the truncation limit of small device charges, so chgtol = 1e-13 moved the loop error 1.85 ps from the reference.
 - **LOCKWIN flag edges depend on the edges before them.** Bisecting early and late in one run moved a window edge by up to 7 ps (ff early 30.08 to 37.11 ps). The bench keeps early and late in separate runs.
@@ -116,11 +116,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **A start 1% short gave too small a response for the comparison (loop bench, ff, schematic).** The model's path at ff is about 65 ps longer than the transistors', so a start planned 50 ps short began 15 ps late of the reference and only 9 ps from the settled error of +24 ps. The model agreement read 41.7% on that small response, against 4.8% from a start 2% short. The start stays 2% short.
 - **The PFD bench read pulse widths at 0.9 V at every corner.** The half-supply level was a fixed number, so at ss (1.71 V) the up and down widths were read off their midpoint. The level now comes from the operating point, and the up width at ss reads 396.3 ps instead of 391.5 ps. The fb source and the enable request became plain sources that each case alters, which left the CPU time unchanged, since the model reload was not where the time went.
 
-- **The loop deck could not show deterministic jitter (loop bench, every corner).** It ran the core from one ideal source, with no package or grid impedance, no decoupling of the IP's own and no logic current, so deterministic_jitter read 0.004 to 0.022 ps, the simulator's floor. The loop deck now takes VDD and VSS through `benches/lib/supply.spice` with the decoupling cell in the core and the logic's clock-rate current on the core's rails, and gives 0.67 to 1.11 ps (loop bench at 173c235).
+- **The loop deck could not show deterministic jitter (loop bench, every corner).** It ran the core from one ideal source, with no package or grid impedance, no decoupling of the IP's own and no logic current, so deterministic_jitter read 0.004 to 0.022 ps, the simulator's floor. The loop deck now takes VDD and VSS through `benches/lib/supply.spice` with the decoupling cell in the core and the logic's clock-rate current on the core's rails, and gives 0.67 to 1.11 ps (loop bench at 173c235). The cell's 61 pF are sized for the 2.2 pC that the drivers and the line take at each of the two clock edges of a period (loop run at tt, 200 MHz, ideal supply, CI run at 47b3152), which dips the supply by about 36 mV before the package inductance catches up.
 - **The late step read ground bounce as a fall of vc.** With 1 nH and 0.2 ohm in each rail and 50 pF of decoupling, a trial that read vc against the bench's ground saw the ground bounce as a 104 mV fall, and the late step failed. The loop bench now reads vc against the core's own VSS. The core's VSS jumps about 70 mV against the board for about 100 ps as CK_DATA falls (scratch open-loop run, tt), because the switch gates' charge returns through the pins, so any bench that reads a core node against ground sees it.
 - **The first f/4 ripple figure was a quarter of the real one (scratch run, tt).** Over a window 10 ps short of four logic clock cycles the f/4 amplitude read 0.092 mV against 0.354 mV from an FFT of the same window made whole, because the 1.8 V level leaked into the Fourier coefficients. The bench takes the coefficients about the window's mean and refuses a window more than a hundredth of a cycle off whole cycles.
-- **model_agreement is missed at ff on the supply network (loop bench at 173c235, 28.0% against at most 20%).** Over its first ten cycles the transistor response settles faster than the model: the per-cycle gain from means over four cycles is 0.089, 0.081, 0.071 and 0.074 against 0.065 to 0.071 on the ideal supply, and then 0.065 to 0.072 in both. The whole-response fit gives 0.078 against the model's 0.0615. vc moves 9.6 to 12.5 uV a cycle per picosecond of remaining error over those cycles against a steady 9.0 before, so the pump's charge per picosecond is no longer constant while the phase error is large. Supply bounce during the pump pulses is the likely cause, not yet shown. Attempts, each a loop run at ff with one change: the logic's load removed, 27.9% (the jitter fell to 0.25 ps); 122 pF of decoupling, 32.7% (and 6.18 ps of period-2 jitter, since the package resonance moved from about 460 to 320 MHz); 3 ohm in series with the decoupling, 32.9% (1.95 ps). A fourth attempt put 1 pF from the pump's vp to VDD, so that the up sources hold their Vsg through the bounce. It was run on the merged design, where the three-stage receiver's longer fixed path moves the lock at 200 MHz from band 2 to band 1, just above its inner floor, and gave 99.2%. On the ideal supply the same lock gives 7.3%, and the merged design with the single-inverter receiver, in band 2, gives 27.1% (loop runs at ff from 7069bc6, one with the package and grid set to 1 uohm and 1 fH, one with the receiver of 6b73fde). The drivers' edge, which lands on the detector's comparison at lock, was the cause here too: with the drivers on a pad pair of their own (next entry) the loop bench at 8d7e102 reads 10.6% at ff in band 1, 9.6% at tt and 7.4% at ss, and the row is met. A band-2 lock on that design was not run.
-- **The sampling edge alternates by about 19.5 ps at ff in band 1 on the supply network (loop run at ff with 1 pF added on the pump's vp, merged design).** deterministic_jitter read 19.7 ps against at most 15 ps (18.2 ps without the added 1 pF, loop bench at ff at 0d35753), a clean period-2 pattern (+4.6 and -14.8 ps), while vc alternates by only 0.13 mV, about 1.3 ps through the line's 10 ps/mV there. The same lock on the ideal supply gives 0.014 ps, and tt and ss on the supply network 1.25 and 1.09 ps. The pattern is not present at release: it grows over about 20 cycles as the error settles and then holds, as a period-2 mode of the loop would. It was first put down to the logic's unequal charge on the two edges of clk_logic, which was wrong. Eight copies of the CI run's ff loop deck (commit 6491256), each with one change and run by hand, gave the peak-to-peak of the last 20 cycles before the reference step: the logic's load removed 17.5 ps; the logic's rails through 25 ohm each with 100 pF of its own 17.5 ps; the line's VDD through 50 ohm with 20 pF 16.6 ps; the receivers, their buffers and DLYREF on rails through 50 ohm each with 20 pF between them 18.2 ps; VCMON on an ideal supply 14.3 ps; DIV4 on an ideal supply 15.3 ps; the receivers, their buffers and DLYREF on an ideal supply tied to the board's ground 1.09 ps, with no alternation; the drivers on a pad pair of their own (a second copy of the package and grid model from the same board supply, with 30 pF of decoupling) no alternation either (that copy's operating point failed and the run started from vc at 0.21 V, so it settled late, but its last edges moved smoothly). The cause is therefore the drivers' edge: at lock it lands on the reference edge at CKIN by design, and its return current lifts the core's VSS for about 100 ps while the receivers switch. Their threshold moves against the board-referenced CKIN, by an amount that depends on where the previous sampling edge fell, and in band 1 at ff that coupling fed the error back with the wrong sign from one cycle to the next. A filter between the receivers' rails does not help, since the bounce is common to both rails against the board. Fix: the drivers take their rails from a pad pair of their own (dll_path and dll_core ports vddo and vsso, a second decoupling cell on them, and a second copy of the package and grid model in the loop deck). The loop bench at 8d7e102 then gave 0.74 ps at ff (band 1), 0.89 ps at tt and 1.19 ps at ss, with no period-2 pattern, and the ff operating point converged with a guess for both rail pairs.
+- **model_agreement is missed at ff on the supply network (loop bench at 173c235, 28.0% against at most 20%).** Over its first ten cycles the transistor response settles faster than the model: the per-cycle gain from means over four cycles is 0.089, 0.081, 0.071 and 0.074 against 0.065 to 0.071 on the ideal supply, and then 0.065 to 0.072 in both. The whole-response fit gives 0.078 against the model's 0.0615. vc moves 9.6 to 12.5 uV a cycle per picosecond of remaining error over those cycles against a steady 9.0 before, so the pump's charge per picosecond is no longer constant while the phase error is large. Supply bounce during the pump pulses is the likely cause, not yet shown. Attempts, each a loop run at ff with one change: the logic's load removed, 27.9% (the jitter fell to 0.25 ps); 122 pF of decoupling (512 fingers in the cell instead of 256), 32.7% (and 6.18 ps of period-2 jitter against 0.67 ps, since the package resonance moved from about 460 to 320 MHz); 3 ohm in series with the decoupling, 32.9% (1.95 ps). A fourth attempt put 1 pF from the pump's vp to VDD, so that the up sources hold their Vsg through the bounce. It was run on the merged design, where the three-stage receiver's longer fixed path moves the lock at 200 MHz from band 2 to band 1, just above its inner floor, and gave 99.2%. On the ideal supply the same lock gives 7.3%, and the merged design with the single-inverter receiver, in band 2, gives 27.1% (loop runs at ff from 7069bc6, one with the package and grid set to 1 uohm and 1 fH, one with the receiver of 6b73fde). The drivers' edge, which lands on the detector's comparison at lock, was the cause here too: with the drivers on a pad pair of their own (next entry) the loop bench at 8d7e102 reads 10.6% at ff in band 1, 9.6% at tt and 7.4% at ss, and the row is met. A band-2 lock on that design was not run.
+- **The sampling edge alternates by about 19.5 ps at ff in band 1 on the supply network (loop run at ff with 1 pF added on the pump's vp, merged design).** deterministic_jitter read 19.7 ps against at most 15 ps (18.2 ps without the added 1 pF, loop bench at ff at 0d35753), a clean period-2 pattern (+4.6 and -14.8 ps), while vc alternates by only 0.13 mV, about 1.3 ps through the line's 10 ps/mV there. The same lock on the ideal supply gives 0.014 ps, and tt and ss on the supply network 1.25 and 1.09 ps. The pattern is not present at release: it grows over about 20 cycles as the error settles and then holds, as a period-2 mode of the loop would. It was first put down to the logic's unequal charge on the two edges of clk_logic, which was wrong. Eight copies of the CI run's ff loop deck (commit 6491256, extracted line and schematic blocks), each with one change and run by hand, gave the peak-to-peak of the last 20 cycles before the reference step: the logic's load removed 17.5 ps; the logic's rails through 25 ohm each with 100 pF of its own 17.5 ps; the line's VDD through 50 ohm with 20 pF 16.6 ps; the receivers, their buffers and DLYREF on rails through 50 ohm each with 20 pF between them 18.2 ps; VCMON on an ideal supply 14.3 ps; DIV4 on an ideal supply 15.3 ps; the receivers, their buffers and DLYREF on an ideal supply tied to the board's ground 1.09 ps, with no alternation; the drivers on a pad pair of their own (a second copy of the package and grid model from the same board supply, with 30 pF of decoupling) no alternation either (that copy's operating point failed and the run started from vc at 0.21 V, so it settled late, but its last edges moved smoothly). The cause is therefore the drivers' edge: at lock it lands on the reference edge at CKIN by design, and its return current lifts the core's VSS for about 100 ps while the receivers switch. Their threshold moves against the board-referenced CKIN, by an amount that depends on where the previous sampling edge fell, and in band 1 at ff that coupling fed the error back with the wrong sign from one cycle to the next. A filter between the receivers' rails does not help, since the bounce is common to both rails against the board. Fix: the drivers take their rails from a pad pair of their own (dll_path and dll_core ports vddo and vsso, a second decoupling cell on them, and a second copy of the package and grid model in the loop deck). The loop bench at 8d7e102 then gave 0.74 ps at ff (band 1), 0.89 ps at tt and 1.19 ps at ss, with no period-2 pattern, and the ff operating point converged with a guess for both rail pairs.
 - **The operating point of the ff loop deck failed (loop bench at ff, merged design).** Dynamic and true gmin stepping and source stepping failed, the transient op found a state with vc 0.21 V above the core's VSS, and the run ended in a slip at launch 4. It fails the same way in the bench's folder, whose `.spiceinit` sets the compatibility mode, and converged only without it, so a first hand run outside the folder did not show it. `noopiter` and more gmin and source steps did not help. A `.nodeset` of the core's rails at the supply and ground lets true gmin stepping converge with vc where `.ic` puts it, and the loop bench now fails when vc does not start within 5 mV of that level.
 
 ## CI time
@@ -151,7 +151,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Static phase error spread 88.2 ps against 60 (mismatch bench, 30 seeds, tt, schematic).** The two kit flip-flops of the detector, with four or five minimum stages each, and a minimum 0.42/0.15 device driving a wide one in the dn buffer set the up and down widths apart by sigma 16.5 ps, and the pump's current mismatch (sigma 5.0%) reached the phase through a 310 ps both-on time. The detector now has flip-flops and a reset gate of our own with every timed device at least four times the minimum area, mult stands beside m, and the spread is 19.2 ps.
 - **The first redesigned detector failed pfd_monotonic at ff (pfd bench, schematic).** With the shortest both-on time the charge at +5 ps read 0.1056 fC against 0.1114 fC at +2 ps, and a version with two more reset inverters failed the same way. The bench's charge points scattered by about 0.03 fC (the ringing source on vc, as in the mismatch bench), and the old detector, run at 1 ps steps, was not monotonic either. The output stages went to L = 0.2 and longer, and the bench now holds vc through an RC, after which the curves at tt, ss and ff are smooth and monotonic.
 - **Pump charge read from an ideal source on vc.** Under trap the source current rang from step to step by about 5 uA, which moved a pair's charge by up to 0.2 fC (about 10 ps). vc is now held through 500 ohm and 200 fF, so the charge arrives as a smooth current.
-- **First deck too slow.** 25 ns at a fixed 4 ps step took 55 s of analysis a sample. One release edge and two measured pairs (12.45 ns) at a 20 ps maximum step take about 10 CPU-s, within 1.2 ps rms of a 2 ps step on the spread.
+- **First deck too slow.** 25 ns at a fixed 4 ps step took 55 s of analysis a sample. One release edge and two measured pairs (12.45 ns) at a 20 ps maximum step take about 10 CPU-s, within 1.2 ps rms of a 2 ps step on the spread. Against the 2 ps step, the 20 ps step moved spe_ps by -2.7 to -5.1 ps on the nominal deck and two samples. A 10 ps step tracked within 1 ps but took half as long again.
 - **Measures kept across pairs.** A failed meas keeps the vector of the pair before, and vectors made after op are not seen after tran. Every measure vector is cleared at the top of each pair, and the op values travel as control variables.
 - **The kit's mismatch ignores m.** The models divide their mismatch by sqrt(l w mult), and the cells give parallel devices as m alone, so each group of parallel devices draws the mismatch of one. This overstates the pump's share of the spread (sigma 15.1 ps against 8.7 ps with mult set, scratch run over the same 30 seeds).
 
