@@ -2,9 +2,9 @@
 
 gotsample is the sampling-clock IP of a CCD analog front end on SKY130 at 1.8 V. It is a zero-delay delay-locked loop that locks at 100 to 200 MHz and holds the whole clock path, from the image processor's clock (CKIN) to the sample-and-hold switches, at exactly one reference period. The sampling edge, the instant the CK_DATA switches open, therefore lands on the next reference edge, whatever the delay of the receiver, the phase generator, the driver and the 0.5 pF of switch gates at the end of the route.
 
-The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sensors* (Kim and Nam, 2009; in Korean, cited in translation), section II.1.C, carried from 0.35 um at 3.3 V to SKY130 at 1.8 V. The level shifter is gone, the delay line is split into four switched bands to cover the range over corners, and feedback is taken at the far end of the driver and returned through a replica receiver.
+The scheme is the delay compensation of *CMOS Analog Front End for CCD Image Sensors* (Kim and Nam, 2009, in Korean, cited in translation), section II.1.C, carried from 0.35 um at 3.3 V to SKY130 at 1.8 V. The level shifter is gone, the delay line is split into four switched bands to cover the range over corners, and feedback is taken at the far end of the driver and returned through a replica receiver.
 
-The integrator's datasheet is `doc/datasheet.md`, and `make datasheet RUN=build/signoff/dll` regenerates its figure and area tables from a finished sign-off run.
+The integrator's datasheet is the [gotsample datasheet](doc/datasheet.md), and `make datasheet RUN=build/signoff/dll` regenerates its figure and area tables from a finished sign-off run. How each bench measures, the logic flow, the drawn line and the cost of CI are in [Benches and CI](doc/benches.md).
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ The integrator's datasheet is `doc/datasheet.md`, and `make datasheet RUN=build/
 
 The falling edge of CKIN at VDD/2 is the reference edge. RX and RXR invert, so both detector inputs see rising edges. The sampling edge is the far-end CK_DATA falling through the switch turn-off level, Vcm + Vth of the NMOS switch from its operating point at the corner. The switch is the bottom-plate switch at the CDS amplifier's summing node, with its channel at Vcm = 0.5 V, so it conducts at every corner and the turn-off level stays 0.46 to 0.53 V below the supply. DLYREF delays the reference side by the early terms of the feedback side (turn-off level, RXR's slower input, the return route).
 
-Every block is a hand-written ngspice subcircuit under `cells/`, with the reason for each size beside the device. `cells/dll_core.spice` wires them with estimated wire loads between blocks. The delay line is drawn (below), and every bench that includes it simulates its extracted netlist. `dll_path`, the clock path alone, is the part that the line bench measures, so the line and the loop run the same netlist.
+Every block is a hand-written ngspice subcircuit under `cells/`, with the reason for each size beside the device. `cells/dll_core.spice` wires them with estimated wire loads between blocks. The delay line is also drawn in Magic ([Benches and CI, Drawn delay line](doc/benches.md#drawn-delay-line)), and every bench that includes it simulates its extracted netlist. `dll_path`, the clock path alone, is the part that the line bench measures, so the line and the loop run the same netlist.
 
 | block | file | design |
 |---|---|---|
@@ -47,13 +47,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 
 The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by four. Every input from the reference domain and from VCMON passes a two-flop synchroniser, and RST_N and present each have a reset synchroniser (asserted at once, released on clk_logic). present low clears LOCK and holds the sequencer in reset asynchronously, since clk_logic stops with the reference, and the registers keep their values. Every output is a flip-flop output. Verilator, Icarus and Yosys (read_slang) all read it (`make rtl-lint`). Yosys maps it to about 500 generic cells.
 
-| part | behaviour |
-|---|---|
-| sequencer | Reset holds pfd_en low, preset high and band at 0. After reset it waits 16 clk_logic cycles with the bias on, then starts the search. |
-| band search | From band 0 upwards, one band a clock cycle with pfd_en low and preset high, then four more cycles of preset (the line passes 20 edges and settles its band plates) before pfd_en is requested. A band ends when low is set (vc at the floor), when fb trails in the first four cycles after release (the band's shortest path is already past one period), on a lock at two periods, or on the timeout. A band that locks with inlow and inhigh clear is taken. The first band that locks without that room is remembered, and the search returns to it when no later band locks with room. In band 0, high still set eight cycles after release means the reference is too fast. cal_fail means that no band holds the period. |
-| lock detector | LOCK after LOCKCOUNT cycles with early, late and harm all clear. Loss of lock after 4 cycles with any of them set. |
-| tracking | The band never changes while LOCK is high. low or high in lock sets STATUS.edge. Loss of lock, a restart written by the host, or present low runs the search again from band 0. |
-| band code | Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is always to the adjacent band, so one switched group of the line changes at a time. |
+The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is always to the adjacent band, so one switched group of the line changes at a time. The sequence from reset through the band search to lock, loss of lock and calibration failure is given in the datasheet's [Modes and bring-up](doc/datasheet.md#modes-and-bring-up). The logic's ports and registers are below.
 
 | port | direction | description |
 |---|---|---|
@@ -79,59 +73,9 @@ The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by fo
 | 2 | LOCKCOUNT | clk_logic cycles with early, late and harm clear before LOCK (0 acts as 1) | 8'd16 |
 | 3 | TIMEOUT | band timeout in units of 8 clk_logic cycles (0 disables it) | 8'd40 |
 
-## Logic flow
-
-`flow/run.sh` takes the logic through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the sky130hd platform, from Yosys (read_slang) to the routed, filled and streamed layout, and then runs the flow's own KLayout DRC. Our part is the design configuration `flow/config.mk`, the SDC `flow/constraint.sdc` and one hook, `flow/final_report.tcl`, which reports setup and hold at each corner on the extracted parasitics. Nothing in `$FLOW_HOME` is copied or changed, and every output goes to `build/flow/`. `build/bin/flowreport` reads the figures from the reports and metrics of that run, the derate from the SDC that the timer writes back after routing, and the script fails when one of them is missing or does not parse.
-
-- The flow times and repairs two corners together: slow on `sky130_fd_sc_hd__ss_100C_1v60.lib` and fast on `sky130_fd_sc_hd__ff_n40C_1v95.lib`. The kit has no Liberty at 1.71 or 1.89 V, so we take the nearest files outside the IP's supply range.
-- clk_logic is constrained at 16 ns, as if the reference ran at 250 MHz, 25% above the top of the lock range.
-- A 5% on-chip variation derate is set early and late on cells and nets, and hold is repaired with 100 ps to spare.
-- The register port and the outputs leave 40% of the period outside the block, with a minimum of zero. The LOCKWIN and VCMON flags, rst_n and present have no clock, so each is held to 2 ns up to its synchroniser and has no hold check.
-- The die is 120 x 120 um and the core is filled to 35%. Each cell has one site of padding on either side, so that detailed routing converges in four passes.
-
-`make flow` runs it on its own, and `signoff sim signoff/dll.toml flow --corner tt` runs it as the bench `flow`. The bench takes the cores that signoff gives it (`OMP_NUM_THREADS`, one if unset). The stock flow's `make lvs` fails as installed on sky130hd, so the flow gives no LVS of the logic and no stand-in claims a match.
-
-Figures of the routed layout from `signoff sim signoff/dll.toml flow --corner tt` at commit 07e1590 (one thread, 258 s user and 18 s system CPU time, 4.6 CPU-minutes, of which global routing took 91 s and detailed routing 63 s):
-
-| figure | value |
-|---|---|
-| violations: detailed routing DRC, antenna, KLayout DRC | 0 (0, 0, 0) |
-| setup slack, slow and fast | 1.372 ns, 1.805 ns |
-| hold slack, slow and fast | 0.341 ns, 0.097 ns |
-| derate applied | 5% |
-| standard-cell area | 5,396 um2 |
-| cells | 649, of which 168 are tap cells and 62 repair buffers |
-
-The worst setup slack is on the 2 ns bound of a flag into its synchroniser. The register paths have 6.26 ns to spare at slow, and the worst hold slack is the removal check of a register reset at fast.
-
-## Model
-
-The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
-
-`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse (three phase errors through zero), the bias start time, the REFMON timeout and the VCMON levels. LOCKWIN's window is taken as 50 ps each side, the tt figure of its own bench (lockwin bench, schematic, 50.4 ps early and 52.7 ps late in the clean-clone CI run at 4b22b82). The model bench measures the line table of all four bands at once, because its sweep from 100 to 200 MHz reaches every band. The loop and rj benches measure band 0 first and run the model's search from reset, and a band the search reaches without a table stops the model with a typed error, so that band is measured and the search starts again from reset. The parameter file then names its bands (key `bands`), and every other reader fails on a partial table. At tt the loop bench measures band 0 alone. Its CPU time outside the transistor run (user plus system time of the whole `signoff sim signoff/dll.toml loop --corner tt` less transistor_cpu_s) fell from 401 to 133 s, and every loop figure stayed the same. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
-
-## Drawn delay line
-
-`layout/vcdl.tcl` draws the VCDL in Magic from the kit's device generators, wired by explicit segments, with the band capacitors drawn as MIM plates with a 0.14 um metal3 ring, because a Magic extraction of one generator-drawn 3.6 um capacitor showed 1.44 fF between its plates and 1.24 fF from its bottom plate to the substrate. One stage cell is placed ten times in a row, so every stage, the tap and the output see the same loads. The bias and its bleed resistor sit at one end, the band decode above stage 1, the tap buffer above stage 4 and the output buffer at the far end. `make layout` writes `build/layout/vcdl.gds` and `make layout-plot` draws `plots/vcdl_layout.png`.
-
-`signoff/vcdl.toml` signs the line off as a block of its own (kind analog, with the locked `signoff/vcdl.limits.toml`). `signoff run signoff/vcdl.toml` on the drawn line gave SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's rules, LVS matched (151 devices, 8 ports), area 3,240 um2 (CI run at 435a9c4), 328 fF of extracted wiring (capacitance only, signoff's figure from `signoff run signoff/vcdl.toml --only drawn -v` on the same layout), and the line alone overlapping by 37.9 to 58.8% over every corner and both temperatures (row line_alone_overlap, at least 10%). Its planted fault, the band 3 plate left off its switch, is caught by LVS.
-
-Each stage node carries about 4.6 fF of wiring in the extracted netlist (`signoff extract signoff/vcdl.toml vcdl`, summed by node). The drawn line runs at about 0.6 of the schematic's speed in band 0 and 0.9 in band 3 (vcdl bench, line alone, band 0 at the VCMON top and band 3 at its floor; extracted figures from `signoff run signoff/vcdl.toml` at commit d4cf604, schematic ones from `signoff sim signoff/vcdl.toml vcdl --schematic` on the same commit):
-
-| corner | band 0 top, schematic | extracted | speed | band 3 floor, schematic | extracted | speed |
-|---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.54 ns | 2.51 ns | 0.61 | 22.1 ns | 24.6 ns | 0.90 |
-| tt 1.8 V, 85 C | 1.80 ns | 2.89 ns | 0.62 | 20.5 ns | 22.8 ns | 0.90 |
-| ss 1.71 V, -20 C | 2.12 ns | 3.41 ns | 0.62 | 37.0 ns | 41.0 ns | 0.90 |
-| ss 1.71 V, 85 C | 2.33 ns | 3.76 ns | 0.62 | 31.5 ns | 34.8 ns | 0.91 |
-| ff 1.89 V, -20 C | 1.18 ns | 1.92 ns | 0.61 | 13.6 ns | 15.2 ns | 0.89 |
-| ff 1.89 V, 85 C | 1.45 ns | 2.31 ns | 0.63 | 13.6 ns | 15.2 ns | 0.89 |
-
-![Drawn delay line](plots/vcdl_layout.png)
-
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 47b3152 (`signoff run signoff/dll.toml`, SIGNOFF PASS), and the block bench and mismatch figures from the `signoff run signoff/dll.toml --release` that followed it in the same clone, unless a paragraph names another run. The line, model and loop tables hold the same figures, to the digits shown, as the runs at 435a9c4 and 4b22b82, which first filled them. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks; the block benches are schematic; model figures say so. The flow's figures are under Logic flow.
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 47b3152 (`signoff run signoff/dll.toml`, SIGNOFF PASS), unless a table names another run. The line, model and loop tables hold the same figures, to the digits shown, as the runs at 435a9c4 and 4b22b82, which first filled them. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row in the CI run at b2efe5b is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
@@ -144,19 +88,6 @@ Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampli
 | ff 1.89 V, -20 C | 2.13 ns | 15.6 ns | 55.5% | 0.58 V |
 | ff 1.89 V, 85 C | 2.55 ns | 15.3 ns | 38.3% | 0.64 V |
 
-The line bench also steps the supply at the 200 MHz lock path: the lowest band whose span holds a 5 ns path, with vc interpolated in ln D from the table it has just measured. The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` is the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The row's bound of 4 ps/mV is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench). The figures below are from the line bench at commit 133cb78 (extracted line), which also stepped a 10 ns path, now left out of CI because the deterministic-jitter row is judged at 200 MHz.
-
-| corner | band | path | supply_sensitivity (within 4 ps/mV) | at a 10 ns path |
-|---|---|---|---|---|
-| tt 1.8 V, -20 C | 0 | 4.68 ns | -1.94 ps/mV | -3.65 ps/mV |
-| tt 1.8 V, 85 C | 0 | 4.79 ns | -0.74 ps/mV | -1.69 ps/mV |
-| ss 1.71 V, -20 C | 0 | 4.67 ns | -3.11 ps/mV | -5.70 ps/mV |
-| ss 1.71 V, 85 C | 0 | 4.78 ns | -2.03 ps/mV | -3.28 ps/mV |
-| ff 1.89 V, -20 C | 1 | 4.75 ns | -1.00 ps/mV | -2.02 ps/mV |
-| ff 1.89 V, 85 C | 1 | 4.83 ns | -0.27 ps/mV | -1.00 ps/mV |
-
-The path shortens as the supply rises, most at ss and cold, where the overdrive is least. With vc held, the line's bias vn rises about 0.105 mV per mV of VDD (scratch dc check of the line alone, schematic), so the line's bias current follows the supply. The bleed resistor from vp to VSS is the likely path, not yet shown. The path column is the delay at the chosen vc, which the interpolation places a few percent short of 5 ns.
-
 Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) |
@@ -168,19 +99,7 @@ Model bench (`dllbench model`, model with parameters from the block decks at the
 | ff 1.89 V, -20 C | 2.11 MHz | 3.19 MHz | 0 | 3.59 us |
 | ff 1.89 V, 85 C | 2.16 MHz | 3.38 MHz | 0 | 3.47 us |
 
-The bandwidth spreads 2.5 times over every corner, temperature and lock point (1.34 to 3.38 MHz), inside 0.5 to 5 MHz with a margin of 2.7 times below and 1.5 times above. The smaller loop capacitor put it 1.3 times above the first centring near 1.6 MHz, so that the transistor loop runs settle in fewer cycles.
-
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line, started 2% short of one period in the band the model picks). The core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails and the logic's clock-rate current drawn from them. The switch drivers take their rails (vddo, vsso) through a second copy of the same model from the same board supply, a pad pair of their own, with a second decoupling cell. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's. Phase error and jitter are over the last 20 cycles before the reference step and come only from a settled run. The late step is the reference moved 3% of a period early while locked.
-
-| supply network element | value | reason |
-|---|---|---|
-| pin resistance, VDD and VSS each | 0.2 ohm | package lead and 1 mm bond wire |
-| pin inductance, VDD and VSS each | 1 nH | 1 mm bond wire, no mutual coupling |
-| grid resistance, VDD and VSS each | 0.5 ohm | 500 um of 30 um met5 strap from the pad to the block |
-| pad pairs | two: the core's, and the switch drivers' own | at lock the drivers' edge lands on the reference edge at CKIN, and on shared rails its return current moved the receivers' threshold against the board-referenced CKIN (doc/failures.md, Loop benches) |
-| logic load | 2.1 pF switched after each rising edge of clk_logic, 0.9 pF after each falling edge | 3.0 pF a cycle, the flow's report_power over V^2 f (0.48 mW at 1.60 V and 0.70 mW at 1.95 V with clk_logic at 62.5 MHz, routed dll_ctrl, flow run of the clean-clone CI run at 47b3152) |
-
-The figures below are from the loop bench at commit 8d7e102, each corner run alone with `signoff sim signoff/dll.toml loop --corner C -j 1` (extracted line, schematic blocks), with the drivers on their own pad pair. On shared rails the same bench (merged design at 7069bc6 for tt and ss, 0d35753 for ff) gave -4.4, -1.7 and -4.7 ps, 1.25, 1.09 and 18.2 ps of jitter and 8.9, 6.9 and 91.5% model agreement.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, started 2% short of one period in the band the model picks). The figures are from the loop bench at commit 8d7e102, each corner run alone with `signoff sim signoff/dll.toml loop --corner C -j 1`, on the package and grid model with the switch drivers on a pad pair of their own. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked.
 
 | corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -188,32 +107,7 @@ The figures below are from the loop bench at commit 8d7e102, each corner run alo
 | ss 1.71 V, 85 C | 0 | 140 | 0.038 | +0.8 ps | 1.19 ps |  | 150 ps, +0.93 mV | 7.4% | 16.2 mV | 0.336 mV | 1,237 s |
 | ff 1.89 V, -20 C | 1 | 72 | 0.091 | +3.9 ps | 0.74 ps |  | 150 ps, +1.26 mV | 10.6% | 33.6 mV | 0.363 mV | 746 s |
 
-The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package (a period-4 pattern of about +0.5, -0.1, -0.5 and 0 ps at tt on shared rails; without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps, scratch run at tt). The ripple is mostly at the reference rate, from the drivers' and the line's edges, and the loop removes its mean effect. The drivers' own pad pair halved the core's ripple (47.0 to 23.7 mV peak-to-peak at tt). The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
-
-On shared rails, the ff lock in band 1 carried a period-2 pattern of about 18 ps that grew over about 20 cycles after release, and missed deterministic_jitter (18.2 ps) and model_agreement (91.5%). Eight hand-run copies of that deck, each with one change, traced it to the drivers' edge, which at lock lands on the reference edge at CKIN and lifts the core's VSS while the receivers switch against the board-referenced CKIN (doc/failures.md, Loop benches). lock_typical and lock_every_corner are met. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
-
-With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step; outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102; extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
-
-Random-jitter bench (`dllbench rj`, at 100 MHz, in `signoff/dll.toml`, so CI runs it at tt, ss and ff; `make rj` runs it alone). Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the loop bench's shared levels, parameter decks and lazy line table, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
-
-We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 2.5 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the following edges, which are left unkicked and added in. The bench counts one following edge (`biasFollowing`), enough with the 5 um bias capacitors, where the later edges carry 2 to 6% of the shift (scratch run at ss, schematic), and prints the last counted edge's share of each bias node's shift (`rj.vn_last_edge_pct`, `rj.vp_last_edge_pct`, 25 to 45% in the CI run below), so that a design change that spreads a kick over more edges shows in the figures. Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
-
-| node | stands for | charge | block |
-|---|---|---|---|
-| ck_rx | the receiver, counted a second time for the replica receiver | 10 fC | rx |
-| s5 | the five stages whose output falls for the tracked edge | 0.35 fC | line_stage |
-| s6 | the five stages whose output rises | 0.35 fC | line_stage |
-| vn, vp | the line's replica bias | 0.4 fC | line_bias |
-| ph_data | the phase generator's CK_DATA output | 15 fC | drv |
-| vc | charge from the pump | 1.5 fC | pump |
-
-The sources come from .noise at the cycle's bias points, 1 kHz to 10 GHz at 10 points a decade, on the default solver rather than KLU. A path node is held at VDD/2 by a source whose current is the output, with its input held at its level from the timing run at the node's crossing and vn and vp held, so that the bias noise is not counted twice. vn and vp each give their short-circuit noise with the other held. The pump gives its noise current into vc held at the lock level with both current sources on and the bias cell live, and that current flows for the both-on time each cycle (the detector's reset pulse).
-
-For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_white is the least density of the sweep, the one-sided PSD of the edge time up to 50 MHz is P(f) = Gamma_dc^2 S_flicker(f) + T Gamma_rms^2 S_white, with Gamma_dc the integral of Gamma over the cycle and Gamma_rms^2 the integral of its square. With z = exp(j 2 pi f T), path nodes are high-passed by |(1 - 1/z)/(1 - (1 - a)/z)|^2, the replica receiver is low-passed by |a (1/z)/(1 - (1 - a)/z)|^2, and charge into vc reaches the edge through g_vc (1/z)/(1 - (1 - a)/z). The stage nodes count five times each. The rms is the square root of the sum over sources from 10 kHz to 50 MHz. The bench integrates again with every other noise point and fails if the rms moves by more than 5%.
-
-The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The receiver case holds CKIN at its level when ck_rx crosses mid-swing, which is after CKIN's edge has ended, so the operating point puts RX's first two stages at the rails and only its output stage is counted. We expect the first two stages to add well under 0.1 ps with a 100 ps edge and a few tenths of a ps with a 500 ps edge (an estimate from their input noise over the edge's slope, not simulated). The correlation between the two edges that one bias kick moves is dropped.
-
-Every figure below is an estimate from simulated sensitivities and device noise, from the clean-clone CI run at commit 47b3152 (extracted line, schematic blocks). The shares are the rms of each block's own part. The CPU column is that of the timing, kick and noise sessions, with three benches running side by side.
+Random-jitter bench (`dllbench rj`, at 100 MHz, clean-clone CI run at 47b3152, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with three benches running side by side.
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -221,30 +115,7 @@ Every figure below is an estimate from simulated sensitivities and device noise,
 | ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.35 ps | 0.09 ps | 5.51 ps | 7.54 ps | 0.09 ps | 0.43 ps | 21% | 602 s |
 | ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.34 ps | 0.06 ps | 3.32 ps | 5.39 ps | 0.04 ps | 0.37 ps | 34% | 719 s |
 
-random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The line's bias (vn and vp) and its stages carry almost all of it. The receiver and the phase generator switch in tens of picoseconds, so their sensitivity is short and their share small. The pump dominates below about 100 kHz, where the loop passes its flicker noise. The run at commit b7795b1, with forced time points at the sampling edges and three warm-up edges in the line table, gave 7.78, 9.45 and 6.28 ps, so the estimate repeats within about 1% when the time grid changes.
-
-The unkicked edges scattered 0.20, 0.32 and 0.24 ps rms at tt, ss and ff, against largest shifts of 5.6 to 26 ps. The doubled kicks gave 1.68 to 2.05 times the single shift. The vc kick moved the edge by 6.80, 5.64 and 7.51 ps/fC against the model's Kdl/C of 6.70, 5.75 and 7.28 ps/fC. With every other noise point the rms moved by 0.11% or less.
-
-The bench took 770 CPU-s at tt in a run beside one other (user plus system time of `signoff sim signoff/dll.toml rj --corner tt -j 1`), against 912 CPU-s for the bench with forced time points beside it. Of that, the kick transient takes about 500 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 208 cycles of the path at about 2.5 CPU-s each. The line table adds about 60 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
-
-The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the ss run's by block, the worst corner (`plots/phase_noise_ss.png`, from the run at commit b7795b1).
-
-![Phase noise at ss](plots/phase_noise_ss.png)
-
-The project's own rows hold the block benches at every corner (figures of the CI run at 47b3152 unless named): detector and pump through zero, monotonic, offset and retimed release; pump mismatch (0.30% worst) and pump current (18.8 to 21.6 uA, row 12 to 27.5 uA); receiver residual after DLYREF; fixed path; LOCKWIN's harmonic and window flags; VCMON floor and top (0.499 and 0.781 of VDD) and kick on vc (0.0013 mV); REFMON timeout (39.5 to 67.7 ns); the divide ratio; the search locking at every frequency; the switch headroom; and the late sign. The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
-
-The rx bench times one receiver chain twice in one transient, with a 100 ps and then a 500 ps CKIN edge (10 to 90%). With the three-stage receiver the residual is 8.7 to 10.2 ps with the fast edge and -3.2 to +23.9 ps with the slow one, and moves by -11.9 to +14.3 ps between them over tt, ss and ff at -20 and 85 C (rows receiver_residual, receiver_residual_slow_edge and ckin_edge_shift, schematic, rx bench at a71db83). The worst, +14.3 ps at ss, -20 C, leaves 0.7 ps of margin. The first stage's skew has a temperature coefficient of its own, so cold corners move up and hot ones down. The old single inverter moved the residual by 44.8 to 139.9 ps with the same edges. The receiver's delay is now 93 to 155 ps, and the fixed path 290 to 469 ps (drv bench at a71db83 and at the crossings).
-
-The pfd bench also runs one transient at each VCMON tap (floor, inner floor, inner top and top), with one phase point a cycle at -300, -20, -10, -5, 0, 5, 10, 20 and +300 ps, and holds the sign and the zero of detector and pump at each level (rows pfd_through_zero_floor to _top and pfd_offset_floor to _top). At commit 521d246 (schematic) the zero lies between -7.0 and +3.5 ps at every level over tt, ss and ff, where the old detector and pump gave -14.4 ps at the floor and +16.2 ps at the top. The bench prints the widths of upb and dn, the gates that switch current onto vc (234 and 212 ps at tt), and the skew of their end edges through VDD/2 (-1.5 ps worst, at ss, row pfd_end_skew within 10 ps). The model takes the offset at the four levels from its parameter deck and interpolates it in vc.
-
-The mismatch bench (`benches/mismatch.sp`, 30 fixed seeds at tt, schematic blocks) gives a static phase error shift with a mean of -9.2 ps and sigma 9.6 ps, so mean minus 3 sigma is -37.9 ps and mean plus 3 sigma +19.4 ps (row phase_error_spread, both ends within 60 ps). In each sample the terms of the receiver and replica, the detector, the pump and the driver add with their signs, since the loop nulls only their sum. In the CI run at 435a9c4 the detector term had sigma 8.5 ps, the pump term 6.4 ps and the receiver term 2.1 ps. `make unit` runs the deck's arithmetic on inputs with a known answer (`tests/mismatch/terms_test.sh`).
-
-The crossing runs (`make crossings`, outside CI) are in `doc/crossings.md`, rerun at commit de4f7d2 with the detector of our own and the drawn line, and for the pfd, rx and drv benches after this round's changes. One project row misses at one crossing and stays on the pending list (item crossings): pump_current at ss, 1.71 V, 85 C with the passives low (29.5 uA against at most 27.5 uA). pfd_through_zero at ss, 1.71 V, -20 C with the passives high, missed at de4f7d2, is met since the pump's dump buffer has long mirrors and the up and dn windows are matched.
-
-The tuning curves of the line and the lock transient at tt are in `plots/` (`plots/tuning.gp` and `plots/lock.gp` make them from the line table and loop trajectory left in `build/runs/tt_27/`). The loop bench now leaves only the bands its search measured there, so the tuning curves of all four bands need the model bench's table, which it copies to the same folder.
-
-![Tuning curves at tt](plots/tuning_tt.png)
-![Lock transient at tt](plots/lock_tt.png)
+random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner.
 
 ## Running it
 
@@ -259,30 +130,9 @@ make check        # unit tests, then signoff run on every configuration in signo
 
 On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
 
-Benches share identical decks through a deck cache in `build/deckcache/` (`src/deckcache.cpp`). A deck's identity is its text with every included project file put in place of its include, less comment and blank lines, and kit files named by path. The first run of a deck stores its log and data files under the identity's 64-bit hash, with the identity beside them, and a later run of the same deck, in any bench, takes them, and its log says from which run folder. A lock a deck keeps a second bench waiting while the first one runs it, and a bench never waits on a deck while it holds one of its own. At each corner and temperature the line and model benches run the same path table decks (the line bench now reads its floor and top from the model bench's seven-point table), and the loop and rj benches, which run at one temperature of the model bench's two at ss and ff, share its parameter decks and the tables of the bands they reach. At tt, after the line bench, the model bench took 49.7 CPU-s (user plus system time of `signoff sim signoff/dll.toml model --corner tt -j 2` at ccaa051) against 612 CPU-s of ngspice sessions before (model bench at 6b73fde), with every figure the same as in the CI run at 6491256. The line bench's figures moved by reading the top after a small step: the band tops by -0.05 to -9.1 ps and supply_ps_per_mv from -1.971 to -1.994 at -20 C (line bench at tt at ccaa051 against the CI run at 6491256, extracted line). `make clean` empties the cache.
+A block bench can be run by hand at one corner, and its deck rerun in ngspice with its waveforms opened, as described in [Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand).
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). The last clean-clone CI run (commit b2efe5b, a fresh clone beside `../shared`, empty HOME, `time bash .ci/run`, exit 0, no other jobs on the machine) gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. It took 49.0 minutes of wall time on an 8-core machine, against the 30 minutes aimed at, and 139.2 CPU-minutes (8,257 s user and 94 s system), within the 180 CPU-minute budget. In that run the transistor loop runs took 718, 987 and 573 CPU-s at tt, ss and ff, and random_jitter read 6.16 to 9.34 ps (rj bench estimate, extracted line). The run before it, at 5d40b99 (the same cells and benches), took 48.6 minutes and 138.5 CPU-minutes with the same verdicts. The deck cache paid for this round's additions: the run at 6491256 took 66 minutes and 188.4 CPU-minutes, over the budget, and a run at 093075a, with the cache and the drivers' own pad pair, took 56 minutes and 160.8 CPU-minutes before its ff loop failed to settle (doc/failures.md, model's detector offset). The run at 47b3152 took 62 minutes and 176.4 CPU-minutes. Against the run at 4b22b82 (149.4 CPU-minutes) the rj bench came in at tt, ss and ff, and the benches below became cheaper with their figures unchanged, each measured with the old and new deck run side by side:
-
-| bench | change | CPU-s before | after | new deck at |
-|---|---|---|---|---|
-| rj, tt | no forced time points around the sampling edges, two warm-up edges in the line decks | 912 | 770 | ecc5154 with the warm-up of 5f0e4da |
-| model, tt (both temperatures) | two warm-up edges in the line decks, shorter VCMON window ramp | 781 | 705 | 5f0e4da |
-| line, tt (both temperatures) | the same | 261 | 227 | 5f0e4da |
-| pfd, tt + ss + ff | step set by truncation error (chgtol 0.01 fC, trtol 2) instead of a 5 ps maximum step | 516 | 243 | 932908f |
-| cp, tt + ss + ff | the same for the preset run, gmin stepping at once for each level | 131 | 91 | 932908f |
-| vcmon, lockwin, div4, refmon, tt + ss + ff | looser tolerances where only a flag or level is read, shorter runs | 1,279 | 835 | 805bb29 |
-| vcdl, tt + ss + ff (both temperatures) | shorter transients, band 3 in one transient | 584 | 367 | c7482a4 |
-| rj, tt | a band that the search only passes through is measured at its floor and top, sweeps end before the CKIN rise after the last measured edge (at least 101 ns) | 835 | 748 | 4d69db9 |
-| rj, ss | the same | 712 | 680 | 988bf80 |
-| rj, ff | the same | 898 | 763 | 988bf80 |
-| model, tt (both temperatures) | sweeps end before the CKIN rise after the last measured edge | 483 | 470 | 27dfc20 |
-| line, tt (both temperatures) | the same, at least 101 ns | 239 | 214 | 4d69db9 |
-
-The old decks are those of commit 5142a01, and of 6b73fde for the rj, model and line rows that end the table, whose figures are identical to the last digit before and after (rj at tt, ss and ff, model at tt and ss, line at tt, ss and ff). A band whose longest path is more than 5% short of the 10 ns period cannot lock at 100 MHz, so the rj bench keeps only its floor and top rows, and a band above one whose floor is within 1.3 times of the period is swept in full at once. ngspice takes its first time step from the stop time, so a sweep shortened to 96 ns moved a band-0 floor delay by 0.88 ps (ss, -20 C), and every sweep runs at least 101 ns. The VCMON window ramp of 5f0e4da still had a fast stretch on its down ramp, which 47b3152 removed (doc/failures.md); the line bench at tt and at ff, 85 C then matched the old ramp within 0.5 ps.
-
-The transistor loop is the largest part left (2,278 CPU-s of the three corners in the run at b2efe5b, beside two other benches), then the rj bench. Any bench added later must bring its own cut. The tables of `doc/datasheet.md` come from the CI run at b2efe5b (`make datasheet`); no release run was made at that commit.
-
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in `doc/crossings.md`), `make band-step` follows the edges after a band step (outside CI, results in `doc/band_step.md`), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in [Crossing runs](doc/crossings.md)), `make band-step` follows the edges after a band step (outside CI, results in [Band step runs](doc/band_step.md)), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|
@@ -292,10 +142,11 @@ Other targets: `make params` regenerates the logic bench's parameter sets in `te
 | flow/ | the logic's OpenROAD flow: design configuration, SDC, report hook and run script |
 | layout/ | the drawn delay line (Magic Tcl) and its picture |
 | model/ | the event-driven loop model around the Verilated logic, its unit tests and the logic bench |
-| src/ | `dllbench`, the C++ program behind the line, model, loop, rj and band step benches, the flow's report reader and the datasheet's generators |
+| src/dllbench/ | `dllbench`, the C++ bench program behind the line, model, loop, rj and band step benches |
+| src/datasheet/ | the datasheet's generators, `datasheet` and `cellarea` (device areas in `area.cpp`) |
+| src/flowreport/ | `flowreport`, the reader of the flow's reports and metrics |
+| src/common/ | the file, number, table and waveform readers that the three programs share |
 | tests/ | unit tests of the measurement code, the reset test, the logic's sequence testbench, the planted faults (`tests/faults/`) and their inputs in `tests/cases/` |
 | signoff/ | `dll.toml` (cells, benches, project rows, faults), `vcdl.toml`, the locked limits, `pending`, and the configurations run outside CI in `signoff/crossings/` and `signoff/band_step/` |
-| doc/ | datasheet, design review table, design failures, and the crossing and band step runs |
+| doc/ | datasheet, benches and CI, design review table, design failures, and the crossing and band step runs |
 | plots/ | plot generators and the plots they made |
-
-`dllbench line` measures the switch turn-off level and the VCMON levels at the corner, and the path delay from CKIN to the sampling edge for each band at the VCMON floor and top. `dllbench bandstep`, run outside CI by `make band-step` at tt, ss and ff and both temperatures, follows the first 28 edges after a band step up and back (band 1 to 2, vc in mid-window) and counts those more than 10 ps off the settled delay, against the 20 reference edges that the logic waits before it releases the loop. `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz. `dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 140), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values.
