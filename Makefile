@@ -64,6 +64,7 @@ unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
 	tests/mismatch/terms_test.sh benches/mismatch.sp
 	tests/rx/residual_test.sh benches/rx.sp
 	tests/pfd/zero_test.sh benches/pfd.sp
+	tests/profile/profile_test.sh
 
 # Sign-off of every configuration, then the open items. At most three runs go side by side,
 # because with eight on eight cores each ngspice run took about a third more CPU time.

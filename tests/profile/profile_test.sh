@@ -1,0 +1,44 @@
+#!/bin/bash
+# Runs tools/profile.py table on samples with a known answer, in both row orders, and on broken inputs.
+set -u
+cd "$(dirname "$0")/../.."
+cases=tests/cases
+failures=0
+checks=0
+
+# expect CASE LINE: the table of CASE holds LINE exactly
+expect() {
+    checks=$((checks + 1))
+    if ! python3 tools/profile.py table "$cases/$1" | grep -qxF -- "$2"; then
+        echo "profile: $1 gives no line '$2'" >&2
+        failures=$((failures + 1))
+    fi
+}
+
+# refuse CASE: the table of CASE must fail
+refuse() {
+    checks=$((checks + 1))
+    if python3 tools/profile.py table "$cases/$1" >/dev/null 2>&1; then
+        echo "profile: $1 was read, but it must fail" >&2
+        failures=$((failures + 1))
+    fi
+}
+
+for samples in profile_samples.csv profile_samples_reversed.csv; do
+    expect "$samples" "| dll | loop | tt | 0.0 | 10.0 | 10.0 | 10.0 |"
+    expect "$samples" "| dll | loop | ss | 1.0 | 21.0 | 20.0 | 20.0 |"
+    expect "$samples" "| dll | pfd | ff | 20.0 | 21.5 | 1.5 | 1.5 |"
+    expect "$samples" "| vcdl | drc | klayout | 21.7 | 22.2 | 0.5 | 0.5 |"
+    expect "$samples" "| dll | loop | 30.0 |"
+    expect "$samples" "sampled CPU in run folders: 32.0 min"
+    expect "$samples" "longest run: dll loop ss, 20.0 min"
+    expect "$samples" "last to end: vcdl drc klayout, at 22.2 min"
+done
+
+refuse profile_samples_garbled.csv
+refuse profile_samples_backwards.csv
+refuse profile_samples_header.csv
+refuse profile_samples_missing.csv
+
+echo "profile: $((checks - failures)) passed, $failures failed"
+[ "$failures" -eq 0 ]
