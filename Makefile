@@ -66,13 +66,22 @@ unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
 	tests/pfd/zero_test.sh benches/pfd.sp
 	tests/profile/profile_test.sh
 
-# Sign-off of every configuration, then the open items. At most three runs go side by side,
-# because with eight on eight cores each ngspice run took about a third more CPU time.
+# Sign-off of every configuration side by side, then the open items. Each run may use every core,
+# so that the short configurations fill the cores that the loop benches of dll leave idle at the
+# end. dll reports as it runs, and the others' reports follow it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 3 ? cores : 3 )))
+MAIN_CONFIG := signoff/dll.toml
+SIGNOFF_JOBS ?= $(shell nproc)
 
 check: all unit layout
-	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	@mkdir -p build/check
+	@pids=""; for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/check/$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; signoff run -j $(SIGNOFF_JOBS) $(MAIN_CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do cat build/check/$$(basename $$config .toml).txt; done; \
+	exit $$status
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 

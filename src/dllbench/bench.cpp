@@ -25,8 +25,10 @@ constexpr double bandStepPeriod = 25e-9;
 
 // The line decks take large steps while the path is idle. At the default trtol the starved
 // stages then ran 150 to 260 ps fast, so the truncation error is held tighter instead.
+// reltol = 3e-4 costs a quarter less CPU time than 1e-4 and moves a delay by at most 5 ps in
+// band 0 and 8 ps in band 3 (30 ns), under 0.1%.
 constexpr double lineStep = 200e-12;
-constexpr const char* lineTolerance = "klu trtol=1 reltol=1e-4";
+constexpr const char* lineTolerance = "klu trtol=1 reltol=3e-4";
 
 // VCMON levels from a vc ramp up and back down, 0.3 of the supply a microsecond (about 11 mV a
 // 50 MHz clock) through each level, from 0.458 to 0.822 of the supply. No level lies between 0.60

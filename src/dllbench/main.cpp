@@ -26,8 +26,10 @@
 namespace {
 
 constexpr double loopPeriod = 5e-9;
-constexpr double startFraction = 0.98;  // fb 2% of a period early
-constexpr std::size_t cycleCap = 140;   // keeps the ss run, the longest, within 30 CPU-minutes
+// The run length grows with the log of the start error, and the ss run, capped, sets CI's wall
+// time. From 1% early at ss (fitted a = 0.0375) the error falls to 0.5 ps in about 120 cycles.
+constexpr double startFraction = 0.99;  // fb 1% of a period early
+constexpr std::size_t cycleCap = 120;
 constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
 constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails

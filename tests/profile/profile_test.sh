@@ -9,7 +9,7 @@ checks=0
 # expect CASE LINE: the table of CASE holds LINE exactly
 expect() {
     checks=$((checks + 1))
-    if ! python3 tools/profile.py table "$cases/$1" | grep -qxF -- "$2"; then
+    if ! python3 tools/profile.py table "$cases/$1" | grep -xF -- "$2" >/dev/null; then
         echo "profile: $1 gives no line '$2'" >&2
         failures=$((failures + 1))
     fi
