@@ -33,7 +33,7 @@ The bandwidth spreads 2.5 times over every corner, temperature and lock point (1
 
 ## Loop bench
 
-`dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 2% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 140), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+`dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 120), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
 The loop bench runs the core on the supply network below, and the figures in the README come from the loop bench at commit 8d7e102 with the drivers on their own pad pair.
 

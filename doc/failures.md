@@ -113,7 +113,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **One CKIN edge a line point read short delays near the floor (model bench, tt, 85 C).** A trial that moved vc 10 ns ahead of a single edge a point, instead of two edges a point, read band 3 up to 404 ps short and band 0 up to 109 ps short near the floor against the two-edge table. Near the floor the replica's small current and the gate load on vp and vn give a settling time of tens of ns. The trial was reverted; the two-edge table may itself be short of settled in band 0, and that is not measured.
 - **Model reader test tied to generated values.** The reader's unit test garbled a line by searching for its provisional value (preset_v 1.44), so it failed once make params rewrote the parameter sets, and the first clean-clone CI try stopped in the unit tests. The test now picks its lines by key.
 
-- **A start 1% short gave too small a response for the comparison (loop bench, ff, schematic).** The model's path at ff is about 65 ps longer than the transistors', so a start planned 50 ps short began 15 ps late of the reference and only 9 ps from the settled error of +24 ps. The model agreement read 41.7% on that small response, against 4.8% from a start 2% short. The start stays 2% short.
+- **A start 1% short gave too small a response for the comparison (loop bench, ff, schematic).** The model's path at ff is about 65 ps longer than the transistors', so a start planned 50 ps short began 15 ps late of the reference and only 9 ps from the settled error of +24 ps. The model agreement read 41.7% on that small response, against 4.8% from a start 2% short. The start stays 2% short. With the drawn line the model and the transistors now agree on the path, and the start is 1% short (below).
 - **The PFD bench read pulse widths at 0.9 V at every corner.** The half-supply level was a fixed number, so at ss (1.71 V) the up and down widths were read off their midpoint. The level now comes from the operating point, and the up width at ss reads 396.3 ps instead of 391.5 ps. The fb source and the enable request became plain sources that each case alters, which left the CPU time unchanged, since the model reload was not where the time went.
 
 - **The loop deck could not show deterministic jitter (loop bench, every corner).** It ran the core from one ideal source, with no package or grid impedance, no decoupling of the IP's own and no logic current, so deterministic_jitter read 0.004 to 0.022 ps, the simulator's floor. The loop deck now takes VDD and VSS through `benches/lib/supply.spice` with the decoupling cell in the core and the logic's clock-rate current on the core's rails, and gives 0.67 to 1.11 ps (loop bench at 173c235). The cell's 61 pF are sized for the 2.2 pC that the drivers and the line take at each of the two clock edges of a period (loop run at tt, 200 MHz, ideal supply, CI run at 47b3152), which dips the supply by about 36 mV before the package inductance catches up.
@@ -137,6 +137,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **A 1 ns maximum step in the line decks saved little (model bench, tt).** The time points fell by 2 to 5% a band, and the table moved by up to 0.73 ps. Not taken.
 - **trtol = 2 moved the line table and the rj estimate.** In the line decks it cut the time points by 20 to 23% but moved delays by up to 3.0 ps (model bench, tt, both temperatures), and the table's noise between points sets the model's gain. In the rj kick deck it cut the sessions from 550 to 467 CPU-s but raised the unkicked scatter from 0.20 to 0.29 ps and moved random_jitter by 0.96% (rj bench, tt). Neither was taken.
 - **A sweep shortened to 96 ns moved a delay (line bench, ss, -20 C).** ngspice takes its first time step from the stop time, so ending band 0's sweep before the last CKIN rise moved its floor delay by 0.88 ps. Every sweep now runs at least 101 ns, which reads every figure the same as before.
+- **Benches took results from other benches.** A deck cache under `build/` handed the model bench's table and parameter decks to the line, loop and rj benches, so a figure could come from another bench's simulation and a fault's rerun did not do the same work as the whole run. The cache is gone, and every bench runs every deck it reads. Without it the line bench again measures its own floor and top, two vc points a band.
+- **A larger fixed step in the loop deck put simulator noise on the sampling edge (loop deck at tt, first 35 cycles, extracted line, at 6f46974).** Against the 10 ps step (315 CPU-s on a loaded machine), 12.5, 15 and 20 ps steps cut the CPU time by 10, 17 and 24%, and moved single sampling edges by up to 1.15, 2.58 and 3.75 ps with no trend, which the 20-cycle jitter figure would read as deterministic jitter. The time points fell by 42% at 20 ps, but the Newton iterations a point and the rejected points rose. Not taken.
+- **Device bypass moved the loop's edges (same deck).** `.options bypass=1` saved 10% and moved the sampling edges by 5 to 9 ps. reltol = 2e-3 saved 7% and kept the edges within 0.3 ps (1.3 ps at one edge). Neither was taken. Device evaluation takes 74% of the loop deck's time (3,781 equations, 3.5 Newton iterations a point), and no option of ngspice that keeps the edges lowers it much.
+- **The loop ran longer than its settling needed (loop bench at tt, ss and ff, extracted line, 6f46974 against 3afd99a).** The run length grows with the log of the start error, and the ss run, capped at 140 cycles, set CI's wall time. Started 1% short, with at most 120 cycles, the transistor runs took 747, 1,048 and 633 CPU-s at tt, ss and ff against 1,046, 1,397 and 833 (three loops and four other benches side by side), and the ss run's fitted residual at its end is 0.50 ps against 0.44 ps. static_phase_error moved by -0.03, -0.15 and +0.01 ps and deterministic_jitter by +0.00, +0.24 and +0.01 ps. model_agreement moved from 9.6, 7.4 and 10.6% to 15.0, 7.8 and 6.6%. At tt the transistors' response gain fell from 0.0605 to 0.0551 on the smaller step while the model's stayed at 0.063, so the detector and pump are slower near zero error than the model's linear pump. Taken, with model_agreement at tt 25% inside its row.
+- **The line decks at reltol 3e-4 (model and line benches at tt, both temperatures, 3afd99a).** trtol = 2 with reltol = 2e-4 cut a band-3 table by 34% but moved delays by up to 12 ps. reltol = 3e-4 alone cut the table decks by 23 to 25% and moved delays by up to 5.2 ps in band 0 and 8.2 ps in band 3 (scratch copies of the model bench's table decks, tt, -20 C). The model bench fell from 612 to 473 CPU-s and the line bench from 303 to 263 CPU-s. bandwidth_low and bandwidth_high moved by 0.4% at most, lock_time not at all, the band tops by under 1 ps and band 3's floor by 7 ps. supply_sensitivity moved from -1.971 to -2.037 ps/mV at -20 C, because the supply step's vc, interpolated from the table, moved by 0.3 mV. Taken.
 
 ## Supply sensitivity
 
