@@ -100,6 +100,8 @@ def read_samples(path):
 def run_name(folder):
     """(configuration, bench or step, point) of a folder under build/signoff/."""
     parts = folder.split("/")
+    if len(parts) > 2 and parts[1] == "faults":
+        return parts[0], "faults", parts[2]
     if "spec" in parts[1:-1]:
         at = parts.index("spec")
         point = "/".join(parts[at + 2:]) or "-"

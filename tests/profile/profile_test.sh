@@ -30,9 +30,10 @@ for samples in profile_samples.csv profile_samples_reversed.csv; do
     expect "$samples" "| dll | pfd | ff | 20.0 | 21.5 | 1.5 | 1.5 |"
     expect "$samples" "| vcdl | drc | klayout | 21.7 | 22.2 | 0.5 | 0.5 |"
     expect "$samples" "| dll | loop | 30.0 |"
-    expect "$samples" "sampled CPU in run folders: 32.0 min"
+    expect "$samples" "| dll | faults | bias_copy_ratio | 22.3 | 23.0 | 0.7 | 1.0 |"
+    expect "$samples" "sampled CPU in run folders: 33.0 min"
     expect "$samples" "longest run: dll loop ss, 20.0 min"
-    expect "$samples" "last to end: vcdl drc klayout, at 22.2 min"
+    expect "$samples" "last to end: dll faults bias_copy_ratio, at 23.0 min"
 done
 
 refuse profile_samples_garbled.csv
