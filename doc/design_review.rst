@@ -484,7 +484,7 @@ Findings from drawing the delay line and from the first mismatch runs.
        length, and the detector, pump and monitor benches a third to a
        half of their time, with their figures unchanged, so the bench runs
        in CI.
-     - CI time in README, from the clean-clone CI run.
+     - CI time and profile in Benches and CI, from the clean-clone CI run.
    * - 35
      - The kit has no standard-cell Liberty at 1.71 or 1.89 V, so the flow
        cannot time the logic at the IP's own supply limits.
@@ -575,3 +575,37 @@ lock anywhere in the vc window.
        levels (rows pfd_through_zero and pfd_offset and their _floor,
        _inner_floor, _inner_top and _top rows, pfd_end_skew); the model's
        interpolation by unit tests; make crossings for the pfd bench.
+
+Review of the loop on a real supply
+-----------------------------------
+
+Findings from a clean-clone CI run and from reading the benches after the
+loop moved onto the package and grid supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - The line bench read its band floor and top from the model bench's
+       table decks, and the loop and rj benches took the model bench's
+       parameter decks, through a deck cache under the build folder. A
+       figure could then come from another bench's simulation, a fault's
+       rerun at every corner did not do the same work as the whole run,
+       and the cache's locks made benches wait on each other.
+     - serious
+     - The cache is removed, and every bench runs every deck it reads at
+       its own corner. CI time came back through cheaper decks: the loop
+       starts 1% short of one period with at most 120 cycles (25% less
+       CPU time), and the line decks run at reltol 3e-4 (23 to 25% less
+       for a table). signoff runs both configurations side by side on
+       every core.
+     - Clean-clone CI run with the profile of every bench run (Benches
+       and CI, CI profile); tests/profile/profile_test.sh for the
+       profile's arithmetic.
+

@@ -75,51 +75,53 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 47b3152 (`signoff run signoff/dll.toml`, SIGNOFF PASS), unless a table names another run. The line, model and loop tables hold the same figures, to the digits shown, as the runs at 435a9c4 and 4b22b82, which first filled them. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row in the CI run at b2efe5b is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 03907f7 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 58 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row, from the CI run at b2efe5b, is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
 | corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) |
 |---|---|---|---|---|
-| tt 1.8 V, -20 C | 2.78 ns | 25.2 ns | 57.9% | 0.46 V |
-| tt 1.8 V, 85 C | 3.20 ns | 22.9 ns | 38.4% | 0.53 V |
-| ss 1.71 V, -20 C | 3.80 ns | 41.2 ns | 58.9% | 0.35 V |
-| ss 1.71 V, 85 C | 4.18 ns | 35.3 ns | 38.8% | 0.43 V |
-| ff 1.89 V, -20 C | 2.13 ns | 15.6 ns | 55.5% | 0.58 V |
-| ff 1.89 V, 85 C | 2.55 ns | 15.3 ns | 38.3% | 0.64 V |
+| tt 1.8 V, -20 C | 2.84 ns | 25.2 ns | 57.9% | 0.46 V |
+| tt 1.8 V, 85 C | 3.27 ns | 23.0 ns | 38.5% | 0.53 V |
+| ss 1.71 V, -20 C | 3.87 ns | 41.3 ns | 58.9% | 0.35 V |
+| ss 1.71 V, 85 C | 4.27 ns | 35.4 ns | 38.9% | 0.43 V |
+| ff 1.89 V, -20 C | 2.17 ns | 15.7 ns | 55.5% | 0.58 V |
+| ff 1.89 V, 85 C | 2.61 ns | 15.4 ns | 38.3% | 0.64 V |
 
 Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, and lock time from reset at 100 MHz with the search.
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) |
 |---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.75 MHz | 2.45 MHz | 0 | 3.27 us |
-| tt 1.8 V, 85 C | 1.74 MHz | 2.47 MHz | 0 | 3.11 us |
-| ss 1.71 V, -20 C | 1.40 MHz | 1.97 MHz | 0 | 2.95 us |
-| ss 1.71 V, 85 C | 1.34 MHz | 1.97 MHz | 0 | 2.79 us |
-| ff 1.89 V, -20 C | 2.11 MHz | 3.19 MHz | 0 | 3.59 us |
-| ff 1.89 V, 85 C | 2.16 MHz | 3.38 MHz | 0 | 3.47 us |
+| tt 1.8 V, -20 C | 1.75 MHz | 2.44 MHz | 0 | 3.31 us |
+| tt 1.8 V, 85 C | 1.72 MHz | 2.44 MHz | 0 | 3.15 us |
+| ss 1.71 V, -20 C | 1.37 MHz | 1.96 MHz | 0 | 2.95 us |
+| ss 1.71 V, 85 C | 1.28 MHz | 1.94 MHz | 0 | 2.75 us |
+| ff 1.89 V, -20 C | 2.08 MHz | 3.16 MHz | 0 | 3.59 us |
+| ff 1.89 V, 85 C | 2.14 MHz | 3.36 MHz | 0 | 3.47 us |
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, started 2% short of one period in the band the model picks). The figures are from the loop bench at commit 8d7e102, each corner run alone with `signoff sim signoff/dll.toml loop --corner C -j 1`, on the package and grid model with the switch drivers on a pad pair of their own. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks). Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
 | corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 97 | 0.075 | -1.0 ps | 0.89 ps | 2.53 mW | 150 ps, +1.03 mV | 9.6% | 23.7 mV | 0.349 mV | 932 s |
-| ss 1.71 V, 85 C | 0 | 140 | 0.038 | +0.8 ps | 1.19 ps |  | 150 ps, +0.93 mV | 7.4% | 16.2 mV | 0.336 mV | 1,237 s |
-| ff 1.89 V, -20 C | 1 | 72 | 0.091 | +3.9 ps | 0.74 ps |  | 150 ps, +1.26 mV | 10.6% | 33.6 mV | 0.363 mV | 746 s |
+| tt 1.8 V, 27 C | 0 | 84 | 0.083 | -1.0 ps | 0.90 ps | 2.53 mW | 151 ps, +1.10 mV | 15.0% | 23.7 mV | 0.349 mV | 907 s |
+| ss 1.71 V, 85 C | 0 | 120 | 0.037 | +0.6 ps | 1.43 ps |  | 150 ps, +0.93 mV | 7.8% | 16.2 mV | 0.336 mV | 1,184 s |
+| ff 1.89 V, -20 C | 1 | 63 | 0.115 | +3.9 ps | 0.75 ps |  | 149 ps, +1.28 mV | 6.6% | 33.6 mV | 0.363 mV | 739 s |
 
-Random-jitter bench (`dllbench rj`, at 100 MHz, clean-clone CI run at 47b3152, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with three benches running side by side.
+The 2% start of the runs before gave 9.6, 7.4 and 10.6% model agreement. On the smaller step the transistors respond more slowly than the model at tt ([Design failures, CI time](doc/failures.md#ci-time)).
+
+Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with eight runs side by side.
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 2 | 0.144 | 2.47 MHz | 7.87 ps | 0.05 ps | 4.31 ps | 6.57 ps | 0.06 ps | 0.41 ps | 29% | 654 s |
-| ss 1.71 V, 85 C | 1 | 0.116 | 1.97 MHz | 9.35 ps | 0.09 ps | 5.51 ps | 7.54 ps | 0.09 ps | 0.43 ps | 21% | 602 s |
-| ff 1.89 V, -20 C | 3 | 0.170 | 2.96 MHz | 6.34 ps | 0.06 ps | 3.32 ps | 5.39 ps | 0.04 ps | 0.37 ps | 34% | 719 s |
+| tt 1.8 V, 27 C | 2 | 0.143 | 2.45 MHz | 7.72 ps | 0.06 ps | 4.17 ps | 6.48 ps | 0.06 ps | 0.41 ps | 29% | 612 s |
+| ss 1.71 V, 85 C | 1 | 0.115 | 1.94 MHz | 9.30 ps | 0.09 ps | 5.55 ps | 7.45 ps | 0.09 ps | 0.44 ps | 20% | 610 s |
+| ff 1.89 V, -20 C | 3 | 0.168 | 2.93 MHz | 6.21 ps | 0.05 ps | 3.26 ps | 5.27 ps | 0.05 ps | 0.38 ps | 34% | 643 s |
 
 random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner.
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make, patch and Python 3 (for the CI profile) from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -146,6 +148,7 @@ Other targets: `make params` regenerates the logic bench's parameter sets in `te
 | src/datasheet/ | the datasheet's generators, `datasheet` and `cellarea` (device areas in `area.cpp`) |
 | src/flowreport/ | `flowreport`, the reader of the flow's reports and metrics |
 | src/common/ | the file, number, table and waveform readers that the three programs share |
+| tools/ | `profile.py`, which samples a CI run's bench processes and prints the CPU and wall time of each bench run |
 | tests/ | unit tests of the measurement code, the reset test, the logic's sequence testbench, the planted faults (`tests/faults/`) and their inputs in `tests/cases/` |
 | signoff/ | `dll.toml` (cells, benches, project rows, faults), `vcdl.toml`, the locked limits, `pending`, and the configurations run outside CI in `signoff/crossings/` and `signoff/band_step/` |
 | doc/ | datasheet, benches and CI, design review table, design failures, and the crossing and band step runs |
