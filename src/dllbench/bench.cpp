@@ -33,12 +33,11 @@ constexpr const char* lineTolerance = "klu trtol=1 reltol=3e-4";
 // VCMON levels from a vc ramp up and back down, 0.3 of the supply a microsecond (about 11 mV a
 // 50 MHz clock) through each level, from 0.458 to 0.822 of the supply. No level lies between 0.60
 // and 0.68, so the up ramp crosses that stretch ten times as fast. The down ramp stays slow,
-// because a fast stretch there made the floor and inner floor answer one clock late at ff, 85 C
-// (clean-clone trial run at commit 0414ca3).
+// because a fast stretch there made the floor and inner floor answer one clock late at ff, 85 C.
 // Each level is crossed seven clocks or more inside a slow stretch, and every cut from one ramp
 // of 0.44 to 0.84 with a 200 ns turn is a whole number of clock periods, so each comparator sees
 // vc at the same clock phase as on that ramp. At another phase the floor and top read 1.8 mV
-// higher (line bench at tt with a trial ramp that started at 0.46 of the supply).
+// higher.
 struct RampStretch {
     double to;     // share of the supply
     double speed;  // times the slow slope
@@ -56,8 +55,7 @@ constexpr double stepMargin = 1e-9;
 // The path swallows or stretches its first CKIN edges while the floating band capacitor plates
 // find their levels, so the first vc step is measured only after two warm-up periods. In band 0
 // at tt with vc at the floor, the first edge ran 2.85 ns longer than the fifth, the second 21 ps,
-// the third 2.6 ps and the fourth, now the first one measured, 0.7 ps (scratch path deck with vc
-// held for seven edges at commit 5142a01, extracted line, schematic blocks).
+// the third 2.6 ps and the fourth, now the first one measured, 0.7 ps.
 constexpr int warmupPeriods = 2;
 
 double firstFall(double period, double edge) { return period / 2 + edge / 2 + warmupPeriods * period; }
@@ -437,9 +435,8 @@ struct SupplyStep {
 constexpr SupplyStep supplySteps[] = {{5e-3, 1}, {-5e-3, 4}, {5e-3, 4}};
 constexpr double supplyLevelTolerance = 0.1e-3;
 
-// reltol 3e-4 took a third fewer time points than the line table's 1e-4 and moved the 5 ns
-// sensitivity by 0.5%. trtol 1 alone or reltol 1e-4 alone scattered the delays by up to 8 ps
-// (trial decks side by side at tt, -20 C, extracted line, commit c3855bb).
+// reltol 3e-4 took a third fewer time points than 1e-4 and moved the 5 ns sensitivity by 0.5%.
+// trtol 1 alone or reltol 1e-4 alone scattered the delays by up to 8 ps.
 constexpr const char* supplyTolerance = "klu trtol=1 reltol=3e-4";
 
 std::string supplyLevel(double offset) {

@@ -39,13 +39,10 @@ constexpr int vcSettleCycles = 4;       // edges 3 and 4 after a vc kick give th
 // constant against a run of about 2 us
 constexpr double vcResistor = 1e9;
 
-// The kick deck runs at the line decks' tolerances. With the default truncation tolerance every
-// kick cut the time steps differently, and unkicked edges scattered 1.3 ps rms at tt and 1.9 ps
-// at ss, against shifts of 5 to 20 ps. A 20-cycle trial at trtol=1 scattered 0.09 ps at twice
-// the CPU time. The steps near the sampling edge are a few picoseconds at these tolerances, so
-// no time points are forced there. Forced points every 5 ps around each sampling edge cost 18%
-// more CPU time at tt, with unkicked edges scattered 0.19 ps against 0.16 ps and the same rms
-// within 0.1% (rj bench at 5142a01 and ecc5154 side by side, extracted line, schematic blocks).
+// With the default truncation tolerance every kick cut the time steps differently, and unkicked
+// edges scattered 1.3 ps rms at tt and 1.9 ps at ss against shifts of 5 to 20 ps, so the kick deck
+// holds trtol 1 and reltol 1e-4. The steps near the sampling edge are then a few picoseconds, and
+// no time points are forced there.
 constexpr const char* kickOptions = "klu trtol=1 reltol=1e-4";
 constexpr double kickStep = 200e-12;
 
