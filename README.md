@@ -75,7 +75,7 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 03907f7 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 58 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row, from the CI run at b2efe5b, is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 1e9ea3a (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 58 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The run at 03907f7, with the same cells and benches, gave the same figures. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row, from the CI run at b2efe5b, is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
@@ -103,9 +103,9 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 
 | corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 84 | 0.083 | -1.0 ps | 0.90 ps | 2.53 mW | 151 ps, +1.10 mV | 15.0% | 23.7 mV | 0.349 mV | 907 s |
-| ss 1.71 V, 85 C | 0 | 120 | 0.037 | +0.6 ps | 1.43 ps |  | 150 ps, +0.93 mV | 7.8% | 16.2 mV | 0.336 mV | 1,184 s |
-| ff 1.89 V, -20 C | 1 | 63 | 0.115 | +3.9 ps | 0.75 ps |  | 149 ps, +1.28 mV | 6.6% | 33.6 mV | 0.363 mV | 739 s |
+| tt 1.8 V, 27 C | 0 | 84 | 0.083 | -1.0 ps | 0.90 ps | 2.53 mW | 151 ps, +1.10 mV | 15.0% | 23.7 mV | 0.349 mV | 889 s |
+| ss 1.71 V, 85 C | 0 | 120 | 0.037 | +0.6 ps | 1.43 ps |  | 150 ps, +0.93 mV | 7.8% | 16.2 mV | 0.336 mV | 1,152 s |
+| ff 1.89 V, -20 C | 1 | 63 | 0.115 | +3.9 ps | 0.75 ps |  | 149 ps, +1.28 mV | 6.6% | 33.6 mV | 0.363 mV | 721 s |
 
 The 2% start of the runs before gave 9.6, 7.4 and 10.6% model agreement. On the smaller step the transistors respond more slowly than the model at tt ([Design failures, CI time](doc/failures.md#ci-time)).
 
@@ -113,9 +113,9 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 2 | 0.143 | 2.45 MHz | 7.72 ps | 0.06 ps | 4.17 ps | 6.48 ps | 0.06 ps | 0.41 ps | 29% | 612 s |
-| ss 1.71 V, 85 C | 1 | 0.115 | 1.94 MHz | 9.30 ps | 0.09 ps | 5.55 ps | 7.45 ps | 0.09 ps | 0.44 ps | 20% | 610 s |
-| ff 1.89 V, -20 C | 3 | 0.168 | 2.93 MHz | 6.21 ps | 0.05 ps | 3.26 ps | 5.27 ps | 0.05 ps | 0.38 ps | 34% | 643 s |
+| tt 1.8 V, 27 C | 2 | 0.143 | 2.45 MHz | 7.72 ps | 0.06 ps | 4.17 ps | 6.48 ps | 0.06 ps | 0.41 ps | 29% | 569 s |
+| ss 1.71 V, 85 C | 1 | 0.115 | 1.94 MHz | 9.30 ps | 0.09 ps | 5.55 ps | 7.45 ps | 0.09 ps | 0.44 ps | 20% | 560 s |
+| ff 1.89 V, -20 C | 3 | 0.168 | 2.93 MHz | 6.21 ps | 0.05 ps | 3.26 ps | 5.27 ps | 0.05 ps | 0.38 ps | 34% | 603 s |
 
 random_jitter is met at every corner, and the stretch row random_jitter_stretch (6 ps) is missed at every corner.
 
@@ -131,6 +131,19 @@ make check        # unit tests, then signoff run on every configuration in signo
 ```
 
 On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
+
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 1e9ea3a (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 23.1 minutes of wall time and 160.7 CPU-minutes (9,533 s user and 112 s system), within the 180 CPU-minute budget. The whole loop at ss sets the wall time:
+
+| bench | runs | CPU (min) | longest run |
+|---|---|---|---|
+| loop | tt, ss, ff | 50.8 | ss, 21.3 min from 0.6 to 21.9 min |
+| rj | tt, ss, ff | 34.6 | ff, 12.5 min |
+| model | 3 corners, -20 and 85 C | 21.2 | ss, -20 C, 4.0 min |
+| line | 3 corners, -20 and 85 C | 12.1 | tt, 85 C, 2.8 min |
+| block benches, mismatch, flow, faults | | 31.3 | flow, 4.0 min |
+| vcdl configuration | | 5.1 | 1.5 min |
+
+The chain is the build and unit tests (0.6 minutes), the loop at ss (21.3 minutes) and the faults, which rerun their rows once every row is judged (1.1 minutes). Against 120 CPU-minutes what is left is the transistor loop, the rj bench's kick transient and the line tables. Every bench run is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
 
 A block bench can be run by hand at one corner, and its deck rerun in ngspice with its waveforms opened, as described in [Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand).
 

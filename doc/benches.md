@@ -246,19 +246,34 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 ## CI
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds the drawn line, runs the unit tests, then signoff on `signoff/dll.toml` and `signoff/vcdl.toml` with at most three runs side by side, because a fully loaded machine bills about a third more CPU time for the same ngspice run (a PFD deck took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s with eight other runs on the eight cores). CI has a budget of 180 CPU-minutes, and 30 minutes of wall time on an 8-core machine is aimed at.
+`make check` is the test command that CI (`.ci/run`) calls. CI builds everything with one make job a core, then `make check` runs the unit tests and signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side, each with every core (`-j $(nproc)`), so that the short configuration fills cores that the long loop benches of dll leave idle. dll reports as it runs and vcdl's report follows it. CI has a budget of 180 CPU-minutes, and 30 minutes of wall time on an 8-core machine is aimed at.
 
-The last clean-clone CI run was made at commit b2efe5b, on a fresh clone beside `../shared` with an empty HOME and no other jobs on the machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught. The transistor loop runs took 718, 987 and 573 CPU-s at tt, ss and ff (2,278 CPU-s, each beside two other benches), the largest part of the run, followed by the rj bench, and random_jitter read 6.16 to 9.34 ps (rj bench estimate, extracted line). The tables of the datasheet come from this run (`make datasheet`), and no release run was made at that commit.
+signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run below, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
+
+The last clean-clone CI run was made at commit 1e9ea3a, on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on the 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 23.1 minutes of wall time and 160.7 CPU-minutes (9,533 s user and 112 s system). The run at 03907f7, with the same benches and a serial build, took 25.6 minutes and 163.7 CPU-minutes with the same figures.
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
-| b2efe5b | 49.0 min | 139.2 CPU-min (8,257 s user, 94 s system) | the last run, above |
+| 1e9ea3a | 23.1 min | 160.7 CPU-min | every bench runs its own decks, the last run, above |
+| 03907f7 | 25.6 min | 163.7 CPU-min | the same benches, serial build |
+| b2efe5b | 49.0 min | 139.2 CPU-min (8,257 s user, 94 s system) | benches shared decks, at most three runs side by side, the datasheet's figures |
 | 5d40b99 | 48.6 min | 138.5 CPU-min | the same cells and benches as b2efe5b, the same verdicts |
 | 093075a | 56 min | 160.8 CPU-min | drivers on their own pad pair, the ff loop failed to settle ([Design failures, Logic and model](failures.md#logic-and-model)) |
 | 6491256 | 66 min | 188.4 CPU-min | over the budget |
-| 47b3152 | 62 min | 176.4 CPU-min | SIGNOFF PASS for dll, the run behind the README's Results |
+| 47b3152 | 62 min | 176.4 CPU-min | SIGNOFF PASS for dll |
 
-The runs at 093075a, 5d40b99 and b2efe5b came before commit 6f46974, from which every bench runs every deck that it reads, so they do not give the cost of CI at the current commit.
+### Figures against the run with shared decks
+
+Every figure of the run at 1e9ea3a lies within 1 ps or 2% of the CI run at b2efe5b (the datasheet's Figures) or of the runs named in Design failures, except these:
+
+| figure | before | after | reason |
+|---|---|---|---|
+| model_agreement at tt, ss, ff | 9.6, 7.4, 10.6% | 15.0, 7.8, 6.6% | the loop starts 1% short instead of 2%, and on the smaller step the transistors respond more slowly than the model at tt ([Design failures, CI time](failures.md#ci-time)) |
+| loop.fit_gain at tt, ss, ff | 0.075, 0.038, 0.091 | 0.083, 0.037, 0.115 | the same start, the fitted decay of a smaller step |
+| loop.cycles at tt, ss, ff | 97, 140, 72 | 84, 120, 63 | the run length follows the start error |
+| supply_sensitivity at tt, -20 C | -1.994 ps/mV | -2.037 ps/mV | the line table at reltol 3e-4 moved the supply step's vc by 0.3 mV |
+
+deterministic_jitter at ss moved from 1.19 to 1.43 ps and static_phase_error at ss from +0.78 to +0.63 ps, both within 1 ps. The line bench's band tops moved by up to 9 ps, under 0.3%, because it again reads its floor and top from a two-point sweep of its own.
 
 ## Bench cuts
 
@@ -285,4 +300,77 @@ Any bench added later must bring its own cut.
 
 ## CI profile
 
-The profile of the last clean-clone run is filled in from that run.
+`tools/profile.py watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `tools/profile.py table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 155.2 of the run's 160.7 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at 1e9ea3a, with the 30 mismatch samples on one line.
+
+| configuration | bench | point | start (min) | end (min) | wall (min) | CPU (min) |
+|---|---|---|---|---|---|---|
+| dll | loop | tt | 0.6 | 17.6 | 16.9 | 16.2 |
+| dll | loop | ss | 0.6 | 21.9 | 21.3 | 20.5 |
+| dll | loop | ff | 3.1 | 17.3 | 14.2 | 14.1 |
+| dll | rj | tt | 4.1 | 15.6 | 11.6 | 11.4 |
+| dll | rj | ss | 4.1 | 15.1 | 11.0 | 10.9 |
+| dll | rj | ff | 4.1 | 16.6 | 12.5 | 12.3 |
+| dll | model | tt_temp_-20 | 4.1 | 7.9 | 3.8 | 3.7 |
+| dll | model | tt_temp_85 | 4.2 | 7.9 | 3.8 | 3.7 |
+| dll | model | ss_temp_-20 | 7.9 | 11.9 | 4.0 | 3.9 |
+| dll | model | ss_temp_85 | 8.0 | 11.7 | 3.7 | 3.6 |
+| dll | model | ff_temp_-20 | 11.7 | 15.0 | 3.3 | 3.2 |
+| dll | model | ff_temp_85 | 11.9 | 15.1 | 3.1 | 3.1 |
+| dll | line | tt_temp_85 | 0.6 | 3.4 | 2.8 | 2.1 |
+| dll | line | ss_temp_-20 | 0.6 | 3.2 | 2.6 | 2.0 |
+| dll | line | ss_temp_85 | 0.6 | 3.1 | 2.5 | 1.8 |
+| dll | line | tt_temp_-20 | 0.6 | 3.4 | 2.7 | 2.1 |
+| dll | line | ff_temp_85 | 0.6 | 3.3 | 2.7 | 2.0 |
+| dll | line | ff_temp_-20 | 0.6 | 3.3 | 2.7 | 2.1 |
+| dll | bias | tt | 17.2 | 17.3 | 0.2 | 0.2 |
+| dll | bias | ss | 17.3 | 17.5 | 0.2 | 0.2 |
+| dll | bias | ff | 17.3 | 17.5 | 0.2 | 0.2 |
+| dll | cp | tt | 16.6 | 17.2 | 0.5 | 0.5 |
+| dll | cp | ss | 16.8 | 17.4 | 0.6 | 0.6 |
+| dll | cp | ff | 16.9 | 17.5 | 0.6 | 0.6 |
+| dll | div4 | tt | 19.3 | 19.8 | 0.5 | 0.5 |
+| dll | div4 | ss | 19.3 | 19.8 | 0.5 | 0.5 |
+| dll | div4 | ff | 19.5 | 19.9 | 0.4 | 0.4 |
+| dll | drv | tt | 17.8 | 18.0 | 0.1 | 0.1 |
+| dll | drv | ss | 17.9 | 18.0 | 0.1 | 0.1 |
+| dll | drv | ff | 17.9 | 18.0 | 0.1 | 0.1 |
+| dll | faults | div4_output_from_half | 22.0 | 23.1 | 1.1 | 1.7 |
+| dll | faults | bias_copy_ratio | 22.0 | 22.6 | 0.6 | 1.0 |
+| dll | faults | logic_band_jump | 22.3 | 22.3 | 0.0 | 0.0 |
+| dll | flow | tt | 15.0 | 19.0 | 4.0 | 3.4 |
+| dll | lockwin | tt | 18.0 | 19.2 | 1.2 | 1.2 |
+| dll | lockwin | ss | 18.0 | 19.1 | 1.2 | 1.2 |
+| dll | lockwin | ff | 18.0 | 19.3 | 1.3 | 1.3 |
+| dll | logic | tt | 15.0 | 15.0 | 0.0 | 0.0 |
+| dll | mismatch | tt, 30 samples | 3.3 | 4.1 | 0.2 (longest sample) | 3.5 |
+| dll | pfd | tt | 15.1 | 16.8 | 1.8 | 1.8 |
+| dll | pfd | ss | 15.1 | 16.8 | 1.7 | 1.7 |
+| dll | pfd | ff | 15.7 | 17.6 | 2.0 | 2.0 |
+| dll | refmon | tt | 19.0 | 19.3 | 0.3 | 0.3 |
+| dll | refmon | ss | 19.1 | 19.4 | 0.3 | 0.3 |
+| dll | refmon | ff | 19.2 | 19.6 | 0.4 | 0.4 |
+| dll | rx | tt | 17.4 | 17.7 | 0.3 | 0.3 |
+| dll | rx | ss | 17.5 | 17.7 | 0.3 | 0.3 |
+| dll | rx | ff | 17.5 | 17.8 | 0.2 | 0.3 |
+| dll | rx | tt_temp_-20 | 17.5 | 17.9 | 0.3 | 0.3 |
+| dll | rx | tt_temp_85 | 17.6 | 17.8 | 0.3 | 0.3 |
+| dll | rx | ss_temp_-20 | 17.7 | 18.0 | 0.3 | 0.3 |
+| dll | rx | ss_temp_85 | 17.7 | 17.9 | 0.2 | 0.2 |
+| dll | rx | ff_temp_-20 | 17.7 | 18.0 | 0.3 | 0.3 |
+| dll | rx | ff_temp_85 | 17.8 | 18.0 | 0.2 | 0.2 |
+| dll | vcmon | tt | 18.0 | 19.7 | 1.7 | 1.7 |
+| dll | vcmon | ss | 18.0 | 19.6 | 1.6 | 1.6 |
+| dll | vcmon | ff | 18.0 | 19.8 | 1.7 | 1.7 |
+| vcdl | drc | - | 0.6 | 0.8 | 0.3 | 0.2 |
+| vcdl | faults | vcdl_band3_plate_open | 2.2 | 2.2 | 0.0 | 0.0 |
+| vcdl | vcdl | tt_temp_-20 | 0.7 | 2.1 | 1.5 | 0.8 |
+| vcdl | vcdl | ss_temp_-20 | 0.7 | 2.1 | 1.4 | 0.8 |
+| vcdl | vcdl | tt_temp_85 | 0.7 | 2.1 | 1.5 | 0.8 |
+| vcdl | vcdl | ff_temp_-20 | 0.7 | 2.2 | 1.5 | 0.9 |
+| vcdl | vcdl | ss_temp_85 | 0.7 | 1.9 | 1.3 | 0.8 |
+| vcdl | vcdl | ff_temp_85 | 0.7 | 2.1 | 1.4 | 0.8 |
+
+The chain that sets the wall time is the build and unit tests (0 to 0.6 minutes), the loop at ss (0.6 to 21.9 minutes) and the faults, which signoff runs once every row has been judged (22.0 to 23.1 minutes). The line benches, the loops at tt and ss and the vcdl configuration start at once, and every other bench fits in beside the ss loop.
+
+Against 120 CPU-minutes, 41 are left. The transistor loop takes 50.8 CPU-minutes, three quarters of it in device evaluation at 3.5 Newton iterations a time point, and the ss run cannot be shortened further without leaving its fitted residual near the 1 ps settle bound. The rj bench takes 34.6, of which the kick transient is about 570 CPU-s a corner: 20 kicks into each of six nodes need 208 cycles of the path, and its tolerances hold the unkicked scatter at 0.15 to 0.24 ps. The model bench's line tables take most of its 21.2. No row, corner or bench was left out to reach these figures.
+
