@@ -99,15 +99,13 @@ Model bench (`dllbench model`, model with parameters from the block decks at the
 | ff 1.89 V, -20 C | 2.08 MHz | 3.16 MHz | 0 | 3.59 us |
 | ff 1.89 V, 85 C | 2.14 MHz | 3.36 MHz | 0 | 3.47 us |
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks). Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks, where the 2% start of earlier runs gave 9.6, 7.4 and 10.6% model agreement). Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
 | corner | band | cycles | fitted a | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt 1.8 V, 27 C | 0 | 84 | 0.083 | -1.0 ps | 0.90 ps | 2.53 mW | 151 ps, +1.10 mV | 15.0% | 23.7 mV | 0.349 mV | 889 s |
 | ss 1.71 V, 85 C | 0 | 120 | 0.037 | +0.6 ps | 1.43 ps |  | 150 ps, +0.93 mV | 7.8% | 16.2 mV | 0.336 mV | 1,152 s |
 | ff 1.89 V, -20 C | 1 | 63 | 0.115 | +3.9 ps | 0.75 ps |  | 149 ps, +1.28 mV | 6.6% | 33.6 mV | 0.363 mV | 721 s |
-
-The 2% start of the runs before gave 9.6, 7.4 and 10.6% model agreement. On the smaller step the transistors respond more slowly than the model at tt ([Design failures, CI time](doc/failures.md#ci-time)).
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with eight runs side by side.
 
@@ -130,8 +128,6 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built everything, drew the line and ran the loop at tt in 22 minutes (1,325 CPU-s), locked in band 0 with a static phase error of -12.2 ps.
-
 `make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 1e9ea3a (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 23.1 minutes of wall time and 160.7 CPU-minutes (9,533 s user and 112 s system), within the 180 CPU-minute budget. The whole loop at ss sets the wall time:
 
 | bench | runs | CPU (min) | longest run |
@@ -145,7 +141,12 @@ On a fresh clone at commit 586cf09 with an empty HOME, `make loop-tt` built ever
 
 The chain is the build and unit tests (0.6 minutes), the loop at ss (21.3 minutes) and the faults, which rerun their rows once every row is judged (1.1 minutes). Against 120 CPU-minutes what is left is the transistor loop, the rj bench's kick transient and the line tables. Every bench run is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
 
-A block bench can be run by hand at one corner, and its deck rerun in ngspice with its waveforms opened, as described in [Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand).
+A block bench can be run by hand at one corner, and the deck that signoff wrote run again in ngspice at its prompt, where `plot` opens the waveforms on a desktop and `write` saves them to a raw file elsewhere ([Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand)):
+
+```
+signoff sim signoff/dll.toml rx --corner tt --out /tmp/rx_tt -j 1
+cd /tmp/rx_tt/spec/rx/tt && SPICE_USERINIT_DIR=/tmp/rx_tt/spice ngspice run.sp
+```
 
 Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in [Crossing runs](doc/crossings.md)), `make band-step` follows the edges after a band step (outside CI, results in [Band step runs](doc/band_step.md)), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
