@@ -125,7 +125,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 ## CI time
 
-- **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` now runs signoff with at most four runs side by side.
+- **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` ran signoff with at most three runs side by side until every bench ran its own decks. It now runs both configurations on every core, because the ss loop alone sets the wall time and the other benches fit beside it (Benches and CI, CI profile).
 - **Benches that no row judged.** The line bench's band step deck took about 110 CPU-s at each of its six runs (about 11 CPU-minutes of CI) for figures that no row read, and the line's own bench ran in the IP's configuration at three corners (about 4 CPU-minutes) although only the line's configuration judges it. The band step now runs outside CI by make band-step, followed past the logic's 20-edge wait, and the line's bench runs in its own configuration and in make crossings.
 - **The bias fault reran the whole model bench.** A fault reruns its row at every corner, and the bias-copy fault was aimed at bandwidth_high, which cost about 30 CPU-minutes of model benches. It is now aimed at the pump's own current row (pump_current), which catches it at 74.4 uA against at most 27.5 uA from three pump benches.
 - **Block decks held to a small maximum step (pfd bench, tt).** The default chgtol of 10 fC is above every node charge in the detector, so truncation error never limited the step, and only a fixed 5 ps maximum step held the edges. At a 20 ps step the charge at -10 ps read -0.188 fC against -0.073 fC and the monotonic check failed. The pfd and pump benches now set chgtol to 0.01 fC and trtol to 2 with a 100 ps maximum step, which keeps every charge within 0.007 fC of the fixed-step figures at about half the CPU time.
