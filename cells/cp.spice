@@ -61,7 +61,7 @@ xcd vdum vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, carries one pu
 * Unity-gain OTA from the VCMON tap vpre onto vc. While preset is low, the tail switch and
 * the three clamps leave it without current and its output devices at Vgs = 0.
 * xbox has only about 0.35 V of headroom at the end, so vc settles about 12 mV under vpre
-* at tt. That is still above the VCMON top, so high reads set.
+* at tt (cp bench, schematic). That is still above the VCMON top, so high reads set.
 xpi presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xni presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbt bs ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 x ibias tail

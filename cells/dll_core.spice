@@ -17,7 +17,8 @@ xline line_in ck_dl tap vc_line band0 band1 vdd vss vcdl
 
 * PHASE GENERATOR AND DRIVER
 * The drivers take their rails from a pad pair of their own (vddo, vsso). At lock their edge
-* lands on the reference edge at CKIN, and its return current lifts VSS for about 100 ps.
+* lands on the reference edge at CKIN, and its return current lifts VSS for about 100 ps
+* (loop bench on the supply network, extracted line, schematic blocks).
 * On the core's rails that moves the receivers' threshold against the board-referenced CKIN
 * and feeds a period-2 pattern on the sampling edge.
 xphgen ck_dl ph_ref ph_data vdd vss phgen

@@ -14,7 +14,7 @@ xnfbs fbs fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * DELAYED PATHS
 * The kit flip-flop still takes D about 40 ps after CLK. The delayed fb path is therefore
 * longer than the half window by that amount, and the delayed ref path shorter by it. The
-* result is a window of about +-50 ps at tt, +-40 to 80 ps over the corners.
+* result is a window of about +-50 ps at tt, +-40 to 80 ps over the corners (lockwin bench, schematic).
 xprefl refl refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half the drive of refs, about 20 ps later
 xnrefl refl refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprefd refd refl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy load

@@ -14,7 +14,7 @@ xpd5 refdb d4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xnd5 refdb d4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * TIMER
-xrcharge vdd ramp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm, 52 ns to the trigger level at tt
+xrcharge vdd ramp vss sky130_fd_pr__res_high_po w=0.35 l=200 $ about 200 kohm, 52 ns to the trigger level at tt (refmon bench, schematic)
 xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF
 xnrst1 ramp ref mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the ramp from vdd within one pulse at ss
 xnrst2 mid refdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -26,11 +26,11 @@ xmps1 pt1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.7 ad=1.624 as=1.624 p
 xmpi1 s1 in pt1 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ core pull-up, wide so the starving device sets the current up to the window top
 xmni1 s1 in nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core pull-down, wide for the same reason
 xmns1 nb1 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pull-down starving at twice the diode current, matching the pull-up
-xca1 s1 a1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ band 1 group, steps the delay about 1.7x over band 0
+xca1 s1 a1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ band 1 group, floor delay 1.3 to 1.5 times band 0's (line bench, extracted line)
 xmsa1 a1 g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch Ron*C under a tenth of the stage delay
-xcb1 s1 b1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ band 2 group, steps the delay about 1.8x
+xcb1 s1 b1 sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ band 2 group, 1.5 to 1.7 times band 1's (line bench, extracted line)
 xmsb1 b1 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch Ron*C under a tenth of the stage delay
-xcc1 s1 c1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ band 3 group, reaches 13.8 ns of path at ff with about 23% overlap to band 2
+xcc1 s1 c1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ band 3 group, 15.4 ns of path at ff, 85 C, with at least 38% band overlap (line bench, extracted line)
 xmsc1 c1 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ switch Ron*C under a tenth of the stage delay
 xmtn1 dum1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tap inverter input, repeated on every stage for equal load
 xmtp1 dum1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
