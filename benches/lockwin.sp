@@ -56,9 +56,10 @@ save early late harm
 * and the flags are read half a period after the second edge of each pair. The first edge
 * is a warm-up because tap is not yet periodic there.
 * These runs only read flags, so they use trtol = 1 and a 100 ps maximum step. With those
-* settings the bisection below finds the same edges at 50 and 100 ps steps, within 2.4 ps of
-* the edges at its own settings at tt and ff and within 6.3 ps at ss (late edge, 53.5 against
-* 59.8 ps), and every edge stays at least 19 ps from the nearest offset read here.
+* settings the bisection below finds the same edges at 50 and 100 ps steps (tt, this bench,
+* schematic). They lie
+* within 2.4 ps of its own edges at tt and ff and within 6.3 ps at ss (late edge, 53.5
+* against 59.8 ps), and every edge stays at least 19 ps from the nearest offset read here.
 option trtol=1
 set herr = 0
 set werr = 0

@@ -72,8 +72,9 @@ let imismatch_pct = imismatch*100
 set imismatch = "$&imismatch"
 echo "pump_mismatch_pct = $&imismatch_pct"
 
-* Pair 3 is over, charge included, 2.2 ns after its ckin edge. A 20 ps maximum step reads the
-* spread within about 1.2 ps rms of a 2 ps step.
+* Pair 3 is over, charge included, 2.2 ns after its ckin edge. Against a 2 ps step, the 20 ps
+* step moved spe_ps by -2.7 to -5.1 ps on the nominal deck and two samples, about 1.2 ps rms
+* on the spread. A 10 ps step tracked within 1 ps but took half as long again.
 tran 20p 12.45n
 
 * PAIRS

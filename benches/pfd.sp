@@ -20,7 +20,7 @@ xcp up upb dn dnb vc 0 0 ibias vdd 0 cp
 xbias vdd ibias vdd 0 bias
 * vc is held through an RC, so the pump charge reaches vvc as a smooth current. Read straight
 * from a source on vc, the current rang from step to step under trap and scattered the charge
-* of a point by about 0.03 fC at ff, near the step between the +-2 and
+* of a point by about 0.03 fC at ff (this bench, schematic), near the step between the +-2 and
 * +-5 ps points.
 cvc vc 0 2p
 rvc vc vchold 50
@@ -215,7 +215,7 @@ destroy all
 * One run at each VCMON tap (floor 25, inner floor 28, inner top 36, top 39 of 50), with one
 * phase point a cycle after the settling pair at 7 ns. The pair at 12 ns is within 0.006 fC
 * of the pair at 17 ns in the transfer curve, so one settling pair is enough. Run at 0.64 VDD,
-* this sweep put the zero within 0.1 ps of the transfer curve's at ss. vfbshift adds a
+* this sweep put the zero within 0.1 ps of the transfer curve's (ss, schematic). vfbshift adds a
 * pulse of +-VDD with the same 100 ps ramps as vfb, which moves the falling edge of the fb
 * drive by exactly dt. A point at +-100 ps would give the wave two equal times.
 set steplist = ( -300 -20 -10 -5 0 5 10 20 300 )

@@ -37,7 +37,7 @@ save ref present
 * Edges stop 10.75 periods after the first, for 200 ns, and run for 10 periods after the
 * restart. The run at 100 MHz stopping high is the third. Every edge clears the timer ramp, so
 * from the third period on the cycles repeat (ramp peak within 15 uV from period 3 to 29 at
-* tt), and the false-drop windows need no more periods than these.
+* tt, this bench, schematic), and the false-drop windows need no more periods than these.
 foreach case 1 2 3
   if $case eq 1
     let period = 10e-9

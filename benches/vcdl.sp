@@ -60,7 +60,7 @@ let pdelay = 0
 * second cycle, and each transient ends shortly after its last measured edge.
 * Bands 0 to 2 keep a transient for each point. Their open switches leave
 * plates floating, and a top read after edges at the floor came out up to
-* 21 ps fast there (band 2 fall, ss, -20 C, extracted line).
+* 21 ps fast there (band 2 fall, ss, -20 C, this bench on the extracted line).
 * Band 3 has every plate switched in and reads both points in one transient.
 * Its warm-up pulse ends once the slowest floor edge is out (quiet), vc steps
 * after the floor's last edge, and the replica bias gets 30 ns to settle

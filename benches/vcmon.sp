@@ -36,7 +36,7 @@ save v(vc) v(level) v(low) v(inlow) v(inhigh) v(high) v(vpre) v(vdd) vmon#branch
 
 * A flag only changes on a clock edge and the level is v(vc) there, so the sweep runs at
 * reltol = 3e-4 and reads the levels of reltol = 1e-4 within 0.01 mV. At the default reltol
-* the falling inner top level at ff moved by one clock (7.8 mV).
+* the falling inner top level at ff moved by one clock (7.8 mV, this bench, schematic).
 option reltol=3e-4
 tran 100p 3.0u 0 1n
 let half = v(vdd)[0]/2
