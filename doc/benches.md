@@ -264,7 +264,7 @@ The last clean-clone CI run was made at commit 1e9ea3a, on a fresh clone beside 
 
 ### Figures against the run with shared decks
 
-Every figure of the run at 1e9ea3a lies within 1 ps or 2% of the CI run at b2efe5b (the datasheet's Figures) or of the runs named in Design failures, except these:
+The worst figure of every row in the run at 1e9ea3a was compared with the datasheet's Figures from the CI run at b2efe5b, and the loop's figures at each corner with the loop bench at 8d7e102. Every one lies within 1 ps or 2% except these:
 
 | figure | before | after | reason |
 |---|---|---|---|
@@ -273,7 +273,7 @@ Every figure of the run at 1e9ea3a lies within 1 ps or 2% of the CI run at b2efe
 | loop.cycles at tt, ss, ff | 97, 140, 72 | 84, 120, 63 | the run length follows the start error |
 | supply_sensitivity at tt, -20 C | -1.994 ps/mV | -2.037 ps/mV | the line table at reltol 3e-4 moved the supply step's vc by 0.3 mV |
 
-deterministic_jitter at ss moved from 1.19 to 1.43 ps and static_phase_error at ss from +0.78 to +0.63 ps, both within 1 ps. The line bench's band tops moved by up to 9 ps, under 0.3%, because it again reads its floor and top from a two-point sweep of its own.
+deterministic_jitter at ss moved from 1.19 to 1.43 ps and static_phase_error at ss from +0.78 to +0.63 ps, both within 1 ps. The line bench's figures moved by under 1% (range_short at ss, 85 C from 4.240 to 4.267 ns, range_long at ff, 85 C from 15.364 to 15.369 ns), because it again reads its floor and top from a two-point sweep of its own, now at reltol 3e-4.
 
 ## Bench cuts
 

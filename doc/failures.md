@@ -141,7 +141,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **A larger fixed step in the loop deck put simulator noise on the sampling edge (loop deck at tt, first 35 cycles, extracted line, at 6f46974).** Against the 10 ps step (315 CPU-s on a loaded machine), 12.5, 15 and 20 ps steps cut the CPU time by 10, 17 and 24%, and moved single sampling edges by up to 1.15, 2.58 and 3.75 ps with no trend, which the 20-cycle jitter figure would read as deterministic jitter. The time points fell by 42% at 20 ps, but the Newton iterations a point and the rejected points rose. Not taken.
 - **Device bypass moved the loop's edges (same deck).** `.options bypass=1` saved 10% and moved the sampling edges by 5 to 9 ps. reltol = 2e-3 saved 7% and kept the edges within 0.3 ps (1.3 ps at one edge). Neither was taken. Device evaluation takes 74% of the loop deck's time (3,781 equations, 3.5 Newton iterations a point), and no option of ngspice that keeps the edges lowers it much.
 - **The loop ran longer than its settling needed (loop bench at tt, ss and ff, extracted line, 6f46974 against 3afd99a).** The run length grows with the log of the start error, and the ss run, capped at 140 cycles, set CI's wall time. Started 1% short, with at most 120 cycles, the transistor runs took 747, 1,048 and 633 CPU-s at tt, ss and ff against 1,046, 1,397 and 833 (three loops and four other benches side by side), and the ss run's fitted residual at its end is 0.50 ps against 0.44 ps. static_phase_error moved by -0.03, -0.15 and +0.01 ps and deterministic_jitter by +0.00, +0.24 and +0.01 ps. model_agreement moved from 9.6, 7.4 and 10.6% to 15.0, 7.8 and 6.6%. At tt the transistors' response gain fell from 0.0605 to 0.0551 on the smaller step while the model's stayed at 0.063, so the detector and pump are slower near zero error than the model's linear pump. Taken, with model_agreement at tt 25% inside its row.
-- **The line decks at reltol 3e-4 (model and line benches at tt, both temperatures, 3afd99a).** trtol = 2 with reltol = 2e-4 cut a band-3 table by 34% but moved delays by up to 12 ps. reltol = 3e-4 alone cut the table decks by 23 to 25% and moved delays by up to 5.2 ps in band 0 and 8.2 ps in band 3 (scratch copies of the model bench's table decks, tt, -20 C). The model bench fell from 612 to 473 CPU-s and the line bench from 303 to 263 CPU-s. bandwidth_low and bandwidth_high moved by 0.4% at most, lock_time not at all, the band tops by under 1 ps and band 3's floor by 7 ps. supply_sensitivity moved from -1.971 to -2.037 ps/mV at -20 C, because the supply step's vc, interpolated from the table, moved by 0.3 mV. Taken.
+- **The line decks at reltol 3e-4 (model and line benches at tt, both temperatures, 3afd99a).** trtol = 2 with reltol = 2e-4 cut a band-3 table by 34% but moved delays by up to 12 ps. reltol = 3e-4 alone cut the table decks by 23 to 25% and moved delays by up to 5.2 ps in band 0 and 8.2 ps in band 3 (scratch copies of the model bench's table decks, tt, -20 C). The model bench fell from 612 to 473 CPU-s and the line bench from 303 to 263 CPU-s. bandwidth_low and bandwidth_high moved by 0.4% at most, lock_time not at all, the band tops by -1.7 to +3.1 ps and the band floors by +2.0 to +7.0 ps (line bench, extracted line). supply_sensitivity moved from -1.971 to -2.037 ps/mV at -20 C, because the supply step's vc, interpolated from the table, moved by 0.3 mV. Taken.
 
 ## Supply sensitivity
 
