@@ -33,7 +33,7 @@ xmsb1 b1 g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 xcc1 s1 c1 sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ band 3 group, 15.4 ns of path at ff, 85 C, with at least 38% band overlap (line bench, extracted line)
 xmsc1 c1 g3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ switch Ron*C under a tenth of the stage delay
 xmtn1 dum1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tap inverter input, repeated on every stage for equal load
-xmtp1 dum1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtp1 dum1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tap inverter input, repeated on every stage for equal load
 
 xmps2 pt2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.6 l=0.7 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xmpi2 s2 s1 pt2 vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -158,7 +158,7 @@ xmtbp tap tapn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 xmo1n ob s10 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xmo1p ob s10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xmdon dum10 s10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tap-inverter-sized dummy so stage 10 sees the common load
-xmdop dum10 s10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdop dum10 s10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ dummy of tap-inverter size, so stage 10 sees the common load
 xmo2n out ob vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2p out ob vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vcdl

@@ -42,7 +42,7 @@ xn16 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 .subckt vcmon_pre inp inn outp outn vdd vss params: ltail=200
 xin1 drainn inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and wide for offset, weak inversion at 1 uA
 xin2 drainp inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcas1 outn vdd drainn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source near 1.1 V leaves the input pair in saturation at the top tap
+xcas1 outn vdd drainn vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source near 1.1 V leaves the input pair in saturation at the top tap (vcmon bench, ff, schematic)
 xcas2 outp vdd drainp vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload1 vdd outn vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm, gain of about three
 xload2 vdd outp vss sky130_fd_pr__res_high_po w=0.35 l=200
