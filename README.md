@@ -75,7 +75,7 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 1e9ea3a (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 58 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The run at 03907f7, with the same cells and benches, gave the same figures. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row, from the CI run at b2efe5b, is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 1e9ea3a (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 58 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The runs at 03907f7 and cc2e0ec gave the same figures. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row, from the CI run at b2efe5b, is in the datasheet's [Figures](doc/datasheet.md#figures). The supply sensitivity, the block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, and the switch turn-off level's distance from the supply.
 
@@ -128,18 +128,18 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 1e9ea3a (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 23.1 minutes of wall time and 160.7 CPU-minutes (9,533 s user and 112 s system), within the 180 CPU-minute budget. The whole loop at ss sets the wall time:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit cc2e0ec (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 24.5 minutes of wall time and 169.5 CPU-minutes (10,051 s user and 119 s system), within the 180 CPU-minute budget, with the same figures as the run at 1e9ea3a (23.1 minutes, 160.7 CPU-minutes). The whole loop at ss sets the wall time:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
-| loop | tt, ss, ff | 50.8 | ss, 21.3 min from 0.6 to 21.9 min |
-| rj | tt, ss, ff | 34.6 | ff, 12.5 min |
-| model | 3 corners, -20 and 85 C | 21.2 | ss, -20 C, 4.0 min |
-| line | 3 corners, -20 and 85 C | 12.1 | tt, 85 C, 2.8 min |
-| block benches, mismatch, flow, faults | | 31.3 | flow, 4.0 min |
-| vcdl configuration | | 5.1 | 1.5 min |
+| loop | tt, ss, ff | 53.7 | ss, 22.8 min from 0.6 to 23.4 min |
+| rj | tt, ss, ff | 34.6 | ff, 12.3 min |
+| model | 3 corners, -20 and 85 C | 21.3 | ff, -20 C, 4.0 min |
+| line | 3 corners, -20 and 85 C | 13.3 | tt, -20 C, 3.2 min |
+| block benches, mismatch, flow, faults | | 35.2 | flow, 4.3 min |
+| vcdl configuration | | 5.7 | 1.7 min |
 
-The chain is the build and unit tests (0.6 minutes), the loop at ss (21.3 minutes) and the faults, which rerun their rows once every row is judged (1.1 minutes). Against 120 CPU-minutes what is left is the transistor loop, the rj bench's kick transient and the line tables. Every bench run is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
+The chain is the build and unit tests (0.6 minutes), the loop at ss (22.8 minutes) and the faults, which rerun their rows once every row is judged (1.1 minutes). Against 120 CPU-minutes what is left is the transistor loop, the rj bench's kick transient and the line tables. Every bench run is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
 
 A block bench can be run by hand at one corner, and the deck that signoff wrote run again in ngspice at its prompt, where `plot` opens the waveforms on a desktop and `write` saves them to a raw file elsewhere ([Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand)):
 

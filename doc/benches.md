@@ -248,13 +248,14 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 `make check` is the test command that CI (`.ci/run`) calls. CI builds everything with one make job a core, then `make check` runs the unit tests and signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side, each with every core (`-j $(nproc)`), so that the short configuration fills cores that the long loop benches of dll leave idle. dll reports as it runs and vcdl's report follows it. CI has a budget of 180 CPU-minutes, and 30 minutes of wall time on an 8-core machine is aimed at.
 
-signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run below, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
+signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
 
-The last clean-clone CI run was made at commit 1e9ea3a, on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on the 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 23.1 minutes of wall time and 160.7 CPU-minutes (9,533 s user and 112 s system). The run at 03907f7, with the same benches and a serial build, took 25.6 minutes and 163.7 CPU-minutes with the same figures.
+The last clean-clone CI run was made at commit cc2e0ec, on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on the 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 24.5 minutes of wall time and 169.5 CPU-minutes (10,051 s user and 119 s system). The run at 1e9ea3a, whose cells and benches differ only in comments, took 23.1 minutes and 160.7 CPU-minutes, and the run at 03907f7, with a serial build, 25.6 minutes and 163.7 CPU-minutes. All three gave the same figures.
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
-| 1e9ea3a | 23.1 min | 160.7 CPU-min | every bench runs its own decks, the last run, above |
+| cc2e0ec | 24.5 min | 169.5 CPU-min | the last run, above |
+| 1e9ea3a | 23.1 min | 160.7 CPU-min | every bench runs its own decks, the same figures |
 | 03907f7 | 25.6 min | 163.7 CPU-min | the same benches, serial build |
 | b2efe5b | 49.0 min | 139.2 CPU-min (8,257 s user, 94 s system) | benches shared decks, at most three runs side by side, the datasheet's figures |
 | 5d40b99 | 48.6 min | 138.5 CPU-min | the same cells and benches as b2efe5b, the same verdicts |
@@ -300,77 +301,76 @@ Any bench added later must bring its own cut.
 
 ## CI profile
 
-`tools/profile.py watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `tools/profile.py table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 155.2 of the run's 160.7 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at 1e9ea3a, with the 30 mismatch samples on one line.
+`tools/profile.py watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `tools/profile.py table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 163.9 of the run's 169.5 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at cc2e0ec, with the 30 mismatch samples on one line.
 
 | configuration | bench | point | start (min) | end (min) | wall (min) | CPU (min) |
 |---|---|---|---|---|---|---|
-| dll | loop | tt | 0.6 | 17.6 | 16.9 | 16.2 |
-| dll | loop | ss | 0.6 | 21.9 | 21.3 | 20.5 |
-| dll | loop | ff | 3.1 | 17.3 | 14.2 | 14.1 |
-| dll | rj | tt | 4.1 | 15.6 | 11.6 | 11.4 |
-| dll | rj | ss | 4.1 | 15.1 | 11.0 | 10.9 |
-| dll | rj | ff | 4.1 | 16.6 | 12.5 | 12.3 |
-| dll | model | tt_temp_-20 | 4.1 | 7.9 | 3.8 | 3.7 |
-| dll | model | tt_temp_85 | 4.2 | 7.9 | 3.8 | 3.7 |
-| dll | model | ss_temp_-20 | 7.9 | 11.9 | 4.0 | 3.9 |
-| dll | model | ss_temp_85 | 8.0 | 11.7 | 3.7 | 3.6 |
-| dll | model | ff_temp_-20 | 11.7 | 15.0 | 3.3 | 3.2 |
-| dll | model | ff_temp_85 | 11.9 | 15.1 | 3.1 | 3.1 |
-| dll | line | tt_temp_85 | 0.6 | 3.4 | 2.8 | 2.1 |
-| dll | line | ss_temp_-20 | 0.6 | 3.2 | 2.6 | 2.0 |
-| dll | line | ss_temp_85 | 0.6 | 3.1 | 2.5 | 1.8 |
-| dll | line | tt_temp_-20 | 0.6 | 3.4 | 2.7 | 2.1 |
-| dll | line | ff_temp_85 | 0.6 | 3.3 | 2.7 | 2.0 |
-| dll | line | ff_temp_-20 | 0.6 | 3.3 | 2.7 | 2.1 |
-| dll | bias | tt | 17.2 | 17.3 | 0.2 | 0.2 |
-| dll | bias | ss | 17.3 | 17.5 | 0.2 | 0.2 |
-| dll | bias | ff | 17.3 | 17.5 | 0.2 | 0.2 |
-| dll | cp | tt | 16.6 | 17.2 | 0.5 | 0.5 |
-| dll | cp | ss | 16.8 | 17.4 | 0.6 | 0.6 |
-| dll | cp | ff | 16.9 | 17.5 | 0.6 | 0.6 |
-| dll | div4 | tt | 19.3 | 19.8 | 0.5 | 0.5 |
-| dll | div4 | ss | 19.3 | 19.8 | 0.5 | 0.5 |
-| dll | div4 | ff | 19.5 | 19.9 | 0.4 | 0.4 |
-| dll | drv | tt | 17.8 | 18.0 | 0.1 | 0.1 |
-| dll | drv | ss | 17.9 | 18.0 | 0.1 | 0.1 |
-| dll | drv | ff | 17.9 | 18.0 | 0.1 | 0.1 |
-| dll | faults | div4_output_from_half | 22.0 | 23.1 | 1.1 | 1.7 |
-| dll | faults | bias_copy_ratio | 22.0 | 22.6 | 0.6 | 1.0 |
-| dll | faults | logic_band_jump | 22.3 | 22.3 | 0.0 | 0.0 |
-| dll | flow | tt | 15.0 | 19.0 | 4.0 | 3.4 |
-| dll | lockwin | tt | 18.0 | 19.2 | 1.2 | 1.2 |
-| dll | lockwin | ss | 18.0 | 19.1 | 1.2 | 1.2 |
-| dll | lockwin | ff | 18.0 | 19.3 | 1.3 | 1.3 |
-| dll | logic | tt | 15.0 | 15.0 | 0.0 | 0.0 |
-| dll | mismatch | tt, 30 samples | 3.3 | 4.1 | 0.2 (longest sample) | 3.5 |
-| dll | pfd | tt | 15.1 | 16.8 | 1.8 | 1.8 |
-| dll | pfd | ss | 15.1 | 16.8 | 1.7 | 1.7 |
-| dll | pfd | ff | 15.7 | 17.6 | 2.0 | 2.0 |
-| dll | refmon | tt | 19.0 | 19.3 | 0.3 | 0.3 |
-| dll | refmon | ss | 19.1 | 19.4 | 0.3 | 0.3 |
-| dll | refmon | ff | 19.2 | 19.6 | 0.4 | 0.4 |
-| dll | rx | tt | 17.4 | 17.7 | 0.3 | 0.3 |
-| dll | rx | ss | 17.5 | 17.7 | 0.3 | 0.3 |
-| dll | rx | ff | 17.5 | 17.8 | 0.2 | 0.3 |
-| dll | rx | tt_temp_-20 | 17.5 | 17.9 | 0.3 | 0.3 |
-| dll | rx | tt_temp_85 | 17.6 | 17.8 | 0.3 | 0.3 |
-| dll | rx | ss_temp_-20 | 17.7 | 18.0 | 0.3 | 0.3 |
-| dll | rx | ss_temp_85 | 17.7 | 17.9 | 0.2 | 0.2 |
-| dll | rx | ff_temp_-20 | 17.7 | 18.0 | 0.3 | 0.3 |
-| dll | rx | ff_temp_85 | 17.8 | 18.0 | 0.2 | 0.2 |
-| dll | vcmon | tt | 18.0 | 19.7 | 1.7 | 1.7 |
-| dll | vcmon | ss | 18.0 | 19.6 | 1.6 | 1.6 |
-| dll | vcmon | ff | 18.0 | 19.8 | 1.7 | 1.7 |
+| dll | loop | ss | 0.6 | 23.4 | 22.8 | 22.0 |
+| dll | loop | tt | 0.6 | 18.3 | 17.7 | 16.9 |
+| dll | loop | ff | 3.3 | 18.3 | 14.9 | 14.8 |
+| dll | rj | tt | 4.4 | 16.3 | 11.9 | 11.8 |
+| dll | rj | ss | 4.4 | 15.2 | 10.8 | 10.7 |
+| dll | rj | ff | 4.4 | 16.6 | 12.3 | 12.1 |
+| dll | model | tt_temp_-20 | 4.4 | 8.0 | 3.6 | 3.5 |
+| dll | model | tt_temp_85 | 4.4 | 7.9 | 3.5 | 3.5 |
+| dll | model | ss_temp_-20 | 7.9 | 11.6 | 3.7 | 3.6 |
+| dll | model | ss_temp_85 | 8.0 | 11.4 | 3.4 | 3.3 |
+| dll | model | ff_temp_-20 | 11.4 | 15.4 | 4.0 | 3.9 |
+| dll | model | ff_temp_85 | 11.6 | 15.2 | 3.6 | 3.5 |
+| dll | line | tt_temp_85 | 0.6 | 3.6 | 3.0 | 2.2 |
+| dll | line | tt_temp_-20 | 0.6 | 3.8 | 3.2 | 2.4 |
+| dll | line | ff_temp_-20 | 0.6 | 3.6 | 3.0 | 2.3 |
+| dll | line | ff_temp_85 | 0.6 | 3.5 | 2.9 | 2.1 |
+| dll | line | ss_temp_-20 | 0.6 | 3.6 | 3.0 | 2.3 |
+| dll | line | ss_temp_85 | 0.6 | 3.3 | 2.8 | 2.0 |
+| dll | bias | tt | 17.6 | 17.8 | 0.2 | 0.2 |
+| dll | bias | ss | 17.8 | 18.1 | 0.2 | 0.2 |
+| dll | bias | ff | 18.0 | 18.2 | 0.2 | 0.2 |
+| dll | cp | tt | 16.6 | 17.2 | 0.6 | 0.6 |
+| dll | cp | ss | 17.2 | 18.0 | 0.7 | 0.7 |
+| dll | cp | ff | 17.4 | 18.1 | 0.7 | 0.7 |
+| dll | div4 | tt | 20.2 | 20.8 | 0.6 | 0.6 |
+| dll | div4 | ss | 20.2 | 20.8 | 0.5 | 0.5 |
+| dll | div4 | ff | 20.3 | 20.9 | 0.6 | 0.6 |
+| dll | drv | tt | 18.6 | 18.7 | 0.1 | 0.1 |
+| dll | drv | ss | 18.7 | 18.8 | 0.1 | 0.1 |
+| dll | drv | ff | 18.7 | 18.8 | 0.1 | 0.1 |
+| dll | faults | div4_output_from_half | 23.4 | 24.5 | 1.1 | 1.7 |
+| dll | faults | bias_copy_ratio | 23.4 | 24.1 | 0.7 | 1.1 |
+| dll | faults | logic_band_jump | 23.7 | 23.7 | 0.0 | 0.0 |
+| dll | flow | tt | 15.2 | 19.5 | 4.3 | 3.7 |
+| dll | lockwin | tt | 18.7 | 20.1 | 1.4 | 1.4 |
+| dll | lockwin | ss | 18.8 | 20.2 | 1.4 | 1.4 |
+| dll | lockwin | ff | 18.8 | 20.2 | 1.5 | 1.5 |
+| dll | logic | tt | 15.2 | 15.2 | 0.0 | 0.0 |
+| dll | mismatch | tt, 30 samples | 3.5 | 4.4 | 0.2 (longest sample) | 3.6 |
+| dll | pfd | tt | 15.2 | 17.4 | 2.2 | 2.2 |
+| dll | pfd | ss | 15.5 | 17.6 | 2.2 | 2.2 |
+| dll | pfd | ff | 16.3 | 18.6 | 2.3 | 2.3 |
+| dll | refmon | tt | 19.5 | 19.9 | 0.4 | 0.4 |
+| dll | refmon | ss | 19.9 | 20.2 | 0.3 | 0.3 |
+| dll | refmon | ff | 20.2 | 20.5 | 0.4 | 0.4 |
+| dll | rx | tt | 18.1 | 18.4 | 0.3 | 0.3 |
+| dll | rx | ss | 18.1 | 18.4 | 0.3 | 0.3 |
+| dll | rx | ff | 18.2 | 18.5 | 0.4 | 0.4 |
+| dll | rx | tt_temp_-20 | 18.3 | 18.6 | 0.3 | 0.3 |
+| dll | rx | tt_temp_85 | 18.3 | 18.7 | 0.3 | 0.3 |
+| dll | rx | ss_temp_-20 | 18.4 | 18.7 | 0.3 | 0.3 |
+| dll | rx | ss_temp_85 | 18.5 | 18.8 | 0.3 | 0.3 |
+| dll | rx | ff_temp_-20 | 18.6 | 18.9 | 0.3 | 0.3 |
+| dll | rx | ff_temp_85 | 18.6 | 18.9 | 0.3 | 0.3 |
+| dll | vcmon | tt | 18.8 | 20.7 | 1.8 | 1.8 |
+| dll | vcmon | ss | 18.9 | 20.8 | 1.9 | 1.9 |
+| dll | vcmon | ff | 18.9 | 20.8 | 1.9 | 1.9 |
 | vcdl | drc | - | 0.6 | 0.8 | 0.3 | 0.2 |
-| vcdl | faults | vcdl_band3_plate_open | 2.2 | 2.2 | 0.0 | 0.0 |
-| vcdl | vcdl | tt_temp_-20 | 0.7 | 2.1 | 1.5 | 0.8 |
-| vcdl | vcdl | ss_temp_-20 | 0.7 | 2.1 | 1.4 | 0.8 |
-| vcdl | vcdl | tt_temp_85 | 0.7 | 2.1 | 1.5 | 0.8 |
-| vcdl | vcdl | ff_temp_-20 | 0.7 | 2.2 | 1.5 | 0.9 |
-| vcdl | vcdl | ss_temp_85 | 0.7 | 1.9 | 1.3 | 0.8 |
-| vcdl | vcdl | ff_temp_85 | 0.7 | 2.1 | 1.4 | 0.8 |
+| vcdl | faults | vcdl_band3_plate_open | 2.4 | 2.4 | 0.0 | 0.0 |
+| vcdl | vcdl | ss_temp_-20 | 0.6 | 2.2 | 1.6 | 0.9 |
+| vcdl | vcdl | ff_temp_-20 | 0.6 | 2.3 | 1.7 | 0.9 |
+| vcdl | vcdl | tt_temp_-20 | 0.6 | 2.3 | 1.7 | 0.9 |
+| vcdl | vcdl | tt_temp_85 | 0.6 | 2.2 | 1.6 | 0.9 |
+| vcdl | vcdl | ss_temp_85 | 0.6 | 2.0 | 1.4 | 0.9 |
+| vcdl | vcdl | ff_temp_85 | 0.6 | 2.3 | 1.6 | 0.9 |
 
-The chain that sets the wall time is the build and unit tests (0 to 0.6 minutes), the loop at ss (0.6 to 21.9 minutes) and the faults, which signoff runs once every row has been judged (22.0 to 23.1 minutes). The line benches, the loops at tt and ss and the vcdl configuration start at once, and every other bench fits in beside the ss loop.
+The chain that sets the wall time is the build and unit tests (0 to 0.6 minutes), the loop at ss (0.6 to 23.4 minutes) and the faults, which signoff runs once every row has been judged (23.4 to 24.5 minutes). The line benches, the loops at tt and ss and the vcdl configuration start at once, and every other bench fits in beside the ss loop. The same run at 1e9ea3a took 1.4 minutes less with about 5% less CPU time in every bench, so the machine's speed moves these figures by a few percent from run to run.
 
-Against 120 CPU-minutes, 41 are left. The transistor loop takes 50.8 CPU-minutes, three quarters of it in device evaluation at 3.5 Newton iterations a time point, and the ss run cannot be shortened further without leaving its fitted residual near the 1 ps settle bound. The rj bench takes 34.6, of which the kick transient is about 570 CPU-s a corner: 20 kicks into each of six nodes need 208 cycles of the path, and its tolerances hold the unkicked scatter at 0.15 to 0.24 ps. The model bench's line tables take most of its 21.2. No row, corner or bench was left out to reach these figures.
-
+Against 120 CPU-minutes, 50 are left. The transistor loop takes 53.7 CPU-minutes, three quarters of it in device evaluation at 3.5 Newton iterations a time point, and the ss run cannot be shortened further without leaving its fitted residual near the 1 ps settle bound. The rj bench takes 34.6, of which the kick transient is 540 to 600 CPU-s a corner: 20 kicks into each of six nodes need 208 cycles of the path, and its tolerances hold the unkicked scatter at 0.15 to 0.24 ps. The model bench's line tables take most of its 21.3. No row, corner or bench was left out to reach these figures.
