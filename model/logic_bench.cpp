@@ -18,6 +18,8 @@ namespace {
 constexpr double releaseTime = 100e-9;
 constexpr double lockLimit = 10e-6;
 constexpr long graceEdges = 100;  // loss of lock takes M cycles plus the synchroniser
+constexpr int lossCycles = 4;     // M
+constexpr int syncCycles = 2;
 
 struct ParamSet {
     std::string name;
@@ -118,6 +120,50 @@ void lockedWithin(Simulator& sim, double from, Problems& problems) {
         problems.push_back("cal_fail with LOCK");
 }
 
+// Loop controls at every clk_logic edge, which tell tracking in the band from a search
+struct Watch {
+    int band = 0;
+    bool preset = false;
+    bool bandMoved = false;
+    bool pfdLow = false;
+
+    void clock(Simulator& sim) {
+        sim.runClocks(1);
+        const LogicOutputs& out = sim.outputs();
+        preset = preset || out.preset;
+        bandMoved = bandMoved || out.band != band;
+        pfdLow = pfdLow || !out.pfdEn;
+    }
+
+    void check(const std::string& when, Problems& problems) const {
+        if (preset)
+            problems.push_back("preset applied " + when);
+        if (bandMoved)
+            problems.push_back("band left " + when);
+        if (pfdLow)
+            problems.push_back("pfd_en fell " + when);
+    }
+};
+
+// clk_logic cycles until LOCK is at the level, or -1 past the limit
+int cyclesToLock(Simulator& sim, bool level, int limit, Watch& watch) {
+    for (int cycle = 1; cycle <= limit; ++cycle) {
+        watch.clock(sim);
+        if (sim.lock() == level)
+            return cycle;
+    }
+    return -1;
+}
+
+bool lockedBefore(Simulator& sim, const std::string& what, Problems& problems) {
+    if (runToLock(sim, releaseTime + lockLimit)) {
+        sim.runEdges(400);
+        return true;
+    }
+    problems.push_back("no lock before " + what);
+    return false;
+}
+
 // CASES
 
 Problems lockFromReset(const Params& params, double frequency) {
@@ -171,24 +217,174 @@ Problems rateStep(const Params& params, bool nearest) {
     return problems;
 }
 
-// A period step of a few percent while locked holds early or late for more than M cycles
+// A period step of a few percent while locked holds early or late for more than M cycles.
+// LOCK falls, and the loop pulls the edge back in the same band without a search.
 Problems periodStep(const Params& params, double factor) {
     Problems problems;
     auto sim = fromReset(params, 150e6);
-    if (!runToLock(*sim, releaseTime + lockLimit)) {
-        problems.push_back("no lock before the step");
+    if (!lockedBefore(*sim, "the step", problems))
         return problems;
-    }
-    sim->runEdges(400);
     double stepTime = sim->time();
     sim->setPeriod(factor * sim->period());
 
-    sim->runEdges(graceEdges);
-    if (sim->lock() || !fellBetween(sim->lockTransitions(), stepTime, sim->time()))
-        problems.push_back("LOCK did not fall after the step");
+    Watch watch{sim->band()};
+    if (cyclesToLock(*sim, false, graceEdges / 4, watch) < 0)
+        problems.push_back("LOCK did not fall within " + std::to_string(graceEdges) + " cycles of the step");
+    if (cyclesToLock(*sim, true, static_cast<int>(lockLimit / (4 * sim->period())), watch) < 0)
+        problems.push_back("no LOCK within 10 us of the step");
+    watch.check("after the step", problems);
     if ((sim->readRegister(1) & 2) == 0)
         problems.push_back("STATUS.lost not set");
     lockedWithin(*sim, stepTime, problems);
+    for (const std::string& violation : sim->violations())
+        problems.push_back(violation);
+    return problems;
+}
+
+// Early held while locked drops LOCK after M cycles. Cleared 8 cycles before the limit of
+// TIMEOUT x 8 flagged cycles, it lets LOCK back after LOCKCOUNT clear cycles in the same band.
+Problems earlyUnderLimit(const Params& params) {
+    Problems problems;
+    auto sim = fromReset(params, 150e6);
+    if (!lockedBefore(*sim, "early was held", problems))
+        return problems;
+    int limit = 8 * sim->readRegister(3);
+    int lockCount = std::max(1, sim->readRegister(2));
+    int band = sim->band();
+
+    Watch watch{band};
+    sim->forceWindowFlags(true, false, false);
+    int fall = cyclesToLock(*sim, false, 4 * lossCycles, watch);
+    if (fall < 0) {
+        problems.push_back("LOCK did not fall with early held");
+        return problems;
+    }
+    for (int cycle = 1; cycle < limit - 8; ++cycle) {
+        watch.clock(*sim);
+        if (sim->lock()) {
+            problems.push_back("LOCK rose with early held");
+            break;
+        }
+    }
+    int status = sim->readRegister(1);
+    if ((status & 0x0b) != 0x02 || ((status >> 4) & 3) != band || ((status >> 6) & 3) != 2)
+        problems.push_back("STATUS reads " + format(status) + " while tracking");
+
+    sim->forceWindowFlags(false, false, false);
+    int rise = cyclesToLock(*sim, true, lockCount + 4 * syncCycles, watch);
+    if (rise < 0)
+        problems.push_back("no LOCK within LOCKCOUNT cycles of the clear");
+    else if (rise < lockCount || rise > lockCount + syncCycles + 2)
+        problems.push_back("LOCK back " + std::to_string(rise) + " cycles after the clear, LOCKCOUNT is " +
+                           std::to_string(lockCount));
+    watch.check("while tracking", problems);
+
+    sim->runEdges(400);
+    if (!sim->lock() || !onePeriod(*sim))
+        problems.push_back("not locked at one period after the clear");
+    for (const std::string& violation : sim->violations())
+        problems.push_back(violation);
+    return problems;
+}
+
+// Early held past the limit after LOCK falls restarts the search
+Problems earlyPastLimit(const Params& params) {
+    Problems problems;
+    auto sim = fromReset(params, 150e6);
+    if (!lockedBefore(*sim, "early was held", problems))
+        return problems;
+    int limit = 8 * sim->readRegister(3);
+
+    Watch watch{sim->band()};
+    sim->forceWindowFlags(true, false, false);
+    if (cyclesToLock(*sim, false, 4 * lossCycles, watch) < 0) {
+        problems.push_back("LOCK did not fall with early held");
+        return problems;
+    }
+    int restart = -1;
+    for (int cycle = 1; cycle <= limit + 16 && restart < 0; ++cycle) {
+        watch.clock(*sim);
+        if (watch.preset)
+            restart = cycle;
+    }
+    if (restart < 0)
+        problems.push_back("no search within " + std::to_string(limit + 16) + " cycles of the fall");
+    else if (restart < limit || restart > limit + 2)
+        problems.push_back("search restarted " + std::to_string(restart) + " cycles after the fall, limit " +
+                           std::to_string(limit));
+
+    double release = sim->time();
+    sim->forceWindowFlags(false, false, false);
+    int status = sim->readRegister(1);
+    if ((status & 0x0a) != 0x02)
+        problems.push_back("STATUS reads " + format(status) + " after the restart");
+    lockedWithin(*sim, release, problems);
+    for (const std::string& violation : sim->violations())
+        problems.push_back(violation);
+    return problems;
+}
+
+// A shift of the sampling edge that the band can hold drops LOCK. A second one that takes
+// vc past the floor while tracking restarts the search, run where the band has least room.
+// The shift is removed once the search starts, because in band 0 it would take the path
+// below zero delay.
+Problems floorAfterLoss(const Params& params, std::string& detail) {
+    Problems problems;
+    Line line(params);
+    double frequency = 0, room = 0, share = 1e9;
+    for (int megahertz = 100; megahertz <= 200; megahertz += 10) {
+        LockResult result = runLock(params, megahertz * 1e6);
+        if (!result.locked || result.band == bandCount - 1)
+            continue;
+        double below = line.delay(params.vcFloor, result.band) - line.delay(result.vc, result.band);
+        if (below * megahertz * 1e6 < share) {
+            share = below * megahertz * 1e6;
+            frequency = megahertz * 1e6;
+        }
+    }
+    if (frequency == 0)
+        return {"no frequency locks below band 3"};
+
+    auto sim = fromReset(params, frequency);
+    if (!lockedBefore(*sim, "the shift", problems))
+        return problems;
+    int band = sim->band();
+    room = line.delay(params.vcFloor, band) - line.delay(sim->vc(), band);
+    detail = format(frequency / 1e6) + " MHz, band " + std::to_string(band) + ", " + format(room * 1e9, 3) +
+             " ns to the floor";
+
+    Watch watch{band};
+    sim->setEdgeOffset(-0.5 * room);
+    if (cyclesToLock(*sim, false, 4 * lossCycles, watch) < 0) {
+        problems.push_back("LOCK did not fall after the first shift");
+        return problems;
+    }
+    if (sim->vc() <= params.vcFloor)
+        problems.push_back("vc at the floor when LOCK fell");
+    watch.check("as LOCK fell", problems);
+
+    sim->setEdgeOffset(-1.25 * room);
+    int floor = -1, restart = -1;
+    for (int cycle = 1; cycle <= 64 && restart < 0; ++cycle) {
+        watch.clock(*sim);
+        if (floor < 0 && sim->vc() <= params.vcFloor)
+            floor = cycle;
+        if (watch.preset)
+            restart = cycle;
+    }
+    if (floor < 0)
+        problems.push_back("vc did not reach the floor");
+    else if (restart < floor || restart > floor + syncCycles + 2)
+        problems.push_back("search restarted at cycle " + std::to_string(restart) + ", vc at the floor at cycle " +
+                           std::to_string(floor));
+
+    double release = sim->time();
+    sim->setEdgeOffset(0);
+    sim->runClocks(1);
+    int status = sim->readRegister(1);
+    if ((status & 0x0a) != 0x0a)
+        problems.push_back("STATUS reads " + format(status) + " after the restart, lost and edge expected");
+    lockedWithin(*sim, release, problems);
     for (const std::string& violation : sim->violations())
         problems.push_back(violation);
     return problems;
@@ -458,6 +654,9 @@ int main(int argc, char** argv) {
         }
         run(set.name + ".period_step_late", [&](std::string&) { return periodStep(params, 0.92); });
         run(set.name + ".period_step_early", [&](std::string&) { return periodStep(params, 1.08); });
+        run(set.name + ".early_under_limit", [&](std::string&) { return earlyUnderLimit(params); });
+        run(set.name + ".early_past_limit", [&](std::string&) { return earlyPastLimit(params); });
+        run(set.name + ".floor_after_loss", [&](std::string& detail) { return floorAfterLoss(params, detail); });
         run(set.name + ".reference_stop", [&](std::string&) { return referenceStop(params); });
         run(set.name + ".reset_in_search", [&](std::string&) { return resetDuringSearch(params); });
         run(set.name + ".sweep", [&](std::string& detail) { return sweepCase(params, false, detail); });

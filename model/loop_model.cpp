@@ -169,6 +169,65 @@ Sweep sweep(const Params& params, double from, double to, double step, const Loc
     return result;
 }
 
+SupplyRide supplyRide(const Params& params, double frequency, double sensitivity, const SupplyRideOptions& options) {
+    SupplyRide ride;
+    LockResult lock;
+    std::unique_ptr<Simulator> sim = lockRun(params, frequency, LockOptions{}, lock);
+    ride.locked = lock.locked && lock.onePeriod;
+    ride.band = lock.band;
+    ride.vc = lock.vc;
+    if (!ride.locked)
+        return ride;
+    sim->setSupplySensitivity(sensitivity);
+
+    const double period = 1 / frequency;
+    const double first = sim->time() + options.settle;
+    for (double change : {options.change, -options.change}) {
+        SupplyRideStep step;
+        step.change = change;
+        double start = sim->time() + options.settle;
+        sim->addSupplyStep({start, options.rise, change});
+        sim->runUntil(start + options.hold);
+
+        // Sampling edges launched from the step on
+        double lastOutside = start;
+        for (const CycleError& error : cycleErrors(sim->edges())) {
+            if (error.referenceTime - period < start)
+                continue;
+            if (std::fabs(error.error) > std::fabs(step.excursion))
+                step.excursion = error.error;
+            if (error.error < -params.lockwinEarly || error.error > params.lockwinLate)
+                lastOutside = error.referenceTime;
+        }
+        step.outside = lastOutside - start;
+
+        // LOCK low time
+        double lowSince = -1;
+        for (const Transition& transition : sim->lockTransitions()) {
+            if (transition.time < start)
+                continue;
+            if (!transition.level) {
+                lowSince = transition.time;
+            } else if (lowSince >= 0) {
+                step.lockLow += transition.time - lowSince;
+                lowSince = -1;
+            }
+        }
+        if (lowSince >= 0)
+            step.lockLow += sim->time() - lowSince;
+        step.lockBack = sim->lock();
+        ride.steps.push_back(step);
+    }
+
+    for (const BandChange& change : sim->bandChanges())
+        if (change.time >= first)
+            ++ride.bandChanges;
+    for (const Transition& transition : sim->presetTransitions())
+        if (transition.level && transition.time >= first)
+            ++ride.searchRestarts;
+    return ride;
+}
+
 std::vector<CycleError> stepResponse(const Params& params, const OpenStep& setup) {
     double period = 1 / setup.frequency;
     Simulator sim(params, period, period, OpenSetup{setup.band, setup.vcStart, setup.enableEdge});

@@ -71,6 +71,31 @@ struct OpenStep {
     double phaseStep = 0;
 };
 
+// A supply step while locked, then the step back once the first has been ridden through
+struct SupplyRideOptions {
+    double change = -50e-3;     // V
+    double rise = 1e-9;
+    double settle = 200e-9;     // locked run before the first step
+    double hold = 3e-6;         // each step's own run
+};
+
+struct SupplyRideStep {
+    double change = 0;          // V
+    double excursion = 0;       // largest sampling-edge error after the step, with its sign, s
+    double outside = 0;         // from the step to the last edge outside the lock window, s
+    double lockLow = 0;         // time with LOCK low after the step, s
+    bool lockBack = false;      // LOCK high at the end of the step's run
+};
+
+struct SupplyRide {
+    bool locked = false;        // LOCK high before the first step
+    int band = 0;
+    double vc = 0;
+    std::vector<SupplyRideStep> steps;
+    int bandChanges = 0;
+    int searchRestarts = 0;     // preset applied again after lock
+};
+
 // Sampling edge of reference k against reference k + 1, the pairing by index from the first
 std::vector<CycleError> cycleErrors(const std::vector<EdgeRecord>& edges);
 
@@ -81,6 +106,10 @@ LockResult runLock(const Params& params, double frequency, const LockOptions& op
 Bandwidth measureBandwidth(const Params& params, double frequency, const LockOptions& options = {});
 Sweep sweep(const Params& params, double from = 100e6, double to = 200e6, double step = 1e6,
             const LockOptions& options = {});
+
+// Lock from reset at the frequency, then step the supply with the path's sensitivity (s/V)
+SupplyRide supplyRide(const Params& params, double frequency, double sensitivity,
+                      const SupplyRideOptions& options = {});
 
 // Loop without the logic, for the comparison with the transistor run
 std::vector<CycleError> stepResponse(const Params& params, const OpenStep& setup);

@@ -153,8 +153,8 @@ void Simulator::referenceEdge() {
     }
 
     // Line
-    double delay = line_.delay(vc_, band_);
-    double sample = t + delay;
+    double delay = line_.delay(vc_, band_) + supplySensitivity_ * supplyChange(t);
+    double sample = t + delay + edgeOffset_;
 
     // LOCKWIN
     if (logic_) {
@@ -170,6 +170,9 @@ void Simulator::referenceEdge() {
             in.late = e > params_.lockwinLate;
             in.harm = previousDelay_ > 1.5 * period_ || slipped_;
         }
+        in.early = in.early || forcedEarly_;
+        in.late = in.late || forcedLate_;
+        in.harm = in.harm || forcedHarm_;
     }
 
     // PFD, enable retimed by this edge
@@ -241,6 +244,8 @@ void Simulator::applyOutputs() {
         band_ = out.band;
     }
 
+    if (out.preset != preset_)
+        presetTransitions_.push_back({time_, out.preset});
     preset_ = out.preset;
     if (out.pfdEn != enableRequest_) {
         enableRequest_ = out.pfdEn;
@@ -283,6 +288,12 @@ void Simulator::phaseStep(double step) { nextEdge_ += step; }
 
 void Simulator::stopReference(double duration) { nextEdge_ = std::max(nextEdge_, time_ + duration); }
 
+void Simulator::forceWindowFlags(bool early, bool late, bool harm) {
+    forcedEarly_ = early;
+    forcedLate_ = late;
+    forcedHarm_ = harm;
+}
+
 void Simulator::setReset(bool asserted) {
     if (!logic_)
         throw std::runtime_error("no logic in this run");
@@ -319,6 +330,19 @@ int Simulator::readRegister(int addr) {
     logic_->eval();
     applyOutputs();
     return data;
+}
+
+void Simulator::addSupplyStep(const SupplyStep& step) {
+    if (!(std::isfinite(step.time) && std::isfinite(step.change) && step.rise > 0))
+        throw std::runtime_error("a supply step needs a finite time and change and a positive rise time");
+    supplySteps_.push_back(step);
+}
+
+double Simulator::supplyChange(double time) const {
+    double change = 0;
+    for (const SupplyStep& step : supplySteps_)
+        change += step.change * std::clamp((time - step.time) / step.rise, 0.0, 1.0);
+    return change;
 }
 
 double Simulator::loopGain() const {

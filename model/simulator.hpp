@@ -35,6 +35,13 @@ struct BandChange {
     int from, to;
 };
 
+// Supply change ramped linearly over its rise time
+struct SupplyStep {
+    double time;
+    double rise;
+    double change;  // V, negative for a drop
+};
+
 // Loop without the logic: fixed band, no preset, bias on from the start
 struct OpenSetup {
     int band = 0;
@@ -61,8 +68,18 @@ public:
     // Drift of the tables while running
     void setParams(const Params& params);
 
+    // Supply steps move the path delay by sensitivity times the supply change at launch
+    void setSupplySensitivity(double secondsPerVolt) { supplySensitivity_ = secondsPerVolt; }
+    void addSupplyStep(const SupplyStep& step);
+    double supplyChange(double time) const;
+
     // LOCKWIN compares each reference edge with the nearest sampling edge, as its flip-flops do
     void setNearestWindow(bool nearest) { nearestWindow_ = nearest; }
+
+    // Logic bench overrides: LOCKWIN flags held high over the comparison, and a fixed shift of
+    // the sampling edge that the detector and LOCKWIN see but the line taps do not
+    void forceWindowFlags(bool early, bool late, bool harm);
+    void setEdgeOffset(double seconds) { edgeOffset_ = seconds; }
 
     // Logic pins
     void setReset(bool asserted);
@@ -85,6 +102,7 @@ public:
     const std::vector<Transition>& lockTransitions() const { return lockTransitions_; }
     const std::vector<Transition>& calFailTransitions() const { return calFailTransitions_; }
     const std::vector<BandChange>& bandChanges() const { return bandChanges_; }
+    const std::vector<Transition>& presetTransitions() const { return presetTransitions_; }
     const std::vector<std::string>& violations() const { return violations_; }
 
     // Per-cycle loop gain a = Icp*Kdl/C at the present vc and band
@@ -157,7 +175,16 @@ private:
     std::vector<EdgeRecord> edges_;
     std::vector<Transition> lockTransitions_, calFailTransitions_;
     std::vector<BandChange> bandChanges_;
+    std::vector<Transition> presetTransitions_;
     std::vector<std::string> violations_;
+
+    // Logic bench overrides
+    bool forcedEarly_ = false, forcedLate_ = false, forcedHarm_ = false;
+    double edgeOffset_ = 0;
+
+    // Supply
+    double supplySensitivity_ = 0;
+    std::vector<SupplyStep> supplySteps_;
 };
 
 }  // namespace dllmodel

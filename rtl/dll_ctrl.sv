@@ -2,9 +2,12 @@
 `timescale 1ns / 1ps
 
 module dll_ctrl (
+  // Clock and reset
   input  logic       clk,
   input  logic       rst_n,
   input  logic       present,
+
+  // Core flags
   input  logic       early,
   input  logic       late,
   input  logic       harm,
@@ -12,12 +15,18 @@ module dll_ctrl (
   input  logic       high,
   input  logic       inlow,
   input  logic       inhigh,
+
+  // Loop controls
   output logic [1:0] band,
   output logic       preset,
   output logic       pfd_en,
   output logic       bias_en,
+
+  // Status
   output logic       lock,
   output logic       cal_fail,
+
+  // Register port
   input  logic       sel,
   input  logic       we,
   input  logic [1:0] addr,

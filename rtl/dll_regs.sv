@@ -2,20 +2,29 @@
 `timescale 1ns / 1ps
 
 module dll_regs (
+  // Clock and reset
   input  logic       clk,
   input  logic       reset_n,       // rst_n alone, released on clk
+
+  // Register port
   input  logic       sel,
   input  logic       we,
   input  logic [1:0] addr,
   input  logic [7:0] wdata,
   output logic [7:0] rdata,
+
+  // Settings
   output logic       enable,
   output logic       restart,       // one cycle
   output logic       forced,
   output logic [1:0] forced_band,
   output logic [7:0] lock_count,
   output logic [7:0] timeout,
+
+  // Loop controls
   output logic       bias_en,
+
+  // Status
   input  logic       lock,
   input  logic       cal_fail,
   input  logic [1:0] band,          // binary

@@ -2,14 +2,19 @@
 `timescale 1ns / 1ps
 
 module dll_seq (
+  // Clock and reset
   input  logic       clk,
   input  logic       reset_n,       // rst_n and present, released on clk
+
+  // Settings
   input  logic       enable,
   input  logic       restart,
   input  logic       forced,
   input  logic [1:0] forced_band,
   input  logic [7:0] lock_count,
   input  logic [7:0] timeout,
+
+  // Core flags, synchronised
   input  logic       early,
   input  logic       late,
   input  logic       harm,
@@ -17,14 +22,18 @@ module dll_seq (
   input  logic       high,
   input  logic       inlow,
   input  logic       inhigh,
+
+  // Loop controls
   output logic [1:0] band,          // Gray code
   output logic       preset,
   output logic       pfd_en,
+
+  // Status
   output logic       lock,
   output logic       cal_fail,
   output logic [1:0] state_code,
-  output logic       lock_lost,     // one cycle, after M flagged cycles
-  output logic       window_edge,   // one cycle, low or high while locked
+  output logic       lock_lost,     // one cycle, as LOCK falls after M flagged cycles
+  output logic       window_edge,   // one cycle, low or high while locked or tracking
   output logic       reset_seen     // in reset, and for one cycle after
 );
 
@@ -35,7 +44,8 @@ module dll_seq (
     SETTLE,
     RUN,
     LOCKED,
-    FAILED
+    FAILED,
+    TRACK
   } state_t;
 
   localparam logic [4:0] BIAS_CYCLES   = 5'd16;   // bias_en is one cycle behind enable
@@ -188,9 +198,33 @@ module dll_seq (
             streak_next = '0;
           end else if (loss_done) begin
             lock_lost_next = 1'b1;
-            go_start = 1'b1;
+            state_next     = TRACK;
+            phase_next     = '0;
+            streak_next    = '0;
           end else begin
             streak_next = streak + 8'd1;
+          end
+        end
+
+        // Loss of lock keeps the band and the detector running, so the loop can pull the edge
+        // back after a supply step without a search. harm cannot come from such a step and
+        // means two periods or a slip, so it restarts the search at once, as low or high does.
+        // The limit is the band timeout, because a band that settles at all does so within it
+        // from the preset, its farthest start. Its reset value is about 47 time constants of
+        // the loop at its slowest gain (0.037 a reference cycle). phase_count counts flagged
+        // cycles alone, so an edge that dithers about the window still reaches the limit.
+        TRACK: begin
+          window_edge_next = low || high;
+          streak_next      = in_window ? run_saturated : 8'd0;
+          if (clear)
+            phase_next = phase_count;
+
+          if (low || high || harm) begin
+            go_start = 1'b1;
+          end else if (lock_found) begin
+            go_lock = 1'b1;
+          end else if (timed_out) begin
+            go_start = 1'b1;
           end
         end
 
@@ -263,7 +297,7 @@ module dll_seq (
       streak           <= streak_next;
       harm_held        <= harm_held_next;
       preset           <= state_next == BIAS || state_next == MOVE || state_next == SETTLE;
-      pfd_en           <= state_next == RUN || state_next == LOCKED;
+      pfd_en           <= state_next == RUN || state_next == LOCKED || state_next == TRACK;
       lock             <= state_next == LOCKED;
       cal_fail         <= state_next == FAILED;
       lock_lost        <= lock_lost_next;
@@ -276,7 +310,8 @@ module dll_seq (
   always_comb begin
     case (state)
       BIAS:    state_code = 2'd0;
-      LOCKED:  state_code = 2'd2;
+      LOCKED,
+      TRACK:   state_code = 2'd2;
       FAILED:  state_code = 2'd3;
       default: state_code = 2'd1;
     endcase

@@ -236,6 +236,40 @@ void testFit() {
     check(fit.valid && near(fit.a, 0.04, 1e-6), "fit of a made-up decay", show(fit.a));
 }
 
+void testSupplyRide() {
+    // 2 ps/mV and a 50 mV drop put the first edges 100 ps late, give or take the lock error and the loop's pull
+    Params params = readParams("tests/cases/params_tt_cold.txt");
+    SupplyRide late = supplyRide(params, 200e6, -2e-9);
+    check(late.locked && late.steps.size() == 2, "supply ride locks and takes both steps");
+    if (late.steps.size() != 2)
+        return;
+    check(late.steps[0].excursion > 85e-12 && late.steps[0].excursion < 105e-12, "supply drop moves the edge late",
+          show(late.steps[0].excursion * 1e12) + " ps");
+    check(late.steps[1].excursion < -85e-12 && late.steps[1].excursion > -105e-12, "supply rise moves it early",
+          show(late.steps[1].excursion * 1e12) + " ps");
+    check(late.steps[0].outside > 0 && late.steps[0].outside < 2e-6,
+          "edge back in the window", show(late.steps[0].outside * 1e6) + " us");
+
+    SupplyRide early = supplyRide(params, 200e6, 2e-9);
+    check(early.steps.size() == 2 && early.steps[0].excursion < -85e-12, "opposite sensitivity moves the edge early",
+          early.steps.empty() ? "no steps" : show(early.steps[0].excursion * 1e12) + " ps");
+
+    // No sensitivity: nothing leaves the window and LOCK stays high
+    SupplyRide still = supplyRide(params, 200e6, 0);
+    bool quiet = still.steps.size() == 2;
+    for (const SupplyRideStep& step : still.steps)
+        quiet = quiet && std::fabs(step.excursion) < 5e-12 && step.outside == 0 && step.lockLow == 0 && step.lockBack;
+    check(quiet && still.bandChanges == 0 && still.searchRestarts == 0, "no sensitivity, no disturbance");
+
+    // The ramp goes in linearly
+    Simulator sim(params, 5e-9, 5e-9);
+    sim.addSupplyStep({1e-6, 1e-9, -0.05});
+    check(near(sim.supplyChange(1e-6 + 0.25e-9), -0.0125, 1e-9) && sim.supplyChange(0.9e-6) == 0 &&
+              near(sim.supplyChange(2e-6), -0.05, 1e-12),
+          "supply step ramps over its rise time");
+    check(throws([&] { sim.addSupplyStep({1e-6, 0, -0.05}); }, "positive rise"), "a step without a rise time fails");
+}
+
 void testReader() {
     const std::string path = "tests/cases/params_tt_cold.txt";
     std::string text = readText(path);
@@ -292,7 +326,7 @@ int main() {
     const std::pair<const char*, void (*)()> groups[] = {
         {"pchip", testPchip},   {"known gain", testKnownGain}, {"sign", testSign},
         {"pairing", testPairing}, {"fit", testFit},           {"reader", testReader},
-        {"offset", testOffset},
+        {"offset", testOffset}, {"supply ride", testSupplyRide},
     };
     for (const auto& [name, test] : groups) {
         try {

@@ -3,7 +3,7 @@
 module sequence_tb;
 
   // BAND BEHAVIOUR
-  typedef enum int {FLOOR, ROOM, NO_ROOM, TOO_FAST, TWO_PERIODS, WANDER} behaviour_t;
+  typedef enum int {FLOOR, ROOM, NO_ROOM, TOO_FAST, TWO_PERIODS, WANDER, EARLY} behaviour_t;
 
   behaviour_t behaviour [4];
 
@@ -25,6 +25,7 @@ module sequence_tb;
   int settle_cycles = 0;
   int bias_cycles = 0;
   bit drift_high = 1'b0;
+  bit drift_low = 1'b0;
   bit clk_running = 1'b1;
 
   always #10 clk = clk_running ? ~clk : clk;
@@ -72,9 +73,11 @@ module sequence_tb;
           early = since_release[0];
           late  = !since_release[0];
         end
+        EARLY:       early = 1'b1;
         default: ;
       endcase
       high = high || drift_high;
+      low  = low || drift_low;
     end
   end
 
@@ -180,8 +183,26 @@ module sequence_tb;
     $display("# %s: %s", name, errors == errors_before ? "pass" : "FAIL");
   endtask
 
+  // Band, detector and preset held after a loss of lock
+  task automatic expect_tracking(input int want_band);
+    if (band_index(band) != want_band || !pfd_en || preset || lock || dut.state_code != 2'd2) begin
+      $display("ERROR cycle %0d: not tracking in band %0d", cycle, want_band);
+      errors++;
+    end
+  endtask
+
+  task automatic wait_lock(input bit level, input int limit, output int count);
+    count = 0;
+    while (lock !== level && count < limit) begin
+      @(negedge clk);
+      count++;
+    end
+  endtask
+
   logic [7:0] value;
   int         errors_before;
+  int         limit;
+  int         count;
 
   initial begin
     early = 1'b0; late = 1'b0; harm = 1'b0;
@@ -202,7 +223,11 @@ module sequence_tb;
     errors_before = errors;
     behaviour[2] = TWO_PERIODS;
     wait (!lock);
-    @(negedge clk);
+    repeat (2) @(negedge clk);
+    if (!preset) begin
+      $display("ERROR: harm after the loss did not restart the search");
+      errors++;
+    end
     behaviour[2] = ROOM;
     wait_end(5000);
     read_register(2'd1, value);
@@ -290,6 +315,78 @@ module sequence_tb;
       errors++;
     end
     report("window edge while locked", errors_before);
+
+    // Early held for just under TIMEOUT x 8 flagged cycles after LOCK falls, then clear
+    $display("# loss of lock, tracking in the band");
+    errors_before = errors;
+    read_register(2'd3, value);
+    limit = 8 * value;
+    behaviour[2] = EARLY;
+    wait_lock(1'b0, 40, count);
+    repeat (limit - 16) begin
+      @(negedge clk);
+      expect_tracking(2);
+    end
+    read_register(2'd1, value);
+    if (!(value[1] && !value[0] && value[7:6] == 2'd2)) begin
+      $display("ERROR: lost not set or state wrong while tracking (status %h)", value);
+      errors++;
+    end
+    behaviour[2] = ROOM;
+    wait_lock(1'b1, 40, count);
+    if (!lock || count < 16 || count > 20) begin
+      $display("ERROR: LOCK back after %0d clear cycles, LOCKCOUNT is 16", count);
+      errors++;
+    end
+    if (band_index(band) != 2 || preset) begin
+      $display("ERROR: band or preset moved while tracking");
+      errors++;
+    end
+    report("loss of lock, tracking in the band", errors_before);
+
+    // vc reaches the floor after the loss
+    $display("# floor after loss of lock");
+    errors_before = errors;
+    write_register(2'd1, 8'h0a);
+    behaviour[2] = EARLY;
+    wait_lock(1'b0, 40, count);
+    repeat (10) @(negedge clk);
+    expect_tracking(2);
+    drift_low = 1'b1;
+    repeat (4) @(negedge clk);
+    if (!preset || pfd_en || dut.state_code != 2'd1) begin
+      $display("ERROR: low after the loss did not restart the search");
+      errors++;
+    end
+    drift_low = 1'b0;
+    behaviour[2] = ROOM;
+    wait_end(5000);
+    check_end(2, 1);
+    read_register(2'd1, value);
+    if (!(value[1] && value[3])) begin
+      $display("ERROR: lost or edge not set (status %h)", value);
+      errors++;
+    end
+    report("floor after loss of lock", errors_before);
+
+    // Early held past the limit
+    $display("# loss of lock past the limit");
+    errors_before = errors;
+    behaviour[2] = EARLY;
+    wait_lock(1'b0, 40, count);
+    count = 0;
+    while (!preset && count < 2 * limit) begin
+      @(negedge clk);
+      count++;
+    end
+    if (count < limit || count > limit + 2) begin
+      $display("ERROR: search restarted %0d cycles after LOCK fell, limit %0d", count, limit);
+      errors++;
+    end
+    behaviour[2] = ROOM;
+    wait_end(5000);
+    check_end(2, 1);
+    report("loss of lock past the limit", errors_before);
 
     $display("# errors: %0d", errors);
     $finish(0);
