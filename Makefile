@@ -16,7 +16,7 @@ HEADERS := $(wildcard $(addsuffix /*.hpp,$(SOURCE_DIRS)) model/*.hpp)
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt loop-slow-edge plots params crossings band-step rj clean layout layout-plot datasheet flow
+.PHONY: all unit check loop-tt loop-slow-edge loop-skew-edge loop-supply-step plots params crossings band-step rj clean layout layout-plot datasheet flow
 
 all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests model
 
@@ -106,7 +106,7 @@ params: all layout
 
 # Each block's own bench at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := rx drv vcdl pfd cp bias vcmon lockwin refmon div4
-CROSSING_CORNERS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_CORNERS := ss_cold ff_hot_low ss_passives_low ff_passives_high sf_cold sf_hot fs_cold fs_hot
 comma := ,
 space := $(empty) $(empty)
 
@@ -139,6 +139,21 @@ loop-slow-edge: all layout
 	@mkdir -p build/loop_slow_edge
 	signoff sim signoff/dll.toml loop --corner tt --at ckin_edge_1090_ps=500 -j 1 --out build/loop_slow_edge/signoff \
 	  > build/loop_slow_edge/loop.txt 2>&1; status=$$?; cat build/loop_slow_edge/loop.txt; exit $$status
+
+# Transistor loop at sf, 1.71 V, -20 C with the slowest CKIN edge, outside CI
+loop-skew-edge: all layout
+	@mkdir -p build/loop_skew_edge
+	signoff sim signoff/crossings/dll_crossings.toml loop --corner sf_cold --at ckin_edge_1090_ps=500 -j 1 \
+	  --out build/loop_skew_edge/signoff > build/loop_skew_edge/loop.txt 2>&1; \
+	  status=$$?; cat build/loop_skew_edge/loop.txt; exit $$status
+
+# Transistor loop at ss, 1.71 V, -20 C with a 50 mV board supply drop in 1 ns once locked, outside
+# CI. signoff's --at hands the step to dllbench as SIGNOFF_SUPPLY_STEP_MV.
+loop-supply-step: all layout
+	@mkdir -p build/loop_supply_step
+	signoff sim signoff/crossings/dll_crossings.toml loop --corner ss_cold --at supply_step_mv=-50 -j 1 \
+	  --out build/loop_supply_step/signoff > build/loop_supply_step/loop.txt 2>&1; \
+	  status=$$?; cat build/loop_supply_step/loop.txt; exit $$status
 
 # Plots from the last typical loop run (gnuplot)
 plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv

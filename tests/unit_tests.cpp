@@ -230,6 +230,24 @@ void testCkinRamp() {
     unsetenv(name);
 }
 
+void testSupplyStepChoice() {
+    const char* name = "SIGNOFF_SUPPLY_STEP_MV";
+    unsetenv(name);
+    check("no supply step without the variable", !supplyStepChosen() && supplyStepChange() == 0);
+    setenv(name, "-50", 1);
+    check("supply step chosen with the variable", supplyStepChosen());
+    near("a 50 mV drop", supplyStepChange(), -0.05, 1e-12);
+    setenv(name, "30", 1);
+    near("a 30 mV rise", supplyStepChange(), 0.03, 1e-12);
+    setenv(name, "-50mV", 1);
+    throws("garbled step", [] { supplyStepChange(); });
+    setenv(name, "500", 1);
+    throws("step over 200 mV", [] { supplyStepChange(); });
+    setenv(name, "0", 1);
+    throws("no step", [] { supplyStepChange(); });
+    unsetenv(name);
+}
+
 // LINE TABLE
 
 void testOverlap() {
@@ -608,6 +626,62 @@ void testLateStep() {
     throws("too few cycles asked", [&] { lateStep(good.pairing, good.vc, 60, 3, 5e-9); });
 }
 
+// SUPPLY STEP
+
+// Errors of -1 ps before launch 40, then a jump decaying by the factor each cycle
+EdgePairing decayingRun(double jump, double factor, std::size_t total) {
+    EdgePairing pairing;
+    for (std::size_t launch = 3; launch < total; ++launch) {
+        double error = launch < 40 ? -1e-12 : -1e-12 + jump * std::pow(factor, launch - 40.0);
+        double reference = (launch + 1) * 5e-9;
+        pairing.pairs.push_back({launch, reference, reference + error, error});
+    }
+    return pairing;
+}
+
+void testSupplyRecovery() {
+    // 160 ps decaying by 0.96 a cycle: past 50 ps for cycles 1 to 29, past 15 ps up to 57
+    EdgePairing late = decayingRun(161e-12, 0.96, 140);
+    SupplyRecovery recovery = supplyRecovery(late, 40, 80, 50e-12, 15e-12);
+    near("largest error after the step", recovery.excursion, 160e-12, 1e-15);
+    check("cycles outside the window", recovery.outside == 29);
+    check("last cycle outside the window", recovery.lastOutside == 29);
+    check("last cycle outside the finer band", recovery.lastOutsideFine == 57);
+    near("error at the end", recovery.finalError,
+         -1e-12 + 161e-12 * (std::pow(0.96, 70) - std::pow(0.96, 80)) / (1 - 0.96) / 10, 1e-15);
+
+    EdgePairing early = decayingRun(-159e-12, 0.96, 140);
+    check("an early excursion keeps its sign", supplyRecovery(early, 40, 80, 50e-12, 15e-12).excursion < -150e-12);
+
+    // One edge out late after a quiet stretch, in both orders against a larger earlier one
+    EdgePairing spike = decayingRun(0, 0.96, 140);
+    spike.pairs[70 - 3].error = 60e-12;
+    spike.pairs[50 - 3].error = -80e-12;
+    SupplyRecovery spiked = supplyRecovery(spike, 40, 80, 50e-12, 15e-12);
+    check("two edges outside", spiked.outside == 2 && spiked.lastOutside == 31);
+    near("the larger of two unequal errors", spiked.excursion, -80e-12, 1e-15);
+    spike.pairs[70 - 3].error = -90e-12;
+    near("the larger of two unequal errors, other order", supplyRecovery(spike, 40, 80, 50e-12, 15e-12).excursion,
+         -90e-12, 1e-15);
+
+    EdgePairing quiet = decayingRun(0, 0.96, 140);
+    SupplyRecovery still = supplyRecovery(quiet, 40, 80, 50e-12, 15e-12);
+    check("no edge outside", still.outside == 0 && still.lastOutside == 0 && still.lastOutsideFine == 0);
+
+    throws("too few cycles after the step", [&] { supplyRecovery(late, 40, 15, 50e-12, 15e-12); });
+    throws("run ends before the cycles asked", [&] { supplyRecovery(late, 40, 120, 50e-12, 15e-12); });
+    EdgePairing gap = decayingRun(161e-12, 0.96, 140);
+    gap.pairs.erase(gap.pairs.begin() + 60);
+    throws("a cycle missing after the step", [&] { supplyRecovery(gap, 40, 80, 50e-12, 15e-12); });
+    EdgePairing slipped = decayingRun(161e-12, 0.96, 140);
+    slipped.slip = Slip{50, 53, 5e-9, 5e-9};
+    throws("slip after the step", [&] { supplyRecovery(slipped, 40, 80, 50e-12, 15e-12); });
+    EdgePairing garbled = decayingRun(161e-12, 0.96, 140);
+    garbled.pairs[45].error = std::nan("");
+    throws("an error that is not a number", [&] { supplyRecovery(garbled, 40, 80, 50e-12, 15e-12); });
+    throws("a finer band wider than the window", [&] { supplyRecovery(late, 40, 80, 15e-12, 50e-12); });
+}
+
 // BAND STEP
 
 void testBandStep() {
@@ -799,6 +873,7 @@ int main() {
     runs("pairing", testPairing);
     runs("power", testPower);
     runs("ckin ramp", testCkinRamp);
+    runs("supply step choice", testSupplyStepChoice);
     runs("overlap", testOverlap);
     runs("delays", testDelays);
     runs("files", testFiles);
@@ -809,6 +884,7 @@ int main() {
     runs("run length", testRunLength);
     runs("model agreement", testModelAgreement);
     runs("late step", testLateStep);
+    runs("supply recovery", testSupplyRecovery);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
     runs("supply sensitivity", testSupplySensitivity);

@@ -136,9 +136,9 @@ std::string pathInstance(const std::string& rail) {
 
 // The core and the logic draw from the board supply through the package and grid, the switch
 // drivers through a pad pair of their own, while the switch loads and CKIN stay on the board's ground
-std::string coreInstance() {
+std::string coreInstance(const std::string& rail) {
     return std::string("* SUPPLY NETWORK AND LOGIC LOAD\n") +
-           "vvdd vdd 0 {vdd}\n"
+           "vvdd vdd 0 " + rail + "\n"
            "xsupply vdd 0 core_vdd core_vss supply_network\n"
            "xsupply_o vdd 0 core_vddo core_vsso supply_network\n"
            "xlogic clk_logic core_vdd core_vss logic_load\n"

@@ -72,7 +72,7 @@ std::string bandSources(double supply, int band, const std::string& rail = "{vdd
                         const std::string& rails = "0 0 vbench vbench");
 std::string logicSources(double supply, int band);
 std::string pathInstance(const std::string& rail = "{vdd}");
-std::string coreInstance();
+std::string coreInstance(const std::string& rail = "{vdd}");
 
 // Sampling-edge threshold: Vcm + Vth of the switch at its operating point
 double switchLevel(double threshold, double supply);

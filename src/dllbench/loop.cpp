@@ -31,6 +31,7 @@ constexpr double loopStep = 10e-12;
 constexpr double startTolerance = 5e-3;
 
 constexpr const char* ckinEdgeVariable = "SIGNOFF_CKIN_EDGE_1090_PS";
+constexpr const char* supplyStepVariable = "SIGNOFF_SUPPLY_STEP_MV";
 
 }  // namespace
 
@@ -49,6 +50,20 @@ double ckinRamp() {
         throw std::runtime_error(std::string(name) + " asks for a " + number(ramp * 1e12) +
                                  " ps CKIN ramp, outside 50 to 1000 ps");
     return ramp;
+}
+
+// Board supply step of make loop-supply-step, through signoff's --at as for the CKIN edge
+bool supplyStepChosen() { return std::getenv(supplyStepVariable) != nullptr; }
+
+double supplyStepChange() {
+    const char* value = std::getenv(supplyStepVariable);
+    if (!value)
+        return 0;
+    double change = parseNumber(value, supplyStepVariable) * 1e-3;
+    if (!(std::fabs(change) >= 1e-3 && std::fabs(change) <= 0.2))
+        throw std::runtime_error(std::string(supplyStepVariable) + " asks for a " + number(change * 1e3) +
+                                 " mV step, outside 1 to 200 mV either way");
+    return change;
 }
 
 // REFERENCE
@@ -172,12 +187,19 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     // enable then follows a reference edge, so the PFD sees fb first.
     const double request = expected[start.releaseEdge] + period / 2;
 
+    std::string rail = "{vdd}";
+    if (start.supplyChange != 0) {
+        double from = expected.at(start.cycles);
+        rail = "pwl(0 {vdd} " + number(from) + " {vdd} " + number(from + supplyRise) + " {vdd" +
+               (start.supplyChange > 0 ? "+" : "-") + number(std::fabs(start.supplyChange)) + "})";
+    }
+
     std::ostringstream body;
     body << ".include " << workspace_.corner().root << "/benches/lib/supply.spice\n";
     body << logicSources(start.supply, start.band)
          << "venable enable_in 0 pwl(0 0 " << number(request) << " 0 " << number(request + loopEdge) << " "
          << number(start.supply) << ")\n"
-         << coreInstance() << "* REFERENCE\n"
+         << coreInstance(rail) << "* REFERENCE\n"
          << clockSource("vckin", "ckin", start.supply, period, loopDelay, ramp, edges, stepEdge, shift)
          << ".ic v(vc)=" << number(start.vcStart) << "\n"
          // Without a guess for the core's rails the operating point at ff, band 1 failed every

@@ -23,6 +23,7 @@ struct LoopStart {
     double stepShare = 0;   // reference phase step as a share of the period, negative for earlier edges
     double supply = 0;
     double switchLevel = 0;
+    double supplyChange = 0;  // board supply step over supplyRise from the launch of edge cycles, V
 };
 
 struct Trajectory {
@@ -56,6 +57,11 @@ constexpr std::size_t powerCycles = 20;  // five logic clock cycles
 // CKIN ramp of the transistor loop, and whether a make target chose it in place of the bench's own
 double ckinRamp();
 bool ckinEdgeChosen();
+
+// Board supply step while locked, chosen by a make target, V
+constexpr double supplyRise = 1e-9;
+bool supplyStepChosen();
+double supplyStepChange();
 
 // CKIN as a PWL source: falling edges from delay, one a period, the edges from stepEdge on
 // moved by shift; each edge is a ramp of the given length starting at its time

@@ -33,6 +33,8 @@ constexpr std::size_t cycleCap = 120;
 constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
 constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails
+constexpr int supplyWatchCycles = 80;   // after a supply step, in place of the phase step
+constexpr double supplyFineBand = 15e-12;
 constexpr int modelLinePoints = 7;
 
 // Band step, outside CI: the logic releases the loop 20 reference edges after a step
@@ -42,6 +44,7 @@ constexpr int bandStepEdges = 28;
 constexpr double sweepFrom = 100e6, sweepTo = 200e6, sweepStep = 1e6;
 constexpr double lockFrequency = 100e6;
 constexpr double rjFrequency = 100e6;
+constexpr double rideFrequencies[] = {200e6, 100e6};
 
 void writeSweep(const dllmodel::Sweep& sweep, const std::string& path) {
     std::vector<double> frequency, band, vc, bandwidth, locked;
@@ -108,20 +111,21 @@ int main(int argc, char** argv) {
                 figure(band + "_floor_ns", span.floorDelay * 1e9);
             }
 
-            // Supply sensitivity at the lock path of 200 MHz
-            // The deterministic-jitter row is judged at 200 MHz, so no 10 ns path is stepped, which
-            // saves about 25 CPU-s a run.
-            SupplyPoint point = supplyPoint(table, 5e-9);
+            // Supply sensitivity at the lock paths of 200 and 100 MHz
+            std::vector<SupplyPoint> points = {supplyPoint(table, 5e-9), supplyPoint(table, 10e-9)};
             double supplyCpu = childrenCpuSeconds();
-            SupplySensitivity supply = measureSupply(workspace, shared.switchLevel, {point}).at(0);
+            std::vector<SupplySensitivity> supply = measureSupply(workspace, shared.switchLevel, points);
             note("supply steps took " + number(childrenCpuSeconds() - supplyCpu) + " CPU-s");
-            figure("line.supply_ps_per_mv", supply.value * 1e9);
-            figure("line.supply_up_ps_per_mv", supply.rising * 1e9);
-            figure("line.supply_down_ps_per_mv", supply.falling * 1e9);
-            figure("line.supply_settle_ps", supply.settle * 1e12);
-            figure("line.supply_path_ns", supply.path * 1e9);
-            figure("line.supply_band", point.band);
-            figure("line.supply_vc_v", point.vc);
+            for (std::size_t which = 0; which < points.size(); ++which) {
+                std::string name = which == 0 ? "line.supply" : "line.supply_long";
+                figure(name + "_ps_per_mv", supply[which].value * 1e9);
+                figure(name + "_up_ps_per_mv", supply[which].rising * 1e9);
+                figure(name + "_down_ps_per_mv", supply[which].falling * 1e9);
+                figure(name + "_settle_ps", supply[which].settle * 1e12);
+                figure(name + "_path_ns", supply[which].path * 1e9);
+                figure(name + "_band", points[which].band);
+                figure(name + "_vc_v", points[which].vc);
+            }
             return 0;
         }
 
@@ -189,6 +193,53 @@ int main(int argc, char** argv) {
             figure("model.missed_lock_count", sweep.missed);
             figure("model.lock_us", start.lockTime * 1e6);
             figure("model.lock_band", start.band);
+
+            // Supply step while locked, with the path's sensitivity at each lock point
+            double excursion = 0, outside = 0;
+            int bandChanges = 0, restarts = 0;
+            bool lockBack = true;
+            std::vector<SupplyPoint> lockPoints;
+            for (double frequency : rideFrequencies) {
+                dllmodel::LockResult lock = dllmodel::runLock(model, frequency);
+                if (!lock.locked || !lock.onePeriod)
+                    throw std::runtime_error("the model did not lock at one period at " + number(frequency * 1e-6) +
+                                             " MHz, so the supply step has no start");
+                lockPoints.push_back({1 / frequency, lock.band, lock.vc});
+            }
+            std::vector<SupplySensitivity> sensitivities = measureSupply(workspace, shared.switchLevel, lockPoints);
+            for (std::size_t which = 0; which < lockPoints.size(); ++which) {
+                const double frequency = rideFrequencies[which];
+                const SupplySensitivity& supply = sensitivities.at(which);
+                std::string name = "model.supply_step_" + std::to_string(std::lround(frequency * 1e-6));
+                dllmodel::SupplyRide ride = dllmodel::supplyRide(model, frequency, supply.value);
+                if (!ride.locked || ride.steps.size() != 2)
+                    throw std::runtime_error("the model's supply step run did not lock at " +
+                                             number(frequency * 1e-6) + " MHz");
+                figure(name + "_ps_per_mv", supply.value * 1e9);
+                double largest = 0, longest = 0, lockLow = 0;
+                for (const dllmodel::SupplyRideStep& step : ride.steps) {
+                    if (std::fabs(step.excursion) > std::fabs(largest))
+                        largest = step.excursion;
+                    longest = std::max(longest, step.outside);
+                    lockLow = std::max(lockLow, step.lockLow);
+                    lockBack = lockBack && step.lockBack;
+                }
+                figure(name + "_excursion_ps", largest * 1e12);
+                figure(name + "_outside_us", longest * 1e6);
+                figure(name + "_lock_low_us", lockLow * 1e6);
+                figure(name + "_band_changes", ride.bandChanges);
+                figure(name + "_restarts", ride.searchRestarts);
+                if (std::fabs(largest) > std::fabs(excursion))
+                    excursion = largest;
+                outside = std::max(outside, longest);
+                bandChanges += ride.bandChanges;
+                restarts += ride.searchRestarts;
+            }
+            figure("model.supply_step_excursion_ps", excursion * 1e12);
+            figure("model.supply_step_outside_us", outside * 1e6);
+            figure("model.supply_step_band_changes", bandChanges);
+            figure("model.supply_step_restarts", restarts);
+            figure("model.supply_step_lock_back", lockBack ? 1 : 0);
             copyForPlots(corner, {tablePath, workspace.path("model_sweep.csv")});
             return 0;
         }
@@ -267,6 +318,11 @@ int main(int argc, char** argv) {
         start.cycles = start.releaseEdge + 1 + static_cast<int>(length.cycles);
         start.stepCycles = stepCycles;
         start.stepShare = stepShare;
+        if (supplyStepChosen()) {
+            start.stepCycles = supplyWatchCycles;
+            start.stepShare = 0;
+            start.supplyChange = supplyStepChange();
+        }
         start.supply = corner.vdd;
         start.switchLevel = shared.switchLevel;
         note("band " + std::to_string(start.band) + ", vc " + number(start.vcStart) + " V at the start, " +
@@ -283,7 +339,7 @@ int main(int argc, char** argv) {
         std::string errorPath = workspace.path("loop_error.csv");
         std::string vcPath = workspace.path("loop_vc.csv");
         writeTrajectory(pairing.pairs, trajectory.vc, loopPeriod, errorPath, vcPath);
-        if (!ckinEdgeChosen())
+        if (!ckinEdgeChosen() && !supplyStepChosen())
             copyForPlots(corner, {tablePath, errorPath, vcPath});
 
         // Response from the first cycle after release up to the step
@@ -314,12 +370,23 @@ int main(int argc, char** argv) {
         figure("loop.supply_f4_mv", trajectory.supplyTone.value() * 1e3);
         figure("loop.supply_f2_mv", trajectory.supplyHalfTone.value() * 1e3);
 
-        // Late sign: the reference steps early while locked, so one cycle trails
-        LateStep late = lateStep(pairing, trajectory.vc, stepLaunch, start.stepCycles, loopPeriod);
-        figure("loop.late_step_ps", late.first * 1e12);
-        figure("loop.late_step_correction_ps", late.correction * 1e12);
-        figure("loop.late_step_vc_rise_mv", late.vcRise * 1e3);
-        figure("loop.late_step_corrects", late.corrects ? 1 : 0);
+        if (supplyStepChosen()) {
+            SupplyRecovery recovery =
+                supplyRecovery(pairing, stepLaunch, supplyWatchCycles, lockwinHalfWidth, supplyFineBand);
+            figure("loop.supply_step_mv", start.supplyChange * 1e3);
+            figure("loop.supply_step_excursion_ps", recovery.excursion * 1e12);
+            figure("loop.supply_step_cycles_outside", recovery.outside);
+            figure("loop.supply_step_last_outside", recovery.lastOutside);
+            figure("loop.supply_step_last_outside_15ps", recovery.lastOutsideFine);
+            figure("loop.supply_step_final_ps", recovery.finalError * 1e12);
+        } else {
+            // Late sign: the reference steps early while locked, so one cycle trails
+            LateStep late = lateStep(pairing, trajectory.vc, stepLaunch, start.stepCycles, loopPeriod);
+            figure("loop.late_step_ps", late.first * 1e12);
+            figure("loop.late_step_correction_ps", late.correction * 1e12);
+            figure("loop.late_step_vc_rise_mv", late.vcRise * 1e3);
+            figure("loop.late_step_corrects", late.corrects ? 1 : 0);
+        }
 
         // MODEL AGAINST TRANSISTORS
         dllmodel::OpenStep setup;

@@ -352,4 +352,44 @@ LateStep lateStep(const EdgePairing& pairing, const Waveform& vc, std::size_t st
     return step;
 }
 
+SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles,
+                              double window, double fine) {
+    if (!(window > 0 && fine > 0 && fine <= window))
+        throw std::runtime_error("supply recovery needs a window and a finer band inside it");
+    if (cycles < 2 * supplyFinalCycles)
+        throw std::runtime_error("supply recovery needs at least " + std::to_string(2 * supplyFinalCycles) +
+                                 " cycles after the step");
+    if (pairing.slip && pairing.slip->launch < stepLaunch + cycles)
+        throw std::runtime_error("sampling edges slip after the supply step");
+
+    std::vector<double> errors;
+    for (const CyclePair& pair : pairing.pairs)
+        if (pair.launch >= stepLaunch && pair.launch < stepLaunch + cycles) {
+            if (pair.launch != stepLaunch + errors.size())
+                throw std::runtime_error("the cycles after the supply step are not all paired");
+            errors.push_back(pair.error);
+        }
+    if (errors.size() != cycles)
+        throw std::runtime_error("the run gives " + std::to_string(errors.size()) + " of " + std::to_string(cycles) +
+                                 " paired cycles after the supply step");
+
+    SupplyRecovery recovery;
+    for (std::size_t cycle = 0; cycle < errors.size(); ++cycle) {
+        double error = errors[cycle];
+        if (!std::isfinite(error))
+            throw std::runtime_error("a sampling-edge error after the supply step is not finite");
+        if (std::fabs(error) > std::fabs(recovery.excursion))
+            recovery.excursion = error;
+        if (std::fabs(error) > window) {
+            ++recovery.outside;
+            recovery.lastOutside = static_cast<int>(cycle) + 1;
+        }
+        if (std::fabs(error) > fine)
+            recovery.lastOutsideFine = static_cast<int>(cycle) + 1;
+    }
+    recovery.finalError =
+        mean(std::vector<double>(errors.end() - static_cast<long>(supplyFinalCycles), errors.end()));
+    return recovery;
+}
+
 }  // namespace dll

@@ -83,6 +83,22 @@ constexpr std::size_t lateCheckCycles = 5;
 LateStep lateStep(const EdgePairing& pairing, const Waveform& vc, std::size_t stepLaunch, std::size_t cycles,
                   double period);
 
+// SUPPLY STEP
+// Sampling-edge errors from the cycle launched at the step on, against the lock window and a
+// finer band. Cycle counts run from the step, and a count of zero means no edge left the band.
+struct SupplyRecovery {
+    double excursion = 0;       // largest error, with its sign
+    int outside = 0;            // cycles outside the window
+    int lastOutside = 0;        // last cycle outside the window
+    int lastOutsideFine = 0;    // last cycle outside the finer band
+    double finalError = 0;      // mean of the last supplyFinalCycles
+};
+
+constexpr std::size_t supplyFinalCycles = 10;
+
+SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles,
+                              double window, double fine);
+
 // MODEL AGREEMENT
 double modelErrorPercent(const std::vector<double>& transistor, const TailFit& transistorFit,
                          const std::vector<double>& model, const TailFit& modelFit);
