@@ -69,9 +69,9 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 | addr | register | bits | reset |
 |---|---|---|---|
 | 0 | CONTROL | [0] enable, [1] restart (write 1, reads 0), [2] force, [4:3] forced band (binary) | 8'h01 |
-| 1 | STATUS | [0] lock, [1] lost (sticky, write 1 to clear), [2] cal_fail, [3] edge (sticky, write 1 to clear), [5:4] band (binary), [7:6] state (0 reset or bias wait, 1 search, 2 locked, 3 failed) | 8'h00 |
+| 1 | STATUS | [0] lock, [1] lost (sticky, write 1 to clear, set as LOCK falls), [2] cal_fail, [3] edge (sticky, write 1 to clear, vc at the floor or top while locked or tracking), [5:4] band (binary), [7:6] state (0 reset or bias wait, 1 search, 2 locked or tracking after a loss of lock, 3 failed) | 8'h00 |
 | 2 | LOCKCOUNT | clk_logic cycles with early, late and harm clear before LOCK (0 acts as 1) | 8'd16 |
-| 3 | TIMEOUT | band timeout in units of 8 clk_logic cycles (0 disables it) | 8'd40 |
+| 3 | TIMEOUT | band timeout, and the limit on flagged cycles while tracking after a loss of lock, in units of 8 clk_logic cycles (0 disables both) | 8'd40 |
 
 ## Results
 

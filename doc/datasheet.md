@@ -69,13 +69,13 @@ The port is synchronous to CLK_LOGIC. A cycle with SEL and WE high writes WDATA 
 | 0 | CONTROL | force | [2] | read/write | 0 | The search tries the forced band alone. |
 | 0 | CONTROL | forced band | [4:3] | read/write | 0 | Band for force, binary |
 | 1 | STATUS | lock | [0] | read | 0 | LOCK |
-| 1 | STATUS | lost | [1] | read, write 1 to clear | 0 | Sticky. Lock was lost, or the reference stopped while locked. |
+| 1 | STATUS | lost | [1] | read, write 1 to clear | 0 | Sticky. Set as LOCK falls after four flagged cycles, or when the reference stops while locked. |
 | 1 | STATUS | cal_fail | [2] | read | 0 | CAL_FAIL |
-| 1 | STATUS | edge | [3] | read, write 1 to clear | 0 | Sticky. vc reached the floor or the top while locked. |
+| 1 | STATUS | edge | [3] | read, write 1 to clear | 0 | Sticky. vc reached the floor or the top while locked or tracking. With lost set it tells that a loss of lock ended in a new search from the window edge. |
 | 1 | STATUS | band | [5:4] | read | 0 | Band in use, binary |
-| 1 | STATUS | state | [7:6] | read | 0 | 0 reset or bias wait, 1 search, 2 locked, 3 failed |
+| 1 | STATUS | state | [7:6] | read | 0 | 0 reset or bias wait, 1 search, 2 locked or tracking in the locked band after a loss of lock (lock tells which), 3 failed |
 | 2 | LOCKCOUNT | count | [7:0] | read/write | 16 | clk_logic cycles with early, late and harm clear before LOCK rises (0 acts as 1) |
-| 3 | TIMEOUT | timeout | [7:0] | read/write | 40 | Band timeout in units of 8 clk_logic cycles (0 disables it). The reset value gives 12.8 us at 100 MHz. |
+| 3 | TIMEOUT | timeout | [7:0] | read/write | 40 | Band timeout in units of 8 clk_logic cycles, and the most flagged cycles that tracking after a loss of lock may take before a new search (0 disables both). The reset value gives 12.8 us at 100 MHz. |
 
 Bits [7:5] of CONTROL read 0.
 
@@ -101,7 +101,7 @@ We bring the loop up in the order below. Every step is run by the logic on clk_l
 - **Band search.** The search starts at band 0, the shortest delay, and moves up one band per clk_logic cycle with pfd_en low and preset high. It then holds preset for four more cycles, so the line passes 20 edges and its band plates settle, and requests pfd_en. The PFD retimes the request to ref, so the first edge that it sees is fb from a path shorter than one period. A band ends when vc reaches the floor (low), when fb trails in the first four cycles after release (the band's shortest path is already past one period), on a lock at two periods, or on the timeout.
 - **Harmonic check.** LOCKWIN samples the stage-4 tap of the line on the reference edge. Its level differs between a lock at one period and at two, and lock needs harm clear, so the loop never reports a lock at two periods.
 - **Lock.** A band that locks with inlow and inhigh clear is taken. The first band that locks without that drift room is remembered, and the search returns to it when no later band locks with room. LOCK rises after LOCKCOUNT cycles with early, late and harm all clear. From then on the band never changes, and low or high sets STATUS.edge.
-- **Loss of lock.** Four cycles in a row with early, late or harm set drop LOCK, set STATUS.lost and run the search again from band 0. When the reference stops, REFMON drops present within 30 to 100 ns, which clears LOCK and holds the sequencer in reset asynchronously because clk_logic stops with the reference. The registers keep their values, and the search starts again when the reference returns. A write of CONTROL.restart also runs the search again.
+- **Loss of lock.** Four cycles in a row with early, late or harm set drop LOCK and set STATUS.lost. The loop goes on tracking in the same band with pfd_en high and no preset, so a supply step or a small rate step is pulled back without a search, and LOCK rises again after LOCKCOUNT cycles with early, late and harm clear. The search runs again from band 0 only when vc reaches the floor or the top (STATUS.edge is set too), when harm is set, or when flagged cycles reach the band timeout. When the reference stops, REFMON drops present within 30 to 100 ns, which clears LOCK and holds the sequencer in reset asynchronously because clk_logic stops with the reference. The registers keep their values, and the search starts again when the reference returns. A write of CONTROL.restart also runs the search again.
 - **Forced band.** With CONTROL.force set, the search tries the band in CONTROL.forced band alone, and either locks there or raises CAL_FAIL.
 - **Calibration failure.** CAL_FAIL means that no band holds the period. It is also raised in band 0 when vc is still at the top eight cycles after release, which means that the reference is too fast. The logic stays in the failed state until a restart, CONTROL.enable low or RST_N.
 
