@@ -437,7 +437,7 @@ constexpr double supplyLevelTolerance = 0.1e-3;
 
 // reltol 3e-4 took a third fewer time points than 1e-4 and moved the 5 ns sensitivity by 0.5%.
 // trtol 1 alone or reltol 1e-4 alone scattered the delays by up to 8 ps.
-constexpr const char* supplyTolerance = "klu trtol=1 reltol=3e-4";
+constexpr const char* supplyTolerance = "klu trtol=1 reltol=1e-4";
 
 std::string supplyLevel(double offset) {
     if (offset == 0)

@@ -175,8 +175,8 @@ double toneAmplitude(const Waveform& wave, double frequency, double from, double
 
 Trajectory SpiceLoop::run(const LoopStart& start) {
     const double period = start.period;
-    const int edges = start.cycles + start.stepCycles + 1;
-    const int stepEdge = start.stepCycles > 0 ? start.cycles + 1 : edges;
+    const int edges = start.cycles + start.supplyCycles + start.stepCycles + 1;
+    const int stepEdge = start.stepCycles > 0 ? start.cycles + start.supplyCycles + 1 : edges;
     const double shift = start.stepShare * period;
     const double ramp = ckinRamp();
     std::vector<double> expected = referenceEdges(period, loopDelay, ramp, edges, stepEdge, shift);
@@ -238,8 +238,8 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     if (std::fabs(valueAt(trajectory.vc, 0) - start.vcStart) > startTolerance)
         throw std::runtime_error("the operating point put vc at " + number(valueAt(trajectory.vc, 0)) +
                                  " V against the core's VSS instead of " + number(start.vcStart) + " V");
-    double powerStart = trajectory.references[stepEdge - 1 - powerCycles];
-    double powerEnd = trajectory.references[stepEdge - 1];
+    double powerStart = trajectory.references[start.cycles - powerCycles];
+    double powerEnd = trajectory.references[start.cycles];
     trajectory.power = supplyPower(data.wave("time", "i(vvdd)"), powerStart, powerEnd, start.supply);
 
     // Ripple over the same whole number of logic clock cycles

@@ -33,7 +33,7 @@ constexpr std::size_t cycleCap = 120;
 constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
 constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails
-constexpr int supplyWatchCycles = 80;   // after a supply step, in place of the phase step
+constexpr int supplyWatchCycles = 80;   // after a supply step, before the phase step
 constexpr double supplyFineBand = 15e-12;
 constexpr int modelLinePoints = 7;
 
@@ -319,8 +319,7 @@ int main(int argc, char** argv) {
         start.stepCycles = stepCycles;
         start.stepShare = stepShare;
         if (supplyStepChosen()) {
-            start.stepCycles = supplyWatchCycles;
-            start.stepShare = 0;
+            start.supplyCycles = supplyWatchCycles;
             start.supplyChange = supplyStepChange();
         }
         start.supply = corner.vdd;
@@ -370,23 +369,24 @@ int main(int argc, char** argv) {
         figure("loop.supply_f4_mv", trajectory.supplyTone.value() * 1e3);
         figure("loop.supply_f2_mv", trajectory.supplyHalfTone.value() * 1e3);
 
-        if (supplyStepChosen()) {
+        if (start.supplyCycles > 0) {
             SupplyRecovery recovery =
-                supplyRecovery(pairing, stepLaunch, supplyWatchCycles, lockwinHalfWidth, supplyFineBand);
+                supplyRecovery(pairing, stepLaunch, start.supplyCycles, lockwinHalfWidth, supplyFineBand);
             figure("loop.supply_step_mv", start.supplyChange * 1e3);
             figure("loop.supply_step_excursion_ps", recovery.excursion * 1e12);
             figure("loop.supply_step_cycles_outside", recovery.outside);
             figure("loop.supply_step_last_outside", recovery.lastOutside);
             figure("loop.supply_step_last_outside_15ps", recovery.lastOutsideFine);
             figure("loop.supply_step_final_ps", recovery.finalError * 1e12);
-        } else {
-            // Late sign: the reference steps early while locked, so one cycle trails
-            LateStep late = lateStep(pairing, trajectory.vc, stepLaunch, start.stepCycles, loopPeriod);
-            figure("loop.late_step_ps", late.first * 1e12);
-            figure("loop.late_step_correction_ps", late.correction * 1e12);
-            figure("loop.late_step_vc_rise_mv", late.vcRise * 1e3);
-            figure("loop.late_step_corrects", late.corrects ? 1 : 0);
         }
+
+        // Late sign: the reference steps early while locked, so one cycle trails
+        LateStep late =
+            lateStep(pairing, trajectory.vc, stepLaunch + start.supplyCycles, start.stepCycles, loopPeriod);
+        figure("loop.late_step_ps", late.first * 1e12);
+        figure("loop.late_step_correction_ps", late.correction * 1e12);
+        figure("loop.late_step_vc_rise_mv", late.vcRise * 1e3);
+        figure("loop.late_step_corrects", late.corrects ? 1 : 0);
 
         // MODEL AGAINST TRANSISTORS
         dllmodel::OpenStep setup;
