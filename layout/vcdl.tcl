@@ -365,21 +365,31 @@ rect m1 [lindex $mp 2] [expr {$PT - 2.8}] -0.85 [expr {$PT - 2.5}]
 rect m1 -1.1 $YVN -0.85 [expr {$PT - 2.5}]
 via1 -0.975 $YVN
 
-# bleed resistor, eleven series segments of 12 um between vp and vss
+# bleed device left of the xcvp strap, gate pad below its diffusion and clear
+# of the vss rail, drain to the vp track and source to the resistor on metal1
+set xb -12.6
+set mb [dev nfet_01v8_lvt 4 1 b $xb [expr {$NB + 0.4}]]
+set xd [expr {([lindex $mb 0] + [lindex $mb 1]) / 2.0}]
+rect m2 -13.45 [expr {$YVP - 0.2}] -11.9 [expr {$YVP + 0.2}]
+tab $xd $YVP
+rect m1 [lindex $mb 2] [expr {$YVP - 0.2}] -10.475 [expr {$YVP + 0.2}]
+
+# bleed gate to vn, on metal2 over to the vn column beside the stages
+set y [lindex $mb 7]
+tab $xb $y
+rect m2 [expr {$xb - 0.2}] [expr {$y - 0.175}] -0.4 [expr {$y + 0.175}]
+
+# bleed resistor, three series segments of 12 um from the bleed source to vss
 set rseg [gen vcdl_rhpo_12 sky130_fd_pr__res_high_po_0p35 {w 0.35 l 12 nx 1 guard 0}]
 set ytop $YVP
 set ybot [expr {$YVP - 14.0}]
-for {set k 0} {$k < 11} {incr k} {
-    set x [expr {-7.8 - 1.4 * $k}]
-    place $rseg $x [expr {($ytop + $ybot) / 2.0}]
-    if {$k < 10} {
-        if {$k % 2 == 0} {set y $ybot} else {set y $ytop}
-        rect m1 [expr {$x - 1.525}] [expr {$y - 0.2}] [expr {$x + 0.125}] [expr {$y + 0.2}]
-    }
+for {set k 0} {$k < 3} {incr k} {
+    place $rseg [expr {-10.6 + 1.4 * $k}] [expr {($ytop + $ybot) / 2.0}]
 }
-via1 -7.8 $YVP
-rect m1 -22.75 [expr {$ybot - 0.2}] -21.675 [expr {$ybot + 0.2}]
-rect m1 -22.75 [expr {$ybot - 0.2}] -22.35 [expr {$V0 + 0.48}]
+rect m1 -10.725 [expr {$ybot - 0.2}] -9.075 [expr {$ybot + 0.2}]
+rect m1 -9.325 [expr {$ytop - 0.2}] -7.675 [expr {$ytop + 0.2}]
+rect m1 -7.925 [expr {$ybot - 0.2}] -6.85 [expr {$ybot + 0.2}]
+rect m1 -7.25 [expr {$ybot - 0.2}] -6.85 [expr {$V0 + 0.48}]
 
 # hold capacitors
 set C5 [cap 5]
