@@ -50,6 +50,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Receivers that did not hold the shift (scratch deck, each candidate into four buf inputs and 20 fF, 100 and 500 ps edges, tt 27 C unless named).** A plain chain of three regular-Vt inverters with a light first stage and its trip near VDD/2 moved 54.9 to 69.6 ps, because the first stage still integrates its small current while the slow input is in the transition region and every later stage adds to the slower edge it gets. A Schmitt trigger first stage moved 124 to 158 ps and an inverter pair with a weak keeper 150 ps, since their threshold for a falling input sits well below VDD/2. A regular-Vt first stage skewed to trip above VDD/2 moved 25.6 ps at tt but 74.5 to 83.0 ps at ss, -20 C and -18.2 to -44.2 ps at ff, 85 C. Low-Vt first stages with other second stages spread from -5.1/+21.6 to -12.0/+16.6 ps, and less or more skew (pfet 4, 5 or 8) widened the spread or moved every corner by 6 to 10 ps.
 - **The slow-edge loop run stopped with "timestep too small" (loop, tt).** The 625 ps CKIN ramp put the source's corners between the deck's fixed 10 ps steps. The ramp is rounded up to whole steps (630 ps, 504 ps from 10 to 90%).
 
+- **Receiver over process skew, not mended yet (design review, finding 36).** The present RX trips above VDD/2 by its P/N ratio, so at sf and fs at 1.71 V ckin_edge_shift reads +33.2 ps (sf, -20 C) and -35.3 ps (fs, 85 C) against 15 ps (rx bench, schematic, crossings configuration). Candidates were run on copies of the rx bench decks at tt, ss and ff at -20 and 85 C and at the four skew corners, with the rx subcircuit swapped:
+  - A first stage whose trip a replica and an amplifier hold at 4/7 of VDD held the trip within 1 mV at every corner, yet the shift still spanned -8.6 to +37.1 ps, because the lag of a slow edge comes from integrating nodes whose slew follows the skew.
+  - An NMOS pair against VDD/2 with a mirror load tied through a resistor to a self-biased replica inverter gave -19.8 to +18.0 ps, with 525 to 641 ps of delay at ss, which would take fixed_path past 800 ps.
+  - Two resistor-loaded NMOS pairs behind a res_high_po attenuator, against a 7:10 divider that offsets the saturating stages' fixed lag, with a ratioed converter, gave a shift of -9.6 to +0.9 ps and a slow-edge residual of -6.5 to +14.1 ps at ten corners, 212 to 343 ps of delay and about 190 uA a receiver at tt. At ff, -20 C the full rx deck found no operating point. A weak res_high_po path from the converter node to VSS let it converge, with a shift of -3.5 ps (a single run at ff only). It has not been run through signoff, the mismatch, drv, line and loop benches, so it is not in cells/rx.spice (pending receiver_skew).
+
 ## Detector, pump and bias
 
 - **Pump amplifiers had no output swing.** With L = 1 PMOS loads the replica and dump amplifiers needed 1.18 V of Vsg at 5 uA, the mirror node fell to 0.56 V and the input pair went into triode. Iup was 16% above Idn at the top of the window. Current-mirror amplifiers with L = 0.15 PMOS loads fixed it.
