@@ -609,3 +609,53 @@ loop moved onto the package and grid supply.
        and CI, CI profile); tests/profile/profile_test.sh for the
        profile's arithmetic.
 
+   * - 40
+     - RX's first stage trips above VDD/2 by the ratio of a low-Vt PMOS to a
+       low-Vt NMOS, so at the kit's skew corners the slow-edge compensation
+       is lost: at sf, 1.71 V, -20 C ckin_edge_shift reads +33.2 ps and
+       receiver_residual_slow_edge +47.5 ps, at fs, 1.71 V, 85 C -35.3 and
+       -32.7 ps (rx bench, schematic), and the transistor loop at sf,
+       -20 C moved by +43.6 ps between 100 and 500 ps CKIN edges.
+     - serious
+     - Not fixed. Three families of receiver were tried and recorded (Design
+       failures, Clock path); the best, two resistor-loaded NMOS pairs
+       behind a res_high_po attenuator against a 7:10 divider, gave -9.6 to
+       +0.9 ps of shift at ten corners but has not been through the line,
+       loop, mismatch and drv benches, so the receiver stays and the skew
+       corners stay on the pending list (receiver_skew, crossings). The
+       crossing runs gained sf and fs at 1.71 V and both temperatures.
+     - make crossings for the rx, pfd and drv benches at sf_cold, sf_hot,
+       fs_cold and fs_hot (Crossings); make loop-skew-edge, the loop at sf,
+       -20 C with 500 ps CKIN edges (README).
+   * - 41
+     - A 50 mV board supply step in 1 ns while locked moved the sampling
+       edge by +77 ps at tt and +163.6 ps at ss, -20 C, outside LOCKWIN's
+       window for up to 31 cycles, so loss of lock restarted the search
+       from band 0 and swept CK_DATA for about 3 us.
+     - serious
+     - Loss of lock now tracks in the band (sequencer state TRACK): LOCK
+       falls and lock_lost pulses after four flagged cycles, the detector
+       stays enabled and the band is kept, and the search restarts only
+       when VCMON flags a window edge or harm, or when flagged cycles reach
+       eight times TIMEOUT. The line's bleed is an NMOS gated by vn, so the
+       bias current no longer follows the supply (next row). The datasheet
+       states the step that the IP rides through.
+     - Logic bench cases early_under_limit, early_past_limit and
+       floor_after_loss, and the Icarus sequence test; model bench rows
+       supply_step_recovery, supply_step_band_kept, supply_step_no_search
+       and supply_step_lock_back at every corner and both temperatures, at
+       100 and 200 MHz; make loop-supply-step, the transistor loop at ss,
+       -20 C with the step (Benches and CI).
+   * - 42
+     - supply_sensitivity was judged at a 5 ns path only; at a 10 ns path
+       ss, -20 C gave -5.70 ps/mV against at most 4 ps/mV. The package
+       resonance near 456 MHz and the loop at other rates were not looked
+       at.
+     - moderate
+     - The replica's bleed resistor from vp, whose current followed VDD, is
+       an NMOS gated by vn over a shorter res_high_po, and the line bench
+       measures both paths. Not done: damping of the package resonance and
+       the loop on the supply network at 100 and 150 MHz (pending
+       supply_resonance).
+     - Rows supply_sensitivity and supply_sensitivity_long at every corner
+       and both temperatures (line bench, extracted line).

@@ -682,6 +682,30 @@ void testSupplyRecovery() {
     throws("a finer band wider than the window", [&] { supplyRecovery(late, 40, 80, 15e-12, 50e-12); });
 }
 
+// PATH DELAY AT THE LOOP'S RATE
+
+void testPairedDelays() {
+    // A 5.05 ns path at a 5 ns period: each sampling edge lands just after the next CKIN edge
+    std::vector<double> references = {10e-9, 15e-9, 20e-9};
+    std::vector<double> samples = {5.05e-9, 10.05e-9, 15.05e-9, 20.05e-9, 25.06e-9};
+    std::vector<double> delays = pairedDelays(references, samples, 4.95e-9, 5e-9);
+    check("one delay a reference", delays.size() == 3);
+    near("first delay", delays[0], 5.05e-9, 1e-16);
+    near("last delay, 10 ps longer", delays[2], 5.06e-9, 1e-16);
+    // The edge one period early is never taken for the path
+    near("a 4.95 ns guess still takes the 5.05 ns edge", pairedDelays({10e-9}, samples, 4.95e-9, 5e-9)[0], 5.05e-9,
+         1e-16);
+    near("a 9.9 ns guess takes the edge two periods on", pairedDelays({10e-9}, samples, 9.9e-9, 5e-9)[0],
+         10.05e-9, 1e-16);
+
+    throws("no sampling edge near a reference", [&] { pairedDelays({10e-9}, {5.05e-9, 25.06e-9}, 4.95e-9, 5e-9); });
+    throws("two sampling edges near a reference",
+           [&] { pairedDelays({10e-9}, {14.0e-9, 15.05e-9}, 4.95e-9, 5e-9); });
+    throws("no reference edge", [&] { pairedDelays({}, samples, 4.95e-9, 5e-9); });
+    throws("a period that is not positive", [&] { pairedDelays(references, samples, 4.95e-9, 0); });
+    throws("an expected delay that is not a number", [&] { pairedDelays(references, samples, NAN, 5e-9); });
+}
+
 // BAND STEP
 
 void testBandStep() {
@@ -887,6 +911,7 @@ int main() {
     runs("supply recovery", testSupplyRecovery);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
+    runs("paired delays", testPairedDelays);
     runs("supply sensitivity", testSupplySensitivity);
     runs("supply point", testSupplyPoint);
     runs("lazy line table", lazyTableTests);

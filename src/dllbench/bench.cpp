@@ -611,6 +611,76 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
     return found;
 }
 
+// PATH DELAY AT THE LOOP'S RATE
+
+std::vector<double> pairedDelays(const std::vector<double>& references, const std::vector<double>& samples,
+                                 double expected, double period) {
+    if (!(period > 0 && expected > 0))
+        throw std::runtime_error("paired delays need a positive period and expected delay");
+    if (references.empty())
+        throw std::runtime_error("paired delays need at least one reference edge");
+    std::vector<double> delays;
+    for (double reference : references) {
+        double low = reference + expected - period / 2, high = reference + expected + period / 2;
+        std::vector<double> inside;
+        for (double sample : samples)
+            if (sample >= low && sample < high)
+                inside.push_back(sample);
+        if (inside.size() != 1)
+            throw std::runtime_error("expected one sampling edge within half a period of " + formatNs(expected) +
+                                     " after the CKIN edge at " + formatNs(reference) + ", found " +
+                                     std::to_string(inside.size()));
+        delays.push_back(inside.front() - reference);
+    }
+    return delays;
+}
+
+double measureRateDelay(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
+                        double expected) {
+    const double supply = workspace.corner().vdd;
+    const double first = period / 2 + lineEdge / 2;
+    const int edges = rateWarmupEdges + rateReadEdges;
+    // The last read edge's sampling edge lands about expected after it, and a quarter period more
+    // leaves room for a path that much slower
+    const double stop = std::max(first + (edges - 1) * period + expected + period / 2 + period / 4, leastStop);
+
+    const std::string name = "line_rate_band" + std::to_string(band);
+    std::ostringstream body;
+    body << bandSources(supply, band) << pathInstance() << "* REFERENCE AT THE LOOP'S RATE AND HELD vc\n"
+         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
+         << " edge=" << number(lineEdge) << "\n"
+         << "vvc vc 0 " << number(vc) << "\n";
+    std::ostringstream control;
+    control << "save v(ckin) v(ck_data)\n"
+            << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
+            << "wrdata " << name << ".txt v(ckin) v(ck_data)\n"
+            << "let tlast = time[length(time)-1]\n"
+            << "echo \"dllbench.tlast = $&tlast\"\n";
+    std::vector<DeckResult> results = workspace.run({{name, body.str(), control.str(), lineTolerance}}, true);
+    const DeckResult& result = results.front();
+    if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
+        throw std::runtime_error(result.log + ": the run did not reach its end");
+    DataTable data = readWrdata(workspace.path(name + ".txt"));
+    Waveform ckin = data.wave("time", "v(ckin)");
+    Waveform ckData = data.wave("time", "v(ck_data)");
+
+    std::vector<double> falls = crossings(ckin, supply / 2, Edge::Falling, 0, stop);
+    if (falls.size() < static_cast<std::size_t>(edges))
+        throw std::runtime_error(result.log + ": " + std::to_string(falls.size()) + " CKIN falling edges, " +
+                                 std::to_string(edges) + " expected");
+    std::vector<double> read(falls.begin() + rateWarmupEdges, falls.begin() + edges);
+    std::vector<double> samples = crossings(ckData, switchThreshold, Edge::Falling, 0, stop);
+    std::vector<double> delays = pairedDelays(read, samples, expected, period);
+    auto [least, most] = std::minmax_element(delays.begin(), delays.end());
+    if (*most - *least > rateSpread)
+        throw std::runtime_error(result.log + ": the path at the loop's rate has not settled, its read delays span " +
+                                 number((*most - *least) * 1e12) + " ps");
+    double sum = 0;
+    for (double delay : delays)
+        sum += delay;
+    return sum / delays.size();
+}
+
 // BAND STEP
 // The band code steps up one band and back with vc held in mid-window, between CKIN edges.
 // An opened switch leaves its bottom plate floating and a closed one finds its plate away

@@ -123,6 +123,25 @@ SupplySensitivity supplySensitivity(const std::vector<SupplyPlateau>& plateaus);
 std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double switchThreshold,
                                              const std::vector<SupplyPoint>& points);
 
+// PATH DELAY AT THE LOOP'S RATE
+// The line table's CKIN runs slower than the loop (16 to 60 ns a period) so that every delay of
+// a band fits inside one period. The bias nodes of the line ride on the stages' switching, so at
+// the loop's rate the path is slower: 49 to 56 ps (about 1.1%) at 200 MHz in band 1 at tt against
+// the table's 25 ns period (schematic and extracted line, vc held at 1.163 V). The loop bench reads
+// the path at its own rate at one vc and scales the band's table by the ratio.
+constexpr int rateWarmupEdges = 12;   // edges before the first one read, past the plates' start
+constexpr int rateReadEdges = 6;      // edges read, whose delays are averaged
+constexpr double rateSpread = 2e-12;  // largest spread of the read delays that counts as settled
+
+// Delay of each CKIN falling edge to the one sampling edge within half a period of
+// reference + expected, in order; a reference with none or two fails
+std::vector<double> pairedDelays(const std::vector<double>& references, const std::vector<double>& samples,
+                                 double expected, double period);
+
+// Path delay with vc held at vc in band, CKIN at the given period
+double measureRateDelay(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
+                        double expected);
+
 // Delay of the second of two CKIN falling edges, the first near nominal, to its sampling edge
 double stepDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,
                  double nominal, double period, double window);

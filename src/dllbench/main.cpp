@@ -304,6 +304,25 @@ int main(int argc, char** argv) {
         dllmodel::LockResult target = search.lock;
         if (!target.locked || !target.onePeriod)
             throw std::runtime_error("the model does not lock at one period at 200 MHz, so the run has no start");
+
+        // The band's table is read at its own slow CKIN; the path at the loop's rate scales it
+        {
+            const double vcLock = dllmodel::Line(model).lockVc(target.band, loopPeriod, model.vcFloor, model.presetV);
+            const double tableDelay = dllmodel::Line(model).delay(vcLock, target.band);
+            const double rateDelay =
+                measureRateDelay(workspace, shared.switchLevel, target.band, vcLock, loopPeriod, tableDelay);
+            const double ratio = rateDelay / tableDelay;
+            parameters.line = table;
+            for (LineRow& row : parameters.line.rows)
+                if (row.band == target.band)
+                    row.delay *= ratio;
+            writeLoopParameters(parameters, parametersPath, origin);
+            model = dllmodel::readParams(parametersPath, true);
+            figure("loop.rate_shift_ps", (rateDelay - tableDelay) * 1e12);
+            note("path at the loop's rate " + number(rateDelay * 1e9) + " ns against the table's " +
+                 number(tableDelay * 1e9) + " ns at vc " + number(vcLock) + " V in band " +
+                 std::to_string(target.band) + "; the band's table is scaled by " + number(ratio));
+        }
         dllmodel::Bandwidth expected = dllmodel::openBandwidth(model, 1 / loopPeriod, target.band);
         if (!expected.fit.valid)
             throw std::runtime_error("the model gives no per-cycle gain at the 200 MHz lock point");
