@@ -31,7 +31,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | block | file | design |
 |---|---|---|
 | RX, RXR, BUF, DLYREF | cells/rx.spice | RX is a low-Vt first stage whose trip sits 108 to 162 mV above VDD/2, so that a slow falling CKIN edge trips it early by about the lag that the slow edge adds, then a light squaring stage and the output inverter. RXR is the same cell. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair. |
-| VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A res_high_po bleed beside the replica flattens the gain and cancels most of its drift with temperature. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
+| VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A bleed beside the replica, a low-Vt NMOS gated by vn over a res_high_po, flattens the gain and cancels most of its drift with temperature, and being driven from vn its current does not follow the supply. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
 | PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate fed by its own copy of up, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. up's last stage is slowed so that the up and dn current windows are equal where each steering pair hands over, and dn's last stage is fast so that the ends of upb and dn meet. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The dump buffer's mirrors are long, so the dump node stays within 9 mV of vc over the window. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
 | LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (2.80 pF at tt in the model bench's AC deck, CI run at 435a9c4), no resistor. |

@@ -8,18 +8,9 @@ The main figures of the line, model, loop and rj benches are under [Results](../
 
 `dllbench line` measures the switch turn-off level and the VCMON levels at the corner, and the path delay from CKIN to the sampling edge for each band at the VCMON floor and top. The floor and top are measured by the line bench's own decks, two vc points a band, and no table of another bench is read.
 
-The line bench also steps the supply at the 200 MHz lock path: the lowest band whose span holds a 5 ns path, with vc interpolated in ln D from the table it has just measured. The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` is the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The row's bound of 4 ps/mV is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench). The figures below are from the line bench at commit 133cb78 (extracted line), which also stepped a 10 ns path, now left out of CI because the deterministic-jitter row is judged at 200 MHz.
+The line bench also steps the supply at two paths: 5 ns, the 200 MHz lock path, and 10 ns, the 100 MHz one, where the line's share of the path and its bias current's share from the supply are largest. Each is taken in the lowest band whose span holds it, with vc interpolated in ln D from the table the bench has just measured. The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` and `line.supply_long_ps_per_mv` are the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The supply decks run at reltol 1e-4: at 3e-4 the 10 ns path at tt, 85 C failed the second test. The bound of 4 ps/mV (rows supply_sensitivity and supply_sensitivity_long) is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench).
 
-| corner | band | path | supply_sensitivity (within 4 ps/mV) | at a 10 ns path |
-|---|---|---|---|---|
-| tt 1.8 V, -20 C | 0 | 4.68 ns | -1.94 ps/mV | -3.65 ps/mV |
-| tt 1.8 V, 85 C | 0 | 4.79 ns | -0.74 ps/mV | -1.69 ps/mV |
-| ss 1.71 V, -20 C | 0 | 4.67 ns | -3.11 ps/mV | -5.70 ps/mV |
-| ss 1.71 V, 85 C | 0 | 4.78 ns | -2.03 ps/mV | -3.28 ps/mV |
-| ff 1.89 V, -20 C | 1 | 4.75 ns | -1.00 ps/mV | -2.02 ps/mV |
-| ff 1.89 V, 85 C | 1 | 4.83 ns | -0.27 ps/mV | -1.00 ps/mV |
-
-The path shortens as the supply rises, most at ss and cold, where the overdrive is least. With vc held, the line's bias vn rises about 0.105 mV per mV of VDD (scratch dc check of the line alone, schematic), so the line's bias current follows the supply. The bleed resistor from vp to VSS is the likely path, not yet shown. The path column is the delay at the chosen vc, which the interpolation places a few percent short of 5 ns.
+The cause was the replica's bleed resistor from vp to VSS: its current, and with it the line's bias, followed VDD (vn rose about 0.105 mV per mV of VDD with vc held, scratch dc check of the line alone, schematic), and at a 10 ns path ss, -20 C gave -5.70 ps/mV. The bleed is now an NMOS gated by vn over a shorter res_high_po ([Design failures, Clock path](failures.md#clock-path)). SUPPLY_TABLE_PLACEHOLDER
 
 ## Model bench
 
@@ -33,7 +24,7 @@ The bandwidth spreads 2.5 times over every corner, temperature and lock point (1
 
 ## Loop bench
 
-`dllbench loop` measures the same parameters, asks the model for the band at 200 MHz, starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 120), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+`dllbench loop` measures the same parameters and asks the model for the band at 200 MHz. The line table is read with a slow CKIN (16 to 60 ns a period), and at 5 ns the path is about 1% slower, since the line's bias nodes ride on the stages' switching, so the bench reads the path at 200 MHz with vc held at the model's lock level (deck `line_rate_band*`, 18 edges of which the last six are averaged, about 25 CPU-s) and scales that band's table by the ratio (`loop.rate_shift_ps`, +48.1 ps at tt). It then starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 120), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
 The loop bench runs the core on the supply network below, and the figures in the README come from the loop bench at commit 8d7e102 with the drivers on their own pad pair.
 

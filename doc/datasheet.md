@@ -219,7 +219,7 @@ The lock transient is the transistor loop run at tt and 200 MHz on the extracted
 
 ![Lock transient at tt](../plots/lock_tt.png)
 
-The drawn line is rendered from `build/layout/vcdl.gds` by `make layout-plot`. The bias and its bleed resistor sit at the left, the ten stages in a row with their band capacitors below them, and the band decode and the buffers at the top.
+The drawn line is rendered from `build/layout/vcdl.gds` by `make layout-plot`. The bias and its bleed (an NMOS over a res_high_po) sit at the left, the ten stages in a row with their band capacitors below them, and the band decode and the buffers at the top.
 
 ![Drawn delay line](../plots/vcdl_layout.png)
 
