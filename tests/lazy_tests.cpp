@@ -134,7 +134,8 @@ void lazyAgainstFull(double frequency, int measurements) {
     check("lazy search gives the full table's vc at " + at, std::fabs(search.lock.vc - reference.vc) < 1e-9,
           std::to_string(search.lock.vc) + " V against " + std::to_string(reference.vc) + " V");
     check("lazy search measures " + std::to_string(measurements) + " bands at " + at,
-          search.measurements == measurements && static_cast<int>(asked.size()) == measurements);
+          search.measurements == measurements && static_cast<int>(asked.size()) == measurements,
+          std::to_string(search.measurements) + " measured, band " + std::to_string(search.lock.band));
     check("lazy search starts in band 0 at " + at, !asked.empty() && asked.front() == 0);
 }
 
@@ -207,7 +208,10 @@ void shortBands() {
 
 void lazyTableTests() {
     partialReader();
-    lazyAgainstFull(200e6, 1);
+    // With the parameter set of tests/cases (make params, tt, -20 C) the search at 200 MHz finds
+    // band 0's lock inside its inner window edge, remembers it and goes on to band 1, so it
+    // measures two bands; at 100 MHz it passes through bands 0 and 1 and locks in band 2
+    lazyAgainstFull(200e6, 2);
     lazyAgainstFull(100e6, 3);
     lazyFailures();
     shortBands();
