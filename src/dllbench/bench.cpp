@@ -80,6 +80,25 @@ std::string formatNs(double seconds) {
     return text.str();
 }
 
+// CKIN at the line decks' edge rate, falling first half a period in
+std::string clockSource(double period) {
+    return "xclock ckin 0 clksrc period=" + number(period) + " duty=0.5 delay=" + number(period / 2) +
+           " edge=" + number(lineEdge) + "\n";
+}
+
+// Transient to stop that writes CKIN, the sampling node and any extra vectors to name.txt
+std::string edgeControl(const std::string& name, double stop, const std::string& extra = "") {
+    const std::string vectors = "v(ckin) v(ck_data)" + (extra.empty() ? "" : " " + extra);
+    return "save " + vectors + "\n" + "tran 1n " + number(stop) + " 0 " + number(lineStep) + "\n" + "wrdata " +
+           name + ".txt " + vectors + "\n" + "let tlast = time[length(time)-1]\n" +
+           "echo \"dllbench.tlast = $&tlast\"\n";
+}
+
+void requireEnd(const DeckResult& result, double stop) {
+    if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
+        throw std::runtime_error(result.log + ": the run did not reach its end");
+}
+
 }  // namespace
 
 std::string bandSources(double supply, int band, const std::string& rail, const std::string& rails) {
@@ -376,16 +395,8 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
         std::string name = stem + "_band" + std::to_string(band);
         std::ostringstream body;
         body << bandSources(supply, band) << pathInstance() << "* REFERENCE AND CONTROL\n"
-             << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
-             << " edge=" << number(lineEdge) << "\n"
-             << ramp.str();
-        std::ostringstream control;
-        control << "save v(ckin) v(ck_data)\n"
-                << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
-                << "wrdata " << name << ".txt v(ckin) v(ck_data)\n"
-                << "let tlast = time[length(time)-1]\n"
-                << "echo \"dllbench.tlast = $&tlast\"\n";
-        decks.push_back({name, body.str(), control.str(), lineTolerance});
+             << clockSource(period) << ramp.str();
+        decks.push_back({name, body.str(), edgeControl(name, stop), lineTolerance});
     }
     std::vector<DeckResult> results = workspace.run(decks, true);
 
@@ -397,8 +408,7 @@ LineTable measureLine(const Workspace& workspace, const std::vector<double>& con
         const double window = period - stepLead - stepMargin;
         const double stop = lineStop(period, points);
         const DeckResult& result = results[which];
-        if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
-            throw std::runtime_error(result.log + ": the run did not reach its end");
+        requireEnd(result, stop);
         DataTable data = readWrdata(workspace.path(result.name + ".txt"));
         Waveform ckin = data.wave("time", "v(ckin)");
         Waveform ckData = data.wave("time", "v(ck_data)");
@@ -551,16 +561,8 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
         std::ostringstream body;
         body << bandSources(supply, point.band, rail.str()) << pathInstance(rail.str())
              << "* REFERENCE AND HELD vc\n"
-             << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
-             << " edge=" << number(lineEdge) << "\n"
-             << "vvc vc 0 " << number(point.vc) << "\n";
-        std::ostringstream control;
-        control << "save v(ckin) v(ck_data) v(vdd)\n"
-                << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
-                << "wrdata " << name << ".txt v(ckin) v(ck_data) v(vdd)\n"
-                << "let tlast = time[length(time)-1]\n"
-                << "echo \"dllbench.tlast = $&tlast\"\n";
-        decks.push_back({name, body.str(), control.str(), supplyTolerance});
+             << clockSource(period) << "vvc vc 0 " << number(point.vc) << "\n";
+        decks.push_back({name, body.str(), edgeControl(name, stop, "v(vdd)"), supplyTolerance});
     }
     std::vector<DeckResult> results = workspace.run(decks, true);
 
@@ -572,8 +574,7 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
         const double first = firstFall(period, lineEdge);
         const double stop = first + edges * period + supplyWindow(period);
         const DeckResult& result = results[which];
-        if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
-            throw std::runtime_error(result.log + ": the run did not reach its end");
+        requireEnd(result, stop);
         DataTable data = readWrdata(workspace.path(result.name + ".txt"));
         Waveform ckin = data.wave("time", "v(ckin)");
         Waveform ckData = data.wave("time", "v(ck_data)");
@@ -647,19 +648,10 @@ double measureRateDelay(const Workspace& workspace, double switchThreshold, int 
     const std::string name = "line_rate_band" + std::to_string(band);
     std::ostringstream body;
     body << bandSources(supply, band) << pathInstance() << "* REFERENCE AT THE LOOP'S RATE AND HELD vc\n"
-         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
-         << " edge=" << number(lineEdge) << "\n"
-         << "vvc vc 0 " << number(vc) << "\n";
-    std::ostringstream control;
-    control << "save v(ckin) v(ck_data)\n"
-            << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
-            << "wrdata " << name << ".txt v(ckin) v(ck_data)\n"
-            << "let tlast = time[length(time)-1]\n"
-            << "echo \"dllbench.tlast = $&tlast\"\n";
-    std::vector<DeckResult> results = workspace.run({{name, body.str(), control.str(), lineTolerance}}, true);
+         << clockSource(period) << "vvc vc 0 " << number(vc) << "\n";
+    std::vector<DeckResult> results = workspace.run({{name, body.str(), edgeControl(name, stop), lineTolerance}}, true);
     const DeckResult& result = results.front();
-    if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
-        throw std::runtime_error(result.log + ": the run did not reach its end");
+    requireEnd(result, stop);
     DataTable data = readWrdata(workspace.path(name + ".txt"));
     Waveform ckin = data.wave("time", "v(ckin)");
     Waveform ckData = data.wave("time", "v(ck_data)");
@@ -714,19 +706,10 @@ BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int f
 
     std::ostringstream body;
     body << sources.str() << pathInstance() << "* REFERENCE AND CONTROL\n"
-         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
-         << " edge=" << number(lineEdge) << "\n"
-         << "vvc vc 0 " << number(control) << "\n";
-    std::ostringstream commands;
-    commands << "save v(ckin) v(ck_data)\n"
-             << "tran 1n " << number(stop) << " 0 " << number(lineStep) << "\n"
-             << "wrdata band_step.txt v(ckin) v(ck_data)\n"
-             << "let tlast = time[length(time)-1]\n"
-             << "echo \"dllbench.tlast = $&tlast\"\n";
+         << clockSource(period) << "vvc vc 0 " << number(control) << "\n";
     std::vector<DeckResult> results =
-        workspace.run({{"band_step", body.str(), commands.str(), lineTolerance}}, true);
-    if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
-        throw std::runtime_error(results[0].log + ": the run did not reach its end");
+        workspace.run({{"band_step", body.str(), edgeControl("band_step", stop), lineTolerance}}, true);
+    requireEnd(results[0], stop);
 
     DataTable data = readWrdata(workspace.path("band_step.txt"));
     Waveform ckin = data.wave("time", "v(ckin)");

@@ -107,6 +107,8 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 | ss 1.71 V, 85 C | 0 | 120 | 0.037 | +0.6 ps | 1.43 ps |  | 150 ps, +0.93 mV | 7.8% | 16.2 mV | 0.336 mV | 1,152 s |
 | ff 1.89 V, -20 C | 1 | 63 | 0.115 | +3.9 ps | 0.75 ps |  | 149 ps, +1.28 mV | 6.6% | 33.6 mV | 0.363 mV | 721 s |
 
+Two loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled. On the tree of commit b45d3e2 the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges: on the tree of commit db37fd5 it settled at +48.9 ps, with 1.54 ps of jitter and 12.6% model agreement, against +1.2 ps with 100 ps edges in the review's run on the design before the line's new bleed. The receiver does not hold its slow-edge compensation at the skew corners (pending item receiver_skew).
+
 Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with eight runs side by side.
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
@@ -148,7 +150,7 @@ signoff sim signoff/dll.toml rx --corner tt --out /tmp/rx_tt -j 1
 cd /tmp/rx_tt/spec/rx/tt && SPICE_USERINIT_DIR=/tmp/rx_tt/spice ngspice run.sp
 ```
 
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in [Crossing runs](doc/crossings.md)), `make band-step` follows the edges after a band step (outside CI, results in [Band step runs](doc/band_step.md)), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in [Crossing runs](doc/crossings.md)), `make band-step` follows the edges after a band step (outside CI, results in [Band step runs](doc/band_step.md)), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make loop-skew-edge` the same at sf, 1.71 V, -20 C, `make loop-supply-step` the loop at ss, 1.71 V, -20 C with a 50 mV supply drop (`--at supply_step_mv=-50`), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|

@@ -32,7 +32,7 @@ The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON an
 
 With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step, outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102, extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
-`make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges and has not been run yet.
+`make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges (outside CI). On the tree of commit db37fd5 (extracted line, schematic blocks) it locked in band 0 and settled at +48.9 ps with 1.54 ps of jitter, 2.24 mW and 12.6% model agreement, inside static_phase_error (100 ps) and at the edge of static_phase_error_slow_extracted (50 ps). With the bench's 100 ps edges the review's run at sf, -20 C settled at +1.2 ps on the design before the line's new bleed, and that run was not repeated here, so the shift is about 48 ps. The receiver's trip at sf is the cause (item receiver_skew).
 
 ## Supply network
 

@@ -53,7 +53,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Receiver over process skew, not mended yet (design review, finding 36).** The present RX trips above VDD/2 by its P/N ratio, so at sf and fs at 1.71 V ckin_edge_shift reads +33.2 ps (sf, -20 C) and -35.3 ps (fs, 85 C) against 15 ps (rx bench, schematic, crossings configuration). Candidates were run on copies of the rx bench decks at tt, ss and ff at -20 and 85 C and at the four skew corners, with the rx subcircuit swapped:
   - A first stage whose trip a replica and an amplifier hold at 4/7 of VDD held the trip within 1 mV at every corner, yet the shift still spanned -8.6 to +37.1 ps, because the lag of a slow edge comes from integrating nodes whose slew follows the skew.
   - An NMOS pair against VDD/2 with a mirror load tied through a resistor to a self-biased replica inverter gave -19.8 to +18.0 ps, with 525 to 641 ps of delay at ss, which would take fixed_path past 800 ps.
-  - Two resistor-loaded NMOS pairs behind a res_high_po attenuator, against a 7:10 divider that offsets the saturating stages' fixed lag, with a ratioed converter, gave a shift of -9.6 to +0.9 ps and a slow-edge residual of -6.5 to +14.1 ps at ten corners, 212 to 343 ps of delay and about 190 uA a receiver at tt. At ff, -20 C the full rx deck found no operating point. A weak res_high_po path from the converter node to VSS let it converge, with a shift of -3.5 ps (a single run at ff only). It has not been run through signoff, the mismatch, drv, line and loop benches, so it is not in cells/rx.spice (pending receiver_skew).
+  - Two resistor-loaded NMOS pairs behind a res_high_po attenuator, against a 7:10 divider that offsets the saturating stages' fixed lag, with a ratioed converter, gave a shift of -9.6 to +0.9 ps and a slow-edge residual of -6.5 to +14.1 ps at ten corners, 212 to 343 ps of delay and about 190 uA a receiver at tt. At ff, -20 C the full rx deck found no operating point. A weak res_high_po path from the converter node to VSS let it converge, with a shift of -3.5 ps (a single run at ff only). It has not been run through signoff, the mismatch, drv, line and loop benches, so it is not in cells/rx.spice (pending receiver_skew). Its netlist was a scratch file outside the project and was not kept; this entry is what is left of it.
 
 ## Detector, pump and bias
 
