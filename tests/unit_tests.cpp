@@ -838,10 +838,12 @@ void testSupplyPoint() {
     table.rows = {{0, 0.9, 6e-9}, {0, 1.3, 2e-9}, {1, 0.9, 12e-9}, {1, 1.3, 4e-9}};
     SupplyPoint point = supplyPoint(table, 5e-9);
     check("lowest band that holds 5 ns", point.band == 0, std::to_string(point.band));
-    near("vc from ln D", point.vc, 1.3 - 0.4 * std::log(2.5) / std::log(3.0), 1e-12);
+    // 1/D runs from 1/6 to 1/2 per ns, so 1/5 lies a tenth of the way: 0.94 V (ln D would give 0.966 V)
+    near("vc from 1/D", point.vc, 0.94, 1e-12);
     SupplyPoint longer = supplyPoint(table, 10e-9);
     check("10 ns only in band 1", longer.band == 1, std::to_string(longer.band));
-    near("vc from ln D in band 1", longer.vc, 1.3 - 0.4 * std::log(2.5) / std::log(3.0), 1e-12);
+    near("vc from 1/D in band 1", longer.vc, 0.94, 1e-12);
+    near("the top of a band gives its top vc", supplyPoint(table, 2e-9).vc, 1.3, 1e-12);
 
     LineTable reversed;
     reversed.rows = {{1, 1.3, 4e-9}, {1, 0.9, 12e-9}, {0, 1.3, 2e-9}, {0, 0.9, 6e-9}};

@@ -472,14 +472,18 @@ SupplyPoint supplyPoint(const LineTable& table, double path) {
         if (!(span.topDelay <= path && path <= span.floorDelay))
             continue;
 
-        // The delay bends up toward the floor, so ln D is interpolated, as in the model
-        std::vector<double> logs;
+        // The stage current, and so 1/D, follows vc almost linearly, so 1/D is interpolated. The
+        // line bench has only the floor and top of a band, and ln D between them put the vc of a
+        // 5 ns path at 4.43 to 4.68 ns and of a 10 ns path at 8.8 to 9.3 ns (clean-clone CI run
+        // on the tree of 6918f39); 1/D between the same two rows of the model bench's seven-point
+        // table at tt, -20 C lands within 1% of both
+        std::vector<double> rates;
         for (double delay : table.delays(band)) {
             if (!(std::isfinite(delay) && delay > 0))
                 throw std::runtime_error("line table holds a delay that is not a positive number");
-            logs.push_back(std::log(delay));
+            rates.push_back(1 / delay);
         }
-        return {path, band, interpolateControl(table.controls(band), logs, std::log(path), false)};
+        return {path, band, interpolateControl(table.controls(band), rates, 1 / path, false)};
     }
     throw std::runtime_error("no band of the line table holds a path of " + formatNs(path));
 }
