@@ -165,6 +165,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Bleed gated by vc (dc check only, not taken).** It removes the positive loop, but the window's current span grew by 16 to 25% and the floor current fell by up to 47%.
 - **Half the old resistor beside the new bleed (dc check only, not taken).** It brings the negative feedback back, but the replica current's rise came back to 0.046%/mV.
 - **A flat line failed the supply deck's settle check (line bench, tt, 85 C, 10 ns path).** With the new bleed the change after a 5 mV step was only -2.53 ps and the edges scattered by about 1 ps (9.1755, 9.1785, 9.1785 and 9.1774 ns) at reltol 3e-4, over the 0.5 ps floor of the check. The supply decks now run at reltol 1e-4 with trtol 1, and the same corner gave -0.19 ps/mV with its last two edges 0.12 ps apart.
+- **The 10 ns path was measured at 8.8 to 9.3 ns (line bench, every corner, clean-clone CI run on the tree of 70a0c75).** The supply step's vc was interpolated in ln D between a band's floor and top, the only rows the line bench measures, and the delay's bend put the 5 ns path at 4.43 to 4.68 ns and the 10 ns one at 8.8 to 9.3 ns, so the rows read the sensitivity of shorter paths than they name (ss, -20 C: -3.19 ps/mV at 8.91 ns). 1/D follows vc almost linearly, and interpolated between the same rows it places the paths at 4.78 to 5.00 ns and 9.86 to 10.14 ns (line bench at 98a6b85), where ss, -20 C reads -3.44 ps/mV against 4.
+- **The new bleed raised the line's gain and its bias noise at tt (clean-clone CI run on the tree of 70a0c75, extracted line).** bandwidth_high rose from 3.36 to 4.07 MHz (ff, 85 C), so the pump current may now rise about 1.23 times there before the 5 MHz row, against the 1.48 times that pump_current's bound of 27.5 uA was set from. random_jitter at tt rose from 7.72 to 9.28 ps, the line bias's share from 6.48 to 8.25 ps, with the 100 MHz lock in band 2 at both; at ss it fell from 9.30 to 7.03 ps with the lock moved from band 1 to band 2. Both rows are met. Not mended here; the random-jitter margin and the pump current's spread are open items of their own.
 
 ## Mismatch bench
 
