@@ -254,11 +254,13 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
 
-The last clean-clone CI run was made at commit cc2e0ec, on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on the 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 58 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 24.5 minutes of wall time and 169.5 CPU-minutes (10,051 s user and 119 s system). The run at 1e9ea3a, whose cells and benches differ only in comments, took 23.1 minutes and 160.7 CPU-minutes, and the run at 03907f7, with a serial build, 25.6 minutes and 163.7 CPU-minutes. All three gave the same figures.
+The last clean-clone CI run was made at commit e2b83a0, on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on an 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 63 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 11.9 minutes of wall time and 88.2 CPU-minutes (5,206 s user and 85 s system). That machine is faster than the one of the runs below it: the rj bench, whose decks are those of cc2e0ec, took 17.7 CPU-minutes against 34.6, and the block benches 1.9 to 2.5 times less. The run before it, at 70a0c75 with the same cells, took 11.8 minutes and 86.8 CPU-minutes there. Scaled by those ratios the run would take about 170 to 190 CPU-minutes on the earlier machine, at the budget. A run of the previous tree on the earlier machine, where model_agreement missed at tt ([Design failures, Loop benches](failures.md#loop-benches)), took 1,823 s of wall time; its CPU time was not kept.
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
-| cc2e0ec | 24.5 min | 169.5 CPU-min | the last run, above |
+| e2b83a0 | 11.9 min | 88.2 CPU-min | the last run, above, on a faster machine |
+| 70a0c75 | 11.8 min | 86.8 CPU-min | the same machine and cells, the line's 10 ns supply path placed by ln D |
+| cc2e0ec | 24.5 min | 169.5 CPU-min | the earlier machine |
 | 1e9ea3a | 23.1 min | 160.7 CPU-min | every bench runs its own decks, the same figures |
 | 03907f7 | 25.6 min | 163.7 CPU-min | the same benches, serial build |
 | b2efe5b | 49.0 min | 139.2 CPU-min (8,257 s user, 94 s system) | benches shared decks, at most three runs side by side, the datasheet's figures |
@@ -305,7 +307,7 @@ Any bench added later must bring its own cut.
 
 ## CI profile
 
-`tools/profile.py watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `tools/profile.py table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 163.9 of the run's 169.5 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at cc2e0ec, with the 30 mismatch samples on one line.
+`tools/profile.py watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `tools/profile.py table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 163.9 of the run's 169.5 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at cc2e0ec on the earlier machine, with the 30 mismatch samples on one line. The run at e2b83a0 printed the same shape at about half the CPU time: loop 24.9, rj 17.7, model 14.9 and line 8.7 CPU-minutes, the loop at ss from 0.3 to 9.9 minutes, and the last fault ending at 11.9 minutes.
 
 | configuration | bench | point | start (min) | end (min) | wall (min) | CPU (min) |
 |---|---|---|---|---|---|---|
