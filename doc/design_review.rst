@@ -658,4 +658,5 @@ loop moved onto the package and grid supply.
        the loop on the supply network at 100 and 150 MHz (pending
        supply_resonance).
      - Rows supply_sensitivity and supply_sensitivity_long at every corner
-       and both temperatures (line bench, extracted line).
+       and both temperatures (line bench, extracted line; worst -2.38 and
+       -3.44 ps/mV at ss, -20 C in the clean-clone CI run at e2b83a0).
