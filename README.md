@@ -90,7 +90,7 @@ Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampli
 
 Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search.
 
-| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path, excursion, outside the window, LOCK low | at 100 MHz |
+| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path sensitivity, excursion, time outside the window, LOCK low | at 100 MHz |
 |---|---|---|---|---|---|---|
 | tt 1.8 V, -20 C | 1.84 MHz | 2.91 MHz | 0 | 3.19 us | -1.47 ps/mV, +76 ps, 45 ns, 0 ns | -1.65 ps/mV, +84 ps, 50 ns, 0 ns |
 | tt 1.8 V, 85 C | 1.72 MHz | 3.03 MHz | 0 | 3.03 us | -0.04 ps/mV, +4 ps, 0 ns, 0 ns | +0.28 ps/mV, +16 ps, 0 ns, 0 ns |
@@ -130,7 +130,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit e2b83a0 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 11.9 minutes of wall time and 88.2 CPU-minutes (5,206 s user and 85 s system), within the 180 CPU-minute budget. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench, whose decks did not change, took 17.7 CPU-minutes against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 170 to 190 CPU-minutes, at the budget: the line bench's 10 ns supply deck and the model bench's two supply decks, about 19 CPU-s each, added about 6 CPU-minutes here. The whole loop at ss sets the wall time:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 37bd16e (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 11.1 minutes of wall time and 82.9 CPU-minutes (4,895 s user and 83 s system), within the 180 CPU-minute budget, with the same figures as the run at e2b83a0 (11.9 minutes, 88.2 CPU-minutes), whose per-bench CPU is below. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench, whose decks did not change, took 17.7 CPU-minutes against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 170 to 190 CPU-minutes, at the budget: the line bench's 10 ns supply deck and the model bench's two supply decks, about 19 CPU-s each, added about 6 CPU-minutes here. The whole loop at ss sets the wall time:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
