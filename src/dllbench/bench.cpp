@@ -475,8 +475,8 @@ SupplyPoint supplyPoint(const LineTable& table, double path) {
         // The stage current, and so 1/D, follows vc almost linearly, so 1/D is interpolated. The
         // line bench has only the floor and top of a band, and ln D between them put the vc of a
         // 5 ns path at 4.43 to 4.68 ns and of a 10 ns path at 8.8 to 9.3 ns (clean-clone CI run
-        // on the tree of 6918f39); 1/D between the same two rows of the model bench's seven-point
-        // table at tt, -20 C lands within 1% of both
+        // on the tree of 70a0c75). Checked by hand on the seven-point table of make params (tt,
+        // -20 C, extracted line), 1/D between its floor and top rows lands within 1% of both
         std::vector<double> rates;
         for (double delay : table.delays(band)) {
             if (!(std::isfinite(delay) && delay > 0))

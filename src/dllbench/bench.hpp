@@ -126,9 +126,9 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
 // PATH DELAY AT THE LOOP'S RATE
 // The line table's CKIN runs slower than the loop (16 to 60 ns a period) so that every delay of
 // a band fits inside one period. The line's bias nodes and floating band plates ride on the
-// stages' switching, so at the loop's rate the path differs by about 1%: +49 to +56 ps at 200 MHz
-// in band 1 at tt against the table's 25 ns period (schematic and extracted line, vc held at
-// 1.163 V), and at the 200 MHz lock +48, -43 and +61 ps at tt, ss and ff (loop bench, clean-clone
+// stages' switching, so at the loop's rate the path differs by about 1%: +48 ps (schematic) and
+// +55 ps (extracted line) at 200 MHz in band 1 at tt against the table's 25 ns period (vc held at
+// 1.163 V, scratch decks), and at the 200 MHz lock +48, -43 and +61 ps at tt, ss and ff (loop bench, clean-clone
 // CI run on the tree of 70a0c75). The loop bench reads the path at its own rate at one vc and
 // scales the band's table by the ratio.
 constexpr int rateWarmupEdges = 12;   // edges before the first one read, past the plates' start

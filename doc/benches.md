@@ -8,9 +8,9 @@ The main figures of the line, model, loop and rj benches are under [Results](../
 
 `dllbench line` measures the switch turn-off level and the VCMON levels at the corner, and the path delay from CKIN to the sampling edge for each band at the VCMON floor and top. The floor and top are measured by the line bench's own decks, two vc points a band, and no table of another bench is read.
 
-The line bench also steps the supply at two paths: 5 ns, the 200 MHz lock path, and 10 ns, the 100 MHz one, where the line's share of the path and its bias current's share from the supply are largest. Each is taken in the lowest band whose span holds it, with vc interpolated in ln D from the table the bench has just measured. The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` and `line.supply_long_ps_per_mv` are the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The supply decks run at reltol 1e-4: at 3e-4 the 10 ns path at tt, 85 C failed the second test. The bound of 4 ps/mV (rows supply_sensitivity and supply_sensitivity_long) is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench).
+The line bench also steps the supply at two paths: 5 ns, the 200 MHz lock path, and 10 ns, the 100 MHz one, where the line's share of the path and its bias current's share from the supply are largest. Each is taken in the lowest band whose span holds it, with vc interpolated from the table the bench has just measured (below). The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` and `line.supply_long_ps_per_mv` are the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The supply decks run at reltol 1e-4: at 3e-4 the 10 ns path at tt, 85 C failed the second test. The bound of 4 ps/mV (rows supply_sensitivity and supply_sensitivity_long) is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench).
 
-The cause was the replica's bleed resistor from vp to VSS: its current, and with it the line's bias, followed VDD (vn rose about 0.105 mV per mV of VDD with vc held, scratch dc check of the line alone, schematic), and at a 10 ns path ss, -20 C gave -5.70 ps/mV. The bleed is now an NMOS gated by vn over a shorter res_high_po ([Design failures, Clock path](failures.md#clock-path)). The step's vc comes from 1/D, interpolated between the band's floor and top rows: the stage current follows vc almost linearly. With ln D between the same two rows the paths fell at 4.43 to 4.68 ns and 8.8 to 9.3 ns (clean-clone CI run on the tree of 6918f39, where ss, -20 C read -2.31 and -3.19 ps/mV). The figures below are from the line bench at commit 98a6b85 (extracted line, `signoff sim signoff/dll.toml line --corner tt,ss,ff`). The path columns are the delays at the chosen vc.
+The cause was the replica's bleed resistor from vp to VSS: its current, and with it the line's bias, followed VDD (vn rose about 0.105 mV per mV of VDD with vc held, scratch dc check of the line alone, schematic), and at a 10 ns path ss, -20 C gave -5.70 ps/mV. The bleed is now an NMOS gated by vn over a shorter res_high_po ([Design failures, Clock path](failures.md#clock-path)). The step's vc comes from 1/D, interpolated between the band's floor and top rows: the stage current follows vc almost linearly. With ln D between the same two rows the paths fell at 4.43 to 4.68 ns and 8.8 to 9.3 ns (clean-clone CI run on the tree of 70a0c75, where ss, -20 C read -2.31 and -3.19 ps/mV). The figures below are from the line bench at commit 98a6b85 (extracted line, `signoff sim signoff/dll.toml line --corner tt,ss,ff`). The path columns are the delays at the chosen vc.
 
 | corner | band, path | supply_sensitivity (within 4 ps/mV) | band, path | supply_sensitivity_long (within 4 ps/mV) |
 |---|---|---|---|---|
