@@ -130,7 +130,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 37bd16e (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 11.1 minutes of wall time and 82.9 CPU-minutes (4,895 s user and 83 s system), within the 180 CPU-minute budget, with the same figures as the run at e2b83a0 (11.9 minutes, 88.2 CPU-minutes), whose per-bench CPU is below. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench, whose decks did not change, took 17.7 CPU-minutes against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 170 to 190 CPU-minutes, at the budget: the line bench's 10 ns supply deck and the model bench's two supply decks, about 19 CPU-s each, added about 6 CPU-minutes here. The whole loop at ss sets the wall time:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit b1001c5 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 11.8 minutes of wall time and 87.8 CPU-minutes (5,186 s user and 85 s system), within the 180 CPU-minute budget, with the same figures as the runs at 37bd16e (11.1 minutes, 82.9 CPU-minutes) and e2b83a0 (11.9 minutes, 88.2 CPU-minutes), whose per-bench CPU is below. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench, whose decks did not change, took 17.7 CPU-minutes against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 170 to 190 CPU-minutes, at the budget: the line bench's 10 ns supply deck and the model bench's two supply decks, about 19 CPU-s each, added about 6 CPU-minutes here. The whole loop at ss sets the wall time:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
