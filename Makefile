@@ -63,6 +63,7 @@ unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
 	$(MAKE) -s rtl-lint rtl-sequence reset-selftest
 	tests/mismatch/terms_test.sh benches/mismatch.sp
 	tests/rx/residual_test.sh benches/rx.sp
+	tests/drv/timing_test.sh benches/drv.sp
 	tests/pfd/zero_test.sh benches/pfd.sp
 	tests/profile/profile_test.sh
 
@@ -85,7 +86,7 @@ check: all unit layout
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 
-# Figure and area tables of doc/datasheet.md from a finished sign-off run and the vcdl run beside it
+# Figure, switch clock and area tables of doc/datasheet.md from a finished sign-off run and the vcdl run beside it
 RUN ?= build/signoff/dll
 CELL_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 

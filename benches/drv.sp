@@ -101,20 +101,25 @@ meas tran tlow when v(ckdata_far)=$&vlow fall=4
 let slew = 0.1/(tlow - tfall)/1e9
 echo "slew_vpns = $&slew"
 
-* non-overlap at the far end, both edges
-* gapa: ckref rising after ckdata falls. gapb: ckdata rising after ckref falls.
+* far-end edges at the turn-off level
+* In order: data falls (tfall), ref rises, ref falls, data rises. tdataup3 opens the data pulse
+* that tfall closes.
 meas tran trefup when v(ckref_far)=$toff rise=4
 meas tran trefdn when v(ckref_far)=$toff fall=4
 meas tran tdataup when v(ckdata_far)=$toff rise=4
-let gapa = (trefup - tfall)*1e12
-let gapb = (tdataup - trefdn)*1e12
-let gap = gapa
-if gapb lt gapa
-  let gap = gapb
-end
-echo "nonoverlap_ps = $&gap"
-echo "gap_ref_rise_ps = $&gapa"
-echo "gap_data_rise_ps = $&gapb"
+meas tran tdataup3 when v(ckdata_far)=$toff rise=3
+
+* the same edges at 10 and 90% of the supply
+let vten = 0.1*$vsup
+let vninety = 0.9*$vsup
+meas tran tref10up when v(ckref_far)=$&vten rise=4
+meas tran tref90up when v(ckref_far)=$&vninety rise=4
+meas tran tref90dn when v(ckref_far)=$&vninety fall=4
+meas tran tref10dn when v(ckref_far)=$&vten fall=4
+meas tran tdata10up when v(ckdata_far)=$&vten rise=4
+meas tran tdata90up when v(ckdata_far)=$&vninety rise=4
+meas tran tdata90dn when v(ckdata_far)=$&vninety fall=4
+meas tran tdata10dn when v(ckdata_far)=$&vten fall=4
 
 * driver power over two whole cycles, and the load share
 meas tran idrv avg i(vvdrv) from=11n to=21n
@@ -128,10 +133,43 @@ echo "load_mw = $&pload"
 let pnet = pdrv - pload
 echo "power_net_mw = $&pnet"
 
+* SWITCH CLOCK TIMING
+* gapa: ckref rising after ckdata falls. gapb: ckdata rising after ckref falls.
+let gapa = (trefup - tfall)*1e12
+let gapb = (tdataup - trefdn)*1e12
+let gap = gapa
+if gapb lt gapa
+  let gap = gapb
+end
+echo "nonoverlap_ps = $&gap"
+echo "gap_ref_rise_ps = $&gapa"
+echo "gap_data_rise_ps = $&gapb"
+
+* high widths at the turn-off level
+let refhigh = (trefdn - trefup)*1e12
+let datahigh = (tfall - tdataup3)*1e12
+echo "ref_high_ps = $&refhigh"
+echo "data_high_ps = $&datahigh"
+
+* 10 to 90% edges
+let refrise = (tref90up - tref10up)*1e12
+let reffall = (tref10dn - tref90dn)*1e12
+let datarise = (tdata90up - tdata10up)*1e12
+let datafall = (tdata10dn - tdata90dn)*1e12
+echo "ref_rise_ps = $&refrise"
+echo "ref_fall_ps = $&reffall"
+echo "data_rise_ps = $&datarise"
+echo "data_fall_ps = $&datafall"
+
 * measure check
-* A failed meas leaves its vector undefined here, so the expression fails and ok stays 0.
+* A failed meas leaves its vector undefined here, so the expression fails and ok stays 0. Each
+* gap must be shorter than half a period and each 10 to 90% edge must hold its own turn-off
+* crossing, so an edge counted in the wrong cycle fails too.
 let ok = 0
-let ok = (tfall gt tdl) and (tfall lt tdl + 2.5n) and (tlow gt tfall) and (trefup gt tfall) and (tdataup gt trefdn) and (tline gt tckin) and (qgate gt 0) and (idrv lt 0)
+let pathok = (tfall gt tdl) and (tfall lt tdl + 2.5n) and (tlow gt tfall) and (tline gt tckin) and (qgate gt 0) and (idrv lt 0)
+let orderok = (tdataup3 lt tfall) and (tfall lt trefup) and (trefup lt tfall + 2.5n) and (trefup lt trefdn) and (trefdn lt tdataup) and (tdataup lt trefdn + 2.5n) and (tfall - tdataup3 lt 5n)
+let edgeok = (tref10up lt trefup) and (trefup lt tref90up) and (tref90dn lt trefdn) and (trefdn lt tref10dn) and (tdata10up lt tdataup) and (tdataup lt tdata90up) and (tdata90dn lt tfall) and (tfall lt tdata10dn)
+let ok = pathok and orderok and edgeok
 echo "meas_ok = $&ok"
 .endc
 .end

@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <functional>
 #include <iostream>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -172,8 +173,8 @@ void testArea() {
           std::to_string(blocks["inv"]) + " and " + std::to_string(blocks["tank"]));
     throws("a block placed with parameters", [&] { blockInstances(netlists, "top", {"inv", "tank"}); });
 
-    std::vector<AreaLine> lines =
-        areaLines(netlists, "chip", {"inv", "tank"}, "tank", 100, "drawn", std::nullopt, "from the flow, not yet run");
+    std::vector<AreaLine> lines = areaLines(netlists, "chip", {"inv", "tank"}, {}, "tank", 100, "drawn",
+                                            std::nullopt, "from the flow, not yet run");
     check("a line a block and one for the logic", lines.size() == 3);
     near("estimate is the device area times the routing factor", *lines[0].area, routingFactor * 9.45 * 3, 1e-9);
     near("drawn block takes the drawn figure", *lines[1].area, 100, 1e-9);
@@ -197,6 +198,99 @@ void testArea() {
     });
     throws("a garbled LEF size", [] { readLefSizes("cases/datasheet_cells_garbled.lef"); });
     throws("a missing netlist", [] { testNetlists("cases/no_such_netlist.spice"); });
+}
+
+// MOSFET ARRAY
+void testArray() {
+    Netlists netlists = testNetlists("cases/datasheet_area_array.spice");
+
+    // 256 fingers of 6 x 5 um: 16 columns of 5 + 0.29 um with one more contacted diffusion and the
+    // ring (0.27 + 0.41 each side), 16 rows of 6 + 0.27 um with 8 contact strips and 9 tap strips
+    ArrayArea caps = arrayArea(netlists, "caps");
+    check("fingers, columns and rows", caps.fingers == 256 && caps.columns == 16 && caps.rows == 16,
+          std::to_string(caps.fingers) + " in " + std::to_string(caps.columns) + " x " + std::to_string(caps.rows));
+    near("array width", caps.width, 16 * 5.29 + 0.29 + 2 * 0.68, 1e-9);
+    near("array height", caps.height, 16 * 6.27 + 8 * 0.55 + 9 * 0.41, 1e-9);
+    near("array area", caps.area(), 86.29 * 108.41, 1e-6);
+    near("a plain resistor is a wire load, not drawn", caps.rest, 0, 1e-12);
+
+    // Ten fingers of 2 x 1 um in two lines: 4 columns, 3 rows with 2 contact strips and 3 tap
+    // strips. The kit resistors beside them take 20 x 0.5 and 0.35 x 4 um2 at the routing factor.
+    ArrayArea kit = arrayArea(netlists, "caps_kit");
+    check("fingers of two equal lines", kit.fingers == 10 && kit.columns == 4 && kit.rows == 3,
+          std::to_string(kit.fingers) + " in " + std::to_string(kit.columns) + " x " + std::to_string(kit.rows));
+    near("odd rows", kit.height, 3 * 2.27 + 2 * 0.55 + 3 * 0.41, 1e-9);
+    near("kit resistors beside the array", kit.rest, 11.4, 1e-9);
+    near("array with its resistors", kit.area(), 6.81 * 9.14 + routingFactor * 11.4, 1e-9);
+    near("fixed-width high_po takes its width from its name", subcircuitArea(netlists, "caps_kit").resistor, 11.4,
+         1e-9);
+
+    std::vector<AreaLine> lines = areaLines(netlists, "chip", {"caps", "caps_kit"}, {"caps", "caps_kit"}, "", 0, "",
+                                            4321.5, "routed logic");
+    check("a line for each array and one for the logic", lines.size() == 3);
+    if (lines.size() == 3) {
+        near("two arrays with no routing factor", *lines[0].area, 2 * 86.29 * 108.41, 1e-6);
+        same("array named in the source", lines[0].source, "estimate from its 16 x 16 array of fingers");
+        check("device sum kept beside it", lines[0].devices == 256 && std::fabs(lines[0].deviceArea - 8192) < 1e-9,
+              std::to_string(lines[0].deviceArea));
+        near("resistors of the other array", *lines[1].area, 6.81 * 9.14 + routingFactor * 11.4, 1e-9);
+    }
+    std::vector<AreaLine> plain = areaLines(netlists, "chip", {"caps", "caps_kit"}, {}, "", 0, "", 4321.5, "logic");
+    near("a block not listed as an array keeps the factor", *plain[0].area, 2 * routingFactor * 8192, 1e-6);
+
+    throws("fingers of two sizes", [&] { arrayArea(netlists, "caps_mixed"); });
+    throws("a pfet array", [&] { arrayArea(netlists, "caps_pfet"); });
+    throws("a MIM capacitor inside an array", [&] { arrayArea(netlists, "caps_mim"); });
+    throws("a finger with no length", [&] { arrayArea(netlists, "caps_no_length"); });
+    throws("no fingers", [&] { arrayArea(netlists, "caps_empty"); });
+    throws("a missing array", [&] { arrayArea(netlists, "no_such_array"); });
+}
+
+// SWITCH CLOCKS
+void testSwitchClocks() {
+    Configuration configuration = readConfiguration("cases/datasheet_config.toml", ".");
+    same("run at its corner's temperature", runCorner(configuration, "tt"), "tt 1.8 V, 27 C");
+    same("run at another temperature", runCorner(configuration, "ss_temp_85"), "ss 1.71 V, 85 C");
+    same("negative temperature", runCorner(configuration, "ff_temp_-20"), "ff 1.89 V, -20 C");
+    throws("a run at no corner of the configuration", [&] { runCorner(configuration, "sf"); });
+    throws("a run with another suffix", [&] { runCorner(configuration, "tt_vdd_1.71"); });
+    same("drv bench source", sourceText(configuration, "drv", LineNetlist::extracted), "drv bench, schematic");
+
+    // ss_temp_85 is read first. The least high times and the greatest edges fall there, the least
+    // gaps and the greatest data fall at tt.
+    std::vector<SwitchLine> lines = switchLines(configuration, "cases/datasheet_run");
+    check("eight figures", lines.size() == 8, std::to_string(lines.size()));
+    std::map<std::string, const SwitchLine*> byFigure;
+    for (const SwitchLine& line : lines)
+        byFigure[line.figure] = &line;
+    auto expect = [&](const std::string& figure, double worst, const std::string& corner) {
+        auto found = byFigure.find(figure);
+        if (found == byFigure.end()) {
+            check(figure + " printed", false);
+            return;
+        }
+        near(figure + " worst", found->second->worst, worst, 1e-9);
+        same(figure + " corner", found->second->corner, corner);
+    };
+    expect("ref_high_ps", 2236.5, "ss 1.71 V, 85 C");
+    expect("data_high_ps", 2009.5, "ss 1.71 V, 85 C");
+    expect("gap_ref_rise_ps", 277.5, "tt 1.8 V, 27 C");
+    expect("gap_data_rise_ps", 295.0, "tt 1.8 V, 27 C");
+    expect("ref_rise_ps", 216.5, "ss 1.71 V, 85 C");
+    expect("ref_fall_ps", 98.5, "ss 1.71 V, 85 C");
+    expect("data_rise_ps", 241.0, "ss 1.71 V, 85 C");
+    expect("data_fall_ps", 120.5, "tt 1.8 V, 27 C");
+
+    std::string table = renderSwitch(lines);
+    check("rendered table has a header and eight lines", std::count(table.begin(), table.end(), '\n') == 10, table);
+    check("worst in ps with its corner", table.find("| 277.5 ps | tt 1.8 V, 27 C |") != std::string::npos, table);
+
+    throws("a run whose measure check failed", [&] { switchLines(configuration, "cases/datasheet_run_drv_failed"); });
+    throws("a run missing a figure", [&] { switchLines(configuration, "cases/datasheet_run_drv_missing"); });
+    throws("a garbled figure", [&] { switchLines(configuration, "cases/datasheet_run_drv_garbled"); });
+    throws("a figure printed twice", [&] { switchLines(configuration, "cases/datasheet_run_drv_twice"); });
+    throws("a run at an unknown corner", [&] { switchLines(configuration, "cases/datasheet_run_drv_corner"); });
+    throws("a run folder with no drv runs", [&] { switchLines(configuration, "cases/datasheet_run_noflow"); });
 }
 
 // DOCUMENT
@@ -223,5 +317,7 @@ void datasheetTests() {
     testFigureTable();
     testRunFolder();
     testArea();
+    testArray();
+    testSwitchClocks();
     testDocument();
 }

@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 
@@ -115,6 +116,16 @@ double value(const Element& element, const std::string& key,
     return dll::parseNumber(text, element.where + ": " + element.name + " " + key);
 }
 
+// W*L of a kit resistor. The fixed-width high_po parts give their width in the name (_0p35 is 0.35 um).
+double resistorArea(const Element& element, const std::map<std::string, std::string>& scope) {
+    static const std::regex fixedWidth(R"(_([0-9]+)p([0-9]+)$)");
+    std::smatch match;
+    if (!element.params.count("w") && std::regex_search(element.model, match, fixedWidth))
+        return dll::parseNumber(std::string(match[1]) + "." + std::string(match[2]), element.where) *
+               value(element, "l", scope);
+    return value(element, "w", scope) * value(element, "l", scope);
+}
+
 // Parallel count: m in ngspice, mult for the kit's mismatch; where both are given they must agree
 int count(const Element& element) {
     auto read = [&](const std::string& key) {
@@ -161,7 +172,7 @@ AreaSum areaOf(const Netlists& netlists, const std::string& name,
             part.mim = value(element, "w", scope) * value(element, "l", scope);
             part.devices = 1;
         } else if (startsWith(model, "sky130_fd_pr__res_")) {
-            part.resistor = value(element, "w", scope) * value(element, "l", scope);
+            part.resistor = resistorArea(element, scope);
             part.devices = 1;
         } else if (startsWith(model, "sky130_fd_pr__")) {
             throw std::runtime_error(element.where + ": no area rule for kit device " + model);
@@ -288,6 +299,49 @@ std::map<std::string, double> readLefSizes(const std::string& path) {
 AreaSum subcircuitArea(const Netlists& netlists, const std::string& name,
                        const std::map<std::string, std::string>& overrides) {
     return areaOf(netlists, lower(name), overrides, 0);
+}
+
+ArrayArea arrayArea(const Netlists& netlists, const std::string& name) {
+    auto found = netlists.subcircuits.find(lower(name));
+    if (found == netlists.subcircuits.end())
+        throw std::runtime_error("no subcircuit " + name);
+    const Subcircuit& subcircuit = found->second;
+
+    // fingers and the kit resistors beside them
+    ArrayArea array;
+    double width = 0;
+    double length = 0;
+    for (const Element& element : subcircuit.elements) {
+        if (startsWith(element.model, "sky130_fd_pr__nfet_01v8")) {
+            double w = value(element, "w", subcircuit.defaults);
+            double l = value(element, "l", subcircuit.defaults);
+            if (array.fingers > 0 && (w != width || l != length))
+                throw std::runtime_error(element.where + ": " + element.name + " is not the size of the other fingers of " +
+                                         subcircuit.name);
+            width = w;
+            length = l;
+            array.fingers += count(element);
+        } else if (startsWith(element.model, "sky130_fd_pr__res_")) {
+            array.rest += count(element) * resistorArea(element, subcircuit.defaults);
+        } else {
+            throw std::runtime_error(element.where + ": " + element.name + " (" + element.model +
+                                     ") does not belong in the array of " + subcircuit.name);
+        }
+    }
+    if (array.fingers == 0)
+        throw std::runtime_error("subcircuit " + subcircuit.name + " holds no nfet array");
+
+    // near-square grid of fingers
+    array.columns = static_cast<int>(std::ceil(std::sqrt(static_cast<double>(array.fingers))));
+    array.rows = (array.fingers + array.columns - 1) / array.columns;
+    int contactStrips = (array.rows + 1) / 2;
+    int tapStrips = array.rows / 2 + 1 + array.rows % 2;
+
+    // gate pitch along a row, diffusion rows with their strips across, ring on both sides
+    array.width = array.columns * (length + contactedDiffusionUm) + contactedDiffusionUm +
+                  2 * (tapSpacingUm + tapStripUm);
+    array.height = array.rows * (width + tapSpacingUm) + contactStrips * gateContactStripUm + tapStrips * tapStripUm;
+    return array;
 }
 
 std::map<std::string, int> blockInstances(const Netlists& netlists, const std::string& top,

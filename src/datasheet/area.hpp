@@ -15,6 +15,17 @@ constexpr double mosfetAllowanceUm2 = 2.0;
 // summed here, and it is the only block drawn in this kit so far.
 constexpr double routingFactor = 5.2;
 
+// Kit rules for a block drawn as one array of nfet fingers, in um. Rows of fingers pair up on a
+// shared gate contact strip, and tap strips run between the pairs and around the array, so every
+// finger stays well inside the kit's 15 um latch-up distance to a tap.
+constexpr double contactedDiffusionUm = 0.29;  // 0.17 contact and 0.055 to each gate, rounded up as in ad and as
+constexpr double gateContactStripUm = 0.55;    // 0.17 poly contact, 0.19 to the diffusion each side (licon.14)
+constexpr double tapStripUm = 0.41;            // 0.17 tap contact, 0.12 of tap each side (licon.7)
+constexpr double tapSpacingUm = 0.27;          // diffusion to tap (diff/tap.3)
+
+// Blocks drawn as one regular MOSFET array, counted by the array's size
+inline const std::vector<std::string> arrayBlocks = {"decap"};
+
 struct Element {
     std::string name;
     std::string model;                          // subcircuit or kit device
@@ -42,6 +53,17 @@ struct AreaSum {
     AreaSum& add(const AreaSum& other, int count);
 };
 
+struct ArrayArea {
+    int fingers = 0;
+    int columns = 0;
+    int rows = 0;
+    double width = 0;   // um, guard ring included
+    double height = 0;  // um, guard ring included
+    double rest = 0;    // device area of the kit resistors beside the array
+
+    double area() const { return width * height + routingFactor * rest; }
+};
+
 struct Netlists {
     std::map<std::string, Subcircuit> subcircuits;
     std::map<std::string, double> cellSizes;  // LEF SIZE, um2
@@ -54,6 +76,10 @@ std::map<std::string, double> readLefSizes(const std::string& path);
 // Drawn area of one subcircuit, its instances expanded
 AreaSum subcircuitArea(const Netlists& netlists, const std::string& name,
                        const std::map<std::string, std::string>& overrides = {});
+
+// Drawn size of a block that is one array of equal nfet fingers, near square, with its guard
+// ring. Kit resistors beside the array are counted as in every other block.
+ArrayArea arrayArea(const Netlists& netlists, const std::string& name);
 
 // Instances of each block under top, counted through the levels that are not blocks
 std::map<std::string, int> blockInstances(const Netlists& netlists, const std::string& top,

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdio>
 #include <exception>
 #include <iostream>
@@ -21,8 +22,10 @@ int main(int argc, char** argv) {
         std::printf("subcircuit,devices,mosfet_um2,mim_um2,resistor_um2,cells_um2,devices_um2,estimate_um2\n");
         for (const auto& [name, subcircuit] : netlists.subcircuits) {
             AreaSum sum = subcircuitArea(netlists, name, subcircuit.defaults);
+            bool array = std::find(arrayBlocks.begin(), arrayBlocks.end(), name) != arrayBlocks.end();
+            double estimate = array ? arrayArea(netlists, name).area() : routingFactor * sum.total();
             std::printf("%s,%d,%.1f,%.1f,%.1f,%.1f,%.1f,%.0f\n", name.c_str(), sum.devices, sum.mosfet, sum.mim,
-                        sum.resistor, sum.cells, sum.total(), routingFactor * sum.total());
+                        sum.resistor, sum.cells, sum.total(), estimate);
         }
     } catch (const std::exception& error) {
         std::cerr << "cellarea: " << error.what() << "\n";

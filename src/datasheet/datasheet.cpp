@@ -490,8 +490,8 @@ std::string formatArea(double um2) {
 }
 
 std::vector<AreaLine> areaLines(const Netlists& netlists, const std::string& top,
-                                const std::vector<std::string>& blocks, const std::string& drawnBlock,
-                                double drawnArea, const std::string& drawnSource,
+                                const std::vector<std::string>& blocks, const std::vector<std::string>& arrays,
+                                const std::string& drawnBlock, double drawnArea, const std::string& drawnSource,
                                 std::optional<double> logicArea, const std::string& logicSource) {
     std::map<std::string, int> instances = blockInstances(netlists, top, blocks);
     std::vector<AreaLine> result;
@@ -504,6 +504,11 @@ std::vector<AreaLine> areaLines(const Netlists& netlists, const std::string& top
         if (block == drawnBlock) {
             line.area = drawnArea;
             line.source = drawnSource;
+        } else if (std::find(arrays.begin(), arrays.end(), block) != arrays.end()) {
+            ArrayArea array = arrayArea(netlists, block);
+            line.area = array.area() * count->second;
+            line.source = "estimate from its " + std::to_string(array.columns) + " x " + std::to_string(array.rows) +
+                          " array of fingers";
         } else {
             line.area = routingFactor * sum.total() * count->second;
             line.source = "estimate from device areas";
@@ -538,6 +543,107 @@ std::string renderArea(const std::vector<AreaLine>& lines) {
     if (!missing.empty())
         note += std::string(note.empty() ? "" : ", ") + "without " + missing;
     text += "| total | | | | " + formatArea(total) + " | " + note + " |\n";
+    return text;
+}
+
+// SWITCH CLOCK TABLE
+std::string runCorner(const Configuration& configuration, const std::string& folder) {
+    static const std::regex tempSuffix(R"(^(.+)_temp_(-?[0-9]+(\.[0-9]+)?)$)");
+    std::smatch match;
+    std::string name = folder;
+    std::optional<double> temp;
+    if (std::regex_match(folder, match, tempSuffix)) {
+        name = match[1];
+        temp = dll::parseNumber(match[2], "run " + folder + " temp");
+    }
+    for (const CornerInfo& corner : configuration.corners)
+        if (corner.name == name)
+            return name + " " + plain(corner.vdd) + " V, " + plain(temp ? *temp : corner.temp) + " C";
+    throw std::runtime_error("run " + folder + " names no corner of the configuration");
+}
+
+std::vector<SwitchLine> switchLines(const Configuration& configuration, const std::string& runFolder) {
+    struct Wanted {
+        std::string figure;
+        std::string measures;
+        bool least;
+    };
+    static const std::vector<Wanted> wanted = {
+        {"ref_high_ps", "shortest CK_REF high time, rising to falling through the turn-off level", true},
+        {"data_high_ps", "shortest CK_DATA high time, rising to falling through the turn-off level", true},
+        {"gap_ref_rise_ps", "shortest gap from CK_DATA falling to CK_REF rising through the turn-off level", true},
+        {"gap_data_rise_ps", "shortest gap from CK_REF falling to CK_DATA rising through the turn-off level", true},
+        {"ref_rise_ps", "slowest CK_REF rise, 10 to 90%", false},
+        {"ref_fall_ps", "slowest CK_REF fall, 90 to 10%", false},
+        {"data_rise_ps", "slowest CK_DATA rise, 10 to 90%", false},
+        {"data_fall_ps", "slowest CK_DATA fall, 90 to 10%", false},
+    };
+
+    fs::path bench = fs::path(runFolder) / "spec" / "drv";
+    if (!fs::is_directory(bench))
+        throw std::runtime_error(runFolder + " holds no run of the drv bench");
+    std::vector<std::string> folders;
+    for (const auto& entry : fs::directory_iterator(bench))
+        if (entry.is_directory())
+            folders.push_back(entry.path().filename().string());
+    std::sort(folders.begin(), folders.end());
+    if (folders.empty())
+        throw std::runtime_error(bench.string() + " holds no run");
+
+    std::vector<SwitchLine> result;
+    for (const Wanted& figure : wanted)
+        result.push_back({figure.figure, figure.measures, 0, ""});
+
+    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$)");
+    for (const std::string& folder : folders) {
+        std::string log = (bench / folder / "run.log").string();
+        std::map<std::string, double> values;
+        int number = 0;
+        for (const std::string& text : lines(dll::readFile(log))) {
+            ++number;
+            std::smatch match;
+            if (!std::regex_match(text, match, line))
+                continue;
+            std::string name = match[1];
+            bool known = name == "meas_ok";
+            for (const Wanted& figure : wanted)
+                known = known || figure.figure == name;
+            if (!known)
+                continue;
+            std::string where = log + ":" + std::to_string(number);
+            if (values.count(name))
+                throw std::runtime_error(where + ": " + name + " printed twice");
+            values[name] = dll::parseNumber(trim(match[2]), where + ": " + name);
+        }
+
+        auto ok = values.find("meas_ok");
+        if (ok == values.end() || ok->second != 1)
+            throw std::runtime_error(log + ": the measure check did not pass (meas_ok " +
+                                     (ok == values.end() ? std::string("missing") : plain(ok->second)) + ")");
+        std::string corner = runCorner(configuration, folder);
+        for (std::size_t i = 0; i < wanted.size(); ++i) {
+            auto found = values.find(wanted[i].figure);
+            if (found == values.end())
+                throw std::runtime_error(log + " gives no " + wanted[i].figure);
+            SwitchLine& entry = result[i];
+            bool worse = wanted[i].least ? found->second < entry.worst : found->second > entry.worst;
+            if (entry.corner.empty() || worse) {
+                entry.worst = found->second;
+                entry.corner = corner;
+            }
+        }
+    }
+    return result;
+}
+
+std::string renderSwitch(const std::vector<SwitchLine>& lines) {
+    std::string text = "| Figure | Measures | Worst | Corner |\n"
+                       "|---|---|---|---|\n";
+    for (const SwitchLine& line : lines) {
+        char worst[32];
+        std::snprintf(worst, sizeof worst, "%.1f ps", line.worst);
+        text += "| " + line.figure + " | " + escapeCell(line.measures) + " | " + worst + " | " + line.corner + " |\n";
+    }
     return text;
 }
 

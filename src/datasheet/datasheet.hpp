@@ -93,10 +93,25 @@ struct AreaLine {
 };
 
 std::vector<AreaLine> areaLines(const Netlists& netlists, const std::string& top,
-                                const std::vector<std::string>& blocks, const std::string& drawnBlock,
-                                double drawnArea, const std::string& drawnSource,
+                                const std::vector<std::string>& blocks, const std::vector<std::string>& arrays,
+                                const std::string& drawnBlock, double drawnArea, const std::string& drawnSource,
                                 std::optional<double> logicArea, const std::string& logicSource);
 std::string renderArea(const std::vector<AreaLine>& lines);
+
+// SWITCH CLOCK TABLE
+struct SwitchLine {
+    std::string figure;
+    std::string measures;
+    double worst = 0;
+    std::string corner;
+};
+
+// Corner and temperature of one run folder of a bench (ss, ss_temp_85)
+std::string runCorner(const Configuration& configuration, const std::string& folder);
+
+// Worst over the drv bench's runs under RUN/spec/drv, each of which must have passed its measure check
+std::vector<SwitchLine> switchLines(const Configuration& configuration, const std::string& runFolder);
+std::string renderSwitch(const std::vector<SwitchLine>& lines);
 
 // DOCUMENT
 std::string replaceBetween(const std::string& text, const std::string& begin, const std::string& end,

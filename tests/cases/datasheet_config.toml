@@ -18,6 +18,10 @@ no_corners = "runs once"
 name = "cp"
 deck = "benches/cp.sp"
 
+[[bench]]
+name = "drv"
+deck = "benches/drv.sp"
+
 [[spec]]
 name = "pump_match"
 figure = "cp.mismatch_worst_pct"
