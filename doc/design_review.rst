@@ -660,3 +660,35 @@ loop moved onto the package and grid supply.
      - Rows supply_sensitivity and supply_sensitivity_long at every corner
        and both temperatures (line bench, extracted line; worst -2.38 and
        -3.44 ps/mV at ss, -20 C in the clean-clone CI run at e2b83a0).
+   * - 44
+     - The model's detector deck at the pfd bench's tolerances put the
+       200 MHz lock at ff in band 2, where the transistor loop on the supply
+       network kept a slow mode of about 100 cycles. The band-3 plates of
+       stages 1 and 5, switched off in band 2, swung from about -0.4 to
+       +1.39 V every cycle and their mean climbed from 0.31 to 0.46 V over
+       100 cycles, still rising, while the sampling edge drifted +1.6 ps
+       over the last 40 cycles.
+     - moderate
+     - Every band plate has a minimum PMOS bypass to its stage node, gated
+       by its band's switch line, so a switched-off plate follows the node
+       and never falls below VSS. The starving devices carry 2.5 times the
+       replica current, which makes up for the bypasses' load in band 0.
+       The model's detector deck runs at the pfd bench's tolerances.
+     - Rows band_plate_drift, band_plate_low and band_plate_path_drift at
+       every corner and both temperatures (line bench, extracted line); the
+       loop bench at ff with the model's detector at the pfd bench's
+       tolerances; the vcdl configuration's DRC and LVS of the redrawn
+       line.
+   * - 45
+     - No row held the switches' non-overlap. The drv bench printed the
+       far-end gap (211 to 367 ps over tt, ss and ff) at the corners' own
+       temperatures only, and the datasheet gave no timing of CK_REF and
+       CK_DATA at the switches.
+     - moderate
+     - The drv bench runs at both temperatures and prints both far-end
+       gaps at the switch turn-off level, the high widths and the 10 to
+       90% edges at the 0.5 pF loads. The datasheet's switch clock table
+       is generated from a finished run.
+     - Row switch_nonoverlap (at least 100 ps) at every corner and both
+       temperatures; tests/drv/timing_test.sh for the deck's arithmetic;
+       the datasheet generator's unit tests.

@@ -2,6 +2,28 @@
 set NSTAGE 10                    ;# stages, as in cells/vcdl.spice
 set TAP 4                        ;# stage whose tap inverter drives the tap buffer
 
+# RULES
+# Offsets that follow from the kit's rules or from its device generator, in um
+set MCON 0.17                    ;# contact cuts (ct.1, via.1a, via2.1a, via3.1)
+set VIA1 0.26
+set VIA2 0.28
+set VIA3 0.32
+set CAPM_M3 0.14                 ;# metal3 around a capm (capm.3)
+set MIMCC 0.32                   ;# top plate contact, as via3
+set MIMCC_M4 0.09                ;# metal4 around it (via3.5)
+set ISLAND_X 0.3                 ;# half sides of a metal3 landing of minimum area (met3.6)
+set ISLAND_Y 0.25
+set LAND_X 0.18                  ;# half sides of a metal1 landing under a via1
+set LAND_Y 0.185
+set PAD_X 0.145                  ;# half sides of the metal1 over a gate contact
+set PAD_Y 0.115
+set NFET_SHIFT 0.155             ;# the generator's offset of a one-contact device from its origin
+set PFET_SHIFT 0.18
+set NFET_PAD 0.275               ;# diffusion edge to the gate contact's centre
+set PFET_PAD 0.32
+set STRIP_IN 0.03                ;# gate edge to the inner and outer edges of a source or drain strip
+set STRIP_OUT 0.26
+
 # HELPERS
 proc f {v} {format %.3f $v}
 
@@ -15,19 +37,19 @@ proc cut {size x y} {
     box values [f [expr {$x - $h}]]um [f [expr {$y - $h}]]um [f [expr {$x + $h}]]um [f [expr {$y + $h}]]um
 }
 
-proc mcon {x y} {cut 0.17 $x $y; sky130::mcon_draw}
-proc via1 {x y} {cut 0.26 $x $y; sky130::via1_draw}
-proc via2 {x y} {cut 0.28 $x $y; sky130::via2_draw}
-proc via3 {x y} {cut 0.32 $x $y; sky130::via3_draw}
+proc mcon {x y} {cut $::MCON $x $y; sky130::mcon_draw}
+proc via1 {x y} {cut $::VIA1 $x $y; sky130::via1_draw}
+proc via2 {x y} {cut $::VIA2 $x $y; sky130::via2_draw}
+proc via3 {x y} {cut $::VIA3 $x $y; sky130::via3_draw}
 
 # metal3 landing big enough for its minimum area
-proc island {x y} {rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]}
+proc island {x y} {rect m3 [expr {$x - $::ISLAND_X}] [expr {$y - $::ISLAND_Y}] [expr {$x + $::ISLAND_X}] [expr {$y + $::ISLAND_Y}]}
 
 # widened gate pad, for pads reached on local interconnect only
 proc pad {d} {
     set x [lindex $d 6]
     set y [lindex $d 7]
-    rect m1 [expr {$x - 0.2}] [expr {$y - 0.115}] [expr {$x + 0.2}] [expr {$y + 0.115}]
+    rect m1 [expr {$x - 0.2}] [expr {$y - $::PAD_Y}] [expr {$x + 0.2}] [expr {$y + $::PAD_Y}]
 }
 
 proc tag {name layer x y} {
@@ -76,7 +98,7 @@ proc place {cell x y} {
 
 # The generator draws a one-contact device this far off its origin.
 proc offset {type side} {
-    if {[string match nfet* $type]} {set d 0.155} else {set d 0.18}
+    if {[string match nfet* $type]} {set d $::NFET_SHIFT} else {set d $::PFET_SHIFT}
     if {$side eq "t"} {return [expr {-$d}]}
     return $d
 }
@@ -93,25 +115,30 @@ proc dev {type w l side x edge {vias {}}} {
         set yhi $edge
     }
     place $cell $x [expr {($ylo + $yhi) / 2.0 - [offset $type $side]}]
-    if {[string match nfet* $type]} {set gap 0.275} else {set gap 0.32}
+    if {[string match nfet* $type]} {set gap $::NFET_PAD} else {set gap $::PFET_PAD}
     if {$side eq "t"} {set pady [expr {$yhi + $gap}]} else {set pady [expr {$ylo - $gap}]}
     set hl [expr {$l / 2.0}]
-    set padw [expr {max(0.145, $hl - 0.02)}]
-    return [list [expr {$x - $hl - 0.26}] [expr {$x - $hl - 0.03}] \
-                 [expr {$x + $hl + 0.03}] [expr {$x + $hl + 0.26}] $ylo $yhi $x $pady $padw]
+    set padw [expr {max($::PAD_X, $hl - 0.02)}]
+    return [list [expr {$x - $hl - $::STRIP_OUT}] [expr {$x - $hl - $::STRIP_IN}] \
+                 [expr {$x + $hl + $::STRIP_IN}] [expr {$x + $hl + $::STRIP_OUT}] $ylo $yhi $x $pady $padw]
 }
 
 # ROWS AND TRACKS
 set V0 13.5                      ;# vss rail bottom, vn bus above it on metal2
 set NB [expr {$V0 + 0.9}]        ;# starving nfet diffusion bottom
-set NT [expr {$NB + 2.4}]        ;# core nfet diffusion top
+set NT [expr {$NB + 2.9}]        ;# core nfet diffusion top
 set PB [expr {$NT + 1.3}]        ;# core pfet diffusion bottom
 set YM [expr {$NT + 0.65}]       ;# stage link track (metal1)
-set PT [expr {$PB + 6.0}]        ;# starving pfet diffusion top
+set PT [expr {$PB + 7.4}]        ;# starving pfet diffusion top
 set R0 [expr {$PT + 0.55}]       ;# vdd rail bottom, vp bus above it on metal2
 set T0 [expr {$R0 + 4.0}]        ;# upper vss rail bottom
 set YG3 [expr {$V0 - 0.2}]
-set Y2 [expr {$V0 - 6.35}]       ;# band 1 and band 2 capacitor tops
+set YK [expr {$V0 - 4.98}]       ;# band 3 plate bottom, bypass row below it
+set YS [expr {$YK - 1.45}]       ;# bypass link to the stage node (metal1)
+set YB3 [expr {$YK - 3.3}]       ;# bypass gate buses
+set YB2 [expr {$YK - 4.0}]
+set YB1 [expr {$YK - 4.7}]
+set Y2 [expr {$YK - 5.35}]       ;# band 1 and band 2 capacitor tops
 set YG2 [expr {$Y2 - 4.7}]
 set YG1 [expr {$Y2 - 5.5}]
 set VL [expr {$Y2 - 6.5}]        ;# lower vss rail bottom
@@ -119,22 +146,25 @@ set SW 7.4                       ;# stage pitch, set by the band 1 and band 2 ca
 
 # via1 with a metal1 landing, for strips and pads too narrow to hold it
 proc tab {x y} {
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + 0.185}]
+    rect m1 [expr {$x - $::LAND_X}] [expr {$y - $::LAND_Y}] [expr {$x + $::LAND_X}] [expr {$y + $::LAND_Y}]
     via1 $x $y
 }
 
-# MIM capacitor drawn by hand, with its metal3 plate only 0.14 um around the capm,
+# MIM capacitor drawn by hand, with its metal3 plate only CAPM_M3 around the capm,
 # because the generator's plate and top metal add about 1.4 fF between the plates
 # and 1.2 fF to the substrate on the largest one.
 proc mim {x y a} {
-    rect m3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + $a + 0.14}] [expr {$y + $a + 0.14}]
+    set e $::CAPM_M3
+    rect m3 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $a + $e}] [expr {$y + $a + $e}]
     rect mimcap $x $y [expr {$x + $a}] [expr {$y + $a}]
 }
 
 # top plate contact under metal4
 proc contact {x y} {
-    rect mimcc [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    set h [expr {$::MIMCC / 2.0}]
+    set m [expr {$h + $::MIMCC_M4}]
+    rect mimcc [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect m4 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
 }
 
 # Core or buffer inverter: nfet below the link track with its gate contact on
@@ -143,7 +173,7 @@ proc inverter {x wn wp {nvias {}} {pvias {}}} {
     global NT PB
     set n [dev nfet_01v8 $wn 0.15 t $x [expr {$NT - $wn}] $nvias]
     set p [dev pfet_01v8 $wp 0.15 b $x [expr {$PB + $wp}] $pvias]
-    rect m1 [expr {$x - 0.145}] [expr {$NT + 0.16}] [expr {$x + 0.145}] [expr {$PB - 0.205}]
+    rect m1 [expr {$x - $::PAD_X}] [expr {$NT + $::NFET_PAD - $::PAD_Y}] [expr {$x + $::PAD_X}] [expr {$PB - $::PFET_PAD + $::PAD_Y}]
     return [list $n $p]
 }
 
@@ -167,21 +197,22 @@ proc to_vdd {d} {
 }
 
 # STAGE
-# Columns: starving pair, core inverter, tap inverter, link via stack.
+# Columns: starving pair, core inverter, tap inverter, link via stack. Below them
+# the band 3 capacitor and switch, the bypass row and the band 1 and band 2 groups.
 set XS 0.85
 set XI 2.35
 set XT 3.85
 set XV 5.1
 edit vcdl_stage
 
-set ns [dev nfet_01v8 2 1 t $XS $NB]
-set ps [dev pfet_01v8_lvt 5.6 0.7 b $XS $PT]
+set ns [dev nfet_01v8 2.5 1 t $XS $NB]
+set ps [dev pfet_01v8_lvt 7 0.7 b $XS $PT]
 # The core devices carry metal1 only where their straps land, which halves the
 # stage node's coupling to nb and pt.
 lassign [inverter $XI 1.5 3.0 {viasrc -40 viadrn +50} {viasrc +20 viadrn +35}] ni pi
 set nt [dev nfet_01v8 0.42 0.15 t $XT [expr {$NT - 0.42}]]
 set pt [dev pfet_01v8 0.84 0.15 b $XT [expr {$PB + 0.84}]]
-rect m1 [expr {$XT - 0.145}] [expr {$NT + 0.16}] [expr {$XT + 0.145}] [expr {$PB - 0.205}]
+rect m1 [expr {$XT - $PAD_X}] [expr {$NT + $NFET_PAD - $PAD_Y}] [expr {$XT + $PAD_X}] [expr {$PB - $PFET_PAD + $PAD_Y}]
 
 # sources to the rails
 to_vss $ns
@@ -205,7 +236,7 @@ rect m2 [expr {$XS - 0.15}] [expr {$y - 0.16}] [expr {$XS + 0.15}] [expr {$R0 + 
 
 # stage node: drains, tap gates and the link to the next stage's pads
 drains $XI
-rect m1 [expr {$XI + 0.7}] [expr {$YM - 0.1}] [expr {$SW + $XI - 0.145}] [expr {$YM + 0.1}]
+rect m1 [expr {$XI + 0.7}] [expr {$YM - 0.1}] [expr {$SW + $XI - $PAD_X}] [expr {$YM + 0.1}]
 
 # tap inverter output, crossing the link on metal2
 set xd [expr {$XT + 0.285}]
@@ -215,7 +246,8 @@ rect m2 [expr {$xd - 0.16}] [expr {$NT - 0.395}] [expr {$xd + 0.16}] [expr {$PB 
 
 # stage node up to metal4 and down to the capacitor top plates
 # The strap crosses the band 3 plate rather than the field beside it, because
-# coupling into a floating plate adds almost no load in band 0.
+# in band 0 the plate follows the stage node through its bypass, so the coupling
+# adds almost no load.
 via1 $XV $YM
 via2 $XV $YM
 island $XV $YM
@@ -241,7 +273,7 @@ set xp [expr {$XV + 2.06}]
 set yw [expr {$V0 - 2.4}]
 set d [dev nfet_01v8 0.8 0.15 t $xw $yw]
 set y [lindex $d 7]
-rect m1 [expr {$xw - 0.18}] [expr {$y - 0.115}] [expr {$xw + 0.18}] [expr {$y + 0.255}]
+rect m1 [expr {$xw - 0.18}] [expr {$y - $PAD_Y}] [expr {$xw + 0.18}] [expr {$y + 0.255}]
 via1 $xw [expr {$y + 0.07}]
 rect m2 [expr {$xw - 0.15}] [expr {$y + 0.07}] [expr {$xw + 0.15}] $YG3
 rect m1 [lindex $d 2] [expr {$yw + 0.57}] [expr {$xw + 0.62}] [expr {$yw + 0.8}]
@@ -261,13 +293,34 @@ foreach {x ytop w yg} [list [expr {$XV - 1.64}] [expr {$Y2 - 1.8}] 0.42 $YG1 \
     set top [expr {$yv - 0.5}]
     set d [dev nfet_01v8 $w 0.15 b $xs [expr {$top - $w}]]
     rect m1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $yv
-    rect m1 [expr {$xs - 0.145}] [expr {$yg - 0.185}] [expr {$xs + 0.145}] [lindex $d 7]
+    rect m1 [expr {$xs - $PAD_X}] [expr {$yg - $LAND_Y}] [expr {$xs + $PAD_X}] [lindex $d 7]
     tab $xs $yg
     set x1 [lindex $d 0]
     set bot [expr {$top - $w}]
     rect m1 [expr {$x1 - 0.285}] $bot [lindex $d 1] [expr {$bot + 0.23}]
     rect m1 [expr {$x1 - 0.285}] [expr {$VL + 0.2}] [expr {$x1 - 0.055}] [expr {$bot + 0.23}]
 }
+
+# bypasses between the plates and the stage node, one row of pfets under the band 3
+# plate with their gates down to copies of the switch buses
+set yd [expr {$YK - 1.9}]
+set ym [expr {$yd - 0.21}]
+foreach {x yg ytab xtab} [list 2.2 $YB1 $Y2 2.9 3.8 $YB3 [expr {$YK + 0.1}] 4.2 6.1 $YB2 $Y2 6.8] {
+    set d [dev pfet_01v8 0.42 0.15 b $x $yd]
+    rect m1 [lindex $d 0] [expr {$yd - 0.1}] [lindex $d 1] [expr {$YS + 0.15}]
+    rect m1 [lindex $d 2] [expr {$ym - 0.13}] $xtab [expr {$ym + 0.13}]
+    via1 $xtab $ym
+    via2 $xtab $ym
+    rect m3 [expr {$xtab - 0.2}] [expr {min($ym, $ytab)}] [expr {$xtab + 0.2}] [expr {max($ym, $ytab)}]
+    set y [lindex $d 7]
+    rect m1 [expr {$x - $PAD_X}] [expr {$yg - $LAND_Y}] [expr {$x + $PAD_X}] [expr {$y + $PAD_Y}]
+    tab $x $yg
+}
+rect m1 1.865 [expr {$YS - 0.15}] 5.995 [expr {$YS + 0.15}]
+via1 $XV $YS
+via2 $XV $YS
+island $XV $YS
+via3 $XV $YS
 
 # TOP
 edit vcdl
@@ -313,12 +366,26 @@ ptie 0.2 [expr {$XE - 0.4}] $T0
 # buses
 rect m2 -0.7 [expr {$V0 + 0.14}] [expr {$XL + 0.3}] [expr {$V0 + 0.54}]
 rect m2 -1.3 [expr {$R0 + 0.04}] [expr {$XL + 0.3}] [expr {$R0 + 0.44}]
-foreach y [list $YG1 $YG2 $YG3] {
+foreach y [list $YG1 $YG2 $YG3 $YB1 $YB2 $YB3] {
     rect m2 0.5 [expr {$y - 0.2}] [expr {$XD + 6.9}] [expr {$y + 0.2}]
 }
 
+# bypass well, tied on local interconnect along the row and to vdd past the stages
+set xw [expr {$XL + 1.4}]
+rect nwell 0.5 [expr {$YK - 3.0}] [expr {$xw + 0.6}] [expr {$YK - 0.2}]
+rect nsd 1.0 [expr {$YK - 0.865}] [expr {$xw + 0.3}] [expr {$YK - 0.455}]
+rect nsc 1.2 [expr {$YK - 0.745}] [expr {$xw + 0.1}] [expr {$YK - 0.575}]
+rect li 1.12 [expr {$YK - 0.86}] [expr {$xw + 0.18}] [expr {$YK - 0.46}]
+mcon $xw [expr {$YK - 0.66}]
+rect m1 [expr {$xw - 0.2}] [expr {$YK - 0.86}] [expr {$xw + 0.2}] [expr {$YK - 0.46}]
+via1 $xw [expr {$YK - 0.66}]
+via2 $xw [expr {$YK - 0.66}]
+rect m3 [expr {$xw - 0.2}] [expr {$YK - 0.66}] [expr {$xw + 0.2}] [expr {$R0 + 0.4}]
+via2 $xw [expr {$R0 + 0.24}]
+via1 $xw [expr {$R0 + 0.24}]
+
 # line input
-rect m1 -0.2 [expr {$YM - 0.1}] [expr {$XI - 0.145}] [expr {$YM + 0.1}]
+rect m1 -0.2 [expr {$YM - 0.1}] [expr {$XI - $PAD_X}] [expr {$YM + 0.1}]
 tag in metal1 -0.1 $YM
 
 # REPLICA BIAS
@@ -334,7 +401,7 @@ foreach d [list $rn $mn] {
 foreach d [list $rp $mp] {
     rect m1 [lindex $d 0] [expr {$PT - 0.1}] [lindex $d 1] [expr {$R0 + 0.3}]
 }
-rect m1 -4.8 [expr {[lindex $rn 7] - 0.115}] -4.2 [expr {[lindex $rn 7] + 0.115}]
+rect m1 -4.8 [expr {[lindex $rn 7] - $PAD_Y}] -4.2 [expr {[lindex $rn 7] + $PAD_Y}]
 tag vc metal1 -4.5 [lindex $rn 7]
 
 # replica tracks over to the buses on the rails
@@ -349,12 +416,12 @@ rect m1 -3.5 [expr {$NB + 0.1}] -3.25 $YVP
 via1 -3.375 $YVP
 
 # xmmn diode to vn
-rect m1 -1.9 [expr {$NB + 0.7}] [lindex $mn 3] [expr {[lindex $mn 7] + 0.115}]
+rect m1 -1.9 [expr {$NB + 0.7}] [lindex $mn 3] [expr {[lindex $mn 7] + $PAD_Y}]
 rect m1 -2.15 [lindex $mn 7] -1.85 $YVN
 via1 -2.0 $YVN
 
 # xmrp diode to vp
-rect m1 -4.4 [expr {[lindex $rp 7] - 0.115}] [lindex $rp 3] [expr {$PT - 2.6}]
+rect m1 -4.4 [expr {[lindex $rp 7] - $PAD_Y}] [lindex $rp 3] [expr {$PT - 2.6}]
 rect m1 -4.65 $YVP -4.35 [lindex $rp 7]
 via1 -4.5 $YVP
 
@@ -445,11 +512,12 @@ foreach {x y} [list 0.73 $ylow 3.03 $ylow 5.79 $yhigh] {
 rect m3 [expr {$dx + 0.53}] [expr {$R0 + 3.1}] [expr {$dx + 5.99}] [expr {$R0 + 3.5}]
 tag band1 metal3 [expr {$dx + 2.0}] [expr {$R0 + 3.3}]
 # g1 g2 g3 down to their buses
-foreach {x y} [list 2.57 $YG1 3.94 $YG2 6.71 $YG3] {
+foreach {x y yb} [list 2.57 $YG1 $YB1 3.94 $YG2 $YB2 6.71 $YG3 $YB3] {
     set x [expr {$x + $dx}]
     via2 $x $yhigh
-    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $yhigh
+    rect m3 [expr {$x - 0.2}] [expr {min($y, $yb)}] [expr {$x + 0.2}] $yhigh
     via2 $x $y
+    via2 $x $yb
 }
 
 # TAP BUFFER
@@ -459,7 +527,7 @@ set tn [dev nfet_01v8 0.42 0.15 b $xt [expr {$R0 + 3.0}]]
 rect nwell [expr {$xt - 1.4}] [expr {$R0 + 1.0}] [expr {$xt + 1.6}] [expr {$R0 + 2.0}]
 rect m1 [lindex $tp 0] [expr {$R0 + 0.3}] [lindex $tp 1] [lindex $tp 5]
 rect m1 [lindex $tn 0] [lindex $tn 4] [lindex $tn 1] [expr {$T0 + 0.2}]
-rect m1 [expr {$xt - 0.145}] [expr {[lindex $tp 7] - 0.115}] [expr {$xt + 0.145}] [expr {[lindex $tn 7] + 0.115}]
+rect m1 [expr {$xt - $PAD_X}] [expr {[lindex $tp 7] - $PAD_Y}] [expr {$xt + $PAD_X}] [expr {[lindex $tn 7] + $PAD_Y}]
 rect m1 [lindex $tp 2] [lindex $tp 4] [expr {$xt + 0.775}] [expr {[lindex $tp 4] + 0.3}]
 rect m1 [lindex $tn 2] [expr {[lindex $tn 5] - 0.3}] [expr {$xt + 0.775}] [lindex $tn 5]
 rect m1 [expr {$xt + 0.525}] [lindex $tp 4] [expr {$xt + 0.775}] [lindex $tn 5]
@@ -481,7 +549,7 @@ foreach d [list $o1n $o2n] {to_vss $d}
 foreach d [list $o1p $o2p] {to_vdd $d}
 drains $x1
 drains $x2
-rect m1 [expr {$x1 + 0.7}] [expr {$YM - 0.1}] [expr {$x2 - 0.145}] [expr {$YM + 0.1}]
+rect m1 [expr {$x1 + 0.7}] [expr {$YM - 0.1}] [expr {$x2 - $PAD_X}] [expr {$YM + 0.1}]
 tag out metal1 [expr {$x2 + 0.825}] $YM
 
 # upper vss rail down to the main one, past the end of the buses

@@ -735,6 +735,61 @@ void testBandStep() {
     throws("band step with a NaN delay", [&] { bandStepFigures(garbled, 8); });
 }
 
+// BAND PLATES
+
+void testBandPlates() {
+    // Two plates: one that climbs 12 mV and one that falls 30 mV, given in both orders
+    PlateLevels climbs{0.90, 0.912, 0.05};
+    PlateLevels falls{0.95, 0.92, 0.02};
+    PlateFigures one = plateFigures({climbs, falls}, 0.4e-12);
+    near("largest drift in size, falling plate last", one.drift, -0.030, 1e-12);
+    near("lowest level", one.low, 0.02, 1e-12);
+    near("delay drift passed through", one.delayDrift, 0.4e-12, 1e-18);
+    PlateFigures two = plateFigures({falls, climbs}, -0.4e-12);
+    near("largest drift in size, falling plate first", two.drift, -0.030, 1e-12);
+    near("lowest level, other order", two.low, 0.02, 1e-12);
+    PlateFigures dips = plateFigures({PlateLevels{0.5, 0.52, -0.3}, climbs}, 0);
+    near("a plate below ground is the low", dips.low, -0.3, 1e-12);
+    near("a rise of 20 mV", dips.drift, 0.020, 1e-12);
+
+    throws("no plates", [] { plateFigures({}, 0); });
+    throws("a plate level that is not a number", [&] { plateFigures({climbs, PlateLevels{NAN, 0.9, 0.0}}, 0); });
+    throws("a low above the mean", [&] { plateFigures({PlateLevels{0.5, 0.5, 0.7}}, 0); });
+    throws("a delay drift that is not a number", [&] { plateFigures({climbs}, NAN); });
+
+    const std::string flat = ".subckt vcdl in out\nX1 s1 xs1_c sky130_fd_pr__cap_mim_m3_1\nX2 s5 xs5_c cap\n";
+    check("extracted plate name", plateNode(flat, 5, 'c') == "xs5_c", plateNode(flat, 5, 'c'));
+    const std::string schematic = ".subckt vcdl_stage in s tapo\nxcc s c cap\n.ends\n";
+    check("schematic plate name", plateNode(schematic, 1, 'a') == "xs1.a", plateNode(schematic, 1, 'a'));
+    throws("stage 1 is not stage 10", [&] { plateNode(".subckt vcdl\nX1 s10 xs10_c cap\n", 1, 'c'); });
+    throws("no plate net and no stage subcircuit", [] { plateNode(".subckt vcdl in out\n", 1, 'c'); });
+
+    // A 1 V sine dips to -1 V once a period
+    Waveform wave = sine(1e6, 1e-9, 3e-6);
+    near("minimum of a sine over two periods", minOver(wave, 0.5e-6, 2.5e-6), -1.0, 1e-4);
+    near("minimum of a sine over its rising quarter", minOver(wave, 0, 0.25e-6), 0.0, 1e-9);
+    throws("minimum window outside the waveform", [&] { minOver(wave, 2e-6, 4e-6); });
+    throws("empty minimum window", [&] { minOver(wave, 1e-6, 1e-6); });
+
+    // Edges at 5 ns whose phase moves from 0.6 ns to 0.6 ns + 1.5 ps, and across the period's end
+    std::vector<double> edges;
+    for (int k = 0; k < 20; ++k)
+        edges.push_back(20e-9 + k * 5e-9 + 0.6e-9 + (k >= 10 ? 1.5e-12 : 0));
+    near("phase drift of 1.5 ps", phaseDrift(edges, 5e-9, 0, 5), 1.5e-12, 1e-16);
+    std::vector<double> later;
+    for (int k = 0; k < 20; ++k)
+        later.push_back(20e-9 + k * 5e-9 + 0.6e-9 + (k >= 10 ? -1.5e-12 : 0));
+    near("phase drift of -1.5 ps", phaseDrift(later, 5e-9, 0, 5), -1.5e-12, 1e-16);
+    std::vector<double> wrapping;
+    for (int k = 0; k < 20; ++k)
+        wrapping.push_back(k * 5e-9 + 4.9995e-9 + (k >= 10 ? 1e-12 : 0) + (k % 2 ? 1e-12 : 0));
+    near("phase drift across the period's end", phaseDrift(wrapping, 5e-9, 0, 4), 1e-12, 1e-16);
+    check("a whole period is no drift", std::fabs(phaseDrift({1e-9, 6e-9, 11e-9, 16e-9}, 5e-9, 0, 2)) < 1e-18);
+    throws("phase drift with too few edges", [&] { phaseDrift({1e-9, 6e-9}, 5e-9, 0, 3); });
+    throws("phase drift with a NaN edge", [&] { phaseDrift({1e-9, NAN, 11e-9, 16e-9}, 5e-9, 0, 2); });
+    throws("phase drift with no period", [&] { phaseDrift(edges, 0, 0, 5); });
+}
+
 // SUPPLY SENSITIVITY
 
 // Plateaus of a path whose delay moves linearly with the supply, each reached from the one
@@ -913,6 +968,7 @@ int main() {
     runs("supply recovery", testSupplyRecovery);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
+    runs("band plates", testBandPlates);
     runs("paired delays", testPairedDelays);
     runs("supply sensitivity", testSupplySensitivity);
     runs("supply point", testSupplyPoint);

@@ -179,6 +179,20 @@ double meanOver(const Waveform& wave, double from, double to) {
     return area / (to - from);
 }
 
+double minOver(const Waveform& wave, double from, double to) {
+    checkWave(wave);
+    if (!(to > from))
+        throw std::runtime_error("minimum window is empty");
+    if (from < wave.time.front() || to > wave.time.back())
+        throw std::runtime_error("minimum window " + formatTime(from) + " to " + formatTime(to) +
+                                 " is not inside the waveform");
+    double least = std::min(valueAt(wave, from), valueAt(wave, to));
+    for (std::size_t i = 0; i < wave.time.size(); ++i)
+        if (wave.time[i] > from && wave.time[i] < to)
+            least = std::min(least, wave.value[i]);
+    return least;
+}
+
 // LINE TABLE
 
 double overlapPercent(std::vector<BandSpan> spans) {

@@ -55,6 +55,7 @@ EdgePairing pairByIndex(const std::vector<double>& references, const std::vector
 double mean(const std::vector<double>& values);
 double peakToPeak(const std::vector<double>& values);
 double meanOver(const Waveform& wave, double from, double to);
+double minOver(const Waveform& wave, double from, double to);
 
 // LINE TABLE
 double overlapPercent(std::vector<BandSpan> spans);

@@ -1,7 +1,9 @@
 #include "bench.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -52,10 +54,11 @@ constexpr double rampStart = 0.2e-6, rampHold = 0.1e-6;
 constexpr double stepLead = 2e-9;
 constexpr double stepMargin = 1e-9;
 
-// The path swallows or stretches its first CKIN edges while the floating band capacitor plates
+// The path swallows or stretches its first CKIN edges while the band plates and the line's bias
 // find their levels, so the first vc step is measured only after two warm-up periods. In band 0
-// at tt with vc at the floor, the first edge ran 2.85 ns longer than the fifth, the second 21 ps,
-// the third 2.6 ps and the fourth, now the first one measured, 0.7 ps.
+// at tt with vc at the floor and the plates still floating, the first edge ran 2.85 ns longer
+// than the fifth, the second 21 ps, the third 2.6 ps and the fourth, now the first one measured,
+// 0.7 ps.
 constexpr int warmupPeriods = 2;
 
 double firstFall(double period, double edge) { return period / 2 + edge / 2 + warmupPeriods * period; }
@@ -459,6 +462,12 @@ std::string supplyLevel(double offset) {
 // half a nanosecond before the next edge. The period leaves room for a path 30 to 40% longer
 // than the one sought, more than the two-point table misses by.
 constexpr double supplyRamp = 1e-9;
+
+// The line's bias settles from its operating point over about five edges at the loop's rate
+// (17 ps of path at ff, -20 C, from the second edge to the sixth, scratch run with the bypassed
+// plates), so the first plateau is read after six periods.
+constexpr int supplyWarmupPeriods = 6;
+double supplyFirstFall(double period) { return period / 2 + lineEdge / 2 + supplyWarmupPeriods * period; }
 double supplyPeriod(double path) { return 1.2 * path + 1.5e-9; }
 double supplyWindow(double period) { return period - supplyRamp / 2; }
 
@@ -547,7 +556,7 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
     for (std::size_t which = 0; which < points.size(); ++which) {
         const SupplyPoint& point = points[which];
         const double period = supplyPeriod(point.path);
-        const double first = firstFall(period, lineEdge);
+        const double first = supplyFirstFall(period);
         const double stop = first + edges * period + supplyWindow(period);
 
         std::ostringstream rail;
@@ -575,7 +584,7 @@ std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double 
     for (std::size_t which = 0; which < points.size(); ++which) {
         const SupplyPoint& point = points[which];
         const double period = supplyPeriod(point.path);
-        const double first = firstFall(period, lineEdge);
+        const double first = supplyFirstFall(period);
         const double stop = first + edges * period + supplyWindow(period);
         const DeckResult& result = results[which];
         requireEnd(result, stop);
@@ -677,10 +686,150 @@ double measureRateDelay(const Workspace& workspace, double switchThreshold, int 
     return sum / delays.size();
 }
 
+// BAND PLATES
+
+PlateFigures plateFigures(const std::vector<PlateLevels>& plates, double delayDrift) {
+    if (plates.empty())
+        throw std::runtime_error("band plate figures need at least one plate");
+    if (!std::isfinite(delayDrift))
+        throw std::runtime_error("band plate delay drift is not a number");
+    PlateFigures figures;
+    figures.delayDrift = delayDrift;
+    bool first = true;
+    for (const PlateLevels& plate : plates) {
+        if (!(std::isfinite(plate.startMean) && std::isfinite(plate.endMean) && std::isfinite(plate.low)))
+            throw std::runtime_error("band plate level is not a number");
+        if (plate.low > std::min(plate.startMean, plate.endMean))
+            throw std::runtime_error("band plate low level lies above its mean");
+        double drift = plate.endMean - plate.startMean;
+        if (first || std::fabs(drift) > std::fabs(figures.drift))
+            figures.drift = drift;
+        if (first || plate.low < figures.low)
+            figures.low = plate.low;
+        first = false;
+    }
+    return figures;
+}
+
+double phaseDrift(const std::vector<double>& edges, double period, std::size_t first, std::size_t count) {
+    if (!(period > 0) || count == 0)
+        throw std::runtime_error("phase drift needs a positive period and at least one edge");
+    if (first + count > edges.size() || edges.size() < count)
+        throw std::runtime_error("phase drift needs " + std::to_string(first + count) + " edges, " +
+                                 std::to_string(edges.size()) + " found");
+    for (double edge : edges)
+        if (!std::isfinite(edge))
+            throw std::runtime_error("phase drift edge is not a number");
+    auto wrap = [&](double phase) { return phase - period * std::round(phase / period); };
+    // Phases relative to the first edge, wrapped, so a mean never straddles the period's end
+    const double origin = edges[first];
+    auto meanPhase = [&](std::size_t begin) {
+        double sum = 0;
+        for (std::size_t k = begin; k < begin + count; ++k)
+            sum += wrap(edges[k] - origin);
+        return sum / count;
+    };
+    return wrap(meanPhase(edges.size() - count) - meanPhase(first));
+}
+
+std::string plateNode(const std::string& netlist, int stage, char plate) {
+    const std::string flat = "xs" + std::to_string(stage) + "_" + plate;
+    auto holds = [&](const std::string& name) {
+        for (std::size_t at = netlist.find(name); at != std::string::npos; at = netlist.find(name, at + 1)) {
+            bool before = at == 0 || std::isspace(static_cast<unsigned char>(netlist[at - 1]));
+            std::size_t end = at + name.size();
+            bool after = end == netlist.size() || std::isspace(static_cast<unsigned char>(netlist[end]));
+            if (before && after)
+                return true;
+        }
+        return false;
+    };
+    if (holds(flat))
+        return flat;
+    if (netlist.find(".subckt vcdl_stage ") != std::string::npos)
+        return "xs" + std::to_string(stage) + "." + plate;
+    throw std::runtime_error("the line's netlist has no net " + flat + " and no stage subcircuit");
+}
+
+PlateFigures measurePlates(const Workspace& workspace, const Shared& shared, const SupplyPoint& point) {
+    const double supply = workspace.corner().vdd;
+    const double period = platePeriod;
+    const double first = period / 2 + lineEdge / 2;
+    // The code steps half a period after the last edge of the upper band, between CKIN edges
+    const double step = first + (plateLeadEdges - 0.5) * period;
+    const double stop = first + (plateLeadEdges + plateEdges) * period;
+    const double start = step + plateSettleEdges * period;
+    const int band = point.band;
+    if (band < 0 || band + 1 >= bandCount)
+        throw std::runtime_error("the 200 MHz lock point lies in band " + std::to_string(band) +
+                                 ", which has no band above it to step down from");
+    const char plate = static_cast<char>('a' + band);  // group that band + 1 adds
+
+    std::string netlist;
+    {
+        std::ifstream in(workspace.corner().netlist);
+        if (!in)
+            throw std::runtime_error("cannot read the netlist " + workspace.corner().netlist);
+        std::ostringstream text;
+        text << in.rdbuf();
+        netlist = text.str();
+    }
+    std::vector<std::string> nodes;
+    for (int stage : plateStages)
+        nodes.push_back("v(xline." + plateNode(netlist, stage, plate) + ")");
+
+    const int from = bandCode(band + 1), to = bandCode(band);
+    auto bit = [&](int code, int which) { return (code >> which) & 1 ? supply : 0.0; };
+    std::ostringstream body;
+    body << "* BAND CODE STEP\n"
+         << "vbench vbench 0 {vdd}\n";
+    for (int which = 0; which < 2; ++which)
+        body << "vband" << which << " band" << which << "_in 0 pwl(0 " << number(bit(from, which)) << " "
+             << number(step) << " " << number(bit(from, which)) << " " << number(step + lineEdge) << " "
+             << number(bit(to, which)) << ")\n"
+             << "xband" << which << " band" << which << "_in 0 0 vbench vbench band" << which
+             << " sky130_fd_sc_hd__buf_2\n";
+    body << "* LINE BETWEEN ITS DRIVER AND THE PHASE GENERATOR\n"
+         << "vvdd vdd 0 {vdd}\n"
+         << "xdrive ckin line_in vdd 0 buf\n"
+         << "xline line_in ck_dl tap vc band0 band1 vdd 0 vcdl\n"
+         << "xphgen ck_dl ph_ref ph_data vdd 0 phgen\n"
+         << "* REFERENCE AT THE LOOP'S RATE AND vc AT THE LOCK POINT\n"
+         << clockSource(period) << "vvc vc 0 " << number(point.vc) << "\n";
+    std::string vectors = "v(ckin) v(ck_dl)";
+    for (const std::string& node : nodes)
+        vectors += " " + node;
+    std::string control = "save " + vectors + "\ntran 1n " + number(stop) + " 0 " + number(lineStep) +
+                          "\nwrdata band_plates.txt " + vectors +
+                          "\nlet tlast = time[length(time)-1]\necho \"dllbench.tlast = $&tlast\"\n";
+    std::vector<DeckResult> results = workspace.run({{"band_plates", body.str(), control, lineTolerance}}, true);
+    const DeckResult& result = results.front();
+    requireEnd(result, stop);
+
+    DataTable data = readWrdata(workspace.path("band_plates.txt"));
+    std::vector<PlateLevels> plates;
+    for (const std::string& node : nodes) {
+        Waveform wave = data.wave("time", node);
+        PlateLevels levels;
+        levels.startMean = meanOver(wave, start, start + period);
+        levels.endMean = meanOver(wave, stop - period, stop);
+        levels.low = minOver(wave, start, stop);
+        plates.push_back(levels);
+    }
+
+    // Output edges from the start period on, the line being longer than a period in places
+    std::vector<double> edges = crossings(data.wave("time", "v(ck_dl)"), supply / 2, Edge::Falling, start, stop);
+    const double window = (stop - start) / period;
+    if (edges.size() < std::floor(window) || edges.size() > std::ceil(window))
+        throw std::runtime_error(result.log + ": " + std::to_string(edges.size()) + " line output edges in the " +
+                                 number(window) + " periods after the settling");
+    return plateFigures(plates, phaseDrift(edges, period, 0, plateReadEdges));
+}
+
 // BAND STEP
 // The band code steps up one band and back with vc held in mid-window, between CKIN edges.
-// An opened switch leaves its bottom plate floating and a closed one finds its plate away
-// from ground, so the first edges after a step run off the settled delay.
+// A closed switch finds its plate at the stage node's level, and an opened one leaves the plate
+// to its bypass, so the first edges after a step run off the settled delay.
 
 BandStep measureBandStep(const Workspace& workspace, const Shared& shared, int fromBand, int edgesPerStep) {
     const double supply = workspace.corner().vdd;

@@ -87,6 +87,38 @@ BandStep bandStepFigures(const std::vector<double>& delays, int edgesPerStep);
 LineFigures lineFigures(const LineTable& table);
 void writeLineTable(const LineTable& table, const std::string& path);
 
+// BAND PLATES
+// A band's plates switched off follow the stage node through their bypasses. The line alone,
+// held at the 200 MHz lock point of the line table, steps down one band and then runs at the
+// loop's top rate for as many edges as the logic's settling and most of a loop run. The plates
+// that the step switched off are read in stages 1 and 5.
+constexpr double platePeriod = 5e-9;
+constexpr int plateLeadEdges = 4;    // edges in the upper band before the step
+constexpr int plateSettleEdges = 16; // the logic holds the detector off for 16 reference cycles after a band move
+constexpr int plateEdges = 60;       // edges after the step
+constexpr int plateReadEdges = 5;    // edges whose phases are averaged at each end
+constexpr int plateStages[] = {1, 5};
+
+struct PlateLevels {
+    double startMean = 0;  // mean over the period that starts plateSettleEdges after the step
+    double endMean = 0;    // mean over the last period
+    double low = 0;        // lowest level from the start period on
+};
+
+struct PlateFigures {
+    double drift = 0;       // end mean less start mean, the largest in size over the plates
+    double low = 0;         // lowest level of any plate
+    double delayDrift = 0;  // line delay at the end less that at the start
+};
+
+PlateFigures plateFigures(const std::vector<PlateLevels>& plates, double delayDrift);
+// Change in the mean phase of periodic edges from the count starting at first to the last count,
+// each phase taken modulo the period and the change wrapped into half a period either way
+double phaseDrift(const std::vector<double>& edges, double period, std::size_t first, std::size_t count);
+// Probe name of a stage's plate net inside the line, as the netlist draws it: flat from the
+// layout's extraction (xs1_c) or hierarchical in the schematic (xs1.c)
+std::string plateNode(const std::string& netlist, int stage, char plate);
+
 // SUPPLY SENSITIVITY
 // Up and down steps must agree within supplyAgreement of their mean plus supplyResolution,
 // and the last two edges after each step within supplySettleShare of the step's delay change
@@ -122,14 +154,15 @@ SupplyPoint supplyPoint(const LineTable& table, double path);
 SupplySensitivity supplySensitivity(const std::vector<SupplyPlateau>& plateaus);
 std::vector<SupplySensitivity> measureSupply(const Workspace& workspace, double switchThreshold,
                                              const std::vector<SupplyPoint>& points);
+PlateFigures measurePlates(const Workspace& workspace, const Shared& shared, const SupplyPoint& point);
 
 // PATH DELAY AT THE LOOP'S RATE
 // The line table's CKIN runs slower than the loop (16 to 60 ns a period) so that every delay of
-// a band fits inside one period. The line's bias nodes and floating band plates ride on the
-// stages' switching, so at the loop's rate the path differs by about 1%: +48 ps (schematic) and
+// a band fits inside one period. The line's bias nodes and band plates ride on the stages'
+// switching, so at the loop's rate the path differs by about 1%: +48 ps (schematic) and
 // +55 ps (extracted line) at 200 MHz in band 1 at tt against the table's 25 ns period (vc held at
-// 1.163 V, scratch decks), and at the 200 MHz lock +48, -43 and +61 ps at tt, ss and ff (loop bench, clean-clone
-// CI run on the tree of 70a0c75). The loop bench reads the path at its own rate at one vc and
+// 1.163 V, scratch decks, with floating plates), and at the 200 MHz lock +48, -43 and +61 ps at tt, ss
+// and ff (loop bench, clean-clone CI run on the tree of 70a0c75). The loop bench reads the path at its own rate at one vc and
 // scales the band's table by the ratio.
 constexpr int rateWarmupEdges = 12;   // edges before the first one read, past the plates' start
 constexpr int rateReadEdges = 6;      // edges read, whose delays are averaged

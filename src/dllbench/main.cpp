@@ -126,6 +126,14 @@ int main(int argc, char** argv) {
                 figure(name + "_band", points[which].band);
                 figure(name + "_vc_v", points[which].vc);
             }
+
+            // Plates switched off by a step down to the 200 MHz lock band
+            double plateCpu = childrenCpuSeconds();
+            PlateFigures plates = measurePlates(workspace, shared, points[0]);
+            note("band plate run took " + number(childrenCpuSeconds() - plateCpu) + " CPU-s");
+            figure("line.plate_drift_mv", plates.drift * 1e3);
+            figure("line.plate_low_v", plates.low);
+            figure("line.plate_delay_drift_ps", plates.delayDrift * 1e12);
             return 0;
         }
 

@@ -19,6 +19,13 @@ constexpr double pfdPeriod = 5e-9;
 constexpr double pfdSteps[] = {-30e-12, 0, 30e-12};
 constexpr int pfdSettleCycles = 1;
 constexpr double pfdEdge = 100e-12;
+// The pfd bench's settings. The default chgtol of 10 fC lies above every node charge of the
+// detector, so at the default tolerances only the maximum step held its edges, and a 20 ps step
+// read the charge at zero phase as 0.499 fC against 0.135 fC with a 2 ps step at ff, -20 C with
+// vc at VCMON's inner top, so the zero of the net charge read -17.9 ps against -6.0 ps. With
+// chgtol at 0.01 fC and trtol 2 every charge lies within 0.008 fC of the 2 ps step (the detector
+// deck at ff and at tt, both at -20 C, run by hand).
+const std::string detectorTolerance = "chgtol=1e-17 trtol=2";
 constexpr int refmonEdges = 10;
 constexpr double refmonPeriod = 5e-9;
 
@@ -138,8 +145,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     std::ostringstream detectorControl;
     for (std::size_t level = 0; level < pfdLevels.size(); ++level) {
         detectorControl << "alter vvc dc = " << number(pfdLevels[level]) << "\n"
-                        << "tran 10p " << number(pairTime(pfdSettleCycles + std::size(pfdSteps)) - pfdPeriod / 2)
-                        << " 0 20p\n";
+                        << "tran 5p " << number(pairTime(pfdSettleCycles + std::size(pfdSteps)) - pfdPeriod / 2)
+                        << " 0 100p\n";
         for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
             std::string name = "pfdq" + std::to_string(level) + "_" + std::to_string(i);
             double from = pairTime(pfdSettleCycles + i) - pfdPeriod / 2;
@@ -194,7 +201,7 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
         {{"model_pump", pump.str(), pumpControl.str()},
          {"model_preset", preset.str(), presetControl},
          {"model_capacitor", capacitor, capacitorControl},
-         {"model_detector", detector.str(), detectorControl.str()},
+         {"model_detector", detector.str(), detectorControl.str(), detectorTolerance},
          {"model_bias", bias.str(), biasControl},
          {"model_refmon", monitor.str(), monitorControl}},
         false);

@@ -8,7 +8,7 @@ The main figures of the line, model, loop and rj benches are under [Results](../
 
 `dllbench line` measures the switch turn-off level and the VCMON levels at the corner, and the path delay from CKIN to the sampling edge for each band at the VCMON floor and top. The floor and top are measured by the line bench's own decks, two vc points a band, and no table of another bench is read.
 
-The line bench also steps the supply at two paths: 5 ns, the 200 MHz lock path, and 10 ns, the 100 MHz one, where the line's share of the path and its bias current's share from the supply are largest. Each is taken in the lowest band whose span holds it, with vc interpolated from the table the bench has just measured (below). The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` and `line.supply_long_ps_per_mv` are the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The supply decks run at reltol 1e-4: at 3e-4 the 10 ns path at tt, 85 C failed the second test. The bound of 4 ps/mV (rows supply_sensitivity and supply_sensitivity_long) is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench).
+The line bench also steps the supply at two paths: 5 ns, the 200 MHz lock path, and 10 ns, the 100 MHz one, where the line's share of the path and its bias current's share from the supply are largest. Each is taken in the lowest band whose span holds it, with vc interpolated from the table the bench has just measured (below). The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, where the first edge is read after six periods because the line's bias settles from its operating point over about five edges, then steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` and `line.supply_long_ps_per_mv` are the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The supply decks run at reltol 1e-4: at 3e-4 the 10 ns path at tt, 85 C failed the second test. The bound of 4 ps/mV (rows supply_sensitivity and supply_sensitivity_long) is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench).
 
 The cause was the replica's bleed resistor from vp to VSS: its current, and with it the line's bias, followed VDD (vn rose about 0.105 mV per mV of VDD with vc held, scratch dc check of the line alone, schematic), and at a 10 ns path ss, -20 C gave -5.70 ps/mV. The bleed is now an NMOS gated by vn over a shorter res_high_po ([Design failures, Clock path](failures.md#clock-path)). The step's vc comes from 1/D, interpolated between the band's floor and top rows: the stage current follows vc almost linearly. With ln D between the same two rows the paths fell at 4.43 to 4.68 ns and 8.8 to 9.3 ns (clean-clone CI run on the tree of 70a0c75, where ss, -20 C read -2.31 and -3.19 ps/mV). The figures below are from the line bench at commit 98a6b85 (extracted line, `signoff sim signoff/dll.toml line --corner tt,ss,ff`). The path columns are the delays at the chosen vc.
 
@@ -23,6 +23,8 @@ The cause was the replica's bleed resistor from vp to VSS: its current, and with
 
 Against the old bleed (line bench at 133cb78, paths placed by ln D) the worst figures fell from -3.11 to -2.38 ps/mV at 5 ns and from -5.70 to -3.44 ps/mV at 10 ns, both at ss, -20 C, where the row keeps 14% of margin.
 
+The band plates are checked last. A switched-off plate is tied to its stage node by a minimum PMOS bypass, so it follows the node's swing and never falls below VSS (Design failures, Delay line). The deck holds vc at the 200 MHz lock point of the table, runs the line alone between its driver and the phase generator at 200 MHz, and steps the band code down into the lock band after four edges, which switches off the next band's group. It then runs 60 edges, the logic's 16 cycles of settling and 44 more, most of a loop run. The bench reads the plates of that group in stages 1 and 5 and prints the move of their mean from the 16th cycle to the last (`line.plate_drift_mv`), their lowest level over those cycles (`line.plate_low_v`) and the move of the line's output phase, the mean of the last five edges less that of the first five (`line.plate_delay_drift_ps`). Rows band_plate_drift (within 2 mV), band_plate_low (at least 0 V) and band_plate_path_drift (within 1 ps) hold them at every corner and both temperatures. The deck takes about 28 CPU-s a point.
+
 ## Model bench
 
 The model (`model/`, C++17) is an event-driven simulator of the loop around the logic compiled by Verilator. Events are reference edges, feedback edges, PFD resets and clk_logic edges, and between events vc moves linearly with the pump current. The path delay D(vc, band) is the line table of the bench that runs it, interpolated monotonically in ln D (Fritsch-Carlson), and Kdl = -dD/dvc comes from the same interpolant. The PFD is tri-state with its enable retimed to ref, LOCKWIN compares each reference edge with the nearest sampling edge, VCMON compares vc with its four levels at clk_logic edges, and REFMON drops present after its timeout. At lock the per-cycle gain is a = Icp*Kdl/C and the bandwidth f = -ln(1 - a)*Fref/(2*pi). The model bench measures the bandwidth from the decay of a 5 ps reference phase step at every lock point the search reaches.
@@ -35,7 +37,7 @@ The bandwidth spreads 2.5 times over every corner, temperature and lock point (1
 
 ## Loop bench
 
-`dllbench loop` measures the same parameters and asks the model for the band at 200 MHz. The line table is read with a slow CKIN (16 to 60 ns a period), and at 5 ns the path differs by about 1%, since the line's bias nodes and floating band plates ride on the stages' switching, so the bench reads the path at 200 MHz with vc held at the model's lock level (deck `line_rate_band*`, 18 edges of which the last six are averaged, 16 CPU-s at tt, run alone beside the CI run below) and scales that band's table by the ratio (`loop.rate_shift_ps`: +48.1, -42.9 and +61.4 ps at tt, ss and ff in the clean-clone CI run on the tree of 70a0c75). It then starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 120), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+`dllbench loop` measures the same parameters and asks the model for the band at 200 MHz. The line table is read with a slow CKIN (16 to 60 ns a period), and at 5 ns the path differs by about 1%, since the line's bias nodes and band plates ride on the stages' switching, so the bench reads the path at 200 MHz with vc held at the model's lock level (deck `line_rate_band*`, 18 edges of which the last six are averaged, 16 CPU-s at tt, run alone beside the CI run below) and scales that band's table by the ratio (`loop.rate_shift_ps`: +48.1, -42.9 and +61.4 ps at tt, ss and ff in the clean-clone CI run on the tree of 70a0c75). It then starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the fifth reference edge, runs a count of cycles set from the model's per-cycle gain (at most 120), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
 The loop bench runs the core on the supply network below, and the figures in the README come from the loop bench at commit 8d7e102 with the drivers on their own pad pair.
 

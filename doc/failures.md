@@ -6,6 +6,9 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Wrong edges paired at ss, -20 C.** The slowest points of the line's block bench came out one clock period long. The first pulse is lost while the floating band-capacitor plates settle from the operating point, so output edge n answered input edge n+1. The clock half period now exceeds each band's longest delay, and each delay is measured from the second input edge.
 - **First edge after the operating point is slow.** Rise and fall delays differed by up to 12 ns on the first wide pulse. A bottom plate whose switch is open starts at 0 V, so on the first falling edge it clamps through the switch junction and loads the stage with the whole capacitor. Benches measure after warm-up cycles. In the loop this costs one slow edge per stage after a band step.
+- **Switched-off band plates drifted for a hundred cycles (transistor loop at ff, -20 C in band 2 on the supply network, extracted line).** An open switch left its plate floating. The plate follows its stage node through the capacitor, so every falling edge pulled it below ground until the switch's drain junction clamped it, and its mean climbed from 0.31 V at cycle 2 to 0.46 V at cycle 100, still rising, while the sampling edge moved +1.6 ps over the last 40 cycles. Each plate now has a minimum PMOS bypass to its stage node, gated by its band's switch line, so a switched-off plate is tied to the node while the node is high and never falls below VSS. Over 44 cycles after a band step its mean moves by at most 0.12 mV and its lowest level is +0.14 to +0.18 V (line bench at every corner and both temperatures, extracted line, scratch run before commit).
+- **The bypasses slowed band 0 by a quarter (line bench, extracted line, scratch run).** A plate tied to its stage node loads it with its whole parasitic capacitance, about 2 fF to VSS, VDD and the switch lines, where a floating plate loaded it only in series with its capacitor, and each bypass adds its gate and junctions. Band 0's delays rose 23 to 28%, band 3's 3 to 4%, and the shortest path at ss, 85 C reached 4.83 ns against at most 5 ns (3.87 ns before). The starving devices now carry 2.5 times the replica current instead of twice (PMOS 7/0.7, NMOS 2.5/1). The shortest path is then 2.08 to 4.08 ns and the longest 12.06 to 41.41 ns.
+- **The supply steps read an unsettled first plateau (line bench at tt, ss and ff with the wider starving devices, extracted line).** The line's bias settles from its operating point over about five edges at the loop's rate (the path moved 17 ps at ff, -20 C from the second edge to the sixth), and the step down was read against the second edge, so the two steps disagreed by 0.5 to 1.3 ps/mV at four of six points and the bench stopped. The first plateau is now read after six periods.
 - **Band overlap at ff, 85 C is thin.** Bands 0 and 1 overlap by 13.7% of the narrower span in the line's block bench (20% was the design target, 10% the limit). Closed by the redrawn line below: at least 23% at every corner and temperature (line bench).
 - **Delay gain varies about seven times inside a band.** d(ln delay)/d(vc) runs from about 3.2 per V at the floor to 0.4 per V at the top, because the core inverter, not the starving device, limits the current near the top. Closed by the redrawn line below.
 - **ss, -20 C is near threshold at the vc floor.** In band 0 the delay rose from 2.8 to 6.5 ns between 0.57 and 0.50 of VDD. The redrawn line's replica keeps the starving devices in strong inversion there.
