@@ -16,7 +16,7 @@ HEADERS := $(wildcard $(addsuffix /*.hpp,$(SOURCE_DIRS)) model/*.hpp)
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt loop-slow-edge loop-skew-edge loop-supply-step plots params crossings band-step rj clean layout layout-plot datasheet flow
+.PHONY: all unit check loop-tt loop-slow-edge loop-skew-edge loop-supply-step loop-rates plots params crossings band-step rj clean layout layout-plot datasheet flow
 
 all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests model
 
@@ -155,6 +155,23 @@ loop-supply-step: all layout
 	signoff sim signoff/crossings/dll_crossings.toml loop --corner ss_cold --at supply_step_mv=-50 -j 1 \
 	  --out build/loop_supply_step/signoff > build/loop_supply_step/loop.txt 2>&1; \
 	  status=$$?; cat build/loop_supply_step/loop.txt; exit $$status
+
+# Transistor loop at tt and ss at 100 and 150 MHz on the supply network, outside CI. signoff's --at
+# hands the rate to dllbench as SIGNOFF_CKIN_MHZ. The four runs go side by side, one core each.
+LOOP_RATE_CORNERS := tt ss
+LOOP_RATES := 100 150
+
+loop-rates: all layout
+	@mkdir -p build/loop_rates
+	@pids=""; for corner in $(LOOP_RATE_CORNERS); do for rate in $(LOOP_RATES); do \
+	  run=build/loop_rates/$${corner}_$${rate}; mkdir -p $$run; \
+	  signoff sim signoff/dll.toml loop --corner $$corner --at ckin_mhz=$$rate -j 1 --out $$run/signoff \
+	    > $$run/loop.txt 2>&1 & pids="$$pids $$!"; \
+	done; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LOOP_RATE_CORNERS); do for rate in $(LOOP_RATES); do \
+	  cat build/loop_rates/$${corner}_$${rate}/loop.txt; \
+	done; done; exit $$status
 
 # Plots from the last typical loop run (gnuplot)
 plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv

@@ -248,6 +248,33 @@ void testSupplyStepChoice() {
     unsetenv(name);
 }
 
+void testCkinRate() {
+    const char* name = "SIGNOFF_CKIN_MHZ";
+    unsetenv(name);
+    check("no rate chosen without the variable", !ckinRateChosen());
+    near("bench's own 200 MHz", ckinPeriod(), 5e-9, 1e-18);
+
+    setenv(name, "100", 1);
+    check("rate chosen with the variable", ckinRateChosen());
+    near("100 MHz is a 10 ns period", ckinPeriod(), 10e-9, 1e-18);
+    setenv(name, "150", 1);
+    near("150 MHz", ckinPeriod(), 1e-6 / 150, 1e-18);
+    setenv(name, "200", 1);
+    near("200 MHz chosen", ckinPeriod(), 5e-9, 1e-18);
+
+    setenv(name, "150MHz", 1);
+    throws("garbled rate", [] { ckinPeriod(); });
+    setenv(name, "", 1);
+    throws("empty rate", [] { ckinPeriod(); });
+    setenv(name, "99.9", 1);
+    throws("rate under 100 MHz", [] { ckinPeriod(); });
+    setenv(name, "250", 1);
+    throws("rate over 200 MHz", [] { ckinPeriod(); });
+    setenv(name, "nan", 1);
+    throws("rate not a number", [] { ckinPeriod(); });
+    unsetenv(name);
+}
+
 // LINE TABLE
 
 void testOverlap() {
@@ -329,6 +356,10 @@ void testFiles() {
         throws("echo value missing", [&] { requireValue(values, "switch.vtx", "echo_good.log"); });
     });
     throws("garbled echo value", [] { readEchoValues("cases/echo_garbled.log"); });
+    check("end of 19 periods at 150 MHz as echoed", reachedEnd(1.28386e-7, 1.28386376213e-7));
+    check("end as echoed at 200 MHz", reachedEnd(8.1455e-7, 8.1455e-7));
+    check("a run stopped one 10 ps step short", !reachedEnd(1.28376e-7, 1.28386376213e-7));
+    check("a run stopped early", !reachedEnd(6.76e-8, 1.28386376213e-7));
     throws("number with trailing text", [] { parseNumber("1.5V", "test"); });
     throws("empty number", [] { parseNumber("", "test"); });
 }
@@ -520,6 +551,7 @@ void testRunLength() {
     check("cap of 120 is reported", capped.cycles == 120 && capped.needed == 140 && capped.capped);
     check("start inside the floor needs the fit window", runLength(0.05, 0.1e-12, 1000).cycles == 75);
     check("half the gain runs 283", runLength(0.025, 150e-12, 1000).cycles == 283);
+    check("a fast loop runs the fit's least window past its decay", runLength(0.17, 100e-12, 1000).cycles == 54);
     throws("run length without a gain", [] { runLength(0, 150e-12, 1000); });
     throws("run length from a NaN start", [] { runLength(0.05, NAN, 1000); });
     throws("run length with no cap", [] { runLength(0.05, 150e-12, 0); });
@@ -955,6 +987,7 @@ int main() {
     runs("power", testPower);
     runs("ckin ramp", testCkinRamp);
     runs("supply step choice", testSupplyStepChoice);
+    runs("reference rate choice", testCkinRate);
     runs("overlap", testOverlap);
     runs("delays", testDelays);
     runs("files", testFiles);

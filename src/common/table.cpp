@@ -150,6 +150,10 @@ double requireValue(const std::map<std::string, double>& values, const std::stri
     return found->second;
 }
 
+// ngspice's echo prints six significant digits, so a stop time that is not round, such as one
+// made of 6.667 ns periods, reads up to 5e-6 of itself away from the deck's own
+bool reachedEnd(double last, double stop) { return std::fabs(last - stop) <= 1e-5 * std::fabs(stop); }
+
 void writeCsv(const std::string& path, const std::vector<std::string>& names,
               const std::vector<std::vector<double>>& columns) {
     if (names.size() != columns.size())

@@ -28,6 +28,8 @@ DataTable readCsv(const std::string& path);
 std::map<std::string, double> readEchoValues(const std::string& path);
 double requireValue(const std::map<std::string, double>& values, const std::string& name,
                     const std::string& source);
+// Whether a run's last time point, as echoed, is its stop time
+bool reachedEnd(double last, double stop);
 
 void writeCsv(const std::string& path, const std::vector<std::string>& names,
               const std::vector<std::vector<double>>& columns);

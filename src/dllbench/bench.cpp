@@ -98,7 +98,7 @@ std::string edgeControl(const std::string& name, double stop, const std::string&
 }
 
 void requireEnd(const DeckResult& result, double stop) {
-    if (std::fabs(requireValue(result.values, "dllbench.tlast", result.log) - stop) > 1e-6 * stop)
+    if (!reachedEnd(requireValue(result.values, "dllbench.tlast", result.log), stop))
         throw std::runtime_error(result.log + ": the run did not reach its end");
 }
 

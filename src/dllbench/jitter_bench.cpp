@@ -27,7 +27,7 @@ constexpr int kicksPerNode = 20;
 constexpr int biasFollowing = 1;        // unkicked edges counted after a bias kick
 constexpr int denseKicks = 13;
 constexpr int kicksBetweenBaselines = 10;
-constexpr int warmupCycles = 3;
+constexpr int warmupCycles = 6;     // the line's bias settles from its operating point over about four edges at 100 MHz
 constexpr int timingCycles = 8;
 constexpr int trackedLaunch = 6;        // launch measured in the timing run
 constexpr double kickRamp = 5e-12;      // triangle 10 ps wide
@@ -77,7 +77,7 @@ const std::vector<KickNode> kickNodes = {
     {"rx", "xpath.ck_rx", "ckin", "", Edge::Rising, 10e-15, false, "rx", 1},
     {"stage_fall", "xpath.xline.s5", "xpath.xline.s4", "", Edge::Falling, 0.35e-15, false, "line_stage", 5},
     {"stage_rise", "xpath.xline.s6", "xpath.xline.s5", "", Edge::Rising, 0.35e-15, false, "line_stage", 5},
-    {"drv", "xpath.ph_data", "xpath.ck_dl", "xpath.xphgen.refback", Edge::Falling, 15e-15, false, "drv", 1},
+    {"drv", "xpath.ph_data", "xpath.ck_dl", "xpath.xphgen.refback", Edge::Falling, 10e-15, false, "drv", 1}, // 15 fC read 1.60 times the single shift doubled at ss
     {"vn", "xpath.xline.vn", "", "", Edge::Rising, 0.4e-15, true, "line_bias", 1},
     {"vp", "xpath.xline.vp", "", "", Edge::Rising, 0.4e-15, true, "line_bias", 1},
 };
@@ -152,7 +152,7 @@ Timing measureTiming(const Workspace& workspace, const Shared& shared, int band,
             << "echo \"dllbench.tlast = $&tlast\"\n";
     std::vector<DeckResult> results =
         workspace.run({{"rj_timing", pathCircuit(supply, band, period, vcLock), control.str(), kickOptions}}, true);
-    if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
+    if (!reachedEnd(requireValue(results[0].values, "dllbench.tlast", results[0].log), stop))
         throw std::runtime_error(results[0].log + ": the run did not reach its end");
 
     DataTable data = readWrdata(workspace.path("rj_timing.txt"));
@@ -422,7 +422,7 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
         decks.push_back({"rj_noise_" + noiseCases[index].first, noiseCommon + noiseCases[index].second, control.str()});
     }
     std::vector<DeckResult> results = workspace.run(decks, true);
-    if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
+    if (!reachedEnd(requireValue(results[0].values, "dllbench.tlast", results[0].log), stop))
         throw std::runtime_error(results[0].log + ": the run did not reach its end");
     double sessionCpu = childrenCpuSeconds() - cpuBefore;
 

@@ -32,6 +32,10 @@ constexpr double startTolerance = 5e-3;
 
 constexpr const char* ckinEdgeVariable = "SIGNOFF_CKIN_EDGE_1090_PS";
 constexpr const char* supplyStepVariable = "SIGNOFF_SUPPLY_STEP_MV";
+constexpr const char* ckinRateVariable = "SIGNOFF_CKIN_MHZ";
+
+constexpr double loopPeriod = 5e-9;
+constexpr double lowestRateMhz = 100, highestRateMhz = 200;
 
 }  // namespace
 
@@ -50,6 +54,20 @@ double ckinRamp() {
         throw std::runtime_error(std::string(name) + " asks for a " + number(ramp * 1e12) +
                                  " ps CKIN ramp, outside 50 to 1000 ps");
     return ramp;
+}
+
+// Reference rate of make loop-rates, through signoff's --at as for the CKIN edge. CI keeps 200 MHz.
+bool ckinRateChosen() { return std::getenv(ckinRateVariable) != nullptr; }
+
+double ckinPeriod() {
+    const char* value = std::getenv(ckinRateVariable);
+    if (!value)
+        return loopPeriod;
+    double rate = parseNumber(value, ckinRateVariable);
+    if (!(rate >= lowestRateMhz && rate <= highestRateMhz))
+        throw std::runtime_error(std::string(ckinRateVariable) + " asks for " + number(rate) +
+                                 " MHz, outside 100 to 200 MHz");
+    return 1e-6 / rate;
 }
 
 // Board supply step of make loop-supply-step, through signoff's --at as for the CKIN edge
@@ -217,7 +235,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";
     std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), loopTolerance}}, true);
-    if (std::fabs(requireValue(results[0].values, "dllbench.tlast", results[0].log) - stop) > 1e-6 * stop)
+    if (!reachedEnd(requireValue(results[0].values, "dllbench.tlast", results[0].log), stop))
         throw std::runtime_error(results[0].log + ": the run did not reach its end");
 
     DataTable data = readWrdata(workspace_.path("loop.txt"));

@@ -59,6 +59,10 @@ constexpr std::size_t powerCycles = 20;  // five logic clock cycles
 double ckinRamp();
 bool ckinEdgeChosen();
 
+// Period of the loop run's reference, 5 ns unless a make target chose another rate
+double ckinPeriod();
+bool ckinRateChosen();
+
 // Board supply step while locked, chosen by a make target, V
 constexpr double supplyRise = 1e-9;
 bool supplyStepChosen();

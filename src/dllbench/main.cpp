@@ -25,7 +25,6 @@
 
 namespace {
 
-constexpr double loopPeriod = 5e-9;
 // The run length grows with the log of the start error, and the ss run, capped, sets CI's wall
 // time. From 1% early at ss (fitted a = 0.0375) the error falls to 0.5 ps in about 120 cycles.
 constexpr double startFraction = 0.99;  // fb 1% of a period early
@@ -81,6 +80,8 @@ int main(int argc, char** argv) {
 
     try {
         using namespace dll;
+        const double loopPeriod = ckinPeriod();
+        const std::string rateText = number(1e-6 / loopPeriod) + " MHz";
 
         // CORNER AND NETLIST CHECKS
         Corner corner = readCorner(currentFolder());
@@ -311,7 +312,8 @@ int main(int argc, char** argv) {
         // LOOP START FROM THE MODEL
         dllmodel::LockResult target = search.lock;
         if (!target.locked || !target.onePeriod)
-            throw std::runtime_error("the model does not lock at one period at 200 MHz, so the run has no start");
+            throw std::runtime_error("the model does not lock at one period at " + rateText +
+                                     ", so the run has no start");
 
         // The band's table is read at its own slow CKIN; the path at the loop's rate scales it
         {
@@ -333,7 +335,7 @@ int main(int argc, char** argv) {
         }
         dllmodel::Bandwidth expected = dllmodel::openBandwidth(model, 1 / loopPeriod, target.band);
         if (!expected.fit.valid)
-            throw std::runtime_error("the model gives no per-cycle gain at the 200 MHz lock point");
+            throw std::runtime_error("the model gives no per-cycle gain at the " + rateText + " lock point");
         dllmodel::Line line(model);
         LoopStart start;
         start.period = loopPeriod;
@@ -351,8 +353,8 @@ int main(int argc, char** argv) {
         }
         start.supply = corner.vdd;
         start.switchLevel = shared.switchLevel;
-        note("band " + std::to_string(start.band) + ", vc " + number(start.vcStart) + " V at the start, " +
-             std::to_string(start.cycles) + " cycles (model a = " + number(expected.fit.a) +
+        note("reference at " + rateText + ", band " + std::to_string(start.band) + ", vc " + number(start.vcStart) +
+             " V at the start, " + std::to_string(start.cycles) + " cycles (model a = " + number(expected.fit.a) +
              (length.capped ? ", capped" : "") + ")");
 
         // TRANSISTOR RUN
@@ -365,7 +367,7 @@ int main(int argc, char** argv) {
         std::string errorPath = workspace.path("loop_error.csv");
         std::string vcPath = workspace.path("loop_vc.csv");
         writeTrajectory(pairing.pairs, trajectory.vc, loopPeriod, errorPath, vcPath);
-        if (!ckinEdgeChosen() && !supplyStepChosen())
+        if (!ckinEdgeChosen() && !supplyStepChosen() && !ckinRateChosen())
             copyForPlots(corner, {tablePath, errorPath, vcPath});
 
         // Response from the first cycle after release up to the step
@@ -385,6 +387,8 @@ int main(int argc, char** argv) {
             throw std::runtime_error("the run gives " + std::to_string(response.size()) + " paired cycles before the step");
         TailFit fit = fitTail(response, expected.fit.a);
         LockVerdict verdict = lockVerdict(fit, pairing, harm, loopPeriod);
+        if (ckinRateChosen())
+            figure("loop.ckin_mhz", 1e-6 / loopPeriod);
         figure("loop.band", start.band);
         figure("loop.cycles", static_cast<double>(response.size()));
         figure("loop.fit_gain", fit.gain);

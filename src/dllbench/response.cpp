@@ -274,10 +274,14 @@ RunLength runLength(double expectedGain, double startError, std::size_t cap) {
     if (std::fabs(startError) > runFloor)
         decay = std::ceil(std::log(runFloor / std::fabs(startError)) / std::log(1 - gain));
 
-    // The fit window and the figure cycles lie inside the decay, so the run is the longer of
-    // the decay and the window
+    // The fit window of about 3/a cycles and the figure cycles lie inside the decay, so the run is
+    // the longer of the decay and the window. Where the fit's least window is longer than 3/a, as
+    // at 100 MHz (a = 0.17 at tt), the run grows by the difference, so that the window still
+    // starts on the steady tail and not on the first cycles after release.
+    const double window = std::ceil(3 / gain);
+    const double extra = std::max(0.0, static_cast<double>(minimumWindow) - window);
     RunLength length;
-    length.needed = static_cast<std::size_t>(std::max(decay, std::ceil(3 / gain)));
+    length.needed = static_cast<std::size_t>(std::max(decay, window) + extra);
     length.capped = length.needed > cap;
     length.cycles = std::min(length.needed, cap);
     return length;

@@ -105,7 +105,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Period-step cases expected a search (logic bench).** period_step_late and period_step_early required LOCK low 100 reference cycles after a period step of 8%. Under the tracking rule the loop pulls the edge back in the same band and LOCK returns after 94 to 98 cycles, so the cases now require the fall, LOCK back in the same band without a preset, and STATUS.lost set.
 - **An edge shift kept through a new search gave a path below zero delay (logic bench, floor_after_loss).** The case shifts the model's sampling edge to drive vc to the floor after a loss of lock. Kept through the search, the shift (2.7 ns at tt, -20 C, 140 MHz) equalled band 0's own delay at its top, and the search ended in CAL_FAIL or no lock. The case removes the shift once the search has restarted.
 
-- **The model's detector offset disagrees with the pfd bench (model bench's detector deck, ff, -20 C). Not mended.** At the four VCMON levels the model's deck puts the zero of the net charge at +0.8, -9.9, -17.9 and -16.4 ps (floor to top; the model's offset, added to fb, is its negative), where the pfd bench, at the same corner and temperature, reads +2.0, -3.6, -5.8 and -3.9 ps. The model's deck runs at the default tolerances with a 20 ps maximum step, the settings that the pfd bench had already left (CI time, block decks held to a small maximum step), and reads the charge at zero phase with vc at the inner top as 0.499 fC against 0.135 fC with a 2 ps step. At the pfd bench's settings (chgtol 0.01 fC, trtol 2, 100 ps maximum step) it read every charge within 0.008 fC of the 2 ps step and the zeros at +2.3, -3.5, -5.9 and -3.9 ps (the detector deck at ff and at tt, both at -20 C, run by hand with each setting). With that change (commit 4165988) the model put the 200 MHz lock at ff in band 2 instead of band 1, and there the transistor loop on the supply network did not settle: its four-cycle means still rose by 0.06 to 0.16 ps every four cycles at the end of the run, the fit's rms residual read 0.39 ps against at most 0.3 ps, and the loop bench gave no figures at ff (clean-clone CI run at 093075a). The same band-2 deck on an ideal supply settled, its four-cycle steps shrinking by about a fifth every four cycles (scratch run), and with the pump of e985354 it settled too, at +16.3 ps. The same supply-network deck with 60 more cycles after its reference step (scratch run) climbed back from -6 ps and levelled off near +2 ps, its four-cycle means moving by under 0.1 ps at the end, so the tail is a slow mode of roughly 100 cycles and not a runaway; its cause is not known. The change was reverted, and the model's offset stays as wrong as before, on the pending list (model_detector).
+- **The model's detector offset disagrees with the pfd bench (model bench's detector deck, ff, -20 C). Mended later.** At the four VCMON levels the model's deck puts the zero of the net charge at +0.8, -9.9, -17.9 and -16.4 ps (floor to top; the model's offset, added to fb, is its negative), where the pfd bench, at the same corner and temperature, reads +2.0, -3.6, -5.8 and -3.9 ps. The model's deck runs at the default tolerances with a 20 ps maximum step, the settings that the pfd bench had already left (CI time, block decks held to a small maximum step), and reads the charge at zero phase with vc at the inner top as 0.499 fC against 0.135 fC with a 2 ps step. At the pfd bench's settings (chgtol 0.01 fC, trtol 2, 100 ps maximum step) it read every charge within 0.008 fC of the 2 ps step and the zeros at +2.3, -3.5, -5.9 and -3.9 ps (the detector deck at ff and at tt, both at -20 C, run by hand with each setting). With that change (commit 4165988) the model put the 200 MHz lock at ff in band 2 instead of band 1, and there the transistor loop on the supply network did not settle: its four-cycle means still rose by 0.06 to 0.16 ps every four cycles at the end of the run, the fit's rms residual read 0.39 ps against at most 0.3 ps, and the loop bench gave no figures at ff (clean-clone CI run at 093075a). The same band-2 deck on an ideal supply settled, its four-cycle steps shrinking by about a fifth every four cycles (scratch run), and with the pump of e985354 it settled too, at +16.3 ps. The same supply-network deck with 60 more cycles after its reference step (scratch run) climbed back from -6 ps and levelled off near +2 ps, its four-cycle means moving by under 0.1 ps at the end, so the tail is a slow mode of roughly 100 cycles and not a runaway; its cause is not known. The change was reverted, and the model's offset stays as wrong as before, on the pending list (model_detector).
+- **The band-2 tail at ff came from the floating band plates.** With the plates bypassed (Delay line) the model's detector deck runs at the pfd bench's tolerances again. The model then puts the 200 MHz lock at ff in band 2, and the transistor loop on the supply network settles there in 66 cycles at +1.25 ps with 11.2% model agreement (loop bench at tt, ss and ff on the tree of e1ec2b6, scratch run before the CI run).
 
 ## Loop benches
 
@@ -135,6 +136,9 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The sampling edge alternates by about 19.5 ps at ff in band 1 on the supply network (loop run at ff with 1 pF added on the pump's vp, merged design).** deterministic_jitter read 19.7 ps against at most 15 ps (18.2 ps without the added 1 pF, loop bench at ff at 0d35753), a clean period-2 pattern (+4.6 and -14.8 ps), while vc alternates by only 0.13 mV, about 1.3 ps through the line's 10 ps/mV there. The same lock on the ideal supply gives 0.014 ps, and tt and ss on the supply network 1.25 and 1.09 ps. The pattern is not present at release: it grows over about 20 cycles as the error settles and then holds, as a period-2 mode of the loop would. It was first put down to the logic's unequal charge on the two edges of clk_logic, which was wrong. Eight copies of the CI run's ff loop deck (commit 6491256, extracted line and schematic blocks), each with one change and run by hand, gave the peak-to-peak of the last 20 cycles before the reference step: the logic's load removed 17.5 ps; the logic's rails through 25 ohm each with 100 pF of its own 17.5 ps; the line's VDD through 50 ohm with 20 pF 16.6 ps; the receivers, their buffers and DLYREF on rails through 50 ohm each with 20 pF between them 18.2 ps; VCMON on an ideal supply 14.3 ps; DIV4 on an ideal supply 15.3 ps; the receivers, their buffers and DLYREF on an ideal supply tied to the board's ground 1.09 ps, with no alternation; the drivers on a pad pair of their own (a second copy of the package and grid model from the same board supply, with 30 pF of decoupling) no alternation either (that copy's operating point failed and the run started from vc at 0.21 V, so it settled late, but its last edges moved smoothly). The cause is therefore the drivers' edge: at lock it lands on the reference edge at CKIN by design, and its return current lifts the core's VSS for about 100 ps while the receivers switch. Their threshold moves against the board-referenced CKIN, by an amount that depends on where the previous sampling edge fell, and in band 1 at ff that coupling fed the error back with the wrong sign from one cycle to the next. A filter between the receivers' rails does not help, since the bounce is common to both rails against the board. Fix: the drivers take their rails from a pad pair of their own (dll_path and dll_core ports vddo and vsso, a second decoupling cell on them, and a second copy of the package and grid model in the loop deck). The loop bench at 8d7e102 then gave 0.74 ps at ff (band 1), 0.89 ps at tt and 1.19 ps at ss, with no period-2 pattern, and the ff operating point converged with a guess for both rail pairs.
 - **The operating point of the ff loop deck failed (loop bench at ff, merged design).** Dynamic and true gmin stepping and source stepping failed, the transient op found a state with vc 0.21 V above the core's VSS, and the run ended in a slip at launch 4. It fails the same way in the bench's folder, whose `.spiceinit` sets the compatibility mode, and converged only without it, so a first hand run outside the folder did not show it. `noopiter` and more gmin and source steps did not help. A `.nodeset` of the core's rails at the supply and ground lets true gmin stepping converge with vc where `.ic` puts it, and the loop bench now fails when vc does not start within 5 mV of that level.
 - **model_agreement missed at tt after the bleed change (clean-clone CI run on the tree of commit da43f1c, 75.2% against at most 20%).** The line's new bleed moved the 200 MHz lock at tt from band 0 to band 1, near the top of its window. The loop started at -9.1 ps instead of the -50 ps planned, and the first cycles' errors (-9.1, -3.8, -0.7 ps) moved with vc held, so the comparison was made on a response no larger than the run's start-up. Cause: the line table is read with a CKIN of 16 to 60 ns a period, and at the loop's 5 ns the same path is slower, because the bias nodes ride on the stages' switching (vn 2.6 mV lower and vp 1.4 mV higher on average at 200 MHz than at 40 MHz). With vc held at 1.163 V in band 1 at tt the path read 5.288 ns at 40 MHz and 5.343 ns at 200 MHz on the extracted line, a shift of 55 ps, and the schematic line gave 48 ps with the new bleed and 57 ps with the old one (scratch decks from the loop bench's table deck, CKIN period changed), so the effect is not new, only larger where the lock now sits. Fix: the loop bench reads the path at its own rate at the model's lock vc in a deck of its own and scales the band's table by the ratio before it plans the start (`loop.rate_shift_ps`, +48.1 ps at tt, and -42.9 and +61.4 ps at ss and ff in the clean-clone CI run on the tree of 70a0c75). The same bench then started at -56.8 ps and gave 8.1% (loop bench at tt on the tree of db37fd5).
+- **The loop bench refused every run at 150 MHz (make loop-rates, tt and ss).** The path deck at the loop's rate was judged as not having reached its end. ngspice echoes six significant digits, and the bench compared the echoed last time point with the stop time within 1e-6 of it. With 6.667 ns periods the stop time is not round (1.28386376e-7 s read back as 1.28386e-7), which 100 and 200 MHz never showed. The line, loop and rj decks now share one end test with a tolerance of 1e-5 of the stop time, under which a run stopped one 10 ps step short at 128 ns still fails.
+- **The loop at tt, 100 MHz ran too few cycles for its own fit.** From the model's a = 0.17 the run-length rule gave 36 response cycles, fewer than the 40 that the tail fit needs. At 40 cycles the fit window started at release and took in the first, non-exponential cycles (rms 2.25 ps against at most 0.3 ps). Where the fit's least window is longer than 3/a, the run now grows by the difference, 54 cycles at tt, 100 MHz (fit rms 0.10 ps). Runs at 200 MHz are unchanged, because 3/a is already 40 or more there.
+- **The random-jitter bench's unkicked edges scattered four times more with the wider starving devices (rj bench at ss and ff).** The scatter rose from 0.38 to 1.61 ps at ss and from 0.17 to 0.69 ps at ff, because the line's bias still settled from its operating point after the three warm-up cycles, and at ss a single stage kick of 5.7 ps fell under four times the scatter, so the bench stopped. The kick deck now warms up for six cycles.
 
 ## CI time
 
