@@ -654,12 +654,29 @@ loop moved onto the package and grid supply.
      - moderate
      - The replica's bleed resistor from vp, whose current followed VDD, is
        an NMOS gated by vn over a shorter res_high_po, and the line bench
-       measures both paths. Not done: damping of the package resonance and
-       the loop on the supply network at 100 and 150 MHz (pending
-       supply_resonance).
+       measures both paths. The decoupling cell's series resistance is sized
+       to damp the package resonance (next row), and the loop runs on the
+       supply network at 100 and 150 MHz outside CI.
      - Rows supply_sensitivity and supply_sensitivity_long at every corner
        and both temperatures (line bench, extracted line; worst -2.38 and
-       -3.44 ps/mV at ss, -20 C in the clean-clone CI run at e2b83a0).
+       -3.44 ps/mV at ss, -20 C in the clean-clone CI run at e2b83a0);
+       make loop-rates, the loop at tt and ss at 100 and 150 MHz (Benches
+       and CI).
+   * - 43
+     - The decoupling cell carried its 0.94 ohm of channel resistance as a
+       plain resistor, which left the package resonance near 456 MHz at a
+       Q of about 2.4, and the datasheet's area multiplied the cell's
+       8,192 um2 of devices by the routing factor of 5.2, so two cells
+       counted 85,197 um2 against about 10,000 um2 each.
+     - moderate
+     - A poly resistor of the kit (res_generic_po, 64 x 4.5 um, 3.4 ohm at
+       tt) in series with the array brings the Q to about 1.2 in
+       simulation. The datasheet counts the cell by the size of its array
+       of fingers from the PDK's rules, 9,355 um2 a cell, plus its resistor.
+     - The datasheet generator's unit tests for the array estimate; the
+       loop bench on the supply network at every corner and make
+       loop-rates, old and new resistor side by side at tt and ss (Benches
+       and CI).
    * - 44
      - The model's detector deck at the pfd bench's tolerances put the
        200 MHz lock at ff in band 2, where the transistor loop on the supply

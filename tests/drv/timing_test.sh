@@ -8,11 +8,7 @@ trap 'rm -rf "$work"' EXIT
 label="drv timing"
 source "$(dirname "$0")/../lib/deck_checks.sh"
 
-arithmetic=$(awk '/^\* SWITCH CLOCK TIMING/{on=1} /^\.endc/{on=0} on{print}' "$deck")
-if [ -z "$arithmetic" ] || ! grep -q "nonoverlap_ps" <<< "$arithmetic"; then
-    echo "drv timing: the arithmetic section of $deck was not found" >&2
-    exit 1
-fi
+section "$deck" "SWITCH CLOCK TIMING" nonoverlap_ps
 
 failures=0
 checks=0
@@ -47,19 +43,6 @@ let tdataup3 = 14.60e-9"
 # change VECTORS NAME VALUE: the vectors with NAME given another value
 change() {
     sed "s/^let $2 = .*/let $2 = $3/" <<< "$1"
-}
-
-# run NAME VECTORS
-run() {
-    cat > "$work/$1.sp" <<DECK
-drv timing test $1
-.control
-$2
-$arithmetic
-.endc
-.end
-DECK
-    (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2>&1)
 }
 
 # KNOWN ANSWERS

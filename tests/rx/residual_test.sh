@@ -8,11 +8,7 @@ trap 'rm -rf "$work"' EXIT
 label="rx residuals"
 source "$(dirname "$0")/../lib/deck_checks.sh"
 
-arithmetic=$(awk '/^\* TERMS AND RESIDUALS/{on=1} /^\.endc/{on=0} on{print}' "$deck")
-if [ -z "$arithmetic" ] || ! grep -q "residual_shift_ps" <<< "$arithmetic"; then
-    echo "rx residuals: the arithmetic section of $deck was not found" >&2
-    exit 1
-fi
+section "$deck" "TERMS AND RESIDUALS" residual_shift_ps
 
 failures=0
 checks=0
@@ -49,19 +45,6 @@ slow() {
         printf "let trxr_s = %.6e\n", ck + 522e-12
         printf "let tfb_s = %.6e\n", ck + 602e-12
     }'
-}
-
-# run NAME VECTORS
-run() {
-    cat > "$work/$1.sp" <<DECK
-rx residuals test $1
-.control
-$2
-$arithmetic
-.endc
-.end
-DECK
-    (cd "$work" && ngspice -b "$1.sp" > "$1.log" 2>&1)
 }
 
 

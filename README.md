@@ -31,7 +31,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | block | file | design |
 |---|---|---|
 | RX, RXR, BUF, DLYREF | cells/rx.spice | RX is a low-Vt first stage whose trip sits 108 to 162 mV above VDD/2, so that a slow falling CKIN edge trips it early by about the lag that the slow edge adds, then a light squaring stage and the output inverter. RXR is the same cell. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair. |
-| VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at twice its current, with core inverters wide enough that the starving devices set the current over the whole window. A bleed beside the replica, a low-Vt NMOS gated by vn over a res_high_po, flattens the gain and cancels most of its drift with temperature, and being driven from vn its current does not follow the supply. Three groups of cap_mim_m3_1 loads switched by NMOS give four bands, decoded from a Gray code. tap is stage 4. |
+| VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at 2.5 times its current, with core inverters wide enough that the starving devices set the current over the whole window. A bleed beside the replica, a low-Vt NMOS gated by vn over a res_high_po, flattens the gain and cancels most of its drift with temperature, and being driven from vn its current does not follow the supply. Three groups of cap_mim_m3_1 loads switched at their bottom plates by NMOS give four bands, decoded from a Gray code, and a minimum PMOS bypass ties each switched-off plate to its stage node, so it never falls below VSS. Each stage is the drawn stage cell (subcircuit vcdl_stage). tap is stage 4. |
 | PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate fed by its own copy of up, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. up's last stage is slowed so that the up and dn current windows are equal where each steering pair hands over, and dn's last stage is fast so that the ends of upb and dn meet. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The dump buffer's mirrors are long, so the dump node stays within 9 mV of vc over the window. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
 | LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (2.80 pF at tt in the model bench's AC deck, CI run at 435a9c4), no resistor. |
@@ -150,7 +150,7 @@ signoff sim signoff/dll.toml rx --corner tt --out /tmp/rx_tt -j 1
 cd /tmp/rx_tt/spec/rx/tt && SPICE_USERINIT_DIR=/tmp/rx_tt/spice ngspice run.sp
 ```
 
-Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in [Crossing runs](doc/crossings.md)), `make band-step` follows the edges after a band step (outside CI, results in [Band step runs](doc/band_step.md)), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make loop-skew-edge` the same at sf, 1.71 V, -20 C, `make loop-supply-step` the loop at ss, 1.71 V, -20 C with a 50 mV supply drop (`--at supply_step_mv=-50`), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
+Other targets: `make params` regenerates the logic bench's parameter sets in `tests/cases/` from the model bench at tt, `make crossings` runs each block's own bench at the crossings of the specification's ranges (outside CI, results in [Crossing runs](doc/crossings.md)), `make band-step` follows the edges after a band step (outside CI, results in [Band step runs](doc/band_step.md)), `make rj` runs the random-jitter bench alone at tt, ss and ff, `make loop-slow-edge` runs the tt loop with 500 ps CKIN edges (signoff's `--at ckin_edge_1090_ps=500`, which CI never sets), `make loop-skew-edge` the same at sf, 1.71 V, -20 C, `make loop-supply-step` the loop at ss, 1.71 V, -20 C with a 50 mV supply drop (`--at supply_step_mv=-50`), `make loop-rates` the loop at tt and ss at 100 and 150 MHz (`--at ckin_mhz`), `make flow` runs the logic's flow alone, `make datasheet RUN=build/signoff/dll` regenerates the datasheet's tables from a finished sign-off run, and `make plots` redraws the plots from the runs that the loop and model benches leave in `build/runs/`.
 
 | folder | contents |
 |---|---|

@@ -47,6 +47,17 @@ With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt wi
 
 `make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges (outside CI). On the tree of commit db37fd5 (extracted line, schematic blocks) it locked in band 0 and settled at +48.9 ps with 1.54 ps of jitter, 2.24 mW and 12.6% model agreement, inside static_phase_error (100 ps) and at the edge of static_phase_error_slow_extracted (50 ps). With the bench's 100 ps edges the review's run at sf, -20 C settled at +1.2 ps on the design before the line's new bleed, and that run was not repeated here, so the shift is about 48 ps. The receiver's trip at sf is the cause (item receiver_skew).
 
+`make loop-rates` runs the loop at tt and ss at 100 and 150 MHz on the supply network (signoff's `--at ckin_mhz`, which CI never sets, outside CI). The search, the rate deck, the start and the run length all follow the chosen rate. On the tree of commit 88dc4c6 (extracted line, schematic blocks, four runs side by side, 34 CPU-minutes in all) every run settled and met every row that the loop bench judges:
+
+| corner, rate | band | cycles | static_phase_error | deterministic_jitter | core ripple pk-pk | f/4 amplitude | f/2 amplitude | model_agreement | power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C, 100 MHz | 3 | 61 | -1.95 ps | 6.01 ps | 21.0 mV | 0.159 mV | 0.442 mV | 8.1% | 1.64 mW |
+| tt 1.8 V, 27 C, 150 MHz | 2 | 71 | -2.49 ps | 1.39 ps | 21.0 mV | 0.247 mV | 0.720 mV | 7.9% | 2.13 mW |
+| ss 1.71 V, 85 C, 100 MHz | 2 | 64 | -2.17 ps | 2.60 ps | 16.5 mV | 0.151 mV | 0.417 mV | 9.3% | 1.37 mW |
+| ss 1.71 V, 85 C, 150 MHz | 0 | 67 | -2.96 ps | 1.00 ps | 16.6 mV | 0.237 mV | 0.671 mV | 14.5% | 1.78 mW |
+
+The decoupling cell's series resistance was sized for the package resonance near 456 MHz (Q about 2.4 with the array's 0.94 ohm, 1.2 with 3.4 ohm of poly). The same loop runs before the band-plate bypass (the tree of commit 6c70d1a with the rate option), once with the plain 0.94 ohm and once with the poly resistor, show where it helps. It lowers the core ripple everywhere (by 3.8 mV at tt at 100 and 150 MHz, 2.2 mV at 200 MHz and 0.8 mV at ss, 100 MHz) and the jitter at 200 MHz, where the resonance sits next to the drivers' 400 MHz component (tt: 1.19 ps with 0.94 ohm, 0.84 ps with 3.4 ohm). At 150 MHz it does not (tt: 0.53 and 0.78 ps), and at 100 MHz a period-4 pattern locked to clk_logic gives 4.82 ps with 0.94 ohm, 5.81 ps with 1.66 ohm and 5.55 ps with 3.4 ohm at tt, and 2.13 and 3.17 ps at ss. That pattern does not follow the resistance and is far larger than the f/4 fundamental explains (0.16 mV through about 2 ps/mV at a 10 ns path), so it comes from something that supply_ripple_f4 does not read, most likely the logic's supply edge landing while the line's edge is in flight. It uses 40% of the 15 ps row at tt, 100 MHz, where CI does not run the loop.
+
 ## Supply network
 
 In the loop bench the core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails and the logic's clock-rate current drawn from them. The switch drivers take their rails (vddo, vsso) through a second copy of the same model from the same board supply, a pad pair of their own, with a second decoupling cell. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's.
