@@ -11,13 +11,13 @@ xmns nb vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 p
 * node by its bypass, so it follows the stage's swing at the coupling ratio and never goes below
 * vss, which keeps the switch's junction reverse-biased. A floating plate charged through that
 * junction on every falling edge and drifted the delay over about a hundred cycles.
-xca s a sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ band 1 group, floor delay 1.3 to 1.5 times band 0's (line bench, extracted line)
+xca s a sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 $ band 1 group, floor delay 1.18 to 1.36 times band 0's (line bench, extracted line)
 xmsa a g1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch Ron*C under a tenth of the stage delay
 xmka a g1 s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypass, smallest device, it only carries the plate's parasitic charge
-xcb s b sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ band 2 group, 1.5 to 1.7 times band 1's (line bench, extracted line)
+xcb s b sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6 $ band 2 group, 1.36 to 1.53 times band 1's (line bench, extracted line)
 xmsb b g2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch Ron*C under a tenth of the stage delay
 xmkb b g2 s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypass
-xcc s c sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ band 3 group, 15.4 ns of path at ff, 85 C, with at least 38% band overlap (line bench, extracted line)
+xcc s c sky130_fd_pr__cap_mim_m3_1 w=3.6 l=3.6 $ band 3 group, 12.1 ns of path at ff, 85 C, with at least 48% band overlap (line bench, extracted line)
 xmsc c g3 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ switch Ron*C under a tenth of the stage delay
 xmkc c g3 s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bypass
 

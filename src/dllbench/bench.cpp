@@ -16,7 +16,7 @@ namespace {
 
 // LINE TIMING
 // Each band gets a CKIN period above its longest delay at the slowest corner and temperature
-// with the drawn line (band 0 reaches 9.4 ns and band 3 41.2 ns at ss, -20 C, line bench on
+// with the drawn line (band 0 reaches 9.5 ns and band 3 33.4 ns at ss, -20 C, line bench on
 // the extracted line), so that short bands do not idle through long periods. A delay past its
 // window fails the run.
 constexpr double linePeriods[] = {16e-9, 25e-9, 35e-9, 60e-9};
