@@ -692,10 +692,12 @@ loop moved onto the package and grid supply.
        replica current, which makes up for the bypasses' load in band 0.
        The model's detector deck runs at the pfd bench's tolerances.
      - Rows band_plate_drift, band_plate_low and band_plate_path_drift at
-       every corner and both temperatures (line bench, extracted line); the
-       loop bench at ff with the model's detector at the pfd bench's
-       tolerances; the vcdl configuration's DRC and LVS of the redrawn
-       line.
+       every corner and both temperatures (line bench, extracted line; in
+       the clean-clone CI run at 25d554d the plates' mean moves by at most
+       0.12 mV, their lowest level is +0.14 V or more and the path moves by
+       at most 0.13 ps); the loop bench at ff with the model's detector at
+       the pfd bench's tolerances (band 2, settled at +0.67 ps in the same
+       run); the vcdl configuration's DRC and LVS of the redrawn line.
    * - 45
      - No row held the switches' non-overlap. The drv bench printed the
        far-end gap (211 to 367 ps over tt, ss and ff) at the corners' own

@@ -75,37 +75,37 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit e2b83a0 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 63 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 25d554d (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 67 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, the switch turn-off level's distance from the supply, the path's delay change per mV of supply rise at about 5 and 10 ns, with the path the deck ran, and the switched-off band plates over 60 cycles at 200 MHz after a band step.
 
-| corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) | supply_sensitivity, 5 ns (within 4 ps/mV) | supply_sensitivity_long, 10 ns (within 4 ps/mV) |
-|---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 2.61 ns | 24.9 ns | 63.9% | 0.46 V | -0.97 ps/mV at 4.96 ns | -1.67 ps/mV at 10.08 ns |
-| tt 1.8 V, 85 C | 2.97 ns | 21.9 ns | 46.6% | 0.53 V | -0.05 ps/mV at 4.91 ns | +0.18 ps/mV at 9.92 ns |
-| ss 1.71 V, -20 C | 3.52 ns | 40.1 ns | 64.7% | 0.35 V | -2.38 ps/mV at 4.89 ns | -3.44 ps/mV at 10.14 ns |
-| ss 1.71 V, 85 C | 3.87 ns | 33.7 ns | 48.1% | 0.43 V | -1.51 ps/mV at 4.78 ns | -0.73 ps/mV at 9.90 ns |
-| ff 1.89 V, -20 C | 2.01 ns | 15.4 ns | 61.4% | 0.58 V | +0.01 ps/mV at 5.00 ns | -0.46 ps/mV at 9.98 ns |
-| ff 1.89 V, 85 C | 2.37 ns | 14.5 ns | 45.5% | 0.64 V | +0.43 ps/mV at 4.97 ns | +0.38 ps/mV at 9.86 ns |
+| corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) | supply_sensitivity, 5 ns (within 4 ps/mV) | supply_sensitivity_long, 10 ns (within 4 ps/mV) | band plates: drift (within 2 mV), lowest level (>= 0 V), path drift (within 1 ps) |
+|---|---|---|---|---|---|---|---|
+| tt 1.8 V, -20 C | 2.70 ns | 20.5 ns | 65.9% | 0.46 V | -1.13 ps/mV at 4.92 ns | -1.74 ps/mV at 10.06 ns | +0.06 mV, +0.18 V, -0.13 ps |
+| tt 1.8 V, 85 C | 3.13 ns | 18.2 ns | 49.7% | 0.53 V | -0.24 ps/mV at 4.85 ns | +0.40 ps/mV at 9.98 ns | -0.12 mV, +0.17 V, -0.11 ps |
+| ss 1.71 V, -20 C | 3.65 ns | 33.4 ns | 67.0% | 0.35 V | -2.52 ps/mV at 4.83 ns | -3.59 ps/mV at 10.06 ns | -0.07 mV, +0.17 V, -0.07 ps |
+| ss 1.71 V, 85 C | 4.08 ns | 28.3 ns | 51.6% | 0.43 V | -1.89 ps/mV at 4.72 ns | -0.91 ps/mV at 9.90 ns | +0.00 mV, +0.17 V, -0.00 ps |
+| ff 1.89 V, -20 C | 2.08 ns | 12.7 ns | 63.5% | 0.58 V | -0.08 ps/mV at 5.00 ns | -0.26 ps/mV at 10.02 ns | +0.11 mV, +0.15 V, +0.07 ps |
+| ff 1.89 V, 85 C | 2.48 ns | 12.1 ns | 48.6% | 0.64 V | +0.52 ps/mV at 4.99 ns | +0.90 ps/mV at 9.95 ns | +0.04 mV, +0.14 V, -0.07 ps |
 
-Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search.
+Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. At ss, -20 C the model's own deck at its 100 MHz lock point reads -4.20 ps/mV, above the 4 ps/mV that the line bench's row supply_sensitivity_long holds at a 10 ns path in the lowest band that holds it (-3.59 ps/mV there); the model's lock sits in another band, and its f/4 ripple at 100 MHz is 0.15 mV (make loop-rates), far under the 2 mV that the bound assumes.
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path sensitivity, excursion, time outside the window, LOCK low | at 100 MHz |
 |---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.84 MHz | 2.91 MHz | 0 | 3.19 us | -1.47 ps/mV, +76 ps, 45 ns, 0 ns | -1.65 ps/mV, +84 ps, 50 ns, 0 ns |
-| tt 1.8 V, 85 C | 1.72 MHz | 3.03 MHz | 0 | 3.03 us | -0.04 ps/mV, +4 ps, 0 ns, 0 ns | +0.28 ps/mV, +16 ps, 0 ns, 0 ns |
-| ss 1.71 V, -20 C | 1.59 MHz | 2.39 MHz | 0 | 2.83 us | -2.33 ps/mV, -119 ps, 105 ns, 340 ns | -3.33 ps/mV, -173 ps, 110 ns, 0 ns |
-| ss 1.71 V, 85 C | 1.37 MHz | 2.44 MHz | 0 | 4.11 us | -1.41 ps/mV, +76 ps, 60 ns, 0 ns | -3.12 ps/mV, +162 ps, 160 ns, 640 ns |
-| ff 1.89 V, -20 C | 2.08 MHz | 3.74 MHz | 0 | 3.51 us | -0.75 ps/mV, -52 ps, 10 ns, 0 ns | -0.42 ps/mV, -32 ps, 0 ns, 0 ns |
-| ff 1.89 V, 85 C | 2.14 MHz | 4.07 MHz | 0 | 3.39 us | -0.61 ps/mV, -35 ps, 0 ns, 0 ns | +0.51 ps/mV, -31 ps, 0 ns, 0 ns |
+| tt 1.8 V, -20 C | 1.77 MHz | 2.96 MHz | 0 | 4.55 us | -1.48 ps/mV, -80 ps, 50 ns, 0 ns | -3.21 ps/mV, -166 ps, 120 ns, 0 ns |
+| tt 1.8 V, 85 C | 1.63 MHz | 3.12 MHz | 0 | 4.43 us | -0.20 ps/mV, -13 ps, 0 ns, 0 ns | -2.26 ps/mV, -115 ps, 90 ns, 0 ns |
+| ss 1.71 V, -20 C | 1.54 MHz | 2.40 MHz | 0 | 4.35 us | -2.54 ps/mV, -130 ps, 120 ns, 360 ns | -4.20 ps/mV, -213 ps, 160 ns, 640 ns |
+| ss 1.71 V, 85 C | 1.48 MHz | 2.39 MHz | 0 | 4.15 us | -1.76 ps/mV, -88 ps, 75 ns, 320 ns | -2.62 ps/mV, -131 ps, 110 ns, 0 ns |
+| ff 1.89 V, -20 C | 2.03 MHz | 4.15 MHz | 0 | 3.43 us | -0.67 ps/mV, -37 ps, 0 ns, 0 ns | -0.25 ps/mV, -14 ps, 0 ns, 0 ns |
+| ff 1.89 V, 85 C | 1.96 MHz | 4.06 MHz | 0 | 3.35 us | -0.32 ps/mV, -18 ps, 0 ns, 0 ns | +1.04 ps/mV, -54 ps, 30 ns, 0 ns |
 
 Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below). Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
 | corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 1 | 91 | 0.061 | +48.1 ps | -1.1 ps | 1.19 ps | 2.61 mW | 150 ps, +1.07 mV | 8.1% | 23.8 mV | 0.349 mV | 425 s |
-| ss 1.71 V, 85 C | 0 | 114 | 0.051 | -42.9 ps | -0.6 ps | 1.16 ps |  | 150 ps, +0.78 mV | 4.4% | 16.2 mV | 0.336 mV | 485 s |
-| ff 1.89 V, -20 C | 2 | 75 | 0.078 | +61.4 ps | +0.4 ps | 1.29 ps |  | 150 ps, +1.32 mV | 10.2% | 33.5 mV | 0.362 mV | 352 s |
+| tt 1.8 V, 27 C | 0 | 69 | 0.084 | -35.0 ps | -1.2 ps | 1.09 ps | 2.56 mW | 150 ps, +1.08 mV | 8.7% | 21.5 mV | 0.349 mV | 255 s |
+| ss 1.71 V, 85 C | 0 | 120 | 0.056 | -59.8 ps | -1.3 ps | 1.32 ps |  | 150 ps, +0.94 mV | 9.3% | 19.2 mV | 0.335 mV | 391 s |
+| ff 1.89 V, -20 C | 2 | 66 | 0.079 | +75.0 ps | +0.7 ps | 0.74 ps |  | 150 ps, +1.26 mV | 9.5% | 29.0 mV | 0.361 mV | 276 s |
 
 Two loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled. On the tree of commit b45d3e2 the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges: on the tree of commit db37fd5 it settled at +48.9 ps, with 1.54 ps of jitter and 12.6% model agreement, against +1.2 ps with 100 ps edges in the review's run on the design before the line's new bleed. The receiver does not hold its slow-edge compensation at the skew corners (pending item receiver_skew).
 
@@ -113,11 +113,11 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 2 | 0.172 | 3.00 MHz | 9.28 ps | 0.15 ps | 4.22 ps | 8.25 ps | 0.06 ps | 0.46 ps | 30% | 299 s |
-| ss 1.71 V, 85 C | 2 | 0.091 | 1.51 MHz | 7.03 ps | 0.10 ps | 3.72 ps | 5.95 ps | 0.08 ps | 0.40 ps | 28% | 274 s |
-| ff 1.89 V, -20 C | 3 | 0.200 | 3.55 MHz | 7.49 ps | 0.07 ps | 3.23 ps | 6.75 ps | 0.06 ps | 0.41 ps | 35% | 309 s |
+| tt 1.8 V, 27 C | 3 | 0.124 | 2.11 MHz | 6.31 ps | 0.06 ps | 2.90 ps | 5.59 ps | 0.09 ps | 0.39 ps | 35% | 285 s |
+| ss 1.71 V, 85 C | 2 | 0.111 | 1.87 MHz | 7.75 ps | 0.07 ps | 3.80 ps | 6.75 ps | 0.08 ps | 0.42 ps | 27% | 270 s |
+| ff 1.89 V, -20 C | 3 | 0.229 | 4.14 MHz | 8.26 ps | 0.06 ps | 3.27 ps | 7.57 ps | 0.05 ps | 0.44 ps | 34% | 296 s |
 
-random_jitter is met at every corner, with 7% of margin at tt, and the stretch row random_jitter_stretch (6 ps) is missed at every corner.
+random_jitter is met at every corner, with 17% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The starving devices' larger share of the replica current (2.5 times instead of twice, to make up for the band plates' bypasses) lowered the line's bias share at tt from 8.25 to 5.59 ps, and the run at tt now locks at 100 MHz in band 3 instead of band 2.
 
 ## Running it
 
@@ -130,15 +130,15 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit b1001c5 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 11.8 minutes of wall time and 87.8 CPU-minutes (5,186 s user and 85 s system), within the 180 CPU-minute budget, with the same figures as the runs at 37bd16e (11.1 minutes, 82.9 CPU-minutes) and e2b83a0 (11.9 minutes, 88.2 CPU-minutes), whose per-bench CPU is below. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench, whose decks did not change, took 17.7 CPU-minutes against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 170 to 190 CPU-minutes, at the budget: the line bench's 10 ns supply deck and the model bench's two supply decks, about 19 CPU-s each, added about 6 CPU-minutes here. The whole loop at ss sets the wall time:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 25d554d (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 11.3 minutes of wall time and 84.5 CPU-minutes (4,991 s user and 82 s system), within the 180 CPU-minute budget. The run before it, at b1001c5, took 11.8 minutes and 87.8 CPU-minutes. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench took 17.7 CPU-minutes at b1001c5 against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 160 to 185 CPU-minutes, near the budget. The band-plate deck (about 28 CPU-s a point) and the supply decks' longer warm-up added about 5 CPU-minutes to the line bench, and the loop runs fewer cycles at tt and ff than before. The whole loop at ss sets the wall time:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
-| loop | tt, ss, ff | 24.9 | ss, 9.5 min |
-| rj | tt, ss, ff | 17.7 | |
-| model | 3 corners, -20 and 85 C | 14.9 | |
-| line | 3 corners, -20 and 85 C | 8.7 | |
-| block benches, mismatch, flow, faults | | 15.6 | |
+| loop | tt, ss, ff | 18.8 | ss, 7.8 min |
+| rj | tt, ss, ff | 17.5 | |
+| model | 3 corners, -20 and 85 C | 15.7 | |
+| line | 3 corners, -20 and 85 C | 12.3 | |
+| block benches, mismatch, flow, faults | | 14.2 | |
 | vcdl configuration | | 2.4 | |
 
 The chain is the build and unit tests (0.3 minutes), the loop at ss and the faults, which rerun their rows once every row is judged. Every bench run of the earlier machine is in [Benches and CI, CI profile](doc/benches.md#ci-profile).

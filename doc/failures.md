@@ -6,7 +6,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Wrong edges paired at ss, -20 C.** The slowest points of the line's block bench came out one clock period long. The first pulse is lost while the floating band-capacitor plates settle from the operating point, so output edge n answered input edge n+1. The clock half period now exceeds each band's longest delay, and each delay is measured from the second input edge.
 - **First edge after the operating point is slow.** Rise and fall delays differed by up to 12 ns on the first wide pulse. A bottom plate whose switch is open starts at 0 V, so on the first falling edge it clamps through the switch junction and loads the stage with the whole capacitor. Benches measure after warm-up cycles. In the loop this costs one slow edge per stage after a band step.
-- **Switched-off band plates drifted for a hundred cycles (transistor loop at ff, -20 C in band 2 on the supply network, extracted line).** An open switch left its plate floating. The plate follows its stage node through the capacitor, so every falling edge pulled it below ground until the switch's drain junction clamped it, and its mean climbed from 0.31 V at cycle 2 to 0.46 V at cycle 100, still rising, while the sampling edge moved +1.6 ps over the last 40 cycles. Each plate now has a minimum PMOS bypass to its stage node, gated by its band's switch line, so a switched-off plate is tied to the node while the node is high and never falls below VSS. Over 44 cycles after a band step its mean moves by at most 0.12 mV and its lowest level is +0.14 to +0.18 V (line bench at every corner and both temperatures, extracted line, scratch run before commit).
+- **Switched-off band plates drifted for a hundred cycles (transistor loop at ff, -20 C in band 2 on the supply network, extracted line).** An open switch left its plate floating. The plate follows its stage node through the capacitor, so every falling edge pulled it below ground until the switch's drain junction clamped it, and its mean climbed from 0.31 V at cycle 2 to 0.46 V at cycle 100, still rising, while the sampling edge moved +1.6 ps over the last 40 cycles. Each plate now has a minimum PMOS bypass to its stage node, gated by its band's switch line, so a switched-off plate is tied to the node while the node is high and never falls below VSS. Over 44 cycles after a band step its mean moves by at most 0.12 mV and its lowest level is +0.14 to +0.18 V (line bench at every corner and both temperatures, extracted line, clean-clone CI run at 25d554d).
 - **The bypasses slowed band 0 by a quarter (line bench, extracted line, scratch run).** A plate tied to its stage node loads it with its whole parasitic capacitance, about 2 fF to VSS, VDD and the switch lines, where a floating plate loaded it only in series with its capacitor, and each bypass adds its gate and junctions. Band 0's delays rose 23 to 28%, band 3's 3 to 4%, and the shortest path at ss, 85 C reached 4.83 ns against at most 5 ns (3.87 ns before). The starving devices now carry 2.5 times the replica current instead of twice (PMOS 7/0.7, NMOS 2.5/1). The shortest path is then 2.08 to 4.08 ns and the longest 12.06 to 41.41 ns.
 - **The supply steps read an unsettled first plateau (line bench at tt, ss and ff with the wider starving devices, extracted line).** The line's bias settles from its operating point over about five edges at the loop's rate (the path moved 17 ps at ff, -20 C from the second edge to the sixth), and the step down was read against the second edge, so the two steps disagreed by 0.5 to 1.3 ps/mV at four of six points and the bench stopped. The first plateau is now read after six periods.
 - **Band overlap at ff, 85 C is thin.** Bands 0 and 1 overlap by 13.7% of the narrower span in the line's block bench (20% was the design target, 10% the limit). Closed by the redrawn line below: at least 23% at every corner and temperature (line bench).
@@ -106,7 +106,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **An edge shift kept through a new search gave a path below zero delay (logic bench, floor_after_loss).** The case shifts the model's sampling edge to drive vc to the floor after a loss of lock. Kept through the search, the shift (2.7 ns at tt, -20 C, 140 MHz) equalled band 0's own delay at its top, and the search ended in CAL_FAIL or no lock. The case removes the shift once the search has restarted.
 
 - **The model's detector offset disagrees with the pfd bench (model bench's detector deck, ff, -20 C). Mended later.** At the four VCMON levels the model's deck puts the zero of the net charge at +0.8, -9.9, -17.9 and -16.4 ps (floor to top; the model's offset, added to fb, is its negative), where the pfd bench, at the same corner and temperature, reads +2.0, -3.6, -5.8 and -3.9 ps. The model's deck runs at the default tolerances with a 20 ps maximum step, the settings that the pfd bench had already left (CI time, block decks held to a small maximum step), and reads the charge at zero phase with vc at the inner top as 0.499 fC against 0.135 fC with a 2 ps step. At the pfd bench's settings (chgtol 0.01 fC, trtol 2, 100 ps maximum step) it read every charge within 0.008 fC of the 2 ps step and the zeros at +2.3, -3.5, -5.9 and -3.9 ps (the detector deck at ff and at tt, both at -20 C, run by hand with each setting). With that change (commit 4165988) the model put the 200 MHz lock at ff in band 2 instead of band 1, and there the transistor loop on the supply network did not settle: its four-cycle means still rose by 0.06 to 0.16 ps every four cycles at the end of the run, the fit's rms residual read 0.39 ps against at most 0.3 ps, and the loop bench gave no figures at ff (clean-clone CI run at 093075a). The same band-2 deck on an ideal supply settled, its four-cycle steps shrinking by about a fifth every four cycles (scratch run), and with the pump of e985354 it settled too, at +16.3 ps. The same supply-network deck with 60 more cycles after its reference step (scratch run) climbed back from -6 ps and levelled off near +2 ps, its four-cycle means moving by under 0.1 ps at the end, so the tail is a slow mode of roughly 100 cycles and not a runaway; its cause is not known. The change was reverted, and the model's offset stays as wrong as before, on the pending list (model_detector).
-- **The band-2 tail at ff came from the floating band plates.** With the plates bypassed (Delay line) the model's detector deck runs at the pfd bench's tolerances again. The model then puts the 200 MHz lock at ff in band 2, and the transistor loop on the supply network settles there in 66 cycles at +1.25 ps with 11.2% model agreement (loop bench at tt, ss and ff on the tree of e1ec2b6, scratch run before the CI run).
+- **The band-2 tail at ff came from the floating band plates.** With the plates bypassed (Delay line) the model's detector deck runs at the pfd bench's tolerances again. The model then puts the 200 MHz lock at ff in band 2, and the transistor loop on the supply network settles there in 66 cycles at +1.25 ps with 11.2% model agreement (loop bench at tt, ss and ff on the tree of e1ec2b6; in the clean-clone CI run at 25d554d it settles in band 2 at +0.67 ps with 9.5% model agreement).
 
 ## Loop benches
 
