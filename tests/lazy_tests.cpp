@@ -210,9 +210,9 @@ void lazyTableTests() {
     partialReader();
     // With the parameter set of tests/cases (make params, tt, -20 C) the search at 200 MHz finds
     // band 0's lock inside its inner window edge, remembers it and goes on to band 1, so it
-    // measures two bands; at 100 MHz it passes through bands 0 and 1 and locks in band 2
+    // measures two bands; at 100 MHz it passes through bands 0 to 2 and locks in band 3
     lazyAgainstFull(200e6, 2);
-    lazyAgainstFull(100e6, 3);
+    lazyAgainstFull(100e6, 4);
     lazyFailures();
     shortBands();
 }
