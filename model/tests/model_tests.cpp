@@ -237,29 +237,37 @@ void testFit() {
 }
 
 void testSupplyRide() {
-    // 2 ps/mV and a 50 mV drop put the first edges 100 ps late, give or take the lock error and the loop's pull
+    // The excursion is the sampling edge's whole error, the lock point's static error included,
+    // so each step is read against the same ride with no sensitivity
     Params params = readParams("tests/cases/params_tt_cold.txt");
+    SupplyRide still = supplyRide(params, 200e6, 0);
+    bool quiet = still.steps.size() == 2;
+    for (const SupplyRideStep& step : still.steps)
+        quiet = quiet && step.outside == 0 && step.lockLow == 0 && step.lockBack;
+    check(quiet && still.bandChanges == 0 && still.searchRestarts == 0, "no sensitivity, no disturbance");
+    if (still.steps.size() != 2)
+        return;
+    const double offset = still.steps[0].excursion;
+    check(std::fabs(still.steps[1].excursion - offset) < 0.5e-12 && std::fabs(offset) < 30e-12,
+          "no sensitivity leaves only the static error, the same after both steps",
+          show(still.steps[0].excursion * 1e12) + " and " + show(still.steps[1].excursion * 1e12) + " ps");
+
+    // 2 ps/mV and a 50 mV drop put the first edges 100 ps late, give or take the loop's pull
     SupplyRide late = supplyRide(params, 200e6, -2e-9);
     check(late.locked && late.steps.size() == 2, "supply ride locks and takes both steps");
     if (late.steps.size() != 2)
         return;
-    check(late.steps[0].excursion > 85e-12 && late.steps[0].excursion < 105e-12, "supply drop moves the edge late",
-          show(late.steps[0].excursion * 1e12) + " ps");
-    check(late.steps[1].excursion < -85e-12 && late.steps[1].excursion > -105e-12, "supply rise moves it early",
-          show(late.steps[1].excursion * 1e12) + " ps");
+    check(late.steps[0].excursion - offset > 85e-12 && late.steps[0].excursion - offset < 105e-12,
+          "supply drop moves the edge late", show((late.steps[0].excursion - offset) * 1e12) + " ps");
+    check(late.steps[1].excursion - offset < -85e-12 && late.steps[1].excursion - offset > -105e-12,
+          "supply rise moves it early", show((late.steps[1].excursion - offset) * 1e12) + " ps");
     check(late.steps[0].outside > 0 && late.steps[0].outside < 2e-6,
           "edge back in the window", show(late.steps[0].outside * 1e6) + " us");
 
     SupplyRide early = supplyRide(params, 200e6, 2e-9);
-    check(early.steps.size() == 2 && early.steps[0].excursion < -85e-12, "opposite sensitivity moves the edge early",
-          early.steps.empty() ? "no steps" : show(early.steps[0].excursion * 1e12) + " ps");
-
-    // No sensitivity: nothing leaves the window and LOCK stays high
-    SupplyRide still = supplyRide(params, 200e6, 0);
-    bool quiet = still.steps.size() == 2;
-    for (const SupplyRideStep& step : still.steps)
-        quiet = quiet && std::fabs(step.excursion) < 5e-12 && step.outside == 0 && step.lockLow == 0 && step.lockBack;
-    check(quiet && still.bandChanges == 0 && still.searchRestarts == 0, "no sensitivity, no disturbance");
+    check(early.steps.size() == 2 && early.steps[0].excursion - offset < -85e-12,
+          "opposite sensitivity moves the edge early",
+          early.steps.empty() ? "no steps" : show((early.steps[0].excursion - offset) * 1e12) + " ps");
 
     // The ramp goes in linearly
     Simulator sim(params, 5e-9, 5e-9);

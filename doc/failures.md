@@ -139,6 +139,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The loop bench refused every run at 150 MHz (make loop-rates, tt and ss).** The path deck at the loop's rate was judged as not having reached its end. ngspice echoes six significant digits, and the bench compared the echoed last time point with the stop time within 1e-6 of it. With 6.667 ns periods the stop time is not round (1.28386376e-7 s read back as 1.28386e-7), which 100 and 200 MHz never showed. The line, loop and rj decks now share one end test with a tolerance of 1e-5 of the stop time, under which a run stopped one 10 ps step short at 128 ns still fails.
 - **The loop at tt, 100 MHz ran too few cycles for its own fit.** From the model's a = 0.17 the run-length rule gave 36 response cycles, fewer than the 40 that the tail fit needs. At 40 cycles the fit window started at release and took in the first, non-exponential cycles (rms 2.25 ps against at most 0.3 ps). Where the fit's least window is longer than 3/a, the run now grows by the difference, 54 cycles at tt, 100 MHz (fit rms 0.10 ps). Runs at 200 MHz are unchanged, because 3/a is already 40 or more there.
 - **The random-jitter bench's unkicked edges scattered four times more with the wider starving devices (rj bench at ss and ff).** The scatter rose from 0.38 to 1.61 ps at ss and from 0.17 to 0.69 ps at ff, because the line's bias still settled from its operating point after the three warm-up cycles, and at ss a single stage kick of 5.7 ps fell under four times the scatter, so the bench stopped. The kick deck now warms up for six cycles. With the scatter back at 0.27 ps, the driver kick of 15 fC then failed the linearity check at ss (the doubled kick gave 1.60 times the single shift against at least 1.6), so the driver is kicked with 10 fC.
+- **The model's supply-ride test read the lock's static error as part of the step (model_tests after make params on the bypassed line).** The test bounded each step's excursion at 85 to 105 ps and the excursion with no sensitivity at 5 ps, but the excursion is the sampling edge's whole error. With the detector's offset now from the pfd bench's tolerances the lock at 200 MHz, tt, -20 C sits 5.7 ps early, so the rise read -105.8 ps and the quiet ride 5.7 ps, and the clean-clone CI run at 36424a7 stopped in its unit tests. The test now reads each step against the ride with no sensitivity and holds that ride's error the same after both steps within 0.5 ps and inside the 30 ps detector budget; it passes with the old and the new parameter sets.
 
 ## CI time
 
