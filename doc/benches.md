@@ -267,11 +267,12 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
 
-The last clean-clone CI run was made at commit 2f9c3e2 (11.7 minutes, 86.2 CPU-minutes), whose cells and benches are those of 25d554d. The run at 25d554d was made with the band plates bypassed, the decoupling cell's poly resistor and the drv bench at both temperatures, in 11.3 minutes and 84.5 CPU-minutes (4,991 s user and 82 s system). Before it, the run at b1001c5, whose cells and benches are those of e2b83a0, gave the same figures as e2b83a0 in 11.8 minutes and 87.8 CPU-minutes (5,186 s user and 85 s system), as did the run at 37bd16e (11.1 minutes, 82.9 CPU-minutes). The run at e2b83a0 was made on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on an 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 63 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 11.9 minutes of wall time and 88.2 CPU-minutes (5,206 s user and 85 s system). That machine is faster than the one of the runs below it: the rj bench, whose decks are those of cc2e0ec, took 17.7 CPU-minutes against 34.6, and the block benches 1.9 to 2.5 times less. The run before it, at 70a0c75 with the same cells, took 11.8 minutes and 86.8 CPU-minutes there. Scaled by those ratios the run would take about 170 to 190 CPU-minutes on the earlier machine, at the budget. A run of the previous tree on the earlier machine, where model_agreement missed at tt ([Design failures, Loop benches](failures.md#loop-benches)), took 1,823 s of wall time; its CPU time was not kept.
+The last clean-clone CI run was made at commit 6cf5663 (13.1 minutes, 97.1 CPU-minutes), whose cells and benches are those of 25d554d, with the logic bench's parameter sets regenerated, as are those of the run at 2f9c3e2 (11.7 minutes, 86.2 CPU-minutes). The run at 25d554d was made with the band plates bypassed, the decoupling cell's poly resistor and the drv bench at both temperatures, in 11.3 minutes and 84.5 CPU-minutes (4,991 s user and 82 s system). Before it, the run at b1001c5, whose cells and benches are those of e2b83a0, gave the same figures as e2b83a0 in 11.8 minutes and 87.8 CPU-minutes (5,186 s user and 85 s system), as did the run at 37bd16e (11.1 minutes, 82.9 CPU-minutes). The run at e2b83a0 was made on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on an 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 63 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 11.9 minutes of wall time and 88.2 CPU-minutes (5,206 s user and 85 s system). That machine is faster than the one of the runs below it: the rj bench, whose decks are those of cc2e0ec, took 17.7 CPU-minutes against 34.6, and the block benches 1.9 to 2.5 times less. The run before it, at 70a0c75 with the same cells, took 11.8 minutes and 86.8 CPU-minutes there. Scaled by those ratios the run would take about 170 to 190 CPU-minutes on the earlier machine, at the budget. A run of the previous tree on the earlier machine, where model_agreement missed at tt ([Design failures, Loop benches](failures.md#loop-benches)), took 1,823 s of wall time; its CPU time was not kept.
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
-| 2f9c3e2 | 11.7 min | 86.2 CPU-min | the last run, the cells and benches of 25d554d |
+| 6cf5663 | 13.1 min | 97.1 CPU-min | the last run, the cells and benches of 25d554d, parameter sets regenerated |
+| 2f9c3e2 | 11.7 min | 86.2 CPU-min | the cells and benches of 25d554d |
 | 25d554d | 11.3 min | 84.5 CPU-min | the figures in the README |
 | b1001c5 | 11.8 min | 87.8 CPU-min | the figures of e2b83a0 |
 | 37bd16e | 11.1 min | 82.9 CPU-min | the figures of e2b83a0 |
