@@ -1,15 +1,53 @@
 * RECEIVER
-* Only the rising edge of out is timed. The first stage is low-Vt and skewed so that a slow CKIN edge
-* trips it early by about what its own lag adds, and the later stages square the edge before the load.
-* The skew moves with temperature (slow edges come out late when cold), so it is centred on ss and ff
-* at -20 and 85 C (rx bench, schematic).
+* Only the rising edge of out is timed. The trip is set by resistor ratios alone: CKIN is
+* attenuated toward vdd and compared with a divider tap by resistor-loaded NMOS pairs, so
+* no P/N ratio sets where the reference edge is taken.
 .subckt rx in out vdd vss
-xp1 sense in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low-Vt keeps gain at vdd/2 at ss, -20 C
-xn1 sense in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with xp1 sets the trip above vdd/2
-xp2 square sense vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ untimed edge only
-xn2 square sense vss vss sky130_fd_pr__nfet_01v8_lvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 $ light load on sense
-xp3 out square vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
-xn3 out square vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIAS
+xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, 25 uA at tt
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT ATTENUATOR
+* inp = 0.4 in + 0.6 vdd, from identical units, so the ratio holds over the resistor corners
+xra1 in ia1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ unit, about 3 kOhm
+xra2 ia1 ia2 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xra3 ia2 inp vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xra4 inp ia4 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xra5 ia4 vdd vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+
+* REFERENCE TAP
+* 16 of 20 units, the attenuated image of vdd/2
+xrr1 vdd ir1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 m=1
+xrr2 ir1 ir2 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xrr3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xrr4 ir3 inm vss sky130_fd_pr__res_high_po w=0.69 l=5.4
+xrr5 inm vss vss sky130_fd_pr__res_high_po w=0.69 l=86.6 $ 16 units in one, heads aside
+xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair's kickback
+
+* FIRST PAIR
+xm1a d1a inp t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1b d1b inm t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=7.6 $ about 4 kOhm, 0.4 V swing
+xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+
+* SECOND PAIR
+xm2a d2a d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b d2b d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.6 V swing
+xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
+
+* CONVERTER
+xmpa m d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpb c d2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmna m m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnb c m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT
+xp3 out c vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
+xn3 out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
 
 * ISOLATION BUFFER
