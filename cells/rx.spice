@@ -1,7 +1,7 @@
 * RECEIVER
 * Only the rising edge of out is timed. The trip is set by resistor ratios alone: CKIN is
-* attenuated toward vdd and compared with a divider tap by resistor-loaded NMOS pairs, so
-* no P/N ratio sets where the reference edge is taken.
+* attenuated toward vdd and compared with a divider tap by an NMOS pair, and a mirrored pair
+* turns the difference into a full swing, so no P/N ratio sets where the reference edge is taken.
 .subckt rx in out vdd vss
 
 * BIAS
@@ -9,45 +9,45 @@ xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, 25 uA at t
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT ATTENUATOR
-* inp = 0.4 in + 0.6 vdd, from identical units, so the ratio holds over the resistor corners
-xra1 in ia1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ unit, about 3 kOhm
+* inp = 0.4 in + 0.6 vdd from five equal units, so the ratio holds over the resistor corners
+xra1 in ia1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ unit, about 3.3 kOhm
 xra2 ia1 ia2 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra3 ia2 inp vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra4 inp ia4 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra5 ia4 vdd vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 
 * REFERENCE TAP
-* 16 of 20 units, the attenuated image of vdd/2
-xrr1 vdd ir1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 m=1
-xrr2 ir1 ir2 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
-xrr3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
-xrr4 ir3 inm vss sky130_fd_pr__res_high_po w=0.69 l=5.4
-xrr5 inm vss vss sky130_fd_pr__res_high_po w=0.69 l=86.6 $ 16 units in one, heads aside
+* inm = 0.8 vdd from five equal units, the attenuated image of vdd/2
+xrr1 vdd inm vss sky130_fd_pr__res_high_po w=0.69 l=27 $ unit, about 13 kOhm
+xrr2 inm ir2 vss sky130_fd_pr__res_high_po w=0.69 l=27
+xrr3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=27
+xrr4 ir3 ir4 vss sky130_fd_pr__res_high_po w=0.69 l=27
+xrr5 ir4 vss vss sky130_fd_pr__res_high_po w=0.69 l=27
 xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair's kickback
 
-* FIRST PAIR
+* INPUT PAIR
 xm1a d1a inp t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b d1b inm t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
 xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=7.6 $ about 4 kOhm, 0.4 V swing
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=7.6
 
-* SECOND PAIR
-xm2a d2a d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2b d2b d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MIRRORED PAIR
+xm2a da d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b db d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
-xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.6 V swing
-xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
-
-* CONVERTER
-xmpa m d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpb c d2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmna m m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnb c m vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpda da da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpdb db db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpa c da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpb e db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmne e e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc c e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT
-xp3 out c vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
-xn3 out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 sq c vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xn2 sq c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 out sq vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
+xn3 out sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
 
 * ISOLATION BUFFER
