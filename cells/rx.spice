@@ -29,13 +29,21 @@ xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair'
 xm1a d1a inp t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b d1b inm t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
-xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=7.6 $ about 4 kOhm, 0.4 V swing
-xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=7.6
+xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.6 V swing
+xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=12
+
+* SECOND PAIR
+* A second linear stage steepens the edge, so the mirrored pair sees the same edge for any CKIN slope.
+xm2a d2a d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2b d2b d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm
+xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
 * MIRRORED PAIR
-xm2a da d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2b db d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xm3a da d2a t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b db d2b t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
 xmpda da da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpdb db db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpa c da vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
