@@ -1,12 +1,14 @@
 * RECEIVER
 * Only the rising edge of out is timed. The trip is set by resistor ratios alone: CKIN is
-* attenuated toward vdd and compared with a divider tap by an NMOS pair, and a mirrored pair
-* turns the difference into a full swing, so no P/N ratio sets where the reference edge is taken.
+* attenuated toward vdd and compared with a divider tap by resistor-loaded NMOS pairs, so no
+* P/N ratio sets where the reference edge is taken.
 .subckt rx in out vdd vss
 
 * BIAS
+* The tails copy one diode, so a mismatch of the diode moves every stage of one receiver
+* together and its delay against the other's. Long and wide devices keep that under 2%.
 xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, 25 uA at tt
-xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT ATTENUATOR
 * inp = 0.4 in + 0.6 vdd from five equal units, so the ratio holds over the resistor corners
@@ -31,32 +33,31 @@ xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair'
 * INPUT PAIR
 xm1a d1a inp t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b d1b inm t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 uA
 xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.6 V swing
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
 * SECOND PAIR
-* A second linear stage steepens the edge, so the mirrored pair sees the same edge for any CKIN slope.
+* A second linear stage steepens the edge, so the third pair sees the same edge for any CKIN slope.
 xm2a d2a d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b d2b d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
+xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 uA
 xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm
 xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
-* MIRRORED PAIR
-xm3a da d2b t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3b db d2a t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 100 uA
-xmpda da da vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the minimum length for matching
-xmpdb db db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpa c da vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the branch current into c
-xmpb e db vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne e e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnc c e vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three times, as xmpa
+* THIRD PAIR
+* One side swings about 0.6 of vdd, past any inverter trip over the corners. Its swing is the bias
+* current times a res_high_po, and the bias current is vdd less a Vgs over a res_high_po, so the
+* resistor corners cancel in it.
+xm3a d3a d2b t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3b d3b d2a t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA
+xr3a vdd d3a vss sky130_fd_pr__res_high_po w=0.69 l=14.7 $ about 7.3 kOhm
+xr3b vdd d3b vss sky130_fd_pr__res_high_po w=0.69 l=14.7
 
 * OUTPUT
-xp2 sq c vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xn2 sq c vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xp2 sq d3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xn2 sq d3b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ trips low in the swing of d3b
 xp3 out sq vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
 xn3 out sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
