@@ -141,12 +141,22 @@ loop-slow-edge: all layout
 	signoff sim signoff/dll.toml loop --corner tt --at ckin_edge_1090_ps=500 -j 1 --out build/loop_slow_edge/signoff \
 	  > build/loop_slow_edge/loop.txt 2>&1; status=$$?; cat build/loop_slow_edge/loop.txt; exit $$status
 
-# Transistor loop at sf, 1.71 V, -20 C with the slowest CKIN edge, outside CI
+# Transistor loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the bench's
+# 100 ps CKIN edge and the slowest, 500 ps, outside CI. The four runs go side by side, one core each.
+LOOP_SKEW_CORNERS := sf_cold fs_hot
+
 loop-skew-edge: all layout
 	@mkdir -p build/loop_skew_edge
-	signoff sim signoff/crossings/dll_crossings.toml loop --corner sf_cold --at ckin_edge_1090_ps=500 -j 1 \
-	  --out build/loop_skew_edge/signoff > build/loop_skew_edge/loop.txt 2>&1; \
-	  status=$$?; cat build/loop_skew_edge/loop.txt; exit $$status
+	@pids=""; for corner in $(LOOP_SKEW_CORNERS); do for edge in 100 500; do \
+	  run=build/loop_skew_edge/$${corner}_$${edge}; mkdir -p $$run; \
+	  if [ $$edge = 100 ]; then at=""; else at="--at ckin_edge_1090_ps=$$edge"; fi; \
+	  signoff sim signoff/crossings/dll_crossings.toml loop --corner $$corner $$at -j 1 --out $$run/signoff \
+	    > $$run/loop.txt 2>&1 & pids="$$pids $$!"; \
+	done; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LOOP_SKEW_CORNERS); do for edge in 100 500; do \
+	  echo "== $$corner, $$edge ps CKIN edge"; cat build/loop_skew_edge/$${corner}_$${edge}/loop.txt; \
+	done; done; exit $$status
 
 # Transistor loop at ss, 1.71 V, -20 C with a 50 mV board supply drop in 1 ns once locked, outside
 # CI. signoff's --at hands the step to dllbench as SIGNOFF_SUPPLY_STEP_MV.
