@@ -53,10 +53,18 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Receivers that did not hold the shift (scratch deck, each candidate into four buf inputs and 20 fF, 100 and 500 ps edges, tt 27 C unless named).** A plain chain of three regular-Vt inverters with a light first stage and its trip near VDD/2 moved 54.9 to 69.6 ps, because the first stage still integrates its small current while the slow input is in the transition region and every later stage adds to the slower edge it gets. A Schmitt trigger first stage moved 124 to 158 ps and an inverter pair with a weak keeper 150 ps, since their threshold for a falling input sits well below VDD/2. A regular-Vt first stage skewed to trip above VDD/2 moved 25.6 ps at tt but 74.5 to 83.0 ps at ss, -20 C and -18.2 to -44.2 ps at ff, 85 C. Low-Vt first stages with other second stages spread from -5.1/+21.6 to -12.0/+16.6 ps, and less or more skew (pfet 4, 5 or 8) widened the spread or moved every corner by 6 to 10 ps.
 - **The slow-edge loop run stopped with "timestep too small" (loop, tt).** The 625 ps CKIN ramp put the source's corners between the deck's fixed 10 ps steps. The ramp is rounded up to whole steps (630 ps, 504 ps from 10 to 90%).
 
-- **Receiver over process skew, not mended yet (design review, finding 36).** The present RX trips above VDD/2 by its P/N ratio, so at sf and fs at 1.71 V ckin_edge_shift reads +33.2 ps (sf, -20 C) and -35.3 ps (fs, 85 C) against 15 ps (rx bench, schematic, crossings configuration). Candidates were run on copies of the rx bench decks at tt, ss and ff at -20 and 85 C and at the four skew corners, with the rx subcircuit swapped:
+- **Receiver over process skew (design review, findings 36 and 42).** The inverter RX tripped above VDD/2 by its P/N ratio, so at sf and fs at 1.71 V ckin_edge_shift reads +33.2 ps (sf, -20 C) and -35.3 ps (fs, 85 C) against 15 ps (rx bench, schematic, crossings configuration). Candidates were run on copies of the rx bench decks at tt, ss and ff at -20 and 85 C and at the four skew corners, with the rx subcircuit swapped:
   - A first stage whose trip a replica and an amplifier hold at 4/7 of VDD held the trip within 1 mV at every corner, yet the shift still spanned -8.6 to +37.1 ps, because the lag of a slow edge comes from integrating nodes whose slew follows the skew.
   - An NMOS pair against VDD/2 with a mirror load tied through a resistor to a self-biased replica inverter gave -19.8 to +18.0 ps, with 525 to 641 ps of delay at ss, which would take fixed_path past 800 ps.
   - Two resistor-loaded NMOS pairs behind a res_high_po attenuator, against a 7:10 divider that offsets the saturating stages' fixed lag, with a ratioed converter, gave a shift of -9.6 to +0.9 ps and a slow-edge residual of -6.5 to +14.1 ps at ten corners, 212 to 343 ps of delay and about 190 uA a receiver at tt. At ff, -20 C the full rx deck found no operating point. A weak res_high_po path from the converter node to VSS let it converge, with a shift of -3.5 ps (a single run at ff only). It has not been run through signoff, the mismatch, drv, line and loop benches, so it is not in cells/rx.spice (pending receiver_skew). Its netlist was a scratch file outside the project and was not kept; this entry is what is left of it.
+- **Receivers on resistor ratios (rx bench, schematic, tt, ss and ff and the eight crossings, each at -20 and 85 C, 22 runs).** Every candidate was committed before its runs. CKIN is attenuated toward VDD by five equal res_high_po units (0.4 of CKIN plus 0.6 of VDD) and compared with a tap of VDD by NMOS pairs, so the trip rests on resistor ratios. The linear stages lag a slow edge a little more than a fast one, and the tap sits a little above the image of VDD/2 to take that back.
+  - 22c49a3: two pairs and a low-Vt PMOS converter gave 575 ps of delay at tt and a shift of +38.8 to +72.0 ps over tt at three temperatures. The tap, 16 units drawn as one piece, sat at 0.77 instead of 0.80 of VDD because the head resistance did not scale, and the converter's PMOS saw only 0.6 V of gate drive.
+  - 189991e: a tap of five equal units and one pair into a mirrored pair gave 244 ps and +29.1 to +30.4 ps. The mirrored pair integrates from a rail onto its output, so the slower edge that one stage of gain 2 passes on cost 12 ps there and 10 ps in the next inverter.
+  - 88388ff (0f145bb had a doubled device name): two pairs of 0.6 V swing before the mirrored pair gave 275 ps and +11.9 to +13.3 ps, 3.8, 4.8 and 4.0 ps of it from the attenuator and the two pairs, and none from the later stages.
+  - 0d708a8: the tap 2.2% of VDD above the image of VDD/2 gave a shift of -0.4 to +6.7 ps at all 22 runs, 217 to 341 ps of delay, fixed_path 654 ps at ss and 4.11 mW in the loop at tt. The mismatch bench gave a phase_error_spread of -51.7 to +55.1 ps (3 sigma of 30 samples) against 60 ps, with the receivers' part at 16.2 ps sigma. The mirrored pair's output ramps slowly, and its current copies a minimum-area diode, so a few percent of current mismatch moved each receiver's delay by about 9 ps.
+  - 086df00: mirrors at twice the minimum length with three times the current into the output made it slower (332 to 829 ps) and the shift reached +40.1 ps. Not kept.
+  - 31ade61: a third resistor-loaded pair, read on one side, whose swing of about 0.6 of VDD passes every inverter trip, with the tails copied from a diode of W = 4, L = 1, gave a shift of -7.7 to -0.9 ps, 142 to 232 ps of delay and a phase_error_spread of -40.7 to +34.6 ps (receivers 7.4 ps sigma).
+  - 2e00c7c (in cells/rx.spice): the tap trimmed to 1.6% of VDD gives a shift of -4.7 to +2.0 ps, a residual of +0.4 to +18.5 ps with the 100 ps edge and -1.0 to +20.9 ps with the 500 ps edge, 142 to 233 ps of delay, fixed_path 340 to 550 ps over tt, ss and ff and a phase_error_spread of -40.9 to +35.4 ps. One receiver draws about 490 uA at tt with a 200 MHz CKIN (a transient of the cell alone, schematic), the attenuator's current into CKIN included.
 
 ## Detector, pump and bias
 
