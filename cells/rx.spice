@@ -1,7 +1,9 @@
 * RECEIVER
-* Only the rising edge of out is timed. The trip is set by resistor ratios alone: CKIN is
-* attenuated toward vdd and compared with a divider tap by resistor-loaded NMOS pairs, so no
-* P/N ratio sets where the reference edge is taken.
+* Only the rising edge of out is timed. CKIN is attenuated toward vdd and compared with a tap of
+* vdd by resistor-loaded NMOS pairs, so the first pair's crossing rests on resistor ratios and the
+* later stages see the same steep edge for any CKIN slope. No P/N ratio sets where the reference
+* edge is taken. The static trip (rx bench's slow ramp) sits 120 to 190 mV above vdd/2 because
+* the third pair is read on one side, but an edge of 100 ps or more crosses that in a few ps.
 .subckt rx in out vdd vss
 
 * BIAS
