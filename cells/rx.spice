@@ -58,8 +58,8 @@ xr3a vdd d3a vss sky130_fd_pr__res_high_po w=0.69 l=14.7 $ about 7.3 kOhm
 xr3b vdd d3b vss sky130_fd_pr__res_high_po w=0.69 l=14.7
 
 * OUTPUT
-xp2 sq d3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xn2 sq d3b vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ trips low in the swing of d3b
+xp2 sq d3b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trips near the middle of the swing of d3b, which stops short of vss
+xn2 sq d3b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.94 ps=1.94
 xp3 out sq vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
 xn3 out sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
