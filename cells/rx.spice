@@ -2,8 +2,7 @@
 * Only the rising edge of out is timed. CKIN is attenuated toward vdd and compared with a tap of
 * vdd by resistor-loaded NMOS pairs, so the first pair's crossing rests on resistor ratios and the
 * later stages see the same steep edge for any CKIN slope. No P/N ratio sets where the reference
-* edge is taken. The static trip (rx bench's slow ramp) sits 120 to 190 mV above vdd/2 because
-* the third pair is read on one side, but an edge of 100 ps or more crosses that in a few ps.
+* edge is taken.
 .subckt rx in out vdd vss
 
 * BIAS
@@ -48,20 +47,25 @@ xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm
 xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
 * THIRD PAIR
-* One side swings about 0.6 of vdd, past any inverter trip over the corners. Its swing is the bias
-* current times a res_high_po, and the bias current is vdd less a Vgs over a res_high_po, so the
-* resistor corners cancel in it.
+* Each side swings about 1 V down from vdd. The swing is the bias current times a res_high_po, and
+* the bias current is vdd less a Vgs over a res_high_po, so the resistor corners cancel in it.
 xm3a d3a d2b t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3b d3b d2a t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA
 xr3a vdd d3a vss sky130_fd_pr__res_high_po w=0.69 l=14.7 $ about 7.3 kOhm
 xr3b vdd d3b vss sky130_fd_pr__res_high_po w=0.69 l=14.7
 
+* CONVERTER
+* The third pair's low level stays above an NMOS threshold, so only PMOS gates read it. A mirror
+* turns the d3a side into the pull-down of q, which leaves q at a rail in both states.
+xmpa e d3a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb q d3b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmne e e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmnq q e vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the diode, the timed edge
+
 * OUTPUT
-xp2 sq d3b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ trips near the middle of the swing of d3b, which stops short of vss
-xn2 sq d3b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.94 ps=1.94
-xp3 out sq vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
-xn3 out sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3 out q vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
+xn3 out q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
 
 * ISOLATION BUFFER
