@@ -20,7 +20,7 @@ xra4 inp ia4 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra5 ia4 vdd vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 
 * REFERENCE TAP
-* 4.17 of 5.17 units of vdd, so the trip sits about 1.6% of vdd above vdd/2. A falling CKIN
+* 4.25 of 5.25 units of vdd, so the trip sits about 2.4% of vdd above vdd/2. A falling CKIN
 * edge then trips early by a time that grows as the edge slows, which cancels the longer lag
 * of the linear stages on a slow edge.
 xrr1 vdd inm vss sky130_fd_pr__res_high_po w=0.69 l=27 $ unit, about 13 kOhm
@@ -28,7 +28,7 @@ xrr2 inm ir2 vss sky130_fd_pr__res_high_po w=0.69 l=27
 xrr3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=27
 xrr4 ir3 ir4 vss sky130_fd_pr__res_high_po w=0.69 l=27
 xrr5 ir4 ir5 vss sky130_fd_pr__res_high_po w=0.69 l=27
-xrr6 ir5 vss vss sky130_fd_pr__res_high_po w=0.69 l=3.6 $ trim, 0.17 unit
+xrr6 ir5 vss vss sky130_fd_pr__res_high_po w=0.69 l=6 $ trim, 0.25 unit
 xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair's kickback
 
 * INPUT PAIR
@@ -39,33 +39,31 @@ xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.6 V swi
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
 * SECOND PAIR
-* A second linear stage steepens the edge, so the third pair sees the same edge for any CKIN slope.
+* A second linear stage steepens the edge, so the mirrored pair sees the same edge for any CKIN slope.
 xm2a d2a d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b d2b d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 uA
 xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm
 xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
-* THIRD PAIR
-* Each side swings about 1 V down from vdd. The swing is the bias current times a res_high_po, and
-* the bias current is vdd less a Vgs over a res_high_po, so the resistor corners cancel in it.
-xm3a d3a d2b t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b d3b d2a t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MIRRORED PAIR
+* Mirrors turn the second pair's difference into a rail-to-rail swing on c. Its edge is the same
+* for any CKIN slope, so the P/N ratios here act on RX and RXR alike.
+xm3a da d2b t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3b db d2a t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA
-xr3a vdd d3a vss sky130_fd_pr__res_high_po w=0.69 l=14.7 $ about 7.3 kOhm
-xr3b vdd d3b vss sky130_fd_pr__res_high_po w=0.69 l=14.7
-
-* CONVERTER
-* The third pair's low level stays above an NMOS threshold, so only PMOS gates read it. A mirror
-* turns the d3a side into the pull-down of q, which leaves q at a rail in both states.
-xmpa e d3a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpb q d3b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmne e e vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmnq q e vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three times the diode, the timed edge
+xmpda da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpdb db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpa c da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb e db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmne e e vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnc c e vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * OUTPUT
-xp3 out q vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
-xn3 out q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2 sq c vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xn2 sq c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3 out sq vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.89 as=1.89 pd=13.58 ps=13.58 $ four buf inputs and 20 fF of wire
+xn3 out sq vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rx
 
 * ISOLATION BUFFER
