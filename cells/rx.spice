@@ -20,7 +20,7 @@ xra4 inp ia4 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra5 ia4 vdd vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 
 * REFERENCE TAP
-* 4.25 of 5.25 units of vdd, so the trip sits about 2.4% of vdd above vdd/2. A falling CKIN
+* 4.29 of 5.29 units of vdd, so the trip sits about 2.7% of vdd above vdd/2. A falling CKIN
 * edge then trips early by a time that grows as the edge slows, which cancels the longer lag
 * of the linear stages on a slow edge.
 xrr1 vdd inm vss sky130_fd_pr__res_high_po w=0.69 l=27 $ unit, about 13 kOhm
@@ -28,7 +28,7 @@ xrr2 inm ir2 vss sky130_fd_pr__res_high_po w=0.69 l=27
 xrr3 ir2 ir3 vss sky130_fd_pr__res_high_po w=0.69 l=27
 xrr4 ir3 ir4 vss sky130_fd_pr__res_high_po w=0.69 l=27
 xrr5 ir4 ir5 vss sky130_fd_pr__res_high_po w=0.69 l=27
-xrr6 ir5 vss vss sky130_fd_pr__res_high_po w=0.69 l=6 $ trim, 0.25 unit
+xrr6 ir5 vss vss sky130_fd_pr__res_high_po w=0.69 l=7 $ trim, 0.29 unit
 xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair's kickback
 
 * INPUT PAIR
