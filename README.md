@@ -30,7 +30,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 
 | block | file | design |
 |---|---|---|
-| RX, RXR, BUF, DLYREF | cells/rx.spice | RX attenuates CKIN toward VDD through five equal res_high_po units and compares it with a tap of VDD 1.6% above the image of VDD/2, through two resistor-loaded NMOS pairs. A third pair, read on one side, swings past any inverter trip, and two inverters drive the output. The first crossing rests on resistor ratios, and the tap's offset takes back the slightly longer lag of the linear stages on a slow edge, so the delay does not follow the CKIN edge at any corner or skew crossing. RX draws about 490 uA at tt, including the attenuator's current into CKIN. RXR is the same cell. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair. |
+| RX, RXR, BUF, DLYREF | cells/rx.spice | RX attenuates CKIN toward VDD through five equal res_high_po units and compares it with a tap of VDD 2.7% above the image of VDD/2, through two resistor-loaded NMOS pairs. A pair with mirror loads turns the difference into a rail-to-rail swing, and two inverters drive the output. The first crossing rests on resistor ratios, and the tap's offset takes back the slightly longer lag of the linear stages on a slow edge, so the delay does not follow the CKIN edge at any corner or skew crossing. RX draws about 565 uA at tt, including the attenuator's current into CKIN. RXR is the same cell. Each load of ck_rx has its own buffer, and RXR carries the same buffer loads. DLYREF is an inverter pair. |
 | VCDL | cells/vcdl.spice | Ten current-starved inverters whose starving devices (L = 1 NMOS, low-Vt L = 0.7 PMOS) copy one replica branch at 2.5 times its current, with core inverters wide enough that the starving devices set the current over the whole window. A bleed beside the replica, a low-Vt NMOS gated by vn over a res_high_po, flattens the gain and cancels most of its drift with temperature, and being driven from vn its current does not follow the supply. Three groups of cap_mim_m3_1 loads switched at their bottom plates by NMOS give four bands, decoded from a Gray code, and a minimum PMOS bypass ties each switched-off plate to its stage node, so it never falls below VSS. Each stage is the drawn stage cell (subcircuit vcdl_stage). tap is stage 4. |
 | PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate fed by its own copy of up, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. up's last stage is slowed so that the up and dn current windows are equal where each steering pair hands over, and dn's last stage is fast so that the ends of upb and dn meet. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The dump buffer's mirrors are long, so the dump node stays within 9 mV of vc over the window. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |

@@ -64,7 +64,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
   - 0d708a8: the tap 2.2% of VDD above the image of VDD/2 gave a shift of -0.4 to +6.7 ps at all 22 runs, 217 to 341 ps of delay, fixed_path 654 ps at ss and 4.11 mW in the loop at tt. The mismatch bench gave a phase_error_spread of -51.7 to +55.1 ps (3 sigma of 30 samples) against 60 ps, with the receivers' part at 16.2 ps sigma. The mirrored pair's output ramps slowly, and its current copies a minimum-area diode, so a few percent of current mismatch moved each receiver's delay by about 9 ps.
   - 086df00: mirrors at twice the minimum length with three times the current into the output made it slower (332 to 829 ps) and the shift reached +40.1 ps. Not kept.
   - 31ade61: a third resistor-loaded pair, read on one side, whose swing of about 0.6 of VDD passes every inverter trip, with the tails copied from a diode of W = 4, L = 1, gave a shift of -7.7 to -0.9 ps, 142 to 232 ps of delay and a phase_error_spread of -40.7 to +34.6 ps (receivers 7.4 ps sigma).
-  - 2e00c7c (in cells/rx.spice): the tap trimmed to 1.6% of VDD gives a shift of -4.7 to +2.0 ps, a residual of +0.4 to +18.5 ps with the 100 ps edge and -1.0 to +20.9 ps with the 500 ps edge, 142 to 233 ps of delay, fixed_path 340 to 550 ps over tt, ss and ff and a phase_error_spread of -40.9 to +35.4 ps. One receiver draws about 490 uA at tt with a 200 MHz CKIN (a transient of the cell alone, schematic), the attenuator's current into CKIN included.
+  - 2e00c7c: the tap trimmed to 1.6% of VDD gave a shift of -4.7 to +2.0 ps and a phase_error_spread of -40.9 to +35.4 ps, but the third pair's low side stays about 0.65 V above VSS, near the squaring inverter's NMOS threshold, so the untimed edge of ck_rx came 330 to 850 ps after the timed one (the inverter RX: 50 to 70 ps). At ff, 100 MHz in band 3 the line swallowed the distorted pulses (rj bench: ph_data stopped switching), and the loop at sf, 1.71 V, -20 C did not lock with 500 ps CKIN edges (-87.2 ps, lock_every_corner 0).
+  - 67b56d0: the squaring inverter skewed to trip higher still left the untimed edge 110 to 400 ps late (618 ps at sf, -20 C).
+  - c68f59c: a PMOS-input mirror converter on both sides of the third pair gave 350 to 900 ps of delay and a shift of +16 to +25 ps, and two runs found no edge, because the PMOS gates see only about 1 V of drive at slow PMOS and -20 C.
+  - 5b0cd62: the mirrored pair again, now at 150 uA after the two resistor pairs and the wide bias, gave a shift of -1.8 to +9.4 ps, an untimed edge 63 to 90 ps after the timed one, 192 to 307 ps of delay, fixed_path 624 ps at ss and a phase_error_spread of -42.1 to +42.0 ps (receivers 11.7 ps sigma).
+  - ff7d38f (in cells/rx.spice): the tap at 2.7% of VDD gives a shift of -3.4 to +7.8 ps, a residual of +1.1 to +10.2 ps with the 100 ps edge and -2.3 to +16.6 ps with the 500 ps edge, and 192 to 306 ps of delay. One receiver draws about 565 uA at tt with a 200 MHz CKIN (a transient of the cell alone, schematic), the attenuator's current into CKIN included.
 
 ## Detector, pump and bias
 
