@@ -32,7 +32,7 @@ xdrv phref phdata ckref_near ckdata_near vdd 0 drv
 
 * TRIP POINT
 * A slow ramp on an unloaded copy stands in for a dc sweep, which would solve the whole deck at every step.
-* It spans 0.5 to 1.4 V only, around the trips seen over the corners (vdd/2 plus 120 to 190 mV in the rx bench at the crossings, schematic).
+* It spans 0.5 to 1.4 V only, around the trips seen over the corners (vdd/2 plus 80 to 110 mV in the rx bench at the crossings, schematic).
 vtrip trip_in 0 pwl(0 0.5 12n 1.4)
 xrxtrip trip_in trip_out vdd 0 rx
 

@@ -7,7 +7,7 @@
 
 * BIAS
 * The tails copy one diode, so a mismatch of the diode moves every stage of one receiver
-* together and its delay against the other's. Long and wide devices keep that under 2%.
+* together and its delay against the other's, so the diode and the tails are long and wide.
 xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, 25 uA at tt
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
