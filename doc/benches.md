@@ -120,7 +120,7 @@ The project's own rows hold the block benches at every corner. The figures are t
 
 The logic bench ran 33 cases with no failure, and the reset test found no unknown output.
 
-The rx bench times one receiver chain twice in one transient, with a 100 ps and then a 500 ps CKIN edge (10 to 90%). With the three-stage receiver the residual is 8.7 to 10.2 ps with the fast edge and -3.2 to +23.9 ps with the slow one, and moves by -11.9 to +14.3 ps between them over tt, ss and ff at -20 and 85 C (rows receiver_residual, receiver_residual_slow_edge and ckin_edge_shift, schematic, rx bench at a71db83). The worst, +14.3 ps at ss, -20 C, leaves 0.7 ps of margin. The first stage's skew has a temperature coefficient of its own, so cold corners move up and hot ones down. The old single inverter moved the residual by 44.8 to 139.9 ps with the same edges. The receiver's delay is now 93 to 155 ps, and the fixed path 290 to 469 ps (drv bench at a71db83 and at the crossings).
+The rx bench times one receiver chain twice in one transient, with a 100 ps and then a 500 ps CKIN edge (10 to 90%). The receiver compares CKIN, attenuated toward VDD by equal res_high_po units, with a resistor tap of VDD through two resistor-loaded NMOS pairs and a mirrored pair, so its first crossing rests on resistor ratios and its later stages see the same edge for either CKIN slope. Over tt, ss and ff and the eight crossings, each at -20 and 85 C, the residual is +1.1 to +10.2 ps with the fast edge and -2.3 to +16.6 ps with the slow one, and moves by -3.4 to +7.8 ps between them (rows receiver_residual, receiver_residual_slow_edge and ckin_edge_shift, schematic, rx bench with the crossings configuration at ff7d38f). The inverter receiver before it moved by +33.2 ps at sf, -20 C and -35.3 ps at fs, 85 C, because its trip rested on a P/N ratio. The receiver's delay is 192 to 306 ps (rx bench), and the candidates that led to it are in [Design failures](failures.md), Clock path.
 
 The pfd bench also runs one transient at each VCMON tap (floor, inner floor, inner top and top), with one phase point a cycle at -300, -20, -10, -5, 0, 5, 10, 20 and +300 ps, and holds the sign and the zero of detector and pump at each level (rows pfd_through_zero_floor to _top and pfd_offset_floor to _top). At commit 521d246 (schematic) the zero lies between -7.0 and +3.5 ps at every level over tt, ss and ff, where the old detector and pump gave -14.4 ps at the floor and +16.2 ps at the top. The bench prints the widths of upb and dn, the gates that switch current onto vc (234 and 212 ps at tt), and the skew of their end edges through VDD/2 (-1.5 ps worst, at ss, row pfd_end_skew within 10 ps). The model takes the offset at the four levels from its parameter deck and interpolates it in vc.
 
