@@ -18,37 +18,41 @@ struct Key {
     double Params::*scalar;
     Table table;
     bool logarithmic;
+    bool optional;
 };
 
 // KEY LIST
 const Key keys[] = {
-    {"vdd", &Params::vdd, nullptr, false},
-    {"temp", &Params::temp, nullptr, false},
-    {"c_loop", &Params::cLoop, nullptr, false},
-    {"pump_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpVc; }, false},
-    {"pump_up", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpUp; }, false},
-    {"pump_dn", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpDn; }, false},
-    {"preset_v", &Params::presetV, nullptr, false},
-    {"preset_time", &Params::presetTime, nullptr, false},
-    {"pfd_reset", &Params::pfdReset, nullptr, false},
-    {"pfd_offset_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.pfdOffsetVc; }, false},
-    {"pfd_offset", nullptr, [](Params& p) -> std::vector<double>& { return p.pfdOffset; }, false},
-    {"vc_floor", &Params::vcFloor, nullptr, false},
-    {"vc_inner_floor", &Params::vcInnerFloor, nullptr, false},
-    {"vc_inner_top", &Params::vcInnerTop, nullptr, false},
-    {"vc_top", &Params::vcTop, nullptr, false},
-    {"lockwin_early", &Params::lockwinEarly, nullptr, false},
-    {"lockwin_late", &Params::lockwinLate, nullptr, false},
-    {"bias_start", &Params::biasStart, nullptr, false},
-    {"refmon_timeout", &Params::refmonTimeout, nullptr, false},
-    {"band0_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[0]; }, false},
-    {"band0_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[0]; }, true},
-    {"band1_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[1]; }, false},
-    {"band1_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[1]; }, true},
-    {"band2_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[2]; }, false},
-    {"band2_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[2]; }, true},
-    {"band3_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[3]; }, false},
-    {"band3_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[3]; }, true},
+    {"vdd", &Params::vdd, nullptr, false, false},
+    {"temp", &Params::temp, nullptr, false, false},
+    {"c_loop", &Params::cLoop, nullptr, false, false},
+    {"pump_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpVc; }, false, false},
+    {"pump_up", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpUp; }, false, false},
+    {"pump_dn", nullptr, [](Params& p) -> std::vector<double>& { return p.pumpDn; }, false, false},
+    {"preset_v", &Params::presetV, nullptr, false, false},
+    {"preset_time", &Params::presetTime, nullptr, false, false},
+    {"pfd_reset", &Params::pfdReset, nullptr, false, false},
+    {"pfd_offset_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.pfdOffsetVc; }, false, false},
+    {"pfd_offset", nullptr, [](Params& p) -> std::vector<double>& { return p.pfdOffset; }, false, false},
+    {"vc_floor", &Params::vcFloor, nullptr, false, false},
+    {"vc_inner_floor", &Params::vcInnerFloor, nullptr, false, false},
+    {"vc_inner_top", &Params::vcInnerTop, nullptr, false, false},
+    {"vc_top", &Params::vcTop, nullptr, false, false},
+    {"lockwin_early", &Params::lockwinEarly, nullptr, false, false},
+    {"lockwin_late", &Params::lockwinLate, nullptr, false, false},
+    {"bias_start", &Params::biasStart, nullptr, false, false},
+    {"refmon_timeout", &Params::refmonTimeout, nullptr, false, false},
+    {"line_lag", &Params::lineLag, nullptr, false, true},
+    {"line_sense", &Params::lineSense, nullptr, false, true},
+    {"pfd_gain", &Params::pfdGain, nullptr, false, true},
+    {"band0_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[0]; }, false, false},
+    {"band0_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[0]; }, true, false},
+    {"band1_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[1]; }, false, false},
+    {"band1_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[1]; }, true, false},
+    {"band2_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[2]; }, false, false},
+    {"band2_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[2]; }, true, false},
+    {"band3_vc", nullptr, [](Params& p) -> std::vector<double>& { return p.bandVc[3]; }, false, false},
+    {"band3_delay", nullptr, [](Params& p) -> std::vector<double>& { return p.bandDelay[3]; }, true, false},
 };
 
 const Key* findKey(const std::string& name) {
@@ -129,6 +133,12 @@ void validate(const Params& p) {
     checkPositive(s, "refmon_timeout", p.refmonTimeout);
     if (p.biasStart < 0)
         throw std::runtime_error(s + ": bias_start is negative");
+    if (!(p.lineLag >= 0 && p.lineLag < 1e-6))
+        throw std::runtime_error(s + ": line_lag must lie between 0 and 1 us");
+    if (!(p.lineSense >= 0 && p.lineSense < 1e-6))
+        throw std::runtime_error(s + ": line_sense must lie between 0 and 1 us");
+    if (!(p.pfdGain > 0.3 && p.pfdGain < 2))
+        throw std::runtime_error(s + ": pfd_gain must lie between 0.3 and 2");
     if (!(p.vcFloor < p.vcInnerFloor && p.vcInnerFloor < p.vcInnerTop && p.vcInnerTop < p.vcTop))
         throw std::runtime_error(s + ": VCMON levels are not in the order floor, inner floor, inner top, top");
 }
@@ -220,7 +230,7 @@ Params parseParams(const std::string& text, const std::string& source, bool allo
         bool unmeasured = isBandKey(key.name, band) && !params.measured[band];
         if (unmeasured && seen[key.name])
             throw std::runtime_error(source + ": key " + key.name + " is given for a band that bands does not list");
-        if (!unmeasured && !seen[key.name])
+        if (!unmeasured && !key.optional && !seen[key.name])
             throw std::runtime_error(source + ": missing key " + key.name);
     }
     if (bandList && !params.complete() && !allowPartial) {

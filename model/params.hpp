@@ -27,6 +27,9 @@ struct Params {
     double lockwinLate = 0;
     double biasStart = 0;
     double refmonTimeout = 0;
+    double lineLag = 0;    // time constant of the path delay following vc, 0 for at once
+    double lineSense = 0;  // from the pump to the instant an edge launched with it reads vc
+    double pfdGain = 1;    // the detector's share of the sampling-edge error
     std::array<std::vector<double>, bandCount> bandVc, bandDelay;
     std::array<bool, bandCount> measured{true, true, true, true};  // bands the line table holds
 

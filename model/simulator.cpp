@@ -20,8 +20,7 @@ std::string atTime(double time) {
 
 Simulator::Simulator(const Params& params, double period, double firstEdge)
     : params_(params), line_(params), logic_(std::make_unique<Logic>()), period_(period), nextEdge_(firstEdge) {
-    if (!(period > 0))
-        throw std::runtime_error("reference period must be positive");
+    checkPeriod(period);
     logic_->inputs.rstN = false;
     logic_->inputs.present = false;
     logic_->eval();
@@ -30,12 +29,11 @@ Simulator::Simulator(const Params& params, double period, double firstEdge)
 
 Simulator::Simulator(const Params& params, double period, double firstEdge, const OpenSetup& setup)
     : params_(params), line_(params), period_(period), nextEdge_(firstEdge) {
-    if (!(period > 0))
-        throw std::runtime_error("reference period must be positive");
+    checkPeriod(period);
     if (setup.band < 0 || setup.band >= bandCount)
         throw std::runtime_error("band " + std::to_string(setup.band) + " does not exist");
     band_ = setup.band;
-    vc_ = setup.vcStart;
+    vc_ = vcLine_ = setup.vcStart;
     biasOn_ = biasReady_ = true;
     present_ = true;
     openEnableEdge_ = setup.enableEdge;
@@ -44,6 +42,15 @@ Simulator::Simulator(const Params& params, double period, double firstEdge, cons
 void Simulator::setParams(const Params& params) {
     params_ = params;
     line_ = Line(params);
+    checkPeriod(period_);
+}
+
+// Each edge must read the line before the next reference edge, which pairs with its sample
+void Simulator::checkPeriod(double period) const {
+    if (!(period > 0))
+        throw std::runtime_error("reference period must be positive");
+    if (!(params_.lineSense < period / 2))
+        throw std::runtime_error("line_sense must be under half the reference period");
 }
 
 // EVENT LOOP
@@ -70,6 +77,9 @@ bool Simulator::step(double limit) {
         break;
     case Kind::PfdReset:
         pfdReset(event.generation);
+        break;
+    case Kind::Launch:
+        launchPending(event.index);
         break;
     case Kind::RefmonCheck:
         if (present_ && nextIndex_ - 1 == event.index) {
@@ -112,11 +122,20 @@ void Simulator::advance(double to) {
     double dt = to - time_;
     if (dt <= 0)
         return;
+    const double from = vc_;
     if (preset_) {
         vc_ = params_.presetV + (vc_ - params_.presetV) * std::exp(-3 * dt / params_.presetTime);
     } else if (biasReady_ && (up_ || dn_)) {
         double current = (up_ ? line_.currentUp(vc_) : 0) - (dn_ ? line_.currentDown(vc_) : 0);
         vc_ = std::clamp(vc_ + current * dt / params_.cLoop, 0.0, params_.vdd);
+    }
+
+    // Line's vc through its lag, with vc taken as a ramp over the interval
+    if (params_.lineLag > 0) {
+        double slope = (vc_ - from) / dt, lag = params_.lineLag;
+        vcLine_ = vc_ - slope * lag + (vcLine_ - from + slope * lag) * std::exp(-dt / lag);
+    } else {
+        vcLine_ = vc_;
     }
     time_ = to;
 }
@@ -152,10 +171,6 @@ void Simulator::referenceEdge() {
         lastClockEdge_ = k;
     }
 
-    // Line
-    double delay = line_.delay(vc_, band_) + supplySensitivity_ * supplyChange(t);
-    double sample = t + delay + edgeOffset_;
-
     // LOCKWIN
     if (logic_) {
         LogicInputs& in = logic_->inputs;
@@ -188,17 +203,41 @@ void Simulator::referenceEdge() {
         }
     }
 
-    edges_.push_back({k, t, sample, delay, period_, vc_, band_, outputs_.lock});
-    schedule(sample + params_.pfdOffsetAt(vc_), Kind::Feedback, k);
-    havePrevious_ = true;
-    previousSample_ = sample;
-    previousDelay_ = delay;
-    if (recentSamples_.size() == 4)
-        recentSamples_.erase(recentSamples_.begin());
-    recentSamples_.push_back(sample);
+    // Line
+    EdgeRecord record{k, t, 0, 0, period_, vc_, band_, outputs_.lock};
+    if (params_.lineSense > 0) {
+        pendingLaunches_.push_back(record);
+        schedule(t + params_.lineSense, Kind::Launch, k);
+    } else {
+        launch(record);
+    }
 
     if (!logic_ && k == openEnableEdge_)
         enableRequest_ = true;
+}
+
+// The path reads the line's lagged vc, at the reference edge or a sense time after it
+void Simulator::launch(EdgeRecord record) {
+    record.delay = line_.delay(vcLine_, record.band) + supplySensitivity_ * supplyChange(record.time);
+    record.sample = record.time + record.delay + edgeOffset_;
+    edges_.push_back(record);
+    // The detector sees pfd_gain of the error against the next reference edge
+    double seen = (params_.pfdGain - 1) * (record.sample - nextEdge_);
+    schedule(record.sample + seen + params_.pfdOffsetAt(vc_), Kind::Feedback, record.index);
+    havePrevious_ = true;
+    previousSample_ = record.sample;
+    previousDelay_ = record.delay;
+    if (recentSamples_.size() == 4)
+        recentSamples_.erase(recentSamples_.begin());
+    recentSamples_.push_back(record.sample);
+}
+
+void Simulator::launchPending(long index) {
+    if (pendingLaunches_.empty() || pendingLaunches_.front().index != index)
+        throw std::runtime_error("a launch at " + atTime(time_) + " has no reference edge waiting for it");
+    EdgeRecord record = pendingLaunches_.front();
+    pendingLaunches_.pop_front();
+    launch(record);
 }
 
 void Simulator::feedbackEdge(long index) {
@@ -277,8 +316,7 @@ void Simulator::sampleMonitors() {
 // BENCH CONTROLS
 
 void Simulator::setPeriod(double period) {
-    if (!(period > 0))
-        throw std::runtime_error("reference period must be positive");
+    checkPeriod(period);
     period_ = period;
     if (!edges_.empty())
         nextEdge_ = std::max(edges_.back().time + period, time_);

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstdint>
+#include <deque>
 #include <limits>
 #include <memory>
 #include <queue>
@@ -17,7 +18,7 @@ namespace dllmodel {
 struct EdgeRecord {
     long index;
     double time;
-    double sample;   // t_k + D(vc(t_k), band)
+    double sample;   // t_k + D(vc of the line at its sense time, band)
     double delay;
     double period;   // reference period in force at the edge
     double vc;
@@ -109,7 +110,7 @@ public:
     double loopGain() const;
 
 private:
-    enum class Kind { Feedback, PfdReset, RefmonCheck, BiasReady };
+    enum class Kind { Feedback, PfdReset, RefmonCheck, BiasReady, Launch };
     struct Event {
         double time;
         std::uint64_t order;
@@ -125,6 +126,9 @@ private:
     bool step(double limit);
     void advance(double to);
     void referenceEdge();
+    void checkPeriod(double period) const;
+    void launch(EdgeRecord record);
+    void launchPending(long index);
     void feedbackEdge(long index);
     void pfdReset(std::uint64_t generation);
     void clearPfd();
@@ -149,6 +153,7 @@ private:
     // Analog state
     double time_ = 0;
     double vc_ = 0;
+    double vcLine_ = 0;  // vc as the line's bias sees it
     int band_ = 0;
     bool preset_ = false;
     bool biasOn_ = false;
@@ -173,6 +178,7 @@ private:
     std::vector<double> recentSamples_;
 
     std::vector<EdgeRecord> edges_;
+    std::deque<EdgeRecord> pendingLaunches_;  // edges waiting for the line's sense time
     std::vector<Transition> lockTransitions_, calFailTransitions_;
     std::vector<BandChange> bandChanges_;
     std::vector<Transition> presetTransitions_;

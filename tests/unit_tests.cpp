@@ -738,6 +738,58 @@ void testPairedDelays() {
     throws("an expected delay that is not a number", [&] { pairedDelays(references, samples, NAN, 5e-9); });
 }
 
+void testLineLag() {
+    near("share before the read", lagShare(10e-9, -1e-9, 0.5e-9), 0, 1e-15);
+    near("share a lag after the step", lagShare(10e-9, 1e-9, 9e-9), 1 - std::exp(-1.0), 1e-12);
+
+    // 42 ps in the end through a 9.6 ns lag, read 1.5 ns after the step, at 200 MHz
+    const double period = 5e-9;
+    auto response = [](double lag, double lead, double change, int edges, double spacing = 5e-9) {
+        std::vector<double> changes;
+        for (int j = 0; j < edges; ++j)
+            changes.push_back(change * lagShare(lag, lead, j * spacing));
+        return changes;
+    };
+    LineLag known = fitLineLag(response(9.6e-9, 1.5e-9, 42e-12, 10), period);
+    near("lag", known.lag, 9.6e-9, 0.1e-9);
+    near("lead", known.lead, 1.5e-9, 0.05e-9);
+    near("final change", known.change, 42e-12, 0.3e-12);
+    check("exact response fits", known.rms < 0.005, std::to_string(known.rms));
+    LineLag half = fitLineLag(response(4.8e-9, 1.5e-9, 42e-12, 10), period);
+    near("half the lag", half.lag, 4.8e-9, 0.1e-9);
+
+    // An edge launched after the read instant sees nothing, at 100 MHz
+    LineLag slow = fitLineLag(response(9.6e-9, -2e-9, 80e-12, 6, 10e-9), 10e-9);
+    near("lag at 100 MHz", slow.lag, 9.6e-9, 0.2e-9);
+    near("negative lead", slow.lead, -2e-9, 0.1e-9);
+
+    std::vector<double> shorter = response(9.6e-9, 1.5e-9, -42e-12, 10);
+    throws("a path that shortens when vc steps down", [&] { fitLineLag(shorter, period); });
+    std::vector<double> ringing = response(9.6e-9, 1.5e-9, 42e-12, 10);
+    for (std::size_t j = 0; j < ringing.size(); j += 2)
+        ringing[j] += 10e-12;
+    throws("a path that rings is no single lag", [&] { fitLineLag(ringing, period); });
+    std::vector<double> garbled = response(9.6e-9, 1.5e-9, 42e-12, 10);
+    garbled[4] = NAN;
+    throws("a change that is not a number", [&] { fitLineLag(garbled, period); });
+    throws("too few edges", [&] { fitLineLag(response(9.6e-9, 1.5e-9, 42e-12, 3), period); });
+    throws("no period", [&] { fitLineLag(response(9.6e-9, 1.5e-9, 42e-12, 10), 0); });
+
+    // The path 100 ps longer and ref 22 ps later: the detector sees 78 ps of the 100
+    DetectorTimes held{10.000e-9, 170e-12, 166e-12};
+    DetectorTimes laterRef{10.100e-9, 192e-12, 166e-12};
+    near("detector gain with a later ref", detectorGain(held, laterRef), 0.78, 1e-9);
+    near("the same, stepped the other way", detectorGain(laterRef, held), 0.78, 1e-9);
+    DetectorTimes slowerFeedback{9.900e-9, 170e-12, 156e-12};
+    near("fb 10 ps earlier adds to the error seen", detectorGain(held, slowerFeedback), 1.1, 1e-9);
+    near("a detector that sees the whole error", detectorGain(held, {9.9e-9, 170e-12, 166e-12}), 1, 1e-9);
+    throws("a path that did not move", [&] { detectorGain(held, {10.0000005e-9, 190e-12, 166e-12}); });
+    throws("a ref that moves against the error by more than it", [&] {
+        detectorGain(held, {9.9e-9, 290e-12, 166e-12});
+    });
+    throws("a ref time that is not a number", [&] { detectorGain(held, {9.9e-9, NAN, 166e-12}); });
+}
+
 // BAND STEP
 
 void testBandStep() {
@@ -1003,6 +1055,7 @@ int main() {
     runs("band step", testBandStep);
     runs("band plates", testBandPlates);
     runs("paired delays", testPairedDelays);
+    runs("line lag", testLineLag);
     runs("supply sensitivity", testSupplySensitivity);
     runs("supply point", testSupplyPoint);
     runs("lazy line table", lazyTableTests);

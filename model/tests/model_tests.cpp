@@ -133,6 +133,17 @@ void testKnownGain() {
     check(std::fabs(result.lock.error) < 1e-12, "settles on the period without offset",
           show(result.lock.error * 1e12) + " ps");
 
+    // A detector that sees 0.78 of the error slows the loop as a pump 22% weaker would
+    Params partial = parseParams(exponentialSet(period, 1.1, slope, capacitance, current) + "pfd_gain 0.78\n",
+                                 "detector gain");
+    Bandwidth seen = openBandwidth(partial, 1 / period, 1);
+    check(near(seen.fit.a / result.fit.a, 0.78, 0.03), "detector gain scales the per-cycle gain",
+          show(seen.fit.a) + " against " + show(result.fit.a));
+    check(std::fabs(seen.lock.error) < 1e-12, "detector gain leaves the lock point", show(seen.lock.error * 1e12) + " ps");
+    check(throws([&] { parseParams(exponentialSet(period, 1.1, slope, capacitance, current) + "pfd_gain 0\n", "zero"); },
+                 "pfd_gain must lie"),
+          "reader fails on a detector that sees nothing");
+
     Params doubled = parseParams(exponentialSet(period, 1.1, slope, 2 * capacitance, current), "doubled C");
     Bandwidth half = openBandwidth(doubled, 1 / period, 1);
     check(near(half.fit.a, a / 2, 0.02), "doubled C halves the gain", show(half.fit.a) + " against " + show(a / 2));
@@ -278,6 +289,65 @@ void testSupplyRide() {
     check(throws([&] { sim.addSupplyStep({1e-6, 0, -0.05}); }, "positive rise"), "a step without a rise time fails");
 }
 
+// Two poles: vc through the pump, the line's vc through its lag p = exp(-T/lag) a period, read at
+// each reference edge. The slow root of (z - 1)(z - p) + a(1 - p) = 0 sets the tail.
+double laggedDecay(double a, double period, double lag) {
+    double p = std::exp(-period / lag);
+    return 1 - ((1 + p) + std::sqrt((1 - p) * (1 - p) - 4 * a * (1 - p))) / 2;
+}
+
+DecayFit laggedTail(const Params& params, double period) {
+    Line line(params);
+    OpenStep setup;
+    setup.frequency = 1 / period;
+    setup.band = 1;
+    setup.vcStart = line.lockVc(1, 0.99 * period, 0, 0, 1.8);
+    setup.enableEdge = 4;
+    setup.cycles = 300;
+    std::vector<CycleError> errors = stepResponse(params, setup);
+    std::vector<double> values;
+    for (const CycleError& error : errors)
+        if (error.cycle > setup.enableEdge + 1)
+            values.push_back(error.error);
+    return fitDecay(values, values.back(), 20);
+}
+
+void testLineLag() {
+    double period = 5e-9, slope = 4.0, capacitance = 5.4e-12, current = 20e-6;
+    double a = current * slope * period / capacitance;
+    std::string base = exponentialSet(period, 1.1, slope, capacitance, current);
+
+    Params instant = parseParams(base, "no lag");
+    check(instant.lineLag == 0 && instant.lineSense == 0, "a set without line_lag follows vc at once");
+    DecayFit plain = laggedTail(instant, period);
+    check(plain.valid && near(plain.a, a, 0.03), "no lag keeps Icp*Kdl/C", show(plain.a) + " against " + show(a));
+
+    for (double lag : {2 * period, period}) {
+        Params lagged = parseParams(base + "line_lag " + show(lag) + "\n", "lag");
+        DecayFit tail = laggedTail(lagged, period);
+        double expected = laggedDecay(a, period, lag);
+        check(tail.valid && near(tail.a, expected, 0.03),
+              "tail with a " + show(lag * 1e9) + " ns lag", show(tail.a) + " against " + show(expected));
+        check(!near(tail.a, laggedDecay(a, period, lag == period ? 2 * period : period), 0.05),
+              "a lag twice or half as long is told apart", show(tail.a));
+    }
+
+    // A later read sees part of the pump's change on the edge launched with it, which
+    // shortens the loop's latency
+    Params early = parseParams(base + "line_lag 10e-9\n", "sense 0");
+    Params late = parseParams(base + "line_lag 10e-9\nline_sense 2e-9\n", "sense 2 ns");
+    double earlyGain = laggedTail(early, period).a, lateGain = laggedTail(late, period).a;
+    check(lateGain < earlyGain && lateGain > a, "a later read shortens the latency, so the tail slows toward Icp*Kdl/C",
+          show(lateGain) + " against " + show(earlyGain));
+
+    check(throws([&] { Simulator(late, 3.9e-9, 3.9e-9, OpenSetup{1, 1.1, 4}); }, "line_sense must be under"),
+          "a read after half the period fails");
+    check(throws([&] { parseParams(base + "line_lag -1e-9\n", "negative"); }, "line_lag must lie"),
+          "reader fails on a negative lag");
+    check(throws([&] { parseParams(base + "line_lag 1e-8\nline_sense 2e-9x\n", "garbled"); }, "not a number"),
+          "reader fails on a garbled sense time");
+}
+
 void testReader() {
     const std::string path = "tests/cases/params_tt_cold.txt";
     std::string text = readText(path);
@@ -334,7 +404,7 @@ int main() {
     const std::pair<const char*, void (*)()> groups[] = {
         {"pchip", testPchip},   {"known gain", testKnownGain}, {"sign", testSign},
         {"pairing", testPairing}, {"fit", testFit},           {"reader", testReader},
-        {"offset", testOffset}, {"supply ride", testSupplyRide},
+        {"offset", testOffset}, {"supply ride", testSupplyRide}, {"line lag", testLineLag},
     };
     for (const auto& [name, test] : groups) {
         try {

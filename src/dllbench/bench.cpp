@@ -6,6 +6,7 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "corner.hpp"
 #include "table.hpp"
@@ -649,20 +650,121 @@ std::vector<double> pairedDelays(const std::vector<double>& references, const st
     return delays;
 }
 
-double measureRateDelay(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
-                        double expected) {
-    const double supply = workspace.corner().vdd;
-    const double first = period / 2 + lineEdge / 2;
-    const int edges = rateWarmupEdges + rateReadEdges;
-    // The last read edge's sampling edge lands about expected after it, and a quarter period more
-    // leaves room for a path that much slower
-    const double stop = std::max(first + (edges - 1) * period + expected + period / 2 + period / 4, leastStop);
+// LINE LAG
 
+double lagShare(double lag, double lead, double time) {
+    double since = time + lead;
+    return since > 0 ? 1 - std::exp(-since / lag) : 0;
+}
+
+LineLag fitLineLag(const std::vector<double>& changes, double period) {
+    if (!(period > 0))
+        throw std::runtime_error("the line lag fit needs a positive period");
+    if (changes.size() < 4)
+        throw std::runtime_error("the line lag fit needs four or more edges after the vc step");
+    for (double change : changes)
+        if (!std::isfinite(change))
+            throw std::runtime_error("a path change after the vc step is not a number");
+
+    // Least squares over lag and lead on a grid, the final change in closed form at each point,
+    // then the same on a grid ten times finer around the best point
+    LineLag best;
+    double bestCost = -1;
+    auto trial = [&](double lag, double lead) {
+        double cross = 0, spread = 0;
+        for (std::size_t j = 0; j < changes.size(); ++j) {
+            double share = lagShare(lag, lead, j * period);
+            cross += share * changes[j];
+            spread += share * share;
+        }
+        if (!(spread > 0))
+            return;
+        double change = cross / spread, cost = 0;
+        for (std::size_t j = 0; j < changes.size(); ++j) {
+            double misfit = changes[j] - change * lagShare(lag, lead, j * period);
+            cost += misfit * misfit;
+        }
+        if (bestCost < 0 || cost < bestCost) {
+            bestCost = cost;
+            best = {lag, lead, change, 0};
+        }
+    };
+    const double lowLag = 0.05 * period, highLag = 10 * period;
+    const int points = 200;
+    for (int i = 0; i < points; ++i)
+        for (int k = 0; k < points; ++k)
+            trial(lowLag * std::pow(highLag / lowLag, i / (points - 1.0)), -period + 2 * period * k / (points - 1.0));
+    const double lagRatio = std::pow(highLag / lowLag, 1.0 / (points - 1)), leadStep = 2 * period / (points - 1);
+    const LineLag coarse = best;
+    for (int i = -10; i <= 10; ++i)
+        for (int k = -10; k <= 10; ++k)
+            trial(coarse.lag * std::pow(lagRatio, i / 10.0), coarse.lead + leadStep * k / 10.0);
+
+    if (!(best.change > 0))
+        throw std::runtime_error("the path does not lengthen after vc steps down");
+    best.rms = std::sqrt(bestCost / changes.size()) / best.change;
+    if (best.rms > lagFitRms)
+        throw std::runtime_error("the path's answer to a vc step is not a single lag: rms misfit " +
+                                 number(best.rms * 100) + "% of the change");
+    if (best.lag <= lowLag * lagRatio || best.lag >= highLag / lagRatio)
+        throw std::runtime_error("the line lag " + number(best.lag * 1e9) + " ns lies at the end of the fit's range");
+    return best;
+}
+
+double detectorGain(const DetectorTimes& before, const DetectorTimes& after) {
+    for (const DetectorTimes* times : {&before, &after})
+        if (!(std::isfinite(times->path) && std::isfinite(times->reference) && std::isfinite(times->feedback)))
+            throw std::runtime_error("a detector edge time is not a number");
+    const double error = after.path - before.path;
+    if (!(std::fabs(error) > 1e-12))
+        throw std::runtime_error("the path moved by under 1 ps, so the detector gain cannot be read");
+    const double seen = error + (after.feedback - before.feedback) - (after.reference - before.reference);
+    const double gain = seen / error;
+    if (!(gain > 0.3 && gain < 2))
+        throw std::runtime_error("the detector sees " + number(gain) + " of the error, outside 0.3 to 2");
+    return gain;
+}
+
+RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
+                         double ramp, double expected, double gain) {
+    const double supply = workspace.corner().vdd;
+    const double first = period / 2 + ramp / 2;
+    const int edges = rateWarmupEdges + rateReadEdges;
+    const int lagEdges = static_cast<int>(std::ceil(rateLagSpan / period)) + 1;
+    const int total = edges + lagEdges;
+    const double at = first + edges * period + rateLagOffset;
+    if (!(gain > 0))
+        throw std::runtime_error("the line's gain at the lock point is not positive");
+    RatePath path;
+    path.step = std::clamp(rateLagShare * period / gain, rateLagLeast, rateLagMost);
+    // The last edge's sampling edge lands about expected after it, and a quarter period more leaves
+    // room for a path that much slower
+    const double stop = std::max(first + (total - 1) * period + expected + period / 2 + period / 4, leastStop);
+
+    // The path's rails, the drivers' pad pair and the decoupling as in the loop deck, and vc against
+    // the core's VSS as the loop capacitor holds it
     const std::string name = "line_rate_band" + std::to_string(band);
     std::ostringstream body;
-    body << bandSources(supply, band) << pathInstance() << "* REFERENCE AT THE LOOP'S RATE AND HELD vc\n"
-         << clockSource(period) << "vvc vc 0 " << number(vc) << "\n";
-    std::vector<DeckResult> results = workspace.run({{name, body.str(), edgeControl(name, stop), lineTolerance}}, true);
+    body << ".include " << workspace.corner().root << "/benches/lib/supply.spice\n"
+         << bandSources(supply, band, "{vdd}", "core_vss core_vss core_vdd core_vdd") << "* SUPPLY NETWORK\n"
+         << "vvdd vdd 0 {vdd}\n"
+         << "xsupply vdd 0 core_vdd core_vss supply_network\n"
+         << "xsupply_o vdd 0 core_vddo core_vsso supply_network\n"
+         << "xdecap core_vdd core_vss decap\nxdecap_o core_vddo core_vsso decap\n"
+         << "* CLOCK PATH AND SWITCH LOADS\n"
+         << "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in core_vdd core_vss core_vddo "
+            "core_vsso dll_path\n"
+         << "vcmref vcm_ref 0 " << number(commonMode) << "\nvcmdata vcm_data 0 " << number(commonMode) << "\n"
+         << "xload_ref ck_ref vcm_ref 0 swload\nxload_data ck_data vcm_data 0 swload\n"
+         << "* REFERENCE AT THE LOOP'S RATE AND EDGE, vc HELD THEN STEPPED UP\n"
+         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
+         << " edge=" << number(ramp) << "\n"
+         << "vvc vc core_vss pwl(0 " << number(vc) << " " << number(at - lineEdge / 2) << " " << number(vc) << " "
+         << number(at + lineEdge / 2) << " " << number(vc + path.step) << ")\n"
+         << ".nodeset v(core_vdd)=" << number(supply) << " v(core_vss)=0 v(core_vddo)=" << number(supply)
+         << " v(core_vsso)=0\n";
+    std::vector<DeckResult> results =
+        workspace.run({{name, body.str(), edgeControl(name, stop, "v(ref) v(fb)"), lineTolerance}}, true);
     const DeckResult& result = results.front();
     requireEnd(result, stop);
     DataTable data = readWrdata(workspace.path(name + ".txt"));
@@ -670,20 +772,47 @@ double measureRateDelay(const Workspace& workspace, double switchThreshold, int 
     Waveform ckData = data.wave("time", "v(ck_data)");
 
     std::vector<double> falls = crossings(ckin, supply / 2, Edge::Falling, 0, stop);
-    if (falls.size() < static_cast<std::size_t>(edges))
+    if (falls.size() < static_cast<std::size_t>(total))
         throw std::runtime_error(result.log + ": " + std::to_string(falls.size()) + " CKIN falling edges, " +
-                                 std::to_string(edges) + " expected");
-    std::vector<double> read(falls.begin() + rateWarmupEdges, falls.begin() + edges);
+                                 std::to_string(total) + " expected");
     std::vector<double> samples = crossings(ckData, switchThreshold, Edge::Falling, 0, stop);
-    std::vector<double> delays = pairedDelays(read, samples, expected, period);
-    auto [least, most] = std::minmax_element(delays.begin(), delays.end());
+    std::vector<double> refRises = crossings(data.wave("time", "v(ref)"), supply / 2, Edge::Rising, 0, stop);
+    std::vector<double> fbRises = crossings(data.wave("time", "v(fb)"), supply / 2, Edge::Rising, 0, stop);
+    auto times = [&](std::size_t from, std::size_t to, double guess) {
+        std::vector<double> references(falls.begin() + from, falls.begin() + to);
+        std::vector<double> delays = pairedDelays(references, samples, guess, period);
+        std::vector<double> sampled;
+        for (std::size_t i = 0; i < delays.size(); ++i)
+            sampled.push_back(references[i] + delays[i]);
+        std::vector<double> feedback = pairedDelays(sampled, fbRises, rateLagOffset, period);
+        return std::make_tuple(delays, pairedDelays(references, refRises, rateLagOffset, period), feedback);
+    };
+
+    auto [held, heldReference, heldFeedback] = times(rateWarmupEdges, edges, expected);
+    auto [least, most] = std::minmax_element(held.begin(), held.end());
     if (*most - *least > rateSpread)
         throw std::runtime_error(result.log + ": the path at the loop's rate has not settled, its read delays span " +
                                  number((*most - *least) * 1e12) + " ps");
-    double sum = 0;
-    for (double delay : delays)
-        sum += delay;
-    return sum / delays.size();
+    path.before = {mean(held), mean(heldReference), mean(heldFeedback)};
+
+    auto [stepped, steppedReference, steppedFeedback] = times(edges, total, path.before.path);
+    std::vector<double> changes;
+    for (double delay : stepped)
+        changes.push_back(path.before.path - delay);
+    auto last = [](const std::vector<double>& values) {
+        return mean(std::vector<double>(values.end() - rateSettledEdges, values.end()));
+    };
+    path.after = {last(stepped), last(steppedReference), last(steppedFeedback)};
+    try {
+        path.lag = fitLineLag(changes, period);
+        path.gain = detectorGain(path.before, path.after);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(result.log + ": " + error.what());
+    }
+
+    // The model's pump acts at the reference edge, the transistors' when ref reaches the PFD
+    path.sense = path.lag.lead + rateLagOffset - path.before.reference;
+    return path;
 }
 
 // BAND PLATES

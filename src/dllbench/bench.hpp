@@ -173,9 +173,60 @@ constexpr double rateSpread = 2e-12;  // largest spread of the read delays that 
 std::vector<double> pairedDelays(const std::vector<double>& references, const std::vector<double>& samples,
                                  double expected, double period);
 
-// Path delay with vc held at vc in band, CKIN at the given period
-double measureRateDelay(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
-                        double expected);
+// LINE LAG AND DETECTOR GAIN
+// The line's bias follows vc through its own capacitors, so the path answers a vc step over
+// about two periods at 200 MHz (9.6 ns at sf, 1.71 V, 85 C, scratch deck of the rate deck with a
+// 5 mV step). A model whose path follows vc at once locks with one cycle less latency than the
+// transistors, which showed as a flat start and a faster tail in the loop bench's comparison.
+// The sampling edge's own current pulse also moves the reference side's delay when it lands near
+// the CKIN edge that RX is crossing, by up to 0.2 ps per ps of error with 500 ps CKIN edges (loop
+// deck at ff, 1.89 V, -20 C, passives high, 100 MHz), so the detector sees less than the whole
+// error. The rate deck therefore runs on the package and grid model with the loop's CKIN edge,
+// and after its read edges steps vc up by about 1% of the period in path, the loop's own start,
+// at about the instant that the pump moves it in the loop.
+constexpr double rateLagSpan = 45e-9;     // edges read after the step cover at least this
+constexpr double rateLagShare = 0.01;     // path change of the step as a share of the period
+constexpr double rateLagLeast = 2e-3, rateLagMost = 20e-3;  // vc step limits
+constexpr double rateLagOffset = 0.4e-9;  // from the CKIN edge to the step, near the PFD's ref edge
+constexpr int rateSettledEdges = 3;       // last edges after the step, read as settled
+constexpr double lagFitRms = 0.05;        // largest rms misfit as a share of the final change
+
+// Path change of each edge from the one launched with the step on: change * (1 - exp(-(j T +
+// lead) / lag)) for edge j, zero where the exponent's argument is negative. lead is the time
+// from the step to the instant that an edge reads vc, less j T.
+struct LineLag {
+    double lag = 0;      // s
+    double lead = 0;     // s
+    double change = 0;   // final change of the path, s
+    double rms = 0;      // misfit as a share of the change
+};
+LineLag fitLineLag(const std::vector<double>& changes, double period);
+double lagShare(double lag, double lead, double time);
+
+// Edge times about one sampling edge, each from its own CKIN edge or sampling edge
+struct DetectorTimes {
+    double path = 0;       // CKIN falling to the sampling edge
+    double reference = 0;  // CKIN falling to ref rising at the PFD
+    double feedback = 0;   // sampling edge to fb rising at the PFD
+};
+
+// Change of the detector's fb-to-ref time per change of the sampling-edge error, between two
+// settled states (1 for a detector that sees the whole error)
+double detectorGain(const DetectorTimes& before, const DetectorTimes& after);
+
+struct RatePath {
+    DetectorTimes before;  // vc held at the lock point
+    DetectorTimes after;   // settled after the step
+    double step = 0;       // vc step, up
+    LineLag lag;
+    double sense = 0;      // from the pump to the instant its own edge reads vc, the model's line_sense
+    double gain = 1;       // detector gain, the model's pfd_gain
+};
+
+// Path on the supply network with vc held at vc in band, CKIN at the given period and ramp, then
+// a vc step that shortens the path by about gain * step
+RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
+                         double ramp, double expected, double gain);
 
 // Delay of the second of two CKIN falling edges, the first near nominal, to its sampling edge
 double stepDelay(const Waveform& ckin, const Waveform& ckData, double halfSupply, double switchLevel,

@@ -17,7 +17,7 @@ struct LoopStart {
     double vcLock = 0;      // vc where the path equals one period
     double vcStart = 0;     // vc where the path is pathFraction of a period
     double pathFraction = 0;
-    int releaseEdge = 5;    // the enable request rises half a period after this reference edge
+    int releaseEdge = 12;   // the enable request rises half a period after this reference edge
     int cycles = 0;         // reference edges after the first, before the phase step
     int stepCycles = 0;     // reference edges after the phase step
     double stepShare = 0;   // reference phase step as a share of the period, negative for earlier edges

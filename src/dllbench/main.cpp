@@ -315,23 +315,38 @@ int main(int argc, char** argv) {
             throw std::runtime_error("the model does not lock at one period at " + rateText +
                                      ", so the run has no start");
 
-        // The band's table is read at its own slow CKIN; the path at the loop's rate scales it
+        // The band's table is read at its own slow CKIN on an ideal supply. The path at the loop's
+        // rate and edge on the supply network scales it, and gives the line's lag and the
+        // detector's share of the error.
         {
-            const double vcLock = dllmodel::Line(model).lockVc(target.band, loopPeriod, model.vcFloor, model.presetV);
-            const double tableDelay = dllmodel::Line(model).delay(vcLock, target.band);
-            const double rateDelay =
-                measureRateDelay(workspace, shared.switchLevel, target.band, vcLock, loopPeriod, tableDelay);
-            const double ratio = rateDelay / tableDelay;
+            const dllmodel::Line line(model);
+            const double vcLock = line.lockVc(target.band, loopPeriod, model.vcFloor, model.presetV);
+            const double tableDelay = line.delay(vcLock, target.band);
+            const RatePath rate = measureRatePath(workspace, shared.switchLevel, target.band, vcLock, loopPeriod,
+                                                  ckinRamp(), tableDelay, line.gain(vcLock, target.band));
+            const double ratio = rate.before.path / tableDelay;
             parameters.line = table;
             for (LineRow& row : parameters.line.rows)
                 if (row.band == target.band)
                     row.delay *= ratio;
+            parameters.lineLag = rate.lag.lag;
+            parameters.lineSense = std::max(rate.sense, 0.0);
+            parameters.pfdGain = rate.gain;
             writeLoopParameters(parameters, parametersPath, origin);
             model = dllmodel::readParams(parametersPath, true);
-            figure("loop.rate_shift_ps", (rateDelay - tableDelay) * 1e12);
-            note("path at the loop's rate " + number(rateDelay * 1e9) + " ns against the table's " +
+            figure("loop.rate_shift_ps", (rate.before.path - tableDelay) * 1e12);
+            figure("loop.line_lag_ns", rate.lag.lag * 1e9);
+            figure("loop.line_sense_ns", rate.sense * 1e9);
+            figure("loop.line_lag_misfit_pct", rate.lag.rms * 100);
+            figure("loop.rate_kdl_ps_per_mv", rate.lag.change / rate.step * 1e-9);
+            figure("loop.ref_delay_ps", rate.before.reference * 1e12);
+            figure("loop.pfd_gain", rate.gain);
+            note("path at the loop's rate " + number(rate.before.path * 1e9) + " ns against the table's " +
                  number(tableDelay * 1e9) + " ns at vc " + number(vcLock) + " V in band " +
                  std::to_string(target.band) + "; the band's table is scaled by " + number(ratio));
+            if (rate.sense < 0)
+                note("the line reads vc " + number(-rate.sense * 1e9) +
+                     " ns before the pump acts; the model reads it at the reference edge");
         }
         dllmodel::Bandwidth expected = dllmodel::openBandwidth(model, 1 / loopPeriod, target.band);
         if (!expected.fit.valid)

@@ -299,6 +299,9 @@ void writeLoopParameters(const LoopParameters& parameters, const std::string& pa
     out << "vc_top " << levels.top << "\n";
     out << "lockwin_early " << parameters.lockwinEarly << "\nlockwin_late " << parameters.lockwinLate << "\n";
     out << "bias_start " << parameters.biasStart << "\nrefmon_timeout " << parameters.refmonTimeout << "\n";
+    if (parameters.lineLag > 0)
+        out << "line_lag " << parameters.lineLag << "\nline_sense " << parameters.lineSense << "\npfd_gain "
+            << parameters.pfdGain << "\n";
     std::vector<int> bands = parameters.line.bands();
     if (bands.empty())
         throw std::runtime_error("the line table holds no band, so " + path + " would have no delays");

@@ -22,6 +22,9 @@ struct LoopParameters {
     double lockwinLate = 0;
     double biasStart = 0;     // bias_en to 90% of the settled bias current
     double refmonTimeout = 0; // last reference edge to present falling
+    double lineLag = 0;       // path following vc, measured at the loop's rate only
+    double lineSense = 0;
+    double pfdGain = 1;       // the detector's share of the sampling-edge error, at the loop's rate only
     Shared levels;
     LineTable line;
 };
