@@ -775,19 +775,21 @@ void testLineLag() {
     throws("too few edges", [&] { fitLineLag(response(9.6e-9, 1.5e-9, 42e-12, 3), period); });
     throws("no period", [&] { fitLineLag(response(9.6e-9, 1.5e-9, 42e-12, 10), 0); });
 
-    // The path 100 ps longer and ref 22 ps later: the detector sees 78 ps of the 100
-    DetectorTimes held{10.000e-9, 170e-12, 166e-12};
-    DetectorTimes laterRef{10.100e-9, 192e-12, 166e-12};
+    // The path 100 ps longer and ref 22 ps later after RX: the detector sees 78 ps of the 100
+    DetectorTimes held{10.000e-9, 170e-12, 166e-12, 60e-12};
+    DetectorTimes laterRef{10.100e-9, 192e-12, 166e-12, 60e-12};
     near("detector gain with a later ref", detectorGain(held, laterRef), 0.78, 1e-9);
     near("the same, stepped the other way", detectorGain(laterRef, held), 0.78, 1e-9);
-    DetectorTimes slowerFeedback{9.900e-9, 170e-12, 156e-12};
-    near("fb 10 ps earlier adds to the error seen", detectorGain(held, slowerFeedback), 1.1, 1e-9);
-    near("a detector that sees the whole error", detectorGain(held, {9.9e-9, 170e-12, 166e-12}), 1, 1e-9);
-    throws("a path that did not move", [&] { detectorGain(held, {10.0000005e-9, 190e-12, 166e-12}); });
+    // The same 22 ps in RX moves the path too, and the detector sees all of the line's 100 ps
+    DetectorTimes laterReceiver{10.122e-9, 192e-12, 166e-12, 82e-12};
+    near("a shift in RX cancels", detectorGain(held, laterReceiver), 1, 1e-9);
+    DetectorTimes earlierFeedback{9.900e-9, 170e-12, 156e-12, 60e-12};
+    near("fb 10 ps earlier adds to the error seen", detectorGain(held, earlierFeedback), 1.1, 1e-9);
+    throws("a path that did not move after RX", [&] { detectorGain(held, {10.02e-9, 190e-12, 166e-12, 80e-12}); });
     throws("a ref that moves against the error by more than it", [&] {
-        detectorGain(held, {9.9e-9, 290e-12, 166e-12});
+        detectorGain(held, {9.9e-9, 290e-12, 166e-12, 60e-12});
     });
-    throws("a ref time that is not a number", [&] { detectorGain(held, {9.9e-9, NAN, 166e-12}); });
+    throws("a receiver time that is not a number", [&] { detectorGain(held, {9.9e-9, 170e-12, 166e-12, NAN}); });
 }
 
 // BAND STEP

@@ -713,15 +713,17 @@ LineLag fitLineLag(const std::vector<double>& changes, double period) {
 
 double detectorGain(const DetectorTimes& before, const DetectorTimes& after) {
     for (const DetectorTimes* times : {&before, &after})
-        if (!(std::isfinite(times->path) && std::isfinite(times->reference) && std::isfinite(times->feedback)))
+        if (!(std::isfinite(times->path) && std::isfinite(times->reference) && std::isfinite(times->feedback) &&
+              std::isfinite(times->receiver)))
             throw std::runtime_error("a detector edge time is not a number");
-    const double error = after.path - before.path;
-    if (!(std::fabs(error) > 1e-12))
-        throw std::runtime_error("the path moved by under 1 ps, so the detector gain cannot be read");
-    const double seen = error + (after.feedback - before.feedback) - (after.reference - before.reference);
-    const double gain = seen / error;
+    const double line = (after.path - after.receiver) - (before.path - before.receiver);
+    if (!(std::fabs(line) > 1e-12))
+        throw std::runtime_error("the path after RX moved by under 1 ps, so the detector gain cannot be read");
+    const double seen = (after.path - before.path) + (after.feedback - before.feedback) -
+                        (after.reference - before.reference);
+    const double gain = seen / line;
     if (!(gain > 0.3 && gain < 2))
-        throw std::runtime_error("the detector sees " + number(gain) + " of the error, outside 0.3 to 2");
+        throw std::runtime_error("the detector sees " + number(gain) + " of the path's change, outside 0.3 to 2");
     return gain;
 }
 
@@ -764,7 +766,7 @@ RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int
          << ".nodeset v(core_vdd)=" << number(supply) << " v(core_vss)=0 v(core_vddo)=" << number(supply)
          << " v(core_vsso)=0\n";
     std::vector<DeckResult> results =
-        workspace.run({{name, body.str(), edgeControl(name, stop, "v(ref) v(fb)"), lineTolerance}}, true);
+        workspace.run({{name, body.str(), edgeControl(name, stop, "v(ref) v(fb) v(xpath.ck_rx)"), lineTolerance}}, true);
     const DeckResult& result = results.front();
     requireEnd(result, stop);
     DataTable data = readWrdata(workspace.path(name + ".txt"));
@@ -778,6 +780,8 @@ RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int
     std::vector<double> samples = crossings(ckData, switchThreshold, Edge::Falling, 0, stop);
     std::vector<double> refRises = crossings(data.wave("time", "v(ref)"), supply / 2, Edge::Rising, 0, stop);
     std::vector<double> fbRises = crossings(data.wave("time", "v(fb)"), supply / 2, Edge::Rising, 0, stop);
+    std::vector<double> receiverRises =
+        crossings(data.wave("time", "v(xpath.ck_rx)"), supply / 2, Edge::Rising, 0, stop);
     auto times = [&](std::size_t from, std::size_t to, double guess) {
         std::vector<double> references(falls.begin() + from, falls.begin() + to);
         std::vector<double> delays = pairedDelays(references, samples, guess, period);
@@ -785,24 +789,25 @@ RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int
         for (std::size_t i = 0; i < delays.size(); ++i)
             sampled.push_back(references[i] + delays[i]);
         std::vector<double> feedback = pairedDelays(sampled, fbRises, rateLagOffset, period);
-        return std::make_tuple(delays, pairedDelays(references, refRises, rateLagOffset, period), feedback);
+        return std::make_tuple(delays, pairedDelays(references, refRises, rateLagOffset, period), feedback,
+                               pairedDelays(references, receiverRises, rateLagOffset, period));
     };
 
-    auto [held, heldReference, heldFeedback] = times(rateWarmupEdges, edges, expected);
+    auto [held, heldReference, heldFeedback, heldReceiver] = times(rateWarmupEdges, edges, expected);
     auto [least, most] = std::minmax_element(held.begin(), held.end());
     if (*most - *least > rateSpread)
         throw std::runtime_error(result.log + ": the path at the loop's rate has not settled, its read delays span " +
                                  number((*most - *least) * 1e12) + " ps");
-    path.before = {mean(held), mean(heldReference), mean(heldFeedback)};
+    path.before = {mean(held), mean(heldReference), mean(heldFeedback), mean(heldReceiver)};
 
-    auto [stepped, steppedReference, steppedFeedback] = times(edges, total, path.before.path);
+    auto [stepped, steppedReference, steppedFeedback, steppedReceiver] = times(edges, total, path.before.path);
     std::vector<double> changes;
     for (double delay : stepped)
         changes.push_back(path.before.path - delay);
     auto last = [](const std::vector<double>& values) {
         return mean(std::vector<double>(values.end() - rateSettledEdges, values.end()));
     };
-    path.after = {last(stepped), last(steppedReference), last(steppedFeedback)};
+    path.after = {last(stepped), last(steppedReference), last(steppedFeedback), last(steppedReceiver)};
     try {
         path.lag = fitLineLag(changes, period);
         path.gain = detectorGain(path.before, path.after);

@@ -181,9 +181,10 @@ std::vector<double> pairedDelays(const std::vector<double>& references, const st
 // The sampling edge's own current pulse also moves the reference side's delay when it lands near
 // the CKIN edge that RX is crossing, by up to 0.2 ps per ps of error with 500 ps CKIN edges (loop
 // deck at ff, 1.89 V, -20 C, passives high, 100 MHz), so the detector sees less than the whole
-// error. The rate deck therefore runs on the package and grid model with the loop's CKIN edge,
-// and after its read edges steps vc up by about 1% of the period in path, the loop's own start,
-// at about the instant that the pump moves it in the loop.
+// error. Where that shift is in RX it moves the path as well and the detector never sees it, so
+// only the part after RX counts. The rate deck therefore runs on the package and grid model with
+// the loop's CKIN edge, and after its read edges steps vc up by about 1% of the period in path,
+// the loop's own start, at about the instant that the pump moves it in the loop.
 constexpr double rateLagSpan = 45e-9;     // edges read after the step cover at least this
 constexpr double rateLagShare = 0.01;     // path change of the step as a share of the period
 constexpr double rateLagLeast = 2e-3, rateLagMost = 20e-3;  // vc step limits
@@ -208,10 +209,11 @@ struct DetectorTimes {
     double path = 0;       // CKIN falling to the sampling edge
     double reference = 0;  // CKIN falling to ref rising at the PFD
     double feedback = 0;   // sampling edge to fb rising at the PFD
+    double receiver = 0;   // CKIN falling to RX's output rising
 };
 
-// Change of the detector's fb-to-ref time per change of the sampling-edge error, between two
-// settled states (1 for a detector that sees the whole error)
+// Change of the detector's fb-to-ref time per change of the path after RX, between two settled
+// states (1 for a detector that sees the whole change)
 double detectorGain(const DetectorTimes& before, const DetectorTimes& after);
 
 struct RatePath {

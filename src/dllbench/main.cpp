@@ -338,8 +338,10 @@ int main(int argc, char** argv) {
             figure("loop.line_lag_ns", rate.lag.lag * 1e9);
             figure("loop.line_sense_ns", rate.sense * 1e9);
             figure("loop.line_lag_misfit_pct", rate.lag.rms * 100);
-            figure("loop.rate_kdl_ps_per_mv", rate.lag.change / rate.step * 1e-9);
+            figure("loop.rate_kdl_ps_per_mv", rate.lag.change / rate.step * 1e9);
             figure("loop.ref_delay_ps", rate.before.reference * 1e12);
+            figure("loop.ref_shift_ps", (rate.after.reference - rate.before.reference) * 1e12);
+            figure("loop.rx_shift_ps", (rate.after.receiver - rate.before.receiver) * 1e12);
             figure("loop.pfd_gain", rate.gain);
             note("path at the loop's rate " + number(rate.before.path * 1e9) + " ns against the table's " +
                  number(tableDelay * 1e9) + " ns at vc " + number(vcLock) + " V in band " +
