@@ -739,80 +739,103 @@ RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int
         throw std::runtime_error("the line's gain at the lock point is not positive");
     RatePath path;
     path.step = std::clamp(rateLagShare * period / gain, rateLagLeast, rateLagMost);
-    // The last edge's sampling edge lands about expected after it, and a quarter period more leaves
-    // room for a path that much slower
-    const double stop = std::max(first + (total - 1) * period + expected + period / 2 + period / 4, leastStop);
 
     // The path's rails, the drivers' pad pair and the decoupling as in the loop deck, and vc against
-    // the core's VSS as the loop capacitor holds it
-    const std::string name = "line_rate_band" + std::to_string(band);
-    std::ostringstream body;
-    body << ".include " << workspace.corner().root << "/benches/lib/supply.spice\n"
-         << bandSources(supply, band, "{vdd}", "core_vss core_vss core_vdd core_vdd") << "* SUPPLY NETWORK\n"
-         << "vvdd vdd 0 {vdd}\n"
-         << "xsupply vdd 0 core_vdd core_vss supply_network\n"
-         << "xsupply_o vdd 0 core_vddo core_vsso supply_network\n"
-         << "xdecap core_vdd core_vss decap\nxdecap_o core_vddo core_vsso decap\n"
-         << "* CLOCK PATH AND SWITCH LOADS\n"
-         << "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in core_vdd core_vss core_vddo "
-            "core_vsso dll_path\n"
-         << "vcmref vcm_ref 0 " << number(commonMode) << "\nvcmdata vcm_data 0 " << number(commonMode) << "\n"
-         << "xload_ref ck_ref vcm_ref 0 swload\nxload_data ck_data vcm_data 0 swload\n"
-         << "* REFERENCE AT THE LOOP'S RATE AND EDGE, vc HELD THEN STEPPED UP\n"
-         << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
-         << " edge=" << number(ramp) << "\n"
-         << "vvc vc core_vss pwl(0 " << number(vc) << " " << number(at - lineEdge / 2) << " " << number(vc) << " "
-         << number(at + lineEdge / 2) << " " << number(vc + path.step) << ")\n"
-         << ".nodeset v(core_vdd)=" << number(supply) << " v(core_vss)=0 v(core_vddo)=" << number(supply)
-         << " v(core_vsso)=0\n";
-    std::vector<DeckResult> results =
-        workspace.run({{name, body.str(), edgeControl(name, stop, "v(ref) v(fb) v(xpath.ck_rx)"), lineTolerance}}, true);
-    const DeckResult& result = results.front();
-    requireEnd(result, stop);
-    DataTable data = readWrdata(workspace.path(name + ".txt"));
-    Waveform ckin = data.wave("time", "v(ckin)");
-    Waveform ckData = data.wave("time", "v(ck_data)");
-
-    std::vector<double> falls = crossings(ckin, supply / 2, Edge::Falling, 0, stop);
-    if (falls.size() < static_cast<std::size_t>(total))
-        throw std::runtime_error(result.log + ": " + std::to_string(falls.size()) + " CKIN falling edges, " +
-                                 std::to_string(total) + " expected");
-    std::vector<double> samples = crossings(ckData, switchThreshold, Edge::Falling, 0, stop);
-    std::vector<double> refRises = crossings(data.wave("time", "v(ref)"), supply / 2, Edge::Rising, 0, stop);
-    std::vector<double> fbRises = crossings(data.wave("time", "v(fb)"), supply / 2, Edge::Rising, 0, stop);
-    std::vector<double> receiverRises =
-        crossings(data.wave("time", "v(xpath.ck_rx)"), supply / 2, Edge::Rising, 0, stop);
-    auto times = [&](std::size_t from, std::size_t to, double guess) {
+    // the core's VSS as the loop capacitor holds it. The last edge's sampling edge lands about
+    // expected after it, and a quarter period more leaves room for a path that much slower.
+    struct Run {
+        DataTable data;
+        std::string log;
+        double stop;
+    };
+    auto run = [&](const std::string& name, double held, double step, int count) {
+        const double stop = std::max(first + (count - 1) * period + expected + period / 2 + period / 4, leastStop);
+        std::ostringstream body;
+        body << ".include " << workspace.corner().root << "/benches/lib/supply.spice\n"
+             << bandSources(supply, band, "{vdd}", "core_vss core_vss core_vdd core_vdd") << "* SUPPLY NETWORK\n"
+             << "vvdd vdd 0 {vdd}\n"
+             << "xsupply vdd 0 core_vdd core_vss supply_network\n"
+             << "xsupply_o vdd 0 core_vddo core_vsso supply_network\n"
+             << "xdecap core_vdd core_vss decap\nxdecap_o core_vddo core_vsso decap\n"
+             << "* CLOCK PATH AND SWITCH LOADS\n"
+             << "xpath ckin ck_ref ck_data ck_data vc band0 band1 ref fb tap div_in mon_in core_vdd core_vss "
+                "core_vddo core_vsso dll_path\n"
+             << "vcmref vcm_ref 0 " << number(commonMode) << "\nvcmdata vcm_data 0 " << number(commonMode) << "\n"
+             << "xload_ref ck_ref vcm_ref 0 swload\nxload_data ck_data vcm_data 0 swload\n"
+             << "* REFERENCE AT THE LOOP'S RATE AND EDGE, vc HELD AND STEPPED UP\n"
+             << "xclock ckin 0 clksrc period=" << number(period) << " duty=0.5 delay=" << number(period / 2)
+             << " edge=" << number(ramp) << "\n"
+             << "vvc vc core_vss pwl(0 " << number(held) << " " << number(at - lineEdge / 2) << " " << number(held)
+             << " " << number(at + lineEdge / 2) << " " << number(held + step) << ")\n"
+             << ".nodeset v(core_vdd)=" << number(supply) << " v(core_vss)=0 v(core_vddo)=" << number(supply)
+             << " v(core_vsso)=0\n";
+        std::vector<DeckResult> results = workspace.run(
+            {{name, body.str(), edgeControl(name, stop, "v(ref) v(fb) v(xpath.ck_rx)"), lineTolerance}}, true);
+        requireEnd(results.front(), stop);
+        return Run{readWrdata(workspace.path(name + ".txt")), results.front().log, stop};
+    };
+    auto edgeTimes = [&](const Run& deck, int count) {
+        std::vector<double> falls = crossings(deck.data.wave("time", "v(ckin)"), supply / 2, Edge::Falling, 0, deck.stop);
+        if (falls.size() < static_cast<std::size_t>(count))
+            throw std::runtime_error(deck.log + ": " + std::to_string(falls.size()) + " CKIN falling edges, " +
+                                     std::to_string(count) + " expected");
+        return falls;
+    };
+    auto times = [&](const Run& deck, const std::vector<double>& falls, std::size_t from, std::size_t to, double guess) {
+        std::vector<double> samples = crossings(deck.data.wave("time", "v(ck_data)"), switchThreshold, Edge::Falling, 0,
+                                                deck.stop);
+        std::vector<double> refRises =
+            crossings(deck.data.wave("time", "v(ref)"), supply / 2, Edge::Rising, 0, deck.stop);
+        std::vector<double> fbRises = crossings(deck.data.wave("time", "v(fb)"), supply / 2, Edge::Rising, 0, deck.stop);
+        std::vector<double> receiverRises =
+            crossings(deck.data.wave("time", "v(xpath.ck_rx)"), supply / 2, Edge::Rising, 0, deck.stop);
         std::vector<double> references(falls.begin() + from, falls.begin() + to);
         std::vector<double> delays = pairedDelays(references, samples, guess, period);
         std::vector<double> sampled;
         for (std::size_t i = 0; i < delays.size(); ++i)
             sampled.push_back(references[i] + delays[i]);
-        std::vector<double> feedback = pairedDelays(sampled, fbRises, rateLagOffset, period);
-        return std::make_tuple(delays, pairedDelays(references, refRises, rateLagOffset, period), feedback,
+        return std::make_tuple(delays, pairedDelays(references, refRises, rateLagOffset, period),
+                               pairedDelays(sampled, fbRises, rateLagOffset, period),
                                pairedDelays(references, receiverRises, rateLagOffset, period));
     };
+    auto settled = [&](const Run& deck, const std::vector<double>& delays) {
+        auto [least, most] = std::minmax_element(delays.begin(), delays.end());
+        if (*most - *least > rateSpread)
+            throw std::runtime_error(deck.log + ": the path at the loop's rate has not settled, its read delays span " +
+                                     number((*most - *least) * 1e12) + " ps");
+        return mean(delays);
+    };
 
-    auto [held, heldReference, heldFeedback, heldReceiver] = times(rateWarmupEdges, edges, expected);
-    auto [least, most] = std::minmax_element(held.begin(), held.end());
-    if (*most - *least > rateSpread)
-        throw std::runtime_error(result.log + ": the path at the loop's rate has not settled, its read delays span " +
-                                 number((*most - *least) * 1e12) + " ps");
-    path.before = {mean(held), mean(heldReference), mean(heldFeedback), mean(heldReceiver)};
+    // The sampling edge moves the reference side by an amount that depends on where it lands
+    // against the CKIN edge, so the step must cover the errors of the loop's own start, from 1% of
+    // the period short to lock. A first deck finds the path at the table's lock point, and the
+    // second holds vc where the path at the loop's rate is one period.
+    const std::string stem = "line_rate_band" + std::to_string(band);
+    Run hold = run(stem + "_hold", vc, 0, edges);
+    std::vector<double> holdFalls = edgeTimes(hold, edges);
+    const double holdPath = settled(hold, std::get<0>(times(hold, holdFalls, rateWarmupEdges, edges, expected)));
+    path.shift = holdPath - expected;
+    path.held = vc + std::clamp((holdPath - period) / gain, -rateHoldMost, rateHoldMost);
 
-    auto [stepped, steppedReference, steppedFeedback, steppedReceiver] = times(edges, total, path.before.path);
+    Run stepped = run(stem, path.held, path.step, total);
+    std::vector<double> falls = edgeTimes(stepped, total);
+    auto [held, heldReference, heldFeedback, heldReceiver] =
+        times(stepped, falls, rateWarmupEdges, edges, holdPath + (vc - path.held) * gain);
+    path.before = {settled(stepped, held), mean(heldReference), mean(heldFeedback), mean(heldReceiver)};
+
+    auto [after, afterReference, afterFeedback, afterReceiver] = times(stepped, falls, edges, total, path.before.path);
     std::vector<double> changes;
-    for (double delay : stepped)
+    for (double delay : after)
         changes.push_back(path.before.path - delay);
     auto last = [](const std::vector<double>& values) {
         return mean(std::vector<double>(values.end() - rateSettledEdges, values.end()));
     };
-    path.after = {last(stepped), last(steppedReference), last(steppedFeedback), last(steppedReceiver)};
+    path.after = {last(after), last(afterReference), last(afterFeedback), last(afterReceiver)};
     try {
         path.lag = fitLineLag(changes, period);
         path.gain = detectorGain(path.before, path.after);
     } catch (const std::exception& error) {
-        throw std::runtime_error(result.log + ": " + error.what());
+        throw std::runtime_error(stepped.log + ": " + error.what());
     }
 
     // The model's pump acts at the reference edge, the transistors' when ref reaches the PFD

@@ -190,6 +190,7 @@ constexpr double rateLagShare = 0.01;     // path change of the step as a share 
 constexpr double rateLagLeast = 2e-3, rateLagMost = 20e-3;  // vc step limits
 constexpr double rateLagOffset = 0.4e-9;  // from the CKIN edge to the step, near the PFD's ref edge
 constexpr int rateSettledEdges = 3;       // last edges after the step, read as settled
+constexpr double rateHoldMost = 20e-3;    // largest move of vc from the table's lock point
 constexpr double lagFitRms = 0.05;        // largest rms misfit as a share of the final change
 
 // Path change of each edge from the one launched with the step on: change * (1 - exp(-(j T +
@@ -217,7 +218,9 @@ struct DetectorTimes {
 double detectorGain(const DetectorTimes& before, const DetectorTimes& after);
 
 struct RatePath {
-    DetectorTimes before;  // vc held at the lock point
+    double shift = 0;      // path at the table's lock point less the table's delay there
+    double held = 0;       // vc where the path at the loop's rate is one period
+    DetectorTimes before;  // vc held there
     DetectorTimes after;   // settled after the step
     double step = 0;       // vc step, up
     LineLag lag;
@@ -225,8 +228,9 @@ struct RatePath {
     double gain = 1;       // detector gain, the model's pfd_gain
 };
 
-// Path on the supply network with vc held at vc in band, CKIN at the given period and ramp, then
-// a vc step that shortens the path by about gain * step
+// Path on the supply network in band, CKIN at the given period and ramp: first with vc at the
+// table's lock point vc, where the table gives expected, then held where the path is one period
+// and stepped up by about 1% of the period in path (gain is the table's line gain there)
 RatePath measureRatePath(const Workspace& workspace, double switchThreshold, int band, double vc, double period,
                          double ramp, double expected, double gain);
 

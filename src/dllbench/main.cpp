@@ -324,7 +324,7 @@ int main(int argc, char** argv) {
             const double tableDelay = line.delay(vcLock, target.band);
             const RatePath rate = measureRatePath(workspace, shared.switchLevel, target.band, vcLock, loopPeriod,
                                                   ckinRamp(), tableDelay, line.gain(vcLock, target.band));
-            const double ratio = rate.before.path / tableDelay;
+            const double ratio = (tableDelay + rate.shift) / tableDelay;
             parameters.line = table;
             for (LineRow& row : parameters.line.rows)
                 if (row.band == target.band)
@@ -334,7 +334,8 @@ int main(int argc, char** argv) {
             parameters.pfdGain = rate.gain;
             writeLoopParameters(parameters, parametersPath, origin);
             model = dllmodel::readParams(parametersPath, true);
-            figure("loop.rate_shift_ps", (rate.before.path - tableDelay) * 1e12);
+            figure("loop.rate_shift_ps", rate.shift * 1e12);
+            figure("loop.rate_hold_vc_v", rate.held);
             figure("loop.line_lag_ns", rate.lag.lag * 1e9);
             figure("loop.line_sense_ns", rate.sense * 1e9);
             figure("loop.line_lag_misfit_pct", rate.lag.rms * 100);
