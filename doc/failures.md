@@ -153,6 +153,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The random-jitter bench's unkicked edges scattered four times more with the wider starving devices (rj bench at ss and ff).** The scatter rose from 0.38 to 1.61 ps at ss and from 0.17 to 0.69 ps at ff, because the line's bias still settled from its operating point after the three warm-up cycles, and at ss a single stage kick of 5.7 ps fell under four times the scatter, so the bench stopped. The kick deck now warms up for six cycles. With the scatter back at 0.27 ps, the driver kick of 15 fC then failed the linearity check at ss (the doubled kick gave 1.60 times the single shift against at least 1.6), so the driver is kicked with 10 fC.
 - **The model's supply-ride test read the lock's static error as part of the step (model_tests after make params on the bypassed line).** The test bounded each step's excursion at 85 to 105 ps and the excursion with no sensitivity at 5 ps, but the excursion is the sampling edge's whole error. With the detector's offset now from the pfd bench's tolerances the lock at 200 MHz, tt, -20 C sits 5.7 ps early, so the rise read -105.8 ps and the quiet ride 5.7 ps, and the clean-clone CI run at 36424a7 stopped in its unit tests. The test now reads each step against the ride with no sensitivity and holds that ride's error the same after both steps within 0.5 ps and inside the 30 ps detector budget; it passes with the old and the new parameter sets.
 
+- **The model's agreement with the transistors left 20% at crossings (loop bench, extracted line, schematic blocks, supply network, cb03165).** It read 18.9% at sf, 1.71 V, 85 C, 20.6% at sf, 1.71 V, -20 C with 500 ps CKIN edges, 16.9% at fs, 1.71 V, -20 C with 500 ps edges and 23.0% at ff, 1.89 V, -20 C, passives high, at 100 MHz with 500 ps edges. The model's line gain at the loop's rate and its pump charge per ps were each within 2% of what the transistor runs showed, so no fitted gain was wrong.
+  - The line's bias follows vc through its own capacitors with a lag of 7 to 11 ns, so the transistor loop answered about two cycles late and then decayed faster, while the model's path followed vc at once. A 5 mV step of vc at sf, 85 C reached 0.15, 0.47, 0.69, 0.82 and 0.90 of its final path change on the following edges.
+  - The detector was released at edge 5 while the path was still settling from its operating point by 5 to 18 ps a cycle, which the fit read as extra loop gain.
+  - The loop bench's rate deck now runs on the package and grid model with the run's CKIN edge, holds vc where the path at the loop's rate is one period, steps vc by about 1% of the period in path and gives the model the lag, the instant at which each edge reads vc and the detector's share of the error. The detector is released at edge 12. With the inverter receiver (7ef8b39) agreement then read 2.6% at tt, 3.7% at sf, 85 C, 12.2% at sf, -20 C and 10.1% at fs, -20 C (both with 500 ps edges), and still 23.7% at ff, passives high, 100 MHz, 500 ps, where the inverter RX's switching moved by up to 25 ps with where the sampling edge landed against the slow CKIN edge it was crossing.
+
 ## CI time
 
 - **Parallel runs cost CPU time.** The same PFD deck (four transfer points) took 49.4 CPU-s alone and 62.9 to 66.5 CPU-s when seven copies ran beside two other jobs on the eight cores, so a fully loaded machine bills about a third more CPU time for the same work. `make check` ran signoff with at most three runs side by side until every bench ran its own decks. It now runs both configurations on every core, because the ss loop alone sets the wall time and the other benches fit beside it (Benches and CI, CI profile).
