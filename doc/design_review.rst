@@ -711,3 +711,66 @@ loop moved onto the package and grid supply.
      - Row switch_nonoverlap (at least 100 ps) at every corner and both
        temperatures; tests/drv/timing_test.sh for the deck's arithmetic;
        the datasheet generator's unit tests.
+
+Review of the loop over process skew and supply steps
+-----------------------------------------------------
+
+Findings from a clean-clone CI run, block benches and transistor loop runs at
+the skew crossings with slow CKIN edges and through supply steps, and DC
+operating points of the line's bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 46
+     - The specification asks for two faults in circuits, one of which
+       moves a row of the model. The bias-copy fault fails pump_current and
+       the divider fault a logic clock row, so no planted circuit fault
+       moves the bandwidth, the lock time or the search, and the pending
+       list did not say so.
+     - serious
+     - The pending list carries model_row_fault, a key with no colon,
+       until that fault is built. The line bleed's comment now gives the
+       voltage across its resistor from DC operating points of the line at
+       tt (0.28 V at the vc floor to 0.52 V at the top, -20 to 85 C), where
+       it said about 0.3 V.
+     - The pending list that CI prints.
+   * - 47
+     - With 500 ps CKIN edges the loop settled at +46.1 ps at sf, 1.71 V,
+       -20 C and at -31.5 ps at fs, 1.71 V, 85 C with the passives low,
+       and the model's agreement read 20.6% at sf. The inverter receiver
+       tripped above VDD/2 by its P/N ratio, and the best earlier candidate
+       had lived in a scratch file and was lost.
+     - serious
+     - RX attenuates CKIN toward VDD through equal res_high_po units and
+       compares it with a resistor tap of VDD 2.7% above the image of
+       VDD/2, through two resistor-loaded NMOS pairs and a mirrored pair,
+       with the tails copied from a long and wide diode. RXR is the same
+       cell. Each candidate was committed before its runs, and Design
+       failures (Clock path) names every commit with its figures.
+     - Rows ckin_edge_shift and receiver_residual_slow_edge at tt, ss and
+       ff at both temperatures; the rx bench at the eight crossings (shift
+       -3.4 to +7.8 ps, rx bench at ff7d38f); phase_error_spread,
+       fixed_path, power and random_jitter; make loop-skew-edge at sf, -20 C
+       and fs, 85 C with 100 and 500 ps edges (Benches and CI).
+   * - 48
+     - The model's agreement with the transistors read 18.9 to 23.0%
+       outside CI (sf at both temperatures, fs at -20 C with 500 ps edges,
+       ff with the passives high at 100 MHz with 500 ps edges), and no run
+       compared the two away from tt, ss and ff.
+     - serious
+     - No fitted gain was wrong. The path follows vc with a lag of 7 to
+       11 ns through the line's bias capacitors, and the detector was
+       released while the path still settled from its operating point. The
+       loop bench measures the lag, the instant each edge reads vc and the
+       detector's share of the error at the loop's rate on the supply
+       network, the model takes them, and the detector is released at edge
+       12.
+     - Row model_agreement at tt, ss and ff; the loop runs outside CI with
+       their agreement in Benches and CI (Loop runs outside CI).
