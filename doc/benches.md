@@ -45,7 +45,43 @@ The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON an
 
 With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step, outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102, extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
-`make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges (outside CI). On the tree of commit db37fd5 (extracted line, schematic blocks) it locked in band 0 and settled at +48.9 ps with 1.54 ps of jitter, 2.24 mW and 12.6% model agreement, inside static_phase_error (100 ps) and at the edge of static_phase_error_slow_extracted (50 ps). With the bench's 100 ps edges the review's run at sf, -20 C settled at +1.2 ps on the design before the line's new bleed, and that run was not repeated here, so the shift is about 48 ps. The receiver's trip at sf is the cause (item receiver_skew).
+`make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back).
+
+`make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with the bench's 100 ps CKIN edge and with 500 ps edges, four runs side by side (outside CI). With the ratio receiver the static phase error moves by +3.1 ps at sf and +3.6 ps at fs between the two edges, where the inverter receiver moved it by +43.6 and -30.2 ps.
+
+### Loop runs outside CI
+
+Every transistor loop run made outside CI while the receiver and the model were mended is below, with the model's agreement (extracted line, schematic blocks, supply network, 200 MHz unless named). The runs at cb03165 and 7ef8b39 have the inverter receiver, and 7ef8b39 has the model's lag and the later release. 2e00c7c and ff7d38f are receiver candidates (Design failures, Clock path) with the earlier model, and b48ecb1 has both the ratio receiver in cells/rx.spice and the mended model.
+
+| tree | corner, conditions | static phase error | transistor a | model a | model_agreement |
+|---|---|---|---|---|---|
+| cb03165 | tt 1.8 V, 27 C | -1.19 ps | 0.0823 | 0.0760 | 8.7% |
+| cb03165 | sf 1.71 V, 85 C | +0.21 ps | 0.0822 | 0.0696 | 18.9% |
+| cb03165 | sf 1.71 V, -20 C, 500 ps edges | +46.09 ps | 0.0808 | 0.0675 | **20.6%** |
+| cb03165 | fs 1.71 V, -20 C, 500 ps edges | -24.97 ps | 0.0794 | 0.0683 | 16.9% |
+| cb03165 | ff 1.89 V, -20 C, passives high, 100 MHz, 500 ps edges | +5.06 ps | 0.0706 | 0.0862 | **23.0%** |
+| 7ef8b39 | tt 1.8 V, 27 C | -1.44 ps | 0.0748 | 0.0766 | 2.6% |
+| 7ef8b39 | sf 1.71 V, 85 C | -0.01 ps | 0.0737 | 0.0720 | 3.7% |
+| 7ef8b39 | sf 1.71 V, -20 C, 500 ps edges | +45.67 ps | 0.0651 | 0.0728 | 12.2% |
+| 7ef8b39 | fs 1.71 V, -20 C, 500 ps edges | -24.80 ps | 0.0640 | 0.0702 | 10.1% |
+| 7ef8b39 | ff 1.89 V, -20 C, passives high, 100 MHz, 500 ps edges | +4.97 ps | 0.0713 | 0.0875 | **23.7%** |
+| 0d708a8 | tt 1.8 V, 27 C | -0.15 ps | 0.0780 | 0.0703 | 11.3% |
+| 2e00c7c | sf 1.71 V, -20 C | no figure: the response started within 1 ps of its settled value | | | |
+| 2e00c7c | sf 1.71 V, -20 C, 500 ps edges | -87.18 ps, not locked | | | **389.8%** |
+| 2e00c7c | fs 1.71 V, 85 C, passives low | -0.02 ps | | | 17.9% |
+| 2e00c7c | fs 1.71 V, 85 C, passives low, 500 ps edges | +0.86 ps | | | 16.5% |
+| ff7d38f | sf 1.71 V, -20 C | -1.40 ps | 0.0708 | 0.0646 | 9.9% |
+| ff7d38f | sf 1.71 V, -20 C, 500 ps edges | +1.86 ps | 0.0735 | 0.0646 | 14.3% |
+| ff7d38f | fs 1.71 V, 85 C, passives low | +0.60 ps | 0.1064 | 0.0941 | 13.9% |
+| ff7d38f | fs 1.71 V, 85 C, passives low, 500 ps edges | +4.22 ps | 0.1077 | 0.0941 | 15.3% |
+| b48ecb1 | sf 1.71 V, -20 C | -1.42 ps | 0.0676 | 0.0684 | 4.2% |
+| b48ecb1 | sf 1.71 V, -20 C, 500 ps edges | +1.72 ps | 0.0695 | 0.0677 | 4.1% |
+| b48ecb1 | fs 1.71 V, 85 C, passives low | +0.46 ps | 0.0890 | 0.0964 | 8.7% |
+| b48ecb1 | fs 1.71 V, 85 C, passives low, 500 ps edges | +4.10 ps | 0.0907 | 0.0962 | 6.3% |
+| b48ecb1 | sf 1.71 V, 85 C | +2.54 ps | 0.0668 | 0.0692 | 3.7% |
+| b48ecb1 | ff 1.89 V, -20 C, passives high, 100 MHz, 500 ps edges | FFPH_SPE | FFPH_T | FFPH_M | FFPH_A |
+
+The transistor a is the per-cycle gain fitted to the whole response (loop.response_gain) and the model a the same fit to the model's response. The runs at 2e00c7c show the receiver candidate whose untimed edge came late, and the run at 0d708a8 was the loop bench alone at tt.
 
 `make loop-rates` runs the loop at tt and ss at 100 and 150 MHz on the supply network (signoff's `--at ckin_mhz`, which CI never sets, outside CI). The search, the rate deck, the start and the run length all follow the chosen rate. On the tree of commit 88dc4c6 (extracted line, schematic blocks, four runs side by side, 34 CPU-minutes in all) every run settled and met every row that the loop bench judges:
 
