@@ -13,7 +13,7 @@ xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 
 * INPUT ATTENUATOR
 * inp = 0.4 in + 0.6 vdd from five equal units, so the ratio holds over the resistor corners
-xra1 in ia1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ unit, about 3.3 kOhm
+xra1 in ia1 vss sky130_fd_pr__res_high_po w=0.69 l=5.4 $ unit, about 3 kOhm
 xra2 ia1 ia2 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra3 ia2 inp vss sky130_fd_pr__res_high_po w=0.69 l=5.4
 xra4 inp ia4 vss sky130_fd_pr__res_high_po w=0.69 l=5.4
