@@ -1,6 +1,6 @@
 # Crossing runs
 
-Each block's own bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, by `make crossings` (the corners are in `signoff/crossings/dll_crossings.toml`). The runs are outside CI. Every figure is from the schematic with estimated wire loads, except the line's own bench (vcdl), which runs the extracted line. The tables below are from the run at commit da43f1c, the first with the kit's skew corners sf and fs at 1.71 V and both temperatures, 80 bench runs, and were filled by reading each record of the run's `values.csv` and, for the pump, whose rows the run left without values (below), the figures that the pump bench printed. The rx bench runs at -20 and 85 C whatever the crossing's temperature, and the receiver holds no resistor or capacitor of the kit, so its figures are given by process and temperature, and at a crossing they equal those of the sign-off corner with the same process, supply and temperature.
+Each block's own bench was run once at the crossings of the specification's ranges that the three sign-off corners leave out, by `make crossings` (the corners are in `signoff/crossings/dll_crossings.toml`). The runs are outside CI. Every figure is from the schematic with estimated wire loads, except the line's own bench (vcdl), which runs the extracted line. The tables below are from the run at commit b48ecb1, with the ratio receiver and the kit's skew corners sf and fs at 1.71 V, and were filled by reading each record of the run's `values.csv` and, for the pump, whose rows the run left without values (below), the figures that the pump bench printed. The rx and drv benches run at -20 and 85 C whatever the crossing's temperature.
 
 | corner | process | supply | temperature | res and cap |
 |---|---|---|---|---|
@@ -27,8 +27,9 @@ Each block's own bench was run once at the crossings of the specification's rang
 | pfd_offset_top (pfd) | -30 to 30 ps | 0.1 | 5.4 | 6.2 | -7.2 | 10.5 | 3.3 | -4.2 | 6.2 |
 | pfd_end_skew (pfd) | -10 to 10 ps | 4.6 | 0.5 | -1.8 | 0.0 | 1.9 | -3.3 | 3.3 | -0.1 |
 | pfd_retime (pfd) | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| receiver_residual (rx) | -30 to 30 ps | 9.5 | 4.3 | 9.0 | 10.2 | 14.2 | 11.9 | 2.1 | 2.6 |
-| fixed_path (drv) | at most 800 ps | 442 | 355 | 469 | 290 | 393 | 410 | 374 | 407 |
+| receiver_residual (rx) | -30 to 30 ps | 6.3 | 4.0 | 8.8 | 7.9 | 8.9 | 10.2 | 1.1 | 3.3 |
+| fixed_path (drv) | at most 800 ps | 584 | 472 | 580 | 424 | 510 | 536 | 509 | 532 |
+| switch_nonoverlap (drv), least of -20 and 85 C | at least 100 ps | 367 | 265 | 367 | 211 | 305 | 305 | 317 | 316 |
 | harmonic_flag (lockwin) | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | lock_window (lockwin) | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | reference_timeout (refmon) | 30 to 100 ns | 67.9 | 41.6 | 40.7 | 66.3 | 49.3 | 48.9 | 57.4 | 44.2 |
@@ -40,12 +41,14 @@ Each block's own bench was run once at the crossings of the specification's rang
 | vc_top (vcmon) | 0.77 to 0.79 of VDD | 0.781 | 0.781 | 0.781 | 0.781 | 0.781 | 0.781 | 0.781 | 0.781 |
 | vcmon_kick (vcmon) | at most 0.1 mV | 0.0004 | 0.0016 | 0.0010 | 0.0007 | 0.0007 | 0.0015 | 0.0005 | 0.0010 |
 
-The receiver's slow-edge rows, by process and temperature (rx bench, 1.71 V):
+The receiver's slow-edge rows at both temperatures (rx bench):
 
-| row (bench) | limit | ss -20 C | ss 85 C | ff -20 C | ff 85 C | sf -20 C | sf 85 C | fs -20 C | fs 85 C |
+| row (bench) | limit | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high | sf_cold | sf_hot | fs_cold | fs_hot |
 |---|---|---|---|---|---|---|---|---|---|
-| receiver_residual_slow_edge (rx) | -30 to 30 ps | 23.9 | 6.1 | 6.9 | -7.8 | **47.5** | 29.8 | -21.9 | **-32.7** |
-| ckin_edge_shift (rx) | -15 to 15 ps | 14.3 | -2.9 | -0.9 | -12.1 | **33.2** | **17.9** | **-24.0** | **-35.3** |
+| receiver_residual_slow_edge (rx), -20 C | -30 to 30 ps | 3.4 | 4.9 | 11.6 | 4.8 | 13.3 | 13.3 | -2.3 | 0.6 |
+| receiver_residual_slow_edge (rx), 85 C | -30 to 30 ps | 8.5 | 6.8 | 16.6 | 7.2 | 14.0 | 14.0 | 3.2 | 6.4 |
+| ckin_edge_shift (rx), -20 C | -15 to 15 ps | -2.9 | 0.0 | 5.1 | -3.1 | 4.4 | 4.4 | -3.4 | -0.5 |
+| ckin_edge_shift (rx), 85 C | -15 to 15 ps | -0.8 | 2.8 | 7.8 | -1.9 | 3.8 | 3.8 | -0.3 | 3.2 |
 
 ## Other figures
 
@@ -55,10 +58,10 @@ The receiver's slow-edge rows, by process and temperature (rx bench, 1.71 V):
 | bias start from the supply ramp (bias), us | 0.76 | 0.73 | 0.76 | 0.67 | 0.79 | 0.74 | 0.74 | 0.72 |
 | detector gain (pfd), fC/ps | 0.0154 | 0.0293 | 0.0315 | 0.0160 | 0.0180 | 0.0238 | 0.0179 | 0.0306 |
 | upb and dn widths at zero phase (pfd), ps | 289, 274 | 227, 204 | 304, 271 | 177, 164 | 266, 251 | 269, 240 | 247, 226 | 263, 232 |
-| least band overlap of the line alone (vcdl, extracted), % | 64.4 | 45.7 | 39.7 | 61.6 | 57.5 | 39.9 | 67.0 | 47.1 |
-| line duty error (vcdl, extracted), ps | 70 | 134 | 31 | 61 | 131 | 125 | 93 | 58 |
+| least band overlap of the line alone (vcdl, extracted), % | 66.5 | 49.2 | 43.7 | 63.0 | 59.9 | 43.5 | 69.0 | 50.5 |
+| line duty error (vcdl, extracted), ps | 106 | 102 | 37 | 54 | 129 | 111 | 56 | 46 |
 | LOCKWIN window (lockwin), ps | 135 | 93 | 138 | 77 | 114 | 113 | 115 | 116 |
-| RX first-stage trip above VDD/2 (rx), mV | 111 | 156 | 157 | 119 | 18 | 67 | 209 | 248 |
+| RX static trip above VDD/2, slow ramp (rx), mV | 101 | 85 | 103 | 82 | 107 | 92 | 93 | 91 |
 | preset level (cp), share of VDD | 0.789 | 0.793 | 0.794 | 0.792 | 0.769 | 0.789 | 0.795 | 0.795 |
 | preset time from the floor (cp), ns | 55.8 | 27.7 | 27.6 | 53.5 | 56.4 | 39.8 | 40.1 | 26.3 |
 
@@ -68,5 +71,5 @@ The receiver's slow-edge rows, by process and temperature (rx bench, 1.71 V):
 - **pump_current at ss_passives_low.** The beta-multiplier bias follows the resistors, and with res low the pump gives 29.5 uA against at most 27.5 uA. The bound is the 1.48 times that the corner with the highest bandwidth (ff, 85 C) may take before bandwidth_high is crossed. At ss the model's bandwidth was 1.34 MHz with 18.8 uA, so 29.5 uA would give about 2.1 MHz by the same scaling (estimate, not a model run), but the row is missed as written and stays listed (item crossings).
 - **pump_current at fs_hot.** fs with the passives low gives 28.4 uA against at most 27.5 uA, for the same cause as at ss_passives_low (item crossings).
 - **pump_match and pump_current not measured at sf_cold.** The preset leaves vc at 0.769 of VDD, 26 mV under its ladder tap (0.799) and 18 mV under the VCMON top (0.7805 of VDD), so the pump bench's time from the preset to the top (`ttop`) finds no crossing and signoff takes none of the bench's figures there. The logic needs no top flag after the preset (the search starts the band wherever the preset leaves vc), so the search is not stopped, but the preset buffer settles 26 mV under its tap at sf, -20 C against 9 to 24 mV at the other crossings (the pump bench's settled_error), and the pump's currents at sf_cold stand unmeasured (item crossings).
-- **receiver_residual_slow_edge and ckin_edge_shift at the skew corners.** RX's first stage trips only 18 mV above VDD/2 at sf, -20 C and 248 mV above at fs, 85 C, against 108 to 162 mV at the corners it was sized for, so the slow-edge compensation is lost (item receiver_skew, [Design failures, Clock path](failures.md#clock-path)).
+- **receiver_residual_slow_edge and ckin_edge_shift at the skew corners, met since ff7d38f.** The inverter RX's first stage tripped only 18 mV above VDD/2 at sf, -20 C and 248 mV above at fs, 85 C, so the slow-edge compensation was lost (+33.2 and -35.3 ps of shift at da43f1c). The ratio receiver holds the shift within -3.4 to +7.8 ps at every crossing ([Design failures, Clock path](failures.md)).
 - The miss of the earlier run, at ff_passives_high with the kit flip-flop detector (zero 32.6 ps out and not monotonic), is gone with the detector of our own: zero at +5.4 ps, monotonic.
