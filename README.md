@@ -107,7 +107,7 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 | ss 1.71 V, 85 C | 0 | 120 | 0.056 | -59.8 ps | -1.3 ps | 1.32 ps |  | 150 ps, +0.94 mV | 9.3% | 19.2 mV | 0.335 mV | 391 s |
 | ff 1.89 V, -20 C | 2 | 66 | 0.079 | +75.0 ps | +0.7 ps | 0.74 ps |  | 150 ps, +1.26 mV | 9.5% | 29.0 mV | 0.361 mV | 276 s |
 
-Two loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled. On the tree of commit b45d3e2 the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. `make loop-skew-edge` runs the loop at sf, 1.71 V, -20 C with 500 ps CKIN edges: on the tree of commit db37fd5 it settled at +48.9 ps, with 1.54 ps of jitter and 12.6% model agreement, against +1.2 ps with 100 ps edges in the review's run on the design before the line's new bleed. The receiver does not hold its slow-edge compensation at the skew corners (pending item receiver_skew).
+Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled; on the tree of commit b45d3e2, with the inverter receiver, the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with eight runs side by side.
 
