@@ -149,18 +149,24 @@ void testKnownGain() {
     check(near(half.fit.a, a / 2, 0.02), "doubled C halves the gain", show(half.fit.a) + " against " + show(a / 2));
 }
 
-void testSign() {
-    double period = 5e-9;
-    Params params = parseParams(exponentialSet(period, 1.1, 4.0, 5.4e-12, 20e-6), "sign");
+// Band 1, the path 1% short of one period, the detector released after edge 4
+OpenStep nearLockStep(const Params& params, double period, int cycles) {
     Line line(params);
     OpenStep setup;
     setup.frequency = 1 / period;
     setup.band = 1;
     setup.vcStart = line.lockVc(1, 0.99 * period, 0, 0, 1.8);
     setup.enableEdge = 4;
+    setup.cycles = cycles;
+    return setup;
+}
+
+void testSign() {
+    double period = 5e-9;
+    Params params = parseParams(exponentialSet(period, 1.1, 4.0, 5.4e-12, 20e-6), "sign");
+    OpenStep setup = nearLockStep(params, period, 420);
     setup.phaseStepEdge = 400;
     setup.phaseStep = -20e-12;
-    setup.cycles = 420;
     std::vector<CycleError> errors = stepResponse(params, setup);
 
     // Reference early by 20 ps: the path is too long, up wins and vc rises
@@ -297,13 +303,7 @@ double laggedDecay(double a, double period, double lag) {
 }
 
 DecayFit laggedTail(const Params& params, double period) {
-    Line line(params);
-    OpenStep setup;
-    setup.frequency = 1 / period;
-    setup.band = 1;
-    setup.vcStart = line.lockVc(1, 0.99 * period, 0, 0, 1.8);
-    setup.enableEdge = 4;
-    setup.cycles = 300;
+    OpenStep setup = nearLockStep(params, period, 300);
     std::vector<CycleError> errors = stepResponse(params, setup);
     std::vector<double> values;
     for (const CycleError& error : errors)
