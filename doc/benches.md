@@ -47,7 +47,7 @@ With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt wi
 
 `make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back).
 
-`make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with the bench's 100 ps CKIN edge and with 500 ps edges, four runs side by side (outside CI). With the ratio receiver the static phase error moves by +3.1 ps at sf and +3.6 ps at fs between the two edges, where the inverter receiver moved it by +43.6 and -30.2 ps.
+`make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with the bench's 100 ps CKIN edge and with 500 ps edges, four runs side by side (outside CI). With the ratio receiver the static phase error moves by +3.1 ps at sf and +3.6 ps at fs between the two edges, where the inverter receiver moved it by +43.6 and -30.2 ps. The case that the mended model still missed with the inverter receiver, ff, 1.89 V, -20 C, passives high, at 100 MHz with 500 ps edges, reads 6.1% with the ratio receiver, whose switching no longer follows where the sampling edge lands against the CKIN edge. Its deterministic jitter there, 7.57 ps, is the period-4 pattern at 100 MHz that the review found on the clk_logic edges.
 
 ### Loop runs outside CI
 
@@ -79,7 +79,7 @@ Every transistor loop run made outside CI while the receiver and the model were 
 | b48ecb1 | fs 1.71 V, 85 C, passives low | +0.46 ps | 0.0890 | 0.0964 | 8.7% |
 | b48ecb1 | fs 1.71 V, 85 C, passives low, 500 ps edges | +4.10 ps | 0.0907 | 0.0962 | 6.3% |
 | b48ecb1 | sf 1.71 V, 85 C | +2.54 ps | 0.0668 | 0.0692 | 3.7% |
-| b48ecb1 | ff 1.89 V, -20 C, passives high, 100 MHz, 500 ps edges | FFPH_SPE | FFPH_T | FFPH_M | FFPH_A |
+| b48ecb1 | ff 1.89 V, -20 C, passives high, 100 MHz, 500 ps edges | -6.66 ps | 0.0814 | 0.0862 | 6.1% |
 
 The transistor a is the per-cycle gain fitted to the whole response (loop.response_gain) and the model a the same fit to the model's response. The runs at 2e00c7c show the receiver candidate whose untimed edge came late, and the run at 0d708a8 was the loop bench alone at tt.
 
