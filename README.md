@@ -75,37 +75,37 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 25d554d (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 67 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit fa19a16 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 67 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, the switch turn-off level's distance from the supply, the path's delay change per mV of supply rise at about 5 and 10 ns, with the path the deck ran, and the switched-off band plates over 60 cycles at 200 MHz after a band step.
 
 | corner | range_short (<= 5 ns) | range_long (>= 10 ns) | band_overlap (>= 10%) | VDD - toff (>= 0.3 V) | supply_sensitivity, 5 ns (within 4 ps/mV) | supply_sensitivity_long, 10 ns (within 4 ps/mV) | band plates: drift (within 2 mV), lowest level (>= 0 V), path drift (within 1 ps) |
 |---|---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 2.70 ns | 20.5 ns | 65.9% | 0.46 V | -1.13 ps/mV at 4.92 ns | -1.74 ps/mV at 10.06 ns | +0.06 mV, +0.18 V, -0.13 ps |
-| tt 1.8 V, 85 C | 3.13 ns | 18.2 ns | 49.7% | 0.53 V | -0.24 ps/mV at 4.85 ns | +0.40 ps/mV at 9.98 ns | -0.12 mV, +0.17 V, -0.11 ps |
-| ss 1.71 V, -20 C | 3.65 ns | 33.4 ns | 67.0% | 0.35 V | -2.52 ps/mV at 4.83 ns | -3.59 ps/mV at 10.06 ns | -0.07 mV, +0.17 V, -0.07 ps |
-| ss 1.71 V, 85 C | 4.08 ns | 28.3 ns | 51.6% | 0.43 V | -1.89 ps/mV at 4.72 ns | -0.91 ps/mV at 9.90 ns | +0.00 mV, +0.17 V, -0.00 ps |
-| ff 1.89 V, -20 C | 2.08 ns | 12.7 ns | 63.5% | 0.58 V | -0.08 ps/mV at 5.00 ns | -0.26 ps/mV at 10.02 ns | +0.11 mV, +0.15 V, +0.07 ps |
-| ff 1.89 V, 85 C | 2.48 ns | 12.1 ns | 48.6% | 0.64 V | +0.52 ps/mV at 4.99 ns | +0.90 ps/mV at 9.95 ns | +0.04 mV, +0.14 V, -0.07 ps |
+| tt 1.8 V, -20 C | 2.83 ns | 20.7 ns | 65.9% | 0.46 V | -1.22 ps/mV at 4.88 ns | -1.77 ps/mV at 10.02 ns | +0.19 mV, +0.19 V, -0.05 ps |
+| tt 1.8 V, 85 C | 3.26 ns | 18.3 ns | 49.7% | 0.53 V | -0.38 ps/mV at 4.82 ns | +0.26 ps/mV at 9.95 ns | +0.16 mV, +0.17 V, +0.07 ps |
+| ss 1.71 V, -20 C | 3.79 ns | 33.6 ns | 67.0% | 0.35 V | -2.60 ps/mV at 4.80 ns | -3.56 ps/mV at 10.02 ns | +0.06 mV, +0.17 V, -0.20 ps |
+| ss 1.71 V, 85 C | 4.24 ns | 28.4 ns | 51.6% | 0.43 V | -2.03 ps/mV at 4.72 ns | -1.02 ps/mV at 9.88 ns | +0.07 mV, +0.17 V, -0.19 ps |
+| ff 1.89 V, -20 C | 2.18 ns | 12.8 ns | 63.5% | 0.58 V | -0.12 ps/mV at 4.98 ns | -0.34 ps/mV at 9.98 ns | +0.23 mV, +0.15 V, +0.26 ps |
+| ff 1.89 V, 85 C | 2.59 ns | 12.2 ns | 48.6% | 0.64 V | +0.42 ps/mV at 4.96 ns | +0.77 ps/mV at 9.92 ns | +0.04 mV, +0.14 V, -0.11 ps |
 
-Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. At ss, -20 C the model's own deck at its 100 MHz lock point reads -4.20 ps/mV, above the 4 ps/mV that the line bench's row supply_sensitivity_long holds at a 10 ns path in the lowest band that holds it (-3.59 ps/mV there); the model's lock sits in another band, and its f/4 ripple at 100 MHz is 0.15 mV (make loop-rates), far under the 2 mV that the bound assumes.
+Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. At ss, -20 C the model's own deck at its 100 MHz lock point reads -4.21 ps/mV, above the 4 ps/mV that the line bench's row supply_sensitivity_long holds at a 10 ns path in the lowest band that holds it (-3.56 ps/mV there); the model's lock sits in another band, and its f/4 ripple at 100 MHz is 0.15 mV (make loop-rates), far under the 2 mV that the bound assumes.
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path sensitivity, excursion, time outside the window, LOCK low | at 100 MHz |
 |---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.77 MHz | 2.96 MHz | 0 | 4.55 us | -1.48 ps/mV, -80 ps, 50 ns, 0 ns | -3.21 ps/mV, -166 ps, 120 ns, 0 ns |
-| tt 1.8 V, 85 C | 1.63 MHz | 3.12 MHz | 0 | 4.43 us | -0.20 ps/mV, -13 ps, 0 ns, 0 ns | -2.26 ps/mV, -115 ps, 90 ns, 0 ns |
-| ss 1.71 V, -20 C | 1.54 MHz | 2.40 MHz | 0 | 4.35 us | -2.54 ps/mV, -130 ps, 120 ns, 360 ns | -4.20 ps/mV, -213 ps, 160 ns, 640 ns |
-| ss 1.71 V, 85 C | 1.48 MHz | 2.39 MHz | 0 | 4.15 us | -1.76 ps/mV, -88 ps, 75 ns, 320 ns | -2.62 ps/mV, -131 ps, 110 ns, 0 ns |
-| ff 1.89 V, -20 C | 2.03 MHz | 4.15 MHz | 0 | 3.43 us | -0.67 ps/mV, -37 ps, 0 ns, 0 ns | -0.25 ps/mV, -14 ps, 0 ns, 0 ns |
-| ff 1.89 V, 85 C | 1.96 MHz | 4.06 MHz | 0 | 3.35 us | -0.32 ps/mV, -18 ps, 0 ns, 0 ns | +1.04 ps/mV, -54 ps, 30 ns, 0 ns |
+| tt 1.8 V, -20 C | 1.72 MHz | 2.90 MHz | 0 | 4.59 us | -1.20 ps/mV, -66 ps, 30 ns, 0 ns | -3.21 ps/mV, -167 ps, 130 ns, 0 ns |
+| tt 1.8 V, 85 C | 1.59 MHz | 3.05 MHz | 0 | 4.43 us | -0.32 ps/mV, -19 ps, 0 ns, 0 ns | -2.35 ps/mV, -119 ps, 100 ns, 0 ns |
+| ss 1.71 V, -20 C | 1.44 MHz | 2.34 MHz | 0 | 4.35 us | -2.63 ps/mV, -135 ps, 130 ns, 360 ns | -4.21 ps/mV, -214 ps, 160 ns, 640 ns |
+| ss 1.71 V, 85 C | 1.36 MHz | 2.35 MHz | 0 | 4.15 us | -1.97 ps/mV, +98 ps, 95 ns, 320 ns | -2.70 ps/mV, -136 ps, 110 ns, 0 ns |
+| ff 1.89 V, -20 C | 1.97 MHz | 4.11 MHz | 0 | 3.43 us | -0.71 ps/mV, -40 ps, 0 ns, 0 ns | -0.32 ps/mV, -18 ps, 0 ns, 0 ns |
+| ff 1.89 V, 85 C | 1.93 MHz | 3.95 MHz | 0 | 3.35 us | -0.44 ps/mV, -24 ps, 0 ns, 0 ns | +0.93 ps/mV, -49 ps, 0 ns, 0 ns |
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below). Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
-| corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | transistor CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 69 | 0.084 | -35.0 ps | -1.2 ps | 1.09 ps | 2.56 mW | 150 ps, +1.08 mV | 8.7% | 21.5 mV | 0.349 mV | 255 s |
-| ss 1.71 V, 85 C | 0 | 120 | 0.056 | -59.8 ps | -1.3 ps | 1.32 ps |  | 150 ps, +0.94 mV | 9.3% | 19.2 mV | 0.335 mV | 391 s |
-| ff 1.89 V, -20 C | 2 | 66 | 0.079 | +75.0 ps | +0.7 ps | 0.74 ps |  | 150 ps, +1.26 mV | 9.5% | 29.0 mV | 0.361 mV | 276 s |
+| corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | transistor CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C | 0 | 67 | 0.087 | -29.9 ps | -0.3 ps | 1.10 ps | 4.49 mW | 151 ps, +1.00 mV | 1.6% | 22.6 mV | 0.347 mV | 9.0 ns | 811 s |
+| ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1177 s |
+| ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 761 s |
 
 Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled; on the tree of commit b45d3e2, with the inverter receiver, the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
@@ -113,11 +113,11 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 3 | 0.124 | 2.11 MHz | 6.31 ps | 0.06 ps | 2.90 ps | 5.59 ps | 0.09 ps | 0.39 ps | 35% | 285 s |
-| ss 1.71 V, 85 C | 2 | 0.111 | 1.87 MHz | 7.75 ps | 0.07 ps | 3.80 ps | 6.75 ps | 0.08 ps | 0.42 ps | 27% | 270 s |
-| ff 1.89 V, -20 C | 3 | 0.229 | 4.14 MHz | 8.26 ps | 0.06 ps | 3.27 ps | 7.57 ps | 0.05 ps | 0.44 ps | 34% | 296 s |
+| tt 1.8 V, 27 C | 3 | 0.120 | 2.03 MHz | 6.02 ps | 0.05 ps | 2.77 ps | 5.33 ps | 0.07 ps | 0.38 ps | 35% | 935 s |
+| ss 1.71 V, 85 C | 2 | 0.107 | 1.80 MHz | 7.59 ps | 0.07 ps | 3.69 ps | 6.62 ps | 0.08 ps | 0.42 ps | 28% | 876 s |
+| ff 1.89 V, -20 C | 3 | 0.227 | 4.11 MHz | 8.17 ps | 0.06 ps | 3.25 ps | 7.48 ps | 0.05 ps | 0.43 ps | 35% | 972 s |
 
-random_jitter is met at every corner, with 17% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The starving devices' larger share of the replica current (2.5 times instead of twice, to make up for the band plates' bypasses) lowered the line's bias share at tt from 8.25 to 5.59 ps, and the run at tt now locks at 100 MHz in band 3 instead of band 2.
+random_jitter is met at every corner, with 18% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner, by 0.02 ps at tt. The ratio receiver's share is 0.05 to 0.07 ps, as the inverter receiver's was.
 
 ## Running it
 
