@@ -130,16 +130,16 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit 6cf5663 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll and for vcdl in 13.1 minutes of wall time and 97.1 CPU-minutes (5,735 s user and 92 s system), within the 180 CPU-minute budget. Its cells and benches are those of 25d554d, with the logic bench's parameter sets regenerated, and the run at 25d554d gave the figures and the per-bench CPU below in 11.3 minutes and 84.5 CPU-minutes (2f9c3e2, the same cells and benches: 11.7 minutes, 86.2 CPU-minutes). The same decks took 93.1 CPU-minutes in the run folders at 6cf5663 against 80.9 at 25d554d, the loop at ss alone 10.2 against 7.8 minutes, so this machine's speed moves a run by about 15%. The run at b1001c5, before the band plates' bypass, took 11.8 minutes and 87.8 CPU-minutes. This machine runs the benches 1.9 to 2.2 times faster than the one of the earlier runs (the rj bench took 17.7 CPU-minutes at b1001c5 against 34.6 at cc2e0ec, and the block benches 1.9 to 2.5 times less), so on that machine the same run would take about 160 to 185 CPU-minutes, near the budget. The band-plate deck (about 28 CPU-s a point) and the supply decks' longer warm-up added about 5 CPU-minutes to the line bench, and the loop runs fewer cycles at tt and ff than before. The whole loop at ss sets the wall time:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit fa19a16 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 38.1 minutes of wall time and 289.1 CPU-minutes (17,214 s user and 133 s system). That is over the 180 CPU-minute budget and the 30-minute aim (pending item ci_budget). Two causes add up. The machine ran this run slower than the one of the run at 25d554d: block benches whose circuits did not change took 1.0 to 1.4 times their CPU of the run at cc2e0ec (lockwin 2.0 against 1.4 CPU-minutes a corner, pfd 2.3 against 2.2), and the machine of the run at 25d554d ran the block benches 1.9 to 2.5 times faster than that of cc2e0ec. The ratio receiver also costs more to simulate than the inverter receiver: the rx bench at tt took 14.6 against 11.0 CPU-s on the idle machine, and the benches that simulate both receivers with the whole path (line, model, loop, rj) grew more than the block benches. The loop bench's second rate deck and the later release add about 4 CPU-minutes. The per-bench CPU of the run:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
-| loop | tt, ss, ff | 18.8 | ss, 7.8 min |
-| rj | tt, ss, ff | 17.5 | |
-| model | 3 corners, -20 and 85 C | 15.7 | |
-| line | 3 corners, -20 and 85 C | 12.3 | |
-| block benches, mismatch, flow, faults | | 14.2 | |
-| vcdl configuration | | 2.4 | |
+| loop | tt, ss, ff | 71.9 | ss, 28.1 min |
+| rj | tt, ss, ff | 64.9 | |
+| model | 3 corners, -20 and 85 C | 58.1 | |
+| line | 3 corners, -20 and 85 C | 39.8 | |
+| block benches, mismatch, flow, faults | | 42.8 | |
+| vcdl configuration | | 5.4 | |
 
 The chain is the build and unit tests (0.3 minutes), the loop at ss and the faults, which rerun their rows once every row is judged. Every bench run of the earlier machine is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
 
