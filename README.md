@@ -103,9 +103,9 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 
 | corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 67 | 0.087 | -29.9 ps | -0.3 ps | 1.10 ps | 4.49 mW | 151 ps, +1.00 mV | 1.6% | 22.6 mV | 0.347 mV | 9.0 ns | 811 s |
-| ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1177 s |
-| ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 761 s |
+| tt 1.8 V, 27 C | 0 | 67 | 0.087 | -29.9 ps | -0.3 ps | 1.10 ps | 4.49 mW | 151 ps, +1.00 mV | 1.6% | 22.6 mV | 0.347 mV | 9.0 ns | 859 s |
+| ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1295 s |
+| ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 917 s |
 
 Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled; on the tree of commit b45d3e2, with the inverter receiver, the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
@@ -113,9 +113,9 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 3 | 0.120 | 2.03 MHz | 6.02 ps | 0.05 ps | 2.77 ps | 5.33 ps | 0.07 ps | 0.38 ps | 35% | 935 s |
-| ss 1.71 V, 85 C | 2 | 0.107 | 1.80 MHz | 7.59 ps | 0.07 ps | 3.69 ps | 6.62 ps | 0.08 ps | 0.42 ps | 28% | 876 s |
-| ff 1.89 V, -20 C | 3 | 0.227 | 4.11 MHz | 8.17 ps | 0.06 ps | 3.25 ps | 7.48 ps | 0.05 ps | 0.43 ps | 35% | 972 s |
+| tt 1.8 V, 27 C | 3 | 0.120 | 2.03 MHz | 6.02 ps | 0.05 ps | 2.77 ps | 5.33 ps | 0.07 ps | 0.38 ps | 35% | 1100 s |
+| ss 1.71 V, 85 C | 2 | 0.107 | 1.80 MHz | 7.59 ps | 0.07 ps | 3.69 ps | 6.62 ps | 0.08 ps | 0.42 ps | 28% | 1001 s |
+| ff 1.89 V, -20 C | 3 | 0.227 | 4.11 MHz | 8.17 ps | 0.06 ps | 3.25 ps | 7.48 ps | 0.05 ps | 0.43 ps | 35% | 1126 s |
 
 random_jitter is met at every corner, with 18% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner, by 0.02 ps at tt. The ratio receiver's share is 0.05 to 0.07 ps, as the inverter receiver's was.
 
