@@ -179,6 +179,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The line decks at reltol 3e-4 (model and line benches at tt, both temperatures, 3afd99a).** trtol = 2 with reltol = 2e-4 cut a band-3 table by 34% but moved delays by up to 12 ps. reltol = 3e-4 alone cut the table decks by 23 to 25% and moved delays by up to 5.2 ps in band 0 and 8.2 ps in band 3 (scratch copies of the model bench's table decks, tt, -20 C). The model bench fell from 612 to 473 CPU-s and the line bench from 303 to 263 CPU-s. bandwidth_low and bandwidth_high moved by 0.4% at most, lock_time not at all, the band tops by -1.7 to +3.1 ps and the band floors by +2.0 to +7.0 ps (line bench, extracted line). supply_sensitivity moved from -1.971 to -2.037 ps/mV at -20 C, because the supply step's vc, interpolated from the table, moved by 0.3 mV. Taken.
 
 - **CI over its CPU budget with the ratio receiver (clean-clone CI run at fa19a16).** The run took 289.1 CPU-minutes and 38.1 minutes on 8 cores, against 84.5 CPU-minutes at 25d554d. Block benches whose circuits did not change took about as long as in the run at cc2e0ec, on the slower machine of that time, so most of the rise is the machine's. The rx bench at tt took 14.6 against 11.0 CPU-s with the inverter receiver on the idle machine, and the loop bench's second rate deck adds about 4 CPU-minutes. How much of the line, model, loop and rj benches' rise comes from the receiver's resistors and pairs was not profiled. Not mended (pending ci_budget).
+
 ## Supply sensitivity
 
 - **The path delay moves -0.27 to -3.11 ps per mV of supply (line bench at 133cb78, extracted line).** The path shortens as VDD rises, most at ss and cold, where the overdrive is least. With vc held, the line's bias vn rises about 0.105 mV per mV of VDD (scratch dc check of the line alone, schematic), so the line's bias current follows the supply, likely through the bleed resistor from vp to VSS (not shown). The row's bound follows from 2 mV of f/4 ripple allowed on the core's rails, which the package model, the decoupling cell and the logic's current meet with 0.34 to 0.37 mV of amplitude, so the row holds with 22% margin at ss, -20 C. A line whose replica current does not follow VDD would give a supply network more room.
