@@ -6,9 +6,10 @@
 .subckt rx in out vdd vss
 
 * BIAS
-* The tails copy one diode, so a mismatch of the diode moves every stage of one receiver
-* together and its delay against the other's, so the diode and the tails are long and wide.
-xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, 25 uA at tt
+* The tails copy one diode, and a mismatch of the diode moves every stage of one receiver
+* together against the other receiver. The diode and the tails are long and wide for that reason.
+* Currents and swings below are from a dc operating point at tt with CKIN low (schematic).
+xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kOhm, 24.5 uA
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT ATTENUATOR
@@ -34,15 +35,15 @@ xcr inm vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ holds the tap against the pair'
 * INPUT PAIR
 xm1a d1a inp t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1b d1b inm t1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 uA
-xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.6 V swing
+xm1t t1 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 102 uA
+xr1a vdd d1a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm, 0.62 V swing
 xr1b vdd d1b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
 * SECOND PAIR
 * A second linear stage steepens the edge, so the mirrored pair sees the same edge for any CKIN slope.
 xm2a d2a d1a t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2b d2b d1b t2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 100 uA
+xm2t t2 nb vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 104 uA
 xr2a vdd d2a vss sky130_fd_pr__res_high_po w=0.69 l=12 $ about 6 kOhm
 xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
 
@@ -51,7 +52,7 @@ xr2b vdd d2b vss sky130_fd_pr__res_high_po w=0.69 l=12
 * for any CKIN slope, so the P/N ratios here act on RX and RXR alike.
 xm3a da d2b t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm3b db d2a t3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 150 uA
+xm3t t3 nb vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 154 uA
 xmpda da da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpdb db db vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpa c da vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
