@@ -43,7 +43,7 @@ The loop bench runs the core on the supply network below, and the figures in the
 
 The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package (a period-4 pattern of about +0.5, -0.1, -0.5 and 0 ps at tt on shared rails). Without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps (scratch run at tt). The ripple is mostly at the reference rate, from the drivers' and the line's edges, and the loop removes its mean effect. The drivers' own pad pair halved the core's ripple (47.0 to 23.7 mV peak-to-peak at tt). The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
 
-With the three-stage receiver, `make loop-slow-edge` runs the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step, outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102, extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
+With the three-stage inverter receiver that came before the ratio receiver, `make loop-slow-edge` ran the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step, outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102, extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
 `make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high, and drops the board supply by 50 mV in 1 ns once the run is settled, then follows 80 cycles before the reference phase step (outside CI). With the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back).
 
@@ -303,13 +303,14 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
 
-The last clean-clone CI run was made at commit 6cf5663 (13.1 minutes, 97.1 CPU-minutes), whose cells and benches are those of 25d554d, with the logic bench's parameter sets regenerated, as are those of the run at 2f9c3e2 (11.7 minutes, 86.2 CPU-minutes). The run at 25d554d was made with the band plates bypassed, the decoupling cell's poly resistor and the drv bench at both temperatures, in 11.3 minutes and 84.5 CPU-minutes (4,991 s user and 82 s system). Before it, the run at b1001c5, whose cells and benches are those of e2b83a0, gave the same figures as e2b83a0 in 11.8 minutes and 87.8 CPU-minutes (5,186 s user and 85 s system), as did the run at 37bd16e (11.1 minutes, 82.9 CPU-minutes). The run at e2b83a0 was made on a fresh clone beside a read-only copy of `../shared`, with an empty HOME and no other jobs on an 8-core machine (`time bash .ci/run`, exit 0). It gave SIGNOFF PASS for dll, all 63 rows met and its three faults caught, and SIGNOFF PASS for vcdl, its layout fault caught, in 11.9 minutes of wall time and 88.2 CPU-minutes (5,206 s user and 85 s system). That machine is faster than the one of the runs below it: the rj bench, whose decks are those of cc2e0ec, took 17.7 CPU-minutes against 34.6, and the block benches 1.9 to 2.5 times less. The run before it, at 70a0c75 with the same cells, took 11.8 minutes and 86.8 CPU-minutes there. Scaled by those ratios the run would take about 170 to 190 CPU-minutes on the earlier machine, at the budget. A run of the previous tree on the earlier machine, where model_agreement missed at tt ([Design failures, Loop benches](failures.md#loop-benches)), took 1,823 s of wall time; its CPU time was not kept.
+The last clean-clone CI run was made at commit fa19a16 (38.1 minutes, 289.1 CPU-minutes), with the ratio receiver, the loop bench's two rate decks and the detector released after edge 12, over the 180 CPU-minute budget (pending ci_budget, README). Before it, the run at 6cf5663 (13.1 minutes, 97.1 CPU-minutes) had the cells and benches of 25d554d, with the logic bench's parameter sets regenerated.
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
-| 6cf5663 | 13.1 min | 97.1 CPU-min | the last run, the cells and benches of 25d554d, parameter sets regenerated |
+| fa19a16 | 38.1 min | 289.1 CPU-min | the last run, the ratio receiver and the mended model, the figures in the README |
+| 6cf5663 | 13.1 min | 97.1 CPU-min | the cells and benches of 25d554d, parameter sets regenerated |
 | 2f9c3e2 | 11.7 min | 86.2 CPU-min | the cells and benches of 25d554d |
-| 25d554d | 11.3 min | 84.5 CPU-min | the figures in the README |
+| 25d554d | 11.3 min | 84.5 CPU-min | the figures in the README before the ratio receiver |
 | b1001c5 | 11.8 min | 87.8 CPU-min | the figures of e2b83a0 |
 | 37bd16e | 11.1 min | 82.9 CPU-min | the figures of e2b83a0 |
 | e2b83a0 | 11.9 min | 88.2 CPU-min | on a faster machine, above |
