@@ -280,6 +280,7 @@ The design reviews (doc/design_review.rst) changed the plan further. The main ch
 - VCMON stops vc at a floor, which keeps the starving devices in strong inversion, and at a top. Without the floor the loop locked in weak inversion, where the bandwidth left its window.
 - The band never changes while locked, and the search prefers a lock point with drift room on both sides, because any band step throws the sampling edge by at least the band overlap.
 - REFMON clears LOCK when the reference stops, because clk_logic stops with it and LOCK would otherwise stay high.
+- The receiver compares CKIN, attenuated toward VDD by equal res_high_po units, with a resistor tap of VDD through resistor-loaded NMOS pairs, because an inverter receiver's trip rests on its P/N ratio, and with a slow CKIN edge at the kit's skew corners RX and RXR then no longer cancel (+33.2 and -35.3 ps of shift at sf and fs, rx bench at da43f1c, schematic).
 - The line's starving devices set the current over the whole window and the loop capacitor was re-centred, because the first line's gain fell about ten times across a band and no capacitor met both bandwidth rows.
 - The band code is Gray and changes only with pfd_en low, one band a cycle, because a step through an intermediate code closed floating plates onto the line and slowed the first edge by up to 12 ns.
 - The detector has flip-flops of our own with every timed device at least four times the minimum area, and parallel devices carry mult, because the kit flip-flops put the mismatch spread at 88 ps against 60.
