@@ -252,7 +252,7 @@ The tuning curves are the path delay from CKIN to the sampling edge against vc f
 
 ![Tuning curves at tt](../plots/tuning_tt.png)
 
-The lock transient is the transistor loop run at tt and 200 MHz on the extracted line in the same CI run (`plots/lock.gp`). In that run the loop started 2% short of one period (the loop bench now starts 1% short) and settled within about 60 cycles. Near cycle 100 the reference is stepped by 3% of a period while locked, and the loop pulls it back.
+The lock transient is the transistor loop run at tt and 200 MHz on the extracted line in the clean-clone CI run at commit fa19a16 (`plots/lock.gp`). The loop starts 1% short of one period with vc held, and the path settles from its operating point over the first edges, so the detector is released after the twelfth reference edge. The loop then settles within about 50 cycles. Near cycle 80 the reference is stepped by 3% of a period early, which the late-step check follows.
 
 ![Lock transient at tt](../plots/lock_tt.png)
 
