@@ -130,7 +130,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit fa19a16 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 38.1 minutes of wall time and 289.1 CPU-minutes (17,214 s user and 133 s system). The run repeated at a36c97b after the last read of the change (the same cells and benches) also gave SIGNOFF PASS for both, in 40.9 minutes and 312.2 CPU-minutes (18,579 s user and 155 s system). Both are over the 180 CPU-minute budget and the 30-minute aim (pending item ci_budget). Two causes add up. The machine ran this run slower than the one of the run at 25d554d: block benches whose circuits did not change took 1.0 to 1.4 times their CPU of the run at cc2e0ec (lockwin 2.0 against 1.4 CPU-minutes a corner, pfd 2.3 against 2.2), and the machine of the run at 25d554d ran the block benches 1.9 to 2.5 times faster than that of cc2e0ec. The ratio receiver also costs more to simulate than the inverter receiver: the rx bench at tt took 14.6 against 11.0 CPU-s on the idle machine, and the line bench's supply deck at tt took 76.5 against 49.5 CPU-s with the inverter receiver swapped into a copy of it, so the benches that simulate both receivers with the whole path (line, model, loop, rj) cost about 1.5 times as much. The loop bench's second rate deck and the later release add about 4 CPU-minutes. The per-bench CPU of the run:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit fa19a16 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 38.1 minutes of wall time and 289.1 CPU-minutes (17,214 s user and 133 s system). The run repeated at a36c97b after the last read of the change (the same cells and benches) also gave SIGNOFF PASS for both, in 40.9 minutes and 312.2 CPU-minutes (18,579 s user and 155 s system). Both are over the 180 CPU-minute budget and the 30-minute aim (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|

@@ -178,7 +178,10 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The loop ran longer than its settling needed (loop bench at tt, ss and ff, extracted line, 6f46974 against 3afd99a).** The run length grows with the log of the start error, and the ss run, capped at 140 cycles, set CI's wall time. Started 1% short, with at most 120 cycles, the transistor runs took 747, 1,048 and 633 CPU-s at tt, ss and ff against 1,046, 1,397 and 833 (three loops and four other benches side by side), and the ss run's fitted residual at its end is 0.50 ps against 0.44 ps. static_phase_error moved by -0.03, -0.15 and +0.01 ps and deterministic_jitter by +0.00, +0.24 and +0.01 ps. model_agreement moved from 9.6, 7.4 and 10.6% to 15.0, 7.8 and 6.6%. At tt the transistors' response gain fell from 0.0605 to 0.0551 on the smaller step while the model's stayed at 0.063, so the detector and pump are slower near zero error than the model's linear pump. Taken, with model_agreement at tt 25% inside its row.
 - **The line decks at reltol 3e-4 (model and line benches at tt, both temperatures, 3afd99a).** trtol = 2 with reltol = 2e-4 cut a band-3 table by 34% but moved delays by up to 12 ps. reltol = 3e-4 alone cut the table decks by 23 to 25% and moved delays by up to 5.2 ps in band 0 and 8.2 ps in band 3 (scratch copies of the model bench's table decks, tt, -20 C). The model bench fell from 612 to 473 CPU-s and the line bench from 303 to 263 CPU-s. bandwidth_low and bandwidth_high moved by 0.4% at most, lock_time not at all, the band tops by -1.7 to +3.1 ps and the band floors by +2.0 to +7.0 ps (line bench, extracted line). supply_sensitivity moved from -1.971 to -2.037 ps/mV at -20 C, because the supply step's vc, interpolated from the table, moved by 0.3 mV. Taken.
 
-- **CI over its CPU budget with the ratio receiver (clean-clone CI run at fa19a16).** The run took 289.1 CPU-minutes and 38.1 minutes on 8 cores, against 84.5 CPU-minutes at 25d554d. Block benches whose circuits did not change took about as long as in the run at cc2e0ec, on the slower machine of that time, so most of the rise is the machine's. The rx bench at tt took 14.6 against 11.0 CPU-s with the inverter receiver on the idle machine, and the loop bench's second rate deck adds about 4 CPU-minutes. The line bench's supply deck at tt, -20 C took 76.5 CPU-s with the ratio receiver and 49.5 CPU-s with the inverter receiver swapped into a copy of the same deck, so the decks that hold the path with both receivers (line, model, loop, rj) cost about 1.5 times as much. Not mended (pending ci_budget).
+- **CI over its CPU budget with the ratio receiver (clean-clone CI runs at fa19a16 and a36c97b).** The runs took 289.1 and 312.2 CPU-minutes on 8 cores, against 84.5 CPU-minutes at 25d554d. The receiver is the smaller part. The line bench at tt, both temperatures, took 714 CPU-s against 589 CPU-s for the tree of 25d554d run beside it (1.21 times). In the line bench's supply deck at tt, -20 C, the ratio receiver left the Newton iterations and time points as they were and raised the matrix load time from 43.7 to 51.4 s, about 60% of it from its resistors (a copy with ideal resistors read 46.6 s). An earlier reading of 76.5 against 49.5 CPU-s for that deck was made on a machine whose speed drifted between the two runs. The rest is the machine. The line bench of 25d554d took 295 CPU-s a temperature here against about 87 CPU-s in the CI run at e2b83a0, and the same path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took 3.9 s in all three cases. The path decks lean on the shared cache and memory, so CI with eight benches at once is billed 1.4 to 2.0 times the CPU of its decks run alone (the kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). Not mended (pending ci_budget).
+- **Device bypass in the path decks (line, model and rj benches at tt, at 02e91dd).** With ngspice's bypass = 1 and vntol = 1e-8 on the line table, supply, plate, rate and kick decks, the three benches together took 2,480 against 2,871 CPU-s (both trees side by side, four runs each), 14% less. The table edges moved by up to 1.9 ps, rms_ps by 0.2%, the model's bandwidth by 0.2% at most, but supply_ps_per_mv by 2.9% at -20 C and supply_long_ps_per_mv by 12% at 85 C (0.264 to 0.232 ps/mV), and plate_drift_mv changed its sign (0.19 to -0.05 mV). Alone, the kick deck took 480 against 535 CPU-s and a table deck 57 against 64 CPU-s. With the default vntol the table edges moved by up to 1.9 ps at no saving, and with vntol = 1e-7 by up to 3.6 ps for 20%. Not taken.
+- **Device bypass in the loop deck again, with a tight vntol (loop deck at tt, first 200 ns, at 02e91dd).** With vntol = 1e-7 or 1e-8 the bypass still follows the deck's reltol of 1e-3 on the slow nodes, and the sampling edges ran 3 to 22 ps early over the first 39 cycles, with vc 1.4 mV low at the end. At reltol = 1e-4 it saved 2% of the load time. Not taken.
+- **Huge pages for ngspice's heap (line bench's supply deck at tt, -20 C).** With glibc's malloc asked for huge pages, eight copies at once took 104 against 108 CPU-s each. Not taken.
 
 ## Supply sensitivity
 
