@@ -774,3 +774,16 @@ operating points of the line's bias.
        12.
      - Row model_agreement at tt, ss and ff; the loop runs outside CI with
        their agreement in Benches and CI (Loop runs outside CI).
+   * - 49
+     - The clean-clone CI runs with the ratio receiver took 289.1 and 312.2
+       CPU-minutes on 8 cores against a budget of 180, so a 2-core machine
+       of this speed would pass CI's 120-minute limit.
+     - serious
+     - None yet. The machine runs the same benches about 3.4 times slower
+       than the one of the run at e2b83a0, eight decks at once bill 1.4 to
+       2.0 times the CPU of one deck alone, and the ratio receiver makes
+       the path decks 1.2 times dearer. Device bypass in the path decks and
+       in the loop deck, and huge pages for ngspice, were tried and not
+       taken (Design failures, CI time).
+     - The pending list that CI prints (ci_budget) and the CPU time that
+       CI prints at its end.
