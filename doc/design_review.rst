@@ -787,3 +787,18 @@ operating points of the line's bias.
        taken (Design failures, CI time).
      - The pending list that CI prints (ci_budget) and the CPU time that
        CI prints at its end.
+   * - 50
+     - Tracking took LOCK again on lock_found without looking at inlow or
+       inhigh. After a move of the reference from 200 MHz, the loop could
+       settle in its band with vc between the floor and the inner floor and
+       hold LOCK there, so a later drift of a few tens of mV ran vc into the
+       floor with LOCK high and ended in a full search while CK_DATA was in
+       use.
+     - moderate
+     - In TRACK, LOCK is taken back only with inlow and inhigh clear (or
+       on the search's final pass, as in RUN), and otherwise the search
+       restarts from band 0.
+     - Logic bench cases rate_step_200_160MHz and rate_step_no_room (the
+       rate that puts the band's lock point midway between the floor and
+       the inner floor, 137.7 MHz at tt, -20 C and 175.5 MHz at 85 C), and
+       the Icarus sequence test (relock without room).

@@ -217,6 +217,51 @@ Problems rateStep(const Params& params, bool nearest) {
     return problems;
 }
 
+// A move of the reference while locked can leave the loop tracking in its band with vc under
+// the inner floor. LOCK comes back only in a band with room on both sides, and never while vc
+// is outside the inner levels. With no rate given, the new rate puts the band's lock point
+// midway between the floor and the inner floor.
+Problems rateStepRoom(const Params& params, double to, std::string& detail) {
+    Problems problems;
+    auto sim = fromReset(params, 200e6);
+    if (!lockedBefore(*sim, "the step", problems))
+        return problems;
+    const int bandBefore = sim->band();
+    if (to <= 0) {
+        const double vcTarget = 0.5 * (params.vcFloor + params.vcInnerFloor);
+        to = 1 / (sim->line().delay(vcTarget, bandBefore) + params.pfdOffsetAt(vcTarget));
+        if (to < 100e6 || to >= 200e6)
+            return {"band " + std::to_string(bandBefore) + " has no lock point under its inner floor from 100 to 200 MHz"};
+    }
+    const double stepTime = sim->time();
+    const long stepEdge = sim->edges().back().index;
+    const std::size_t searchesBefore = sim->presetTransitions().size();
+    sim->setPeriod(1 / to);
+
+    sim->runEdges(graceEdges);
+    if (sim->lock())
+        problems.push_back("LOCK still high " + std::to_string(graceEdges) + " cycles after the step");
+    lockedWithin(*sim, stepTime, problems);
+    const bool searched = sim->presetTransitions().size() > searchesBefore;
+    detail = "band " + std::to_string(bandBefore) + " at 200 MHz, band " + std::to_string(sim->band()) + " at " +
+             format(to / 1e6) + " MHz, vc " + format(sim->vc(), 4) + " V" +
+             (searched ? ", search run again" : ", no search");
+    if (sim->vc() < params.vcInnerFloor || sim->vc() > params.vcInnerTop)
+        problems.push_back("locked at vc " + format(sim->vc(), 4) + " V, outside the inner levels " +
+                           format(params.vcInnerFloor, 4) + " to " + format(params.vcInnerTop, 4) + " V");
+    for (const EdgeRecord& edge : sim->edges())
+        if (edge.index > stepEdge + graceEdges && edge.lock &&
+            (edge.vc < params.vcInnerFloor || edge.vc > params.vcInnerTop)) {
+            problems.push_back("LOCK high with vc " + format(edge.vc, 4) + " V at " + format(edge.time * 1e6) +
+                               " us, outside the inner levels");
+            break;
+        }
+    lockOnlyAtOnePeriod(*sim, stepEdge + graceEdges, problems);
+    for (const std::string& violation : sim->violations())
+        problems.push_back(violation);
+    return problems;
+}
+
 // A period step of a few percent while locked holds early or late for more than M cycles.
 // LOCK falls, and the loop pulls the edge back in the same band without a search.
 Problems periodStep(const Params& params, double factor) {
@@ -652,6 +697,8 @@ int main(int argc, char** argv) {
             });
             run(set.name + ".rate_step_100_200MHz" + suffix, [&](std::string&) { return rateStep(params, nearest); });
         }
+        run(set.name + ".rate_step_200_160MHz", [&](std::string& detail) { return rateStepRoom(params, 160e6, detail); });
+        run(set.name + ".rate_step_no_room", [&](std::string& detail) { return rateStepRoom(params, 0, detail); });
         run(set.name + ".period_step_late", [&](std::string&) { return periodStep(params, 0.92); });
         run(set.name + ".period_step_early", [&](std::string&) { return periodStep(params, 1.08); });
         run(set.name + ".early_under_limit", [&](std::string&) { return earlyUnderLimit(params); });

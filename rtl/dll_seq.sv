@@ -213,6 +213,8 @@ module dll_seq (
         // from the preset, its farthest start. Its reset value is about 47 time constants of
         // the loop at its slowest gain (0.037 a reference cycle). phase_count counts flagged
         // cycles alone, so an edge that dithers about the window still reaches the limit.
+        // A new reference rate can settle the loop in the band with no room left for drift,
+        // so LOCK is taken back only with the room the search asks for, as in RUN.
         TRACK: begin
           window_edge_next = low || high;
           streak_next      = in_window ? run_saturated : 8'd0;
@@ -222,7 +224,10 @@ module dll_seq (
           if (low || high || harm) begin
             go_start = 1'b1;
           end else if (lock_found) begin
-            go_lock = 1'b1;
+            if (final_pass || (!inlow && !inhigh))
+              go_lock = 1'b1;
+            else
+              go_start = 1'b1;
           end else if (timed_out) begin
             go_start = 1'b1;
           end

@@ -388,6 +388,26 @@ module sequence_tb;
     check_end(2, 1);
     report("loss of lock past the limit", errors_before);
 
+    // Tracking settles in the window with no room left, as after a new reference rate
+    $display("# relock without room");
+    errors_before = errors;
+    behaviour[2] = EARLY;
+    wait_lock(1'b0, 40, count);
+    behaviour[2] = NO_ROOM;
+    behaviour[3] = ROOM;
+    count = 0;
+    while (!preset && !lock && count < 64) begin
+      @(negedge clk);
+      count++;
+    end
+    if (lock || !preset) begin
+      $display("ERROR: tracking without room %s", lock ? "took LOCK" : "did not restart the search");
+      errors++;
+    end
+    wait_end(5000);
+    check_end(3, 1);
+    report("relock without room", errors_before);
+
     $display("# errors: %0d", errors);
     $finish(0);
   end
