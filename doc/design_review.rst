@@ -795,10 +795,11 @@ operating points of the line's bias.
        floor with LOCK high and ended in a full search while CK_DATA was in
        use.
      - moderate
-     - In TRACK, LOCK is taken back only with inlow and inhigh clear (or
-       on the search's final pass, as in RUN), and otherwise the search
-       restarts from band 0.
+     - In TRACK, LOCK is taken back only with inlow and inhigh clear, or
+       where the search itself took the band with no room (a flag kept
+       with LOCK), and otherwise the search restarts from band 0.
      - Logic bench cases rate_step_200_160MHz and rate_step_no_room (the
        rate that puts the band's lock point midway between the floor and
        the inner floor, 137.7 MHz at tt, -20 C and 175.5 MHz at 85 C), and
-       the Icarus sequence test (relock without room).
+       the Icarus sequence test (relock without room, relock in a band
+       taken without room).

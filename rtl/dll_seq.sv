@@ -60,6 +60,7 @@ module dll_seq (
   logic [1:0]  remembered, remembered_next;
   logic        remembered_valid, remembered_valid_next;
   logic        final_pass, final_pass_next;
+  logic        roomless, roomless_next;     // LOCK taken by the search with no room
   logic [10:0] phase_count, phase_next;
   logic [7:0]  streak, streak_next;
   logic        harm_held, harm_held_next;
@@ -107,6 +108,7 @@ module dll_seq (
     remembered_next       = remembered;
     remembered_valid_next = remembered_valid;
     final_pass_next       = final_pass;
+    roomless_next         = roomless;
     phase_next            = (phase_count == '1) ? phase_count : phase_count + 11'd1;
     streak_next           = streak;
     harm_held_next        = harm;
@@ -214,7 +216,8 @@ module dll_seq (
         // the loop at its slowest gain (0.037 a reference cycle). phase_count counts flagged
         // cycles alone, so an edge that dithers about the window still reaches the limit.
         // A new reference rate can settle the loop in the band with no room left for drift,
-        // so LOCK is taken back only with the room the search asks for, as in RUN.
+        // so LOCK is taken back only with the room the search asks for, or where the search
+        // itself took this band with none.
         TRACK: begin
           window_edge_next = low || high;
           streak_next      = in_window ? run_saturated : 8'd0;
@@ -224,7 +227,7 @@ module dll_seq (
           if (low || high || harm) begin
             go_start = 1'b1;
           end else if (lock_found) begin
-            if (final_pass || (!inlow && !inhigh))
+            if (roomless || (!inlow && !inhigh))
               go_lock = 1'b1;
             else
               go_start = 1'b1;
@@ -266,6 +269,7 @@ module dll_seq (
     if (go_lock) begin
       state_next         = LOCKED;
       streak_next        = '0;
+      roomless_next      = inlow || inhigh;
     end
 
     if (go_fail)
@@ -281,6 +285,7 @@ module dll_seq (
       remembered       <= 2'd0;
       remembered_valid <= 1'b0;
       final_pass       <= 1'b0;
+      roomless         <= 1'b0;
       phase_count      <= '0;
       streak           <= '0;
       harm_held        <= 1'b0;
@@ -298,6 +303,7 @@ module dll_seq (
       remembered       <= remembered_next;
       remembered_valid <= remembered_valid_next;
       final_pass       <= final_pass_next;
+      roomless         <= roomless_next;
       phase_count      <= phase_next;
       streak           <= streak_next;
       harm_held        <= harm_held_next;

@@ -408,6 +408,26 @@ module sequence_tb;
     check_end(3, 1);
     report("relock without room", errors_before);
 
+    // A band that the search took with no room is taken back the same way
+    run("no room in band 3 alone, again", FLOOR, FLOOR, FLOOR, NO_ROOM, 3, 1);
+    $display("# relock in a band taken without room");
+    errors_before = errors;
+    behaviour[3] = EARLY;
+    wait_lock(1'b0, 40, count);
+    behaviour[3] = NO_ROOM;
+    count = 0;
+    while (!lock && count < 64) begin
+      @(negedge clk);
+      if (!lock)
+        expect_tracking(3);
+      count++;
+    end
+    if (!lock) begin
+      $display("ERROR: no relock in band 3 while tracking");
+      errors++;
+    end
+    report("relock in a band taken without room", errors_before);
+
     $display("# errors: %0d", errors);
     $finish(0);
   end

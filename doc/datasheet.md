@@ -102,7 +102,7 @@ We bring the loop up in the order below. Every step is run by the logic on clk_l
 - **Band search.** The search starts at band 0, the shortest delay, and moves up one band per clk_logic cycle with pfd_en low and preset high. It then holds preset for four more cycles, so the line passes 20 edges and its band plates settle, and requests pfd_en. The PFD retimes the request to ref, so the first edge that it sees is fb from a path shorter than one period. A band ends when vc reaches the floor (low), when fb trails in the first four cycles after release (the band's shortest path is already past one period), on a lock at two periods, or on the timeout.
 - **Harmonic check.** LOCKWIN samples the stage-4 tap of the line on the reference edge. Its level differs between a lock at one period and at two, and lock needs harm clear, so the loop never reports a lock at two periods.
 - **Lock.** A band that locks with inlow and inhigh clear is taken. The first band that locks without that drift room is remembered, and the search returns to it when no later band locks with room. LOCK rises after LOCKCOUNT cycles with early, late and harm all clear. From then on the band never changes, and low or high sets STATUS.edge.
-- **Loss of lock.** Four cycles in a row with early, late or harm set drop LOCK and set STATUS.lost. The loop goes on tracking in the same band with pfd_en high and no preset, so a supply step or a small rate step is pulled back without a search, and LOCK rises again after LOCKCOUNT cycles with early, late and harm clear, provided vc has the room that the search asks for (inlow and inhigh clear). The search runs again from band 0 when vc reaches the floor or the top (STATUS.edge is set too), when harm is set, when flagged cycles reach the band timeout, or when the loop settles in the band without that room, as after a large step of the reference rate. When the reference stops, REFMON drops present within 30 to 100 ns, which clears LOCK and holds the sequencer in reset asynchronously because clk_logic stops with the reference. The registers keep their values, and the search starts again when the reference returns. A write of CONTROL.restart also runs the search again.
+- **Loss of lock.** Four cycles in a row with early, late or harm set drop LOCK and set STATUS.lost. The loop goes on tracking in the same band with pfd_en high and no preset, so a supply step or a small rate step is pulled back without a search, and LOCK rises again after LOCKCOUNT cycles with early, late and harm clear, provided vc has the room that the search asks for (inlow and inhigh clear) or the search itself took the band with none. The search runs again from band 0 when vc reaches the floor or the top (STATUS.edge is set too), when harm is set, when flagged cycles reach the band timeout, or when the loop settles in the band without that room, as after a large step of the reference rate. When the reference stops, REFMON drops present within 30 to 100 ns, which clears LOCK and holds the sequencer in reset asynchronously because clk_logic stops with the reference. The registers keep their values, and the search starts again when the reference returns. A write of CONTROL.restart also runs the search again.
 - **Forced band.** With CONTROL.force set, the search tries the band in CONTROL.forced band alone, and either locks there or raises CAL_FAIL.
 - **Calibration failure.** CAL_FAIL means that no band holds the period. It is also raised in band 0 when vc is still at the top eight cycles after release, which means that the reference is too fast. The logic stays in the failed state until a restart, CONTROL.enable low or RST_N.
 
