@@ -158,13 +158,27 @@ loop-skew-edge: all layout
 	  echo "== $$corner, $$edge ps CKIN edge"; cat build/loop_skew_edge/$${corner}_$${edge}/loop.txt; \
 	done; done; exit $$status
 
-# Transistor loop at ss, 1.71 V, -20 C with a 50 mV board supply drop in 1 ns once locked, outside
-# CI. signoff's --at hands the step to dllbench as SIGNOFF_SUPPLY_STEP_MV.
+# Transistor loop at ss, 1.71 V, -20 C with a 50 mV board supply drop in 1 ns once locked and the
+# step back 80 cycles later, at 200 and 100 MHz side by side, outside CI. signoff's --at hands the
+# step to dllbench as SIGNOFF_SUPPLY_STEP_MV and the rate as SIGNOFF_CKIN_MHZ. Each run writes the
+# model's trajectory through the same steps beside the transistors' (supply_step_RATEMHz.csv).
+LOOP_SUPPLY_RATES := 200 100
+
 loop-supply-step: all layout
 	@mkdir -p build/loop_supply_step
-	signoff sim signoff/crossings/dll_crossings.toml loop --corner ss_cold --at supply_step_mv=-50 -j 1 \
-	  --out build/loop_supply_step/signoff > build/loop_supply_step/loop.txt 2>&1; \
-	  status=$$?; cat build/loop_supply_step/loop.txt; exit $$status
+	@pids=""; for rate in $(LOOP_SUPPLY_RATES); do \
+	  run=build/loop_supply_step/$${rate}; mkdir -p $$run; \
+	  signoff sim signoff/crossings/dll_crossings.toml loop --corner ss_cold --at supply_step_mv=-50 \
+	    --at ckin_mhz=$$rate -j 1 --out $$run/signoff > $$run/loop.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for rate in $(LOOP_SUPPLY_RATES); do echo "== $$rate MHz"; cat build/loop_supply_step/$$rate/loop.txt; done; \
+	exit $$status
+
+# Model against transistors through the supply step (gnuplot), from make loop-supply-step
+plots/supply_step.png: plots/supply_step.gp build/runs/ss_cold_-20/supply_step_200MHz.csv \
+  build/runs/ss_cold_-20/supply_step_100MHz.csv
+	gnuplot plots/supply_step.gp
 
 # Transistor loop at tt and ss at 100 and 150 MHz on the supply network, outside CI. signoff's --at
 # hands the rate to dllbench as SIGNOFF_CKIN_MHZ. The four runs go side by side, one core each.

@@ -1,4 +1,6 @@
 #include <cmath>
+#include <cstdio>
+#include <filesystem>
 #include <cstdlib>
 #include <functional>
 #include <iostream>
@@ -714,6 +716,69 @@ void testSupplyRecovery() {
     throws("a finer band wider than the window", [&] { supplyRecovery(late, 40, 80, 15e-12, 50e-12); });
 }
 
+// Disturbances of drop ps and back ps decaying by 0.9 a cycle from launches 40 and 70, on a
+// level of -1 ps for the transistors and +2 ps for the model
+double stepDisturbance(std::size_t launch, double drop, double back) {
+    if (launch < 40)
+        return 0;
+    if (launch < 70)
+        return drop * std::pow(0.9, launch - 40.0);
+    return back * std::pow(0.9, launch - 70.0);
+}
+
+EdgePairing steppedRun(double drop, double back) {
+    EdgePairing pairing;
+    for (std::size_t launch = 3; launch < 105; ++launch) {
+        double error = -1e-12 + stepDisturbance(launch, drop, back);
+        double reference = (launch + 1) * 5e-9;
+        pairing.pairs.push_back({launch, reference, reference + error, error});
+    }
+    return pairing;
+}
+
+std::vector<double> steppedModel(double drop, double back) {
+    std::vector<double> model(105, std::nan(""));
+    for (std::size_t launch = 5; launch < model.size(); ++launch)
+        model[launch] = 2e-12 + stepDisturbance(launch, drop, back);
+    return model;
+}
+
+void testSupplyComparison() {
+    const std::string path = (std::filesystem::temp_directory_path() / "gotsample_supply_step_test.csv").string();
+    EdgePairing transistors = steppedRun(100e-12, -80e-12);
+    SupplyComparison half = compareSupplySteps(transistors, steppedModel(50e-12, -120e-12), 40, 30, 30, path);
+    near("transistors' peak after the step", half.transistorDrop, 100e-12, 1e-15);
+    near("transistors' peak after the step back", half.transistorBack, -80e-12, 1e-15);
+    near("model's peak after the step", half.modelDrop, 50e-12, 1e-15);
+    near("model's peak after the step back", half.modelBack, -120e-12, 1e-15);
+    near("model's peak as a share, step", half.dropPeakPercent, 50, 1e-9);
+    near("model's peak as a share, step back", half.backPeakPercent, 150, 1e-9);
+    near("largest gap, in the step's watch", half.largestGap, -50e-12, 1e-15);
+    near("largest gap, in the step back's watch",
+         compareSupplySteps(transistors, steppedModel(50e-12, -150e-12), 40, 30, 30, path).largestGap, -70e-12,
+         1e-15);
+    near("a model peak of the wrong sign reads negative",
+         compareSupplySteps(transistors, steppedModel(-50e-12, -80e-12), 40, 30, 30, path).dropPeakPercent, -50,
+         1e-9);
+    DataTable table = readCsv(path);
+    check("one row a launch from ten before the step", table.rows() == 70);
+
+    std::vector<double> holed = steppedModel(50e-12, -120e-12);
+    holed[45] = std::nan("");
+    throws("a launch the model does not pair", [&] { compareSupplySteps(transistors, holed, 40, 30, 30, path); });
+    EdgePairing gap = steppedRun(100e-12, -80e-12);
+    gap.pairs.erase(gap.pairs.begin() + 80);
+    throws("a launch the transistors do not pair",
+           [&] { compareSupplySteps(gap, steppedModel(50e-12, -120e-12), 40, 30, 30, path); });
+    throws("a model run that ends early",
+           [&] { compareSupplySteps(transistors, std::vector<double>(90, 0.0), 40, 30, 30, path); });
+    throws("no base cycles before the step",
+           [&] { compareSupplySteps(transistors, steppedModel(50e-12, -120e-12), 5, 30, 30, path); });
+    throws("transistors that do not move",
+           [&] { compareSupplySteps(steppedRun(0, 0), steppedModel(50e-12, -120e-12), 40, 30, 30, path); });
+    std::remove(path.c_str());
+}
+
 // PATH DELAY AT THE LOOP'S RATE
 
 void testPairedDelays() {
@@ -1053,6 +1118,7 @@ int main() {
     runs("model agreement", testModelAgreement);
     runs("late step", testLateStep);
     runs("supply recovery", testSupplyRecovery);
+    runs("supply comparison", testSupplyComparison);
     runs("whole-response fit", testResponseFit);
     runs("band step", testBandStep);
     runs("band plates", testBandPlates);

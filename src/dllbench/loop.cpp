@@ -193,8 +193,9 @@ double toneAmplitude(const Waveform& wave, double frequency, double from, double
 
 Trajectory SpiceLoop::run(const LoopStart& start) {
     const double period = start.period;
-    const int edges = start.cycles + start.supplyCycles + start.stepCycles + 1;
-    const int stepEdge = start.stepCycles > 0 ? start.cycles + start.supplyCycles + 1 : edges;
+    const int supplyEdges = start.supplyCycles + start.supplyBackCycles;
+    const int edges = start.cycles + supplyEdges + start.stepCycles + 1;
+    const int stepEdge = start.stepCycles > 0 ? start.cycles + supplyEdges + 1 : edges;
     const double shift = start.stepShare * period;
     const double ramp = ckinRamp();
     std::vector<double> expected = referenceEdges(period, loopDelay, ramp, edges, stepEdge, shift);
@@ -207,9 +208,15 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
 
     std::string rail = "{vdd}";
     if (start.supplyChange != 0) {
-        double from = expected.at(start.cycles);
-        rail = "pwl(0 {vdd} " + number(from) + " {vdd} " + number(from + supplyRise) + " {vdd" +
-               (start.supplyChange > 0 ? "+" : "-") + number(std::fabs(start.supplyChange)) + "})";
+        const double from = expected.at(start.cycles);
+        const std::string stepped = std::string("{vdd") + (start.supplyChange > 0 ? "+" : "-") +
+                                    number(std::fabs(start.supplyChange)) + "}";
+        rail = "pwl(0 {vdd} " + number(from) + " {vdd} " + number(from + supplyRise) + " " + stepped;
+        if (start.supplyBackCycles > 0) {
+            const double back = expected.at(start.cycles + start.supplyCycles);
+            rail += " " + number(back) + " " + stepped + " " + number(back + supplyRise) + " {vdd}";
+        }
+        rail += ")";
     }
 
     std::ostringstream body;

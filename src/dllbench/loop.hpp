@@ -24,7 +24,8 @@ struct LoopStart {
     double supply = 0;
     double switchLevel = 0;
     double supplyChange = 0;  // board supply step over supplyRise from the launch of edge cycles, V
-    int supplyCycles = 0;     // reference edges after the supply step, before the phase step
+    int supplyCycles = 0;     // reference edges after the supply step, before the step back
+    int supplyBackCycles = 0; // reference edges after the step back, before the phase step
 };
 
 struct Trajectory {

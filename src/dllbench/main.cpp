@@ -17,6 +17,7 @@
 #include "lazy.hpp"
 #include "loop.hpp"
 #include "loop_model.hpp"
+#include "simulator.hpp"
 #include "report.hpp"
 #include "params.hpp"
 #include "response.hpp"
@@ -67,6 +68,28 @@ std::string currentFolder() {
 int usage() {
     std::cerr << "usage: dllbench line|model|loop|rj|bandstep (run by signoff from the project root)\n";
     return 2;
+}
+
+// The model from the transistor run's start through the same supply step and step back, driven
+// by the path's measured sensitivity. Its reference edge k comes at (k + 1) periods, so each step
+// starts on the reference edge that starts it in the transistor deck. Errors by launch, NaN where
+// the model pairs no edge.
+std::vector<double> supplyStepModel(const dllmodel::Params& params, const dll::LoopStart& start, double period,
+                                    double sensitivity, double rise) {
+    dllmodel::Simulator sim(params, period, period,
+                            dllmodel::OpenSetup{start.band, start.vcStart, start.releaseEdge});
+    sim.setSupplySensitivity(sensitivity);
+    sim.addSupplyStep({(start.cycles + 1) * period, rise, start.supplyChange});
+    sim.addSupplyStep({(start.cycles + start.supplyCycles + 1) * period, rise, -start.supplyChange});
+    const long edges = start.cycles + start.supplyCycles + start.supplyBackCycles + 1;
+    sim.runEdges(edges + 1 - static_cast<long>(sim.edges().size()));
+    std::vector<double> errors(static_cast<std::size_t>(edges), std::nan(""));
+    for (const dllmodel::CycleError& cycle : dllmodel::cycleErrors(sim.edges())) {
+        const long launch = cycle.cycle - 1;
+        if (launch >= 0 && launch < edges)
+            errors[static_cast<std::size_t>(launch)] = cycle.error;
+    }
+    return errors;
 }
 
 }  // namespace
@@ -367,6 +390,7 @@ int main(int argc, char** argv) {
         start.stepShare = stepShare;
         if (supplyStepChosen()) {
             start.supplyCycles = supplyWatchCycles;
+            start.supplyBackCycles = supplyWatchCycles;
             start.supplyChange = supplyStepChange();
         }
         start.supply = corner.vdd;
@@ -418,20 +442,44 @@ int main(int argc, char** argv) {
         figure("loop.supply_f4_mv", trajectory.supplyTone.value() * 1e3);
         figure("loop.supply_f2_mv", trajectory.supplyHalfTone.value() * 1e3);
 
+        // The supply step and the step back, each read over its own watch, against the model
+        // driven by the path's sensitivity at the lock point through the same two steps
         if (start.supplyCycles > 0) {
-            SupplyRecovery recovery =
+            const SupplyRecovery drop =
                 supplyRecovery(pairing, stepLaunch, start.supplyCycles, lockwinHalfWidth, supplyFineBand);
+            const SupplyRecovery back = supplyRecovery(pairing, stepLaunch + start.supplyCycles,
+                                                       start.supplyBackCycles, lockwinHalfWidth, supplyFineBand);
+            const SupplySensitivity sensitivity =
+                measureSupply(workspace, shared.switchLevel, {{loopPeriod, start.band, start.vcLock}}).at(0);
+            const std::vector<double> modelErrors =
+                supplyStepModel(model, start, loopPeriod, sensitivity.value, supplyRise);
+            const std::string supplyPath =
+                workspace.path("supply_step_" + std::to_string(std::lround(1e-6 / loopPeriod)) + "MHz.csv");
+            const SupplyComparison comparison = compareSupplySteps(pairing, modelErrors, stepLaunch,
+                                                                   start.supplyCycles, start.supplyBackCycles,
+                                                                   supplyPath);
             figure("loop.supply_step_mv", start.supplyChange * 1e3);
-            figure("loop.supply_step_excursion_ps", recovery.excursion * 1e12);
-            figure("loop.supply_step_cycles_outside", recovery.outside);
-            figure("loop.supply_step_last_outside", recovery.lastOutside);
-            figure("loop.supply_step_last_outside_15ps", recovery.lastOutsideFine);
-            figure("loop.supply_step_final_ps", recovery.finalError * 1e12);
+            figure("loop.supply_step_path_ps_per_mv", sensitivity.value * 1e9);
+            const std::pair<const char*, const SupplyRecovery*> steps[] = {{"step", &drop}, {"back", &back}};
+            for (const auto& [name, recovery] : steps) {
+                const std::string stem = std::string("loop.supply_") + name;
+                figure(stem + "_excursion_ps", recovery->excursion * 1e12);
+                figure(stem + "_cycles_outside", recovery->outside);
+                figure(stem + "_last_outside", recovery->lastOutside);
+                figure(stem + "_last_outside_15ps", recovery->lastOutsideFine);
+                figure(stem + "_final_ps", recovery->finalError * 1e12);
+            }
+            figure("loop.supply_step_model_excursion_ps", comparison.modelDrop * 1e12);
+            figure("loop.supply_back_model_excursion_ps", comparison.modelBack * 1e12);
+            figure("loop.supply_step_model_peak_pct", comparison.dropPeakPercent);
+            figure("loop.supply_back_model_peak_pct", comparison.backPeakPercent);
+            figure("loop.supply_step_model_gap_ps", comparison.largestGap * 1e12);
+            copyForPlots(corner, {supplyPath});
         }
 
         // Late sign: the reference steps early while locked, so one cycle trails
-        LateStep late =
-            lateStep(pairing, trajectory.vc, stepLaunch + start.supplyCycles, start.stepCycles, loopPeriod);
+        LateStep late = lateStep(pairing, trajectory.vc, stepLaunch + start.supplyCycles + start.supplyBackCycles,
+                                 start.stepCycles, loopPeriod);
         figure("loop.late_step_ps", late.first * 1e12);
         figure("loop.late_step_correction_ps", late.correction * 1e12);
         figure("loop.late_step_vc_rise_mv", late.vcRise * 1e3);

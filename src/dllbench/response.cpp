@@ -5,6 +5,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "table.hpp"
+
 namespace dll {
 
 namespace {
@@ -394,6 +396,60 @@ SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch
     recovery.finalError =
         mean(std::vector<double>(errors.end() - static_cast<long>(supplyFinalCycles), errors.end()));
     return recovery;
+}
+
+SupplyComparison compareSupplySteps(const EdgePairing& pairing, const std::vector<double>& model,
+                                    std::size_t stepLaunch, std::size_t dropCycles, std::size_t backCycles,
+                                    const std::string& path) {
+    if (stepLaunch < supplyBaseCycles || dropCycles == 0 || backCycles == 0)
+        throw std::runtime_error("the supply comparison needs base cycles before the step and a watch after each step");
+    const std::size_t first = stepLaunch - supplyBaseCycles;
+    const std::size_t end = stepLaunch + dropCycles + backCycles;
+    if (model.size() < end)
+        throw std::runtime_error("the model's run ends before the step back's watch");
+
+    std::vector<double> transistor(end - first, std::nan(""));
+    for (const CyclePair& pair : pairing.pairs)
+        if (pair.launch >= first && pair.launch < end)
+            transistor[pair.launch - first] = pair.error;
+    double transistorBase = 0, modelBase = 0;
+    for (std::size_t launch = first; launch < end; ++launch) {
+        if (!std::isfinite(transistor[launch - first]) || !std::isfinite(model[launch]))
+            throw std::runtime_error("no transistor or model error at launch " + std::to_string(launch) +
+                                     " around the supply steps");
+        if (launch < stepLaunch) {
+            transistorBase += transistor[launch - first] / supplyBaseCycles;
+            modelBase += model[launch] / supplyBaseCycles;
+        }
+    }
+
+    SupplyComparison comparison;
+    std::vector<double> launches, cycles, transistorPs, modelPs;
+    for (std::size_t launch = first; launch < end; ++launch) {
+        const double t = transistor[launch - first] - transistorBase;
+        const double m = model[launch] - modelBase;
+        launches.push_back(static_cast<double>(launch));
+        cycles.push_back(static_cast<double>(launch) - static_cast<double>(stepLaunch));
+        transistorPs.push_back(t * 1e12);
+        modelPs.push_back(m * 1e12);
+        if (launch < stepLaunch)
+            continue;
+        const bool drop = launch < stepLaunch + dropCycles;
+        double& transistorPeak = drop ? comparison.transistorDrop : comparison.transistorBack;
+        double& modelPeak = drop ? comparison.modelDrop : comparison.modelBack;
+        if (std::fabs(t) > std::fabs(transistorPeak))
+            transistorPeak = t;
+        if (std::fabs(m) > std::fabs(modelPeak))
+            modelPeak = m;
+        if (std::fabs(m - t) > std::fabs(comparison.largestGap))
+            comparison.largestGap = m - t;
+    }
+    if (comparison.transistorDrop == 0 || comparison.transistorBack == 0)
+        throw std::runtime_error("the transistors show no disturbance after a supply step");
+    comparison.dropPeakPercent = 100 * comparison.modelDrop / comparison.transistorDrop;
+    comparison.backPeakPercent = 100 * comparison.modelBack / comparison.transistorBack;
+    writeCsv(path, {"launch", "cycle", "transistor_ps", "model_ps"}, {launches, cycles, transistorPs, modelPs});
+    return comparison;
 }
 
 }  // namespace dll

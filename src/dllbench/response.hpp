@@ -1,6 +1,7 @@
 #pragma once
 
 #include <cstddef>
+#include <string>
 #include <vector>
 
 #include "measure.hpp"
@@ -95,6 +96,26 @@ struct SupplyRecovery {
 };
 
 constexpr std::size_t supplyFinalCycles = 10;
+
+// Model against transistors through a supply step and the step back. Each run is read as its
+// disturbance from its own mean over the supplyBaseCycles before the step.
+struct SupplyComparison {
+    double transistorDrop = 0;   // largest disturbance over the step's watch, with its sign
+    double transistorBack = 0;   // over the step back's watch
+    double modelDrop = 0;
+    double modelBack = 0;
+    double dropPeakPercent = 0;  // the model's largest disturbance as a share of the transistors'
+    double backPeakPercent = 0;
+    double largestGap = 0;       // largest model minus transistors over both watches, with its sign
+};
+
+constexpr std::size_t supplyBaseCycles = 10;
+
+// model holds the model's error at each launch (NaN where it has none), and the table of both
+// disturbances in ps is written to path
+SupplyComparison compareSupplySteps(const EdgePairing& pairing, const std::vector<double>& model,
+                                    std::size_t stepLaunch, std::size_t dropCycles, std::size_t backCycles,
+                                    const std::string& path);
 
 SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles,
                               double window, double fine);
