@@ -257,6 +257,8 @@ int main(int argc, char** argv) {
                     lockBack = lockBack && step.lockBack;
                 }
                 figure(name + "_excursion_ps", largest * 1e12);
+                figure(name + "_drop_ps", ride.steps[0].excursion * 1e12);
+                figure(name + "_back_ps", ride.steps[1].excursion * 1e12);
                 figure(name + "_outside_us", longest * 1e6);
                 figure(name + "_lock_low_us", lockLow * 1e6);
                 figure(name + "_band_changes", ride.bandChanges);
