@@ -216,9 +216,13 @@ void Simulator::referenceEdge() {
         enableRequest_ = true;
 }
 
-// The path reads the line's lagged vc, at the reference edge or a sense time after it
+// The path reads the line's lagged vc, at the reference edge or a sense time after it. Every
+// stage feels the supply while the edge crosses it, so a supply step counts by its mean over the
+// edge's flight.
 void Simulator::launch(EdgeRecord record) {
-    record.delay = line_.delay(vcLine_, record.band) + supplySensitivity_ * supplyChange(record.time);
+    const double flight = line_.delay(vcLine_, record.band);
+    record.delay =
+        flight + supplySensitivity_ * supplyChangeOver(record.time, record.time + std::max(flight, 0.0));
     record.sample = record.time + record.delay + edgeOffset_;
     edges_.push_back(record);
     // The detector sees pfd_gain of the error against the next reference edge
@@ -381,6 +385,26 @@ double Simulator::supplyChange(double time) const {
     for (const SupplyStep& step : supplySteps_)
         change += step.change * std::clamp((time - step.time) / step.rise, 0.0, 1.0);
     return change;
+}
+
+double Simulator::supplyChangeOver(double from, double to) const {
+    if (!(to >= from))
+        throw std::runtime_error("supply change over an interval that ends before it starts");
+    if (to == from)
+        return supplyChange(from);
+    // Integral of each clamped ramp from its start
+    auto area = [](const SupplyStep& step, double time) {
+        const double after = time - step.time;
+        if (after <= 0)
+            return 0.0;
+        if (after <= step.rise)
+            return step.change * after * after / (2 * step.rise);
+        return step.change * (after - step.rise / 2);
+    };
+    double total = 0;
+    for (const SupplyStep& step : supplySteps_)
+        total += area(step, to) - area(step, from);
+    return total / (to - from);
 }
 
 double Simulator::loopGain() const {

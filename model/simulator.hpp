@@ -73,6 +73,7 @@ public:
     void setSupplySensitivity(double secondsPerVolt) { supplySensitivity_ = secondsPerVolt; }
     void addSupplyStep(const SupplyStep& step);
     double supplyChange(double time) const;
+    double supplyChangeOver(double from, double to) const;  // mean over [from, to]
 
     // LOCKWIN compares each reference edge with the nearest sampling edge, as its flip-flops do
     void setNearestWindow(bool nearest) { nearestWindow_ = nearest; }

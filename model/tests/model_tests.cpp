@@ -293,6 +293,16 @@ void testSupplyRide() {
               near(sim.supplyChange(2e-6), -0.05, 1e-12),
           "supply step ramps over its rise time");
     check(throws([&] { sim.addSupplyStep({1e-6, 0, -0.05}); }, "positive rise"), "a step without a rise time fails");
+
+    // Mean over an edge's flight: 5 ns from the step's start is 4.5 ns of the full drop
+    check(near(sim.supplyChangeOver(1e-6, 1e-6 + 5e-9), -0.045, 1e-12), "mean over a flight that starts with the step");
+    check(near(sim.supplyChangeOver(1e-6 - 2e-9, 1e-6 + 2e-9), -0.01875, 1e-12),
+          "mean over a flight across the ramp");
+    check(near(sim.supplyChangeOver(1e-6 + 0.25e-9, 1e-6 + 0.75e-9), -0.025, 1e-12), "mean inside the ramp");
+    check(sim.supplyChangeOver(0.5e-6, 0.9e-6) == 0 && near(sim.supplyChangeOver(2e-6, 3e-6), -0.05, 1e-12),
+          "mean before and after the step");
+    check(near(sim.supplyChangeOver(1.5e-6, 1.5e-6), -0.05, 1e-12), "a flight of no length reads the point");
+    check(throws([&] { sim.supplyChangeOver(2e-6, 1e-6); }, "ends before"), "a flight that ends before it starts fails");
 }
 
 // Two poles: vc through the pump, the line's vc through its lag p = exp(-T/lag) a period, read at
