@@ -803,3 +803,18 @@ operating points of the line's bias.
        the inner floor, 137.7 MHz at tt, -20 C and 175.5 MHz at 85 C), and
        the Icarus sequence test (relock without room, relock in a band
        taken without room).
+   * - 51
+     - The supply-step evidence described an earlier line. The model's
+       table printed the larger of the drop and the step back with the
+       sign of the step back, the datasheet and the README disagreed, and
+       the model read the supply at the launch instant, so it answered a
+       step one cycle after the transistors.
+     - moderate
+     - make loop-supply-step runs the drop and the step back at 200 and
+       100 MHz and reads them apart, and drives the model through the same
+       steps with the path's sensitivity measured at the lock point; the
+       model bench prints the drop and the step back apart; the model takes
+       the mean supply change over the edge's flight. The runs on the
+       present tree had not been made when this row was written.
+     - make loop-supply-step with plots/supply_step.gp (outside CI); model
+       tests (supply ride, flight mean).
