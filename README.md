@@ -75,7 +75,7 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit fa19a16 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 67 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit dcdc5a6 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 67 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, the switch turn-off level's distance from the supply, the path's delay change per mV of supply rise at about 5 and 10 ns, with the path the deck ran, and the switched-off band plates over 60 cycles at 200 MHz after a band step.
 
@@ -90,22 +90,22 @@ Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampli
 
 Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. At ss, -20 C the model's own deck at its 100 MHz lock point reads -4.21 ps/mV, above the 4 ps/mV that the line bench's row supply_sensitivity_long holds at a 10 ns path in the lowest band that holds it (-3.56 ps/mV there); the model's lock sits in another band, and its f/4 ripple at 100 MHz is 0.15 mV (make loop-rates), far under the 2 mV that the bound assumes.
 
-| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path sensitivity, excursion, time outside the window, LOCK low | at 100 MHz |
+| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path sensitivity, edge after the drop, after the step back, time outside the window, LOCK low | at 100 MHz |
 |---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.72 MHz | 2.90 MHz | 0 | 4.59 us | -1.20 ps/mV, -66 ps, 30 ns, 0 ns | -3.21 ps/mV, -167 ps, 130 ns, 0 ns |
-| tt 1.8 V, 85 C | 1.59 MHz | 3.05 MHz | 0 | 4.43 us | -0.32 ps/mV, -19 ps, 0 ns, 0 ns | -2.35 ps/mV, -119 ps, 100 ns, 0 ns |
-| ss 1.71 V, -20 C | 1.44 MHz | 2.34 MHz | 0 | 4.35 us | -2.63 ps/mV, -135 ps, 130 ns, 360 ns | -4.21 ps/mV, -214 ps, 160 ns, 640 ns |
-| ss 1.71 V, 85 C | 1.36 MHz | 2.35 MHz | 0 | 4.15 us | -1.97 ps/mV, +98 ps, 95 ns, 320 ns | -2.70 ps/mV, -136 ps, 110 ns, 0 ns |
-| ff 1.89 V, -20 C | 1.97 MHz | 4.11 MHz | 0 | 3.43 us | -0.71 ps/mV, -40 ps, 0 ns, 0 ns | -0.32 ps/mV, -18 ps, 0 ns, 0 ns |
-| ff 1.89 V, 85 C | 1.93 MHz | 3.95 MHz | 0 | 3.35 us | -0.44 ps/mV, -24 ps, 0 ns, 0 ns | +0.93 ps/mV, -49 ps, 0 ns, 0 ns |
+| tt 1.8 V, -20 C | 1.72 MHz | 2.90 MHz | 0 | 4.59 us | -1.20 ps/mV, +55 ps, -62 ps, 25 ns, 0 ns | -3.21 ps/mV, +155 ps, -150 ps, 120 ns, 0 ns |
+| tt 1.8 V, 85 C | 1.59 MHz | 3.05 MHz | 0 | 4.43 us | -0.32 ps/mV, +13 ps, -18 ps, 0 ns, 0 ns | -2.35 ps/mV, +116 ps, -108 ps, 90 ns, 0 ns |
+| ss 1.71 V, -20 C | 1.44 MHz | 2.34 MHz | 0 | 4.35 us | -2.63 ps/mV, +129 ps, -130 ps, 130 ns, 380 ns | -4.21 ps/mV, +207 ps, -195 ps, 150 ns, 640 ns |
+| ss 1.71 V, 85 C | 1.36 MHz | 2.35 MHz | 0 | 4.15 us | -1.97 ps/mV, +98 ps, -95 ps, 90 ns, 320 ns | -2.70 ps/mV, +134 ps, -123 ps, 100 ns, 0 ns |
+| ff 1.89 V, -20 C | 1.97 MHz | 4.11 MHz | 0 | 3.43 us | -0.71 ps/mV, +31 ps, -37 ps, 0 ns, 0 ns | -0.32 ps/mV, +14 ps, -15 ps, 0 ns, 0 ns |
+| ff 1.89 V, 85 C | 1.93 MHz | 3.95 MHz | 0 | 3.35 us | -0.44 ps/mV, +20 ps, -22 ps, 0 ns, 0 ns | +0.93 ps/mV, -39 ps, +45 ps, 0 ns, 0 ns |
 
 Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
 | corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 67 | 0.087 | -29.9 ps | -0.3 ps | 1.10 ps | 4.49 mW | 151 ps, +1.00 mV | 1.6% | 22.6 mV | 0.347 mV | 9.0 ns | 859 s |
-| ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1295 s |
-| ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 917 s |
+| tt 1.8 V, 27 C | 0 | 67 | 0.087 | -29.9 ps | -0.3 ps | 1.10 ps | 4.49 mW | 151 ps, +1.00 mV | 1.6% | 22.6 mV | 0.347 mV | 9.0 ns | 870 s |
+| ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1471 s |
+| ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 909 s |
 
 Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled; on the tree of commit b45d3e2, with the inverter receiver, the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place, in the same band and without a search. Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
@@ -113,9 +113,9 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 3 | 0.120 | 2.03 MHz | 6.02 ps | 0.05 ps | 2.77 ps | 5.33 ps | 0.07 ps | 0.38 ps | 35% | 1100 s |
-| ss 1.71 V, 85 C | 2 | 0.107 | 1.80 MHz | 7.59 ps | 0.07 ps | 3.69 ps | 6.62 ps | 0.08 ps | 0.42 ps | 28% | 1001 s |
-| ff 1.89 V, -20 C | 3 | 0.227 | 4.11 MHz | 8.17 ps | 0.06 ps | 3.25 ps | 7.48 ps | 0.05 ps | 0.43 ps | 35% | 1126 s |
+| tt 1.8 V, 27 C | 3 | 0.120 | 2.03 MHz | 6.02 ps | 0.05 ps | 2.77 ps | 5.33 ps | 0.07 ps | 0.38 ps | 35% | 1199 s |
+| ss 1.71 V, 85 C | 2 | 0.107 | 1.80 MHz | 7.59 ps | 0.07 ps | 3.69 ps | 6.62 ps | 0.08 ps | 0.42 ps | 28% | 1018 s |
+| ff 1.89 V, -20 C | 3 | 0.227 | 4.11 MHz | 8.17 ps | 0.06 ps | 3.25 ps | 7.48 ps | 0.05 ps | 0.43 ps | 35% | 1193 s |
 
 random_jitter is met at every corner, with 18% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner, by 0.02 ps at tt. The ratio receiver's share is 0.05 to 0.07 ps, as the inverter receiver's was.
 
@@ -130,16 +130,16 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit fa19a16 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 38.1 minutes of wall time and 289.1 CPU-minutes (17,214 s user and 133 s system). The run repeated at a36c97b after the last read of the change (the same cells and benches) also gave SIGNOFF PASS for both, in 40.9 minutes and 312.2 CPU-minutes (18,579 s user and 155 s system). Both are over the 180 CPU-minute budget and the 30-minute aim (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit dcdc5a6 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 41.1 minutes of wall time and 310.9 CPU-minutes (18,501 s user and 155 s system). The runs at fa19a16 and a36c97b, with the same cells, took 38.1 and 40.9 minutes and 289.1 and 312.2 CPU-minutes. All are over the 180 CPU-minute budget and the 30-minute aim, and in the run at dcdc5a6 the loop bench at ss took 30.9 CPU-minutes, over the 30 that one bench may take at one corner (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
-| loop | tt, ss, ff | 71.9 | ss, 28.1 min |
-| rj | tt, ss, ff | 64.9 | |
-| model | 3 corners, -20 and 85 C | 58.1 | |
-| line | 3 corners, -20 and 85 C | 39.8 | |
-| block benches, mismatch, flow, faults | | 42.8 | |
-| vcdl configuration | | 5.4 | |
+| loop | tt, ss, ff | 77.4 | ss, 30.9 CPU-min, 31.9 min |
+| rj | tt, ss, ff | 70.8 | |
+| model | 3 corners, -20 and 85 C | 60.2 | |
+| line | 3 corners, -20 and 85 C | 46.6 | |
+| block benches, mismatch, flow, faults | | 41.7 | |
+| vcdl configuration | | 7.1 | |
 
 The chain is the build and unit tests (0.3 minutes), the loop at ss and the faults, which rerun their rows once every row is judged. Every bench run of the earlier machine is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
 

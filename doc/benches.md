@@ -303,12 +303,13 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. On the machine of the runs at fa19a16 and a36c97b one line supply deck took 64, 85 and 108 CPU-s with one, four and eight copies at once, and an arithmetic loop the same time in all three, so the cost of full load is in the shared cache and memory that the path decks use. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
 
-The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 CPU-minutes) and a36c97b (40.9 minutes, 312.2 CPU-minutes), with the ratio receiver, the loop bench's two rate decks and the detector released after edge 12, over the 180 CPU-minute budget (pending ci_budget, README). Before it, the run at 6cf5663 (13.1 minutes, 97.1 CPU-minutes) had the cells and benches of 25d554d, with the logic bench's parameter sets regenerated.
+The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 CPU-minutes), a36c97b (40.9 minutes, 312.2 CPU-minutes) and dcdc5a6 (41.1 minutes, 310.9 CPU-minutes), with the ratio receiver, the loop bench's two rate decks and the detector released after edge 12, over the 180 CPU-minute budget (pending ci_budget, README). Before it, the run at 6cf5663 (13.1 minutes, 97.1 CPU-minutes) had the cells and benches of 25d554d, with the logic bench's parameter sets regenerated.
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
+| dcdc5a6 | 41.1 min | 310.9 CPU-min | relock with room, the supply step and step back beside the model, the figures in the README; the loop at ss 30.9 CPU-min |
 | a36c97b | 40.9 min | 312.2 CPU-min | the same cells and benches as fa19a16 |
-| fa19a16 | 38.1 min | 289.1 CPU-min | the last run, the ratio receiver and the mended model, the figures in the README |
+| fa19a16 | 38.1 min | 289.1 CPU-min | the ratio receiver and the mended model |
 | 6cf5663 | 13.1 min | 97.1 CPU-min | the cells and benches of 25d554d, parameter sets regenerated |
 | 2f9c3e2 | 11.7 min | 86.2 CPU-min | the cells and benches of 25d554d |
 | 25d554d | 11.3 min | 84.5 CPU-min | the figures in the README before the ratio receiver |
