@@ -814,7 +814,10 @@ operating points of the line's bias.
        100 MHz and reads them apart, and drives the model through the same
        steps with the path's sensitivity measured at the lock point; the
        model bench prints the drop and the step back apart; the model takes
-       the mean supply change over the edge's flight. The runs on the
-       present tree had not been made when this row was written.
+       the mean supply change over the edge's flight. At 200 MHz the
+       transistors went to +134.6 ps after the drop and -136.8 ps after
+       the step back, and the model's peaks are 94.5 and 93.9% of theirs
+       (make loop-supply-step at 3628ff3); the 100 MHz run and the plot
+       are not yet made.
      - make loop-supply-step with plots/supply_step.gp (outside CI); model
        tests (supply ride, flight mean).
