@@ -107,7 +107,7 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted
 | ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1471 s |
 | ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 909 s |
 
-Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled and steps it back 80 cycles later, with the model driven through the same steps beside it; on the tree of commit 3628ff3 at 200 MHz the sampling edge went to +134.6 ps after the drop (24 cycles outside LOCKWIN's 50 ps) and -136.8 ps after the step back (29 cycles), in the same band and without a search, and the model's peaks came to 94.5 and 93.9% of the transistors' disturbance, with at most 12.4 ps between the two in any cycle; at 100 MHz the edge went to +234.8 and -239.5 ps (15 and 18 cycles outside) and the model's peaks to 86.1 and 87.4% (plot in [Benches and CI](doc/benches.md#loop-runs-outside-ci)). Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
+Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled and steps it back 80 cycles later, with the model driven through the same steps beside it; on the tree of commit 3628ff3 at 200 MHz the sampling edge went to +134.6 ps after the drop (24 cycles outside LOCKWIN's 50 ps) and -136.8 ps after the step back (29 cycles), in the same band and without a search, and the model's peaks came to 94.5 and 93.9% of the transistors' disturbance, with at most 12.4 ps between the two in any cycle; at 100 MHz the edge went to +234.8 and -239.5 ps (15 and 18 cycles outside) and the model's peaks to 86.1 and 87.4% (plot in [Benches and CI, Loop bench](doc/benches.md#loop-bench)). Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with eight runs side by side.
 
