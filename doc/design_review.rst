@@ -775,9 +775,11 @@ operating points of the line's bias.
      - Row model_agreement at tt, ss and ff; the loop runs outside CI with
        their agreement in Benches and CI (Loop runs outside CI).
    * - 49
-     - The clean-clone CI runs with the ratio receiver took 289.1 and 312.2
-       CPU-minutes on 8 cores against a budget of 180, so a 2-core machine
-       of this speed would pass CI's 120-minute limit.
+     - The clean-clone CI runs with the ratio receiver took 289.1, 312.2
+       and 310.9 CPU-minutes on 8 cores (fa19a16, a36c97b, dcdc5a6)
+       against a budget of 180, the loop bench at ss took 30.9 CPU-minutes
+       at dcdc5a6 against the 30 a bench may take at one corner, and a
+       2-core machine of this speed would pass CI's 120-minute limit.
      - serious
      - None yet. The machine runs the same benches about 3.4 times slower
        than the one of the run at e2b83a0, eight decks at once bill 1.4 to
@@ -817,7 +819,8 @@ operating points of the line's bias.
        the mean supply change over the edge's flight. At 200 MHz the
        transistors went to +134.6 ps after the drop and -136.8 ps after
        the step back, and the model's peaks are 94.5 and 93.9% of theirs
-       (make loop-supply-step at 3628ff3); at 100 MHz +234.8 and -239.5 ps,
+       (make loop-supply-step at 3628ff3, extracted line, schematic
+       blocks); at 100 MHz +234.8 and -239.5 ps,
        with the model's peaks at 86.1 and 87.4%.
      - make loop-supply-step with plots/supply_step.gp (outside CI); model
        tests (supply ride, flight mean).

@@ -305,7 +305,7 @@ The tuning curves of the line and the lock transient at tt are in `plots/` (`plo
 
 `make check` is the test command that CI (`.ci/run`) calls. CI builds everything with one make job a core, then `make check` runs the unit tests and signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side, each with every core (`-j $(nproc)`), so that the short configuration fills cores that the long loop benches of dll leave idle. dll reports as it runs and vcdl's report follows it. CI has a budget of 180 CPU-minutes, and 30 minutes of wall time on an 8-core machine is aimed at.
 
-signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. On the machine of the runs at fa19a16 and a36c97b one line supply deck took 64, 85 and 108 CPU-s with one, four and eight copies at once, and an arithmetic loop the same time in all three, so the cost of full load is in the shared cache and memory that the path decks use. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
+signoff gives each command bench one core (`OMP_NUM_THREADS=1`), and `dllbench` starts no more ngspice runs than that, so a bench's own decks run one after another and only benches run side by side. A fully loaded machine bills more CPU time for the same deck. On the machine of the runs at fa19a16 and a36c97b the line bench's supply deck at tt, -20 C (from the run at a36c97b, extracted line, schematic blocks) took 64, 85 and 108 CPU-s with one, four and eight copies at once, and an arithmetic loop the same time in all three, so the cost of full load is in the shared cache and memory that the path decks use. The old loop decks took 1,046, 1,397 and 833 CPU-s at tt, ss and ff on this machine with eight or more runs on its eight cores, the cut decks 889, 1,152 and 721 CPU-s in the CI run at 1e9ea3a, against 718, 987 and 573 CPU-s for the old decks at three runs side by side in the CI run at b2efe5b.
 
 The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 CPU-minutes), a36c97b (40.9 minutes, 312.2 CPU-minutes) and dcdc5a6 (41.1 minutes, 310.9 CPU-minutes), with the ratio receiver, the loop bench's two rate decks and the detector released after edge 12, over the 180 CPU-minute budget (pending ci_budget, README). Before it, the run at 6cf5663 (13.1 minutes, 97.1 CPU-minutes) had the cells and benches of 25d554d, with the logic bench's parameter sets regenerated.
 

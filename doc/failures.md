@@ -115,8 +115,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 
 - **Loss of lock restarted the search after a supply step (design review, finding 37).** Four flagged clk_logic cycles while locked sent the sequencer back to band 0, and a 50 mV supply drop at ss, 1.71 V, -20 C keeps the edge outside the lock window for eight. The sequencer now tracks in the band after a loss of lock. Its first tracking limit counted every cycle since LOCK fell, clear cycles included, so the search restarted while LOCK was coming back (sequence testbench, early held 312 of 320 cycles). The limit now counts flagged cycles only, so an edge that dithers about the window still reaches it.
 - **Period-step cases expected a search (logic bench).** period_step_late and period_step_early required LOCK low 100 reference cycles after a period step of 8%. Under the tracking rule the loop pulls the edge back in the same band and LOCK returns after 94 to 98 cycles, so the cases now require the fall, LOCK back in the same band without a preset, and STATUS.lost set.
-- **Tracking relocked with no room for drift (logic bench, rate_step_no_room).** After a move of the reference from 200 MHz to the rate that puts the band's lock point midway between the floor and the inner floor, the logic as it was took LOCK again in the same band at vc 0.953 V, under the inner floor (1.010 V at tt, -20 C and 0.999 V at 85 C), because TRACK took lock_found without looking at inlow or inhigh. TRACK now asks for the same room as the search, unless the search itself took the band with none, and otherwise restarts it, and the loop locks in band 2 at 1.102 V (-20 C) and band 1 at 1.062 V (85 C). With the present parameter sets the move to 160 MHz alone leaves room at -20 C (band 1 at 1.010 V), so the case that reaches the fault takes its rate from the line table.
-- **The model answered a supply step one cycle late (loop at tt with the supply step, a shortened scratch run of b0a6878, against the model through the same steps driven by -1.2 ps/mV, the line bench's sensitivity at tt, -20 C, in place of one measured at the run's lock point).** The transistors' sampling edge moved +53 ps on the edge launched as the 1 ns drop began, and the model's only on the next one, because the model read the supply at the launch instant while every stage of the path feels it during the edge's flight. The largest cycle-by-cycle gap was 53 ps. The model now takes the mean supply change over the edge's flight (the line's delay from its launch), and the same comparison gives a gap of 12.5 ps, with the model's peaks 17 and 20% above the transistors' after the drop and the step back (model tests, supply ride).
+- **Tracking relocked with no room for drift (logic bench, Verilated logic around the model with the tt parameter sets, rate_step_no_room).** After a move of the reference from 200 MHz to the rate that puts the band's lock point midway between the floor and the inner floor, the logic as it was took LOCK again in the same band at vc 0.953 V, under the inner floor (1.010 V at tt, -20 C and 0.999 V at 85 C), because TRACK took lock_found without looking at inlow or inhigh. TRACK now asks for the same room as the search, unless the search itself took the band with none, and otherwise restarts it, and the loop locks in band 2 at 1.102 V (-20 C) and band 1 at 1.062 V (85 C). With the present parameter sets the move to 160 MHz alone leaves room at -20 C (band 1 at 1.010 V), so the case that reaches the fault takes its rate from the line table.
+- **The model answered a supply step one cycle late (loop at tt with the supply step, a shortened scratch run of b0a6878, against the model through the same steps driven by -1.2 ps/mV, the line bench's sensitivity at tt, -20 C, in place of one measured at the run's lock point).** The transistors' sampling edge moved +53 ps on the edge launched as the 1 ns drop began, and the model's only on the next one, because the model read the supply at the launch instant while every stage of the path feels it during the edge's flight. The largest cycle-by-cycle gap was 53 ps. The model now takes the mean supply change over the edge's flight (the line's delay from its launch), and the same comparison gives a gap of 12.5 ps, with the model's peaks 17 and 20% above the transistors' after the drop and the step back. Both comparisons were made by a scratch program, not kept, that ran the bench's own model and comparison code on that run's loop_error.csv and loop_parameters.txt; the model tests check only the flight mean itself. The full runs of make loop-supply-step at 3628ff3 measure the sensitivity at the lock point (Benches and CI, Loop bench).
 - **An edge shift kept through a new search gave a path below zero delay (logic bench, floor_after_loss).** The case shifts the model's sampling edge to drive vc to the floor after a loss of lock. Kept through the search, the shift (2.7 ns at tt, -20 C, 140 MHz) equalled band 0's own delay at its top, and the search ended in CAL_FAIL or no lock. The case removes the shift once the search has restarted.
 
 - **The model's detector offset disagrees with the pfd bench (model bench's detector deck, ff, -20 C). Mended later.** At the four VCMON levels the model's deck puts the zero of the net charge at +0.8, -9.9, -17.9 and -16.4 ps (floor to top; the model's offset, added to fb, is its negative), where the pfd bench, at the same corner and temperature, reads +2.0, -3.6, -5.8 and -3.9 ps. The model's deck runs at the default tolerances with a 20 ps maximum step, the settings that the pfd bench had already left (CI time, block decks held to a small maximum step), and reads the charge at zero phase with vc at the inner top as 0.499 fC against 0.135 fC with a 2 ps step. At the pfd bench's settings (chgtol 0.01 fC, trtol 2, 100 ps maximum step) it read every charge within 0.008 fC of the 2 ps step and the zeros at +2.3, -3.5, -5.9 and -3.9 ps (the detector deck at ff and at tt, both at -20 C, run by hand with each setting). With that change (commit 4165988) the model put the 200 MHz lock at ff in band 2 instead of band 1, and there the transistor loop on the supply network did not settle: its four-cycle means still rose by 0.06 to 0.16 ps every four cycles at the end of the run, the fit's rms residual read 0.39 ps against at most 0.3 ps, and the loop bench gave no figures at ff (clean-clone CI run at 093075a). The same band-2 deck on an ideal supply settled, its four-cycle steps shrinking by about a fifth every four cycles (scratch run), and with the pump of e985354 it settled too, at +16.3 ps. The same supply-network deck with 60 more cycles after its reference step (scratch run) climbed back from -6 ps and levelled off near +2 ps, its four-cycle means moving by under 0.1 ps at the end, so the tail is a slow mode of roughly 100 cycles and not a runaway; its cause is not known. The change was reverted, and the model's offset stays as wrong as before, on the pending list (model_detector).
