@@ -50,7 +50,7 @@ xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
 .ends dll_path
 
 .subckt dll_core ckin ck_ref ck_data ck_fb vc band0 band1 preset pfd_en bias_en
-+ clk_logic low high inlow inhigh early late harm present vdd vss vddo vsso
++ clk_logic low high inlow inhigh early late harm present vdd vss vddo vsso vddl vssl
 
 * CLOCK PATH
 * The path is a subcircuit of its own, so that the line bench measures the same path as the loop.
@@ -68,13 +68,21 @@ cw_vc_near vc vss 10f
 cw_vc_far vc_line vss 10f
 
 * MONITORS AND LOGIC CLOCK
-xvcmon vc clk_logic low high inlow inhigh vpre vdd vss vcmon
+* DIV4, VCMON and the logic (dll_ctrl) take their rails from a pad pair of their own (vddl, vssl).
+* On the core's rails their current pulse after each clk_logic edge dipped the core rail by
+* 15.4 mV on average in the nanosecond after a launch against 6.7 mV for the other three edges,
+* and at 100 MHz the edges launched there sat about 8 ps late (loop run at ff, 1.89 V, -20 C,
+* passives high, 500 ps CKIN edges). Their pattern repeats every fourth reference edge, so no
+* phase of clk_logic keeps it off the path, which holds one edge in flight at every instant.
+* LOCKWIN and REFMON stay on the core's rails: they switch alike on every reference edge.
+xvcmon vc clk_logic low high inlow inhigh vpre vddl vssl vcmon
 xlockwin ref fb tap early late harm vdd vss lockwin
 xrefmon mon_in present vdd vss refmon
-xdiv4 div_in clk_logic vdd vss div4
+xdiv4 div_in clk_logic vddl vssl div4
 
 * DECOUPLING
 xdecap vdd vss decap
 xdecap_o vddo vsso decap $ the drivers draw most of the edge charge that the cell is sized for
+xdecap_l vddl vssl decap $ the cell of the core's rails, so the logic's pulse meets the network it met there
 
 .ends dll_core

@@ -64,12 +64,15 @@ void supplyTests() {
     std::string core = coreInstance();
     auto holds = [](const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; };
     check("core behind the supply network", holds(core, "xsupply vdd 0 core_vdd core_vss supply_network") &&
-                                                holds(core, "present core_vdd core_vss core_vddo core_vsso dll_core"));
+                                                holds(core, "present core_vdd core_vss core_vddo core_vsso core_vddl core_vssl dll_core"));
     check("drivers behind a pad pair of their own on the same board supply",
           holds(core, "xsupply_o vdd 0 core_vddo core_vsso supply_network"));
-    check("logic load on the core rails", holds(core, "xlogic clk_logic core_vdd core_vss logic_load"));
+    check("logic behind a pad pair of its own on the same board supply",
+          holds(core, "xsupply_l vdd 0 core_vddl core_vssl supply_network"));
+    check("logic load on the logic's rails", holds(core, "xlogic clk_logic core_vddl core_vssl logic_load") &&
+                                                 !holds(core, "xlogic clk_logic core_vdd core_vss"));
     check("switch loads on the board", holds(core, "xload_data ck_data vcm_data 0 swload"));
-    check("loop logic buffers on the core rails",
-          holds(logicSources(1.8, 0), "xenable enable_in core_vss core_vss core_vdd core_vdd pfd_en"));
+    check("loop logic buffers on the logic's rails",
+          holds(logicSources(1.8, 0), "xenable enable_in core_vssl core_vssl core_vddl core_vddl pfd_en"));
     check("line decks keep the bench rails", holds(bandSources(1.8, 0), "xband0 band0_in 0 0 vbench vbench band0"));
 }

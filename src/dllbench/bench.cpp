@@ -117,9 +117,9 @@ std::string bandSources(double supply, int band, const std::string& rail, const 
     return out.str();
 }
 
-// The logic sits on the core's rails, so its output buffers do too
+// The logic sits on its own pad pair, so its output buffers do too
 std::string logicSources(double supply, int band) {
-    const std::string rails = "core_vss core_vss core_vdd core_vdd";
+    const std::string rails = "core_vssl core_vssl core_vddl core_vddl";
     std::ostringstream out;
     out << bandSources(supply, band, "{vdd}", rails);
     out << "* OTHER LOGIC OUTPUTS\n";
@@ -157,17 +157,18 @@ std::string pathInstance(const std::string& rail) {
            "xload_data ck_data vcm_data 0 swload\n";
 }
 
-// The core and the logic draw from the board supply through the package and grid, the switch
-// drivers through a pad pair of their own, while the switch loads and CKIN stay on the board's ground
+// The core draws from the board supply through the package and grid, the switch drivers and the
+// logic each through a pad pair of their own, while the switch loads and CKIN stay on the board's ground
 std::string coreInstance(const std::string& rail) {
     return std::string("* SUPPLY NETWORK AND LOGIC LOAD\n") +
            "vvdd vdd 0 " + rail + "\n"
            "xsupply vdd 0 core_vdd core_vss supply_network\n"
            "xsupply_o vdd 0 core_vddo core_vsso supply_network\n"
-           "xlogic clk_logic core_vdd core_vss logic_load\n"
+           "xsupply_l vdd 0 core_vddl core_vssl supply_network\n"
+           "xlogic clk_logic core_vddl core_vssl logic_load\n"
            "* CORE AND SWITCH LOADS\n"
            "xcore ckin ck_ref ck_data ck_data vc band0 band1 preset pfd_en bias_en clk_logic low high\n"
-           "+ inlow inhigh early late harm present core_vdd core_vss core_vddo core_vsso dll_core\n"
+           "+ inlow inhigh early late harm present core_vdd core_vss core_vddo core_vsso core_vddl core_vssl dll_core\n"
            "vcmref vcm_ref 0 " + number(commonMode) + "\n"
            "vcmdata vcm_data 0 " + number(commonMode) + "\n"
            "xload_ref ck_ref vcm_ref 0 swload\n"

@@ -230,7 +230,7 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
          // Without a guess for the core's rails the operating point at ff, band 1 failed every
          // stepping method, and the transient op settled with vc 0.21 V above the core's VSS
          << ".nodeset v(core_vdd)=" << number(start.supply) << " v(core_vss)=0 v(core_vddo)="
-         << number(start.supply) << " v(core_vsso)=0\n";
+         << number(start.supply) << " v(core_vsso)=0 v(core_vddl)=" << number(start.supply) << " v(core_vssl)=0\n";
     std::ostringstream control;
     // vc and the core supply are read against core_vss, because the package makes that node
     // bounce against the bench's ground

@@ -32,6 +32,8 @@ The IP's pins are those of `dll_core` and `dll_ctrl` together, with the core-to-
 | VSS | supply | | ground |
 | VDDO | supply | | the switch drivers' supply, 1.71 to 1.89 V, from the same board supply as VDD on pads of its own |
 | VSSO | supply | | the switch drivers' ground, on pads of its own, tied to VSS on the board |
+| VDDL | supply | | the supply of the logic (dll_ctrl), DIV4 and VCMON, 1.71 to 1.89 V, from the same board supply as VDD on pads of its own |
+| VSSL | supply | | the logic's ground, on pads of its own, tied to VSS on the board |
 | CKIN | input | reference | clock from the image processor, 100 to 200 MHz. Its falling edge at VDD/2 is the reference edge. |
 | CK_REF | output | reference, delayed | reference-sample switch clock, high while the line output is high |
 | CK_DATA | output | reference, delayed | data-sample switch clock. Its far-end fall through the switch turn-off level is the sampling edge. |
