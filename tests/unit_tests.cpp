@@ -275,6 +275,16 @@ void testCkinRate() {
     setenv(name, "nan", 1);
     throws("rate not a number", [] { ckinPeriod(); });
     unsetenv(name);
+
+    // The loop bench's rate argument
+    check("rate argument taken", setCkinRate("100"));
+    near("rate argument gives a 10 ns period", ckinPeriod(), 10e-9, 1e-18);
+    check("rate argument refused beside the variable", !setCkinRate("150"));
+    near("the first rate stays", ckinPeriod(), 10e-9, 1e-18);
+    unsetenv(name);
+    check("garbled rate argument taken as text", setCkinRate("1e2x"));
+    throws("garbled rate argument refused when read", [] { ckinPeriod(); });
+    unsetenv(name);
 }
 
 // LINE TABLE

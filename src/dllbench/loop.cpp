@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdlib>
+#include <iostream>
 #include <sstream>
 #include <stdexcept>
 
@@ -56,8 +57,17 @@ double ckinRamp() {
     return ramp;
 }
 
-// Reference rate of make loop-rates, through signoff's --at as for the CKIN edge. CI keeps 200 MHz.
+// Reference rate of make loop-rates, through signoff's --at as for the CKIN edge, or of the loop
+// bench's rate argument (CI's loop_100). The loop bench proper keeps 200 MHz.
 bool ckinRateChosen() { return std::getenv(ckinRateVariable) != nullptr; }
+
+bool setCkinRate(const std::string& mhz) {
+    if (ckinRateChosen()) {
+        std::cerr << "dllbench: the rate is given both as an argument and through " << ckinRateVariable << "\n";
+        return false;
+    }
+    return setenv(ckinRateVariable, mhz.c_str(), 1) == 0;
+}
 
 double ckinPeriod() {
     const char* value = std::getenv(ckinRateVariable);

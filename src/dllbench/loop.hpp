@@ -63,6 +63,7 @@ bool ckinEdgeChosen();
 // Period of the loop run's reference, 5 ns unless a make target chose another rate
 double ckinPeriod();
 bool ckinRateChosen();
+bool setCkinRate(const std::string& mhz);  // false where the rate is already set
 
 // Board supply step while locked, chosen by a make target, V
 constexpr double supplyRise = 1e-9;

@@ -66,7 +66,8 @@ std::string currentFolder() {
 }
 
 int usage() {
-    std::cerr << "usage: dllbench line|model|loop|rj|bandstep (run by signoff from the project root)\n";
+    std::cerr << "usage: dllbench line|model|rj|bandstep, or dllbench loop [RATE_MHZ] (run by signoff from the "
+                 "project root)\n";
     return 2;
 }
 
@@ -95,11 +96,19 @@ std::vector<double> supplyStepModel(const dllmodel::Params& params, const dll::L
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2)
+    if (argc != 2 && argc != 3)
         return usage();
     std::string mode = argv[1];
     if (mode != "line" && mode != "model" && mode != "loop" && mode != "rj" && mode != "bandstep")
         return usage();
+    if (argc == 3) {
+        // The loop bench at a rate of its own (loop_100 in CI) takes the rate as make loop-rates
+        // hands it through signoff's --at, and refuses both at once
+        if (mode != "loop")
+            return usage();
+        if (!dll::setCkinRate(argv[2]))
+            return usage();
+    }
 
     try {
         using namespace dll;
