@@ -41,7 +41,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |
 | DIV4 | cells/div4.spice | Two TSPC toggle stages. |
 | PHGEN, DRV | cells/phgen.spice, cells/drv.spice | Cross-coupled non-overlap generator with the guard on rising edges only, tapered drivers. |
-| DECAP | cells/decap.spice | 61 pF of thin-oxide NMOS in inversion (256 fingers of 6 x 5 um) in series with 3.4 ohm of poly (sky130_fd_pr__res_generic_po, 64 x 4.5 um), which damps the resonance with the package near 456 MHz from a Q of about 2.4 to 1.2 in simulation, and to about 0.9 on silicon with the array's own channel and the resistor's contacts, which the kit's models leave out. It holds the dip from one clock edge (about 2.2 pC from the drivers and the line in the loop bench at tt on an ideal supply) to about 36 mV and damps the package inductance. One sits between the core's rails and one between the switch drivers' own rails (vddo, vsso), which come from a pad pair of their own. |
+| DECAP | cells/decap.spice | 61 pF of thin-oxide NMOS in inversion (256 fingers of 6 x 5 um) in series with 3.4 ohm of poly (sky130_fd_pr__res_generic_po, 64 x 4.5 um), which damps the resonance with the package near 456 MHz from a Q of about 2.4 to 1.2 in simulation, and to about 0.9 on silicon with the array's own channel and the resistor's contacts, which the kit's models leave out. It holds the dip from one clock edge (about 2.2 pC from the drivers and the line in the loop bench at tt on an ideal supply) to about 36 mV and damps the package inductance. One sits between the core's rails, one between the switch drivers' own rails (vddo, vsso) and one between the rails of the logic, DIV4 and VCMON (vddl, vssl); the drivers and the logic each take a pad pair of their own. |
 
 ## Logic
 

@@ -100,7 +100,7 @@ The decoupling cell's series resistance was sized for the package resonance near
 
 ## Supply network
 
-In the loop bench the core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails and the logic's clock-rate current drawn from them. The switch drivers take their rails (vddo, vsso) through a second copy of the same model from the same board supply, a pad pair of their own, with a second decoupling cell. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's.
+In the loop bench the core takes VDD and VSS from the board through the package and grid model of `benches/lib/supply.spice`, with the decoupling cell between its rails. The switch drivers take their rails (vddo, vsso) through a second copy of the same model from the same board supply, a pad pair of their own, with a second decoupling cell, and the logic, DIV4 and VCMON (vddl, vssl) through a third, with a third cell and the logic's clock-rate current drawn from it. CKIN and the switch loads stay on the board, vc is read against the core's own VSS, and the power is the board source's.
 
 | supply network element | value | reason |
 |---|---|---|
