@@ -824,3 +824,18 @@ operating points of the line's bias.
        with the model's peaks at 86.1 and 87.4%.
      - make loop-supply-step with plots/supply_step.gp (outside CI); model
        tests (supply ride, flight mean).
+   * - 52
+     - At 100 MHz every fourth sampling edge, those launched on a
+       clk_logic edge, sat late: the current pulse of DIV4, VCMON's
+       latches and the logic after each clk_logic edge dipped the core's
+       rails, which the path shares. deterministic_jitter read 7.57 ps at
+       ff, 1.89 V, -20 C, passives high, with 500 ps CKIN edges and
+       5.69 ps at tt (loop runs at 70bf004, extracted line, schematic
+       blocks), and no row held the jitter at 100 MHz.
+     - moderate
+     - DIV4, VCMON and the logic take a pad pair of their own (vddl,
+       vssl) with a decoupling cell of their own. The same runs at c4777c5
+       gave 0.42 ps at ff and 0.39 ps at tt, with no period-4 pattern.
+     - Row deterministic_jitter_100mhz (bench loop_100, a transistor
+       loop at 100 MHz at tt) in CI; make loop-rates at tt and ss, 100
+       and 150 MHz, outside CI.

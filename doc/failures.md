@@ -148,6 +148,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The first f/4 ripple figure was a quarter of the real one (scratch run, tt).** Over a window 10 ps short of four logic clock cycles the f/4 amplitude read 0.092 mV against 0.354 mV from an FFT of the same window made whole, because the 1.8 V level leaked into the Fourier coefficients. The bench takes the coefficients about the window's mean and refuses a window more than a hundredth of a cycle off whole cycles.
 - **model_agreement is missed at ff on the supply network (loop bench at 173c235, 28.0% against at most 20%).** Over its first ten cycles the transistor response settles faster than the model: the per-cycle gain from means over four cycles is 0.089, 0.081, 0.071 and 0.074 against 0.065 to 0.071 on the ideal supply, and then 0.065 to 0.072 in both. The whole-response fit gives 0.078 against the model's 0.0615. vc moves 9.6 to 12.5 uV a cycle per picosecond of remaining error over those cycles against a steady 9.0 before, so the pump's charge per picosecond is no longer constant while the phase error is large. Supply bounce during the pump pulses is the likely cause, not yet shown. Attempts, each a loop run at ff with one change: the logic's load removed, 27.9% (the jitter fell to 0.25 ps); 122 pF of decoupling (512 fingers in the cell instead of 256), 32.7% (and 6.18 ps of period-2 jitter against 0.67 ps, since the package resonance moved from about 460 to 320 MHz); 3 ohm in series with the decoupling, 32.9% (1.95 ps). A fourth attempt put 1 pF from the pump's vp to VDD, so that the up sources hold their Vsg through the bounce. It was run on the merged design, where the three-stage receiver's longer fixed path moves the lock at 200 MHz from band 2 to band 1, just above its inner floor, and gave 99.2%. On the ideal supply the same lock gives 7.3%, and the merged design with the single-inverter receiver, in band 2, gives 27.1% (loop runs at ff from 7069bc6, one with the package and grid set to 1 uohm and 1 fH, one with the receiver of 6b73fde). The drivers' edge, which lands on the detector's comparison at lock, was the cause here too: with the drivers on a pad pair of their own (next entry) the loop bench at 8d7e102 reads 10.6% at ff in band 1, 9.6% at tt and 7.4% at ss, and the row is met. A band-2 lock on that design was not run.
 - **The sampling edge alternates by about 19.5 ps at ff in band 1 on the supply network (loop run at ff with 1 pF added on the pump's vp, merged design).** deterministic_jitter read 19.7 ps against at most 15 ps (18.2 ps without the added 1 pF, loop bench at ff at 0d35753), a clean period-2 pattern (+4.6 and -14.8 ps), while vc alternates by only 0.13 mV, about 1.3 ps through the line's 10 ps/mV there. The same lock on the ideal supply gives 0.014 ps, and tt and ss on the supply network 1.25 and 1.09 ps. The pattern is not present at release: it grows over about 20 cycles as the error settles and then holds, as a period-2 mode of the loop would. It was first put down to the logic's unequal charge on the two edges of clk_logic, which was wrong. Eight copies of the CI run's ff loop deck (commit 6491256, extracted line and schematic blocks), each with one change and run by hand, gave the peak-to-peak of the last 20 cycles before the reference step: the logic's load removed 17.5 ps; the logic's rails through 25 ohm each with 100 pF of its own 17.5 ps; the line's VDD through 50 ohm with 20 pF 16.6 ps; the receivers, their buffers and DLYREF on rails through 50 ohm each with 20 pF between them 18.2 ps; VCMON on an ideal supply 14.3 ps; DIV4 on an ideal supply 15.3 ps; the receivers, their buffers and DLYREF on an ideal supply tied to the board's ground 1.09 ps, with no alternation; the drivers on a pad pair of their own (a second copy of the package and grid model from the same board supply, with 30 pF of decoupling) no alternation either (that copy's operating point failed and the run started from vc at 0.21 V, so it settled late, but its last edges moved smoothly). The cause is therefore the drivers' edge: at lock it lands on the reference edge at CKIN by design, and its return current lifts the core's VSS for about 100 ps while the receivers switch. Their threshold moves against the board-referenced CKIN, by an amount that depends on where the previous sampling edge fell, and in band 1 at ff that coupling fed the error back with the wrong sign from one cycle to the next. A filter between the receivers' rails does not help, since the bounce is common to both rails against the board. Fix: the drivers take their rails from a pad pair of their own (dll_path and dll_core ports vddo and vsso, a second decoupling cell on them, and a second copy of the package and grid model in the loop deck). The loop bench at 8d7e102 then gave 0.74 ps at ff (band 1), 0.89 ps at tt and 1.19 ps at ss, with no period-2 pattern, and the ff operating point converged with a guess for both rail pairs.
+- **Every fourth sampling edge sat late at 100 MHz (loop runs at 70bf004 and c4777c5, extracted line, schematic blocks, supply network).** At ff, 1.89 V, -20 C, passives high, with 500 ps CKIN edges, deterministic_jitter read 7.57 ps, and at tt 5.69 ps, a period-4 pattern: the edges launched on a clk_logic edge sat about +5 ps from the other three at tt (launches 52 to 74 of the run's loop_error.csv), with 0.158 mV of f/4 on the core's rails. DIV4, VCMON's latches and the logic drew their current pulse after each clk_logic edge from the core's rails, which the path shares, and the path holds one edge in flight at every instant, so no phase of clk_logic keeps the pulse off it. Fix: DIV4, VCMON and the logic take a pad pair of their own (dll_core ports vddl and vssl, a third decoupling cell, a third copy of the package and grid model in the loop deck, commit c4777c5). The same runs then gave 0.42 ps at ff and 0.39 ps at tt, with no period-4 pattern and under 0.0001 mV of f/4 on the core's rails. Row deterministic_jitter_100mhz (bench loop_100, tt) holds it in CI.
 - **The operating point of the ff loop deck failed (loop bench at ff, merged design).** Dynamic and true gmin stepping and source stepping failed, the transient op found a state with vc 0.21 V above the core's VSS, and the run ended in a slip at launch 4. It fails the same way in the bench's folder, whose `.spiceinit` sets the compatibility mode, and converged only without it, so a first hand run outside the folder did not show it. `noopiter` and more gmin and source steps did not help. A `.nodeset` of the core's rails at the supply and ground lets true gmin stepping converge with vc where `.ic` puts it, and the loop bench now fails when vc does not start within 5 mV of that level.
 - **model_agreement missed at tt after the bleed change (clean-clone CI run on the tree of commit da43f1c, 75.2% against at most 20%).** The line's new bleed moved the 200 MHz lock at tt from band 0 to band 1, near the top of its window. The loop started at -9.1 ps instead of the -50 ps planned, and the first cycles' errors (-9.1, -3.8, -0.7 ps) moved with vc held, so the comparison was made on a response no larger than the run's start-up. Cause: the line table is read with a CKIN of 16 to 60 ns a period, and at the loop's 5 ns the same path is slower, because the bias nodes ride on the stages' switching (vn 2.6 mV lower and vp 1.4 mV higher on average at 200 MHz than at 40 MHz). With vc held at 1.163 V in band 1 at tt the path read 5.288 ns at 40 MHz and 5.343 ns at 200 MHz on the extracted line, a shift of 55 ps, and the schematic line gave 48 ps with the new bleed and 57 ps with the old one (scratch decks from the loop bench's table deck, CKIN period changed), so the effect is not new, only larger where the lock now sits. Fix: the loop bench reads the path at its own rate at the model's lock vc in a deck of its own and scales the band's table by the ratio before it plans the start (`loop.rate_shift_ps`, +48.1 ps at tt, and -42.9 and +61.4 ps at ss and ff in the clean-clone CI run on the tree of 70a0c75). The same bench then started at -56.8 ps and gave 8.1% (loop bench at tt on the tree of db37fd5).
 - **The loop bench refused every run at 150 MHz (make loop-rates, tt and ss).** The path deck at the loop's rate was judged as not having reached its end. ngspice echoes six significant digits, and the bench compared the echoed last time point with the stop time within 1e-6 of it. With 6.667 ns periods the stop time is not round (1.28386376e-7 s read back as 1.28386e-7), which 100 and 200 MHz never showed. The line, loop and rj decks now share one end test with a tolerance of 1e-5 of the stop time, under which a run stopped one 10 ps step short at 128 ns still fails.
