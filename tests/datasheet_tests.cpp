@@ -310,6 +310,19 @@ void testDocument() {
     });
 }
 
+void testProjectPath() {
+    same("an absolute run folder inside a clone", projectPath("/work/clone/build/signoff/dll", "/work/clone"),
+         "build/signoff/dll");
+    same("a relative run folder from the root", projectPath("build/signoff/dll", "."), "build/signoff/dll");
+    same("a folder named through the parent", projectPath("build/signoff/dll/../vcdl", "."), "build/signoff/vcdl");
+    same("a trailing slash", projectPath("/p/build/signoff/dll/", "/p/"), "build/signoff/dll");
+    same("a root given as the run's parents", projectPath("build/signoff/dll", "build/signoff/dll/../../.."),
+         "build/signoff/dll");
+    throws("a folder outside the project", [] { projectPath("/work/other/build/signoff/dll", "/work/clone"); });
+    throws("a sibling whose name starts like the root", [] { projectPath("/work/clone2/build", "/work/clone"); });
+    throws("the root itself", [] { projectPath("/work/clone", "/work/clone"); });
+    throws("an empty path", [] { projectPath("", "."); });
+}
 
 }  // namespace
 
@@ -320,4 +333,5 @@ void datasheetTests() {
     testArray();
     testSwitchClocks();
     testDocument();
+    testProjectPath();
 }

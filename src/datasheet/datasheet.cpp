@@ -667,4 +667,20 @@ std::string replaceBetween(const std::string& text, const std::string& begin, co
     return text.substr(0, start + 1) + content + text.substr(stop + 1);
 }
 
+// PROJECT PATHS
+
+std::string projectPath(const std::string& path, const std::string& root) {
+    if (path.empty() || root.empty())
+        throw std::runtime_error("a project path needs a path and a root");
+    fs::path full = fs::absolute(path).lexically_normal();
+    fs::path base = fs::absolute(root).lexically_normal();
+    fs::path relative = full.lexically_relative(base);
+    if (relative.empty() || relative == "." || *relative.begin() == "..")
+        throw std::runtime_error(path + " lies outside the project at " + root);
+    std::string text = relative.string();
+    while (text.size() > 1 && text.back() == '/')
+        text.pop_back();
+    return text;
+}
+
 }  // namespace datasheet

@@ -119,4 +119,7 @@ std::string replaceBetween(const std::string& text, const std::string& begin, co
 
 std::string formatArea(double um2);
 
+// A path as the datasheet names it, relative to the project's root, which must hold it
+std::string projectPath(const std::string& path, const std::string& root);
+
 }  // namespace datasheet
