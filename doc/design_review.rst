@@ -735,12 +735,16 @@ operating points of the line's bias.
        moves the bandwidth, the lock time or the search, and the pending
        list did not say so.
      - serious
-     - The pending list carries model_row_fault, a key with no colon,
-       until that fault is built. The line bleed's comment now gives the
-       voltage across its resistor from DC operating points of the line at
-       tt (0.28 V at the vc floor to 0.52 V at the top, -20 to 85 C), where
-       it said about 0.3 V.
-     - The pending list that CI prints.
+     - A planted slip, the loop capacitor drawn as one 26.3 um unit
+       instead of two, halves the loop capacitance. It fails row
+       bandwidth_typical, the greatest bandwidth at tt, -20 C at most
+       3.5 MHz, the bound that keeps ff inside bandwidth_high at the 1.41
+       ratio of ff to tt: the model bench of the patched tree read
+       1.40 pF and 6.32 MHz (scratch run at b7cb16a, schematic). The line
+       bleed's comment now gives the voltage across its resistor from DC
+       operating points of the line at tt (0.28 V at the vc floor to
+       0.52 V at the top, -20 to 85 C), where it said about 0.3 V.
+     - CI's faults check (tests/faults/loop_capacitor_one_unit.patch).
    * - 47
      - With 500 ps CKIN edges the loop settled at +46.1 ps at sf, 1.71 V,
        -20 C and at -31.5 ps at fs, 1.71 V, 85 C with the passives low,
