@@ -150,7 +150,8 @@ let drv = -mean(turnoff)
 * The loop nulls the net pump charge, so at lock fb trails ref at the detector by the offset,
 * and the sampling edge moves with every term by its own sign. In each sample the terms add,
 * since the loop nulls only their sum. Each term also carries its systematic part, the same in
-* every sample and about 4 ps in all at tt without mismatch, and that part stays in the mean.
+* every sample and -1.26 ps in all at tt with the mismatch switched off (--samples 0), and
+* that part stays in the mean.
 let spe = rx + drv + pfd + pump
 
 * CHECKS

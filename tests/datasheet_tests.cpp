@@ -310,6 +310,33 @@ void testDocument() {
     });
 }
 
+void testMismatch() {
+    // Three samples with unequal terms, so a swapped term or a population sigma shows
+    std::vector<MismatchLine> lines = mismatchLines("cases/datasheet_run");
+    check("five terms", lines.size() == 5, std::to_string(lines.size()));
+    if (lines.size() == 5) {
+        same("terms in the bench's order", lines[0].term + " " + lines[4].term, "rx_ps spe_ps");
+        check("three samples", lines[4].samples == 3);
+        near("rx mean", lines[0].mean, 14.0, 1e-9);
+        near("rx sample sigma", lines[0].sigma, std::sqrt(28.0), 1e-9);
+        near("detector mean below zero", lines[2].mean, -6.0, 1e-9);
+        near("detector least", lines[2].least, -9.0, 1e-9);
+        near("detector greatest", lines[2].greatest, -4.0, 1e-9);
+        near("sum mean", lines[4].mean, 3.0, 1e-9);
+        near("sum sigma", lines[4].sigma, std::sqrt(7.0), 1e-9);
+    }
+    std::string table = renderMismatch(lines);
+    check("both ends of the sum", table.find("| spe_ps | 3 | 3.00 ps | 2.65 ps | -4.94 ps | 10.94 ps | 1.00 ps | 6.00 ps |") !=
+                                      std::string::npos,
+          table);
+
+    throws("a sample whose measure check failed", [] { mismatchLines("cases/datasheet_run_mm_failed"); });
+    throws("a garbled term", [] { mismatchLines("cases/datasheet_run_mm_garbled"); });
+    throws("a sample missing a term", [] { mismatchLines("cases/datasheet_run_mm_missing"); });
+    throws("one sample alone", [] { mismatchLines("cases/datasheet_run_mm_one"); });
+    throws("a run with no mismatch bench", [] { mismatchLines("cases/datasheet_run_noflow"); });
+}
+
 void testProjectPath() {
     same("an absolute run folder inside a clone", projectPath("/work/clone/build/signoff/dll", "/work/clone"),
          "build/signoff/dll");
@@ -334,4 +361,5 @@ void datasheetTests() {
     testSwitchClocks();
     testDocument();
     testProjectPath();
+    testMismatch();
 }

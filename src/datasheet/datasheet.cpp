@@ -647,6 +647,86 @@ std::string renderSwitch(const std::vector<SwitchLine>& lines) {
     return text;
 }
 
+// MISMATCH TABLE
+std::vector<MismatchLine> mismatchLines(const std::string& runFolder) {
+    static const std::vector<std::string> terms = {"rx_ps", "drv_ps", "pfd_ps", "pump_ps", "spe_ps"};
+
+    fs::path bench = fs::path(runFolder) / "spec" / "mismatch";
+    if (!fs::is_directory(bench))
+        throw std::runtime_error(runFolder + " holds no run of the mismatch bench");
+    std::vector<std::string> folders;
+    for (const auto& entry : fs::directory_iterator(bench))
+        if (entry.is_directory() && entry.path().filename().string().find("_sample_") != std::string::npos)
+            folders.push_back(entry.path().filename().string());
+    std::sort(folders.begin(), folders.end());
+    if (folders.size() < 2)
+        throw std::runtime_error(bench.string() + " holds " + std::to_string(folders.size()) +
+                                 " samples, a spread needs at least two");
+
+    std::map<std::string, std::vector<double>> values;
+    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$)");
+    for (const std::string& folder : folders) {
+        std::string log = (bench / folder / "run.log").string();
+        std::map<std::string, double> sample;
+        int number = 0;
+        for (const std::string& text : lines(dll::readFile(log))) {
+            ++number;
+            std::smatch match;
+            if (!std::regex_match(text, match, line))
+                continue;
+            std::string name = match[1];
+            if (name != "meas_ok" && std::find(terms.begin(), terms.end(), name) == terms.end())
+                continue;
+            std::string where = log + ":" + std::to_string(number);
+            if (sample.count(name))
+                throw std::runtime_error(where + ": " + name + " printed twice");
+            sample[name] = dll::parseNumber(trim(match[2]), where + ": " + name);
+        }
+        auto ok = sample.find("meas_ok");
+        if (ok == sample.end() || ok->second != 1)
+            throw std::runtime_error(log + ": the measure check did not pass");
+        for (const std::string& term : terms) {
+            auto found = sample.find(term);
+            if (found == sample.end())
+                throw std::runtime_error(log + " gives no " + term);
+            values[term].push_back(found->second);
+        }
+    }
+
+    std::vector<MismatchLine> result;
+    for (const std::string& term : terms) {
+        const std::vector<double>& x = values[term];
+        MismatchLine entry;
+        entry.term = term;
+        entry.samples = static_cast<int>(x.size());
+        double sum = 0;
+        for (double v : x)
+            sum += v;
+        entry.mean = sum / x.size();
+        double squares = 0;
+        for (double v : x)
+            squares += (v - entry.mean) * (v - entry.mean);
+        entry.sigma = std::sqrt(squares / (x.size() - 1));
+        entry.least = *std::min_element(x.begin(), x.end());
+        entry.greatest = *std::max_element(x.begin(), x.end());
+        result.push_back(entry);
+    }
+    return result;
+}
+
+std::string renderMismatch(const std::vector<MismatchLine>& lines) {
+    std::string text = "| Term | Samples | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |\n"
+                       "|---|---|---|---|---|---|---|---|\n";
+    for (const MismatchLine& line : lines) {
+        char row[256];
+        std::snprintf(row, sizeof row, "| %s | %d | %.2f ps | %.2f ps | %.2f ps | %.2f ps | %.2f ps | %.2f ps |\n",
+                      line.term.c_str(), line.samples, line.mean, line.sigma, line.mean - 3 * line.sigma,
+                      line.mean + 3 * line.sigma, line.least, line.greatest);
+        text += row;
+    }
+    return text;
+}
+
 // DOCUMENT
 std::string replaceBetween(const std::string& text, const std::string& begin, const std::string& end,
                            const std::string& content) {

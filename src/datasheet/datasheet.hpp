@@ -119,6 +119,20 @@ std::string replaceBetween(const std::string& text, const std::string& begin, co
 
 std::string formatArea(double um2);
 
+// MISMATCH TABLE
+struct MismatchLine {
+    std::string term;
+    int samples = 0;
+    double mean = 0;
+    double sigma = 0;  // sample standard deviation
+    double least = 0;
+    double greatest = 0;
+};
+
+// Each term over the mismatch bench's samples under RUN/spec/mismatch, every sample passed
+std::vector<MismatchLine> mismatchLines(const std::string& runFolder);
+std::string renderMismatch(const std::vector<MismatchLine>& lines);
+
 // A path as the datasheet names it, relative to the project's root, which must hold it
 std::string projectPath(const std::string& path, const std::string& root);
 
