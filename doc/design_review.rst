@@ -843,3 +843,25 @@ operating points of the line's bias.
      - Row deterministic_jitter_100mhz (bench loop_100, a transistor
        loop at 100 MHz at tt) in CI; make loop-rates at tt and ss, 100
        and 150 MHz, outside CI.
+   * - 53
+     - The generated tables of the datasheet named the run folders as
+       they were given to the generator, so a datasheet made from a
+       clone's absolute path named that machine's folders.
+     - moderate
+     - The generator names every run folder relative to the project's
+       root (projectPath), and refuses a folder outside the project.
+     - Datasheet unit tests (project paths: absolute, relative, through a
+       parent, a sibling folder, outside the project).
+   * - 54
+     - phase_error_spread was read on one side, and the samples' mean
+       sat away from the deck's own figure for the systematic part.
+     - moderate
+     - The locked row bounds both ends. The datasheet gives each term's
+       mean, sigma, both three-sigma ends and extremes from the samples.
+       The deck with the mismatch switched off gives -1.26 ps (run at
+       0c19f11, schematic), within half a standard error of the mean of
+       the samples of the clean-clone CI run at dcdc5a6 (-0.18 ps, sigma
+       14.09 ps), and the deck's comment now gives that figure where it
+       gave an older one.
+     - phase_error_spread; datasheet unit tests (mismatch table: unequal
+       samples, a failed sample, a garbled or missing term, one sample).
