@@ -247,8 +247,40 @@ int main(int argc, char** argv) {
                                              " MHz, so the supply step has no start");
                 lockPoints.push_back({1 / frequency, lock.band, lock.vc});
             }
+
+            // Each band's longest lock from the sweep, where its replica current is least, beside the
+            // ride's two points
+            std::map<int, const dllmodel::SweepPoint*> longestInBand;
+            for (const dllmodel::SweepPoint& point : sweep.points)
+                if (point.lock.locked && point.lock.onePeriod &&
+                    (!longestInBand.count(point.lock.band) ||
+                     point.frequency < longestInBand[point.lock.band]->frequency))
+                    longestInBand[point.lock.band] = &point;
+            std::vector<double> lockFrequencies(std::begin(rideFrequencies), std::end(rideFrequencies));
+            for (const auto& [band, point] : longestInBand) {
+                bool measured = false;
+                for (const SupplyPoint& known : lockPoints)
+                    measured = measured || (known.band == band && std::fabs(known.path * point->frequency - 1) < 1e-9);
+                if (measured)
+                    continue;
+                lockPoints.push_back({1 / point->frequency, band, point->lock.vc});
+                lockFrequencies.push_back(point->frequency);
+            }
             std::vector<SupplySensitivity> sensitivities = measureSupply(workspace, shared.switchLevel, lockPoints);
+            double worstLock = 0;
             for (std::size_t which = 0; which < lockPoints.size(); ++which) {
+                const double value = sensitivities.at(which).value;
+                note("path supply sensitivity " + number(value * 1e9) + " ps/mV at the lock at " +
+                     number(lockFrequencies.at(which) * 1e-6) + " MHz in band " +
+                     std::to_string(lockPoints[which].band));
+                if (which >= std::size(rideFrequencies))
+                    figure("model.supply_lock_band" + std::to_string(lockPoints[which].band) + "_ps_per_mv",
+                           value * 1e9);
+                if (std::fabs(value) > std::fabs(worstLock))
+                    worstLock = value;
+            }
+            figure("model.supply_lock_ps_per_mv", worstLock * 1e9);
+            for (std::size_t which = 0; which < std::size(rideFrequencies); ++which) {
                 const double frequency = rideFrequencies[which];
                 const SupplySensitivity& supply = sensitivities.at(which);
                 std::string name = "model.supply_step_" + std::to_string(std::lround(frequency * 1e-6));
