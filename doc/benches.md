@@ -87,7 +87,16 @@ Every transistor loop run made outside CI while the receiver and the model were 
 
 The transistor a is the per-cycle gain fitted to the whole response (loop.response_gain) and the model a the same fit to the model's response. The runs at 2e00c7c show the receiver candidate whose untimed edge came late, and the run at 0d708a8 was the loop bench alone at tt.
 
-`make loop-rates` runs the loop at tt and ss at 100 and 150 MHz on the supply network (signoff's `--at ckin_mhz`, which CI never sets, outside CI). The search, the rate deck, the start and the run length all follow the chosen rate. On the tree of commit 88dc4c6 (extracted line, schematic blocks, four runs side by side, 34 CPU-minutes in all) every run settled and met every row that the loop bench judges:
+`make loop-rates` runs the loop at tt and ss at 100 and 150 MHz on the supply network (signoff's `--at ckin_mhz`, outside CI). The search, the rate deck, the start and the run length all follow the chosen rate. CI's bench loop_100 is the same loop at 100 MHz at tt (`dllbench loop 100`), which holds row deterministic_jitter_100mhz. With DIV4, VCMON and the logic on their own pads (the tree of commit c4777c5, extracted line, schematic blocks, the four runs of `make loop-rates` side by side with three other loop runs, 4,425 CPU-s of transistor runs) every run settled and met every row that the loop bench judges, and the period-4 pattern is gone:
+
+| corner, rate | band | cycles | static_phase_error | deterministic_jitter | core ripple pk-pk | f/4 amplitude | f/2 amplitude | model_agreement | power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C, 100 MHz | 3 | 62 | -1.48 ps | 0.39 ps | 18.3 mV | 0.00003 mV | 0.0002 mV | 2.0% | 3.57 mW |
+| tt 1.8 V, 27 C, 150 MHz | 2 | 72 | -2.07 ps | 0.42 ps | 18.1 mV | 0.00006 mV | 0.0003 mV | 2.2% | 4.06 mW |
+| ss 1.71 V, 85 C, 100 MHz | 2 | 64 | +2.07 ps | 0.33 ps | 15.6 mV | 0.00002 mV | 0.0002 mV | 1.6% | 2.88 mW |
+| ss 1.71 V, 85 C, 150 MHz | 0 | 63 | +0.90 ps | 0.23 ps | 15.5 mV | 0.00007 mV | 0.0003 mV | 1.0% | 3.29 mW |
+
+The same loop at tt, 100 MHz on the tree before (70bf004) read 5.69 ps, and at ff, 1.89 V, -20 C, passives high, 100 MHz with 500 ps CKIN edges 7.57 ps before and 0.42 ps after. The earlier runs below, on the tree of commit 88dc4c6 (extracted line, schematic blocks, four runs side by side, 34 CPU-minutes in all) every run settled and met every row that the loop bench judges:
 
 | corner, rate | band | cycles | static_phase_error | deterministic_jitter | core ripple pk-pk | f/4 amplitude | f/2 amplitude | model_agreement | power |
 |---|---|---|---|---|---|---|---|---|---|
@@ -96,7 +105,7 @@ The transistor a is the per-cycle gain fitted to the whole response (loop.respon
 | ss 1.71 V, 85 C, 100 MHz | 2 | 64 | -2.17 ps | 2.60 ps | 16.5 mV | 0.151 mV | 0.417 mV | 9.3% | 1.37 mW |
 | ss 1.71 V, 85 C, 150 MHz | 0 | 67 | -2.96 ps | 1.00 ps | 16.6 mV | 0.237 mV | 0.671 mV | 14.5% | 1.78 mW |
 
-The decoupling cell's series resistance was sized for the package resonance near 456 MHz (Q about 2.4 with the array's 0.94 ohm, 1.2 with 3.4 ohm of poly). The same loop runs before the band-plate bypass (the tree of commit 6c70d1a with the rate option), once with the plain 0.94 ohm and once with the poly resistor, show where it helps. It lowers the core ripple everywhere (by 3.8 mV at tt at 100 and 150 MHz, 2.2 mV at 200 MHz and 0.8 mV at ss, 100 MHz) and the jitter at 200 MHz, where the resonance sits next to the drivers' 400 MHz component (tt: 1.19 ps with 0.94 ohm, 0.84 ps with 3.4 ohm). At 150 MHz it does not (tt: 0.53 and 0.78 ps), and at 100 MHz a period-4 pattern locked to clk_logic gives 4.82 ps with 0.94 ohm, 5.81 ps with 1.66 ohm and 5.55 ps with 3.4 ohm at tt, and 2.13 and 3.17 ps at ss. That pattern does not follow the resistance and is far larger than the f/4 fundamental explains (0.16 mV through about 2 ps/mV at a 10 ns path), so it comes from something that supply_ripple_f4 does not read, most likely the logic's supply edge landing while the line's edge is in flight. It uses 40% of the 15 ps row at tt, 100 MHz, where CI does not run the loop.
+The decoupling cell's series resistance was sized for the package resonance near 456 MHz (Q about 2.4 with the array's 0.94 ohm, 1.2 with 3.4 ohm of poly). The same loop runs before the band-plate bypass (the tree of commit 6c70d1a with the rate option), once with the plain 0.94 ohm and once with the poly resistor, show where it helps. It lowers the core ripple everywhere (by 3.8 mV at tt at 100 and 150 MHz, 2.2 mV at 200 MHz and 0.8 mV at ss, 100 MHz) and the jitter at 200 MHz, where the resonance sits next to the drivers' 400 MHz component (tt: 1.19 ps with 0.94 ohm, 0.84 ps with 3.4 ohm). At 150 MHz it does not (tt: 0.53 and 0.78 ps), and at 100 MHz a period-4 pattern locked to clk_logic gives 4.82 ps with 0.94 ohm, 5.81 ps with 1.66 ohm and 5.55 ps with 3.4 ohm at tt, and 2.13 and 3.17 ps at ss. That pattern does not follow the resistance and is far larger than the f/4 fundamental explains (0.16 mV through about 2 ps/mV at a 10 ns path), so it comes from something that supply_ripple_f4 does not read, most likely the logic's supply edge landing while the line's edge is in flight. It used 40% of the 15 ps row at tt, 100 MHz. The logic's current pulse after each clk_logic edge, on the core's rails then, was the cause (Design failures, Loop benches).
 
 ## Supply network
 
