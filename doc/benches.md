@@ -96,7 +96,7 @@ The transistor a is the per-cycle gain fitted to the whole response (loop.respon
 | ss 1.71 V, 85 C, 100 MHz | 2 | 64 | +2.07 ps | 0.33 ps | 15.6 mV | 0.00002 mV | 0.0002 mV | 1.6% | 2.88 mW |
 | ss 1.71 V, 85 C, 150 MHz | 0 | 63 | +0.90 ps | 0.23 ps | 15.5 mV | 0.00007 mV | 0.0003 mV | 1.0% | 3.29 mW |
 
-The same loop at tt, 100 MHz on the tree before (70bf004) read 5.69 ps, and at ff, 1.89 V, -20 C, passives high, 100 MHz with 500 ps CKIN edges 7.57 ps before and 0.42 ps after. The earlier runs below, on the tree of commit 88dc4c6 (extracted line, schematic blocks, four runs side by side, 34 CPU-minutes in all) every run settled and met every row that the loop bench judges:
+The same loop at tt, 100 MHz on the tree before (70bf004) read 5.69 ps, and at ff, 1.89 V, -20 C, passives high, 100 MHz with 500 ps CKIN edges 7.57 ps before and 0.42 ps after. On the earlier tree of commit 88dc4c6, with the logic on the core's rails (extracted line, schematic blocks, four runs side by side, 34 CPU-minutes in all), every run settled and met every row that the loop bench judges:
 
 | corner, rate | band | cycles | static_phase_error | deterministic_jitter | core ripple pk-pk | f/4 amplitude | f/2 amplitude | model_agreement | power |
 |---|---|---|---|---|---|---|---|---|---|
