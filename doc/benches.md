@@ -41,7 +41,7 @@ The bandwidth spreads 2.5 times over every corner, temperature and lock point (1
 
 The loop bench runs the core on the supply network below, and the figures in the README come from the loop bench at commit 8d7e102 with the drivers on their own pad pair.
 
-The remaining deterministic jitter comes from the f/4 ripple that DIV4, VCMON and above all the logic draw through the package (a period-4 pattern of about +0.5, -0.1, -0.5 and 0 ps at tt on shared rails). Without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps (scratch run at tt). The ripple is mostly at the reference rate, from the drivers' and the line's edges, and the loop removes its mean effect. The drivers' own pad pair halved the core's ripple (47.0 to 23.7 mV peak-to-peak at tt). The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
+On the core's rails DIV4, VCMON and above all the logic drew an f/4 ripple through the package (a period-4 pattern of about +0.5, -0.1, -0.5 and 0 ps at tt, 200 MHz). Without the logic's load the f/4 ripple fell to 0.004 mV and the jitter to 0.25 ps (scratch run at tt), and they now take a pad pair of their own. The ripple is mostly at the reference rate, from the drivers' and the line's edges, and the loop removes its mean effect. The drivers' own pad pair halved the core's ripple (47.0 to 23.7 mV peak-to-peak at tt). The power rose by about 0.5 mW at every corner against the ideal supply, which is the logic's current now drawn from the board. With the ideal supply of the clean-clone CI run at 47b3152 the same bench gave -12.2, -11.8 and +10.1 ps, 0.004 to 0.022 ps of jitter (the simulator's floor) and 1.99 mW.
 
 With the three-stage inverter receiver that came before the ratio receiver, `make loop-slow-edge` ran the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step, outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102, extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
@@ -51,7 +51,7 @@ With the three-stage inverter receiver that came before the ratio receiver, `mak
 
 Before the step back was added, with the replica bleed gated by vn (run on the tree of commit b45d3e2, extracted line, schematic blocks) the sampling edge moved +127.4 ps at most, stayed outside LOCKWIN's 50 ps for 21 cycles and outside 15 ps for 49, and settled 3.6 ps from its old place. The same step at tt with the old bleed resistor gave +77.1 ps, 10 cycles outside 50 ps and 29 outside 15 ps. The logic now tracks in the band after a loss of lock, so such a step no longer restarts the search (model bench rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back).
 
-`make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with the bench's 100 ps CKIN edge and with 500 ps edges, four runs side by side (outside CI). With the ratio receiver the static phase error moves by +3.1 ps at sf and +3.6 ps at fs between the two edges, where the inverter receiver moved it by +43.6 and -30.2 ps. The case that the mended model still missed with the inverter receiver, ff, 1.89 V, -20 C, passives high, at 100 MHz with 500 ps edges, reads 6.1% with the ratio receiver, whose switching no longer follows where the sampling edge lands against the CKIN edge. Its deterministic jitter there, 7.57 ps, is a period-4 pattern (every fourth edge about 6.5 ps from the other three in the run's loop_error.csv), the pattern at 100 MHz that the review traced to the clk_logic edges.
+`make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with the bench's 100 ps CKIN edge and with 500 ps edges, four runs side by side (outside CI). With the ratio receiver the static phase error moves by +3.1 ps at sf and +3.6 ps at fs between the two edges, where the inverter receiver moved it by +43.6 and -30.2 ps. The case that the mended model still missed with the inverter receiver, ff, 1.89 V, -20 C, passives high, at 100 MHz with 500 ps edges, reads 6.1% with the ratio receiver, whose switching no longer follows where the sampling edge lands against the CKIN edge. Its deterministic jitter there, 7.57 ps, is a period-4 pattern (every fourth edge about 6.5 ps from the other three in the run's loop_error.csv), the pattern at 100 MHz that the review traced to the clk_logic edges. With DIV4, VCMON and the logic on their own pads the same case reads 0.42 ps (commit c4777c5).
 
 ### Loop runs outside CI
 
