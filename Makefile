@@ -18,7 +18,7 @@ TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
 .PHONY: all unit check loop-tt loop-slow-edge loop-skew-edge loop-supply-step loop-rates plots params crossings band-step rj clean layout layout-plot datasheet flow
 
-all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests model
+all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests $(BIN)/profile model
 
 # Logic and loop model rules
 include rtl/rules.mk
@@ -43,6 +43,10 @@ $(BIN)/flowreport: src/flowreport/flow_report.cpp $(HEADERS) $(COMMON_OBJECTS) |
 $(BIN)/flow_report_tests: $(OBJ)/tests/flow_report_tests.o $(OBJ)/flowreport/flow_report.o $(COMMON_OBJECTS) | $(BIN)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
+# Sampler of a CI run's bench processes
+$(BIN)/profile: $(OBJ)/profile/profile.o | $(BIN)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
 $(OBJ)/%.o: src/%.cpp $(HEADERS)
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) $(INCLUDES) -c -o $@ $<
@@ -56,7 +60,7 @@ $(BIN):
 
 # Unit tests of the measurement code and the model, the logic's own checks, then the
 # mismatch deck's arithmetic on inputs with a known answer
-unit: $(BIN)/unit_tests $(BIN)/flow_report_tests model
+unit: $(BIN)/unit_tests $(BIN)/flow_report_tests $(BIN)/profile model
 	cd tests && ../$(BIN)/unit_tests
 	cd tests && ../$(BIN)/flow_report_tests
 	$(MODEL_BIN)/model_tests

@@ -1,15 +1,22 @@
 #!/bin/bash
-# Runs tools/profile.py table on samples with a known answer, in both row orders, and on broken inputs.
+# Runs build/bin/profile table on samples with a known answer, in both row orders, and on broken inputs.
 set -u
 cd "$(dirname "$0")/../.."
+profile=build/bin/profile
 cases=tests/cases
 failures=0
 checks=0
 
+# Without the program every refusal below would pass
+if [ ! -x "$profile" ]; then
+    echo "profile: $profile is missing (make $profile)" >&2
+    exit 1
+fi
+
 # expect CASE LINE: the table of CASE holds LINE exactly
 expect() {
     checks=$((checks + 1))
-    if ! python3 tools/profile.py table "$cases/$1" | grep -xF -- "$2" >/dev/null; then
+    if ! "$profile" table "$cases/$1" | grep -xF -- "$2" >/dev/null; then
         echo "profile: $1 gives no line '$2'" >&2
         failures=$((failures + 1))
     fi
@@ -18,7 +25,7 @@ expect() {
 # refuse CASE: the table of CASE must fail
 refuse() {
     checks=$((checks + 1))
-    if python3 tools/profile.py table "$cases/$1" >/dev/null 2>&1; then
+    if "$profile" table "$cases/$1" >/dev/null 2>&1; then
         echo "profile: $1 was read, but it must fail" >&2
         failures=$((failures + 1))
     fi
@@ -40,6 +47,24 @@ refuse profile_samples_garbled.csv
 refuse profile_samples_backwards.csv
 refuse profile_samples_header.csv
 refuse profile_samples_missing.csv
+refuse profile_samples_negative.csv
+refuse profile_samples_nan.csv
+refuse profile_samples_empty.csv
+refuse profile_samples_no_rows.csv
+
+# A samples file that does not exist must fail with a message that names it
+checks=$((checks + 1))
+absent=$cases/profile_samples_absent.csv
+if [ -e "$absent" ]; then
+    echo "profile: $absent exists, but it stands for a missing file" >&2
+    failures=$((failures + 1))
+elif message=$("$profile" table "$absent" 2>&1 >/dev/null); then
+    echo "profile: $absent was read, but it does not exist" >&2
+    failures=$((failures + 1))
+elif ! grep -qF -- "$absent" <<<"$message"; then
+    echo "profile: the message for $absent does not name it: $message" >&2
+    failures=$((failures + 1))
+fi
 
 echo "profile: $((checks - failures)) passed, $failures failed"
 [ "$failures" -eq 0 ]
