@@ -121,7 +121,7 @@ random_jitter is met at every corner, with 18% of margin at ff, and the stretch 
 
 ## Running it
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make, patch and Python 3 (for the CI profile) from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on the pending list. It also needs ngspice 45, Verilator, Icarus Verilog, Yosys (with read_slang), Magic, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout and the sky130A kit in `$PDK_ROOT`, which come with this kind of machine, and g++, make and patch from Debian. gnuplot (Debian's `gnuplot-nox`) is needed only for `make plots`, and KLayout's Python module (`$PYTHON_EXE`) only for `make layout-plot`.
 
 On a fresh machine two commands do the set-up and the work:
 
@@ -130,7 +130,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`tools/profile.py`) and its own CPU time. The last clean-clone CI run, at commit dcdc5a6 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 41.1 minutes of wall time and 310.9 CPU-minutes (18,501 s user and 155 s system). The runs at fa19a16 and a36c97b, with the same cells, took 38.1 and 40.9 minutes and 289.1 and 312.2 CPU-minutes. All are over the 180 CPU-minute budget and the 30-minute aim, and in the run at dcdc5a6 the loop bench at ss took 30.9 CPU-minutes, over the 30 that one bench may take at one corner (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, a C++ program in `src/profile/profile.cpp`) and its own CPU time. The last clean-clone CI run, at commit dcdc5a6 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 41.1 minutes of wall time and 310.9 CPU-minutes (18,501 s user and 155 s system). The runs at fa19a16 and a36c97b, with the same cells, took 38.1 and 40.9 minutes and 289.1 and 312.2 CPU-minutes. All are over the 180 CPU-minute budget and the 30-minute aim, and in the run at dcdc5a6 the loop bench at ss took 30.9 CPU-minutes, over the 30 that one bench may take at one corner (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|
@@ -163,8 +163,8 @@ Other targets: `make params` regenerates the logic bench's parameter sets in `te
 | src/dllbench/ | `dllbench`, the C++ bench program behind the line, model, loop, rj and band step benches |
 | src/datasheet/ | the datasheet's generators, `datasheet` and `cellarea` (device areas in `area.cpp`) |
 | src/flowreport/ | `flowreport`, the reader of the flow's reports and metrics |
+| src/profile/ | `profile`, which samples a CI run's bench processes and prints the CPU and wall time of each bench run |
 | src/common/ | the file, number, table and waveform readers that the three programs share |
-| tools/ | `profile.py`, which samples a CI run's bench processes and prints the CPU and wall time of each bench run |
 | tests/ | unit tests of the measurement code, the reset test, the logic's sequence testbench, the planted faults (`tests/faults/`) and their inputs in `tests/cases/` |
 | signoff/ | `dll.toml` (cells, benches, project rows, faults), `vcdl.toml`, the locked limits, `pending`, and the configurations run outside CI in `signoff/crossings/` and `signoff/band_step/` |
 | doc/ | datasheet, benches and CI, design review table, design failures, and the crossing and band step runs |

@@ -368,7 +368,7 @@ Any bench added later must bring its own cut.
 
 ## CI profile
 
-`tools/profile.py watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `tools/profile.py table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 163.9 of the run's 169.5 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at cc2e0ec on the earlier machine, with the 30 mismatch samples on one line. The run at e2b83a0 printed the same shape at about half the CPU time: loop 24.9, rj 17.7, model 14.9 and line 8.7 CPU-minutes, the loop at ss from 0.3 to 9.9 minutes, and the last fault ending at 11.9 minutes.
+The profile is a C++ program, `build/bin/profile`, built from `src/profile/profile.cpp`. `profile watch` samples every process that works in a sign-off run folder (by its `SIGNOFF_DIR` or its working folder) twice a second during CI, and `profile table` prints the CPU time of each run and the times it was first and last seen, in minutes from the start of CI. A process is read up to half a second before it ends, so the sampled CPU time is a little short: 163.9 of the run's 169.5 CPU-minutes were sampled in run folders, and the rest is the build, the unit tests and signoff itself. A fault's reruns are counted under the fault. The table below is that of the CI run at cc2e0ec on the earlier machine, with the 30 mismatch samples on one line. The run at e2b83a0 printed the same shape at about half the CPU time: loop 24.9, rj 17.7, model 14.9 and line 8.7 CPU-minutes, the loop at ss from 0.3 to 9.9 minutes, and the last fault ending at 11.9 minutes.
 
 | configuration | bench | point | start (min) | end (min) | wall (min) | CPU (min) |
 |---|---|---|---|---|---|---|
