@@ -865,3 +865,12 @@ operating points of the line's bias.
        gave an older one.
      - phase_error_spread; datasheet unit tests (mismatch table: unequal
        samples, a failed sample, a garbled or missing term, one sample).
+   * - 55
+     - The CI profile was a Python program, and CI installed Python 3 for
+       it alone.
+     - moderate
+     - The profile is a C++ program (src/profile/profile.cpp, built as
+       build/bin/profile) with the same watch and table commands, and
+       .ci/run no longer installs or asks for Python 3.
+     - tests/profile/profile_test.sh (known tables in both row orders,
+       broken inputs, a missing file) in make unit; .ci/run.
