@@ -113,10 +113,6 @@ echo "mismatch_worst_pct = $worst"
 * truncation error sets the step at each edge, so the maximum step can be 150 ps.
 option chgtol=1e-16
 tran 10p 98n 0 150p
-let ttop = -1
-meas tran ttop when v(pvc)=$vtop rise=1
-let preset_top_ns = (ttop - 5.05e-9)*1e9
-echo "preset_to_top_ns = $&preset_top_ns"
 meas tran vend find v(pvc) at=84n
 meas tran vtap find v(vpre) at=84n
 let preset_frac = vend/$vdd_value
@@ -124,6 +120,16 @@ let tap_frac = vtap/$vdd_value
 echo "preset_v = $&vend"
 echo "preset_frac = $&preset_frac"
 echo "preset_tap_frac = $&tap_frac"
+let top_margin = (vend - $vtop)*1e3
+echo "preset_top_margin_mv = $&top_margin"
+
+* The rise is timed to 10 mV under the level that the buffer settles at, not to the VCMON
+* top, because at sf and -20 C the buffer settles under the top. The measure has no default,
+* so a preset that never rises voids the run.
+let vreach = vend - 0.01
+meas tran treach when v(pvc)=vreach rise=1
+let preset_reach_ns = (treach - 5.05e-9)*1e9
+echo "preset_reach_ns = $&preset_reach_ns"
 let settle_error = abs(v(pvc) - vend)*(time lt 84n)
 let tsettled = -1
 meas tran tsettled when settle_error=0.01 fall=last
