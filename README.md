@@ -16,7 +16,7 @@ The integrator's datasheet is the [gotsample datasheet](doc/datasheet.md), and `
              │           │      │  (pfd_en retimed by ref)
              │           │      └─► LOCKWIN ◄──┘  (early, late, harm) ──────────────┐
              │           │           │ up/dn                                        │
-             │           vc ◄─────── CP ◄── BIAS (beta multiplier, res_high_po)     │
+             │           vc ◄─────── CP ◄── BIAS (Vgs over res_high_po)             │
              │           │   LF      ▲ preset, vpre                                 │
              │           └─────► VCMON (floor, inner floor, inner top, top) ────────┤
              ├─► BUF ─► REFMON (reference present) ─────────────────────────────────┤
@@ -35,7 +35,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | PFD | cells/pfd.spice | Two resettable flip-flops of our own, one stack and one inverter from the clock edge to q with every timed device at least four times the minimum area, so that the up and down pulses match. Reset is en AND NOT(up AND dn) from a sized gate fed by its own copy of up, and a kit sky130_fd_sc_hd__dfrtp_1 retimes the enable request to ref. up's last stage is slowed so that the up and dn current windows are equal where each steering pair hands over, and dn's last stage is fast so that the ends of upb and dn meet. |
 | CP | cells/cp.spice | Current-steering pump at twice the bias current, replica branch held at vc by an amplifier. The dump buffer's mirrors are long, so the dump node stays within 9 mV of vc over the window. The preset is a unity-gain OTA that drives vc to the VCMON tap one segment above the window top, enabled only by preset. |
 | LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (2.80 pF at tt in the model bench's AC deck, CI run at 435a9c4), no resistor. |
-| BIAS | cells/bias.spice | Beta multiplier on res_high_po with a start-up branch and an enable. |
+| BIAS | cells/bias.spice | Threshold reference, the Vgs of a low-Vt NMOS across res_high_po, with a start-up branch and an enable. Its current goes as 1/R. |
 | VCMON | cells/vcmon.spice | res_high_po ladder of fifty segments with taps at the floor (0.50 of VDD), the inner floor and inner top, the top (0.78) and the preset level (0.80), preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
 | LOCKWIN | cells/lockwin.spice | Three kit flip-flops: early, late (about 50 ps window at tt) and harm (stage-4 tap sampled high). |
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |

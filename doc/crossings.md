@@ -68,8 +68,8 @@ The receiver's slow-edge rows at both temperatures (rx bench):
 ## Misses
 
 - **pfd_through_zero at ss_cold, met since 521d246.** At de4f7d2 the zero of detector and pump lay at -21.7 ps with vc at 0.64 VDD, and run again at the four VCMON levels it moved from -25.8 ps at the floor to +2.7 ps at the top. It was a net charge of +0.32 fC at zero phase (positive charge puts the zero at a negative phase error). The earlier table gave -0.32 fC and compared the widths of up and dnb, which are not the gates that switch current onto vc. The pump's dump buffer held its node under vc by an offset that grew with vc, and the up and dn windows were unequal where each steering pair hands its current over. With long mirrors in the dump buffer and the windows matched, the zero lies between -4.7 and +4.2 ps at ss_cold at all five levels of vc.
-- **pump_current at ss_passives_low.** The beta-multiplier bias follows the resistors, and with res low the pump gives 29.5 uA against at most 27.5 uA. The bound is the 1.48 times that the corner with the highest bandwidth (ff, 85 C) may take before bandwidth_high is crossed. At ss the model's bandwidth was 1.34 MHz with 18.8 uA, so 29.5 uA would give about 2.1 MHz by the same scaling (estimate, not a model run), but the row is missed as written and stays listed (item crossings).
-- **pump_current at fs_hot.** fs with the passives low gives 28.4 uA against at most 27.5 uA, for the same cause as at ss_passives_low (item crossings).
-- **pump_match and pump_current not measured at sf_cold.** The preset leaves vc at 0.769 of VDD, 26 mV under its ladder tap (0.799) and 18 mV under the VCMON top (0.7805 of VDD), so the pump bench's time from the preset to the top (`ttop`) finds no crossing and signoff takes none of the bench's figures there. The logic needs no top flag after the preset (the search starts the band wherever the preset leaves vc), so the search is not stopped, but the preset buffer settles 26 mV under its tap at sf, -20 C against 9 to 24 mV at the other crossings (the pump bench's settled_error), and the pump's currents at sf_cold stand unmeasured (item crossings).
+- **pump_current at ss_passives_low, met since add9bac.** The beta-multiplier bias followed the resistors, and with res low the pump gave 29.5 uA against at most 27.5 uA. The bound is the 1.48 times that the corner with the highest bandwidth (ff, 85 C) may take before bandwidth_high is crossed. At ss the model's bandwidth was 1.34 MHz with 18.8 uA, so 29.5 uA would give about 2.1 MHz by the same scaling (estimate, not a model run), but the row was missed as written. The bias is now a threshold reference whose current goes as 1/R, and the pump gives 22.8 uA there (pump bench, schematic).
+- **pump_current at fs_hot, met since add9bac.** fs with the passives low gave 28.4 uA against at most 27.5 uA, for the same cause as at ss_passives_low. With the threshold reference it gives 23.3 uA.
+- **pump_match and pump_current not measured at sf_cold, measured since add9bac.** The preset left vc at 0.769 of VDD, 51 mV under its ladder tap (0.799) and 20 mV under the VCMON top (0.7805 of VDD), so the pump bench's time from the preset to the top (`ttop`) found no crossing and signoff took none of the bench's figures there. The logic needs no top flag after the preset (the search starts the band wherever the preset leaves vc), so the search is not stopped. The pump bench now times the preset to 10 mV under its settled level and reads 19.26 uA and 0.53% there. The preset buffer still settles 51 mV under its tap at sf, -20 C against 9 to 18 mV at the other crossings (preset_tap_frac less preset_frac, pump bench at add9bac), so high is not set after the preset there (item crossings). The 26 mV that this note gave before was the replica amplifier's error (settled_error), not the buffer's.
 - **receiver_residual_slow_edge and ckin_edge_shift at the skew corners, met since ff7d38f.** The inverter RX's first stage tripped only 18 mV above VDD/2 at sf, -20 C and 248 mV above at fs, 85 C, so the slow-edge compensation was lost (+33.2 and -35.3 ps of shift at da43f1c). The ratio receiver holds the shift within -3.4 to +7.8 ps at every crossing ([Design failures, Clock path](failures.md)).
 - The miss of the earlier run, at ff_passives_high with the kit flip-flop detector (zero 32.6 ps out and not monotonic), is gone with the detector of our own: zero at +5.4 ps, monotonic.

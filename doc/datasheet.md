@@ -12,7 +12,7 @@ gotsample is the sampling-clock IP of a CCD analog front end on SKY130 at 1.8 V.
              │           │      │  (pfd_en retimed by ref)
              │           │      └─► LOCKWIN ◄──┘  (early, late, harm) ──────────────┐
              │           │           │ up/dn                                        │
-             │           vc ◄─────── CP ◄── BIAS (beta multiplier, res_high_po)     │
+             │           vc ◄─────── CP ◄── BIAS (Vgs over res_high_po)             │
              │           │   LF      ▲ preset, vpre                                 │
              │           └─────► VCMON (floor, inner floor, inner top, top) ────────┤
              ├─► BUF ─► REFMON (reference present) ─────────────────────────────────┤
@@ -100,7 +100,7 @@ Bits [7:5] of CONTROL read 0.
 We bring the loop up in the order below. Every step is run by the logic on clk_logic, so the host only releases RST_N and reads STATUS.
 
 - **Reset.** RST_N low holds pfd_en low, preset high and the band at 0, and keeps the bias off. The registers take their reset values.
-- **Bias start.** After RST_N rises the bias is enabled (CONTROL.enable resets to 1) and the sequencer waits 16 clk_logic cycles for the beta multiplier to start before it begins the search.
+- **Bias start.** After RST_N rises the bias is enabled (CONTROL.enable resets to 1) and the sequencer waits 16 clk_logic cycles for the bias to start before it begins the search.
 - **Band search.** The search starts at band 0, the shortest delay, and moves up one band per clk_logic cycle with pfd_en low and preset high. It then holds preset for four more cycles, so the line passes 20 edges and its band plates settle, and requests pfd_en. The PFD retimes the request to ref, so the first edge that it sees is fb from a path shorter than one period. A band ends when vc reaches the floor (low), when fb trails in the first four cycles after release (the band's shortest path is already past one period), on a lock at two periods, or on the timeout.
 - **Harmonic check.** LOCKWIN samples the stage-4 tap of the line on the reference edge. Its level differs between a lock at one period and at two, and lock needs harm clear, so the loop never reports a lock at two periods.
 - **Lock.** A band that locks with inlow and inhigh clear is taken. The first band that locks without that drift room is remembered, and the search returns to it when no later band locks with room. LOCK rises after LOCKCOUNT cycles with early, late and harm all clear. From then on the band never changes, and low or high sets STATUS.edge.
