@@ -87,7 +87,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Mends of the window that failed (same bench and crossing).** Long dump mirrors alone (PMOS W = 3) left the +0.3 fC and put the inner floor at -31.2 ps. Matching the VDD/2 ends alone by a faster dn left the dn window 12 ps short and moved every zero to -20 to -41 ps, and slowing upb's rise instead did the same, larger (-60.8 ps). Slowing up's rise to W = 0.6, L = 0.4 overshot (+34.3 ps in mid-window). With up slowed and still driving the reset gate, every row was met but upb's pulse grew from 271 to 395 ps at ss, 85 C. A reset copy at W = 1.5, L = 0.2 shortened the pulses at tt by 10 to 35 ps and raised the gain to 1.18 times Icp, likely because the slow dump gates no longer finished their swing, and one at W = 0.7, L = 0.25 made upb's pulse 290 ps at tt against 215 ps.
 - **The crossing table compared the wrong gates and gave the wrong sign.** Its up and dn widths were those of up and dnb, the gates of the dump side, which rise late and fall early by design. upb and dn switch the current onto vc, and the bench now prints their widths and the skew of their end edges. The net charge at zero phase at ss_cold was +0.32 fC, not -0.32 fC, since a positive charge at zero phase puts the zero at a negative phase error.
 
-- **Pump current followed the resistors (pump bench at the crossings of b48ecb1, schematic).** The beta multiplier's current goes as 1/R^2 and rises with temperature through the mobility, so res low at 85 C gave 29.5 uA at ss_passives_low and 28.4 uA at fs_hot against at most 27.5 uA, while res high at -20 C gave 14.3 uA. The bias is now a threshold reference at 805cce4. A low-Vt follower holds the Vgs of a low-Vt NMOS (4/1) across 62 kOhm of res_high_po, so the current goes as 1/R and falls slightly with temperature as the resistor rises. Over tt, ss, ff and the eight crossings the pump read 16.6 to 24.4 uA (19.97 uA at tt) with pump_match at most 0.65%, and the bias started at every one (pump and bias benches, schematic; tt, ss and ff with the pump bench of b7cb16a, the crossings with that of 2e379c8).
+- **Pump current followed the resistors (pump bench at the crossings of b48ecb1, schematic).** The beta multiplier's current goes as 1/R^2 and rises with temperature through the mobility, so res low at 85 C gave 29.5 uA at ss_passives_low and 28.4 uA at fs_hot against at most 27.5 uA, while res high at -20 C gave 14.3 uA. The bias is now a threshold reference at 805cce4. A low-Vt follower holds the Vgs of a low-Vt NMOS (4/1) across 60 kOhm of res_high_po, so the current goes as 1/R. It falls by about a tenth from -20 to 85 C, since the threshold falls as the resistor rises. Over tt, ss, ff and the eight crossings the pump read 16.6 to 24.4 uA (19.97 uA at tt) with pump_match at most 0.65%, and the bias started at every one (pump and bias benches, schematic; tt, ss and ff with the pump bench of b7cb16a, the crossings with that of 2e379c8).
 - **Mends of the bias that were not taken (DC operating points of the bias alone into the pump's diode, all eleven corners).** A standard-Vt PMOS mirror (16/0.5, 32/0.5, 16/0.35) fitted at tt but not at -20 C, where its Vsg of about 1 V left no room for the follower and the resistor, so vx sat at the rail and the loop did not regulate. A narrower xn1 (2/1 or 1/1, at more overdrive) cut the spread of the current only from 1.45 to 1.42 times, at 70 to 180 mV less headroom.
 - **The low-Vt mirror leaked with the bias off (bias bench, schematic).** At 805cce4 ibias carried 27 nA at fs_hot and 8.1 nA at ff_hot_low with en low, because the low-Vt PMOS leak at Vgs = 0. A standard PMOS switch (8/0.15) now feeds the mirror's common source and opens with en. It takes 12 to 16 mV, and the leakage falls to 6.8 and 2.5 nA there, set by the switch itself (add9bac). The pump then read 16.6 uA at ss, 19.94 uA at tt and 24.3 uA at ff, and 17.2 to 23.3 uA at the crossings, with pump_match at most 0.65% (pump bench of 2e379c8 and bias bench at every corner and crossing, schematic). The detector bench's rows held at tt, ss and ff, with every zero between -6.2 and +2.3 ps (pfd bench, schematic).
 - **The pump bench measured nothing at sf_cold.** It timed the preset to the VCMON top (0.78 of VDD), and at sf, -20 C the preset buffer settles at 0.769 of VDD, so the measure failed, other figures rested on it and signoff voided the run along with pump_current and pump_match. The rise is now timed to 10 mV under the level that the buffer settles at (preset_reach_ns), and the bench prints the settled level's margin to the top (preset_top_margin_mv, -18.8 mV at sf_cold). The new measure has no default, so a preset that never rises still voids the run (tt deck run by hand with the preset held low). At sf_cold the pump reads 19.26 uA and 0.53% (add9bac). The buffer's low level there is not mended.
