@@ -99,7 +99,7 @@ Model bench (`dllbench model`, model with parameters from the block decks at the
 | ff 1.89 V, -20 C | 1.97 MHz | 4.11 MHz | 0 | 3.43 us | -0.71 ps/mV, +31 ps, -37 ps, 0 ns, 0 ns | -0.32 ps/mV, +14 ps, -15 ps, 0 ns, 0 ns |
 | ff 1.89 V, 85 C | 1.93 MHz | 3.95 MHz | 0 | 3.35 us | -0.44 ps/mV, +20 ps, -22 ps, 0 ns, 0 ns | +0.93 ps/mV, -39 ps, +45 ps, 0 ns, 0 ns |
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers and the logic (with DIV4 and VCMON) each on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
 | corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
