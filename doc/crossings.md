@@ -65,6 +65,28 @@ The receiver's slow-edge rows at both temperatures (rx bench):
 | preset level (cp), share of VDD | 0.789 | 0.793 | 0.794 | 0.792 | 0.769 | 0.789 | 0.795 | 0.795 |
 | preset time from the floor (cp), ns | 55.8 | 27.7 | 27.6 | 53.5 | 56.4 | 39.8 | 40.1 | 26.3 |
 
+## Random jitter
+
+The rj bench is not part of `make crossings`. It was run once at ss_cold and ss_passives_low, side by side, at commit b7cb16a (`signoff sim signoff/crossings/dll_crossings.toml rj --corner CORNER -j 1`). The netlist of each run holds the line extracted by Magic and every other block from its schematic, as in CI, although signoff labels the rows schematic. The bench at that commit leaves out the reference-side buffer, DLYREF and the detector. Both crossings meet random_jitter (at most 10 ps), and both lie under the 9.45 ps of the ss sign-off corner in the run at b7795b1. ss_cold misses the stretch row random_jitter_stretch (at most 6 ps), which the three sign-off corners miss as well.
+
+| figure | ss_cold | ss_passives_low |
+|---|---|---|
+| band, lock vc | 2, 1.106 V | 3, 1.212 V |
+| per-cycle gain a, loop bandwidth | 0.107, 1.81 MHz | 0.148, 2.55 MHz |
+| rms, 10 kHz to 50 MHz (`rj.rms_ps`), ps | 7.78 | 5.57 |
+| line bias, ps | 6.95 | 4.70 |
+| line stages, ps | 3.46 | 2.97 |
+| pump, ps | 0.458 | 0.320 |
+| phase generator (drv), ps | 0.095 | 0.085 |
+| receiver, ps | 0.069 | 0.072 |
+| flicker share, % | 39.0 | 26.1 |
+| scatter of unkicked edges, ps | 0.39 | 0.21 |
+| doubled kick over single, least | 1.70 | 1.70 |
+| vc kick over the model's Kdl/C | 0.96 | 0.99 |
+| CPU time of the bench's decks, s | 821 | 775 |
+
+The block figures are each block's own rms, so they add in squares. The line's bias is the larger share at both crossings, as at the sign-off corners. The runs are in `build/rj_runs/ss_cold` and `build/rj_runs/ss_passives_low`.
+
 ## Misses
 
 - **pfd_through_zero at ss_cold, met since 521d246.** At de4f7d2 the zero of detector and pump lay at -21.7 ps with vc at 0.64 VDD, and run again at the four VCMON levels it moved from -25.8 ps at the floor to +2.7 ps at the top. It was a net charge of +0.32 fC at zero phase (positive charge puts the zero at a negative phase error). The earlier table gave -0.32 fC and compared the widths of up and dnb, which are not the gates that switch current onto vc. The pump's dump buffer held its node under vc by an offset that grew with vc, and the up and dn windows were unequal where each steering pair hands its current over. With long mirrors in the dump buffer and the windows matched, the zero lies between -4.7 and +4.2 ps at ss_cold at all five levels of vc.
