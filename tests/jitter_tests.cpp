@@ -210,65 +210,6 @@ void shares() {
                                                     half.frequency.back() == large.noise.frequency.back());
 }
 
-void baselines() {
-    // A drift of 10 fs a cycle, with kicks in cycles 3 and 7 and unkicked cycles between
-    std::vector<double> delays;
-    for (int k = 0; k < 12; ++k)
-        delays.push_back(9.6e-9 + 10e-15 * k);
-    delays[3] += 3e-12;
-    delays[7] -= 2e-12;
-    std::vector<std::size_t> unkicked = {0, 2, 4, 6, 8, 10};
-    Baseline drift(delays, unkicked);
-    relative("later kick shifts the edge by +3 ps", drift.shift(3), 3e-12, 1e-6);
-    relative("earlier kick shifts the edge by -2 ps", drift.shift(7), -2e-12, 1e-6);
-    near("unkicked cycle has no shift", drift.shift(4), 0, 1e-18);
-    relative("after the last unkicked cycle the baseline holds", drift.shift(11), 10e-15, 1e-6);
-    near("a straight drift has no scatter", drift.scatter(), 0, 1e-18);
-
-    // One unkicked edge 1 ps late sits 1 ps off its neighbours' line and moves both of theirs by 0.5 ps
-    std::vector<double> bumped = delays;
-    bumped[4] += 1e-12;
-    relative("one late unkicked edge gives a scatter of 1 ps sqrt(3/8) over four inner cycles",
-             Baseline(bumped, unkicked).scatter(), 1e-12 * std::sqrt(3.0 / 8), 1e-6);
-    check("four inner unkicked cycles", drift.innerCount() == 4);
-
-    throws("cycle before the first unkicked one", [&] { Baseline(delays, {2, 4, 6}).shift(1); });
-    throws("cycle past the run", [&] { drift.shift(12); });
-    std::vector<double> lost = delays;
-    lost[5] = std::nan("");
-    throws("kicked cycle without a delay", [&] { Baseline(lost, unkicked).shift(5); });
-    lost[6] = std::nan("");
-    throws("unkicked cycle without a delay", [&] { Baseline(lost, unkicked); });
-    throws("unkicked cycles out of order", [&] { Baseline(delays, {0, 4, 2}); });
-    throws("unkicked cycle past the run", [&] { Baseline(delays, {0, 2, 12}); });
-    throws("no unkicked cycles", [&] { Baseline(delays, {}); });
-    throws("scatter from two unkicked cycles", [&] { Baseline(delays, {0, 2}).scatter(); });
-}
-
-void referenceSide() {
-    // A white source at a detector input: over 0 to f_ref/2 the low-pass keeps a / (2 - a) of its
-    // unshaped variance, (S_white / 2) times the integral of gamma^2
-    const double a = 0.05, level = 1e-24, squares = 4e-12 * period;
-    LoopShape loop{period, a, 0};
-    NoiseSource ref = source("dlyref", "dlyref", 2e-3 * period, squares, flat(level), Shaping::Replica);
-    std::vector<double> grid = logGrid(1e3, 0.5 / period, 100), density;
-    for (double f : grid)
-        density.push_back(edgeDensity(ref, f, loop).total());
-    relative("reference-side source keeps a / (2 - a) of its variance",
-             integrateDensity(grid, density) + density.front() * grid.front(), level / 2 * squares * a / (2 - a), 1e-3);
-    relative("reference-side source passes whole at low frequency", edgeDensity(ref, 1e3, loop).total(),
-             period * squares * level, 1e-5);
-
-    NoiseSource path = ref;
-    path.shaping = Shaping::Path;
-    JitterResult both = integrateJitter({ref, path}, loop, 10e3, 50e6, 20);
-    JitterResult alone = integrateJitter({path}, loop, 10e3, 50e6, 20);
-    relative("reference side and path share one block", blockVariance(both, "dlyref"), both.variance, 1e-12);
-    check("the reference side adds to the path's variance", both.variance > alone.variance);
-    relative("high-pass and low-pass of one white source add to the unshaped variance in a narrow band",
-             integrateJitter({ref, path}, loop, 1e3, 2e3, 20).variance, period * squares * level * 1e3, 1e-3);
-}
-
 }  // namespace
 
 void jitterTests() {
@@ -277,6 +218,4 @@ void jitterTests() {
     transfers();
     whiteFold();
     shares();
-    baselines();
-    referenceSide();
 }

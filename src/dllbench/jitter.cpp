@@ -30,51 +30,6 @@ std::complex<double> loopPole(double frequency, double period, double gain) {
 
 }  // namespace
 
-Baseline::Baseline(const std::vector<double>& delays, const std::vector<std::size_t>& unkicked)
-    : delays_(delays), unkicked_(unkicked) {
-    if (unkicked_.empty())
-        throw std::runtime_error("a kick run needs unkicked cycles for its baseline");
-    for (std::size_t i = 0; i < unkicked_.size(); ++i) {
-        if (unkicked_[i] >= delays_.size())
-            throw std::runtime_error("unkicked cycle " + std::to_string(unkicked_[i]) + " is past the run's " +
-                                     std::to_string(delays_.size()) + " cycles");
-        if (i > 0 && !(unkicked_[i] > unkicked_[i - 1]))
-            throw std::runtime_error("the unkicked cycles are not rising");
-        if (!std::isfinite(delays_[unkicked_[i]]))
-            throw std::runtime_error("unkicked cycle " + std::to_string(unkicked_[i]) + " has no delay");
-    }
-}
-
-double Baseline::line(std::size_t cycle) const {
-    auto after = std::upper_bound(unkicked_.begin(), unkicked_.end(), cycle);
-    if (after == unkicked_.begin())
-        throw std::runtime_error("cycle " + std::to_string(cycle) + " has no unkicked cycle before it");
-    std::size_t before = *(after - 1);
-    if (after == unkicked_.end())
-        return delays_[before];
-    double share = static_cast<double>(cycle - before) / static_cast<double>(*after - before);
-    return delays_[before] + share * (delays_[*after] - delays_[before]);
-}
-
-double Baseline::shift(std::size_t cycle) const {
-    if (cycle >= delays_.size() || !std::isfinite(delays_[cycle]))
-        throw std::runtime_error("cycle " + std::to_string(cycle) + " has no delay");
-    return delays_[cycle] - line(cycle);
-}
-
-double Baseline::scatter() const {
-    if (innerCount() == 0)
-        throw std::runtime_error("a scatter needs three or more unkicked cycles");
-    double squares = 0;
-    for (std::size_t i = 1; i + 1 < unkicked_.size(); ++i) {
-        std::size_t before = unkicked_[i - 1], at = unkicked_[i], after = unkicked_[i + 1];
-        double share = static_cast<double>(at - before) / static_cast<double>(after - before);
-        double expected = delays_[before] + share * (delays_[after] - delays_[before]);
-        squares += std::pow(delays_[at] - expected, 2);
-    }
-    return std::sqrt(squares / innerCount());
-}
-
 SensitivityIntegrals integrateSensitivity(const Sensitivity& sensitivity, double period) {
     const std::vector<double>& tau = sensitivity.tau;
     const std::vector<double>& gamma = sensitivity.gamma;

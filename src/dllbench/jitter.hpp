@@ -27,7 +27,7 @@ struct NoiseSpectrum {
 
 enum class Shaping {
     Path,     // high-passed by the loop
-    Replica,  // timing at a detector input (fb or ref), low-passed by the loop
+    Replica,  // fb timing, low-passed by the loop
     Pump      // charge into vc
 };
 
@@ -44,22 +44,6 @@ struct LoopShape {
     double period = 0;
     double gain = 0;      // per-cycle gain a
     double pumpGain = 0;  // edge shift per unit charge into vc, s/C, for Shaping::Pump
-};
-
-// Edge shifts of a kick run against its unkicked cycles. A cycle's shift is its delay less the
-// straight line through the nearest unkicked cycles on either side, or less the last unkicked
-// cycle after the final one.
-class Baseline {
-public:
-    Baseline(const std::vector<double>& delays, const std::vector<std::size_t>& unkicked);
-    double shift(std::size_t cycle) const;
-    double scatter() const;  // rms of each inner unkicked cycle against its neighbours' line
-    std::size_t innerCount() const { return unkicked_.size() < 2 ? 0 : unkicked_.size() - 2; }
-
-private:
-    double line(std::size_t cycle) const;
-    std::vector<double> delays_;
-    std::vector<std::size_t> unkicked_;
 };
 
 // Trapezoid over the sampled tau, wrapped once round the period

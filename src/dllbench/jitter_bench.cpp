@@ -70,7 +70,6 @@ struct KickNode {
     bool bias;           // a kick reaches the following edges as well
     std::string block;
     double count;        // like nodes it stands for
-    bool reference = false;  // the kick moves ref at the detector, not the sampling edge
 };
 
 // Charges give shifts of about 10 ps at tt in band 2 (trial kicks on the extracted line)
@@ -81,20 +80,8 @@ const std::vector<KickNode> kickNodes = {
     {"drv", "xpath.ph_data", "xpath.ck_dl", "xpath.xphgen.refback", Edge::Falling, 10e-15, false, "drv", 1}, // at 15 fC the doubled kick gave 1.60 times the single shift at ss (rj bench, extracted line)
     {"vn", "xpath.xline.vn", "", "", Edge::Rising, 0.4e-15, true, "line_bias", 1},
     {"vp", "xpath.xline.vp", "", "", Edge::Rising, 0.4e-15, true, "line_bias", 1},
-    // REFERENCE SIDE
-    // Kicks at the crossing shifted ref by 3.5 to 7.4 ps at ss_cold, and the doubled kicks gave 1.8 to
-    // 2.0 times the single ones (trial kicks with vc at 0.9 V, band 0, schematic)
-    {"ref_buf_fall", "xpath.xbuf_ref.mid", "xpath.ck_rx", "", Edge::Falling, 2e-15, false, "ref_buf", 1, true},
-    {"ref_buf_rise", "xpath.ref_early", "xpath.xbuf_ref.mid", "", Edge::Rising, 2.5e-15, false, "ref_buf", 1, true},
-    {"dlyref_fall", "xpath.xdlyref.n1", "xpath.ref_early", "", Edge::Falling, 3e-15, false, "dlyref", 1, true},
-    {"dlyref_rise", "ref", "xpath.xdlyref.n1", "", Edge::Rising, 3e-15, false, "dlyref", 1, true},
 };
 constexpr double vcCharge = 1.5e-15;
-
-// ref is timed at LOCKWIN's input inverter, because a kick into ref itself lands on the crossing
-// that would time it, and the doubled kick there gave 1.46 times the single one
-constexpr const char* refProbe = "v(xlockwin.refb)";
-constexpr Edge refProbeEdge = Edge::Falling;
 
 struct Cycle {
     Role role = Role::Baseline;
@@ -115,8 +102,7 @@ struct NodeTiming {
 struct Timing {
     std::vector<NodeTiming> nodes;
     double vnMean = 0, vpMean = 0;
-    double delay = 0;      // CKIN to the sampling edge
-    double refDelay = 0;   // CKIN to ref at the detector
+    double delay = 0;  // CKIN to the sampling edge
 };
 
 std::string replaceAll(std::string text, const std::string& from, const std::string& to) {
@@ -136,10 +122,7 @@ std::string pathCircuit(double supply, int band, double period, double vcLock) {
          << " edge=" << number(clockEdge) << "\n"
          << "vvc vc_hold 0 " << number(vcLock) << "\n"
          << "rvc vc_hold vc " << number(vcResistor) << "\n"
-         << "xlf vc 0 lf\n"
-         << "* DETECTOR AND LOCKWIN ON REF\n"
-         << "xpfd ref fb 0 up upb dn dnb vdd 0 pfd\n"
-         << "xlockwin ref fb 0 early late harm vdd 0 lockwin\n";
+         << "xlf vc 0 lf\n";
     return body.str();
 }
 
@@ -147,7 +130,7 @@ std::string pathCircuit(double supply, int band, double period, double vcLock) {
 Timing measureTiming(const Workspace& workspace, const Shared& shared, int band, double period, double vcLock) {
     const double supply = workspace.corner().vdd;
     const double stop = firstFallTime(period) + timingCycles * period;
-    std::vector<std::string> saved = {"v(ckin)", "v(ck_data)", refProbe, "v(xpath.xline.vn)", "v(xpath.xline.vp)"};
+    std::vector<std::string> saved = {"v(ckin)", "v(ck_data)", "v(xpath.xline.vn)", "v(xpath.xline.vp)"};
     for (const KickNode& node : kickNodes) {
         if (node.bias)
             continue;
@@ -180,17 +163,15 @@ Timing measureTiming(const Workspace& workspace, const Shared& shared, int band,
         throw std::runtime_error("the timing run has " + std::to_string(launches.size()) + " CKIN edges");
     const double launch = launches[trackedLaunch];
 
-    // The reference side branches off ck_rx, so its chain starts again at the receiver's crossing
     Timing timing;
-    double after = launch, refAfter = launch;
+    double after = launch;
     for (const KickNode& node : kickNodes) {
         if (node.bias) {
             timing.nodes.push_back({});
             continue;
         }
-        double& from = node.reference ? refAfter : after;
         Waveform wave = data.wave("time", "v(" + node.node + ")");
-        std::vector<double> mid = crossings(wave, supply / 2, node.direction, from, launch + 1.5 * period);
+        std::vector<double> mid = crossings(wave, supply / 2, node.direction, after, launch + 1.5 * period);
         if (mid.empty())
             throw std::runtime_error("node " + node.node + " does not switch for the tracked edge");
         double at = mid.front();
@@ -214,18 +195,12 @@ Timing measureTiming(const Workspace& workspace, const Shared& shared, int band,
         entry.vn = valueAt(data.wave("time", "v(xpath.xline.vn)"), at);
         entry.vp = valueAt(data.wave("time", "v(xpath.xline.vp)"), at);
         timing.nodes.push_back(entry);
-        from = at;
-        if (&node == &kickNodes.front())
-            refAfter = at;
+        after = at;
     }
     std::vector<double> samples = crossings(ckData, shared.switchLevel, Edge::Falling, after, launch + 1.5 * period);
     if (samples.empty())
         throw std::runtime_error("no sampling edge follows the tracked edge in the timing run");
     timing.delay = samples.front() - launch;
-    std::vector<double> refs = crossings(data.wave("time", refProbe), supply / 2, refProbeEdge, launch, launch + period);
-    if (refs.empty())
-        throw std::runtime_error("ref does not switch within a period of the tracked CKIN edge in the timing run");
-    timing.refDelay = refs.front() - launch;
     timing.vnMean = meanOver(data.wave("time", "v(xpath.xline.vn)"), launch, launch + period);
     timing.vpMean = meanOver(data.wave("time", "v(xpath.xline.vp)"), launch, launch + period);
     return timing;
@@ -318,9 +293,7 @@ std::string noiseCase(int index, const KickNode& node, const NodeTiming& timing,
                       double vcLock) {
     const std::string prefix = "xn" + std::to_string(index);
     const std::string tag = std::to_string(index);
-    auto local = [&](const std::string& name) {
-        return name == "ref" ? "ref_" + tag : replaceAll(name, "xpath.", prefix + ".");
-    };
+    auto local = [&](const std::string& name) { return replaceAll(name, "xpath.", prefix + "."); };
     std::ostringstream out;
     out << "* CASE " << node.name << "\n"
         << prefix << " ckin_" << tag << " ckr_" << tag << " ckd_" << tag << " ckd_" << tag << " vc_" << tag
@@ -391,12 +364,6 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
     note("path delay " + number(timing.delay * 1e9) + " ns at the lock vc; tracked edge crosses rx, s5, s6, ph_data at " +
          number(timing.nodes[0].crossing * 1e9) + ", " + number(timing.nodes[1].crossing * 1e9) + ", " +
          number(timing.nodes[2].crossing * 1e9) + ", " + number(timing.nodes[3].crossing * 1e9) + " ns");
-    std::string refCrossings;
-    for (std::size_t index = 0; index < kickNodes.size(); ++index)
-        if (kickNodes[index].reference)
-            refCrossings += (refCrossings.empty() ? "" : ", ") + number(timing.nodes[index].crossing * 1e9);
-    note("ref delay " + number(timing.refDelay * 1e9) + " ns; tracked edge crosses the reference side at " +
-         refCrossings + " ns");
 
     // KICK AND NOISE DECKS
     std::vector<Cycle> plan = kickPlan(timing, period);
@@ -418,9 +385,9 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
     kickBody << kickSource("vc", "vc", vcKicks);
     const double stop = first + plan.size() * period + period / 2;
     std::ostringstream kickControl;
-    kickControl << "save v(ckin) v(ck_data) " << refProbe << "\n"
+    kickControl << "save v(ckin) v(ck_data)\n"
                 << "tran 1n " << number(stop) << " 0 " << number(kickStep) << "\n"
-                << "wrdata rj_kicks.txt v(ckin) v(ck_data) " << refProbe << "\n"
+                << "wrdata rj_kicks.txt v(ckin) v(ck_data)\n"
                 << "let tlast = time[length(time)-1]\n"
                 << "echo \"dllbench.tlast = $&tlast\"\n";
 
@@ -467,41 +434,47 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
     if (launches.size() < plan.size())
         throw std::runtime_error("the kick run has " + std::to_string(launches.size()) + " CKIN edges for " +
                                  std::to_string(plan.size()) + " cycles");
-    Waveform ref = data.wave("time", refProbe);
-    std::vector<double> delays, refDelays;
-    const double none = std::nan("");
+    std::vector<double> delays;
     for (std::size_t k = 0; k < plan.size(); ++k) {
         std::vector<double> found =
             crossings(ckData, shared.switchLevel, Edge::Falling, launches[k] + period / 2, launches[k] + 1.5 * period);
-        const double refFrom = launches[k] + timing.refDelay - period / 2;
-        std::vector<double> refFound = crossings(ref, supply / 2, refProbeEdge, refFrom, refFrom + period);
-        if (plan[k].role == Role::Warmup && (found.size() != 1 || refFound.size() != 1)) {
-            delays.push_back(none);
-            refDelays.push_back(none);
+        if (plan[k].role == Role::Warmup && found.size() != 1) {
+            delays.push_back(0);
             continue;
         }
         if (found.size() != 1)
             throw std::runtime_error("launch " + std::to_string(k) + " gives " + std::to_string(found.size()) +
                                      " sampling edges a period later");
-        if (refFound.size() != 1)
-            throw std::runtime_error("launch " + std::to_string(k) + " gives " + std::to_string(refFound.size()) +
-                                     " ref edges within half a period of the timing run's");
         delays.push_back(found.front() - launches[k]);
-        refDelays.push_back(refFound.front() - launches[k]);
     }
 
-    // Baselines from the unkicked cycles on either side
+    // Baseline from the unkicked cycles on either side
     std::vector<std::size_t> clean;
     for (std::size_t k = 0; k < plan.size(); ++k)
         if (plan[k].role == Role::Baseline)
             clean.push_back(k);
-    const Baseline dataBaseline(delays, clean), refBaseline(refDelays, clean);
-    if (dataBaseline.innerCount() < 5)
+    auto baseline = [&](std::size_t k) {
+        auto after = std::upper_bound(clean.begin(), clean.end(), k);
+        if (after == clean.begin())
+            throw std::runtime_error("cycle " + std::to_string(k) + " has no unkicked cycle before it");
+        std::size_t before = *(after - 1);
+        if (after == clean.end())
+            return delays[before];
+        double share = static_cast<double>(k - before) / static_cast<double>(*after - before);
+        return delays[before] + share * (delays[*after] - delays[before]);
+    };
+    double squares = 0;
+    int scatterCount = 0;
+    for (std::size_t i = 1; i + 1 < clean.size(); ++i) {
+        double share = static_cast<double>(clean[i] - clean[i - 1]) / static_cast<double>(clean[i + 1] - clean[i - 1]);
+        double expected = delays[clean[i - 1]] + share * (delays[clean[i + 1]] - delays[clean[i - 1]]);
+        squares += std::pow(delays[clean[i]] - expected, 2);
+        ++scatterCount;
+    }
+    if (scatterCount < 5)
         throw std::runtime_error("too few unkicked cycles to measure the scatter");
-    const double scatter = dataBaseline.scatter();
-    const double refScatter = refBaseline.scatter();
+    const double scatter = std::sqrt(squares / scatterCount);
     figure("rj.scatter_ps", scatter * 1e12);
-    figure("rj.ref_scatter_ps", refScatter * 1e12);
 
     // SENSITIVITIES
     std::vector<NodeResult> nodes(kickNodes.size());
@@ -511,11 +484,10 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
         if (cycle.role != Role::Kick)
             continue;
         const KickNode& node = kickNodes[cycle.node];
-        const Baseline& baseline = node.reference ? refBaseline : dataBaseline;
-        double shift = baseline.shift(k);
+        double shift = delays[k] - baseline(k);
         std::vector<double> next;
         for (int edge = 1; node.bias && edge <= biasFollowing; ++edge)
-            next.push_back(baseline.shift(k + edge));
+            next.push_back(delays[k + edge] - baseline(k + edge));
         double total = shift, spread = std::fabs(shift);
         for (double later : next) {
             total += later;
@@ -550,7 +522,6 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
             single *= node.charge;
         }
         figure("rj." + node.name + "_peak_ps", result.largest * 1e12);
-        const double noise = node.reference ? refScatter : scatter;
         if (node.bias) {
             // Share of the last counted edge in the whole shift, summed over the kick times
             double whole = 0;
@@ -564,14 +535,14 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
                 last += value;
             figure("rj." + node.name + "_last_edge_pct", 100 * last / whole);
         }
-        if (result.largest < visibility * noise)
+        if (result.largest < visibility * scatter)
             throw std::runtime_error(node.name + ": the largest shift " + number(result.largest * 1e12) +
-                                     " ps is not well above the scatter of unkicked edges, " + number(noise * 1e12) +
+                                     " ps is not well above the scatter of unkicked edges, " + number(scatter * 1e12) +
                                      " ps");
-        if (std::fabs(single) < visibility * noise)
+        if (std::fabs(single) < visibility * scatter)
             throw std::runtime_error(node.name + ": the single kick at the doubled kick's time shifts the edge " +
                                      number(single * 1e12) + " ps, too little against the scatter of " +
-                                     number(noise * 1e12) + " ps for a linearity check");
+                                     number(scatter * 1e12) + " ps for a linearity check");
         result.linearity = doubledShift[index] / single;
         figure("rj." + node.name + "_linearity", result.linearity);
         if (std::fabs(result.linearity - 2) > linearityLimit * 2)
@@ -614,8 +585,6 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
         source.sensitivity = integrateSensitivity(nodes[index].sensitivity, period);
         source.noise = readSpectrum(workspace.path("rj_noise_" + node.name + ".txt"));
         source.count = node.count;
-        if (node.reference)
-            source.shaping = Shaping::Replica;
         sources.push_back(source);
         // The replica receiver has the receiver's cell and load, so its own noise enters once more as fb timing
         if (node.name == "rx") {
@@ -642,7 +611,7 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
     double change = 100 * std::fabs(std::sqrt(check.variance / result.variance) - 1);
 
     figure("rj.rms_ps", std::sqrt(result.variance) * 1e12);
-    for (const char* block : {"rx", "line_stage", "line_bias", "drv", "ref_buf", "dlyref", "pump"})
+    for (const char* block : {"rx", "line_stage", "line_bias", "drv", "pump"})
         figure(std::string("rj.") + block + "_ps", std::sqrt(blockVariance(result, block)) * 1e12);
     figure("rj.flicker_share_pct", 100 * result.flickerVariance / result.variance);
     figure("rj.noise_points_change_pct", change);
@@ -676,7 +645,7 @@ int jitterBench(const Workspace& workspace, const Shared& shared, const LoopPara
     std::string csv = workspace.path("rj_phase_noise.csv");
     writeCsv(csv, names, columns);
     copyForPlots(corner, {csv});
-    note("not estimated: the detector, the divider and the monitors");
+    note("not estimated: the detector, the reference-side buffers and DLYREF, the divider and the monitors");
     return 0;
 }
 
