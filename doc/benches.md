@@ -126,14 +126,14 @@ We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kick
 | s5 | the five stages whose output falls for the tracked edge | 0.35 fC | line_stage |
 | s6 | the five stages whose output rises | 0.35 fC | line_stage |
 | vn, vp | the line's replica bias | 0.4 fC | line_bias |
-| ph_data | the phase generator's CK_DATA output | 15 fC | drv |
+| ph_data | the phase generator's CK_DATA output | 10 fC | drv |
 | vc | charge from the pump | 1.5 fC | pump |
 
 The sources come from .noise at the cycle's bias points, 1 kHz to 10 GHz at 10 points a decade, on the default solver rather than KLU. A path node is held at VDD/2 by a source whose current is the output, with its input held at its level from the timing run at the node's crossing and vn and vp held, so that the bias noise is not counted twice. vn and vp each give their short-circuit noise with the other held. The pump gives its noise current into vc held at the lock level with both current sources on and the bias cell live, and that current flows for the both-on time each cycle (the detector's reset pulse).
 
 For a node with one-sided current noise S(f) = S_white + S_flicker(f), where S_white is the least density of the sweep, the one-sided PSD of the edge time up to 50 MHz is P(f) = Gamma_dc^2 S_flicker(f) + T Gamma_rms^2 S_white, with Gamma_dc the integral of Gamma over the cycle and Gamma_rms^2 the integral of its square. With z = exp(j 2 pi f T), path nodes are high-passed by |(1 - 1/z)/(1 - (1 - a)/z)|^2, the replica receiver is low-passed by |a (1/z)/(1 - (1 - a)/z)|^2, and charge into vc reaches the edge through g_vc (1/z)/(1 - (1 - a)/z). The stage nodes count five times each. The rms is the square root of the sum over sources from 10 kHz to 50 MHz. The bench integrates again with every other noise point and fails if the rms moves by more than 5%.
 
-The detector, LOCKWIN, the reference-side buffers and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated. The receiver case holds CKIN at its level when ck_rx crosses mid-swing, which is after CKIN's edge has ended, so the operating point puts RX's first two stages at the rails and only its output stage is counted. We expect the first two stages to add well under 0.1 ps with a 100 ps edge and a few tenths of a ps with a 500 ps edge (an estimate from their input noise over the edge's slope, not simulated). The correlation between the two edges that one bias kick moves is dropped.
+The detector, LOCKWIN, the reference-side buffer and DLYREF, the divider, REFMON, VCMON, the band decoder and supply noise are not estimated by the bench. The reference side and the detector have estimates outside it ([Design failures, Random jitter](failures.md#random-jitter)). The receiver case holds CKIN at its level when ck_rx crosses mid-swing, which is after CKIN's edge has ended, so the operating point puts RX's first two stages at the rails and only its output stage is counted. We expect the first two stages to add well under 0.1 ps with a 100 ps edge and a few tenths of a ps with a 500 ps edge (an estimate from their input noise over the edge's slope, not simulated). The correlation between the two edges that one bias kick moves is dropped.
 
 In the clean-clone CI run at 47b3152 (extracted line, schematic blocks) the line's bias (vn and vp) and its stages carry almost all of the random jitter. The receiver and the phase generator switch in tens of picoseconds, so their sensitivity is short and their share small. The pump dominates below about 100 kHz, where the loop passes its flicker noise. The run at commit b7795b1, with forced time points at the sampling edges and three warm-up edges in the line table, gave 7.78, 9.45 and 6.28 ps, so the estimate repeats within about 1% when the time grid changes.
 

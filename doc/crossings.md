@@ -67,7 +67,7 @@ The receiver's slow-edge rows at both temperatures (rx bench):
 
 ## Random jitter
 
-The rj bench is not part of `make crossings`. It was run once at ss_cold and ss_passives_low, side by side, at commit b7cb16a (`signoff sim signoff/crossings/dll_crossings.toml rj --corner CORNER -j 1`). The netlist of each run holds the line extracted by Magic and every other block from its schematic, as in CI, although signoff labels the rows schematic. The bench at that commit leaves out the reference-side buffer, DLYREF and the detector. Both crossings meet random_jitter (at most 10 ps). ss_cold gives 7.78 ps, a little above the 7.59 ps of the ss sign-off corner (1.71 V, 85 C) and below the 8.17 ps of ff, the worst, in the clean-clone CI run at dcdc5a6 ([README, Results](../README.md#results)). ss_passives_low gives 5.57 ps, with the lock in band 3 and a wider loop (a of 0.148 with the pump at 29.5 uA, the resistors low). ss_cold misses the stretch row random_jitter_stretch (at most 6 ps), which the three sign-off corners miss as well.
+The rj bench is not part of `make crossings`. It was run once at ss_cold and ss_passives_low, side by side, at commit b7cb16a (`signoff sim signoff/crossings/dll_crossings.toml rj --corner CORNER -j 1`). The netlist of each run holds the line extracted by Magic and every other block from its schematic, as in CI, although signoff labels the rows schematic. The bench at that commit leaves out the reference-side buffer, DLYREF and the detector, whose estimates at tt are under Random jitter in [Design failures](failures.md#random-jitter). Both crossings meet random_jitter (at most 10 ps). ss_cold gives 7.78 ps, a little above the 7.59 ps of the ss sign-off corner (1.71 V, 85 C) and below the 8.17 ps of ff, the worst, in the clean-clone CI run at dcdc5a6 ([README, Results](../README.md#results)). ss_passives_low gives 5.57 ps, with the lock in band 3 and a wider loop (a of 0.148 with the pump at 29.5 uA, the resistors low). ss_cold misses the stretch row random_jitter_stretch (at most 6 ps), which the three sign-off corners miss as well.
 
 | figure | ss_cold | ss_passives_low |
 |---|---|---|

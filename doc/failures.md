@@ -228,3 +228,14 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
   - Both changes together, 15 um capacitors, four following edges: 6.30 ps (bias 4.30 ps, stages 4.58 ps, flicker 14%). The larger devices cut the bias flicker to 4.1 ps2, but the bias white part rose to 14.3 ps2 and the stages rose at the lower lock vc (1.154 V against 1.174 V).
   - Both changes with 21 um capacitors, six following edges and 20 warm-up cycles: 5.55 ps (bias 3.40 ps, stages 4.37 ps, flicker 16%). The bias now settles over about 15 cycles after the start, and with three warm-up cycles the first baseline raised the scatter to 2.6 ps and the bench refused the run. The vc kick reads 0.76 of the model's Kdl/C (the check allows 0.7), because edges 3 and 4 after it have not settled, and the bias pole comes closer to the 1.7 MHz loop bandwidth. The loop was not simulated with these capacitors, and each takes 441 um2 against 25 um2.
   The white and flicker parts above were split from each run's spectra outside the bench. On the schematic at ss, 6 ps leaves the bias at most 3.8 to 4.2 ps beside the stages, which only the 21 um capacitors with the larger devices reach, at a risk to the loop that was not checked. On the extracted line the stages alone give 5.6 ps at ss, so the bias would have to stay under about 2.1 ps, and the row also needs the stages' noise lowered, which costs current or delay range. The row stays unmet with its best figure on the extracted line, 6.28 ps at ff and 9.45 ps at the worst corner, ss.
+- **The reference side in the rj bench overran the bench's time-out (rj bench at tt, commit 3bfd50c).** The bench took four more kick nodes, xbuf_ref.mid, ref_early, xdlyref.n1 and ref, timed at ref and low-passed as the replica receiver, with the detector and LOCKWIN loading ref. That added 96 cycles to the kick transient, 307 in all, and at tt beside two other runs signoff stopped the bench at its 30 minutes with 82% of the transient done. CI would then leave random_jitter unmeasured, so the change was reverted and the reference side is estimated below. A kick into ref also proved unfit to be timed at ref itself: 2 fC at its crossing moved ref by -1.3 ps and 4 fC by -1.9 ps, only 1.46 times, because the kick lands on the crossing that times it. Timed at LOCKWIN's input inverter, 3 and 6 fC into ref gave 1.83 times and the other three nodes 1.80 to 1.97 times (trial kicks at ss_cold, schematic). A later attempt could let the reference kicks share the cycles of the vn and vp kicks, which do not move ref, and keep the transient at its present length.
+- **Reference buffer and DLYREF, estimated outside the bench (scratch runs at tt, schematic).** The reference side reaches the sampling edge as RXR does, through the detector, low-passed by the loop. A scratch deck at tt drives two buffers and DLYREF from a 100 ps source edge, with LOCKWIN, the enabled detector and the pump with its bias as loads (vc held at 0.9 V). It carries 20 kicks into each of the four nodes at the bench's kick times, timed at LOCKWIN's refb, where unkicked edges scattered 0.01 ps. The noise comes from the bench's own .noise cases for the same nodes, which the tt run of 3bfd50c wrote from the path's timing run, and the integration is the bench's, with the low-pass at a = 0.120 from 10 kHz to 50 MHz. The figures are in the table below. Together they give 0.038 ps, about two thirds of it flicker, against 6.02 ps for the whole path at tt in the clean-clone CI run at dcdc5a6. The source in the scratch deck drives the reference buffer with a faster edge than RX does, and the estimate was not made at ss or at the crossings.
+
+  | node | largest shift | rms |
+  |---|---|---|
+  | xbuf_ref.mid, 2 fC | 5.44 ps | 0.021 ps |
+  | ref_early, 2.5 fC | 3.73 ps | 0.0075 ps |
+  | xdlyref.n1, 3 fC | 3.05 ps | 0.027 ps |
+  | ref, 3 fC | 3.47 ps | 0.014 ps |
+
+- **Detector, estimated outside the bench by scaling from the reference side (scratch runs at tt, schematic).** A second scratch deck drives the detector at zero phase error, through a reference buffer and DLYREF on ref and a buffer on fb, with LOCKWIN on both inputs and the pump with its bias on the outputs. A 2 fC kick at the mid-swing crossing of each of 24 transitions a cycle (upqb, upq, upqd, up, upb, upr, dnqb, dnq, dnqd, dn, dnb and rstb, both edges) changes the pump's charge into vc in that cycle. The detector gain of the same deck, 0.0217 fC/ps from 5 and 10 ps shifts of either input, turns that charge into a timing error at the detector input, and the same kicks into the four reference nodes give their sensitivities in the same units. A node driven by a current I shifts by 1/I per unit charge at its crossing, slews at I/C and carries thermal noise in proportion to I, so the white variance of one transition goes as its sensitivity times its 20-80% time. Summed that way, the detector's transitions come to 11.1 times the reference nodes (1541 against 139 ps^2/fC), and the detector adds about 3.3 times the reference side's rms with the same low-pass, 0.13 ps at tt. Most of it comes from the set and reset edges of each flip-flop's qb and of the pass-gate outputs upqd and dnqd. The common reset, rstb, moves both windows alike and adds almost nothing. With both estimates the tt figure of 6.02 ps would grow by less than 0.01 ps. The detector's noise was not simulated, the kicks sat at the crossing alone, the flicker part is taken to scale as the white one, and the estimate was not made at ss or at the crossings.
