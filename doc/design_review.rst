@@ -874,3 +874,21 @@ operating points of the line's bias.
        .ci/run no longer installs or asks for Python 3.
      - tests/profile/profile_test.sh (known tables in both row orders,
        broken inputs, a missing file) in make unit; .ci/run.
+   * - 56
+     - The beta multiplier's current goes as 1/R^2, so pump_current left
+       its row at two crossings with the passives low (29.5 uA at ss and
+       28.4 uA at fs, 85 C), and the pump bench measured nothing at sf,
+       -20 C, where the preset settles under the VCMON top.
+     - moderate
+     - A threshold reference (a low-Vt NMOS's Vgs over res_high_po), whose
+       current goes as 1/R, with a source switch that keeps the low-Vt
+       mirror from leaking with the bias off. The pump bench times the
+       preset to 10 mV under its settled level. The pump current spreads
+       16.6 to 24.3 uA over the sign-off corners and crossings (pump bench
+       at add9bac, schematic). The model's bandwidth at the sign-off ff
+       corner is 4.69 MHz, and at the cold, passives-low crossings it
+       misses bandwidth_high (5.10 MHz at ff, 5.99 MHz at fs, 1.71 V,
+       -20 C; model bench on the tree of d256fe0), which stays open.
+     - pump_current and the bias bench's rows at every corner in CI; the
+       pump and bias benches at the crossings (outside CI); the pending
+       item crossings.
