@@ -20,6 +20,7 @@
 #include <vector>
 
 #include <dirent.h>
+#include <fcntl.h>
 #include <unistd.h>
 
 namespace fs = std::filesystem;
@@ -54,13 +55,27 @@ std::string fixed(double value, int digits) {
     return text;
 }
 
+// A process can end between open and read, and libstdc++'s filebuf throws on that read error
+// (ESRCH) whatever the stream's exception mask, so /proc is read with plain POSIX calls.
 std::optional<std::string> readBytes(const std::string& path) {
-    std::ifstream stream(path, std::ios::binary);
-    if (!stream)
+    int file = ::open(path.c_str(), O_RDONLY | O_CLOEXEC);
+    if (file < 0)
         return std::nullopt;
-    std::string text((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
-    if (stream.bad())
-        return std::nullopt;
+    std::string text;
+    char buffer[4096];
+    for (;;) {
+        ssize_t count = ::read(file, buffer, sizeof buffer);
+        if (count < 0 && errno == EINTR)
+            continue;
+        if (count < 0) {
+            ::close(file);
+            return std::nullopt;
+        }
+        if (count == 0)
+            break;
+        text.append(buffer, static_cast<std::size_t>(count));
+    }
+    ::close(file);
     return text;
 }
 

@@ -191,6 +191,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Device bypass in the path decks (line, model and rj benches at tt, at 02e91dd).** With ngspice's bypass = 1 and vntol = 1e-8 on the line table, supply, plate, rate and kick decks, the three benches together took 2,480 against 2,871 CPU-s (both trees side by side, four runs each), 14% less. The table edges moved by up to 1.9 ps, rms_ps by 0.2%, the model's bandwidth by 0.2% at most, but supply_ps_per_mv by 2.9% at -20 C and supply_long_ps_per_mv by 12% at 85 C (0.264 to 0.232 ps/mV), and plate_drift_mv changed its sign (0.19 to -0.05 mV). Alone, the kick deck took 480 against 535 CPU-s and a table deck 57 against 64 CPU-s. With the default vntol the table edges moved by up to 1.9 ps at no saving, and with vntol = 1e-7 by up to 3.6 ps for 20%. Not taken.
 - **Device bypass in the loop deck again, with a tight vntol (loop deck at tt, first 200 ns, at 02e91dd).** With vntol = 1e-7 or 1e-8 the bypass still follows the deck's reltol of 1e-3 on the slow nodes, and the sampling edges ran 3 to 22 ps early over the first 39 cycles, with vc 1.4 mV low at the end. At reltol = 1e-4 it saved 2% of the load time. Not taken.
 - **Huge pages for ngspice's heap (line bench's supply deck at tt, -20 C).** With glibc's malloc asked for huge pages, eight copies at once took 104 against 108 CPU-s each. Not taken.
+- **The C++ profile's watcher died in CI (clean-clone CI run at bfa18fe).** It printed `basic_filebuf::underflow error reading the file: No such process` and ended, because a process ended between the open and the read of its /proc entry, and libstdc++'s file buffer throws on that read error whatever the stream's exception mask. .ci/run waits for the watcher under `set -e`, so the run could not end green. /proc is now read with open and read, and a failed read skips the process (commit after bfa18fe, profile test passed; the race itself was not reproduced).
 
 ## Supply sensitivity
 
