@@ -130,7 +130,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, a C++ program in `src/profile/profile.cpp`) and its own CPU time. The last clean-clone CI run, at commit dcdc5a6 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 41.1 minutes of wall time and 310.9 CPU-minutes (18,501 s user and 155 s system). The runs at fa19a16 and a36c97b, with the same cells, took 38.1 and 40.9 minutes and 289.1 and 312.2 CPU-minutes. All are over the 180 CPU-minute budget and the 30-minute aim, and in the run at dcdc5a6 the loop bench at ss took 30.9 CPU-minutes, over the 30 that one bench may take at one corner (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, a C++ program in `src/profile/profile.cpp`) and its own CPU time. The last clean-clone CI run, at commit bfa18fe (a fresh clone in /work beside `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs for its first 45 minutes and then one to three model, pump and bias bench runs beside it), failed: SIGNOFF FAIL for dll with 67 of 70 rows met, because bandwidth_typical read 3.64 MHz at tt, -20 C against at most 3.5 MHz with the threshold-reference bias, so the capacitor fault could catch nothing, and signoff refused supply_f4_mv's 0.00012 mV as a likely missing unit prefix; supply_sensitivity_lock was missed as listed pending; the profile's watcher died on a read of an ended process. vcdl gave SIGNOFF PASS. It took 70.8 minutes of wall time and 346.1 CPU-minutes (20,616 s user and 149 s system). The bias resistor, the profile's reads and the loop bench's as_printed were mended after it (bd831b5, db65567 and the commit after), and no CI run has been made on them: the model bench at tt, -20 C gave 2.76 MHz with the mended bias (scratch run). The runs before, at commit dcdc5a6 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 41.1 minutes of wall time and 310.9 CPU-minutes (18,501 s user and 155 s system). The runs at fa19a16 and a36c97b, with the same cells, took 38.1 and 40.9 minutes and 289.1 and 312.2 CPU-minutes. All are over the 180 CPU-minute budget and the 30-minute aim, and in the run at dcdc5a6 the loop bench at ss took 30.9 CPU-minutes, over the 30 that one bench may take at one corner (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
 
 | bench | runs | CPU (min) | longest run |
 |---|---|---|---|

@@ -320,6 +320,7 @@ The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 C
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
+| bfa18fe | 70.8 min | 346.1 CPU-min | the logic on its own pads, loop_100, the supply decks at each band's longest lock, the capacitor fault, the threshold-reference bias; SIGNOFF FAIL (bandwidth_typical at tt, -20 C, supply_f4_mv refused as printed, the fault); model runs beside its last 25 minutes |
 | dcdc5a6 | 41.1 min | 310.9 CPU-min | relock with room, the supply step and step back beside the model, the figures in the README; the loop at ss 30.9 CPU-min |
 | a36c97b | 40.9 min | 312.2 CPU-min | the same cells and benches as fa19a16 |
 | fa19a16 | 38.1 min | 289.1 CPU-min | the ratio receiver and the mended model |
