@@ -562,6 +562,34 @@ std::string runCorner(const Configuration& configuration, const std::string& fol
     throw std::runtime_error("run " + folder + " names no corner of the configuration");
 }
 
+// Named figures of one deck's run.log, each printed once, after its measure check passed
+std::map<std::string, double> passedFigures(const std::string& log, const std::vector<std::string>& names) {
+    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$)");
+    std::map<std::string, double> values;
+    int number = 0;
+    for (const std::string& text : lines(dll::readFile(log))) {
+        ++number;
+        std::smatch match;
+        if (!std::regex_match(text, match, line))
+            continue;
+        std::string name = match[1];
+        if (name != "meas_ok" && std::find(names.begin(), names.end(), name) == names.end())
+            continue;
+        std::string where = log + ":" + std::to_string(number);
+        if (values.count(name))
+            throw std::runtime_error(where + ": " + name + " printed twice");
+        values[name] = dll::parseNumber(trim(match[2]), where + ": " + name);
+    }
+    auto ok = values.find("meas_ok");
+    if (ok == values.end() || ok->second != 1)
+        throw std::runtime_error(log + ": the measure check did not pass (meas_ok " +
+                                 (ok == values.end() ? std::string("missing") : plain(ok->second)) + ")");
+    for (const std::string& name : names)
+        if (!values.count(name))
+            throw std::runtime_error(log + " gives no " + name);
+    return values;
+}
+
 std::vector<SwitchLine> switchLines(const Configuration& configuration, const std::string& runFolder) {
     struct Wanted {
         std::string figure;
@@ -594,32 +622,12 @@ std::vector<SwitchLine> switchLines(const Configuration& configuration, const st
     for (const Wanted& figure : wanted)
         result.push_back({figure.figure, figure.measures, 0, ""});
 
-    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$)");
+    std::vector<std::string> names;
+    for (const Wanted& figure : wanted)
+        names.push_back(figure.figure);
     for (const std::string& folder : folders) {
         std::string log = (bench / folder / "run.log").string();
-        std::map<std::string, double> values;
-        int number = 0;
-        for (const std::string& text : lines(dll::readFile(log))) {
-            ++number;
-            std::smatch match;
-            if (!std::regex_match(text, match, line))
-                continue;
-            std::string name = match[1];
-            bool known = name == "meas_ok";
-            for (const Wanted& figure : wanted)
-                known = known || figure.figure == name;
-            if (!known)
-                continue;
-            std::string where = log + ":" + std::to_string(number);
-            if (values.count(name))
-                throw std::runtime_error(where + ": " + name + " printed twice");
-            values[name] = dll::parseNumber(trim(match[2]), where + ": " + name);
-        }
-
-        auto ok = values.find("meas_ok");
-        if (ok == values.end() || ok->second != 1)
-            throw std::runtime_error(log + ": the measure check did not pass (meas_ok " +
-                                     (ok == values.end() ? std::string("missing") : plain(ok->second)) + ")");
+        std::map<std::string, double> values = passedFigures(log, names);
         std::string corner = runCorner(configuration, folder);
         for (std::size_t i = 0; i < wanted.size(); ++i) {
             auto found = values.find(wanted[i].figure);
@@ -664,33 +672,10 @@ std::vector<MismatchLine> mismatchLines(const std::string& runFolder) {
                                  " samples, a spread needs at least two");
 
     std::map<std::string, std::vector<double>> values;
-    static const std::regex line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$)");
     for (const std::string& folder : folders) {
-        std::string log = (bench / folder / "run.log").string();
-        std::map<std::string, double> sample;
-        int number = 0;
-        for (const std::string& text : lines(dll::readFile(log))) {
-            ++number;
-            std::smatch match;
-            if (!std::regex_match(text, match, line))
-                continue;
-            std::string name = match[1];
-            if (name != "meas_ok" && std::find(terms.begin(), terms.end(), name) == terms.end())
-                continue;
-            std::string where = log + ":" + std::to_string(number);
-            if (sample.count(name))
-                throw std::runtime_error(where + ": " + name + " printed twice");
-            sample[name] = dll::parseNumber(trim(match[2]), where + ": " + name);
-        }
-        auto ok = sample.find("meas_ok");
-        if (ok == sample.end() || ok->second != 1)
-            throw std::runtime_error(log + ": the measure check did not pass");
-        for (const std::string& term : terms) {
-            auto found = sample.find(term);
-            if (found == sample.end())
-                throw std::runtime_error(log + " gives no " + term);
-            values[term].push_back(found->second);
-        }
+        std::map<std::string, double> sample = passedFigures((bench / folder / "run.log").string(), terms);
+        for (const std::string& term : terms)
+            values[term].push_back(sample.at(term));
     }
 
     std::vector<MismatchLine> result;
