@@ -12,7 +12,7 @@ xp1 nb nb vs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps
 xp2 vx nb vs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xp1
 xn2 nb vx vg vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ follower, wide to keep vx low
 xn1 vx vg vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets Vgs near 0.6 V at 10 uA
-xr1 vg vss vss sky130_fd_pr__res_high_po w=0.69 l=165 $ about 76 kOhm, sets 8 uA at tt, so that the loop bandwidth at tt, -20 C stays under 3.5 MHz
+xr1 vg vss vss sky130_fd_pr__res_high_po w=0.69 l=165 $ about 76 kOhm, 8 uA at tt; 2.76 MHz of loop bandwidth at tt, -20 C (model bench, scratch run at bd831b5)
 
 * OUTPUT
 xpo ibias nb vs vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 copy
