@@ -71,7 +71,7 @@ cw_vc_far vc_line vss 10f
 * DIV4, VCMON and the logic (dll_ctrl) take their rails from a pad pair of their own (vddl, vssl).
 * On the core's rails their current pulse after each clk_logic edge dipped the core rail by
 * 15.4 mV on average in the nanosecond after a launch against 6.7 mV for the other three edges,
-* and at 100 MHz the edges launched there sat about 8 ps late (loop runs at 70bf004, ff, 1.89 V, -20 C,
+* and at 100 MHz the edges launched there sat about 8 ps late (the design review's loop run at ff, 1.89 V, -20 C,
 * passives high, 500 ps CKIN edges). Their pattern repeats every fourth reference edge, so no
 * phase of clk_logic keeps it off the path, which holds one edge in flight at every instant.
 * LOCKWIN and REFMON stay on the core's rails: they switch alike on every reference edge.
