@@ -26,10 +26,11 @@
 
 namespace {
 
-// The run length grows with the log of the start error, and the ss run, capped, sets CI's wall
-// time. From 1% early at ss (fitted a = 0.0375) the error falls to 0.5 ps in about 120 cycles.
+// The run length grows with the log of the start error. With the threshold-reference bias the
+// ss run has the least gain (fitted a = 0.028 at 200 MHz, clean-clone CI run at 47b417b), and
+// from 1% early its error falls to 0.5 ps in about 190 cycles. At 120 it ended 1.74 ps out.
 constexpr double startFraction = 0.99;  // fb 1% of a period early
-constexpr std::size_t cycleCap = 120;
+constexpr std::size_t cycleCap = 200;
 constexpr std::size_t firstLaunch = 3;  // the path swallows its first CKIN edges while it starts
 constexpr int stepCycles = 8;
 constexpr double stepShare = -0.03;     // reference 3% of a period early: fb trails

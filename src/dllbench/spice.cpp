@@ -9,9 +9,11 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include "report.hpp"
 #include "table.hpp"
 
 namespace dll {
@@ -186,13 +188,17 @@ std::vector<DeckResult> Workspace::run(const std::vector<Deck>& decks, bool with
             continue;
         }
         int code = 0;
-        pid_t done = waitpid(-1, &code, 0);
+        rusage usage{};
+        pid_t done = wait4(-1, &code, 0, &usage);
         if (done < 0)
             throw std::runtime_error("lost track of ngspice: " + std::string(std::strerror(errno)));
         auto entry = running.find(done);
         if (entry == running.end())
             continue;
         status[entry->second] = code;
+        double cpu = usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                     1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
+        note("deck " + decks[entry->second].name + " took " + number(std::round(10 * cpu) / 10) + " CPU-s");
         running.erase(entry);
     }
     if (!running.empty() || next != decks.size())

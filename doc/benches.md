@@ -37,7 +37,7 @@ The bandwidth spreads 2.5 times over every corner, temperature and lock point (1
 
 ## Loop bench
 
-`dllbench loop` measures the same parameters and asks the model for the band at 200 MHz. The line table is read with a slow CKIN (16 to 60 ns a period), and at 5 ns the path differs by about 1%, since the line's bias nodes and band plates ride on the stages' switching, so the bench reads the path at 200 MHz with vc held at the model's lock level (deck `line_rate_band*` on the package and grid model with the run's CKIN edge, 18 edges of which the last six are averaged) and scales that band's table by the ratio (`loop.rate_shift_ps`: +48.1, -42.9 and +61.4 ps at tt, ss and ff in the clean-clone CI run on the tree of 70a0c75). A second rate deck holds vc where the path at 200 MHz is one period, steps vc by about 1% of the period in path, and fits the lag with which the path follows vc (the line's bias settles through its own capacitors over about two periods), the instant at which each edge reads vc, and the detector's share of the error, taken as the change of the fb-to-ref time against the change of the path after RX. The model takes all three. The bench then starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the twelfth reference edge, once the path has settled from its operating point, runs a count of cycles set from the model's per-cycle gain (at most 120), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
+`dllbench loop` measures the same parameters and asks the model for the band at 200 MHz. The line table is read with a slow CKIN (16 to 60 ns a period), and at 5 ns the path differs by about 1%, since the line's bias nodes and band plates ride on the stages' switching, so the bench reads the path at 200 MHz with vc held at the model's lock level (deck `line_rate_band*` on the package and grid model with the run's CKIN edge, 18 edges of which the last six are averaged) and scales that band's table by the ratio (`loop.rate_shift_ps`: +48.1, -42.9 and +61.4 ps at tt, ss and ff in the clean-clone CI run on the tree of 70a0c75). A second rate deck holds vc where the path at 200 MHz is one period, steps vc by about 1% of the period in path, and fits the lag with which the path follows vc (the line's bias settles through its own capacitors over about two periods), the instant at which each edge reads vc, and the detector's share of the error, taken as the change of the fb-to-ref time against the change of the path after RX. The model takes all three. The bench then starts the whole transistor core with vc set for a path 1% short of one period, raises the enable request after the twelfth reference edge, once the path has settled from its operating point, runs a count of cycles set from the model's per-cycle gain (at most 200), then steps the reference 3% of a period early for eight more cycles. It pairs sampling edges with reference edges by index from the first, fits e(n) = e_inf + A(1 - a)^n to the tail, and prints phase error and jitter only from a settled run (fitted residual at the end at most 1 ps, rms residual at most 0.3 ps). The model then runs from the same start, and the two responses are compared about their own settled values. The model ran the same response in about 0.1 ms of CPU against about 1,000 CPU-s for the transistor run at tt.
 
 The loop bench runs the core on the supply network below, and the figures in the README come from the loop bench at commit 8d7e102 with the drivers on their own pad pair.
 
