@@ -16,7 +16,11 @@ HEADERS := $(wildcard $(addsuffix /*.hpp,$(SOURCE_DIRS)) model/*.hpp)
 TEST_SOURCES := $(filter-out tests/flow_report_tests.cpp,$(wildcard tests/*.cpp))
 TEST_OBJECTS := $(TEST_SOURCES:tests/%.cpp=$(OBJ)/tests/%.o)
 
-.PHONY: all unit check loop-tt loop-slow-edge loop-skew-edge loop-supply-step loop-rates plots params crossings band-step rj clean layout layout-plot datasheet flow
+# The kit and the flow scripts where .ci/run looks for them, unless the environment names others
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
+
+.PHONY: kit flow-scripts all unit check loop-tt loop-slow-edge loop-skew-edge loop-supply-step loop-rates plots params crossings band-step rj clean layout layout-plot datasheet flow
 
 all: $(BIN)/dllbench $(BIN)/unit_tests $(BIN)/datasheet $(BIN)/cellarea $(BIN)/flowreport $(BIN)/flow_report_tests $(BIN)/profile model
 
@@ -78,7 +82,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/dll.toml
 SIGNOFF_JOBS ?= $(shell nproc)
 
-check: all unit layout
+check: all unit layout | kit flow-scripts
 	@mkdir -p build/check
 	@pids=""; for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
 	  signoff run -j $(SIGNOFF_JOBS) $$config > build/check/$$(basename $$config .toml).txt 2>&1 & pids="$$pids $$!"; \
@@ -94,7 +98,7 @@ check: all unit layout
 RUN ?= build/signoff/dll
 CELL_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef
 
-datasheet: $(BIN)/datasheet
+datasheet: $(BIN)/datasheet | kit
 	@test -f $(RUN)/report.json || { echo "$(RUN) holds no finished sign-off run" >&2; exit 1; }
 	@commit=$$(git -C $(RUN) describe --always --dirty --abbrev=7) && \
 	  $(BIN)/datasheet --run $(RUN) --commit $$commit --doc doc/datasheet.md --lef $(CELL_LEF)
@@ -210,7 +214,7 @@ build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv:
 	@echo "run make loop-tt first" >&2; exit 1
 
 # Control logic through the stock OpenROAD flow, outputs in build/flow
-flow: $(BIN)/flowreport
+flow: $(BIN)/flowreport | flow-scripts
 	flow/run.sh
 
 # Drawn delay line (Magic batch on the kit's set-up) and its picture
@@ -218,7 +222,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/vcdl.gds
 
-build/layout/vcdl.gds: layout/vcdl.tcl
+kit:
+	@test -f "$(MAGICRC)" || { echo "make: no sky130A kit under PDK_ROOT ($(PDK_ROOT)); set PDK_ROOT to the folder that holds sky130A" >&2; exit 1; }
+
+flow-scripts:
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "make: no OpenROAD-flow-scripts in FLOW_HOME ($(FLOW_HOME)); set FLOW_HOME to its flow folder" >&2; exit 1; }
+
+build/layout/vcdl.gds: layout/vcdl.tcl | kit
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null
 	test -s $@

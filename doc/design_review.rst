@@ -892,3 +892,25 @@ operating points of the line's bias.
      - pump_current and the bias bench's rows at every corner in CI; the
        pump and bias benches at the crossings (outside CI); the pending
        item crossings.
+   * - 57
+     - On a fresh machine make loop-tt with PDK_ROOT unset stopped inside
+       Magic with no clear message, and the flow target behaved the same
+       way with FLOW_HOME unset.
+     - minor
+     - The Makefile takes the defaults of .ci/run (/opt/pdk and
+       /opt/orfs/flow) where the environment names none, and the layout,
+       check, datasheet and flow targets stop first with a message naming
+       the variable when the kit or the flow scripts are not found there.
+     - make layout with PDK_ROOT=/nokit and make flow with FLOW_HOME=/nokit
+       (both stop with the message), and make layout with both unset
+       (passes), run by hand at 00aefaa; .ci/run with an empty HOME.
+   * - 58
+     - With the threshold-reference bias the loop at ss had a per-cycle
+       gain of 0.028 at 200 MHz, and the run-length cap of 120 cycles left
+       its fitted residual at 1.74 ps against at most 1 ps, so every loop
+       row at ss gave no value (clean-clone CI run at 47b417b).
+     - serious
+     - The cap is 200 cycles. The same bench at ss ran 194 cycles and
+       settled with a residual of 0.16 ps (run at 00aefaa, extracted line,
+       schematic blocks).
+     - The loop bench's rows at ss in CI.

@@ -160,6 +160,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **model_agreement missed at tt after the bleed change (clean-clone CI run on the tree of commit da43f1c, 75.2% against at most 20%).** The line's new bleed moved the 200 MHz lock at tt from band 0 to band 1, near the top of its window. The loop started at -9.1 ps instead of the -50 ps planned, and the first cycles' errors (-9.1, -3.8, -0.7 ps) moved with vc held, so the comparison was made on a response no larger than the run's start-up. Cause: the line table is read with a CKIN of 16 to 60 ns a period, and at the loop's 5 ns the same path is slower, because the bias nodes ride on the stages' switching (vn 2.6 mV lower and vp 1.4 mV higher on average at 200 MHz than at 40 MHz). With vc held at 1.163 V in band 1 at tt the path read 5.288 ns at 40 MHz and 5.343 ns at 200 MHz on the extracted line, a shift of 55 ps, and the schematic line gave 48 ps with the new bleed and 57 ps with the old one (scratch decks from the loop bench's table deck, CKIN period changed), so the effect is not new, only larger where the lock now sits. Fix: the loop bench reads the path at its own rate at the model's lock vc in a deck of its own and scales the band's table by the ratio before it plans the start (`loop.rate_shift_ps`, +48.1 ps at tt, and -42.9 and +61.4 ps at ss and ff in the clean-clone CI run on the tree of 70a0c75). The same bench then started at -56.8 ps and gave 8.1% (loop bench at tt on the tree of db37fd5).
 - **The loop bench refused every run at 150 MHz (make loop-rates, tt and ss).** The path deck at the loop's rate was judged as not having reached its end. ngspice echoes six significant digits, and the bench compared the echoed last time point with the stop time within 1e-6 of it. With 6.667 ns periods the stop time is not round (1.28386376e-7 s read back as 1.28386e-7), which 100 and 200 MHz never showed. The line, loop and rj decks now share one end test with a tolerance of 1e-5 of the stop time, under which a run stopped one 10 ps step short at 128 ns still fails.
 - **The loop at tt, 100 MHz ran too few cycles for its own fit.** From the model's a = 0.17 the run-length rule gave 36 response cycles, fewer than the 40 that the tail fit needs. At 40 cycles the fit window started at release and took in the first, non-exponential cycles (rms 2.25 ps against at most 0.3 ps). Where the fit's least window is longer than 3/a, the run now grows by the difference, 54 cycles at tt, 100 MHz (fit rms 0.10 ps). Runs at 200 MHz are unchanged, because 3/a is already 40 or more there.
+- **The loop at ss did not settle in its 120 cycles with the threshold-reference bias (clean-clone CI run at 47b417b, extracted line, schematic blocks).** The 165 um bias resistor put the pump at 12.96 uA at ss, and with the line's gain there (6.4 ps/mV in band 0) the per-cycle gain at 200 MHz fell to 0.028. The run-length rule asked for 193 cycles and the cap of 120 left the fitted residual at 1.74 ps against at most 1 ps, so every loop row at ss gave no value. The cap is now 200 cycles. The same bench at ss on the tree of commit 00aefaa ran 194 cycles and settled with a residual of 0.16 ps (static phase error -0.46 ps, deterministic jitter 0.08 ps, model_agreement 4.1%), for 868 CPU-s of transistor run against 491 CPU-s before.
 - **The random-jitter bench's unkicked edges scattered four times more with the wider starving devices (rj bench at ss and ff).** The scatter rose from 0.38 to 1.61 ps at ss and from 0.17 to 0.69 ps at ff, because the line's bias still settled from its operating point after the three warm-up cycles, and at ss a single stage kick of 5.7 ps fell under four times the scatter, so the bench stopped. The kick deck now warms up for six cycles. With the scatter back at 0.27 ps, the driver kick of 15 fC then failed the linearity check at ss (the doubled kick gave 1.60 times the single shift against at least 1.6), so the driver is kicked with 10 fC.
 - **The model's supply-ride test read the lock's static error as part of the step (model_tests after make params on the bypassed line).** The test bounded each step's excursion at 85 to 105 ps and the excursion with no sensitivity at 5 ps, but the excursion is the sampling edge's whole error. With the detector's offset now from the pfd bench's tolerances the lock at 200 MHz, tt, -20 C sits 5.7 ps early, so the rise read -105.8 ps and the quiet ride 5.7 ps, and the clean-clone CI run at 36424a7 stopped in its unit tests. The test now reads each step against the ride with no sensitivity and holds that ride's error the same after both steps within 0.5 ps and inside the 30 ps detector budget; it passes with the old and the new parameter sets.
 
