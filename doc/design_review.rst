@@ -914,3 +914,17 @@ operating points of the line's bias.
        settled with a residual of 0.16 ps (run at 00aefaa, extracted line,
        schematic blocks).
      - The loop bench's rows at ss in CI.
+   * - 59
+     - The model bench's bandwidth sweep and lock time, and the logic
+       bench, run the model without the path's lag, the instant each edge
+       reads vc and the detector's share of the error, which the loop
+       bench measures at its own rate and gives its model. With the loop
+       bench's 200 MHz terms the greatest bandwidth rose from 2.76 to
+       3.20 MHz at tt, -20 C and from 3.55 to 4.52 MHz at ff, -20 C
+       (scratch program on the parameter files of the clean-clone CI run
+       at 47b417b, model).
+     - moderate
+     - None yet. The terms change with the rate, so the bench must
+       measure them at each lock point or over the sweep's range of
+       rates before its rows take them.
+     - Pending item model_rate_terms.
