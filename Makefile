@@ -206,12 +206,19 @@ loop-rates: all layout
 	done; done; exit $$status
 
 # Plots from the last typical loop run (gnuplot)
-plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv
-	gnuplot plots/tuning.gp
-	gnuplot plots/lock.gp
+# The titles name the tree whose benches left the runs, which PLOT_RUN can override
+PLOT_RUN ?= loop bench at $(shell git describe --always --dirty --abbrev=7)
+
+plots: build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv build/runs/ss_85/rj_phase_noise.csv
+	gnuplot -e "run='$(PLOT_RUN)'" plots/tuning.gp
+	gnuplot -e "run='$(PLOT_RUN)'" plots/lock.gp
+	gnuplot -e "run='$(subst loop bench,rj bench,$(PLOT_RUN)), extracted line, schematic blocks'" plots/phase_noise.gp
 
 build/runs/tt_27/line_table.csv build/runs/tt_27/loop_error.csv:
 	@echo "run make loop-tt first" >&2; exit 1
+
+build/runs/ss_85/rj_phase_noise.csv:
+	@echo "run make rj first" >&2; exit 1
 
 # Control logic through the stock OpenROAD flow, outputs in build/flow
 flow: $(BIN)/flowreport | flow-scripts
