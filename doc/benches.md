@@ -320,6 +320,7 @@ The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 C
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
+| 47b417b | 30.7 min | 126.0 CPU-min (7,467 s user, 92 s system) | the same cells and benches on a machine about 2.3 times faster (the tt loop's transistor run 445 against about 1,000 CPU-s); SIGNOFF FAIL, because the loop at ss did not settle in its 120 cycles; the four faults caught |
 | bfa18fe | 70.8 min | 346.1 CPU-min | the logic on its own pads, loop_100, the supply decks at each band's longest lock, the capacitor fault, the threshold-reference bias; SIGNOFF FAIL (bandwidth_typical at tt, -20 C, supply_f4_mv refused as printed, the fault); model runs beside its last 25 minutes |
 | dcdc5a6 | 41.1 min | 310.9 CPU-min | relock with room, the supply step and step back beside the model, the figures in the README; the loop at ss 30.9 CPU-min |
 | a36c97b | 40.9 min | 312.2 CPU-min | the same cells and benches as fa19a16 |
@@ -339,6 +340,10 @@ The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 C
 | 093075a | 56 min | 160.8 CPU-min | drivers on their own pad pair, the ff loop failed to settle ([Design failures, Logic and model](failures.md#logic-and-model)) |
 | 6491256 | 66 min | 188.4 CPU-min | over the budget |
 | 47b3152 | 62 min | 176.4 CPU-min | SIGNOFF PASS for dll |
+
+### Machine speed
+
+The CPU time of the same tree moves several times between machines and with the load. The line bench of 25d554d took 295 CPU-s a temperature at tt on the machine of the runs at fa19a16 to bfa18fe, against about 87 CPU-s in the CI run at e2b83a0, whose figures 25d554d kept, and on the machine of the run at 47b417b the tt loop's transistor run took 445 CPU-s against about 1,000 on the one before. One path deck took 64, 85 and 108 CPU-s with one, four and eight copies at once while an arithmetic loop took the same time in all three, so full load is billed in the shared cache and memory that the path decks lean on, 1.4 to 2.0 times the CPU of the decks run alone. The ratio receiver made the path decks about 1.2 times dearer (the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d beside it). Device bypass in the path decks and in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](failures.md#ci-time)).
 
 ### Figures against the run with shared decks
 
