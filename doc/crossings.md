@@ -92,7 +92,7 @@ The model bench was run at every crossing at -20 and 85 C on the tree of 00aefaa
 - **Bandwidth.** bandwidth_low, bandwidth_high and search_locks_everywhere are met at every crossing and temperature. The worst crossing for the bandwidth is fs_hot at -20 C, whose 4.37 MHz (20.1 uA into 2.47 pF) leaves 0.63 MHz to bandwidth_high. The narrowest loop is at ff_passives_high at 85 C (0.71 MHz with 12.4 uA into 3.14 pF). With xr1 at 131 um the same bench read 5.10 and 5.99 MHz at ff_hot_low and fs_hot at -20 C (tree of d256fe0), and now reads 3.78 and 4.37 MHz there. lock_time is met everywhere (3.1 to 5.5 us).
 - **bandwidth_typical.** signoff judged this row at the crossings too, because `--corner` takes the place of its corner list, and it exceeds 3.5 MHz at ff_hot_low, ss_passives_low and fs_hot at -20 C. The row holds at tt alone, so these are not misses, but they make most of the runs exit 1.
 - **Supply sensitivity at the lock points.** supply_sensitivity_lock is missed at ss_cold at -20 C (-4.19 ps/mV), at ss_passives_low at 85 C (-4.92 ps/mV) and at sf at both temperatures (-6.04 and -4.69 ps/mV). The worst lock point is the 100 MHz lock every time, in band 2 at ss_cold and in band 3 at the others. That is the longest path, where the line's share of the path is largest, and the line's replica current follows VDD through its bias. ss_cold is the ss sign-off corner at -20 C, where the pending item on the same row reads -4.21 ps/mV at 26d044b.
-- **Supply steps.** supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back are missed at ss_passives_low at 85 C and at sf at 85 C. After the 50 mV steps at 100 MHz the model's edges moved by up to 5.96 and 6.37 ns, the band changed six times, the search restarted four times, and LOCK was still low 3 us after the step. Both 100 MHz locks lie in band 3 just under VCMON's inner top (vc at 1.212 V and 1.2310 V against an inner top of 1.2312 V). The likely cause follows from the tracking rule. A 50 mV drop moves the path by 246 and 235 ps, more than LOCKWIN's window there (138 and 113 ps), so LOCK falls. vc must then rise to pull the path back while the inner top, a share of VDD, falls by 36 mV, and tracking does not take LOCK again with the inner top crossed, so the search runs again. The model's ride was not traced edge by edge to confirm this. Every other point recovers within 0.25 us with no band change, including sf at -20 C, whose 300 ps step starts from a band-3 lock 43 mV under the inner top.
+- **Supply steps.** supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back are missed at ss_passives_low at 85 C and at sf at 85 C. After the 50 mV steps at 100 MHz the model's edges moved by up to 5.96 and 6.37 ns, the band changed six times, the search restarted four times, and LOCK was still low 3 us after the step. Both 100 MHz locks lie in band 3 just under VCMON's inner top (vc at 1.212 V and 1.2310 V against an inner top of 1.2312 V). The likely cause follows from the tracking rule. A 50 mV drop moves the path by 246 and 235 ps, more than LOCKWIN's window there (138 and 113 ps), so LOCK falls. With the band-3 line gain there (about 9 ns/V, line tables of the same runs) vc must rise by 26 to 28 mV to pull the path back, which takes it past the inner top (19 and 0.2 mV above the lock), and tracking does not take LOCK again with the inner top crossed, so the search runs again. The model's ride was not traced edge by edge to confirm this. Every other point recovers within 0.25 us with no band change, including sf at -20 C, whose 300 ps step needs about 29 mV of vc from a band-3 lock 43 mV under the inner top.
 
 ## Random jitter
 
