@@ -887,8 +887,10 @@ operating points of the line's bias.
        16.6 to 24.3 uA over the sign-off corners and crossings (pump bench
        at add9bac, schematic). The model's bandwidth at the sign-off ff
        corner is 4.69 MHz, and at the cold, passives-low crossings it
-       misses bandwidth_high (5.10 MHz at ff, 5.99 MHz at fs, 1.71 V,
-       -20 C; model bench on the tree of d256fe0), which stays open.
+       missed bandwidth_high (5.10 MHz at ff, 5.99 MHz at fs, 1.71 V,
+       -20 C; model bench on the tree of d256fe0). With xr1 at 165 um the
+       crossings at 00aefaa give 13.4 to 18.2 uA and at most 4.37 MHz
+       (fs, 1.71 V, -20 C, passives low).
      - pump_current and the bias bench's rows at every corner in CI; the
        pump and bias benches at the crossings (outside CI); the pending
        item crossings.

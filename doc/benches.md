@@ -255,7 +255,7 @@ A change is tried by editing the bench under `benches/` or the cell under `cells
 
 ## Crossing and band step runs
 
-The crossing runs (`make crossings`, outside CI) are in [Crossing runs](crossings.md), made at commit de4f7d2 with the detector of our own and the drawn line, and run again for the pfd bench at 521d246 and for the rx and drv benches at 7ca7e72. One project row misses at one crossing and stays on the pending list (item crossings): pump_current at ss, 1.71 V, 85 C with the passives low (29.5 uA against at most 27.5 uA). pfd_through_zero at ss, 1.71 V, -20 C with the passives high, missed at de4f7d2, is met since the pump's dump buffer has long mirrors and the up and dn windows are matched.
+The crossing runs (`make crossings`, outside CI) are in [Crossing runs](crossings.md), made last at commit 00aefaa with the threshold-reference bias, with the model bench at every crossing at -20 and 85 C and the rj bench at ss, 1.71 V, -20 C and at ss with the passives low. Every block row is met at all eight crossings. The model bench misses supply_sensitivity_lock at the 100 MHz lock at four crossings and the supply-step rows at two, with the 100 MHz lock in band 3 next to VCMON's inner top (pending item crossings).
 
 `dllbench bandstep`, run outside CI by `make band-step` at tt, ss and ff and both temperatures, follows the first 28 edges after a band step up and back (band 1 to 2, vc in mid-window) and counts those more than 10 ps off the settled delay, against the 20 reference edges that the logic waits before it releases the loop. Its runs are in [Band step runs](band_step.md).
 

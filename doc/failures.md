@@ -91,7 +91,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **Mends of the bias that were not taken (DC operating points of the bias alone into the pump's diode, all eleven corners).** A standard-Vt PMOS mirror (16/0.5, 32/0.5, 16/0.35) fitted at tt but not at -20 C, where its Vsg of about 1 V left no room for the follower and the resistor, so vx sat at the rail and the loop did not regulate. A narrower xn1 (2/1 or 1/1, at more overdrive) cut the spread of the current only from 1.45 to 1.42 times, at 70 to 180 mV less headroom.
 - **The low-Vt mirror leaked with the bias off (bias bench, schematic).** At 805cce4 ibias carried 27 nA at fs_hot and 8.1 nA at ff_hot_low with en low, because the low-Vt PMOS leak at Vgs = 0. A standard PMOS switch (8/0.15) now feeds the mirror's common source and opens with en. It takes 12 to 16 mV, and the leakage falls to 6.8 and 2.5 nA there, set by the switch itself (add9bac). The pump then read 16.6 uA at ss, 19.94 uA at tt and 24.3 uA at ff, and 17.2 to 23.3 uA at the crossings, with pump_match at most 0.65% (pump bench of 2e379c8 and bias bench at every corner and crossing, schematic). The detector bench's rows held at tt, ss and ff, with every zero between -6.2 and +2.3 ps (pfd bench, schematic).
 - **The threshold-reference bias lifts the bandwidth at the cold, passives-low crossings (model bench at ff_hot_low and fs_hot on the tree of d256fe0, schematic blocks, extracted line).** Its current no longer falls with the temperature as the beta multiplier's did, and it still follows the resistor as 1/R. With the passives low the loop capacitor is 2.47 pF against 2.80 pF at tt, so at -20 C the pump's 23.4 uA at ff, 1.71 V gave 5.10 MHz and its 25.6 uA at fs, 1.71 V gave 5.99 MHz against at most 5 MHz. At 85 C the same crossings give 3.27 and 3.75 MHz, and the sign-off ff corner (1.89 V, -20 C, passives low) gives 4.69 MHz with 24.3 uA (model bench, scratch run). The beta multiplier was never run at these points, so whether it met the row there is not known. Not mended yet. A current about a fifth lower would bring fs, -20 C to about 4.8 MHz and keep every crossing's pump current above 13 uA (scaling of the runs above, not a run).
-- **bandwidth_typical missed at tt, -20 C with the threshold-reference bias (clean-clone CI run at bfa18fe).** The model put the greatest bandwidth at 3.64 MHz against at most 3.5 MHz (2.90 MHz with the beta multiplier at dcdc5a6), because the new bias gives more current in the cold. xr1 went from 131 to 165 um (bd831b5), about a fifth less current: the model bench at tt, -20 C then gave 2.76 MHz, at fs, 1.71 V, -20 C, passives low 4.37 MHz, and the pump bench 15.6, 12.96 and 19.1 uA at tt, ss and ff (scratch runs, schematic blocks, extracted line). The crossings were not run again with it.
+- **bandwidth_typical missed at tt, -20 C with the threshold-reference bias (clean-clone CI run at bfa18fe).** The model put the greatest bandwidth at 3.64 MHz against at most 3.5 MHz (2.90 MHz with the beta multiplier at dcdc5a6), because the new bias gives more current in the cold. xr1 went from 131 to 165 um (bd831b5), about a fifth less current: the model bench at tt, -20 C then gave 2.76 MHz, at fs, 1.71 V, -20 C, passives low 4.37 MHz, and the pump bench 15.6, 12.96 and 19.1 uA at tt, ss and ff (scratch runs, schematic blocks, extracted line). The crossings run again at 00aefaa met bandwidth_high everywhere, at worst 4.37 MHz at fs, 1.71 V, -20 C, passives low ([Crossing runs](crossings.md)).
 - **The pump bench measured nothing at sf_cold.** It timed the preset to the VCMON top (0.78 of VDD), and at sf, -20 C the preset buffer settles at 0.769 of VDD, so the measure failed, other figures rested on it and signoff voided the run along with pump_current and pump_match. The rise is now timed to 10 mV under the level that the buffer settles at (preset_reach_ns), and the bench prints the settled level's margin to the top (preset_top_margin_mv, -18.8 mV at sf_cold). The new measure has no default, so a preset that never rises still voids the run (tt deck run by hand with the preset held low). At sf_cold the pump reads 19.26 uA and 0.53% (add9bac). The buffer's low level there is not mended.
 
 ## Monitors and divider
