@@ -208,8 +208,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **A flat line failed the supply deck's settle check (line bench, tt, 85 C, 10 ns path).** With the new bleed the change after a 5 mV step was only -2.53 ps and the edges scattered by about 1 ps (9.1755, 9.1785, 9.1785 and 9.1774 ns) at reltol 3e-4, over the 0.5 ps floor of the check. The supply decks now run at reltol 1e-4 with trtol 1, and the same corner gave -0.19 ps/mV with its last two edges 0.12 ps apart.
 - **The 10 ns path was measured at 8.8 to 9.3 ns (line bench, every corner, clean-clone CI run on the tree of 70a0c75).** The supply step's vc was interpolated in ln D between a band's floor and top, the only rows the line bench measures, and the delay's bend put the 5 ns path at 4.43 to 4.68 ns and the 10 ns one at 8.8 to 9.3 ns, so the rows read the sensitivity of shorter paths than they name (ss, -20 C: -3.19 ps/mV at 8.91 ns). 1/D follows vc almost linearly, and interpolated between the same rows it places the paths at 4.78 to 5.00 ns and 9.86 to 10.14 ns (line bench at 98a6b85), where ss, -20 C reads -3.44 ps/mV against 4.
 - **The new bleed raised the line's gain and its bias noise at tt (clean-clone CI run on the tree of 70a0c75, extracted line).** bandwidth_high rose from 3.36 to 4.07 MHz (ff, 85 C), so the pump current may now rise about 1.23 times there before the 5 MHz row, against the 1.48 times that pump_current's bound of 27.5 uA was set from. random_jitter at tt rose from 7.72 to 9.28 ps, the line bias's share from 6.48 to 8.25 ps, with the 100 MHz lock in band 2 at both; at ss it fell from 9.30 to 7.03 ps with the lock moved from band 1 to band 2. Both rows are met. Not mended here; the random-jitter margin and the pump current's spread are open items of their own.
-- **The 100 MHz lock at ss, -20 C read -4.19 ps/mV (model bench, clean-clone CI run at 47b417b, extracted line).** Band 1 reached down only to 105 MHz there, so the search locked 100 MHz in band 2 near its fast end (vc 1.106 V), where the stage current is largest. We reran the model bench at ss, -20 C on the tree of 00aefaa and it read the same -4.193 ps/mV (extracted line), and -3.630 ps/mV with the schematic line, which locks 100 MHz in band 2 at vc 1.025 V.
-- **Where the sensitivity comes from (scratch decks of the path at ss, -20 C, the netlists of that run, extracted line).** The decks hold vc and step VDD as the bench's supply deck does, and split the delay at the line's input and output. At the band 2 lock the path read -4.27 ps/mV: -0.59 ps/mV from the receiver, phase generator and driver, -2.02 ps/mV from the stages with vp and vn held by ideal sources, and the remaining -1.67 ps/mV from the replica. At band 1's lowest lock (vc 0.962 V, 9.52 ns) the three parts read -0.59, -1.38 and -1.47 ps/mV. In dc checks of the replica the vc branch and the bleed rise 0.012 to 0.014%/mV, while the mirror xmmp adds 0.017%/mV by channel-length modulation, so vn rises 47 to 65 uV per mV of VDD from 0.962 to 1.106 V. With the bias held, starving devices of twice the length (14/1.4 and 5/2) left the stage part at -2.04 ps/mV, and core devices of twice the width took it to -1.03 ps/mV. Near band 2's fast end the core inverters, whose gates swing to VDD, still share in setting the current, so the current follows VDD.
+- **The 100 MHz lock at ss, -20 C read -4.19 ps/mV (model bench, clean-clone CI run at 47b417b, extracted line).** Band 1 reached down only to 105 MHz there, so the search locked 100 MHz in band 2 near its fast end (vc 1.106 V), where the stage current is largest. The model bench at ss, -20 C on the tree of 00aefaa read the same -4.193 ps/mV (extracted line), and -3.630 ps/mV with the schematic line, which locks 100 MHz in band 2 at vc 1.025 V.
+- **Where the sensitivity comes from (scratch decks of the path at ss, -20 C, the netlists of that run, extracted line).** The decks hold vc and step VDD as the bench's supply deck does, and split the delay at the line's input and output. At the band 2 lock the path read -4.27 ps/mV: -0.59 ps/mV from the receiver, phase generator and driver, -2.02 ps/mV from the stages with vp and vn held by ideal sources, and the remaining -1.67 ps/mV from the replica. At band 1's lowest lock (vc 0.962 V, 9.52 ns) the three parts read -0.59, -1.38 and -1.47 ps/mV. In dc checks of the replica the vc branch and the bleed rise 0.012 to 0.014%/mV, while the mirror xmmp adds 0.017%/mV by channel-length modulation, so vn rises 47 to 65 uV per mV of VDD from 0.962 to 1.106 V. With the bias held and the devices resized in the extracted netlist, starving devices of twice the length (14/1.4 and 5/2) left the stage part at -2.04 ps/mV, and core devices of twice the width took it to -1.03 ps/mV. Near band 2's fast end the core inverters, whose gates swing to VDD, still share in setting the current, so the current follows VDD.
 - **Core inverters 1.5 times wider (taken, commit ecc3f37).** The core devices are now 4.5/0.15 (PMOS) and 2.25/0.15 (NMOS), and the line was redrawn with the same straps. The extra load also slows every band, so at ss, -20 C band 1 reaches 100 MHz and the search no longer goes to band 2 there. Twice the width was not taken, because the band 0 path at the window top at ss, 85 C rose from 4.12 to 4.77 ns in the scratch decks, against 4.40 ns at 1.5 times. `signoff run signoff/vcdl.toml` passed (DRC, LVS and the line's block bench). Model bench at ecc3f37 (extracted line, schematic blocks), supply_sensitivity_lock at every corner:
 
 | corner | worst lock point | other lock points | bandwidth_low, bandwidth_high |
