@@ -221,7 +221,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 | ff 1.89 V, -20 C | +0.27 ps/mV (100 MHz, band 3) | +0.05 (200 MHz, band 1), +0.08 (198 MHz, band 1), +0.11 ps/mV (151 MHz, band 2) | 2.14, 3.48 MHz |
 | ff 1.89 V, 85 C | +1.50 ps/mV (100 MHz, band 3) | +0.57 (200 MHz, band 1), +0.80 (187 MHz, band 1), +1.06 ps/mV (145 MHz, band 2) | 1.23, 2.14 MHz |
 
-Every other model row held at the six points (search_locks_everywhere, lock_time and the four supply step rows). The loop bench at tt (ecc3f37) settled: static_phase_error -3.84 ps, deterministic_jitter 0.19 ps, power 4.49 mW and model_agreement 5.9%. The line bench at ecc3f37 met every row at the six points (figures in Benches and CI, Line bench), and supply_sensitivity_long at ss, -20 C reads -2.85 ps/mV, its 10 ns path now in band 0. The change costs margin at ss, 85 C: range_short rose from 4.24 ns (clean-clone CI run at dcdc5a6) to 4.71 ns against at most 5 ns, and the 200 MHz lock sits higher in band 0's window, where the line's gain is lower, so bandwidth_low fell from 1.36 MHz (same CI run) to 0.79 MHz against at least 0.5 MHz. At ss, -20 C it fell from 1.46 to 1.24 MHz (model bench at 00aefaa and at ecc3f37). The rj bench at ecc3f37 read random_jitter 8.06 ps at ff (8.17 ps in the clean-clone CI run at dcdc5a6). At ss it stopped on its own kick check (vn: the doubled kick gave 1.59 times the single kick's shift, more than 20% off 2), so ss has no figure there. At tt it read 6.11 ps (6.02 ps in the same CI run), and random_jitter_stretch stays missed at both. The mismatch and crossing runs were not made with the wider core.
+Every other model row held at the six points (search_locks_everywhere, lock_time and the four supply step rows). The loop bench at tt (ecc3f37) settled: static_phase_error -3.84 ps, deterministic_jitter 0.19 ps, power 4.49 mW and model_agreement 5.9%. The line bench at ecc3f37 met every row at the six points (figures in Benches and CI, Line bench), and supply_sensitivity_long at ss, -20 C reads -2.85 ps/mV, its 10 ns path now in band 0. The change costs margin at ss, 85 C: range_short rose from 4.24 ns (clean-clone CI run at dcdc5a6) to 4.71 ns against at most 5 ns, and the 200 MHz lock sits higher in band 0's window, where the line's gain is lower, so bandwidth_low fell from 1.36 MHz (same CI run) to 0.79 MHz against at least 0.5 MHz. At ss, -20 C it fell from 1.46 to 1.24 MHz (model bench at 00aefaa and at ecc3f37). The rj bench at ecc3f37 read random_jitter 8.06 ps at ff (8.17 ps in the clean-clone CI run at dcdc5a6). At ss it stopped on its own kick check (vn: the doubled kick gave 1.59 times the single kick's shift, more than 20% off 2), so ss has no figure there. At tt it read 6.11 ps (6.02 ps in the same CI run), and random_jitter_stretch stays missed at both. The loop_100 bench at tt (ecc3f37) read deterministic_jitter_100mhz 0.31 ps. The mismatch and crossing runs were not made with the wider core.
 
 ## Mismatch bench
 
