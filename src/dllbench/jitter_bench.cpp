@@ -78,8 +78,8 @@ const std::vector<KickNode> kickNodes = {
     {"stage_fall", "xpath.xline.s5", "xpath.xline.s4", "", Edge::Falling, 0.35e-15, false, "line_stage", 5},
     {"stage_rise", "xpath.xline.s6", "xpath.xline.s5", "", Edge::Rising, 0.35e-15, false, "line_stage", 5},
     {"drv", "xpath.ph_data", "xpath.ck_dl", "xpath.xphgen.refback", Edge::Falling, 10e-15, false, "drv", 1}, // at 15 fC the doubled kick gave 1.60 times the single shift at ss (rj bench, extracted line)
-    {"vn", "xpath.xline.vn", "", "", Edge::Rising, 0.4e-15, true, "line_bias", 1},
-    {"vp", "xpath.xline.vp", "", "", Edge::Rising, 0.4e-15, true, "line_bias", 1},
+    {"vn", "xpath.xline.vn", "", "", Edge::Rising, 0.3e-15, true, "line_bias", 1}, // at 0.4 fC the doubled kick gave 1.59 times the single shift at ss with the wider core inverters (rj bench, extracted line)
+    {"vp", "xpath.xline.vp", "", "", Edge::Rising, 0.3e-15, true, "line_bias", 1},
 };
 constexpr double vcCharge = 1.5e-15;
 
