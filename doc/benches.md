@@ -134,7 +134,7 @@ We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kick
 | ck_rx | the receiver, counted a second time for the replica receiver | 10 fC | rx |
 | s5 | the five stages whose output falls for the tracked edge | 0.35 fC | line_stage |
 | s6 | the five stages whose output rises | 0.35 fC | line_stage |
-| vn, vp | the line's replica bias | 0.3 fC | line_bias |
+| vn, vp | the line's replica bias | 0.4 fC | line_bias |
 | ph_data | the phase generator's CK_DATA output | 10 fC | drv |
 | vc | charge from the pump | 1.5 fC | pump |
 
