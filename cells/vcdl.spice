@@ -40,8 +40,8 @@ xrrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=36 $ about 35 kOhm with 0.28 
 xmrp vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ low-Vt diode keeps vp high enough for xmrn to stay saturated at the window top
 xmmp vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ copies the replica current into the NMOS diode
 xmmn vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the pull-down starving gates
-xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds vp against switching kicks, kept small so vp follows a vc step within a few ns
-xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds vn against switching kicks
+xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds vp against switching kicks and filters the replica's noise
+xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds vn against switching kicks and filters the mirror's noise
 
 * BAND DECODE
 * Gray code in (band1 band0: 00, 01, 11, 10), thermometer out: g1 from band 1 up,
