@@ -236,6 +236,34 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
   - Both changes together, 15 um capacitors, four following edges: 6.30 ps (bias 4.30 ps, stages 4.58 ps, flicker 14%). The larger devices cut the bias flicker to 4.1 ps2, but the bias white part rose to 14.3 ps2 and the stages rose at the lower lock vc (1.154 V against 1.174 V).
   - Both changes with 21 um capacitors, six following edges and 20 warm-up cycles: 5.55 ps (bias 3.40 ps, stages 4.37 ps, flicker 16%). The bias now settles over about 15 cycles after the start, and with three warm-up cycles the first baseline raised the scatter to 2.6 ps and the bench refused the run. The vc kick reads 0.76 of the model's Kdl/C (the check allows 0.7), because edges 3 and 4 after it have not settled, and the bias pole comes closer to the 1.7 MHz loop bandwidth. The loop was not simulated with these capacitors, and each takes 441 um2 against 25 um2.
   The white and flicker parts above were split from each run's spectra outside the bench. On the schematic at ss, 6 ps leaves the bias at most 3.8 to 4.2 ps beside the stages, which only the 21 um capacitors with the larger devices reach, at a risk to the loop that was not checked. On the extracted line the stages alone give 5.6 ps at ss, so the bias would have to stay under about 2.1 ps, and the row also needs the stages' noise lowered, which costs current or delay range. The row stays unmet with its best figure on the extracted line, 6.28 ps at ff and 9.45 ps at the worst corner, ss.
+- **Attempts on the bias noise on the present line (rj bench at ss and ff, loop bench at ss and ff, all on the schematic line).** The bias capacitors in these attempts are not drawn, so every run below used `--schematic` (`signoff sim signoff/dll.toml rj --corner ss --schematic -j 1`, the same at ff, and the loop bench likewise). The rj bench at commit 00aefaa refused the unchanged schematic line at ss, because with one following edge the doubled kick into vp gave 1.56 times the single one, and the first following edge carried 44 to 46% of a bias kick's shift. Every rj run below therefore counts five following edges and starts with twelve warm-up cycles (commit 573b62f, bench constants alone). The last counted edge then carries at most 5.4% of a bias kick's shift, and the bench takes about 45% more CPU time (677 against 466 CPU-s at ss). At ff the unchanged line reads 9.32 ps with one following edge and 9.15 ps with five.
+
+  We also ran the bench's vn and vp noise decks again outside the bench with ngspice's per-device summary (unchanged line, ss). The flicker noise of the vc branch xmrn gives 89% of vp's noise current at 100 kHz, and that of the NMOS diode xmmn gives 93% of vn's. At 20 MHz vp's noise comes from the thermal noise of xmrp and xmrn (about 36% each) and the flicker tail of xmrn (22%), and vn's from xmmn (50% thermal, 26% flicker) and xmmp (23% thermal). The third attempt follows from this split.
+
+  | commit | bias change | corner | rms | bias | stages | bias white, flicker | flicker share | vc kick over Kdl/C |
+  |---|---|---|---|---|---|---|---|---|
+  | 573b62f | none | ss | 9.38 ps | 8.34 ps | 4.27 ps | 45.5, 24.0 ps2 | 32.9% | 0.98 |
+  | 573b62f | none | ff | 9.15 ps | 8.41 ps | 3.57 ps | 49.1, 21.6 ps2 | 36.7% | 1.04 |
+  | 4b7faca | xcvp and xcvn at 15 um | ss | 7.68 ps | 6.39 ps | 4.24 ps | 22.6, 18.2 ps2 | 37.5% | 0.81 |
+  | 4b7faca | xcvp and xcvn at 15 um | ff | 8.13 ps | 7.31 ps | 3.53 ps | 32.7, 20.7 ps2 | 44.2% | 0.92 |
+  | 2138c04 | 15 um, every bias device at four times its area | ss | 6.94 ps | 5.26 ps | 4.51 ps | 23.2, 4.4 ps2 | 13.1% | 0.75 |
+  | 2138c04 | 15 um, every bias device at four times its area | ff | 7.42 ps | 6.24 ps | 3.99 ps | 31.1, 7.8 ps2 | 17.8% | 0.92 |
+  | 45ba26b | 15 um, xmrn at sixteen times, xmmn at four times | ss | 6.67 ps | 4.96 ps | 4.44 ps | 20.4, 4.1 ps2 | 13.1% | 0.77 |
+  | 45ba26b | 15 um, xmrn at sixteen times, xmmn at four times | ff | 6.67 ps | 5.50 ps | 3.75 ps | 25.3, 4.9 ps2 | 16.8% | 0.92 |
+
+  The devices keep their W/L (xmrn 1/2 and xmmn 2/2 in the second attempt, with xmrb 8/2 and xmrp and xmmp 5.6/1.4; xmrn 2/4 and xmmn 2/2 in the third, with the PMOS mirror left at the stages' length). The white and flicker parts were split from each run's edge-time spectra outside the bench, taking the level at 50 MHz over the loop's high-pass as the white part. The 15 um capacitors halve the bias white part at ss, as on the earlier line, and leave its flicker part, which the larger xmrn and xmmn then cut by a factor of four. In the second attempt the stages rose at ss (4.51 against 4.24 ps), and the vp kick's doubled-kick ratio fell to 1.78, near the bench's 1.6. The third attempt keeps xmrp and xmmp at 0.7 um, the length of the stages' pull-up, and gives the lowest figures.
+
+  We ran the loop bench with the third attempt at ss and ff and with the unchanged line at ss (`signoff sim signoff/dll.toml loop --corner ss --schematic -j 1`, schematic line). At commit 45ba26b the loop bench refused the attempt at ss, because after the rate deck's twelve warm-up edges the path at the loop's rate had not settled (its read delays spanned 2.05 ps against the bench's 2 ps). The figures below come from forty warm-up edges and 150 ns read after the vc step (commit b64592e, loop bench constants alone), and the unchanged line ran with the loop bench of commit 00aefaa.
+
+  | line | corner | locked | spe_ps | dj_pp_ps | model_error_pct | fitted gain | model gain | line_lag_ns | cycles |
+  |---|---|---|---|---|---|---|---|---|---|
+  | unchanged (573b62f) | ss | 1 | -0.91 | 0.14 | 0.78 | 0.0324 | 0.0309 | 8.88 | 180 |
+  | third attempt (b64592e) | ss | 1 | -1.29 | 0.17 | 4.51 | 0.0414 | 0.0359 | 18.5 | 143 |
+  | third attempt (b64592e) | ff | 1 | -2.13 | 1.08 | 2.22 | 0.0542 | 0.0489 | 7.35 | 111 |
+
+  The 15 um capacitors double the line's lag at ss, and the model's agreement falls from 0.78 to 4.51%, inside the 20% allowed. Every loop row was met on the schematic at ss and ff (static_phase_error, deterministic_jitter, power, lock_typical, lock_every_corner, model_agreement, late_step_sign, supply_ripple_f4). The unchanged line's loop was not run at ff, so the ff figures have no baseline beside them.
+
+  No attempt meets random_jitter_stretch on the schematic, because the stages alone give 4.4 to 4.5 ps at ss. The third attempt gives 8 ps or less at ss and ff (6.67 ps at both) with the loop settled and its rows met there. tt was not run with any attempt, and none of them was run on the extracted line, where the capacitors would have to be drawn first (225 um2 each against 25 um2).
 - **The reference side in the rj bench overran the bench's time-out (rj bench at tt, commit 3bfd50c).** The bench took four more kick nodes, xbuf_ref.mid, ref_early, xdlyref.n1 and ref, timed at ref and low-passed as the replica receiver, with the detector and LOCKWIN loading ref. That added 96 cycles to the kick transient, 307 in all, and at tt beside two other runs signoff stopped the bench at its 30 minutes with 82% of the transient done. CI would then leave random_jitter unmeasured, so the change was reverted and the reference side is estimated below. A kick into ref also proved unfit to be timed at ref itself: 2 fC at its crossing moved ref by -1.3 ps and 4 fC by -1.9 ps, only 1.46 times, because the kick lands on the crossing that times it. Timed at LOCKWIN's input inverter, 3 and 6 fC into ref gave 1.83 times and the other three nodes 1.80 to 1.97 times (trial kicks at ss_cold, schematic). A later attempt could let the reference kicks share the cycles of the vn and vp kicks, which do not move ref, and keep the transient at its present length.
 - **Reference buffer and DLYREF, estimated outside the bench (scratch runs at tt, schematic).** The reference side reaches the sampling edge as RXR does, through the detector, low-passed by the loop. A scratch deck at tt drives two buffers and DLYREF from a 100 ps source edge, with LOCKWIN, the enabled detector and the pump with its bias as loads (vc held at 0.9 V). It carries 20 kicks into each of the four nodes at the bench's kick times, timed at LOCKWIN's refb, where unkicked edges scattered 0.01 ps. The noise comes from the bench's own .noise cases for the same nodes, which the tt run of 3bfd50c wrote from the path's timing run, and the integration is the bench's, with the low-pass at a = 0.120 from 10 kHz to 50 MHz. The figures are in the table below. Together they give 0.038 ps, about two thirds of it flicker, against 6.02 ps for the whole path at tt in the clean-clone CI run at dcdc5a6. The source in the scratch deck drives the reference buffer with a faster edge than RX does, and the estimate was not made at ss or at the crossings.
 
