@@ -32,16 +32,16 @@ xmtp tapo s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * REPLICA BIAS
 * Both starving gates follow one replica branch, so the stage current is a copy of
 * the replica current (vc branch plus bleed) at every vc in the window.
-xmrn vp vc vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vc branch of the replica, long L for low flicker noise
+xmrn vp vc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ vc branch of the replica, long L for low flicker noise
 * The bleed is driven from vn, so vp's rise with the supply does not reach its current.
 * This closes a positive loop through the mirror, with a gain near 0.2 at the floor (ss, -20 C).
 xmrb vp vn rb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed, low Vt for headroom over xrrb (line bench, extracted line)
 xrrb rb vss vss sky130_fd_pr__res_high_po w=0.35 l=36 $ about 35 kOhm with 0.28 to 0.52 V across it from the vc floor to the top at tt, -20 to 85 C (dc operating points, schematic)
 xmrp vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ low-Vt diode keeps vp high enough for xmrn to stay saturated at the window top
 xmmp vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.7 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ copies the replica current into the NMOS diode
-xmmn vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the pull-down starving gates
-xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds vp against switching kicks and filters the replica's noise
-xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ holds vn against switching kicks and filters the mirror's noise
+xmmn vn vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode for the pull-down starving gates
+xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds vp against switching kicks, kept small so vp follows a vc step within a few ns
+xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds vn against switching kicks
 
 * BAND DECODE
 * Gray code in (band1 band0: 00, 01, 11, 10), thermometer out: g1 from band 1 up,

@@ -164,7 +164,7 @@ PlateFigures measurePlates(const Workspace& workspace, const Shared& shared, con
 // 1.163 V, scratch decks, with floating plates), and at the 200 MHz lock +48, -43 and +61 ps at tt, ss
 // and ff (loop bench, clean-clone CI run on the tree of 70a0c75). The loop bench reads the path at its own rate at one vc and
 // scales the band's table by the ratio.
-constexpr int rateWarmupEdges = 40;   // edges before the first one read, past the plates' start
+constexpr int rateWarmupEdges = 12;   // edges before the first one read, past the plates' start
 constexpr int rateReadEdges = 6;      // edges read, whose delays are averaged
 constexpr double rateSpread = 2e-12;  // largest spread of the read delays that counts as settled
 
@@ -185,7 +185,7 @@ std::vector<double> pairedDelays(const std::vector<double>& references, const st
 // only the part after RX counts. The rate deck therefore runs on the package and grid model with
 // the loop's CKIN edge, and after its read edges steps vc up by about 1% of the period in path,
 // the loop's own start, at about the instant that the pump moves it in the loop.
-constexpr double rateLagSpan = 150e-9;    // edges read after the step cover at least this
+constexpr double rateLagSpan = 45e-9;     // edges read after the step cover at least this
 constexpr double rateLagShare = 0.01;     // path change of the step as a share of the period
 constexpr double rateLagLeast = 2e-3, rateLagMost = 20e-3;  // vc step limits
 constexpr double rateLagOffset = 0.4e-9;  // from the CKIN edge to the step, near the PFD's ref edge

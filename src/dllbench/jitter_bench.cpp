@@ -24,10 +24,10 @@ namespace {
 // with four following edges at ss, schematic). Larger
 // capacitors need more (four for 15 um), otherwise the tail of each kick lands on the next kick.
 constexpr int kicksPerNode = 20;
-constexpr int biasFollowing = 5;        // unkicked edges counted after a bias kick
+constexpr int biasFollowing = 1;        // unkicked edges counted after a bias kick
 constexpr int denseKicks = 13;
 constexpr int kicksBetweenBaselines = 10;
-constexpr int warmupCycles = 12;    // the line's bias settles from its operating point over about four edges at 100 MHz
+constexpr int warmupCycles = 6;     // the line's bias settles from its operating point over about four edges at 100 MHz
 constexpr int timingCycles = 8;
 constexpr int trackedLaunch = 6;        // launch measured in the timing run
 constexpr double kickRamp = 5e-12;      // triangle 10 ps wide
