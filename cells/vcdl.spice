@@ -2,8 +2,8 @@
 
 * STARVED INVERTER
 xmps pt vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.7 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ pull-up starving at 2.5 times the replica current, which makes up for the plates' bypasses in band 0; L twice the low-Vt minimum
-xmpi s in pt vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ core pull-up. At 3 um it took part of the current at band 2's fast end (ss, -20 C), so the path followed VDD
-xmni s in nb vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.15 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ core pull-down, scaled with the pull-up
+xmpi s in pt vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ core pull-up, wide so the starving device sets the current up to the window top
+xmni s in nb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ core pull-down, wide for the same reason
 xmns nb vn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pull-down starving at 2.5 times the diode current, matching the pull-up
 
 * BAND CAPACITORS

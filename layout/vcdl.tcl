@@ -209,7 +209,7 @@ set ns [dev nfet_01v8 2.5 1 t $XS $NB]
 set ps [dev pfet_01v8_lvt 7 0.7 b $XS $PT]
 # The core devices carry metal1 only where their straps land, which halves the
 # stage node's coupling to nb and pt.
-lassign [inverter $XI 2.25 4.5 {viasrc -40 viadrn +33} {viasrc +20 viadrn +23}] ni pi
+lassign [inverter $XI 1.5 3.0 {viasrc -40 viadrn +50} {viasrc +20 viadrn +35}] ni pi
 set nt [dev nfet_01v8 0.42 0.15 t $XT [expr {$NT - 0.42}]]
 set pt [dev pfet_01v8 0.84 0.15 b $XT [expr {$PB + 0.84}]]
 rect m1 [expr {$XT - $PAD_X}] [expr {$NT + $NFET_PAD - $PAD_Y}] [expr {$XT + $PAD_X}] [expr {$PB - $PFET_PAD + $PAD_Y}]
@@ -221,7 +221,7 @@ to_vdd $ps
 to_vdd $pt
 
 # starving devices to the core inverter
-rect m1 [lindex $ns 2] [expr {[lindex $ni 4] + 0.3}] [lindex $ni 1] [expr {[lindex $ni 4] + 0.6}]
+rect m1 [lindex $ns 2] [expr {$NT - 1.2}] [lindex $ni 1] [expr {$NT - 0.9}]
 rect m1 [lindex $ps 2] [expr {$PB + 0.65}] [lindex $pi 1] [expr {$PB + 0.95}]
 
 # starving gates to the buses over the rails

@@ -19,14 +19,15 @@ namespace {
 // about 3.3 CPU-s. Thirteen sit in the node's own transition for the tracked edge and seven over
 // the rest of the cycle. The line's bias nodes vn and vp settle over several nanoseconds, so a
 // kick there also moves the following edges, which are left unkicked and counted with it, and one
-// more edge passes before a baseline. The first following edge carries 25 to 46% of a bias
-// kick's shift and the fifth at most 5.4% (rj bench, schematic line at ss), and with one edge
-// counted the doubled kick read 1.50 to 1.59 times the single one at ss, so five are counted.
+// more edge passes before a baseline. One following edge is enough with the 5 um bias capacitors,
+// where the later ones carry 2 to 6% of the shift and moved the rms by 0.3% (scratch runs
+// with four following edges at ss, schematic). Larger
+// capacitors need more (four for 15 um), otherwise the tail of each kick lands on the next kick.
 constexpr int kicksPerNode = 20;
-constexpr int biasFollowing = 5;        // unkicked edges counted after a bias kick
+constexpr int biasFollowing = 1;        // unkicked edges counted after a bias kick
 constexpr int denseKicks = 13;
 constexpr int kicksBetweenBaselines = 10;
-constexpr int warmupCycles = 12;    // the line's bias settles from its operating point over several edges at 100 MHz
+constexpr int warmupCycles = 6;     // the line's bias settles from its operating point over about four edges at 100 MHz
 constexpr int timingCycles = 8;
 constexpr int trackedLaunch = 6;        // launch measured in the timing run
 constexpr double kickRamp = 5e-12;      // triangle 10 ps wide

@@ -10,18 +10,18 @@ The main figures of the line, model, loop and rj benches are under [Results](../
 
 The line bench also steps the supply at two paths: 5 ns, the 200 MHz lock path, and 10 ns, the 100 MHz one, where the line's share of the path and its bias current's share from the supply are largest. Each is taken in the lowest band whose span holds it, with vc interpolated from the table the bench has just measured (below). The deck holds vc against VSS, as the loop capacitor holds it far below the loop bandwidth, and moves VDD with the bench logic's rail, while CKIN and the switch channels stay on the board. VDD starts 5 mV high, where the first edge is read after six periods because the line's bias settles from its operating point over about five edges, then steps 5 mV below nominal and back, and the fourth CKIN edge after each step is read. `line.supply_ps_per_mv` and `line.supply_long_ps_per_mv` are the mean of the two steps' delay change per mV of supply rise, with its sign. The bench fails when the two steps differ by more than 20% of their mean plus 0.3 ps/mV, or when the last two edges after a step differ by more than 10% of the step's change plus 0.5 ps. The supply decks run at reltol 1e-4: at 3e-4 the 10 ns path at tt, 85 C failed the second test. The bound of 4 ps/mV (rows supply_sensitivity and supply_sensitivity_long) is the 8 ps that the deterministic-jitter budget gives to supply ripple at f/4, over the 2 mV peak-to-peak of f/4 ripple allowed on the core's rails (row supply_ripple_f4 on the loop bench).
 
-The cause was the replica's bleed resistor from vp to VSS: its current, and with it the line's bias, followed VDD (vn rose about 0.105 mV per mV of VDD with vc held, scratch dc check of the line alone, schematic), and at a 10 ns path ss, -20 C gave -5.70 ps/mV. The bleed is now an NMOS gated by vn over a shorter res_high_po ([Design failures, Clock path](failures.md#clock-path)). The step's vc comes from 1/D, interpolated between the band's floor and top rows: the stage current follows vc almost linearly. With ln D between the same two rows the paths fell at 4.43 to 4.68 ns and 8.8 to 9.3 ns (clean-clone CI run on the tree of 70a0c75, where ss, -20 C read -2.31 and -3.19 ps/mV). The figures below are from the line bench at commit ecc3f37 (extracted line, schematic blocks, one `signoff sim` run at each corner and temperature), with the core inverters at 4.5/0.15 and 2.25/0.15 um. The path columns are the delays at the chosen vc.
+The cause was the replica's bleed resistor from vp to VSS: its current, and with it the line's bias, followed VDD (vn rose about 0.105 mV per mV of VDD with vc held, scratch dc check of the line alone, schematic), and at a 10 ns path ss, -20 C gave -5.70 ps/mV. The bleed is now an NMOS gated by vn over a shorter res_high_po ([Design failures, Clock path](failures.md#clock-path)). The step's vc comes from 1/D, interpolated between the band's floor and top rows: the stage current follows vc almost linearly. With ln D between the same two rows the paths fell at 4.43 to 4.68 ns and 8.8 to 9.3 ns (clean-clone CI run on the tree of 70a0c75, where ss, -20 C read -2.31 and -3.19 ps/mV). The figures below are from the line bench in the clean-clone CI run at commit 25d554d (extracted line), with the band plates bypassed and the starving devices at 2.5 times the replica current. The path columns are the delays at the chosen vc.
 
 | corner | band, path | supply_sensitivity (within 4 ps/mV) | band, path | supply_sensitivity_long (within 4 ps/mV) |
 |---|---|---|---|---|
-| tt 1.8 V, -20 C | 0, 4.90 ns | -1.08 ps/mV | 2, 10.10 ns | -1.27 ps/mV |
-| tt 1.8 V, 85 C | 0, 4.81 ns | -0.37 ps/mV | 2, 9.95 ns | +0.72 ps/mV |
-| ss 1.71 V, -20 C | 0, 4.86 ns | -2.62 ps/mV | 0, 10.04 ns | -2.85 ps/mV |
-| ss 1.71 V, 85 C | 0, 4.80 ns | -2.10 ps/mV | 0, 9.97 ns | +0.32 ps/mV |
-| ff 1.89 V, -20 C | 0, 4.99 ns | +0.34 ps/mV | 3, 10.08 ns | +0.23 ps/mV |
-| ff 1.89 V, 85 C | 0, 4.95 ns | +0.91 ps/mV | 3, 9.97 ns | +1.36 ps/mV |
+| tt 1.8 V, -20 C | 0, 4.92 ns | -1.13 ps/mV | 2, 10.06 ns | -1.74 ps/mV |
+| tt 1.8 V, 85 C | 0, 4.85 ns | -0.24 ps/mV | 2, 9.98 ns | +0.40 ps/mV |
+| ss 1.71 V, -20 C | 0, 4.83 ns | -2.52 ps/mV | 1, 10.06 ns | -3.59 ps/mV |
+| ss 1.71 V, 85 C | 0, 4.72 ns | -1.89 ps/mV | 1, 9.90 ns | -0.91 ps/mV |
+| ff 1.89 V, -20 C | 1, 5.00 ns | -0.08 ps/mV | 3, 10.02 ns | -0.26 ps/mV |
+| ff 1.89 V, 85 C | 1, 4.99 ns | +0.52 ps/mV | 3, 9.95 ns | +0.90 ps/mV |
 
-Against the old bleed (line bench at 133cb78, paths placed by ln D) the worst figures fell from -3.11 to -2.38 ps/mV at 5 ns and from -5.70 to -3.44 ps/mV at 10 ns, both at ss, -20 C (line bench at 98a6b85). With the bypassed plates and the wider starving devices they read -2.52 and -3.59 ps/mV there (clean-clone CI run at 25d554d). With the core inverters 1.5 times wider the stages keep their current at the fast end of a band, and the same point reads -2.62 and -2.85 ps/mV, the 10 ns path now in band 0 ([Design failures, Supply sensitivity](failures.md#supply-sensitivity)). The wider core slows band 0, so range_short at ss, 85 C reads 4.71 ns in the same runs.
+Against the old bleed (line bench at 133cb78, paths placed by ln D) the worst figures fell from -3.11 to -2.38 ps/mV at 5 ns and from -5.70 to -3.44 ps/mV at 10 ns, both at ss, -20 C (line bench at 98a6b85). With the bypassed plates and the wider starving devices they read -2.52 and -3.59 ps/mV there, and the row keeps 10% of margin.
 
 The band plates are checked last. A switched-off plate is tied to its stage node by a minimum PMOS bypass, so it follows the node's swing and never falls below VSS (Design failures, Delay line). The deck holds vc at the 200 MHz lock point of the table, runs the line alone between its driver and the phase generator at 200 MHz, and steps the band code down into the lock band after four edges, which switches off the next band's group. It then runs 60 edges, the logic's 16 cycles of settling and 44 more, most of a loop run. The bench reads the plates of that group in stages 1 and 5 and prints the move of their mean from the 16th cycle to the last (`line.plate_drift_mv`), their lowest level over those cycles (`line.plate_low_v`) and the move of the line's output phase, the mean of the last five edges less that of the first five (`line.plate_delay_drift_ps`). Rows band_plate_drift (within 2 mV), band_plate_low (at least 0 V) and band_plate_path_drift (within 1 ps) hold them at every corner and both temperatures. The deck takes about 28 CPU-s a point.
 
