@@ -212,7 +212,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The new bleed raised the line's gain and its bias noise at tt (clean-clone CI run on the tree of 70a0c75, extracted line).** bandwidth_high rose from 3.36 to 4.07 MHz (ff, 85 C), so the pump current may now rise about 1.23 times there before the 5 MHz row, against the 1.48 times that pump_current's bound of 27.5 uA was set from. random_jitter at tt rose from 7.72 to 9.28 ps, the line bias's share from 6.48 to 8.25 ps, with the 100 MHz lock in band 2 at both; at ss it fell from 9.30 to 7.03 ps with the lock moved from band 1 to band 2. Both rows are met. Not mended here; the random-jitter margin and the pump current's spread are open items of their own.
 - **The 100 MHz lock at ss, -20 C read -4.19 ps/mV (model bench, clean-clone CI run at 47b417b, extracted line).** Band 1 reached down only to 105 MHz there, so the search locked 100 MHz in band 2 near its fast end (vc 1.106 V), where the stage current is largest. The model bench at ss, -20 C on the tree of 00aefaa read the same -4.193 ps/mV (extracted line), and -3.630 ps/mV with the schematic line, which locks 100 MHz in band 2 at vc 1.025 V.
 - **Where the sensitivity comes from (scratch decks of the path at ss, -20 C, the netlists of that run, extracted line).** The decks hold vc and step VDD as the bench's supply deck does, and split the delay at the line's input and output. At the band 2 lock the path read -4.27 ps/mV: -0.59 ps/mV from the receiver, phase generator and driver, -2.02 ps/mV from the stages with vp and vn held by ideal sources, and the remaining -1.67 ps/mV from the replica. At band 1's lowest lock (vc 0.962 V, 9.52 ns) the three parts read -0.59, -1.38 and -1.47 ps/mV. In dc checks of the replica the vc branch and the bleed rise 0.012 to 0.014%/mV, while the mirror xmmp adds 0.017%/mV by channel-length modulation, so vn rises 47 to 65 uV per mV of VDD from 0.962 to 1.106 V. With the bias held and the devices resized in the extracted netlist, starving devices of twice the length (14/1.4 and 5/2) left the stage part at -2.04 ps/mV, and core devices of twice the width took it to -1.03 ps/mV. Near band 2's fast end the core inverters, whose gates swing to VDD, still share in setting the current, so the current follows VDD.
-- **Core inverters 1.5 times wider (taken, commit ecc3f37).** The core devices are now 4.5/0.15 (PMOS) and 2.25/0.15 (NMOS), and the line was redrawn with the same straps. The extra load also slows every band, so at ss, -20 C band 1 reaches 100 MHz and the search no longer goes to band 2 there. Twice the width was not taken, because the band 0 path at the window top at ss, 85 C rose from 4.12 to 4.77 ns in the scratch decks, against 4.40 ns at 1.5 times. `signoff run signoff/vcdl.toml` passed (DRC, LVS and the line's block bench). Model bench at ecc3f37 (extracted line, schematic blocks), supply_sensitivity_lock at every corner:
+- **Core inverters 1.5 times wider (commit ecc3f37, not taken).** The core devices are now 4.5/0.15 (PMOS) and 2.25/0.15 (NMOS), and the line was redrawn with the same straps. The extra load also slows every band, so at ss, -20 C band 1 reaches 100 MHz and the search no longer goes to band 2 there. Twice the width was not taken, because the band 0 path at the window top at ss, 85 C rose from 4.12 to 4.77 ns in the scratch decks, against 4.40 ns at 1.5 times. `signoff run signoff/vcdl.toml` passed (DRC, LVS and the line's block bench). Model bench at ecc3f37 (extracted line, schematic blocks), supply_sensitivity_lock at every corner:
 
 | corner | worst lock point | other lock points | bandwidth_low, bandwidth_high |
 |---|---|---|---|
@@ -224,6 +224,8 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 | ff 1.89 V, 85 C | +1.50 ps/mV (100 MHz, band 3) | +0.57 (200 MHz, band 1), +0.80 (187 MHz, band 1), +1.06 ps/mV (145 MHz, band 2) | 1.23, 2.14 MHz |
 
 Every other model row held at the six points (search_locks_everywhere, lock_time and the four supply step rows). The loop bench at tt (ecc3f37) settled: static_phase_error -3.84 ps, deterministic_jitter 0.19 ps, power 4.49 mW and model_agreement 5.9%. The line bench at ecc3f37 met every row at the six points (figures in Benches and CI, Line bench), and supply_sensitivity_long at ss, -20 C reads -2.85 ps/mV, its 10 ns path now in band 0. The change costs margin at ss, 85 C: range_short rose from 4.24 ns (clean-clone CI run at dcdc5a6) to 4.71 ns against at most 5 ns, and the 200 MHz lock sits higher in band 0's window, where the line's gain is lower, so bandwidth_low fell from 1.36 MHz (same CI run) to 0.79 MHz against at least 0.5 MHz. At ss, -20 C it fell from 1.46 to 1.24 MHz (model bench at 00aefaa and at ecc3f37). The rj bench at ecc3f37 read random_jitter 8.06 ps at ff (8.17 ps in the clean-clone CI run at dcdc5a6). At ss it stopped on its own kick check (vn: the doubled kick gave 1.59 times the single kick's shift, more than 20% off 2), so ss has no figure there. At tt it read 6.11 ps (6.02 ps in the same CI run), and random_jitter_stretch stays missed at both. The loop_100 bench at tt (ecc3f37) read deterministic_jitter_100mhz 0.31 ps. The mismatch and crossing runs were not made with the wider core.
+
+  The change was taken back out before it reached CI. With it the rj bench at ss refused the run, because the doubled kick into vn gave 1.59 times the single one, and once the bench counted five edges after each bias kick (commit 2faa6b1) it read 10.11 ps at ss against random_jitter's 10 ps (6.09 ps at tt, 8.09 ps at ff, extracted line, schematic blocks). The line is back as drawn at 00aefaa, and supply_sensitivity_lock stays on the pending list with this candidate as its best figure.
 
 ## Mismatch bench
 
@@ -280,6 +282,7 @@ Every other model row held at the six points (search_locks_everywhere, lock_time
   The 15 um capacitors double the line's lag at ss, and the model's agreement falls from 0.78 to 4.51%, inside the 20% allowed. Every loop row was met on the schematic at ss and ff (static_phase_error, deterministic_jitter, power, lock_typical, lock_every_corner, model_agreement, late_step_sign, supply_ripple_f4). The unchanged line's loop was not run at ff, so the ff figures have no baseline beside them.
 
   No attempt meets random_jitter_stretch on the schematic, because the stages alone give 4.4 to 4.5 ps at ss. The third attempt gives 8 ps or less at ss and ff (6.67 ps at both) with the loop settled and its rows met there. tt was not run with any attempt, and none of them was run on the extracted line, where the capacitors would have to be drawn first (225 um2 each against 25 um2).
+- **The rj bench counted a bias kick on one following edge (rj bench, every corner).** The bench prints the share of the last counted edge, and in CI it read 25 to 46%, where the comment beside the constant claimed 2 to 6% from an earlier line. The bias part of random_jitter is therefore read low. Counting five edges with twelve warm-up cycles (commit 2faa6b1) puts the last edge's share under 1.1%, and the unchanged line on the schematic then read 9.38 ps at ss and 9.15 ps at ff (with one edge counted the bench refused the schematic line at ss, and the extracted line read 8.09 ps at ff in the clean-clone CI run at 47b417b). It also makes the bench about 45% dearer. On the extracted line it was run only with the wider core inverters (6.09, 10.11 and 8.09 ps at tt, ss and ff), so it is not yet in the bench, and the pending item rj_bias_edges holds it.
 - **The reference side in the rj bench overran the bench's time-out (rj bench at tt, commit 3bfd50c).** The bench took four more kick nodes, xbuf_ref.mid, ref_early, xdlyref.n1 and ref, timed at ref and low-passed as the replica receiver, with the detector and LOCKWIN loading ref. That added 96 cycles to the kick transient, 307 in all, and at tt beside two other runs signoff stopped the bench at its 30 minutes with 82% of the transient done. CI would then leave random_jitter unmeasured, so the change was reverted and the reference side is estimated below. A kick into ref also proved unfit to be timed at ref itself: 2 fC at its crossing moved ref by -1.3 ps and 4 fC by -1.9 ps, only 1.46 times, because the kick lands on the crossing that times it. Timed at LOCKWIN's input inverter, 3 and 6 fC into ref gave 1.83 times and the other three nodes 1.80 to 1.97 times (trial kicks at ss_cold, schematic). A later attempt could let the reference kicks share the cycles of the vn and vp kicks, which do not move ref, and keep the transient at its present length.
 - **Reference buffer and DLYREF, estimated outside the bench (scratch runs at tt, schematic).** The reference side reaches the sampling edge as RXR does, through the detector, low-passed by the loop. A scratch deck at tt drives two buffers and DLYREF from a 100 ps source edge, with LOCKWIN, the enabled detector and the pump with its bias as loads (vc held at 0.9 V). It carries 20 kicks into each of the four nodes at the bench's kick times, timed at LOCKWIN's refb, where unkicked edges scattered 0.01 ps. The noise comes from the bench's own .noise cases for the same nodes, which the tt run of 3bfd50c wrote from the path's timing run, and the integration is the bench's, with the low-pass at a = 0.120 from 10 kHz to 50 MHz. The figures are in the table below. Together they give 0.038 ps, about two thirds of it flicker, against 6.02 ps for the whole path at tt in the clean-clone CI run at dcdc5a6. The source in the scratch deck drives the reference buffer with a faster edge than RX does, and the estimate was not made at ss or at the crossings.
 
