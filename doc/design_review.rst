@@ -930,3 +930,31 @@ operating points of the line's bias.
        measure them at each lock point or over the sweep's range of
        rates before its rows take them.
      - Pending item model_rate_terms.
+   * - 60
+     - The path's supply sensitivity at the lock points that the search
+       reaches read -4.19 ps/mV at the 100 MHz lock at ss, 1.71 V, -20 C
+       (band 2, near its fast end), above the 4 ps/mV of the
+       deterministic-jitter budget (clean-clone CI run at 47b417b,
+       extracted line), and -6.04 ps/mV at sf, 1.71 V, -20 C (crossings at
+       00aefaa).
+     - moderate
+     - None taken yet. The core inverters share in setting the stage
+       current at the fast end of a band. Inverters 1.5 times wider
+       (ecc3f37) met the row at every corner (worst -3.16 ps/mV) but
+       raised the random-jitter estimate at ss to 10.11 ps with the bias
+       kicks counted whole, so they were taken back out.
+     - Row supply_sensitivity_lock (model bench, every corner, -20 and
+       85 C), pending; the crossings' model runs (outside CI).
+   * - 61
+     - The rj bench counted a bias kick on the kicked edge and one edge
+       after it, while the last counted edge still carried 25 to 46% of
+       the shift (the bench's own figures in CI), so the line bias's part
+       of random_jitter was read low.
+     - serious
+     - None in the bench yet. Five edges and twelve warm-up cycles leave
+       under 1.1% on the last edge (run at 2faa6b1) and raise the
+       estimate (9.38 ps at ss on the schematic line). The bench's figures
+       are printed with their last-edge shares, and the count must rise
+       before the release.
+     - Pending item rj_bias_edges; rj.vn_last_edge_pct and
+       rj.vp_last_edge_pct in every rj run.
