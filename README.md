@@ -47,24 +47,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 
 The logic (`rtl/`, SystemVerilog) runs on clk_logic, the reference divided by four. Every input from the reference domain and from VCMON passes a two-flop synchroniser, and RST_N and present each have a reset synchroniser (asserted at once, released on clk_logic). present low clears LOCK and holds the sequencer in reset asynchronously, since clk_logic stops with the reference, and the registers keep their values. Every output is a flip-flop output. Verilator, Icarus and Yosys (read_slang) all read it (`make rtl-lint`). Yosys maps it to about 500 generic cells.
 
-The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is always to the adjacent band, so one switched group of the line changes at a time. The sequence from reset through the band search to lock, loss of lock and calibration failure is given in the datasheet's [Modes and bring-up](doc/datasheet.md#modes-and-bring-up). The logic's ports and registers are below.
-
-| port | direction | description |
-|---|---|---|
-| clk | in | clk_logic |
-| rst_n | in | asynchronous reset, active low |
-| present | in | REFMON, high while reference edges arrive |
-| early, late, harm | in | LOCKWIN flags |
-| low, high | in | VCMON, vc at the floor or at the top |
-| inlow, inhigh | in | VCMON inner levels, no drift room on that side |
-| band[1:0] | out | band code (Gray) |
-| preset | out | vc to the top of its window |
-| pfd_en | out | enable request, retimed to ref in the PFD |
-| bias_en | out | bias enable, low only for rst_n low or enable low |
-| lock | out | LOCK |
-| cal_fail | out | CAL_FAIL |
-| sel, we, addr[1:0], wdata[7:0] | in | register port |
-| rdata[7:0] | out | read data, registered on a read cycle |
+The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is always to the adjacent band, so one switched group of the line changes at a time. The sequence from reset through the band search to lock, loss of lock and calibration failure is given in the datasheet's [Modes and bring-up](doc/datasheet.md#modes-and-bring-up). The logic's pins and the nets between it and the core are in the datasheet's [Pins](doc/datasheet.md#pins), and its registers are below.
 
 | addr | register | bits | reset |
 |---|---|---|---|
@@ -88,10 +71,10 @@ Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampli
 | ff 1.89 V, -20 C | 2.18 ns | 12.8 ns | 63.5% | 0.58 V | -0.12 ps/mV at 4.98 ns | -0.34 ps/mV at 9.98 ns | +0.23 mV, +0.15 V, +0.26 ps |
 | ff 1.89 V, 85 C | 2.59 ns | 12.2 ns | 48.6% | 0.64 V | +0.42 ps/mV at 4.96 ns | +0.77 ps/mV at 9.92 ns | +0.04 mV, +0.14 V, -0.11 ps |
 
-Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. At ss, -20 C the model's own deck at its 100 MHz lock point reads -4.21 ps/mV, above the 4 ps/mV that the line bench's row supply_sensitivity_long holds at a 10 ns path in the lowest band that holds it (-3.56 ps/mV there); the model's lock sits in another band, and its f/4 ripple at 100 MHz is 0.15 mV (make loop-rates), far under the 2 mV that the bound assumes.
+Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. The lock column is the worst supply sensitivity over the lock points of the sweep (100 and 200 MHz and the lowest frequency that locks in each band, row supply_sensitivity_lock), which misses at ss, -20 C at the 100 MHz lock in band 2 and stands on the pending list.
 
-| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply step at 200 MHz: path sensitivity, edge after the drop, after the step back, time outside the window, LOCK low | at 100 MHz |
-|---|---|---|---|---|---|---|
+| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply_sensitivity_lock (within 4 ps/mV) | supply step at 200 MHz: path sensitivity, edge after the drop, after the step back, time outside the window, LOCK low | at 100 MHz |
+|---|---|---|---|---|---|---|---|
 | tt 1.8 V, -20 C | 1.72 MHz | 2.90 MHz | 0 | 4.59 us | -1.20 ps/mV, +55 ps, -62 ps, 25 ns, 0 ns | -3.21 ps/mV, +155 ps, -150 ps, 120 ns, 0 ns |
 | tt 1.8 V, 85 C | 1.59 MHz | 3.05 MHz | 0 | 4.43 us | -0.32 ps/mV, +13 ps, -18 ps, 0 ns, 0 ns | -2.35 ps/mV, +116 ps, -108 ps, 90 ns, 0 ns |
 | ss 1.71 V, -20 C | 1.44 MHz | 2.34 MHz | 0 | 4.35 us | -2.63 ps/mV, +129 ps, -130 ps, 130 ns, 380 ns | -4.21 ps/mV, +207 ps, -195 ps, 150 ns, 640 ns |
@@ -130,18 +113,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, a C++ program in `src/profile/profile.cpp`) and its own CPU time. The last clean-clone CI run, at commit bfa18fe (a fresh clone in /work beside `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs for its first 45 minutes and then one to three model, pump and bias bench runs beside it), failed: SIGNOFF FAIL for dll with 67 of 70 rows met, because bandwidth_typical read 3.64 MHz at tt, -20 C against at most 3.5 MHz with the threshold-reference bias, so the capacitor fault could catch nothing, and signoff refused supply_f4_mv's 0.00012 mV as a likely missing unit prefix; supply_sensitivity_lock was missed as listed pending; the profile's watcher died on a read of an ended process. vcdl gave SIGNOFF PASS. It took 70.8 minutes of wall time and 346.1 CPU-minutes (20,616 s user and 149 s system). The bias resistor, the profile's reads and the loop bench's as_printed were mended after it (bd831b5, db65567 and the commit after), and no CI run has been made on them: the model bench at tt, -20 C gave 2.76 MHz with the mended bias (scratch run). The runs before, at commit dcdc5a6 (a fresh clone beside a read-only copy of `../shared`, empty HOME, `time bash .ci/run` on 8 cores, no other jobs), exited 0 with SIGNOFF PASS for dll (67 of 67 rows, three faults) and for vcdl in 41.1 minutes of wall time and 310.9 CPU-minutes (18,501 s user and 155 s system). The runs at fa19a16 and a36c97b, with the same cells, took 38.1 and 40.9 minutes and 289.1 and 312.2 CPU-minutes. All are over the 180 CPU-minute budget and the 30-minute aim, and in the run at dcdc5a6 the loop bench at ss took 30.9 CPU-minutes, over the 30 that one bench may take at one corner (pending item ci_budget). Most of the excess is the machine's, and most of that is the cost of running eight benches at once. The line bench of 25d554d took 295 CPU-s a temperature at tt on this machine, against 8.7 CPU-minutes for all six line runs (about 87 CPU-s each) in the CI run at e2b83a0, whose figures 25d554d kept, and one path deck took 64, 85 and 108 CPU-s with one, four and eight copies running at once, while an arithmetic loop took the same time in all three cases. Full load lies in the shared cache and memory that the path decks lean on, so CI is billed 1.4 to 2.0 times the CPU of its decks run alone (the rj bench's kick deck at tt took 1,072 CPU-s in the run at a36c97b and 535 CPU-s beside one other run). The ratio receiver makes the path decks about 1.2 times dearer: the line bench at tt took 714 against 589 CPU-s with the tree of 25d554d run beside it. Device bypass in the path decks, in the loop deck and huge pages for ngspice's heap were tried and not taken ([Design failures, CI time](doc/failures.md#ci-time)). The per-bench CPU of the run:
-
-| bench | runs | CPU (min) | longest run |
-|---|---|---|---|
-| loop | tt, ss, ff | 77.4 | ss, 30.9 CPU-min, 31.9 min |
-| rj | tt, ss, ff | 70.8 | |
-| model | 3 corners, -20 and 85 C | 60.2 | |
-| line | 3 corners, -20 and 85 C | 46.6 | |
-| block benches, mismatch, flow, faults | | 41.7 | |
-| vcdl configuration | | 7.1 | |
-
-The chain is the build and unit tests (0.3 minutes), the loop at ss and the faults, which rerun their rows once every row is judged. Every bench run of the earlier machine is in [Benches and CI, CI profile](doc/benches.md#ci-profile).
+@@CI@@
 
 A block bench can be run by hand at one corner, and the deck that signoff wrote run again in ngspice at its prompt, where `plot` opens the waveforms on a desktop and `write` saves them to a raw file elsewhere ([Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand)):
 

@@ -127,7 +127,7 @@ On shared rails, the ff lock in band 1 carried a period-2 pattern of about 18 ps
 
 `dllbench rj` runs at 100 MHz and is in `signoff/dll.toml`, so CI runs it at tt, ss and ff, and `make rj` runs it alone. Its figures are estimates from simulated sensitivities and device noise of the extracted line and the schematic blocks, never the jitter of a noiseless run. The bench measures the same shared levels, parameter decks and lazy line table as the loop bench, and the model's search from reset at 100 MHz gives the band, the lock vc and the per-cycle gain a (`openBandwidth`).
 
-We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 2.5 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the following edges, which are left unkicked and added in. The bench counts one following edge (`biasFollowing`), enough with the 5 um bias capacitors, where the later edges carry 2 to 6% of the shift (scratch run at ss, schematic), and prints the last counted edge's share of each bias node's shift (`rj.vn_last_edge_pct`, `rj.vp_last_edge_pct`, 25 to 45% in the clean-clone CI run at 47b3152), so that a design change that spreads a kick over more edges shows in the figures. Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
+We take the impulse sensitivity Gamma(tau) of the sampling edge from charge kicks into the clock path (`dll_path` with its switch loads, the band set, vc held at the lock level through 1 GOhm on the loop capacitor, so that a kick into vc stays). A short timing run finds when each node crosses mid-swing for the tracked edge, the one launched by a falling CKIN edge. One transient then carries 20 kicks a node, the least of the 20 to 50 that the method asks for, because one cycle of the path costs about 2.5 CPU-s. Thirteen kicks sit in the node's transition and seven over the rest of a cycle centred on it. Each tracked edge carries one kick at most, and unkicked cycles between them give the baseline. A kick into vn or vp also moves the following edges, which are left unkicked and added in. The bench counts one following edge (`biasFollowing`) and prints the last counted edge's share of each bias node's shift (`rj.vn_last_edge_pct`, `rj.vp_last_edge_pct`). That share is 25 to 46% in CI, so one edge leaves part of each bias kick out and the bias part of the estimate is read low. Five edges with twelve warm-up cycles bring the share under 1.1% at about 45% more CPU time (Design failures, Random jitter), and the count is to rise before the release (pending item rj_bias_edges). Gamma is the edge shift over the kick's charge. One doubled kick a node must give 1.6 to 2.4 times the shift of the single one, and the largest shift of a node must be at least four times the scatter of unkicked edges. A kick into vc moves every later edge, so its sensitivity is the settled step per unit charge, which must agree with the model's Kdl/C within 30%.
 
 | node | stands for | charge | block |
 |---|---|---|---|
