@@ -19,10 +19,9 @@ namespace {
 // about 3.3 CPU-s. Thirteen sit in the node's own transition for the tracked edge and seven over
 // the rest of the cycle. The line's bias nodes vn and vp settle over several nanoseconds, so a
 // kick there also moves the following edges, which are left unkicked and counted with it, and one
-// more edge passes before a baseline. One following edge is enough with the 5 um bias capacitors,
-// where the later ones carry 2 to 6% of the shift and moved the rms by 0.3% (scratch runs
-// with four following edges at ss, schematic). Larger
-// capacitors need more (four for 15 um), otherwise the tail of each kick lands on the next kick.
+// more edge passes before a baseline. One following edge is counted, but the last edge's share
+// (rj.vn_last_edge_pct, rj.vp_last_edge_pct) reads 25 to 46% in CI, so the bias part is read low.
+// Five edges with twelve warm-up cycles bring it under 1.1% at about 45% more CPU time.
 constexpr int kicksPerNode = 20;
 constexpr int biasFollowing = 1;        // unkicked edges counted after a bias kick
 constexpr int denseKicks = 13;
