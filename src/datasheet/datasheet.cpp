@@ -406,6 +406,7 @@ std::string sourceText(const Configuration& configuration, const std::string& be
     static const std::map<std::string, std::string> commands = {
         {"line", "line bench, transistors: DRAWN, schematic blocks"},
         {"loop", "loop bench, transistors: DRAWN, schematic blocks"},
+        {"loop_100", "loop bench at 100 MHz, transistors: DRAWN, schematic blocks"},
         {"model", "model, fitted to block decks: DRAWN, schematic blocks"},
         {"rj", "rj bench, estimate from simulated sensitivities and device noise: DRAWN, schematic blocks"},
         {"mismatch", "mismatch bench, schematic blocks"},

@@ -58,7 +58,7 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit dcdc5a6 (`signoff run signoff/dll.toml`, SIGNOFF PASS, all 67 rows met and the three faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 990fe88 (`signoff run signoff/dll.toml`, SIGNOFF OPEN, every row met but supply_sensitivity_lock at ss, -20 C, which stands on the pending list, and the four faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, the switch turn-off level's distance from the supply, the path's delay change per mV of supply rise at about 5 and 10 ns, with the path the deck ran, and the switched-off band plates over 60 cycles at 200 MHz after a band step.
 
@@ -75,20 +75,21 @@ Model bench (`dllbench model`, model with parameters from the block decks at the
 
 | corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply_sensitivity_lock (within 4 ps/mV) | supply step at 200 MHz: path sensitivity, edge after the drop, after the step back, time outside the window, LOCK low | at 100 MHz |
 |---|---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.72 MHz | 2.90 MHz | 0 | 4.59 us | -1.20 ps/mV, +55 ps, -62 ps, 25 ns, 0 ns | -3.21 ps/mV, +155 ps, -150 ps, 120 ns, 0 ns |
-| tt 1.8 V, 85 C | 1.59 MHz | 3.05 MHz | 0 | 4.43 us | -0.32 ps/mV, +13 ps, -18 ps, 0 ns, 0 ns | -2.35 ps/mV, +116 ps, -108 ps, 90 ns, 0 ns |
-| ss 1.71 V, -20 C | 1.44 MHz | 2.34 MHz | 0 | 4.35 us | -2.63 ps/mV, +129 ps, -130 ps, 130 ns, 380 ns | -4.21 ps/mV, +207 ps, -195 ps, 150 ns, 640 ns |
-| ss 1.71 V, 85 C | 1.36 MHz | 2.35 MHz | 0 | 4.15 us | -1.97 ps/mV, +98 ps, -95 ps, 90 ns, 320 ns | -2.70 ps/mV, +134 ps, -123 ps, 100 ns, 0 ns |
-| ff 1.89 V, -20 C | 1.97 MHz | 4.11 MHz | 0 | 3.43 us | -0.71 ps/mV, +31 ps, -37 ps, 0 ns, 0 ns | -0.32 ps/mV, +14 ps, -15 ps, 0 ns, 0 ns |
-| ff 1.89 V, 85 C | 1.93 MHz | 3.95 MHz | 0 | 3.35 us | -0.44 ps/mV, +20 ps, -22 ps, 0 ns, 0 ns | +0.93 ps/mV, -39 ps, +45 ps, 0 ns, 0 ns |
+| tt 1.8 V, -20 C | 1.63 MHz | 2.76 MHz | 0 | 4.67 us | -3.21 ps/mV | -1.20 ps/mV, +54 ps, -62 ps, 25 ns, 0 ns | -3.21 ps/mV, +154 ps, -151 ps, 120 ns, 0 ns |
+| tt 1.8 V, 85 C | 0.95 MHz | 1.80 MHz | 0 | 4.99 us | -2.36 ps/mV | -0.33 ps/mV, +12 ps, -21 ps, 0 ns, 0 ns | -2.36 ps/mV, +113 ps, -116 ps, 150 ns, 640 ns |
+| ss 1.71 V, -20 C | 1.46 MHz | 2.38 MHz | 0 | 4.35 us | -4.19 ps/mV | -2.63 ps/mV, +128 ps, -130 ps, 125 ns, 380 ns | -4.19 ps/mV, +207 ps, -194 ps, 150 ns, 640 ns |
+| ss 1.71 V, 85 C | 0.91 MHz | 1.54 MHz | 0 | 4.71 us | -2.69 ps/mV | -1.92 ps/mV, +92 ps, -98 ps, 140 ns, 380 ns | -2.69 ps/mV, +130 ps, -130 ps, 160 ns, 640 ns |
+| ff 1.89 V, -20 C | 1.71 MHz | 3.55 MHz | 0 | 3.55 us | -0.72 ps/mV | -0.72 ps/mV, +32 ps, -38 ps, 0 ns, 0 ns | -0.32 ps/mV, +14 ps, -15 ps, 0 ns, 0 ns |
+| ff 1.89 V, 85 C | 1.06 MHz | 2.18 MHz | 0 | 3.75 us | +0.91 ps/mV | -0.44 ps/mV, +19 ps, -24 ps, 0 ns, 0 ns | +0.91 ps/mV, -41 ps, +44 ps, 0 ns, 0 ns |
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz with the extracted line and schematic blocks, on the package and grid model with the switch drivers and the logic (with DIV4 and VCMON) each on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz, and bench loop_100 at 100 MHz at tt with the extracted line and schematic blocks, on the package and grid model with the switch drivers and the logic (with DIV4 and VCMON) each on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
 | corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | transistor CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 67 | 0.087 | -29.9 ps | -0.3 ps | 1.10 ps | 4.49 mW | 151 ps, +1.00 mV | 1.6% | 22.6 mV | 0.347 mV | 9.0 ns | 870 s |
-| ss 1.71 V, 85 C | 0 | 120 | 0.044 | -44.6 ps | +3.7 ps | 1.73 ps |  | 149 ps, +0.91 mV | 3.8% | 17.8 mV | 0.334 mV | 9.2 ns | 1471 s |
-| ff 1.89 V, -20 C | 2 | 63 | 0.093 | +72.7 ps | -1.4 ps | 0.85 ps |  | 150 ps, +1.25 mV | 2.0% | 28.5 mV | 0.360 mV | 6.1 ns | 909 s |
+| tt 1.8 V, 27 C | 0 | 90 | 0.078 | -29.7 ps | -2.3 ps | 0.39 ps | 4.44 mW | 150 ps, +1.33 mV | 1.5% | 18.1 mV | 0.00007 mV | 9.0 ns | 613 s |
+| ss 1.71 V, 85 C | 0 | 194 | 0.030 | -44.4 ps | -0.5 ps | 0.08 ps |  | 150 ps, +0.80 mV | 4.1% | 15.6 mV | 0.00002 mV | 9.3 ns | 1083 s |
+| ff 1.89 V, -20 C | 2 | 73 | 0.077 | +72.9 ps | -2.5 ps | 0.85 ps |  | 150 ps, +2.44 mV | 2.8% | 22.9 mV | 0.00015 mV | 6.0 ns | 649 s |
+| tt 1.8 V, 27 C, 100 MHz (loop_100) | 3 | 72 | 0.091 | +101.8 ps | -4.1 ps | 0.26 ps | 3.52 mW | 300 ps, +1.45 mV | 1.6% | 18.3 mV | 0.00003 mV | 6.4 ns | 871 s |
 
 Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled and steps it back 80 cycles later, with the model driven through the same steps beside it; on the tree of commit 3628ff3 at 200 MHz the sampling edge went to +134.6 ps after the drop (24 cycles outside LOCKWIN's 50 ps) and -136.8 ps after the step back (29 cycles), in the same band and without a search, and the model's peaks came to 94.5 and 93.9% of the transistors' disturbance, with at most 12.4 ps between the two in any cycle; at 100 MHz the edge went to +234.8 and -239.5 ps (15 and 18 cycles outside) and the model's peaks to 86.1 and 87.4% (plot in [Benches and CI, Loop bench](doc/benches.md#loop-bench)). Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
@@ -96,11 +97,11 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 3 | 0.120 | 2.03 MHz | 6.02 ps | 0.05 ps | 2.77 ps | 5.33 ps | 0.07 ps | 0.38 ps | 35% | 1199 s |
-| ss 1.71 V, 85 C | 2 | 0.107 | 1.80 MHz | 7.59 ps | 0.07 ps | 3.69 ps | 6.62 ps | 0.08 ps | 0.42 ps | 28% | 1018 s |
-| ff 1.89 V, -20 C | 3 | 0.227 | 4.11 MHz | 8.17 ps | 0.06 ps | 3.25 ps | 7.48 ps | 0.05 ps | 0.43 ps | 35% | 1193 s |
+| tt 1.8 V, 27 C | 3 | 0.092 | 1.53 MHz | 6.10 ps | 0.05 ps | 2.68 ps | 5.47 ps | 0.07 ps | 0.41 ps | 37% | 411 s |
+| ss 1.71 V, 85 C | 2 | 0.072 | 1.18 MHz | 7.52 ps | 0.07 ps | 3.66 ps | 6.56 ps | 0.10 ps | 0.47 ps | 29% | 388 s |
+| ff 1.89 V, -20 C | 3 | 0.200 | 3.55 MHz | 8.09 ps | 0.05 ps | 3.21 ps | 7.41 ps | 0.05 ps | 0.44 ps | 35% | 421 s |
 
-random_jitter is met at every corner, with 18% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner, by 0.02 ps at tt. The ratio receiver's share is 0.05 to 0.07 ps, as the inverter receiver's was.
+random_jitter is met at every corner, with 19% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The bench counts one edge after each bias kick, which leaves 25 to 46% of the kick's shift out, so these figures read the line bias low (pending item rj_bias_edges). The ratio receiver's share is 0.05 to 0.07 ps.
 
 ## Running it
 
@@ -113,7 +114,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-@@CI@@
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, from `src/profile/profile.cpp`) and its own CPU time, also after a failed check. The last clean-clone CI run, at commit 990fe88 (a fresh clone in /work, empty HOME, `time bash .ci/run` on 8 cores, no other simulations beside it), exited 0 with SIGNOFF OPEN for dll (every failure on the pending list) and SIGNOFF PASS for vcdl in 38.9 minutes of wall time and 168.6 CPU-minutes (9,993 s user and 124 s system), inside the 180 CPU-minute budget. The loop bench took 46.9 CPU-minutes, the model bench 30.7, rj 24.9, loop_100 18.9 and the line bench 15.4, and the longest bench run, the loop at ss, 20.2 CPU-minutes. The wall time is set by the loops at tt and ss, loop_100 after them and the capacitor fault, which reruns the model bench once every row is judged. The earlier runs, the per-bench profile and the machine's speed are in [Benches and CI, CI](doc/benches.md#ci).
 
 A block bench can be run by hand at one corner, and the deck that signoff wrote run again in ngspice at its prompt, where `plot` opens the waveforms on a desktop and `write` saves them to a raw file elsewhere ([Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand)):
 

@@ -320,6 +320,7 @@ The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 C
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
+| 990fe88 | 38.9 min | 168.6 CPU-min (9,993 s user, 124 s system) | the loop's run capped at 200 cycles, so the ss loop settles (194 cycles); SIGNOFF OPEN for dll with supply_sensitivity_lock pending, SIGNOFF PASS for vcdl, the four faults caught; loop 46.9, model 30.7, rj 24.9, loop_100 18.9 and line 15.4 CPU-minutes |
 | 47b417b | 30.7 min | 126.0 CPU-min (7,467 s user, 92 s system) | the same cells and benches on a machine about 2.3 times faster (the tt loop's transistor run 445 against about 1,000 CPU-s); SIGNOFF FAIL, because the loop at ss did not settle in its 120 cycles; the four faults caught |
 | bfa18fe | 70.8 min | 346.1 CPU-min | the logic on its own pads, loop_100, the supply decks at each band's longest lock, the capacitor fault, the threshold-reference bias; SIGNOFF FAIL (bandwidth_typical at tt, -20 C, supply_f4_mv refused as printed, the fault); model runs beside its last 25 minutes |
 | dcdc5a6 | 41.1 min | 310.9 CPU-min | relock with room, the supply step and step back beside the model, the figures in the README; the loop at ss 30.9 CPU-min |
