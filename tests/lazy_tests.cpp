@@ -114,13 +114,10 @@ void partialReader() {
           throwsWith([&] { dllmodel::blendParams(partial, partial, 0.5); }, "partial"));
 }
 
-// The search walks up from band 0, so it measures every band up to the one the full table locks in
-// and no other. The count follows the parameter set that make params wrote.
-void lazyAgainstFull(double frequency) {
+void lazyAgainstFull(double frequency, int measurements) {
     const std::string path = "cases/params_tt_cold.txt";
     dllmodel::Params full = dllmodel::readParams(path);
     dllmodel::LockResult reference = dllmodel::runLock(full, frequency);
-    const int measurements = reference.band + 1;
     std::string at = std::to_string(static_cast<int>(frequency / 1e6)) + " MHz";
 
     std::vector<int> asked;
@@ -211,11 +208,11 @@ void shortBands() {
 
 void lazyTableTests() {
     partialReader();
-    // With the parameter set of tests/cases (make params, tt, -20 C) the search at 200 MHz finds
-    // band 0's lock inside its inner window edge, remembers it and goes on to band 1, so it
-    // measures two bands; at 100 MHz it passes through bands 0 to 2 and locks in band 3
-    lazyAgainstFull(200e6);
-    lazyAgainstFull(100e6);
+    // With the parameter set of tests/cases (make params at 64bf89d, tt, -20 C) the search at
+    // 200 MHz locks in band 0 with room, so it measures one band; at 100 MHz it passes through
+    // bands 0 to 2 and locks in band 3
+    lazyAgainstFull(200e6, 1);
+    lazyAgainstFull(100e6, 4);
     lazyFailures();
     shortBands();
 }

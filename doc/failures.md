@@ -146,7 +146,7 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **The late step was first judged on the wrong cycles (loop bench, tt).** A reference step made early shortens one period only. The edges after it launch from the stepped reference, so the error returns within one cycle (157 ps, then -3 ps) and only the vc change that the late cycle pumped stays. The check now asks that the stepped cycle reads late, vc rises and the next cycles come out shorter than before the step, with no slip and no runaway.
 - **One CKIN edge a line point read short delays near the floor (model bench, tt, 85 C).** A trial that moved vc 10 ns ahead of a single edge a point, instead of two edges a point, read band 3 up to 404 ps short and band 0 up to 109 ps short near the floor against the two-edge table. Near the floor the replica's small current and the gate load on vp and vn give a settling time of tens of ns. The trial was reverted; the two-edge table may itself be short of settled in band 0, and that is not measured.
 - **Model reader test tied to generated values.** The reader's unit test garbled a line by searching for its provisional value (preset_v 1.44), so it failed once make params rewrote the parameter sets, and the first clean-clone CI try stopped in the unit tests. The test now picks its lines by key.
-- **The lazy-search test counted bands from an older parameter set (unit tests after make params at 64bf89d).** It expected two bands measured at 200 MHz, where the parameter set of the earlier bias locked in band 1. With the threshold-reference bias the tt, -20 C set locks in band 0 there, and the test failed. It now expects every band up to the one the full table locks in, and no other.
+- **The lazy-search test counted bands from an older parameter set (unit tests after make params at 64bf89d).** It expected two bands measured at 200 MHz, where the parameter set of the earlier bias locked in band 1. With the threshold-reference bias the tt, -20 C set locks in band 0 there, and the test failed. It now expects one band at 200 MHz, where the present set locks in band 0 with room, and still four at 100 MHz, each a fixed count for the committed set.
 
 - **A start 1% short gave too small a response for the comparison (loop bench, ff, schematic).** The model's path at ff is about 65 ps longer than the transistors', so a start planned 50 ps short began 15 ps late of the reference and only 9 ps from the settled error of +24 ps. The model agreement read 41.7% on that small response, against 4.8% from a start 2% short. The start stays 2% short. With the drawn line the model and the transistors now agree on the path, and the start is 1% short (below).
 - **The PFD bench read pulse widths at 0.9 V at every corner.** The half-supply level was a fixed number, so at ss (1.71 V) the up and down widths were read off their midpoint. The level now comes from the operating point, and the up width at ss reads 396.3 ps instead of 391.5 ps. The fb source and the enable request became plain sources that each case alters, which left the CPU time unchanged, since the model reload was not where the time went.
