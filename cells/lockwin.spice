@@ -13,7 +13,7 @@ xpfbs fbs fbb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xnfbs fbs fbb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * DELAYED DATA
-xpfbl fbl fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.175 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfbl fbl fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnfbl fbl fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprefl refl refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.175 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xnrefl refl refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
