@@ -128,8 +128,9 @@ void validate(const Params& p) {
     checkPositive(s, "c_loop", p.cLoop);
     checkPositive(s, "preset_time", p.presetTime);
     checkPositive(s, "pfd_reset", p.pfdReset);
-    checkPositive(s, "lockwin_early", p.lockwinEarly);
-    checkPositive(s, "lockwin_late", p.lockwinLate);
+    // Either edge may lie past zero, as long as the window has a width
+    if (!(p.lockwinEarly + p.lockwinLate > 0 && std::fabs(p.lockwinEarly) < 1e-9 && std::fabs(p.lockwinLate) < 1e-9))
+        throw std::runtime_error(s + ": lockwin_early and lockwin_late give no window");
     checkPositive(s, "refmon_timeout", p.refmonTimeout);
     if (p.biasStart < 0)
         throw std::runtime_error(s + ": bias_start is negative");

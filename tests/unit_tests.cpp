@@ -532,24 +532,99 @@ void testLoopFigures() {
     EdgePairing clean;
     EdgePairing slipped;
     slipped.slip = Slip{40, 45, period, period};
-    std::vector<bool> harm(200, false);
-    check("settled, centred and clear is locked", lockVerdict(settled, clean, harm, period).locked);
-    check("slip is not locked", !lockVerdict(settled, slipped, harm, period).locked &&
-                                    lockVerdict(settled, slipped, harm, period).slipped);
-    check("short run is not locked", !lockVerdict(open, clean, std::vector<bool>(69, false), period).locked);
-    std::vector<bool> harmEarly = harm, harmLate = harm;
-    harmEarly[170] = true;
-    harmLate[195] = true;
+    WindowFlags flags{std::vector<bool>(200, false), std::vector<bool>(200, false), std::vector<bool>(200, false)};
+    check("settled, centred and clear is locked", lockVerdict(settled, clean, flags, period).locked);
+    check("slip is not locked", !lockVerdict(settled, slipped, flags, period).locked &&
+                                    lockVerdict(settled, slipped, flags, period).slipped);
+    WindowFlags shortFlags{std::vector<bool>(69, false), std::vector<bool>(69, false), std::vector<bool>(69, false)};
+    check("short run is not locked", !lockVerdict(open, clean, shortFlags, period).locked);
+    WindowFlags harmEarly = flags, harmLate = flags;
+    harmEarly.harm[170] = true;
+    harmLate.harm[195] = true;
     check("harm before the last 20 cycles is allowed", lockVerdict(settled, clean, harmEarly, period).locked);
     check("harm in the last 20 cycles is not locked", !lockVerdict(settled, clean, harmLate, period).locked);
+    // A loop that settled with fb just past LOCKWIN's late edge is flagged on every cycle
+    WindowFlags lateSet = flags, earlyOnce = flags, earlyBefore = flags;
+    std::fill(lateSet.late.begin() + 6, lateSet.late.end(), true);
+    earlyOnce.early[199] = true;
+    earlyBefore.early[179] = true;
+    check("late in every last cycle is not locked", !lockVerdict(settled, clean, lateSet, period).locked &&
+                                                        !lockVerdict(settled, clean, lateSet, period).windowClear);
+    check("early on the last cycle alone is not locked", !lockVerdict(settled, clean, earlyOnce, period).locked);
+    check("early before the last 20 cycles is allowed", lockVerdict(settled, clean, earlyBefore, period).locked);
+    check("late flags leave harm clear", lockVerdict(settled, clean, lateSet, period).harmClear);
     TailFit inside = fitTail(decayFrom(0, 240e-12, 0.05, 200), 0.05);
     TailFit outside = fitTail(decayFrom(0, 300e-12, 0.05, 200), 0.05);
-    check("4.8% of the period is locked", lockVerdict(inside, clean, harm, period).locked);
-    check("6% of the period is not locked", !lockVerdict(outside, clean, harm, period).centred);
+    check("4.8% of the period is locked", lockVerdict(inside, clean, flags, period).locked);
+    check("6% of the period is not locked", !lockVerdict(outside, clean, flags, period).centred);
     TailFit below = fitTail(decayFrom(0, -300e-12, 0.05, 200), 0.05);
-    check("-6% of the period is not locked", !lockVerdict(below, clean, harm, period).locked);
-    throws("harm on fewer than 20 cycles", [&] { lockVerdict(settled, clean, std::vector<bool>(19, false), period); });
-    throws("lock verdict without a period", [&] { lockVerdict(settled, clean, harm, 0); });
+    check("-6% of the period is not locked", !lockVerdict(below, clean, flags, period).locked);
+    WindowFlags shortHarm = flags, shortLate = flags;
+    shortHarm.harm.resize(19);
+    shortLate.late.resize(19);
+    throws("harm on fewer than 20 cycles", [&] { lockVerdict(settled, clean, shortHarm, period); });
+    throws("late on fewer than 20 cycles", [&] { lockVerdict(settled, clean, shortLate, period); });
+    throws("lock verdict without a period", [&] { lockVerdict(settled, clean, flags, 0); });
+}
+
+// LOCK WINDOW
+
+void testWindowMargin() {
+    // Window from -60 to +45 ps: -8 ps sits 52 from the early edge and 53 from the late one
+    near("margin to the nearer edge", windowMargin({-8e-12}, -60e-12, 45e-12), 52e-12, 1e-18);
+    near("late side nearer", windowMargin({10e-12}, -60e-12, 45e-12), 35e-12, 1e-18);
+    near("worst of two skews", windowMargin({-8e-12, 20e-12}, -60e-12, 45e-12), 25e-12, 1e-18);
+    near("worst of two skews, other order", windowMargin({20e-12, -8e-12}, -60e-12, 45e-12), 25e-12, 1e-18);
+    near("worst of two skews on the early side", windowMargin({-40e-12, -8e-12}, -60e-12, 45e-12), 20e-12, 1e-18);
+    near("and the other order", windowMargin({-8e-12, -40e-12}, -60e-12, 45e-12), 20e-12, 1e-18);
+    // A window that misses zero: fb 8 ps ahead against a late edge at -14.5 ps
+    near("a skew past the late edge reads negative", windowMargin({-8e-12}, -118e-12, -14.5e-12), -6.5e-12, 1e-18);
+    near("a skew past the early edge reads negative", windowMargin({-70e-12}, -60e-12, 45e-12), -10e-12, 1e-18);
+    throws("no skew", [&] { windowMargin({}, -60e-12, 45e-12); });
+    throws("a skew that is not a number", [&] { windowMargin({-8e-12, std::nan("")}, -60e-12, 45e-12); });
+    throws("edges swapped", [&] { windowMargin({-8e-12}, 45e-12, -60e-12); });
+    throws("an edge that is not a number", [&] { windowMargin({-8e-12}, std::nan(""), 45e-12); });
+}
+
+// Square waves about zero from 0 to end: ref rises 300 ps after each reference edge and fb by
+// skew after ref, each with a 40 ps ramp
+Waveform squareWave(const std::vector<double>& rises, double high, double end) {
+    Waveform wave{{0}, {-0.9}};
+    for (double rise : rises) {
+        wave.time.insert(wave.time.end(), {rise - 20e-12, rise + 20e-12, rise + high - 20e-12, rise + high + 20e-12});
+        wave.value.insert(wave.value.end(), {-0.9, 0.9, 0.9, -0.9});
+    }
+    wave.time.push_back(end);
+    wave.value.push_back(-0.9);
+    return wave;
+}
+
+void testDetectorSkews() {
+    const double period = 5e-9;
+    std::vector<double> references, refRises, fbRises;
+    const double skews[] = {-12e-12, 30e-12, -12e-12, 8e-12};
+    for (int k = 0; k < 4; ++k) {
+        references.push_back(2e-9 + k * period);
+        refRises.push_back(references.back() + 300e-12);
+        fbRises.push_back(refRises.back() + skews[k]);
+    }
+    Waveform ref = squareWave(refRises, 2.4e-9, 25e-9), fb = squareWave(fbRises, 2.4e-9, 25e-9);
+    std::vector<double> found = detectorSkews(ref, fb, references, period);
+    check("a skew for each reference edge", found.size() == 4);
+    for (int k = 0; k < 4 && found.size() == 4; ++k)
+        near("skew " + std::to_string(k) + " with its sign", found[k], skews[k], 0.01e-12);
+
+    // A missing fb edge gives NaN, and ref and fb swapped give the skews' opposites
+    Waveform gap = squareWave({fbRises[0], fbRises[1], fbRises[3]}, 2.4e-9, 25e-9);
+    std::vector<double> withGap = detectorSkews(ref, gap, references, period);
+    check("a missing fb edge reads NaN", withGap.size() == 4 && std::isnan(withGap[2]) && !std::isnan(withGap[3]));
+    std::vector<double> swapped = detectorSkews(fb, ref, references, period);
+    near("ref and fb swapped", swapped.at(1), -30e-12, 0.1e-12);
+    throws("no period", [&] { detectorSkews(ref, fb, references, 0); });
+    throws("an empty waveform", [&] { detectorSkews(Waveform{}, fb, references, period); });
+    Waveform garbled = fb;
+    garbled.value[3] = std::nan("");
+    throws("a garbled waveform", [&] { detectorSkews(ref, garbled, references, period); });
 }
 
 // RUN LENGTH
@@ -686,7 +761,7 @@ EdgePairing decayingRun(double jump, double factor, std::size_t total) {
 void testSupplyRecovery() {
     // 160 ps decaying by 0.96 a cycle: past 50 ps for cycles 1 to 29, past 15 ps up to 57
     EdgePairing late = decayingRun(161e-12, 0.96, 140);
-    SupplyRecovery recovery = supplyRecovery(late, 40, 80, 50e-12, 15e-12);
+    SupplyRecovery recovery = supplyRecovery(late, 40, 80, -50e-12, 50e-12, 15e-12);
     near("largest error after the step", recovery.excursion, 160e-12, 1e-15);
     check("cycles outside the window", recovery.outside == 29);
     check("last cycle outside the window", recovery.lastOutside == 29);
@@ -695,35 +770,35 @@ void testSupplyRecovery() {
          -1e-12 + 161e-12 * (std::pow(0.96, 70) - std::pow(0.96, 80)) / (1 - 0.96) / 10, 1e-15);
 
     EdgePairing early = decayingRun(-159e-12, 0.96, 140);
-    check("an early excursion keeps its sign", supplyRecovery(early, 40, 80, 50e-12, 15e-12).excursion < -150e-12);
+    check("an early excursion keeps its sign", supplyRecovery(early, 40, 80, -50e-12, 50e-12, 15e-12).excursion < -150e-12);
 
     // One edge out late after a quiet stretch, in both orders against a larger earlier one
     EdgePairing spike = decayingRun(0, 0.96, 140);
     spike.pairs[70 - 3].error = 60e-12;
     spike.pairs[50 - 3].error = -80e-12;
-    SupplyRecovery spiked = supplyRecovery(spike, 40, 80, 50e-12, 15e-12);
+    SupplyRecovery spiked = supplyRecovery(spike, 40, 80, -50e-12, 50e-12, 15e-12);
     check("two edges outside", spiked.outside == 2 && spiked.lastOutside == 31);
     near("the larger of two unequal errors", spiked.excursion, -80e-12, 1e-15);
     spike.pairs[70 - 3].error = -90e-12;
-    near("the larger of two unequal errors, other order", supplyRecovery(spike, 40, 80, 50e-12, 15e-12).excursion,
+    near("the larger of two unequal errors, other order", supplyRecovery(spike, 40, 80, -50e-12, 50e-12, 15e-12).excursion,
          -90e-12, 1e-15);
 
     EdgePairing quiet = decayingRun(0, 0.96, 140);
-    SupplyRecovery still = supplyRecovery(quiet, 40, 80, 50e-12, 15e-12);
+    SupplyRecovery still = supplyRecovery(quiet, 40, 80, -50e-12, 50e-12, 15e-12);
     check("no edge outside", still.outside == 0 && still.lastOutside == 0 && still.lastOutsideFine == 0);
 
-    throws("too few cycles after the step", [&] { supplyRecovery(late, 40, 15, 50e-12, 15e-12); });
-    throws("run ends before the cycles asked", [&] { supplyRecovery(late, 40, 120, 50e-12, 15e-12); });
+    throws("too few cycles after the step", [&] { supplyRecovery(late, 40, 15, -50e-12, 50e-12, 15e-12); });
+    throws("run ends before the cycles asked", [&] { supplyRecovery(late, 40, 120, -50e-12, 50e-12, 15e-12); });
     EdgePairing gap = decayingRun(161e-12, 0.96, 140);
     gap.pairs.erase(gap.pairs.begin() + 60);
-    throws("a cycle missing after the step", [&] { supplyRecovery(gap, 40, 80, 50e-12, 15e-12); });
+    throws("a cycle missing after the step", [&] { supplyRecovery(gap, 40, 80, -50e-12, 50e-12, 15e-12); });
     EdgePairing slipped = decayingRun(161e-12, 0.96, 140);
     slipped.slip = Slip{50, 53, 5e-9, 5e-9};
-    throws("slip after the step", [&] { supplyRecovery(slipped, 40, 80, 50e-12, 15e-12); });
+    throws("slip after the step", [&] { supplyRecovery(slipped, 40, 80, -50e-12, 50e-12, 15e-12); });
     EdgePairing garbled = decayingRun(161e-12, 0.96, 140);
     garbled.pairs[45].error = std::nan("");
-    throws("an error that is not a number", [&] { supplyRecovery(garbled, 40, 80, 50e-12, 15e-12); });
-    throws("a finer band wider than the window", [&] { supplyRecovery(late, 40, 80, 15e-12, 50e-12); });
+    throws("an error that is not a number", [&] { supplyRecovery(garbled, 40, 80, -50e-12, 50e-12, 15e-12); });
+    throws("a finer band wider than the window", [&] { supplyRecovery(late, 40, 80, -15e-12, 15e-12, 50e-12); });
 }
 
 // Disturbances of drop ps and back ps decaying by 0.9 a cycle from launches 40 and 70, on a
@@ -1124,6 +1199,8 @@ int main() {
     runs("switch level", testSwitchLevel);
     runs("tail fit", testTailFit);
     runs("loop figures", testLoopFigures);
+    runs("window margin", testWindowMargin);
+    runs("detector skews", testDetectorSkews);
     runs("run length", testRunLength);
     runs("model agreement", testModelAgreement);
     runs("late step", testLateStep);

@@ -16,7 +16,7 @@ namespace {
 constexpr double loopEdge = 100e-12;
 constexpr double loopDelay = 2e-9;
 
-// LOCKWIN's flip-flops are clocked by ref, a few hundred ps after the CKIN edge
+// LOCKWIN's flip-flops are clocked by ref and fb, a few hundred ps after the CKIN edge
 constexpr double harmDelay = 1.5e-9;
 
 // Edge timing in the loop deck comes from a fixed 10 ps step at the default tolerances. At
@@ -126,6 +126,27 @@ std::vector<bool> sampleFlag(const Waveform& flag, const std::vector<double>& ti
     for (double time : times)
         samples.push_back(valueAt(flag, time + after) > half);
     return samples;
+}
+
+std::vector<double> detectorSkews(const Waveform& ref, const Waveform& fb, const std::vector<double>& references,
+                                  double period) {
+    if (!(period > 0))
+        throw std::runtime_error("detector skews need a positive period");
+    if (ref.time.size() < 2 || fb.time.size() < 2)
+        throw std::runtime_error("detector skews need ref and fb waveforms");
+    std::vector<double> skews;
+    for (double reference : references) {
+        double skew = std::nan("");
+        std::vector<double> refRises = crossings(ref, 0, Edge::Rising, reference, reference + period / 2);
+        if (!refRises.empty()) {
+            const double rise = refRises.front();
+            for (double fbRise : crossings(fb, 0, Edge::Rising, rise - period / 2, rise + period / 2))
+                if (std::isnan(skew) || std::fabs(fbRise - rise) < std::fabs(skew))
+                    skew = fbRise - rise;
+        }
+        skews.push_back(skew);
+    }
+    return skews;
 }
 
 double supplyPower(const Waveform& current, double from, double to, double supply) {
@@ -244,11 +265,16 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
     std::ostringstream control;
     // vc and the core supply are read against core_vss, because the package makes that node
     // bounce against the bench's ground
-    control << "save v(ckin) v(ck_data) v(vc) v(core_vdd) v(core_vss) v(harm) i(vvdd)\n"
+    // The detector inputs are read against the core's mid-rail, where LOCKWIN's input inverters switch
+    control << "save v(ckin) v(ck_data) v(vc) v(core_vdd) v(core_vss) v(harm) v(early) v(late) v(xcore.ref) "
+               "v(xcore.fb) i(vvdd)\n"
             << "tran 10p " << number(stop) << " 0 " << number(loopStep) << "\n"
             << "let vc_core = v(vc) - v(core_vss)\n"
             << "let supply_core = v(core_vdd) - v(core_vss)\n"
-            << "wrdata loop.txt v(ckin) v(ck_data) vc_core supply_core v(harm) i(vvdd)\n"
+            << "let ref_mid = v(xcore.ref) - (v(core_vdd) + v(core_vss))/2\n"
+            << "let fb_mid = v(xcore.fb) - (v(core_vdd) + v(core_vss))/2\n"
+            << "wrdata loop.txt v(ckin) v(ck_data) vc_core supply_core v(harm) v(early) v(late) ref_mid fb_mid "
+               "i(vvdd)\n"
             << "let tlast = time[length(time)-1]\n"
             << "echo \"dllbench.tlast = $&tlast\"\n";
     std::vector<DeckResult> results = workspace_.run({{"loop", body.str(), control.str(), loopTolerance}}, true);
@@ -269,6 +295,10 @@ Trajectory SpiceLoop::run(const LoopStart& start) {
             throw std::runtime_error("CKIN edge " + std::to_string(k) + " is not where the source put it");
     trajectory.samples = crossings(ckData, start.switchLevel, Edge::Falling);
     trajectory.harm = sampleFlag(data.wave("time", "v(harm)"), trajectory.references, harmDelay, start.supply / 2);
+    trajectory.early = sampleFlag(data.wave("time", "v(early)"), trajectory.references, harmDelay, start.supply / 2);
+    trajectory.late = sampleFlag(data.wave("time", "v(late)"), trajectory.references, harmDelay, start.supply / 2);
+    trajectory.skews = detectorSkews(data.wave("time", "ref_mid"), data.wave("time", "fb_mid"),
+                                     trajectory.references, period);
     trajectory.vc = data.wave("time", "vc_core");
     if (std::fabs(valueAt(trajectory.vc, 0) - start.vcStart) > startTolerance)
         throw std::runtime_error("the operating point put vc at " + number(valueAt(trajectory.vc, 0)) +

@@ -32,6 +32,9 @@ struct Trajectory {
     std::vector<double> references;  // CKIN falling edges
     std::vector<double> samples;     // sampling edges
     std::vector<bool> harm;          // harm after each reference edge
+    std::vector<bool> early;         // early and late likewise
+    std::vector<bool> late;
+    std::vector<double> skews;       // fb less ref at the detector inputs for each reference edge, NaN where missing
     Waveform vc;
     std::optional<double> power;     // transistor runs only, over the last cycles before the step
     std::optional<double> supplyRipple;  // core VDD - VSS peak-to-peak over the power window
@@ -80,6 +83,12 @@ double rangeOver(const Waveform& wave, double from, double to);
 // Amplitude of the component at frequency over a window of whole cycles
 double toneAmplitude(const Waveform& wave, double frequency, double from, double to);
 std::vector<bool> sampleFlag(const Waveform& flag, const std::vector<double>& times, double after, double half);
+
+// For each reference edge, the first rising crossing of ref through zero within half a period after
+// it, and fb's rising crossing nearest to that one within half a period; fb less ref, NaN where
+// either crossing is missing. Both waveforms are read against the core's mid-rail.
+std::vector<double> detectorSkews(const Waveform& ref, const Waveform& fb, const std::vector<double>& references,
+                                  double period);
 
 void writeTrajectory(const std::vector<CyclePair>& pairs, const Waveform& vc, double period,
                      const std::string& errorPath, const std::string& vcPath);

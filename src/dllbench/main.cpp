@@ -204,6 +204,8 @@ int main(int argc, char** argv) {
         for (std::size_t level = 0; level < std::size(levelNames); ++level)
             figure(mode + ".pfd_offset_" + levelNames[level] + "_ps", parameters.pfdOffset.at(level) * 1e12);
         figure(mode + ".pfd_reset_ps", parameters.pfdReset * 1e12);
+        figure(mode + ".lockwin_early_edge_ps", parameters.window.early * 1e12);
+        figure(mode + ".lockwin_late_edge_ps", parameters.window.late * 1e12);
         figure(mode + ".bias_start_ns", parameters.biasStart * 1e9);
         figure(mode + ".refmon_timeout_ns", parameters.refmonTimeout * 1e9);
 
@@ -230,6 +232,14 @@ int main(int argc, char** argv) {
             dllmodel::LockResult start = dllmodel::runLock(model, lockFrequency);
             if (!start.locked || !start.onePeriod || start.lockTime < 0)
                 throw std::runtime_error("the model did not lock at one period from reset at 100 MHz");
+            // The model's settled error at each lock point against LOCKWIN's window, which the model
+            // applies to the sampling-edge error
+            std::vector<double> settledErrors;
+            for (const dllmodel::SweepPoint& point : sweep.points)
+                if (point.lock.locked && point.lock.onePeriod)
+                    settledErrors.push_back(point.lock.error);
+            figure("model.window_margin_ps",
+                   windowMargin(settledErrors, parameters.window.early, parameters.window.late) * 1e12);
             figure("model.bw_min_mhz", lowest);
             figure("model.bw_max_mhz", highest);
             figure("model.missed_lock_count", sweep.missed);
@@ -459,12 +469,15 @@ int main(int argc, char** argv) {
         // Response from the first cycle after release up to the step
         const std::size_t release = static_cast<std::size_t>(start.releaseEdge + 1);
         const std::size_t stepLaunch = static_cast<std::size_t>(start.cycles);
-        std::vector<double> response;
-        std::vector<bool> harm;
+        std::vector<double> response, skews;
+        WindowFlags flags;
         for (const CyclePair& pair : pairing.pairs) {
             if (pair.launch >= release && pair.launch < stepLaunch) {
                 response.push_back(pair.error);
-                harm.push_back(trajectory.harm.at(pair.launch + 1));
+                flags.harm.push_back(trajectory.harm.at(pair.launch + 1));
+                flags.early.push_back(trajectory.early.at(pair.launch + 1));
+                flags.late.push_back(trajectory.late.at(pair.launch + 1));
+                skews.push_back(trajectory.skews.at(pair.launch + 1));
             }
         }
         if (pairing.slip)
@@ -472,7 +485,10 @@ int main(int argc, char** argv) {
         if (response.size() + release < stepLaunch && !pairing.slip)
             throw std::runtime_error("the run gives " + std::to_string(response.size()) + " paired cycles before the step");
         TailFit fit = fitTail(response, expected.fit.a);
-        LockVerdict verdict = lockVerdict(fit, pairing, harm, loopPeriod);
+        LockVerdict verdict = lockVerdict(fit, pairing, flags, loopPeriod);
+        auto countSet = [](const std::vector<bool>& flag) {
+            return std::count(flag.end() - static_cast<long>(std::min(flag.size(), figureCycles)), flag.end(), true);
+        };
         if (ckinRateChosen())
             figure("loop.ckin_mhz", 1e-6 / loopPeriod);
         figure("loop.band", start.band);
@@ -481,6 +497,9 @@ int main(int argc, char** argv) {
         figure("loop.fit_residual_ps", fit.endResidual * 1e12);
         figure("loop.fit_rms_ps", fit.rms * 1e12);
         figure("loop.locked", verdict.locked ? 1 : 0);
+        figure("loop.early_cycles", static_cast<double>(countSet(flags.early)));
+        figure("loop.late_cycles", static_cast<double>(countSet(flags.late)));
+        figure("loop.harm_cycles", static_cast<double>(countSet(flags.harm)));
         figure("loop.power_mw", trajectory.power.value() * 1e3);
         figure("loop.supply_ripple_mv", trajectory.supplyRipple.value() * 1e3);
         figure("loop.supply_f4_mv", trajectory.supplyTone.value() * 1e3);
@@ -489,10 +508,12 @@ int main(int argc, char** argv) {
         // The supply step and the step back, each read over its own watch, against the model
         // driven by the path's sensitivity at the lock point through the same two steps
         if (start.supplyCycles > 0) {
-            const SupplyRecovery drop =
-                supplyRecovery(pairing, stepLaunch, start.supplyCycles, lockwinHalfWidth, supplyFineBand);
+            const LockWindow& window = parameters.window;
+            const SupplyRecovery drop = supplyRecovery(pairing, stepLaunch, start.supplyCycles, window.early,
+                                                       window.late, supplyFineBand);
             const SupplyRecovery back = supplyRecovery(pairing, stepLaunch + start.supplyCycles,
-                                                       start.supplyBackCycles, lockwinHalfWidth, supplyFineBand);
+                                                       start.supplyBackCycles, window.early, window.late,
+                                                       supplyFineBand);
             const SupplySensitivity sensitivity =
                 measureSupply(workspace, shared.switchLevel, {{loopPeriod, start.band, start.vcLock}}).at(0);
             const std::vector<double> modelErrors =
@@ -565,6 +586,12 @@ int main(int argc, char** argv) {
         SettledFigures settled = settledFigures(response, fit);
         figure("loop.spe_ps", settled.phaseError * 1e12);
         figure("loop.dj_pp_ps", settled.jitter * 1e12);
+
+        // The settled skew at the detector inputs against LOCKWIN's window measured at this corner
+        const std::vector<double> lastSkews(skews.end() - static_cast<long>(figureCycles), skews.end());
+        figure("loop.detector_skew_ps", mean(lastSkews) * 1e12);
+        figure("loop.window_margin_ps",
+               windowMargin(lastSkews, parameters.window.early, parameters.window.late) * 1e12);
         return 0;
     } catch (const std::exception& error) {
         std::fflush(stdout);

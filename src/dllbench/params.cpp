@@ -29,6 +29,12 @@ const std::string detectorTolerance = "chgtol=1e-17 trtol=2";
 constexpr int refmonEdges = 10;
 constexpr double refmonPeriod = 5e-9;
 
+// LOCKWIN's window at 200 MHz. Each edge is searched over 200 ps of fb-to-ref skew at LOCKWIN's
+// inputs in seven halvings (1.6 ps), a little past zero, so that a window that misses zero is still read.
+constexpr double windowPeriod = 5e-9;
+constexpr double windowEarlyFrom = -180e-12, windowLateFrom = -20e-12, windowSpan = 200e-12;
+constexpr int windowSteps = 7;
+
 std::string pumpInstance(const std::string& name, const std::string& pins) {
     return "x" + name + " " + pins + " vpre ib" + name + " vdd 0 cp\n" + "xb" + name + " vdd ib" + name +
            " vdd 0 bias\n";
@@ -63,6 +69,85 @@ double zeroChargeOffset(const std::vector<double>& offsets, const std::vector<do
         if (charges[i] <= 0 && charges[i + 1] >= 0)
             return offsets[i] - charges[i] * (offsets[i + 1] - offsets[i]) / (charges[i + 1] - charges[i]);
     throw std::runtime_error("the net pump charge does not pass through zero between the phase errors tried");
+}
+
+// LOCKWIN WINDOW
+// ref and fb come from the CKIN and CK_FB pins through the core's own receiver side. A first run
+// reads fb less ref at LOCKWIN's inputs with both pins falling together, and every later run places
+// the CK_FB edge by it. The flag is read after the second ref edge, and early and late keep separate
+// runs, as in the lockwin bench.
+std::string windowBody(const Corner& corner) {
+    std::ostringstream body;
+    body << ".include " << corner.root << "/benches/lib/detector_inputs.spice\n"
+         << "vvdd vdd 0 {vdd}\n"
+         << "vck sck 0 pulse({vdd} 0 0.95n 100p 100p 2.4n " << number(windowPeriod) << ")\nrck sck ckin 50\n"
+         << "vfb sfb 0 pwl(0 {vdd} 1 {vdd})\nrfb sfb ck_fb 50\n"
+         << "xin ckin ck_fb ref fb vdd 0 detector_inputs\n"
+         << "xwin ref fb 0 early late harm vdd 0 lockwin\n";
+    return body.str();
+}
+
+std::string windowControl(double supply) {
+    const double fall = 0.95e-9, ramp = 100e-12, low = windowPeriod / 2 - ramp;
+    // CK_FB falls with the CKIN edge k moved by the vector shift, as PWL points named in the control section
+    auto fbEdges = [&](int edges) {
+        std::ostringstream lines, points;
+        points << "alter @vfb[pwl] = [ 0 " << number(supply);
+        for (int k = 0; k < edges; ++k) {
+            const std::string name = "wfall" + std::to_string(k);
+            lines << "let " << name << "a = " << number(fall + k * windowPeriod) << " + shift\n"
+                  << "let " << name << "b = " << name << "a + " << number(ramp) << "\n"
+                  << "let " << name << "c = " << name << "b + " << number(low) << "\n"
+                  << "let " << name << "d = " << name << "c + " << number(ramp) << "\n";
+            points << " $&" << name << "a " << number(supply) << " $&" << name << "b 0 $&" << name << "c 0 $&"
+                   << name << "d " << number(supply);
+        }
+        return lines.str() + points.str() + " ]\n";
+    };
+    const double half = supply / 2;
+    const double readAt = fall + windowPeriod + 1.3e-9;
+    std::ostringstream control;
+    control << "option klu\nsave ref fb\n"
+            << "let shift = 0\n" << fbEdges(3)
+            << "tran 10p " << number(fall + 2 * windowPeriod + 2e-9) << " 0 20p\n"
+            << "meas tran wtref when v(ref)=" << number(half) << " rise=3\n"
+            << "meas tran wtfb when v(fb)=" << number(half) << " rise=3\n"
+            << "let aligned = wtfb - wtref\n"
+            << "echo \"window.aligned = $&aligned\"\n"
+            << "destroy all\nsave early late\noption trtol=7\n";
+    const std::pair<const char*, double> sides[] = {{"early", windowEarlyFrom}, {"late", windowLateFrom}};
+    for (const auto& [flag, from] : sides) {
+        const bool early = std::string(flag) == "early";
+        control << "let wlo = " << number(from) << "\nlet whi = " << number(from + windowSpan) << "\n"
+                << "repeat " << windowSteps << "\n"
+                << "let wmid = (wlo + whi)/2\nlet shift = wmid - aligned\n"
+                << fbEdges(2)
+                << "tran 20p " << number(readAt + 0.1e-9) << " 0 20p\n"
+                << "meas tran wflag find v(" << flag << ") at=" << number(readAt) << "\n"
+                // inside the window the flag is clear: the early edge lies below mid, the late edge above
+                << "let wset = wflag gt " << number(half) << "\n"
+                << "if " << (early ? "wset" : "wset eq 0") << "\nlet wlo = wmid\nelse\nlet whi = wmid\nend\n"
+                << "destroy all\nend\n"
+                << "let wedge = (wlo + whi)/2\necho \"window." << flag << " = $&wedge\"\n";
+    }
+    return control.str();
+}
+
+LockWindow readWindow(const DeckResult& result) {
+    LockWindow window;
+    window.aligned = requireValue(result.values, "window.aligned", result.log);
+    window.early = requireValue(result.values, "window.early", result.log);
+    window.late = requireValue(result.values, "window.late", result.log);
+    const double step = windowSpan / (1 << windowSteps);
+    const std::pair<double, double> searches[] = {{window.early, windowEarlyFrom}, {window.late, windowLateFrom}};
+    for (const auto& [edge, from] : searches)
+        if (!(edge > from + step && edge < from + windowSpan - step))
+            throw std::runtime_error(result.log + ": a LOCKWIN edge reads " + number(edge * 1e12) +
+                                     " ps, at an end of its search from " + number(from * 1e12) + " to " +
+                                     number((from + windowSpan) * 1e12) + " ps");
+    if (!(window.late > window.early))
+        throw std::runtime_error(result.log + ": LOCKWIN's late edge does not lie after its early edge");
+    return window;
 }
 
 LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& shared, const LineTable& line) {
@@ -203,7 +288,8 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
          {"model_capacitor", capacitor, capacitorControl},
          {"model_detector", detector.str(), detectorControl.str(), detectorTolerance},
          {"model_bias", bias.str(), biasControl},
-         {"model_refmon", monitor.str(), monitorControl}},
+         {"model_refmon", monitor.str(), monitorControl},
+         {"model_lockwin", windowBody(corner), windowControl(supply)}},
         false);
 
     LoopParameters parameters;
@@ -264,8 +350,7 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     if (!(parameters.refmonTimeout > 0))
         throw std::runtime_error(results[5].log + ": present does not fall after the reference stops");
 
-    parameters.lockwinEarly = lockwinHalfWidth;
-    parameters.lockwinLate = lockwinHalfWidth;
+    parameters.window = readWindow(results[6]);
     return parameters;
 }
 
@@ -297,7 +382,8 @@ void writeLoopParameters(const LoopParameters& parameters, const std::string& pa
     out << "vc_inner_floor " << levels.innerFloor << "\n";
     out << "vc_inner_top " << levels.innerTop << "\n";
     out << "vc_top " << levels.top << "\n";
-    out << "lockwin_early " << parameters.lockwinEarly << "\nlockwin_late " << parameters.lockwinLate << "\n";
+    // The model compares the sampling-edge error with the window as if it were the skew at LOCKWIN's inputs
+    out << "lockwin_early " << -parameters.window.early << "\nlockwin_late " << parameters.window.late << "\n";
     out << "bias_start " << parameters.biasStart << "\nrefmon_timeout " << parameters.refmonTimeout << "\n";
     if (parameters.lineLag > 0)
         out << "line_lag " << parameters.lineLag << "\nline_sense " << parameters.lineSense << "\npfd_gain "

@@ -7,6 +7,14 @@
 
 namespace dll {
 
+// LOCKWIN's window as fb less ref at its inputs: early is set below the early edge, late above the
+// late edge
+struct LockWindow {
+    double early = 0;
+    double late = 0;
+    double aligned = 0;  // skew at LOCKWIN's inputs with CKIN and CK_FB falling together
+};
+
 // Loop model parameters measured at one corner. Written in the model's text format,
 // a key and its values a line.
 struct LoopParameters {
@@ -18,8 +26,7 @@ struct LoopParameters {
     double presetTime = 0;    // floor to within 10 mV of the preset level
     double pfdReset = 0;      // up pulse width with ref and fb aligned
     std::vector<double> pfdOffsetVc, pfdOffset;  // added to fb: minus the phase error of zero net pump charge
-    double lockwinEarly = 0;
-    double lockwinLate = 0;
+    LockWindow window;
     double biasStart = 0;     // bias_en to 90% of the settled bias current
     double refmonTimeout = 0; // last reference edge to present falling
     double lineLag = 0;       // path following vc, measured at the loop's rate only
@@ -28,10 +35,6 @@ struct LoopParameters {
     Shared levels;
     LineTable line;
 };
-
-// LOCKWIN's window is held by the lockwin bench's rows at every corner; the model takes the
-// tt half-widths of that bench (about 50 ps each side), since its own deck costs minutes a corner
-constexpr double lockwinHalfWidth = 50e-12;
 
 std::vector<double> pumpControls(const Shared& shared);
 LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& shared, const LineTable& line);

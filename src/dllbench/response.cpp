@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <sstream>
 #include <stdexcept>
 
@@ -222,21 +223,42 @@ TailFit fitResponse(const std::vector<double>& errors, double expectedGain) {
     return result;
 }
 
-LockVerdict lockVerdict(const TailFit& fit, const EdgePairing& pairing, const std::vector<bool>& harm,
-                        double period) {
+LockVerdict lockVerdict(const TailFit& fit, const EdgePairing& pairing, const WindowFlags& flags, double period) {
     if (!(period > 0) || !std::isfinite(period))
         throw std::runtime_error("lock verdict needs a positive period");
-    if (harm.size() < figureCycles)
-        throw std::runtime_error("harm is sampled on " + std::to_string(harm.size()) + " cycles, " +
-                                 std::to_string(figureCycles) + " are needed");
+    const std::pair<const char*, const std::vector<bool>*> named[] = {
+        {"harm", &flags.harm}, {"early", &flags.early}, {"late", &flags.late}};
+    for (const auto& [name, flag] : named)
+        if (flag->size() < figureCycles)
+            throw std::runtime_error(std::string(name) + " is sampled on " + std::to_string(flag->size()) +
+                                     " cycles, " + std::to_string(figureCycles) + " are needed");
+    auto clear = [](const std::vector<bool>& flag) {
+        return std::none_of(flag.end() - figureCycles, flag.end(), [](bool set) { return set; });
+    };
 
     LockVerdict verdict;
     verdict.settled = fit.settled();
     verdict.slipped = pairing.slip.has_value();
-    verdict.harmClear = std::none_of(harm.end() - figureCycles, harm.end(), [](bool set) { return set; });
+    verdict.harmClear = clear(flags.harm);
+    verdict.windowClear = clear(flags.early) && clear(flags.late);
     verdict.centred = std::fabs(fit.settledError) <= centredShare * period;
-    verdict.locked = verdict.settled && !verdict.slipped && verdict.harmClear && verdict.centred;
+    verdict.locked =
+        verdict.settled && !verdict.slipped && verdict.harmClear && verdict.windowClear && verdict.centred;
     return verdict;
+}
+
+double windowMargin(const std::vector<double>& skews, double earlyEdge, double lateEdge) {
+    if (!(std::isfinite(earlyEdge) && std::isfinite(lateEdge) && lateEdge > earlyEdge))
+        throw std::runtime_error("window margin needs a late edge after the early edge");
+    if (skews.empty())
+        throw std::runtime_error("window margin needs at least one skew");
+    double margin = std::numeric_limits<double>::infinity();
+    for (double skew : skews) {
+        if (!std::isfinite(skew))
+            throw std::runtime_error("a detector skew is not a number");
+        margin = std::min({margin, skew - earlyEdge, lateEdge - skew});
+    }
+    return margin;
 }
 
 SettledFigures settledFigures(const std::vector<double>& errors, const TailFit& fit) {
@@ -359,9 +381,9 @@ LateStep lateStep(const EdgePairing& pairing, const Waveform& vc, std::size_t st
 }
 
 SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles,
-                              double window, double fine) {
-    if (!(window > 0 && fine > 0 && fine <= window))
-        throw std::runtime_error("supply recovery needs a window and a finer band inside it");
+                              double earlyEdge, double lateEdge, double fine) {
+    if (!(earlyEdge < 0 && lateEdge > 0 && fine > 0 && fine <= std::min(-earlyEdge, lateEdge)))
+        throw std::runtime_error("supply recovery needs a window about zero and a finer band inside it");
     if (cycles < 2 * supplyFinalCycles)
         throw std::runtime_error("supply recovery needs at least " + std::to_string(2 * supplyFinalCycles) +
                                  " cycles after the step");
@@ -386,7 +408,7 @@ SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch
             throw std::runtime_error("a sampling-edge error after the supply step is not finite");
         if (std::fabs(error) > std::fabs(recovery.excursion))
             recovery.excursion = error;
-        if (std::fabs(error) > window) {
+        if (error < earlyEdge || error > lateEdge) {
             ++recovery.outside;
             recovery.lastOutside = static_cast<int>(cycle) + 1;
         }

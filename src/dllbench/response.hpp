@@ -34,6 +34,7 @@ struct LockVerdict {
     bool settled = false;
     bool slipped = false;
     bool harmClear = false;
+    bool windowClear = false;   // early and late clear, as the sequencer counts a cycle toward LOCK
     bool centred = false;
     bool locked = false;
 };
@@ -58,8 +59,18 @@ TailFit fitResponse(const std::vector<double>& errors, double expectedGain);
 double timeConstant(double gain);
 
 // LOOP FIGURES
-LockVerdict lockVerdict(const TailFit& fit, const EdgePairing& pairing, const std::vector<bool>& harm,
-                        double period);
+// Flags are read after each of the run's reference edges, and the last figureCycles of each count
+struct WindowFlags {
+    std::vector<bool> harm;
+    std::vector<bool> early;
+    std::vector<bool> late;
+};
+
+LockVerdict lockVerdict(const TailFit& fit, const EdgePairing& pairing, const WindowFlags& flags, double period);
+
+// Least distance of the detector skews (fb less ref at LOCKWIN's inputs) from the window's edges,
+// negative where a skew lies outside
+double windowMargin(const std::vector<double>& skews, double earlyEdge, double lateEdge);
 SettledFigures settledFigures(const std::vector<double>& errors, const TailFit& fit);
 
 // RUN LENGTH
@@ -117,8 +128,9 @@ SupplyComparison compareSupplySteps(const EdgePairing& pairing, const std::vecto
                                     std::size_t stepLaunch, std::size_t dropCycles, std::size_t backCycles,
                                     const std::string& path);
 
+// An error below earlyEdge or above lateEdge lies outside LOCKWIN's window
 SupplyRecovery supplyRecovery(const EdgePairing& pairing, std::size_t stepLaunch, std::size_t cycles,
-                              double window, double fine);
+                              double earlyEdge, double lateEdge, double fine);
 
 // MODEL AGREEMENT
 double modelErrorPercent(const std::vector<double>& transistor, const TailFit& transistorFit,
