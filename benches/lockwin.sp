@@ -56,16 +56,79 @@ let aligned_ps = aligned*1e12
 echo "aligned_skew_ps = $&aligned_ps"
 destroy all
 
+* WINDOW EDGES
+* Bisection on the fb skew at LOCKWIN's inputs at 200 MHz, 50% duty, one-period lock, with the
+* flag read after the second ref edge. Early and late keep separate runs, because a flag edge
+* moved by up to 7 ps when the edges before it had fb on the other side. Keep the 20 ps maximum
+* step and trtol = 7. Each search spans 400 ps, and an edge that ends at either end of its span
+* counts as a window error. The edges are searched ahead of the lock cases, because after those
+* twelve runs the same search read the early edge 6 ps further out at ss (this bench, schematic).
+save early late harm
+set werr = 0
+option trtol=7
+alter @vck[pulse] = [ $vsup 0 1.95e-9 100e-12 100e-12 2.4e-9 5e-9 ]
+alter @vtap[pulse] = [ 0 $vsup 3.7e-9 100e-12 100e-12 2.4e-9 5e-9 ]
+foreach side -1 1
+  set lo = -150
+  set hi = 250
+  if $side lt 0
+    set lo = -250
+    set hi = 150
+  end
+  let span_lo = $lo
+  let span_hi = $hi
+  repeat 9
+    let mid = ($lo + $hi)/2
+    let fall = 1.95e-9 + mid*1e-12 - $aligned
+    let bottom = fall + 100e-12
+    let rise = bottom + 2.3e-9
+    let top = rise + 100e-12
+    let fall2 = fall + 5e-9
+    let bottom2 = bottom + 5e-9
+    let rise2 = rise + 5e-9
+    let top2 = top + 5e-9
+    alter @vfb[pwl] = [ 0 $vsup $&fall $vsup $&bottom 0 $&rise 0 $&top $vsup $&fall2 $vsup $&bottom2 0 $&rise2 0 $&top2 $vsup ]
+    tran 20p 8.4n 0 20p
+    if $side lt 0
+      meas tran vflag find v(early) at=8.3n
+      let inside = vflag lt $vhalf
+    else
+      meas tran vflag find v(late) at=8.3n
+      let inside = vflag lt $vhalf
+    end
+    * inside the window the flag is clear: the early edge lies below, the late edge above
+    let below = inside
+    if $side gt 0
+      let below = 1 - inside
+    end
+    if below gt 0
+      set hi = "$&mid"
+    else
+      set lo = "$&mid"
+    end
+    destroy all
+  end
+  let edge_ps = ($lo + $hi)/2
+  if (edge_ps lt span_lo + 1) | (edge_ps gt span_hi - 1)
+    echo "window edge $side at the end of its search span"
+    let wsum = $werr + 1
+    set werr = "$&wsum"
+  end
+  if $side lt 0
+    let early_edge = edge_ps
+  else
+    let late_edge = edge_ps
+  end
+end
+
 * LOCK CASES
 * ckin falls at 2 ns + k*T, so ref, fb and the line input rise there and stay high while CKIN
 * is low. tap rises 0.4*L after the line input and falls 0.4*L after its falling edge. One run
 * covers three fb skews, each on two ref edges, and the flags are read half a period after the
 * second edge of each pair. The first edge is a warm-up because tap is not yet periodic there.
 * These runs only read flags, so they use trtol = 1 and a 100 ps maximum step.
-save early late harm
 option trtol=1
 set herr = 0
-set werr = 0
 foreach period 10e-9 5e-9
   foreach dty 0.45 0.5 0.55
     foreach lk 1 2
@@ -120,68 +183,6 @@ foreach period 10e-9 5e-9
       end
       destroy all
     end
-  end
-end
-
-* WINDOW EDGES
-* Bisection on the fb skew at LOCKWIN's inputs at 200 MHz, 50% duty, one-period lock, with the
-* flag read after the second ref edge. Early and late keep separate runs, because a flag edge
-* moved by up to 7 ps when the edges before it had fb on the other side. Keep the 20 ps maximum
-* step and trtol = 7. Each search spans 400 ps, and an edge that ends at either end of its span
-* counts as a window error.
-option trtol=7
-alter @vck[pulse] = [ $vsup 0 1.95e-9 100e-12 100e-12 2.4e-9 5e-9 ]
-alter @vtap[pulse] = [ 0 $vsup 3.7e-9 100e-12 100e-12 2.4e-9 5e-9 ]
-foreach side -1 1
-  set lo = -150
-  set hi = 250
-  if $side lt 0
-    set lo = -250
-    set hi = 150
-  end
-  let span_lo = $lo
-  let span_hi = $hi
-  repeat 9
-    let mid = ($lo + $hi)/2
-    let fall = 1.95e-9 + mid*1e-12 - $aligned
-    let bottom = fall + 100e-12
-    let rise = bottom + 2.3e-9
-    let top = rise + 100e-12
-    let fall2 = fall + 5e-9
-    let bottom2 = bottom + 5e-9
-    let rise2 = rise + 5e-9
-    let top2 = top + 5e-9
-    alter @vfb[pwl] = [ 0 $vsup $&fall $vsup $&bottom 0 $&rise 0 $&top $vsup $&fall2 $vsup $&bottom2 0 $&rise2 0 $&top2 $vsup ]
-    tran 20p 8.4n 0 20p
-    if $side lt 0
-      meas tran vflag find v(early) at=8.3n
-      let inside = vflag lt $vhalf
-    else
-      meas tran vflag find v(late) at=8.3n
-      let inside = vflag lt $vhalf
-    end
-    * inside the window the flag is clear: the early edge lies below, the late edge above
-    let below = inside
-    if $side gt 0
-      let below = 1 - inside
-    end
-    if below gt 0
-      set hi = "$&mid"
-    else
-      set lo = "$&mid"
-    end
-    destroy all
-  end
-  let edge_ps = ($lo + $hi)/2
-  if (edge_ps lt span_lo + 1) | (edge_ps gt span_hi - 1)
-    echo "window edge $side at the end of its search span"
-    let wsum = $werr + 1
-    set werr = "$&wsum"
-  end
-  if $side lt 0
-    let early_edge = edge_ps
-  else
-    let late_edge = edge_ps
   end
 end
 let window = late_edge - early_edge

@@ -112,23 +112,24 @@ std::string windowControl(double supply) {
             << "tran 10p " << number(fall + 2 * windowPeriod + 2e-9) << " 0 20p\n"
             << "meas tran wtref when v(ref)=" << number(half) << " rise=3\n"
             << "meas tran wtfb when v(fb)=" << number(half) << " rise=3\n"
-            << "let aligned = wtfb - wtref\n"
-            << "echo \"window.aligned = $&aligned\"\n"
+            << "let waligned = wtfb - wtref\n"
+            << "echo \"window.aligned = $&waligned\"\n"
+            << "set aligned = \"$&waligned\"\n"
             << "destroy all\nsave early late\noption trtol=7\n";
     const std::pair<const char*, double> sides[] = {{"early", windowEarlyFrom}, {"late", windowLateFrom}};
     for (const auto& [flag, from] : sides) {
         const bool early = std::string(flag) == "early";
-        control << "let wlo = " << number(from) << "\nlet whi = " << number(from + windowSpan) << "\n"
+        control << "set wlo = " << number(from) << "\nset whi = " << number(from + windowSpan) << "\n"
                 << "repeat " << windowSteps << "\n"
-                << "let wmid = (wlo + whi)/2\nlet shift = wmid - aligned\n"
+                << "let wmid = ($wlo + $whi)/2\nlet shift = wmid - ($aligned)\n"
                 << fbEdges(2)
                 << "tran 20p " << number(readAt + 0.1e-9) << " 0 20p\n"
                 << "meas tran wflag find v(" << flag << ") at=" << number(readAt) << "\n"
                 // inside the window the flag is clear: the early edge lies below mid, the late edge above
                 << "let wset = wflag gt " << number(half) << "\n"
-                << "if " << (early ? "wset" : "wset eq 0") << "\nlet wlo = wmid\nelse\nlet whi = wmid\nend\n"
+                << "if " << (early ? "wset" : "wset eq 0") << "\nset wlo = \"$&wmid\"\nelse\nset whi = \"$&wmid\"\nend\n"
                 << "destroy all\nend\n"
-                << "let wedge = (wlo + whi)/2\necho \"window." << flag << " = $&wedge\"\n";
+                << "let wedge = ($wlo + $whi)/2\necho \"window." << flag << " = $&wedge\"\n";
     }
     return control.str();
 }
