@@ -286,6 +286,30 @@ Problems periodStep(const Params& params, double factor) {
     return problems;
 }
 
+// A step of the path delay while locked, such as a supply step gives, moves the sampling edge out
+// of LOCKWIN's window. LOCK falls and comes back in TRACK, in the same band and without a search.
+Problems delayStep(const Params& params, double share) {
+    Problems problems;
+    auto sim = fromReset(params, 150e6);
+    if (!lockedBefore(*sim, "the step", problems))
+        return problems;
+    const double stepTime = sim->time();
+    sim->setEdgeOffset(share * sim->period());
+
+    Watch watch{sim->band()};
+    if (cyclesToLock(*sim, false, graceEdges / 4, watch) < 0)
+        problems.push_back("LOCK did not fall within " + std::to_string(graceEdges) + " cycles of the step");
+    if (cyclesToLock(*sim, true, static_cast<int>(lockLimit / (4 * sim->period())), watch) < 0)
+        problems.push_back("no LOCK within 10 us of the step");
+    watch.check("after the step", problems);
+    if ((sim->readRegister(1) & 2) == 0)
+        problems.push_back("STATUS.lost not set");
+    lockedWithin(*sim, stepTime, problems);
+    for (const std::string& violation : sim->violations())
+        problems.push_back(violation);
+    return problems;
+}
+
 // Early held while locked drops LOCK after M cycles. Cleared 8 cycles before the limit of
 // TIMEOUT x 8 flagged cycles, it lets LOCK back after LOCKCOUNT clear cycles in the same band.
 Problems earlyUnderLimit(const Params& params) {
@@ -701,6 +725,8 @@ int main(int argc, char** argv) {
         run(set.name + ".rate_step_no_room", [&](std::string& detail) { return rateStepRoom(params, 0, detail); });
         run(set.name + ".period_step_late", [&](std::string&) { return periodStep(params, 0.92); });
         run(set.name + ".period_step_early", [&](std::string&) { return periodStep(params, 1.08); });
+        run(set.name + ".delay_step_late", [&](std::string&) { return delayStep(params, 0.03); });
+        run(set.name + ".delay_step_early", [&](std::string&) { return delayStep(params, -0.03); });
         run(set.name + ".early_under_limit", [&](std::string&) { return earlyUnderLimit(params); });
         run(set.name + ".early_past_limit", [&](std::string&) { return earlyPastLimit(params); });
         run(set.name + ".floor_after_loss", [&](std::string& detail) { return floorAfterLoss(params, detail); });
