@@ -61,8 +61,7 @@ destroy all
 * flag read after the second ref edge. Early and late keep separate runs, because a flag edge
 * moved by up to 7 ps when the edges before it had fb on the other side. Keep the 20 ps maximum
 * step and trtol = 7. Each search spans 400 ps, and an edge that ends at either end of its span
-* counts as a window error. The edges are searched ahead of the lock cases, because after those
-* twelve runs the same search read the early edge 6 ps further out at ss (this bench, schematic).
+* counts as a window error.
 save early late harm
 set werr = 0
 option trtol=7
