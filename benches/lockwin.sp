@@ -19,7 +19,10 @@ rtap stap stapr 50
 xbtap stapr 0 0 vdd vdd tap sky130_fd_sc_hd__clkbuf_1
 
 * WINDOW
+* The detector is enabled, as in lock, and its outputs are left open, since the pump's switches do
+* not load ref or fb.
 xin ckin ck_fb ref fb vdd 0 detector_inputs
+xpfd ref fb vdd up upb dn dnb vdd 0 pfd
 xdut ref fb tap early late harm vdd 0 lockwin
 
 .control

@@ -1,6 +1,7 @@
 * DETECTOR INPUTS
-* ref and fb as cells/dll_core.spice drives and loads them, from the CKIN pin and the CK_FB pin.
-* Both receivers invert, so a falling edge at either pin gives a rising edge at the detector.
+* ref and fb as cells/dll_core.spice drives them, from the CKIN pin and the CK_FB pin. The bench
+* adds the PFD and LOCKWIN, their loads in the core. Both receivers invert, so a falling edge at
+* either pin gives a rising edge at the detector.
 .subckt detector_inputs ckin ck_fb ref fb vdd vss
 
 * REFERENCE SIDE
@@ -22,9 +23,5 @@ xbuf_fb fb_rx fb vdd vss buf
 xbuf_fb_dummy1 fb_rx fb_dummy1 vdd vss buf
 xbuf_fb_dummy2 fb_rx fb_dummy2 vdd vss buf
 xbuf_fb_dummy3 fb_rx fb_dummy3 vdd vss buf
-
-* DETECTOR LOAD
-* The detector is enabled, as in lock. Its pump switches do not load ref or fb.
-xpfd ref fb vdd up upb dn dnb vdd vss pfd
 
 .ends detector_inputs

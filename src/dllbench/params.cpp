@@ -16,7 +16,10 @@ namespace {
 
 constexpr int pumpPoints = 9;
 constexpr double pfdPeriod = 5e-9;
-constexpr double pfdSteps[] = {-30e-12, 0, 30e-12};
+// Steps of the CK_FB pin against CKIN. The skew at the detector inputs is each step plus the
+// receiver side's own skew (-25 to -41 ps over tt, ss and ff, schematic), and the four steps
+// bracket the zero at every VCMON level.
+constexpr double pfdSteps[] = {-30e-12, 0, 30e-12, 60e-12};
 constexpr int pfdSettleCycles = 1;
 constexpr double pfdEdge = 100e-12;
 // The pfd bench's settings. The default chgtol of 10 fC lies above every node charge of the
@@ -29,9 +32,11 @@ const std::string detectorTolerance = "chgtol=1e-17 trtol=2";
 constexpr int refmonEdges = 10;
 constexpr double refmonPeriod = 5e-9;
 
-// LOCKWIN's window at 200 MHz. Each edge is searched over 200 ps of fb-to-ref skew at LOCKWIN's
-// inputs in seven halvings (1.6 ps), a little past zero, so that a window that misses zero is still read.
-constexpr double windowPeriod = 5e-9;
+// LOCKWIN's window. Each edge is searched over 200 ps of fb-to-ref skew at LOCKWIN's inputs in seven
+// halvings (1.6 ps), a little past zero, so that a window that misses zero is still read. The searches
+// run at a 2.5 ns period, which read every edge within 1.6 ps of the lockwin bench's 5 ns at tt, ss and
+// ff at -20 and 85 C (schematic), in two thirds of the time.
+constexpr double windowPeriod = 2.5e-9;
 constexpr double windowEarlyFrom = -180e-12, windowLateFrom = -20e-12, windowSpan = 200e-12;
 constexpr int windowSteps = 7;
 
@@ -80,9 +85,11 @@ std::string windowBody(const Corner& corner) {
     std::ostringstream body;
     body << ".include " << corner.root << "/benches/lib/detector_inputs.spice\n"
          << "vvdd vdd 0 {vdd}\n"
-         << "vck sck 0 pulse({vdd} 0 0.95n 100p 100p 2.4n " << number(windowPeriod) << ")\nrck sck ckin 50\n"
+         << "vck sck 0 pulse({vdd} 0 0.95n 100p 100p " << number(windowPeriod / 2 - 100e-12) << " "
+         << number(windowPeriod) << ")\nrck sck ckin 50\n"
          << "vfb sfb 0 pwl(0 {vdd} 1 {vdd})\nrfb sfb ck_fb 50\n"
          << "xin ckin ck_fb ref fb vdd 0 detector_inputs\n"
+         << "xpfd ref fb vdd up upb dn dnb vdd 0 pfd\n"
          << "xwin ref fb 0 early late harm vdd 0 lockwin\n";
     return body.str();
 }
@@ -196,10 +203,13 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     std::string capacitorControl = "ac lin 1 1meg 1meg\n" + echo("lf.c", "abs(imag(i(vtest)))/(2*pi*1e6)");
 
     // DETECTOR AND PUMP NEAR ZERO
-    // fb starts one period after ref and the request rises before the first ref edge, so ref
-    // edge k pairs with fb edge k for either sign of the phase error. One run at each VCMON level
-    // holds one settling pair and then one pair for each phase error. vfbshift adds a pulse of
-    // +-VDD with the ramps of vfbs, which moves the falling edge of the fb drive by the phase error.
+    // ref and fb come from the CKIN and CK_FB pins through the core's receiver side, with LOCKWIN on
+    // them as in the core, so the zero is the skew at which the loop holds ref and fb. fb starts one
+    // period after ref and the request rises before the first ref edge, so ref edge k + 1 pairs
+    // with fb edge k for either sign of the phase error. One run at each VCMON level holds one
+    // settling pair and then one pair for each step. vfbshift adds a pulse of +-VDD with the ramps
+    // of vfbs, which moves the falling edge of the CK_FB drive by the step, and each pair's skew at
+    // the detector inputs is read from the run.
     const std::vector<double> pfdLevels = {shared.floor, shared.innerFloor, shared.innerTop, shared.top};
     auto pairTime = [](std::size_t cycle) { return 7e-9 + cycle * pfdPeriod; };
     std::ostringstream shift;
@@ -223,8 +233,9 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
              << " " << number(pfdPeriod) << ")\nrrefs refd refs 50\n"
              << "vfbs fbd fbshift pulse(" << number(supply) << " 0 7n 100p 100p " << number(pfdPeriod / 2 - 100e-12)
              << " " << number(pfdPeriod) << ")\nvfbshift fbshift 0 " << shift.str() << "\nrfbs fbd fbs 50\n"
-             << "xrefbuf refs 0 0 vdd vdd ref sky130_fd_sc_hd__clkinv_2\n"
-             << "xfbbuf fbs 0 0 vdd vdd fb sky130_fd_sc_hd__clkinv_2\n"
+             << ".include " << corner.root << "/benches/lib/detector_inputs.spice\n"
+             << "xin refs fbs ref fb vdd 0 detector_inputs\n"
+             << "xwin ref fb 0 early late harm vdd 0 lockwin\n"
              << "ven enreq 0 pwl(0 0 1n 0 1.1n " << number(supply) << ")\nren enreq en 1k\n"
              << "xpfd ref fb en up upb dn dnb vdd 0 pfd\n"
              << pumpInstance("cp", "up upb dn dnb vc 0") << "vvc vc 0 " << number(middle) << "\n";
@@ -236,9 +247,14 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
         for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
             std::string name = "pfdq" + std::to_string(level) + "_" + std::to_string(i);
             double from = pairTime(pfdSettleCycles + i) - pfdPeriod / 2;
+            const std::size_t cycle = pfdSettleCycles + i;
             detectorControl << "meas tran " << name << " integ i(vvc) from=" << number(from)
                             << " to=" << number(from + pfdPeriod) << "\necho \"pfd.q" << level << "_" << i
-                            << " = $&" << name << "\"\n";
+                            << " = $&" << name << "\"\n"
+                            << "meas tran pfdtr when v(ref)=" << number(supply / 2) << " rise=" << cycle + 2
+                            << "\nmeas tran pfdtf when v(fb)=" << number(supply / 2) << " rise=" << cycle + 1
+                            << "\nlet pfdskew = pfdtf - pfdtr\necho \"pfd.skew" << level << "_" << i
+                            << " = $&pfdskew\"\n";
             // the reset pulse is read at the floor, where up and dn switch the least current
             if (pfdSteps[i] == 0 && level == 0) {
                 int pulse = static_cast<int>(pfdSettleCycles + i + 1);
@@ -326,7 +342,14 @@ LoopParameters measureLoopParameters(const Workspace& workspace, const Shared& s
     for (std::size_t level = 0; level < pfdLevels.size(); ++level) {
         std::vector<double> offsets, charges;
         for (std::size_t i = 0; i < std::size(pfdSteps); ++i) {
-            offsets.push_back(pfdSteps[i]);
+            const double skew = requireValue(detectorResult.values,
+                                             "pfd.skew" + std::to_string(level) + "_" + std::to_string(i),
+                                             detectorResult.log);
+            if (std::fabs(skew - pfdSteps[i]) > 100e-12)
+                throw std::runtime_error(detectorResult.log + ": the detector's pair " + std::to_string(i) +
+                                         " reads a skew of " + number(skew * 1e12) + " ps for a step of " +
+                                         number(pfdSteps[i] * 1e12) + " ps");
+            offsets.push_back(skew);
             // i(vvc) is the current that the pump drives into the held node
             charges.push_back(requireValue(detectorResult.values,
                                            "pfd.q" + std::to_string(level) + "_" + std::to_string(i),
