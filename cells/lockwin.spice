@@ -5,25 +5,34 @@ xnref1 refb ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xpfb1 fbb fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same load on fb as on ref
 xnfb1 fbb fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* SAMPLING CLOCKS
-* refs clocks the early and harm flip-flops, fbs the late one and a dummy, so both carry two clock pins
-xprefs refs refb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnrefs refs refb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpfbs fbs fbb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnfbs fbs fbb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* SAMPLED EDGES
+* refs is early's data and harm's clock, fbs late's data and a dummy's clock
+xprefs refs refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnrefs refs refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfbs fbs fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfbs fbs fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* DELAYED DATA
-xpfbl fbl fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfbl fbl fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xprefl refl refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.175 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
-xnrefl refl refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* DELAYED CLOCKS
+xprefd1 refd1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrefd1 refd1 refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprefd2 refd2 refd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnrefd2 refd2 refd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xprefl refl refd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnrefl refl refd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfbd1 fbd1 fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfbd1 fbd1 fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfbd2 fbd2 fbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfbd2 fbd2 fbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfbl fbl fbd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnfbl fbl fbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SAMPLERS
-* early is set when the delayed fb is already high at ref, late when the delayed ref is already
-* high at fb. The kit flip-flop's setup time widens both sides alike, so the window's centre
-* rests on the two delays alone. harm is set when the stage-4 tap is high at ref.
-xearly refs fbl vss vss vdd vdd early sky130_fd_sc_hd__dfxtp_1
-xlate fbs refl vss vss vdd vdd late sky130_fd_sc_hd__dfxtp_1
+* Each flag's flip-flop is clocked by one input's delayed edge and samples the other input's
+* prompt edge, so the setup time narrows both sides alike and the centre rests on the delays.
+* early is set when ref is not yet high at the delayed fb, late when fb is not yet high at the
+* delayed ref, and harm when the stage-4 tap is high at ref.
+xearly fbl refs vss vss vdd vdd refseen sky130_fd_sc_hd__dfxtp_1
+xlate refl fbs vss vss vdd vdd fbseen sky130_fd_sc_hd__dfxtp_1
 xharm refs tapb vss vss vdd vdd harm sky130_fd_sc_hd__dfxtp_1
 xdummy fbs vss vss vss vdd vdd dummyq sky130_fd_sc_hd__dfxtp_1 $ clock load of fbs, as harm on refs
 
@@ -32,4 +41,10 @@ xptap1 tapi tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xntap1 tapi tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptap2 tapb tapi vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xntap2 tapb tapi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FLAG OUTPUTS
+xpearly early refseen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnearly early refseen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xplate late fbseen vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnlate late fbseen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lockwin
