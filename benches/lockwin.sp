@@ -126,8 +126,9 @@ end
 * LOCK CASES
 * ckin falls at 2 ns + k*T, so ref, fb and the line input rise there and stay high while CKIN
 * is low. tap rises 0.4*L after the line input and falls 0.4*L after its falling edge. One run
-* covers three fb skews, each on two ref edges, and the flags are read half a period after the
-* second edge of each pair. The first edge is a warm-up because tap is not yet periodic there.
+* covers three fb skews after a warm-up edge, each on one ref edge with the skew before it on the
+* other side, and the flags are read half a period after each. The warm-up is needed because tap
+* is not yet periodic at the first edge.
 * These runs only read flags, so they use trtol = 1 and a 100 ps maximum step.
 option trtol=1
 set herr = 0
@@ -142,10 +143,10 @@ foreach period 10e-9 5e-9
       alter @vck[pulse] = [ $vsup 0 1.95e-9 100e-12 100e-12 $&ckw $period ]
       alter @vtap[pulse] = [ 0 $vsup $&tapd 100e-12 100e-12 $&ckw $period ]
 
-      * fb skews at LOCKWIN's inputs: edges 1 and 2 early, 3 and 4 late, 5 and 6 aligned
+      * fb skews at LOCKWIN's inputs: edge 1 aligned, 2 early, 3 late, 4 aligned
       set points = ( 0 $vsup )
       let slot = 0
-      foreach skew -100e-12 -100e-12 100e-12 100e-12 0 0
+      foreach skew 0 -100e-12 100e-12 0
         let fall = 1.95e-9 + slot*$period + $skew - $aligned
         let bottom = fall + 100e-12
         let rise = bottom + fbw
@@ -155,11 +156,11 @@ foreach period 10e-9 5e-9
       end
       alter @vfb[pwl] = [ $points ]
 
-      let tstop = 2.1e-9 + 5.5*$period
+      let tstop = 2.1e-9 + 3.5*$period
       tran 20p $&tstop 0 100p
       let pair = 1
       foreach skew -100e-12 100e-12 0
-        let tread = 2e-9 + (2*pair - 0.5)*$period
+        let tread = 2e-9 + (pair + 0.5)*$period
         meas tran vearly find v(early) at=$&tread
         meas tran vlate find v(late) at=$&tread
         meas tran vharm find v(harm) at=$&tread
