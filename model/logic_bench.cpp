@@ -288,9 +288,11 @@ Problems periodStep(const Params& params, double factor) {
 
 // A step of the path delay while locked, such as a supply step gives, moves the sampling edge out
 // of LOCKWIN's window. LOCK falls and comes back in TRACK, in the same band and without a search.
+// The case runs at 100 MHz, where 3% is 300 ps. At 150 and 200 MHz a 3% step toward early was
+// pulled back inside the window before four flagged clk_logic cycles at tt, -20 C, so LOCK stayed.
 Problems delayStep(const Params& params, double share) {
     Problems problems;
-    auto sim = fromReset(params, 150e6);
+    auto sim = fromReset(params, 100e6);
     if (!lockedBefore(*sim, "the step", problems))
         return problems;
     const double stepTime = sim->time();
