@@ -7,19 +7,22 @@ xnfb1 fbb fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * SAMPLED EDGES
 * refs is early's data and harm's clock, fbs late's data and a dummy's clock
-xprefs refs refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xprefs refs refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as fbs, so the prompt edges match
 xnrefs refs refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfbs fbs fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnfbs fbs fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DELAYED CLOCKS
-xprefd1 refd1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The delayed clocks trail the prompt edges by the half-width plus the setup time. The fb chain
+* is the longer by about 26 ps at tt, which centres the window about 13 ps early, where the
+* detector and pump hold fb in lock.
+xprefd1 refd1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets the late edge
 xnrefd1 refd1 refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprefd2 refd2 refd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnrefd2 refd2 refd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xprefl refl refd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnrefl refl refd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpfbd1 fbd1 fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfbd1 fbd1 fbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets the early edge
 xnfbd1 fbd1 fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpfbd2 fbd2 fbd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnfbd2 fbd2 fbd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.24 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,7 +33,7 @@ xnfbl fbl fbd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * Each flag's flip-flop is clocked by one input's delayed edge and samples the other input's
 * prompt edge, so the setup time narrows both sides alike and the centre rests on the delays.
 * early is set when ref is not yet high at the delayed fb, late when fb is not yet high at the
-* delayed ref, and harm when the stage-4 tap is high at ref.
+* delayed ref, and harm when the stage-4 tap is high at ref. With fb stopped low, late stays set.
 xearly fbl refs vss vss vdd vdd refseen sky130_fd_sc_hd__dfxtp_1
 xlate refl fbs vss vss vdd vdd fbseen sky130_fd_sc_hd__dfxtp_1
 xharm refs tapb vss vss vdd vdd harm sky130_fd_sc_hd__dfxtp_1

@@ -958,3 +958,10 @@ operating points of the line's bias.
        before the release.
      - Pending item rj_bias_edges; rj.vn_last_edge_pct and
        rj.vp_last_edge_pct in every rj run.
+   * - 62
+     - LOCKWIN's late edge sat at -7 ps skew, so the settled loop, fb
+       13 ps ahead, was flagged late and LOCK never rose.
+     - serious
+     - Each flip-flop samples one input's prompt edge on the other's
+       delayed edge.
+     - Rows lock_point_in_window, lock_points_in_window.

@@ -100,6 +100,11 @@ Each entry is a failure met while the first-cut blocks and the loop were built: 
 - **VCMON hysteresis.** The threshold read 18 mV higher going up than going down (vcmon bench, schematic), because a NAND latch directly on the StrongARM outputs loaded them by its stored state. Inverters in front of a NOR latch fixed it.
 - **LOCKWIN sampled on the wrong edge.** The short ref path had three inversions, so the flip-flops were clocked by the falling edge of ref. The inversion count is now even.
 - **Lopsided lock window.** With equal delays the window was 19 ps early and 93 ps late at tt, from the kit flip-flop's negative setup time. The delayed fb path was lengthened by about 90 ps and the delayed ref path cut to about 20 ps, giving 50 and 53 ps, and about 40 to 80 ps each way over the corners (lockwin bench, schematic).
+- **LOCKWIN flagged the settled loop as late, so LOCK never rose.** In lock the detector and pump hold fb 13 to 14 ps ahead of ref at their inputs (loop bench at tt and ff, 200 MHz, with the cells of e609c49), and the cell's late edge lay at -7 ps there (lockwin bench with ref and fb driven as in the core, cell of 8986549: -103 to -7 ps at tt, -161 to -20 ps at ss, -83 to -4 ps at ff, schematic). The kit flip-flop needs setup time where the cell's comment took it to take D 40 ps after CLK. The old bench clocked three synchronisers and a dfrtp_1 from ref and read the window against its sources, which put it about 65 ps later than in the core. The loop bench counted a run as locked without reading early or late, and the model and logic bench took the window as +-50 ps. With that cell's window measured at the corner the model never held LOCK at 200 MHz, so the loop bench at tt stopped before its transistor run (benches of e259fac), and the logic bench failed 35 of its 47 cases on parameter sets from the same tree. The benches now drive ref and fb as the core does and read the window as skew at LOCKWIN's inputs, the loop counts a lock only with early and late clear on its last 20 cycles, and the model takes the measured window and the detector's zero at its inputs.
+  - An inverter pair with high-Vt pull-ups ahead of both sampling clocks (28844f0, d759326, d38c8a1) moved the window by 45 to 88 ps at tt. The flip-flop's setup time grows more from tt to ss than the inverters do, and it sets the centre in this cell, so the centre sat 20 to 30 ps further early at ss than at ff and no one delay held both the margin at ff and the 100 ps case at ss.
+  - The late flip-flop clocked by fb and fed the delayed ref (588243e to e609c49) put the setup time on both sides alike and centred the window within a few ps over the corners, but its half-width, the delay plus the setup time, ran from 40 ps at ff to 85 ps at ss. With fb 13.7 ps ahead at ff the margin there was 32.4 ps (loop bench at e609c49), and the early edge at ss sat at -98 ps (lockwin bench at 6f834c0).
+  - Each flag's flip-flop is now clocked by one input's delayed edge and samples the other input's prompt edge (73b16e2 to 876bec6). The setup time then narrows both sides alike, and the half-width runs from 44 ps at ff to 68 ps at ss (lockwin bench at 876bec6). The fb chain is the longer, which centres the window near the detector's zero.
+  - The candidates' searches were first run by hand without the project's ngspice settings (ngbehavior=hsa), and read the early edge at ss up to 6 ps inside the lockwin bench's. Every figure above is from signoff's runs.
 - **LOCKWIN bench run time.** alterparam with reset reloads the kit models (about 15 s a case). The sources are changed with alter instead.
 - **REFMON timed out late.** The first timer fell after 64 ns at tt. A shorter resistor gives 52 ns.
 
