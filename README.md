@@ -37,7 +37,7 @@ Every block is a hand-written ngspice subcircuit under `cells/`, with the reason
 | LF | cells/lf.spice | Two 26.3 x 26.3 um cap_mim_m3_1 units (2.80 pF at tt in the model bench's AC deck, CI run at 435a9c4), no resistor. |
 | BIAS | cells/bias.spice | Threshold reference, the Vgs of a low-Vt NMOS across res_high_po, with a start-up branch and an enable. Its current goes as 1/R. |
 | VCMON | cells/vcmon.spice | res_high_po ladder of fifty segments with taps at the floor (0.50 of VDD), the inner floor and inner top, the top (0.78) and the preset level (0.80), preamplifiers, StrongARM latches and set-reset latches on clk_logic. |
-| LOCKWIN | cells/lockwin.spice | Three kit flip-flops: early, late (about 50 ps window at tt) and harm (stage-4 tap sampled high). |
+| LOCKWIN | cells/lockwin.spice | Kit flip-flops for early, late and harm. early's flip-flop is clocked by fb's delayed edge and samples ref's prompt edge, and late's the other way round, so the setup time narrows both sides alike. The fb chain is the longer, so the window is centred near the skew at which the detector holds fb. harm samples the stage-4 tap on ref. |
 | REFMON | cells/refmon.spice | res_high_po charging a MIM capacitor, cleared by each reference edge, Schmitt trigger. |
 | DIV4 | cells/div4.spice | Two TSPC toggle stages. |
 | PHGEN, DRV | cells/phgen.spice, cells/drv.spice | Cross-coupled non-overlap generator with the guard on rising edges only, tapered drivers. |
@@ -91,7 +91,7 @@ Loop bench (`dllbench loop`, whole transistor core at 200 MHz, and bench loop_10
 | ff 1.89 V, -20 C | 2 | 73 | 0.077 | +72.9 ps | -2.5 ps | 0.85 ps |  | 150 ps, +2.44 mV | 2.8% | 22.9 mV | 0.00015 mV | 6.0 ns | 649 s |
 | tt 1.8 V, 27 C, 100 MHz (loop_100) | 3 | 72 | 0.091 | +101.8 ps | -4.1 ps | 0.26 ps | 3.52 mW | 300 ps, +1.45 mV | 1.6% | 18.3 mV | 0.00003 mV | 6.4 ns | 871 s |
 
-Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled and steps it back 80 cycles later, with the model driven through the same steps beside it; on the tree of commit 3628ff3 at 200 MHz the sampling edge went to +134.6 ps after the drop (24 cycles outside LOCKWIN's 50 ps) and -136.8 ps after the step back (29 cycles), in the same band and without a search, and the model's peaks came to 94.5 and 93.9% of the transistors' disturbance, with at most 12.4 ps between the two in any cycle; at 100 MHz the edge went to +234.8 and -239.5 ps (15 and 18 cycles outside) and the model's peaks to 86.1 and 87.4% (plot in [Benches and CI, Loop bench](doc/benches.md#loop-bench)). Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
+Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled and steps it back 80 cycles later, with the model driven through the same steps beside it; on the tree of commit 3628ff3 at 200 MHz the sampling edge went to +134.6 ps after the drop (24 cycles outside a 50 ps window, which that run took for LOCKWIN's before the cell was mended) and -136.8 ps after the step back (29 cycles), in the same band and without a search, and the model's peaks came to 94.5 and 93.9% of the transistors' disturbance, with at most 12.4 ps between the two in any cycle; at 100 MHz the edge went to +234.8 and -239.5 ps (15 and 18 cycles outside) and the model's peaks to 86.1 and 87.4% (plot in [Benches and CI, Loop bench](doc/benches.md#loop-bench)). Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
 Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks). Every figure is an estimate from simulated sensitivities and device noise, never the jitter of a noiseless run. The shares are the rms of each block's own part, and the CPU column is that of the timing, kick and noise sessions, with eight runs side by side.
 

@@ -45,7 +45,7 @@ On the core's rails DIV4, VCMON and above all the logic drew an f/4 ripple throu
 
 With the three-stage inverter receiver that came before the ratio receiver, `make loop-slow-edge` ran the same loop at tt with 500 ps CKIN edges (10 to 90%, a 630 ps ramp rounded to the deck's 10 ps step, outside CI). On the supply network with the drivers' own pad pair (at b992be5, whose cells and benches are those of 8d7e102, extracted line, schematic blocks) it settled at +4.17 ps against -1.00 ps with the bench's edge (loop bench at 8d7e102), a shift of 5.2 ps, with 0.99 ps of jitter, 2.53 mW and 11.5% model agreement. On the ideal supply (commit a71db83) it settled at -8.99 ps against -8.26 ps, with 0.045 ps of jitter, 2.035 mW and 7.06% model agreement. Before the receiver was redesigned, 400 ps edges moved the static phase error by 62 to 69 ps.
 
-`make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high at 200 and 100 MHz side by side, drops the board supply by 50 mV in 1 ns once the run is settled, steps it back 80 cycles later and follows 80 more cycles before the reference phase step (outside CI). The drop and the step back are read apart (loop.supply_step_* and loop.supply_back_*). The bench also measures the path's supply sensitivity at the lock point with the line bench's supply deck, drives the model from the run's own start through the same two steps, and writes both trajectories as disturbances from their means over the 10 cycles before the drop (`supply_step_200MHz.csv`, `supply_step_100MHz.csv`), which `plots/supply_step.gp` draws. On the tree of commit 3628ff3 (cells and benches of dcdc5a6, extracted line, schematic blocks, 2,219 CPU-s of transistor run) at 200 MHz the path read -2.62 ps/mV at the lock point. The drop moved the sampling edge to +134.6 ps, outside LOCKWIN's 50 ps for 24 cycles and outside 15 ps up to cycle 58, and the step back to -136.8 ps, outside 50 ps for 29 cycles and 15 ps up to cycle 59, both in band 0 and without a search. As disturbances from the mean before the drop, the model's peaks are 94.5 and 93.9% of the transistors' and the largest cycle-by-cycle gap is 12.4 ps. The run also read static_phase_error -2.88 ps, deterministic_jitter 2.64 ps and model_agreement 7.0%. At 100 MHz (band 2, 3,129 CPU-s) the path read -4.28 ps/mV, the drop took the edge to +234.8 ps (15 cycles outside 50 ps, 26 outside 15 ps) and the step back to -239.5 ps (18 and 31 cycles), band kept and no search, and the model's peaks are 86.1 and 87.4% of the transistors' with a largest gap of -35.7 ps, where the transistors' first edges after each step run ahead of the model (static_phase_error -4.36 ps, deterministic_jitter 3.57 ps, model_agreement 3.6%).
+`make loop-supply-step` runs the same loop at ss, 1.71 V, -20 C with resistors and capacitors high at 200 and 100 MHz side by side, drops the board supply by 50 mV in 1 ns once the run is settled, steps it back 80 cycles later and follows 80 more cycles before the reference phase step (outside CI). The drop and the step back are read apart (loop.supply_step_* and loop.supply_back_*). The bench also measures the path's supply sensitivity at the lock point with the line bench's supply deck, drives the model from the run's own start through the same two steps, and writes both trajectories as disturbances from their means over the 10 cycles before the drop (`supply_step_200MHz.csv`, `supply_step_100MHz.csv`), which `plots/supply_step.gp` draws. On the tree of commit 3628ff3 (cells and benches of dcdc5a6, extracted line, schematic blocks, 2,219 CPU-s of transistor run) at 200 MHz the path read -2.62 ps/mV at the lock point. The drop moved the sampling edge to +134.6 ps, outside a 50 ps window (LOCKWIN's as that run took it, before the cell was mended) for 24 cycles and outside 15 ps up to cycle 58, and the step back to -136.8 ps, outside 50 ps for 29 cycles and 15 ps up to cycle 59, both in band 0 and without a search. As disturbances from the mean before the drop, the model's peaks are 94.5 and 93.9% of the transistors' and the largest cycle-by-cycle gap is 12.4 ps. The run also read static_phase_error -2.88 ps, deterministic_jitter 2.64 ps and model_agreement 7.0%. At 100 MHz (band 2, 3,129 CPU-s) the path read -4.28 ps/mV, the drop took the edge to +234.8 ps (15 cycles outside 50 ps, 26 outside 15 ps) and the step back to -239.5 ps (18 and 31 cycles), band kept and no search, and the model's peaks are 86.1 and 87.4% of the transistors' with a largest gap of -35.7 ps, where the transistors' first edges after each step run ahead of the model (static_phase_error -4.36 ps, deterministic_jitter 3.57 ps, model_agreement 3.6%).
 
 ![Supply step beside the model](../plots/supply_step.png)
 

@@ -56,7 +56,7 @@ Between the core and the logic the nets below are connected by name. Every input
 | clk_logic | DIV4 | dll_ctrl clk | CKIN divided by four |
 | low, high | VCMON | dll_ctrl | vc at the floor (0.50 of VDD) or at the top (0.78 of VDD) |
 | inlow, inhigh | VCMON | dll_ctrl | vc below the inner floor or above the inner top, with no drift room on that side |
-| early, late, harm | LOCKWIN | dll_ctrl | feedback early, feedback late (window 50.4 ps early and 52.7 ps late at tt, lockwin bench, schematic, CI run at 4b22b82), stage-4 tap sampled high |
+| early, late, harm | LOCKWIN | dll_ctrl | feedback early, feedback late, stage-4 tap sampled high. early is set below and late above the window, fb less ref at LOCKWIN's inputs: -69 to +46 ps at tt, -87 to +48 ps at ss and -57 to +32 ps at ff (lockwin bench, schematic, clean-clone CI run at fef810f). In lock fb sits 12.7 ps ahead at tt, 12.8 ps at ss and 13.8 ps at ff (loop bench, 200 MHz, same run). |
 | present | REFMON | dll_ctrl | high while reference edges arrive |
 | vc | CP, LF | VCDL | control voltage on the loop capacitor, brought out to a port for the benches. Any load or leakage on it moves the loop, so it stays unconnected. |
 
@@ -90,7 +90,7 @@ Bits [7:5] of CONTROL read 0.
 | Reference | 100 to 200 MHz on CKIN, duty 45 to 55% (the range the harmonic check was run over) |
 | CKIN edge | 100 to 500 ps from 10 to 90%. Over that range the receiver's residual, and so the static phase error, moves by -3.4 to +7.8 ps at tt, ss and ff and at the eight crossings, skew corners included, each at -20 and 85 C (rx bench, schematic, commit ff7d38f; row ckin_edge_shift within 15 ps). The transistor loop moved by +3.1 ps at sf, 1.71 V, -20 C and +3.6 ps at fs, 1.71 V, 85 C between 100 and 500 ps edges (make loop-skew-edge at b48ecb1, extracted line, schematic blocks). CKIN sees about 15 kOhm to VDD, the receiver's attenuator (117 uA with CKIN low at tt, DC operating point, schematic). |
 | Supply network | Three pad pairs from the same 1.8 V board supply: one for the core (VDD, VSS), one for the switch drivers (VDDO, VSSO) and one for the logic (dll_ctrl), DIV4 and VCMON (VDDL, VSSL). Each pin is 0.2 ohm and 1 nH, with 0.5 ohm of on-chip grid a rail between the pad and the block. The IP has its own 61 pF decoupling cell on each rail pair, and the logic switches 3.0 pF a clk_logic cycle (the flow's power report). The loop figures assume this network. The drivers' own pads keep their edge, which at lock lands on the reference edge, off the receivers' ground; on shared rails the sampling edge carried an 18 ps period-2 pattern at ff (loop bench at 0d35753, extracted line, schematic blocks). The logic's own pads keep the current pulse after each clk_logic edge off the path; on the core's rails it set every fourth sampling edge late at 100 MHz, 5.69 ps of deterministic jitter at tt and 7.57 ps at ff, 1.89 V, -20 C, passives high, with 500 ps CKIN edges, against 0.39 and 0.42 ps on its own pads (loop runs at 70bf004 and c4777c5, extracted line, schematic blocks). The f/4 component of the core's rails is then under 0.0001 mV of amplitude at 100 MHz (same runs), against the 2 mV peak-to-peak that the supply-sensitivity row allows. A package with more impedance at a quarter or half of the reference rate raises the deterministic jitter, and one that moves the package resonance near a subharmonic of the reference can raise it several times (122 pF of decoupling gave 6.2 ps at ff). |
-| Supply step | A board step of 50 mV in 1 ns while locked is ridden through in the same band, without a search. The model with the path's supply sensitivity from its own decks (model bench, every corner at -20 and 85 C, at 100 and 200 MHz, clean-clone CI run at dcdc5a6) moves the sampling edge by at most +207 ps after the drop and -195 ps after the step back (ss, -20 C, 100 MHz), keeps it outside LOCKWIN's window for at most 150 ns and LOCK low for at most 0.64 us. The transistor loop at ss, 1.71 V, -20 C, 200 MHz moved it to +134.6 ps after the drop and -136.8 ps after the step back, outside the window for 24 and 29 cycles, where the model gives 94.5 and 93.9% of the transistors' disturbance, and at 100 MHz to +234.8 and -239.5 ps, outside for 15 and 18 cycles, where the model gives 86.1 and 87.4% (make loop-supply-step on the tree of 3628ff3, extracted line, schematic blocks). Rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back. |
+| Supply step | A board step of 50 mV in 1 ns while locked is ridden through in the same band, without a search. The model with the path's supply sensitivity from its own decks and LOCKWIN's window measured at the corner (model bench, every corner at -20 and 85 C, at 100 and 200 MHz, clean-clone CI run at fef810f) moves the sampling edge by at most +202 ps after the drop and -205 ps after the step back (ss, -20 C, 100 MHz), keeps it outside the window for at most 130 ns and LOCK low for at most 0.32 us. The transistor loop at ss, 1.71 V, -20 C, 200 MHz moved it to +134.6 ps after the drop and -136.8 ps after the step back, where the model gives 94.5 and 93.9% of the transistors' disturbance, and at 100 MHz to +234.8 and -239.5 ps, where the model gives 86.1 and 87.4% (make loop-supply-step on the tree of 3628ff3, extracted line, schematic blocks). That run counted the cycles outside a window of 50 ps each side, and has not been run with the present LOCKWIN. Rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back. |
 | Switch load | 0.5 pF of NMOS switch gates on each of CK_REF and CK_DATA, the bottom-plate switch at the CDS amplifier's summing node with its channel at 0.5 V |
 | Routes | about 300 um of 1 um metal3 from each driver to its switches (14 ohm, 76 fF), and about 300 um of 0.4 um metal3 for the CK_FB return (35 ohm, 60 fF), as modelled in `dll_core` |
 | Corners run | tt at 1.8 V and 27 C, ss at 1.71 V and 85 C with resistors and capacitors high, ff at 1.89 V and -20 C with both low. The line, model, rx and drv benches run each corner at -20 and 85 C as well. |
