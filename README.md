@@ -58,7 +58,7 @@ The band code is Gray (band 0 = 00, 1 = 01, 2 = 11, 3 = 10), and a step is alway
 
 ## Results
 
-Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit 990fe88 (`signoff run signoff/dll.toml`, SIGNOFF OPEN, every row met but supply_sensitivity_lock at ss, -20 C, which stands on the pending list, and the four faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
+Every figure below comes from the sign-off run that `make check` made in the clean-clone CI run at commit fef810f (`signoff run signoff/dll.toml`, SIGNOFF OPEN, every row met but supply_sensitivity_lock at ss, -20 C, which stands on the pending list, and the four faults caught), where every bench ran every deck it reads at its own corner. The line, model, loop and rj benches simulate the drawn line's extracted netlist (capacitance only) with the other blocks from their schematics and estimated wire loads between blocks, and model figures say so. The worst figure of every row from the same run is in the datasheet's [Figures](doc/datasheet.md#figures). The block benches, the mismatch bench and the logic flow are in [Benches and CI](doc/benches.md).
 
 Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampling edge, band 0 at the VCMON top and band 3 at its floor, the least overlap of adjacent bands, the switch turn-off level's distance from the supply, the path's delay change per mV of supply rise at about 5 and 10 ns, with the path the deck ran, and the switched-off band plates over 60 cycles at 200 MHz after a band step.
 
@@ -71,25 +71,25 @@ Line bench (`dllbench line`, extracted line): path delay from CKIN to the sampli
 | ff 1.89 V, -20 C | 2.18 ns | 12.8 ns | 63.5% | 0.58 V | -0.12 ps/mV at 4.98 ns | -0.34 ps/mV at 9.98 ns | +0.23 mV, +0.15 V, +0.26 ps |
 | ff 1.89 V, 85 C | 2.59 ns | 12.2 ns | 48.6% | 0.64 V | +0.42 ps/mV at 4.96 ns | +0.77 ps/mV at 9.92 ns | +0.04 mV, +0.14 V, -0.11 ps |
 
-Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. The lock column is the worst supply sensitivity over the lock points of the sweep (100 and 200 MHz and the lowest frequency that locks in each band, row supply_sensitivity_lock), which misses at ss, -20 C at the 100 MHz lock in band 2 and stands on the pending list.
+Model bench (`dllbench model`, model with parameters from the block decks at the corner, extracted line): bandwidth over every lock point the search reaches from 100 to 200 MHz in 1 MHz steps, frequencies that did not lock at one period, lock time from reset at 100 MHz with the search, and a 50 mV board supply drop in 1 ns while locked and the step back (rows supply_step_recovery, supply_step_band_kept, supply_step_no_search and supply_step_lock_back). For each rate the table gives the path's supply sensitivity from the bench's own deck, the largest excursion of the sampling edge, the longest time outside LOCKWIN's window and the longest time with LOCK low. No step changed the band or restarted the search. The model compares the sampling-edge error with LOCKWIN's window measured at the corner, and its settled error is the skew at which the detector holds fb, so the edges after a step are read from that settled error. The lock column is the worst supply sensitivity over the lock points of the sweep (100 and 200 MHz and the lowest frequency that locks in each band, row supply_sensitivity_lock), which misses at ss, -20 C at the 100 MHz lock in band 2 and stands on the pending list. The last column is the least distance of the settled error at any lock point of the sweep from the window's edges.
 
-| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply_sensitivity_lock (within 4 ps/mV) | supply step at 200 MHz: path sensitivity, edge after the drop, after the step back, time outside the window, LOCK low | at 100 MHz |
-|---|---|---|---|---|---|---|---|
-| tt 1.8 V, -20 C | 1.63 MHz | 2.76 MHz | 0 | 4.67 us | -3.21 ps/mV | -1.20 ps/mV, +54 ps, -62 ps, 25 ns, 0 ns | -3.21 ps/mV, +154 ps, -151 ps, 120 ns, 0 ns |
-| tt 1.8 V, 85 C | 0.95 MHz | 1.80 MHz | 0 | 4.99 us | -2.36 ps/mV | -0.33 ps/mV, +12 ps, -21 ps, 0 ns, 0 ns | -2.36 ps/mV, +113 ps, -116 ps, 150 ns, 640 ns |
-| ss 1.71 V, -20 C | 1.46 MHz | 2.38 MHz | 0 | 4.35 us | -4.19 ps/mV | -2.63 ps/mV, +128 ps, -130 ps, 125 ns, 380 ns | -4.19 ps/mV, +207 ps, -194 ps, 150 ns, 640 ns |
-| ss 1.71 V, 85 C | 0.91 MHz | 1.54 MHz | 0 | 4.71 us | -2.69 ps/mV | -1.92 ps/mV, +92 ps, -98 ps, 140 ns, 380 ns | -2.69 ps/mV, +130 ps, -130 ps, 160 ns, 640 ns |
-| ff 1.89 V, -20 C | 1.71 MHz | 3.55 MHz | 0 | 3.55 us | -0.72 ps/mV | -0.72 ps/mV, +32 ps, -38 ps, 0 ns, 0 ns | -0.32 ps/mV, +14 ps, -15 ps, 0 ns, 0 ns |
-| ff 1.89 V, 85 C | 1.06 MHz | 2.18 MHz | 0 | 3.75 us | +0.91 ps/mV | -0.44 ps/mV, +19 ps, -24 ps, 0 ns, 0 ns | +0.91 ps/mV, -41 ps, +44 ps, 0 ns, 0 ns |
+| corner | bandwidth_low (>= 0.5 MHz) | bandwidth_high (<= 5 MHz) | missed locks | lock_time (<= 10 us) | supply_sensitivity_lock (within 4 ps/mV) | supply step at 200 MHz: path sensitivity, edge after the drop, after the step back, time outside the window, LOCK low | at 100 MHz | lock_points_in_window (>= 32 ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, -20 C | 1.63 MHz | 2.75 MHz | 0 | 4.63 us | -3.21 ps/mV | -1.20 ps/mV, +48 ps, -68 ps, 20 ns, 0 ns | -3.21 ps/mV, +148 ps, -158 ps, 110 ns, 0 ns | 52.2 ps |
+| tt 1.8 V, 85 C | 0.96 MHz | 1.81 MHz | 0 | 4.91 us | -2.38 ps/mV | -0.33 ps/mV, -12 ps, -28 ps, 0 ns, 0 ns | -2.38 ps/mV, +107 ps, -124 ps, 130 ns, 0 ns | 50.3 ps |
+| ss 1.71 V, -20 C | 1.45 MHz | 2.37 MHz | 0 | 4.27 us | -4.27 ps/mV | -2.62 ps/mV, +120 ps, -138 ps, 90 ns, 320 ns | -4.27 ps/mV, +202 ps, -205 ps, 120 ns, 0 ns | 63.6 ps |
+| ss 1.71 V, 85 C | 0.91 MHz | 1.54 MHz | 0 | 4.63 us | -2.71 ps/mV | -1.94 ps/mV, +85 ps, -107 ps, 90 ns, 320 ns | -2.71 ps/mV, +123 ps, -140 ps, 120 ns, 0 ns | 60.3 ps |
+| ff 1.89 V, -20 C | 1.74 MHz | 3.54 MHz | 0 | 3.55 us | -0.72 ps/mV | -0.72 ps/mV, +26 ps, -44 ps, 0 ns, 0 ns | -0.32 ps/mV, -8 ps, -21 ps, 0 ns, 0 ns | 40.5 ps |
+| ff 1.89 V, 85 C | 1.06 MHz | 2.18 MHz | 0 | 3.75 us | +0.93 ps/mV | -0.44 ps/mV, +12 ps, -31 ps, 0 ns, 0 ns | +0.93 ps/mV, -49 ps, +38 ps, 20 ns, 0 ns | 41.9 ps |
 
-Loop bench (`dllbench loop`, whole transistor core at 200 MHz, and bench loop_100 at 100 MHz at tt with the extracted line and schematic blocks, on the package and grid model with the switch drivers and the logic (with DIV4 and VCMON) each on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The transistor CPU is that of the loop deck alone, with eight runs side by side.
+Loop bench (`dllbench loop`, whole transistor core at 200 MHz, and bench loop_100 at 100 MHz at tt with the extracted line and schematic blocks, on the package and grid model with the switch drivers and the logic (with DIV4 and VCMON) each on a pad pair of their own, started 1% short of one period in the band the model picks, after the band's line table is scaled by the path's delay at 200 MHz, the rate shift below, with the detector released after the twelfth reference edge). The model takes the lag with which the path follows vc (path lag) from a vc step at the loop's rate. Phase error and jitter are over the last 20 cycles before the reference step, and the late step is the reference moved 3% of a period early while locked. The detector column gives fb less ref at the detector inputs over the last 20 cycles and its least distance from LOCKWIN's window measured at the corner. The transistor CPU is that of the loop deck alone, with eight runs side by side.
 
-| corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | transistor CPU |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 0 | 90 | 0.078 | -29.7 ps | -2.3 ps | 0.39 ps | 4.44 mW | 150 ps, +1.33 mV | 1.5% | 18.1 mV | 0.00007 mV | 9.0 ns | 613 s |
-| ss 1.71 V, 85 C | 0 | 194 | 0.030 | -44.4 ps | -0.5 ps | 0.08 ps |  | 150 ps, +0.80 mV | 4.1% | 15.6 mV | 0.00002 mV | 9.3 ns | 1083 s |
-| ff 1.89 V, -20 C | 2 | 73 | 0.077 | +72.9 ps | -2.5 ps | 0.85 ps |  | 150 ps, +2.44 mV | 2.8% | 22.9 mV | 0.00015 mV | 6.0 ns | 649 s |
-| tt 1.8 V, 27 C, 100 MHz (loop_100) | 3 | 72 | 0.091 | +101.8 ps | -4.1 ps | 0.26 ps | 3.52 mW | 300 ps, +1.45 mV | 1.6% | 18.3 mV | 0.00003 mV | 6.4 ns | 871 s |
+| corner | band | cycles | fitted a | rate shift | static_phase_error (+-100 ps) | deterministic_jitter (<= 15 ps) | power (<= 6 mW, tt) | late step, vc rise | model_agreement (<= 20%) | core ripple pk-pk | f/4 amplitude (<= 1 mV) | path lag | fb less ref at the detector, lock_point_in_window (>= 32 ps) | transistor CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.8 V, 27 C | 0 | 90 | 0.088 | -29.8 ps | -2.3 ps | 0.35 ps | 4.44 mW | 150 ps, +1.32 mV | 1.9% | 18.1 mV | 0.00006 mV | 8.9 ns | -12.7 ps, 57.2 ps | 1418 s |
+| ss 1.71 V, 85 C | 0 | 195 | 0.029 | -44.0 ps | -0.3 ps | 0.13 ps |  | 150 ps, +0.85 mV | 3.8% | 15.6 mV | 0.00001 mV | 9.1 ns | -12.8 ps, 60.5 ps | 2459 s |
+| ff 1.89 V, -20 C | 2 | 73 | 0.083 | +72.9 ps | -2.5 ps | 0.72 ps |  | 150 ps, +2.44 mV | 3.5% | 22.9 mV | 0.00011 mV | 6.0 ns | -13.8 ps, 39.9 ps | 1303 s |
+| tt 1.8 V, 27 C, 100 MHz (loop_100) | 3 | 72 | 0.094 | +101.8 ps | -4.0 ps | 0.24 ps | 3.52 mW | 300 ps, +1.44 mV | 1.6% | 18.3 mV | 0.00003 mV | 6.3 ns | -14.5 ps, 58.0 ps | 1675 s |
 
 Loop runs outside CI (extracted line, schematic blocks, on the supply network): `make loop-skew-edge` runs the loop at the skew crossings sf, 1.71 V, -20 C and fs, 1.71 V, 85 C with the passives low, each with 100 and 500 ps CKIN edges. On the tree of commit b48ecb1 the static phase error read -1.42 and +1.72 ps at sf and +0.46 and +4.10 ps at fs, shifts of +3.1 and +3.6 ps, with 4.1 to 8.7% model agreement. The inverter receiver before it moved by +43.6 ps at sf and -30.2 ps at fs. `make loop-supply-step` drops the board supply by 50 mV in 1 ns once the loop at ss, 1.71 V, -20 C has settled and steps it back 80 cycles later, with the model driven through the same steps beside it; on the tree of commit 3628ff3 at 200 MHz the sampling edge went to +134.6 ps after the drop (24 cycles outside a 50 ps window, which that run took for LOCKWIN's before the cell was mended) and -136.8 ps after the step back (29 cycles), in the same band and without a search, and the model's peaks came to 94.5 and 93.9% of the transistors' disturbance, with at most 12.4 ps between the two in any cycle; at 100 MHz the edge went to +234.8 and -239.5 ps (15 and 18 cycles outside) and the model's peaks to 86.1 and 87.4% (plot in [Benches and CI, Loop bench](doc/benches.md#loop-bench)). Every loop run outside CI, with its model agreement, is in [Benches and CI, Loop runs outside CI](doc/benches.md#loop-runs-outside-ci).
 
@@ -97,9 +97,9 @@ Random-jitter bench (`dllbench rj`, at 100 MHz, extracted line, schematic blocks
 
 | corner | band | a | bandwidth | random_jitter (<= 10 ps) | receiver | line stages | line bias | phase generator | pump | flicker | CPU of the sessions |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1.8 V, 27 C | 3 | 0.092 | 1.53 MHz | 6.10 ps | 0.05 ps | 2.68 ps | 5.47 ps | 0.07 ps | 0.41 ps | 37% | 411 s |
-| ss 1.71 V, 85 C | 2 | 0.072 | 1.18 MHz | 7.52 ps | 0.07 ps | 3.66 ps | 6.56 ps | 0.10 ps | 0.47 ps | 29% | 388 s |
-| ff 1.89 V, -20 C | 3 | 0.200 | 3.55 MHz | 8.09 ps | 0.05 ps | 3.21 ps | 7.41 ps | 0.05 ps | 0.44 ps | 35% | 421 s |
+| tt 1.8 V, 27 C | 3 | 0.092 | 1.53 MHz | 6.05 ps | 0.05 ps | 2.81 ps | 5.34 ps | 0.07 ps | 0.41 ps | 36% | 809 s |
+| ss 1.71 V, 85 C | 2 | 0.072 | 1.18 MHz | 7.46 ps | 0.07 ps | 3.60 ps | 6.52 ps | 0.10 ps | 0.47 ps | 29% | 810 s |
+| ff 1.89 V, -20 C | 3 | 0.199 | 3.54 MHz | 8.10 ps | 0.06 ps | 3.23 ps | 7.42 ps | 0.05 ps | 0.43 ps | 35% | 866 s |
 
 random_jitter is met at every corner, with 19% of margin at ff, and the stretch row random_jitter_stretch (6 ps) is missed at every corner. The bench counts one edge after each bias kick, which leaves 25 to 46% of the kick's shift out, so these figures read the line bias low (pending item rj_bias_edges). The ratio receiver's share is 0.05 to 0.07 ps.
 
@@ -114,7 +114,7 @@ make loop-tt      # builds everything and runs the transistor loop at typical, p
 make check        # unit tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
-`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, from `src/profile/profile.cpp`) and its own CPU time, also after a failed check. The last clean-clone CI run, at commit 990fe88 (a fresh clone in /work, empty HOME, `time bash .ci/run` on 8 cores, no other simulations beside it), exited 0 with SIGNOFF OPEN for dll (every failure on the pending list) and SIGNOFF PASS for vcdl in 38.9 minutes of wall time and 168.6 CPU-minutes (9,993 s user and 124 s system), inside the 180 CPU-minute budget. The loop bench took 46.9 CPU-minutes, the model bench 30.7, rj 24.9, loop_100 18.9 and the line bench 15.4, and the longest bench run, the loop at ss, 20.2 CPU-minutes. The wall time is set by the loops at tt and ss, loop_100 after them and the capacitor fault, which reruns the model bench once every row is judged. The earlier runs, the per-bench profile and the machine's speed are in [Benches and CI, CI](doc/benches.md#ci).
+`make check` is the test command that CI (`.ci/run`) calls. It builds in parallel, runs the unit tests, then runs signoff on `signoff/dll.toml` and `signoff/vcdl.toml` side by side on every core, and prints the pending list. CI then prints its profile (`build/bin/profile`, from `src/profile/profile.cpp`) and its own CPU time, also after a failed check. The last clean-clone CI run, at commit fef810f (a fresh clone in /work, empty HOME, `time bash .ci/run` on 8 cores, no other simulations beside it), exited with SIGNOFF OPEN for dll (every failure on the pending list) and SIGNOFF PASS for vcdl, and printed no make error, in 86.5 minutes of wall time and 392.0 CPU-minutes (23,320 s user and 203 s system), over the 180 CPU-minute budget (pending item ci_budget). That machine was slower than the one of the run at 990fe88 (168.6 CPU-minutes): the line bench, whose decks did not change, took 38.6 against 15.4 CPU-minutes, and the loop bench 110.7 against 46.9. The model bench took 77.7 CPU-minutes, rj 57.7, loop_100 39.6 and the lockwin bench 7.1, and the longest bench run, the loop at ss, 49.4 CPU-minutes. loop_100 started only once the tt loop ended, at 32.8 minutes, and the capacitor fault's model rerun after it set the wall time. The earlier runs, the per-bench profile and the machine's speed are in [Benches and CI, CI](doc/benches.md#ci).
 
 A block bench can be run by hand at one corner, and the deck that signoff wrote run again in ngspice at its prompt, where `plot` opens the waveforms on a desktop and `write` saves them to a raw file elsewhere ([Benches and CI, Running a block bench by hand](doc/benches.md#running-a-block-bench-by-hand)):
 

@@ -31,7 +31,7 @@ The model (`model/`, C++17) is an event-driven simulator of the loop around the 
 
 `dllbench model` measures the model's parameters and runs the model: the search from reset at every frequency from 100 to 200 MHz in 1 MHz steps, the bandwidth at each lock point, and the lock time at 100 MHz.
 
-`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse, the bias start time, the REFMON timeout, the VCMON levels and LOCKWIN's window. The detector's zero and LOCKWIN's window are both read as the fb-to-ref skew at the detector inputs, with ref and fb driven from the CKIN and CK_FB pins through the core's own receivers and buffers (`benches/lib/detector_inputs.spice`) and loaded by the PFD and LOCKWIN as in the core. The zero is interpolated from four steps of the CK_FB pin, and each window edge is found by seven halvings over 200 ps at a 2.5 ns period. The model compares its sampling-edge error with that window, so its settled error is the skew at which the detector holds fb. The loop bench prints the transistor loop's settled skew at the detector inputs (`loop.detector_skew_ps`) and its least distance from the window's edges over the last 20 cycles (`loop.window_margin_ps`, row lock_point_in_window), and the model bench prints the same distance for its settled error at every lock point of its sweep (row lock_points_in_window). A loop run counts as locked (`loop.locked`, rows lock_typical and lock_every_corner) when it has settled without a slip, its settled error lies within 5% of a period, and harm, early and late are all clear after each of its last 20 reference edges, as the sequencer counts a cycle toward LOCK. The model bench measures the line table of all four bands at once, because its sweep from 100 to 200 MHz reaches every band. The loop and rj benches measure band 0 first and run the model's search from reset, and a band the search reaches without a table stops the model with a typed error, so that band is measured and the search starts again from reset. The parameter file then names its bands (key `bands`), and every other reader fails on a partial table. At tt the loop bench measures band 0 alone. Its CPU time outside the transistor run (user plus system time of the whole `signoff sim signoff/dll.toml loop --corner tt` less transistor_cpu_s) fell from 401 to 133 s, and every loop figure stayed the same. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
+`dllbench model` and `dllbench loop` take the model's parameters from block decks that they run at their own corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: the path delay for each band at seven vc points spaced quadratically from the VCMON floor (four of them in the lower quarter of the window), the pump's up and down currents at nine levels, the preset level and time, the loop capacitance (an AC point), the detector and pump offset and reset pulse, the bias start time, the REFMON timeout, the VCMON levels and LOCKWIN's window. The detector's zero and LOCKWIN's window are both read as the fb-to-ref skew at the detector inputs, with ref and fb driven from the CKIN and CK_FB pins through the core's own receivers and buffers (`benches/lib/detector_inputs.spice`) and loaded by the PFD and LOCKWIN as in the core. The zero is interpolated from four steps of the CK_FB pin, and each window edge is found by seven halvings over 200 ps at a 2.5 ns period. The model compares its sampling-edge error with that window, so its settled error is the skew at which the detector holds fb. The loop bench prints the transistor loop's settled skew at the detector inputs (`loop.detector_skew_ps`) and its least distance from the window's edges over the last 20 cycles (`loop.window_margin_ps`, row lock_point_in_window, at least 32 ps; the detector and pump terms of the mismatch bench's 30 samples spread by 27 ps at 3 sigma at tt in the clean-clone CI run at fef810f), and the model bench prints the same distance for its settled error at every lock point of its sweep (row lock_points_in_window). A loop run counts as locked (`loop.locked`, rows lock_typical and lock_every_corner) when it has settled without a slip, its settled error lies within 5% of a period, and harm, early and late are all clear after each of its last 20 reference edges, as the sequencer counts a cycle toward LOCK. The model bench measures the line table of all four bands at once, because its sweep from 100 to 200 MHz reaches every band. The loop and rj benches measure band 0 first and run the model's search from reset, and a band the search reaches without a table stops the model with a typed error, so that band is measured and the search starts again from reset. The parameter file then names its bands (key `bands`), and every other reader fails on a partial table. At tt the loop bench measures band 0 alone. Its CPU time outside the transistor run (user plus system time of the whole `signoff sim signoff/dll.toml loop --corner tt` less transistor_cpu_s) fell from 401 to 133 s, and every loop figure stayed the same. The logic bench reads two such parameter sets from `tests/cases/`, which `make params` regenerates from the model bench at tt, -20 and 85 C.
 
 The bandwidth spreads 2.5 times over every corner, temperature and lock point (1.34 to 3.38 MHz), inside 0.5 to 5 MHz with a margin of 2.7 times below and 1.5 times above. The smaller loop capacitor put it 1.3 times above the first centring near 1.6 MHz, so that the transistor loop runs settle in fewer cycles.
 
@@ -320,6 +320,7 @@ The last clean-clone CI runs were made at commits fa19a16 (38.1 minutes, 289.1 C
 
 | clean-clone CI run | wall time | CPU time | notes |
 |---|---|---|---|
+| fef810f | 86.5 min | 392.0 CPU-min (23,320 s user, 203 s system) | LOCKWIN mended, its window and the detector's zero measured in every model, loop and rj run; a machine on which the unchanged line bench took 38.6 against 15.4 CPU-minutes; SIGNOFF OPEN for dll with supply_sensitivity_lock pending, SIGNOFF PASS for vcdl, the four faults caught; loop 110.7, model 77.7, rj 57.7, loop_100 39.6 and line 38.6 CPU-minutes |
 | 990fe88 | 38.9 min | 168.6 CPU-min (9,993 s user, 124 s system) | the loop's run capped at 200 cycles, so the ss loop settles (194 cycles); SIGNOFF OPEN for dll with supply_sensitivity_lock pending, SIGNOFF PASS for vcdl, the four faults caught; loop 46.9, model 30.7, rj 24.9, loop_100 18.9 and line 15.4 CPU-minutes |
 | 47b417b | 30.7 min | 126.0 CPU-min (7,467 s user, 92 s system) | the same cells and benches on a machine about 2.3 times faster (the tt loop's transistor run 445 against about 1,000 CPU-s); SIGNOFF FAIL, because the loop at ss did not settle in its 120 cycles; the four faults caught |
 | bfa18fe | 70.8 min | 346.1 CPU-min | the logic on its own pads, loop_100, the supply decks at each band's longest lock, the capacitor fault, the threshold-reference bias; SIGNOFF FAIL (bandwidth_typical at tt, -20 C, supply_f4_mv refused as printed, the fault); model runs beside its last 25 minutes |
