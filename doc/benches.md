@@ -150,7 +150,7 @@ In the same run the unkicked edges scattered 0.20, 0.32 and 0.24 ps rms at tt, s
 
 The bench took 770 CPU-s at tt in a run beside one other (user plus system time of `signoff sim signoff/dll.toml rj --corner tt -j 1`), against 912 CPU-s for the bench with forced time points beside it (the first rj row under Bench cuts). Of that, the kick transient takes about 500 CPU-s, because 20 kicks into each of six nodes, with an unkicked cycle after each bias kick, need 208 cycles of the path at about 2.5 CPU-s each. The line table adds about 60 CPU-s for each band that the search at 100 MHz reaches (three at tt, two at ss, four at ff). The noise decks take about 10 CPU-s together. With all seven cases in one deck, every noise analysis solved the operating point of the whole deck again, and that took 5 CPU-minutes at ff, where it needed gmin stepping.
 
-The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the ss run's by block, the worst corner (`plots/phase_noise_ss.png`, from the run at commit b7795b1).
+The bench writes the phase noise (dBc/Hz at 100 MHz) and the edge-time PSD (ps^2/Hz) of each source to `rj_phase_noise.csv` and copies it to `build/runs/CORNER_TEMP/`, and `gnuplot plots/phase_noise.gp` draws the ss run's by block, the worst corner (`plots/phase_noise_ss.png`, from the clean-clone CI run at commit fef810f).
 
 ![Phase noise at ss](../plots/phase_noise_ss.png)
 

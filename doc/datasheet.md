@@ -276,7 +276,7 @@ The tuning curves are the path delay from CKIN to the sampling edge against vc f
 
 ![Tuning curves at tt](../plots/tuning_tt.png)
 
-The lock transient is the transistor loop run at tt and 200 MHz on the extracted line in the clean-clone CI run at commit fa19a16 (`plots/lock.gp`). The loop starts 1% short of one period with vc held, and the path settles from its operating point over the first edges, so the detector is released after the twelfth reference edge. The loop then settles within about 50 cycles. Near cycle 80 the reference is stepped by 3% of a period early, which the late-step check follows.
+The lock transient is the transistor loop run at tt and 200 MHz on the extracted line in the clean-clone CI run at commit fef810f (`plots/lock.gp`). The loop starts 1% short of one period with vc held, and the path settles from its operating point over the first edges, so the detector is released after the twelfth reference edge. The loop then settles within about 60 cycles. Near cycle 102 the reference is stepped by 3% of a period early, which the late-step check follows.
 
 ![Lock transient at tt](../plots/lock_tt.png)
 
