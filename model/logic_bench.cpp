@@ -262,15 +262,15 @@ Problems rateStepRoom(const Params& params, double to, std::string& detail) {
     return problems;
 }
 
-// A period step of a few percent while locked holds early or late for more than M cycles.
-// LOCK falls, and the loop pulls the edge back in the same band without a search.
-Problems periodStep(const Params& params, double factor) {
+// A step while locked that holds early or late for more than M cycles. LOCK falls, and the loop
+// pulls the edge back in TRACK, in the same band and without a search.
+Problems steppedWhileLocked(const Params& params, double frequency, const std::function<void(Simulator&)>& step) {
     Problems problems;
-    auto sim = fromReset(params, 150e6);
+    auto sim = fromReset(params, frequency);
     if (!lockedBefore(*sim, "the step", problems))
         return problems;
-    double stepTime = sim->time();
-    sim->setPeriod(factor * sim->period());
+    const double stepTime = sim->time();
+    step(*sim);
 
     Watch watch{sim->band()};
     if (cyclesToLock(*sim, false, graceEdges / 4, watch) < 0)
@@ -286,30 +286,16 @@ Problems periodStep(const Params& params, double factor) {
     return problems;
 }
 
-// A step of the path delay while locked, such as a supply step gives, moves the sampling edge out
-// of LOCKWIN's window. LOCK falls and comes back in TRACK, in the same band and without a search.
-// The case runs at 100 MHz, where 3% is 300 ps. At 150 and 200 MHz a 3% step toward early was
-// pulled back inside the window before four flagged clk_logic cycles at tt, -20 C, so LOCK stayed.
-Problems delayStep(const Params& params, double share) {
-    Problems problems;
-    auto sim = fromReset(params, 100e6);
-    if (!lockedBefore(*sim, "the step", problems))
-        return problems;
-    const double stepTime = sim->time();
-    sim->setEdgeOffset(share * sim->period());
+// A period step of a few percent
+Problems periodStep(const Params& params, double factor) {
+    return steppedWhileLocked(params, 150e6, [&](Simulator& sim) { sim.setPeriod(factor * sim.period()); });
+}
 
-    Watch watch{sim->band()};
-    if (cyclesToLock(*sim, false, graceEdges / 4, watch) < 0)
-        problems.push_back("LOCK did not fall within " + std::to_string(graceEdges) + " cycles of the step");
-    if (cyclesToLock(*sim, true, static_cast<int>(lockLimit / (4 * sim->period())), watch) < 0)
-        problems.push_back("no LOCK within 10 us of the step");
-    watch.check("after the step", problems);
-    if ((sim->readRegister(1) & 2) == 0)
-        problems.push_back("STATUS.lost not set");
-    lockedWithin(*sim, stepTime, problems);
-    for (const std::string& violation : sim->violations())
-        problems.push_back(violation);
-    return problems;
+// A step of the path delay, such as a supply step gives. The case runs at 100 MHz, where 3% is
+// 300 ps. At 150 and 200 MHz a 3% step toward early was pulled back inside the window before four
+// flagged clk_logic cycles at tt, -20 C, so LOCK stayed high.
+Problems delayStep(const Params& params, double share) {
+    return steppedWhileLocked(params, 100e6, [&](Simulator& sim) { sim.setEdgeOffset(share * sim.period()); });
 }
 
 // Early held while locked drops LOCK after M cycles. Cleared 8 cycles before the limit of
