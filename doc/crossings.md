@@ -67,6 +67,23 @@ The pump current spans 13.4 uA (sf_hot) to 18.2 uA (fs_hot), against 14.3 to 29.
 | preset level less the VCMON top (cp), mV | 16.0 | 22.7 | 24.5 | 23.3 | -17.7 | 18.6 | 25.0 | 25.1 |
 | preset time from the floor (cp), ns | 55.4 | 38.8 | 37.1 | 54.0 | 58.2 | 53.2 | 39.5 | 35.3 |
 
+## LOCKWIN after its mend
+
+The lockwin bench was run again at the eight crossings with the mended cell and with ref and fb driven as in the core (`signoff sim signoff/crossings/dll_crossings.toml lockwin` on the tree of fc47bd2, schematic). The rows harmonic_flag and lock_window above, and the window in the table above, are those of the old cell. The window is fb less ref at LOCKWIN's inputs.
+
+| crossing | harmonic_flag | lock_window (at most 0) | early edge | late edge |
+|---|---|---|---|---|
+| ss_cold | 0 | 12 | -102.0 ps | +52.0 ps |
+| ff_hot_low | 0 | 0 | -66.0 ps | +41.0 ps |
+| ss_passives_low | 0 | 0 | -91.0 ps | +48.0 ps |
+| ff_passives_high | 0 | 0 | -54.3 ps | +35.5 ps |
+| sf_cold | 0 | 12 | -109.0 ps | +66.0 ps |
+| sf_hot | 0 | 0 | -86.3 ps | +64.5 ps |
+| fs_cold | 0 | 0 | -66.8 ps | +30.1 ps |
+| fs_hot | 0 | 0 | -66.8 ps | +34.8 ps |
+
+- **lock_window at ss_cold and sf_cold.** The early edge lies past -100 ps, so fb 100 ps early is not flagged in any of the twelve lock cases. The fb chain is the longer of the two delayed clocks and slows the most at the slow, cold crossings, so the window's centre sits 25 ps early there against the loop's 13 ps. Narrowing the early side by that much would leave under 32 ps of margin at ff, where the loop bench reads 39.9 ps (row lock_point_in_window), so the case is listed (pending item crossings) and not yet mended.
+
 ## Model bench
 
 The model bench was run at every crossing at -20 and 85 C on the tree of 00aefaa (`signoff sim signoff/crossings/dll_crossings.toml model --corner CROSSING -j 1`, one run a crossing, with both temperatures in each run as its point names show). It measures the blocks from their schematics and the line from its extracted netlist, as in CI, and every figure below is the C++ model's. Because sf_cold and sf_hot differ only in temperature, they give the same figures at each temperature. Each run took 10 to 13 CPU-minutes with two other runs beside it. The pump current is the up current at mid-window from the model's pump deck.
