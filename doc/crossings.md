@@ -82,7 +82,7 @@ The lockwin bench was run again at the eight crossings with the mended cell and 
 | fs_cold | 0 | 0 | -66.8 ps | +30.1 ps |
 | fs_hot | 0 | 0 | -66.8 ps | +34.8 ps |
 
-- **lock_window at ss_cold and sf_cold.** The early edge lies past -100 ps, so fb 100 ps early is not flagged in any of the twelve lock cases. The fb chain is the longer of the two delayed clocks and slows the most at the slow, cold crossings, so the window's centre sits 25 ps early there against the loop's 13 ps. Narrowing the early side by that much would leave under 32 ps of margin at ff, where the loop bench reads 39.9 ps (row lock_point_in_window), so the case is listed (pending item crossings) and not yet mended.
+- **lock_window at ss_cold and sf_cold.** The early edge lies past -100 ps, so fb 100 ps early is not flagged in any of the twelve lock cases. The fb chain is the longer of the two delayed clocks and slows the most at the slow, cold crossings, so the window's centre sits 25 ps early there against the loop's 13 ps. Narrowing the early side until sf_cold flags the case would cut the margin at ff, where the loop bench reads 39.9 ps (row lock_point_in_window, at least 32 ps), to about 34 ps, scaled from the edges of these runs and not simulated. It was not tried, and the case is listed (pending item crossings).
 
 ## Model bench
 
