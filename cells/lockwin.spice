@@ -14,8 +14,8 @@ xnfbs fbs fbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * DELAYED CLOCKS
 * The delayed clocks trail the prompt edges by the half-width plus the setup time. The fb chain
-* is the longer by about 26 ps at tt, which centres the window about 13 ps early, where the
-* detector and pump hold fb in lock. The window at the cell's inputs is -69 to +46 ps at tt,
+* is the longer, which centres the window about 11 ps early at tt, near the 13 ps by which the
+* detector and pump hold fb ahead in lock (loop bench). The window at the cell's inputs is -69 to +46 ps at tt,
 * -87 to +48 ps at ss and -57 to +32 ps at ff (lockwin bench, schematic, clean-clone CI run at fef810f).
 xprefd1 refd1 refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L sets the late edge
 xnrefd1 refd1 refb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

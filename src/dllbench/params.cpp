@@ -17,7 +17,7 @@ namespace {
 constexpr int pumpPoints = 9;
 constexpr double pfdPeriod = 5e-9;
 // Steps of the CK_FB pin against CKIN. The skew at the detector inputs is each step plus the
-// receiver side's own skew (-25 to -41 ps over tt, ss and ff, schematic), and the four steps
+// receiver side's own skew (-25 to -41 ps over tt, ss and ff, lockwin bench, schematic), and the four steps
 // bracket the zero at every VCMON level.
 constexpr double pfdSteps[] = {-30e-12, 0, 30e-12, 60e-12};
 constexpr int pfdSettleCycles = 1;
@@ -34,8 +34,8 @@ constexpr double refmonPeriod = 5e-9;
 
 // LOCKWIN's window. Each edge is searched over 200 ps of fb-to-ref skew at LOCKWIN's inputs in seven
 // halvings (1.6 ps), a little past zero, so that a window that misses zero is still read. The searches
-// run at a 2.5 ns period, which read every edge within 1.6 ps of the lockwin bench's 5 ns at tt, ss and
-// ff at -20 and 85 C (schematic), in two thirds of the time.
+// run at a 2.5 ns period in two thirds of the time, and read the edges within 4 ps of the lockwin
+// bench's 5 ns at tt, ss and ff (clean-clone CI run at fef810f, schematic).
 constexpr double windowPeriod = 2.5e-9;
 constexpr double windowEarlyFrom = -180e-12, windowLateFrom = -20e-12, windowSpan = 200e-12;
 constexpr int windowSteps = 7;
